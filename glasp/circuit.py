@@ -59,8 +59,8 @@ class Circuit:
 def device_line(kit: Kit, dev: Device, form: str) -> str:
     """One instance line of `dev` in netlist `form` of `kit`."""
     tmpl = kit.data["netlist"][form][dev.kind]
-    return tmpl.format(name=dev.name, w_um=dev.w_nm / 1000, l_um=dev.l_nm / 1000,
-                       nf=dev.nf, m=dev.m, **dev.nets)
+    return tmpl.format(name=dev.name, w_um=dev.w_nm / 1000, wf_um=dev.w_finger_nm / 1000,
+                       l_um=dev.l_nm / 1000, nf=dev.nf, m=dev.m, mf=dev.nf * dev.m, **dev.nets)
 
 
 def subckt(kit: Kit, circ: Circuit, form: str = "sim", name: str | None = None) -> str:

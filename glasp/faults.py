@@ -6,7 +6,6 @@ everything cannot look like a catch).
 """
 from __future__ import annotations
 
-import math
 from dataclasses import replace
 from pathlib import Path
 from typing import Any, Callable
@@ -52,7 +51,7 @@ def _gds(kit: Kit, sz: CpCoreSizes, run_dir: Path, tag: str, **kw: Any) -> Path:
 def layout_faults(kit: Kit, sz: CpCoreSizes, run_dir: Path) -> list[dict[str, Any]]:
     """Layout-only faults against LVS, DRC and the ring check, with the good design as control."""
     from glasp.signoff.drc import run_drc
-    from glasp.signoff.lvs import lvs_width_tolerance, run_lvs
+    from glasp.signoff.lvs import lvs_width_tolerance, run_lvs, tolerance_widths_nm
     from glasp.signoff.rings import check_rings
 
     circ = cp_core.schematic(kit, sz)
@@ -73,11 +72,14 @@ def layout_faults(kit: Kit, sz: CpCoreSizes, run_dir: Path) -> list[dict[str, An
         r = lvs(fault, fault=fault)
         rows.append(_row(f"layout: {fault}", "LVS", not r.passed, f"errors={r.errors}"))
     tol = lvs_width_tolerance(kit)
-    grid = kit.grid_nm
-    past = int(math.ceil(w * (1 + tol) / grid) + 1) * grid
+    inside, past = tolerance_widths_nm(kit, w, kit.grid_nm * sz.n_mirror.nf)
     r = lvs("mn1_w_past_tol", mn1_w_nm=past)
     rows.append(_row(f"just past LVS width tolerance ({tol:.2%}): MN1 {w}->{past} nm",
                      "LVS property error", not r.passed, f"errors={r.errors}"))
+    if inside != w:
+        r = lvs("mn1_w_inside_tol", mn1_w_nm=inside)
+        rows.append(_row(f"control: just inside LVS width tolerance: MN1 {w}->{inside} nm",
+                         "LVS passes", r.passed, f"errors={r.errors}"))
     progress(f"{kit.name}: fault metal_spacing: DRC")
     drc = run_drc(kit, _gds(kit, sz, run_dir, "metal_spacing", fault="metal_spacing"), TOP,
                   run_dir / "metal_spacing" / "drc")
