@@ -32,8 +32,8 @@ def _cmd_signoff(args: argparse.Namespace) -> int:
     for r in results:
         print(f"{r.step:6s} {r.tool:8s} {Path(r.deck).name:28s} errors={r.errors:<5d} "
               f"{'PASS' if r.passed else 'FAIL'}  ({r.report})")
-    area = area_um2(kit, Path(args.gds), args.block)
-    print(f"area   {area['area_um2']:.1f} um2 (KLayout bbox {area.get('klayout_bbox_um2')})")
+    area, area_kl = area_um2(kit, Path(args.gds), args.block)
+    print(f"area   {area:.1f} um2 (KLayout bounding box {area_kl:.1f} um2)")
     return 0 if all(r.passed for r in results) else 1
 
 

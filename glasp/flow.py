@@ -19,7 +19,7 @@ from glasp.signoff.result import SignoffResult
 BLOCKS = {"cp_core": cp_core}
 DC_CORNERS = ("typical", "slow", "fast", "slow_n_fast_p", "fast_n_slow_p")
 MC_CORNERS = ("typical", "slow", "fast")
-CHARGE_CORNERS = ("typical",)
+CHARGE_CORNERS = DC_CORNERS
 
 
 def block_module(block: str):
@@ -116,12 +116,12 @@ def run_flow(kit_name: str, block: str, out: Path | None = None) -> dict[str, An
     progress(f"{kit.name}: layout")
     gds = mod.write_gds(kit, sz, run_dir / f"{block}.gds")
     results = signoff(kit, gds, block, circ, run_dir)
-    area = area_um2(kit, gds, block)
+    area, area_kl = area_um2(kit, gds, block)
     progress(f"{kit.name}: extraction")
     ext_net = extract(kit, gds, block, run_dir / "extract")
     ext = simulate(kit, ext_net, run_dir / "sim_extracted", mc=False, charge=False)
     figures = {"schematic": sch["figures"], "extracted": ext["figures"]}
-    spec_rows = check(load_spec(), kit.name, figures, area["area_um2"])
+    spec_rows = check(figures, kit, load_spec(), area_um2=area)
     summary = {
         "kit": kit.name,
         "block": block,
@@ -129,8 +129,8 @@ def run_flow(kit_name: str, block: str, out: Path | None = None) -> dict[str, An
         "lvs": next(({"tool": r.tool, "verdict": "match" if r.passed else "mismatch",
                       "errors": r.errors} for r in results if r.step == "lvs"), None),
         "rings": next((r.errors for r in results if r.step == "rings"), None),
-        "area_um2": area["area_um2"],
-        "area_klayout_um2": area.get("klayout_bbox_um2"),
+        "area_um2": area,
+        "area_klayout_um2": area_kl,
         "netlists": {"schematic": str(nets["sim"]), "lvs": str(nets["lvs"]),
                      "extracted": str(ext_net)},
         "gds": str(gds),

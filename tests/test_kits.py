@@ -36,7 +36,7 @@ def test_rules_are_integer_nm_with_deck_ids(name):
     kit = load_kit(name)
     assert kit.rules, "kit has no rules"
     for key, rule in kit.rules.items():
-        assert isinstance(rule.nm, int) and rule.nm > 0, key
+        assert isinstance(rule.nm, int) and rule.nm >= 0, key  # an enclosure may be 0
         assert rule.rule_id and re.match(r"^[A-Za-z0-9]", rule.rule_id), key
 
 

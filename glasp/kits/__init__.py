@@ -40,6 +40,9 @@ class Corner:
     cap_section: str
     supply_v: float
     temp_c: float
+    nmos_process: str = "typical"
+    pmos_process: str = "typical"
+    rc: str = "nominal"
 
 
 @dataclass(frozen=True)
@@ -120,14 +123,29 @@ def load_kit(name: str, pdk_root: Path | None = None) -> Kit:
             raise KeyError(f"kit {name}: layer {lyp_name!r} (role {role}) not in {data['layer_file']}")
         layers[role] = lyp[lyp_name]
     rules = {k: Rule(int(v["nm"]), str(v["id"])) for k, v in data.get("rules", {}).items()}
-    corners = {}
-    for cname, c in data["corners"].items():
-        corners[cname] = Corner(
-            name=cname,
-            mos_section=c["mos"],
-            mos_mm_section=c["mos_mm"],
-            cap_section=c["cap"],
-            supply_v=round(float(data["supply_v"]) * float(c["supply_scale"]), 6),
-            temp_c=float(c["temp_c"]),
-        )
+    corners = build_corners(name, data)
     return Kit(name=name, pdk_root=root, data=data, layers=layers, rules=rules, corners=corners)
+
+
+def build_corners(name: str, data: dict[str, Any]) -> dict[str, Corner]:
+    """Kit corners: the spec's corner list (spec/spec.yaml) paired with the kit's model sections.
+
+    Each spec corner names an NMOS and a PMOS process; the kit data `corners:` says which model
+    section has that pair. Supply in V is the kit's nominal times the spec's supply scale.
+    """
+    from glasp.spec import load_spec
+
+    sections = data["corners"]
+    corners = {}
+    for cname, c in load_spec()["corners"].items():
+        match = [s for s in sections.values() if (s["nmos"], s["pmos"]) == (c["nmos"], c["pmos"])]
+        if len(match) != 1:
+            raise KeyError(f"kit {name}: {len(match)} model sections for corner {cname} "
+                           f"(nmos {c['nmos']}, pmos {c['pmos']}); need exactly one")
+        s = match[0]
+        corners[cname] = Corner(
+            name=cname, mos_section=s["mos"], mos_mm_section=s["mos_mm"], cap_section=s["cap"],
+            supply_v=round(float(data["supply_v"]) * float(c["supply_scale"]), 6),
+            temp_c=float(c["temp_c"]), nmos_process=c["nmos"], pmos_process=c["pmos"],
+            rc=str(c["rc"]))
+    return corners

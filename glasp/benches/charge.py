@@ -1,0 +1,167 @@
+"""Charge bench: an independent cross-check of the DC figures by integrating pulse charge.
+
+Three copies of the pump in one transient, each with OUT held (ideal source through 1 ohm, so
+a stiff source does not force tiny time steps) at the window's low edge, middle and high edge.
+Time slots of SLOT_NS each: idle, up for T1, up for T2, down for T1, down for T2, the pulse
+starting PULSE_AT_NS into its slot (>= 60 ns left for the bias to settle after each pulse).
+
+Charge from a pulse of width T is I*T plus a fixed charge (bias kick, charge sharing), so:
+  I        = (Q(T2) - Q(T1)) / (T2 - T1)          (DC-equivalent current; idle leakage cancels)
+  Q_fixed  = Q(T1) - Q_idle - I*T1                (reported on its own, in fC)
+A run that stopped before tstop is an error, never a number.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+from typing import Any
+
+import numpy as np
+
+from glasp.benches.dc import window_points
+from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, read_wrdata, run_deck,
+                                   used_record)
+from glasp.kits import Kit
+
+SLOT_NS = 150.0
+PULSE_AT_NS = 5.0
+T1_NS, T2_NS = 40.0, 80.0
+EDGE_NS = 0.1
+TMAX_NS = 0.05
+HOLD_R_OHM = 1.0
+SLOTS = ("idle", "up1", "up2", "dn1", "dn2")
+POINTS = ("lo", "mid", "hi")
+REL_TOL = 0.10        # crosscheck: 10 % of the figure ...
+ABS_TOL_PP = 0.1      # ... or 0.1 percentage point, whichever is larger
+
+
+def _pwl(high: float, low: float, slots: tuple[str, ...], active_low: bool) -> str:
+    """PWL text of a control that is active during the pulses of `slots` (50 % points exact)."""
+    idle, act = (high, low) if active_low else (low, high)
+    pts = [(0.0, idle)]
+    for name in slots:
+        t_on = SLOTS.index(name) * SLOT_NS + PULSE_AT_NS
+        width = T1_NS if name.endswith("1") else T2_NS
+        for t, val in ((t_on - EDGE_NS / 2, idle), (t_on + EDGE_NS / 2, act),
+                       (t_on + width - EDGE_NS / 2, act), (t_on + width + EDGE_NS / 2, idle)):
+            pts.append((t, val))
+    return "PWL(" + " ".join(f"{t:.4f}n {v:g}" for t, v in pts) + ")"
+
+
+def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, top: str) -> str:
+    """The transient deck text; writes q.dat (time, one hold-source current per OUT point)."""
+    c = corner_of(kit, corner)
+    s = c.supply_v
+    pts = window_points(kit, s)
+    tstop = len(SLOTS) * SLOT_NS
+    lines = header("charge bench", kit, c, netlist) + [
+        ".options method=gear", f"VDD vdd 0 {s:g}", "VSS vss 0 0",
+        f"VUPB upb 0 {_pwl(s, 0.0, ('up1', 'up2'), active_low=True)}",
+        f"VDN dn 0 {_pwl(s, 0.0, ('dn1', 'dn2'), active_low=False)}"]
+    for p in POINTS:
+        nodes = {"VDD": "vdd", "VSS": "vss", "IREF": f"iref_{p}", "UPB": "upb", "DN": "dn",
+                 "OUT": f"out_{p}"}
+        lines += [f"IREF_{p} vdd iref_{p} {i_ua:g}u", f"RH_{p} out_{p} hold_{p} {HOLD_R_OHM:g}",
+                  f"VH_{p} hold_{p} 0 {pts[p]:.9g}", dut_line(f"DUT_{p}", netlist, top, nodes)]
+    amm = " ".join(f"i(VH_{p})" for p in POINTS)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"tran {EDGE_NS / 10:g}n {tstop:g}n 0 {TMAX_NS:g}n",
+              f"wrdata q.dat {amm} v(tmeas)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def integral(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
+    """Trapezoidal integral of y(t) from a to b (linear interpolation at the ends)."""
+    cum = np.concatenate([[0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)])
+    return float(np.interp(b, t, cum) - np.interp(a, t, cum))
+
+
+def point_charges(t: np.ndarray, i_a: np.ndarray) -> dict[str, float]:
+    """Currents in uA, fixed charges in fC and signed mismatch in % of one held OUT point.
+
+    `i_a` is the current in A into the held OUT node (up positive).
+    """
+    q = {name: integral(t, i_a, k * SLOT_NS * 1e-9, (k + 1) * SLOT_NS * 1e-9)
+         for k, name in enumerate(SLOTS)}
+    dt = (T2_NS - T1_NS) * 1e-9
+    iup = (q["up2"] - q["up1"]) / dt
+    idn = (q["dn1"] - q["dn2"]) / dt
+    qf_up = q["up1"] - q["idle"] - iup * T1_NS * 1e-9
+    qf_dn = -(q["dn1"] - q["idle"]) - idn * T1_NS * 1e-9
+    return {"iup_ua": iup * 1e6, "idn_ua": idn * 1e6,
+            "mismatch_signed_pct": 100.0 * (iup - idn) / ((iup + idn) / 2),
+            "q_fixed_up_fc": qf_up * 1e15, "q_fixed_dn_fc": qf_dn * 1e15,
+            "q_idle_fc": q["idle"] * 1e15,
+            "iup_q_over_t_ua": (q["up1"] - q["idle"]) / (T1_NS * 1e-9) * 1e6}
+
+
+def check_tstop(t: np.ndarray, tstop_s: float) -> None:
+    """BenchError unless the transient's time axis reaches tstop (a cut-short run is no result)."""
+    if len(t) < 100 or not np.all(np.diff(t) > 0) or t[-1] < tstop_s * (1 - 1e-9):
+        end = t[-1] if len(t) else float("nan")
+        raise BenchError(f"transient stopped at {end:.4g} s, before tstop {tstop_s:.4g} s "
+                         f"({len(t)} points): not a result")
+
+
+def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, i_ua: float = 100.0,
+               top: str = "cp_core") -> dict[str, Any]:
+    """Charge bench on `netlist` at `corner`: currents (uA), mismatch (%), fixed charge (fC).
+
+    `points` holds, at the window's low edge, middle and high edge: out_v, iup_ua, idn_ua,
+    mismatch_signed_pct, q_fixed_up_fc, q_fixed_dn_fc; the same also flat as `<name>_<point>`.
+    """
+    c = corner_of(kit, corner)
+    run_dir = Path(run_dir)
+    run_deck(kit, charge_deck(kit, netlist, corner, i_ua, top), run_dir, "charge", ["q.dat"])
+    d = read_wrdata(run_dir / "q.dat")
+    t = d["time"]
+    tstop = len(SLOTS) * SLOT_NS * 1e-9
+    check_tstop(t, tstop)
+    res = used_record(kit, c, netlist)
+    res.update({"bench": "charge", "i_target_ua": i_ua, "sim_temp_c": float(d["v(tmeas)"][0]),
+                "tstop_s": tstop, "t_end_s": float(t[-1]), "timepoints": int(len(t)),
+                "t1_ns": T1_NS, "t2_ns": T2_NS, "hold_r_ohm": HOLD_R_OHM})
+    pts = {}
+    for p, at in window_points(kit, c.supply_v).items():
+        fig = point_charges(t, d[f"i(vh_{p})"])
+        fig["out_v"] = at
+        pts[p] = fig
+        res.update({f"{k}_{p}": v for k, v in fig.items()})
+    res["points"] = pts
+    res["q_fixed_max_fc"] = max(max(abs(f["q_fixed_up_fc"]), abs(f["q_fixed_dn_fc"]))
+                                for f in pts.values())
+    return res
+
+
+def _agree(a: float, b: float, tol: float) -> bool:
+    """|a - b| within tol and the same sign."""
+    return abs(a - b) <= tol and (a > 0) == (b > 0)
+
+
+def crosscheck(dc: dict[str, Any], charge: dict[str, Any]) -> list[str]:
+    """Disagreements between the DC bench and the charge bench ([] when they agree).
+
+    At each held OUT point: Iup and Idn from charge within 10 % of the DC figure, with the
+    same sign; the signed mismatch (Iup - Idn)/mean within 10 % of the DC figure or 0.1
+    percentage point, whichever is larger, with the same sign (the sign is compared when the
+    DC mismatch is larger than that 0.1 pp floor: below it the sign is within resolution).
+    Both benches must have run the same kit, corner, supply and temperature.
+    """
+    out = []
+    for key in ("kit", "corner", "supply_v", "temp_c"):
+        if dc.get(key) != charge.get(key):
+            out.append(f"{key}: dc ran {dc.get(key)!r}, charge ran {charge.get(key)!r}")
+    for p, q in charge["points"].items():
+        d = dc["points"].get(p)
+        if d is None or abs(d["out_v"] - q["out_v"]) > 1e-6:
+            out.append(f"{p}: no DC figure at OUT = {q['out_v']} V")
+            continue
+        for k in ("iup_ua", "idn_ua"):
+            if not _agree(q[k], d[k], REL_TOL * abs(d[k])):
+                out.append(f"{p} ({d['out_v']:g} V): {k} charge {q[k]:.3f} vs DC {d[k]:.3f}")
+        m_q, m_d = q["mismatch_signed_pct"], d["mismatch_signed_pct"]
+        tol = max(REL_TOL * abs(m_d), ABS_TOL_PP)
+        sign_bad = abs(m_d) > ABS_TOL_PP and (m_q > 0) != (m_d > 0)
+        if abs(m_q - m_d) > tol or sign_bad:
+            out.append(f"{p} ({d['out_v']:g} V): signed mismatch charge {m_q:.3f} % vs DC "
+                       f"{m_d:.3f} % (tolerance {tol:.3f} pp, same sign)")
+    return out

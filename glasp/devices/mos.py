@@ -1,0 +1,185 @@
+"""MOS transistor with fingers (no ring: the row builder adds the tap ring).
+
+Local frame: diffusion from (0, 0) to (length, w_finger); gates run along y; the poly
+gate bar with its contacts sits above the diffusion. Source/drain regions alternate
+S D S ... from the left. Each region carries a contact strip up to the strap conductor;
+drain strips are tied by a bus on `layout.bus` near the top, source strips by a second
+bus lower down (or, when the sources go to the ring, by the caller).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from glasp.devices import via
+from glasp.devices.geom import Drawing, Rect, even_up, rect_c
+from glasp.devices.strip import contact_strip
+from glasp.kits import Kit
+
+DIFF_KIND = {"nmos": "ndiff", "pmos": "pdiff"}
+
+
+@dataclass
+class Mos:
+    """A drawn MOS and the terminal shapes the caller routes to (nm, local frame)."""
+
+    kind: str
+    w_nm: int
+    l_nm: int
+    nf: int
+    drawing: Drawing
+    s_strips: list[Rect]
+    d_strips: list[Rect]
+    d_bus: Rect
+    s_bus: Rect | None
+    gate_bar: Rect
+    keep: dict[str, Rect] = field(default_factory=dict)
+
+    @property
+    def name(self) -> str:
+        """Deterministic cell name from the parameters."""
+        tail = "" if self.s_bus is not None else "_sr"
+        return f"{self.kind}_w{self.w_nm}_l{self.l_nm}_nf{self.nf}{tail}"
+
+
+def check_size(kit: Kit, kind: str, w_nm: int, l_nm: int, nf: int) -> int:
+    """Validate a size against the kit; return the finger width in nm."""
+    dev = kit.device(kind)
+    g = kit.grid_nm
+    if nf < 1 or w_nm % nf:
+        raise ValueError(f"{kind}: w_nm={w_nm} not divisible into nf={nf} fingers")
+    wf = w_nm // nf
+    if wf % g or l_nm % g:
+        raise ValueError(f"{kind}: finger width {wf} nm or length {l_nm} nm off the {g} nm grid")
+    if l_nm < dev["lmin_nm"] or wf < dev["wmin_nm"]:
+        raise ValueError(f"{kind}: finger {wf}x{l_nm} nm below the kit minimum")
+    if "wfinger_max_nm" in dev and wf > dev["wfinger_max_nm"]:
+        raise ValueError(f"{kind}: finger width {wf} nm above {dev['wfinger_max_nm']} nm (use more fingers)")
+    return wf
+
+
+def _sd_width(kit: Kit, l_nm: int, strap_w: int) -> int:
+    """Width in nm of a source/drain region between gates."""
+    cut = via.stack(kit)[0]["cut"]
+    w = max(kit.rule(f"{cut}_size") + 2 * kit.rule("gate_cut_space"), kit.rule("diff_sd_ext"))
+    strap = kit.data["layout"]["strap"]
+    for m in via.metals(kit)[: via.level(kit, strap) + 1]:
+        w = max(w, (strap_w if m == strap else via.width(kit, m)) + via.space(kit, m) - l_nm)
+    return even_up(w, kit.grid_nm)
+
+
+def _gate_bar(kit: Kit, d: Drawing, kind: str, x0: int, x1: int, y_diff_top: int,
+              sd_strips: list[dict[str, Rect]], sd_cuts_top: int) -> tuple[Rect, int, Rect]:
+    """Poly bar over the gates with its contact strip; returns (strap-layer bar, bar top y,
+    bounding box of the poly contacts)."""
+    lay = kit.data["layout"]
+    g = kit.grid_nm
+    cut = via.stack(kit)[0]["cut"]
+    poly, strap = lay["poly"], lay["strap"]
+    side, end = via.enc(kit, cut, poly)
+    csize = kit.rule(f"{cut}_size")
+    bar_h = even_up(csize + 2 * side, g)
+    bar_w = max(x1 - x0, csize + 2 * end)
+    cx = (x0 + x1) // 2
+    bx0 = cx - even_up(bar_w, g) // 2 if bar_w > x1 - x0 else x0
+    bx1 = bx0 + (even_up(bar_w, g) if bar_w > x1 - x0 else x1 - x0)
+    gap = max(kit.rule("poly_diff_space"), kit.rule(f"polycut_{DIFF_KIND[kind]}_space") - side)
+    marks = lay.get("poly_cut_marks", [])
+    metals = via.metals(kit)[: via.level(kit, strap) + 1]
+    while True:
+        trial = Drawing()
+        bar = Rect(bx0, y_diff_top + gap, bx1, y_diff_top + gap + bar_h)
+        region = Rect(bar.x0 + end, bar.y0 + side, bar.x1 - end, bar.y1 - side)
+        strips = contact_strip(kit, trial, poly, region, strap, vertical=False,
+                               top_w=via.pad_size(kit, strap, [via.stack(kit)[via.level(kit, strap) + 1]["cut"]])[0])
+        ok = all(strips[m].y0 - max(s[m].y1 for s in sd_strips) >= via.space(kit, m) for m in metals)
+        cuts = trial.bbox([cut])
+        for mk in marks:
+            mark = cuts.grow(kit.rule(mk["enc"]))
+            ok = ok and mark.y0 - sd_cuts_top >= kit.rule(mk["diffcut_space"])
+        if ok:
+            break
+        gap += g
+    d.merge(trial)
+    for mk in marks:
+        d.add(mk["layer"], cuts.grow(kit.rule(mk["enc"])))
+    d.add(poly, bar)
+    return strips[strap], bar.y1, cuts
+
+
+def _buses(kit: Kit, d: Drawing, s_strips: list[Rect], d_strips: list[Rect],
+           source_bus: bool) -> tuple[list[Rect], Rect, Rect | None]:
+    """Drain bus near the strips' top and (if `source_bus`) source bus below it, on the bus
+    layer with one cut a strip; source strips grow down when the two buses need room.
+    Returns (source strips, drain bus, source bus or None)."""
+    lay = kit.data["layout"]
+    strap, bus = lay["strap"], lay["bus"]
+    bus_cut = via.cut_below(kit, bus)
+    vsize = kit.rule(f"{bus_cut}_size")
+    _, vend = via.enc(kit, bus_cut, strap)
+    bus_h = via.pad_size(kit, bus, [bus_cut, via.stack(kit)[via.level(kit, bus) + 1]["cut"]])[0]
+    yd = min(s.y1 for s in d_strips) - vend - vsize // 2
+    d_bus = d.add(bus, Rect(d_strips[0].x0, yd - bus_h // 2, d_strips[-1].x1, yd - bus_h // 2 + bus_h))
+    for s in d_strips:
+        d.add(bus_cut, rect_c(s.cx, yd, vsize, vsize))
+    if not source_bus:
+        return s_strips, d_bus, None
+    ys = min(d_bus.y0 - via.space(kit, bus) - bus_h // 2, max(s.y0 for s in s_strips) + vend + vsize // 2)
+    new = []
+    for s in s_strips:
+        ns = Rect(s.x0, min(s.y0, ys - vsize // 2 - vend), s.x1, s.y1)
+        if ns != s:
+            d.add(strap, ns)
+        new.append(ns)
+        d.add(bus_cut, rect_c(s.cx, ys, vsize, vsize))
+    s_bus = d.add(bus, Rect(new[0].x0, ys - bus_h // 2, new[-1].x1, ys - bus_h // 2 + bus_h))
+    return new, d_bus, s_bus
+
+
+def mos(kit: Kit, kind: str, w_nm: int, l_nm: int, nf: int, source_bus: bool = True) -> Mos:
+    """Draw a MOS of total width w_nm, length l_nm (nm) and nf fingers.
+
+    `source_bus` False leaves the source strips unbussed (the caller ties them to the ring).
+    """
+    lay = kit.data["layout"]
+    g = kit.grid_nm
+    wf = check_size(kit, kind, w_nm, l_nm, nf)
+    cut = via.stack(kit)[0]["cut"]
+    diff, poly, strap = lay["diff"], lay["poly"], lay["strap"]
+    bus_cut = via.cut_below(kit, lay["bus"])
+    strap_w = via.pad_size(kit, strap, [bus_cut])[0]
+    sd = _sd_width(kit, l_nm, strap_w)
+    length = (nf + 1) * sd + nf * l_nm
+    d = Drawing()
+    d.add(diff, Rect(0, 0, length, wf))
+    dside, dend = via.enc(kit, cut, diff)
+    gsp = kit.rule("gate_cut_space")
+    sd_strips: list[dict[str, Rect]] = []
+    for i in range(nf + 1):
+        x0 = i * (sd + l_nm)
+        region = Rect(x0 + (max(dside, gsp) if i == 0 else gsp), dend,
+                      x0 + sd - (max(dside, gsp) if i == nf else gsp), wf - dend)
+        sd_strips.append(contact_strip(kit, d, diff, region, strap, vertical=True, top_w=strap_w))
+    cuts_top = d.bbox([cut]).y1
+    gx = [sd + i * (sd + l_nm) for i in range(nf)]
+    bar, bar_top, polycut = _gate_bar(kit, d, kind, gx[0], gx[-1] + l_nm, wf, sd_strips, cuts_top)
+    endcap = kit.rule("poly_endcap")
+    for x in gx:
+        d.add(poly, Rect(x, -endcap, x + l_nm, bar_top))
+    s_strips = [s[strap] for s in sd_strips[0::2]]
+    d_strips = [s[strap] for s in sd_strips[1::2]]
+    s_strips, d_bus, s_bus = _buses(kit, d, s_strips, d_strips, source_bus)
+    dk = DIFF_KIND[kind]
+    for imp in lay["implants"][dk]:
+        d.add(imp, Rect(0, 0, length, wf).grow(kit.rule(f"{imp}_enc_{dk}")))
+    keep = {"diff": Rect(0, 0, length, wf), "poly": d.bbox([poly]),
+            "gate": Rect(gx[0], 0, gx[-1] + l_nm, wf), "polycut": polycut}
+    if dk in lay["in_well"]:
+        # the device cell carries its own well: tools that read cell by cell need it
+        d.add(lay["well"], Rect(0, 0, length, wf).grow(kit.rule(f"{lay['well']}_enc_{dk}")))
+    imps = d.bbox(lay["implants"][dk])
+    if imps is not None:
+        keep["implant"] = imps
+    for m in via.metals(kit)[: via.level(kit, strap) + 1]:
+        keep[m] = d.bbox([m])
+    d.check_grid(g)
+    return Mos(kind, w_nm, l_nm, nf, d, s_strips, d_strips, d_bus, s_bus, bar, keep)

@@ -1,0 +1,480 @@
+"""Two-row analog block: placement, guard rings, channel routing, MIM, pins.
+
+The bottom row holds one kind of MOS (gate bars up), the top row the other (mirrored,
+gate bars down); every device sits in its own closed tap ring, and neighbouring rings
+share their common side. Between the rows runs a channel of horizontal tracks on
+`layout.bus`; each device terminal drops to its net's track on `layout.riser`. Nets with
+terminals in both rows get a track in each half of the channel, joined by a riser.
+Sources on the ring's net are tied to the ring by their strips. The MIM sits over the row
+whose ring carries its bottom net when all its conductors lie above the risers (else to the
+right of everything); its top plate joins its net's track, its bottom plate that ring.
+All geometry is integer nm; no kit names appear here.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+from glasp.circuit import Circuit, Device
+from glasp.devices import via
+from glasp.devices.geom import Drawing, Rect, even_up, snap_down, snap_up
+from glasp.devices.mim import Mim, mim, top_tap
+from glasp.devices.mos import Mos, mos
+from glasp.devices.tap import Ring, implant_enc, ring, tap_width
+from glasp.kits import Kit
+
+RING_KIND = {"nmos": "ptap", "pmos": "ntap"}
+PIN_LEN_NM = 1000
+
+
+@dataclass
+class Faults:
+    """Deliberate layout faults (for sign-off tests); all empty means a correct layout."""
+
+    no_ring: set[str] = field(default_factory=set)          # devices drawn without their ring
+    open_terms: set[tuple[str, str]] = field(default_factory=set)  # (device, d|g|s) left unrouted
+    short: tuple[str, str] | None = None                    # two nets joined by a jumper
+    spacing: bool = False                                   # one bus spacing a grid step short
+
+
+@dataclass
+class Placed:
+    """A MOS placed in the block: local drawing, transform and ring (nm)."""
+
+    dev: Device
+    mos: Mos
+    dx: int
+    dy: int
+    mirror: bool
+    inner: Rect
+    ring: Ring | None = None
+
+    def t(self, r: Rect) -> Rect:
+        """Local rectangle to block coordinates."""
+        rr = r.mirror_y() if self.mirror else r
+        return rr.move(self.dx, self.dy)
+
+
+@dataclass
+class Block:
+    """Everything drawn: top-level shapes, placed devices, rings and the MIM."""
+
+    top: Drawing
+    rows: list[list[Placed]]
+    rings: list[tuple[Ring, int, int]]   # ring drawn at origin, placed at (dx, dy)
+    mim: tuple[Mim, int, int] | None
+    boundary: Rect
+
+
+def _transform(mirror: bool, dx: int, dy: int, r: Rect) -> Rect:
+    rr = r.mirror_y() if mirror else r
+    return rr.move(dx, dy)
+
+
+def _ring_overhang(kit: Kit, kind: str) -> dict[str, int]:
+    """How far each ring conductor reaches inside the tap's inner edge (nm, >= 0)."""
+    inner = Rect(0, 0, 40000, 40000)
+    rg = ring(kit, kind, inner)
+    out = {}
+    strap = kit.data["layout"]["strap"]
+    for m in via.metals(kit)[: via.level(kit, strap) + 1]:
+        bottom = min(rg.drawing.rects[m], key=lambda r: (r.y0, -r.w))
+        out[m] = max(0, bottom.y1 - inner.y0)
+    return out
+
+
+def _inner_req(kit: Kit, m: Mos, mirror: bool) -> Rect:
+    """Least tap inner box (nm, device frame after mirroring) around device `m`."""
+    lay = kit.data["layout"]
+    kind = RING_KIND[m.kind]
+    box: Rect | None = None
+    for ring_l, dev_l, rule in lay["ring_keepout"][m.kind]:
+        if dev_l not in m.keep or (ring_l == "implant" and not lay["implants"][kind]):
+            continue
+        off = kit.rule(rule) + (implant_enc(kit, kind) if ring_l == "implant" else 0)
+        b = _transform(mirror, 0, 0, m.keep[dev_l]).grow(off)
+        box = b if box is None else box.union(b)
+    over = _ring_overhang(kit, kind)
+    for layer, o in over.items():
+        b = _transform(mirror, 0, 0, m.keep[layer]).grow(via.space(kit, layer) + o)
+        box = box.union(b)
+    g = kit.grid_nm
+    return Rect(snap_down(box.x0, g), snap_down(box.y0, g), snap_up(box.x1, g), snap_up(box.y1, g))
+
+
+def drop_pitch(kit: Kit) -> int:
+    """Pitch in nm of the drop columns (widest stack pad plus spacing, over strap..riser)."""
+    lay = kit.data["layout"]
+    pads = via.stack_pads(kit, lay["strap"], lay["riser"])
+    return even_up(max(max(sz) + via.space(kit, m) for m, sz in pads.items()), kit.grid_nm)
+
+
+def _terms(p: Placed, faults: Faults) -> list[tuple[str, str]]:
+    """(terminal, net) pairs of a placed device that drop to the channel."""
+    out = [("d", p.dev.nets["d"]), ("g", p.dev.nets["g"])]
+    if p.mos.s_bus is not None:
+        out.append(("s", p.dev.nets["s"]))
+    return [(t, n) for t, n in out if (p.dev.name, t) not in faults.open_terms]
+
+
+def _n_drops(m: Mos) -> int:
+    return 3 if m.s_bus is not None else 2
+
+
+def _place_row(kit: Kit, devs: list[Device], bulk: str, mirror: bool, pitch: int,
+               widths: dict[str, int]) -> list[Placed]:
+    """Place a row left to right; inner boxes share ring sides; y aligned on the channel side."""
+    g = kit.grid_nm
+    tw = tap_width(kit)
+    cache: dict[tuple, Mos] = {}
+    out: list[Placed] = []
+    reqs = []
+    for dv in devs:
+        if dv.m != 1:
+            raise ValueError(f"{dv.name}: multiplier m={dv.m} not supported by the layout")
+        if dv.nets["b"] != bulk:
+            raise ValueError(f"{dv.name}: bulk {dv.nets['b']} differs from the row's ring net {bulk}")
+        w = widths.get(dv.name, dv.w_nm)
+        key = (dv.kind, w, dv.l_nm, dv.nf, dv.nets["s"] != bulk)
+        if key not in cache:
+            cache[key] = mos(kit, dv.kind, w, dv.l_nm, dv.nf, source_bus=key[4])
+        m = cache[key]
+        reqs.append((dv, m, _inner_req(kit, m, mirror)))
+    # channel side: top of the row when not mirrored, bottom when mirrored
+    cursor = 0
+    y_lo = min(r.y0 - (r.y0 if mirror else r.y1) for _, _, r in reqs)
+    y_hi = max(r.y1 - (r.y0 if mirror else r.y1) for _, _, r in reqs)
+    for dv, m, req in reqs:
+        wi = max(req.w, even_up((_n_drops(m) + 1) * pitch, g))
+        dy = -(req.y0 if mirror else req.y1)
+        dx = cursor + snap_down((wi - req.w) // 2, g) - req.x0
+        inner = Rect(cursor, y_lo, cursor + wi, y_hi)
+        out.append(Placed(dv, m, dx, dy, mirror, inner))
+        cursor += wi + tw
+    return out
+
+
+def _shift(row: list[Placed], dy: int) -> None:
+    for p in row:
+        p.dy += dy
+        p.inner = p.inner.move(0, dy)
+
+
+def _outline(top: Drawing, placed: list[list[Placed]], rings: list[tuple[Ring, int, int]],
+             mim_place: tuple[Mim, int, int] | None) -> Rect:
+    """Bounding box in nm of everything drawn so far."""
+    bb = top.bbox()
+    for row in placed:
+        for p in row:
+            b = p.t(p.mos.drawing.bbox())
+            bb = b if bb is None else bb.union(b)
+    for rg, dx, dy in rings:
+        bb = bb.union(rg.drawing.bbox().move(dx, dy))
+    if mim_place:
+        mm, dx, dy = mim_place
+        bb = bb.union(mm.drawing.bbox().move(dx, dy))
+    return bb
+
+
+def _free_x(x_start: int, y0: int, y1: int, busy: list[tuple[int, int, int]], pitch: int, g: int) -> int:
+    """Smallest x >= x_start (on grid) at least `pitch` from every busy column overlapping [y0, y1]."""
+    x = snap_up(x_start, g)
+    while True:
+        clash = [bx for bx, by0, by1 in busy if by0 < y1 and y0 < by1 and abs(bx - x) < pitch]
+        if not clash:
+            return x
+        x = snap_up(max(clash) + pitch, g)
+
+
+@dataclass
+class _Ctx:
+    """What the build steps share: kit data, the top drawing, rows and channel geometry (nm)."""
+
+    kit: Kit
+    top: Drawing
+    placed: list[list[Placed]]
+    bulks: list[str]
+    faults: Faults
+    pitch: int
+    tw: int
+    t_h: int = 0
+    track_y: dict[tuple[int, str], int] = field(default_factory=dict)
+    tracks: dict[tuple[int, str], Rect] = field(default_factory=dict)
+    busy: list[tuple[int, int, int]] = field(default_factory=list)
+    rings: list[tuple[Ring, int, int]] = field(default_factory=list)
+    both: list[str] = field(default_factory=list)
+
+    @property
+    def lay(self) -> dict:
+        """Kit layout data."""
+        return self.kit.data["layout"]
+
+    @property
+    def g(self) -> int:
+        """Grid in nm."""
+        return self.kit.grid_nm
+
+    def riser_w(self) -> int:
+        """Width in nm of a riser line (short side of its via pad)."""
+        return via.pad_size(self.kit, self.lay["riser"], [via.cut_below(self.kit, self.lay["riser"])])[0]
+
+    def track_key(self, net: str) -> tuple[int, str]:
+        """The track of `net`: the upper half's when it has one, else the lower half's."""
+        return (1, net) if (1, net) in self.track_y else (0, net)
+
+
+def _channel(c: _Ctx, circ: Circuit) -> None:
+    """Assign channel tracks (y in nm) and move the top row above the channel."""
+    kit, lay, g = c.kit, c.lay, c.g
+    bus, riser = lay["bus"], lay["riser"]
+    nets = [sorted({n for p in row for _, n in _terms(p, c.faults)}) for row in c.placed]
+    for cap in (d for d in circ.devices if d.kind == "mim"):
+        if cap.nets["p"] not in nets[0] + nets[1]:
+            nets[1].append(cap.nets["p"])
+    for net in circ.pins:   # a pin net no terminal reaches (a planted open) still gets its track
+        if net not in c.bulks and net not in nets[0] + nets[1]:
+            nets[0] = sorted(nets[0] + [net])
+    for n in c.faults.short or ():
+        if n not in nets[0] + nets[1]:
+            raise ValueError(f"short: net {n} has no track")
+    c.both = sorted(set(nets[0]) & set(nets[1]))
+    lower = [n for n in nets[0] if n not in c.both] + c.both
+    upper = list(reversed(c.both)) + [n for n in nets[1] if n not in c.both]
+    c.t_h = via.pad_size(kit, bus, [via.cut_below(kit, bus), via.cut_below(kit, riser)])[0]
+    t_pitch = even_up(c.t_h + via.space(kit, bus), g)
+    gap = even_up(via.space(kit, riser) + c.t_h, g)
+    y_n = c.placed[0][0].inner.y1 + c.tw            # bottom row ring, outer top
+    for k, n in enumerate(lower):
+        c.track_y[(0, n)] = y_n + k * t_pitch + c.t_h // 2
+    y_u0 = y_n + len(lower) * t_pitch + gap
+    for k, n in enumerate(upper):
+        c.track_y[(1, n)] = y_u0 + k * t_pitch + c.t_h // 2
+    y_p = y_u0 + len(upper) * t_pitch               # top row ring, outer bottom
+    kinds = [RING_KIND[row[0].mos.kind] for row in c.placed]
+    well = lay["well"]
+    if kinds[1] in lay["in_well"]:
+        y_p = max(y_p, y_n + kit.rule(f"{well}_enc_{kinds[1]}") + kit.rule(f"{well}_{kinds[0]}_space"))
+    _shift(c.placed[1], y_p + c.tw - c.placed[1][0].inner.y0)
+
+
+def _rings(c: _Ctx) -> None:
+    """Rings around every device, sources tied to their ring, buses over the inner width."""
+    strap, bus, g = c.lay["strap"], c.lay["bus"], c.g
+    for row_i, row in enumerate(c.placed):
+        for p in row:
+            rg = ring(c.kit, RING_KIND[p.mos.kind], Rect(0, 0, p.inner.w, p.inner.h))
+            p.ring = Ring(rg.kind, rg.drawing, p.inner, p.inner.grow(c.tw),
+                          [s.move(p.inner.x0, p.inner.y0) for s in rg.strap])
+            if p.dev.name not in c.faults.no_ring:
+                c.rings.append((rg, p.inner.x0, p.inner.y0))
+            far = p.ring.strap[0] if row_i == 0 else p.ring.strap[1]
+            if p.mos.s_bus is None:
+                for s in p.mos.s_strips:
+                    ts = p.t(s)
+                    if row_i == 0:
+                        c.top.add(strap, Rect(ts.x0, far.cy, ts.x1, ts.y0 + g))
+                    else:
+                        c.top.add(strap, Rect(ts.x0, ts.y1 - g, ts.x1, far.cy))
+            for b in (p.mos.d_bus, p.mos.s_bus):
+                if b is not None:
+                    tb = p.t(b)
+                    c.top.add(bus, Rect(p.inner.x0, tb.y0, p.inner.x1, tb.y1))
+
+
+def _riser(c: _Ctx, x: int, y_a: int, y_b: int) -> None:
+    """A riser line at x from y_a to y_b with its pads (the caller draws the end stacks)."""
+    rw = c.riser_w()
+    y0, y1 = min(y_a, y_b) - rw // 2, max(y_a, y_b) + rw // 2
+    c.top.add(c.lay["riser"], Rect(x - rw // 2, y0, x - rw // 2 + rw, y1))
+    c.busy.append((x, y0, y1))
+
+
+def _drops(c: _Ctx) -> None:
+    """Every device terminal down (or up) to its net's track."""
+    kit, strap, bus, riser, g = c.kit, c.lay["strap"], c.lay["bus"], c.lay["riser"], c.g
+    for row_i, row in enumerate(c.placed):
+        for p in row:
+            bar = p.t(p.mos.gate_bar)
+            cols = [p.inner.x0 + c.pitch // 2 + k * c.pitch for k in range(p.inner.w // c.pitch)]
+            cols = [snap_down(x, g) for x in cols if abs(x - bar.cx) >= c.pitch]
+            for t, n in _terms(p, c.faults):
+                if t == "g":
+                    x, y = snap_down(bar.cx, g), snap_down(bar.cy, g)
+                    via.via_stack(kit, c.top, strap, riser, x, y)
+                else:
+                    x = cols.pop(0)
+                    y = p.t(p.mos.d_bus if t == "d" else p.mos.s_bus).cy
+                    via.via_stack(kit, c.top, bus, riser, x, y)
+                yt = c.track_y[(row_i, n)]
+                via.via_stack(kit, c.top, bus, riser, x, yt)
+                _riser(c, x, y, yt)
+
+
+def _jumpers(c: _Ctx) -> int:
+    """Risers joining a net's two tracks (and the planted short); then draw the tracks.
+    Returns the channel's right end x in nm."""
+    bus, riser, g = c.lay["bus"], c.lay["riser"], c.g
+    x0_ch = min(row[0].inner.x0 for row in c.placed) - c.tw
+    pairs = [((0, n), (1, n)) for n in c.both]
+    if c.faults.short:
+        pairs.append((c.track_key(c.faults.short[0]), c.track_key(c.faults.short[1])))
+    for ka, kb in pairs:
+        ya, yb = sorted((c.track_y[ka], c.track_y[kb]))
+        rw = c.riser_w()
+        x = _free_x(x0_ch + PIN_LEN_NM + c.pitch, ya - rw // 2, yb + rw // 2, c.busy, c.pitch, g)
+        for yy in (ya, yb):
+            via.via_stack(c.kit, c.top, bus, riser, x, yy)
+        _riser(c, x, ya, yb)
+    x_hi = max(row[-1].inner.x1 for row in c.placed)
+    x_ch1 = max([x_hi + c.tw] + [bx + c.pitch for bx, _, _ in c.busy])
+    for key, y in sorted(c.track_y.items()):
+        c.tracks[key] = c.top.add(bus, Rect(x0_ch, y - c.t_h // 2, x_ch1, y - c.t_h // 2 + c.t_h))
+    return x_ch1
+
+
+def _mim_over(c: _Ctx, cap: Device) -> tuple[Mim, int, int] | None:
+    """The MIM over the row whose ring carries its bottom net, when all its conductors lie above
+    the risers: bottom plate tapped on that ring's far side, top plate through a stack at a free
+    column of its net's track, left of the MIM. None when it does not fit (caller puts it aside)."""
+    kit, lay, g = c.kit, c.lay, c.g
+    if via.level(kit, lay["mim"]["bottom"]) <= via.level(kit, lay["riser"]):
+        return None
+    rows = [i for i in (0, 1) if c.bulks[i] == cap.nets["n"]]
+    if not rows:
+        return None
+    mm = mim(kit, cap.w_nm, cap.l_nm)
+    k = 1 if rows[0] == 1 else 0
+    rr = c.placed[rows[0]][-1].ring
+    side = c.placed[rows[0]][0].ring.strap[k].union(rr.strap[k])   # the row's far side, all rings
+    bb, bp = mm.drawing.bbox(), mm.bottom_pad
+    dx = snap_down(rr.outer.x1 - bb.x1, g)
+    dy = side.cy - bp.cy
+    row_x0 = c.placed[rows[0]][0].ring.outer.x0
+    if bb.x0 + dx < row_x0 or not side.x0 + side.h <= bp.cx + dx <= side.x1 - side.h:
+        return None
+    tr = c.tracks[c.track_key(cap.nets["p"])]
+    rw = c.riser_w()
+    x_s = _free_x(tr.x0 + PIN_LEN_NM + c.pitch, tr.cy - rw, tr.cy + rw, c.busy, c.pitch, g)
+    if x_s > dx + mm.cap.x0 - mm.stack_clear_nm:
+        return None
+    top_tap(kit, c.top, mm.plate.move(dx, dy), x_s, tr.cy)
+    c.busy.append((x_s, tr.cy - rw, tr.cy + rw))
+    return mm, dx, dy
+
+
+def _mim(c: _Ctx, cap: Device, x_ch1: int) -> tuple[Mim, int, int]:
+    """The MIM right of everything, centred on the rows; top plate to its net's track through a
+    stack between the channel and the MIM, bottom plate to the ring of its net."""
+    kit, strap, bus, riser, g = c.kit, c.lay["strap"], c.lay["bus"], c.lay["riser"], c.g
+    mm = mim(kit, cap.w_nm, cap.l_nm)
+    tr = c.tracks[c.track_key(cap.nets["p"])]
+    sp = max(via.space(kit, m) for m in via.metals(kit)[: via.level(kit, riser) + 1])
+    half = max(max(sz) for sz in via.stack_pads(kit, bus, c.lay["mim"]["top"]).values()) // 2
+    x_s = snap_up(x_ch1 + half + sp, g)
+    rows_bb = _outline(c.top, c.placed, c.rings, None)
+    bb = mm.drawing.bbox()
+    dx = snap_up(max(rows_bb.x1 + sp, x_s + mm.stack_clear_nm + bb.x0 - mm.cap.x0) - bb.x0, g)
+    dy = snap_down((rows_bb.y0 + rows_bb.y1) // 2 - (bb.y0 + bb.y1) // 2, g)
+    tpad = top_tap(kit, c.top, mm.plate.move(dx, dy), x_s, tr.cy)
+    c.top.add(bus, Rect(tr.x1 - c.t_h, tr.y0, tpad.x1, tr.y1))
+    rows = [i for i in (0, 1) if c.bulks[i] == cap.nets["n"]]
+    if not rows:
+        raise ValueError(f"MIM bottom net {cap.nets['n']} is no ring net")
+    rr = c.placed[rows[0]][-1].ring
+    side = rr.strap[1] if rows[0] == 1 else rr.strap[0]
+    bp = mm.bottom_pad.move(dx, dy)
+    sw = side.h
+    c.top.add(strap, Rect(side.x0, side.y0, bp.cx - sw // 2 + sw, side.y1))
+    c.top.add(strap, Rect(bp.cx - sw // 2, min(side.y0, bp.y0), bp.cx - sw // 2 + sw, max(side.y1, bp.y1)))
+    return mm, dx, dy
+
+
+def _pins(c: _Ctx, circ: Circuit) -> None:
+    """A pin rectangle and texts (kit `layout.pin` purposes) for every pin of `circ`."""
+    strap, bus = c.lay["strap"], c.lay["bus"]
+    for net in circ.pins:
+        rc, metal = None, bus
+        for key in ((0, net), (1, net)):
+            if key in c.tracks and rc is None:
+                t = c.tracks[key]
+                rc = Rect(t.x0, t.y0, t.x0 + PIN_LEN_NM, t.y1)
+        for i in (0, 1):
+            if rc is None and c.bulks[i] == net:
+                s = c.placed[i][0].ring.strap[0 if i == 0 else 1]
+                rc, metal = Rect(s.x0, s.y0, s.x0 + PIN_LEN_NM, s.y1), strap
+        if rc is None:
+            raise ValueError(f"pin {net} has no shape to sit on")
+        for pr in c.lay["pin"]["rect"]:
+            c.top.add(f"{metal}_{pr}", rc)
+        for pr in c.lay["pin"]["text"]:
+            c.top.label(f"{metal}_{pr}", net, rc.cx, rc.cy)
+
+
+def _spacing_fault(c: _Ctx) -> None:
+    """Widen the lowest track so that its gap to the next one is one grid step below the rule."""
+    bus, g = c.lay["bus"], c.g
+    keys = sorted(c.tracks, key=lambda k: c.track_y[k])
+    a, b = c.tracks[keys[0]], c.tracks[keys[1]]
+    x0 = snap_down(a.x0 + PIN_LEN_NM + c.pitch, g)
+    c.top.add(bus, Rect(x0, a.y1, x0 + 2 * PIN_LEN_NM, b.y0 - via.space(c.kit, bus) + g))
+
+
+def build(kit: Kit, circ: Circuit, rows: tuple[list[str], list[str]],
+          widths: dict[str, int] | None = None, faults: Faults | None = None) -> Block:
+    """Lay out `circ`: rows[0] (bottom, one MOS kind) and rows[1] (top, the other kind), the
+    circuit's MIM (if any) to the right, pins on the circuit's pins. `widths` overrides the
+    drawn total width in nm of named devices; `faults` plants layout faults."""
+    faults = faults or Faults()
+    widths = widths or {}
+    pitch = drop_pitch(kit)
+    devs = [[circ.device(n) for n in r] for r in rows]
+    bulks = [d[0].nets["b"] for d in devs]
+    placed = [_place_row(kit, devs[0], bulks[0], False, pitch, widths),
+              _place_row(kit, devs[1], bulks[1], True, pitch, widths)]
+    c = _Ctx(kit, Drawing(), placed, bulks, faults, pitch, tap_width(kit))
+    _channel(c, circ)
+    _rings(c)
+    _drops(c)
+    x_ch1 = _jumpers(c)
+    mims = [d for d in circ.devices if d.kind == "mim"]
+    if len(mims) > 1:
+        raise ValueError("at most one MIM per block")
+    mim_place = (_mim_over(c, mims[0]) or _mim(c, mims[0], x_ch1)) if mims else None
+    _pins(c, circ)
+    if faults.spacing:
+        _spacing_fault(c)
+    g = kit.grid_nm
+    bb = _outline(c.top, placed, c.rings, mim_place)
+    bb = Rect(snap_down(bb.x0, g), snap_down(bb.y0, g), snap_up(bb.x1, g), snap_up(bb.y1, g))
+    c.top.add("boundary", bb)
+    c.top.check_grid(g)
+    return Block(c.top, placed, c.rings, mim_place, bb)
+
+
+def to_library(kit: Kit, blk: Block, name: str) -> gdstk.Library:
+    """A gdstk library (um, 1 nm precision) with top cell `name` and one subcell per drawing."""
+    lib = gdstk.Library("glasp", unit=1e-6, precision=1e-9)
+    cells: dict[str, gdstk.Cell] = {}
+
+    def sub(cname: str, d: Drawing) -> gdstk.Cell:
+        if cname not in cells:
+            cells[cname] = d.to_cell(kit, cname)
+        return cells[cname]
+
+    topc = blk.top.to_cell(kit, name)
+    for row in blk.rows:
+        for p in row:
+            c = sub(p.mos.name, p.mos.drawing)
+            topc.add(gdstk.Reference(c, (p.dx / 1000, p.dy / 1000), x_reflection=p.mirror))
+    for rg, dx, dy in blk.rings:
+        c = sub(f"ring_{rg.kind}_{rg.inner.w}x{rg.inner.h}", rg.drawing)
+        topc.add(gdstk.Reference(c, (dx / 1000, dy / 1000)))
+    if blk.mim:
+        mm, dx, dy = blk.mim
+        c = sub(mm.name, mm.drawing)
+        topc.add(gdstk.Reference(c, (dx / 1000, dy / 1000)))
+    lib.add(topc)
+    for cname in sorted(cells):
+        lib.add(cells[cname])
+    return lib

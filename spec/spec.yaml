@@ -1,0 +1,106 @@
+# Glasp spec for block cp_core (PLL charge pump, 100 uA, output window 0.3 V from either rail).
+#
+# rows: every binding row of the brief, with its limit unchanged. Fields:
+#   limit, side (max: value <= limit passes; min: value >= limit passes), unit,
+#   measured (how the figure is obtained), corners (where it must hold; the area row is a
+#   layout figure, one value a kit), binding (true: part of the unmet list),
+#   brief (the brief's own figure; equal to the limit for now),
+#   pending (set while no bench measures the row yet; the reason printed in the unmet list).
+# The same rows hold for the `schematic` and the `extracted` netlist alike, unless a row names
+# its `views`.
+block: cp_core
+views: [schematic, extracted]
+
+# Corners: process per device type, supply as a fraction of the kit's nominal supply,
+# temperature in C, and the extraction RC that goes with the corner. Each kit maps the
+# (nmos, pmos) process pair to its own model sections (glasp/kits/*.yaml `corners:`), and
+# glasp.kits.load_kit builds Kit.corners from this list.
+# Extraction RC: for now ONE nominal RC extraction per kit goes with every corner (rc: nominal).
+corners:
+  typical:       {nmos: typical, pmos: typical, supply_scale: 1.0, temp_c: 27, rc: nominal}
+  slow:          {nmos: slow, pmos: slow, supply_scale: 0.9, temp_c: 125, rc: nominal}
+  fast:          {nmos: fast, pmos: fast, supply_scale: 1.1, temp_c: -40, rc: nominal}
+  slow_n_fast_p: {nmos: slow, pmos: fast, supply_scale: 1.0, temp_c: 27, rc: nominal}
+  fast_n_slow_p: {nmos: fast, pmos: slow, supply_scale: 1.0, temp_c: 27, rc: nominal}
+
+rows:
+  mismatch_pct:
+    limit: 1.0
+    side: max
+    unit: "%"
+    measured: >-
+      DC bench (glasp.benches.dc): OUT held by an ideal source and swept across
+      [window, supply - window] at the corner's supply; up on (UPB low, DN low), then down on
+      (UPB high, DN high); max over the window of |Iup - Idn| / ((Iup + Idn) / 2).
+    corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
+    binding: true
+    brief: 1.0
+
+  deviation_pct:
+    limit: 5.0
+    side: max
+    unit: "%"
+    measured: >-
+      DC bench, same sweeps: max over the window and over both currents of |I - 100 uA| / 100 uA.
+    corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
+    binding: true
+    brief: 5.0
+
+  inl_ps:
+    limit: 50.0
+    side: max
+    unit: ps
+    measured: >-
+      PFD + charge pump transient: output charge versus reference/feedback skew over +-2 ns,
+      divided by the pump current (time-referred); max deviation from the best straight line.
+    corners: [typical, slow, fast]
+    binding: true
+    brief: 50.0
+    pending: "not measured yet: needs the PFD"
+
+  monotonic_skew_ps:
+    limit: 10.0
+    side: max
+    unit: ps
+    measured: >-
+      PFD + charge pump transient: smallest |skew| down to which the output charge is strictly
+      monotonic in the skew and nonzero of the right sign (no dead zone).
+    corners: [typical, slow, fast]
+    binding: true
+    brief: 10.0
+    pending: "not measured yet: needs the PFD"
+
+  mc_3sigma_pct:
+    limit: 2.0
+    side: max
+    unit: "%"
+    measured: >-
+      Monte Carlo bench (glasp.benches.mc): 40 fixed-seed local-mismatch samples (kit mismatch
+      sections); 3 x sample sigma of the signed up/down mismatch (Iup - Idn)/mean at mid-window.
+    corners: [typical, slow, fast]
+    # Extraction adds capacitance only; a DC mismatch draw does not see it, and 40 copies of
+    # the finger-by-finger extracted netlist take ~3.5 min a corner on SKY130 (measured).
+    views: [schematic]
+    binding: true
+    brief: 2.0
+
+  mc_worst_3sigma_pct:
+    limit: 2.0
+    side: max
+    unit: "%"
+    measured: >-
+      Monte Carlo bench, same samples: 3 x sample sigma of each sample's worst-window mismatch
+      (max over the window of |Iup - Idn|/mean). Information only.
+    corners: [typical, slow, fast]
+    views: [schematic]
+    binding: false
+    brief: null
+
+  area_um2:
+    limit: 5000.0
+    side: max
+    unit: um2
+    measured: "Layout bounding box of the cp_core cell (glasp.signoff.area); one value a kit."
+    corners: []
+    binding: true
+    brief: 5000.0

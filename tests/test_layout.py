@@ -1,0 +1,147 @@
+"""cp_core layout generator on both kits: determinism, pins, outline and area, rule data,
+size handling and faults (geometry only; DRC and the ring check run in their own tests)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from glasp.cells import cp_core
+from glasp.devices.mos import mos
+from glasp.kits import load_kit
+from glasp.signoff.area import area_um2, boundary_um, klayout_bbox_um
+from glasp.signoff.rings import check_rings
+from glasp.sizing.types import CpCoreSizes, MosSize
+
+RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "layout"
+KITS = ["sky130", "sg13g2"]
+AREA_MAX_UM2 = 5000.0
+
+
+def sizes(kit, **kw) -> CpCoreSizes:
+    """Example sizes: multi-finger mirrors, minimum-length switches, 10 x 10 um MIM."""
+    lmin = int(kit.device("nmos")["lmin_nm"])
+    base = dict(i_ua=100.0, n_mirror=MosSize(8000, 2000, 2), p_mirror=MosSize(24000, 2000, 4),
+                n_switch=MosSize(2000, lmin, 1), p_switch=MosSize(4000, lmin, 1),
+                mim_w_nm=10000, mim_l_nm=10000)
+    base.update(kw)
+    return CpCoreSizes(**base)
+
+
+@pytest.fixture(scope="module", params=KITS)
+def kit(request):
+    return load_kit(request.param)
+
+
+@pytest.fixture(scope="module")
+def gds(kit) -> Path:
+    return cp_core.write_gds(kit, sizes(kit), RUNS / kit.name / "cp_core.gds")
+
+
+def _cells(path: Path) -> dict[str, gdstk.Cell]:
+    return {c.name: c for c in gdstk.read_gds(str(path)).cells}
+
+
+def test_gds_is_byte_identical(kit, tmp_path):
+    a = cp_core.write_gds(kit, sizes(kit), tmp_path / "a.gds")
+    b = cp_core.write_gds(kit, sizes(kit), tmp_path / "b.gds")
+    assert a.read_bytes() == b.read_bytes()
+
+
+def test_top_and_subcells(kit, gds):
+    cells = _cells(gds)
+    assert cp_core.NAME in cells
+    lib = gdstk.read_gds(str(gds))
+    assert [c.name for c in lib.top_level()] == [cp_core.NAME]
+    names = set(cells) - {cp_core.NAME}
+    assert any(n.startswith("nmos_w8000_l2000_nf2") for n in names)
+    assert any(n.startswith("pmos_w24000_l2000_nf4") for n in names)
+    assert "mim_w10000_l10000" in names
+    assert any(n.startswith("ring_ptap_") for n in names) and any(n.startswith("ring_ntap_") for n in names)
+
+
+def test_pins_on_tool_purposes(kit, gds):
+    """Each pin: a pin rectangle with its text on every purpose the kit's tools read."""
+    top = _cells(gds)[cp_core.NAME]
+    lay = kit.data["layout"]
+    for pin in cp_core.PINS:
+        labels = [lb for lb in top.labels if lb.text == pin]
+        found = {(lb.layer, lb.texttype) for lb in labels}
+        metals = {r.split("_")[0] for r, v in kit.layers.items()
+                  if (v[0], v[1]) in found and "_" in r}
+        assert len(metals) == 1, (pin, found)
+        metal = metals.pop()
+        want = {kit.layer(f"{metal}_{p}") for p in lay["pin"]["text"]}
+        assert found == want, (pin, found, want)
+        rect_l = kit.layer(f"{metal}_{lay['pin']['rect'][0]}")
+        rects = top.get_polygons(layer=rect_l[0], datatype=rect_l[1], depth=0)
+        x, y = labels[0].origin
+        assert any(gdstk.inside([(x, y)], r)[0] for r in rects), pin
+        draw = kit.layer(metal)
+        flat = _cells(gds)[cp_core.NAME].copy("flat").flatten()
+        assert gdstk.any_inside([(x, y)], flat.get_polygons(layer=draw[0], datatype=draw[1]))
+    assert len({lb.text for lb in top.labels}) == len(cp_core.PINS)
+
+
+def test_no_substrate_texts(gds):
+    """SG13G2 rule, kept on both kits: no Substrate 40/0 shapes and no sub!/well texts."""
+    flat = _cells(gds)[cp_core.NAME].copy("flat").flatten()
+    assert not flat.get_polygons(layer=40, datatype=0)
+    assert not [lb for lb in flat.labels if lb.text in ("sub!", "well")]
+
+
+def test_area_and_klayout_bbox(kit, gds):
+    boundary, kbox = area_um2(kit, gds, cp_core.NAME)
+    assert 0 < boundary <= AREA_MAX_UM2
+    assert kbox == pytest.approx(boundary, rel=1e-9)
+    assert boundary_um(kit, gds, cp_core.NAME) == pytest.approx(klayout_bbox_um(gds, cp_core.NAME))
+
+
+def test_rules_have_ids_and_grid(kit):
+    assert kit.grid_nm == 5
+    for key, r in kit.rules.items():
+        assert r.rule_id.strip(), key
+        if not key.endswith("_area"):
+            assert r.nm % kit.grid_nm == 0, key
+
+
+def test_unknown_fault_raises(kit, tmp_path):
+    with pytest.raises(ValueError):
+        cp_core.layout(kit, sizes(kit), fault="bogus")
+
+
+def test_mn1_width_changes_only_the_layout(kit, tmp_path):
+    sz = sizes(kit)
+    good = check_rings(kit, cp_core.write_gds(kit, sz, tmp_path / "g.gds"), cp_core.NAME)
+    path = cp_core.write_gds(kit, sz, tmp_path / "w.gds", mn1_w_nm=16000)
+    names = set(_cells(path))
+    assert any(n.startswith("nmos_w16000_l2000_nf2") for n in names)
+    assert cp_core.schematic(kit, sz).device("MN1").w_nm == 8000
+    assert check_rings(kit, path, cp_core.NAME).details["mos"] == good.details["mos"]
+
+
+def test_finger_width_limit(kit):
+    """SG13G2 keeps w/ng <= 10 um: a wider finger is refused; SKY130 has no such limit."""
+    limit = kit.device("nmos").get("wfinger_max_nm")
+    if limit is None:
+        assert mos(kit, "nmos", 12000, 1000, 1) is not None
+    else:
+        with pytest.raises(ValueError):
+            mos(kit, "nmos", limit + 1000, 1000, 1)
+        assert mos(kit, "nmos", 2 * limit, 1000, 2) is not None
+
+
+@pytest.mark.parametrize("case", [
+    dict(n_mirror=MosSize(2000, 1000, 1), p_mirror=MosSize(4000, 1000, 1), mim_w_nm=5000, mim_l_nm=5000),
+    dict(n_mirror=MosSize(40000, 4000, 4), p_mirror=MosSize(40000, 4000, 8), mim_w_nm=15000, mim_l_nm=15000),
+    dict(n_mirror=MosSize(12000, 3000, 3), p_mirror=MosSize(30000, 1500, 5), mim_w_nm=8000, mim_l_nm=12000),
+])
+def test_size_range(kit, case, tmp_path):
+    """Sizes across the expected range give a ringed layout within the area limit."""
+    sz = sizes(kit, **case)
+    path = cp_core.write_gds(kit, sz, tmp_path / "s.gds")
+    res = check_rings(kit, path, cp_core.NAME)
+    assert res.passed and res.details["mos"] == 7
+    boundary, _ = area_um2(kit, path, cp_core.NAME)
+    assert boundary <= AREA_MAX_UM2

@@ -1,0 +1,101 @@
+"""Sizing as code: measured square-law parameters, sizes on the kit grid, bad input stops cleanly."""
+import math
+from pathlib import Path
+
+import pytest
+
+from glasp.kits import load_kit
+from glasp.sizing.cp_core import (MC_TARGET_3SIGMA_PCT, SizingError, load_sizing, sigma_pair,
+                                  size, size_and_write)
+
+RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "sizing"
+KITS = ("sky130", "sg13g2")
+
+
+@pytest.fixture(scope="module", params=KITS)
+def sized(request):
+    kit = load_kit(request.param)
+    out = RUNS / kit.name
+    sz, report = size_and_write(kit, out)
+    return kit, out, sz, report
+
+
+def test_writes_sizing_json_and_md(sized):
+    kit, out, sz, report = sized
+    assert load_sizing(out / "sizing.json") == sz
+    assert (out / "sizing.md").read_text() == report
+
+
+def _bad_inputs(kit):
+    lmin = max(int(kit.device(k)["lmin_nm"]) for k in ("nmos", "pmos"))
+    return [
+        {"i_ua": 0.0}, {"i_ua": -100.0}, {"i_ua": float("nan")},
+        {"l_nm": lmin - kit.grid_nm}, {"l_nm": lmin + 1},
+        {"window_v": kit.supply_v / 2}, {"window_v": kit.supply_v}, {"window_v": 0.0},
+    ]
+
+
+def test_bad_input_raises_and_keeps_last_good(sized):
+    kit, out, _, _ = sized
+    before = {n: (out / n).read_bytes() for n in ("sizing.json", "sizing.md")}
+    mtimes = {n: (out / n).stat().st_mtime_ns for n in before}
+    for bad in _bad_inputs(kit):
+        with pytest.raises(SizingError):
+            size_and_write(kit, out, **bad)
+    for n, data in before.items():
+        assert (out / n).read_bytes() == data, n
+        assert (out / n).stat().st_mtime_ns == mtimes[n], n
+
+
+def test_error_messages_name_the_problem():
+    kit = load_kit("sg13g2")
+    with pytest.raises(SizingError, match="positive"):
+        size(kit, 0.0, run_dir=RUNS / "err")
+    with pytest.raises(SizingError, match="below the kit minimum"):
+        size(kit, l_nm=100, run_dir=RUNS / "err")
+    with pytest.raises(SizingError, match="wider than the supply"):
+        size(kit, window_v=0.6, run_dir=RUNS / "err")
+
+
+def test_sizes_respect_kit_minimums_grid_and_fingers(sized):
+    kit, _, sz, _ = sized
+    grid = kit.grid_nm
+    for kind, m in (("nmos", sz.n_mirror), ("pmos", sz.p_mirror), ("nmos", sz.n_switch),
+                    ("pmos", sz.p_switch)):
+        dev = kit.device(kind)
+        assert m.l_nm >= dev["lmin_nm"] and m.l_nm % grid == 0
+        assert m.w_nm % m.nf == 0 and (m.w_nm // m.nf) % grid == 0
+        assert m.w_nm // m.nf >= dev["wmin_nm"]
+        assert m.w_nm // m.nf <= dev["wfinger_max_nm"]
+    assert sz.n_switch.l_nm == kit.device("nmos")["lmin_nm"]
+    assert sz.p_switch.l_nm == kit.device("pmos")["lmin_nm"]
+    assert sz.mim_w_nm == sz.mim_l_nm == 10000
+
+
+def test_mirror_lengths_hold_the_mismatch_target_and_no_more(sized):
+    kit, _, sz, report = sized
+    assert "uA/V2" in report and "sigma_pair" in report and "W = 2 I L / (k' Vov^2)" in report
+    # The report's k' values, put back into the equation, meet the target; four grid steps
+    # (20 nm) shorter on both would miss it (smallest devices that hold).
+    kp = {}
+    for line in report.splitlines():
+        for k in ("nmos", "pmos"):
+            if line.startswith(f"| {k} |"):
+                kp[k] = float(line.split("|")[3]) * 1e-6
+    i_a = sz.i_ua * 1e-6
+    mir = {"nmos": sz.n_mirror, "pmos": sz.p_mirror}
+
+    def three_sigma(dl: int) -> float:
+        return 300 * math.sqrt(sum(sigma_pair(kp[k], kit.device(k)["avt_mv_um"], i_a,
+                                              mir[k].l_nm + dl) ** 2 for k in kp))
+
+    assert three_sigma(0) <= MC_TARGET_3SIGMA_PCT * 1.01
+    assert three_sigma(-kit.grid_nm * 4) > MC_TARGET_3SIGMA_PCT
+
+
+def test_forced_length_and_determinism():
+    kit = load_kit("sg13g2")
+    a, _ = size(kit, l_nm=1000, run_dir=RUNS / "forced_a")
+    b, _ = size(kit, l_nm=1000, run_dir=RUNS / "forced_b")
+    assert a == b
+    assert a.n_mirror.l_nm == a.p_mirror.l_nm == 1000
