@@ -74,7 +74,7 @@ def layout_faults(kit: Kit, sz: CpCoreSizes, run_dir: Path) -> list[dict[str, An
     tol = lvs_width_tolerance(kit)
     inside, past = tolerance_widths_nm(kit, w, kit.grid_nm * sz.n_mirror.nf)
     r = lvs("mn1_w_past_tol", mn1_w_nm=past)
-    rows.append(_row(f"just past LVS width tolerance ({tol:.2%}): MN1 {w}->{past} nm",
+    rows.append(_row(f"just past LVS width tolerance ({100 * tol:g} %): MN1 {w}->{past} nm",
                      "LVS property error", not r.passed, f"errors={r.errors}"))
     if inside != w:
         r = lvs("mn1_w_inside_tol", mn1_w_nm=inside)
@@ -86,6 +86,9 @@ def layout_faults(kit: Kit, sz: CpCoreSizes, run_dir: Path) -> list[dict[str, An
     counts = {f"{d.tool}:{Path(d.deck).name}": d.errors for d in drc}
     rows.append(_row("layout: metal spacing below rule", "DRC", any(not d.passed for d in drc),
                      f"counts={counts}"))
+    ones = [d for d in drc if d.errors == 1]
+    rows.append(_row("just past DRC: a count of one", "DRC", bool(ones) and all(not d.passed for d in ones),
+                     f"decks with exactly one violation: {[Path(d.deck).name for d in ones]}"))
     progress(f"{kit.name}: fault no_ring: ring check")
     rr = check_rings(kit, _gds(kit, sz, run_dir, "no_ring", fault="no_ring"), TOP)
     rows.append(_row("layout: guard ring removed", "own ring check", not rr.passed,

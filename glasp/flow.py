@@ -119,7 +119,7 @@ def run_flow(kit_name: str, block: str, out: Path | None = None) -> dict[str, An
     area, area_kl = area_um2(kit, gds, block)
     progress(f"{kit.name}: extraction")
     ext_net = extract(kit, gds, block, run_dir / "extract")
-    ext = simulate(kit, ext_net, run_dir / "sim_extracted", mc=False, charge=False)
+    ext = simulate(kit, ext_net, run_dir / "sim_extracted", mc=False, charge=True)
     figures = {"schematic": sch["figures"], "extracted": ext["figures"]}
     spec_rows = check(figures, kit, load_spec(), area_um2=area)
     summary = {
@@ -136,7 +136,8 @@ def run_flow(kit_name: str, block: str, out: Path | None = None) -> dict[str, An
         "gds": str(gds),
         "sizes": sz.to_json(),
         "figures": figures,
-        "crosscheck": sch["detail"]["crosscheck"],
+        "crosscheck": {view: res["detail"]["crosscheck"] for view, res in
+                       (("schematic", sch), ("extracted", ext))},
         "bench_detail": {"schematic": sch["detail"], "extracted": ext["detail"]},
         "signoff": [r.to_json() for r in results],
         "spec": spec_rows,
@@ -153,5 +154,5 @@ def run_flow(kit_name: str, block: str, out: Path | None = None) -> dict[str, An
 def flow_passed(summary: dict[str, Any], results: list[SignoffResult]) -> bool:
     """True when every sign-off gate passed and every charge cross-check agreed."""
     gates_ok = all(r.passed for r in results)
-    xcheck_ok = all(not v for v in summary["crosscheck"].values())
+    xcheck_ok = all(not v for view in summary["crosscheck"].values() for v in view.values())
     return gates_ok and xcheck_ok

@@ -52,8 +52,9 @@ def test_extracted_dc_figures_track_schematic(summary):
 
 
 def test_charge_crosscheck_agrees(summary):
-    assert summary["crosscheck"], "no cross-check ran"
-    assert all(not v for v in summary["crosscheck"].values()), summary["crosscheck"]
+    for view in ("schematic", "extracted"):
+        assert set(summary["crosscheck"][view]) == set(DC_CORNERS), "a cross-check did not run"
+        assert all(not v for v in summary["crosscheck"][view].values()), summary["crosscheck"]
 
 
 def test_summary_documents_tools_and_netlists(summary):
@@ -63,3 +64,27 @@ def test_summary_documents_tools_and_netlists(summary):
         assert Path(summary["netlists"][k]).is_file()
     assert all(v and not v.startswith("unavailable") for v in summary["tool_versions"].values())
     assert summary["passed"]
+
+
+def test_benches_used_the_spec_corners_limits_and_rc(summary):
+    """What the flow's benches actually used equals the spec: corner, supply, temperature, RC;
+    the limits the checker applied equal the spec's. There is no SDC and no derate yet in this
+    analog block: the spec says so by having neither, and adding one must extend this test."""
+    from glasp.kits import load_kit
+    from glasp.spec import load_spec
+
+    spec = load_spec()
+    kit = load_kit(summary["kit"])
+    assert "sdc" not in spec and "derates" not in spec, "SDC/derates appeared: compare them here"
+    for view in ("schematic", "extracted"):
+        for bench in ("dc", "charge"):
+            used = summary["bench_detail"][view][bench]
+            assert set(used) == set(spec["corners"]), (view, bench)
+            for corner, rec in used.items():
+                sc = spec["corners"][corner]
+                assert rec["supply_v"] == pytest.approx(kit.supply_v * sc["supply_scale"])
+                assert rec["temp_c"] == sc["temp_c"]
+                assert rec["rc"] == sc["rc"] == "nominal"
+    for row in summary["spec"]:
+        assert row["limit"] == spec["rows"][row["key"]]["limit"]
+        assert row["side"] == spec["rows"][row["key"]]["side"]

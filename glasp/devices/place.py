@@ -122,6 +122,16 @@ def _n_drops(m: Mos) -> int:
     return 3 if m.s_bus is not None else 2
 
 
+def _fingers(kit: Kit, dv: Device, w_nm: int) -> int:
+    """Fingers for `dv` drawn at total width `w_nm` (nm): its own, multiplied as needed to keep
+    an overridden width within the kit's finger maximum."""
+    wmax = kit.device(dv.kind).get("wfinger_max_nm")
+    nf = dv.nf
+    while wmax and w_nm != dv.w_nm and w_nm > nf * wmax:
+        nf += dv.nf
+    return nf
+
+
 def _place_row(kit: Kit, devs: list[Device], bulk: str, mirror: bool, pitch: int,
                widths: dict[str, int]) -> list[Placed]:
     """Place a row left to right; inner boxes share ring sides; y aligned on the channel side."""
@@ -136,9 +146,9 @@ def _place_row(kit: Kit, devs: list[Device], bulk: str, mirror: bool, pitch: int
         if dv.nets["b"] != bulk:
             raise ValueError(f"{dv.name}: bulk {dv.nets['b']} differs from the row's ring net {bulk}")
         w = widths.get(dv.name, dv.w_nm)
-        key = (dv.kind, w, dv.l_nm, dv.nf, dv.nets["s"] != bulk)
+        key = (dv.kind, w, dv.l_nm, _fingers(kit, dv, w), dv.nets["s"] != bulk)
         if key not in cache:
-            cache[key] = mos(kit, dv.kind, w, dv.l_nm, dv.nf, source_bus=key[4])
+            cache[key] = mos(kit, dv.kind, w, dv.l_nm, key[3], source_bus=key[4])
         m = cache[key]
         reqs.append((dv, m, _inner_req(kit, m, mirror)))
     # channel side: top of the row when not mirrored, bottom when mirrored
