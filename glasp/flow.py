@@ -56,6 +56,7 @@ def simulate(kit: Kit, netlist: Path, run_dir: Path, mc: bool, charge: bool) -> 
             res = run_mc(kit, netlist, corner, run_dir / "mc" / corner)
             detail["mc"][corner] = _scalars(res)
             figures[corner]["mc_3sigma_pct"] = res["mc_3sigma_pct"]
+            figures[corner]["mc_worst_3sigma_pct"] = res["mc_worst_3sigma_pct"]
         if charge and corner in CHARGE_CORNERS:
             progress(f"{kit.name}: charge cross-check at {corner}")
             q = run_charge(kit, netlist, corner, run_dir / "charge" / corner)
