@@ -15,11 +15,15 @@ from glasp.circuit import Circuit, subckt
 from glasp.kits import Kit, load_kit
 from glasp.runner import progress, tool_version
 from glasp.signoff.result import SignoffResult
+from glasp.sizing.types import CpCoreSizes
 
 BLOCKS = {"cp_core": cp_core}
 DC_CORNERS = ("typical", "slow", "fast", "slow_n_fast_p", "fast_n_slow_p")
 MC_CORNERS = ("typical", "slow", "fast")
 CHARGE_CORNERS = DC_CORNERS
+# The 40-sample sigma alone spreads ~11 % (1 sigma); the square law errs by ~10 %. A factor
+# of 2 (e.g. sigma for 3-sigma slipped in, or a mismatch section not loaded) falls outside.
+MC_PREDICTION_RATIO = 1.4
 
 
 def block_module(block: str):
@@ -122,6 +126,8 @@ def run_flow(kit_name: str, block: str, out: Path | None = None) -> dict[str, An
     ext_net = extract(kit, gds, block, run_dir / "extract")
     ext = simulate(kit, ext_net, run_dir / "sim_extracted", mc=False, charge=True)
     figures = {"schematic": sch["figures"], "extracted": ext["figures"]}
+    sch["detail"]["crosscheck"]["typical"] = (sch["detail"]["crosscheck"]["typical"] +
+                                              mc_vs_prediction(sz, figures["schematic"]["typical"]))
     spec_rows = check(figures, kit, load_spec(), area_um2=area)
     summary = {
         "kit": kit.name,
@@ -150,6 +156,18 @@ def run_flow(kit_name: str, block: str, out: Path | None = None) -> dict[str, An
     progress(f"{kit.name}/{block}: done in {summary['wall_s']} s, "
              f"{'PASS' if summary['passed'] else 'FAIL'}")
     return summary
+
+
+def mc_vs_prediction(sz: CpCoreSizes, typical: dict[str, float]) -> list[str]:
+    """Monte Carlo 3-sigma at typical against the sizing's Pelgrom estimate: an independent
+    figure within a factor of MC_PREDICTION_RATIO either way (catches a factor of 2)."""
+    pred, mc = sz.predicted_mc_3sigma_pct, typical.get("mc_3sigma_pct")
+    if not pred or mc is None:
+        return [f"no Monte Carlo figure ({mc}) or no prediction ({pred}) to compare"]
+    ratio = mc / pred
+    if not 1 / MC_PREDICTION_RATIO <= ratio <= MC_PREDICTION_RATIO:
+        return [f"Monte Carlo 3-sigma {mc:.3f} % vs Pelgrom estimate {pred:.3f} %: ratio {ratio:.2f}"]
+    return []
 
 
 def flow_passed(summary: dict[str, Any], results: list[SignoffResult]) -> bool:

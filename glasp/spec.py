@@ -59,7 +59,7 @@ def _entry(kit: str, view: str, corner: str, row: dict[str, Any], value: Any) ->
     reason = row.get("pending", NOT_MEASURED) if not ok else ""
     return {"kit": kit, "view": view, "corner": corner, "key": row["key"],
             "value": float(value) if ok else None, "limit": float(row["limit"]),
-            "side": row["side"], "unit": row["unit"],
+            "side": row["side"], "unit": row["unit"], "brief": row.get("brief"),
             "margin": margin(row, float(value)) if ok else None,
             "status": status, "binding": bool(row["binding"]), "reason": reason}
 
@@ -117,15 +117,16 @@ def unmet(rows: list[dict[str, Any]], spec: dict[str, Any] | None = None) -> lis
 def format_table(rows: list[dict[str, Any]]) -> str:
     """The rows as a fixed-width text table."""
     head = f"{'kit':7s} {'view':10s} {'corner':14s} {'row':20s} {'value':>10s} {'limit':>12s} " \
-           f"{'margin':>10s}  status"
+           f"{'brief':>7s} {'margin':>10s}  status"
     lines = [head, "-" * len(head)]
     for r in rows:
         val = "-" if r["value"] is None else f"{r['value']:.4g}"
         mar = "-" if r["margin"] is None else f"{r['margin']:+.4g}"
         lim = f"{'<=' if r['side'] == 'max' else '>='}{r['limit']:g} {r['unit']}"
         status = r["status"] + ("" if r["binding"] else " (info)")
+        brief = "-" if r.get("brief") is None else f"{r['brief']:g}"
         lines.append(f"{r['kit']:7s} {r['view']:10s} {r['corner']:14s} {r['key']:20s} {val:>10s} "
-                     f"{lim:>12s} {mar:>10s}  {status}")
+                     f"{lim:>12s} {brief:>7s} {mar:>10s}  {status}")
     return "\n".join(lines)
 
 

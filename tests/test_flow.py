@@ -88,3 +88,15 @@ def test_benches_used_the_spec_corners_limits_and_rc(summary):
     for row in summary["spec"]:
         assert row["limit"] == spec["rows"][row["key"]]["limit"]
         assert row["side"] == spec["rows"][row["key"]]["side"]
+
+
+def test_mc_against_pelgrom_estimate_catches_factor_two():
+    from glasp.flow import mc_vs_prediction
+    from glasp.sizing.types import CpCoreSizes, MosSize
+
+    m = MosSize(1000, 1000)
+    sz = CpCoreSizes(100.0, m, m, m, m, 1000, 1000, predicted_mc_3sigma_pct=1.5)
+    assert mc_vs_prediction(sz, {"mc_3sigma_pct": 1.6}) == []
+    assert mc_vs_prediction(sz, {"mc_3sigma_pct": 3.0}), "a factor of 2 high must fail"
+    assert mc_vs_prediction(sz, {"mc_3sigma_pct": 0.75}), "a factor of 2 low must fail"
+    assert mc_vs_prediction(sz, {}), "a missing figure must fail"

@@ -12,21 +12,15 @@ from glasp.devices.mos import mos
 from glasp.kits import load_kit
 from glasp.signoff.area import area_um2, boundary_um, klayout_bbox_um
 from glasp.signoff.rings import check_rings
-from glasp.sizing.types import CpCoreSizes, MosSize
+from glasp.sizing.types import MosSize
+
+from examples import example_sizes as sizes
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "layout"
 KITS = ["sky130", "sg13g2"]
 AREA_MAX_UM2 = 5000.0
 
 
-def sizes(kit, **kw) -> CpCoreSizes:
-    """Example sizes: multi-finger mirrors, minimum-length switches, 10 x 10 um MIM."""
-    lmin = int(kit.device("nmos")["lmin_nm"])
-    base = dict(i_ua=100.0, n_mirror=MosSize(8000, 2000, 2), p_mirror=MosSize(24000, 2000, 4),
-                n_switch=MosSize(2000, lmin, 1), p_switch=MosSize(4000, lmin, 1),
-                mim_w_nm=10000, mim_l_nm=10000)
-    base.update(kw)
-    return CpCoreSizes(**base)
 
 
 @pytest.fixture(scope="module", params=KITS)

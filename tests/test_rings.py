@@ -16,18 +16,13 @@ from glasp.devices.mos import mos
 from glasp.devices.tap import ring
 from glasp.kits import load_kit
 from glasp.signoff.rings import check_rings
-from glasp.sizing.types import CpCoreSizes, MosSize
+
+from examples import example_sizes as sizes
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "rings"
 KITS = ["sky130", "sg13g2"]
 
 
-def sizes(kit) -> CpCoreSizes:
-    """Example sizes: multi-finger mirrors, minimum-length switches, 10 x 10 um MIM."""
-    lmin = int(kit.device("nmos")["lmin_nm"])
-    return CpCoreSizes(i_ua=100.0, n_mirror=MosSize(8000, 2000, 2), p_mirror=MosSize(24000, 2000, 4),
-                       n_switch=MosSize(2000, lmin, 1), p_switch=MosSize(4000, lmin, 1),
-                       mim_w_nm=10000, mim_l_nm=10000)
 
 
 @pytest.fixture(scope="module", params=KITS)

@@ -47,7 +47,7 @@ def mim(kit: Kit, w_nm: int, l_nm: int) -> Mim:
     d = Drawing()
     c = d.add(cap, Rect(0, 0, w_nm, l_nm))
     be = kit.rule("mim_bottom_enc")
-    strap, bus = lay["strap"], lay["bus"]
+    strap = lay["strap"]
     # bottom plate, extended upward to carry the stack down to the strap conductor
     below_cut = via.cut_below(kit, bot)
     pw, ph = via.pad_size(kit, bot, [below_cut])

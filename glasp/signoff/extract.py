@@ -24,6 +24,7 @@ from typing import Any, Sequence
 
 from glasp.circuit import Circuit, subckt
 from glasp.kits import Kit
+from glasp.benches.ngspice import model_lines, spiceinit_text
 from glasp.runner import need, run_tool
 
 _NO_TOP = "GLASP_NO_TOP_CELL"
@@ -182,21 +183,6 @@ def extract(kit: Kit, gds: Path, top: str, run_dir: Path,
 # ---------------------------------------------------------------- ngspice cross-check
 
 
-def _lib_lines(kit: Kit, corner: str) -> list[str]:
-    c = kit.corners[corner]
-    models = kit.data["models"]
-    lines = [f".lib {kit.path(models['mos_lib'])} {c.mos_section}"]
-    if models.get("cap_lib") and c.cap_section:
-        lines.append(f".lib {kit.path(models['cap_lib'])} {c.cap_section}")
-    return lines
-
-
-def _spiceinit(kit: Kit) -> str:
-    rel = kit.data["models"].get("spiceinit")
-    base = kit.path(rel).read_text() if rel else ""
-    return base + "\nset num_threads=1\n"
-
-
 def compare_op(kit: Kit, circ: Circuit, pex: Path, run_dir: Path, i_ua: float = 100.0,
                corner: str = "typical") -> dict[str, Any]:
     """ngspice op of the schematic and the extracted netlist side by side, in one deck.
@@ -211,7 +197,7 @@ def compare_op(kit: Kit, circ: Circuit, pex: Path, run_dir: Path, i_ua: float = 
     vdd = kit.corners[corner].supply_v
     states = {"up": (0.0, 0.0), "down": (vdd, vdd), "off": (vdd, 0.0)}
     sch_name = f"{circ.name}_sch"
-    deck = [f"* glasp: schematic vs extracted op of {circ.name}", *_lib_lines(kit, corner),
+    deck = [f"* glasp: schematic vs extracted op of {circ.name}", *model_lines(kit, kit.corners[corner]),
             subckt(kit, circ, "sim", name=sch_name), Path(pex).read_text()]
     probes = []
     for state, (upb, dn) in states.items():
@@ -226,7 +212,7 @@ def compare_op(kit: Kit, circ: Circuit, pex: Path, run_dir: Path, i_ua: float = 
             probes.append((state, side, tag))
     prints = [f"print v(iref_{t}) i(vout_{t}) i(vdd_{t})" for _, _, t in probes]
     deck += [".control", "op", *prints, ".endc", ".end", ""]
-    (run_dir / ".spiceinit").write_text(_spiceinit(kit))
+    (run_dir / ".spiceinit").write_text(spiceinit_text(kit))
     (run_dir / "op.cir").write_text("\n".join(deck))
     log = run_dir / "op.log"
     run_tool(["ngspice", "-b", "op.cir"], cwd=run_dir, log=log, env=_magic_env(kit))

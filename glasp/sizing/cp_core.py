@@ -102,6 +102,13 @@ def mismatch_lengths(kit: Kit, p: dict[str, MosParams], i_a: float) -> dict[str,
     return out
 
 
+def predicted_3sigma_pct(kit: Kit, p: dict[str, MosParams], mirrors: dict[str, MosSize],
+                         i_a: float) -> float:
+    """Pelgrom estimate in % of the up/down 3-sigma mismatch at the chosen mirror lengths."""
+    var = sum(sigma_pair(p[k].kp, kit.device(k)["avt_mv_um"], i_a, mirrors[k].l_nm) ** 2 for k in p)
+    return round(300.0 * math.sqrt(var), 4)
+
+
 def mirror_width_nm(kp: float, i_a: float, vov: float, l_nm: int) -> float:
     """W in nm for current i_a at overdrive vov: W = 2 I L / (k' Vov^2)."""
     return 2 * i_a * l_nm / (kp * vov ** 2)
@@ -154,7 +161,8 @@ def size(kit: Kit, i_ua: float = 100.0, window_v: float | None = None, l_nm: int
                 for k in p}
     sizes = CpCoreSizes(i_ua=float(i_ua), n_mirror=mirrors["nmos"], p_mirror=mirrors["pmos"],
                         n_switch=switches["nmos"], p_switch=switches["pmos"],
-                        mim_w_nm=MIM_SIDE_NM, mim_l_nm=MIM_SIDE_NM)
+                        mim_w_nm=MIM_SIDE_NM, mim_l_nm=MIM_SIDE_NM,
+                        predicted_mc_3sigma_pct=predicted_3sigma_pct(kit, p, mirrors, bias.i_a))
     return sizes, render(Context(kit, sizes, p, bias, window_v, l_nm, passes))
 
 

@@ -26,6 +26,7 @@ class CpCoreSizes:
     p_switch: MosSize   # Mp2 (UPB)
     mim_w_nm: int
     mim_l_nm: int
+    predicted_mc_3sigma_pct: float | None = None   # Pelgrom estimate at typical, for cross-check
 
     def to_json(self) -> dict[str, Any]:
         """Plain dict for reports and summary.json."""
@@ -39,4 +40,5 @@ class CpCoreSizes:
             n_mirror=MosSize(**d["n_mirror"]), p_mirror=MosSize(**d["p_mirror"]),
             n_switch=MosSize(**d["n_switch"]), p_switch=MosSize(**d["p_switch"]),
             mim_w_nm=int(d["mim_w_nm"]), mim_l_nm=int(d["mim_l_nm"]),
+            predicted_mc_3sigma_pct=d.get("predicted_mc_3sigma_pct"),
         )
