@@ -7,12 +7,14 @@ import sys
 from pathlib import Path
 
 from glasp.kits import NoKitError, load_kit
+from glasp.sizing.cp_core import SizingError
 
 
 def _cmd_flow(args: argparse.Namespace) -> int:
     from glasp.flow import run_flow
 
-    summary = run_flow(args.kit, args.block, Path(args.out) if args.out else None)
+    summary = run_flow(args.kit, args.block, Path(args.out) if args.out else None,
+                       i_ua=args.i_ua, window_v=args.window_v, l_nm=args.l_nm)
     return 0 if summary["passed"] else 1
 
 
@@ -63,6 +65,11 @@ def parser() -> argparse.ArgumentParser:
     f.add_argument("--kit", required=True)
     f.add_argument("--block", default="cp_core")
     f.add_argument("--out", help="run folder (default runs/KIT/BLOCK)")
+    f.add_argument("--i-ua", type=float, default=100.0, help="pump current in uA (default 100)")
+    f.add_argument("--window-v", type=float, help="output window in V from either rail "
+                   "(default the kit's, 0.3)")
+    f.add_argument("--l-nm", type=int, help="force one mirror length in nm (default: from the "
+                   "mismatch target)")
     f.set_defaults(func=_cmd_flow)
     s = sub.add_parser("signoff", help="DRC, LVS and own checks on a given GDS")
     s.add_argument("--kit", required=True)
@@ -87,7 +94,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.func(args)
-    except NoKitError as exc:
+    except (NoKitError, SizingError) as exc:
         print(f"glasp: {exc}", file=sys.stderr)
         return 2
 

@@ -100,8 +100,13 @@ def tool_versions() -> dict[str, str]:
     }
 
 
-def run_flow(kit_name: str, block: str, out: Path | None = None) -> dict[str, Any]:
-    """Run the whole flow for one kit and block; return the summary (also in summary.json)."""
+def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 100.0,
+             window_v: float | None = None, l_nm: int | None = None) -> dict[str, Any]:
+    """Run the whole flow for one kit and block; return the summary (also in summary.json).
+
+    `i_ua` (uA), `window_v` (V from each rail; default the kit's) and `l_nm` (forced mirror L,
+    nm) go to the sizing; bad values raise SizingError before the run folder is touched.
+    """
     from glasp.signoff.area import area_um2
     from glasp.signoff.extract import extract
     from glasp.sizing.cp_core import size, write_sizing
@@ -113,7 +118,7 @@ def run_flow(kit_name: str, block: str, out: Path | None = None) -> dict[str, An
     run_dir = (out or Path("runs") / kit.name / block).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     progress(f"{kit.name}/{block}: sizing into {run_dir}")
-    sz, report = size(kit, run_dir=run_dir / "sizing")
+    sz, report = size(kit, i_ua, window_v, l_nm, run_dir=run_dir / "sizing")
     write_sizing(run_dir, sz, report)
     circ = mod.schematic(kit, sz)
     nets = write_netlists(kit, circ, run_dir)

@@ -1,6 +1,7 @@
 """Run an external tool in a run folder, logging its output; report progress."""
 from __future__ import annotations
 
+import os
 import shutil
 import subprocess
 import sys
@@ -23,6 +24,12 @@ def need(tool: str) -> str:
 def progress(msg: str) -> None:
     """One progress line on stderr, with wall-clock time."""
     print(f"[glasp {time.strftime('%H:%M:%S')}] {msg}", file=sys.stderr, flush=True)
+
+
+def python_exe() -> str:
+    """The Python that has the klayout module, for the kits' run_drc.py / run_lvs.py:
+    $PYTHON_EXE (read at call time), else /opt/eda/bin/python3."""
+    return need(os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"))
 
 
 def run_tool(cmd: list[str], cwd: Path, log: Path, env: dict[str, str] | None = None,

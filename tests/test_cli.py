@@ -54,3 +54,16 @@ def test_check_prints_table_and_one_unmet_list(tmp_path, capsys):
     assert out.count("unmet binding rows") == 1
     assert "deviation_pct" in out.split("unmet binding rows")[1]
     assert "inl_ps: not measured yet" in out
+
+
+@pytest.mark.parametrize("bad", [["--i-ua", "0"], ["--i-ua", "-100"], ["--l-nm", "100"],
+                                 ["--window-v", "0.9"]])
+def test_flow_bad_input_stops_clearly_and_keeps_last_good(bad, capsys):
+    out = RUNS / "bad_input" / "sky130"
+    good = _sizing("sky130", out)
+    before = good.read_bytes()
+    assert main(["flow", "--kit", "sky130", "--out", str(out), *bad]) == 2
+    last = capsys.readouterr().err.strip().splitlines()[-1]
+    assert last.startswith("glasp: ") and len(last) > 20, last
+    assert good.read_bytes() == before
+    assert not (out / "summary.json").exists()

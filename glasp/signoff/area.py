@@ -10,7 +10,7 @@ from pathlib import Path
 import gdstk
 
 from glasp.kits import Kit
-from glasp.signoff.drc import python_exe
+from glasp.runner import python_exe
 
 KLAYOUT_BBOX = """\
 import sys, klayout.db as db

@@ -10,20 +10,13 @@ A missing tool raises glasp.runner.ToolMissing; a missing report raises RuntimeE
 """
 from __future__ import annotations
 
-import os
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
 from glasp.kits import Kit
-from glasp.runner import need, progress, run_tool
+from glasp.runner import need, python_exe, progress, run_tool
 from glasp.signoff.result import SignoffResult
-
-
-def python_exe() -> str:
-    """The Python that has the klayout module: $PYTHON_EXE, else /opt/eda/bin/python3 (read at call time)."""
-    exe = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    return need(exe)
 
 
 def lyrdb_counts(report: Path) -> Counter:

@@ -8,14 +8,13 @@ still carry status `1` in the cross-reference, so pins are also compared by name
 """
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 from typing import Any, Union
 
 from glasp.circuit import Circuit, subckt
 from glasp.kits import Kit
-from glasp.runner import need, run_tool
+from glasp.runner import need, python_exe, run_tool
 from glasp.signoff.lvs import kit_models
 from glasp.signoff.result import SignoffResult
 
@@ -23,16 +22,11 @@ Node = tuple[str, list[Union["Node", str, None]]]
 _TOKEN = re.compile(r"'(?:[^'\\]|\\.)*'|[^\s()']+\(|[()]|[^\s()']+")
 
 
-def _python_exe() -> str:
-    """The Python that has KLayout's module: $PYTHON_EXE (read at call time), else python3."""
-    return need(os.environ.get("PYTHON_EXE") or "python3")
-
-
 def run_lvs_klayout(kit: Kit, gds: Path, top: str, circ: Circuit, run_dir: Path) -> SignoffResult:
     """Run the kit's KLayout LVS deck on `top`; verdict from its log and .lvsdb cross-reference."""
     cfg = kit.data["signoff"]["lvs"]
     deck = kit.path(cfg["deck"])
-    py = _python_exe()
+    py = python_exe()
     need("klayout")  # the deck's driver calls `klayout -b` from PATH
     cdl = run_dir / f"{top}.cdl"
     cdl.write_text(subckt(kit, circ, "lvs", name=top))

@@ -26,12 +26,14 @@ None was replaced.
 
 | command | what it does |
 |---|---|
-| `glasp flow --kit K --block cp_core [--out DIR]` | sizing, netlists, benches, layout, DRC, LVS, own checks, extraction, benches on the extracted netlist; run folder `runs/K/cp_core/` |
+| `glasp flow --kit K --block cp_core [--out DIR] [--i-ua 100] [--window-v 0.3] [--l-nm L]` | sizing, netlists, benches, layout, DRC, LVS, own checks, extraction, benches on the extracted netlist; run folder `runs/K/cp_core/`. Bad sizing input stops with exit 2 and a message, leaving the last good run as it was |
 | `glasp signoff --kit K --block cp_core --gds FILE [--sizing sizing.json]` | DRC, LVS and the own checks on any GDS (e.g. one edited by hand); exits non-zero on any error |
 | `glasp check [--runs DIR]` | the spec table (value, limit, margin per kit, corner and row, schematic and extracted) and the ONE list of binding rows not yet met |
 | `glasp faults --kit K` | the planted-fault campaign; exits non-zero unless every fault fails its gate |
 
-Run them as `.venv/bin/python -m glasp.cli ...` or `.venv/bin/glasp ...`.
+Run them as `.venv/bin/python -m glasp.cli ...` or `.venv/bin/glasp ...`. On one core a flow
+took 280 s (sky130) and 184 s (sg13g2); `make test` about 15 minutes. The last measured figures
+are in `docs/cp_core.md`.
 
 ## Layout of the package
 
