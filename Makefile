@@ -5,6 +5,10 @@ GLASP  := $(PY) -m glasp.cli
 KITS   := sky130 sg13g2
 BLOCK  ?= cp_core
 PYTHON ?= python3
+# Cores this make may use (nproc honours taskset); JOBS sets the flow's worker count (default:
+# those cores, at most 8).
+NPROC  := $(shell nproc)
+JOBS   ?=
 
 .PHONY: setup tools flow $(addprefix flow-,$(KITS)) check faults test clean
 
@@ -28,7 +32,7 @@ flow: setup
 	$(GLASP) check --runs runs
 
 $(addprefix flow-,$(KITS)): flow-%: setup
-	$(GLASP) flow --kit $* --block $(BLOCK)
+	$(GLASP) flow --kit $* --block $(BLOCK) $(if $(JOBS),-j $(JOBS))
 
 check: setup
 	$(GLASP) check --runs runs
@@ -36,10 +40,11 @@ check: setup
 faults: setup
 	for k in $(KITS); do $(GLASP) faults --kit $$k || exit 1; done
 
-# The tests run both flows, the fault campaign and the just-past cases; then the
-# spec table and the ONE unmet list print, whatever the tests said.
+# The tests run both flows (one a kit, shared by the tests), the fault campaign and the
+# just-past cases on every core (pytest-xdist; a kit's flow and its tests stay on one worker);
+# then the spec table and the ONE unmet list print, whatever the tests said.
 test: setup
-	rc=0; $(PY) -m pytest -q -p no:cacheprovider tests || rc=$$?; \
+	rc=0; $(PY) -m pytest -q -p no:cacheprovider -n $(NPROC) --dist loadgroup tests || rc=$$?; \
 	$(GLASP) check --runs runs/test; exit $$rc
 
 clean:

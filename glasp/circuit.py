@@ -17,20 +17,22 @@ class Device:
     """One device. MOS nets: d g s b. MIM nets: p (top) n (bottom).
 
     w_nm is the total width (all fingers), l_nm the length; for a MIM both are plate sizes.
+    Drawn sizes are integer nm; a schematic that is only netlisted may carry a fractional width
+    (an LVS width-tolerance case), which the kits' templates print to 12 significant digits.
     """
 
     name: str
     kind: str  # nmos | pmos | mim
     nets: dict[str, str]
-    w_nm: int
+    w_nm: int | float
     l_nm: int
     nf: int = 1
     m: int = 1
 
     @property
-    def w_finger_nm(self) -> int:
-        """Width of one finger in nm."""
-        return self.w_nm // self.nf
+    def w_finger_nm(self) -> int | float:
+        """Width of one finger in nm (exact: integer when the total divides evenly)."""
+        return self.w_nm // self.nf if self.w_nm % self.nf == 0 else self.w_nm / self.nf
 
 
 @dataclass(frozen=True)

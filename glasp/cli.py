@@ -1,60 +1,125 @@
-"""Command line: glasp flow | signoff | check | faults."""
+"""Command line: glasp flow | signoff | check | faults.
+
+Exit codes: 0 pass, 1 a gate failed (sign-off, a planted fault missed), 2 bad input or a run that
+could not finish (one line on stderr, `glasp: ...`).
+"""
 from __future__ import annotations
 
 import argparse
-import json
 import sys
 from pathlib import Path
+from types import ModuleType
 
-from glasp.kits import NoKitError, load_kit
+from glasp.benches.ngspice import BenchError
+from glasp.cells import NoBlockError
+from glasp.flow import FlowError
+from glasp.kits import Kit, NoKitError, load_kit
+from glasp.runner import ToolMissing
+from glasp.signoff.area import GdsError
+from glasp.signoff.lvs import Reference
 from glasp.sizing.cp_core import SizingError
+from glasp.spec import RunsError
+
+# Errors that are the user's input or a run that could not finish: one line, exit 2.
+USER_ERRORS = (NoKitError, NoBlockError, SizingError, BenchError, GdsError, RunsError, FlowError,
+               ToolMissing, OSError)
+
+
+class UsageError(ValueError):
+    """A command-line value that cannot be used."""
+
+
+def _out_dir(path: str | None, default: Path) -> Path:
+    """The run folder to write into; UsageError when it is an existing regular file."""
+    out = Path(path) if path else default
+    if out.exists() and not out.is_dir():
+        raise UsageError(f"--out {out} is an existing file, not a folder")
+    return out
 
 
 def _cmd_flow(args: argparse.Namespace) -> int:
     from glasp.flow import run_flow
 
-    summary = run_flow(args.kit, args.block, Path(args.out) if args.out else None,
-                       i_ua=args.i_ua, window_v=args.window_v, l_nm=args.l_nm)
-    return 0 if summary["passed"] else 1
+    summary = run_flow(args.kit, args.block, Path(args.out) if args.out else None, i_ua=args.i_ua,
+                       window_v=args.window_v, l_nm=args.l_nm, jobs=args.jobs)
+    return 0 if summary["signoff_passed"] else 1
+
+
+def _reference(args: argparse.Namespace, kit: Kit, mod: ModuleType, top: str) -> Reference:
+    """The LVS reference: --netlist (with `.subckt top`), else --sizing, else the block's
+    default sizes."""
+    from glasp.signoff.lvs import reference_netlist
+    from glasp.sizing.cp_core import load_sizing
+
+    if args.netlist:
+        path = Path(args.netlist)
+        if not path.is_file() or path.stat().st_size == 0:
+            raise UsageError(f"--netlist {path}: no such file, or empty")
+        try:
+            reference_netlist(kit, path, top)
+        except ValueError as exc:
+            raise UsageError(f"--netlist {exc}") from exc
+        return path.resolve()
+    if args.sizing:
+        path = Path(args.sizing)
+        if not path.is_file():
+            raise UsageError(f"--sizing {path}: no such file")
+        return mod.schematic(kit, load_sizing(path))
+    return mod.schematic(kit, mod.default_sizes(kit))
 
 
 def _cmd_signoff(args: argparse.Namespace) -> int:
-    from glasp.flow import block_module, signoff
-    from glasp.signoff.area import area_um2
-    from glasp.sizing.cp_core import load_sizing
+    from glasp.cells import block_module
+    from glasp.flow import area_crosscheck
+    from glasp.signoff.area import area_um2, check_gds
+    from glasp.signoff.drc import run_drc
+    from glasp.signoff.lvs import run_lvs
+    from glasp.signoff.rings import check_rings
 
     kit = load_kit(args.kit)
     mod = block_module(args.block)
-    run_dir = Path(args.out or Path("runs") / kit.name / args.block / "signoff").resolve()
+    top = args.top or args.block
+    gds = Path(args.gds).resolve()
+    check_gds(gds, top)
+    ref = _reference(args, kit, mod, top)
+    run_dir = _out_dir(args.out, Path("runs") / kit.name / args.block / "signoff").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    sizing = Path(args.sizing) if args.sizing else Path("runs") / kit.name / args.block / "sizing.json"
-    sz = load_sizing(sizing)
-    circ = mod.schematic(kit, sz)
-    results = signoff(kit, Path(args.gds).resolve(), args.block, circ, run_dir)
+    results = run_drc(kit, gds, top, run_dir / "drc")
+    results.append(run_lvs(kit, gds, top, ref, run_dir / "lvs"))
+    results.append(check_rings(kit, gds, top))
     for r in results:
+        why = f"  cause: {r.cause}" if r.cause else ""
         print(f"{r.step:6s} {r.tool:8s} {Path(r.deck).name:28s} errors={r.errors:<5d} "
-              f"{'PASS' if r.passed else 'FAIL'}  ({r.report})")
-    area, area_kl = area_um2(kit, Path(args.gds), args.block)
-    print(f"area   {area:.1f} um2 (KLayout bounding box {area_kl:.1f} um2)")
-    return 0 if all(r.passed for r in results) else 1
+              f"{'PASS' if r.passed else 'FAIL'}  ({r.report}){why}")
+    area, area_kl = area_um2(kit, gds, top)
+    bad_area = area_crosscheck(area, area_kl)
+    print(f"area   {area:.1f} um2 (KLayout bounding box {area_kl:.1f} um2)"
+          f"{'  FAIL: ' + bad_area[0] if bad_area else ''}")
+    return 0 if all(r.passed for r in results) and not bad_area else 1
 
 
 def _cmd_check(args: argparse.Namespace) -> int:
-    from glasp.spec import load_spec, print_report
+    from glasp.spec import load_runs, load_spec, print_report
 
-    summaries = []
-    for path in sorted(Path(args.runs).glob("*/*/summary.json")):
-        summaries.append(json.loads(path.read_text()))
-    print_report(load_spec(), summaries)
+    summaries, not_run = load_runs(Path(args.runs))
+    print_report(load_spec(), summaries, not_run)
     return 0
 
 
 def _cmd_faults(args: argparse.Namespace) -> int:
     from glasp.faults import print_campaign, run_campaign
 
-    rows = run_campaign(args.kit, Path(args.out) if args.out else None)
+    rows = run_campaign(args.kit, _out_dir(args.out, Path("runs") / args.kit / "faults")
+                        if args.out else None)
     print_campaign(rows)
     return 0 if all(r["caught"] for r in rows) else 1
+
+
+def _jobs(text: str) -> int:
+    n = int(text)
+    if n < 1:
+        raise argparse.ArgumentTypeError(f"-j takes a positive number of workers, got {n}")
+    return n
 
 
 def parser() -> argparse.ArgumentParser:
@@ -70,14 +135,18 @@ def parser() -> argparse.ArgumentParser:
                    "(default the kit's, 0.3)")
     f.add_argument("--l-nm", type=int, help="force one mirror length in nm (default: from the "
                    "mismatch target)")
+    f.add_argument("-j", "--jobs", type=_jobs, help="worker processes for the independent "
+                   "benches and sign-off steps (default: the cores this process may use, at most 8)")
     f.set_defaults(func=_cmd_flow)
     s = sub.add_parser("signoff", help="DRC, LVS and own checks on a given GDS")
     s.add_argument("--kit", required=True)
     s.add_argument("--block", default="cp_core")
     s.add_argument("--gds", required=True)
-    s.add_argument("--sizing", help="sizing.json the schematic is built from "
-                   "(default runs/KIT/BLOCK/sizing.json)")
-    s.add_argument("--out", help="run folder for the reports")
+    s.add_argument("--top", help="top cell name in the GDS (default: the block's name)")
+    s.add_argument("--netlist", help="LVS reference netlist (.subckt named like the top cell)")
+    s.add_argument("--sizing", help="sizing.json the LVS reference is built from "
+                   "(default: the block's default sizes)")
+    s.add_argument("--out", help="folder for the reports (default runs/KIT/BLOCK/signoff)")
     s.set_defaults(func=_cmd_signoff)
     c = sub.add_parser("check", help="print the spec table and the unmet list")
     c.add_argument("--runs", default="runs", help="folder holding KIT/BLOCK/summary.json")
@@ -94,8 +163,9 @@ def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.func(args)
-    except (NoKitError, SizingError) as exc:
-        print(f"glasp: {exc}", file=sys.stderr)
+    except (UsageError, *USER_ERRORS) as exc:
+        print(f"glasp: {str(exc).splitlines()[0] if str(exc) else type(exc).__name__}",
+              file=sys.stderr)
         return 2
 
 

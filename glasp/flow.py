@@ -1,166 +1,128 @@
 """The flow for one kit and block: size, netlist, simulate, lay out, sign off, extract, re-simulate.
 
-Everything goes into one run folder (default runs/<kit>/<block>/); summary.json records it.
+The run is built in a fresh folder beside its target (`<target>.new`) and moved into place only
+when it is complete and its sign-off passed; the last good run is never touched before that. A
+run that fails stays in `<target>.failed`, which the error message names.
+
+Benches (corner x bench x view), the DRC decks, LVS, the ring check and the extraction are
+independent jobs (glasp.jobs) in `jobs` worker processes; summary.json is the same whatever
+`jobs` is (wall time and worker count go to timing.json).
 """
 from __future__ import annotations
 
 import json
+import os
+import shutil
 import time
+from dataclasses import dataclass
 from pathlib import Path
-from typing import Any
+from typing import Any, Hashable
 
-from glasp import __version__
-from glasp.cells import cp_core
+from glasp.cells import block_module
 from glasp.circuit import Circuit, subckt
+from glasp.jobs import Job, default_jobs, run_jobs
 from glasp.kits import Kit, load_kit
-from glasp.runner import progress, tool_version
+from glasp.runner import progress
 from glasp.signoff.result import SignoffResult
 from glasp.sizing.types import CpCoreSizes
+from glasp.spec import fingerprints
 
-BLOCKS = {"cp_core": cp_core}
-DC_CORNERS = ("typical", "slow", "fast", "slow_n_fast_p", "fast_n_slow_p")
-MC_CORNERS = ("typical", "slow", "fast")
-CHARGE_CORNERS = DC_CORNERS
 # The 40-sample sigma alone spreads ~11 % (1 sigma); the square law errs by ~10 %. A factor
 # of 2 (e.g. sigma for 3-sigma slipped in, or a mismatch section not loaded) falls outside.
 MC_PREDICTION_RATIO = 1.4
+# The boundary layer is drawn as the bounding box of everything: KLayout's own box of the cell
+# must give the same area; 1 % catches a missing shape or a unit slip, not grid rounding.
+AREA_CROSSCHECK_REL = 0.01
+VIEWS = ("schematic", "extracted")
 
 
-def block_module(block: str):
-    """The cell module of `block`, or ValueError naming the known blocks."""
-    if block not in BLOCKS:
-        raise ValueError(f"unknown block {block!r}; known blocks: {', '.join(BLOCKS)}")
-    return BLOCKS[block]
+class FlowError(RuntimeError):
+    """The flow could not finish; the message names the folder the failed run left."""
 
 
-def write_netlists(kit: Kit, circ: Circuit, run_dir: Path) -> dict[str, Path]:
-    """Write the simulation and LVS netlists of `circ`; return their paths."""
-    sim = run_dir / f"{circ.name}.spice"
-    sim.write_text(subckt(kit, circ, "sim"))
-    lvs = run_dir / f"{circ.name}_lvs.{kit.data['signoff']['lvs'].get('netlist_ext', 'spice')}"
-    lvs.write_text(subckt(kit, circ, "lvs"))
-    return {"sim": sim, "lvs": lvs}
+@dataclass(frozen=True)
+class Inputs:
+    """What a run was asked for: kit, block, pump current (uA), window from each rail (V),
+    forced mirror length (nm, None: from the mismatch target)."""
+
+    kit: str
+    block: str
+    i_ua: float
+    window_v: float
+    l_nm: int | None
+
+    def to_json(self) -> dict[str, Any]:
+        """Plain dict for summary.json."""
+        return {"kit": self.kit, "block": self.block, "i_ua": self.i_ua,
+                "window_v": self.window_v, "l_nm": self.l_nm}
 
 
-def simulate(kit: Kit, netlist: Path, run_dir: Path, mc: bool, charge: bool) -> dict[str, Any]:
-    """DC figures at every corner, and Monte Carlo and the charge cross-check when asked."""
-    from glasp.benches.charge import crosscheck, run_charge
+# ------------------------------------------------------------------ what the spec asks for
+
+
+def bench_plan(spec: dict[str, Any]) -> dict[tuple[str, str], list[str]]:
+    """{(view, bench): corners} the spec's rows need (row `bench`, `views`, `corners`), in the
+    spec's corner order; the charge cross-check runs wherever the DC bench runs."""
+    plan: dict[tuple[str, str], set[str]] = {}
+    for row in spec["rows"].values():
+        if row.get("pending") or not row.get("bench"):
+            continue
+        for view in row.get("views", VIEWS):
+            plan.setdefault((view, row["bench"]), set()).update(row["corners"])
+    for (view, bench), corners in list(plan.items()):
+        if bench == "dc":
+            plan.setdefault((view, "charge"), set()).update(corners)
+    order = list(spec["corners"])
+    return {k: sorted(v, key=order.index) for k, v in sorted(plan.items())}
+
+
+# ------------------------------------------------------------------ jobs (run in workers)
+
+
+def bench_job(kit: Kit, bench: str, netlist: Path, corner: str, run_dir: Path,
+              i_ua: float, window_v: float) -> dict[str, Any]:
+    """One bench (dc, mc or charge) on `netlist` at `corner`, IREF `i_ua` uA, window `window_v` V."""
+    from glasp.benches.charge import run_charge
     from glasp.benches.dc import run_dc
     from glasp.benches.mc import run_mc
 
-    figures: dict[str, dict[str, float]] = {}
-    detail: dict[str, Any] = {"dc": {}, "mc": {}, "charge": {}, "crosscheck": {}}
-    for corner in DC_CORNERS:
-        progress(f"{kit.name}: DC bench at {corner} on {netlist.name}")
-        dc = run_dc(kit, netlist, corner, run_dir / "dc" / corner)
-        detail["dc"][corner] = _scalars(dc)
-        figures[corner] = {"mismatch_pct": dc["mismatch_pct"], "deviation_pct": dc["deviation_pct"]}
-        if mc and corner in MC_CORNERS:
-            progress(f"{kit.name}: Monte Carlo (40 runs) at {corner}")
-            res = run_mc(kit, netlist, corner, run_dir / "mc" / corner)
-            detail["mc"][corner] = _scalars(res)
-            figures[corner]["mc_3sigma_pct"] = res["mc_3sigma_pct"]
-            figures[corner]["mc_worst_3sigma_pct"] = res["mc_worst_3sigma_pct"]
-        if charge and corner in CHARGE_CORNERS:
-            progress(f"{kit.name}: charge cross-check at {corner}")
-            q = run_charge(kit, netlist, corner, run_dir / "charge" / corner)
-            detail["charge"][corner] = _scalars(q)
-            detail["crosscheck"][corner] = crosscheck(dc, q)
-    return {"figures": figures, "detail": detail}
+    run = {"dc": run_dc, "mc": run_mc, "charge": run_charge}[bench]
+    progress(f"{kit.name}: {bench} bench at {corner} on {netlist.name}")
+    return run(kit, netlist, corner, run_dir, i_ua=i_ua, window_v=window_v)
 
 
-def _scalars(d: dict[str, Any]) -> dict[str, Any]:
-    """The JSON-friendly scalar entries of a bench result."""
-    return {k: v for k, v in d.items() if isinstance(v, (int, float, str, bool)) or v is None}
-
-
-def signoff(kit: Kit, gds: Path, top: str, circ: Circuit, run_dir: Path) -> list[SignoffResult]:
-    """DRC on every deck, LVS and the own ring check on `gds`."""
+def drc_job(kit: Kit, gds: Path, top: str, run_dir: Path) -> list[SignoffResult]:
+    """Every DRC deck of the kit on `top`."""
     from glasp.signoff.drc import run_drc
-    from glasp.signoff.lvs import run_lvs
-    from glasp.signoff.rings import check_rings
 
     progress(f"{kit.name}: DRC ({len(kit.data['signoff']['drc'])} decks)")
-    results = run_drc(kit, gds, top, run_dir / "drc")
+    return run_drc(kit, gds, top, run_dir)
+
+
+def lvs_job(kit: Kit, gds: Path, top: str, circ: Circuit, run_dir: Path) -> SignoffResult:
+    """LVS of `top` against `circ`."""
+    from glasp.signoff.lvs import run_lvs
+
     progress(f"{kit.name}: LVS ({kit.data['signoff']['lvs']['tool']})")
-    results.append(run_lvs(kit, gds, top, circ, run_dir / "lvs"))
-    progress(f"{kit.name}: own guard-ring check")
-    results.append(check_rings(kit, gds, top))
-    return results
+    return run_lvs(kit, gds, top, circ, run_dir)
 
 
-def tool_versions() -> dict[str, str]:
-    """Versions of the tools the flow runs."""
-    return {
-        "glasp": __version__,
-        "ngspice": tool_version(["ngspice", "-v"]),
-        "klayout": tool_version(["klayout", "-b", "-v"]),
-        "magic": tool_version(["magic", "--version"]),
-        "netgen": tool_version(["netgen", "-batch", "quit"]),
-    }
+def rings_job(kit: Kit, gds: Path, top: str) -> SignoffResult:
+    """The own guard-ring check."""
+    from glasp.signoff.rings import check_rings
+
+    return check_rings(kit, gds, top)
 
 
-def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 100.0,
-             window_v: float | None = None, l_nm: int | None = None) -> dict[str, Any]:
-    """Run the whole flow for one kit and block; return the summary (also in summary.json).
-
-    `i_ua` (uA), `window_v` (V from each rail; default the kit's) and `l_nm` (forced mirror L,
-    nm) go to the sizing; bad values raise SizingError before the run folder is touched.
-    """
-    from glasp.signoff.area import area_um2
+def extract_job(kit: Kit, gds: Path, top: str, run_dir: Path, rc: str) -> Path:
+    """Parasitic extraction of `top` with the kit's settings for RC corner `rc`."""
     from glasp.signoff.extract import extract
-    from glasp.sizing.cp_core import size, write_sizing
-    from glasp.spec import check, load_spec
 
-    t0 = time.monotonic()
-    kit = load_kit(kit_name)
-    mod = block_module(block)
-    run_dir = (out or Path("runs") / kit.name / block).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    progress(f"{kit.name}/{block}: sizing into {run_dir}")
-    sz, report = size(kit, i_ua, window_v, l_nm, run_dir=run_dir / "sizing")
-    write_sizing(run_dir, sz, report)
-    circ = mod.schematic(kit, sz)
-    nets = write_netlists(kit, circ, run_dir)
-    sch = simulate(kit, nets["sim"], run_dir / "sim_schematic", mc=True, charge=True)
-    progress(f"{kit.name}: layout")
-    gds = mod.write_gds(kit, sz, run_dir / f"{block}.gds")
-    results = signoff(kit, gds, block, circ, run_dir)
-    area, area_kl = area_um2(kit, gds, block)
-    progress(f"{kit.name}: extraction")
-    ext_net = extract(kit, gds, block, run_dir / "extract")
-    ext = simulate(kit, ext_net, run_dir / "sim_extracted", mc=False, charge=True)
-    figures = {"schematic": sch["figures"], "extracted": ext["figures"]}
-    sch["detail"]["crosscheck"]["typical"] = (sch["detail"]["crosscheck"]["typical"] +
-                                              mc_vs_prediction(sz, figures["schematic"]["typical"]))
-    spec_rows = check(figures, kit, load_spec(), area_um2=area)
-    summary = {
-        "kit": kit.name,
-        "block": block,
-        "drc": {f"{r.tool}:{Path(r.deck).name}": r.errors for r in results if r.step == "drc"},
-        "lvs": next(({"tool": r.tool, "verdict": "match" if r.passed else "mismatch",
-                      "errors": r.errors} for r in results if r.step == "lvs"), None),
-        "rings": next((r.errors for r in results if r.step == "rings"), None),
-        "area_um2": area,
-        "area_klayout_um2": area_kl,
-        "netlists": {"schematic": str(nets["sim"]), "lvs": str(nets["lvs"]),
-                     "extracted": str(ext_net)},
-        "gds": str(gds),
-        "sizes": sz.to_json(),
-        "figures": figures,
-        "crosscheck": {view: res["detail"]["crosscheck"] for view, res in
-                       (("schematic", sch), ("extracted", ext))},
-        "bench_detail": {"schematic": sch["detail"], "extracted": ext["detail"]},
-        "signoff": [r.to_json() for r in results],
-        "spec": spec_rows,
-        "tool_versions": tool_versions(),
-        "wall_s": round(time.monotonic() - t0, 1),
-    }
-    summary["passed"] = flow_passed(summary, results)
-    (run_dir / "summary.json").write_text(json.dumps(summary, indent=2, sort_keys=True) + "\n")
-    progress(f"{kit.name}/{block}: done in {summary['wall_s']} s, "
-             f"{'PASS' if summary['passed'] else 'FAIL'}")
-    return summary
+    progress(f"{kit.name}: extraction ({rc} RC)")
+    return extract(kit, gds, top, run_dir, rc=rc)
+
+
+# ------------------------------------------------------------------ cross-checks
 
 
 def mc_vs_prediction(sz: CpCoreSizes, typical: dict[str, float]) -> list[str]:
@@ -175,8 +137,215 @@ def mc_vs_prediction(sz: CpCoreSizes, typical: dict[str, float]) -> list[str]:
     return []
 
 
-def flow_passed(summary: dict[str, Any], results: list[SignoffResult]) -> bool:
-    """True when every sign-off gate passed and every charge cross-check agreed."""
-    gates_ok = all(r.passed for r in results)
-    xcheck_ok = all(not v for view in summary["crosscheck"].values() for v in view.values())
-    return gates_ok and xcheck_ok
+def area_crosscheck(boundary_um2: float, klayout_um2: float) -> list[str]:
+    """The boundary-layer area against KLayout's bounding box of the cell, within
+    AREA_CROSSCHECK_REL of KLayout's figure ([] when they agree)."""
+    if not klayout_um2 > 0 or abs(boundary_um2 - klayout_um2) > AREA_CROSSCHECK_REL * klayout_um2:
+        return [f"boundary area {boundary_um2:.3f} um2 vs KLayout bounding box {klayout_um2:.3f} um2"]
+    return []
+
+
+# ------------------------------------------------------------------ the run
+
+
+def resolve_inputs(kit: Kit, block: str, i_ua: float, window_v: float | None,
+                   l_nm: int | None) -> Inputs:
+    """Checked inputs (the kit's window when none is given); SizingError or NoBlockError on bad ones."""
+    from glasp.sizing.cp_core import check_inputs
+
+    block_module(block)
+    window_v = kit.window_v if window_v is None else float(window_v)
+    check_inputs(kit, i_ua, window_v, l_nm)
+    return Inputs(kit.name, block, float(i_ua), window_v, l_nm)
+
+
+def run_folders(target: Path) -> tuple[Path, Path]:
+    """(fresh folder the run is built in, folder a failed run is left in), beside `target`."""
+    return target.with_name(target.name + ".new"), target.with_name(target.name + ".failed")
+
+
+def _scalars(d: dict[str, Any]) -> dict[str, Any]:
+    """A bench result without its sweeps (lists): scalars and small records (the figures at the
+    window points, the section probe) stay."""
+    return {k: v for k, v in d.items() if not isinstance(v, (list, tuple))}
+
+
+def relative(obj: Any, root: Path) -> Any:
+    """`obj` with every string that is a path under `root` made relative to it."""
+    prefix = str(root) + os.sep
+    if isinstance(obj, str):
+        return obj[len(prefix):] if obj.startswith(prefix) else ("." if obj == str(root) else obj)
+    if isinstance(obj, dict):
+        return {k: relative(v, root) for k, v in obj.items()}
+    if isinstance(obj, (list, tuple)):
+        return [relative(v, root) for v in obj]
+    return obj
+
+
+def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], run_dir: Path, gds: Path,
+               circ: Circuit, sim_net: Path) -> tuple[list[Job], Any]:
+    """The first jobs of a run, and the follow-up rule that adds the extracted benches."""
+    top = inp.block
+    plan = bench_plan(spec)
+    corner_rc = {c: str(v["rc"]) for c, v in spec["corners"].items()}
+
+    def benches(view: str, netlist: Path, corners: set[str] | None = None) -> list[Job]:
+        out = []
+        for (v, bench), cs in plan.items():
+            for corner in cs:
+                if v == view and (corners is None or corner in corners):
+                    out.append(Job(("bench", view, bench, corner), bench_job,
+                                   (kit, bench, netlist, corner, run_dir / f"sim_{view}" / bench /
+                                    corner, inp.i_ua, inp.window_v)))
+        return out
+
+    rcs = sorted({corner_rc[c] for (v, _), cs in plan.items() if v == "extracted" for c in cs})
+    # longest first: the extractions (their benches follow), then sign-off, then the benches
+    jobs = [Job(("extract", rc), extract_job, (kit, gds, top, run_dir / "extract" / rc, rc))
+            for rc in rcs]
+    jobs += [Job(("drc",), drc_job, (kit, gds, top, run_dir / "drc")),
+             Job(("lvs",), lvs_job, (kit, gds, top, circ, run_dir / "lvs")),
+             Job(("rings",), rings_job, (kit, gds, top))]
+    jobs += benches("schematic", sim_net)
+
+    def follow(key: Hashable, result: Any) -> list[Job]:
+        if isinstance(key, tuple) and key[0] == "extract":
+            return benches("extracted", result, {c for c, r in corner_rc.items() if r == key[1]})
+        return []
+
+    return jobs, follow
+
+
+def _assemble(kit: Kit, inp: Inputs, spec: dict[str, Any], res: dict[Hashable, Any],
+              sz: CpCoreSizes) -> dict[str, Any]:
+    """Figures, bench detail and charge cross-checks from the job results, in spec order."""
+    from glasp.benches.charge import crosscheck
+
+    plan = bench_plan(spec)
+    figures: dict[str, dict[str, dict[str, float]]] = {v: {} for v in VIEWS}
+    detail: dict[str, dict[str, dict[str, Any]]] = {v: {} for v in VIEWS}
+    xcheck: dict[str, dict[str, list[str]]] = {v: {} for v in VIEWS}
+    for (view, bench), corners in plan.items():
+        for corner in corners:
+            r = res[("bench", view, bench, corner)]
+            detail[view].setdefault(bench, {})[corner] = _scalars(r)
+            for key, row in spec["rows"].items():
+                if row.get("bench") == bench and corner in row["corners"] and \
+                        view in row.get("views", VIEWS) and not row.get("pending"):
+                    figures[view].setdefault(corner, {})[key] = r[key]
+            if bench == "charge":
+                xcheck[view][corner] = crosscheck(res[("bench", view, "dc", corner)], r)
+    order = list(spec["corners"])
+    figures = {v: dict(sorted(f.items(), key=lambda kv: order.index(kv[0])))
+               for v, f in figures.items()}
+    mc_seeds = {c: d["seed"] for c, d in detail["schematic"].get("mc", {}).items()}
+    if len(set(mc_seeds.values())) != len(mc_seeds):
+        raise FlowError(f"Monte Carlo seeds are not distinct between corners: {mc_seeds}")
+    return {"figures": figures, "bench_detail": detail,
+            "crosscheck": {"charge": xcheck,
+                           "mc_vs_pelgrom": mc_vs_prediction(sz, figures["schematic"].get("typical", {}))},
+            "mc_seeds": mc_seeds}
+
+
+def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
+           prints: dict[str, str]) -> dict[str, Any]:
+    """Every step of the run inside `run_dir`; returns the summary (paths relative to run_dir).
+    `prints` are the spec and code fingerprints taken when the run started."""
+    from glasp.runner import tool_versions
+    from glasp.signoff.area import area_um2
+    from glasp.signoff.extract import pex_settings
+    from glasp.sizing.cp_core import size, write_sizing
+    from glasp.spec import check, load_spec
+
+    spec = load_spec()
+    mod = block_module(inp.block)
+    progress(f"{kit.name}/{inp.block}: sizing at {inp.i_ua:g} uA, window {inp.window_v:g} V")
+    sz, report = size(kit, inp.i_ua, inp.window_v, inp.l_nm, run_dir=run_dir / "sizing")
+    write_sizing(run_dir, sz, report)
+    circ = mod.schematic(kit, sz)
+    sim_net = run_dir / f"{circ.name}.spice"
+    sim_net.write_text(subckt(kit, circ, "sim"))
+    lvs_net = run_dir / f"{circ.name}_lvs.{kit.data['signoff']['lvs'].get('netlist_ext', 'spice')}"
+    lvs_net.write_text(subckt(kit, circ, "lvs"))
+    gds = mod.write_gds(kit, sz, run_dir / f"{inp.block}.gds")
+    todo, follow = _plan_jobs(kit, inp, spec, run_dir, gds, circ, sim_net)
+    res = run_jobs(todo, jobs, follow)
+    results: list[SignoffResult] = [*res[("drc",)], res[("lvs",)], res[("rings",)]]
+    area, area_kl = area_um2(kit, gds, inp.block)
+    out = _assemble(kit, inp, spec, res, sz)
+    out["crosscheck"]["area"] = area_crosscheck(area, area_kl)
+    rows = check(out["figures"], kit, spec, area_um2=area)
+    unmet = sorted({r["key"] for r in rows if r["binding"] and r["status"] != "pass"},
+                   key=list(spec["rows"]).index)
+    xc = out["crosscheck"]
+    xc_ok = not (any(m for v in xc["charge"].values() for m in v.values())
+                 or xc["mc_vs_pelgrom"] or xc["area"])
+    extracted = {k[1]: p for k, p in res.items() if k[0] == "extract"}
+    summary = {
+        "kit": kit.name, "block": inp.block, "inputs": inp.to_json(),
+        "fingerprints": prints,
+        "drc": {f"{r.tool}:{Path(r.deck).name}": r.errors for r in results if r.step == "drc"},
+        "lvs": next({"tool": r.tool, "verdict": "match" if r.passed else "mismatch",
+                     "errors": r.errors} for r in results if r.step == "lvs"),
+        "rings": next(r.errors for r in results if r.step == "rings"),
+        "area_um2": area, "area_klayout_um2": area_kl,
+        "netlists": {"schematic": str(sim_net), "lvs": str(lvs_net),
+                     "extracted": {rc: str(p) for rc, p in extracted.items()}},
+        "extraction": {"corner_rc": {c: str(v["rc"]) for c, v in spec["corners"].items()},
+                       "settings": {rc: pex_settings(p) for rc, p in extracted.items()}},
+        "gds": str(gds), "sizes": sz.to_json(), **out,
+        "signoff": [r.to_json() for r in results],
+        "spec": rows, "spec_unmet": unmet,
+        "signoff_passed": all(r.passed for r in results) and xc_ok,
+        "tool_versions": tool_versions(),
+    }
+    return relative(summary, run_dir)
+
+
+def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 100.0,
+             window_v: float | None = None, l_nm: int | None = None,
+             jobs: int | None = None) -> dict[str, Any]:
+    """Run the whole flow for one kit and block; return the summary (also in summary.json).
+
+    `i_ua` (uA) and `window_v` (V from each rail; default the kit's) reach the sizing and every
+    bench; `l_nm` forces the mirror L (nm). Bad inputs raise before anything is written. The
+    run is built beside the target and moved into place when it is complete and its sign-off
+    passed; otherwise it stays in `<target>.failed` (FlowError for an error; a run whose
+    sign-off failed returns its summary with signoff_passed False).
+    """
+    t0 = time.monotonic()
+    kit = load_kit(kit_name)
+    target = (out or Path("runs") / kit.name / block).resolve()
+    if target.exists() and not target.is_dir():
+        raise FlowError(f"--out {target} is an existing file, not a run folder")
+    inp = resolve_inputs(kit, block, i_ua, window_v, l_nm)
+    jobs = jobs or default_jobs()
+    fresh, failed = run_folders(target)
+    for stale in (fresh, failed):
+        if stale.exists():
+            shutil.rmtree(stale)
+    fresh.mkdir(parents=True)
+    try:
+        summary = _build(kit, inp, fresh, jobs, fingerprints())
+    except Exception as exc:
+        fresh.rename(failed)
+        raise FlowError(f"{kit.name}/{block} failed: {exc}".splitlines()[0] +
+                        f"; this run is in {failed}; the last good run in {target} is untouched") from exc
+    (fresh / "summary.json").write_text(json.dumps(summary, indent=2, sort_keys=True) + "\n")
+    wall = round(time.monotonic() - t0, 1)
+    (fresh / "timing.json").write_text(json.dumps({"wall_s": wall, "jobs": jobs}) + "\n")
+    if summary["signoff_passed"]:
+        old = target.with_name(target.name + ".old")
+        if target.exists():
+            target.rename(old)
+        fresh.rename(target)
+        shutil.rmtree(old, ignore_errors=True)
+        where = target
+    else:
+        fresh.rename(failed)
+        where = failed
+    n = len(summary["spec_unmet"])
+    progress(f"{kit.name}/{block}: done in {wall} s with {jobs} workers, in {where}")
+    print(f"{kit.name}/{block}: sign-off {'PASS' if summary['signoff_passed'] else 'FAIL'}; "
+          f"spec: {n} binding row{'s' if n != 1 else ''} unmet (see glasp check)", flush=True)
+    return summary

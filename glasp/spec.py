@@ -6,13 +6,17 @@ A row with side `max` passes when value <= limit, a row with side `min` when val
 """
 from __future__ import annotations
 
+import hashlib
+import json
 import math
 from pathlib import Path
 from typing import Any, Callable
 
 import yaml
 
-SPEC_PATH = Path(__file__).resolve().parent.parent / "spec" / "spec.yaml"
+PACKAGE_DIR = Path(__file__).resolve().parent
+SPEC_PATH = PACKAGE_DIR.parent / "spec" / "spec.yaml"
+SOURCE_SUFFIXES = (".py", ".yaml", ".json")
 VIEWS = ("schematic", "extracted")
 SIDES = ("max", "min")
 ROW_FIELDS = ("limit", "side", "unit", "measured", "corners", "binding", "brief")
@@ -21,6 +25,27 @@ NOT_MEASURED = "not measured"
 
 class SpecError(ValueError):
     """The spec file is malformed."""
+
+
+class RunsError(ValueError):
+    """A runs folder that is missing, or a summary.json that cannot be read as one."""
+
+
+def _digest(files: list[Path], root: Path) -> str:
+    """SHA-256 over each file's path relative to `root` and its bytes, in sorted order."""
+    h = hashlib.sha256()
+    for f in sorted(files, key=lambda p: p.relative_to(root).as_posix()):
+        h.update(f.relative_to(root).as_posix().encode() + b"\0" + f.read_bytes() + b"\0")
+    return h.hexdigest()
+
+
+def fingerprints(spec_path: Path | None = None) -> dict[str, str]:
+    """{"spec": digest of the spec file, "code": digest of the package's sources (.py, .yaml,
+    .json)}: a summary written under other ones is from another spec or another code."""
+    spec_path = spec_path or SPEC_PATH
+    code = [p for p in PACKAGE_DIR.rglob("*") if p.suffix in SOURCE_SUFFIXES and p.is_file()
+            and "__pycache__" not in p.parts]
+    return {"spec": _digest([spec_path], spec_path.parent), "code": _digest(code, PACKAGE_DIR)}
 
 
 def load_spec(path: Path | None = None) -> dict[str, Any]:
@@ -137,13 +162,56 @@ def format_unmet(items: list[dict[str, str]]) -> str:
     return "\n".join(["unmet binding rows:"] + [f"  {u['key']}: {u['reason']}" for u in items])
 
 
+def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
+              blocks: tuple[str, ...] | None = None) -> tuple[list[dict[str, Any]], list[dict[str, str]]]:
+    """The current summaries under `runs`/KIT/BLOCK/summary.json, and one unmet entry for each
+    kit and block (default: every known kit and block) that has no current summary: missing,
+    written under another spec or code (fingerprints), or whose sign-off failed.
+
+    Raises RunsError for a missing folder or a summary that is not a readable glasp summary.
+    """
+    from glasp.cells import BLOCKS
+    from glasp.kits import known_kits
+
+    runs = Path(runs)
+    if not runs.is_dir():
+        raise RunsError(f"runs folder {runs} does not exist (run `make flow` first)")
+    now = fingerprints()
+    summaries, not_run = [], []
+    for block in blocks or BLOCKS:
+        for kit in kits or tuple(known_kits()):
+            path = runs / kit / block / "summary.json"
+            key = f"{block}/{kit}"
+            if not path.is_file():
+                not_run.append({"key": key, "reason": f"not run: no {path}"})
+                continue
+            try:
+                s = json.loads(path.read_text())
+            except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
+                raise RunsError(f"{path}: corrupt summary ({exc})") from exc
+            if not isinstance(s, dict) or s.get("kit") != kit or s.get("block") != block \
+                    or not isinstance(s.get("figures"), dict):
+                raise RunsError(f"{path}: not a glasp summary of {key}")
+            old = [k for k in ("spec", "code") if (s.get("fingerprints") or {}).get(k) != now[k]]
+            if old:
+                not_run.append({"key": key, "reason": f"not run at this {' and '.join(old)}: "
+                                f"{path} is from another {' and '.join(old)}"})
+                continue
+            summaries.append(s)
+            if not s.get("signoff_passed"):
+                not_run.append({"key": key, "reason": f"sign-off failed ({path})"})
+    return summaries, not_run
+
+
 def print_report(spec: dict[str, Any], summaries: list[dict[str, Any]],
+                 not_run: list[dict[str, str]] | None = None,
                  out: Callable[[str], None] = print) -> list[dict[str, Any]]:
-    """Print the table of every flow summary (keys kit, figures, area_um2) and the unmet list."""
+    """Print the table of every flow summary (keys kit, figures, area_um2) and the ONE unmet
+    list: the binding rows not met, then each kit and block with no current summary."""
     rows = []
     for s in summaries:
         rows += check(s.get("figures") or {}, s["kit"], spec, s.get("area_um2"))
     out(format_table(rows))
     out("")
-    out(format_unmet(unmet(rows, spec)))
+    out(format_unmet(unmet(rows, spec) + list(not_run or [])))
     return rows

@@ -5,6 +5,9 @@
 #   measured (how the figure is obtained), corners (where it must hold; the area row is a
 #   layout figure, one value a kit), binding (true: part of the unmet list),
 #   brief (the brief's own figure; equal to the limit for now),
+#   bench (the glasp.benches bench whose result carries the figure under the row's key: dc, mc;
+#   the flow runs each bench at the corners and views its rows name, and the charge
+#   cross-check wherever the DC bench runs),
 #   pending (set while no bench measures the row yet; the reason printed in the unmet list).
 # The same rows hold for the `schematic` and the `extracted` netlist alike, unless a row names
 # its `views`.
@@ -25,6 +28,7 @@ corners:
 
 rows:
   mismatch_pct:
+    bench: dc
     limit: 1.0
     side: max
     unit: "%"
@@ -37,16 +41,19 @@ rows:
     brief: 1.0
 
   deviation_pct:
+    bench: dc
     limit: 5.0
     side: max
     unit: "%"
     measured: >-
-      DC bench, same sweeps: max over the window and over both currents of |I - 100 uA| / 100 uA.
+      DC bench, same sweeps: max over the window and over both currents of |I - IREF| / IREF
+      (IREF the run's pump current, 100 uA by default).
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: true
     brief: 5.0
 
   inl_ps:
+    bench: pfd
     limit: 50.0
     side: max
     unit: ps
@@ -59,6 +66,7 @@ rows:
     pending: "not measured yet: needs the PFD"
 
   monotonic_skew_ps:
+    bench: pfd
     limit: 10.0
     side: max
     unit: ps
@@ -71,6 +79,7 @@ rows:
     pending: "not measured yet: needs the PFD"
 
   mc_3sigma_pct:
+    bench: mc
     limit: 2.0
     side: max
     unit: "%"
@@ -85,6 +94,7 @@ rows:
     brief: 2.0
 
   mc_worst_3sigma_pct:
+    bench: mc
     limit: 2.0
     side: max
     unit: "%"

@@ -1,22 +1,86 @@
-"""DRC of cp_core with the real tools on every deck of each kit: the good layout is clean,
-the planted metal-spacing fault is caught, a missing tool is an error (never a pass)."""
+"""DRC of cp_core with the real tools on every deck of each kit.
+
+A verdict is a pass only when the report proves the tool ran on the named top cell: the good
+layout is clean with that proof, the planted metal-spacing fault is caught, and a misspelled
+top cell, a broken GDS (cut, empty, text), a misspelled deck group or table, or a Magic style
+that does not exist each FAIL with a cause (never 0 errors). A missing tool raises.
+"""
 from __future__ import annotations
 
+import copy
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from glasp.cells import cp_core
-from glasp.kits import load_kit
+from glasp.faults import fault_gds
+from glasp.kits import Kit, load_kit
 from glasp.runner import ToolMissing
-from glasp.signoff.drc import lyrdb_counts, magic_counts, run_drc
+from glasp.signoff.drc import run_drc
 
+from conftest import atomic
 from examples import example_sizes as sizes
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "drc"
 KITS = ["sky130", "sg13g2"]
+MAGIC_KITS = ["sky130"]          # kits whose signoff.drc lists a Magic deck (asserted below)
+TOP = cp_core.NAME
+BAD_TOP = TOP[:-2] + TOP[-1] + TOP[-2]   # the top cell name misspelled (last letters swapped)
+BROKEN = ["cut200", "empty", "text"]
 
 
+def _atomic_write(path: Path, data: bytes) -> Path:
+    return atomic(path, lambda p: p.write_bytes(data))
+
+
+def write_layouts(kit: Kit) -> dict[str, Path]:
+    """The good and metal-spacing layouts, and broken copies of the good one, each as
+    `<tag>/cp_core.gds`: `cut200` (first 200 bytes), `cut_quarter` (first quarter: Magic
+    reads part of the paint from it), `empty` (0 bytes), `text` (plain text)."""
+    base = RUNS / kit.name / "layouts"
+    out = {}
+    for tag, fault in (("good", None), ("metal_spacing", "metal_spacing")):
+        out[tag] = fault_gds(kit, sizes(kit), base / tag / f"{TOP}.gds", fault=fault)
+    good = out["good"].read_bytes()
+    assert len(good) > 200
+    out["cut200"] = _atomic_write(base / "cut200" / f"{TOP}.gds", good[:200])
+    out["cut_quarter"] = _atomic_write(base / "cut_quarter" / f"{TOP}.gds", good[:len(good) // 4])
+    out["empty"] = _atomic_write(base / "empty" / f"{TOP}.gds", b"")
+    out["text"] = _atomic_write(base / "text" / f"{TOP}.gds", b"this is a text file, not GDSII\n")
+    return out
+
+
+def kit_with_drc(kit: Kit, entries: list[dict]) -> Kit:
+    """A copy of `kit` whose signoff.drc lists `entries` (the rest of the data deep-copied)."""
+    data = copy.deepcopy(kit.data)
+    data["signoff"]["drc"] = copy.deepcopy(entries)
+    return replace(kit, data=data)
+
+
+def magic_only(kit: Kit) -> Kit:
+    """A copy of `kit` with the Magic DRC deck alone."""
+    entries = [e for e in kit.data["signoff"]["drc"] if e["tool"] == "magic"]
+    assert len(entries) == 1, f"{kit.name} lists no Magic DRC deck"
+    return kit_with_drc(kit, entries)
+
+
+def misspelled_selection(kit: Kit) -> Kit:
+    """A copy of `kit` with its KLayout decks only, each told to run a rule set that does not
+    exist: every group renamed `<group>_typo`, or for a runner script `--table=main_typo`."""
+    entries = []
+    for e in kit.data["signoff"]["drc"]:
+        if e["tool"] != "klayout":
+            continue
+        e = copy.deepcopy(e)
+        if e.get("groups"):
+            e["groups"] = [f"{g}_typo" for g in e["groups"]]
+        else:
+            assert str(e["deck"]).endswith(".py"), e
+            e["options"] = list(e.get("options", [])) + ["--table=main_typo"]
+        entries.append(e)
+    assert entries
+    return kit_with_drc(kit, entries)
 
 
 @pytest.fixture(scope="module", params=KITS)
@@ -24,51 +88,171 @@ def kit(request):
     return load_kit(request.param)
 
 
-def drc(kit, tag: str, **kw):
-    out = RUNS / kit.name / tag
-    gds = cp_core.write_gds(kit, sizes(kit), out / f"{cp_core.NAME}.gds", **kw)
-    return run_drc(kit, gds, cp_core.NAME, out / "drc")
+@pytest.fixture(scope="module")
+def gds(kit):
+    return write_layouts(kit)
 
 
-def test_good_layout_is_clean_on_every_deck(kit):
-    res = drc(kit, "good")
+def check_failed(res, what: str, needle: str = "") -> None:
+    """Every result failed with errors >= 1 and a cause (containing `needle`)."""
+    assert res, what
+    for r in res:
+        assert not r.passed and r.errors >= 1, (what, r.tool, r.deck, r.errors, r.cause)
+        assert r.cause.strip(), (what, r.tool, r.deck)
+        assert needle in r.cause, (what, r.tool, r.deck, r.cause)
+
+
+def test_misspelled_top_cell_fails_on_every_deck(kit, gds):
+    res = run_drc(kit, gds["good"], BAD_TOP, RUNS / kit.name / "bad_top")
     assert len(res) == len(kit.data["signoff"]["drc"])
+    check_failed(res, "misspelled top", needle=BAD_TOP)
+
+
+@pytest.mark.parametrize("broken", BROKEN)
+def test_broken_gds_fails_on_every_deck(kit, gds, broken):
+    res = run_drc(kit, gds[broken], TOP, RUNS / kit.name / broken)
+    assert len(res) == len(kit.data["signoff"]["drc"])
+    check_failed(res, broken)
+
+
+def test_misspelled_rule_selection_runs_no_rule(kit, gds):
+    """A deck group (or runner table) misspelled in the kit data: no rule runs, so the
+    metal-spacing fault must not come out as 0 errors."""
+    typo = misspelled_selection(kit)
+    res = run_drc(typo, gds["metal_spacing"], TOP, RUNS / kit.name / "selection_typo")
+    assert len(res) == len(typo.data["signoff"]["drc"])
+    check_failed(res, "misspelled selection", needle="0 rule categories")
     for r in res:
-        assert Path(r.report).is_file()
-        assert r.errors == 0 and r.passed, (r.tool, r.deck, r.details)
+        assert r.proof["rules_run"] == 0 and r.proof["top_cell"] == TOP, r.proof
 
 
-def test_metal_spacing_fault_is_caught(kit):
-    res = drc(kit, "metal_spacing", fault="metal_spacing")
-    bus = kit.data["layout"]["bus"]
-    space = kit.rules[f"{bus}_space"].rule_id
-    klayout = [r for r in res if r.tool == "klayout"][0]
-    assert not klayout.passed and klayout.errors >= 1
-    assert any(space in rule for rule in klayout.details["rules"]), klayout.details
-    for r in res:
-        assert r.errors >= 1 and not r.passed, (r.tool, r.details)
+@pytest.fixture(scope="module", params=MAGIC_KITS)
+def magic_kit(request):
+    kit = load_kit(request.param)
+    return kit, magic_only(kit), write_layouts(kit)
 
 
-def test_missing_tool_is_an_error(kit, tmp_path, monkeypatch):
-    gds = cp_core.write_gds(kit, sizes(kit), tmp_path / "c.gds")
+@pytest.mark.parametrize("case", ["bad_top", "cut_quarter"] + BROKEN)
+def test_magic_alone_fails_on_bad_input(magic_kit, case):
+    kit, mkit, gds = magic_kit
+    top = BAD_TOP if case == "bad_top" else TOP
+    res = run_drc(mkit, gds["good" if case == "bad_top" else case], top,
+                  RUNS / kit.name / f"magic_{case}")
+    assert [r.tool for r in res] == ["magic"]
+    check_failed(res, f"magic {case}", needle=BAD_TOP if case == "bad_top" else "")
+
+
+def test_magic_unknown_style_fails(magic_kit):
+    kit, mkit, gds = magic_kit
+    entry = dict(mkit.data["signoff"]["drc"][0], style="drc(nosuchstyle)")
+    res = run_drc(kit_with_drc(kit, [entry]), gds["good"], TOP, RUNS / kit.name / "magic_style")
+    check_failed(res, "magic style", needle="drc(nosuchstyle)")
+
+
+def test_missing_tool_is_an_error(kit, gds, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "empty" / "python3"))
     with pytest.raises(ToolMissing):
-        run_drc(kit, gds, cp_core.NAME, tmp_path / "drc")
+        run_drc(kit, gds["good"], TOP, tmp_path / "drc")
 
 
-def test_report_parsers(tmp_path):
-    """Counts come from the reports: items in a .lyrdb, boxes in the Magic listing."""
-    rdb = tmp_path / "r.lyrdb"
-    rdb.write_text("<report-database><categories/><items>"
-                   "<item><category>'m2.2'</category></item><item><category>'m2.2'</category></item>"
-                   "<item><category>'via.2'</category></item></items></report-database>")
-    assert lyrdb_counts(rdb) == {"m2.2": 2, "via.2": 1}
-    lst = tmp_path / "m.txt"
-    lst.write_text("3\tMetal2 spacing < 0.14um (met2.2)\nTOTAL\t3\n")
-    assert magic_counts(lst) == {"Metal2 spacing < 0.14um (met2.2)": 3}
-    lst.write_text("3\tMetal2 spacing < 0.14um (met2.2)\n")
-    with pytest.raises(RuntimeError):
-        magic_counts(lst)
-    with pytest.raises(RuntimeError):
-        lyrdb_counts(tmp_path / "missing.lyrdb")
+LYRDB = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <top-cell>{top}</top-cell>
+ <categories>{cats}</categories>
+ <cells><cell><name>{top}</name></cell></cells>
+ <items>{items}</items>
+</report-database>
+"""
+
+
+def lyrdb(path: Path, cats: list[str], items: list[str], top: str = TOP) -> Path:
+    """A small hand-written KLayout report: `cats` categories, one item per entry of `items`."""
+    path.write_text(LYRDB.format(
+        top=top, cats="".join(f"<category><name>{c}</name></category>" for c in cats),
+        items="".join(f"<item><category>'{c}'</category><cell>{top}</cell></item>" for c in items)))
+    return path
+
+
+def test_lyrdb_reader_and_verdict(tmp_path):
+    """Counts and proof come from klayout.rdb; each gate fails just past its limit."""
+    from glasp.signoff.drc import klayout_verdict, read_lyrdb
+
+    log = tmp_path / "klayout.log"
+    log.write_text("DRC section\n"
+                   "ERROR: In /x/deck.drc: 'source': Cell name foo not found in input layout\n")
+    three = lyrdb(tmp_path / "three.lyrdb", ["m2.2", "via.2", "m1.1"], ["m2.2", "m2.2", "via.2"])
+    counts, proof = read_lyrdb(three)
+    assert counts == {"m2.2": 2, "via.2": 1}
+    assert proof == {"top_cell": TOP, "rules_run": 3, "items": 3}
+    r = klayout_verdict("d.drc", three, log, 0, TOP)
+    assert not r.passed and r.errors == 3 and "m2.2" in r.cause
+    # items: 0 passes, 1 fails
+    one_rule = lyrdb(tmp_path / "one_rule.lyrdb", ["m1.1"], [])
+    r = klayout_verdict("d.drc", one_rule, log, 0, TOP)
+    assert r.passed and r.errors == 0 and r.proof["rules_run"] == 1 and r.cause == ""
+    r = klayout_verdict("d.drc", lyrdb(tmp_path / "one.lyrdb", ["m1.1"], ["m1.1"]), log, 0, TOP)
+    assert not r.passed and r.errors == 1
+    # rules run: 1 passes (above), 0 fails
+    r = klayout_verdict("d.drc", lyrdb(tmp_path / "none.lyrdb", [], []), log, 0, TOP)
+    assert not r.passed and r.errors >= 1 and "0 rule categories" in r.cause
+    # top cell: the named one passes (above), another fails
+    other = lyrdb(tmp_path / "other.lyrdb", ["m1.1"], [], top=TOP + "_x")
+    r = klayout_verdict("d.drc", other, log, 0, TOP)
+    assert not r.passed and r.errors >= 1 and TOP + "_x" in r.cause
+    # a clean report from a run that exited non-zero is not a pass
+    r = klayout_verdict("d.drc", one_rule, log, 1, TOP)
+    assert not r.passed and "Cell name foo not found" in r.cause
+    # a missing or unreadable report fails (never raises), with the log's error line
+    r = klayout_verdict("d.drc", tmp_path / "missing.lyrdb", log, 1, TOP)
+    assert not r.passed and r.errors >= 1 and "Cell name foo not found" in r.cause
+    bad = tmp_path / "bad.lyrdb"
+    bad.write_text("<report-database><categories>")
+    r = klayout_verdict("d.drc", bad, log, 0, TOP)
+    assert not r.passed and r.errors >= 1 and "unreadable" in r.cause
+
+
+def test_magic_listing_and_verdict(tmp_path):
+    """The Magic listing gates: cell found, style, rules > 0, boxes > 0, complete TOTAL."""
+    from glasp.signoff.drc import magic_listing, magic_verdict
+
+    gds = tmp_path / "c.gds"
+    lst = tmp_path / "magic_drc.txt"
+    log = tmp_path / "magic.log"
+
+    def verdict(listing: str, rules: int | None = 1):
+        lst.write_text(listing)
+        log.write_text("Reading \"cp_core\".\n" + ("" if rules is None else
+                       f"Total number of rules specifed in tech file: {rules}\n"))
+        return magic_verdict("drc(full)", lst, log, TOP, gds)
+
+    ok = f"CELL\t{TOP}\tfound\nTILES\t1\nSTYLE\tdrc(full)\nTOTAL\t0\n"
+    r = verdict(ok)
+    assert r.passed and r.errors == 0 and r.proof["boxes"] == 1 and r.proof["rules_run"] == 1
+    counts, proof = magic_listing(lst, log)
+    assert not counts and proof["top_cell"] == TOP and proof["total"] == 0
+    lst.write_text(ok)
+    log.write_text('Error while reading cell "cp_core" (byte position 9): Unexpected EOF.\n'
+                   "Total number of rules specifed in tech file: 1\n")
+    r = magic_verdict("drc(full)", lst, log, TOP, gds)
+    assert not r.passed and r.proof["read_errors"] == 1 and "Unexpected EOF" in r.cause
+    r = verdict(ok.replace("TILES\t1", "TILES\t0"))
+    assert not r.passed and r.errors >= 1 and "no paint" in r.cause
+    r = verdict(ok, rules=0)
+    assert not r.passed and r.errors >= 1 and "no rules" in r.cause
+    r = verdict(ok, rules=None)
+    assert not r.passed and r.errors >= 1
+    r = verdict(ok.replace("drc(full)", "drc(fast)"))
+    assert not r.passed and "drc(fast)" in r.cause
+    r = verdict(f"CELL\t{TOP}\tmissing\t(UNNAMED) other\n")
+    assert not r.passed and r.errors >= 1 and TOP in r.cause and "other" in r.cause
+    r = verdict(ok.replace("TOTAL\t0\n", ""))
+    assert not r.passed and r.errors >= 1 and "incomplete" in r.cause
+    r = verdict(ok.replace("TOTAL\t0", "3\tMetal2 spacing < 0.14um (met2.2)\nTOTAL\t3"))
+    assert not r.passed and r.errors == 3 and "met2.2" in r.cause
+    assert r.details["rules"] == {"Metal2 spacing < 0.14um (met2.2)": 3}
+    r = verdict(ok.replace("TOTAL\t0", "3\tMetal2 spacing < 0.14um (met2.2)\nTOTAL\t2"))
+    assert not r.passed and "incomplete" in r.cause
+    lst.unlink()
+    r = magic_verdict("drc(full)", lst, log, TOP, gds)
+    assert not r.passed and r.errors >= 1 and r.cause

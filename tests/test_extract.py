@@ -1,26 +1,38 @@
-"""Parasitic extraction of cp_core with Magic on each kit: pins, units, and an ngspice op that
-agrees with the schematic netlist (capacitance does not move DC). Also checks the same-layer
+"""Parasitic extraction of cp_core with Magic on each kit: pins, units, byte-identical output,
+the RC name -> extract style pairing (read back from Magic), the DC bench on the extracted
+netlist against the schematic (capacitance does not move DC), rerun scripts, and the same-layer
 sidewall coupling Magic writes against the tech file's own coefficient.
 """
 from __future__ import annotations
 
+import copy
+import dataclasses
 import json
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import gdstk
+import numpy as np
 import pytest
 
+from glasp.benches.dc import run_dc
 from glasp.cells import cp_core
-from glasp.circuit import Device, device_line
+from glasp.circuit import Device, device_line, subckt
 from glasp.kits import load_kit
-from glasp.runner import ToolMissing
-from glasp.signoff.extract import compare_op, extract, spice_subckt_pins, spice_value
+from glasp.runner import ToolMissing, tool_versions
+from glasp.signoff.extract import (ExtractionError, extract, pex_settings, rc_settings,
+                                   spice_subckt_pins, spice_value)
+from glasp.spec import load_spec
 
-from test_lvs import sizes
+from examples import example_sizes as sizes
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "extract"
 KITS = ["sky130", "sg13g2"]
+# One xdist worker takes this module: its fixture writes one folder a kit.
+pytestmark = pytest.mark.xdist_group("extract")
 
 
 @pytest.fixture(scope="module", params=KITS)
@@ -36,6 +48,14 @@ def _w_scale(kit) -> float:
     """What `w=` means in the kit's sim netlists: the value written for a 1 um wide device."""
     line = device_line(kit, Device("M0", "nmos", dict(d="d", g="g", s="s", b="b"), 1000, 1000), "sim")
     return spice_value(re.search(r"\bw=(\S+)", line).group(1))
+
+
+def _c_lines(path: Path) -> list[str]:
+    return [ln for ln in path.read_text().splitlines() if ln[:1] in ("C", "c")]
+
+
+def _total_c_f(path: Path) -> float:
+    return sum(spice_value(ln.split()[3]) for ln in _c_lines(path))
 
 
 def test_header_is_top_with_schematic_pin_order(pex):
@@ -72,18 +92,179 @@ def test_capacitance_on_every_pin(pex):
     assert summary["extra_ports"] == []
 
 
+def test_same_gds_extracts_to_the_same_bytes(pex):
+    """Two more extractions of the same GDS in other folders: byte-identical netlists (Magic
+    itself writes the capacitors in another order each run)."""
+    kit, _, net = pex
+    gds = net.parent.parent / f"{cp_core.NAME}.gds"
+    again = [extract(kit, gds, cp_core.NAME, RUNS / kit.name / f"pex_again_{k}") for k in (1, 2)]
+    for other in again:
+        assert other.read_bytes() == net.read_bytes(), other
+    # The capacitors are all there: the same multiset as Magic's own (unsorted) output.
+    raw = net.parent / f"{cp_core.NAME}_pex_raw.spice"
+    key = lambda ln: (tuple(sorted(ln.split()[1:3])), ln.split()[3])  # noqa: E731
+    assert sorted(map(key, _c_lines(net))) == sorted(map(key, _c_lines(raw)))
+
+
+# ------------------------------------------------------------ RC name -> extract style
+
+
+def _tech_extract_styles(kit) -> set[str]:
+    """Extract styles the kit's Magic tech files define (`style NAME variants (a),(b)` inside an
+    `extract` ... `end` block), read from the files, not from Magic or the kit data."""
+    styles: set[str] = set()
+    tech_dir = kit.path(kit.data["extraction"]["magicrc"]).parent
+    for tech in sorted(tech_dir.glob("*.tech")):
+        text = tech.read_text(errors="replace")
+        for block in re.findall(r"^extract\s*$(.*?)^end\s*$", text, re.M | re.S):
+            for name, variants in re.findall(r"^\s*style\s+(\S+)(?:\s+variants\s+(\S+))?", block, re.M):
+                vs = re.findall(r"\(([^)]*)\)", variants) if variants else [None]
+                styles |= {name if v is None else f"{name}({v})" for v in vs}
+    return styles
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_every_spec_corner_rc_maps_to_a_style_of_the_kit(name):
+    kit = load_kit(name)
+    known = _tech_extract_styles(kit)
+    assert "ngspice()" in known, known
+    for corner, c in load_spec()["corners"].items():
+        style = rc_settings(kit, c["rc"])["style"]
+        assert style in known, (corner, c["rc"], style, known)
+    for rc, entry in kit.data["extraction"]["rc"].items():
+        assert entry["style"] in known, (rc, entry)
+
+
+def test_unknown_rc_name_is_an_error_naming_the_known_ones(pex):
+    kit, _, net = pex
+    with pytest.raises(ExtractionError) as err:
+        extract(kit, net.parent.parent / f"{cp_core.NAME}.gds", cp_core.NAME,
+                RUNS / kit.name / "pex_unknown_rc", rc="no_such_rc")
+    assert all(rc in str(err.value) for rc in kit.data["extraction"]["rc"])
+
+
+def _assert_recorded(kit, rc: str, pex_net: Path) -> dict:
+    """The settings Magic reported for `pex_net` are the kit's for RC name `rc`."""
+    got = pex_settings(pex_net)
+    want = kit.data["extraction"]["rc"][rc]["style"]
+    assert got["rc"] == rc
+    assert got["style"] == want and got["style_ext"] == want, got
+    assert got["tech"]["name"] == kit.data["pdk"]
+    assert got["extract_options"]["capacitance"] and got["extract_options"]["coupling"]
+    assert float(got["ext2spice"]["cthresh"]) == 0.0
+    for opt in kit.data["extraction"].get("ext2spice", []):
+        *query, value = opt.split()
+        assert got["ext2spice"][" ".join(query)] == value, (opt, got["ext2spice"])
+    return got
+
+
+def test_recorded_settings_are_the_kits_for_each_spec_rc(pex):
+    """For each RC name the spec pairs with a corner: extract and read back from Magic's log and
+    .ext file what it used; it is the style the kit maps the RC name to."""
+    kit, _, net = pex
+    gds = net.parent.parent / f"{cp_core.NAME}.gds"
+    for rc in sorted({c["rc"] for c in load_spec()["corners"].values()}):
+        _assert_recorded(kit, rc, extract(kit, gds, cp_core.NAME, RUNS / kit.name / f"pex_spec_{rc}", rc=rc))
+    log = (net.parent / "magic_pex.log").read_text()
+    assert re.search(r'^The current style is "ngspice\(\)"\.', log, re.M)
+
+
+def test_other_rc_style_reaches_magic(pex):
+    """A non-nominal RC name is extracted with its own style (Magic reports it) and moves the
+    capacitance the way the style says (hrhc: more C than nominal, lrlc: less)."""
+    kit, _, net = pex
+    gds = net.parent.parent / f"{cp_core.NAME}.gds"
+    totals = {"nominal": _total_c_f(net)}
+    for rc in ("high_rc", "low_rc"):
+        out = extract(kit, gds, cp_core.NAME, RUNS / kit.name / f"pex_{rc}", rc=rc)
+        _assert_recorded(kit, rc, out)
+        totals[rc] = _total_c_f(out)
+    assert totals["high_rc"] > 1.02 * totals["nominal"] > 1.02 * totals["low_rc"], totals
+
+
+def test_style_magic_does_not_know_fails_with_what_magic_reported(pex):
+    """Magic keeps its current style when asked for one it does not know; extract() must fail,
+    quoting the style Magic reported."""
+    kit, _, net = pex
+    data = copy.deepcopy(kit.data)
+    data["extraction"]["rc"]["bogus"] = {"style": "ngspice(nosuch)"}
+    bad_kit = dataclasses.replace(kit, data=data)
+    with pytest.raises(ExtractionError, match=r"Magic reported 'ngspice\(\)'"):
+        extract(bad_kit, net.parent.parent / f"{cp_core.NAME}.gds", cp_core.NAME,
+                RUNS / kit.name / "pex_bogus", rc="bogus")
+
+
+def test_ext2spice_option_magic_refuses_fails_with_what_magic_reported(pex):
+    """The same for an ext2spice option: Magic keeps format ngspice when asked for a format it
+    does not have; extract() fails quoting Magic's answer."""
+    kit, _, net = pex
+    data = copy.deepcopy(kit.data)
+    data["extraction"]["ext2spice"] = [*data["extraction"].get("ext2spice", []), "format nosuch"]
+    with pytest.raises(ExtractionError, match=r"ext2spice format: asked 'nosuch', Magic reported 'ngspice'"):
+        extract(dataclasses.replace(kit, data=data), net.parent.parent / f"{cp_core.NAME}.gds",
+                cp_core.NAME, RUNS / kit.name / "pex_bogus_format")
+
+
+# ------------------------------------------------------------ extracted vs schematic DC
+
+
 def test_extracted_netlist_simulates_like_schematic(pex):
+    """The DC bench (glasp.benches.dc.run_dc) on the schematic and on the extracted netlist."""
     kit, sz, net = pex
-    res = compare_op(kit, cp_core.schematic(kit, sz), net, net.parent / "op", i_ua=sz.i_ua)
-    for state, pair in res.items():
-        s, e = pair["schematic"], pair["extracted"]
-        assert e["v_iref_v"] == pytest.approx(s["v_iref_v"], abs=1e-3), (state, pair)
-        assert e["i_out_ua"] == pytest.approx(s["i_out_ua"], rel=5e-3, abs=0.05), (state, pair)
-        assert e["i_vdd_ua"] == pytest.approx(s["i_vdd_ua"], rel=5e-3), (state, pair)
-    # the three switch states differ, so a swapped pin would show
-    assert res["up"]["extracted"]["i_out_ua"] > 10
-    assert res["down"]["extracted"]["i_out_ua"] < -10
-    assert abs(res["off"]["extracted"]["i_out_ua"]) < 1
+    out = RUNS / kit.name / "dc"
+    out.mkdir(parents=True, exist_ok=True)
+    sch = out / "cp_core_sch.spice"
+    sch.write_text(subckt(kit, cp_core.schematic(kit, sz), "sim"))
+    s = run_dc(kit, sch, "typical", out / "schematic", i_ua=sz.i_ua)
+    e = run_dc(kit, net, "typical", out / "extracted", i_ua=sz.i_ua)
+    assert e["out_v"] == s["out_v"]
+    for k in ("iup_ua", "idn_ua"):
+        se, ee = np.array(s[k]), np.array(e[k])
+        # Each path conducts when switched on (a swapped UPB/DN or OUT pin would leave one off).
+        assert np.all(ee > 0.5 * sz.i_ua), (k, ee.min(), ee.max())
+        # Measured: the two agree within 5e-5 uA (6e-7 relative; junction areas differ a bit).
+        assert np.allclose(ee, se, rtol=1e-4, atol=1e-3), (k, np.max(np.abs(ee - se)))
+    assert e["mismatch_pct"] == pytest.approx(s["mismatch_pct"], abs=0.01)
+
+
+# ------------------------------------------------------------ reruns by hand, Magic version
+
+
+def test_magic_rerun_script_reproduces_the_extraction(pex):
+    """magic_pex.sh beside the script reruns Magic in a bare environment (no PDK, PDK_ROOT) from
+    a copy of the folder at the same depth: the same netlist (capacitor order aside)."""
+    kit, _, net = pex
+    src = net.parent
+    script = src / "magic_pex.sh"
+    assert script.is_file() and os.access(script, os.X_OK)
+    text = script.read_text()
+    assert text.startswith("#!/bin/sh\n") and "exec magic -dnull -noconsole -rcfile" in text
+    assert str(kit.pdk_root) + "/" not in text.split("exec", 1)[1]   # through $PDK_ROOT
+    copy_dir = src.parent / "pex_rerun"
+    shutil.rmtree(copy_dir, ignore_errors=True)
+    shutil.copytree(src, copy_dir)
+    raw = f"{cp_core.NAME}_pex_raw.spice"
+    (copy_dir / raw).unlink()
+    env = {"PATH": os.environ["PATH"], "HOME": os.environ.get("HOME", "/tmp")}
+    proc = subprocess.run([str(copy_dir / "magic_pex.sh")], cwd="/", env=env, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    assert proc.returncode == 0, proc.stdout[-2000:]
+
+    def canon(path: Path) -> list[str]:
+        return sorted(re.sub(r"^C\d+ (\S+) (\S+)", lambda m: "C " + " ".join(sorted(m.groups())), ln)
+                      for ln in path.read_text().splitlines())
+
+    assert canon(copy_dir / raw) == canon(src / raw)
+
+
+def test_magic_version_is_the_one_that_ran(pex):
+    """Second method: Magic's log names the same version as tool_versions()."""
+    _, _, net = pex
+    m = re.search(r"Magic (\d+\.\d+) revision (\d+)", (net.parent / "magic_pex.log").read_text())
+    assert m and tool_versions()["magic"] == f"Magic {m.group(1)}.{m.group(2)}"
+
+
+# ------------------------------------------------------------ sidewall, missing tool
 
 
 def _tech_sidewall(kit, plane: str = "metal2") -> tuple[float, float]:
@@ -126,9 +307,10 @@ def test_sidewall_coupling_matches_tech_file(name):
     assert coupling[0] / expect_f == pytest.approx(1.0, abs=0.02), (coupling, expect_f)
 
 
-def test_missing_magic_raises(monkeypatch, tmp_path):
+def test_missing_magic_raises(monkeypatch):
     kit = load_kit("sky130")
-    gds = cp_core.write_gds(kit, sizes(kit), tmp_path / "cp_core.gds")
+    out = RUNS / "missing_magic"
+    gds = cp_core.write_gds(kit, sizes(kit), out / "cp_core.gds")
     monkeypatch.setenv("PATH", "")
     with pytest.raises(ToolMissing):
-        extract(kit, gds, cp_core.NAME, tmp_path / "pex")
+        extract(kit, gds, cp_core.NAME, out / "pex")

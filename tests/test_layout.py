@@ -1,24 +1,29 @@
 """cp_core layout generator on both kits: determinism, pins, outline and area, rule data,
-size handling and faults (geometry only; DRC and the ring check run in their own tests)."""
+size handling, and the planted faults of glasp.faults as post-edits of the good layout
+(geometry only; DRC and LVS run in their own tests)."""
 from __future__ import annotations
 
+import inspect
 from pathlib import Path
 
 import gdstk
 import pytest
 
 from glasp.cells import cp_core
+from glasp.devices import place
 from glasp.devices.mos import mos
+from glasp.faults import fault_gds
 from glasp.kits import load_kit
 from glasp.signoff.area import area_um2, boundary_um, klayout_bbox_um
 from glasp.signoff.rings import check_rings
 from glasp.sizing.types import MosSize
+from glasp.spec import load_spec
 
 from examples import example_sizes as sizes
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "layout"
 KITS = ["sky130", "sg13g2"]
-AREA_MAX_UM2 = 5000.0
+AREA_MAX_UM2 = load_spec()["rows"]["area_um2"]["limit"]   # from spec/spec.yaml
 
 
 
@@ -26,6 +31,8 @@ AREA_MAX_UM2 = 5000.0
 @pytest.fixture(scope="module", params=KITS)
 def kit(request):
     return load_kit(request.param)
+
+
 
 
 @pytest.fixture(scope="module")
@@ -100,19 +107,78 @@ def test_rules_have_ids_and_grid(kit):
             assert r.nm % kit.grid_nm == 0, key
 
 
+def test_production_layout_has_no_fault_hooks():
+    """Faults live in glasp.faults only: the cell and the placer take no fault or width override."""
+    assert list(inspect.signature(cp_core.write_gds).parameters) == ["kit", "sz", "path"]
+    assert list(inspect.signature(cp_core.layout).parameters) == ["kit", "sz"]
+    assert list(inspect.signature(place.build).parameters) == ["kit", "circ", "rows"]
+
+
+def test_fault_gds_without_fault_is_the_good_layout(kit, gds, tmp_path):
+    assert fault_gds(kit, sizes(kit), tmp_path / "g.gds").read_bytes() == gds.read_bytes()
+
+
 def test_unknown_fault_raises(kit, tmp_path):
     with pytest.raises(ValueError):
-        cp_core.layout(kit, sizes(kit), fault="bogus")
+        fault_gds(kit, sizes(kit), tmp_path / "x.gds", fault="bogus")
+
+
+def _shapes(path: Path) -> dict[tuple[int, int], list[tuple]]:
+    """Flattened top-cell rectangles by (layer, datatype), as sorted bounding boxes in nm."""
+    flat = _cells(path)[cp_core.NAME].copy("flat").flatten()
+    out: dict[tuple[int, int], list[tuple]] = {}
+    for poly in flat.polygons:
+        (x0, y0), (x1, y1) = poly.bounding_box()
+        out.setdefault((poly.layer, poly.datatype), []).append(
+            tuple(round(v * 1000) for v in (x0, y0, x1, y1)))
+    return {k: sorted(v) for k, v in out.items()}
+
+
+def _diff(good: Path, bad: Path) -> tuple[dict, dict]:
+    """Shapes only in `bad` (added) and only in `good` (removed), by layer."""
+    a, b = _shapes(good), _shapes(bad)
+    added = {k: sorted(set(b.get(k, [])) - set(a.get(k, []))) for k in set(a) | set(b)}
+    removed = {k: sorted(set(a.get(k, [])) - set(b.get(k, []))) for k in set(a) | set(b)}
+    return {k: v for k, v in added.items() if v}, {k: v for k, v in removed.items() if v}
+
+
+def test_layout_faults_are_small_post_edits(kit, gds, tmp_path):
+    """Each planted fault changes only what it names: a track widened one grid step past the
+    bus spacing (one rectangle added), a jumper added (no shape removed), drops removed (none
+    added), a ring removed (only tap-ring layers lose shapes)."""
+    sz = sizes(kit)
+    lay = kit.data["layout"]
+    bus = kit.layer(lay["bus"])
+    add, rem = _diff(gds, fault_gds(kit, sz, tmp_path / "s.gds", fault="metal_spacing"))
+    assert not rem and list(add) == [bus] and len(add[bus]) == 1
+    x0, y0, x1, y1 = add[bus][0]
+    assert y1 - y0 == kit.grid_nm   # the gap to the next track loses exactly one grid step
+    add, rem = _diff(gds, fault_gds(kit, sz, tmp_path / "j.gds", fault="upb_vbp_short"))
+    assert add and not rem and kit.layer(lay["riser"]) in add
+    add, rem = _diff(gds, fault_gds(kit, sz, tmp_path / "o.gds", fault="out_open"))
+    assert rem and not add and kit.layer(lay["riser"]) in rem
+    add, rem = _diff(gds, fault_gds(kit, sz, tmp_path / "r.gds", fault="no_ring"))
+    assert rem and not add
+    assert kit.layer(lay["tap"]) in rem and kit.layer(lay["bus"]) not in rem
 
 
 def test_mn1_width_changes_only_the_layout(kit, tmp_path):
     sz = sizes(kit)
     good = check_rings(kit, cp_core.write_gds(kit, sz, tmp_path / "g.gds"), cp_core.NAME)
-    path = cp_core.write_gds(kit, sz, tmp_path / "w.gds", mn1_w_nm=16000)
+    path = fault_gds(kit, sz, tmp_path / "w.gds", mn1_w_nm=16000)
     names = set(_cells(path))
     assert any(n.startswith("nmos_w16000_l2000_nf2") for n in names)
     assert cp_core.schematic(kit, sz).device("MN1").w_nm == 8000
     assert check_rings(kit, path, cp_core.NAME).details["mos"] == good.details["mos"]
+
+
+def test_mn1_width_keeps_the_finger_limit(kit, tmp_path):
+    """A redrawn width past nf * the kit's finger maximum gets more fingers (multiples of nf)."""
+    sz = sizes(kit)
+    wmax = kit.device("nmos")["wfinger_max_nm"]
+    w = 2 * wmax + 2 * kit.grid_nm * sz.n_mirror.nf      # just past 2 fingers of wmax
+    names = set(_cells(fault_gds(kit, sz, tmp_path / "w.gds", mn1_w_nm=w)))
+    assert any(n.startswith(f"nmos_w{w}_l2000_nf4") for n in names), names
 
 
 def test_finger_width_limit(kit):

@@ -3,31 +3,48 @@
 Faults are drawn by the layout generator (layout only, the schematic stays good):
 MN1 width doubled (a property error), OUT opened, UPB shorted to VBP, and MN1 just past /
 just inside the kit's LVS width tolerance.
+
+Bad input must give a failed result with a cause read from the tool, never a traceback and
+never a pass on nothing: a misspelled top cell, a GDS cut to 200 bytes, a cp_core holding only
+metal and the pin labels (no devices), and one pin label renamed. Expected device counts and
+pin names come from the schematic (cp_core.schematic / cp_core.PINS), not from the runner.
 """
 from __future__ import annotations
 
+import re
+from collections import Counter
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from glasp.cells import cp_core
+from glasp.faults import fault_gds
 from glasp.kits import load_kit
 from glasp.runner import ToolMissing
-from glasp.signoff.lvs import lvs_width_tolerance, run_lvs, tolerance_widths_nm
+from glasp.signoff.lvs import run_lvs
 
+from conftest import atomic
 from examples import example_sizes as sizes
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "lvs"
 KITS = ["sky130", "sg13g2"]
+TOP = cp_core.NAME
 
 
+
+
+def layout_gds(kit, tag: str, **kw) -> Path:
+    """cp_core GDS with the fault `kw` (glasp.faults.fault_gds), at runs/test/lvs/<kit>/<tag>."""
+    return fault_gds(kit, sizes(kit), RUNS / kit.name / tag / f"{TOP}.gds", **kw)
+
+
+def lvs_of(kit, gds: Path, tag: str, top: str = TOP):
+    return run_lvs(kit, gds, top, cp_core.schematic(kit, sizes(kit)), RUNS / kit.name / tag / "lvs")
 
 
 def lvs(kit, tag: str, **kw):
-    sz = sizes(kit)
-    out = RUNS / kit.name / tag
-    gds = cp_core.write_gds(kit, sz, out / f"{cp_core.NAME}.gds", **kw)
-    return run_lvs(kit, gds, cp_core.NAME, cp_core.schematic(kit, sz), out / "lvs")
+    return lvs_of(kit, layout_gds(kit, tag, **kw), tag)
 
 
 @pytest.fixture(scope="module", params=KITS)
@@ -35,55 +52,128 @@ def kit(request):
     return load_kit(request.param)
 
 
-def test_good_layout_matches(kit):
-    r = lvs(kit, "good")
-    assert r.passed and r.errors == 0, r.details
+@pytest.fixture(scope="module")
+def good_gds(kit) -> Path:
+    """The good layout, written once per kit and module; the bad-input cases derive from it."""
+    return layout_gds(kit, "good")
+
+
+def _models(kit) -> Counter:
+    """Expected devices per model, counted from the schematic (lower-case model names)."""
+    devs = cp_core.schematic(kit, sizes(kit)).devices
+    return Counter(str(kit.device(d.kind)["model"]).lower() for d in devs)
+
+
+def test_good_layout_matches(kit, good_gds):
+    r = lvs_of(kit, good_gds, "good")
+    assert r.passed and r.errors == 0 and r.cause == "", (r.cause, r.details)
     assert r.step == "lvs" and Path(r.report).is_file()
     d = r.details
     assert d["property_errors"] == 0
     assert not d["pins"]["set_difference"] and not d["pins"]["unmatched"]
     assert sorted(d["pins"]["schematic"]) == sorted(cp_core.PINS)
-    models = {str(kit.device(k)["model"]).lower() for k in ("nmos", "pmos", "mim")}
+    want = _models(kit)
     counts = {k.lower(): v for k, v in d["devices"].items()}
-    assert set(counts) == models
-    assert all(a == b and a > 0 for a, b in counts.values()), counts
+    assert counts == {m: [n, n] for m, n in want.items()}, counts
+    # the proof: the cell on both sides, every schematic device on both sides, the pins by name
+    p = r.proof
+    assert p["proven"] and p["top"] == TOP and all(p["cell_found"].values()), p
+    assert p["devices"]["layout"] == p["devices"]["schematic"] == sum(want.values()), p
+    assert sorted(x.upper() for x in p["pins"]["layout"]) == sorted(cp_core.PINS), p
+    assert sorted(x.upper() for x in p["pins"]["schematic"]) == sorted(cp_core.PINS), p
 
 
 def test_mn1_doubled_width_is_a_property_error(kit):
     w = sizes(kit).n_mirror.w_nm
     r = lvs(kit, "mn1_w_x2", mn1_w_nm=2 * w)
-    assert not r.passed and r.errors >= 1
+    assert not r.passed and r.errors >= 1 and r.cause
     assert r.details["property_errors"] >= 1, r.details
     mism = r.details["property_mismatches"]
     assert any("MN1" in str(m["schematic"]) for m in mism), mism
-    # the connectivity is right: the only fault is the size
+    assert "MN1" in r.cause, r.cause
+    # the connectivity is right: the only fault is the size, and the proof holds
     assert not r.details["pins"]["set_difference"]
+    assert r.proof["proven"], r.proof
 
 
 @pytest.mark.parametrize("fault", ["out_open", "upb_vbp_short"])
 def test_connectivity_faults_fail(kit, fault):
     r = lvs(kit, fault, fault=fault)
-    assert not r.passed and r.errors >= 1, r.details
+    assert not r.passed and r.errors >= 1 and r.cause, r.details
     assert r.details["property_errors"] == 0
     text = str(r.details.get("bad_nets")) + str(r.details["pins"])
     net = "OUT" if fault == "out_open" else "VBP"
     assert net in text, r.details
 
 
-def test_width_tolerance_edges(kit):
-    """Just inside the kit's tolerance matches; one step past it is a property error."""
-    mn = sizes(kit).n_mirror
-    inside, past = tolerance_widths_nm(kit, mn.w_nm, kit.grid_nm * mn.nf)
-    assert past - mn.w_nm > lvs_width_tolerance(kit) * mn.w_nm
-    r_in = lvs(kit, f"mn1_w_{inside}", mn1_w_nm=inside)
-    r_past = lvs(kit, f"mn1_w_{past}", mn1_w_nm=past)
-    assert r_in.passed, r_in.details
-    assert not r_past.passed and r_past.details["property_errors"] >= 1, r_past.details
+# ------------------------------------------------------------------ bad input: fail, with a cause
+
+
+def test_misspelled_top_cell_fails_with_cause(kit, good_gds):
+    r = lvs_of(kit, good_gds, "top_misspelled", top="cp_cor")
+    assert not r.passed and r.errors >= 1
+    assert "cp_cor" in r.cause and "not found" in r.cause.lower(), r.cause
+    assert r.proof["top"] == "cp_cor" and not r.proof["cell_found"]["layout"], r.proof
+
+
+def test_truncated_gds_fails_with_cause(kit, good_gds):
+    cut = atomic(RUNS / kit.name / "truncated" / f"{TOP}.gds",
+                 lambda p: p.write_bytes(good_gds.read_bytes()[:200]))
+    r = lvs_of(kit, cut, "truncated")
+    assert not r.passed and r.errors >= 1
+    assert re.search(r"(?i)\bEOF\b|end-of-file", r.cause), r.cause   # each tool's own words
+    assert not r.proof.get("proven"), r.proof
+
+
+def _metal_only(kit, path: Path) -> None:
+    """cp_core with one met2 rectangle per pin, each with its pin shape and label: no devices."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    cell = ly.create_cell(TOP)
+    pin = kit.data["layout"]["pin"]
+    for i, name in enumerate(cp_core.PINS):
+        box = kdb.Box(0, 3000 * i, 5000, 3000 * i + 1000)
+        for role in ["met2", *(f"met2_{p}" for p in pin["rect"])]:
+            cell.shapes(ly.layer(*kit.layer(role))).insert(box)
+        for p in pin["text"]:
+            cell.shapes(ly.layer(*kit.layer(f"met2_{p}"))).insert(kdb.Text(name, kdb.Trans(box.center())))
+    ly.write(str(path))
+
+
+def test_layout_without_devices_fails_with_cause(kit):
+    gds = atomic(RUNS / kit.name / "no_devices" / f"{TOP}.gds", lambda p: _metal_only(kit, p))
+    r = lvs_of(kit, gds, "no_devices")
+    assert not r.passed and r.errors >= 1
+    assert "no devices" in r.cause.lower(), r.cause
+    assert r.proof["devices"]["layout"] == 0 and not r.proof["proven"], r.proof
+
+
+def _rename_label(src: Path, dst: Path, old: str, new: str) -> None:
+    """Copy of `src` with every text `old` of the top cell renamed to `new` (klayout.db)."""
+    ly = kdb.Layout()
+    ly.read(str(src))
+    top = ly.cell(TOP)
+    for li in ly.layer_indexes():
+        for s in top.shapes(li).each(kdb.Shapes.STexts):
+            if s.text_string == old:
+                s.text_string = new
+    ly.write(str(dst))
+
+
+def test_renamed_pin_label_fails_on_pin_names(kit, good_gds):
+    gds = atomic(RUNS / kit.name / "pin_renamed" / f"{TOP}.gds",
+                 lambda p: _rename_label(good_gds, p, "IREF", "IREFX"))
+    r = lvs_of(kit, gds, "pin_renamed")
+    assert not r.passed and r.errors >= 1
+    assert "pin" in r.cause.lower() and "IREFX" in r.cause, r.cause
+    assert "IREFX" in [p.upper() for p in r.proof["pins"]["layout"]], r.proof
+    # the devices are all there: only the pin name gate can have failed it
+    assert r.proof["devices"]["layout"] == sum(_models(kit).values()), r.proof
 
 
 def test_missing_tool_raises(kit, monkeypatch, tmp_path):
     sz = sizes(kit)
-    gds = cp_core.write_gds(kit, sz, tmp_path / "cp_core.gds")
+    gds = fault_gds(kit, sz, tmp_path / "cp_core.gds")
     monkeypatch.setenv("PATH", "")
     with pytest.raises(ToolMissing):
-        run_lvs(kit, gds, cp_core.NAME, cp_core.schematic(kit, sz), tmp_path / "lvs")
+        run_lvs(kit, gds, TOP, cp_core.schematic(kit, sz), tmp_path / "lvs")

@@ -14,6 +14,7 @@ from glasp.cells import cp_core
 from glasp.devices.geom import Drawing, Rect
 from glasp.devices.mos import mos
 from glasp.devices.tap import ring
+from glasp.faults import fault_gds
 from glasp.kits import load_kit
 from glasp.signoff.rings import check_rings
 
@@ -21,6 +22,8 @@ from examples import example_sizes as sizes
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "rings"
 KITS = ["sky130", "sg13g2"]
+
+
 
 
 
@@ -38,7 +41,7 @@ def test_good_layout_passes(kit):
 
 
 def test_no_ring_fault_fails(kit):
-    gds = cp_core.write_gds(kit, sizes(kit), RUNS / kit.name / "no_ring" / "cp_core.gds", fault="no_ring")
+    gds = fault_gds(kit, sizes(kit), RUNS / kit.name / "no_ring" / "cp_core.gds", fault="no_ring")
     res = check_rings(kit, gds, cp_core.NAME)
     assert not res.passed and res.errors == 1
     assert res.details["unringed"][0]["type"] == "nmos"

@@ -5,25 +5,33 @@ from pathlib import Path
 import pytest
 
 from glasp.kits import load_kit
-from glasp.sizing.cp_core import (MC_TARGET_3SIGMA_PCT, SizingError, load_sizing, sigma_pair,
-                                  size, size_and_write)
+from glasp.spec import load_spec
+from glasp.sizing.cp_core import (MC_DESIGN_FRACTION, SizingError, default_sizes, load_sizing,
+                                  sigma_pair, size, size_and_write)
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "sizing"
-KITS = ("sky130", "sg13g2")
+# The design target, from the spec's Monte Carlo limit (spec/spec.yaml, not the sizing's copy).
+TARGET = load_spec()["rows"]["mc_3sigma_pct"]["limit"] * MC_DESIGN_FRACTION
 
 
-@pytest.fixture(scope="module", params=KITS)
-def sized(request):
-    kit = load_kit(request.param)
-    out = RUNS / kit.name
-    sz, report = size_and_write(kit, out)
-    return kit, out, sz, report
+@pytest.fixture(scope="session")
+def sized(flow):
+    """The sizing of the session's flow run (tests/conftest.py): kit, run folder, sizes, report."""
+    kit_name, out, summary = flow
+    kit = load_kit(kit_name)
+    return kit, out, load_sizing(out / "sizing.json"), (out / "sizing.md").read_text()
 
 
-def test_writes_sizing_json_and_md(sized):
+def test_writes_sizing_json_and_md(sized, flow):
     kit, out, sz, report = sized
-    assert load_sizing(out / "sizing.json") == sz
-    assert (out / "sizing.md").read_text() == report
+    assert sz.to_json() == flow[2]["sizes"]
+    assert report.startswith(f"# cp_core sizing, kit {kit.name}")
+
+
+def test_default_sizes_are_what_the_sizing_gives(sized):
+    """The committed sizes sign-off falls back on are the sizing's own result at the defaults."""
+    kit, _, sz, _ = sized
+    assert default_sizes(kit) == sz
 
 
 def _bad_inputs(kit):
@@ -89,8 +97,8 @@ def test_mirror_lengths_hold_the_mismatch_target_and_no_more(sized):
         return 300 * math.sqrt(sum(sigma_pair(kp[k], kit.device(k)["avt_mv_um"], i_a,
                                               mir[k].l_nm + dl) ** 2 for k in kp))
 
-    assert three_sigma(0) <= MC_TARGET_3SIGMA_PCT * 1.01
-    assert three_sigma(-kit.grid_nm * 4) > MC_TARGET_3SIGMA_PCT
+    assert three_sigma(0) <= TARGET * 1.01
+    assert three_sigma(-kit.grid_nm * 4) > TARGET
 
 
 def test_forced_length_and_determinism():

@@ -18,20 +18,30 @@ from typing import Any
 import numpy as np
 
 from glasp.benches.dc import window_points
-from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, read_wrdata, run_deck,
-                                   used_record)
+from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, probe_vectors,
+                                   read_probes, read_wrdata, run_deck, used_record)
 from glasp.kits import Kit
 
-SLOT_NS = 150.0
+# The pulse current still settles 40 ns into a pulse: SG13G2 at the slow corner and 50 uA, the
+# down current is 0.16 uA above its final value at 40 ns and decays with ~9 ns (measured), which
+# put a 40/80 ns pair 0.08 pp off the DC mismatch. From 60 ns on the tail is below 0.02 uA.
+SLOT_NS = 190.0
 PULSE_AT_NS = 5.0
-T1_NS, T2_NS = 40.0, 80.0
+T1_NS, T2_NS = 60.0, 120.0
 EDGE_NS = 0.1
-TMAX_NS = 0.05
+# Largest time step. Measured against 0.05 ns (SKY130 slow schematic, SG13G2 typical extracted):
+# currents within 0.0005 uA, fixed charge within 0.3 fC, 3x faster on SG13G2's extracted netlist.
+# The PWL breakpoints still resolve every edge.
+TMAX_NS = 0.2
 HOLD_R_OHM = 1.0
 SLOTS = ("idle", "up1", "up2", "dn1", "dn2")
 POINTS = ("lo", "mid", "hi")
-REL_TOL = 0.10        # crosscheck: 10 % of the figure ...
-ABS_TOL_PP = 0.1      # ... or 0.1 percentage point, whichever is larger
+# Cross-check tolerances. Measured agreement (reltol 1e-5, both kits, 5 corners, schematic and
+# extracted): currents within 0.01 %, signed mismatch within 0.01 percentage point. The limits
+# sit well inside the rows they guard (deviation 5 %, mismatch 1 %).
+CURRENT_TOL_REL = 0.01    # each current within 1 % of the DC figure, same sign
+MISMATCH_TOL_PP = 0.05    # signed mismatch within 0.05 percentage point of the DC figure
+RECORD_KEYS = ("kit", "corner", "supply_v", "temp_c", "i_target_ua", "window_v")
 
 
 def _pwl(high: float, low: float, slots: tuple[str, ...], active_low: bool) -> str:
@@ -47,11 +57,12 @@ def _pwl(high: float, low: float, slots: tuple[str, ...], active_low: bool) -> s
     return "PWL(" + " ".join(f"{t:.4f}n {v:g}" for t, v in pts) + ")"
 
 
-def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, top: str) -> str:
+def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float,
+                top: str) -> str:
     """The transient deck text; writes q.dat (time, one hold-source current per OUT point)."""
     c = corner_of(kit, corner)
     s = c.supply_v
-    pts = window_points(kit, s)
+    pts = window_points(s, window_v)
     tstop = len(SLOTS) * SLOT_NS
     lines = header("charge bench", kit, c, netlist) + [
         ".options method=gear", f"VDD vdd 0 {s:g}", "VSS vss 0 0",
@@ -65,7 +76,7 @@ def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, top: str) -> 
     amm = " ".join(f"i(VH_{p})" for p in POINTS)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"tran {EDGE_NS / 10:g}n {tstop:g}n 0 {TMAX_NS:g}n",
-              f"wrdata q.dat {amm} v(tmeas)", ".endc", ".end", ""]
+              f"wrdata q.dat {amm} v(vdd) v(tmeas) {probe_vectors(kit)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -103,25 +114,30 @@ def check_tstop(t: np.ndarray, tstop_s: float) -> None:
 
 
 def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, i_ua: float = 100.0,
-               top: str = "cp_core") -> dict[str, Any]:
+               window_v: float | None = None, top: str = "cp_core") -> dict[str, Any]:
     """Charge bench on `netlist` at `corner`: currents (uA), mismatch (%), fixed charge (fC).
 
+    IREF is `i_ua` uA; OUT is held at `window_v` V (default the kit's) from either rail and mid.
     `points` holds, at the window's low edge, middle and high edge: out_v, iup_ua, idn_ua,
     mismatch_signed_pct, q_fixed_up_fc, q_fixed_dn_fc; the same also flat as `<name>_<point>`.
     """
     c = corner_of(kit, corner)
+    window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
-    run_deck(kit, charge_deck(kit, netlist, corner, i_ua, top), run_dir, "charge", ["q.dat"])
+    run_deck(kit, charge_deck(kit, netlist, corner, i_ua, window_v, top), run_dir, "charge",
+             ["q.dat"])
     d = read_wrdata(run_dir / "q.dat")
     t = d["time"]
     tstop = len(SLOTS) * SLOT_NS * 1e-9
     check_tstop(t, tstop)
     res = used_record(kit, c, netlist)
-    res.update({"bench": "charge", "i_target_ua": i_ua, "sim_temp_c": float(d["v(tmeas)"][0]),
+    res.update({"bench": "charge", "i_target_ua": i_ua, "window_v": window_v,
+                "sim_supply_v": float(d["v(vdd)"][0]), "sim_temp_c": float(d["v(tmeas)"][0]),
+                "sim_section_probe": read_probes(kit, d),
                 "tstop_s": tstop, "t_end_s": float(t[-1]), "timepoints": int(len(t)),
                 "t1_ns": T1_NS, "t2_ns": T2_NS, "hold_r_ohm": HOLD_R_OHM})
     pts = {}
-    for p, at in window_points(kit, c.supply_v).items():
+    for p, at in window_points(c.supply_v, window_v).items():
         fig = point_charges(t, d[f"i(vh_{p})"])
         fig["out_v"] = at
         pts[p] = fig
@@ -140,14 +156,13 @@ def _agree(a: float, b: float, tol: float) -> bool:
 def crosscheck(dc: dict[str, Any], charge: dict[str, Any]) -> list[str]:
     """Disagreements between the DC bench and the charge bench ([] when they agree).
 
-    At each held OUT point: Iup and Idn from charge within 10 % of the DC figure, with the
-    same sign; the signed mismatch (Iup - Idn)/mean within 10 % of the DC figure or 0.1
-    percentage point, whichever is larger, with the same sign (the sign is compared when the
-    DC mismatch is larger than that 0.1 pp floor: below it the sign is within resolution).
-    Both benches must have run the same kit, corner, supply and temperature.
+    Both benches must have run the same kit, corner, supply, temperature, IREF and window. At
+    each held OUT point: Iup and Idn from charge within CURRENT_TOL_REL of the DC figure, with
+    the same sign; the signed mismatch (Iup - Idn)/mean within MISMATCH_TOL_PP percentage point
+    of the DC figure, with the same sign where the DC figure is larger than that tolerance.
     """
     out = []
-    for key in ("kit", "corner", "supply_v", "temp_c"):
+    for key in RECORD_KEYS:
         if dc.get(key) != charge.get(key):
             out.append(f"{key}: dc ran {dc.get(key)!r}, charge ran {charge.get(key)!r}")
     for p, q in charge["points"].items():
@@ -156,12 +171,11 @@ def crosscheck(dc: dict[str, Any], charge: dict[str, Any]) -> list[str]:
             out.append(f"{p}: no DC figure at OUT = {q['out_v']} V")
             continue
         for k in ("iup_ua", "idn_ua"):
-            if not _agree(q[k], d[k], REL_TOL * abs(d[k])):
+            if not _agree(q[k], d[k], CURRENT_TOL_REL * abs(d[k])):
                 out.append(f"{p} ({d['out_v']:g} V): {k} charge {q[k]:.3f} vs DC {d[k]:.3f}")
         m_q, m_d = q["mismatch_signed_pct"], d["mismatch_signed_pct"]
-        tol = max(REL_TOL * abs(m_d), ABS_TOL_PP)
-        sign_bad = abs(m_d) > ABS_TOL_PP and (m_q > 0) != (m_d > 0)
-        if abs(m_q - m_d) > tol or sign_bad:
+        sign_bad = abs(m_d) > MISMATCH_TOL_PP and (m_q > 0) != (m_d > 0)
+        if abs(m_q - m_d) > MISMATCH_TOL_PP or sign_bad:
             out.append(f"{p} ({d['out_v']:g} V): signed mismatch charge {m_q:.3f} % vs DC "
-                       f"{m_d:.3f} % (tolerance {tol:.3f} pp, same sign)")
+                       f"{m_d:.3f} % (tolerance {MISMATCH_TOL_PP:g} pp, same sign)")
     return out

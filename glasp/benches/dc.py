@@ -14,23 +14,24 @@ from typing import Any
 
 import numpy as np
 
-from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, read_wrdata, run_deck,
-                                   used_record)
+from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, probe_vectors,
+                                   read_probes, read_wrdata, run_deck, used_record)
 from glasp.kits import Kit
 
 N_STEPS = 60          # sweep intervals: edges and middle are sweep points
 
 
-def window_points(kit: Kit, supply_v: float) -> dict[str, float]:
-    """OUT voltages in V of the window's low edge, middle and high edge at `supply_v`."""
-    lo, hi = kit.window_v, supply_v - kit.window_v
+def window_points(supply_v: float, window_v: float) -> dict[str, float]:
+    """OUT voltages in V of the window's low edge, middle and high edge: `window_v` V from each
+    rail of `supply_v` V."""
+    lo, hi = window_v, supply_v - window_v
     return {"lo": round(lo, 9), "mid": round((lo + hi) / 2, 9), "hi": round(hi, 9)}
 
 
-def dc_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, top: str) -> str:
+def dc_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float, top: str) -> str:
     """The DC deck text; writes up.dat and dn.dat (OUT V, i(VOUT), v(VDD), temperature)."""
     c = corner_of(kit, corner)
-    pts = window_points(kit, c.supply_v)
+    pts = window_points(c.supply_v, window_v)
     step = (pts["hi"] - pts["lo"]) / N_STEPS
     nodes = {p: p.lower() for p in ("VDD", "VSS", "IREF", "UPB", "DN", "OUT")}
     s = c.supply_v
@@ -41,10 +42,10 @@ def dc_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, top: str) -> str:
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
         "alter VUPB dc=0", "alter VDN dc=0",
         f"dc VOUT {pts['lo']:.9g} {pts['hi']:.9g} {step:.9g}",
-        "wrdata up.dat i(VOUT) v(vdd) v(tmeas)",
+        f"wrdata up.dat i(VOUT) v(vdd) v(tmeas) {probe_vectors(kit)}",
         f"alter VUPB dc={s:g}", f"alter VDN dc={s:g}",
         f"dc VOUT {pts['lo']:.9g} {pts['hi']:.9g} {step:.9g}",
-        "wrdata dn.dat i(VOUT) v(vdd) v(tmeas)",
+        f"wrdata dn.dat i(VOUT) v(vdd) v(tmeas) {probe_vectors(kit)}",
         ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -60,16 +61,19 @@ def point_figures(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, at_v: float) 
 
 
 def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, i_ua: float = 100.0,
-           top: str = "cp_core") -> dict[str, Any]:
+           window_v: float | None = None, top: str = "cp_core") -> dict[str, Any]:
     """Run the DC bench on `netlist` (.subckt `top`) at `corner`; figures in % and uA.
 
+    IREF is `i_ua` uA; OUT sweeps `window_v` V (default the kit's) from either rail.
     Returns flat records of what was used (kit, corner, sections, supply_v, temp_c, and the
     supply and temperature ngspice reported), mismatch_pct, deviation_pct, the sweep and the
     figures at the window's edges and middle (`points`).
     """
     c = corner_of(kit, corner)
+    window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
-    run_deck(kit, dc_deck(kit, netlist, corner, i_ua, top), run_dir, "dc", ["up.dat", "dn.dat"])
+    run_deck(kit, dc_deck(kit, netlist, corner, i_ua, window_v, top), run_dir, "dc",
+             ["up.dat", "dn.dat"])
     up, dn = read_wrdata(run_dir / "up.dat"), read_wrdata(run_dir / "dn.dat")
     v = up["v-sweep"]
     if len(v) != N_STEPS + 1 or not np.allclose(v, dn["v-sweep"]):
@@ -81,11 +85,12 @@ def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, i_ua: float = 10
     dev = 100.0 * np.maximum(np.abs(iup - i_ua), np.abs(idn - i_ua)) / i_ua
     k_mm, k_dev = int(np.argmax(np.abs(mm))), int(np.argmax(dev))
     pts = {name: point_figures(v, iup, idn, at) for name, at in
-           window_points(kit, c.supply_v).items()}
+           window_points(c.supply_v, window_v).items()}
     res = used_record(kit, c, netlist)
     res.update({
-        "bench": "dc", "i_target_ua": i_ua,
+        "bench": "dc", "i_target_ua": i_ua, "window_v": window_v,
         "sim_supply_v": float(up["v(vdd)"][0]), "sim_temp_c": float(up["v(tmeas)"][0]),
+        "sim_section_probe": read_probes(kit, up),
         "window_lo_v": pts["lo"]["out_v"], "window_hi_v": pts["hi"]["out_v"],
         "mismatch_pct": float(abs(mm[k_mm])), "mismatch_at_v": float(v[k_mm]),
         "deviation_pct": float(dev[k_dev]), "deviation_at_v": float(v[k_dev]),

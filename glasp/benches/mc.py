@@ -13,25 +13,32 @@ mc_worst_3sigma_pct = 3 x sample sigma of each sample's worst-window mismatch, m
 """
 from __future__ import annotations
 
+import zlib
 from pathlib import Path
 from typing import Any
 
 import numpy as np
 
 from glasp.benches.dc import window_points
-from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, read_wrdata, run_deck,
-                                   used_record)
+from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, probe_vectors,
+                                   read_probes, read_wrdata, run_deck, used_record)
 from glasp.kits import Kit
 
 MC_STEPS = 12           # sweep intervals across the window (edges and middle are points)
-DEFAULT_SEED = 20240611
+SEED_BASE = 20240611
+
+
+def corner_seed(corner: str) -> int:
+    """The fixed Monte Carlo seed of `corner`: SEED_BASE plus the CRC-32 of its name modulo 10^6
+    (distinct for distinct corner names in practice; the flow checks its corners' seeds differ)."""
+    return SEED_BASE + zlib.crc32(corner.encode()) % 1_000_000
 
 
 def mc_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: float,
-            top: str) -> str:
+            window_v: float, top: str) -> str:
     """The ensemble deck text; writes mc_up.dat and mc_dn.dat (one ammeter column per sample)."""
     c = corner_of(kit, corner)
-    pts = window_points(kit, c.supply_v)
+    pts = window_points(c.supply_v, window_v)
     step = (pts["hi"] - pts["lo"]) / MC_STEPS
     s = c.supply_v
     lines = header("Monte Carlo bench", kit, c, netlist, mismatch=True) + [
@@ -43,26 +50,32 @@ def mc_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: fl
         lines += [f"IREF{k} vdd iref{k} {i_ua:g}u", f"VM{k} vo out{k} 0",
                   dut_line(f"DUT{k}", netlist, top, nodes)]
     amm = " ".join(f"i(VM{k})" for k in range(runs))
+    sim = f"v(vdd) v(tmeas) {probe_vectors(kit, mismatch=True)}"
     sweep = f"dc VOUT {pts['lo']:.9g} {pts['hi']:.9g} {step:.9g}"
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"setseed {seed}", "reset",
-              "alter VUPB dc=0", "alter VDN dc=0", sweep, f"wrdata mc_up.dat {amm} v(tmeas)",
+              "alter VUPB dc=0", "alter VDN dc=0", sweep, f"wrdata mc_up.dat {amm} {sim}",
               f"alter VUPB dc={s:g}", f"alter VDN dc={s:g}", sweep,
-              f"wrdata mc_dn.dat {amm} v(tmeas)", ".endc", ".end", ""]
+              f"wrdata mc_dn.dat {amm} {sim}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def run_mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, runs: int = 40,
-           seed: int = DEFAULT_SEED, i_ua: float = 100.0, top: str = "cp_core") -> dict[str, Any]:
+           seed: int | None = None, i_ua: float = 100.0, window_v: float | None = None,
+           top: str = "cp_core") -> dict[str, Any]:
     """Run `runs` fixed-seed mismatch samples of `netlist` at `corner`; figures in %.
 
-    Same seed, same netlist, same corner: the same numbers.
+    IREF is `i_ua` uA, OUT sweeps `window_v` V (default the kit's) from either rail. `seed`
+    defaults to the corner's own fixed seed (corner_seed). Same seed, netlist and corner: the
+    same numbers.
     """
     if runs < 2:
         raise BenchError(f"Monte Carlo needs at least 2 runs, got {runs}")
     c = corner_of(kit, corner)
+    seed = corner_seed(corner) if seed is None else int(seed)
+    window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
-    deck = mc_deck(kit, netlist, corner, runs, seed, i_ua, top)
+    deck = mc_deck(kit, netlist, corner, runs, seed, i_ua, window_v, top)
     run_deck(kit, deck, run_dir, "mc", ["mc_up.dat", "mc_dn.dat"])
     up, dn = read_wrdata(run_dir / "mc_up.dat"), read_wrdata(run_dir / "mc_dn.dat")
     v = up["v-sweep"]
@@ -71,12 +84,13 @@ def run_mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, runs: int = 40,
     iup = np.array([-up[f"i(vm{k})"] for k in range(runs)]) * 1e6    # [run, point] uA
     idn = np.array([dn[f"i(vm{k})"] for k in range(runs)]) * 1e6
     mm = 100.0 * (iup - idn) / ((iup + idn) / 2)
-    mid = int(np.argmin(np.abs(v - window_points(kit, c.supply_v)["mid"])))
+    mid = int(np.argmin(np.abs(v - window_points(c.supply_v, window_v)["mid"])))
     worst = np.max(np.abs(mm), axis=1)
     res = used_record(kit, c, netlist, mismatch=True)
     res.update({
-        "bench": "mc", "runs": runs, "seed": seed, "i_target_ua": i_ua,
-        "sim_temp_c": float(up["v(tmeas)"][0]), "mid_v": float(v[mid]),
+        "bench": "mc", "runs": runs, "seed": seed, "i_target_ua": i_ua, "window_v": window_v,
+        "sim_supply_v": float(up["v(vdd)"][0]), "sim_temp_c": float(up["v(tmeas)"][0]),
+        "sim_section_probe": read_probes(kit, up, mismatch=True), "mid_v": float(v[mid]),
         "mc_3sigma_pct": float(3 * np.std(mm[:, mid], ddof=1)),
         "mc_mean_pct": float(np.mean(mm[:, mid])),
         "mc_worst_3sigma_pct": float(3 * np.std(worst, ddof=1)),

@@ -1,9 +1,14 @@
 """Shared ngspice plumbing for the benches: model lines, .spiceinit, running a deck, reading data.
 
 Every deck runs in its own folder with `ngspice -b`, one thread (`set num_threads=1` in a
-.spiceinit beside the deck, after the kit's own .spiceinit content when the kit has one).
+.spiceinit beside the deck, after the kit's own .spiceinit content when the kit has one), through
+a script `<stem>.sh` beside it that reruns the deck by hand.
 The device under test is any netlist file with a `.subckt` of the block; it is instantiated by
 pin NAME, so an extracted netlist with another pin order still connects right.
+
+The deck header makes the simulator report what it ran with: its temperature (`temper`) and
+the values of the kit's probe parameters (`models: probe_params`, plus `probe_params_mismatch`
+in a mismatch deck), `.param`s set by the loaded model section that tell the sections apart.
 """
 from __future__ import annotations
 
@@ -15,11 +20,17 @@ from typing import Any
 import numpy as np
 
 from glasp.kits import Corner, Kit
-from glasp.runner import run_tool
+from glasp.runner import need, run_tool, tool_env, write_rerun_script
 
 PINS = ("VDD", "VSS", "IREF", "UPB", "DN", "OUT")
 FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"could not find|unknown subckt|no such file", re.IGNORECASE)
+
+
+# ngspice's default reltol (1e-3) left the DC sweep 0.06 uA off its own transient steady state at
+# the window's high edge (SKY130 slow: 96.088 vs 96.026 uA); at 1e-5 the DC and charge benches
+# agree within 0.008 percentage point of mismatch, for ~20 % more run time (measured).
+RELTOL = 1e-5
 
 
 class BenchError(RuntimeError):
@@ -51,27 +62,32 @@ def spiceinit_text(kit: Kit) -> str:
     return base.rstrip("\n") + "\n* glasp: one thread a run\nset num_threads=1\n"
 
 
-def ngspice_env(kit: Kit) -> dict[str, str]:
-    """Environment for ngspice: the caller's, with PDK_ROOT and the kit's own variables."""
-    env = dict(os.environ)
-    env["PDK_ROOT"] = str(kit.pdk_root)
-    env.update({k: str(v) for k, v in (kit.data["models"].get("env") or {}).items()})
-    return env
+def relative_includes(deck: str, run_dir: Path) -> str:
+    """`deck` with each absolute `.include` path written relative to `run_dir` (the deck's own
+    folder, where ngspice runs), so a run tree that is moved or copied whole still reruns; `.lib`
+    paths into the kit stay absolute."""
+    def rel(m: re.Match) -> str:
+        return m.group(1) + os.path.relpath(m.group(2), Path(run_dir).resolve())
+
+    return re.sub(r"^(\.include\s+)(/\S+)", rel, deck, flags=re.M | re.I)
 
 
 def run_deck(kit: Kit, deck: str, run_dir: Path, stem: str, outputs: list[str]) -> Path:
-    """Write `stem`.cir and .spiceinit into `run_dir`, run ngspice -b; return the log path.
+    """Write `stem`.cir (relative_includes), .spiceinit and the rerun script `stem`.sh into
+    `run_dir`, run the script (ngspice -b); return the log path.
 
     Raises BenchError when the log shows an error or any file in `outputs` is missing or empty.
     """
+    need("ngspice")
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(spiceinit_text(kit))
     for name in outputs:
         (run_dir / name).unlink(missing_ok=True)
     cir = run_dir / f"{stem}.cir"
-    cir.write_text(deck)
+    cir.write_text(relative_includes(deck, run_dir))
+    script = write_rerun_script(run_dir / f"{stem}.sh", kit, ["ngspice", "-b", cir.name])
     log = run_dir / f"{stem}.log"
-    run_tool(["ngspice", "-b", cir.name], cwd=run_dir, log=log, env=ngspice_env(kit))
+    run_tool(["/bin/sh", script.name], cwd=run_dir, log=log, env=tool_env(kit))
     text = log.read_text(errors="replace")
     bad = [ln for ln in text.splitlines() if FATAL.search(ln)]
     missing = [n for n in outputs
@@ -91,19 +107,27 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     return {n.lower(): data[:, i] for i, n in enumerate(names)}
 
 
-def subckt_pins(netlist: Path, top: str) -> list[str]:
-    """Pin names of `.subckt top` in `netlist` (continuation lines joined; params dropped)."""
+def subckt_pins(netlist: Path, top: str | None = None) -> list[str]:
+    """Pin names of `.subckt top` in the SPICE file `netlist` (the first .subckt when `top` is
+    None; names compared without case; continuation lines joined; parameters dropped).
+    [] when the file or the subckt is missing."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        return []
     text = re.sub(r"\n\+", " ", netlist.read_text())
     for line in text.splitlines():
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == top.lower():
+        if (len(words) >= 2 and words[0].lower() == ".subckt"
+                and (top is None or words[1].lower() == top.lower())):
             return [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
-    raise BenchError(f"{netlist}: no .subckt {top}")
+    return []
 
 
 def dut_line(inst: str, netlist: Path, top: str, nodes: dict[str, str]) -> str:
     """Instance line of `top` from `netlist`, its pins wired by name to `nodes` (pin -> node)."""
     pins = subckt_pins(netlist, top)
+    if not pins:
+        raise BenchError(f"{netlist}: no .subckt {top}")
     upper = {k.upper(): v for k, v in nodes.items()}
     if sorted(p.upper() for p in pins) != sorted(upper):
         raise BenchError(f"{netlist}: .subckt {top} pins {pins}, the bench needs {sorted(upper)}")
@@ -119,13 +143,44 @@ def used_record(kit: Kit, c: Corner, netlist: Path, mismatch: bool = False) -> d
             "rc": c.rc, "netlist": str(netlist)}
 
 
+def probe_params(kit: Kit, mismatch: bool = False) -> list[str]:
+    """Names of the model-section parameters a deck reports (kit data `models: probe_params`,
+    plus `probe_params_mismatch` for a mismatch deck: those only the mismatch sections set)."""
+    models = kit.data["models"]
+    names = list(models.get("probe_params") or [])
+    if mismatch:
+        names += list(models.get("probe_params_mismatch") or [])
+    return names
+
+
+def probe_vectors(kit: Kit, mismatch: bool = False) -> str:
+    """The `wrdata` vectors of the section probes that header() adds (space-separated)."""
+    return " ".join(f"v(glasp_prb{k})" for k in range(len(probe_params(kit, mismatch))))
+
+
+def read_probes(kit: Kit, data: dict[str, np.ndarray], mismatch: bool = False) -> dict[str, float]:
+    """{parameter: value} of the section probes as the simulator reported them in `data`
+    (read_wrdata columns of a deck whose wrdata line has probe_vectors())."""
+    out = {}
+    for k, name in enumerate(probe_params(kit, mismatch)):
+        col = f"v(glasp_prb{k})"
+        if col not in data:
+            raise BenchError(f"section probe {name} ({col}) not in the bench output")
+        out[name] = float(data[col][0])
+    return out
+
+
 def header(title: str, kit: Kit, c: Corner, netlist: Path | None,
            mismatch: bool = False) -> list[str]:
-    """Deck head: title, model lines, the DUT netlist (if any), temperature, temperature probe.
+    """Deck head: title, model lines, the DUT netlist (if any), temperature, probes.
 
-    The probe node `tmeas` carries the simulator's own temperature (B source `temper`), so the
-    result records the temperature ngspice used, not only the one asked for.
+    The probe node `tmeas` carries the simulator's own temperature (B source `temper`) and each
+    node `glasp_prb<k>` the value of the k-th probe_params() parameter of the loaded section, so
+    the result records what ngspice used, not only what was asked for.
     """
     inc = [f".include {netlist.resolve()}"] if netlist else []
+    probes = [f"BPRB{k} glasp_prb{k} 0 V={{{name}}}"
+              for k, name in enumerate(probe_params(kit, mismatch))]
     return [f"* glasp {title}: kit {kit.name} corner {c.name}", *model_lines(kit, c, mismatch),
-            *inc, f".temp {c.temp_c:g}", "BTEMP tmeas 0 V=temper"]
+            *inc, f".options reltol={RELTOL:g}", f".temp {c.temp_c:g}", "BTEMP tmeas 0 V=temper",
+            *probes]

@@ -7,14 +7,16 @@ up switch Mp2 (UPB, active low). A MIM from VBP to VDD decouples the bias.
 """
 from __future__ import annotations
 
+import os
 from datetime import datetime
 from pathlib import Path
 
 import gdstk
 
 from glasp.circuit import Circuit, Device
-from glasp.devices.place import Faults, build, to_library
+from glasp.devices.place import Block, build, to_library
 from glasp.kits import Kit
+from glasp.sizing.cp_core import default_sizes as _committed_sizes
 from glasp.sizing.types import CpCoreSizes, MosSize
 
 NAME = "cp_core"
@@ -23,6 +25,11 @@ PINS = ("VDD", "VSS", "IREF", "UPB", "DN", "OUT")
 
 def _mos(name: str, kind: str, d: str, g: str, s: str, b: str, sz: MosSize) -> Device:
     return Device(name, kind, {"d": d, "g": g, "s": s, "b": b}, sz.w_nm, sz.l_nm, sz.nf, sz.m)
+
+
+def default_sizes(kit: Kit) -> CpCoreSizes:
+    """The block's committed default sizes for `kit` (glasp.sizing.cp_core.default_sizes)."""
+    return _committed_sizes(kit)
 
 
 def schematic(kit: Kit, sz: CpCoreSizes) -> Circuit:
@@ -45,42 +52,29 @@ def schematic(kit: Kit, sz: CpCoreSizes) -> Circuit:
 # up switch); the switches sit at the right end, above each other. The MIM goes over the
 # PMOS row where the kit's MIM lies above the routing metals, else to the right.
 LAYOUT_ROWS = (["MNB", "MNC", "MN1", "MN2"], ["MPB", "MP1", "MP2"])
-FAULTS = ("out_open", "upb_vbp_short", "metal_spacing", "no_ring")
 GDS_TIMESTAMP = datetime(2000, 1, 1, 0, 0, 0)
 
 
-def _faults(fault: str | None) -> Faults:
-    """The layout fault set for a named planted fault (None: a correct layout)."""
-    if fault is None:
-        return Faults()
-    if fault == "out_open":
-        return Faults(open_terms={("MN2", "d"), ("MP2", "d")})
-    if fault == "upb_vbp_short":
-        return Faults(short=("UPB", "VBP"))
-    if fault == "metal_spacing":
-        return Faults(spacing=True)
-    if fault == "no_ring":
-        return Faults(no_ring={"MN2"})
-    raise ValueError(f"unknown layout fault {fault!r}; known: {', '.join(FAULTS)}")
+def block(kit: Kit, circ: Circuit) -> Block:
+    """The placed and routed cp_core block of `circ` (cp_core's devices and pins) on `kit`."""
+    return build(kit, circ, LAYOUT_ROWS)
 
 
-def layout(kit: Kit, sz: CpCoreSizes, fault: str | None = None,
-           mn1_w_nm: int | None = None) -> gdstk.Library:
-    """cp_core layout for `kit` at sizes `sz`: a gdstk library with top cell `cp_core`.
-
-    `fault` plants one layout fault (see FAULTS); `mn1_w_nm` draws MN1 at another total
-    width in nm while the schematic keeps its size (an LVS fault).
-    """
-    faults = _faults(fault)
-    widths = {"MN1": mn1_w_nm} if mn1_w_nm is not None else {}
-    blk = build(kit, schematic(kit, sz), LAYOUT_ROWS, widths=widths, faults=faults)
-    return to_library(kit, blk, NAME)
+def layout(kit: Kit, sz: CpCoreSizes) -> gdstk.Library:
+    """cp_core layout for `kit` at sizes `sz`: a gdstk library with top cell `cp_core`."""
+    return to_library(kit, block(kit, schematic(kit, sz)), NAME)
 
 
-def write_gds(kit: Kit, sz: CpCoreSizes, path: Path, fault: str | None = None,
-              mn1_w_nm: int | None = None) -> Path:
-    """Write the cp_core layout to `path` (byte-identical for identical inputs)."""
+def write_library(lib: gdstk.Library, path: Path) -> Path:
+    """Write `lib` to `path` with the fixed timestamp (byte-identical for identical inputs)."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    layout(kit, sz, fault=fault, mn1_w_nm=mn1_w_nm).write_gds(str(path), timestamp=GDS_TIMESTAMP)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")   # a reader never sees half a file
+    lib.write_gds(str(tmp), timestamp=GDS_TIMESTAMP)
+    os.replace(tmp, path)
     return path
+
+
+def write_gds(kit: Kit, sz: CpCoreSizes, path: Path) -> Path:
+    """Write the cp_core layout to `path` (byte-identical for identical inputs)."""
+    return write_library(layout(kit, sz), path)

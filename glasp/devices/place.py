@@ -29,16 +29,6 @@ PIN_LEN_NM = 1000
 
 
 @dataclass
-class Faults:
-    """Deliberate layout faults (for sign-off tests); all empty means a correct layout."""
-
-    no_ring: set[str] = field(default_factory=set)          # devices drawn without their ring
-    open_terms: set[tuple[str, str]] = field(default_factory=set)  # (device, d|g|s) left unrouted
-    short: tuple[str, str] | None = None                    # two nets joined by a jumper
-    spacing: bool = False                                   # one bus spacing a grid step short
-
-
-@dataclass
 class Placed:
     """A MOS placed in the block: local drawing, transform and ring (nm)."""
 
@@ -58,13 +48,32 @@ class Placed:
 
 @dataclass
 class Block:
-    """Everything drawn: top-level shapes, placed devices, rings and the MIM."""
+    """Everything drawn: top-level shapes, placed devices, rings and the MIM, plus the routing
+    they share (nm): each net's channel track by (half, net) with half 0 the lower and 1 the
+    upper, the riser columns (x, y0, y1), the drop pitch, and the top-level shapes of each
+    terminal's drop by (device, terminal)."""
 
     top: Drawing
     rows: list[list[Placed]]
     rings: list[tuple[Ring, int, int]]   # ring drawn at origin, placed at (dx, dy)
     mim: tuple[Mim, int, int] | None
     boundary: Rect
+    tracks: dict[tuple[int, str], Rect] = field(default_factory=dict)
+    busy: list[tuple[int, int, int]] = field(default_factory=list)
+    pitch: int = 0
+    drops: dict[tuple[str, str], Drawing] = field(default_factory=dict)
+
+    def track(self, net: str) -> Rect:
+        """The channel track of `net` (nm): the upper half's when it has one, else the lower's."""
+        return self.tracks.get((1, net)) or self.tracks[(0, net)]
+
+    def placed(self, name: str) -> Placed:
+        """The placed device called `name`."""
+        for row in self.rows:
+            for p in row:
+                if p.dev.name == name:
+                    return p
+        raise KeyError(name)
 
 
 def _transform(mirror: bool, dx: int, dy: int, r: Rect) -> Rect:
@@ -110,30 +119,19 @@ def drop_pitch(kit: Kit) -> int:
     return even_up(max(max(sz) + via.space(kit, m) for m, sz in pads.items()), kit.grid_nm)
 
 
-def _terms(p: Placed, faults: Faults) -> list[tuple[str, str]]:
+def _terms(p: Placed) -> list[tuple[str, str]]:
     """(terminal, net) pairs of a placed device that drop to the channel."""
     out = [("d", p.dev.nets["d"]), ("g", p.dev.nets["g"])]
     if p.mos.s_bus is not None:
         out.append(("s", p.dev.nets["s"]))
-    return [(t, n) for t, n in out if (p.dev.name, t) not in faults.open_terms]
+    return out
 
 
 def _n_drops(m: Mos) -> int:
     return 3 if m.s_bus is not None else 2
 
 
-def _fingers(kit: Kit, dv: Device, w_nm: int) -> int:
-    """Fingers for `dv` drawn at total width `w_nm` (nm): its own, multiplied as needed to keep
-    an overridden width within the kit's finger maximum."""
-    wmax = kit.device(dv.kind).get("wfinger_max_nm")
-    nf = dv.nf
-    while wmax and w_nm != dv.w_nm and w_nm > nf * wmax:
-        nf += dv.nf
-    return nf
-
-
-def _place_row(kit: Kit, devs: list[Device], bulk: str, mirror: bool, pitch: int,
-               widths: dict[str, int]) -> list[Placed]:
+def _place_row(kit: Kit, devs: list[Device], bulk: str, mirror: bool, pitch: int) -> list[Placed]:
     """Place a row left to right; inner boxes share ring sides; y aligned on the channel side."""
     g = kit.grid_nm
     tw = tap_width(kit)
@@ -145,10 +143,9 @@ def _place_row(kit: Kit, devs: list[Device], bulk: str, mirror: bool, pitch: int
             raise ValueError(f"{dv.name}: multiplier m={dv.m} not supported by the layout")
         if dv.nets["b"] != bulk:
             raise ValueError(f"{dv.name}: bulk {dv.nets['b']} differs from the row's ring net {bulk}")
-        w = widths.get(dv.name, dv.w_nm)
-        key = (dv.kind, w, dv.l_nm, _fingers(kit, dv, w), dv.nets["s"] != bulk)
+        key = (dv.kind, dv.w_nm, dv.l_nm, dv.nf, dv.nets["s"] != bulk)
         if key not in cache:
-            cache[key] = mos(kit, dv.kind, w, dv.l_nm, key[3], source_bus=key[4])
+            cache[key] = mos(kit, dv.kind, dv.w_nm, dv.l_nm, dv.nf, source_bus=key[4])
         m = cache[key]
         reqs.append((dv, m, _inner_req(kit, m, mirror)))
     # channel side: top of the row when not mirrored, bottom when mirrored
@@ -187,7 +184,7 @@ def _outline(top: Drawing, placed: list[list[Placed]], rings: list[tuple[Ring, i
     return bb
 
 
-def _free_x(x_start: int, y0: int, y1: int, busy: list[tuple[int, int, int]], pitch: int, g: int) -> int:
+def free_x(x_start: int, y0: int, y1: int, busy: list[tuple[int, int, int]], pitch: int, g: int) -> int:
     """Smallest x >= x_start (on grid) at least `pitch` from every busy column overlapping [y0, y1]."""
     x = snap_up(x_start, g)
     while True:
@@ -205,7 +202,6 @@ class _Ctx:
     top: Drawing
     placed: list[list[Placed]]
     bulks: list[str]
-    faults: Faults
     pitch: int
     tw: int
     t_h: int = 0
@@ -214,6 +210,7 @@ class _Ctx:
     busy: list[tuple[int, int, int]] = field(default_factory=list)
     rings: list[tuple[Ring, int, int]] = field(default_factory=list)
     both: list[str] = field(default_factory=list)
+    drops: dict[tuple[str, str], Drawing] = field(default_factory=dict)
 
     @property
     def lay(self) -> dict:
@@ -227,7 +224,7 @@ class _Ctx:
 
     def riser_w(self) -> int:
         """Width in nm of a riser line (short side of its via pad)."""
-        return via.pad_size(self.kit, self.lay["riser"], [via.cut_below(self.kit, self.lay["riser"])])[0]
+        return riser_width(self.kit)
 
     def track_key(self, net: str) -> tuple[int, str]:
         """The track of `net`: the upper half's when it has one, else the lower half's."""
@@ -238,16 +235,10 @@ def _channel(c: _Ctx, circ: Circuit) -> None:
     """Assign channel tracks (y in nm) and move the top row above the channel."""
     kit, lay, g = c.kit, c.lay, c.g
     bus, riser = lay["bus"], lay["riser"]
-    nets = [sorted({n for p in row for _, n in _terms(p, c.faults)}) for row in c.placed]
+    nets = [sorted({n for p in row for _, n in _terms(p)}) for row in c.placed]
     for cap in (d for d in circ.devices if d.kind == "mim"):
         if cap.nets["p"] not in nets[0] + nets[1]:
             nets[1].append(cap.nets["p"])
-    for net in circ.pins:   # a pin net no terminal reaches (a planted open) still gets its track
-        if net not in c.bulks and net not in nets[0] + nets[1]:
-            nets[0] = sorted(nets[0] + [net])
-    for n in c.faults.short or ():
-        if n not in nets[0] + nets[1]:
-            raise ValueError(f"short: net {n} has no track")
     c.both = sorted(set(nets[0]) & set(nets[1]))
     lower = [n for n in nets[0] if n not in c.both] + c.both
     upper = list(reversed(c.both)) + [n for n in nets[1] if n not in c.both]
@@ -276,8 +267,7 @@ def _rings(c: _Ctx) -> None:
             rg = ring(c.kit, RING_KIND[p.mos.kind], Rect(0, 0, p.inner.w, p.inner.h))
             p.ring = Ring(rg.kind, rg.drawing, p.inner, p.inner.grow(c.tw),
                           [s.move(p.inner.x0, p.inner.y0) for s in rg.strap])
-            if p.dev.name not in c.faults.no_ring:
-                c.rings.append((rg, p.inner.x0, p.inner.y0))
+            c.rings.append((rg, p.inner.x0, p.inner.y0))
             far = p.ring.strap[0] if row_i == 0 else p.ring.strap[1]
             if p.mos.s_bus is None:
                 for s in p.mos.s_strips:
@@ -292,12 +282,47 @@ def _rings(c: _Ctx) -> None:
                     c.top.add(bus, Rect(p.inner.x0, tb.y0, p.inner.x1, tb.y1))
 
 
+def riser_width(kit: Kit) -> int:
+    """Width in nm of a riser line (short side of its via pad)."""
+    riser = kit.data["layout"]["riser"]
+    return via.pad_size(kit, riser, [via.cut_below(kit, riser)])[0]
+
+
+def riser_line(kit: Kit, d: Drawing, x: int, y_a: int, y_b: int) -> tuple[int, int, int]:
+    """Draw a riser line at x from y_a to y_b (nm; the caller draws the end stacks) into `d`;
+    returns its busy column (x, y0, y1)."""
+    rw = riser_width(kit)
+    y0, y1 = min(y_a, y_b) - rw // 2, max(y_a, y_b) + rw // 2
+    d.add(kit.data["layout"]["riser"], Rect(x - rw // 2, y0, x - rw // 2 + rw, y1))
+    return x, y0, y1
+
+
+def jumper(kit: Kit, d: Drawing, x: int, y_a: int, y_b: int) -> tuple[int, int, int]:
+    """Join two channel tracks at y_a and y_b (nm) by a riser at x with a bus-to-riser stack on
+    each; returns the riser's busy column (x, y0, y1)."""
+    bus, rsr = kit.data["layout"]["bus"], kit.data["layout"]["riser"]
+    for yy in (y_a, y_b):
+        via.via_stack(kit, d, bus, rsr, x, yy)
+    return riser_line(kit, d, x, y_a, y_b)
+
+
 def _riser(c: _Ctx, x: int, y_a: int, y_b: int) -> None:
     """A riser line at x from y_a to y_b with its pads (the caller draws the end stacks)."""
-    rw = c.riser_w()
-    y0, y1 = min(y_a, y_b) - rw // 2, max(y_a, y_b) + rw // 2
-    c.top.add(c.lay["riser"], Rect(x - rw // 2, y0, x - rw // 2 + rw, y1))
-    c.busy.append((x, y0, y1))
+    c.busy.append(riser_line(c.kit, c.top, x, y_a, y_b))
+
+
+def _mark(d: Drawing) -> dict[str, int]:
+    """How many rectangles each role of `d` holds now."""
+    return {role: len(rs) for role, rs in d.rects.items()}
+
+
+def _since(d: Drawing, mark: dict[str, int]) -> Drawing:
+    """The rectangles added to `d` after `mark`, as a drawing of their own."""
+    out = Drawing()
+    for role, rs in d.rects.items():
+        for r in rs[mark.get(role, 0):]:
+            out.add(role, r)
+    return out
 
 
 def _drops(c: _Ctx) -> None:
@@ -308,7 +333,8 @@ def _drops(c: _Ctx) -> None:
             bar = p.t(p.mos.gate_bar)
             cols = [p.inner.x0 + c.pitch // 2 + k * c.pitch for k in range(p.inner.w // c.pitch)]
             cols = [snap_down(x, g) for x in cols if abs(x - bar.cx) >= c.pitch]
-            for t, n in _terms(p, c.faults):
+            for t, n in _terms(p):
+                mark = _mark(c.top)
                 if t == "g":
                     x, y = snap_down(bar.cx, g), snap_down(bar.cy, g)
                     via.via_stack(kit, c.top, strap, riser, x, y)
@@ -319,23 +345,19 @@ def _drops(c: _Ctx) -> None:
                 yt = c.track_y[(row_i, n)]
                 via.via_stack(kit, c.top, bus, riser, x, yt)
                 _riser(c, x, y, yt)
+                c.drops[(p.dev.name, t)] = _since(c.top, mark)
 
 
 def _jumpers(c: _Ctx) -> int:
-    """Risers joining a net's two tracks (and the planted short); then draw the tracks.
+    """Risers joining a net's two tracks; then draw the tracks.
     Returns the channel's right end x in nm."""
-    bus, riser, g = c.lay["bus"], c.lay["riser"], c.g
+    bus, g = c.lay["bus"], c.g
     x0_ch = min(row[0].inner.x0 for row in c.placed) - c.tw
-    pairs = [((0, n), (1, n)) for n in c.both]
-    if c.faults.short:
-        pairs.append((c.track_key(c.faults.short[0]), c.track_key(c.faults.short[1])))
-    for ka, kb in pairs:
-        ya, yb = sorted((c.track_y[ka], c.track_y[kb]))
+    for n in c.both:
+        ya, yb = sorted((c.track_y[(0, n)], c.track_y[(1, n)]))
         rw = c.riser_w()
-        x = _free_x(x0_ch + PIN_LEN_NM + c.pitch, ya - rw // 2, yb + rw // 2, c.busy, c.pitch, g)
-        for yy in (ya, yb):
-            via.via_stack(c.kit, c.top, bus, riser, x, yy)
-        _riser(c, x, ya, yb)
+        x = free_x(x0_ch + PIN_LEN_NM + c.pitch, ya - rw // 2, yb + rw // 2, c.busy, c.pitch, g)
+        c.busy.append(jumper(c.kit, c.top, x, ya, yb))
     x_hi = max(row[-1].inner.x1 for row in c.placed)
     x_ch1 = max([x_hi + c.tw] + [bx + c.pitch for bx, _, _ in c.busy])
     for key, y in sorted(c.track_y.items()):
@@ -365,7 +387,7 @@ def _mim_over(c: _Ctx, cap: Device) -> tuple[Mim, int, int] | None:
         return None
     tr = c.tracks[c.track_key(cap.nets["p"])]
     rw = c.riser_w()
-    x_s = _free_x(tr.x0 + PIN_LEN_NM + c.pitch, tr.cy - rw, tr.cy + rw, c.busy, c.pitch, g)
+    x_s = free_x(tr.x0 + PIN_LEN_NM + c.pitch, tr.cy - rw, tr.cy + rw, c.busy, c.pitch, g)
     if x_s > dx + mm.cap.x0 - mm.stack_clear_nm:
         return None
     top_tap(kit, c.top, mm.plate.move(dx, dy), x_s, tr.cy)
@@ -421,28 +443,15 @@ def _pins(c: _Ctx, circ: Circuit) -> None:
             c.top.label(f"{metal}_{pr}", net, rc.cx, rc.cy)
 
 
-def _spacing_fault(c: _Ctx) -> None:
-    """Widen the lowest track so that its gap to the next one is one grid step below the rule."""
-    bus, g = c.lay["bus"], c.g
-    keys = sorted(c.tracks, key=lambda k: c.track_y[k])
-    a, b = c.tracks[keys[0]], c.tracks[keys[1]]
-    x0 = snap_down(a.x0 + PIN_LEN_NM + c.pitch, g)
-    c.top.add(bus, Rect(x0, a.y1, x0 + 2 * PIN_LEN_NM, b.y0 - via.space(c.kit, bus) + g))
-
-
-def build(kit: Kit, circ: Circuit, rows: tuple[list[str], list[str]],
-          widths: dict[str, int] | None = None, faults: Faults | None = None) -> Block:
+def build(kit: Kit, circ: Circuit, rows: tuple[list[str], list[str]]) -> Block:
     """Lay out `circ`: rows[0] (bottom, one MOS kind) and rows[1] (top, the other kind), the
-    circuit's MIM (if any) to the right, pins on the circuit's pins. `widths` overrides the
-    drawn total width in nm of named devices; `faults` plants layout faults."""
-    faults = faults or Faults()
-    widths = widths or {}
+    circuit's MIM (if any) to the right, pins on the circuit's pins."""
     pitch = drop_pitch(kit)
     devs = [[circ.device(n) for n in r] for r in rows]
     bulks = [d[0].nets["b"] for d in devs]
-    placed = [_place_row(kit, devs[0], bulks[0], False, pitch, widths),
-              _place_row(kit, devs[1], bulks[1], True, pitch, widths)]
-    c = _Ctx(kit, Drawing(), placed, bulks, faults, pitch, tap_width(kit))
+    placed = [_place_row(kit, devs[0], bulks[0], False, pitch),
+              _place_row(kit, devs[1], bulks[1], True, pitch)]
+    c = _Ctx(kit, Drawing(), placed, bulks, pitch, tap_width(kit))
     _channel(c, circ)
     _rings(c)
     _drops(c)
@@ -452,14 +461,13 @@ def build(kit: Kit, circ: Circuit, rows: tuple[list[str], list[str]],
         raise ValueError("at most one MIM per block")
     mim_place = (_mim_over(c, mims[0]) or _mim(c, mims[0], x_ch1)) if mims else None
     _pins(c, circ)
-    if faults.spacing:
-        _spacing_fault(c)
     g = kit.grid_nm
     bb = _outline(c.top, placed, c.rings, mim_place)
     bb = Rect(snap_down(bb.x0, g), snap_down(bb.y0, g), snap_up(bb.x1, g), snap_up(bb.y1, g))
     c.top.add("boundary", bb)
     c.top.check_grid(g)
-    return Block(c.top, placed, c.rings, mim_place, bb)
+    return Block(c.top, placed, c.rings, mim_place, bb, dict(c.tracks), list(c.busy), pitch,
+                 dict(c.drops))
 
 
 def to_library(kit: Kit, blk: Block, name: str) -> gdstk.Library:

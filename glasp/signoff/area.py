@@ -1,23 +1,44 @@
-"""Cell area: the boundary rectangle (kit layer role `boundary`) read with gdstk, and
-KLayout's own bounding box of the top cell (run in a subprocess with $PYTHON_EXE, the
-Python that has the klayout module) as a cross-check.
+"""Cell area, and the check that a GDS holds the cell to sign off.
+
+Two independent readers: the boundary rectangle (kit layer role `boundary`) read with gdstk,
+and KLayout's own bounding box of the top cell (klayout.db) as the cross-check.
 """
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
 import gdstk
+import klayout.db as kdb
 
 from glasp.kits import Kit
-from glasp.runner import python_exe
 
-KLAYOUT_BBOX = """\
-import sys, klayout.db as db
-ly = db.Layout(); ly.read(sys.argv[1])
-b = ly.cell(sys.argv[2]).dbbox()
-print("BBOX_UM", b.left, b.bottom, b.right, b.top)
-"""
+
+class GdsError(ValueError):
+    """A GDS that cannot be read, or that lacks the named top cell."""
+
+
+def read_layout(gds: Path, top: str) -> kdb.Layout:
+    """The layout in `gds` with cell `top` checked present; GdsError with the cause otherwise."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise GdsError(f"{gds}: no such file")
+    if gds.stat().st_size == 0:
+        raise GdsError(f"{gds}: empty file")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as exc:
+        raise GdsError(f"{gds}: not a readable layout ({str(exc).splitlines()[0]})") from exc
+    if not ly.has_cell(top):
+        names = sorted(c.name for c in ly.each_cell())
+        raise GdsError(f"{gds}: no cell {top!r} (cells: {', '.join(names[:8]) or 'none'}"
+                       f"{', ...' if len(names) > 8 else ''}); give --top NAME")
+    return ly
+
+
+def check_gds(gds: Path, top: str) -> None:
+    """GdsError unless `gds` is a readable layout holding cell `top`."""
+    read_layout(gds, top)
 
 
 def boundary_um(kit: Kit, gds: Path, top: str) -> tuple[float, float, float, float]:
@@ -25,11 +46,11 @@ def boundary_um(kit: Kit, gds: Path, top: str) -> tuple[float, float, float, flo
     lib = gdstk.read_gds(str(gds))
     cells = {c.name: c for c in lib.cells}
     if top not in cells:
-        raise RuntimeError(f"{gds}: no cell {top}")
+        raise GdsError(f"{gds}: no cell {top}")
     layer, dtype = kit.layer("boundary")
     polys = cells[top].get_polygons(layer=layer, datatype=dtype)
     if not polys:
-        raise RuntimeError(f"{gds}: no boundary shape on {layer}/{dtype} in {top}")
+        raise GdsError(f"{gds}: no boundary shape on {layer}/{dtype} in {top}")
     xs = [x for p in polys for x, _ in p.points]
     ys = [y for p in polys for _, y in p.points]
     return min(xs), min(ys), max(xs), max(ys)
@@ -37,13 +58,9 @@ def boundary_um(kit: Kit, gds: Path, top: str) -> tuple[float, float, float, flo
 
 def klayout_bbox_um(gds: Path, top: str) -> tuple[float, float, float, float]:
     """(x0, y0, x1, y1) in um of cell `top` as KLayout computes it."""
-    proc = subprocess.run([python_exe(), "-c", KLAYOUT_BBOX, str(gds), top], text=True,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    for line in proc.stdout.splitlines():
-        if line.startswith("BBOX_UM "):
-            v = [float(t) for t in line.split()[1:]]
-            return v[0], v[1], v[2], v[3]
-    raise RuntimeError(f"KLayout gave no bounding box for {top} in {gds}:\n{proc.stdout[-2000:]}")
+    ly = read_layout(gds, top)        # keep the layout alive while its cell is read
+    b = ly.cell(top).dbbox()
+    return b.left, b.bottom, b.right, b.top
 
 
 def area_um2(kit: Kit, gds: Path, top: str) -> tuple[float, float]:

@@ -1,10 +1,14 @@
 """Magic extraction: the device netlist for LVS, and parasitic capacitance (PEX) for simulation.
 
-`extract` flattens the cell, extracts area, perimeter and coupling capacitance (no R), and
-rewrites the .subckt header so the netlist drops in where the schematic was: named `top`,
-pins in the schematic's order (matched by name, read from Magic's header).
+`extract` flattens the cell, extracts area, perimeter and coupling capacitance (no R) with the
+Magic `extract style` the kit maps the RC name to (`extraction: rc:`), and rewrites the .subckt
+header so the netlist drops in where the schematic was: named `top`, pins in the schematic's
+order (matched by name, read from Magic's header). Magic writes the capacitors in another order
+on every run; they are written sorted (by node pair, then value) and renumbered, so the same
+GDS gives the same bytes. The settings Magic reports (style, extractor options, ext2spice
+options, technology) go into <top>_pex.json and must be the ones asked for.
 The kit data names the Magic startup file (`extraction: magicrc`) and any extra ext2spice
-options (`extraction: ext2spice`).
+options (`extraction: ext2spice`). Every Magic script gets a rerun script `<stem>.sh` beside it.
 
 Sidewall capacitance (kit-facts says Magic 8.3.629 counts it twice): measured on two parallel
 100 um x 1 um metal2 wires, flattened, with this flow. The coupling C(A,B) equals the tech
@@ -22,19 +26,30 @@ import re
 from pathlib import Path
 from typing import Any, Sequence
 
-from glasp.circuit import Circuit, subckt
+from glasp.benches.ngspice import subckt_pins as spice_subckt_pins  # one implementation
 from glasp.kits import Kit
-from glasp.benches.ngspice import model_lines, spiceinit_text
-from glasp.runner import need, run_tool
+from glasp.runner import need, run_tool, tool_env, write_rerun_script
+
+__all__ = ["ExtractionError", "extract", "magic_extract_lvs", "net_caps_ff", "pex_settings",
+           "rc_settings", "read_magic_settings", "rewrite_header", "run_magic", "sort_caps",
+           "spice_subckt_pins", "spice_value"]
 
 _NO_TOP = "GLASP_NO_TOP_CELL"
 _SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
        "p": 1e-12, "f": 1e-15, "a": 1e-18}
 _NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", re.I)
 
+# ext2spice settings read back from Magic after they are set: always these, plus the kit's.
+_E2S_QUERIES = ("format", "cthresh", "rthresh", "merge", "scale", "hierarchy", "extresist",
+                "subcircuit top", "subcircuit descend", "global", "renumber", "short", "blackbox")
+_E2S_FIXED = ("lvs", "cthresh 0")        # set by extract() before the kit's own options
+_STYLE_RE = re.compile(r'^The current style is "([^"]*)"\.\s*$', re.M)
+_OPTS_HEAD = "The following are the extractor option settings:"
+
 
 class ExtractionError(RuntimeError):
-    """Magic did not produce the netlist asked for (missing cell, missing pins, empty output)."""
+    """Magic did not produce the netlist asked for (missing cell, missing pins, empty output,
+    other settings than asked for), or the kit has no settings for the RC name."""
 
 
 def spice_value(tok: str) -> float:
@@ -45,49 +60,38 @@ def spice_value(tok: str) -> float:
     return float(m.group(1)) * _SI.get((m.group(2) or "").lower(), 1.0)
 
 
-def _magic_env(kit: Kit) -> dict[str, str]:
-    env = dict(os.environ)
-    env["PDK_ROOT"] = str(kit.pdk_root)
-    env["PDK"] = str(kit.data["pdk"])
-    return env
-
-
-def _load_lines(gds: Path, top: str) -> list[str]:
-    return ["crashbackups stop", f"gds read {{{gds}}}",
+def _load_lines(gds: Path, top: str, run_dir: Path) -> list[str]:
+    """Script lines that read `gds` (written relative to `run_dir`) and load cell `top`."""
+    rel = os.path.relpath(gds, run_dir)
+    return ["crashbackups stop", f"gds read {{{rel}}}",
             f"if {{[lsearch -exact [cellname list allcells] {{{top}}}] < 0}} "
             f"{{puts \"{_NO_TOP}\"; quit -noprompt}}",
             f"load {{{top}}}", "select top cell"]
 
 
 def run_magic(kit: Kit, lines: list[str], run_dir: Path, stem: str) -> str:
-    """Run Magic (kit magicrc, no graphics) on script `lines` in `run_dir`; return its log text."""
+    """Run Magic (kit magicrc, no graphics) on script `lines` in `run_dir` through the rerun
+    script `stem`.sh written beside `stem`.tcl; return its log text (`stem`.log)."""
     need("magic")
     rc = kit.path(kit.data["extraction"]["magicrc"])
     script = run_dir / f"{stem}.tcl"
     script.write_text("\n".join(lines + ["quit -noprompt", ""]))
+    rerun = write_rerun_script(run_dir / f"{stem}.sh", kit,
+                               ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
+                               stdin_null=True)
     log = run_dir / f"{stem}.log"
-    run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-             cwd=run_dir, log=log, env=_magic_env(kit), stdin="")
-    return log.read_text()
-
-
-def spice_subckt_pins(path: Path, name: str | None = None) -> list[str]:
-    """Pins of the first .subckt (or the one called `name`) in a SPICE file, '+' lines joined."""
-    if not path.is_file():
-        return []
-    text = re.sub(r"\n\+", " ", path.read_text())
-    for line in text.splitlines():
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and (name is None or tok[1] == name):
-            return [t for t in tok[2:] if "=" not in t]
-    return []
+    run_tool(["/bin/sh", rerun.name], cwd=run_dir, log=log, env=tool_env(kit), stdin="")
+    return log.read_text(errors="replace")
 
 
 def magic_extract_lvs(kit: Kit, gds: Path, top: str, run_dir: Path) -> Path:
     """Device netlist of `top` for LVS (`ext2spice lvs`, hierarchy kept): run_dir/<top>_lay.spice."""
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
     out = run_dir / f"{top}_lay.spice"
     out.unlink(missing_ok=True)
-    lines = _load_lines(gds, top) + ["extract all", "ext2spice lvs", f"ext2spice -o {out.name}"]
+    lines = _load_lines(gds, top, run_dir) + [
+        "extract all", "ext2spice lvs", f"ext2spice -o {out.name}"]
     text = run_magic(kit, lines, run_dir, "magic_lvs")
     if _NO_TOP in text:
         raise ExtractionError(f"magic: cell {top} not in {gds}")
@@ -135,6 +139,28 @@ def rewrite_header(raw: str, top: str, pins: Sequence[str]) -> tuple[str, list[s
     return "\n".join(out) + "\n", extra
 
 
+def sort_caps(text: str) -> str:
+    """`text` with its capacitor lines in a fixed order: each line's two nodes sorted, the lines
+    sorted by (node, node, value in F, rest of the line), renamed C0, C1, ... in that order and
+    written where the first capacitor line was. Other lines keep their place. Continuation
+    lines must be joined already (rewrite_header does)."""
+    caps, rest, at = [], [], None
+    for line in text.splitlines():
+        tok = line.split()
+        if len(tok) >= 4 and tok[0][0] in "Cc":
+            if at is None:
+                at = len(rest)
+            a, b = sorted(tok[1:3])
+            caps.append((a, b, spice_value(tok[3]), " ".join(tok[3:])))
+        else:
+            rest.append(line)
+    if at is None:
+        return text
+    caps.sort()
+    body = [f"C{k} {a} {b} {tail}" for k, (a, b, _, tail) in enumerate(caps)]
+    return "\n".join(rest[:at] + body + rest[at:]) + ("\n" if text.endswith("\n") else "")
+
+
 def net_caps_ff(spice: Path) -> dict[str, float]:
     """Total extracted capacitance on each net in fF (every C line touching the net)."""
     caps: dict[str, float] = {}
@@ -147,83 +173,125 @@ def net_caps_ff(spice: Path) -> dict[str, float]:
     return {k: round(v, 4) for k, v in sorted(caps.items())}
 
 
-def extract(kit: Kit, gds: Path, top: str, run_dir: Path,
+def rc_settings(kit: Kit, rc: str) -> dict[str, Any]:
+    """The kit's extraction settings for RC name `rc` (its `extraction: rc:` entry; `style` is
+    the Magic extract style). ExtractionError naming the known RC names for an unknown one."""
+    table = kit.data["extraction"].get("rc") or {}
+    if rc not in table:
+        raise ExtractionError(f"kit {kit.name}: unknown extraction RC {rc!r}; known: "
+                              f"{', '.join(table) or 'none'}")
+    return dict(table[rc])
+
+
+def _option_pairs(options: Sequence[str]) -> list[tuple[str, str]]:
+    """(query, value) of each ext2spice option written `words... value` (one-word macros such
+    as `lvs` have no value to read back and are left out)."""
+    return [(" ".join(o.split()[:-1]), o.split()[-1]) for o in options if len(o.split()) > 1]
+
+
+def _same_setting(got: str, want: str) -> bool:
+    """Magic's reported ext2spice value equals the requested one (numbers compared as numbers)."""
+    try:
+        return float(got) == float(want)
+    except ValueError:
+        return got.strip().lower() == want.strip().lower()
+
+
+def read_magic_settings(log_text: str, ext_file: Path) -> dict[str, Any]:
+    """What Magic reported in a PEX run: the extract style (its answer to `extract style` in the
+    log, and the `style` line of the .ext file it wrote), the extractor options (`extract do`),
+    the ext2spice settings (GLASP_EXT2SPICE lines) and the technology (GLASP_TECH lines)."""
+    styles = _STYLE_RE.findall(log_text)
+    ext_style = ""
+    if ext_file.is_file():
+        m = re.search(r"^style\s+(\S+)\s*$", ext_file.read_text(errors="replace"), re.M)
+        ext_style = m.group(1) if m else ""
+    opts: dict[str, bool] = {}
+    if _OPTS_HEAD in log_text:
+        for line in log_text[log_text.rindex(_OPTS_HEAD) + len(_OPTS_HEAD):].splitlines()[1:]:
+            m = re.match(r"^(do|no) (\S.*?)\s*$", line)
+            if not m:
+                break
+            opts[m.group(2)] = m.group(1) == "do"
+    e2s = {m.group(1): m.group(2).strip() for m in
+           re.finditer(r"^GLASP_EXT2SPICE (.+?)=(.*)$", log_text, re.M)}
+    tech = {m.group(1): m.group(2).strip() for m in
+            re.finditer(r"^GLASP_TECH (\w+)=(.*)$", log_text, re.M)}
+    return {"style": styles[-1] if styles else "", "style_ext": ext_style,
+            "extract_options": opts, "ext2spice": e2s, "tech": tech}
+
+
+def _settings_errors(got: dict[str, Any], style: str, options: Sequence[str]) -> list[str]:
+    """Differences between what Magic reported and what was asked for ([] when none)."""
+    out = []
+    if got["style"] != style or got["style_ext"] != style:
+        out.append(f"extract style: asked {style!r}, Magic reported {got['style']!r} "
+                   f"(.ext file: {got['style_ext']!r})")
+    for opt in ("capacitance", "coupling"):
+        if got["extract_options"].get(opt) is not True:
+            out.append(f"extract option {opt}: Magic reported "
+                       f"{got['extract_options'].get(opt, 'nothing')}")
+    for query, want in _option_pairs(options):
+        have = got["ext2spice"].get(query)
+        if have is None or not _same_setting(have, want):
+            out.append(f"ext2spice {query}: asked {want!r}, Magic reported {have!r}")
+    return out
+
+
+def extract(kit: Kit, gds: Path, top: str, run_dir: Path, rc: str = "nominal", *,
             pins: Sequence[str] | None = None) -> Path:
     """Parasitic-capacitance netlist of `top`: run_dir/<top>_pex.spice, `.subckt top <pins>`.
 
-    `pins` defaults to glasp.cells.<top>.PINS. Writes <top>_pex.json beside it: pins,
-    Magic's extra ports, total C per net (fF) and the device count.
+    `rc` names the extraction RC (the spec corners' `rc:`); the kit maps it to a Magic extract
+    style (rc_settings). `pins` defaults to glasp.cells.<top>.PINS. Writes <top>_pex.json beside
+    it: pins, Magic's extra ports, total C per net (fF), the device count, and `settings`: the
+    RC name, what was asked and what Magic reported it used (pex_settings). ExtractionError
+    when Magic reports another style or setting than asked for.
     """
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    style = str(rc_settings(kit, rc)["style"])
     run_dir.mkdir(parents=True, exist_ok=True)
     order = _pins_of(top, pins)
     raw = run_dir / f"{top}_pex_raw.spice"
-    raw.unlink(missing_ok=True)
     flat = f"{top}_glasp_flat"
-    opts = [f"ext2spice {o}" for o in kit.data["extraction"].get("ext2spice", [])]
-    lines = _load_lines(gds, top) + [
+    ext_file = run_dir / f"{flat}.ext"
+    for stale in (raw, ext_file):
+        stale.unlink(missing_ok=True)
+    options = [*_E2S_FIXED, *kit.data["extraction"].get("ext2spice", [])]
+    queries = list(dict.fromkeys([*_E2S_QUERIES, *(q for q, _ in _option_pairs(options))]))
+    lines = _load_lines(gds, top, run_dir) + [
         f"flatten {flat}", f"load {flat}", "select top cell",
-        "extract do local", "extract do capacitance", "extract do coupling",
-        "extract all", "ext2spice lvs", "ext2spice cthresh 0", *opts, f"ext2spice -o {raw.name}"]
+        f"extract style {{{style}}}", "extract style",
+        *(f'puts "GLASP_TECH {k}=[tech {k}]"' for k in ("name", "filename", "version")),
+        "extract do local", "extract do capacitance", "extract do coupling", "extract do",
+        "extract all", *(f"ext2spice {o}" for o in options),
+        *(f'puts "GLASP_EXT2SPICE {q}=[ext2spice {q}]"' for q in queries),
+        f"ext2spice -o {raw.name}"]
     text = run_magic(kit, lines, run_dir, "magic_pex")
     if _NO_TOP in text:
         raise ExtractionError(f"magic: cell {top} not in {gds}")
     if not raw.is_file():
         raise ExtractionError(f"magic wrote no PEX netlist for {top} (see {run_dir / 'magic_pex.log'})")
+    got = read_magic_settings(text, ext_file)
+    bad = _settings_errors(got, style, options)
+    if bad:
+        raise ExtractionError(f"magic PEX of {top} for RC {rc!r} ran with other settings than "
+                              f"asked: {'; '.join(bad)} (see {run_dir / 'magic_pex.log'})")
     body, extra = rewrite_header(raw.read_text(), top, order)
     out = run_dir / f"{top}_pex.spice"
-    out.write_text(body)
+    out.write_text(sort_caps(body))
     ndev = sum(1 for ln in body.splitlines() if ln[:1] and ln[0] in "XxMm")
+    settings = {"rc": rc, "magicrc": str(kit.path(kit.data["extraction"]["magicrc"])),
+                "asked": {"style": style, "ext2spice": options}, **got}
     summary = {"top": top, "pins": order, "extra_ports": extra, "devices": ndev,
-               "cap_ff_by_net": net_caps_ff(out), "magic_log": str(run_dir / "magic_pex.log")}
+               "cap_ff_by_net": net_caps_ff(out), "magic_log": str(run_dir / "magic_pex.log"),
+               "settings": settings}
     out.with_suffix(".json").write_text(json.dumps(summary, indent=1))
     return out
 
 
-# ---------------------------------------------------------------- ngspice cross-check
-
-
-def compare_op(kit: Kit, circ: Circuit, pex: Path, run_dir: Path, i_ua: float = 100.0,
-               corner: str = "typical") -> dict[str, Any]:
-    """ngspice op of the schematic and the extracted netlist side by side, in one deck.
-
-    Each copy gets its own supply, `i_ua` into IREF from VDD and OUT held at mid-supply, in
-    three switch states: up (UPB low, DN low), down (UPB high, DN high), off (UPB high, DN low).
-    Returns {state: {"schematic"|"extracted": {"v_iref_v", "i_out_ua", "i_vdd_ua"}}}.
-    """
-    need("ngspice")
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    vdd = kit.corners[corner].supply_v
-    states = {"up": (0.0, 0.0), "down": (vdd, vdd), "off": (vdd, 0.0)}
-    sch_name = f"{circ.name}_sch"
-    deck = [f"* glasp: schematic vs extracted op of {circ.name}", *model_lines(kit, kit.corners[corner]),
-            subckt(kit, circ, "sim", name=sch_name), Path(pex).read_text()]
-    probes = []
-    for state, (upb, dn) in states.items():
-        for side, name in (("schematic", sch_name), ("extracted", circ.name)):
-            tag = f"{state}_{side[:3]}"
-            nodes = {"VSS": "0", "VDD": f"vdd_{tag}", "IREF": f"iref_{tag}", "UPB": f"upb_{tag}",
-                     "DN": f"dn_{tag}", "OUT": f"out_{tag}"}
-            deck += [f"X{tag} {' '.join(nodes[p] for p in circ.pins)} {name}",
-                     f"VDD_{tag} vdd_{tag} 0 {vdd}", f"I_{tag} vdd_{tag} iref_{tag} {i_ua}u",
-                     f"VUPB_{tag} upb_{tag} 0 {upb}", f"VDN_{tag} dn_{tag} 0 {dn}",
-                     f"VOUT_{tag} out_{tag} 0 {vdd / 2}"]
-            probes.append((state, side, tag))
-    prints = [f"print v(iref_{t}) i(vout_{t}) i(vdd_{t})" for _, _, t in probes]
-    deck += [".control", "op", *prints, ".endc", ".end", ""]
-    (run_dir / ".spiceinit").write_text(spiceinit_text(kit))
-    (run_dir / "op.cir").write_text("\n".join(deck))
-    log = run_dir / "op.log"
-    run_tool(["ngspice", "-b", "op.cir"], cwd=run_dir, log=log, env=_magic_env(kit))
-    vals = {m.group(1).lower(): float(m.group(2)) for m in
-            re.finditer(r"^\s*([vi]\([\w.]+\))\s*=\s*(\S+)", log.read_text(), re.M)}
-    out: dict[str, Any] = {}
-    for state, side, t in probes:
-        try:
-            out.setdefault(state, {})[side] = {
-                "v_iref_v": vals[f"v(iref_{t})"], "i_out_ua": vals[f"i(vout_{t})"] * 1e6,
-                "i_vdd_ua": vals[f"i(vdd_{t})"] * 1e6}
-        except KeyError as exc:
-            raise RuntimeError(f"ngspice op gave no {exc} (see {log})") from exc
-    return out
+def pex_settings(pex: Path) -> dict[str, Any]:
+    """The extraction settings recorded beside the PEX netlist `pex` (<top>_pex.json
+    `settings`): rc, magicrc, what was asked (style, ext2spice options) and what Magic reported
+    (style from its log and from the .ext file, extract_options, ext2spice, tech)."""
+    return json.loads(Path(pex).with_suffix(".json").read_text())["settings"]

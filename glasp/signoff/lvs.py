@@ -11,6 +11,16 @@ fail_markers, black_boxes, foreign_black_boxes; KLayout adds circuit_status, bad
 ambiguous_nets, messages. `errors` = property errors + unmatched nets/devices/pins + device
 count differences + foreign black boxes (at least 1 when the tool did not report a match).
 
+A verdict is a pass only when the reports prove the tool ran on the named top cell
+(`lvs_proof`): the cell was found in the layout netlist and in the schematic, devices were
+extracted on both sides (more than none, the same count per class) and the pin names agree
+(the same set on both sides; case-insensitive for KLayout, whose deck upper-cases the CDL).
+Otherwise the result fails with `cause`: one sentence naming what is missing, with the tool's
+own line (Magic's read error, netgen's final result, the KLayout deck's error) in brackets.
+`proof` records what was found: the top cell on each side, devices per side and class, pins per
+side. Bad input (a missing top cell, a truncated GDS, a layout without devices) gives a failed
+result, never an exception; only glasp.runner.ToolMissing is raised.
+
 Width tolerance, measured with MN1's drawn width changed (cp_core, L = 2 um, 2 fingers):
 
 - SKY130, netgen with sky130A_setup.tcl (`tolerance {w 0.01}` for MOS): netgen reports
@@ -29,9 +39,9 @@ from __future__ import annotations
 
 import math
 from pathlib import Path
-from typing import Callable
+from typing import Any, Callable, Union
 
-from glasp.circuit import Circuit
+from glasp.circuit import Circuit, subckt
 from glasp.kits import Kit
 from glasp.signoff.result import SignoffResult
 
@@ -55,14 +65,68 @@ def tolerance_widths_nm(kit: Kit, w_nm: int, step_nm: int | None = None) -> tupl
     return w_nm + inside, w_nm + inside + step
 
 
-def _runners() -> dict[str, Callable[[Kit, Path, str, Circuit, Path], SignoffResult]]:
+def lvs_proof(top: str, found: dict[str, bool], devices: dict[str, list[int]],
+              pins: dict[str, list[str]], fold_case: bool = False) -> tuple[dict[str, Any], str]:
+    """What shows the LVS tool ran on `top`, and the first reason it does not ("" when it does).
+
+    `found`: {"layout": bool, "schematic": bool}, the top cell in each netlist the tool read;
+    `devices`: {class: [layout, schematic]} counts; `pins`: {"layout": [...], "schematic": [...]}
+    names, compared as sets (upper-cased when `fold_case`).
+    """
+    n_lay = sum(v[0] for v in devices.values())
+    n_sch = sum(v[1] for v in devices.values())
+    key = (lambda p: p.upper()) if fold_case else (lambda p: p)
+    lay_pins, sch_pins = {key(p) for p in pins["layout"]}, {key(p) for p in pins["schematic"]}
+    proof = {"top": top, "cell_found": dict(found),
+             "devices": {"layout": n_lay, "schematic": n_sch,
+                         "by_class": {k: list(v) for k, v in devices.items()}},
+             "pins": {"layout": sorted(pins["layout"]), "schematic": sorted(pins["schematic"])}}
+    reason = ""
+    differ = {k: v for k, v in sorted(devices.items()) if v[0] != v[1]}
+    if not found.get("layout"):
+        reason = f"cell {top} not found in the layout"
+    elif n_lay == 0:
+        reason = f"no devices extracted from layout cell {top}"
+    elif not found.get("schematic"):
+        reason = f"cell {top} not found in the schematic netlist"
+    elif n_sch == 0:
+        reason = f"no devices in schematic cell {top}"
+    elif differ:
+        reason = "device counts differ (layout, schematic): " + ", ".join(
+            f"{k} {a}, {b}" for k, (a, b) in differ.items())
+    elif lay_pins != sch_pins:
+        reason = (f"pin names differ: layout only {sorted(lay_pins - sch_pins)}, "
+                  f"schematic only {sorted(sch_pins - lay_pins)}")
+    proof["proven"] = not reason
+    return proof, reason
+
+
+Reference = Union[Circuit, Path]
+
+
+def reference_netlist(kit: Kit, ref: Reference, top: str) -> tuple[str, tuple[str, ...]]:
+    """The LVS reference as text in the kit's LVS form with its .subckt named `top`, and its
+    pins: written from a Circuit, or read from a netlist file that has `.subckt top`
+    (ValueError when it has none)."""
+    if isinstance(ref, Circuit):
+        return subckt(kit, ref, "lvs", name=top), tuple(ref.pins)
+    from glasp.benches.ngspice import subckt_pins
+
+    pins = subckt_pins(Path(ref), top)
+    if not pins:
+        raise ValueError(f"reference netlist {ref} has no .subckt {top}")
+    return Path(ref).read_text(), tuple(pins)
+
+
+def _runners() -> dict[str, Callable[[Kit, Path, str, Reference, Path], SignoffResult]]:
     from glasp.signoff.lvs_klayout import run_lvs_klayout
     from glasp.signoff.lvs_netgen import run_lvs_netgen
     return {"netgen": run_lvs_netgen, "klayout": run_lvs_klayout}
 
 
-def run_lvs(kit: Kit, gds: Path, top: str, circ: Circuit, run_dir: Path) -> SignoffResult:
-    """LVS of cell `top` in `gds` against `circ`; tool output goes into `run_dir`.
+def run_lvs(kit: Kit, gds: Path, top: str, circ: Reference, run_dir: Path) -> SignoffResult:
+    """LVS of cell `top` in `gds` against `circ` (a Circuit, or a reference netlist file with
+    `.subckt top`); tool output goes into `run_dir`.
 
     Raises glasp.runner.ToolMissing when a tool is not on PATH (never a pass).
     """

@@ -11,7 +11,7 @@ mismatch has four contributors (MN1, MNC, MPB, MP1):
   sigma^2(dI/I) = 2 (gm/I)_n^2 Avt_n^2 / (W_n L_n) + 2 (gm/I)_p^2 Avt_p^2 / (W_p L_p)
 With gm/I = 2/Vov and W/L = 2 I / (k' Vov^2) each pair term is 4 k' Avt^2 / (I L^2): the mismatch
 sets L alone; W follows from the overdrive. The lengths are split between NMOS and PMOS to
-reach the target (MC_TARGET_3SIGMA_PCT, with margin below the spec) with the least gate area
+reach the target (mc_target_3sigma_pct(), with margin below the spec) with the least gate area
 (3 NMOS, 2 PMOS mirror devices):
   L_i = (2 / sigma_t) * sqrt( S * k'_i Avt_i / (sqrt(n_i) I) ),  S = sum_j Avt_j sqrt(n_j)
 Lengths are rounded up and widths rounded up to the kit grid, then the parameters are measured
@@ -31,9 +31,7 @@ from glasp.sizing.types import CpCoreSizes, MosSize
 
 VOV_FRAC = 2.0 / 3.0          # mirror overdrive as a fraction of the window
 VSW_FRAC = 1.0 / 6.0          # switch drop as a fraction of the window
-MC_SPEC_3SIGMA_PCT = 2.0      # spec: 40-run Monte Carlo 3-sigma up/down mismatch
-MC_DESIGN_FRACTION = 0.75     # design for this fraction of it at the typical corner (see report)
-MC_TARGET_3SIGMA_PCT = MC_SPEC_3SIGMA_PCT * MC_DESIGN_FRACTION
+MC_DESIGN_FRACTION = 0.75     # design for this fraction of the spec's MC limit at typical (report)
 N_DEVICES = {"nmos": 3, "pmos": 2}   # mirror devices of each type (equal size)
 MIM_SIDE_NM = 10_000          # VBP decoupling plate, 10 x 10 um
 START_W_OVER_L = {"nmos": 20, "pmos": 60}   # first pass only; later passes use the sizes found
@@ -45,6 +43,18 @@ SETTLE_REL = 0.01             # settled: W and L within 1 % (or one grid step) o
 
 class SizingError(ValueError):
     """Bad sizing input or a sizing that cannot be met."""
+
+
+def mc_spec_3sigma_pct() -> float:
+    """The spec's 40-run Monte Carlo 3-sigma limit on the up/down mismatch in % (spec/spec.yaml)."""
+    from glasp.spec import load_spec
+
+    return float(load_spec()["rows"]["mc_3sigma_pct"]["limit"])
+
+
+def mc_target_3sigma_pct() -> float:
+    """The sizing's design target in %: MC_DESIGN_FRACTION of the spec limit."""
+    return mc_spec_3sigma_pct() * MC_DESIGN_FRACTION
 
 
 def _grid_up(x_nm: float, grid_nm: int) -> int:
@@ -92,7 +102,7 @@ def sigma_pair(kp: float, avt_mv_um: float, i_a: float, l_nm: int) -> float:
 
 def mismatch_lengths(kit: Kit, p: dict[str, MosParams], i_a: float) -> dict[str, int]:
     """Mirror L in nm per type: least gate area with 3-sigma up/down mismatch at the target."""
-    sig_t = MC_TARGET_3SIGMA_PCT / 300.0
+    sig_t = mc_target_3sigma_pct() / 300.0
     avt = {k: kit.device(k)["avt_mv_um"] * 1e-9 for k in p}
     s = sum(avt[k] * math.sqrt(N_DEVICES[k]) for k in p)
     out = {}
@@ -154,7 +164,7 @@ def size(kit: Kit, i_ua: float = 100.0, window_v: float | None = None, l_nm: int
     window_v = kit.window_v if window_v is None else float(window_v)
     check_inputs(kit, i_ua, window_v, l_nm)
     bias = Bias(i_a=i_ua * 1e-6, supply_v=kit.supply_v, vov=VOV_FRAC * window_v,
-                vsw=VSW_FRAC * window_v)
+                vsw=VSW_FRAC * window_v, window_v=window_v)
     mirrors, p, passes = _iterate(kit, bias, l_nm, run_dir)
     lmin = {k: int(kit.device(k)["lmin_nm"]) for k in p}
     switches = {k: mos_size(kit, k, switch_width_nm(p[k], bias.i_a, bias, lmin[k]), lmin[k])
@@ -199,3 +209,15 @@ def size_and_write(kit: Kit, out_dir: Path, i_ua: float = 100.0, window_v: float
 def load_sizing(path: Path) -> CpCoreSizes:
     """Sizes from a sizing.json written by write_sizing."""
     return CpCoreSizes.from_json(json.loads(Path(path).read_text()))
+
+
+DEFAULTS_DIR = Path(__file__).resolve().parent / "defaults"
+
+
+def default_sizes(kit: Kit) -> CpCoreSizes:
+    """The sizes `size(kit)` gave at the default inputs, as committed (defaults/cp_core_<kit>.json):
+    what sign-off compares a GDS with when no sizing.json is at hand."""
+    path = DEFAULTS_DIR / f"cp_core_{kit.name}.json"
+    if not path.is_file():
+        raise SizingError(f"no default sizes of cp_core for kit {kit.name} ({path})")
+    return load_sizing(path)

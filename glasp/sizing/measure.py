@@ -39,12 +39,14 @@ class MosParams:
 
 @dataclass(frozen=True)
 class Bias:
-    """What the measurement deck biases: current (A), supply (V), overdrive and switch drop (V)."""
+    """What the measurement deck biases: current (A), supply (V), overdrive and switch drop (V),
+    and the output window from either rail (V; lambda is measured at its high edge)."""
 
     i_a: float
     supply_v: float
     vov: float
     vsw: float
+    window_v: float
 
 
 def _mos(kit: Kit, name: str, kind: str, d: str, g: str, s: str, b: str, sz: MosSize) -> str:
@@ -71,7 +73,7 @@ def _type_lines(kit: Kit, kind: str, mirror: MosSize, sw: MosSize, bias: Bias) -
         node = f"g{t}{tag}"
         lines += [src(f"{t}{tag}", node, i_a),
                   _mos(kit, f"{t}{tag}", kind, node, node, rail, body, sz)]
-    for tag, vds in (("l1", s / 2), ("l2", s - kit.window_v)):
+    for tag, vds in (("l1", s / 2), ("l2", s - bias.window_v)):
         lines += [f"V{t}{tag} d{t}{tag} 0 {at(vds):.9g}",
                   _mos(kit, f"{t}{tag}", kind, f"d{t}{tag}", f"g{t}a", rail, body, mirror)]
     on_gate = s if t == "n" else 0.0
@@ -123,7 +125,7 @@ def measure(kit: Kit, mirrors: dict[str, MosSize], switches: dict[str, MosSize],
         kp, vth = _fit(bias.i_a, vgs["a"], bias.i_a / 2, vgs["b"], w_nm / l_nm)
         _, sw_vth = _fit(bias.i_a, vgs["sa"], bias.i_a / 2, vgs["sb"], sw_w_nm / lmin)
         i1, i2 = abs(d[f"i(v{t}l1)"]), abs(d[f"i(v{t}l2)"])
-        v1, v2 = s / 2, s - kit.window_v
+        v1, v2 = s / 2, s - bias.window_v
         r = i2 / i1
         lam = (r - 1) / (v2 - r * v1)
         i_sw = abs(d[f"i(v{t}swd)"])

@@ -63,10 +63,10 @@ def _mismatch(c: Context) -> list[str]:
     out = ["## Mirror length from the mismatch target", "",
            "sigma^2(dI/I) = sum over the NMOS pair (MN1, MNC) and the PMOS pair (MPB, MP1) of "
            "2 (gm/I)^2 Avt^2/(W L) = 4 k' Avt^2 / (I L^2)  (gm/I = 2/Vov, W/L = 2I/(k' Vov^2)).",
-           f"Spec: 40-run Monte Carlo 3 sigma <= {S.MC_SPEC_3SIGMA_PCT:g} % at the typical, slow "
+           f"Spec: 40-run Monte Carlo 3 sigma <= {S.mc_spec_3sigma_pct():g} % at the typical, slow "
            f"and fast corners. Design target at typical: {S.MC_DESIGN_FRACTION:g} x "
-           f"{S.MC_SPEC_3SIGMA_PCT:g} % = {S.MC_TARGET_3SIGMA_PCT:g} %, sigma_t = "
-           f"{S.MC_TARGET_3SIGMA_PCT / 3:.4f} %. The margin covers k' rising at the fast corner "
+           f"{S.mc_spec_3sigma_pct():g} % = {S.mc_target_3sigma_pct():g} %, sigma_t = "
+           f"{S.mc_target_3sigma_pct() / 3:.4f} %. The margin covers k' rising at the fast corner "
            "(-40 C; sigma grows with sqrt(k'): the Monte Carlo 3 sigma was about 17 % higher at "
            "fast than at typical on both kits), the square law's slight optimism, and the spread "
            "of a 40-sample sigma estimate (about 11 % one sigma)."]
@@ -81,7 +81,7 @@ def _mismatch(c: Context) -> list[str]:
                    f"({c.avt(k):g}e-9)^2 / ({i_a:g} x ({lm}e-9)^2)) = {sig[k] * 100:.3f} %")
     total = 300 * math.sqrt(sum(v ** 2 for v in sig.values()))
     return out + [f"- predicted up/down 3 sigma = 3 x sqrt(sum of squares) = {total:.3f} % "
-                  f"(target {S.MC_TARGET_3SIGMA_PCT:g} %)", ""]
+                  f"(target {S.mc_target_3sigma_pct():g} %)", ""]
 
 
 def _widths(c: Context) -> list[str]:

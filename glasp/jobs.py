@@ -1,0 +1,66 @@
+"""Independent flow steps (a bench at one corner and view, a DRC deck, LVS, an extraction) run in
+worker processes, each in its own run folder with one ngspice thread.
+
+Results are keyed, never ordered by completion, so what the flow assembles from them is the same
+whatever the number of workers. With one worker the jobs run in this process, in list order.
+"""
+from __future__ import annotations
+
+import multiprocessing
+import os
+from concurrent.futures import FIRST_COMPLETED, Future, ProcessPoolExecutor, wait
+from dataclasses import dataclass, field
+from typing import Any, Callable, Hashable
+
+MAX_JOBS = 8
+
+
+@dataclass(frozen=True)
+class Job:
+    """One step: `func(*args)` in a worker; its result is filed under `key`."""
+
+    key: Hashable
+    func: Callable[..., Any]
+    args: tuple = field(default_factory=tuple)
+
+    def run(self) -> Any:
+        """Run the step here."""
+        return self.func(*self.args)
+
+
+Follow = Callable[[Hashable, Any], list[Job]]
+
+
+def default_jobs() -> int:
+    """Worker count: the cores this process may use, capped at MAX_JOBS."""
+    return max(1, min(MAX_JOBS, len(os.sched_getaffinity(0))))
+
+
+def run_jobs(jobs: list[Job], n: int, follow: Follow | None = None) -> dict[Hashable, Any]:
+    """Run `jobs` in `n` workers; `follow(key, result)` may add jobs once a job is done.
+
+    The first job that raises stops the run: pending jobs are cancelled and the error is raised.
+    """
+    results: dict[Hashable, Any] = {}
+    if n <= 1:
+        queue = list(jobs)
+        while queue:
+            job = queue.pop(0)
+            results[job.key] = job.run()
+            queue += follow(job.key, results[job.key]) if follow else []
+        return results
+    pool = ProcessPoolExecutor(max_workers=n, mp_context=multiprocessing.get_context("fork"))
+    try:
+        pending: dict[Future, Job] = {pool.submit(j.func, *j.args): j for j in jobs}
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for fut in sorted(done, key=lambda f: str(pending[f].key)):
+                job = pending.pop(fut)
+                results[job.key] = fut.result()
+                for nxt in follow(job.key, results[job.key]) if follow else []:
+                    pending[pool.submit(nxt.func, *nxt.args)] = nxt
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown(wait=True)
+    return results

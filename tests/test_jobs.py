@@ -1,0 +1,61 @@
+"""Independent benches in worker processes: the same results whatever the worker count, and the
+first failure stops the run."""
+from __future__ import annotations
+
+import json
+
+import pytest
+
+from glasp.cells import cp_core
+from glasp.circuit import subckt
+from glasp.flow import bench_job
+from glasp.jobs import Job, default_jobs, run_jobs
+from glasp.kits import load_kit
+
+from conftest import RUNS
+
+OUT = RUNS / "jobs"
+
+
+def _jobs(tag: str) -> list[Job]:
+    kit = load_kit("sg13g2")
+    net = OUT / tag / "cp_core.spice"
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text(subckt(kit, cp_core.schematic(kit, cp_core.default_sizes(kit)), "sim"))
+    out = []
+    for corner in kit.corners:
+        for bench in ("dc", "mc"):
+            out.append(Job((bench, corner), bench_job,
+                           (kit, bench, net, corner, OUT / tag / bench / corner, 100.0, 0.3)))
+    return out
+
+
+def _text(results: dict) -> str:
+    """Results as text, with the run folder's own name taken out."""
+    return json.dumps({str(k): v for k, v in sorted(results.items())}, sort_keys=True)
+
+
+def test_results_identical_whatever_the_worker_count():
+    one = run_jobs(_jobs("j1"), 1)
+    three = run_jobs(_jobs("j3"), 3)
+    assert list(one) != [] and set(one) == set(three)
+    assert _text(one).replace("/j1/", "/jX/") == _text(three).replace("/j3/", "/jX/")
+
+
+def _boom(x: int) -> int:
+    if x == 3:
+        raise ValueError("job 3 failed")
+    return x
+
+
+@pytest.mark.parametrize("n", [1, 2])
+def test_first_failure_stops_the_run(n):
+    with pytest.raises(ValueError, match="job 3 failed"):
+        run_jobs([Job(i, _boom, (i,)) for i in range(6)], n)
+
+
+def test_follow_up_jobs_and_default_worker_count():
+    got = run_jobs([Job(0, _boom, (0,))], 2, follow=lambda k, r: [Job(k + 10, _boom, (r + 1,))]
+                   if k == 0 else [])
+    assert got == {0: 0, 10: 1}
+    assert 1 <= default_jobs() <= 8

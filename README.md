@@ -14,10 +14,15 @@ make flow   # sets up the venv, runs the whole flow on both kits, prints the spe
 make test   # the tests: both flows, the fault campaign, the just-past cases; then the spec table
 ```
 
-`.ci/run` installs what it uses (apt packages when missing, a venv in `.venv` for gdstk, PyYAML,
-numpy and pytest) and runs `make test`. It needs no HOME. The EDA tools (ngspice 45, KLayout,
-Magic, netgen) and the kits under `$PDK_ROOT` (default `/opt/pdk`) come with the machine image;
-a missing one stops the run.
+`.ci/run` installs what it uses (apt packages when missing, a venv in `.venv` for gdstk, KLayout's
+Python module, PyYAML, numpy, pytest and pytest-xdist) and runs `make test`. It needs no HOME.
+The EDA tools (ngspice 45, KLayout, Magic, netgen) and the kits under `$PDK_ROOT` (default
+`/opt/pdk`) come with the machine image; a missing one stops the run.
+
+Both commands use every core they may (`nproc`, which honours `taskset`): `make test` runs the
+tests in that many pytest-xdist workers (a kit's flow and the tests that read it stay on one
+worker), and each flow runs its independent steps in that many worker processes. `make flow
+JOBS=1` runs a flow's steps one after the other.
 
 Every package the brief names was served: gdstk from PyPI, the tools from the machine image.
 None was replaced.
@@ -26,14 +31,22 @@ None was replaced.
 
 | command | what it does |
 |---|---|
-| `glasp flow --kit K --block cp_core [--out DIR] [--i-ua 100] [--window-v 0.3] [--l-nm L]` | sizing, netlists, benches, layout, DRC, LVS, own checks, extraction, benches on the extracted netlist; run folder `runs/K/cp_core/`. Bad sizing input stops with exit 2 and a message, leaving the last good run as it was |
-| `glasp signoff --kit K --block cp_core --gds FILE [--sizing sizing.json]` | DRC, LVS and the own checks on any GDS (e.g. one edited by hand); exits non-zero on any error |
-| `glasp check [--runs DIR]` | the spec table (value, limit, margin per kit, corner and row, schematic and extracted) and the ONE list of binding rows not yet met |
-| `glasp faults --kit K` | the planted-fault campaign; exits non-zero unless every fault fails its gate |
+| `glasp flow --kit K [--block cp_core] [--out DIR] [--i-ua 100] [--window-v 0.3] [--l-nm L] [-j N]` | sizing, netlists, benches, layout, DRC, LVS, own checks, extraction, benches on the extracted netlist; run folder `runs/K/cp_core/`. The current and window reach the sizing and every bench. Prints `sign-off PASS|FAIL; spec: N binding rows unmet (see glasp check)`; exit 0 when sign-off passed, 1 when it failed, 2 on bad input or a run that could not finish |
+| `glasp signoff --kit K --gds FILE [--top NAME] [--netlist F \| --sizing sizing.json] [--out DIR]` | DRC, LVS and the own checks on any GDS (e.g. one edited by hand). The LVS reference is `--netlist` (a `.subckt` named like the top cell), else the cells built from `--sizing`, else from the block's committed default sizes: no earlier flow is needed |
+| `glasp check [--runs DIR]` | the spec table (value, limit, margin per kit, corner and row, schematic and extracted) and the ONE list of what is not met: binding rows that fail or are not measured, and every kit and block with no current summary ("not run": missing, or written under another spec or code) |
+| `glasp faults --kit K [--out DIR]` | the planted-fault campaign with its controls; exits non-zero unless every fault fails its gate and every control passes |
 
-Run them as `.venv/bin/python -m glasp.cli ...` or `.venv/bin/glasp ...`. On one core a flow
-took 280 s (sky130) and 184 s (sg13g2); `make test` about 15 minutes. The last measured figures
-are in `docs/cp_core.md`.
+Run them as `.venv/bin/python -m glasp.cli ...` or `.venv/bin/glasp ...`. Bad input (unknown kit
+or block, a file that is no GDS or lacks the cell, `--out` at a regular file, sizing that cannot
+settle, a corrupt summary) gives one line `glasp: ...` on stderr and exit 2.
+
+### Run folders
+A flow is built in `<target>.new` beside its target and moved into place only when it is complete
+and its sign-off passed; the last good run is not touched before that. A run that failed stays in
+`<target>.failed`, which the message names. Paths in summary.json are relative to the run
+folder, and every ngspice deck and Magic script has a rerun script beside it (`<stem>.sh`, with
+the environment it needs), so a run folder can be moved and its decks rerun by hand.
+`summary.json` is the same whatever `-j` is (wall time and worker count are in `timing.json`).
 
 ## Layout of the package
 
@@ -41,12 +54,14 @@ are in `docs/cp_core.md`.
 |---|---|
 | `glasp/kits/` | one YAML data file a kit: layer roles named by the kit's own `.lyp` entries (numbers read from it), rules in integer nm with deck rule IDs, devices, instance syntax, model libraries and corners, supply, window, sign-off decks |
 | `glasp/devices/` | gdstk generators: MOS with fingers, tap guard ring, via stack, MIM |
-| `glasp/cells/` | each cell's schematic and layout (`cp_core.py`) |
-| `glasp/sizing/` | square-law sizing from measured operating points (no geometry) |
+| `glasp/cells/` | each cell's schematic and layout (`cp_core.py`); `BLOCKS` names them |
+| `glasp/faults.py` | planted faults as post-edits of the good layout, and the campaign |
+| `glasp/jobs.py` | independent flow steps in worker processes |
+| `glasp/sizing/` | square-law sizing from measured operating points (no geometry); `defaults/` the sizes it gives at the default inputs |
 | `glasp/benches/` | ngspice decks: DC, Monte Carlo, charge cross-check |
 | `glasp/signoff/` | one runner a tool (DRC, LVS, extraction, ring check, area), all returning `SignoffResult` |
 | `spec/` | the spec table: binding rows, corners, extraction pairing |
-| `tests/` | pytest; `tests/cases/` holds inputs the project writes itself |
+| `tests/` | pytest; `tests/conftest.py` holds the one flow run a kit the tests share; `tests/cases/` is for inputs the project writes itself |
 
 ## summary.json
 
@@ -54,20 +69,22 @@ Each flow run writes `RUN/summary.json`:
 
 | key | meaning |
 |---|---|
-| `kit`, `block` | what ran |
+| `kit`, `block`, `inputs` | what ran, at which current (uA), window (V) and forced L |
+| `fingerprints` | digests of spec/spec.yaml and of the package's sources: `glasp check` counts a summary written under others as "not run" |
 | `drc` | `{ "tool:deck": error count }` per deck, read from each deck's report |
 | `lvs` | `{tool, verdict ("match" or "mismatch"), errors}` |
 | `rings` | MOS devices without a closed tap ring of the right type (own check) |
 | `area_um2`, `area_klayout_um2` | cell boundary area, and KLayout's own bounding box of the GDS |
-| `netlists` | paths of the schematic (`schematic`), LVS (`lvs`) and extracted (`extracted`) netlists |
-| `gds` | the GDS in the run folder |
+| `netlists`, `gds` | the schematic, LVS and extracted netlists (one per RC name) and the GDS, relative to the run folder |
+| `extraction` | the RC name of each spec corner, and the extraction settings Magic reported for each |
 | `sizes` | the sizes chosen (nm, fingers, uA) |
 | `figures` | `{schematic|extracted: {corner: {row: value}}}` |
-| `crosscheck` | per corner, the disagreements between the DC figures and the charge bench (empty = agree) |
-| `bench_detail` | scalar detail of each bench (corner sections, supply, temperature used, charge figures) |
-| `signoff` | every `SignoffResult` in full |
-| `spec` | the checked spec rows |
-| `tool_versions` | version line of glasp, ngspice, KLayout, Magic, netgen |
-| `wall_s`, `passed` | wall time of the run, and whether every gate passed |
+| `crosscheck` | `charge` (per view and corner, the disagreements of the charge bench with the DC figures), `mc_vs_pelgrom`, `area`: empty = agree |
+| `mc_seeds` | the fixed Monte Carlo seed of each corner (distinct) |
+| `bench_detail` | each bench's record without its sweeps: what the simulator reported (supply, temperature, the model section's probe parameters), the operating point, the figures at the window points |
+| `signoff` | every `SignoffResult` in full, with `cause` and `proof` (the cell found, rules run, devices and pins on each side) |
+| `spec`, `spec_unmet` | the checked spec rows, and the binding rows this kit does not meet |
+| `signoff_passed` | DRC, LVS, the ring check and every cross-check passed (the spec rows are not in it) |
+| `tool_versions` | glasp, ngspice, KLayout, Magic, netgen |
 
 GDS, waveforms, logs and extraction output stay in the run folder and are never committed.
