@@ -95,6 +95,22 @@ def test_signoff_passed_and_unmet_rows_recomputed(flow):
     assert set(s["spec_unmet"]) == unmet
 
 
+def test_checked_rows_carry_the_spec_limits(flow):
+    """The rows the flow checked carry the spec file's limit and side, for every row and corner;
+    this analog block has no SDC and no derates: the spec says so by having neither, and adding
+    one must extend this test."""
+    kit, _, s = flow
+    assert "sdc" not in SPEC and "derates" not in SPEC, "SDC/derates appeared: compare them here"
+    want = {(k, v, c) for k, row in SPEC["rows"].items()
+            for v, cs in ((v, row["corners"]) for v in row.get("views", ["schematic", "extracted"]))
+            for c in cs} | {(k, "layout", "-") for k, row in SPEC["rows"].items() if not row["corners"]}
+    got = {(r["key"], r["view"], r["corner"]) for r in s["spec"]}
+    assert got == want
+    for r in s["spec"]:
+        assert r["kit"] == kit
+        assert (r["limit"], r["side"]) == (SPEC["rows"][r["key"]]["limit"], SPEC["rows"][r["key"]]["side"])
+
+
 def test_paths_relative_and_present(flow):
     _, out, s = flow
     paths = [s["gds"], s["netlists"]["schematic"], s["netlists"]["lvs"],
