@@ -37,8 +37,8 @@ HOLD_R_OHM = 1.0
 SLOTS = ("idle", "up1", "up2", "dn1", "dn2")
 POINTS = ("lo", "mid", "hi")
 # Cross-check tolerances. Measured agreement (reltol 1e-5, both kits, 5 corners, schematic and
-# extracted): currents within 0.01 %, signed mismatch within 0.01 percentage point. The limits
-# sit well inside the rows they guard (deviation 5 %, mismatch 1 %).
+# extracted; SG13G2 also at 50 uA): currents within 0.01 %, signed mismatch within 0.012
+# percentage point. The limits sit well inside the rows they guard (deviation 5 %, mismatch 1 %).
 CURRENT_TOL_REL = 0.01    # each current within 1 % of the DC figure, same sign
 MISMATCH_TOL_PP = 0.05    # signed mismatch within 0.05 percentage point of the DC figure
 RECORD_KEYS = ("kit", "corner", "supply_v", "temp_c", "i_target_ua", "window_v")

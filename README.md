@@ -40,6 +40,10 @@ Run them as `.venv/bin/python -m glasp.cli ...` or `.venv/bin/glasp ...`. Bad in
 or block, a file that is no GDS or lacks the cell, `--out` at a regular file, sizing that cannot
 settle, a corrupt summary) gives one line `glasp: ...` on stderr and exit 2.
 
+Measured on 2 cores (`taskset -c 0,1`): `make flow` takes 272 s with `JOBS=1` and 151 s with
+`JOBS=2` (both kits); `.ci/run` on a fresh clone about 6 minutes. The last measured figures are
+in `docs/cp_core.md`.
+
 ### Run folders
 A flow is built in `<target>.new` beside its target and moved into place only when it is complete
 and its sign-off passed; the last good run is not touched before that. A run that failed stays in
