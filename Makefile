@@ -45,6 +45,7 @@ faults: setup
 # then the spec table and the ONE unmet list print, whatever the tests said.
 test: setup
 	rc=0; $(PY) -m pytest -q -p no:cacheprovider -n $(NPROC) --dist loadgroup tests || rc=$$?; \
+	cat runs/test/faults/*/campaign.txt || rc=1; \
 	$(GLASP) check --runs runs/test; exit $$rc
 
 clean:

@@ -416,7 +416,7 @@ def run_campaign(kit_name: str, out: Path | None = None,
                  sizes: CpCoreSizes | None = None) -> list[dict[str, Any]]:
     """Every planted fault on one kit at `sizes` (default: the block's committed default sizes),
     with run folders under `out` (default runs/KIT/faults); each row's `caught` must be True.
-    Rows carry the kit name."""
+    Rows carry the kit name; the printed rows are also written to `out`/campaign.txt."""
     kit = load_kit(kit_name)
     run_dir = (out or Path("runs") / kit.name / "faults").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -426,6 +426,9 @@ def run_campaign(kit_name: str, out: Path | None = None,
     rows += layout_faults(kit, sizes, run_dir)
     for r in rows:
         r["kit"] = kit.name
+    lines: list[str] = []
+    print_campaign(rows, lines.append)
+    (run_dir / "campaign.txt").write_text("\n".join(lines) + "\n")
     progress(f"{kit.name}: fault campaign {time.monotonic() - t0:.1f} s")
     return rows
 

@@ -40,6 +40,8 @@ def _items(report: str) -> int:
 def test_every_planted_fault_is_caught(kit, capsys):
     """One campaign a kit (the costly part), checked three ways below."""
     rows = run_campaign(kit, RUNS / "faults" / kit, sizes=cp_core.default_sizes(load_kit(kit)))
+    printed = (RUNS / "faults" / kit / "campaign.txt").read_text().splitlines()
+    assert len(printed) == len(rows) and all(ln.startswith(kit) for ln in printed)
     with capsys.disabled():
         print()
         print_campaign(rows)
