@@ -68,9 +68,10 @@ def _sd_width(kit: Kit, l_nm: int, strap_w: int) -> int:
 
 
 def _gate_bar(kit: Kit, d: Drawing, kind: str, x0: int, x1: int, y_diff_top: int,
-              sd_strips: list[dict[str, Rect]], sd_cuts_top: int) -> tuple[Rect, int, Rect]:
-    """Poly bar over the gates with its contact strip; returns (strap-layer bar, bar top y,
-    bounding box of the poly contacts)."""
+              sd_strips: list[dict[str, Rect]], sd_cuts_top: int,
+              min_gap: int = 0) -> tuple[Rect, int, Rect]:
+    """Poly bar over the gates with its contact strip, at least `min_gap` nm above the
+    diffusion; returns (strap-layer bar, bar top y, bounding box of the poly contacts)."""
     lay = kit.data["layout"]
     g = kit.grid_nm
     cut = via.stack(kit)[0]["cut"]
@@ -82,7 +83,7 @@ def _gate_bar(kit: Kit, d: Drawing, kind: str, x0: int, x1: int, y_diff_top: int
     cx = (x0 + x1) // 2
     bx0 = cx - even_up(bar_w, g) // 2 if bar_w > x1 - x0 else x0
     bx1 = bx0 + (even_up(bar_w, g) if bar_w > x1 - x0 else x1 - x0)
-    gap = max(kit.rule("poly_diff_space"), kit.rule(f"polycut_{DIFF_KIND[kind]}_space") - side)
+    gap = max(kit.rule("poly_diff_space"), kit.rule(f"polycut_{DIFF_KIND[kind]}_space") - side, min_gap)
     marks = lay.get("poly_cut_marks", [])
     metals = via.metals(kit)[: via.level(kit, strap) + 1]
     while True:

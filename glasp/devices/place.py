@@ -8,16 +8,25 @@ terminals in both rows get a track in each half of the channel, joined by a rise
 Sources on the ring's net are tied to the ring by their strips. The MIM sits over the row
 whose ring carries its bottom net when all its conductors lie above the risers (else to the
 right of everything); its top plate joins its net's track, its bottom plate that ring.
+
+A row entry is a device name, or a `Matched` pair: two equal devices drawn as one finger
+array (glasp.devices.array) in one ring, a dummy finger at each end. The dummies are real
+devices of the circuit: the cell module adds them to its schematic with `dummy_devices`
+(names `<A>_<B>_DUM0` left, `_DUM1` right; gate, source and bulk on the ring net, drain on
+the array's end region), and `build` refuses a circuit that lacks them. A device with
+multiplier m is drawn as one MOS of nf*m fingers (m copies of its finger set, side by side).
 All geometry is integer nm; no kit names appear here.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from typing import Sequence, Union
 
 import gdstk
 
 from glasp.circuit import Circuit, Device
 from glasp.devices import via
+from glasp.devices.array import FingerArray, finger_array, finger_plan
 from glasp.devices.geom import Drawing, Rect, even_up, snap_down, snap_up
 from glasp.devices.mim import Mim, mim, top_tap
 from glasp.devices.mos import Mos, mos
@@ -28,17 +37,92 @@ RING_KIND = {"nmos": "ptap", "pmos": "ntap"}
 PIN_LEN_NM = 1000
 
 
+@dataclass(frozen=True)
+class Matched:
+    """A row entry: devices `a` and `b` (same kind, size, source and bulk nets) drawn as one
+    finger array in one tap ring, with a dummy finger at each end.
+
+    `pattern` is the finger order left to right in A/B letters, repeated to nf*m fingers of
+    each (glasp.devices.array.finger_plan): "ABBA" interleaves single fingers (common centroid
+    for an even finger count; the array ends are A's drain), "AABBBBAA" two-finger units
+    (common centroid for a multiple of 4; the ends are the source), "AABB" two-finger units
+    side by side. A's gates are routed from a bar on the channel side, B's from one on the far
+    side; drains and the common source each get their own bus.
+    """
+
+    a: str
+    b: str
+    pattern: str = "ABBA"
+
+    @property
+    def name(self) -> str:
+        """The group's name, `<A>_<B>`."""
+        return f"{self.a}_{self.b}"
+
+    def dummy_names(self) -> tuple[str, str]:
+        """Names of the left and right dummy devices."""
+        return (f"{self.name}_DUM0", f"{self.name}_DUM1")
+
+    def plan(self, a: Device) -> tuple[str, tuple[str, ...]]:
+        """(finger labels, region keys) of the array for device `a`'s nf*m fingers."""
+        return finger_plan(self.pattern, a.nf * a.m)
+
+    def check(self, a: Device, b: Device) -> None:
+        """ValueError unless `a` and `b` can be drawn as this pair."""
+        if (a.name, b.name) != (self.a, self.b):
+            raise ValueError(f"{self.name}: devices {a.name}, {b.name} given")
+        if a.kind not in RING_KIND or a.kind != b.kind:
+            raise ValueError(f"{self.name}: a matched pair is two MOS of one kind")
+        if (a.w_nm, a.l_nm, a.nf, a.m) != (b.w_nm, b.l_nm, b.nf, b.m) or a.w_nm % a.nf:
+            raise ValueError(f"{self.name}: a matched pair needs two equal sizes on whole fingers")
+        if a.nets["s"] != b.nets["s"] or a.nets["b"] != b.nets["b"]:
+            raise ValueError(f"{self.name}: a matched pair shares its source and bulk nets")
+
+    def dummies(self, a: Device, b: Device) -> tuple[Device, Device]:
+        """The two dummy devices (left, right) the array adds: one finger of the pair's finger
+        width and length; gate, source and bulk on the bulk net, drain on the end region's net."""
+        self.check(a, b)
+        _, regions = self.plan(a)
+        nets = {"S": a.nets["s"], "A": a.nets["d"], "B": b.nets["d"]}
+        bulk = a.nets["b"]
+        return tuple(Device(n, a.kind, {"d": nets[k], "g": bulk, "s": bulk, "b": bulk},
+                            a.w_nm // a.nf, a.l_nm)
+                     for n, k in zip(self.dummy_names(), (regions[0], regions[-1])))
+
+
+Entry = Union[str, Matched]
+
+
+def dummy_devices(devices: Sequence[Device],
+                  rows: tuple[Sequence[Entry], Sequence[Entry]]) -> tuple[Device, ...]:
+    """The dummy devices of every Matched entry of `rows`, for the cell's schematic (`devices`
+    holds the pairs' devices)."""
+    by = {d.name: d for d in devices}
+    return tuple(dm for row in rows for e in row if isinstance(e, Matched)
+                 for dm in e.dummies(by[e.a], by[e.b]))
+
+
+@dataclass(frozen=True)
+class _Group:
+    """A Matched entry with its two devices."""
+
+    match: Matched
+    a: Device
+    b: Device
+
+
 @dataclass
 class Placed:
     """A MOS placed in the block: local drawing, transform and ring (nm)."""
 
     dev: Device
-    mos: Mos
+    mos: Mos | FingerArray
     dx: int
     dy: int
     mirror: bool
     inner: Rect
     ring: Ring | None = None
+    group: _Group | None = None      # a Matched pair: `dev` is its A device, `mos` its array
 
     def t(self, r: Rect) -> Rect:
         """Local rectangle to block coordinates."""
@@ -68,10 +152,13 @@ class Block:
         return self.tracks.get((1, net)) or self.tracks[(0, net)]
 
     def placed(self, name: str) -> Placed:
-        """The placed device called `name`."""
+        """The placed device called `name` (a Matched pair by either device or its name)."""
         for row in self.rows:
             for p in row:
-                if p.dev.name == name:
+                names = {p.dev.name}
+                if p.group is not None:
+                    names |= {p.group.b.name, p.group.match.name}
+                if name in names:
                     return p
         raise KeyError(name)
 
@@ -93,7 +180,7 @@ def _ring_overhang(kit: Kit, kind: str) -> dict[str, int]:
     return out
 
 
-def _inner_req(kit: Kit, m: Mos, mirror: bool) -> Rect:
+def _inner_req(kit: Kit, m: Mos | FingerArray, mirror: bool) -> Rect:
     """Least tap inner box (nm, device frame after mirroring) around device `m`."""
     lay = kit.data["layout"]
     kind = RING_KIND[m.kind]
@@ -127,25 +214,77 @@ def _terms(p: Placed) -> list[tuple[str, str]]:
     return out
 
 
-def _n_drops(m: Mos) -> int:
+def _group_terms(p: Placed) -> list[tuple[str, str, str]]:
+    """(device, terminal, net) of a matched pair's drops: A's drain and gate, B's drain and
+    gate, the common source unless it is the ring net."""
+    gr = p.group
+    out = [(gr.a.name, "d", gr.a.nets["d"]), (gr.a.name, "g", gr.a.nets["g"]),
+           (gr.b.name, "d", gr.b.nets["d"]), (gr.b.name, "g", gr.b.nets["g"])]
+    if not p.mos.s_tied:
+        out.append((gr.a.name, "s", gr.a.nets["s"]))
+    return out
+
+
+def _nets(p: Placed) -> list[str]:
+    """Nets of a placed device or pair that drop to the channel."""
+    if p.group is not None:
+        return [n for _, _, n in _group_terms(p)]
+    return [n for _, n in _terms(p)]
+
+
+def _n_drops(m: Mos | FingerArray) -> int:
+    """Drop columns the inner box must hold: a pair's 4-5 drops plus one, as its gate stacks
+    may sit off the drop grid (each then blocks two columns)."""
+    if isinstance(m, FingerArray):
+        return 5 if m.s_tied else 6
     return 3 if m.s_bus is not None else 2
 
 
-def _place_row(kit: Kit, devs: list[Device], bulk: str, mirror: bool, pitch: int) -> list[Placed]:
+def _entry(circ: Circuit, e: Entry) -> Device | _Group:
+    """A row entry of `circ`: a device, or a matched pair (checked, with its dummies in `circ`)."""
+    if not isinstance(e, Matched):
+        return circ.device(e)
+    a, b = circ.device(e.a), circ.device(e.b)
+    for dm in e.dummies(a, b):
+        try:
+            have = circ.device(dm.name)
+        except KeyError:
+            raise ValueError(f"{e.name}: the circuit lacks dummy {dm.name} "
+                             "(add dummy_devices(devices, rows) to the schematic)") from None
+        if have != dm:
+            raise ValueError(f"{e.name}: dummy {dm.name} is {have}, the array draws {dm}")
+    return _Group(e, a, b)
+
+
+def _place_row(kit: Kit, devs: list[Device | _Group], bulk: str, mirror: bool,
+               pitch: int) -> list[Placed]:
     """Place a row left to right; inner boxes share ring sides; y aligned on the channel side."""
     g = kit.grid_nm
     tw = tap_width(kit)
-    cache: dict[tuple, Mos] = {}
+    cache: dict[tuple, Mos | FingerArray] = {}
     out: list[Placed] = []
     reqs = []
     for dv in devs:
-        if dv.m != 1:
-            raise ValueError(f"{dv.name}: multiplier m={dv.m} not supported by the layout")
+        if isinstance(dv, _Group):
+            a = dv.a
+            if a.nets["b"] != bulk:
+                raise ValueError(f"{dv.match.name}: bulk {a.nets['b']} differs from the row's "
+                                 f"ring net {bulk}")
+            labels, regions = dv.match.plan(a)
+            key = ("array", a.kind, a.w_nm // a.nf, a.l_nm, labels, regions, a.nets["s"] == bulk)
+            if key not in cache:
+                cache[key] = finger_array(kit, *key[1:])
+            m = cache[key]
+            reqs.append((dv, m, _inner_req(kit, m, mirror)))
+            continue
         if dv.nets["b"] != bulk:
             raise ValueError(f"{dv.name}: bulk {dv.nets['b']} differs from the row's ring net {bulk}")
-        key = (dv.kind, dv.w_nm, dv.l_nm, dv.nf, dv.nets["s"] != bulk)
+        if dv.m < 1:
+            raise ValueError(f"{dv.name}: multiplier m={dv.m}")
+        # m copies of the finger set: one MOS of nf*m fingers, m times the width
+        key = (dv.kind, dv.w_nm * dv.m, dv.l_nm, dv.nf * dv.m, dv.nets["s"] != bulk)
         if key not in cache:
-            cache[key] = mos(kit, dv.kind, dv.w_nm, dv.l_nm, dv.nf, source_bus=key[4])
+            cache[key] = mos(kit, dv.kind, dv.w_nm * dv.m, dv.l_nm, dv.nf * dv.m, source_bus=key[4])
         m = cache[key]
         reqs.append((dv, m, _inner_req(kit, m, mirror)))
     # channel side: top of the row when not mirrored, bottom when mirrored
@@ -157,7 +296,10 @@ def _place_row(kit: Kit, devs: list[Device], bulk: str, mirror: bool, pitch: int
         dy = -(req.y0 if mirror else req.y1)
         dx = cursor + snap_down((wi - req.w) // 2, g) - req.x0
         inner = Rect(cursor, y_lo, cursor + wi, y_hi)
-        out.append(Placed(dv, m, dx, dy, mirror, inner))
+        if isinstance(dv, _Group):
+            out.append(Placed(dv.a, m, dx, dy, mirror, inner, group=dv))
+        else:
+            out.append(Placed(dv, m, dx, dy, mirror, inner))
         cursor += wi + tw
     return out
 
@@ -235,7 +377,7 @@ def _channel(c: _Ctx, circ: Circuit) -> None:
     """Assign channel tracks (y in nm) and move the top row above the channel."""
     kit, lay, g = c.kit, c.lay, c.g
     bus, riser = lay["bus"], lay["riser"]
-    nets = [sorted({n for p in row for _, n in _terms(p)}) for row in c.placed]
+    nets = [sorted({n for p in row for n in _nets(p)}) for row in c.placed]
     for cap in (d for d in circ.devices if d.kind == "mim"):
         if cap.nets["p"] not in nets[0] + nets[1]:
             nets[1].append(cap.nets["p"])
@@ -268,6 +410,9 @@ def _rings(c: _Ctx) -> None:
             p.ring = Ring(rg.kind, rg.drawing, p.inner, p.inner.grow(c.tw),
                           [s.move(p.inner.x0, p.inner.y0) for s in rg.strap])
             c.rings.append((rg, p.inner.x0, p.inner.y0))
+            if p.group is not None:
+                _group_ties(c, p)
+                continue
             far = p.ring.strap[0] if row_i == 0 else p.ring.strap[1]
             if p.mos.s_bus is None:
                 for s in p.mos.s_strips:
@@ -280,6 +425,42 @@ def _rings(c: _Ctx) -> None:
                 if b is not None:
                     tb = p.t(b)
                     c.top.add(bus, Rect(p.inner.x0, tb.y0, p.inner.x1, tb.y1))
+
+
+def _bar_span(c: _Ctx, p: Placed, lab: str) -> tuple[int, int]:
+    """x range in nm of the strap that carries gate bar `lab` of a matched array: the bar,
+    drawn on to the ring (less its clearance) over an array end whose last finger is `lab`
+    (that end's dummy bar lies on the other side)."""
+    arr, strap = p.mos, c.lay["strap"]
+    tb = p.t(arr.bars[lab])
+    clr = _ring_overhang(c.kit, RING_KIND[arr.kind])[strap] + via.space(c.kit, strap)
+    lo = p.inner.x0 + clr if arr.labels[0] == lab else tb.x0
+    hi = p.inner.x1 - clr if arr.labels[-1] == lab else tb.x1
+    return snap_up(lo, c.g), snap_down(hi, c.g)
+
+
+def _group_ties(c: _Ctx, p: Placed) -> None:
+    """A matched array's ties and strap extensions: each dummy's outer strip and gate bar
+    bridged to the ring's side on the strap conductor, the buses over the inner width, the
+    gate bars drawn on over the array ends (`_bar_span`)."""
+    arr, strap, bus = p.mos, c.lay["strap"], c.lay["bus"]
+    sides = (p.ring.strap[2], p.ring.strap[3])          # left, right ring sides (strap layer)
+    for r, side in zip(arr.tie_strips, sides):
+        # a line as wide as the strip, at its middle: no wide metal beside the gate straps
+        tr = p.t(r)
+        y0 = snap_down(tr.cy - tr.w // 2, c.g)
+        c.top.add(strap, Rect(min(side.x0, tr.x0), y0, max(side.x1, tr.x1), y0 + tr.w))
+    for r, side in zip(arr.dummy_bars, sides):
+        tr = p.t(r)
+        c.top.add(strap, Rect(min(side.x0, tr.x0), tr.y0, max(side.x1, tr.x1), tr.y1))
+    for key in sorted(arr.buses):
+        tb = p.t(arr.buses[key])
+        c.top.add(bus, Rect(p.inner.x0, tb.y0, p.inner.x1, tb.y1))
+    for lab in ("A", "B"):
+        tb = p.t(arr.bars[lab])
+        lo, hi = _bar_span(c, p, lab)
+        if (lo, hi) != (tb.x0, tb.x1):
+            c.top.add(strap, Rect(min(lo, tb.x0), tb.y0, max(hi, tb.x1), tb.y1))
 
 
 def riser_width(kit: Kit) -> int:
@@ -330,6 +511,9 @@ def _drops(c: _Ctx) -> None:
     kit, strap, bus, riser, g = c.kit, c.lay["strap"], c.lay["bus"], c.lay["riser"], c.g
     for row_i, row in enumerate(c.placed):
         for p in row:
+            if p.group is not None:
+                _group_drops(c, row_i, p)
+                continue
             bar = p.t(p.mos.gate_bar)
             cols = [p.inner.x0 + c.pitch // 2 + k * c.pitch for k in range(p.inner.w // c.pitch)]
             cols = [snap_down(x, g) for x in cols if abs(x - bar.cx) >= c.pitch]
@@ -346,6 +530,56 @@ def _drops(c: _Ctx) -> None:
                 via.via_stack(kit, c.top, bus, riser, x, yt)
                 _riser(c, x, y, yt)
                 c.drops[(p.dev.name, t)] = _since(c.top, mark)
+
+
+def _gate_columns(c: _Ctx, p: Placed) -> dict[str, int]:
+    """x in nm of the gate stacks of a matched array's bars "A" and "B": on its strap span
+    (the stack's strap pad within it), at least a drop pitch apart, on a drop column where one
+    fits (else the nearest grid point), the tighter span first, each nearest its bar's centre."""
+    g = c.g
+    half = via.stack_pads(c.kit, c.lay["strap"], c.lay["riser"])[c.lay["strap"]][1] // 2
+    grid = [snap_down(p.inner.x0 + c.pitch // 2 + k * c.pitch, g) for k in range(p.inner.w // c.pitch)]
+    spans = {lab: _bar_span(c, p, lab) for lab in ("A", "B")}
+    out: dict[str, int] = {}
+    for lab in sorted(spans, key=lambda k: (spans[k][1] - spans[k][0], k)):
+        lo, hi = snap_up(spans[lab][0] + half, g), snap_down(spans[lab][1] - half, g)
+        mid = p.t(p.mos.bars[lab]).cx
+        free = [x for x in grid if lo <= x <= hi and all(abs(x - y) >= c.pitch for y in out.values())]
+        if not free:
+            free = [x for x in range(lo, hi + 1, g) if all(abs(x - y) >= c.pitch for y in out.values())]
+        if not free:
+            raise ValueError(f"{p.group.match.name}: no room for the gate stack of {lab} "
+                             f"({lo}..{hi} nm, drop pitch {c.pitch} nm)")
+        out[lab] = min(free, key=lambda x: (abs(x - mid), x))
+    return out
+
+
+def _group_drops(c: _Ctx, row_i: int, p: Placed) -> None:
+    """A matched array's terminals to their tracks: each gate from its bar, each drain and
+    the common source (unless on the ring) from its bus, at free drop columns."""
+    kit, strap, bus, riser, g = c.kit, c.lay["strap"], c.lay["bus"], c.lay["riser"], c.g
+    arr, gr = p.mos, p.group
+    gcol = _gate_columns(c, p)
+    cols = [snap_down(p.inner.x0 + c.pitch // 2 + k * c.pitch, g) for k in range(p.inner.w // c.pitch)]
+    cols = [x for x in cols if all(abs(x - y) >= c.pitch for y in gcol.values())]
+    lab = {gr.a.name: "A", gr.b.name: "B"}
+    for name, t, n in _group_terms(p):
+        mark = _mark(c.top)
+        if t == "g":
+            x, y = gcol[lab[name]], snap_down(p.t(arr.bars[lab[name]]).cy, g)
+            via.via_stack(kit, c.top, strap, riser, x, y)
+        else:
+            if not cols:
+                raise ValueError(f"{gr.match.name}: no free drop column for {name}.{t}")
+            x = cols.pop(0)
+            y = p.t(arr.buses[lab[name] if t == "d" else "S"]).cy
+            via.via_stack(kit, c.top, bus, riser, x, y)
+        yt = c.track_y[(row_i, n)]
+        via.via_stack(kit, c.top, bus, riser, x, yt)
+        _riser(c, x, y, yt)
+        c.drops[(name, t)] = _since(c.top, mark)
+        if t == "s":
+            c.drops[(gr.b.name, t)] = c.drops[(name, t)]
 
 
 def _jumpers(c: _Ctx) -> int:
@@ -443,12 +677,13 @@ def _pins(c: _Ctx, circ: Circuit) -> None:
             c.top.label(f"{metal}_{pr}", net, rc.cx, rc.cy)
 
 
-def build(kit: Kit, circ: Circuit, rows: tuple[list[str], list[str]]) -> Block:
-    """Lay out `circ`: rows[0] (bottom, one MOS kind) and rows[1] (top, the other kind), the
-    circuit's MIM (if any) to the right, pins on the circuit's pins."""
+def build(kit: Kit, circ: Circuit, rows: tuple[Sequence[Entry], Sequence[Entry]]) -> Block:
+    """Lay out `circ`: rows[0] (bottom, one MOS kind) and rows[1] (top, the other kind), each
+    a list of device names and `Matched` pairs, the circuit's MIM (if any) to the right, pins
+    on the circuit's pins."""
     pitch = drop_pitch(kit)
-    devs = [[circ.device(n) for n in r] for r in rows]
-    bulks = [d[0].nets["b"] for d in devs]
+    devs = [[_entry(circ, e) for e in r] for r in rows]
+    bulks = [(d[0].a if isinstance(d[0], _Group) else d[0]).nets["b"] for d in devs]
     placed = [_place_row(kit, devs[0], bulks[0], False, pitch),
               _place_row(kit, devs[1], bulks[1], True, pitch)]
     c = _Ctx(kit, Drawing(), placed, bulks, pitch, tap_width(kit))
