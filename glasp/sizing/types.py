@@ -42,3 +42,33 @@ class CpCoreSizes:
             mim_w_nm=int(d["mim_w_nm"]), mim_l_nm=int(d["mim_l_nm"]),
             predicted_mc_3sigma_pct=d.get("predicted_mc_3sigma_pct"),
         )
+
+
+@dataclass(frozen=True)
+class CpAmpSizes:
+    """All sizes of cp_amp: bias current (uA), each MOS by schematic name, the output
+    compensation MIM plate (nm), the role loads the benches apply (stated, from the pump's
+    measured devices: capacitances in fF, transconductance in uS, resistance in kOhm, the
+    PMOS gate's DC voltage in V) and the sizing's own Pelgrom offset estimate (mV, 3 sigma)."""
+
+    ibias_ua: float
+    devs: dict[str, MosSize]
+    cc_w_nm: int
+    cc_l_nm: int
+    loads: dict[str, float]
+    predicted_offset_3sigma_mv: float | None = None
+
+    def to_json(self) -> dict[str, Any]:
+        """Plain dict for reports and summary.json."""
+        return asdict(self)
+
+    @staticmethod
+    def from_json(d: dict[str, Any]) -> "CpAmpSizes":
+        """Inverse of to_json."""
+        return CpAmpSizes(
+            ibias_ua=float(d["ibias_ua"]),
+            devs={k: MosSize(**v) for k, v in d["devs"].items()},
+            cc_w_nm=int(d["cc_w_nm"]), cc_l_nm=int(d["cc_l_nm"]),
+            loads={k: float(v) for k, v in d["loads"].items()},
+            predicted_offset_3sigma_mv=d.get("predicted_offset_3sigma_mv"),
+        )
