@@ -3,7 +3,8 @@ VENV   ?= .venv
 PY     := $(VENV)/bin/python
 GLASP  := $(PY) -m glasp.cli
 KITS   := sky130 sg13g2
-BLOCK  ?= cp_core
+# The blocks (glasp/cells/<block>.py with spec/<block>.yaml); flow, faults and test take them all.
+BLOCKS := cp_core
 PYTHON ?= python3
 # Cores this make may use (nproc honours taskset); JOBS sets the flow's worker count (default:
 # those cores, at most 8).
@@ -32,20 +33,23 @@ flow: setup
 	$(GLASP) check --runs runs
 
 $(addprefix flow-,$(KITS)): flow-%: setup
-	$(GLASP) flow --kit $* --block $(BLOCK) $(if $(JOBS),-j $(JOBS))
+	for b in $(BLOCKS); do $(GLASP) flow --kit $* --block $$b $(if $(JOBS),-j $(JOBS)) || exit 1; done
 
 check: setup
 	$(GLASP) check --runs runs
 
 faults: setup
-	for k in $(KITS); do $(GLASP) faults --kit $$k || exit 1; done
+	for k in $(KITS); do for b in $(BLOCKS); do \
+	  $(GLASP) faults --kit $$k --block $$b || exit 1; done; done
 
-# The tests run both flows (one a kit, shared by the tests), the fault campaign and the
-# just-past cases on every core (pytest-xdist; a kit's flow and its tests stay on one worker);
-# then the spec table and the ONE unmet list print, whatever the tests said.
+# The tests run the flows (one a kit and block, shared by the tests), the fault campaigns and
+# the just-past cases on every core (pytest-xdist; a kit and block's flow and its tests stay on
+# one worker); then every block's campaign, the spec table and the ONE unmet list print,
+# whatever the tests said (a block or kit without its campaign fails the target).
 test: setup
 	rc=0; $(PY) -m pytest -q -p no:cacheprovider -n $(NPROC) --dist loadgroup tests || rc=$$?; \
-	cat runs/test/faults/*/campaign.txt || rc=1; \
+	for k in $(KITS); do for b in $(BLOCKS); do \
+	  cat runs/test/faults/$$k/$$b/campaign.txt || rc=1; done; done; \
 	$(GLASP) check --runs runs/test; exit $$rc
 
 clean:

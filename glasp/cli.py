@@ -6,18 +6,19 @@ could not finish (one line on stderr, `glasp: ...`).
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from pathlib import Path
 from types import ModuleType
 
 from glasp.benches.ngspice import BenchError
-from glasp.cells import NoBlockError
+from glasp.cells import BLOCKS, NoBlockError
 from glasp.flow import FlowError
 from glasp.kits import Kit, NoKitError, load_kit
 from glasp.runner import ToolMissing
 from glasp.signoff.area import GdsError
 from glasp.signoff.lvs import Reference
-from glasp.sizing.cp_core import SizingError
+from glasp.sizing import SizingError
 from glasp.spec import RunsError
 
 # Errors that are the user's input or a run that could not finish: one line, exit 2.
@@ -49,7 +50,6 @@ def _reference(args: argparse.Namespace, kit: Kit, mod: ModuleType, top: str) ->
     """The LVS reference: --netlist (with `.subckt top`), else --sizing, else the block's
     default sizes."""
     from glasp.signoff.lvs import reference_netlist
-    from glasp.sizing.cp_core import load_sizing
 
     if args.netlist:
         path = Path(args.netlist)
@@ -64,7 +64,7 @@ def _reference(args: argparse.Namespace, kit: Kit, mod: ModuleType, top: str) ->
         path = Path(args.sizing)
         if not path.is_file():
             raise UsageError(f"--sizing {path}: no such file")
-        return mod.schematic(kit, load_sizing(path))
+        return mod.schematic(kit, mod.load_sizes(json.loads(path.read_text())))
     return mod.schematic(kit, mod.default_sizes(kit))
 
 
@@ -78,7 +78,7 @@ def _cmd_signoff(args: argparse.Namespace) -> int:
 
     kit = load_kit(args.kit)
     mod = block_module(args.block)
-    top = args.top or args.block
+    top = args.top or mod.NAME
     gds = Path(args.gds).resolve()
     check_gds(gds, top)
     ref = _reference(args, kit, mod, top)
@@ -99,18 +99,18 @@ def _cmd_signoff(args: argparse.Namespace) -> int:
 
 
 def _cmd_check(args: argparse.Namespace) -> int:
-    from glasp.spec import load_runs, load_spec, print_report
+    from glasp.spec import load_runs, print_report
 
     summaries, not_run = load_runs(Path(args.runs))
-    print_report(load_spec(), summaries, not_run)
+    print_report(summaries, not_run)
     return 0
 
 
 def _cmd_faults(args: argparse.Namespace) -> int:
     from glasp.faults import print_campaign, run_campaign
 
-    rows = run_campaign(args.kit, _out_dir(args.out, Path("runs") / args.kit / "faults")
-                        if args.out else None)
+    rows = run_campaign(args.kit, args.block,
+                        _out_dir(args.out, Path("runs") / args.kit / "faults" / args.block))
     print_campaign(rows)
     return 0 if all(r["caught"] for r in rows) else 1
 
@@ -128,7 +128,8 @@ def parser() -> argparse.ArgumentParser:
     sub = p.add_subparsers(dest="cmd", required=True)
     f = sub.add_parser("flow", help="size, netlist, simulate, lay out, sign off, extract")
     f.add_argument("--kit", required=True)
-    f.add_argument("--block", default="cp_core")
+    f.add_argument("--block", default=BLOCKS[0], help=f"one of {', '.join(BLOCKS)} "
+                   f"(default {BLOCKS[0]})")
     f.add_argument("--out", help="run folder (default runs/KIT/BLOCK)")
     f.add_argument("--i-ua", type=float, default=100.0, help="pump current in uA (default 100)")
     f.add_argument("--window-v", type=float, help="output window in V from either rail "
@@ -140,7 +141,8 @@ def parser() -> argparse.ArgumentParser:
     f.set_defaults(func=_cmd_flow)
     s = sub.add_parser("signoff", help="DRC, LVS and own checks on a given GDS")
     s.add_argument("--kit", required=True)
-    s.add_argument("--block", default="cp_core")
+    s.add_argument("--block", default=BLOCKS[0], help=f"one of {', '.join(BLOCKS)} "
+                   f"(default {BLOCKS[0]}): its default sizes and name")
     s.add_argument("--gds", required=True)
     s.add_argument("--top", help="top cell name in the GDS (default: the block's name)")
     s.add_argument("--netlist", help="LVS reference netlist (.subckt named like the top cell)")
@@ -153,7 +155,9 @@ def parser() -> argparse.ArgumentParser:
     c.set_defaults(func=_cmd_check)
     q = sub.add_parser("faults", help="planted-fault campaign: every fault must fail its gate")
     q.add_argument("--kit", required=True)
-    q.add_argument("--out", help="run folder (default runs/KIT/faults)")
+    q.add_argument("--block", default=BLOCKS[0], help=f"one of {', '.join(BLOCKS)} "
+                   f"(default {BLOCKS[0]})")
+    q.add_argument("--out", help="run folder (default runs/KIT/faults/BLOCK)")
     q.set_defaults(func=_cmd_faults)
     return p
 

@@ -1,5 +1,8 @@
 """The flow for one kit and block: size, netlist, simulate, lay out, sign off, extract, re-simulate.
 
+The block is its module in glasp/cells (the contract in glasp/cells/__init__.py) and its spec
+(spec/<block>.yaml with the shared spec/corners.yaml); nothing here knows a block otherwise.
+
 The run is built in a fresh folder beside its target (`<target>.new`) and moved into place only
 when it is complete and its sign-off passed; the last good run is never touched before that. A
 run that fails stays in `<target>.failed`, which the error message names.
@@ -14,8 +17,9 @@ import json
 import os
 import shutil
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
+from types import ModuleType
 from typing import Any, Hashable
 
 from glasp.cells import block_module
@@ -24,12 +28,8 @@ from glasp.jobs import Job, default_jobs, run_jobs
 from glasp.kits import Kit, load_kit
 from glasp.runner import progress
 from glasp.signoff.result import SignoffResult
-from glasp.sizing.types import CpCoreSizes
 from glasp.spec import fingerprints
 
-# The 40-sample sigma alone spreads ~11 % (1 sigma); the square law errs by ~10 %. A factor
-# of 2 (e.g. sigma for 3-sigma slipped in, or a mismatch section not loaded) falls outside.
-MC_PREDICTION_RATIO = 1.4
 # The boundary layer is drawn as the bounding box of everything: KLayout's own box of the cell
 # must give the same area; 1 % catches a missing shape or a unit slip, not grid rounding.
 AREA_CROSSCHECK_REL = 0.01
@@ -42,8 +42,8 @@ class FlowError(RuntimeError):
 
 @dataclass(frozen=True)
 class Inputs:
-    """What a run was asked for: kit, block, pump current (uA), window from each rail (V),
-    forced mirror length (nm, None: from the mismatch target)."""
+    """What a run was asked for: kit, block, current (uA), window from each rail (V), forced
+    length (nm, None: the block's own choice). The block's check_inputs and size read them."""
 
     kit: str
     block: str
@@ -60,18 +60,21 @@ class Inputs:
 # ------------------------------------------------------------------ what the spec asks for
 
 
-def bench_plan(spec: dict[str, Any]) -> dict[tuple[str, str], list[str]]:
+def bench_plan(spec: dict[str, Any], companions: dict[str, str] | None = None
+               ) -> dict[tuple[str, str], list[str]]:
     """{(view, bench): corners} the spec's rows need (row `bench`, `views`, `corners`), in the
-    spec's corner order; the charge cross-check runs wherever the DC bench runs."""
+    spec's corner order; each bench of `companions` (the block's CROSSCHECK_BENCHES) also runs
+    wherever the bench it names runs."""
     plan: dict[tuple[str, str], set[str]] = {}
     for row in spec["rows"].values():
         if row.get("pending") or not row.get("bench"):
             continue
         for view in row.get("views", VIEWS):
             plan.setdefault((view, row["bench"]), set()).update(row["corners"])
-    for (view, bench), corners in list(plan.items()):
-        if bench == "dc":
-            plan.setdefault((view, "charge"), set()).update(corners)
+    for extra, base in (companions or {}).items():
+        for (view, bench), corners in list(plan.items()):
+            if bench == base:
+                plan.setdefault((view, extra), set()).update(corners)
     order = list(spec["corners"])
     return {k: sorted(v, key=order.index) for k, v in sorted(plan.items())}
 
@@ -79,16 +82,12 @@ def bench_plan(spec: dict[str, Any]) -> dict[tuple[str, str], list[str]]:
 # ------------------------------------------------------------------ jobs (run in workers)
 
 
-def bench_job(kit: Kit, bench: str, netlist: Path, corner: str, run_dir: Path,
-              i_ua: float, window_v: float) -> dict[str, Any]:
-    """One bench (dc, mc or charge) on `netlist` at `corner`, IREF `i_ua` uA, window `window_v` V."""
-    from glasp.benches.charge import run_charge
-    from glasp.benches.dc import run_dc
-    from glasp.benches.mc import run_mc
-
-    run = {"dc": run_dc, "mc": run_mc, "charge": run_charge}[bench]
+def bench_job(kit: Kit, block: str, bench: str, netlist: Path, corner: str, run_dir: Path,
+              inp: Inputs) -> dict[str, Any]:
+    """Bench `bench` of the block's BENCHES on `netlist` at `corner`, at the run's inputs."""
+    run = block_module(block).BENCHES[bench]
     progress(f"{kit.name}: {bench} bench at {corner} on {netlist.name}")
-    return run(kit, netlist, corner, run_dir, i_ua=i_ua, window_v=window_v)
+    return run(kit, netlist, corner, run_dir, inp)
 
 
 def drc_job(kit: Kit, gds: Path, top: str, run_dir: Path) -> list[SignoffResult]:
@@ -125,18 +124,6 @@ def extract_job(kit: Kit, gds: Path, top: str, run_dir: Path, rc: str) -> Path:
 # ------------------------------------------------------------------ cross-checks
 
 
-def mc_vs_prediction(sz: CpCoreSizes, typical: dict[str, float]) -> list[str]:
-    """Monte Carlo 3-sigma at typical against the sizing's Pelgrom estimate: an independent
-    figure within a factor of MC_PREDICTION_RATIO either way (catches a factor of 2)."""
-    pred, mc = sz.predicted_mc_3sigma_pct, typical.get("mc_3sigma_pct")
-    if not pred or mc is None:
-        return [f"no Monte Carlo figure ({mc}) or no prediction ({pred}) to compare"]
-    ratio = mc / pred
-    if not 1 / MC_PREDICTION_RATIO <= ratio <= MC_PREDICTION_RATIO:
-        return [f"Monte Carlo 3-sigma {mc:.3f} % vs Pelgrom estimate {pred:.3f} %: ratio {ratio:.2f}"]
-    return []
-
-
 def area_crosscheck(boundary_um2: float, klayout_um2: float) -> list[str]:
     """The boundary-layer area against KLayout's bounding box of the cell, within
     AREA_CROSSCHECK_REL of KLayout's figure ([] when they agree)."""
@@ -150,13 +137,13 @@ def area_crosscheck(boundary_um2: float, klayout_um2: float) -> list[str]:
 
 def resolve_inputs(kit: Kit, block: str, i_ua: float, window_v: float | None,
                    l_nm: int | None) -> Inputs:
-    """Checked inputs (the kit's window when none is given); SizingError or NoBlockError on bad ones."""
-    from glasp.sizing.cp_core import check_inputs
-
-    block_module(block)
+    """Inputs checked by the block (the kit's window when none is given); SizingError or
+    NoBlockError on bad ones."""
+    mod = block_module(block)
     window_v = kit.window_v if window_v is None else float(window_v)
-    check_inputs(kit, i_ua, window_v, l_nm)
-    return Inputs(kit.name, block, float(i_ua), window_v, l_nm)
+    inp = Inputs(kit.name, block, i_ua, window_v, l_nm)
+    mod.check_inputs(kit, inp)
+    return replace(inp, i_ua=float(i_ua))
 
 
 def run_folders(target: Path) -> tuple[Path, Path]:
@@ -182,11 +169,11 @@ def relative(obj: Any, root: Path) -> Any:
     return obj
 
 
-def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], run_dir: Path, gds: Path,
-               circ: Circuit, sim_net: Path) -> tuple[list[Job], Any]:
+def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run_dir: Path,
+               gds: Path, circ: Circuit, sim_net: Path) -> tuple[list[Job], Any]:
     """The first jobs of a run, and the follow-up rule that adds the extracted benches."""
-    top = inp.block
-    plan = bench_plan(spec)
+    top = mod.NAME
+    plan = bench_plan(spec, mod.CROSSCHECK_BENCHES)
     corner_rc = {c: str(v["rc"]) for c, v in spec["corners"].items()}
 
     def benches(view: str, netlist: Path, corners: set[str] | None = None) -> list[Job]:
@@ -195,8 +182,8 @@ def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], run_dir: Path, gds: 
             for corner in cs:
                 if v == view and (corners is None or corner in corners):
                     out.append(Job(("bench", view, bench, corner), bench_job,
-                                   (kit, bench, netlist, corner, run_dir / f"sim_{view}" / bench /
-                                    corner, inp.i_ua, inp.window_v)))
+                                   (kit, inp.block, bench, netlist, corner,
+                                    run_dir / f"sim_{view}" / bench / corner, inp)))
         return out
 
     rcs = sorted({corner_rc[c] for (v, _), cs in plan.items() if v == "extracted" for c in cs})
@@ -216,35 +203,43 @@ def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], run_dir: Path, gds: 
     return jobs, follow
 
 
-def _assemble(kit: Kit, inp: Inputs, spec: dict[str, Any], res: dict[Hashable, Any],
-              sz: CpCoreSizes) -> dict[str, Any]:
-    """Figures, bench detail and charge cross-checks from the job results, in spec order."""
-    from glasp.benches.charge import crosscheck
+def disagreements(xc: Any) -> list[str]:
+    """Every disagreement string in a cross-check result (named lists, nested dicts of them)."""
+    if isinstance(xc, str):
+        return [xc]
+    if isinstance(xc, dict):
+        return [m for v in xc.values() for m in disagreements(v)]
+    return [m for v in xc for m in disagreements(v)]
 
-    plan = bench_plan(spec)
+
+def _assemble(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType,
+              res: dict[Hashable, Any], sz: Any) -> dict[str, Any]:
+    """Figures, bench detail, fixed seeds and the block's cross-checks from the job results, in
+    spec order."""
+    plan = bench_plan(spec, mod.CROSSCHECK_BENCHES)
     figures: dict[str, dict[str, dict[str, float]]] = {v: {} for v in VIEWS}
     detail: dict[str, dict[str, dict[str, Any]]] = {v: {} for v in VIEWS}
-    xcheck: dict[str, dict[str, list[str]]] = {v: {} for v in VIEWS}
+    results: dict[tuple[str, str, str], dict[str, Any]] = {}
     for (view, bench), corners in plan.items():
         for corner in corners:
-            r = res[("bench", view, bench, corner)]
+            r = results[(view, bench, corner)] = res[("bench", view, bench, corner)]
             detail[view].setdefault(bench, {})[corner] = _scalars(r)
             for key, row in spec["rows"].items():
                 if row.get("bench") == bench and corner in row["corners"] and \
                         view in row.get("views", VIEWS) and not row.get("pending"):
                     figures[view].setdefault(corner, {})[key] = r[key]
-            if bench == "charge":
-                xcheck[view][corner] = crosscheck(res[("bench", view, "dc", corner)], r)
     order = list(spec["corners"])
     figures = {v: dict(sorted(f.items(), key=lambda kv: order.index(kv[0])))
                for v, f in figures.items()}
-    mc_seeds = {c: d["seed"] for c, d in detail["schematic"].get("mc", {}).items()}
-    if len(set(mc_seeds.values())) != len(mc_seeds):
-        raise FlowError(f"Monte Carlo seeds are not distinct between corners: {mc_seeds}")
+    # a bench with a fixed seed records it; each corner must have its own
+    seeds = {bench: {c: d["seed"] for c, d in by_corner.items() if "seed" in d}
+             for bench, by_corner in detail["schematic"].items()}
+    seeds = {b: s for b, s in seeds.items() if s}
+    for bench, s in seeds.items():
+        if len(set(s.values())) != len(s):
+            raise FlowError(f"{bench} seeds are not distinct between corners: {s}")
     return {"figures": figures, "bench_detail": detail,
-            "crosscheck": {"charge": xcheck,
-                           "mc_vs_pelgrom": mc_vs_prediction(sz, figures["schematic"].get("typical", {}))},
-            "mc_seeds": mc_seeds}
+            "crosscheck": mod.crosschecks(kit, inp, sz, results), "seeds": seeds}
 
 
 def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
@@ -254,32 +249,30 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     from glasp.runner import tool_versions
     from glasp.signoff.area import area_um2
     from glasp.signoff.extract import pex_settings
-    from glasp.sizing.cp_core import size, write_sizing
+    from glasp.sizing.files import write_sizing
     from glasp.spec import check, load_spec
 
-    spec = load_spec()
+    spec = load_spec(inp.block)
     mod = block_module(inp.block)
     progress(f"{kit.name}/{inp.block}: sizing at {inp.i_ua:g} uA, window {inp.window_v:g} V")
-    sz, report = size(kit, inp.i_ua, inp.window_v, inp.l_nm, run_dir=run_dir / "sizing")
+    sz, report = mod.size(kit, inp, run_dir / "sizing")
     write_sizing(run_dir, sz, report)
     circ = mod.schematic(kit, sz)
     sim_net = run_dir / f"{circ.name}.spice"
     sim_net.write_text(subckt(kit, circ, "sim"))
     lvs_net = run_dir / f"{circ.name}_lvs.{kit.data['signoff']['lvs'].get('netlist_ext', 'spice')}"
     lvs_net.write_text(subckt(kit, circ, "lvs"))
-    gds = mod.write_gds(kit, sz, run_dir / f"{inp.block}.gds")
-    todo, follow = _plan_jobs(kit, inp, spec, run_dir, gds, circ, sim_net)
+    gds = mod.write_gds(kit, sz, run_dir / f"{mod.NAME}.gds")
+    todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, gds, circ, sim_net)
     res = run_jobs(todo, jobs, follow)
     results: list[SignoffResult] = [*res[("drc",)], res[("lvs",)], res[("rings",)]]
-    area, area_kl = area_um2(kit, gds, inp.block)
-    out = _assemble(kit, inp, spec, res, sz)
+    area, area_kl = area_um2(kit, gds, mod.NAME)
+    out = _assemble(kit, inp, spec, mod, res, sz)
     out["crosscheck"]["area"] = area_crosscheck(area, area_kl)
     rows = check(out["figures"], kit, spec, area_um2=area)
     unmet = sorted({r["key"] for r in rows if r["binding"] and r["status"] != "pass"},
                    key=list(spec["rows"]).index)
-    xc = out["crosscheck"]
-    xc_ok = not (any(m for v in xc["charge"].values() for m in v.values())
-                 or xc["mc_vs_pelgrom"] or xc["area"])
+    xc_ok = not disagreements(out["crosscheck"])
     extracted = {k[1]: p for k, p in res.items() if k[0] == "extract"}
     summary = {
         "kit": kit.name, "block": inp.block, "inputs": inp.to_json(),
@@ -308,10 +301,10 @@ def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 1
     """Run the whole flow for one kit and block; return the summary (also in summary.json).
 
     `i_ua` (uA) and `window_v` (V from each rail; default the kit's) reach the sizing and every
-    bench; `l_nm` forces the mirror L (nm). Bad inputs raise before anything is written. The
-    run is built beside the target and moved into place when it is complete and its sign-off
-    passed; otherwise it stays in `<target>.failed` (FlowError for an error; a run whose
-    sign-off failed returns its summary with signoff_passed False).
+    bench; `l_nm` forces a length (nm) as the block reads it. Bad inputs raise before anything
+    is written. The run is built beside the target and moved into place when it is complete and
+    its sign-off passed; otherwise it stays in `<target>.failed` (FlowError for an error; a run
+    whose sign-off failed returns its summary with signoff_passed False).
     """
     t0 = time.monotonic()
     kit = load_kit(kit_name)
@@ -326,7 +319,7 @@ def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 1
             shutil.rmtree(stale)
     fresh.mkdir(parents=True)
     try:
-        summary = _build(kit, inp, fresh, jobs, fingerprints())
+        summary = _build(kit, inp, fresh, jobs, fingerprints(block))
     except Exception as exc:
         fresh.rename(failed)
         raise FlowError(f"{kit.name}/{block} failed: {exc}".splitlines()[0] +

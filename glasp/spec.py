@@ -1,26 +1,35 @@
-"""The spec table (spec/spec.yaml): load it, gate figures against it, print it, list what is unmet.
+"""The spec tables: one file a block (spec/<block>.yaml) plus the corners every block shares
+(spec/corners.yaml). Load them, gate figures against them, print them, list what is unmet.
 
 Figures are shaped {view: {corner: {row_key: value}}} with view `schematic` or `extracted`;
 the layout area may sit at the top level (`area_um2`) or be passed on its own.
 A row with side `max` passes when value <= limit, a row with side `min` when value >= limit.
+Every binding row carries `brief` (the brief's figure, or null), `frozen` (the ISO date its
+limit was frozen) and `reason`; a limit more than BRIEF_FACTOR from a non-null brief is refused.
 """
 from __future__ import annotations
 
 import hashlib
 import json
 import math
+from datetime import date
 from pathlib import Path
 from typing import Any, Callable
 
 import yaml
 
 PACKAGE_DIR = Path(__file__).resolve().parent
-SPEC_PATH = PACKAGE_DIR.parent / "spec" / "spec.yaml"
+SPEC_DIR = PACKAGE_DIR.parent / "spec"
+CORNERS_PATH = SPEC_DIR / "corners.yaml"
 SOURCE_SUFFIXES = (".py", ".yaml", ".json")
 VIEWS = ("schematic", "extracted")
 SIDES = ("max", "min")
 ROW_FIELDS = ("limit", "side", "unit", "measured", "corners", "binding", "brief")
+BINDING_FIELDS = ("frozen", "reason")
+CORNER_FIELDS = ("nmos", "pmos", "supply_scale", "temp_c", "rc")
+BRIEF_FACTOR = 2.0      # a limit sits at most this factor from a non-null brief, either way
 NOT_MEASURED = "not measured"
+NOT_RUN = "not run"
 
 
 class SpecError(ValueError):
@@ -39,27 +48,74 @@ def _digest(files: list[Path], root: Path) -> str:
     return h.hexdigest()
 
 
-def fingerprints(spec_path: Path | None = None) -> dict[str, str]:
-    """{"spec": digest of the spec file, "code": digest of the package's sources (.py, .yaml,
-    .json)}: a summary written under other ones is from another spec or another code."""
-    spec_path = spec_path or SPEC_PATH
+def spec_path(block: str) -> Path:
+    """The spec file of `block`: spec/<block>.yaml."""
+    return SPEC_DIR / f"{block}.yaml"
+
+
+def fingerprints(block: str) -> dict[str, str]:
+    """{"spec": digest of the block's spec file and spec/corners.yaml, "code": digest of the
+    package's sources (.py, .yaml, .json)}: a summary written under other ones is from another
+    spec or another code."""
     code = [p for p in PACKAGE_DIR.rglob("*") if p.suffix in SOURCE_SUFFIXES and p.is_file()
             and "__pycache__" not in p.parts]
-    return {"spec": _digest([spec_path], spec_path.parent), "code": _digest(code, PACKAGE_DIR)}
+    return {"spec": _digest([spec_path(block), CORNERS_PATH], SPEC_DIR),
+            "code": _digest(code, PACKAGE_DIR)}
 
 
-def load_spec(path: Path | None = None) -> dict[str, Any]:
-    """The spec as a dict with `corners` and `rows` (keyed by row key); checked for shape."""
-    spec = yaml.safe_load((path or SPEC_PATH).read_text())
-    for key, row in spec["rows"].items():
-        missing = [f for f in ROW_FIELDS if f not in row]
+def load_corners() -> dict[str, dict[str, Any]]:
+    """The shared corners (spec/corners.yaml) by name, in file order; SpecError for a corner
+    without process, supply scale, temperature or RC."""
+    corners = yaml.safe_load(CORNERS_PATH.read_text())["corners"]
+    for name, c in corners.items():
+        missing = [f for f in CORNER_FIELDS if f not in c]
         if missing:
-            raise SpecError(f"spec row {key}: missing {', '.join(missing)}")
-        if row["side"] not in SIDES:
-            raise SpecError(f"spec row {key}: side {row['side']!r} is not one of {SIDES}")
-        unknown = [c for c in row["corners"] if c not in spec["corners"]]
-        if unknown:
-            raise SpecError(f"spec row {key}: unknown corners {unknown}")
+            raise SpecError(f"{CORNERS_PATH.name}: corner {name}: missing {', '.join(missing)}")
+    return corners
+
+
+def _check_row(key: str, row: dict[str, Any], corners: dict[str, Any]) -> None:
+    """SpecError for a row that lacks a field (binding rows also `frozen` and `reason`), names
+    an unknown side or corner, or whose limit sits more than BRIEF_FACTOR from its non-null
+    brief. `frozen` becomes an ISO date string."""
+    need = ROW_FIELDS + (BINDING_FIELDS if row.get("binding") else ())
+    missing = [f for f in need if f not in row]
+    if missing:
+        raise SpecError(f"spec row {key}: missing {', '.join(missing)}")
+    if row["side"] not in SIDES:
+        raise SpecError(f"spec row {key}: side {row['side']!r} is not one of {SIDES}")
+    unknown = [c for c in row["corners"] if c not in corners]
+    if unknown:
+        raise SpecError(f"spec row {key}: unknown corners {unknown}")
+    if row["brief"] is not None:
+        lo, hi = sorted((float(row["brief"]) / BRIEF_FACTOR, float(row["brief"]) * BRIEF_FACTOR))
+        if not lo <= float(row["limit"]) <= hi:
+            raise SpecError(f"spec row {key}: limit {row['limit']:g} is more than a factor "
+                            f"{BRIEF_FACTOR:g} from the brief's {row['brief']:g}")
+    if row["binding"]:
+        try:
+            row["frozen"] = date.fromisoformat(str(row["frozen"])).isoformat()
+        except ValueError as exc:
+            raise SpecError(f"spec row {key}: frozen {row['frozen']!r} is no ISO date") from exc
+        if not isinstance(row["reason"], str) or not row["reason"].strip():
+            raise SpecError(f"spec row {key}: binding rows need a reason")
+
+
+def load_spec(block: str, path: Path | None = None) -> dict[str, Any]:
+    """The spec of `block` (spec/<block>.yaml, or the file `path`) with the shared corners
+    merged in: `block`, `views`, `corners` and `rows` (by key; each row also carries its `key`),
+    checked for shape (SpecError)."""
+    path = Path(path or spec_path(block))
+    if not path.is_file():
+        raise SpecError(f"no spec of block {block!r}: {path} is missing")
+    spec = yaml.safe_load(path.read_text())
+    if not isinstance(spec, dict) or spec.get("block") != block:
+        raise SpecError(f"{path}: not the spec of block {block!r}")
+    if "corners" in spec:
+        raise SpecError(f"{path}: the corners belong in {CORNERS_PATH.name} (shared)")
+    spec["corners"] = load_corners()
+    for key, row in spec["rows"].items():
+        _check_row(key, row, spec["corners"])
         row["key"] = key
     return spec
 
@@ -67,7 +123,11 @@ def load_spec(path: Path | None = None) -> dict[str, Any]:
 def margin(row: dict[str, Any], value: float) -> float:
     """Distance of `value` inside the limit, in the row's unit (negative: outside)."""
     lim = float(row["limit"])
-    return lim - value if row["side"] == "max" else value - lim
+    if row["side"] == "max":
+        return lim - value
+    if row["side"] == "min":
+        return value - lim
+    raise SpecError(f"spec row {row.get('key')}: side {row['side']!r} is not one of {SIDES}")
 
 
 def gate(row: dict[str, Any], value: float | None) -> bool:
@@ -77,52 +137,56 @@ def gate(row: dict[str, Any], value: float | None) -> bool:
     return margin(row, float(value)) >= 0.0
 
 
-def _entry(kit: str, view: str, corner: str, row: dict[str, Any], value: Any) -> dict[str, Any]:
-    """One table entry: value, limit, margin and status of one row at one kit, view and corner."""
+def _entry(block: str, kit: str, view: str, corner: str, row: dict[str, Any],
+           value: Any) -> dict[str, Any]:
+    """One table entry: value, limit, margin and status of one row of `block` at one kit,
+    view and corner."""
     ok = value is not None
     status = NOT_MEASURED if not ok else ("pass" if gate(row, value) else "fail")
     reason = row.get("pending", NOT_MEASURED) if not ok else ""
-    return {"kit": kit, "view": view, "corner": corner, "key": row["key"],
+    return {"block": block, "kit": kit, "view": view, "corner": corner, "key": row["key"],
             "value": float(value) if ok else None, "limit": float(row["limit"]),
             "side": row["side"], "unit": row["unit"], "brief": row.get("brief"),
             "margin": margin(row, float(value)) if ok else None,
             "status": status, "binding": bool(row["binding"]), "reason": reason}
 
 
-def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any] | None = None,
+def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
           area_um2: float | None = None) -> list[dict[str, Any]]:
-    """Rows (value, limit, margin, pass/fail) for every spec row, view and corner of one kit.
+    """Rows (value, limit, margin, pass/fail) for every row of the block's `spec`, view and
+    corner of one kit. The area row (`area_um2`, no corners) is a layout figure.
 
     `kit` is a Kit or a kit name. Also accepts the call form check(spec, kit, figures, area_um2).
     """
-    if "rows" in figures and "corners" in figures and isinstance(spec, dict) and "rows" not in spec:
+    if "rows" in figures and "corners" in figures and "rows" not in spec:
         figures, spec = spec, figures
-    spec = spec or load_spec()
     kit_name = kit if isinstance(kit, str) else kit.name
     area = area_um2 if area_um2 is not None else figures.get("area_um2")
     out = []
     for key, row in spec["rows"].items():
         if not row["corners"]:
-            out.append(_entry(kit_name, "layout", "-", row, area if key == "area_um2" else None))
+            value = area if key == "area_um2" and not row.get("pending") else None
+            out.append(_entry(spec["block"], kit_name, "layout", "-", row, value))
             continue
         for view in row.get("views", VIEWS):
             vfig = figures.get(view) or {}
             for corner in row["corners"]:
                 value = None if row.get("pending") else (vfig.get(corner) or {}).get(key)
-                out.append(_entry(kit_name, view, corner, row, value))
+                out.append(_entry(spec["block"], kit_name, view, corner, row, value))
     return out
 
 
-def unmet(rows: list[dict[str, Any]], spec: dict[str, Any] | None = None) -> list[dict[str, str]]:
-    """ONE list of binding rows not yet met (all kits together), each with its reason."""
-    spec = spec or load_spec()
+def unmet(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[dict[str, str]]:
+    """The binding rows of the block's `spec` not yet met (all kits together, from the rows
+    check() gave), each with the block, the row key and the reason."""
+    block = spec["block"]
     out = []
     for key, srow in spec["rows"].items():
-        mine = [r for r in rows if r["key"] == key and r["binding"]]
+        mine = [r for r in rows if r["key"] == key and r["binding"] and r["block"] == block]
         if not srow["binding"] or (mine and all(r["status"] == "pass" for r in mine)):
             continue
         if srow.get("pending"):
-            out.append({"key": key, "reason": srow["pending"]})
+            out.append({"block": block, "key": key, "reason": srow["pending"]})
             continue
         fails = [r for r in mine if r["status"] == "fail"]
         missing = [r for r in mine if r["status"] == NOT_MEASURED]
@@ -131,35 +195,41 @@ def unmet(rows: list[dict[str, Any]], spec: dict[str, Any] | None = None) -> lis
             worst = min(fails, key=lambda r: r["margin"])
             parts.append(f"fails at {len(fails)} of {len(mine)} (worst {worst['kit']}/"
                          f"{worst['view']}/{worst['corner']}: {worst['value']:.4g} {srow['unit']}"
-                         f" vs {srow['side']} {srow['limit']:g})")
+                         f" vs {srow['side']} {float(srow['limit']):g})")
         if missing or not mine:
             where = sorted({f"{r['kit']}/{r['view']}" for r in missing}) or ["everywhere"]
             parts.append(f"not measured at {len(missing)} ({', '.join(where)})")
-        out.append({"key": key, "reason": "; ".join(parts)})
+        out.append({"block": block, "key": key, "reason": "; ".join(parts)})
     return out
 
 
 def format_table(rows: list[dict[str, Any]]) -> str:
-    """The rows as a fixed-width text table."""
-    head = f"{'kit':7s} {'view':10s} {'corner':14s} {'row':20s} {'value':>10s} {'limit':>12s} " \
-           f"{'brief':>7s} {'margin':>10s}  status"
+    """The rows as a fixed-width text table, the brief's figure beside every limit; an entry
+    with status NOT_RUN is one line for its block and kit."""
+    head = f"{'block':10s} {'kit':7s} {'view':10s} {'corner':14s} {'row':20s} {'value':>10s} " \
+           f"{'limit':>12s} {'brief':>7s} {'margin':>10s}  status"
     lines = [head, "-" * len(head)]
     for r in rows:
+        if r["status"] == NOT_RUN:
+            lines.append(f"{r['block']:10s} {r['kit']:7s} {'-':10s} {'-':14s} {'-':20s} {'-':>10s} "
+                         f"{'-':>12s} {'-':>7s} {'-':>10s}  {NOT_RUN}")
+            continue
         val = "-" if r["value"] is None else f"{r['value']:.4g}"
         mar = "-" if r["margin"] is None else f"{r['margin']:+.4g}"
         lim = f"{'<=' if r['side'] == 'max' else '>='}{r['limit']:g} {r['unit']}"
         status = r["status"] + ("" if r["binding"] else " (info)")
         brief = "-" if r.get("brief") is None else f"{r['brief']:g}"
-        lines.append(f"{r['kit']:7s} {r['view']:10s} {r['corner']:14s} {r['key']:20s} {val:>10s} "
-                     f"{lim:>12s} {brief:>7s} {mar:>10s}  {status}")
+        lines.append(f"{r['block']:10s} {r['kit']:7s} {r['view']:10s} {r['corner']:14s} "
+                     f"{r['key']:20s} {val:>10s} {lim:>12s} {brief:>7s} {mar:>10s}  {status}")
     return "\n".join(lines)
 
 
 def format_unmet(items: list[dict[str, str]]) -> str:
-    """The unmet list as text."""
+    """The unmet list as text: `block/row: reason` for rows, `block/kit: reason` for runs."""
     if not items:
         return "unmet binding rows: none"
-    return "\n".join(["unmet binding rows:"] + [f"  {u['key']}: {u['reason']}" for u in items])
+    return "\n".join(["unmet binding rows:"] + [
+        f"  {u['block'] + '/' if 'block' in u else ''}{u['key']}: {u['reason']}" for u in items])
 
 
 def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
@@ -176,14 +246,14 @@ def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
     runs = Path(runs)
     if not runs.is_dir():
         raise RunsError(f"runs folder {runs} does not exist (run `make flow` first)")
-    now = fingerprints()
     summaries, not_run = [], []
     for block in blocks or BLOCKS:
+        now = fingerprints(block)
         for kit in kits or tuple(known_kits()):
             path = runs / kit / block / "summary.json"
             key = f"{block}/{kit}"
             if not path.is_file():
-                not_run.append({"key": key, "reason": f"not run: no {path}"})
+                not_run.append({"key": key, "reason": f"{NOT_RUN}: no {path}"})
                 continue
             try:
                 s = json.loads(path.read_text())
@@ -194,7 +264,7 @@ def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
                 raise RunsError(f"{path}: not a glasp summary of {key}")
             old = [k for k in ("spec", "code") if (s.get("fingerprints") or {}).get(k) != now[k]]
             if old:
-                not_run.append({"key": key, "reason": f"not run at this {' and '.join(old)}: "
+                not_run.append({"key": key, "reason": f"{NOT_RUN} at this {' and '.join(old)}: "
                                 f"{path} is from another {' and '.join(old)}"})
                 continue
             summaries.append(s)
@@ -203,15 +273,34 @@ def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
     return summaries, not_run
 
 
-def print_report(spec: dict[str, Any], summaries: list[dict[str, Any]],
-                 not_run: list[dict[str, str]] | None = None,
-                 out: Callable[[str], None] = print) -> list[dict[str, Any]]:
-    """Print the table of every flow summary (keys kit, figures, area_um2) and the ONE unmet
-    list: the binding rows not met, then each kit and block with no current summary."""
-    rows = []
-    for s in summaries:
-        rows += check(s.get("figures") or {}, s["kit"], spec, s.get("area_um2"))
+def print_report(summaries: list[dict[str, Any]], not_run: list[dict[str, str]] | None = None,
+                 out: Callable[[str], None] = print,
+                 specs: dict[str, dict[str, Any]] | None = None) -> list[dict[str, Any]]:
+    """Print the table of every block on every kit (known blocks and kits, and any other a
+    summary names; a pair without a summary is one NOT_RUN line) and the ONE unmet list: each
+    block's binding rows not met, then each kit and block with no current summary (`not_run`).
+
+    `summaries` are flow summaries (keys block, kit, figures, area_um2); `specs` overrides the
+    spec of a block (default load_spec(block)). Returns the table entries.
+    """
+    from glasp.cells import BLOCKS
+    from glasp.kits import known_kits
+
+    blocks = list(BLOCKS) + sorted({s["block"] for s in summaries} - set(BLOCKS))
+    kits = list(known_kits()) + sorted({s["kit"] for s in summaries} - set(known_kits()))
+    rows, items = [], []
+    for block in blocks:
+        spec = (specs or {}).get(block) or load_spec(block)
+        mine = []
+        for kit in kits:
+            got = [s for s in summaries if s["block"] == block and s["kit"] == kit]
+            for s in got:
+                mine += check(s.get("figures") or {}, kit, spec, s.get("area_um2"))
+            if not got:
+                mine.append({"block": block, "kit": kit, "status": NOT_RUN})
+        rows += mine
+        items += unmet([r for r in mine if r["status"] != NOT_RUN], spec)
     out(format_table(rows))
     out("")
-    out(format_unmet(unmet(rows, spec) + list(not_run or [])))
+    out(format_unmet(items + list(not_run or [])))
     return rows

@@ -1,7 +1,8 @@
-"""Shared fixtures: ONE flow run per kit for the whole session.
+"""Shared fixtures: ONE flow run per kit and block for the whole session.
 
-Under pytest-xdist (`--dist loadgroup`) every test that uses a kit's flow carries that kit's
-xdist group, so one worker runs the flow and all its tests; the other workers take the rest.
+Under pytest-xdist (`--dist loadgroup`) every test that uses a kit and block's flow carries
+that pair's xdist group (`flow_<kit>_<block>`), so one worker runs the flow and all its tests;
+the other workers take the rest.
 """
 from __future__ import annotations
 
@@ -12,12 +13,13 @@ from typing import Callable
 
 import pytest
 
+from glasp.cells import BLOCKS
 from glasp.jobs import default_jobs
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "runs" / "test"
+CASES = Path(__file__).resolve().parent / "cases"
 KITS = ("sky130", "sg13g2")
-BLOCK = "cp_core"
 
 
 def atomic(path: Path, write: Callable[[Path], object]) -> Path:
@@ -30,28 +32,47 @@ def atomic(path: Path, write: Callable[[Path], object]) -> Path:
     return path
 
 
+def flow_group(kit: str, block: str) -> str:
+    """The xdist group of the session's flow run of `block` on `kit` and of the tests that read it."""
+    return f"flow_{kit}_{block}"
+
+
 def kit_params(prefix: str = "flow") -> list:
     """The kits as fixture params, each in its own xdist group `<prefix>_<kit>`."""
     return [pytest.param(k, marks=pytest.mark.xdist_group(f"{prefix}_{k}")) for k in KITS]
 
 
+def kit_block_params(blocks: tuple[str, ...] = BLOCKS, prefix: str | None = None) -> list:
+    """(kit, block) fixture params for every kit and block, each in the group of its flow run
+    (or `<prefix>_<kit>_<block>`)."""
+    return [pytest.param((k, b), id=f"{k}-{b}", marks=pytest.mark.xdist_group(
+        f"{prefix}_{k}_{b}" if prefix else flow_group(k, b))) for k in KITS for b in blocks]
+
+
 @functools.lru_cache(maxsize=None)
-def flow_run(kit: str) -> tuple[str, Path, dict]:
-    """(kit name, run folder, summary) of the session's one flow run of cp_core on `kit` (run
-    on first use in this worker; the tests that use it carry the group `flow_<kit>`)."""
+def flow_run(kit: str, block: str) -> tuple[str, Path, dict]:
+    """(kit name, run folder, summary) of the session's one flow run of `block` on `kit` (run on
+    first use in this worker; the tests that use it carry the group flow_group(kit, block))."""
     from glasp.flow import run_flow
 
-    out = RUNS / kit / BLOCK
-    return kit, out, run_flow(kit, BLOCK, out, jobs=default_jobs())
+    out = RUNS / kit / block
+    return kit, out, run_flow(kit, block, out, jobs=default_jobs())
 
 
-@pytest.fixture(scope="session", params=kit_params())
+@pytest.fixture(scope="session", params=kit_block_params())
+def block_flow(request):
+    """The session's flow run of every block on each kit (flow_run)."""
+    return flow_run(*request.param)
+
+
+@pytest.fixture(scope="session", params=kit_block_params(("cp_core",)))
 def flow(request):
-    """The session's flow run on each kit (flow_run)."""
-    return flow_run(request.param)
+    """The session's flow run of cp_core on each kit (flow_run), for the tests about cp_core."""
+    return flow_run(*request.param)
 
 
 @pytest.fixture(scope="session")
 def flow_sg13g2():
-    """The session's flow run on SG13G2 alone; tests using it carry `xdist_group("flow_sg13g2")`."""
-    return flow_run("sg13g2")
+    """The session's cp_core flow run on SG13G2 alone; tests using it carry
+    `xdist_group(flow_group("sg13g2", "cp_core"))`."""
+    return flow_run("sg13g2", "cp_core")

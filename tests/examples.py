@@ -1,5 +1,6 @@
 """Example cp_core sizes the layout and sign-off tests share (no sizing run needed)."""
-from glasp.sizing.types import CpCoreSizes, MosSize
+from glasp.sizing.cp_core import CpCoreSizes
+from glasp.sizing.types import MosSize
 
 
 def example_sizes(kit, **kw) -> CpCoreSizes:

@@ -109,7 +109,7 @@ def test_extracted_style_netlist_other_pin_order_and_names(flow):
     ext = RUNS / kit.name / "ext_like.spice"
     ext.parent.mkdir(parents=True, exist_ok=True)
     ext.write_text(text)
-    res = run_dc(kit, ext, "typical", RUNS / kit.name / "dc_ext_like")
+    res = run_dc(kit, ext, "typical", RUNS / kit.name / "dc_ext_like", top="cp_core")
     dc = _detail(flow)["dc"]["typical"]
     assert res["mismatch_pct"] == pytest.approx(dc["mismatch_pct"], abs=1e-9)
     assert res["deviation_pct"] == pytest.approx(dc["deviation_pct"], abs=1e-9)
@@ -120,9 +120,9 @@ def test_mc_reproducible_and_seeded(flow):
     kit = load_kit(kit_name)
     net = out / s["netlists"]["schematic"]
     runs = 4
-    a = run_mc(kit, net, "typical", RUNS / kit.name / "mc_a", runs=runs, seed=11)
-    b = run_mc(kit, net, "typical", RUNS / kit.name / "mc_b", runs=runs, seed=11)
-    c = run_mc(kit, net, "typical", RUNS / kit.name / "mc_c", runs=runs, seed=12)
+    a = run_mc(kit, net, "typical", RUNS / kit.name / "mc_a", top="cp_core", runs=runs, seed=11)
+    b = run_mc(kit, net, "typical", RUNS / kit.name / "mc_b", top="cp_core", runs=runs, seed=11)
+    c = run_mc(kit, net, "typical", RUNS / kit.name / "mc_c", top="cp_core", runs=runs, seed=12)
     assert a["mismatch_mid_pct"] == b["mismatch_mid_pct"]
     assert a["mc_3sigma_pct"] == b["mc_3sigma_pct"]
     assert a["mismatch_mid_pct"] != c["mismatch_mid_pct"]
@@ -134,7 +134,7 @@ def test_mc_reproducible_and_seeded(flow):
 def test_flow_mc_scatters_around_the_nominal_mismatch(flow):
     det = _detail(flow)
     mc, dc = det["mc"]["typical"], det["dc"]["typical"]
-    assert mc["runs"] == 40 and mc["seed"] == flow[2]["mc_seeds"]["typical"]
+    assert mc["runs"] == 40 and mc["seed"] == flow[2]["seeds"]["mc"]["typical"]
     assert mc["mc_mean_pct"] == pytest.approx(dc["points"]["mid"]["mismatch_signed_pct"], abs=0.5)
     assert mc["mc_3sigma_pct"] > 0.2 and mc["mc_worst_3sigma_pct"] > 0
 
@@ -269,7 +269,7 @@ def test_every_bench_reports_its_sections_lib_values(flow):
             for res in by_corner.values():
                 _assert_probe(kit, res, mismatch=(bench == "mc"))
                 seen.add(res["mos_section"])
-    assert len(seen) == len(load_spec()["corners"]) + len(load_spec()["rows"]["mc_3sigma_pct"]["corners"])
+    assert len(seen) == len(load_spec("cp_core")["corners"]) + len(load_spec("cp_core")["rows"]["mc_3sigma_pct"]["corners"])
 
 
 def test_probe_of_another_section_fails_the_check(flow):

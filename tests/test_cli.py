@@ -18,7 +18,7 @@ from glasp.faults import fault_gds
 from glasp.kits import known_kits, load_kit
 from glasp.spec import fingerprints
 
-from conftest import RUNS
+from conftest import RUNS, flow_group
 
 OUT = RUNS / "cli"
 
@@ -36,7 +36,7 @@ def _one_line_exit_2(capsys, argv: list[str]) -> str:
 @pytest.fixture(scope="module")
 def good_gds():
     kit = load_kit("sky130")
-    return fault_gds(kit, cp_core.default_sizes(kit), OUT / "good" / "cp_core.gds")
+    return fault_gds(kit, "cp_core", cp_core.default_sizes(kit), OUT / "good" / "cp_core.gds")
 
 
 def _lvs_netlist(name: str) -> Path:
@@ -50,8 +50,8 @@ def _lvs_netlist(name: str) -> Path:
 
 def test_signoff_fails_broken_gds_against_a_given_netlist(capsys):
     kit = load_kit("sky130")
-    bad = fault_gds(kit, cp_core.default_sizes(kit), OUT / "short" / "cp_core.gds",
-                    fault="upb_vbp_short")
+    bad = fault_gds(kit, "cp_core", cp_core.default_sizes(kit), OUT / "short" / "cp_core.gds",
+                    fault="short")
     assert main(["signoff", "--kit", "sky130", "--gds", str(bad), "--netlist",
                  str(_lvs_netlist("cp_core.spice")), "--out", str(OUT / "short" / "signoff")]) == 1
     printed = capsys.readouterr().out
@@ -116,6 +116,14 @@ def test_unknown_block_names_the_known_ones(capsys):
     assert not (OUT / "nosuchblock").exists()
 
 
+@pytest.mark.parametrize("argv", [["--kit", "nokit"], ["--kit", "sky130", "--block", "nosuchblock"]])
+def test_faults_on_an_unknown_kit_or_block(argv, capsys):
+    out = OUT / "faults_bad"
+    shutil.rmtree(out, ignore_errors=True)
+    line = _one_line_exit_2(capsys, ["faults", *argv, "--out", str(out)])
+    assert argv[-1] in line and not out.exists()
+
+
 def test_out_pointing_at_a_regular_file(capsys):
     f = OUT / "a_file"
     f.parent.mkdir(parents=True, exist_ok=True)
@@ -130,7 +138,7 @@ def test_out_pointing_at_a_regular_file(capsys):
 def _summary(kit: str, prints: dict | None = None) -> dict:
     figs = {"typical": {"mismatch_pct": 0.5, "deviation_pct": 6.0, "mc_3sigma_pct": 1.0}}
     return {"kit": kit, "block": "cp_core", "figures": {"schematic": figs, "extracted": figs},
-            "area_um2": 100.0, "signoff_passed": True, "fingerprints": prints or fingerprints()}
+            "area_um2": 100.0, "signoff_passed": True, "fingerprints": prints or fingerprints("cp_core")}
 
 
 def _write(root: Path, kit: str, s: dict | str) -> None:
@@ -165,7 +173,7 @@ def test_check_on_an_empty_folder_names_every_kit(tmp_path, capsys):
 
 
 def test_check_treats_a_summary_of_another_spec_or_code_as_not_run(tmp_path, capsys):
-    now = fingerprints()
+    now = fingerprints("cp_core")
     _write(tmp_path, "sky130", _summary("sky130", dict(now, code="0" * 64)))
     _write(tmp_path, "sg13g2", _summary("sg13g2", dict(now, spec="0" * 64)))
     assert main(["check", "--runs", str(tmp_path)]) == 0
@@ -199,7 +207,7 @@ def test_flow_input_errors_stop_before_any_file(bad, capsys):
     assert not out.parent.exists()
 
 
-@pytest.mark.xdist_group("flow_sg13g2")
+@pytest.mark.xdist_group(flow_group("sg13g2", "cp_core"))
 @pytest.mark.parametrize("i_ua", ["1e6", "0.001"])
 def test_sizing_that_cannot_settle_keeps_the_last_good_run(i_ua, flow_sg13g2, capsys):
     """Into the folder of the session's good run: exit 2, one line naming the failed folder,

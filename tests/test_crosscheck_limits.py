@@ -7,8 +7,10 @@ states them, so a loosened constant in the code fails these tests.
 import pytest
 
 from glasp.benches.charge import crosscheck
-from glasp.flow import AREA_CROSSCHECK_REL, MC_PREDICTION_RATIO, area_crosscheck, mc_vs_prediction
-from glasp.sizing.types import CpCoreSizes, MosSize
+from glasp.cells.cp_core import MC_PREDICTION_RATIO, mc_vs_prediction
+from glasp.flow import AREA_CROSSCHECK_REL, area_crosscheck
+from glasp.sizing.cp_core import CpCoreSizes
+from glasp.sizing.types import MosSize
 
 RUN = {"kit": "sky130", "corner": "typical", "supply_v": 1.8, "temp_c": 27.0,
        "i_target_ua": 100.0, "window_v": 0.3}

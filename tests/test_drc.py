@@ -41,7 +41,7 @@ def write_layouts(kit: Kit) -> dict[str, Path]:
     base = RUNS / kit.name / "layouts"
     out = {}
     for tag, fault in (("good", None), ("metal_spacing", "metal_spacing")):
-        out[tag] = fault_gds(kit, sizes(kit), base / tag / f"{TOP}.gds", fault=fault)
+        out[tag] = fault_gds(kit, TOP, sizes(kit), base / tag / f"{TOP}.gds", fault=fault)
     good = out["good"].read_bytes()
     assert len(good) > 200
     out["cut200"] = _atomic_write(base / "cut200" / f"{TOP}.gds", good[:200])

@@ -25,7 +25,7 @@ from glasp.kits import load_kit
 from glasp.runner import ToolMissing, tool_versions
 from glasp.signoff.extract import (ExtractionError, extract, pex_settings, rc_settings,
                                    spice_subckt_pins, spice_value)
-from glasp.spec import load_spec
+from glasp.spec import load_corners
 
 from examples import example_sizes as sizes
 
@@ -128,7 +128,7 @@ def test_every_spec_corner_rc_maps_to_a_style_of_the_kit(name):
     kit = load_kit(name)
     known = _tech_extract_styles(kit)
     assert "ngspice()" in known, known
-    for corner, c in load_spec()["corners"].items():
+    for corner, c in load_corners().items():
         style = rc_settings(kit, c["rc"])["style"]
         assert style in known, (corner, c["rc"], style, known)
     for rc, entry in kit.data["extraction"]["rc"].items():
@@ -163,7 +163,7 @@ def test_recorded_settings_are_the_kits_for_each_spec_rc(pex):
     .ext file what it used; it is the style the kit maps the RC name to."""
     kit, _, net = pex
     gds = net.parent.parent / f"{cp_core.NAME}.gds"
-    for rc in sorted({c["rc"] for c in load_spec()["corners"].values()}):
+    for rc in sorted({c["rc"] for c in load_corners().values()}):
         _assert_recorded(kit, rc, extract(kit, gds, cp_core.NAME, RUNS / kit.name / f"pex_spec_{rc}", rc=rc))
     log = (net.parent / "magic_pex.log").read_text()
     assert re.search(r'^The current style is "ngspice\(\)"\.', log, re.M)
@@ -215,8 +215,8 @@ def test_extracted_netlist_simulates_like_schematic(pex):
     out.mkdir(parents=True, exist_ok=True)
     sch = out / "cp_core_sch.spice"
     sch.write_text(subckt(kit, cp_core.schematic(kit, sz), "sim"))
-    s = run_dc(kit, sch, "typical", out / "schematic", i_ua=sz.i_ua)
-    e = run_dc(kit, net, "typical", out / "extracted", i_ua=sz.i_ua)
+    s = run_dc(kit, sch, "typical", out / "schematic", top=cp_core.NAME, i_ua=sz.i_ua)
+    e = run_dc(kit, net, "typical", out / "extracted", top=cp_core.NAME, i_ua=sz.i_ua)
     assert e["out_v"] == s["out_v"]
     for k in ("iup_ua", "idn_ua"):
         se, ee = np.array(s[k]), np.array(e[k])

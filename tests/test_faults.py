@@ -1,8 +1,10 @@
-"""Planted faults: each is a copy of the good design with one fault; its gate must catch it, and
-every gate passes its controls (the good design, cases just inside a limit) in the same run.
+"""Planted faults of every block on each kit: each is a copy of the good design with one fault;
+its gate must catch it, and every gate passes its controls (the good design, cases just inside a
+limit) in the same run.
 
-Besides the campaign's own verdicts, the sizing rows are re-read from the bench's raw sweeps and
-the spec file, and the DRC count-of-one from the KLayout report, by a second method here."""
+Besides the campaign's own verdicts, each block's spec-fault rows are re-read by a second method
+here (SPEC_FAULT_CHECKS: cp_core's from the bench's raw sweeps and its spec file), and the DRC
+count-of-one from the KLayout report."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -12,11 +14,11 @@ import numpy as np
 import pytest
 import yaml
 
-from glasp.cells import cp_core
+from glasp.cells import block_module
 from glasp.faults import print_campaign, run_campaign
 from glasp.kits import load_kit
 
-from conftest import ROOT, RUNS, kit_params
+from conftest import ROOT, RUNS, kit_block_params
 
 BAND = 0.2   # a sizing case must land within 20 % of the limit, on its side
 
@@ -36,18 +38,20 @@ def _items(report: str) -> int:
     return sum(1 for _ in db.each_item())
 
 
-@pytest.mark.parametrize("kit", kit_params("faults"))
-def test_every_planted_fault_is_caught(kit, capsys):
-    """One campaign a kit (the costly part), checked three ways below."""
-    rows = run_campaign(kit, RUNS / "faults" / kit, sizes=cp_core.default_sizes(load_kit(kit)))
-    printed = (RUNS / "faults" / kit / "campaign.txt").read_text().splitlines()
-    assert len(printed) == len(rows) and all(ln.startswith(kit) for ln in printed)
+@pytest.mark.parametrize("kit_block", kit_block_params(prefix="faults"))
+def test_every_planted_fault_is_caught(kit_block, capsys):
+    """One campaign a kit and block (the costly part), checked three ways below."""
+    kit, block = kit_block
+    out = RUNS / "faults" / kit / block
+    rows = run_campaign(kit, block, out, sizes=block_module(block).default_sizes(load_kit(kit)))
+    printed = (out / "campaign.txt").read_text().splitlines()
+    assert len(printed) == len(rows) and all(ln.split()[:2] == [kit, block] for ln in printed)
     with capsys.disabled():
         print()
         print_campaign(rows)
     gates = [r["gate"] for r in rows]
     # every gate kind is exercised, with a control that passes and a fault that fails
-    for kind in ("spec deviation_pct", "LVS", "DRC", "ring check"):
+    for kind in ("spec ", "LVS", "DRC", "ring check"):
         assert any(g.startswith(kind) and "pass" in g for g in gates), kind
         assert any(g.startswith(kind) and "pass" not in g for g in gates), kind
     # each side of the LVS width tolerance, just inside and just past
@@ -58,14 +62,14 @@ def test_every_planted_fault_is_caught(kit, capsys):
     assert sum(r["fault"].startswith("control") for r in rows) >= 8
     missed = [r for r in rows if not r["caught"]]
     assert not missed, missed
-    _check_sizing_rows(rows)
+    SPEC_FAULT_CHECKS[block](rows)
     _check_drc_count(rows)
 
 
 def _check_sizing_rows(rows: list[dict]) -> None:
-    """From the raw sweeps and spec/spec.yaml: past cases a little over the limit, controls a
-    little under it, each matching the bench's own figure."""
-    spec = yaml.safe_load((ROOT / "spec" / "spec.yaml").read_text())
+    """cp_core, from the raw sweeps and spec/cp_core.yaml: past cases a little over the limit,
+    controls a little under it, each matching the bench's own figure."""
+    spec = yaml.safe_load((ROOT / "spec" / "cp_core.yaml").read_text())
     limit = float(spec["rows"]["deviation_pct"]["limit"])
     sizing = [r for r in rows if r["gate"].startswith("spec deviation_pct")]
     assert len(sizing) == 4
@@ -76,6 +80,10 @@ def _check_sizing_rows(rows: list[dict]) -> None:
             assert limit * (1 - BAND) <= dev <= limit, r
         else:
             assert limit < dev <= limit * (1 + BAND), r
+
+
+# The second-method check of each block's spec faults: a new block adds its own here.
+SPEC_FAULT_CHECKS = {"cp_core": _check_sizing_rows}
 
 
 def _check_drc_count(rows: list[dict]) -> None:

@@ -1,35 +1,46 @@
-"""The whole flow on each kit (one session run a kit, tests/conftest.py): every sign-off gate
-clean and proven, figures at every corner the spec names, cross-checked; what the benches ran
-with is read back from the simulator, not from the flow's own inputs."""
+"""The whole flow of every block on each kit (one session run a kit and block,
+tests/conftest.py): every sign-off gate clean and proven, figures at every corner the block's
+spec names, cross-checked; what the benches ran with is read back from the simulator, not from
+the flow's own inputs. Tests on `block_flow` hold for every block, those on `flow` are about
+cp_core (its pump benches, and its figures against the snapshot taken before the blocks
+became data)."""
 from __future__ import annotations
 
 import json
+import math
 from pathlib import Path
 
 import pytest
 
+from glasp.cells import block_module
 from glasp.kits import load_kit
 from glasp.spec import load_spec
 
-SPEC = load_spec()
+from conftest import CASES
+
+SPEC = load_spec("cp_core")
 
 
-def test_drc_zero_on_every_deck_and_proven(flow):
-    kit, _, s = flow
+def _spec(s: dict) -> dict:
+    return load_spec(s["block"])
+
+
+def test_drc_zero_on_every_deck_and_proven(block_flow):
+    kit, _, s = block_flow
     decks = load_kit(kit).data["signoff"]["drc"]
     drc = [r for r in s["signoff"] if r["step"] == "drc"]
     assert len(drc) == len(decks) > 0
     for r in drc:
         assert r["passed"] and r["errors"] == 0 and not r["cause"], r
-        assert r["proof"]["top_cell"] == "cp_core" and r["proof"]["rules_run"] > 0, r["proof"]
+        assert r["proof"]["top_cell"] == block_module(s["block"]).NAME and r["proof"]["rules_run"] > 0, r["proof"]
         if r["tool"] == "magic":
             assert r["proof"]["boxes"] > 0 and r["proof"]["read_errors"] == 0, r["proof"]
             assert r["proof"]["style"] == r["deck"] and r["proof"]["total"] == 0, r["proof"]
     assert all(v == 0 for v in s["drc"].values()), s["drc"]
 
 
-def test_lvs_clean_and_rings(flow):
-    _, _, s = flow
+def test_lvs_clean_and_rings(block_flow):
+    _, _, s = block_flow
     assert s["lvs"]["verdict"] == "match", s["lvs"]
     lvs = next(r for r in s["signoff"] if r["step"] == "lvs")
     assert lvs["proof"]["proven"] and lvs["proof"]["devices"]["layout"] > 0, lvs["proof"]
@@ -37,16 +48,16 @@ def test_lvs_clean_and_rings(flow):
     assert s["rings"] == 0
 
 
-def test_area_within_spec_and_matches_klayout(flow):
-    _, _, s = flow
-    assert 0 < s["area_um2"] <= SPEC["rows"]["area_um2"]["limit"]
+def test_area_within_spec_and_matches_klayout(block_flow):
+    _, _, s = block_flow
+    assert 0 < s["area_um2"] <= _spec(s)["rows"]["area_um2"]["limit"]
     assert s["area_klayout_um2"] == pytest.approx(s["area_um2"], rel=1e-3)
     assert s["crosscheck"]["area"] == []
 
 
-def test_figures_at_every_spec_corner_and_view(flow):
-    _, _, s = flow
-    for key, row in SPEC["rows"].items():
+def test_figures_at_every_spec_corner_and_view(block_flow):
+    _, _, s = block_flow
+    for key, row in _spec(s)["rows"].items():
         if row.get("pending") or not row["corners"]:
             continue
         for view in row.get("views", ["schematic", "extracted"]):
@@ -73,12 +84,12 @@ def test_charge_crosscheck_agrees(flow):
     assert s["crosscheck"]["mc_vs_pelgrom"] == []
 
 
-def test_signoff_passed_and_unmet_rows_recomputed(flow):
+def test_signoff_passed_and_unmet_rows_recomputed(block_flow):
     """spec_unmet against the spec's limits applied here to the summary's figures."""
-    _, _, s = flow
+    _, _, s = block_flow
     assert s["signoff_passed"] is True
     unmet = set()
-    for key, row in SPEC["rows"].items():
+    for key, row in _spec(s)["rows"].items():
         if not row["binding"]:
             continue
         if row.get("pending"):
@@ -95,24 +106,25 @@ def test_signoff_passed_and_unmet_rows_recomputed(flow):
     assert set(s["spec_unmet"]) == unmet
 
 
-def test_checked_rows_carry_the_spec_limits(flow):
+def test_checked_rows_carry_the_spec_limits(block_flow):
     """The rows the flow checked carry the spec file's limit and side, for every row and corner;
-    this analog block has no SDC and no derates: the spec says so by having neither, and adding
-    one must extend this test."""
-    kit, _, s = flow
-    assert "sdc" not in SPEC and "derates" not in SPEC, "SDC/derates appeared: compare them here"
-    want = {(k, v, c) for k, row in SPEC["rows"].items()
+    these analog blocks have no SDC and no derates: the spec says so by having neither, and
+    adding one must extend this test."""
+    kit, _, s = block_flow
+    spec = _spec(s)
+    assert "sdc" not in spec and "derates" not in spec, "SDC/derates appeared: compare them here"
+    want = {(k, v, c) for k, row in spec["rows"].items()
             for v, cs in ((v, row["corners"]) for v in row.get("views", ["schematic", "extracted"]))
-            for c in cs} | {(k, "layout", "-") for k, row in SPEC["rows"].items() if not row["corners"]}
+            for c in cs} | {(k, "layout", "-") for k, row in spec["rows"].items() if not row["corners"]}
     got = {(r["key"], r["view"], r["corner"]) for r in s["spec"]}
     assert got == want
     for r in s["spec"]:
-        assert r["kit"] == kit
-        assert (r["limit"], r["side"]) == (SPEC["rows"][r["key"]]["limit"], SPEC["rows"][r["key"]]["side"])
+        assert r["kit"] == kit and r["block"] == s["block"]
+        assert (r["limit"], r["side"]) == (spec["rows"][r["key"]]["limit"], spec["rows"][r["key"]]["side"])
 
 
-def test_paths_relative_and_present(flow):
-    _, out, s = flow
+def test_paths_relative_and_present(block_flow):
+    _, out, s = block_flow
     paths = [s["gds"], s["netlists"]["schematic"], s["netlists"]["lvs"],
              *s["netlists"]["extracted"].values(), *(r["report"] for r in s["signoff"])]
     for p in paths:
@@ -122,18 +134,18 @@ def test_paths_relative_and_present(flow):
     assert ".new" not in json.dumps(s)
 
 
-def test_tool_versions_are_real(flow):
-    _, _, s = flow
+def test_tool_versions_are_real(block_flow):
+    _, _, s = block_flow
     for tool, v in s["tool_versions"].items():
         assert v and set(v) - set("* ") and not v.startswith("unavailable"), (tool, v)
     assert "45" in s["tool_versions"]["ngspice"]
 
 
-def test_fingerprints_are_this_spec_and_code(flow):
+def test_fingerprints_are_this_spec_and_code(block_flow):
     from glasp.spec import fingerprints
 
-    _, _, s = flow
-    assert s["fingerprints"] == fingerprints()
+    _, _, s = block_flow
+    assert s["fingerprints"] == fingerprints(s["block"])
 
 
 def test_benches_ran_at_the_spec_corner_as_the_simulator_reports(flow):
@@ -175,11 +187,11 @@ def test_mc_seeds_fixed_distinct_and_recorded(flow):
     assert set(mc) == set(SPEC["rows"]["mc_3sigma_pct"]["corners"])
     seeds = {c: r["seed"] for c, r in mc.items()}
     assert len(set(seeds.values())) == len(seeds), seeds
-    assert s["mc_seeds"] == seeds == {c: corner_seed(c) for c in mc}
+    assert s["seeds"] == {"mc": seeds} and seeds == {c: corner_seed(c) for c in mc}
 
 
-def test_extraction_settings_pair_with_the_spec_corners(flow):
-    kit_name, _, s = flow
+def test_extraction_settings_pair_with_the_spec_corners(block_flow):
+    kit_name, _, s = block_flow
     kit = load_kit(kit_name)
     assert s["extraction"]["corner_rc"] == {c: v["rc"] for c, v in SPEC["corners"].items()}
     for rc, rec in s["extraction"]["settings"].items():
@@ -190,8 +202,9 @@ def test_extraction_settings_pair_with_the_spec_corners(flow):
 
 
 def test_mc_against_pelgrom_estimate_catches_factor_two():
-    from glasp.flow import mc_vs_prediction
-    from glasp.sizing.types import CpCoreSizes, MosSize
+    from glasp.cells.cp_core import mc_vs_prediction
+    from glasp.sizing.cp_core import CpCoreSizes
+    from glasp.sizing.types import MosSize
 
     m = MosSize(1000, 1000)
     sz = CpCoreSizes(100.0, m, m, m, m, 1000, 1000, predicted_mc_3sigma_pct=1.5)
@@ -199,3 +212,49 @@ def test_mc_against_pelgrom_estimate_catches_factor_two():
     assert mc_vs_prediction(sz, {"mc_3sigma_pct": 3.0}), "a factor of 2 high must fail"
     assert mc_vs_prediction(sz, {"mc_3sigma_pct": 0.75}), "a factor of 2 low must fail"
     assert mc_vs_prediction(sz, {}), "a missing figure must fail"
+
+
+# ------------------------------------------------------------------ cp_core against its snapshot
+# tests/cases/cp_core_snapshot_<kit>.json: the figures, sizes, area and verdicts of the flow as
+# it ran before the blocks became data (commit named in the file's note). ngspice is
+# deterministic: moving cp_core into the block contract must leave every figure where it was.
+REL, ABS = 1e-6, 1e-9
+
+
+def _close(a: float, b: float) -> bool:
+    return math.isclose(a, b, rel_tol=REL, abs_tol=ABS)
+
+
+def _flat(d: dict, prefix: str = "") -> dict[str, object]:
+    """Nested dict as {"a/b/c": leaf}."""
+    out: dict[str, object] = {}
+    for k, v in d.items():
+        if isinstance(v, dict):
+            out.update(_flat(v, f"{prefix}{k}/"))
+        else:
+            out[f"{prefix}{k}"] = v
+    return out
+
+
+def test_cp_core_figures_unchanged_from_the_snapshot(flow):
+    kit, _, s = flow
+    snap = json.loads((CASES / f"cp_core_snapshot_{kit}.json").read_text())
+    assert (snap["kit"], snap["block"], snap["inputs"]) == (kit, "cp_core", s["inputs"])
+    want, got = _flat(snap["figures"]), _flat(s["figures"])
+    assert set(got) == set(want), sorted(set(got) ^ set(want))
+    moved = {k: (want[k], got[k]) for k in want if not _close(got[k], want[k])}
+    assert not moved, moved
+    assert s["sizes"] == snap["sizes"]
+    assert _close(s["area_um2"], snap["area_um2"]) and _close(s["area_klayout_um2"], snap["area_klayout_um2"])
+    assert (s["drc"], s["lvs"], s["rings"], s["signoff_passed"]) == \
+        (snap["drc"], snap["lvs"], snap["rings"], snap["signoff_passed"])
+
+
+def test_snapshot_compare_fails_on_a_figure_moved_just_past_its_tolerance():
+    """The compare is as tight as it says: a figure moved by 2e-6 relative (and 1e-9 absolute)
+    fails, one moved by 0.5e-6 passes."""
+    snap = json.loads((CASES / "cp_core_snapshot_sky130.json").read_text())
+    v = snap["figures"]["schematic"]["typical"]["mismatch_pct"]
+    assert _close(v * (1 + 0.5 * REL), v)
+    assert not _close(v * (1 + 2 * REL) + ABS, v)
+    assert not _close(v * (1 - 2 * REL) - ABS, v)

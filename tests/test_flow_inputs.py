@@ -13,7 +13,7 @@ I_UA = 50.0
 @pytest.mark.xdist_group("flow_50ua")
 def test_flow_at_50_ua_measures_50_ua(capsys):
     out = RUNS / "sg13g2_50ua" / "cp_core"
-    rc = main(["flow", "--kit", "sg13g2", "--out", str(out), "--i-ua", f"{I_UA:g}"])
+    rc = main(["flow", "--kit", "sg13g2", "--block", "cp_core", "--out", str(out), "--i-ua", f"{I_UA:g}"])
     last = capsys.readouterr().out.strip().splitlines()[-1]
     assert rc == 0 and "sign-off PASS; spec:" in last and "unmet (see glasp check)" in last, last
     import json

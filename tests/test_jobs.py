@@ -8,13 +8,14 @@ import pytest
 
 from glasp.cells import cp_core
 from glasp.circuit import subckt
-from glasp.flow import bench_job
+from glasp.flow import Inputs, bench_job
 from glasp.jobs import Job, default_jobs, run_jobs
 from glasp.kits import load_kit
 
 from conftest import RUNS
 
 OUT = RUNS / "jobs"
+INP = Inputs("sg13g2", "cp_core", 100.0, 0.3, None)
 
 
 def _jobs(tag: str) -> list[Job]:
@@ -26,7 +27,7 @@ def _jobs(tag: str) -> list[Job]:
     for corner in kit.corners:
         for bench in ("dc", "mc"):
             out.append(Job((bench, corner), bench_job,
-                           (kit, bench, net, corner, OUT / tag / bench / corner, 100.0, 0.3)))
+                           (kit, "cp_core", bench, net, corner, OUT / tag / bench / corner, INP)))
     return out
 
 

@@ -23,7 +23,7 @@ from examples import example_sizes as sizes
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "layout"
 KITS = ["sky130", "sg13g2"]
-AREA_MAX_UM2 = load_spec()["rows"]["area_um2"]["limit"]   # from spec/spec.yaml
+AREA_MAX_UM2 = load_spec("cp_core")["rows"]["area_um2"]["limit"]   # from spec/cp_core.yaml
 
 
 
@@ -115,12 +115,12 @@ def test_production_layout_has_no_fault_hooks():
 
 
 def test_fault_gds_without_fault_is_the_good_layout(kit, gds, tmp_path):
-    assert fault_gds(kit, sizes(kit), tmp_path / "g.gds").read_bytes() == gds.read_bytes()
+    assert fault_gds(kit, "cp_core", sizes(kit), tmp_path / "g.gds").read_bytes() == gds.read_bytes()
 
 
 def test_unknown_fault_raises(kit, tmp_path):
     with pytest.raises(ValueError):
-        fault_gds(kit, sizes(kit), tmp_path / "x.gds", fault="bogus")
+        fault_gds(kit, "cp_core", sizes(kit), tmp_path / "x.gds", fault="bogus")
 
 
 def _shapes(path: Path) -> dict[tuple[int, int], list[tuple]]:
@@ -149,15 +149,15 @@ def test_layout_faults_are_small_post_edits(kit, gds, tmp_path):
     sz = sizes(kit)
     lay = kit.data["layout"]
     bus = kit.layer(lay["bus"])
-    add, rem = _diff(gds, fault_gds(kit, sz, tmp_path / "s.gds", fault="metal_spacing"))
+    add, rem = _diff(gds, fault_gds(kit, "cp_core", sz, tmp_path / "s.gds", fault="metal_spacing"))
     assert not rem and list(add) == [bus] and len(add[bus]) == 1
     x0, y0, x1, y1 = add[bus][0]
     assert y1 - y0 == kit.grid_nm   # the gap to the next track loses exactly one grid step
-    add, rem = _diff(gds, fault_gds(kit, sz, tmp_path / "j.gds", fault="upb_vbp_short"))
+    add, rem = _diff(gds, fault_gds(kit, "cp_core", sz, tmp_path / "j.gds", fault="short"))
     assert add and not rem and kit.layer(lay["riser"]) in add
-    add, rem = _diff(gds, fault_gds(kit, sz, tmp_path / "o.gds", fault="out_open"))
+    add, rem = _diff(gds, fault_gds(kit, "cp_core", sz, tmp_path / "o.gds", fault="open"))
     assert rem and not add and kit.layer(lay["riser"]) in rem
-    add, rem = _diff(gds, fault_gds(kit, sz, tmp_path / "r.gds", fault="no_ring"))
+    add, rem = _diff(gds, fault_gds(kit, "cp_core", sz, tmp_path / "r.gds", fault="no_ring"))
     assert rem and not add
     assert kit.layer(lay["tap"]) in rem and kit.layer(lay["bus"]) not in rem
 
@@ -165,7 +165,7 @@ def test_layout_faults_are_small_post_edits(kit, gds, tmp_path):
 def test_mn1_width_changes_only_the_layout(kit, tmp_path):
     sz = sizes(kit)
     good = check_rings(kit, cp_core.write_gds(kit, sz, tmp_path / "g.gds"), cp_core.NAME)
-    path = fault_gds(kit, sz, tmp_path / "w.gds", mn1_w_nm=16000)
+    path = fault_gds(kit, "cp_core", sz, tmp_path / "w.gds", width_nm=16000)
     names = set(_cells(path))
     assert any(n.startswith("nmos_w16000_l2000_nf2") for n in names)
     assert cp_core.schematic(kit, sz).device("MN1").w_nm == 8000
@@ -177,7 +177,7 @@ def test_mn1_width_keeps_the_finger_limit(kit, tmp_path):
     sz = sizes(kit)
     wmax = kit.device("nmos")["wfinger_max_nm"]
     w = 2 * wmax + 2 * kit.grid_nm * sz.n_mirror.nf      # just past 2 fingers of wmax
-    names = set(_cells(fault_gds(kit, sz, tmp_path / "w.gds", mn1_w_nm=w)))
+    names = set(_cells(fault_gds(kit, "cp_core", sz, tmp_path / "w.gds", width_nm=w)))
     assert any(n.startswith(f"nmos_w{w}_l2000_nf4") for n in names), names
 
 

@@ -36,7 +36,7 @@ TOP = cp_core.NAME
 
 def layout_gds(kit, tag: str, **kw) -> Path:
     """cp_core GDS with the fault `kw` (glasp.faults.fault_gds), at runs/test/lvs/<kit>/<tag>."""
-    return fault_gds(kit, sizes(kit), RUNS / kit.name / tag / f"{TOP}.gds", **kw)
+    return fault_gds(kit, TOP, sizes(kit), RUNS / kit.name / tag / f"{TOP}.gds", **kw)
 
 
 def lvs_of(kit, gds: Path, tag: str, top: str = TOP):
@@ -85,7 +85,8 @@ def test_good_layout_matches(kit, good_gds):
 
 def test_mn1_doubled_width_is_a_property_error(kit):
     w = sizes(kit).n_mirror.w_nm
-    r = lvs(kit, "mn1_w_x2", mn1_w_nm=2 * w)
+    r = lvs(kit, "mn1_w_x2", width_nm=2 * w)
+    assert cp_core.FAULTS["width"] == "MN1"
     assert not r.passed and r.errors >= 1 and r.cause
     assert r.details["property_errors"] >= 1, r.details
     mism = r.details["property_mismatches"]
@@ -96,13 +97,13 @@ def test_mn1_doubled_width_is_a_property_error(kit):
     assert r.proof["proven"], r.proof
 
 
-@pytest.mark.parametrize("fault", ["out_open", "upb_vbp_short"])
+@pytest.mark.parametrize("fault", ["open", "short"])
 def test_connectivity_faults_fail(kit, fault):
     r = lvs(kit, fault, fault=fault)
     assert not r.passed and r.errors >= 1 and r.cause, r.details
     assert r.details["property_errors"] == 0
     text = str(r.details.get("bad_nets")) + str(r.details["pins"])
-    net = "OUT" if fault == "out_open" else "VBP"
+    net = "OUT" if fault == "open" else "VBP"     # cp_core.FAULTS: OUT opened, UPB-VBP
     assert net in text, r.details
 
 
@@ -173,7 +174,7 @@ def test_renamed_pin_label_fails_on_pin_names(kit, good_gds):
 
 def test_missing_tool_raises(kit, monkeypatch, tmp_path):
     sz = sizes(kit)
-    gds = fault_gds(kit, sz, tmp_path / "cp_core.gds")
+    gds = fault_gds(kit, TOP, sz, tmp_path / "cp_core.gds")
     monkeypatch.setenv("PATH", "")
     with pytest.raises(ToolMissing):
         run_lvs(kit, gds, TOP, cp_core.schematic(kit, sz), tmp_path / "lvs")

@@ -4,7 +4,8 @@ import pytest
 from glasp.cells import cp_core
 from glasp.circuit import subckt
 from glasp.kits import load_kit
-from glasp.sizing.types import CpCoreSizes, MosSize
+from glasp.sizing.cp_core import CpCoreSizes
+from glasp.sizing.types import MosSize
 
 SZ = CpCoreSizes(100.0, MosSize(8000, 2000, 2), MosSize(24000, 2000, 4), MosSize(2000, 150),
                  MosSize(4000, 150), 10000, 10000)

@@ -41,7 +41,7 @@ def test_good_layout_passes(kit):
 
 
 def test_no_ring_fault_fails(kit):
-    gds = fault_gds(kit, sizes(kit), RUNS / kit.name / "no_ring" / "cp_core.gds", fault="no_ring")
+    gds = fault_gds(kit, "cp_core", sizes(kit), RUNS / kit.name / "no_ring" / "cp_core.gds", fault="no_ring")
     res = check_rings(kit, gds, cp_core.NAME)
     assert not res.passed and res.errors == 1
     assert res.details["unringed"][0]["type"] == "nmos"

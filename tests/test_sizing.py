@@ -10,8 +10,8 @@ from glasp.sizing.cp_core import (MC_DESIGN_FRACTION, SizingError, default_sizes
                                   sigma_pair, size, size_and_write)
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "sizing"
-# The design target, from the spec's Monte Carlo limit (spec/spec.yaml, not the sizing's copy).
-TARGET = load_spec()["rows"]["mc_3sigma_pct"]["limit"] * MC_DESIGN_FRACTION
+# The design target, from the spec's Monte Carlo limit (spec/cp_core.yaml, not the sizing's copy).
+TARGET = load_spec("cp_core")["rows"]["mc_3sigma_pct"]["limit"] * MC_DESIGN_FRACTION
 
 
 @pytest.fixture(scope="session")

@@ -1,8 +1,18 @@
-"""The spec table: the brief's binding rows unchanged, gates on both sides, one unmet list."""
-import pytest
+"""The spec tables: the brief's binding rows unchanged and frozen (docs/milestone1.md), limits
+near their brief, gates on both sides (a min row too), one unmet list over every block."""
+import re
+import shutil
 
+import pytest
+import yaml
+
+import glasp.spec as spec_mod
+from glasp.cells import BLOCKS
 from glasp.kits import load_kit
-from glasp.spec import (check, format_table, format_unmet, gate, load_spec, print_report, unmet)
+from glasp.spec import (SpecError, check, fingerprints, format_table, format_unmet, gate,
+                        load_spec, print_report, unmet)
+
+from conftest import CASES, ROOT
 
 BRIEF = {  # key: (limit, side, unit) as the brief states them
     "mismatch_pct": (1.0, "max", "%"),
@@ -16,7 +26,7 @@ EXTREMES = {"slow", "fast", "slow_n_fast_p", "fast_n_slow_p"}
 
 
 def test_every_binding_row_of_the_brief_unchanged():
-    spec = load_spec()
+    spec = load_spec("cp_core")
     binding = {k for k, r in spec["rows"].items() if r["binding"]}
     assert binding == set(BRIEF)
     for key, (limit, side, unit) in BRIEF.items():
@@ -32,7 +42,7 @@ def test_every_binding_row_of_the_brief_unchanged():
 
 
 def test_spec_corners_carry_process_supply_temperature_and_rc():
-    spec = load_spec()
+    spec = load_spec("cp_core")
     assert set(spec["corners"]) == {"typical", "slow", "fast", "slow_n_fast_p", "fast_n_slow_p"}
     for name, c in spec["corners"].items():
         assert {"nmos", "pmos", "supply_scale", "temp_c", "rc"} <= set(c), name
@@ -43,7 +53,7 @@ def test_spec_corners_carry_process_supply_temperature_and_rc():
 
 @pytest.mark.parametrize("name", ["sky130", "sg13g2"])
 def test_kit_corners_come_from_the_spec(name):
-    kit, spec = load_kit(name), load_spec()
+    kit, spec = load_kit(name), load_spec("cp_core")
     for cname, sc in spec["corners"].items():
         c = kit.corners[cname]
         assert c.supply_v == pytest.approx(kit.supply_v * sc["supply_scale"])
@@ -64,7 +74,7 @@ def test_gate_just_past_fails_just_inside_passes(side):
 
 
 def test_gate_real_rows_each_side():
-    spec = load_spec()
+    spec = load_spec("cp_core")
     row = spec["rows"]["mismatch_pct"]
     assert gate(row, 0.999) and not gate(row, 1.001)
     low = dict(row, side="min")
@@ -72,17 +82,18 @@ def test_gate_real_rows_each_side():
 
 
 def _figures(value: float) -> dict:
-    spec = load_spec()
+    spec = load_spec("cp_core")
     fig = {c: {"mismatch_pct": value, "deviation_pct": 1.0, "mc_3sigma_pct": 1.0}
            for c in spec["corners"]}
     return {"schematic": fig, "extracted": fig, "area_um2": 4000.0}
 
 
 def test_check_rows_per_view_corner_with_margin():
-    rows = check(_figures(0.5), load_kit("sg13g2"))
+    rows = check(_figures(0.5), load_kit("sg13g2"), load_spec("cp_core"))
     mm = [r for r in rows if r["key"] == "mismatch_pct"]
     assert {(r["view"], r["corner"]) for r in mm} == {
-        (v, c) for v in ("schematic", "extracted") for c in load_spec()["rows"]["mismatch_pct"]["corners"]}
+        (v, c) for v in ("schematic", "extracted") for c in load_spec("cp_core")["rows"]["mismatch_pct"]["corners"]}
+    assert all(r["block"] == "cp_core" for r in rows)
     assert all(r["status"] == "pass" and r["margin"] == pytest.approx(0.5) for r in mm)
     area = [r for r in rows if r["key"] == "area_um2"]
     assert len(area) == 1 and area[0]["status"] == "pass" and area[0]["margin"] == 1000.0
@@ -92,8 +103,8 @@ def test_check_rows_per_view_corner_with_margin():
 
 
 def test_unmet_is_one_list_with_reasons():
-    spec = load_spec()
-    rows = check(_figures(0.5), "sky130") + check(_figures(1.5), "sg13g2")
+    spec = load_spec("cp_core")
+    rows = check(_figures(0.5), "sky130", spec) + check(_figures(1.5), "sg13g2", spec)
     items = unmet(rows, spec)
     keys = [u["key"] for u in items]
     assert keys.count("mismatch_pct") == 1 and "sg13g2" in dict((u["key"], u["reason"]) for u in items)["mismatch_pct"]
@@ -102,16 +113,212 @@ def test_unmet_is_one_list_with_reasons():
     assert reasons["monotonic_skew_ps"] == "not measured yet: needs the PFD"
     assert "deviation_pct" not in reasons and "area_um2" not in reasons
     assert "mc_worst_3sigma_pct" not in reasons   # information row, not binding
-    missing = unmet(check({"schematic": {}}, "sky130"), spec)
+    missing = unmet(check({"schematic": {}}, "sky130", spec), spec)
     assert {u["key"] for u in missing} == set(BRIEF)
     assert "not measured" in format_unmet(missing)
 
 
 def test_flow_call_form_and_report(capsys):
-    spec = load_spec()
+    spec = load_spec("cp_core")
     a = check(spec, "sky130", _figures(0.5), 4000.0)
     b = check(_figures(0.5), "sky130", spec, 4000.0)
     assert a == b
-    print_report(spec, [{"kit": "sky130", "figures": _figures(0.5), "area_um2": 6000.0}])
+    print_report([{"block": "cp_core", "kit": "sky130", "figures": _figures(0.5), "area_um2": 6000.0}])
     out = capsys.readouterr().out
-    assert "unmet binding rows" in out and "area_um2" in out
+    assert "unmet binding rows" in out and "cp_core/area_um2" in out
+
+
+def test_report_prints_every_block_on_every_kit(capsys):
+    """A block and kit without a summary is one `not run` line of the table; the brief stands
+    beside every limit."""
+    rows = print_report([{"block": "cp_core", "kit": "sky130", "figures": _figures(0.5),
+                          "area_um2": 4000.0}])
+    table = capsys.readouterr().out.split("unmet binding rows")[0]
+    for block in BLOCKS:
+        for kit in ("sky130", "sg13g2"):
+            assert re.search(rf"^{block}\s+{kit}\s", table, re.M), (block, kit)
+    assert re.search(r"^cp_core\s+sg13g2\s.*not run$", table, re.M)
+    spec = load_spec("cp_core")
+    for r in rows:
+        if r["status"] != "not run":
+            assert r["brief"] == spec["rows"][r["key"]]["brief"]
+    line = next(ln for ln in table.splitlines() if "sky130" in ln and " mismatch_pct " in ln)
+    assert "<=1 %" in line and re.search(r"<=1 %\s+1\s", line), line
+
+
+# ------------------------------------------------------------------ frozen limits
+# docs/milestone1.md holds the frozen limits as a table the lead writes; the spec files must say
+# the same, row for row.
+FROZEN_COLUMNS = ["block", "row", "limit", "unit", "side", "brief", "frozen", "reason"]
+
+
+def frozen_table() -> dict[tuple[str, str], dict[str, str]]:
+    """{(block, row): {column: text}} from the "## Frozen limits" table of docs/milestone1.md."""
+    text = (ROOT / "docs" / "milestone1.md").read_text()
+    section = text.split("## Frozen limits", 1)[1].split("\n## ", 1)[0]
+    lines = [ln.strip() for ln in section.splitlines() if ln.strip().startswith("|")]
+    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    assert head == FROZEN_COLUMNS, head
+    assert set(lines[1].replace("|", "").strip()) <= set("-: ")
+    out = {}
+    for ln in lines[2:]:
+        cells = dict(zip(head, (c.strip() for c in ln.strip("|").split("|"))))
+        assert (cells["block"], cells["row"]) not in out, ln
+        out[(cells["block"], cells["row"])] = cells
+    return out
+
+
+def test_frozen_limits_are_the_ones_in_milestone1():
+    table = frozen_table()
+    seen = set()
+    for block in BLOCKS:
+        for key, row in load_spec(block)["rows"].items():
+            if not row["binding"]:
+                continue
+            frozen = table.get((block, key))
+            assert frozen, f"{block}/{key} is binding but not in docs/milestone1.md"
+            assert float(frozen["limit"]) == row["limit"], (block, key)
+            assert (frozen["unit"], frozen["side"]) == (row["unit"], row["side"]), (block, key)
+            assert (None if frozen["brief"] in ("", "-", "null") else float(frozen["brief"])) \
+                == row["brief"], (block, key)
+            assert (frozen["frozen"], frozen["reason"]) == (row["frozen"], row["reason"]), (block, key)
+            seen.add((block, key))
+    assert set(table) == seen, f"frozen rows missing from the specs: {set(table) - seen}"
+
+
+def test_a_silently_changed_limit_fails_the_frozen_compare(tmp_path, monkeypatch):
+    """The compare above is sharp: the cp_core spec with one limit nudged no longer matches."""
+    text = (ROOT / "spec" / "cp_core.yaml").read_text()
+    assert "    limit: 1.0\n" in text
+    (tmp_path / "cp_core.yaml").write_text(text.replace("    limit: 1.0\n", "    limit: 1.05\n", 1))
+    shutil.copy(ROOT / "spec" / "corners.yaml", tmp_path / "corners.yaml")
+    monkeypatch.setattr(spec_mod, "SPEC_DIR", tmp_path)
+    monkeypatch.setattr(spec_mod, "CORNERS_PATH", tmp_path / "corners.yaml")
+    with pytest.raises(AssertionError):
+        test_frozen_limits_are_the_ones_in_milestone1()
+
+
+def test_binding_rows_carry_brief_frozen_and_reason():
+    for block in BLOCKS:
+        for key, row in load_spec(block)["rows"].items():
+            if row["binding"]:
+                assert "brief" in row and row["frozen"] == "2026-12-17", (block, key)
+                assert row["reason"].strip(), (block, key)
+    assert load_spec("cp_core")["rows"]["mismatch_pct"]["reason"] == \
+        "brief figure kept at milestone 1; docs/milestone1.md"
+
+
+def _case(tmp_path, edit) -> object:
+    """tests/cases/min_side.yaml with `edit(data)` applied, written to tmp_path."""
+    data = yaml.safe_load((CASES / "min_side.yaml").read_text())
+    edit(data)
+    path = tmp_path / "case.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+@pytest.mark.parametrize("field", ["frozen", "reason", "brief"])
+def test_binding_row_without_frozen_reason_or_brief_is_refused(tmp_path, field):
+    path = _case(tmp_path, lambda d: d["rows"]["gain_db"].pop(field))
+    with pytest.raises(SpecError, match=field):
+        load_spec("min_case", path)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda d: d["rows"]["gain_db"].update(frozen="17.12.2026"),
+    lambda d: d["rows"]["gain_db"].update(reason="  "),
+    lambda d: d["rows"]["gain_db"].update(side="above"),
+    lambda d: d["rows"]["gain_db"].update(corners=["typical", "nocorner"]),
+    lambda d: d.update(block="other"),
+    lambda d: d.update(corners={"typical": {}}),
+])
+def test_malformed_rows_are_refused(tmp_path, edit):
+    with pytest.raises(SpecError):
+        load_spec("min_case", _case(tmp_path, edit))
+
+
+def test_information_rows_need_no_frozen_date(tmp_path):
+    spec = load_spec("min_case", CASES / "min_side.yaml")
+    assert "frozen" not in spec["rows"]["noise_uv"] and not spec["rows"]["noise_uv"]["binding"]
+    assert spec["corners"] == load_spec("cp_core")["corners"]      # the shared corners merged
+
+
+@pytest.mark.parametrize("factor,ok", [(1.99, True), (2.0, True), (2.01, False),
+                                       (1 / 1.99, True), (0.5, True), (1 / 2.01, False)])
+def test_limit_more_than_a_factor_two_from_its_brief_is_refused(tmp_path, factor, ok):
+    path = _case(tmp_path, lambda d: d["rows"]["gain_db"].update(limit=40.0 * factor))
+    if ok:
+        assert load_spec("min_case", path)["rows"]["gain_db"]["limit"] == pytest.approx(40.0 * factor)
+    else:
+        with pytest.raises(SpecError, match="factor 2"):
+            load_spec("min_case", path)
+
+
+def test_real_limits_within_a_factor_two_of_their_brief():
+    for block in BLOCKS:
+        for key, row in load_spec(block)["rows"].items():
+            if row["brief"] is not None:
+                assert 0.5 <= row["limit"] / row["brief"] <= 2.0, (block, key)
+
+
+# ------------------------------------------------------------------ a min-side row everywhere
+EPS = 1e-6
+
+
+def _min_figures(value: float) -> dict:
+    return {"schematic": {c: {"gain_db": value, "noise_uv": 1.0} for c in ("typical", "slow")}}
+
+
+def test_min_row_check_unmet_and_table_each_side():
+    spec = load_spec("min_case", CASES / "min_side.yaml")
+    limit = spec["rows"]["gain_db"]["limit"]
+    inside = check(_min_figures(limit + EPS), "sky130", spec)
+    at = check(_min_figures(limit), "sky130", spec)
+    past = check(_min_figures(limit - EPS), "sky130", spec)
+    for rows, status in ((inside, "pass"), (at, "pass"), (past, "fail")):
+        gain = [r for r in rows if r["key"] == "gain_db"]
+        assert len(gain) == 2 and all(r["status"] == status for r in gain), gain
+    assert all(r["margin"] == pytest.approx(EPS) for r in inside if r["key"] == "gain_db")
+    assert unmet(inside, spec) == []
+    (item,) = unmet(past, spec)
+    assert item["key"] == "gain_db" and "fails at 2 of 2" in item["reason"] and "vs min 40" in item["reason"]
+    line = next(ln for ln in format_table(inside).splitlines() if "gain_db" in ln)
+    assert ">=40 dB" in line and "pass" in line
+    assert "min_case/gain_db" in format_unmet(unmet(past, spec))
+
+
+def test_min_row_read_as_max_fails_a_just_inside_value():
+    """Flipping the side is caught: the value just inside the min limit fails as a max row."""
+    spec = load_spec("min_case", CASES / "min_side.yaml")
+    limit = spec["rows"]["gain_db"]["limit"]
+    flipped = dict(spec, rows=dict(spec["rows"], gain_db=dict(spec["rows"]["gain_db"], side="max")))
+    rows = check(_min_figures(limit + EPS), "sky130", flipped)
+    assert all(r["status"] == "fail" for r in rows if r["key"] == "gain_db")
+    assert [u["key"] for u in unmet(rows, flipped)] == ["gain_db"]
+
+
+def test_min_row_through_the_report(capsys):
+    spec = load_spec("min_case", CASES / "min_side.yaml")
+    print_report([{"block": "min_case", "kit": "sky130", "figures": _min_figures(39.0)}],
+                 specs={"min_case": spec})
+    out = capsys.readouterr().out
+    assert re.search(r"^min_case\s+sky130\s.*gain_db\s.*>=40 dB.*fail$", out, re.M), out
+    assert "min_case/gain_db: fails at 2 of 2" in out
+
+
+# ------------------------------------------------------------------ fingerprints
+
+
+def test_fingerprints_cover_the_block_spec_and_the_corners(tmp_path, monkeypatch):
+    for name in ("cp_core.yaml", "corners.yaml"):
+        shutil.copy(ROOT / "spec" / name, tmp_path / name)
+    monkeypatch.setattr(spec_mod, "SPEC_DIR", tmp_path)
+    monkeypatch.setattr(spec_mod, "CORNERS_PATH", tmp_path / "corners.yaml")
+    base = fingerprints("cp_core")["spec"]
+    for name in ("cp_core.yaml", "corners.yaml"):
+        f = tmp_path / name
+        keep = f.read_text()
+        f.write_text(keep + "\n# touched\n")
+        assert fingerprints("cp_core")["spec"] != base, name
+        f.write_text(keep)
+    assert fingerprints("cp_core")["spec"] == base

@@ -113,8 +113,8 @@ def check_tstop(t: np.ndarray, tstop_s: float) -> None:
                          f"({len(t)} points): not a result")
 
 
-def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, i_ua: float = 100.0,
-               window_v: float | None = None, top: str = "cp_core") -> dict[str, Any]:
+def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
+               i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
     """Charge bench on `netlist` at `corner`: currents (uA), mismatch (%), fixed charge (fC).
 
     IREF is `i_ua` uA; OUT is held at `window_v` V (default the kit's) from either rail and mid.

@@ -19,6 +19,7 @@ from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, prob
 from glasp.kits import Kit
 
 N_STEPS = 60          # sweep intervals: edges and middle are sweep points
+PUMP_PINS = ("VDD", "VSS", "IREF", "UPB", "DN", "OUT")   # the pins every pump bench drives
 
 
 def window_points(supply_v: float, window_v: float) -> dict[str, float]:
@@ -33,7 +34,7 @@ def dc_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float, 
     c = corner_of(kit, corner)
     pts = window_points(c.supply_v, window_v)
     step = (pts["hi"] - pts["lo"]) / N_STEPS
-    nodes = {p: p.lower() for p in ("VDD", "VSS", "IREF", "UPB", "DN", "OUT")}
+    nodes = {p: p.lower() for p in PUMP_PINS}
     s = c.supply_v
     lines = header("DC bench", kit, c, netlist) + [
         f"VDD vdd 0 {s:g}", "VSS vss 0 0", f"IREF vdd iref {i_ua:g}u",
@@ -60,8 +61,8 @@ def point_figures(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, at_v: float) 
             "mismatch_signed_pct": 100.0 * (up - dn) / ((up + dn) / 2)}
 
 
-def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, i_ua: float = 100.0,
-           window_v: float | None = None, top: str = "cp_core") -> dict[str, Any]:
+def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
+           i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
     """Run the DC bench on `netlist` (.subckt `top`) at `corner`; figures in % and uA.
 
     IREF is `i_ua` uA; OUT sweeps `window_v` V (default the kit's) from either rail.

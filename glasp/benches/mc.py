@@ -60,9 +60,9 @@ def mc_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: fl
     return "\n".join(lines)
 
 
-def run_mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, runs: int = 40,
-           seed: int | None = None, i_ua: float = 100.0, window_v: float | None = None,
-           top: str = "cp_core") -> dict[str, Any]:
+def run_mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, runs: int = 40,
+           seed: int | None = None, i_ua: float = 100.0,
+           window_v: float | None = None) -> dict[str, Any]:
     """Run `runs` fixed-seed mismatch samples of `netlist` at `corner`; figures in %.
 
     IREF is `i_ua` uA, OUT sweeps `window_v` V (default the kit's) from either rail. `seed`

@@ -22,7 +22,6 @@ import numpy as np
 from glasp.kits import Corner, Kit
 from glasp.runner import need, run_tool, tool_env, write_rerun_script
 
-PINS = ("VDD", "VSS", "IREF", "UPB", "DN", "OUT")
 FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"could not find|unknown subckt|no such file", re.IGNORECASE)
 

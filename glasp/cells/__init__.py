@@ -1,10 +1,58 @@
-"""The blocks: one module a block (pins, schematic, sizes, layout). `BLOCKS` names them."""
+"""The blocks: one module a block, `glasp/cells/<block>.py`; `BLOCKS` names them. The flow, the
+fault campaign and `glasp check` know a block only through this contract (and its spec,
+`spec/<block>.yaml`):
+
+Names
+    NAME: str                      the block's name and its top cell / .subckt name
+    PINS: tuple[str, ...]          pin order of the .subckt and the layout's pin labels
+
+Sizing (`inp` is glasp.flow.Inputs: kit, block, i_ua, window_v, l_nm; the block reads what
+it needs from it)
+    check_inputs(kit, inp) -> None
+        raise glasp.sizing.SizingError for inputs the block cannot size, before any file
+    size(kit, inp, run_dir: Path) -> (sizes, report_md: str)
+        the sizes at `inp` (measurement decks in `run_dir`) and a Markdown report
+    default_sizes(kit) -> sizes    the committed sizes at the default inputs
+    load_sizes(d: dict) -> sizes   inverse of `sizes.to_json()` (sizing.json)
+
+Schematic and layout
+    schematic(kit, sz) -> glasp.circuit.Circuit
+    block(kit, circ) -> glasp.devices.place.Block     the placed, routed block of `circ`
+    write_gds(kit, sz, path: Path) -> Path             byte-identical for identical inputs
+
+Benches
+    BENCHES: dict[str, callable(kit, netlist: Path, corner: str, run_dir: Path, inp) -> dict]
+        each bench's result dict carries the figure of every spec row that names the bench
+        (`bench:`) under the row's key; the flow runs a bench at the corners and views its rows
+        name
+    CROSSCHECK_BENCHES: dict[str, str]
+        benches no spec row names, run wherever the named bench runs, for crosschecks()
+        ({} when none)
+    crosschecks(kit, inp, sizes, results) -> dict[str, Any]
+        `results` maps (view, bench, corner) to the bench dict; returns named lists of
+        disagreement strings (empty: agree), a value may also be a dict of such lists (e.g. by
+        view and corner). Any string anywhere fails sign-off. (The area cross-check is the
+        flow's own, for every block.)
+
+Planted faults (glasp.faults)
+    FAULTS: dict with "open": ((device, terminal d|g|s), ...) left unrouted; "short": (net_a,
+        net_b) joined by a jumper; "width": the device whose drawn width the LVS tolerance cases
+        move; "no_ring": the device drawn without its tap ring
+    spec_faults(kit, sz, run_dir: Path) -> list[dict]
+        the block's own spec/bench faults and their controls, as glasp.faults.fault_row rows
+"""
 from __future__ import annotations
 
 import importlib
+import os
+from datetime import datetime
+from pathlib import Path
 from types import ModuleType
 
+import gdstk
+
 BLOCKS = ("cp_core",)
+GDS_TIMESTAMP = datetime(2000, 1, 1, 0, 0, 0)
 
 
 class NoBlockError(ValueError):
@@ -16,3 +64,13 @@ def block_module(block: str) -> ModuleType:
     if block not in BLOCKS:
         raise NoBlockError(f"unknown block {block!r}; known blocks: {', '.join(BLOCKS)}")
     return importlib.import_module(f"glasp.cells.{block}")
+
+
+def write_library(lib: gdstk.Library, path: Path) -> Path:
+    """Write `lib` to `path` with the fixed timestamp (byte-identical for identical inputs)."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")   # a reader never sees half a file
+    lib.write_gds(str(tmp), timestamp=GDS_TIMESTAMP)
+    os.replace(tmp, path)
+    return path

@@ -4,32 +4,60 @@ without A1, A2 and the dummies; ../shared/refs/000_a6fcaaab03db27ee.txt lines 54
 IREF (the NMOS diode's drain and gate, VBN) mirrors into sink Mn1 under down switch
 Mn2, and into a copy that feeds the PMOS diode VBP; VBP mirrors into source Mp1 over
 up switch Mp2 (UPB, active low). A MIM from VBP to VDD decouples the bias.
+
+The block contract is in glasp/cells/__init__.py; the spec is spec/cp_core.yaml.
 """
 from __future__ import annotations
 
-import os
-from datetime import datetime
+import math
 from pathlib import Path
+from typing import Any
 
 import gdstk
+import numpy as np
 
-from glasp.circuit import Circuit, Device
+from glasp.cells import write_library
+from glasp.circuit import Circuit, Device, subckt
 from glasp.devices.place import Block, build, to_library
 from glasp.kits import Kit
-from glasp.sizing.cp_core import default_sizes as _committed_sizes
-from glasp.sizing.types import CpCoreSizes, MosSize
+from glasp.sizing import cp_core as sizing
+from glasp.sizing.cp_core import CpCoreSizes
+from glasp.sizing.types import MosSize
 
 NAME = "cp_core"
 PINS = ("VDD", "VSS", "IREF", "UPB", "DN", "OUT")
 
 
-def _mos(name: str, kind: str, d: str, g: str, s: str, b: str, sz: MosSize) -> Device:
-    return Device(name, kind, {"d": d, "g": g, "s": s, "b": b}, sz.w_nm, sz.l_nm, sz.nf, sz.m)
+# ---------------------------------------------------------------- sizing
+
+
+def check_inputs(kit: Kit, inp: Any) -> None:
+    """SizingError for a pump current (uA), window (V) or forced mirror L (nm) that cannot be
+    sized (glasp.sizing.cp_core.check_inputs)."""
+    sizing.check_inputs(kit, inp.i_ua, inp.window_v, inp.l_nm)
+
+
+def size(kit: Kit, inp: Any, run_dir: Path) -> tuple[CpCoreSizes, str]:
+    """Sizes at the pump current `inp.i_ua` (uA), window `inp.window_v` (V) and forced mirror
+    length `inp.l_nm` (nm or None), and the sizing report (glasp.sizing.cp_core.size)."""
+    return sizing.size(kit, inp.i_ua, inp.window_v, inp.l_nm, run_dir=run_dir)
 
 
 def default_sizes(kit: Kit) -> CpCoreSizes:
     """The block's committed default sizes for `kit` (glasp.sizing.cp_core.default_sizes)."""
-    return _committed_sizes(kit)
+    return sizing.default_sizes(kit)
+
+
+def load_sizes(d: dict[str, Any]) -> CpCoreSizes:
+    """Sizes from the dict of a sizing.json (CpCoreSizes.to_json)."""
+    return CpCoreSizes.from_json(d)
+
+
+# ---------------------------------------------------------------- schematic
+
+
+def _mos(name: str, kind: str, d: str, g: str, s: str, b: str, sz: MosSize) -> Device:
+    return Device(name, kind, {"d": d, "g": g, "s": s, "b": b}, sz.w_nm, sz.l_nm, sz.nf, sz.m)
 
 
 def schematic(kit: Kit, sz: CpCoreSizes) -> Circuit:
@@ -52,7 +80,6 @@ def schematic(kit: Kit, sz: CpCoreSizes) -> Circuit:
 # up switch); the switches sit at the right end, above each other. The MIM goes over the
 # PMOS row where the kit's MIM lies above the routing metals, else to the right.
 LAYOUT_ROWS = (["MNB", "MNC", "MN1", "MN2"], ["MPB", "MP1", "MP2"])
-GDS_TIMESTAMP = datetime(2000, 1, 1, 0, 0, 0)
 
 
 def block(kit: Kit, circ: Circuit) -> Block:
@@ -65,16 +92,161 @@ def layout(kit: Kit, sz: CpCoreSizes) -> gdstk.Library:
     return to_library(kit, block(kit, schematic(kit, sz)), NAME)
 
 
-def write_library(lib: gdstk.Library, path: Path) -> Path:
-    """Write `lib` to `path` with the fixed timestamp (byte-identical for identical inputs)."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")   # a reader never sees half a file
-    lib.write_gds(str(tmp), timestamp=GDS_TIMESTAMP)
-    os.replace(tmp, path)
-    return path
-
-
 def write_gds(kit: Kit, sz: CpCoreSizes, path: Path) -> Path:
     """Write the cp_core layout to `path` (byte-identical for identical inputs)."""
     return write_library(layout(kit, sz), path)
+
+
+# ---------------------------------------------------------------- benches
+# The pump benches (glasp.benches.dc, mc, charge) on this block, at the run's pump current and
+# window.
+
+
+def _dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
+    from glasp.benches.dc import run_dc
+
+    return run_dc(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua, window_v=inp.window_v)
+
+
+def _mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
+    from glasp.benches.mc import run_mc
+
+    return run_mc(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua, window_v=inp.window_v)
+
+
+def _charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
+    from glasp.benches.charge import run_charge
+
+    return run_charge(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua,
+                      window_v=inp.window_v)
+
+
+BENCHES = {"dc": _dc, "mc": _mc, "charge": _charge}
+# The charge bench carries no spec row: it runs wherever the DC bench runs, to cross-check it.
+CROSSCHECK_BENCHES = {"charge": "dc"}
+
+# The 40-sample sigma alone spreads ~11 % (1 sigma); the square law errs by ~10 %. A factor
+# of 2 (e.g. sigma for 3-sigma slipped in, or a mismatch section not loaded) falls outside.
+MC_PREDICTION_RATIO = 1.4
+
+
+def mc_vs_prediction(sz: CpCoreSizes, typical: dict[str, float]) -> list[str]:
+    """Monte Carlo 3-sigma at typical against the sizing's Pelgrom estimate: an independent
+    figure within a factor of MC_PREDICTION_RATIO either way (catches a factor of 2)."""
+    pred, mc = sz.predicted_mc_3sigma_pct, typical.get("mc_3sigma_pct")
+    if not pred or mc is None:
+        return [f"no Monte Carlo figure ({mc}) or no prediction ({pred}) to compare"]
+    ratio = mc / pred
+    if not 1 / MC_PREDICTION_RATIO <= ratio <= MC_PREDICTION_RATIO:
+        return [f"Monte Carlo 3-sigma {mc:.3f} % vs Pelgrom estimate {pred:.3f} %: ratio {ratio:.2f}"]
+    return []
+
+
+def crosschecks(kit: Kit, inp: Any, sizes: CpCoreSizes,
+                results: dict[tuple[str, str, str], dict[str, Any]]) -> dict[str, Any]:
+    """`charge`: {view: {corner: disagreements of the charge bench with the DC bench}};
+    `mc_vs_pelgrom`: the schematic Monte Carlo at typical against the sizing's estimate."""
+    from glasp.benches.charge import crosscheck
+
+    charge: dict[str, dict[str, list[str]]] = {}
+    for (view, bench, corner), r in results.items():
+        if bench == "charge":
+            charge.setdefault(view, {})[corner] = crosscheck(results[(view, "dc", corner)], r)
+    typical = results.get(("schematic", "mc", "typical"), {})
+    return {"charge": charge, "mc_vs_pelgrom": mc_vs_prediction(sizes, typical)}
+
+
+# ---------------------------------------------------------------- planted faults
+# The generic layout faults (glasp.faults) on this block: OUT cut from both switch drains, the
+# up switch's gate shorted onto the PMOS bias, the down mirror output's width moved around the
+# LVS tolerance, the down switch drawn without its tap ring.
+FAULTS = {"open": (("MN2", "d"), ("MP2", "d")), "short": ("UPB", "VBP"), "width": "MN1",
+          "no_ring": "MN2"}
+
+# The block's spec fault: mirror outputs scaled so that a current sits just past (or both just
+# inside) the deviation limit.
+NEAR_FRAC = 0.1    # sizing cases aim at limit * (1 +- NEAR_FRAC) ...
+BAND_FRAC = 0.2    # ... and must land within limit * (1 +- BAND_FRAC), on their side of it
+# (case, up-current target, down-current target): signed deviation in units of the limit,
+# + above the target current, - below. One current past per "past" case, the other inside.
+SIZING_CASES = (
+    ("inside", 1 - NEAR_FRAC, -(1 - NEAR_FRAC)),
+    ("inside", -(1 - NEAR_FRAC), 1 - NEAR_FRAC),
+    ("past", 1 + NEAR_FRAC, -(1 - NEAR_FRAC)),
+    ("past", 1 - NEAR_FRAC, -(1 + NEAR_FRAC)),
+)
+MIRROR_OUT = {"up": "MP1", "dn": "MN1"}   # the mirror output device that sets each current
+CURRENT = {"up": "up", "dn": "down"}
+
+
+def deviation_pct(i_ua: np.ndarray, target_ua: float) -> float:
+    """max |I - target| / target over a sweep, in %."""
+    return float(100.0 * np.max(np.abs(np.asarray(i_ua) - target_ua)) / target_ua)
+
+
+def _scaled(kit: Kit, circ: Circuit, factors: dict[str, float]) -> tuple[Circuit, dict[str, int]]:
+    """`circ` with each current's mirror output (MIRROR_OUT) scaled by its factor; new widths."""
+    from glasp.faults import scaled_width, with_device_width
+
+    widths = {}
+    for k, name in MIRROR_OUT.items():
+        widths[k] = scaled_width(circ.device(name), factors[k], kit.grid_nm)
+        circ = with_device_width(circ, name, widths[k])
+    return circ, widths
+
+
+def spec_faults(kit: Kit, sz: CpCoreSizes, run_dir: Path) -> list[dict[str, Any]]:
+    """Mirror outputs scaled just past and just inside the deviation limit (typical corner).
+
+    A nominal sweep and one with both mirror outputs scaled by 1 + limit give each current's
+    width exponent; each case's widths follow from them, and the case is then simulated."""
+    from glasp.benches.dc import run_dc
+    from glasp.faults import fault_row, scale_for, width_exponent
+    from glasp.runner import progress
+    from glasp.spec import gate, load_spec
+
+    row = load_spec(NAME)["rows"]["deviation_pct"]
+    limit = float(row["limit"])
+    circ = schematic(kit, sz)
+    w0 = {k: circ.device(n).w_nm for k, n in MIRROR_OUT.items()}
+
+    def dc(tag: str, c: Circuit) -> dict[str, Any]:
+        progress(f"{kit.name}: sizing case {tag}: DC")
+        net = run_dir / f"{tag}.spice"
+        net.write_text(subckt(kit, c, "sim"))
+        res = run_dc(kit, net, "typical", run_dir / tag, top=NAME, i_ua=sz.i_ua)
+        return {"dev": res["deviation_pct"], "up": np.array(res["iup_ua"]),
+                "dn": np.array(res["idn_ua"]), "dir": str(run_dir / tag)}
+
+    nom = dc("sizing_nominal", circ)
+    cal_c, cal_w = _scaled(kit, circ, {k: 1 + limit / 100 for k in MIRROR_OUT})
+    cal = dc("sizing_calibration", cal_c)
+    beta = {k: width_exponent(nom[k], cal[k], cal_w[k] / w0[k]) for k in MIRROR_OUT}
+    nom_dev = {k: deviation_pct(nom[k], sz.i_ua) for k in MIRROR_OUT}
+    basis = (f"nominal up {nom_dev['up']:.2f}, down {nom_dev['dn']:.2f} %; "
+             f"I~W^b: up b={beta['up']:.3f}, down b={beta['dn']:.3f}")
+    rows = []
+    for n, (case, up, dn) in enumerate(SIZING_CASES):
+        aim = {"up": up * limit, "dn": dn * limit}
+        c, w = _scaled(kit, circ, {k: scale_for(nom[k], sz.i_ua, aim[k], beta[k]) for k in MIRROR_OUT})
+        res = dc(f"sizing_{case}_{n}", c)
+        dev = {k: deviation_pct(res[k], sz.i_ua) for k in MIRROR_OUT}
+        v, ok = res["dev"], gate(row, res["dev"])
+        # the bench's figure must be the larger of the two currents' own deviations
+        consistent = math.isclose(v, max(dev.values()), rel_tol=1e-9, abs_tol=1e-9)
+        moved = ", ".join(f"{MIRROR_OUT[k]} {w0[k]}->{w[k]} nm" for k in MIRROR_OUT)
+        ev = (f"deviation {v:.2f} % (up {dev['up']:.2f}, down {dev['dn']:.2f}) vs limit {limit:g} %; "
+              f"{moved}; {basis}")
+        aims = f"up {aim['up']:+.2f} %, down {aim['dn']:+.2f} %"
+        data = {"value": v, "limit": limit, "i_ua": sz.i_ua, "run_dir": res["dir"]}
+        if case == "inside":
+            rows.append(fault_row(f"control: just inside deviation_pct: {aims}",
+                                  "spec deviation_pct passes",
+                                  ok and consistent and limit * (1 - BAND_FRAC) <= v <= limit, ev, **data))
+        else:
+            worst = max(aim, key=lambda k: abs(aim[k]))
+            caught = (not ok and consistent and limit < v <= limit * (1 + BAND_FRAC)
+                      and dev[worst] > limit and min(dev.values()) <= limit)
+            rows.append(fault_row(f"sizing: {CURRENT[worst]} current just past: {aims}",
+                                  "spec deviation_pct fails", caught, ev, **data))
+    return rows

@@ -128,16 +128,16 @@ def load_kit(name: str, pdk_root: Path | None = None) -> Kit:
 
 
 def build_corners(name: str, data: dict[str, Any]) -> dict[str, Corner]:
-    """Kit corners: the spec's corner list (spec/spec.yaml) paired with the kit's model sections.
+    """Kit corners: the shared corner list (spec/corners.yaml) paired with the kit's model sections.
 
     Each spec corner names an NMOS and a PMOS process; the kit data `corners:` says which model
     section has that pair. Supply in V is the kit's nominal times the spec's supply scale.
     """
-    from glasp.spec import load_spec
+    from glasp.spec import load_corners
 
     sections = data["corners"]
     corners = {}
-    for cname, c in load_spec()["corners"].items():
+    for cname, c in load_corners().items():
         match = [s for s in sections.values() if (s["nmos"], s["pmos"]) == (c["nmos"], c["pmos"])]
         if len(match) != 1:
             raise KeyError(f"kit {name}: {len(match)} model sections for corner {cname} "

@@ -21,7 +21,8 @@ own line (Magic's read error, netgen's final result, the KLayout deck's error) i
 side. Bad input (a missing top cell, a truncated GDS, a layout without devices) gives a failed
 result, never an exception; only glasp.runner.ToolMissing is raised.
 
-Width tolerance, measured with MN1's drawn width changed (cp_core, L = 2 um, 2 fingers):
+Width tolerance, measured with the drawn width of a 2-finger NMOS at L = 2 um (the first pump
+block's mirror output) changed:
 
 - SKY130, netgen with sky130A_setup.tcl (`tolerance {w 0.01}` for MOS): netgen reports
   delta = |Wl - Ws| / mean(Wl, Ws) against cutoff = 1 %. W = 8 um: 8.08 um matches

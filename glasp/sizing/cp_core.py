@@ -21,13 +21,15 @@ from __future__ import annotations
 
 import json
 import math
-import os
-import tempfile
+from dataclasses import asdict, dataclass
 from pathlib import Path
+from typing import Any
 
 from glasp.kits import Kit
+from glasp.sizing import SizingError
+from glasp.sizing.files import write_sizing
 from glasp.sizing.measure import Bias, MosParams, measure
-from glasp.sizing.types import CpCoreSizes, MosSize
+from glasp.sizing.types import MosSize
 
 VOV_FRAC = 2.0 / 3.0          # mirror overdrive as a fraction of the window
 VSW_FRAC = 1.0 / 6.0          # switch drop as a fraction of the window
@@ -41,15 +43,40 @@ MAX_PASSES = 8
 SETTLE_REL = 0.01             # settled: W and L within 1 % (or one grid step) of the last pass
 
 
-class SizingError(ValueError):
-    """Bad sizing input or a sizing that cannot be met."""
+@dataclass(frozen=True)
+class CpCoreSizes:
+    """All sizes of cp_core: mirror and switch devices, the bias MIM plate in nm, current in uA."""
+
+    i_ua: float
+    n_mirror: MosSize   # NMOS diode, sink Mn1 and the NMOS copy (1:1:1)
+    p_mirror: MosSize   # PMOS diode and source Mp1 (1:1)
+    n_switch: MosSize   # Mn2 (DN)
+    p_switch: MosSize   # Mp2 (UPB)
+    mim_w_nm: int
+    mim_l_nm: int
+    predicted_mc_3sigma_pct: float | None = None   # Pelgrom estimate at typical, for cross-check
+
+    def to_json(self) -> dict[str, Any]:
+        """Plain dict for reports and summary.json."""
+        return asdict(self)
+
+    @staticmethod
+    def from_json(d: dict[str, Any]) -> "CpCoreSizes":
+        """Inverse of to_json."""
+        return CpCoreSizes(
+            i_ua=float(d["i_ua"]),
+            n_mirror=MosSize(**d["n_mirror"]), p_mirror=MosSize(**d["p_mirror"]),
+            n_switch=MosSize(**d["n_switch"]), p_switch=MosSize(**d["p_switch"]),
+            mim_w_nm=int(d["mim_w_nm"]), mim_l_nm=int(d["mim_l_nm"]),
+            predicted_mc_3sigma_pct=d.get("predicted_mc_3sigma_pct"),
+        )
 
 
 def mc_spec_3sigma_pct() -> float:
-    """The spec's 40-run Monte Carlo 3-sigma limit on the up/down mismatch in % (spec/spec.yaml)."""
+    """The spec's 40-run Monte Carlo 3-sigma limit on the up/down mismatch in % (spec/cp_core.yaml)."""
     from glasp.spec import load_spec
 
-    return float(load_spec()["rows"]["mc_3sigma_pct"]["limit"])
+    return float(load_spec("cp_core")["rows"]["mc_3sigma_pct"]["limit"])
 
 
 def mc_target_3sigma_pct() -> float:
@@ -159,7 +186,7 @@ def size(kit: Kit, i_ua: float = 100.0, window_v: float | None = None, l_nm: int
     `l_nm` forces one mirror length for both types (nm); by default it follows from the mismatch
     target. Measurement decks go into `run_dir`. Bad input raises SizingError before any run.
     """
-    from glasp.sizing.report import Context, render
+    from glasp.sizing.cp_core_report import Context, render
 
     window_v = kit.window_v if window_v is None else float(window_v)
     check_inputs(kit, i_ua, window_v, l_nm)
@@ -174,28 +201,6 @@ def size(kit: Kit, i_ua: float = 100.0, window_v: float | None = None, l_nm: int
                         mim_w_nm=MIM_SIDE_NM, mim_l_nm=MIM_SIDE_NM,
                         predicted_mc_3sigma_pct=predicted_3sigma_pct(kit, p, mirrors, bias.i_a))
     return sizes, render(Context(kit, sizes, p, bias, window_v, l_nm, passes))
-
-
-def _atomic_write(path: Path, text: str) -> None:
-    """Write `text` to `path` through a temporary file in the same folder and a rename."""
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(fd, "w") as fh:
-        fh.write(text)
-    os.replace(tmp, path)
-
-
-def write_sizing(run_dir: Path, sizes: CpCoreSizes, report_md: str) -> tuple[Path, Path]:
-    """Write sizing.json and sizing.md into `run_dir` (each by an atomic rename); return both.
-
-    Call it only with the result of a successful size(): a failed sizing never reaches here, so
-    the last good files stay as they were.
-    """
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    js, md = run_dir / "sizing.json", run_dir / "sizing.md"
-    _atomic_write(js, json.dumps(sizes.to_json(), indent=2, sort_keys=True) + "\n")
-    _atomic_write(md, report_md)
-    return js, md
 
 
 def size_and_write(kit: Kit, out_dir: Path, i_ua: float = 100.0, window_v: float | None = None,

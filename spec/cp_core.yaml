@@ -4,27 +4,19 @@
 #   limit, side (max: value <= limit passes; min: value >= limit passes), unit,
 #   measured (how the figure is obtained), corners (where it must hold; the area row is a
 #   layout figure, one value a kit), binding (true: part of the unmet list),
-#   brief (the brief's own figure; equal to the limit for now),
-#   bench (the glasp.benches bench whose result carries the figure under the row's key: dc, mc;
-#   the flow runs each bench at the corners and views its rows name, and the charge
-#   cross-check wherever the DC bench runs),
+#   brief (the brief's own figure; equal to the limit for now; a limit more than a factor 2
+#   from a non-null brief is refused),
+#   frozen, reason (binding rows only: the date the limit was frozen and why it stands;
+#   docs/milestone1.md lists the frozen limits and a test compares them with this file),
+#   bench (the name in glasp.cells.cp_core.BENCHES whose result carries the figure under the
+#   row's key: dc, mc; the flow runs each bench at the corners and views its rows name, and
+#   the charge cross-check wherever the DC bench runs),
 #   pending (set while no bench measures the row yet; the reason printed in the unmet list).
 # The same rows hold for the `schematic` and the `extracted` netlist alike, unless a row names
 # its `views`.
+# The corners (names, process, supply, temperature, RC) are shared: spec/corners.yaml.
 block: cp_core
 views: [schematic, extracted]
-
-# Corners: process per device type, supply as a fraction of the kit's nominal supply,
-# temperature in C, and the extraction RC that goes with the corner. Each kit maps the
-# (nmos, pmos) process pair to its own model sections (glasp/kits/*.yaml `corners:`), and
-# glasp.kits.load_kit builds Kit.corners from this list.
-# Extraction RC: for now ONE nominal RC extraction per kit goes with every corner (rc: nominal).
-corners:
-  typical:       {nmos: typical, pmos: typical, supply_scale: 1.0, temp_c: 27, rc: nominal}
-  slow:          {nmos: slow, pmos: slow, supply_scale: 0.9, temp_c: 125, rc: nominal}
-  fast:          {nmos: fast, pmos: fast, supply_scale: 1.1, temp_c: -40, rc: nominal}
-  slow_n_fast_p: {nmos: slow, pmos: fast, supply_scale: 1.0, temp_c: 27, rc: nominal}
-  fast_n_slow_p: {nmos: fast, pmos: slow, supply_scale: 1.0, temp_c: 27, rc: nominal}
 
 rows:
   mismatch_pct:
@@ -39,6 +31,8 @@ rows:
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: true
     brief: 1.0
+    frozen: "2026-12-17"
+    reason: "brief figure kept at milestone 1; docs/milestone1.md"
 
   deviation_pct:
     bench: dc
@@ -51,6 +45,8 @@ rows:
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: true
     brief: 5.0
+    frozen: "2026-12-17"
+    reason: "brief figure kept at milestone 1; docs/milestone1.md"
 
   inl_ps:
     bench: pfd
@@ -63,6 +59,8 @@ rows:
     corners: [typical, slow, fast]
     binding: true
     brief: 50.0
+    frozen: "2026-12-17"
+    reason: "brief figure kept at milestone 1; docs/milestone1.md"
     pending: "not measured yet: needs the PFD"
 
   monotonic_skew_ps:
@@ -76,6 +74,8 @@ rows:
     corners: [typical, slow, fast]
     binding: true
     brief: 10.0
+    frozen: "2026-12-17"
+    reason: "brief figure kept at milestone 1; docs/milestone1.md"
     pending: "not measured yet: needs the PFD"
 
   mc_3sigma_pct:
@@ -92,6 +92,8 @@ rows:
     views: [schematic]
     binding: true
     brief: 2.0
+    frozen: "2026-12-17"
+    reason: "brief figure kept at milestone 1; docs/milestone1.md"
 
   mc_worst_3sigma_pct:
     bench: mc
@@ -114,3 +116,5 @@ rows:
     corners: []
     binding: true
     brief: 5000.0
+    frozen: "2026-12-17"
+    reason: "brief figure kept at milestone 1; docs/milestone1.md"

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from glasp.kits import Kit
 from glasp.sizing import cp_core as S
 from glasp.sizing.measure import Bias, MosParams
-from glasp.sizing.types import CpCoreSizes, MosSize
+from glasp.sizing.types import MosSize
 
 
 @dataclass(frozen=True)
@@ -15,7 +15,7 @@ class Context:
     """Everything the report shows: kit, sizes, measured parameters, bias, inputs, passes."""
 
     kit: Kit
-    sz: CpCoreSizes
+    sz: S.CpCoreSizes
     p: dict[str, MosParams]
     bias: Bias
     window_v: float

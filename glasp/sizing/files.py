@@ -1,0 +1,31 @@
+"""The sizing files of a run: sizing.json (the block's sizes object, `to_json()`) and sizing.md."""
+from __future__ import annotations
+
+import json
+import os
+import tempfile
+from pathlib import Path
+from typing import Any
+
+
+def _atomic_write(path: Path, text: str) -> None:
+    """Write `text` to `path` through a temporary file in the same folder and a rename."""
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    with os.fdopen(fd, "w") as fh:
+        fh.write(text)
+    os.replace(tmp, path)
+
+
+def write_sizing(run_dir: Path, sizes: Any, report_md: str) -> tuple[Path, Path]:
+    """Write sizing.json (`sizes.to_json()`) and sizing.md into `run_dir` (each by an atomic
+    rename); return both.
+
+    Call it only with the result of a successful sizing: a failed sizing never reaches here, so
+    the last good files stay as they were.
+    """
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    js, md = run_dir / "sizing.json", run_dir / "sizing.md"
+    _atomic_write(js, json.dumps(sizes.to_json(), indent=2, sort_keys=True) + "\n")
+    _atomic_write(md, report_md)
+    return js, md

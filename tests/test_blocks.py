@@ -1,0 +1,123 @@
+"""Blocks as data: every block module meets the contract of glasp/cells/__init__.py, has its spec
+file, and nothing outside a block's own files names a block or its devices."""
+from __future__ import annotations
+
+import inspect
+import re
+
+import pytest
+
+from glasp.cells import BLOCKS, NoBlockError, block_module
+from glasp.kits import load_kit
+from glasp.spec import load_spec
+
+from conftest import ROOT
+
+# name: parameter names (None: a value, not a function)
+CONTRACT = {
+    "NAME": None, "PINS": None, "BENCHES": None, "CROSSCHECK_BENCHES": None, "FAULTS": None,
+    "check_inputs": ["kit", "inp"], "size": ["kit", "inp", "run_dir"],
+    "default_sizes": ["kit"], "load_sizes": ["d"], "schematic": ["kit", "sz"],
+    "block": ["kit", "circ"], "write_gds": ["kit", "sz", "path"],
+    "crosschecks": ["kit", "inp", "sizes", "results"], "spec_faults": ["kit", "sz", "run_dir"],
+}
+BENCH_PARAMS = ["kit", "netlist", "corner", "run_dir", "inp"]
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_block_module_meets_the_contract(block):
+    mod = block_module(block)
+    for name, params in CONTRACT.items():
+        assert hasattr(mod, name), f"{block}: no {name}"
+        if params is not None:
+            assert list(inspect.signature(getattr(mod, name)).parameters) == params, (block, name)
+    assert mod.NAME == block and len(set(mod.PINS)) == len(mod.PINS) > 0
+    for name, run in mod.BENCHES.items():
+        assert list(inspect.signature(run).parameters) == BENCH_PARAMS, (block, name)
+    assert set(mod.CROSSCHECK_BENCHES) | set(mod.CROSSCHECK_BENCHES.values()) <= set(mod.BENCHES)
+    assert set(mod.FAULTS) == {"open", "short", "width", "no_ring"}
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_block_data_names_its_own_devices_nets_and_benches(block, kit_name):
+    """The spec rows' benches, the fault data's devices and nets all exist in the block."""
+    mod = block_module(block)
+    kit = load_kit(kit_name)
+    sz = mod.default_sizes(kit)
+    assert mod.load_sizes(sz.to_json()) == sz
+    circ = mod.schematic(kit, sz)
+    assert circ.name == mod.NAME and tuple(circ.pins) == tuple(mod.PINS)
+    names = {d.name for d in circ.devices}
+    nets = {n for d in circ.devices for n in d.nets.values()}
+    for dev, term in mod.FAULTS["open"]:
+        assert dev in names and term in ("d", "g", "s"), (dev, term)
+    assert set(mod.FAULTS["short"]) <= nets and len(set(mod.FAULTS["short"])) == 2
+    assert {mod.FAULTS["width"], mod.FAULTS["no_ring"]} <= names
+    for key, row in load_spec(block)["rows"].items():
+        if row.get("bench") and not row.get("pending"):
+            assert row["bench"] in mod.BENCHES, (block, key, row["bench"])
+
+
+def test_unknown_block_names_the_known_ones():
+    with pytest.raises(NoBlockError, match="nosuchblock"):
+        block_module("nosuchblock")
+
+
+def test_no_code_outside_a_block_names_the_block_or_its_devices():
+    """glasp/ (but the block's own files: glasp/cells/<block>.py, glasp/sizing/<block>*.py and
+    its defaults), the Makefile (but its BLOCKS list) and the other spec files name no block
+    and no device of one."""
+    words = set(BLOCKS)
+    for block in BLOCKS:
+        mod = block_module(block)
+        circ = mod.schematic(load_kit("sky130"), mod.default_sizes(load_kit("sky130")))
+        words |= {d.name for d in circ.devices}
+    pattern = re.compile(r"\b(" + "|".join(sorted(map(re.escape, words))) + r")\b")
+    files = [p for p in (ROOT / "glasp").rglob("*") if p.is_file() and p.suffix in (".py", ".yaml")
+             and "__pycache__" not in p.parts]
+    files += [ROOT / "Makefile", *(ROOT / "spec").glob("*.yaml")]
+    hits = []
+    for path in files:
+        rel = path.relative_to(ROOT).as_posix()
+        if any(rel == f"glasp/cells/{b}.py" or rel.startswith(f"glasp/sizing/{b}")
+               or rel == f"spec/{b}.yaml" for b in BLOCKS):
+            continue
+        for n, line in enumerate(path.read_text().splitlines(), 1):
+            if rel == "glasp/cells/__init__.py" and line.startswith("BLOCKS = "):
+                continue
+            if rel == "Makefile" and line.startswith("BLOCKS := "):
+                continue
+            if pattern.search(line):
+                hits.append(f"{rel}:{n}: {line.strip()}")
+    assert not hits, "\n".join(hits)
+
+
+def test_bench_plan_follows_the_spec_rows_and_the_crosscheck_benches():
+    """cp_core: DC at every corner on both views, MC on the schematic at its rows' corners, and
+    the charge bench (no row of its own) wherever DC runs; pending rows run nothing."""
+    from glasp.flow import bench_plan
+
+    spec = load_spec("cp_core")
+    mod = block_module("cp_core")
+    plan = bench_plan(spec, mod.CROSSCHECK_BENCHES)
+    rows = spec["rows"]
+    for view in ("schematic", "extracted"):
+        assert plan[(view, "dc")] == rows["mismatch_pct"]["corners"]
+        assert plan[(view, "charge")] == plan[(view, "dc")]
+    assert plan[("schematic", "mc")] == rows["mc_3sigma_pct"]["corners"]
+    assert set(plan) == {("schematic", "dc"), ("extracted", "dc"), ("schematic", "charge"),
+                         ("extracted", "charge"), ("schematic", "mc")}
+    assert ("schematic", "charge") not in bench_plan(spec)
+
+
+def test_any_disagreement_anywhere_in_the_crosschecks_counts():
+    from glasp.flow import disagreements
+
+    agree = {"charge": {"schematic": {"typical": []}, "extracted": {}}, "mc_vs_pelgrom": [],
+             "area": []}
+    assert disagreements(agree) == []
+    deep = {"charge": {"schematic": {"typical": [], "slow": ["lo: iup_ua off"]}},
+            "mc_vs_pelgrom": [], "area": []}
+    assert disagreements(deep) == ["lo: iup_ua off"]
+    assert disagreements(dict(agree, area=["boundary vs KLayout"])) == ["boundary vs KLayout"]

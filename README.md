@@ -7,11 +7,16 @@ pump on SKY130 (`sky130A`: nfet_01v8, pfet_01v8, cap_mim_m3_1, 1.8 V) and IHP SG
 The first block is `cp_core`, the pump's output stage with its bias (figure 3 of the UWB paper,
 `../shared/refs/000_a6fcaaab03db27ee.txt` lines 54-59, without A1, A2 and the dummies).
 
+A block is data: one module `glasp/cells/<block>.py` (pins, sizing, schematic, layout, benches,
+cross-checks, planted faults; the contract is the docstring of `glasp/cells/__init__.py`) and
+one spec file `spec/<block>.yaml`. Add its name to `BLOCKS` in `glasp/cells/__init__.py` and in
+the Makefile; the flow, the fault campaign, `glasp check` and the tests take every block.
+
 ## Two commands
 
 ```sh
-make flow   # sets up the venv, runs the whole flow on both kits, prints the spec table
-make test   # the tests: both flows, the fault campaign, the just-past cases; then the spec table
+make flow   # sets up the venv, runs the whole flow of every block (BLOCKS) on both kits, prints the spec table
+make test   # the tests: every block's flows and fault campaigns, the just-past cases; then the spec table
 ```
 
 `.ci/run` installs what it uses (apt packages when missing, a venv in `.venv` for gdstk, KLayout's
@@ -20,8 +25,8 @@ The EDA tools (ngspice 45, KLayout, Magic, netgen) and the kits under `$PDK_ROOT
 `/opt/pdk`) come with the machine image; a missing one stops the run.
 
 Both commands use every core they may (`nproc`, which honours `taskset`): `make test` runs the
-tests in that many pytest-xdist workers (a kit's flow and the tests that read it stay on one
-worker), and each flow runs its independent steps in that many worker processes. `make flow
+tests in that many pytest-xdist workers (a kit and block's flow and the tests that read it stay
+on one worker), and each flow runs its independent steps in that many worker processes. `make flow
 JOBS=1` runs a flow's steps one after the other.
 
 Every package the brief names was served: gdstk from PyPI, the tools from the machine image.
@@ -31,10 +36,10 @@ None was replaced.
 
 | command | what it does |
 |---|---|
-| `glasp flow --kit K [--block cp_core] [--out DIR] [--i-ua 100] [--window-v 0.3] [--l-nm L] [-j N]` | sizing, netlists, benches, layout, DRC, LVS, own checks, extraction, benches on the extracted netlist; run folder `runs/K/cp_core/`. The current and window reach the sizing and every bench. Prints `sign-off PASS|FAIL; spec: N binding rows unmet (see glasp check)`; exit 0 when sign-off passed, 1 when it failed, 2 on bad input or a run that could not finish |
+| `glasp flow --kit K [--block B] [--out DIR] [--i-ua 100] [--window-v 0.3] [--l-nm L] [-j N]` | sizing, netlists, benches, layout, DRC, LVS, own checks, extraction, benches on the extracted netlist of block B (default: the first of `BLOCKS`, cp_core); run folder `runs/K/B/`. The current and window reach the sizing and every bench. Prints `sign-off PASS|FAIL; spec: N binding rows unmet (see glasp check)`; exit 0 when sign-off passed, 1 when it failed, 2 on bad input or a run that could not finish |
 | `glasp signoff --kit K --gds FILE [--top NAME] [--netlist F \| --sizing sizing.json] [--out DIR]` | DRC, LVS and the own checks on any GDS (e.g. one edited by hand). The LVS reference is `--netlist` (a `.subckt` named like the top cell), else the cells built from `--sizing`, else from the block's committed default sizes: no earlier flow is needed |
-| `glasp check [--runs DIR]` | the spec table (value, limit, margin per kit, corner and row, schematic and extracted) and the ONE list of what is not met: binding rows that fail or are not measured, and every kit and block with no current summary ("not run": missing, or written under another spec or code) |
-| `glasp faults --kit K [--out DIR]` | the planted-fault campaign with its controls; exits non-zero unless every fault fails its gate and every control passes |
+| `glasp check [--runs DIR]` | the spec table of every block on every kit (value, limit, brief, margin per block, kit, corner and row, schematic and extracted; one "not run" line for a block and kit without a run) and the ONE list of what is not met: binding rows that fail or are not measured (`block/row`), and every kit and block with no current summary (`block/kit: not run`: missing, or written under another spec or code) |
+| `glasp faults --kit K [--block B] [--out DIR]` | the planted-fault campaign of block B (default: the first of `BLOCKS`) with its controls, in `runs/K/faults/B/` (the block's own spec faults, then the layout faults the block's `FAULTS` data places); exits non-zero unless every fault fails its gate and every control passes |
 
 Run them as `.venv/bin/python -m glasp.cli ...` or `.venv/bin/glasp ...`. Bad input (unknown kit
 or block, a file that is no GDS or lacks the cell, `--out` at a regular file, sizing that cannot
@@ -58,14 +63,14 @@ the environment it needs), so a run folder can be moved and its decks rerun by h
 |---|---|
 | `glasp/kits/` | one YAML data file a kit: layer roles named by the kit's own `.lyp` entries (numbers read from it), rules in integer nm with deck rule IDs, devices, instance syntax, model libraries and corners, supply, window, sign-off decks |
 | `glasp/devices/` | gdstk generators: MOS with fingers, tap guard ring, via stack, MIM |
-| `glasp/cells/` | each cell's schematic and layout (`cp_core.py`); `BLOCKS` names them |
-| `glasp/faults.py` | planted faults as post-edits of the good layout, and the campaign |
+| `glasp/cells/` | one module a block (`cp_core.py`): pins, sizing entry, schematic, layout, benches, cross-checks, fault data; `BLOCKS` names them, `__init__.py` states the contract |
+| `glasp/faults.py` | planted layout faults as post-edits of the good layout (which devices and nets: the block's `FAULTS`), and the campaign |
 | `glasp/jobs.py` | independent flow steps in worker processes |
-| `glasp/sizing/` | square-law sizing from measured operating points (no geometry); `defaults/` the sizes it gives at the default inputs |
+| `glasp/sizing/` | square-law sizing from measured operating points (no geometry), one module a block (`cp_core.py`, its report `cp_core_report.py`); `defaults/` the sizes it gives at the default inputs |
 | `glasp/benches/` | ngspice decks: DC, Monte Carlo, charge cross-check |
 | `glasp/signoff/` | one runner a tool (DRC, LVS, extraction, ring check, area), all returning `SignoffResult` |
-| `spec/` | the spec table: binding rows, corners, extraction pairing |
-| `tests/` | pytest; `tests/conftest.py` holds the one flow run a kit the tests share; `tests/cases/` is for inputs the project writes itself |
+| `spec/` | `corners.yaml` (the corners every block shares, with their extraction RC) and one spec a block (`cp_core.yaml`: binding rows with their brief figure, frozen date and reason; the area row is the block's area budget); the frozen limits are listed in `docs/milestone1.md` |
+| `tests/` | pytest; `tests/conftest.py` holds the one flow run a kit and block the tests share (`flow_run(kit, block)`); `tests/cases/` is for inputs the project writes itself (the cp_core snapshot the refactored flow is compared with, a min-side test spec) |
 
 ## summary.json
 
@@ -74,7 +79,7 @@ Each flow run writes `RUN/summary.json`:
 | key | meaning |
 |---|---|
 | `kit`, `block`, `inputs` | what ran, at which current (uA), window (V) and forced L |
-| `fingerprints` | digests of spec/spec.yaml and of the package's sources: `glasp check` counts a summary written under others as "not run" |
+| `fingerprints` | digests of spec/BLOCK.yaml with spec/corners.yaml, and of the package's sources: `glasp check` counts a summary written under others as "not run" |
 | `drc` | `{ "tool:deck": error count }` per deck, read from each deck's report |
 | `lvs` | `{tool, verdict ("match" or "mismatch"), errors}` |
 | `rings` | MOS devices without a closed tap ring of the right type (own check) |
@@ -83,8 +88,8 @@ Each flow run writes `RUN/summary.json`:
 | `extraction` | the RC name of each spec corner, and the extraction settings Magic reported for each |
 | `sizes` | the sizes chosen (nm, fingers, uA) |
 | `figures` | `{schematic|extracted: {corner: {row: value}}}` |
-| `crosscheck` | `charge` (per view and corner, the disagreements of the charge bench with the DC figures), `mc_vs_pelgrom`, `area`: empty = agree |
-| `mc_seeds` | the fixed Monte Carlo seed of each corner (distinct) |
+| `crosscheck` | the block's cross-checks (cp_core: `charge`, per view and corner the disagreements of the charge bench with the DC figures, and `mc_vs_pelgrom`) and the flow's `area`: empty = agree |
+| `seeds` | `{bench: {corner: seed}}` for each bench with a fixed seed (cp_core: `mc`), distinct between corners |
 | `bench_detail` | each bench's record without its sweeps: what the simulator reported (supply, temperature, the model section's probe parameters), the operating point, the figures at the window points |
 | `signoff` | every `SignoffResult` in full, with `cause` and `proof` (the cell found, rules run, devices and pins on each side) |
 | `spec`, `spec_unmet` | the checked spec rows, and the binding rows this kit does not meet |
