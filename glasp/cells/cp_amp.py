@@ -20,7 +20,7 @@ import gdstk
 from glasp.circuit import Circuit, Device
 from glasp.devices.place import Block, Matched, build, dummy_devices, to_library
 from glasp.kits import Kit
-from glasp.sizing.types import CpAmpSizes
+from glasp.sizing.cp_amp import CpAmpSizes
 
 NAME = "cp_amp"
 PINS = ("VDD", "VSS", "IBIAS", "INP", "INN", "OUT")

@@ -13,7 +13,8 @@ Method (docs/milestone1.md gives the reasons for each target):
    - input pairs: the highest density (least area) at which the NMOS pair turns on (VGS_n +
      Vdsat_tail) at least OVERLAP_MARGIN_FRAC x window below the PMOS pair's turn-off
      (supply - VGS_p - Vdsat_tail), both at the same density, at typical;
-   - current sources, cascodes and tails: 2 / Vdsat with Vdsat = HEADROOM_FRAC x window, so two
+   - current sources and tails: GMID_SRC_FRAC, cascodes GMID_CASC_FRAC of the type's gm/Id at
+     D_WI_A (its weak-inversion plateau), so each saturates within ~4 kT/q..0.15 V and two
      stacked devices fit between a rail and the window's edge.
 3. Lengths from the offset budget (Pelgrom): the design target OFFSET_DESIGN_FRAC x the spec
    limit (3 sigma) is split into four equal shares (NMOS pair, PMOS pair, PMOS sources, NMOS
@@ -37,23 +38,28 @@ Method (docs/milestone1.md gives the reasons for each target):
 from __future__ import annotations
 
 import math
+from dataclasses import asdict, dataclass
 from pathlib import Path
-from typing import Callable
+from typing import Any, Callable
 
 import numpy as np
 
 from glasp.benches.ngspice import BenchError, header, read_wrdata, run_deck
 from glasp.circuit import Circuit, Device, device_line, subckt
 from glasp.kits import Kit
-from glasp.sizing.cp_core import SizingError, mos_size
-from glasp.sizing.types import CpAmpSizes, MosSize
+from glasp.sizing import SizingError
+from glasp.sizing.cp_core import mos_size
+from glasp.sizing.types import MosSize
 
 IBIAS_UA = 5.0              # bias current into IBIAS: ~45 uA an amplifier in all
 TAIL_RATIO = 2.0            # each tail carries 2 Ib, each PMOS source 2 Ib
 SOURCE_RATIO = 2.0
 OVERLAP_MARGIN_FRAC = 1 / 3  # the pairs' common-mode ranges overlap by this x window (typical)
 L_MIN_PAIR_NM = 500         # input pairs: no shorter (gain at the folding nodes)
-HEADROOM_FRAC = 0.5         # Vdsat of a stacked device = this x window (two fit in a window)
+HEADROOM_FRAC = 0.5         # tail drop = this x window in the common-mode overlap
+GMID_SRC_FRAC = 0.75        # current sources and tails: this x the type's weak-inversion gm/Id
+GMID_CASC_FRAC = 0.9        # cascodes (and their diode replicas): deeper in weak inversion
+D_WI_A = 1e-8               # the weak-inversion reference density (A per square, 10 nA)
 OFFSET_DESIGN_FRAC = 0.8    # design for this fraction of the spec's offset limit
 L_REF_NM = 1000             # length of the unit curve device
 W_U_NM = 5000
@@ -95,6 +101,36 @@ def spec_limits() -> dict[str, float]:
     return {"offset_3sigma_mv": float(rows["offset_3sigma_mv"]["limit"]),
             "pm_deg": float(rows["pm_a2_deg"]["limit"]),
             "pm_a1_deg": float(rows["pm_a1_deg"]["limit"])}
+
+
+@dataclass(frozen=True)
+class CpAmpSizes:
+    """All sizes of cp_amp: bias current (uA), each MOS by schematic name, the output
+    compensation MIM plate (nm), the role loads the benches apply (stated, from the pump's
+    measured devices: capacitances in fF, transconductance in uS, resistance in kOhm, the
+    PMOS gate's DC voltage in V) and the sizing's own Pelgrom offset estimate (mV, 3 sigma)."""
+
+    ibias_ua: float
+    devs: dict[str, MosSize]
+    cc_w_nm: int
+    cc_l_nm: int
+    loads: dict[str, float]
+    predicted_offset_3sigma_mv: float | None = None
+
+    def to_json(self) -> dict[str, Any]:
+        """Plain dict for reports and summary.json."""
+        return asdict(self)
+
+    @staticmethod
+    def from_json(d: dict[str, Any]) -> "CpAmpSizes":
+        """Inverse of to_json."""
+        return CpAmpSizes(
+            ibias_ua=float(d["ibias_ua"]),
+            devs={k: MosSize(**v) for k, v in d["devs"].items()},
+            cc_w_nm=int(d["cc_w_nm"]), cc_l_nm=int(d["cc_l_nm"]),
+            loads={k: float(v) for k, v in d["loads"].items()},
+            predicted_offset_3sigma_mv=d.get("predicted_offset_3sigma_mv"),
+        )
 
 
 # ------------------------------------------------------------------ measured curves
@@ -177,9 +213,9 @@ def gmid_at(curve: Curve, density: float) -> float:
     return float(np.interp(math.log(density), np.log(curve.density), curve.gmid))
 
 
-def headroom_gmid(window_v: float) -> float:
-    """gm/Id (1/V) of a stacked current source or cascode: 2 / (HEADROOM_FRAC x window)."""
-    return 2.0 / (HEADROOM_FRAC * window_v)
+def stacked_gmid(curve: "Curve", frac: float) -> float:
+    """gm/Id (1/V) of a stacked current source or cascode: `frac` x the curve's gm/Id at D_WI_A."""
+    return frac * gmid_at(curve, D_WI_A)
 
 
 def offset_shares_mv(limit_mv: float) -> float:
@@ -248,7 +284,6 @@ def first_cut(kit: Kit, curves: dict[str, Curve], window_v: float, offset_limit_
     g = kit.grid_nm
     lmin = {k: int(kit.device(k)["lmin_nm"]) for k in ("nmos", "pmos")}
     avt = {k: float(kit.device(k)["avt_mv_um"]) for k in ("nmos", "pmos")}
-    gm_hr = headroom_gmid(window_v)
     sig_d = offset_shares_mv(offset_limit_mv)
     d_pair = pair_density(curves, kit.supply_v, window_v)
     gm_pair = {k: gmid_at(curves[k], d_pair) for k in ("nmos", "pmos")}
@@ -259,7 +294,8 @@ def first_cut(kit: Kit, curves: dict[str, Curve], window_v: float, offset_limit_
     for grp, (_, kind, ratio) in GROUPS.items():
         if grp.startswith("triode"):
             continue
-        gmid = gm_pair[kind] if grp.startswith("pair") else gm_hr
+        frac = GMID_CASC_FRAC if grp.startswith("casc") else GMID_SRC_FRAC
+        gmid = gm_pair[kind] if grp.startswith("pair") else stacked_gmid(curves[kind], frac)
         dens = d_pair if grp.startswith("pair") else curves[kind].density_at(gmid)
         wl[grp] = ratio * ib_a / dens
         notes[grp] = {"gmid": gmid, "density_ua": dens * 1e6, "w_over_l": wl[grp],
