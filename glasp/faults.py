@@ -96,6 +96,14 @@ def _spacing(kit: Kit, blk: Block) -> None:
     bus, g = kit.data["layout"]["bus"], kit.grid_nm
     a, b = sorted(blk.tracks.values(), key=lambda r: r.y0)[:2]
     x0 = snap_down(a.x0 + PIN_LEN_NM + blk.pitch, g)
+    # clear of every drop or jumper that lands on either track (their pads would add a second
+    # violation): the first span of 2 * PIN_LEN_NM at least a drop pitch from any such column
+    while True:
+        near = [bx for bx, by0, by1 in blk.busy if by0 <= b.y1 and a.y0 <= by1
+                and x0 - blk.pitch < bx < x0 + 2 * PIN_LEN_NM + blk.pitch]
+        if not near:
+            break
+        x0 = snap_down(max(near) + blk.pitch, g)
     blk.top.add(bus, Rect(x0, a.y1, x0 + 2 * PIN_LEN_NM, b.y0 - via.space(kit, bus) + g))
 
 
@@ -338,7 +346,8 @@ def layout_faults(kit: Kit, block: str, sz: Any, run_dir: Path) -> list[dict[str
 
     # ring check
     progress(f"{kit.name}: rings: good and no_ring")
-    n_mos = len([d for d in circ.devices if d.kind != "mim"])
+    # one diffusion a placed unit (a matched pair's array is one): what the ring check counts
+    n_mos = sum(len(row) for row in blk.rows)
     rg = check_rings(kit, good_gds, top)
     rows.append(fault_row("control: good layout", "ring check passes",
                           rg.passed and rg.errors == 0 and rg.details["mos"] == n_mos,

@@ -21,10 +21,7 @@ rows:
     binding: true
     brief: null
     frozen: "2026-12-17"
-    reason: >-
-      A2 keeps n2 within 50 mV of OUT at the window top (1.5 V / 50 mV = 30); A1 needs only
-      24 dB (its gain error on the replica node is the PMOS gate's swing over the window, about
-      20 mV, divided by the gain, <= 1.3 mV). docs/milestone1.md, section cp_amp rows.
+    reason: "derived at milestone 1: A2 holds n2 within 50 mV of OUT at 1.5 V; A1 needs 24 dB; docs/milestone1.md"
 
   offset_3sigma_mv:
     bench: amp_mc
@@ -39,10 +36,7 @@ rows:
     binding: true
     brief: null
     frozen: "2026-12-17"
-    reason: >-
-      A1's offset moves the replica node off OUT; times the pump's output-conductance slope
-      (<= 50 %/V at the window edges) 10 mV gives <= 0.5 % up/down mismatch (3 sigma), a quarter
-      of the 2 % Monte Carlo row in quadrature. docs/milestone1.md.
+    reason: "derived at milestone 1: 10 mV x 16 %/V mid-window slope = 0.16 % of the 2 % MC row; docs/milestone1.md"
 
   pm_a1_deg:
     bench: amp_loop
@@ -58,10 +52,7 @@ rows:
     binding: true
     brief: null
     frozen: "2026-12-17"
-    reason: >-
-      The up current settles after each pulse without ringing: 60 deg gives about 9 %
-      overshoot of a second-order loop, whose skew-dependent part must stay inside the INL row.
-      docs/milestone1.md.
+    reason: "derived at milestone 1: the up current settles after a pulse with <= 9 % overshoot; docs/milestone1.md"
 
   pm_a2_deg:
     bench: amp_loop
@@ -76,9 +67,7 @@ rows:
     binding: true
     brief: null
     frozen: "2026-12-17"
-    reason: >-
-      n2 settles without ringing after each steering edge, so the charge shared with OUT does
-      not depend on the skew; 60 deg as for A1. docs/milestone1.md.
+    reason: "derived at milestone 1: n2 settles after a steering edge with <= 9 % overshoot; docs/milestone1.md"
 
   offset_sys_mv:
     bench: amp_dc
@@ -101,6 +90,4 @@ rows:
     binding: true
     brief: null
     frozen: "2026-12-17"
-    reason: >-
-      Two amplifiers share the brief's 5000 um2 with the pump core (2500) and the PFD (1000):
-      750 um2 each. docs/milestone1.md, area budget.
+    reason: "derived at milestone 1: two amplifiers share 5000 um2 with pump core 2500 and PFD 1000; docs/milestone1.md"

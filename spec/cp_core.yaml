@@ -32,7 +32,7 @@ rows:
     binding: true
     brief: 1.0
     frozen: "2026-12-17"
-    reason: "brief figure kept at milestone 1; docs/milestone1.md"
+    reason: "kept: the budget after A1 sums to <= 0.6 % at the worst window edge; docs/milestone1.md"
 
   deviation_pct:
     bench: dc
@@ -46,7 +46,7 @@ rows:
     binding: true
     brief: 5.0
     frozen: "2026-12-17"
-    reason: "brief figure kept at milestone 1; docs/milestone1.md"
+    reason: "kept: a reference diode at the sink's VDS and a <= 50 mV switch drop fix the slow corner; docs/milestone1.md"
 
   inl_ps:
     bench: pfd
@@ -60,7 +60,7 @@ rows:
     binding: true
     brief: 50.0
     frozen: "2026-12-17"
-    reason: "brief figure kept at milestone 1; docs/milestone1.md"
+    reason: "kept: dI/I x 500 ps gives <= 5 ps at 1 % mismatch; docs/milestone1.md"
     pending: "not measured yet: needs the PFD"
 
   monotonic_skew_ps:
@@ -75,7 +75,7 @@ rows:
     binding: true
     brief: 10.0
     frozen: "2026-12-17"
-    reason: "brief figure kept at milestone 1; docs/milestone1.md"
+    reason: "kept: the reset pulse (200-460 ps) spans the switches' turn-on, so no dead zone; docs/milestone1.md"
     pending: "not measured yet: needs the PFD"
 
   mc_3sigma_pct:
@@ -93,7 +93,7 @@ rows:
     binding: true
     brief: 2.0
     frozen: "2026-12-17"
-    reason: "brief figure kept at milestone 1; docs/milestone1.md"
+    reason: "kept: Pelgrom on the mirrors gives 1.5 %, A1's offset adds <= 0.15 % at mid-window; docs/milestone1.md"
 
   mc_worst_3sigma_pct:
     bench: mc
@@ -108,6 +108,20 @@ rows:
     binding: false
     brief: null
 
+  q_fixed_max_fc:
+    bench: charge
+    limit: 50.0
+    side: max
+    unit: fC
+    measured: >-
+      Charge bench (glasp.benches.charge): the fixed charge per pulse, Q(T1) - Q_idle - I T1,
+      of the up and the down pulse at the window's edges and middle; the largest magnitude.
+      Information only: the target the regulated pump (A2 holding n2, current steering) must
+      reach, a tenth of today's 160-450 fC (docs/milestone1.md, INL and fixed charge).
+    corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
+    binding: false
+    brief: null
+
   area_um2:
     limit: 5000.0
     side: max
@@ -117,4 +131,4 @@ rows:
     binding: true
     brief: 5000.0
     frozen: "2026-12-17"
-    reason: "brief figure kept at milestone 1; docs/milestone1.md"
+    reason: "kept: pump core 2500 + two amplifiers 1500 + PFD 1000 um2; docs/milestone1.md"

@@ -38,6 +38,7 @@ GAIN_TOL_DB = 1.0
 PM_TOL_DEG = 10.0
 # Bench parameters of these tests (the real roles' loads are the lead's).
 IBIAS_UA = 10.0
+TOP = "cp_amp"            # the stand-in netlists' .subckt name
 C_LOAD_FF = 20.0           # A2 load with a visible overshoot on the stand-ins (PM ~60-68 deg)
 C_LOAD_BIG_FF = 1000.0     # A2 load with no overshoot (PM ~88-91 deg)
 STEP_FAST = dict(tstop_ns=100.0, tmax_ns=0.02)
@@ -74,13 +75,13 @@ def standin(kit_name: str, corner: str) -> dict:
     net = CASES / f"cp_amp_{kit_name}.spice"
     rd = RUNS / kit_name / corner
     return {
-        "gain": amp.run_gain(kit, net, corner, rd / "gain", ibias_ua=IBIAS_UA),
-        "mc": amp.run_mc_offset(kit, net, corner, rd / "mc", ibias_ua=IBIAS_UA),
-        "a2": amp.run_loop_a2(kit, net, corner, rd / "a2", ibias_ua=IBIAS_UA,
+        "gain": amp.run_gain(kit, net, corner, rd / "gain", ibias_ua=IBIAS_UA, top=TOP),
+        "mc": amp.run_mc_offset(kit, net, corner, rd / "mc", ibias_ua=IBIAS_UA, top=TOP),
+        "a2": amp.run_loop_a2(kit, net, corner, rd / "a2", ibias_ua=IBIAS_UA, top=TOP,
                               c_load_ff=C_LOAD_FF),
-        "a1": amp.run_loop_a1(kit, net, corner, rd / "a1", ibias_ua=IBIAS_UA,
+        "a1": amp.run_loop_a1(kit, net, corner, rd / "a1", ibias_ua=IBIAS_UA, top=TOP,
                               vg_ref_v=c.supply_v / 2, **A1),
-        "step": amp.run_step(kit, net, corner, rd / "step", ibias_ua=IBIAS_UA,
+        "step": amp.run_step(kit, net, corner, rd / "step", ibias_ua=IBIAS_UA, top=TOP,
                              c_load_ff=C_LOAD_FF, **STEP_FAST),
     }
 
@@ -117,12 +118,12 @@ def ideal() -> dict:
     rd = RUNS / "ideal"
     c = kit.corners["typical"]
     return {
-        "gain": amp.run_gain(kit, net, "typical", rd / "gain", ibias_ua=IBIAS_UA),
-        "a2": amp.run_loop_a2(kit, net, "typical", rd / "a2", ibias_ua=IBIAS_UA,
+        "gain": amp.run_gain(kit, net, "typical", rd / "gain", ibias_ua=IBIAS_UA, top=TOP),
+        "a2": amp.run_loop_a2(kit, net, "typical", rd / "a2", ibias_ua=IBIAS_UA, top=TOP,
                               c_load_ff=IDEAL_C_LOAD_FF),
-        "a1": amp.run_loop_a1(kit, net, "typical", rd / "a1", ibias_ua=IBIAS_UA,
+        "a1": amp.run_loop_a1(kit, net, "typical", rd / "a1", ibias_ua=IBIAS_UA, top=TOP,
                               vg_ref_v=c.supply_v / 2, **A1),
-        "step": amp.run_step(kit, net, "typical", rd / "step", ibias_ua=IBIAS_UA,
+        "step": amp.run_step(kit, net, "typical", rd / "step", ibias_ua=IBIAS_UA, top=TOP,
                              c_load_ff=IDEAL_C_LOAD_FF, tstop_ns=200.0, tmax_ns=0.01),
         "dir": rd,
     }
@@ -261,8 +262,8 @@ def test_ideal_inverted_sense_is_positive_feedback():
     net = RUNS / "ideal_swapped" / "cp_amp_ideal_swapped.spice"
     net.parent.mkdir(parents=True, exist_ok=True)
     net.write_text(text)
-    g = amp.run_gain(kit, net, "typical", net.parent / "gain", ibias_ua=IBIAS_UA)
-    a2 = amp.run_loop_a2(kit, net, "typical", net.parent / "a2", ibias_ua=IBIAS_UA,
+    g = amp.run_gain(kit, net, "typical", net.parent / "gain", ibias_ua=IBIAS_UA, top=TOP)
+    a2 = amp.run_loop_a2(kit, net, "typical", net.parent / "a2", ibias_ua=IBIAS_UA, top=TOP,
                          c_load_ff=IDEAL_C_LOAD_FF)
     assert g["positive_feedback"] and a2["positive_feedback"]
     assert all(p["gain_inp_ac_sign"] == -1 and p["gain_inp_dc_sign"] == -1 for p in g["points"])
@@ -377,9 +378,9 @@ def test_swapped_input_sense_is_flagged_and_fails_both_crosschecks(kit_name):
     kit = load_kit(kit_name)
     net = swapped_netlist(kit_name)
     rd = net.parent
-    g = amp.run_gain(kit, net, "typical", rd / "gain", ibias_ua=IBIAS_UA)
-    a2 = amp.run_loop_a2(kit, net, "typical", rd / "a2", ibias_ua=IBIAS_UA, c_load_ff=C_LOAD_FF)
-    st = amp.run_step(kit, net, "typical", rd / "step", ibias_ua=IBIAS_UA, c_load_ff=C_LOAD_FF,
+    g = amp.run_gain(kit, net, "typical", rd / "gain", ibias_ua=IBIAS_UA, top=TOP)
+    a2 = amp.run_loop_a2(kit, net, "typical", rd / "a2", ibias_ua=IBIAS_UA, top=TOP, c_load_ff=C_LOAD_FF)
+    st = amp.run_step(kit, net, "typical", rd / "step", ibias_ua=IBIAS_UA, top=TOP, c_load_ff=C_LOAD_FF,
                       **STEP_FAST)
     assert g["positive_feedback"] and a2["positive_feedback"] and st["positive_feedback"]
     assert not st["settled"]
@@ -398,9 +399,9 @@ def test_no_overshoot_case_with_a_big_load(kit_name):
     kit = load_kit(kit_name)
     net = CASES / f"cp_amp_{kit_name}.spice"
     rd = RUNS / kit_name / "typical_big_load"
-    a2 = amp.run_loop_a2(kit, net, "typical", rd / "a2", ibias_ua=IBIAS_UA,
+    a2 = amp.run_loop_a2(kit, net, "typical", rd / "a2", ibias_ua=IBIAS_UA, top=TOP,
                          c_load_ff=C_LOAD_BIG_FF)
-    st = amp.run_step(kit, net, "typical", rd / "step", ibias_ua=IBIAS_UA,
+    st = amp.run_step(kit, net, "typical", rd / "step", ibias_ua=IBIAS_UA, top=TOP,
                       c_load_ff=C_LOAD_BIG_FF, **STEP_SLOW)
     assert st["settled"] and st["overshoot_pct"] < 1e-6    # measured 0 and 5e-9 %
     assert st["pm_from_os_deg"] is None
@@ -414,9 +415,9 @@ def test_mc_offset_reproducible_seeded_and_swept():
     kit = load_kit("sg13g2")
     net = CASES / "cp_amp_sg13g2.spice"
     rd = RUNS / "sg13g2" / "mc_seeds"
-    a = amp.run_mc_offset(kit, net, "typical", rd / "a", ibias_ua=IBIAS_UA, runs=4, seed=11)
-    b = amp.run_mc_offset(kit, net, "typical", rd / "b", ibias_ua=IBIAS_UA, runs=4, seed=11)
-    c = amp.run_mc_offset(kit, net, "typical", rd / "c", ibias_ua=IBIAS_UA, runs=4, seed=12,
+    a = amp.run_mc_offset(kit, net, "typical", rd / "a", ibias_ua=IBIAS_UA, top=TOP, runs=4, seed=11)
+    b = amp.run_mc_offset(kit, net, "typical", rd / "b", ibias_ua=IBIAS_UA, top=TOP, runs=4, seed=11)
+    c = amp.run_mc_offset(kit, net, "typical", rd / "c", ibias_ua=IBIAS_UA, top=TOP, runs=4, seed=12,
                           all_points=True)
     assert a["offset_mc_mv"] == b["offset_mc_mv"]
     assert a["offset_mc_mv"] != c["offset_mc_mv"]
@@ -426,7 +427,7 @@ def test_mc_offset_reproducible_seeded_and_swept():
     assert mid["offset_3sigma_mv"] == pytest.approx(c["offset_3sigma_mv"], rel=1e-6)
     assert len(c["points"]) == 7
     with pytest.raises(BenchError):
-        amp.run_mc_offset(kit, net, "typical", rd / "d", ibias_ua=IBIAS_UA, runs=1)
+        amp.run_mc_offset(kit, net, "typical", rd / "d", ibias_ua=IBIAS_UA, top=TOP, runs=1)
 
 
 # ------------------------------------------------------------------ relations and tolerances

@@ -95,7 +95,8 @@ def test_no_code_outside_a_block_names_the_block_or_its_devices():
 
 def test_bench_plan_follows_the_spec_rows_and_the_crosscheck_benches():
     """cp_core: DC at every corner on both views, MC on the schematic at its rows' corners, and
-    the charge bench (no row of its own) wherever DC runs; pending rows run nothing."""
+    the charge bench wherever DC runs (its fixed-charge row names the same corners); cp_amp:
+    the step (no row of its own) runs only as the loop bench's companion."""
     from glasp.flow import bench_plan
 
     spec = load_spec("cp_core")
@@ -108,7 +109,12 @@ def test_bench_plan_follows_the_spec_rows_and_the_crosscheck_benches():
     assert plan[("schematic", "mc")] == rows["mc_3sigma_pct"]["corners"]
     assert set(plan) == {("schematic", "dc"), ("extracted", "dc"), ("schematic", "charge"),
                          ("extracted", "charge"), ("schematic", "mc")}
-    assert ("schematic", "charge") not in bench_plan(spec)
+    amp = load_spec("cp_amp")
+    companions = block_module("cp_amp").CROSSCHECK_BENCHES
+    assert ("schematic", "amp_step") not in bench_plan(amp)
+    for view in ("schematic", "extracted"):
+        assert bench_plan(amp, companions)[(view, "amp_step")] == \
+            bench_plan(amp)[(view, "amp_loop")] == amp["rows"]["pm_a2_deg"]["corners"]
 
 
 def test_any_disagreement_anywhere_in_the_crosschecks_counts():

@@ -82,8 +82,32 @@ def _check_sizing_rows(rows: list[dict]) -> None:
             assert limit < dev <= limit * (1 + BAND), r
 
 
+def _check_amp_rows(rows: list[dict]) -> None:
+    """cp_amp, from the gain bench's raw follower operating points (gain_op_<k>.dat): the good
+    schematic follows every common-mode point within 50 mV; with INP and INN swapped the output
+    leaves the input by more than a tenth of the supply somewhere (it runs to a rail). The tail
+    doubled in the layout is a property error of that device alone."""
+    def worst_follow_v(run_dir: str) -> float:
+        gaps = []
+        for f in sorted(Path(run_dir).glob("gain_op_*.dat")):
+            names = f.read_text().splitlines()[0].split()
+            vals = np.loadtxt(f, skiprows=1, ndmin=2)[0]
+            v = dict(zip(names, vals))
+            gaps.append(abs(v["v(out_a0)"] - v["v(cm0)"]))
+        assert len(gaps) >= 7, run_dir
+        return max(gaps)
+
+    (good,) = [r for r in rows if r["fault"] == "control: good schematic"]
+    (swap,) = [r for r in rows if r["fault"] == "schematic: INP and INN swapped"]
+    assert worst_follow_v(good["data"]["run_dir"]) < 0.05, good
+    assert worst_follow_v(swap["data"]["run_dir"]) > 0.1 * swap["data"]["supply_v"], swap
+    (tail,) = [r for r in rows if r["fault"].startswith("layout: tail")]
+    assert tail["data"]["layout_w_nm"] == 2 * tail["data"]["schematic_w_nm"]
+    assert tail["data"]["property_errors"] > 0, tail
+
+
 # The second-method check of each block's spec faults: a new block adds its own here.
-SPEC_FAULT_CHECKS = {"cp_core": _check_sizing_rows}
+SPEC_FAULT_CHECKS = {"cp_core": _check_sizing_rows, "cp_amp": _check_amp_rows}
 
 
 def _check_drc_count(rows: list[dict]) -> None:

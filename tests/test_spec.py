@@ -204,8 +204,7 @@ def test_binding_rows_carry_brief_frozen_and_reason():
             if row["binding"]:
                 assert "brief" in row and row["frozen"] == "2026-12-17", (block, key)
                 assert row["reason"].strip(), (block, key)
-    assert load_spec("cp_core")["rows"]["mismatch_pct"]["reason"] == \
-        "brief figure kept at milestone 1; docs/milestone1.md"
+                assert "docs/milestone1.md" in row["reason"], (block, key)
 
 
 def _case(tmp_path, edit) -> object:

@@ -1,4 +1,5 @@
-"""Amplifier benches for the charge pump's OTA `cp_amp` (pins VDD VSS IBIAS INP INN OUT).
+"""Amplifier benches for the charge pump's operational transconductance amplifier (pins VDD VSS
+IBIAS INP INN OUT; the caller names the .subckt, `top`).
 
 IBIAS takes `ibias_ua` uA into the pin from VDD (ideal current source, one per copy). The input
 common mode spans the window [window_v, supply - window_v] at the corner's own supply. Ideal
@@ -49,10 +50,10 @@ FLAT_F_HZ = (0.1, 10.0)   # the AC gain must be flat (within FLAT_DB) over this 
 FLAT_DB = 0.05
 # (b) DC slope: INP sweeps +-DC_SWEEP_MV in DC_STEP_UV steps around the follower's point; the
 # slope is the derivative at zero of a quadratic fitted to the points whose output lies within
-# DC_FIT_OUT_MV of the follower's output (at least 3 points: gains up to ~74 dB resolved).
+# DC_FIT_OUT_MV of the follower's output (at least 3 points up to ~74 dB; two steps up to ~94 dB).
 DC_SWEEP_MV = 1.0
-DC_STEP_UV = 2.0
-DC_FIT_OUT_MV = 10.0
+DC_STEP_UV = 10.0
+DC_FIT_OUT_MV = 50.0
 RAIL_FRAC = 0.05          # a follower output within 5 % of the supply from a rail is "at a rail"
 # Loop-gain AC sweep.
 LOOP_F_HZ = (1.0, 1e11)
@@ -133,49 +134,44 @@ def _base(kit: Kit, corner: str, netlist: Path, ibias_ua: float, window_v: float
 
 def gain_deck(kit: Kit, netlist: Path, corner: str, ibias_ua: float, vcms: list[float],
               top: str) -> str:
-    """The gain/offset deck; writes gain_op.dat, gain_ac_p.dat, gain_ac_n.dat, gain_dc_p.dat,
-    gain_dc_n.dat (the AC and DC gains driven from INP and from INN).
+    """The gain/offset deck; for each common-mode point k (one after the other, the VCM source
+    altered) writes gain_op_<k>.dat, gain_ac_p_<k>.dat, gain_ac_n_<k>.dat, gain_dc_p_<k>.dat,
+    gain_dc_n_<k>.dat (the AC and DC gains driven from INP and from INN).
 
-    Copy `a<k>`: follower through L_HUGE_H; INN to an AC source through C_HUGE_F; INP on VCM.
+    Copy `a0`: follower through L_HUGE_H; INN to an AC source through C_HUGE_F; INP on VCM.
     AC run p: AC 1 on VCM (INP); run n: AC 1 at INN (through the huge C); the gain is
     v(out)/(v(inp) - v(inn)) in both (positive for the right input sense).
-    Copy `b<k>`: INN held by VCVS at v(inn_a<k>) - VDN (v(inn_a) = OUT at DC), INP at VCM + VDP.
+    Copy `b0`: INN held by VCVS at v(inn_a0) - VDN (v(inn_a0) = OUT at DC), INP at VCM + VDP.
     DC run p sweeps VDP, run n sweeps VDN: dVout/dVDP and dVout/dVDN are the gains from INP
-    and from INN (both positive for the right sense).
+    and from INN (both positive for the right sense). Two copies in the deck and the points in
+    sequence: an extracted netlist expands and solves once a copy, not once a point.
     """
     c = corner_of(kit, corner)
     lines = header("amplifier gain bench", kit, c, netlist) + _supplies(c.supply_v)
-    lines += ["VDP vdp 0 0", "VDN vdn 0 0"]
-    for k, v in enumerate(vcms):
-        lines += [f"VCM{k} cm{k} 0 {v:.9g} AC 1", f"VAN{k} acn{k} 0 0 AC 0",
-                  *_biased(f"a{k}", netlist, top, ibias_ua, f"cm{k}", f"inn_a{k}", f"out_a{k}"),
-                  f"LA{k} out_a{k} inn_a{k} {L_HUGE_H:g}", f"CA{k} inn_a{k} acn{k} {C_HUGE_F:g}",
-                  f"EX{k} nx{k} 0 vdn 0 -1", f"EN{k} inn_b{k} nx{k} inn_a{k} 0 1",
-                  f"EP{k} inp_b{k} cm{k} vdp 0 1",
-                  *_biased(f"b{k}", netlist, top, ibias_ua, f"inp_b{k}", f"inn_b{k}",
-                           f"out_b{k}")]
-    n = len(vcms)
-    ops = " ".join(f"v(out_a{k}) v(inn_a{k}) v(cm{k})" for k in range(n))
+    lines += ["VDP vdp 0 0", "VDN vdn 0 0", f"VCM0 cm0 0 {vcms[0]:.9g} AC 1", "VAN0 acn0 0 0 AC 0",
+              *_biased("a0", netlist, top, ibias_ua, "cm0", "inn_a0", "out_a0"),
+              f"LA0 out_a0 inn_a0 {L_HUGE_H:g}", f"CA0 inn_a0 acn0 {C_HUGE_F:g}",
+              "EX0 nx0 0 vdn 0 -1", "EN0 inn_b0 nx0 inn_a0 0 1", "EP0 inp_b0 cm0 vdp 0 1",
+              *_biased("b0", netlist, top, ibias_ua, "inp_b0", "inn_b0", "out_b0")]
 
     def lets(side: str) -> list[str]:
-        out = []
-        for k in range(n):
-            g = f"(v(out_a{k})/(v(cm{k})-v(inn_a{k})))"
-            out += [f"let g{side}r{k} = real{g}", f"let g{side}i{k} = imag{g}"]
-        return out
+        g = "(v(out_a0)/(v(cm0)-v(inn_a0)))"
+        return [f"let g{side}r0 = real{g}", f"let g{side}i0 = imag{g}"]
 
-    dcs = " ".join(f"v(out_b{k}) v(out_a{k})" for k in range(n))
     f0, f1 = FLAT_F_HZ
     ac = f"ac dec 10 {f0:g} {f1:g}"
     sweep = f"{-DC_SWEEP_MV * 1e-3:.9g} {DC_SWEEP_MV * 1e-3:.9g} {DC_STEP_UV * 1e-6:.9g}"
-    lines += _control(
-        "op", f"wrdata gain_op.dat {ops} v(vdd) v(tmeas) {probe_vectors(kit)}",
-        ac, *lets("p"), f"wrdata gain_ac_p.dat {' '.join(f'gpr{k} gpi{k}' for k in range(n))}",
-        *(f"alter @VCM{k}[acmag] = 0" for k in range(n)),
-        *(f"alter @VAN{k}[acmag] = 1" for k in range(n)),
-        ac, *lets("n"), f"wrdata gain_ac_n.dat {' '.join(f'gnr{k} gni{k}' for k in range(n))}",
-        f"dc VDP {sweep}", f"wrdata gain_dc_p.dat {dcs}",
-        f"dc VDN {sweep}", f"wrdata gain_dc_n.dat {dcs}")
+    body = []
+    for k, v in enumerate(vcms):
+        body += [f"alter VCM0 dc={v:.9g}", "alter @VCM0[acmag] = 1", "alter @VAN0[acmag] = 0",
+                 "op", f"wrdata gain_op_{k}.dat v(out_a0) v(inn_a0) v(cm0) v(vdd) v(tmeas) "
+                 f"{probe_vectors(kit)}",
+                 ac, *lets("p"), f"wrdata gain_ac_p_{k}.dat gpr0 gpi0",
+                 "alter @VCM0[acmag] = 0", "alter @VAN0[acmag] = 1",
+                 ac, *lets("n"), f"wrdata gain_ac_n_{k}.dat gnr0 gni0",
+                 f"dc VDP {sweep}", f"wrdata gain_dc_p_{k}.dat v(out_b0) v(out_a0)",
+                 f"dc VDN {sweep}", f"wrdata gain_dc_n_{k}.dat v(out_b0) v(out_a0)"]
+    lines += _control(*body)
     return "\n".join(lines)
 
 
@@ -220,7 +216,7 @@ def _ac_gain(f: np.ndarray, g: np.ndarray) -> dict[str, Any]:
 
 def run_gain(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, ibias_ua: float,
              window_v: float | None = None, n_cm: int = N_CM,
-             top: str = "cp_amp") -> dict[str, Any]:
+             top: str) -> dict[str, Any]:
     """Open-loop DC gain two ways and the follower offset at `n_cm` (>= 7) common-mode points.
 
     The gain is measured from INP (INN held: the issue's definition, and the A1 role's path)
@@ -243,28 +239,30 @@ def run_gain(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, ibias_ua: f
     c, window_v, res = _base(kit, corner, netlist, ibias_ua, window_v, "amp_gain")
     run_dir = Path(run_dir)
     vcms = cm_points(c.supply_v, window_v, n_cm)
-    outs = ["gain_op.dat", "gain_ac_p.dat", "gain_ac_n.dat", "gain_dc_p.dat", "gain_dc_n.dat"]
+    outs = [f"gain_{x}_{k}.dat" for k in range(len(vcms))
+            for x in ("op", "ac_p", "ac_n", "dc_p", "dc_n")]
     run_deck(kit, gain_deck(kit, Path(netlist), corner, ibias_ua, vcms, top), run_dir, "gain",
              outs)
-    op = read_wrdata(run_dir / "gain_op.dat")
-    ac = {x: read_wrdata(run_dir / f"gain_ac_{x[2]}.dat") for x in ("inp", "inn")}
-    dc = {x: read_wrdata(run_dir / f"gain_dc_{x[2]}.dat") for x in ("inp", "inn")}
     n_dc = int(round(2 * DC_SWEEP_MV * 1e3 / DC_STEP_UV)) + 1
-    for x in dc:
-        if len(dc[x]["v-sweep"]) != n_dc:
-            raise BenchError(f"DC sweep ({x}) has {len(dc[x]['v-sweep'])} points, expected {n_dc}")
     pts = []
     for k, vcm in enumerate(vcms):
-        out_v = float(op[f"v(out_a{k})"][0])
+        op = read_wrdata(run_dir / f"gain_op_{k}.dat")
+        ac = {x: read_wrdata(run_dir / f"gain_ac_{x[2]}_{k}.dat") for x in ("inp", "inn")}
+        dc = {x: read_wrdata(run_dir / f"gain_dc_{x[2]}_{k}.dat") for x in ("inp", "inn")}
+        for x in dc:
+            if len(dc[x]["v-sweep"]) != n_dc:
+                raise BenchError(f"DC sweep ({x}, point {k}) has {len(dc[x]['v-sweep'])} points, "
+                                 f"expected {n_dc}")
+        out_v = float(op["v(out_a0)"][0])
         pt: dict[str, Any] = {"vcm_v": vcm, "out_v": out_v,
-                              "offset_mv": 1e3 * (out_v - float(op[f"v(cm{k})"][0])),
+                              "offset_mv": 1e3 * (out_v - float(op["v(cm0)"][0])),
                               "at_rail": _at_rail(out_v, c.supply_v)}
         g = {}
         for x in ("inp", "inn"):
-            a = _ac_gain(ac[x]["frequency"], ac[x][f"g{x[2]}r{k}"] + 1j * ac[x][f"g{x[2]}i{k}"])
+            a = _ac_gain(ac[x]["frequency"], ac[x][f"g{x[2]}r0"] + 1j * ac[x][f"g{x[2]}i0"])
             g[x] = a.pop("complex")
-            slope, n_fit, cross = dc_slope(dc[x]["v-sweep"], dc[x][f"v(out_b{k})"],
-                                           float(dc[x][f"v(out_a{k})"][0]))
+            slope, n_fit, cross = dc_slope(dc[x]["v-sweep"], dc[x]["v(out_b0)"],
+                                           float(dc[x]["v(out_a0)"][0]))
             pt.update({f"gain_{x}_ac_db": a["db"], f"gain_{x}_ac_sign": a["sign"],
                        f"gain_{x}_ac_flat_db": a["flat_db"], f"gain_{x}_dc_db": _db(slope),
                        f"gain_{x}_dc_sign": int(np.sign(slope)),
@@ -321,7 +319,7 @@ def mc_offset_deck(kit: Kit, netlist: Path, corner: str, ibias_ua: float, vcm: f
 def run_mc_offset(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, ibias_ua: float,
                   window_v: float | None = None, runs: int = 40, seed: int | None = None,
                   all_points: bool = False, n_cm: int = N_CM,
-                  top: str = "cp_amp") -> dict[str, Any]:
+                  top: str) -> dict[str, Any]:
     """`runs` fixed-seed mismatch samples of the follower offset V(OUT) - V(INP) in mV.
 
     One ensemble deck: `runs` followers (each its own IBIAS source) on one VCM source at
@@ -489,7 +487,7 @@ def loop_a2_deck(kit: Kit, netlist: Path, corner: str, ibias_ua: float, vcms: di
 
 def run_loop_a2(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, ibias_ua: float,
                 c_load_ff: float, window_v: float | None = None,
-                top: str = "cp_amp") -> dict[str, Any]:
+                top: str) -> dict[str, Any]:
     """Loop gain of the A2 role (unity-gain buffer driving `c_load_ff` fF to ground) at the
     window's low edge, middle and high edge (`points` lo/mid/hi).
 
@@ -534,7 +532,7 @@ def loop_a1_deck(kit: Kit, netlist: Path, corner: str, ibias_ua: float, vcms: di
 def run_loop_a1(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, ibias_ua: float,
                 c_gate_ff: float, gm_us: float, vg_ref_v: float, r_n3_kohm: float,
                 c_n3_ff: float, cc_ff: float, window_v: float | None = None,
-                top: str = "cp_amp") -> dict[str, Any]:
+                top: str) -> dict[str, Any]:
     """Loop gain of the A1 role (error amplifier on a PMOS-mirror gate) at the window's low
     edge, middle and high edge (`points` lo/mid/hi).
 
@@ -646,7 +644,7 @@ def step_figures(t: np.ndarray, vout: np.ndarray, t_step_s: float) -> dict[str, 
 def run_step(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, ibias_ua: float,
              c_load_ff: float, step_mv: float = 5.0, tstop_ns: float = 1000.0,
              tmax_ns: float = 0.5, t_step_ns: float | None = None,
-             window_v: float | None = None, top: str = "cp_amp") -> dict[str, Any]:
+             window_v: float | None = None, top: str) -> dict[str, Any]:
     """Small step of `step_mv` mV at INP of the A2-role follower (`c_load_ff` fF) at mid-window.
 
     Transient to `tstop_ns` with largest step `tmax_ns` (gear integration), the step at

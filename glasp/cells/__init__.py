@@ -51,7 +51,7 @@ from types import ModuleType
 
 import gdstk
 
-BLOCKS = ("cp_core",)
+BLOCKS = ("cp_core", "cp_amp")
 GDS_TIMESTAMP = datetime(2000, 1, 1, 0, 0, 0)
 
 

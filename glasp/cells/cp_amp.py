@@ -13,13 +13,17 @@ VSS, is the compensation the A2 phase-margin row sizes.
 """
 from __future__ import annotations
 
+import json
+from dataclasses import replace
 from pathlib import Path
+from typing import Any
 
 import gdstk
 
-from glasp.circuit import Circuit, Device
+from glasp.circuit import Circuit, Device, subckt
 from glasp.devices.place import Block, Matched, build, dummy_devices, to_library
 from glasp.kits import Kit
+from glasp.sizing import SizingError
 from glasp.sizing.cp_amp import CpAmpSizes
 
 NAME = "cp_amp"
@@ -61,6 +65,45 @@ ROWS = (
 )
 
 
+# ---------------------------------------------------------------- sizing
+DEFAULTS_DIR = Path(__file__).resolve().parent.parent / "sizing" / "defaults"
+
+
+def check_inputs(kit: Kit, inp: Any) -> None:
+    """SizingError for a pump current (uA) or window (V) that cannot be sized; the amplifier
+    has no forced length (`inp.l_nm` must be None)."""
+    from glasp.sizing.cp_core import check_inputs as pump_inputs
+
+    if inp.l_nm is not None:
+        raise SizingError("cp_amp takes no forced length (--l-nm is the pump mirrors')")
+    pump_inputs(kit, inp.i_ua, inp.window_v, None)
+
+
+def size(kit: Kit, inp: Any, run_dir: Path) -> tuple[CpAmpSizes, str]:
+    """Sizes for a pump of `inp.i_ua` uA over the window `inp.window_v` V, and the sizing report
+    (glasp.sizing.cp_amp)."""
+    from glasp.sizing import cp_amp as sizing
+
+    sz, info = sizing.size(kit, inp.i_ua, inp.window_v, lambda s: schematic(kit, s), run_dir)
+    return sz, sizing.report(kit, sz, info)
+
+
+def default_sizes(kit: Kit) -> CpAmpSizes:
+    """The sizes size() gave at the default inputs, as committed (defaults/cp_amp_<kit>.json)."""
+    path = DEFAULTS_DIR / f"{NAME}_{kit.name}.json"
+    if not path.is_file():
+        raise SizingError(f"no default sizes of {NAME} for kit {kit.name} ({path})")
+    return load_sizes(json.loads(path.read_text()))
+
+
+def load_sizes(d: dict[str, Any]) -> CpAmpSizes:
+    """Sizes from the dict of a sizing.json (CpAmpSizes.to_json)."""
+    return CpAmpSizes.from_json(d)
+
+
+# ---------------------------------------------------------------- schematic
+
+
 def schematic(kit: Kit, sz: CpAmpSizes) -> Circuit:
     """The cp_amp circuit at sizes `sz` (the kit only picks device models), with the dummy
     fingers of its matched pairs."""
@@ -86,3 +129,159 @@ def write_gds(kit: Kit, sz: CpAmpSizes, path: Path) -> Path:
     from glasp.cells.cp_core import write_library
 
     return write_library(layout(kit, sz), path)
+
+
+# ---------------------------------------------------------------- benches
+# glasp.benches.amp at the sized bias current, over the run's window; the role loads are the
+# sizing's (sizes.loads: n2's capacitance for A2; the pump's measured gate capacitance,
+# transconductance, replica node and the Miller capacitor for A1).
+
+
+def _ibias(netlist: Path) -> float:
+    """The bias current (uA) the sizing chose, from the run's sizing.json beside the netlist's
+    run folder (the flow writes it before any bench)."""
+    for d in (netlist.parent, *netlist.parents):
+        f = d / "sizing.json"
+        if f.is_file():
+            return float(json.loads(f.read_text())["ibias_ua"])
+    raise SizingError(f"no sizing.json above {netlist}")
+
+
+def _sizes_for(netlist: Path) -> CpAmpSizes:
+    for d in (netlist.parent, *netlist.parents):
+        f = d / "sizing.json"
+        if f.is_file():
+            return load_sizes(json.loads(f.read_text()))
+    raise SizingError(f"no sizing.json above {netlist}")
+
+
+def _gain(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
+    from glasp.benches.amp import run_gain
+
+    sz = _sizes_for(netlist)
+    return run_gain(kit, netlist, corner, run_dir, ibias_ua=sz.ibias_ua, window_v=inp.window_v,
+                    top=NAME)
+
+
+def _mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
+    from glasp.benches.amp import run_mc_offset
+
+    sz = _sizes_for(netlist)
+    return run_mc_offset(kit, netlist, corner, run_dir, ibias_ua=sz.ibias_ua,
+                         window_v=inp.window_v, top=NAME)
+
+
+def _loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
+    """Both roles' loop gains: pm_a1_deg, pm_a2_deg (min over the window points) and each
+    role's full record under `a1`, `a2`."""
+    from glasp.benches.amp import run_loop_a1, run_loop_a2
+
+    sz = _sizes_for(netlist)
+    ld = sz.loads
+    a2 = run_loop_a2(kit, netlist, corner, run_dir / "a2", ibias_ua=sz.ibias_ua,
+                     c_load_ff=ld["c_n2_ff"], window_v=inp.window_v, top=NAME)
+    a1 = run_loop_a1(kit, netlist, corner, run_dir / "a1", ibias_ua=sz.ibias_ua,
+                     c_gate_ff=ld["c_gate_ff"], gm_us=ld["gm_us"], vg_ref_v=ld["vg_ref_v"],
+                     r_n3_kohm=ld["r_n3_kohm"], c_n3_ff=ld["c_n3_ff"], cc_ff=ld["cm_ff"],
+                     window_v=inp.window_v, top=NAME)
+    return {"bench": "amp_loop", "kit": kit.name, "corner": corner,
+            "pm_a1_deg": a1["pm_deg"], "pm_a2_deg": a2["pm_deg"],
+            "ugf_a1_mhz": a1["ugf_mhz"], "ugf_a2_mhz": a2["ugf_mhz"], "a1": a1, "a2": a2}
+
+
+def _step(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
+    from glasp.benches.amp import run_step
+
+    sz = _sizes_for(netlist)
+    return run_step(kit, netlist, corner, run_dir, ibias_ua=sz.ibias_ua,
+                    c_load_ff=sz.loads["c_n2_ff"], window_v=inp.window_v, top=NAME)
+
+
+BENCHES = {"amp_dc": _gain, "amp_mc": _mc, "amp_loop": _loop, "amp_step": _step}
+# The step carries no spec row: it runs wherever the loop bench runs, to cross-check its PM.
+CROSSCHECK_BENCHES = {"amp_step": "amp_loop"}
+# The 40-sample sigma alone spreads ~11 % (1 sigma) and the referred-gm estimate ~15 %: a factor
+# of 2 (sigma for 3 sigma, a mismatch section not loaded) falls outside.
+MC_PREDICTION_RATIO = 1.4
+
+
+def crosschecks(kit: Kit, inp: Any, sizes: CpAmpSizes,
+                results: dict[tuple[str, str, str], dict[str, Any]]) -> dict[str, Any]:
+    """`gain`: {view: {corner: AC against DC-slope gain}}; `pm`: {view: {corner: the step's
+    overshoot PM against the A2 loop's}}; `mc_vs_pelgrom`: the typical Monte Carlo 3 sigma
+    against the sizing's mid-window estimate within MC_PREDICTION_RATIO."""
+    from glasp.benches.amp import crosscheck_gain, crosscheck_pm
+
+    gain: dict[str, dict[str, list[str]]] = {}
+    pm: dict[str, dict[str, list[str]]] = {}
+    for (view, bench, corner), r in results.items():
+        if bench == "amp_dc":
+            gain.setdefault(view, {})[corner] = crosscheck_gain(r)
+        if bench == "amp_step":
+            pm.setdefault(view, {})[corner] = crosscheck_pm(results[(view, "amp_loop", corner)]["a2"], r)
+    mc = results.get(("schematic", "amp_mc", "typical"), {}).get("offset_3sigma_mv")
+    pred = sizes.predicted_offset_3sigma_mv
+    mcx = []
+    if not pred or mc is None:
+        mcx.append(f"no Monte Carlo offset ({mc}) or no estimate ({pred}) to compare")
+    elif not 1 / MC_PREDICTION_RATIO <= mc / pred <= MC_PREDICTION_RATIO:
+        mcx.append(f"Monte Carlo offset 3 sigma {mc:.3f} mV vs Pelgrom estimate {pred:.3f} mV: "
+                   f"ratio {mc / pred:.2f}")
+    return {"gain": gain, "pm": pm, "mc_vs_pelgrom": mcx}
+
+
+# ---------------------------------------------------------------- planted faults
+# Generic layout faults (glasp.faults): the NMOS input pair's INP-side drain left unrouted, the
+# two cascode-bias nets joined, the NMOS tail's width around the LVS tolerance, the NMOS tail
+# drawn without its ring.
+FAULTS = {"open": (("MN1", "d"),), "short": ("VBNC", "VBPC"), "width": "MTN", "no_ring": "MTN"}
+TAIL = "MTN"
+
+
+def swapped_inputs(circ: Circuit) -> Circuit:
+    """`circ` with INP and INN exchanged on both input pairs' gates (the schematic fault)."""
+    swap = {"INP": "INN", "INN": "INP"}
+    devs = tuple(replace(d, nets={**d.nets, "g": swap.get(d.nets["g"], d.nets["g"])})
+                 if d.kind != "mim" else d for d in circ.devices)
+    return replace(circ, devices=devs)
+
+
+def spec_faults(kit: Kit, sz: CpAmpSizes, run_dir: Path) -> list[dict[str, Any]]:
+    """The schematic with its inputs swapped must make the follower bench flag positive
+    feedback (the good schematic is the control, typical corner); the tail drawn at twice its
+    width in the layout only must fail LVS with a property error on the tail."""
+    from glasp.benches.amp import run_gain
+    from glasp.faults import fault_gds, fault_row
+    from glasp.signoff.lvs import run_lvs
+
+    rows = []
+    run_dir = Path(run_dir)
+    good = schematic(kit, sz)
+    for tag, circ in (("good", good), ("swapped", swapped_inputs(good))):
+        net = run_dir / f"inputs_{tag}" / f"{NAME}.spice"
+        net.parent.mkdir(parents=True, exist_ok=True)
+        net.write_text(subckt(kit, circ, "sim"))
+        gain_dir = run_dir / f"inputs_{tag}" / "gain"
+        r = run_gain(kit, net, "typical", gain_dir, ibias_ua=sz.ibias_ua, top=NAME)
+        ev = (f"positive_feedback={r['positive_feedback']} gain {r['gain_db']:.1f} dB "
+              f"offset_sys {r['offset_sys_mv']:.1f} mV")
+        data = {"run_dir": str(gain_dir), "supply_v": r["supply_v"]}
+        if tag == "good":
+            rows.append(fault_row("control: good schematic", "follower: negative feedback",
+                                  not r["positive_feedback"], ev, **data))
+        else:
+            rows.append(fault_row("schematic: INP and INN swapped", "follower flags positive feedback",
+                                  bool(r["positive_feedback"]), ev, **data))
+    tail = good.device(TAIL)
+    gds = fault_gds(kit, NAME, sz, run_dir / "tail_doubled" / f"{NAME}.gds", width_nm=2 * tail.w_nm)
+    lv = run_lvs(kit, gds, NAME, good, run_dir / "tail_doubled" / "lvs")
+    props = lv.details.get("property_mismatches") or []
+    caught = (not lv.passed and int(lv.details.get("property_errors", 0)) > 0
+              and all(str(m.get("schematic", "")).endswith(TAIL) for m in props))
+    rows.append(fault_row(f"layout: tail {TAIL} doubled ({tail.w_nm} -> {2 * tail.w_nm} nm)",
+                          "LVS property error", caught,
+                          f"passed={lv.passed} errors={lv.errors} "
+                          f"property_errors={lv.details.get('property_errors', 0)}",
+                          property_errors=int(lv.details.get("property_errors", 0)),
+                          schematic_w_nm=tail.w_nm, layout_w_nm=2 * tail.w_nm))
+    return rows

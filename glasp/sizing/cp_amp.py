@@ -6,13 +6,15 @@ cascode gates come from stacked replicas (a diode over a triode device) so that 
 sources sit a set drain voltage from their rails. Ib is the IBIAS pin current.
 
 Method (docs/milestone1.md gives the reasons for each target):
-1. One DC sweep a MOS type (typical corner, unit device W_U x L_REF, VDS = supply / 2) gives
-   gm/Id = d ln(Id) / d VGS against the current density Id / (W/L) and VGS.
+1. One DC sweep a MOS type and corner (unit device W_U x L_REF, VDS = supply / 2) gives
+   gm/Id = d ln(Id) / d VGS against the current density Id / (W/L) and VGS; the typical
+   curves set the gm/Id design, all corners the input pairs' density.
 2. Each device group takes a gm/Id target; the curve turns it into a density, and the group's
    current into W/L = I / density.
    - input pairs: the highest density (least area) at which the NMOS pair turns on (VGS_n +
-     Vdsat_tail) at least OVERLAP_MARGIN_FRAC x window below the PMOS pair's turn-off
-     (supply - VGS_p - Vdsat_tail), both at the same density, at typical;
+     tail drop) at least OVERLAP_MARGIN_FRAC x window below the PMOS pair's turn-off
+     (supply - VGS_p - tail drop), both at the same density, at EVERY corner (curves measured
+     at each corner's own supply and temperature);
    - current sources and tails: GMID_SRC_FRAC, cascodes GMID_CASC_FRAC of the type's gm/Id at
      D_WI_A (its weak-inversion plateau), so each saturates within ~4 kT/q..0.15 V and two
      stacked devices fit between a rail and the window's edge.
@@ -25,10 +27,12 @@ Method (docs/milestone1.md gives the reasons for each target):
 4. The triode devices of the cascode-bias replicas are set by measurement: their VDS is read
    from an operating point of the whole amplifier and W/L scaled by VDS / target until within
    VDS_TOL (square law in triode: VDS ~ 1 / (W/L)).
-5. The output compensation MIM from the A2 phase-margin row: one AC run of the follower loop
-   with a reference load gives gm (from |T| = gm / (2 pi f C) above the dominant pole) and the
-   non-dominant pole f_nd (from the excess phase at the crossover); then
-   C = gm / (2 pi f_nd tan(90 - PM_design)) minus the stated external load.
+5. The output compensation MIM from the A2 phase-margin row, by measurement: the A2 loop-gain
+   bench (the row's own bench, typical, min over the window's edges and middle) at a trial CC;
+   a one-pole-plus-non-dominant-pole loop has tan(90 - PM) = fu / f_nd with fu ~ 1 / C, so each
+   pass scales the total C by tan(90 - PM) / tan(90 - PM_design), until the margin lands within
+   PM_TOL_DEG above the design value. One follower AC run at a reference load gives the input
+   transconductance (|T| = gm / (2 pi f C) above the dominant pole) for the A1 model.
 6. The A1 role's pump load (gate capacitance, PMOS transconductance, replica-node resistance and
    capacitance) is measured by AC on the pump's own mirror devices at the pump current, and the
    Miller capacitor the pump needs from the two-stage model
@@ -58,9 +62,9 @@ OVERLAP_MARGIN_FRAC = 1 / 3  # the pairs' common-mode ranges overlap by this x w
 L_MIN_PAIR_NM = 500         # input pairs: no shorter (gain at the folding nodes)
 HEADROOM_FRAC = 0.5         # tail drop = this x window in the common-mode overlap
 GMID_SRC_FRAC = 0.75        # current sources and tails: this x the type's weak-inversion gm/Id
-GMID_CASC_FRAC = 0.9        # cascodes (and their diode replicas): deeper in weak inversion
+GMID_CASC_FRAC = 0.8        # cascodes (and their diode replicas): deeper in weak inversion
 D_WI_A = 1e-8               # the weak-inversion reference density (A per square, 10 nA)
-OFFSET_DESIGN_FRAC = 0.8    # design for this fraction of the spec's offset limit
+OFFSET_DESIGN_FRAC = 1.0    # design for this fraction of the spec's offset limit
 L_REF_NM = 1000             # length of the unit curve device
 W_U_NM = 5000
 L_CASC_NM = 1000            # cascodes and cascode-bias replicas: gain at the window edges
@@ -69,12 +73,16 @@ L_MIN_BIAS_NM = 1000        # no current-source length below this (output resist
 VDS_TARGET_FRAC = 0.45      # mirror/source VDS = this x window; the cascode gets the rest
 VDS_TOL = 0.05              # replica VDS within 5 % of its target
 MAX_PASSES = 6
-PM_DESIGN_MARGIN_DEG = 10.0  # design both phase margins this far above the spec row
+PM_DESIGN_MARGIN_DEG = 9.0   # A2 phase margin at typical (schematic) this far above its row:
+#                             extraction took 4-6 deg and the corners 2-3 deg (measured)
+PM_TOL_DEG = 3.0            # ... and at most this much more (CC is area)
+PM_A1_DESIGN_MARGIN_DEG = 10.0  # and the A1 one (the pump's Miller cap; the model omits the amplifier's poles)
 C_REF_FF = 1000.0           # reference load of the compensation AC run
 C_N2_FF = 100.0             # A2's own load: the idle node n2 (switch drains and wiring), stated
 MIM_GRID_NM = 1000          # MIM sides in whole um
 MIM_MIN_NM = 5000
 
+GM_PROBED = ("MN1", "MP1", "MS1", "MM1")   # one device of each pair and folding pair
 MATCHED = ("pair_n", "pair_p", "src_p", "mirror_n")   # drawn as interdigitated pairs (even nf)
 
 # device groups: (devices, MOS type, current in units of Ib)
@@ -136,10 +144,11 @@ class CpAmpSizes:
 # ------------------------------------------------------------------ measured curves
 
 
-def curve_deck(kit: Kit) -> str:
-    """DC sweep of one unit NMOS and one unit PMOS (typical): VGS 0..supply, VDS = supply/2."""
-    c = kit.corners["typical"]
-    s = kit.supply_v
+def curve_deck(kit: Kit, corner: str = "typical") -> str:
+    """DC sweep of one unit NMOS and one unit PMOS at `corner` (its supply and temperature):
+    VGS 0..supply, VDS = supply/2."""
+    c = kit.corners[corner]
+    s = c.supply_v
     devs = [Device("UN", "nmos", {"d": "dn", "g": "gn", "s": "0", "b": "0"}, W_U_NM, L_REF_NM),
             Device("UP", "pmos", {"d": "dp", "g": "gp", "s": "vdd", "b": "vdd"}, W_U_NM, L_REF_NM)]
     lines = header("cp_amp sizing curves", kit, c, None) + [
@@ -178,9 +187,9 @@ class Curve:
         return float(np.interp(math.log(density), np.log(self.density), self.vgs))
 
 
-def measure_curves(kit: Kit, run_dir: Path) -> dict[str, Curve]:
-    """The unit devices' curves at typical: {"nmos": Curve, "pmos": Curve}."""
-    run_deck(kit, curve_deck(kit), Path(run_dir), "curve", ["curve.dat"])
+def measure_curves(kit: Kit, run_dir: Path, corner: str = "typical") -> dict[str, Curve]:
+    """The unit devices' curves at `corner`: {"nmos": Curve, "pmos": Curve}."""
+    run_deck(kit, curve_deck(kit, corner), Path(run_dir), "curve", ["curve.dat"])
     d = read_wrdata(Path(run_dir) / "curve.dat")
     vgs = d["v-sweep"]
     wl = W_U_NM / L_REF_NM
@@ -191,21 +200,40 @@ def measure_curves(kit: Kit, run_dir: Path) -> dict[str, Curve]:
 
 
 def overlap_v(curves: dict[str, Curve], density: float, supply_v: float, window_v: float) -> float:
-    """Overlap (V) of the pairs' common-mode ranges at `density` (A per square): PMOS turn-off
-    minus NMOS turn-on, each tail at Vdsat = HEADROOM_FRAC x window."""
+    """Overlap (V) of the pairs' common-mode ranges at `density` (A per square) with one corner's
+    curves and supply: PMOS turn-off minus NMOS turn-on, each tail at HEADROOM_FRAC x window."""
     v_tail = HEADROOM_FRAC * window_v
     return (supply_v - curves["pmos"].vgs_at(density) - v_tail) - \
         (curves["nmos"].vgs_at(density) + v_tail)
 
 
-def pair_density(curves: dict[str, Curve], supply_v: float, window_v: float) -> float:
+def pair_density(by_corner: dict[str, tuple[dict[str, Curve], float]], window_v: float) -> float:
     """The highest density (A per square, of 200 log steps 0.1 nA..10 uA) whose overlap_v
-    reaches OVERLAP_MARGIN_FRAC x window; SizingError when none does."""
+    reaches OVERLAP_MARGIN_FRAC x window at every corner (`by_corner`: corner -> (curves,
+    supply V)); SizingError when none does."""
     need = OVERLAP_MARGIN_FRAC * window_v
-    ok = [d for d in np.logspace(-10, -5, 200) if overlap_v(curves, d, supply_v, window_v) >= need]
+    ok = [d for d in np.logspace(-10, -5, 200)
+          if all(overlap_v(cv, d, sup, window_v) >= need for cv, sup in by_corner.values())]
     if not ok:
-        raise SizingError(f"no pair density gives a {need * 1e3:.0f} mV common-mode overlap")
+        raise SizingError(f"no pair density gives a {need * 1e3:.0f} mV common-mode overlap "
+                          "at every corner")
     return float(max(ok))
+
+
+def cm_ranges(kit: Kit, by_corner: dict[str, tuple[dict[str, Curve], float]], density: float,
+              window_v: float) -> dict[str, dict[str, float]]:
+    """Per kit corner (its own supply and temperature): the NMOS pair's turn-on common mode
+    (VGS_n + tail drop), the PMOS pair's turn-off (supply - VGS_p - tail drop) at the pairs'
+    density (A per square), their overlap and the window's edges, in V."""
+    v_tail = HEADROOM_FRAC * window_v
+    out = {}
+    for name, (cv, sup) in by_corner.items():
+        n_on = cv["nmos"].vgs_at(density) + v_tail
+        p_off = sup - cv["pmos"].vgs_at(density) - v_tail
+        out[name] = {"supply_v": sup, "temp_c": kit.corners[name].temp_c, "n_on_v": n_on,
+                     "p_off_v": p_off, "overlap_v": p_off - n_on, "window_lo_v": window_v,
+                     "window_hi_v": sup - window_v}
+    return out
 
 
 def gmid_at(curve: Curve, density: float) -> float:
@@ -278,14 +306,15 @@ def miller_cap_f(pm_deg: float, gm_in_s: float, gm_p_s: float, cg_f: float, cn3_
 # ------------------------------------------------------------------ first-cut sizes
 
 
-def first_cut(kit: Kit, curves: dict[str, Curve], window_v: float, offset_limit_mv: float,
-              ib_a: float) -> tuple[dict[str, MosSize], dict[str, dict[str, float]]]:
+def first_cut(kit: Kit, by_corner: dict[str, tuple[dict[str, Curve], float]], window_v: float,
+              offset_limit_mv: float, ib_a: float) -> tuple[dict[str, MosSize], dict[str, dict[str, float]]]:
     """Sizes of every group from the equations, and the numbers behind them (for the report)."""
     g = kit.grid_nm
     lmin = {k: int(kit.device(k)["lmin_nm"]) for k in ("nmos", "pmos")}
     avt = {k: float(kit.device(k)["avt_mv_um"]) for k in ("nmos", "pmos")}
     sig_d = offset_shares_mv(offset_limit_mv)
-    d_pair = pair_density(curves, kit.supply_v, window_v)
+    curves = by_corner["typical"][0]
+    d_pair = pair_density(by_corner, window_v)
     gm_pair = {k: gmid_at(curves[k], d_pair) for k in ("nmos", "pmos")}
     gm_in_edge = {k: gm_pair[k] * ib_a for k in gm_pair}      # one pair device at the edge
     notes: dict[str, dict[str, float]] = {}
@@ -343,17 +372,25 @@ def _amp_lines(kit: Kit, circ: Circuit, cm_v: float, ib_a: float, s: float) -> l
 def replica_vds(kit: Kit, circ: Circuit, ib_a: float, window_v: float,
                 run_dir: Path) -> dict[str, float]:
     """VDS (V) of the NMOS mirror (fbl) and the PMOS source (VDD - ftl) in the follower at
-    mid-window, typical corner."""
+    mid-window, typical corner, and the transconductance (uS) of one device of each pair and
+    folding pair (`gm_us`, read with the kit's device probe)."""
     c = kit.corners["typical"]
     s = c.supply_v
+    kinds = {d.name: d.kind for d in circ.devices}
+    probes = [kit.device(kinds[dv])["probe"].format(inst=f"a.x{dv.lower()}", param="gm")
+              for dv in GM_PROBED]
     lines = header("cp_amp replica op", kit, c, None) + _amp_lines(kit, circ, s / 2, ib_a, s) + [
         f"XA vdd 0 ib inp out out {circ.name}", ".control", "set wr_singlescale", "set wr_vecnames",
-        "option numdgt=12", "op", "wrdata op.dat v(xa.fbl) v(xa.ftl) v(out)", ".endc", ".end", ""]
-    run_deck(kit, "\n".join(lines), Path(run_dir), "op", ["op.dat"])
+        "option numdgt=12", "op", "wrdata op.dat v(xa.fbl) v(xa.ftl) v(out)",
+        *(f"let gm{k} = {p}" for k, p in enumerate(probes)),
+        "wrdata gm.dat " + " ".join(f"gm{k}" for k in range(len(probes))), ".endc", ".end", ""]
+    run_deck(kit, "\n".join(lines), Path(run_dir), "op", ["op.dat", "gm.dat"])
     d = {k: float(v[0]) for k, v in read_wrdata(Path(run_dir) / "op.dat").items()}
+    g = {k: float(v[0]) for k, v in read_wrdata(Path(run_dir) / "gm.dat").items()}
     if abs(d["v(out)"] - s / 2) > 0.05:
         raise SizingError(f"follower does not follow at mid-window: out {d['v(out)']:.3f} V")
-    return {"nmos": d["v(xa.fbl)"], "pmos": s - d["v(xa.ftl)"]}
+    return {"nmos": d["v(xa.fbl)"], "pmos": s - d["v(xa.ftl)"],
+            "gm_us": {dv: abs(g[f"gm{k}"]) * 1e6 for k, dv in enumerate(GM_PROBED)}}
 
 
 def follower_ac(kit: Kit, circ: Circuit, ib_a: float, c_load_ff: float,
@@ -379,6 +416,22 @@ def follower_ac(kit: Kit, circ: Circuit, ib_a: float, c_load_ff: float,
     j = int(np.argmin(np.abs(f - fu / 10)))
     gm = float(mag[j] * 2 * math.pi * f[j] * c_load_ff * 1e-15)
     return {"fu_hz": fu, "pm_deg": pm, "gm_s": gm}
+
+
+def a2_phase_margin(kit: Kit, circ: Circuit, window_v: float, run_dir: Path) -> float:
+    """The A2 role's phase margin (deg; min over the window's edges and middle, typical) with
+    n2's stated load, from the loop-gain bench (glasp.benches.amp.run_loop_a2)."""
+    from glasp.benches.amp import run_loop_a2
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    net = run_dir / f"{circ.name}.spice"
+    net.write_text(subckt(kit, circ, "sim"))
+    r = run_loop_a2(kit, net, "typical", run_dir / "loop", ibias_ua=IBIAS_UA, c_load_ff=C_N2_FF,
+                    window_v=window_v, top=circ.name)
+    if r["pm_deg"] is None:
+        raise SizingError(f"A2 loop has no phase margin at some window point ({run_dir})")
+    return float(r["pm_deg"])
 
 
 def pump_load(kit: Kit, i_ua: float, window_v: float, run_dir: Path) -> dict[str, float]:
@@ -452,8 +505,9 @@ def size(kit: Kit, i_ua: float, window_v: float, make: Callable[[CpAmpSizes], Ci
     run_dir = Path(run_dir)
     lim = spec_limits()
     ib_a = IBIAS_UA * 1e-6
-    curves = measure_curves(kit, run_dir / "curves")
-    devs, notes = first_cut(kit, curves, window_v, lim["offset_3sigma_mv"], ib_a)
+    by_corner = {c: (measure_curves(kit, run_dir / "curves" / c, c), kit.corners[c].supply_v)
+                 for c in kit.corners}
+    devs, notes = first_cut(kit, by_corner, window_v, lim["offset_3sigma_mv"], ib_a)
     target = VDS_TARGET_FRAC * window_v
     load0 = {"c_n2_ff": C_N2_FF}
     cc = MIM_MIN_NM
@@ -461,6 +515,7 @@ def size(kit: Kit, i_ua: float, window_v: float, make: Callable[[CpAmpSizes], Ci
     for n in range(1, MAX_PASSES + 1):
         sz = CpAmpSizes(IBIAS_UA, dict(devs), cc, cc, load0)
         vds = replica_vds(kit, make(sz), ib_a, window_v, run_dir / f"replica{n}")
+        gm_mid = vds.pop("gm_us")
         history.append({k: round(v, 4) for k, v in vds.items()})
         if all(abs(v - target) <= VDS_TOL * target for v in vds.values()):
             break
@@ -473,21 +528,108 @@ def size(kit: Kit, i_ua: float, window_v: float, make: Callable[[CpAmpSizes], Ci
         raise SizingError(f"cascode replicas did not settle in {MAX_PASSES} passes: {history}")
     fit = follower_ac(kit, make(CpAmpSizes(IBIAS_UA, dict(devs), cc, cc, load0)), ib_a, C_REF_FF,
                       run_dir / "comp")
-    f_nd = fit["fu_hz"] / math.tan(math.radians(90 - fit["pm_deg"]))
-    pm_t = lim["pm_deg"] + PM_DESIGN_MARGIN_DEG
-    fu_t = f_nd * math.tan(math.radians(90 - pm_t))
-    c_tot_ff = fit["gm_s"] / (2 * math.pi * fu_t) * 1e15
     cap = float(kit.device("mim")["cap_ff_um2"])
-    cc = mim_side_nm(c_tot_ff - C_N2_FF, cap)
+    pm_t = lim["pm_deg"] + PM_DESIGN_MARGIN_DEG
+    comp = []
+    c_tot_ff = C_REF_FF
+    for n in range(1, MAX_PASSES + 1):
+        cc = mim_side_nm(c_tot_ff - C_N2_FF, cap)
+        c_tot_ff = (cc / 1000) ** 2 * cap + C_N2_FF
+        pm = a2_phase_margin(kit, make(CpAmpSizes(IBIAS_UA, dict(devs), cc, cc, load0)), window_v,
+                             run_dir / f"comp{n}")
+        comp.append({"cc_nm": cc, "c_total_ff": round(c_tot_ff, 1), "pm_deg": round(pm, 2)})
+        if pm_t <= pm <= pm_t + PM_TOL_DEG or (pm > pm_t and cc == MIM_MIN_NM):
+            break
+        scale = math.tan(math.radians(90 - min(pm, 89.0))) / math.tan(math.radians(90 - pm_t))
+        c_tot_ff *= min(max(scale, 0.5), 3.0)
+    else:
+        raise SizingError(f"compensation did not reach {pm_t:g} deg in {MAX_PASSES} passes: {comp}")
     pump = pump_load(kit, i_ua, window_v, run_dir / "pump")
-    cm_f = miller_cap_f(lim["pm_a1_deg"] + PM_DESIGN_MARGIN_DEG, fit["gm_s"], pump["gm_us"] * 1e-6,
+    cm_f = miller_cap_f(lim["pm_a1_deg"] + PM_A1_DESIGN_MARGIN_DEG, fit["gm_s"], pump["gm_us"] * 1e-6,
                         (pump["c_gate_ff"] + (cc / 1000) ** 2 * cap) * 1e-15, pump["c_n3_ff"] * 1e-15)
     loads = {"c_n2_ff": C_N2_FF, **{k: round(v, 4) for k, v in pump.items()},
              "cm_ff": round(cm_f * 1e15, 1)}
     sizes = CpAmpSizes(IBIAS_UA, dict(sorted(devs.items())), cc, cc, loads,
-                       predicted_offset_mv(kit, devs, notes, ib_a))
-    info = {"pair_density_ua": notes["pair_n"]["density_ua"], "groups": notes,
-            "replica_vds": history, "vds_target_v": target, "comp_fit": fit, "f_nd_hz": f_nd,
+                       round(predicted_mid_offset_mv(kit, devs, gm_mid), 4))
+    ranges = cm_ranges(kit, by_corner, notes["pair_n"]["density_ua"] * 1e-6, window_v)
+    info = {"pair_density_ua": notes["pair_n"]["density_ua"], "groups": notes, "cm_ranges": ranges,
+            "replica_vds": history, "vds_target_v": target, "comp_fit": fit, "comp_passes": comp,
             "pm_design_deg": pm_t, "c_total_ff": c_tot_ff, "cc_ff": (cc / 1000) ** 2 * cap,
-            "limits": lim, "window_v": window_v, "i_ua": i_ua}
+            "limits": lim, "window_v": window_v, "i_ua": i_ua, "gm_mid_us": gm_mid,
+            "offset_edge_3sigma_mv": predicted_offset_mv(kit, devs, notes, ib_a)}
     return sizes, info
+
+
+def predicted_mid_offset_mv(kit: Kit, sizes: dict[str, MosSize], gm_us: dict[str, float]) -> float:
+    """Pelgrom estimate (mV, 3 sigma) of the follower offset at mid-window from the devices'
+    transconductances there (`gm_us`, uS, by device): each device's Vth sigma referred to the
+    input by its gm over the two pairs' gm (both pairs and all four folding devices)."""
+    def svth(dv: str) -> float:
+        sz = sizes[dv]
+        kind = "nmos" if dv in ("MN1", "MM1") else "pmos"
+        return float(kit.device(kind)["avt_mv_um"]) / math.sqrt(sz.w_nm * sz.l_nm * 1e-6)
+
+    gm_in = gm_us["MN1"] + gm_us["MP1"]
+    var = sum(2 * (svth(dv) * gm_us[dv] / gm_in) ** 2 for dv in ("MN1", "MP1", "MS1", "MM1"))
+    return 3 * math.sqrt(var)
+
+
+def report(kit: Kit, sz: CpAmpSizes, info: dict) -> str:
+    """The Markdown sizing report: targets, measured densities, equations with numbers, sizes."""
+    lim = info["limits"]
+    out = [f"# cp_amp sizing, kit {kit.name}", "",
+           f"Bias Ib = {sz.ibias_ua:g} uA into IBIAS; tails {TAIL_RATIO:g} Ib, PMOS sources "
+           f"{SOURCE_RATIO:g} Ib; window {info['window_v']:g} V; pump current {info['i_ua']:g} uA.",
+           "", "## Input pairs: common-mode overlap", "",
+           f"Density d with (supply - VGS_p(d) - Vt) - (VGS_n(d) + Vt) >= {OVERLAP_MARGIN_FRAC:.3g} x "
+           f"window, Vt = {HEADROOM_FRAC:g} x window, at every corner: d = "
+           f"{info['pair_density_ua'] * 1e3:.1f} nA per square (curves measured at each corner).", "",
+           "Per corner, at that density (measured; V): the NMOS pair conducts above its turn-on,"
+           " the PMOS pair below its turn-off; a positive overlap leaves no dead band.", "",
+           "| corner | supply | T (C) | NMOS on | PMOS off | overlap | window |",
+           "|---|---|---|---|---|---|---|",
+           *(f"| {c} | {r['supply_v']:.2f} | {r['temp_c']:g} | {r['n_on_v']:.3f} | "
+             f"{r['p_off_v']:.3f} | {r['overlap_v']:+.3f} | {r['window_lo_v']:.2f}-"
+             f"{r['window_hi_v']:.2f} |" for c, r in info["cm_ranges"].items()), "",
+           "## Groups (gm/Id design, measured at typical)", "",
+           "| group | devices | I (uA) | gm/Id (1/V) | density (uA/sq) | VGS (V) | W/L | "
+           "sigma_Vth share (mV) | W L (um2) | L (nm) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for grp, n in info["groups"].items():
+        devs = ", ".join(GROUPS[grp][0])
+        sv = f"{n['sigma_vth_mv']:.3f}" if "sigma_vth_mv" in n else "-"
+        ar = f"{n['area_um2']:.1f}" if "area_um2" in n else "-"
+        out.append(f"| {grp} | {devs} | {n['i_ua']:.2f} | {n['gmid']:.2f} | {n['density_ua']:.4f} "
+                   f"| {n['vgs_v']:.3f} | {n['w_over_l']:.2f} | {sv} | {ar} | {n['l_nm']} |")
+    out += ["", f"Offset budget: design 3 sigma = {OFFSET_DESIGN_FRAC:g} x {lim['offset_3sigma_mv']:g} mV,"
+            f" four equal shares, one device sigma = {offset_shares_mv(lim['offset_3sigma_mv']):.3f} mV "
+            "referred to the input; W L = (Avt / sigma_Vth)^2.",
+            f"Pelgrom estimate at the window edge (one pair on): {info['offset_edge_3sigma_mv']:.2f} mV;"
+            f" at mid-window (measured gm: " + ", ".join(f"{k} {v:.1f} uS" for k, v in
+                                                       info["gm_mid_us"].items()) +
+            f"): {sz.predicted_offset_3sigma_mv:.2f} mV (3 sigma).", "",
+            "## Cascode-bias replicas", "",
+            f"Target VDS of the NMOS mirror and the PMOS sources: {VDS_TARGET_FRAC:g} x window = "
+            f"{info['vds_target_v'] * 1e3:.0f} mV; passes (NMOS, PMOS VDS in V): "
+            + "; ".join(f"{h['nmos']:.4f}, {h['pmos']:.4f}" for h in info["replica_vds"]), "",
+            "## Compensation (A2 phase-margin row)", ""]
+    f = info["comp_fit"]
+    out += [f"Follower with {C_REF_FF:g} fF (voltage injection): fu = {f['fu_hz'] / 1e6:.2f} MHz, "
+            f"gm = 2 pi fu C = {f['gm_s'] * 1e6:.1f} uS (used by the A1 model below).",
+            f"CC from the A2 loop-gain bench (Middlebrook, min over the window's edges and middle, "
+            f"typical): design PM {lim['pm_deg']:g} + {PM_DESIGN_MARGIN_DEG:g} = "
+            f"{info['pm_design_deg']:g} deg (at most {PM_TOL_DEG:g} more); each pass scales the total C by "
+            "tan(90 - PM) / tan(90 - PM_design):", "",
+            "| pass | CC side (nm) | C total (fF) | PM (deg) |", "|---|---|---|---|",
+            *(f"| {k + 1} | {p['cc_nm']} | {p['c_total_ff']:.0f} | {p['pm_deg']:.1f} |"
+              for k, p in enumerate(info["comp_passes"])), "",
+            f"CC = {sz.cc_w_nm / 1000:g} x {sz.cc_l_nm / 1000:g} um = {info['cc_ff']:.0f} fF.", "",
+            "## A1 role: the pump's load (measured) and its Miller capacitor", ""]
+    L = sz.loads
+    out += [f"Gate C (main + replica) {L['c_gate_ff']:.0f} fF, PMOS gm {L['gm_us']:.0f} uS, "
+            f"R(n3) {L['r_n3_kohm']:.0f} kOhm, C(n3) {L['c_n3_ff']:.0f} fF, gate at "
+            f"{L['vg_ref_v']:.3f} V.",
+            f"Two-stage model for PM = {lim['pm_a1_deg'] + PM_A1_DESIGN_MARGIN_DEG:g} deg: Cm = "
+            f"{L['cm_ff']:.0f} fF (the pump draws it, issue 7).", "", "## Sizes (nm)", "",
+            "| device | W | L | nf | m |", "|---|---|---|---|---|"]
+    out += [f"| {k} | {v.w_nm} | {v.l_nm} | {v.nf} | {v.m} |" for k, v in sz.devs.items()]
+    return "\n".join(out) + "\n"
