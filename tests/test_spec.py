@@ -321,3 +321,36 @@ def test_fingerprints_cover_the_block_spec_and_the_corners(tmp_path, monkeypatch
         assert fingerprints("cp_core")["spec"] != base, name
         f.write_text(keep)
     assert fingerprints("cp_core")["spec"] == base
+
+
+def _every_binding_row():
+    """(block, key) of every binding, measured (not pending) row of every block's spec."""
+    return [(b, k) for b in BLOCKS for k, r in load_spec(b)["rows"].items()
+            if r["binding"] and not r.get("pending")]
+
+
+@pytest.mark.parametrize("block,key", _every_binding_row())
+def test_every_real_row_just_inside_passes_just_past_fails_and_a_flipped_side_fails(block, key):
+    """Each binding row of each block, through check() at every view and corner it names (the
+    area row as the layout figure): a value a hair inside its limit on the row's own side
+    passes, a hair past fails, and the same just-inside value fails once the side is flipped
+    (a min row read as max, or a max row read as min)."""
+    spec = load_spec(block)
+    row = spec["rows"][key]
+    lim = float(row["limit"])
+    eps = 1e-6 * max(1.0, abs(lim))
+    sign = -1 if row["side"] == "max" else 1
+    inside, past = lim + sign * eps, lim - sign * eps
+
+    def figures(v: float) -> dict:
+        fig = {c: {key: v} for c in spec["corners"]}
+        return {"schematic": fig, "extracted": fig, "area_um2": v}
+
+    def statuses(s: dict, v: float) -> set[str]:
+        return {r["status"] for r in check(figures(v), "sky130", s) if r["key"] == key}
+
+    assert statuses(spec, inside) == {"pass"}
+    assert statuses(spec, past) == {"fail"}
+    other = {"max": "min", "min": "max"}[row["side"]]
+    flipped = dict(spec, rows=dict(spec["rows"], **{key: dict(row, side=other)}))
+    assert statuses(flipped, inside) == {"fail"}

@@ -514,17 +514,24 @@ def loop_a1_deck(kit: Kit, netlist: Path, corner: str, ibias_ua: float, vcms: di
                  c_gate_ff: float, gm_us: float, vg_ref_v: float, r_n3_kohm: float,
                  c_n3_ff: float, cc_ff: float, top: str) -> str:
     """A1 role at each VCM of `vcms`: INN on VCM, n3 -> VINJ -> INP; the PMOS mirror is
-    G (gm_us from V(OUT) - vg_ref out of n3: a higher gate lowers the current into n3)."""
+    G (gm_us from V(OUT) - vg_ref out of n3: a higher gate lowers the current into n3).
+
+    The ideal transconductor has no rail: an operating point with OUT low and n3 tens of volts
+    high also solves the deck (seen: n3 at 40 V, the input pair's models far outside their
+    range). Two ideal diodes (DCLAMP) hold n3 between the rails, as the pump's devices would;
+    at the intended point (n3 at VCM inside the window, OUT at vg_ref) both are reverse biased
+    and carry no capacitance (CJO = 0), so the loop gain is unchanged."""
     c = corner_of(kit, corner)
     lines = header("amplifier loop gain, A1 role", kit, c, netlist) + _supplies(c.supply_v)
-    lines.append(f"VGREF vgref 0 {vg_ref_v:.9g}")
+    lines += [f"VGREF vgref 0 {vg_ref_v:.9g}", ".model dclamp d(is=1e-15 cjo=0)"]
     for p, v in vcms.items():
         lines += [f"VCM_{p} cm_{p} 0 {v:.9g}",
                   *_biased(p, netlist, top, ibias_ua, f"inp_{p}", f"cm_{p}", f"out_{p}"),
                   f"VINJ_{p} inp_{p} n3_{p} DC 0 AC 1", f"IINJ_{p} 0 n3_{p} DC 0 AC 0",
                   f"GM_{p} n3_{p} 0 out_{p} vgref {gm_us * 1e-6:.9g}",
                   f"RN3_{p} n3_{p} cm_{p} {r_n3_kohm:g}k", f"CN3_{p} n3_{p} 0 {c_n3_ff:g}f",
-                  f"CC_{p} out_{p} n3_{p} {cc_ff:g}f", f"CG_{p} out_{p} vdd {c_gate_ff:g}f"]
+                  f"CC_{p} out_{p} n3_{p} {cc_ff:g}f", f"CG_{p} out_{p} vdd {c_gate_ff:g}f",
+                  f"DHI_{p} n3_{p} vdd dclamp", f"DLO_{p} 0 n3_{p} dclamp"]
     lines += _loop_control(list(vcms), "n3", "inp", kit, "loop_a1")
     return "\n".join(lines)
 

@@ -35,9 +35,10 @@ Method (docs/milestone1.md gives the reasons for each target):
    transconductance (|T| = gm / (2 pi f C) above the dominant pole) for the A1 model.
 6. The A1 role's pump load (gate capacitance, PMOS transconductance, replica-node resistance and
    capacitance) is measured by AC on the pump's own mirror devices at the pump current, and the
-   Miller capacitor the pump needs from the two-stage model
+   Miller capacitor the pump needs: a first value from the two-stage model
    PM = 90 - atan(fu / p2) - atan(fu / z), fu = gm_in / (2 pi Cm), p2 = gm_p Cm / (Cg Cn3 +
-   Cm (Cg + Cn3)), z = gm_p / Cm, solved for the design phase margin.
+   Cm (Cg + Cn3)), z = gm_p / Cm (it leaves out the amplifier's own poles, so it promises about
+   10 deg too much), then the A1 loop-gain bench, Cm bracketed and bisected to the design margin.
 """
 from __future__ import annotations
 
@@ -76,7 +77,8 @@ MAX_PASSES = 6
 PM_DESIGN_MARGIN_DEG = 9.0   # A2 phase margin at typical (schematic) this far above its row:
 #                             extraction took 4-6 deg and the corners 2-3 deg (measured)
 PM_TOL_DEG = 3.0            # ... and at most this much more (CC is area)
-PM_A1_DESIGN_MARGIN_DEG = 10.0  # and the A1 one (the pump's Miller cap; the model omits the amplifier's poles)
+PM_A1_TOL_DEG = 8.0         # the A1 margin may land this much above its design value (the
+#                             Miller capacitor is the pump's, not this cell's area)
 C_REF_FF = 1000.0           # reference load of the compensation AC run
 C_N2_FF = 100.0             # A2's own load: the idle node n2 (switch drains and wiring), stated
 MIM_GRID_NM = 1000          # MIM sides in whole um
@@ -434,6 +436,25 @@ def a2_phase_margin(kit: Kit, circ: Circuit, window_v: float, run_dir: Path) -> 
     return float(r["pm_deg"])
 
 
+def a1_phase_margin(kit: Kit, circ: Circuit, loads: dict[str, float], window_v: float,
+                    run_dir: Path) -> float:
+    """The A1 role's phase margin (deg; min over the window's edges and middle, typical) with the
+    pump's load `loads`, from the loop-gain bench (glasp.benches.amp.run_loop_a1)."""
+    from glasp.benches.amp import run_loop_a1
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    net = run_dir / f"{circ.name}.spice"
+    net.write_text(subckt(kit, circ, "sim"))
+    r = run_loop_a1(kit, net, "typical", run_dir / "loop", ibias_ua=IBIAS_UA,
+                    c_gate_ff=loads["c_gate_ff"], gm_us=loads["gm_us"], vg_ref_v=loads["vg_ref_v"],
+                    r_n3_kohm=loads["r_n3_kohm"], c_n3_ff=loads["c_n3_ff"], cc_ff=loads["cm_ff"],
+                    window_v=window_v, top=circ.name)
+    if r["pm_deg"] is None:
+        raise SizingError(f"A1 loop has no phase margin at some window point ({run_dir})")
+    return float(r["pm_deg"])
+
+
 def pump_load(kit: Kit, i_ua: float, window_v: float, run_dir: Path) -> dict[str, float]:
     """The A1 role's load, measured by AC (1 MHz) on the pump's own mirror devices (cp_core's
     committed sizes) at `i_ua`, drains at mid-window: the PMOS gate capacitance (fF) of main and
@@ -545,16 +566,41 @@ def size(kit: Kit, i_ua: float, window_v: float, make: Callable[[CpAmpSizes], Ci
     else:
         raise SizingError(f"compensation did not reach {pm_t:g} deg in {MAX_PASSES} passes: {comp}")
     pump = pump_load(kit, i_ua, window_v, run_dir / "pump")
-    cm_f = miller_cap_f(lim["pm_a1_deg"] + PM_A1_DESIGN_MARGIN_DEG, fit["gm_s"], pump["gm_us"] * 1e-6,
-                        (pump["c_gate_ff"] + (cc / 1000) ** 2 * cap) * 1e-15, pump["c_n3_ff"] * 1e-15)
-    loads = {"c_n2_ff": C_N2_FF, **{k: round(v, 4) for k, v in pump.items()},
-             "cm_ff": round(cm_f * 1e15, 1)}
+    cg_f = (pump["c_gate_ff"] + (cc / 1000) ** 2 * cap) * 1e-15
+    pm1_t = lim["pm_a1_deg"] + PM_DESIGN_MARGIN_DEG
+    try:
+        cm_model_f = miller_cap_f(pm1_t, fit["gm_s"], pump["gm_us"] * 1e-6, cg_f,
+                                  pump["c_n3_ff"] * 1e-15)
+    except SizingError:
+        cm_model_f = float("nan")
+    cm_ff = cm_model_f * 1e15 if math.isfinite(cm_model_f) else pump["c_gate_ff"]
+    a1_passes = []
+    lo_ff, hi_ff = 0.0, math.inf       # Cm bracket: below lo the margin is short, above hi long
+    for n in range(1, MAX_PASSES + 1):
+        loads = {"c_n2_ff": C_N2_FF, **{k: round(v, 4) for k, v in pump.items()},
+                 "cm_ff": round(cm_ff, 1)}
+        pm = a1_phase_margin(kit, make(CpAmpSizes(IBIAS_UA, dict(devs), cc, cc, loads)), loads,
+                             window_v, run_dir / f"miller{n}")
+        a1_passes.append({"cm_ff": round(cm_ff, 1), "pm_deg": round(pm, 2)})
+        if pm1_t <= pm <= pm1_t + PM_A1_TOL_DEG:
+            break
+        if pm < pm1_t:
+            lo_ff = cm_ff
+        else:
+            hi_ff = cm_ff
+        # double (or halve) until the target is bracketed, then bisect in log Cm
+        cm_ff = 2 * cm_ff if math.isinf(hi_ff) else (cm_ff / 2 if lo_ff == 0 else
+                                                     math.sqrt(lo_ff * hi_ff))
+    else:
+        raise SizingError(f"the A1 Miller capacitor did not reach {pm1_t:g} deg in {MAX_PASSES} "
+                          f"passes: {a1_passes}")
     sizes = CpAmpSizes(IBIAS_UA, dict(sorted(devs.items())), cc, cc, loads,
                        round(predicted_mid_offset_mv(kit, devs, gm_mid), 4))
     ranges = cm_ranges(kit, by_corner, notes["pair_n"]["density_ua"] * 1e-6, window_v)
     info = {"pair_density_ua": notes["pair_n"]["density_ua"], "groups": notes, "cm_ranges": ranges,
             "replica_vds": history, "vds_target_v": target, "comp_fit": fit, "comp_passes": comp,
             "pm_design_deg": pm_t, "c_total_ff": c_tot_ff, "cc_ff": (cc / 1000) ** 2 * cap,
+            "cm_model_ff": cm_model_f * 1e15, "a1_passes": a1_passes, "pm1_design_deg": pm1_t,
             "limits": lim, "window_v": window_v, "i_ua": i_ua, "gm_mid_us": gm_mid,
             "offset_edge_3sigma_mv": predicted_offset_mv(kit, devs, notes, ib_a)}
     return sizes, info
@@ -627,9 +673,16 @@ def report(kit: Kit, sz: CpAmpSizes, info: dict) -> str:
     L = sz.loads
     out += [f"Gate C (main + replica) {L['c_gate_ff']:.0f} fF, PMOS gm {L['gm_us']:.0f} uS, "
             f"R(n3) {L['r_n3_kohm']:.0f} kOhm, C(n3) {L['c_n3_ff']:.0f} fF, gate at "
-            f"{L['vg_ref_v']:.3f} V.",
-            f"Two-stage model for PM = {lim['pm_a1_deg'] + PM_A1_DESIGN_MARGIN_DEG:g} deg: Cm = "
-            f"{L['cm_ff']:.0f} fF (the pump draws it, issue 7).", "", "## Sizes (nm)", "",
+            f"{L['vg_ref_v']:.3f} V (AC at 1 MHz on the pump's mirror devices, typical).",
+            f"Two-stage model (Miller Cm from the gate to n3, right-half-plane zero gm_p / Cm) for "
+            f"{info['pm1_design_deg']:g} deg: Cm = {info['cm_model_ff']:.0f} fF; then the A1 "
+            "loop-gain bench (min over the window's edges and middle, typical): Cm doubled or halved "
+            f"until the margin is bracketed, then bisected in log Cm, to land within "
+            f"{PM_A1_TOL_DEG:g} deg above the design value:", "",
+            "| pass | Cm (fF) | PM (deg) |", "|---|---|---|",
+            *(f"| {k + 1} | {p['cm_ff']:.0f} | {p['pm_deg']:.1f} |"
+              for k, p in enumerate(info["a1_passes"])), "",
+            f"Cm = {L['cm_ff']:.0f} fF (the pump draws it, issue 7).", "", "## Sizes (nm)", "",
             "| device | W | L | nf | m |", "|---|---|---|---|---|"]
     out += [f"| {k} | {v.w_nm} | {v.l_nm} | {v.nf} | {v.m} |" for k, v in sz.devs.items()]
     return "\n".join(out) + "\n"

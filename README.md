@@ -4,8 +4,16 @@ Glasp sizes, netlists, lays out and signs off a compact PLL phase-frequency dete
 pump on SKY130 (`sky130A`: nfet_01v8, pfet_01v8, cap_mim_m3_1, 1.8 V) and IHP SG13G2
 (`ihp-sg13g2`: sg13_lv_nmos, sg13_lv_pmos, cap_cmim, 1.2 V) from one description.
 
-The first block is `cp_core`, the pump's output stage with its bias (figure 3 of the UWB paper,
-`../shared/refs/000_a6fcaaab03db27ee.txt` lines 54-59, without A1, A2 and the dummies).
+Blocks so far (figure 3 of the UWB paper, `../shared/refs/000_a6fcaaab03db27ee.txt` lines 51-59):
+
+| block | what | spec |
+|---|---|---|
+| `cp_core` | the pump's output stage with its bias, without A1, A2 and the dummies | `spec/cp_core.yaml` |
+| `cp_amp` | the pump's amplifier, one cell for A1 and A2: a rail-to-rail folded cascode (NMOS and PMOS pairs in weak inversion, so both kits' common mode is covered at every corner), cascode gates from stacked replicas, a MIM at the output; pins `VDD VSS IBIAS INP INN OUT` | `spec/cp_amp.yaml` |
+
+The spec's limits were frozen at milestone 1 (`docs/milestone1.md`: the hand analysis, the
+reasons, and the table a test compares with the spec files). `glasp check` prints the brief's
+figure beside every limit.
 
 A block is data: one module `glasp/cells/<block>.py` (pins, sizing, schematic, layout, benches,
 cross-checks, planted faults; the contract is the docstring of `glasp/cells/__init__.py`) and
@@ -37,6 +45,7 @@ None was replaced.
 | command | what it does |
 |---|---|
 | `glasp flow --kit K [--block B] [--out DIR] [--i-ua 100] [--window-v 0.3] [--l-nm L] [-j N]` | sizing, netlists, benches, layout, DRC, LVS, own checks, extraction, benches on the extracted netlist of block B (default: the first of `BLOCKS`, cp_core); run folder `runs/K/B/`. The current and window reach the sizing and every bench. Prints `sign-off PASS|FAIL; spec: N binding rows unmet (see glasp check)`; exit 0 when sign-off passed, 1 when it failed, 2 on bad input or a run that could not finish |
+| `glasp flow --kit K --block cp_amp` | the amplifier: the sizing measures gm/Id curves at every corner, picks the input pairs' density for a 0.1 V common-mode overlap at each corner, sizes the loads from the offset budget, sets the cascode replicas by measurement and the output MIM from the A2 loop-gain bench; benches: gain two ways at 7 common-mode points, follower offset, 40-run Monte Carlo, loop gain as A1 (the pump's measured load, `sizes.loads`) and as A2, a small step (its overshoot cross-checks the A2 phase margin) |
 | `glasp signoff --kit K --gds FILE [--top NAME] [--netlist F \| --sizing sizing.json] [--out DIR]` | DRC, LVS and the own checks on any GDS (e.g. one edited by hand). The LVS reference is `--netlist` (a `.subckt` named like the top cell), else the cells built from `--sizing`, else from the block's committed default sizes: no earlier flow is needed |
 | `glasp check [--runs DIR]` | the spec table of every block on every kit (value, limit, brief, margin per block, kit, corner and row, schematic and extracted; one "not run" line for a block and kit without a run) and the ONE list of what is not met: binding rows that fail or are not measured (`block/row`), and every kit and block with no current summary (`block/kit: not run`: missing, or written under another spec or code) |
 | `glasp faults --kit K [--block B] [--out DIR]` | the planted-fault campaign of block B (default: the first of `BLOCKS`) with its controls, in `runs/K/faults/B/` (the block's own spec faults, then the layout faults the block's `FAULTS` data places); exits non-zero unless every fault fails its gate and every control passes |

@@ -76,10 +76,13 @@ output MIM, which its phase-margin row sizes. The A1 role's load is measured on 
 mirror devices at 100 uA: gate capacitance of main plus replica PMOS 4797 fF (sky130) / 1993 fF
 (sg13g2), PMOS gm 1047 / 1029 uS, replica node 215 / 35 kOhm and 2364 / 960 fF, gate at 0.610 /
 0.683 V. A two-stage model (A1 into the PMOS stage, Miller capacitor Cm from the PMOS gate to
-n3, right-half-plane zero gm_p / Cm) puts 70 deg at **Cm = 6.8 pF (sky130) and 5.2 pF
-(sg13g2)**: the loop's second pole is gm_p over the gate capacitance of today's huge mirrors.
-That is 3400 um2 of MIM: issue 7 must shrink the PMOS mirror's gate capacitance (a higher
-overdrive, section 4) before it draws this capacitor. The bench models the A1 load with these
+n3, right-half-plane zero gm_p / Cm) gives 69 deg at Cm = 6.3 pF (sky130) and 4.7 pF (sg13g2),
+but it leaves out the amplifier's own poles: the A1 loop-gain bench measures 61.9 and 60.4 deg
+there. The sizing therefore brackets Cm with the bench itself: **Cm = 12.7 pF (sky130, 72.0
+deg) and 9.5 pF (sg13g2, 69.7 deg)**, typical, the worst of the window's edges and middle. The
+loop's second pole is gm_p over the gate capacitance of today's huge mirrors, so this is 5000-
+6300 um2 of MIM: issue 7 must shrink the PMOS mirror's gate capacitance (a higher overdrive,
+section 3) or run A1 at a lower bias before it draws this capacitor. The bench models the A1 load with these
 numbers (`sizes.loads` in summary.json).
 
 ## 3. The deviation row at the slow corner (row `deviation_pct`, brief 5 %)
