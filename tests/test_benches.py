@@ -296,7 +296,10 @@ def test_rerun_script_reproduces_the_bench_output(flow):
     assert script.is_file() and os.access(script, os.X_OK)
     text = script.read_text()
     assert text.startswith("#!/bin/sh\n") and "exec ngspice -b dc.cir" in text
-    assert not re.search(r"^\.include\s+/", (src / "dc.cir").read_text(), re.M | re.I)
+    # the netlist is included by a relative path; only the kit's own model files are absolute
+    pdk = str(load_kit(kit_name).pdk_root.resolve())
+    absolute = re.findall(r"^\.include\s+(/\S+)", (src / "dc.cir").read_text(), re.M | re.I)
+    assert all(p.startswith(pdk + os.sep) for p in absolute), absolute
     root = RUNS / kit_name / "rerun"
     shutil.rmtree(root, ignore_errors=True)
     copy_dir = root / "sim_schematic" / "dc" / "typical"

@@ -155,7 +155,9 @@ def test_check_prints_table_and_one_unmet_list(tmp_path, capsys):
     assert out.count("unmet binding rows") == 1
     unmet = out.split("unmet binding rows")[1]
     assert "deviation_pct" in unmet and "inl_ps: not measured yet" in unmet
-    assert "not run" not in unmet
+    # every kit's cp_core summary is there; only the blocks given no summary are "not run"
+    not_run = [ln for ln in unmet.splitlines() if "not run" in ln]
+    assert not_run and not any(ln.strip().startswith("cp_core/") for ln in not_run), not_run
 
 
 def test_check_names_a_kit_without_a_run(tmp_path, capsys):

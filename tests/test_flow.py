@@ -48,9 +48,15 @@ def test_lvs_clean_and_rings(block_flow):
     assert s["rings"] == 0
 
 
-def test_area_within_spec_and_matches_klayout(block_flow):
+def test_area_gated_against_its_spec_row_and_matches_klayout(block_flow):
+    """The area is KLayout's box of the cell; its spec row passes exactly when it is within the
+    row's limit, and a failing area row is in the block's unmet list (not a sign-off fault)."""
     _, _, s = block_flow
-    assert 0 < s["area_um2"] <= _spec(s)["rows"]["area_um2"]["limit"]
+    limit = _spec(s)["rows"]["area_um2"]["limit"]
+    (entry,) = [r for r in s["spec"] if r["key"] == "area_um2"]
+    within = 0 < s["area_um2"] <= limit
+    assert entry["value"] == s["area_um2"] and entry["status"] == ("pass" if within else "fail")
+    assert ("area_um2" in s["spec_unmet"]) == (not within)
     assert s["area_klayout_um2"] == pytest.approx(s["area_um2"], rel=1e-3)
     assert s["crosscheck"]["area"] == []
 

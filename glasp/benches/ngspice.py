@@ -44,11 +44,43 @@ def corner_of(kit: Kit, corner: str) -> Corner:
     return kit.corners[corner]
 
 
+def section_lines(lib: Path, section: str, skip: list[str]) -> list[str]:
+    """The body of `.lib <section>` in the kit's library file `lib`, read from the kit at call
+    time, with every `.include` path made absolute and the includes whose path (relative to the
+    library's folder) starts with a prefix of `skip` left out. BenchError when the section is
+    missing."""
+    out, inside = [], False
+    for line in Path(lib).read_text().splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".lib" and words[1:2] == [section]:
+            inside = True
+            continue
+        if inside and words[:1] and words[0].lower() == ".endl":
+            return out
+        if not inside:
+            continue
+        if words[:1] and words[0].lower() == ".include":
+            rel = words[1].strip("\"'")
+            if any(rel.startswith(pre) for pre in skip):
+                continue
+            line = f".include {(Path(lib).parent / rel).resolve()}"
+        out.append(line)
+    raise BenchError(f"{lib}: no section {section!r}")
+
+
 def model_lines(kit: Kit, c: Corner, mismatch: bool = False) -> list[str]:
-    """The `.lib` lines of corner `c` (the mismatch section when `mismatch`)."""
+    """The model lines of corner `c` (the mismatch section when `mismatch`): `.lib FILE SECTION`,
+    or, where the kit data names `models: skip_includes`, the section's own lines without those
+    includes (the device models the benches never instantiate)."""
     models = kit.data["models"]
     mos = c.mos_mm_section if mismatch else c.mos_section
-    lines = [f".lib {kit.path(models['mos_lib'])} {mos}"]
+    skip = list(models.get("skip_includes") or [])
+    lib = kit.path(models["mos_lib"])
+    if skip:
+        lines = [f"* glasp: section {mos} of {lib} without the includes {' '.join(skip)}",
+                 *section_lines(lib, mos, skip), f"* glasp: end of section {mos}"]
+    else:
+        lines = [f".lib {lib} {mos}"]
     if models.get("cap_lib") and c.cap_section:
         lines.append(f".lib {kit.path(models['cap_lib'])} {c.cap_section}")
     return lines
@@ -61,11 +93,13 @@ def spiceinit_text(kit: Kit) -> str:
     return base.rstrip("\n") + "\n* glasp: one thread a run\nset num_threads=1\n"
 
 
-def relative_includes(deck: str, run_dir: Path) -> str:
+def relative_includes(deck: str, run_dir: Path, keep: tuple[str, ...] = ()) -> str:
     """`deck` with each absolute `.include` path written relative to `run_dir` (the deck's own
     folder, where ngspice runs), so a run tree that is moved or copied whole still reruns; `.lib`
-    paths into the kit stay absolute."""
+    paths and the includes under a `keep` prefix (the kit's own files) stay absolute."""
     def rel(m: re.Match) -> str:
+        if any(m.group(2).startswith(k) for k in keep):
+            return m.group(0)
         return m.group(1) + os.path.relpath(m.group(2), Path(run_dir).resolve())
 
     return re.sub(r"^(\.include\s+)(/\S+)", rel, deck, flags=re.M | re.I)
@@ -83,7 +117,7 @@ def run_deck(kit: Kit, deck: str, run_dir: Path, stem: str, outputs: list[str]) 
     for name in outputs:
         (run_dir / name).unlink(missing_ok=True)
     cir = run_dir / f"{stem}.cir"
-    cir.write_text(relative_includes(deck, run_dir))
+    cir.write_text(relative_includes(deck, run_dir, (str(Path(kit.pdk_root).resolve()) + os.sep,)))
     script = write_rerun_script(run_dir / f"{stem}.sh", kit, ["ngspice", "-b", cir.name])
     log = run_dir / f"{stem}.log"
     run_tool(["/bin/sh", script.name], cwd=run_dir, log=log, env=tool_env(kit))

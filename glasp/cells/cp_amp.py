@@ -126,7 +126,7 @@ def layout(kit: Kit, sz: CpAmpSizes) -> gdstk.Library:
 
 def write_gds(kit: Kit, sz: CpAmpSizes, path: Path) -> Path:
     """Write the cp_amp layout to `path` (byte-identical for identical inputs)."""
-    from glasp.cells.cp_core import write_library
+    from glasp.cells import write_library
 
     return write_library(layout(kit, sz), path)
 
@@ -267,10 +267,12 @@ def spec_faults(kit: Kit, sz: CpAmpSizes, run_dir: Path) -> list[dict[str, Any]]
               f"offset_sys {r['offset_sys_mv']:.1f} mV")
         data = {"run_dir": str(gain_dir), "supply_v": r["supply_v"]}
         if tag == "good":
-            rows.append(fault_row("control: good schematic", "follower: negative feedback",
+            rows.append(fault_row("control: good schematic",
+                                  "spec follower passes (no positive feedback)",
                                   not r["positive_feedback"], ev, **data))
         else:
-            rows.append(fault_row("schematic: INP and INN swapped", "follower flags positive feedback",
+            rows.append(fault_row("schematic: INP and INN swapped",
+                                  "spec follower fails (positive feedback)",
                                   bool(r["positive_feedback"]), ev, **data))
     tail = good.device(TAIL)
     gds = fault_gds(kit, NAME, sz, run_dir / "tail_doubled" / f"{NAME}.gds", width_nm=2 * tail.w_nm)

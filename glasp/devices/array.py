@@ -20,8 +20,7 @@ from dataclasses import dataclass, field
 
 from glasp.devices import via
 from glasp.devices.geom import Drawing, Rect, even_up, rect_c, snap_up
-from glasp.devices.mos import DIFF_KIND, _gate_bar, _sd_width, check_size
-from glasp.devices.strip import contact_strip
+from glasp.devices.mos import DIFF_KIND, _gate_bar, check_size, diffusion
 from glasp.kits import Kit
 
 BUS_ORDER = ("A", "B", "S")   # bus keys from the channel side down
@@ -96,25 +95,14 @@ def finger_array(kit: Kit, kind: str, wf_nm: int, l_nm: int, labels: str,
     if len(regions) != len(labels) + 1:
         raise ValueError("regions must number one more than the fingers")
     cut = via.stack(kit)[0]["cut"]
-    diff, poly, strap, bus = lay["diff"], lay["poly"], lay["strap"], lay["bus"]
+    poly, strap, bus = lay["poly"], lay["strap"], lay["bus"]
     bus_cut = via.cut_below(kit, bus)
-    strap_w = via.pad_size(kit, strap, [bus_cut])[0]
-    sd = _sd_width(kit, l_nm, strap_w)
     keys = ("T",) + tuple(regions) + ("T",)
     gates = "X" + labels + "X"        # X: dummy
     ng = len(gates)
-    length = (ng + 1) * sd + ng * l_nm
     wf = wf_nm
     d = Drawing()
-    d.add(diff, Rect(0, 0, length, wf))
-    dside, dend = via.enc(kit, cut, diff)
-    gsp = kit.rule("gate_cut_space")
-    sd_strips: list[dict[str, Rect]] = []
-    for i in range(ng + 1):
-        x0 = i * (sd + l_nm)
-        region = Rect(x0 + (max(dside, gsp) if i == 0 else gsp), dend,
-                      x0 + sd - (max(dside, gsp) if i == ng else gsp), wf - dend)
-        sd_strips.append(contact_strip(kit, d, diff, region, strap, vertical=True, top_w=strap_w))
+    sd, length, sd_strips = diffusion(kit, d, ng, l_nm, wf)
     cuts = d.bbox([cut])
     gx = [sd + i * (sd + l_nm) for i in range(ng)]
 

@@ -136,6 +136,29 @@ def _buses(kit: Kit, d: Drawing, s_strips: list[Rect], d_strips: list[Rect],
     return new, d_bus, s_bus
 
 
+def diffusion(kit: Kit, d: Drawing, n_gates: int, l_nm: int, wf_nm: int
+              ) -> tuple[int, int, list[dict[str, Rect]]]:
+    """Draw into `d` the diffusion of `n_gates` gates of length l_nm and width wf_nm (nm), from
+    (0, 0), with a contact strip up to the strap in each of its n_gates + 1 source/drain
+    regions; returns (source/drain region width, diffusion length, the strips by layer) in nm."""
+    lay = kit.data["layout"]
+    cut = via.stack(kit)[0]["cut"]
+    diff, strap = lay["diff"], lay["strap"]
+    strap_w = via.pad_size(kit, strap, [via.cut_below(kit, lay["bus"])])[0]
+    sd = _sd_width(kit, l_nm, strap_w)
+    length = (n_gates + 1) * sd + n_gates * l_nm
+    d.add(diff, Rect(0, 0, length, wf_nm))
+    dside, dend = via.enc(kit, cut, diff)
+    gsp = kit.rule("gate_cut_space")
+    strips: list[dict[str, Rect]] = []
+    for i in range(n_gates + 1):
+        x0 = i * (sd + l_nm)
+        region = Rect(x0 + (max(dside, gsp) if i == 0 else gsp), dend,
+                      x0 + sd - (max(dside, gsp) if i == n_gates else gsp), wf_nm - dend)
+        strips.append(contact_strip(kit, d, diff, region, strap, vertical=True, top_w=strap_w))
+    return sd, length, strips
+
+
 def mos(kit: Kit, kind: str, w_nm: int, l_nm: int, nf: int, source_bus: bool = True) -> Mos:
     """Draw a MOS of total width w_nm, length l_nm (nm) and nf fingers.
 
@@ -145,21 +168,9 @@ def mos(kit: Kit, kind: str, w_nm: int, l_nm: int, nf: int, source_bus: bool = T
     g = kit.grid_nm
     wf = check_size(kit, kind, w_nm, l_nm, nf)
     cut = via.stack(kit)[0]["cut"]
-    diff, poly, strap = lay["diff"], lay["poly"], lay["strap"]
-    bus_cut = via.cut_below(kit, lay["bus"])
-    strap_w = via.pad_size(kit, strap, [bus_cut])[0]
-    sd = _sd_width(kit, l_nm, strap_w)
-    length = (nf + 1) * sd + nf * l_nm
+    poly, strap = lay["poly"], lay["strap"]
     d = Drawing()
-    d.add(diff, Rect(0, 0, length, wf))
-    dside, dend = via.enc(kit, cut, diff)
-    gsp = kit.rule("gate_cut_space")
-    sd_strips: list[dict[str, Rect]] = []
-    for i in range(nf + 1):
-        x0 = i * (sd + l_nm)
-        region = Rect(x0 + (max(dside, gsp) if i == 0 else gsp), dend,
-                      x0 + sd - (max(dside, gsp) if i == nf else gsp), wf - dend)
-        sd_strips.append(contact_strip(kit, d, diff, region, strap, vertical=True, top_w=strap_w))
+    sd, length, sd_strips = diffusion(kit, d, nf, l_nm, wf)
     cuts_top = d.bbox([cut]).y1
     gx = [sd + i * (sd + l_nm) for i in range(nf)]
     bar, bar_top, polycut = _gate_bar(kit, d, kind, gx[0], gx[-1] + l_nm, wf, sd_strips, cuts_top)

@@ -329,8 +329,8 @@ def _outline(top: Drawing, placed: list[list[Placed]], rings: list[tuple[Ring, i
 def free_x(x_start: int, y0: int, y1: int, busy: list[tuple[int, int, int]], pitch: int, g: int) -> int:
     """Smallest x >= x_start (on grid) at least `pitch` from every busy column that overlaps
     [y0, y1] or ends less than `pitch` from it: two risers never share a column end to end,
-    where their end vias would sit at the cut spacing (Magic's SG13G2 extraction merges two
-    such Via2 cuts into one contact, shorting the two nets; KLayout keeps them apart)."""
+    where their end vias would sit at the cut spacing (Magic's extraction on one kit merges two
+    such cuts into one contact, shorting the two nets, where KLayout keeps them apart)."""
     x = snap_up(x_start, g)
     while True:
         clash = [bx for bx, by0, by1 in busy

@@ -155,7 +155,7 @@ def curve_deck(kit: Kit, corner: str = "typical") -> str:
             Device("UP", "pmos", {"d": "dp", "g": "gp", "s": "vdd", "b": "vdd"}, W_U_NM, L_REF_NM)]
     lines = header("cp_amp sizing curves", kit, c, None) + [
         f"VDD vdd 0 {s:g}", f"VDN dn 0 {s / 2:g}", f"VDP dp 0 {s / 2:g}", "VGN gn 0 0",
-        f"EGP gp 0 vdd gn 1", *(device_line(kit, d, "sim") for d in devs),
+        "EGP gp 0 vdd gn 1", *(device_line(kit, d, "sim") for d in devs),
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
         f"dc VGN 0 {s:g} {s / 600:.9g}", "wrdata curve.dat i(VDN) i(VDP)", ".endc", ".end", ""]
     return "\n".join(lines)
