@@ -59,7 +59,9 @@ def test_every_planted_fault_is_caught(kit_block, capsys):
         for case in ("inside", "past"):
             assert any(f"just {case} LVS width" in r["fault"] and f"layout {side}" in r["fault"]
                        for r in rows), (side, case)
-    assert sum(r["fault"].startswith("control") for r in rows) >= 8
+    # six generic controls (LVS good, the two just-inside widths, DRC good and its just-inside
+    # gap, the ring check's good layout) and at least one of the block's own spec faults
+    assert sum(r["fault"].startswith("control") for r in rows) >= 7
     missed = [r for r in rows if not r["caught"]]
     assert not missed, missed
     SPEC_FAULT_CHECKS[block](rows)

@@ -264,3 +264,11 @@ def test_snapshot_compare_fails_on_a_figure_moved_just_past_its_tolerance():
     assert _close(v * (1 + 0.5 * REL), v)
     assert not _close(v * (1 + 2 * REL) + ABS, v)
     assert not _close(v * (1 - 2 * REL) - ABS, v)
+
+
+def test_committed_default_sizes_are_what_the_flow_sized(block_flow):
+    """Every block's committed default sizes (what `glasp signoff` and the fault campaign use
+    when no sizing.json is at hand) equal what the flow's sizing gives at the default inputs."""
+    kit, _, s = block_flow
+    assert s["inputs"]["i_ua"] == 100.0 and s["inputs"]["l_nm"] is None
+    assert s["sizes"] == block_module(s["block"]).default_sizes(load_kit(kit)).to_json()
