@@ -54,9 +54,12 @@ Run them as `.venv/bin/python -m glasp.cli ...` or `.venv/bin/glasp ...`. Bad in
 or block, a file that is no GDS or lacks the cell, `--out` at a regular file, sizing that cannot
 settle, a corrupt summary) gives one line `glasp: ...` on stderr and exit 2.
 
-Measured on 2 cores (`taskset -c 0,1`): `make flow` takes 272 s with `JOBS=1` and 151 s with
-`JOBS=2` (both kits); `.ci/run` on a fresh clone about 6 minutes. The last measured figures are
-in `docs/cp_core.md`.
+Measured on 2 cores (`taskset -c 0,1`, `taskset -c 2,3`): `make flow` (both blocks, both kits)
+takes 346 s (cp_core 32 s and 35 s, cp_amp 183 s and 95 s, sky130 and sg13g2); `.ci/run` on a
+fresh clone with an empty HOME 598 s (450 tests). SKY130 decks load the model section without
+its legacy discrete models (`models: skip_includes` in the kit data: 0.08 s against 3.6 s a
+deck, the same figures), which is most of why the sky130 cp_core flow went from 104 s to 32 s.
+The last measured figures are in `docs/cp_core.md` (cp_core) and `docs/milestone1.md`.
 
 ### Run folders
 A flow is built in `<target>.new` beside its target and moved into place only when it is complete

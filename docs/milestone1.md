@@ -43,9 +43,9 @@ between replica and main devices. Four contributors:
    Measured gm_p/I = 1047 uS / 100 uA = 10.5 /V (sky130), 10.3 /V (sg13g2); the currents move by
    at most 8 % over the window (cp_core deviation, slow corner), so dVg <= 7.7 mV. With A1's gain
    A the replica node sits dVg / A off: at A >= 30 dB, <= 0.24 mV, times 80 %/V = **0.02 %**.
-2. **A1's offset.** Systematic (no mismatch): the follower bench measures at most 0.87 mV
-   (sky130) and 6.3 mV (sg13g2, slow corner, window edge); times the edge slope 79 and 68 %/V:
-   **0.07 %** and **0.43 %**. Random: 3 sigma <= 10 mV times S_mid <= 16 %/V is <= 0.16 % (3
+2. **A1's offset.** Systematic (no mismatch): the follower bench measures at most 0.85 mV
+   (sky130) and 4.3 mV (sg13g2, slow corner, window edge); times the edge slope 79 and 68 %/V:
+   **0.07 %** and **0.29 %**. Random: 3 sigma <= 10 mV times S_mid <= 16 %/V is <= 0.16 % (3
    sigma) at mid-window, the Monte Carlo row's point, and <= 0.8 % at the window edges.
 3. **Replica against main devices.** Random only (equal sizes, equal VDS in regulation): the
    Pelgrom sum of the four mirror devices, 1.50 % (3 sigma) at today's lengths (cp_core sizing).
@@ -56,7 +56,8 @@ between replica and main devices. Four contributors:
    **0.024 %** (1 sigma).
 
 Worst-case systematic sum: sky130 0.02 + 0.07 + 0.07 (3 sigma of 4) = 0.16 %; sg13g2
-0.02 + 0.43 + 0.07 = 0.52 %, inside 1 % with room for the layout. **Decision: keep 1 %.**
+0.02 + 0.29 + 0.07 = 0.38 %, inside 1 % with room for the layout (and for an amplifier whose
+systematic offset doubles). **Decision: keep 1 %.**
 
 The Monte Carlo row (`mc_3sigma_pct`, brief 2 %): sqrt(1.50^2 + 0.16^2) = 1.51 % at mid-window.
 **Decision: keep 2 %.**
