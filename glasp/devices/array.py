@@ -20,7 +20,7 @@ from dataclasses import dataclass, field
 
 from glasp.devices import via
 from glasp.devices.geom import Drawing, Rect, even_up, rect_c, snap_up
-from glasp.devices.mos import DIFF_KIND, _gate_bar, check_size, diffusion
+from glasp.devices.mos import _gate_bar, check_size, diffusion, finish
 from glasp.kits import Kit
 
 BUS_ORDER = ("A", "B", "S")   # bus keys from the channel side down
@@ -166,22 +166,10 @@ def finger_array(kit: Kit, kind: str, wf_nm: int, l_nm: int, labels: str,
         y0 = edge[-1] if sgn == -1 else -endcap
         y1 = edge[1] if sgn == 1 else wf + endcap
         d.add(poly, Rect(gx[i], y0, gx[i] + l_nm, y1))
-    dk = DIFF_KIND[kind]
-    for imp in lay["implants"][dk]:
-        d.add(imp, Rect(0, 0, length, wf).grow(kit.rule(f"{imp}_enc_{dk}")))
     pc_box = polycuts[0]
     for r in polycuts[1:]:
         pc_box = pc_box.union(r)
-    keep = {"diff": Rect(0, 0, length, wf), "poly": d.bbox([poly]),
-            "gate": Rect(gx[0], 0, gx[-1] + l_nm, wf), "polycut": pc_box}
-    if dk in lay["in_well"]:
-        d.add(lay["well"], Rect(0, 0, length, wf).grow(kit.rule(f"{lay['well']}_enc_{dk}")))
-    imps = d.bbox(lay["implants"][dk])
-    if imps is not None:
-        keep["implant"] = imps
-    for m in via.metals(kit)[: via.level(kit, strap) + 1]:
-        keep[m] = d.bbox([m])
-    d.check_grid(g)
+    keep = finish(kit, d, kind, length, wf, Rect(gx[0], 0, gx[-1] + l_nm, wf), pc_box)
     return FingerArray(kind, wf_nm, l_nm, labels, tuple(regions), s_tied, d, buses,
                        {"A": bars["A"], "B": bars["B"]}, (bars["X0"], bars[f"X{ng - 1}"]),
                        (sd_strips[0][strap], sd_strips[-1][strap]), keep)

@@ -159,13 +159,34 @@ def diffusion(kit: Kit, d: Drawing, n_gates: int, l_nm: int, wf_nm: int
     return sd, length, strips
 
 
+def finish(kit: Kit, d: Drawing, kind: str, length: int, wf_nm: int, gate: Rect,
+           polycut: Rect) -> dict[str, Rect]:
+    """Close a drawn MOS (or finger array) `d`: the implants and the well of its diffusion
+    (length x wf_nm from the origin, nm; the cell carries its own well, as tools that read cell
+    by cell need); returns the keep-out boxes the ring is placed around (nm)."""
+    lay = kit.data["layout"]
+    dk = DIFF_KIND[kind]
+    for imp in lay["implants"][dk]:
+        d.add(imp, Rect(0, 0, length, wf_nm).grow(kit.rule(f"{imp}_enc_{dk}")))
+    keep = {"diff": Rect(0, 0, length, wf_nm), "poly": d.bbox([lay["poly"]]), "gate": gate,
+            "polycut": polycut}
+    if dk in lay["in_well"]:
+        d.add(lay["well"], Rect(0, 0, length, wf_nm).grow(kit.rule(f"{lay['well']}_enc_{dk}")))
+    imps = d.bbox(lay["implants"][dk])
+    if imps is not None:
+        keep["implant"] = imps
+    for m in via.metals(kit)[: via.level(kit, lay["strap"]) + 1]:
+        keep[m] = d.bbox([m])
+    d.check_grid(kit.grid_nm)
+    return keep
+
+
 def mos(kit: Kit, kind: str, w_nm: int, l_nm: int, nf: int, source_bus: bool = True) -> Mos:
     """Draw a MOS of total width w_nm, length l_nm (nm) and nf fingers.
 
     `source_bus` False leaves the source strips unbussed (the caller ties them to the ring).
     """
     lay = kit.data["layout"]
-    g = kit.grid_nm
     wf = check_size(kit, kind, w_nm, l_nm, nf)
     cut = via.stack(kit)[0]["cut"]
     poly, strap = lay["poly"], lay["strap"]
@@ -180,18 +201,5 @@ def mos(kit: Kit, kind: str, w_nm: int, l_nm: int, nf: int, source_bus: bool = T
     s_strips = [s[strap] for s in sd_strips[0::2]]
     d_strips = [s[strap] for s in sd_strips[1::2]]
     s_strips, d_bus, s_bus = _buses(kit, d, s_strips, d_strips, source_bus)
-    dk = DIFF_KIND[kind]
-    for imp in lay["implants"][dk]:
-        d.add(imp, Rect(0, 0, length, wf).grow(kit.rule(f"{imp}_enc_{dk}")))
-    keep = {"diff": Rect(0, 0, length, wf), "poly": d.bbox([poly]),
-            "gate": Rect(gx[0], 0, gx[-1] + l_nm, wf), "polycut": polycut}
-    if dk in lay["in_well"]:
-        # the device cell carries its own well: tools that read cell by cell need it
-        d.add(lay["well"], Rect(0, 0, length, wf).grow(kit.rule(f"{lay['well']}_enc_{dk}")))
-    imps = d.bbox(lay["implants"][dk])
-    if imps is not None:
-        keep["implant"] = imps
-    for m in via.metals(kit)[: via.level(kit, strap) + 1]:
-        keep[m] = d.bbox([m])
-    d.check_grid(g)
+    keep = finish(kit, d, kind, length, wf, Rect(gx[0], 0, gx[-1] + l_nm, wf), polycut)
     return Mos(kind, w_nm, l_nm, nf, d, s_strips, d_strips, d_bus, s_bus, bar, keep)
