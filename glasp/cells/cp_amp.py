@@ -137,17 +137,10 @@ def write_gds(kit: Kit, sz: CpAmpSizes, path: Path) -> Path:
 # transconductance, replica node and the Miller capacitor for A1).
 
 
-def _ibias(netlist: Path) -> float:
-    """The bias current (uA) the sizing chose, from the run's sizing.json beside the netlist's
-    run folder (the flow writes it before any bench)."""
-    for d in (netlist.parent, *netlist.parents):
-        f = d / "sizing.json"
-        if f.is_file():
-            return float(json.loads(f.read_text())["ibias_ua"])
-    raise SizingError(f"no sizing.json above {netlist}")
-
-
 def _sizes_for(netlist: Path) -> CpAmpSizes:
+    """The run's sizes (bias current, role loads): the sizing.json the flow writes into the run
+    folder before any bench, found in the nearest folder above the netlist (the schematic and
+    the extracted netlists both live below it)."""
     for d in (netlist.parent, *netlist.parents):
         f = d / "sizing.json"
         if f.is_file():
