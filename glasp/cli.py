@@ -12,7 +12,7 @@ from pathlib import Path
 from types import ModuleType
 
 from glasp.benches.ngspice import BenchError
-from glasp.cells import BLOCKS, NoBlockError
+from glasp.cells import BLOCKS, LAYOUT_PENDING, NoBlockError
 from glasp.flow import FlowError
 from glasp.kits import Kit, NoKitError, load_kit
 from glasp.runner import ToolMissing
@@ -69,7 +69,7 @@ def _reference(args: argparse.Namespace, kit: Kit, mod: ModuleType, top: str) ->
 
 
 def _cmd_signoff(args: argparse.Namespace) -> int:
-    from glasp.cells import block_module
+    from glasp.cells import block_module, has_layout
     from glasp.flow import area_crosscheck
     from glasp.signoff.area import area_um2, check_gds
     from glasp.signoff.drc import run_drc
@@ -78,6 +78,8 @@ def _cmd_signoff(args: argparse.Namespace) -> int:
 
     kit = load_kit(args.kit)
     mod = block_module(args.block)
+    if not has_layout(mod):
+        raise UsageError(f"block {args.block} has no sign-off: {LAYOUT_PENDING}")
     top = args.top or mod.NAME
     gds = Path(args.gds).resolve()
     check_gds(gds, top)
@@ -107,11 +109,14 @@ def _cmd_check(args: argparse.Namespace) -> int:
 
 
 def _cmd_faults(args: argparse.Namespace) -> int:
-    from glasp.faults import print_campaign, run_campaign
+    from glasp.cells import block_module, has_layout
+    from glasp.faults import layout_note, print_campaign, run_campaign
 
     rows = run_campaign(args.kit, args.block,
                         _out_dir(args.out, Path("runs") / args.kit / "faults" / args.block))
     print_campaign(rows)
+    if not has_layout(block_module(args.block)):
+        print(layout_note(load_kit(args.kit).name, args.block))
     return 0 if all(r["caught"] for r in rows) else 1
 
 

@@ -22,6 +22,13 @@ Gates and their cases:
 Layout faults are post-edits of the good block (`fault_gds`); the production placer carries none.
 Which terminals open, which nets short, which device's width moves and which device loses its
 ring is the block's data (`FAULTS`, glasp/cells/__init__.py).
+
+A block without a layout (glasp.cells.has_layout False) has nothing to plant layout faults in:
+its campaign is its spec_faults alone, and campaign.txt (and `glasp faults`) ends with one NOTE
+line (layout_note) naming LAYOUT_PENDING. The note is not a row: a row with caught False would
+fail a campaign whose every planted fault was caught, and a caught row would claim a gate that
+never ran. What remains is carried by `glasp check`'s unmet list (glasp.spec.load_runs: one
+LAYOUT_PENDING entry per block and kit).
 """
 from __future__ import annotations
 
@@ -33,7 +40,7 @@ from typing import Any, Callable
 
 import numpy as np
 
-from glasp.cells import block_module, write_library
+from glasp.cells import LAYOUT_PENDING, block_module, has_layout, write_library
 from glasp.circuit import Circuit, Device
 from glasp.devices import via
 from glasp.devices.geom import Drawing, Rect, snap_down
@@ -362,7 +369,8 @@ def layout_faults(kit: Kit, block: str, sz: Any, run_dir: Path) -> list[dict[str
 def run_campaign(kit_name: str, block: str, out: Path | None = None,
                  sizes: Any = None) -> list[dict[str, Any]]:
     """Every planted fault of `block` on one kit at `sizes` (default: the block's committed
-    default sizes): the block's spec_faults, then the layout faults; run folders under `out`
+    default sizes): the block's spec_faults, then the layout faults (none for a block without a
+    layout: campaign.txt then ends with layout_note, which is no row); run folders under `out`
     (default runs/KIT/faults/BLOCK); each row's `caught` must be True. Rows carry the kit and
     block names; the printed rows are also written to `out`/campaign.txt."""
     kit = load_kit(kit_name)
@@ -372,14 +380,23 @@ def run_campaign(kit_name: str, block: str, out: Path | None = None,
     t0 = time.monotonic()
     sizes = sizes or mod.default_sizes(kit)
     rows = mod.spec_faults(kit, sizes, run_dir)
-    rows += layout_faults(kit, block, sizes, run_dir)
+    drawn = has_layout(mod)
+    rows += layout_faults(kit, block, sizes, run_dir) if drawn else []
     for r in rows:
         r["kit"], r["block"] = kit.name, block
     lines: list[str] = []
     print_campaign(rows, lines.append)
+    lines += [] if drawn else [layout_note(kit.name, block)]
     (run_dir / "campaign.txt").write_text("\n".join(lines) + "\n")
     progress(f"{kit.name}/{block}: fault campaign {time.monotonic() - t0:.1f} s")
     return rows
+
+
+def layout_note(kit_name: str, block: str) -> str:
+    """The campaign line of a block without a layout: its layout faults (LVS, DRC, ring check)
+    wait for the layout. A note, not a row: nothing is caught or missed."""
+    return (f"{kit_name:7s} {block:10s} {'NOTE':6s} "
+            f"{'layout faults not planted':72s} -> {'LVS, DRC, ring check':26s} {LAYOUT_PENDING}")
 
 
 def print_campaign(rows: list[dict[str, Any]], out: Callable[[str], None] = print) -> None:

@@ -10,6 +10,12 @@ run that fails stays in `<target>.failed`, which the error message names.
 Benches (corner x bench x view), the DRC decks, LVS, the ring check and the extraction are
 independent jobs (glasp.jobs) in `jobs` worker processes; summary.json is the same whatever
 `jobs` is (wall time and worker count go to timing.json).
+
+A block without a layout (glasp.cells.has_layout False) runs its schematic-view benches only:
+no GDS, DRC, LVS, ring check, extraction or extracted view. Its summary says so (`layout`:
+drawn false with LAYOUT_PENDING, `signoff` empty, drc {}, lvs and rings null), its area is the
+block's `area_estimate` (`area_klayout_um2` null, no area cross-check: there is no box to compare),
+and its signoff_passed means only that its cross-checks agree.
 """
 from __future__ import annotations
 
@@ -22,7 +28,7 @@ from pathlib import Path
 from types import ModuleType
 from typing import Any, Hashable
 
-from glasp.cells import block_module
+from glasp.cells import LAYOUT_PENDING, block_module, has_layout
 from glasp.circuit import Circuit, subckt
 from glasp.jobs import Job, default_jobs, run_jobs
 from glasp.kits import Kit, load_kit
@@ -60,16 +66,24 @@ class Inputs:
 # ------------------------------------------------------------------ what the spec asks for
 
 
-def bench_plan(spec: dict[str, Any], companions: dict[str, str] | None = None
-               ) -> dict[tuple[str, str], list[str]]:
-    """{(view, bench): corners} the spec's rows need (row `bench`, `views`, `corners`), in the
-    spec's corner order; each bench of `companions` (the block's CROSSCHECK_BENCHES) also runs
-    wherever the bench it names runs."""
+def block_views(mod: ModuleType) -> tuple[str, ...]:
+    """The views the flow can simulate for the block: the extracted one only from a layout."""
+    return VIEWS if has_layout(mod) else ("schematic",)
+
+
+def bench_plan(spec: dict[str, Any], companions: dict[str, str] | None = None,
+               views: tuple[str, ...] = VIEWS) -> dict[tuple[str, str], list[str]]:
+    """{(view, bench): corners} the spec's rows need (row `bench`, `views`, `corners`) in
+    `views` (block_views: no extracted view without a layout), in the spec's corner order; each
+    bench of `companions` (the block's CROSSCHECK_BENCHES) also runs wherever the bench it
+    names runs."""
     plan: dict[tuple[str, str], set[str]] = {}
     for row in spec["rows"].values():
         if row.get("pending") or not row.get("bench"):
             continue
         for view in row.get("views", VIEWS):
+            if view not in views:
+                continue
             plan.setdefault((view, row["bench"]), set()).update(row["corners"])
     for extra, base in (companions or {}).items():
         for (view, bench), corners in list(plan.items()):
@@ -170,10 +184,11 @@ def relative(obj: Any, root: Path) -> Any:
 
 
 def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run_dir: Path,
-               gds: Path, circ: Circuit, sim_net: Path) -> tuple[list[Job], Any]:
-    """The first jobs of a run, and the follow-up rule that adds the extracted benches."""
+               gds: Path | None, circ: Circuit, sim_net: Path) -> tuple[list[Job], Any]:
+    """The first jobs of a run, and the follow-up rule that adds the extracted benches. A block
+    without a layout (`gds` None) gets its schematic-view benches only."""
     top = mod.NAME
-    plan = bench_plan(spec, mod.CROSSCHECK_BENCHES)
+    plan = bench_plan(spec, mod.CROSSCHECK_BENCHES, block_views(mod))
     corner_rc = {c: str(v["rc"]) for c, v in spec["corners"].items()}
 
     def benches(view: str, netlist: Path, corners: set[str] | None = None) -> list[Job]:
@@ -190,9 +205,10 @@ def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run
     # longest first: the extractions (their benches follow), then sign-off, then the benches
     jobs = [Job(("extract", rc), extract_job, (kit, gds, top, run_dir / "extract" / rc, rc))
             for rc in rcs]
-    jobs += [Job(("drc",), drc_job, (kit, gds, top, run_dir / "drc")),
-             Job(("lvs",), lvs_job, (kit, gds, top, circ, run_dir / "lvs")),
-             Job(("rings",), rings_job, (kit, gds, top))]
+    if has_layout(mod):
+        jobs += [Job(("drc",), drc_job, (kit, gds, top, run_dir / "drc")),
+                 Job(("lvs",), lvs_job, (kit, gds, top, circ, run_dir / "lvs")),
+                 Job(("rings",), rings_job, (kit, gds, top))]
     jobs += benches("schematic", sim_net)
 
     def follow(key: Hashable, result: Any) -> list[Job]:
@@ -216,7 +232,7 @@ def _assemble(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType,
               res: dict[Hashable, Any], sz: Any) -> dict[str, Any]:
     """Figures, bench detail, fixed seeds and the block's cross-checks from the job results, in
     spec order."""
-    plan = bench_plan(spec, mod.CROSSCHECK_BENCHES)
+    plan = bench_plan(spec, mod.CROSSCHECK_BENCHES, block_views(mod))
     figures: dict[str, dict[str, dict[str, float]]] = {v: {} for v in VIEWS}
     detail: dict[str, dict[str, dict[str, Any]]] = {v: {} for v in VIEWS}
     results: dict[tuple[str, str, str], dict[str, Any]] = {}
@@ -262,36 +278,46 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     sim_net.write_text(subckt(kit, circ, "sim"))
     lvs_net = run_dir / f"{circ.name}_lvs.{kit.data['signoff']['lvs'].get('netlist_ext', 'spice')}"
     lvs_net.write_text(subckt(kit, circ, "lvs"))
-    gds = mod.write_gds(kit, sz, run_dir / f"{mod.NAME}.gds")
+    drawn = has_layout(mod)
+    if not drawn:
+        progress(f"{kit.name}/{inp.block}: schematic view only ({LAYOUT_PENDING})")
+    gds = mod.write_gds(kit, sz, run_dir / f"{mod.NAME}.gds") if drawn else None
     todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, gds, circ, sim_net)
     res = run_jobs(todo, jobs, follow)
-    results: list[SignoffResult] = [*res[("drc",)], res[("lvs",)], res[("rings",)]]
-    area, area_kl = area_um2(kit, gds, mod.NAME)
+    results: list[SignoffResult] = [*res[("drc",)], res[("lvs",)], res[("rings",)]] if drawn else []
     out = _assemble(kit, inp, spec, mod, res, sz)
-    out["crosscheck"]["area"] = area_crosscheck(area, area_kl)
-    rows = check(out["figures"], kit, spec, area_um2=area)
-    unmet = sorted({r["key"] for r in rows if r["binding"] and r["status"] != "pass"},
-                   key=list(spec["rows"]).index)
+    if drawn:
+        area, area_kl = area_um2(kit, gds, mod.NAME)
+        out["crosscheck"]["area"] = area_crosscheck(area, area_kl)
+    else:
+        estimate = mod.area_estimate(kit, sz)
+        area, area_kl = float(estimate["area_um2"]), None
+    rows = check(out["figures"], kit, spec, area_um2=area, layout_drawn=drawn)
+    unmet = sorted({r["key"] for r in rows if r["binding"] and
+                    (r["status"] != "pass" or r.get("estimate"))}, key=list(spec["rows"]).index)
     xc_ok = not disagreements(out["crosscheck"])
     extracted = {k[1]: p for k, p in res.items() if k[0] == "extract"}
     summary = {
         "kit": kit.name, "block": inp.block, "inputs": inp.to_json(),
         "fingerprints": prints,
         "drc": {f"{r.tool}:{Path(r.deck).name}": r.errors for r in results if r.step == "drc"},
-        "lvs": next({"tool": r.tool, "verdict": "match" if r.passed else "mismatch",
-                     "errors": r.errors} for r in results if r.step == "lvs"),
-        "rings": next(r.errors for r in results if r.step == "rings"),
+        "lvs": next(({"tool": r.tool, "verdict": "match" if r.passed else "mismatch",
+                      "errors": r.errors} for r in results if r.step == "lvs"), None),
+        "rings": next((r.errors for r in results if r.step == "rings"), None),
         "area_um2": area, "area_klayout_um2": area_kl,
         "netlists": {"schematic": str(sim_net), "lvs": str(lvs_net),
                      "extracted": {rc: str(p) for rc, p in extracted.items()}},
         "extraction": {"corner_rc": {c: str(v["rc"]) for c, v in spec["corners"].items()},
                        "settings": {rc: pex_settings(p) for rc, p in extracted.items()}},
-        "gds": str(gds), "sizes": sz.to_json(), **out,
+        "gds": str(gds) if drawn else None, "sizes": sz.to_json(), **out,
+        "layout": {"drawn": True} if drawn else {"drawn": False, "reason": LAYOUT_PENDING},
         "signoff": [r.to_json() for r in results],
         "spec": rows, "spec_unmet": unmet,
         "signoff_passed": all(r.passed for r in results) and xc_ok,
         "tool_versions": tool_versions(),
     }
+    if not drawn:
+        summary["area_estimate"] = estimate
     return relative(summary, run_dir)
 
 
@@ -339,6 +365,10 @@ def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 1
         where = failed
     n = len(summary["spec_unmet"])
     progress(f"{kit.name}/{block}: done in {wall} s with {jobs} workers, in {where}")
-    print(f"{kit.name}/{block}: sign-off {'PASS' if summary['signoff_passed'] else 'FAIL'}; "
+    verdict = "PASS" if summary["signoff_passed"] else "FAIL"
+    if not summary["layout"]["drawn"]:
+        verdict = (f"not run ({LAYOUT_PENDING}); cross-checks "
+                   f"{'agree' if summary['signoff_passed'] else 'DISAGREE'}")
+    print(f"{kit.name}/{block}: sign-off {verdict}; "
           f"spec: {n} binding row{'s' if n != 1 else ''} unmet (see glasp check)", flush=True)
     return summary

@@ -6,6 +6,11 @@ the layout area may sit at the top level (`area_um2`) or be passed on its own.
 A row with side `max` passes when value <= limit, a row with side `min` when value >= limit.
 Every binding row carries `brief` (the brief's figure, or null), `frozen` (the ISO date its
 limit was frozen) and `reason`; a limit more than BRIEF_FACTOR from a non-null brief is refused.
+
+A block whose layout is not drawn yet (glasp.cells.has_layout False; its summary's `layout`
+record) has no extracted figures and only an estimated area: check() marks its extracted
+entries NOT_MEASURED for LAYOUT_PENDING and flags its area entry `estimate`; unmet() keeps both
+in the list with that reason, and load_runs() adds one LAYOUT_PENDING entry per block and kit.
 """
 from __future__ import annotations
 
@@ -17,6 +22,8 @@ from pathlib import Path
 from typing import Any, Callable
 
 import yaml
+
+from glasp.cells import LAYOUT_PENDING
 
 PACKAGE_DIR = Path(__file__).resolve().parent
 SPEC_DIR = PACKAGE_DIR.parent / "spec"
@@ -30,6 +37,8 @@ CORNER_FIELDS = ("nmos", "pmos", "supply_scale", "temp_c", "rc")
 BRIEF_FACTOR = 2.0      # a limit sits at most this factor from a non-null brief, either way
 NOT_MEASURED = "not measured"
 NOT_RUN = "not run"
+ESTIMATE_MARK = "(estimate)"     # printed after an estimated value in the table
+AREA_ESTIMATE = f"area estimated from the sizes (the block's area_estimate); {LAYOUT_PENDING}"
 
 
 class SpecError(ValueError):
@@ -138,12 +147,12 @@ def gate(row: dict[str, Any], value: float | None) -> bool:
 
 
 def _entry(block: str, kit: str, view: str, corner: str, row: dict[str, Any],
-           value: Any) -> dict[str, Any]:
+           value: Any, why: str = NOT_MEASURED) -> dict[str, Any]:
     """One table entry: value, limit, margin and status of one row of `block` at one kit,
-    view and corner."""
+    view and corner; a missing value's reason is the row's `pending`, else `why`."""
     ok = value is not None
     status = NOT_MEASURED if not ok else ("pass" if gate(row, value) else "fail")
-    reason = row.get("pending", NOT_MEASURED) if not ok else ""
+    reason = row.get("pending", why) if not ok else ""
     return {"block": block, "kit": kit, "view": view, "corner": corner, "key": row["key"],
             "value": float(value) if ok else None, "limit": float(row["limit"]),
             "side": row["side"], "unit": row["unit"], "brief": row.get("brief"),
@@ -152,9 +161,13 @@ def _entry(block: str, kit: str, view: str, corner: str, row: dict[str, Any],
 
 
 def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
-          area_um2: float | None = None) -> list[dict[str, Any]]:
+          area_um2: float | None = None, layout_drawn: bool = True) -> list[dict[str, Any]]:
     """Rows (value, limit, margin, pass/fail) for every row of the block's `spec`, view and
-    corner of one kit. The area row (`area_um2`, no corners) is a layout figure.
+    corner of one kit. The area row (`area_um2` in um2, no corners) is a layout figure.
+
+    Without a drawn layout (`layout_drawn` False) every `extracted` entry is NOT_MEASURED with
+    reason LAYOUT_PENDING, and the area entry, gated on the block's estimate, carries
+    `estimate` True and reason AREA_ESTIMATE (entries of a drawn layout carry no such flag).
 
     `kit` is a Kit or a kit name. Also accepts the call form check(spec, kit, figures, area_um2).
     """
@@ -166,24 +179,33 @@ def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
     for key, row in spec["rows"].items():
         if not row["corners"]:
             value = area if key == "area_um2" and not row.get("pending") else None
-            out.append(_entry(spec["block"], kit_name, "layout", "-", row, value))
+            entry = _entry(spec["block"], kit_name, "layout", "-", row, value,
+                           NOT_MEASURED if layout_drawn else LAYOUT_PENDING)
+            if not layout_drawn and value is not None:
+                entry.update(estimate=True, reason=AREA_ESTIMATE)
+            out.append(entry)
             continue
         for view in row.get("views", VIEWS):
-            vfig = figures.get(view) or {}
+            lost = view == "extracted" and not layout_drawn
+            vfig = {} if lost else figures.get(view) or {}
             for corner in row["corners"]:
                 value = None if row.get("pending") else (vfig.get(corner) or {}).get(key)
-                out.append(_entry(spec["block"], kit_name, view, corner, row, value))
+                out.append(_entry(spec["block"], kit_name, view, corner, row, value,
+                                  LAYOUT_PENDING if lost else NOT_MEASURED))
     return out
 
 
 def unmet(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[dict[str, str]]:
     """The binding rows of the block's `spec` not yet met (all kits together, from the rows
-    check() gave), each with the block, the row key and the reason."""
+    check() gave), each with the block, the row key and the reason. An estimate (entry
+    `estimate`) never meets a row, and entries not measured for a reason of their own (e.g.
+    LAYOUT_PENDING) name it."""
     block = spec["block"]
     out = []
     for key, srow in spec["rows"].items():
         mine = [r for r in rows if r["key"] == key and r["binding"] and r["block"] == block]
-        if not srow["binding"] or (mine and all(r["status"] == "pass" for r in mine)):
+        if not srow["binding"] or (mine and all(r["status"] == "pass" and not r.get("estimate")
+                                                for r in mine)):
             continue
         if srow.get("pending"):
             out.append({"block": block, "key": key, "reason": srow["pending"]})
@@ -196,9 +218,17 @@ def unmet(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[dict[str, st
             parts.append(f"fails at {len(fails)} of {len(mine)} (worst {worst['kit']}/"
                          f"{worst['view']}/{worst['corner']}: {worst['value']:.4g} {srow['unit']}"
                          f" vs {srow['side']} {float(srow['limit']):g})")
-        if missing or not mine:
-            where = sorted({f"{r['kit']}/{r['view']}" for r in missing}) or ["everywhere"]
-            parts.append(f"not measured at {len(missing)} ({', '.join(where)})")
+        by_reason: dict[str, list[dict[str, Any]]] = {}
+        for r in missing:
+            by_reason.setdefault(r["reason"], []).append(r)
+        for why, these in sorted(by_reason.items()) or ([(NOT_MEASURED, [])] if not mine else []):
+            where = sorted({f"{r['kit']}/{r['view']}" for r in these}) or ["everywhere"]
+            tail = "" if why == NOT_MEASURED else f": {why}"
+            parts.append(f"not measured at {len(these)} ({', '.join(where)}){tail}")
+        est = [r for r in mine if r.get("estimate")]
+        if est:
+            vals = ", ".join(f"{r['kit']} {r['value']:.4g} {srow['unit']}" for r in est)
+            parts.append(f"only estimated ({vals}): {LAYOUT_PENDING}")
         out.append({"block": block, "key": key, "reason": "; ".join(parts)})
     return out
 
@@ -215,6 +245,7 @@ def format_table(rows: list[dict[str, Any]]) -> str:
                          f"{'-':>12s} {'-':>7s} {'-':>10s}  {NOT_RUN}")
             continue
         val = "-" if r["value"] is None else f"{r['value']:.4g}"
+        val += f" {ESTIMATE_MARK}" if r.get("estimate") else ""
         mar = "-" if r["margin"] is None else f"{r['margin']:+.4g}"
         lim = f"{'<=' if r['side'] == 'max' else '>='}{r['limit']:g} {r['unit']}"
         status = r["status"] + ("" if r["binding"] else " (info)")
@@ -236,11 +267,13 @@ def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
               blocks: tuple[str, ...] | None = None) -> tuple[list[dict[str, Any]], list[dict[str, str]]]:
     """The current summaries under `runs`/KIT/BLOCK/summary.json, and one unmet entry for each
     kit and block (default: every known kit and block) that has no current summary: missing,
-    written under another spec or code (fingerprints), or whose sign-off failed.
+    written under another spec or code (fingerprints), or whose sign-off failed; then one entry
+    LAYOUT_PENDING for each kit and block whose layout is not drawn (glasp.cells.has_layout),
+    whatever its summary.
 
     Raises RunsError for a missing folder or a summary that is not a readable glasp summary.
     """
-    from glasp.cells import BLOCKS
+    from glasp.cells import BLOCKS, block_module, has_layout
     from glasp.kits import known_kits
 
     runs = Path(runs)
@@ -249,28 +282,34 @@ def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
     summaries, not_run = [], []
     for block in blocks or BLOCKS:
         now = fingerprints(block)
+        drawn = has_layout(block_module(block))
         for kit in kits or tuple(known_kits()):
-            path = runs / kit / block / "summary.json"
             key = f"{block}/{kit}"
-            if not path.is_file():
-                not_run.append({"key": key, "reason": f"{NOT_RUN}: no {path}"})
-                continue
-            try:
-                s = json.loads(path.read_text())
-            except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
-                raise RunsError(f"{path}: corrupt summary ({exc})") from exc
-            if not isinstance(s, dict) or s.get("kit") != kit or s.get("block") != block \
-                    or not isinstance(s.get("figures"), dict):
-                raise RunsError(f"{path}: not a glasp summary of {key}")
-            old = [k for k in ("spec", "code") if (s.get("fingerprints") or {}).get(k) != now[k]]
-            if old:
-                not_run.append({"key": key, "reason": f"{NOT_RUN} at this {' and '.join(old)}: "
-                                f"{path} is from another {' and '.join(old)}"})
-                continue
-            summaries.append(s)
-            if not s.get("signoff_passed"):
-                not_run.append({"key": key, "reason": f"sign-off failed ({path})"})
+            s, why = _current(runs / kit / block / "summary.json", block, kit, now)
+            summaries += [s] if s is not None else []
+            not_run += [{"key": key, "reason": why}] if why else []
+            not_run += [] if drawn else [{"key": key, "reason": LAYOUT_PENDING}]
     return summaries, not_run
+
+
+def _current(path: Path, block: str, kit: str, now: dict[str, str]
+             ) -> tuple[dict[str, Any] | None, str | None]:
+    """(the summary at `path` if it is current, why it is not current or its sign-off failed);
+    `now` are the block's fingerprints. RunsError for a summary that cannot be read as one."""
+    if not path.is_file():
+        return None, f"{NOT_RUN}: no {path}"
+    try:
+        s = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
+        raise RunsError(f"{path}: corrupt summary ({exc})") from exc
+    if not isinstance(s, dict) or s.get("kit") != kit or s.get("block") != block \
+            or not isinstance(s.get("figures"), dict):
+        raise RunsError(f"{path}: not a glasp summary of {block}/{kit}")
+    old = [k for k in ("spec", "code") if (s.get("fingerprints") or {}).get(k) != now[k]]
+    if old:
+        return None, (f"{NOT_RUN} at this {' and '.join(old)}: "
+                      f"{path} is from another {' and '.join(old)}")
+    return s, None if s.get("signoff_passed") else f"sign-off failed ({path})"
 
 
 def print_report(summaries: list[dict[str, Any]], not_run: list[dict[str, str]] | None = None,
@@ -280,8 +319,9 @@ def print_report(summaries: list[dict[str, Any]], not_run: list[dict[str, str]] 
     summary names; a pair without a summary is one NOT_RUN line) and the ONE unmet list: each
     block's binding rows not met, then each kit and block with no current summary (`not_run`).
 
-    `summaries` are flow summaries (keys block, kit, figures, area_um2); `specs` overrides the
-    spec of a block (default load_spec(block)). Returns the table entries.
+    `summaries` are flow summaries (keys block, kit, figures, area_um2, and `layout`: a summary
+    whose layout is not drawn is checked as such); `specs` overrides the spec of a block
+    (default load_spec(block)). Returns the table entries.
     """
     from glasp.cells import BLOCKS
     from glasp.kits import known_kits
@@ -295,7 +335,8 @@ def print_report(summaries: list[dict[str, Any]], not_run: list[dict[str, str]] 
         for kit in kits:
             got = [s for s in summaries if s["block"] == block and s["kit"] == kit]
             for s in got:
-                mine += check(s.get("figures") or {}, kit, spec, s.get("area_um2"))
+                mine += check(s.get("figures") or {}, kit, spec, s.get("area_um2"),
+                              layout_drawn=(s.get("layout") or {}).get("drawn", True))
             if not got:
                 mine.append({"block": block, "kit": kit, "status": NOT_RUN})
         rows += mine

@@ -13,13 +13,16 @@ from typing import Callable
 
 import pytest
 
-from glasp.cells import BLOCKS
+from glasp.cells import BLOCKS, block_module, has_layout
 from glasp.jobs import default_jobs
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "runs" / "test"
 CASES = Path(__file__).resolve().parent / "cases"
 KITS = ("sky130", "sg13g2")
+# The blocks with a drawn layout: tests about the layout (DRC, LVS, rings, extraction, area against
+# KLayout, the layout fault rows) take these; a block at schematic level only has none of it.
+DRAWN = tuple(b for b in BLOCKS if has_layout(block_module(b)))
 
 
 def atomic(path: Path, write: Callable[[Path], object]) -> Path:
@@ -62,6 +65,12 @@ def flow_run(kit: str, block: str) -> tuple[str, Path, dict]:
 @pytest.fixture(scope="session", params=kit_block_params())
 def block_flow(request):
     """The session's flow run of every block on each kit (flow_run)."""
+    return flow_run(*request.param)
+
+
+@pytest.fixture(scope="session", params=kit_block_params(DRAWN))
+def drawn_flow(request):
+    """The session's flow run of every block with a drawn layout on each kit (flow_run)."""
     return flow_run(*request.param)
 
 

@@ -7,56 +7,75 @@ import re
 
 import pytest
 
-from glasp.cells import BLOCKS, NoBlockError, block_module
+from glasp.cells import BLOCKS, NoBlockError, block_module, has_layout
 from glasp.kits import load_kit
 from glasp.spec import load_spec
 
-from conftest import ROOT
+from conftest import DRAWN, KITS, ROOT
 
 # name: parameter names (None: a value, not a function)
 CONTRACT = {
-    "NAME": None, "PINS": None, "BENCHES": None, "CROSSCHECK_BENCHES": None, "FAULTS": None,
+    "NAME": None, "PINS": None, "BENCHES": None, "CROSSCHECK_BENCHES": None,
     "check_inputs": ["kit", "inp"], "size": ["kit", "inp", "run_dir"],
     "default_sizes": ["kit"], "load_sizes": ["d"], "schematic": ["kit", "sz"],
-    "block": ["kit", "circ"], "write_gds": ["kit", "sz", "path"],
     "crosschecks": ["kit", "inp", "sizes", "results"], "spec_faults": ["kit", "sz", "run_dir"],
 }
+# a block with a drawn layout, and a block at schematic level only (LAYOUT = False)
+LAYOUT_CONTRACT = {"FAULTS": None, "block": ["kit", "circ"], "write_gds": ["kit", "sz", "path"]}
+NO_LAYOUT_CONTRACT = {"area_estimate": ["kit", "sizes"]}
 BENCH_PARAMS = ["kit", "netlist", "corner", "run_dir", "inp"]
 
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_block_module_meets_the_contract(block):
     mod = block_module(block)
-    for name, params in CONTRACT.items():
+    drawn = has_layout(mod)
+    for name, params in {**CONTRACT, **(LAYOUT_CONTRACT if drawn else NO_LAYOUT_CONTRACT)}.items():
         assert hasattr(mod, name), f"{block}: no {name}"
         if params is not None:
             assert list(inspect.signature(getattr(mod, name)).parameters) == params, (block, name)
+    # a block without a layout has nothing a layout step could call by mistake
+    assert drawn or not [n for n in LAYOUT_CONTRACT if hasattr(mod, n)], block
     assert mod.NAME == block and len(set(mod.PINS)) == len(mod.PINS) > 0
     for name, run in mod.BENCHES.items():
         assert list(inspect.signature(run).parameters) == BENCH_PARAMS, (block, name)
     assert set(mod.CROSSCHECK_BENCHES) | set(mod.CROSSCHECK_BENCHES.values()) <= set(mod.BENCHES)
-    assert set(mod.FAULTS) == {"open", "short", "width", "no_ring"}
+    if not drawn:   # the estimate is the block's own; its shape is the contract's
+        for kit in map(load_kit, KITS):
+            est = mod.area_estimate(kit, mod.default_sizes(kit))
+            assert isinstance(est["area_um2"], float) and est["area_um2"] > 0, est
+            assert isinstance(est["method"], str) and est["method"].strip(), est
 
 
 @pytest.mark.parametrize("block", BLOCKS)
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_block_data_names_its_own_devices_nets_and_benches(block, kit_name):
-    """The spec rows' benches, the fault data's devices and nets all exist in the block."""
+    """The spec rows' benches exist in the block; its default sizes round-trip."""
     mod = block_module(block)
     kit = load_kit(kit_name)
     sz = mod.default_sizes(kit)
     assert mod.load_sizes(sz.to_json()) == sz
     circ = mod.schematic(kit, sz)
     assert circ.name == mod.NAME and tuple(circ.pins) == tuple(mod.PINS)
+    for key, row in load_spec(block)["rows"].items():
+        if row.get("bench") and not row.get("pending"):
+            assert row["bench"] in mod.BENCHES, (block, key, row["bench"])
+
+
+@pytest.mark.parametrize("block", DRAWN)
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_fault_data_names_the_blocks_own_devices_and_nets(block, kit_name):
+    """The layout fault data's devices and nets all exist in the block."""
+    mod = block_module(block)
+    kit = load_kit(kit_name)
+    circ = mod.schematic(kit, mod.default_sizes(kit))
     names = {d.name for d in circ.devices}
     nets = {n for d in circ.devices for n in d.nets.values()}
+    assert set(mod.FAULTS) == {"open", "short", "width", "no_ring"}
     for dev, term in mod.FAULTS["open"]:
         assert dev in names and term in ("d", "g", "s"), (dev, term)
     assert set(mod.FAULTS["short"]) <= nets and len(set(mod.FAULTS["short"])) == 2
     assert {mod.FAULTS["width"], mod.FAULTS["no_ring"]} <= names
-    for key, row in load_spec(block)["rows"].items():
-        if row.get("bench") and not row.get("pending"):
-            assert row["bench"] in mod.BENCHES, (block, key, row["bench"])
 
 
 def test_unknown_block_names_the_known_ones():

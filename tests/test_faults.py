@@ -4,9 +4,11 @@ limit) in the same run.
 
 Besides the campaign's own verdicts, each block's spec-fault rows are re-read by a second method
 here (SPEC_FAULT_CHECKS: cp_core's from the bench's raw sweeps and its spec file), and the DRC
-count-of-one from the KLayout report."""
+count-of-one from the KLayout report. The layout rows are checked on the blocks with a drawn
+layout (DRAWN); a block at schematic level only has none, and its campaign says why."""
 from __future__ import annotations
 
+import functools
 from pathlib import Path
 
 import klayout.rdb as rdb
@@ -14,11 +16,13 @@ import numpy as np
 import pytest
 import yaml
 
-from glasp.cells import block_module
-from glasp.faults import print_campaign, run_campaign
+from glasp.cells import block_module, has_layout
+from glasp.faults import layout_note, print_campaign, run_campaign
 from glasp.kits import load_kit
 
-from conftest import ROOT, RUNS, kit_block_params
+from conftest import DRAWN, ROOT, RUNS, kit_block_params
+
+LAYOUT_GATES = ("LVS", "DRC", "ring check")
 
 BAND = 0.2   # a sizing case must land within 20 % of the limit, on its side
 
@@ -38,22 +42,48 @@ def _items(report: str) -> int:
     return sum(1 for _ in db.each_item())
 
 
-@pytest.mark.parametrize("kit_block", kit_block_params(prefix="faults"))
-def test_every_planted_fault_is_caught(kit_block, capsys):
-    """One campaign a kit and block (the costly part), checked three ways below."""
-    kit, block = kit_block
+@functools.lru_cache(maxsize=None)
+def campaign(kit: str, block: str) -> tuple[list[dict], list[str]]:
+    """(rows, lines of campaign.txt) of the one campaign of `block` on `kit` in this worker (the
+    costly part; its tests share the xdist group faults_<kit>_<block>)."""
     out = RUNS / "faults" / kit / block
     rows = run_campaign(kit, block, out, sizes=block_module(block).default_sizes(load_kit(kit)))
-    printed = (out / "campaign.txt").read_text().splitlines()
-    assert len(printed) == len(rows) and all(ln.split()[:2] == [kit, block] for ln in printed)
+    return rows, (out / "campaign.txt").read_text().splitlines()
+
+
+def _kinds(rows: list[dict], kinds: tuple[str, ...]) -> None:
+    """Every gate kind of `kinds` is exercised: a control that passes, a fault that fails."""
+    gates = [r["gate"] for r in rows]
+    for kind in kinds:
+        assert any(g.startswith(kind) and "pass" in g for g in gates), kind
+        assert any(g.startswith(kind) and "pass" not in g for g in gates), kind
+
+
+@pytest.mark.parametrize("kit_block", kit_block_params(prefix="faults"))
+def test_every_planted_fault_is_caught(kit_block, capsys):
+    """Every block's campaign: all rows caught and printed, its spec faults re-read by a second
+    method; layout rows exactly when the block has a layout, else campaign.txt ends with the
+    note that they wait for it (no row)."""
+    kit, block = kit_block
+    rows, printed = campaign(kit, block)
+    notes = [] if has_layout(block_module(block)) else [layout_note(kit, block)]
+    assert printed[len(rows):] == notes and len(printed) == len(rows) + len(notes)
+    assert all(ln.split()[:2] == [kit, block] for ln in printed)
     with capsys.disabled():
         print()
         print_campaign(rows)
-    gates = [r["gate"] for r in rows]
-    # every gate kind is exercised, with a control that passes and a fault that fails
-    for kind in ("spec ", "LVS", "DRC", "ring check"):
-        assert any(g.startswith(kind) and "pass" in g for g in gates), kind
-        assert any(g.startswith(kind) and "pass" not in g for g in gates), kind
+    _kinds(rows, ("spec ",))
+    assert any(r["gate"].startswith(LAYOUT_GATES) for r in rows) == (not notes)
+    missed = [r for r in rows if not r["caught"]]
+    assert not missed, missed
+    SPEC_FAULT_CHECKS[block](rows)
+
+
+@pytest.mark.parametrize("kit_block", kit_block_params(DRAWN, prefix="faults"))
+def test_every_layout_fault_is_caught_with_its_controls(kit_block):
+    """The layout rows of each drawn block's campaign (the same run as above)."""
+    rows, _ = campaign(*kit_block)
+    _kinds(rows, LAYOUT_GATES)
     # each side of the LVS width tolerance, just inside and just past
     for side in ("wider", "narrower"):
         for case in ("inside", "past"):
@@ -64,7 +94,6 @@ def test_every_planted_fault_is_caught(kit_block, capsys):
     assert sum(r["fault"].startswith("control") for r in rows) >= 7
     missed = [r for r in rows if not r["caught"]]
     assert not missed, missed
-    SPEC_FAULT_CHECKS[block](rows)
     _check_drc_count(rows)
 
 

@@ -1,9 +1,10 @@
 """The whole flow of every block on each kit (one session run a kit and block,
 tests/conftest.py): every sign-off gate clean and proven, figures at every corner the block's
 spec names, cross-checked; what the benches ran with is read back from the simulator, not from
-the flow's own inputs. Tests on `block_flow` hold for every block, those on `flow` are about
-cp_core (its pump benches, and its figures against the snapshot taken before the blocks
-became data)."""
+the flow's own inputs. Tests on `block_flow` hold for every block, those on `drawn_flow` for
+every block with a drawn layout (its sign-off, extraction and extracted view), those on `flow`
+are about cp_core (its pump benches, and its figures against the snapshot taken before the
+blocks became data)."""
 from __future__ import annotations
 
 import json
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from glasp.cells import block_module
+from glasp.cells import LAYOUT_PENDING, block_module, has_layout
 from glasp.kits import load_kit
 from glasp.spec import load_spec
 
@@ -25,8 +26,8 @@ def _spec(s: dict) -> dict:
     return load_spec(s["block"])
 
 
-def test_drc_zero_on_every_deck_and_proven(block_flow):
-    kit, _, s = block_flow
+def test_drc_zero_on_every_deck_and_proven(drawn_flow):
+    kit, _, s = drawn_flow
     decks = load_kit(kit).data["signoff"]["drc"]
     drc = [r for r in s["signoff"] if r["step"] == "drc"]
     assert len(drc) == len(decks) > 0
@@ -39,8 +40,8 @@ def test_drc_zero_on_every_deck_and_proven(block_flow):
     assert all(v == 0 for v in s["drc"].values()), s["drc"]
 
 
-def test_lvs_clean_and_rings(block_flow):
-    _, _, s = block_flow
+def test_lvs_clean_and_rings(drawn_flow):
+    _, _, s = drawn_flow
     assert s["lvs"]["verdict"] == "match", s["lvs"]
     lvs = next(r for r in s["signoff"] if r["step"] == "lvs")
     assert lvs["proof"]["proven"] and lvs["proof"]["devices"]["layout"] > 0, lvs["proof"]
@@ -48,10 +49,10 @@ def test_lvs_clean_and_rings(block_flow):
     assert s["rings"] == 0
 
 
-def test_area_gated_against_its_spec_row_and_matches_klayout(block_flow):
+def test_area_gated_against_its_spec_row_and_matches_klayout(drawn_flow):
     """The area is KLayout's box of the cell; its spec row passes exactly when it is within the
     row's limit, and a failing area row is in the block's unmet list (not a sign-off fault)."""
-    _, _, s = block_flow
+    _, _, s = drawn_flow
     limit = _spec(s)["rows"]["area_um2"]["limit"]
     (entry,) = [r for r in s["spec"] if r["key"] == "area_um2"]
     within = 0 < s["area_um2"] <= limit
@@ -61,14 +62,38 @@ def test_area_gated_against_its_spec_row_and_matches_klayout(block_flow):
     assert s["crosscheck"]["area"] == []
 
 
-def test_figures_at_every_spec_corner_and_view(block_flow):
-    _, _, s = block_flow
+def _assert_figures(s: dict, view: str) -> None:
+    """A float figure at every corner of every measured row that names `view`."""
     for key, row in _spec(s)["rows"].items():
-        if row.get("pending") or not row["corners"]:
+        if row.get("pending") or not row["corners"] or view not in row.get("views", [view]):
             continue
-        for view in row.get("views", ["schematic", "extracted"]):
-            for corner in row["corners"]:
-                assert isinstance(s["figures"][view][corner][key], float), (view, corner, key)
+        for corner in row["corners"]:
+            assert isinstance(s["figures"][view][corner][key], float), (view, corner, key)
+
+
+def test_schematic_figures_at_every_spec_corner(block_flow):
+    _assert_figures(block_flow[2], "schematic")
+
+
+def test_extracted_figures_at_every_spec_corner(drawn_flow):
+    _assert_figures(drawn_flow[2], "extracted")
+
+
+def test_layout_record_says_what_was_drawn_and_signed_off(block_flow):
+    """A drawn block has its GDS and every sign-off step; a block at schematic level only says
+    LAYOUT_PENDING and carries no sign-off figure, no extracted view and an estimated area."""
+    _, out, s = block_flow
+    if has_layout(block_module(s["block"])):
+        assert s["layout"] == {"drawn": True} and (out / s["gds"]).is_file()
+        assert {r["step"] for r in s["signoff"]} == {"drc", "lvs", "rings"}
+        assert "area_estimate" not in s and s["crosscheck"]["area"] == []
+    else:
+        assert s["layout"] == {"drawn": False, "reason": LAYOUT_PENDING}
+        assert (s["gds"], s["lvs"], s["rings"], s["area_klayout_um2"]) == (None,) * 4
+        assert (s["drc"], s["signoff"], s["figures"]["extracted"]) == ({}, [], {})
+        assert s["netlists"]["extracted"] == {} and s["extraction"]["settings"] == {}
+        assert s["area_um2"] == s["area_estimate"]["area_um2"] > 0 and s["area_estimate"]["method"]
+        assert "area" not in s["crosscheck"] and not list(out.rglob("*.gds"))
 
 
 def test_extracted_dc_figures_track_schematic(flow):
@@ -94,18 +119,20 @@ def test_signoff_passed_and_unmet_rows_recomputed(block_flow):
     """spec_unmet against the spec's limits applied here to the summary's figures."""
     _, _, s = block_flow
     assert s["signoff_passed"] is True
+    drawn = has_layout(block_module(s["block"]))
     unmet = set()
     for key, row in _spec(s)["rows"].items():
         if not row["binding"]:
             continue
-        if row.get("pending"):
+        views = row.get("views", ["schematic", "extracted"])
+        # without a layout: nothing extracted, and the area is an estimate
+        if row.get("pending") or not drawn and (not row["corners"] or "extracted" in views):
             unmet.add(key)
             continue
         if not row["corners"]:
             vals = [s[key]]
         else:
-            vals = [s["figures"][v][c][key] for v in row.get("views", ["schematic", "extracted"])
-                    for c in row["corners"]]
+            vals = [s["figures"][v][c][key] for v in views for c in row["corners"]]
         ok = [v <= row["limit"] if row["side"] == "max" else v >= row["limit"] for v in vals]
         if not all(ok):
             unmet.add(key)
@@ -131,7 +158,8 @@ def test_checked_rows_carry_the_spec_limits(block_flow):
 
 def test_paths_relative_and_present(block_flow):
     _, out, s = block_flow
-    paths = [s["gds"], s["netlists"]["schematic"], s["netlists"]["lvs"],
+    gds = [s["gds"]] if s["layout"]["drawn"] else []     # the layout record: test above
+    paths = [*gds, s["netlists"]["schematic"], s["netlists"]["lvs"],
              *s["netlists"]["extracted"].values(), *(r["report"] for r in s["signoff"])]
     for p in paths:
         assert not Path(p).is_absolute(), p
@@ -196,8 +224,8 @@ def test_mc_seeds_fixed_distinct_and_recorded(flow):
     assert s["seeds"] == {"mc": seeds} and seeds == {c: corner_seed(c) for c in mc}
 
 
-def test_extraction_settings_pair_with_the_spec_corners(block_flow):
-    kit_name, _, s = block_flow
+def test_extraction_settings_pair_with_the_spec_corners(drawn_flow):
+    kit_name, _, s = drawn_flow
     kit = load_kit(kit_name)
     assert s["extraction"]["corner_rc"] == {c: v["rc"] for c, v in SPEC["corners"].items()}
     for rc, rec in s["extraction"]["settings"].items():

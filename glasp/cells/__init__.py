@@ -17,6 +17,8 @@ it needs from it)
 
 Schematic and layout
     schematic(kit, sz) -> glasp.circuit.Circuit
+    LAYOUT: bool                   optional (absent: True); False while the block exists at
+                                   schematic level only (see "A block without a layout" below)
     block(kit, circ) -> glasp.devices.place.Block     the placed, routed block of `circ`
     write_gds(kit, sz, path: Path) -> Path             byte-identical for identical inputs
 
@@ -40,6 +42,16 @@ Planted faults (glasp.faults)
         move; "no_ring": the device drawn without its tap ring
     spec_faults(kit, sz, run_dir: Path) -> list[dict]
         the block's own spec/bench faults and their controls, as glasp.faults.fault_row rows
+
+A block without a layout (LAYOUT = False; has_layout() reads it)
+    has no block, write_gds or FAULTS; instead
+    area_estimate(kit, sizes) -> dict
+        at least {"area_um2": float (um2), "method": str}: the block's gate-area estimate times
+        a layout factor, and how it was made
+    The flow runs its schematic-view benches only (no GDS, DRC, LVS, ring check, extraction or
+    extracted view) and records LAYOUT_PENDING; the spec marks its extracted entries not
+    measured and its area an estimate, and `glasp check` lists it as unmet (glasp.spec); the
+    fault campaign runs its spec_faults only (glasp.faults); `glasp signoff` refuses it.
 """
 from __future__ import annotations
 
@@ -53,6 +65,9 @@ import gdstk
 
 BLOCKS = ("cp_core", "cp_amp")
 GDS_TIMESTAMP = datetime(2000, 1, 1, 0, 0, 0)
+# Why a block without a layout has no sign-off: printed in the summary, the spec table's unmet
+# list, the fault campaign and `glasp signoff`.
+LAYOUT_PENDING = "layout not drawn yet: DRC, LVS, ring check and the extracted view"
 
 
 class NoBlockError(ValueError):
@@ -64,6 +79,11 @@ def block_module(block: str) -> ModuleType:
     if block not in BLOCKS:
         raise NoBlockError(f"unknown block {block!r}; known blocks: {', '.join(BLOCKS)}")
     return importlib.import_module(f"glasp.cells.{block}")
+
+
+def has_layout(mod: ModuleType) -> bool:
+    """True unless the block module says `LAYOUT = False` (a block at schematic level only)."""
+    return bool(getattr(mod, "LAYOUT", True))
 
 
 def write_library(lib: gdstk.Library, path: Path) -> Path:
