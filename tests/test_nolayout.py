@@ -30,7 +30,7 @@ from conftest import RUNS
 OUT = RUNS / "nolayout"
 SPEC = load_spec("cp_core")
 AREA_LIMIT = float(SPEC["rows"]["area_um2"]["limit"])
-LAYOUT_FACTOR = 4.0    # the stand-in's layout factor over its gate area
+LAYOUT_FACTOR = 2.0    # the stand-in's layout factor over its gate area (inside its area row)
 EPS = 1e-6
 
 
@@ -297,7 +297,8 @@ def test_flow_without_layout_runs_the_schematic_view_and_says_so(instant_benches
     assert set(s["spec_unmet"]) >= _measured("extracted") | {"area_um2"}
     assert not set(s["spec_unmet"]) & (_measured("schematic") - _measured("extracted"))
     (area,) = [r for r in s["spec"] if r["key"] == "area_um2"]
-    assert area["estimate"] is True and area["value"] == est["area_um2"]
+    # an estimate inside the limit passes its gate and still is no measured area
+    assert (area["estimate"], area["value"], area["status"]) == (True, est["area_um2"], "pass")
     assert json.loads((out / "summary.json").read_text()) == s
     last = capsys.readouterr().out.strip().splitlines()[-1]
     assert last.startswith("sky130/cp_core: sign-off not run") and LAYOUT_PENDING in last, last
