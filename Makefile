@@ -4,7 +4,7 @@ PY     := $(VENV)/bin/python
 GLASP  := $(PY) -m glasp.cli
 KITS   := sky130 sg13g2
 # The blocks (glasp/cells/<block>.py with spec/<block>.yaml); flow, faults and test take them all.
-BLOCKS := cp_core cp_amp
+BLOCKS := cp_core cp_amp cp
 PYTHON ?= python3
 # Cores this make may use (nproc honours taskset); JOBS sets the flow's worker count (default:
 # those cores, at most 8).

@@ -42,7 +42,8 @@ def _cmd_flow(args: argparse.Namespace) -> int:
     from glasp.flow import run_flow
 
     summary = run_flow(args.kit, args.block, Path(args.out) if args.out else None, i_ua=args.i_ua,
-                       window_v=args.window_v, l_nm=args.l_nm, jobs=args.jobs)
+                       window_v=args.window_v, l_nm=args.l_nm, jobs=args.jobs,
+                       mc_runs=args.mc_runs)
     return 0 if summary["signoff_passed"] else 1
 
 
@@ -141,6 +142,8 @@ def parser() -> argparse.ArgumentParser:
                    "(default the kit's, 0.3)")
     f.add_argument("--l-nm", type=int, help="force one mirror length in nm (default: from the "
                    "mismatch target)")
+    f.add_argument("--mc-runs", type=int, help="samples of the long Monte Carlo bench "
+                   "(default 200; blocks without one ignore it)")
     f.add_argument("-j", "--jobs", type=_jobs, help="worker processes for the independent "
                    "benches and sign-off steps (default: the cores this process may use, at most 8)")
     f.set_defaults(func=_cmd_flow)

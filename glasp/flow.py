@@ -40,6 +40,7 @@ from glasp.spec import fingerprints
 # must give the same area; 1 % catches a missing shape or a unit slip, not grid rounding.
 AREA_CROSSCHECK_REL = 0.01
 VIEWS = ("schematic", "extracted")
+MC_LONG_RUNS = 200      # samples of a block's long Monte Carlo bench (the issue's 200-run row)
 
 
 class FlowError(RuntimeError):
@@ -49,18 +50,21 @@ class FlowError(RuntimeError):
 @dataclass(frozen=True)
 class Inputs:
     """What a run was asked for: kit, block, current (uA), window from each rail (V), forced
-    length (nm, None: the block's own choice). The block's check_inputs and size read them."""
+    length (nm, None: the block's own choice), and the sample count of a block's long Monte
+    Carlo bench (MC_LONG_RUNS in make flow; the tests keep 40). The block's check_inputs, size
+    and benches read them."""
 
     kit: str
     block: str
     i_ua: float
     window_v: float
     l_nm: int | None
+    mc_runs: int = 200
 
     def to_json(self) -> dict[str, Any]:
         """Plain dict for summary.json."""
         return {"kit": self.kit, "block": self.block, "i_ua": self.i_ua,
-                "window_v": self.window_v, "l_nm": self.l_nm}
+                "window_v": self.window_v, "l_nm": self.l_nm, "mc_runs": self.mc_runs}
 
 
 # ------------------------------------------------------------------ what the spec asks for
@@ -150,12 +154,16 @@ def area_crosscheck(boundary_um2: float, klayout_um2: float) -> list[str]:
 
 
 def resolve_inputs(kit: Kit, block: str, i_ua: float, window_v: float | None,
-                   l_nm: int | None) -> Inputs:
+                   l_nm: int | None, mc_runs: int = MC_LONG_RUNS) -> Inputs:
     """Inputs checked by the block (the kit's window when none is given); SizingError or
     NoBlockError on bad ones."""
     mod = block_module(block)
     window_v = kit.window_v if window_v is None else float(window_v)
-    inp = Inputs(kit.name, block, i_ua, window_v, l_nm)
+    if not (isinstance(mc_runs, int) and mc_runs >= 2):
+        from glasp.sizing import SizingError
+
+        raise SizingError(f"the long Monte Carlo needs at least 2 runs, got {mc_runs!r}")
+    inp = Inputs(kit.name, block, i_ua, window_v, l_nm, mc_runs)
     mod.check_inputs(kit, inp)
     return replace(inp, i_ua=float(i_ua))
 
@@ -323,7 +331,7 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
 
 def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 100.0,
              window_v: float | None = None, l_nm: int | None = None,
-             jobs: int | None = None) -> dict[str, Any]:
+             jobs: int | None = None, mc_runs: int | None = None) -> dict[str, Any]:
     """Run the whole flow for one kit and block; return the summary (also in summary.json).
 
     `i_ua` (uA) and `window_v` (V from each rail; default the kit's) reach the sizing and every
@@ -337,7 +345,8 @@ def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 1
     target = (out or Path("runs") / kit.name / block).resolve()
     if target.exists() and not target.is_dir():
         raise FlowError(f"--out {target} is an existing file, not a run folder")
-    inp = resolve_inputs(kit, block, i_ua, window_v, l_nm)
+    inp = resolve_inputs(kit, block, i_ua, window_v, l_nm,
+                         MC_LONG_RUNS if mc_runs is None else mc_runs)
     jobs = jobs or default_jobs()
     fresh, failed = run_folders(target)
     for stale in (fresh, failed):

@@ -1,4 +1,6 @@
-# Glasp spec for block cp_core (PLL charge pump, 100 uA, output window 0.3 V from either rail).
+# Glasp spec for block cp_core (PLL charge pump, 100 uA, output window 0.3 V from either rail):
+# the naive spine block that proves the flow. Since issue 7 the brief's pump rows (mismatch,
+# deviation, Monte Carlo) bind the regulated pump cp (spec/cp.yaml); here they are information.
 #
 # rows: every binding row of the brief, with its limit unchanged. Fields:
 #   limit, side (max: value <= limit passes; min: value >= limit passes), unit,
@@ -29,10 +31,9 @@ rows:
       [window, supply - window] at the corner's supply; up on (UPB low, DN low), then down on
       (UPB high, DN high); max over the window of |Iup - Idn| / ((Iup + Idn) / 2).
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
-    binding: true
+    binding: false
     brief: 1.0
-    frozen: "2026-12-17"
-    reason: "kept: the budget after A1 sums to <= 0.6 % at the worst window edge; docs/milestone1.md"
+    reason: "information since issue 7: the brief's row belongs to the regulated pump cp, which carries it; this naive stage can never meet it; docs/milestone1.md"
 
   deviation_pct:
     bench: dc
@@ -43,10 +44,9 @@ rows:
       DC bench, same sweeps: max over the window and over both currents of |I - IREF| / IREF
       (IREF the run's pump current, 100 uA by default).
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
-    binding: true
+    binding: false
     brief: 5.0
-    frozen: "2026-12-17"
-    reason: "kept: a reference diode at the sink's VDS and a <= 50 mV switch drop fix the slow corner; docs/milestone1.md"
+    reason: "information since issue 7: the brief's row belongs to the regulated pump cp, which carries it; this naive stage can never meet it; docs/milestone1.md"
 
   inl_ps:
     bench: pfd
@@ -90,10 +90,9 @@ rows:
     # Extraction adds capacitance only; a DC mismatch draw does not see it, and 40 copies of
     # the finger-by-finger extracted netlist take ~3.5 min a corner on SKY130 (measured).
     views: [schematic]
-    binding: true
+    binding: false
     brief: 2.0
-    frozen: "2026-12-17"
-    reason: "kept: Pelgrom on the mirrors gives 1.5 %, A1's offset adds <= 0.15 % at mid-window; docs/milestone1.md"
+    reason: "information since issue 7: the brief's row belongs to the regulated pump cp, which carries it; this naive stage can never meet it; docs/milestone1.md"
 
   mc_worst_3sigma_pct:
     bench: mc

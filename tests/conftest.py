@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "runs" / "test"
 CASES = Path(__file__).resolve().parent / "cases"
 KITS = ("sky130", "sg13g2")
+TEST_MC_RUNS = 40
 # The blocks with a drawn layout: tests about the layout (DRC, LVS, rings, extraction, area against
 # KLayout, the layout fault rows) take these; a block at schematic level only has none of it.
 DRAWN = tuple(b for b in BLOCKS if has_layout(block_module(b)))
@@ -59,7 +60,8 @@ def flow_run(kit: str, block: str) -> tuple[str, Path, dict]:
     from glasp.flow import run_flow
 
     out = RUNS / kit / block
-    return kit, out, run_flow(kit, block, out, jobs=default_jobs())
+    # the long Monte Carlo keeps CI's 40 samples (make flow runs 200)
+    return kit, out, run_flow(kit, block, out, jobs=default_jobs(), mc_runs=TEST_MC_RUNS)
 
 
 @pytest.fixture(scope="session", params=kit_block_params())

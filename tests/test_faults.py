@@ -137,8 +137,46 @@ def _check_amp_rows(rows: list[dict]) -> None:
     assert tail["data"]["property_errors"] > 0, tail
 
 
+def _raw(path: Path) -> dict[str, np.ndarray]:
+    """Columns of a wrdata file by name, read with numpy."""
+    names = path.read_text().splitlines()[0].lower().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return {n: data[:, k] for k, n in enumerate(names)}
+
+
+def _check_cp_rows(rows: list[dict]) -> None:
+    """cp, from the DC bench's raw sweeps (window points only: the sweep starts below the
+    window) and spec/cp.yaml: the good cell inside mismatch, deviation and idle limits; A1 tied
+    past mismatch; the doubled sink past deviation; A2 tied past the idle limit; the swapped
+    controls drive current into OUT with both sides off."""
+    spec = yaml.safe_load((ROOT / "spec" / "cp.yaml").read_text())["rows"]
+    by = {r["fault"]: r for r in rows}
+    dirs = {r["data"]["run_dir"].rsplit("/", 1)[-1]: Path(r["data"]["run_dir"]) / "dc"
+            for r in rows if "run_dir" in r["data"]}
+
+    def figures(tag: str) -> dict[str, float]:
+        up, dn, idle = (_raw(dirs[tag] / f) for f in ("up.dat", "dn.dat", "idle.dat"))
+        lo = 0.3 - 1e-6
+        w = up["v-sweep"] >= lo
+        iup, idn = -up["i(vout)"][w] * 1e6, dn["i(vout)"][w] * 1e6
+        return {"mismatch_pct": float(np.max(np.abs(iup - idn) / ((iup + idn) / 2)) * 100),
+                "deviation_pct": float(max(np.max(np.abs(iup - 100)), np.max(np.abs(idn - 100)))),
+                "idle_err_mv": float(np.max(np.abs(idle["v(xdut.n2)"][w] - idle["v-sweep"][w])) * 1e3),
+                "idle_ua": float(np.max(np.abs(idle["i(vout)"][w])) * 1e6)}
+
+    good = figures("good")
+    for key in ("mismatch_pct", "deviation_pct", "idle_err_mv"):
+        assert good[key] <= float(spec[key]["limit"]), (key, good)
+    assert figures("a1_open")["mismatch_pct"] > float(spec["mismatch_pct"]["limit"])
+    assert figures("sink_x2")["deviation_pct"] > float(spec["deviation_pct"]["limit"])
+    assert figures("a2_open")["idle_err_mv"] > float(spec["idle_err_mv"]["limit"])
+    assert figures("up_swapped")["idle_ua"] > 50 > good["idle_ua"]
+    assert by["schematic: UP and UPB exchanged"]["caught"]
+
+
 # The second-method check of each block's spec faults: a new block adds its own here.
-SPEC_FAULT_CHECKS = {"cp_core": _check_sizing_rows, "cp_amp": _check_amp_rows}
+SPEC_FAULT_CHECKS = {"cp_core": _check_sizing_rows, "cp_amp": _check_amp_rows,
+                     "cp": _check_cp_rows}
 
 
 def _check_drc_count(rows: list[dict]) -> None:

@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 
 import glasp.faults as faults_mod
-from glasp.cells import LAYOUT_PENDING, block_module, cp_core, has_layout
+from glasp.cells import BLOCKS, LAYOUT_PENDING, block_module, cp_core, has_layout
 from glasp.circuit import subckt
 from glasp.cli import main
 from glasp.faults import fault_row, layout_note, run_campaign
@@ -183,7 +183,8 @@ def _layout_items(not_run: list[dict]) -> list[str]:
 def test_load_runs_lists_the_layout_once_a_kit(schematic_only, tmp_path, capsys):
     """With current summaries or none at all: one LAYOUT_PENDING entry per kit for the block
     without a layout, none for the others; `glasp check` prints them, the estimate marked."""
-    want = [f"cp_core/{k}" for k in known_kits()]
+    want = [f"{b}/{k}" for b in BLOCKS if not has_layout(block_module(b)) for k in known_kits()]
+    assert [w for w in want if w.startswith("cp_core/")] == [f"cp_core/{k}" for k in known_kits()]
     _, not_run = load_runs(tmp_path)
     assert _layout_items(not_run) == want
     for k in known_kits():
@@ -191,8 +192,8 @@ def test_load_runs_lists_the_layout_once_a_kit(schematic_only, tmp_path, capsys)
     summaries, not_run = load_runs(tmp_path)
     assert {s["kit"] for s in summaries if s["block"] == "cp_core"} == set(known_kits())
     assert _layout_items(not_run) == want
-    assert [u["reason"] for u in not_run if u["key"].startswith("cp_core/")] == \
-        [LAYOUT_PENDING] * len(want)
+    assert [u["reason"] for u in not_run if u["key"] in want and u["reason"] == LAYOUT_PENDING] \
+        == [LAYOUT_PENDING] * len(want)
     assert main(["check", "--runs", str(tmp_path)]) == 0
     table, items = capsys.readouterr().out.split("unmet binding rows")
     mark = re.escape(ESTIMATE_MARK)
@@ -206,7 +207,10 @@ def test_load_runs_lists_the_layout_once_a_kit(schematic_only, tmp_path, capsys)
 
 def test_load_runs_has_no_layout_entry_for_drawn_blocks(tmp_path):
     _, not_run = load_runs(tmp_path)
-    assert _layout_items(not_run) == []
+    assert _layout_items(not_run) == [f"{b}/{k}" for b in BLOCKS if not has_layout(block_module(b))
+                                      for k in known_kits()]
+    assert all(not u["key"].startswith(("cp_core/", "cp_amp/")) for u in not_run
+               if u["reason"] == LAYOUT_PENDING)
 
 
 # ------------------------------------------------------------------ the command line

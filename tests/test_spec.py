@@ -25,20 +25,36 @@ BRIEF = {  # key: (limit, side, unit) as the brief states them
 EXTREMES = {"slow", "fast", "slow_n_fast_p", "fast_n_slow_p"}
 
 
+# Where each of the brief's rows is binding: the pump's own rows belong to the regulated pump
+# cp (issue 7); the PFD rows wait on cp_core until the PFD exists; the area binds both.
+BRIEF_HOME = {"mismatch_pct": ("cp",), "deviation_pct": ("cp",), "mc_3sigma_pct": ("cp",),
+              "inl_ps": ("cp_core",), "monotonic_skew_ps": ("cp_core",),
+              "area_um2": ("cp_core", "cp")}
+
+
 def test_every_binding_row_of_the_brief_unchanged():
-    spec = load_spec("cp_core")
-    binding = {k for k, r in spec["rows"].items() if r["binding"]}
-    assert binding == set(BRIEF)
+    """Each brief row is binding where BRIEF_HOME puts it, at the brief's limit (or, for cp's
+    area, within the spec's factor 2 of it with the brief printed beside it)."""
+    assert set(BRIEF_HOME) == set(BRIEF)
     for key, (limit, side, unit) in BRIEF.items():
-        row = spec["rows"][key]
-        assert (row["limit"], row["side"], row["unit"]) == (limit, side, unit), key
-        assert row["brief"] == row["limit"], key
-        assert row["measured"].strip(), key
-        if key != "area_um2":
-            assert "typical" in row["corners"], key
-            assert len(EXTREMES & set(row["corners"])) >= 2, key
-    assert spec["rows"]["inl_ps"]["pending"] == "not measured yet: needs the PFD"
-    assert spec["rows"]["monotonic_skew_ps"]["pending"] == "not measured yet: needs the PFD"
+        for block in BRIEF_HOME[key]:
+            row = load_spec(block)["rows"][key]
+            assert row["binding"], (block, key)
+            assert (row["side"], row["unit"], row["brief"]) == (side, unit, limit), (block, key)
+            assert row["measured"].strip(), key
+            if (block, key) == ("cp", "area_um2"):
+                assert limit / 2 <= row["limit"] < limit
+            else:
+                assert row["limit"] == limit, (block, key)
+            if key != "area_um2":
+                assert "typical" in row["corners"], key
+                assert len(EXTREMES & set(row["corners"])) >= 2, key
+    core = load_spec("cp_core")["rows"]
+    assert core["inl_ps"]["pending"] == "not measured yet: needs the PFD"
+    assert core["monotonic_skew_ps"]["pending"] == "not measured yet: needs the PFD"
+    # cp_core keeps its pump rows as information, with the reason beside them
+    for key in ("mismatch_pct", "deviation_pct", "mc_3sigma_pct"):
+        assert not core[key]["binding"] and "cp" in core[key]["reason"], key
 
 
 def test_spec_corners_carry_process_supply_temperature_and_rc():
@@ -102,19 +118,36 @@ def test_check_rows_per_view_corner_with_margin():
     assert "mismatch_pct" in format_table(rows)
 
 
+def _cp_figures(mismatch: float) -> dict:
+    """Figures of every cp row that a bench measures: passing values (half way inside each
+    limit), the mismatch at `mismatch`."""
+    spec = load_spec("cp")
+    fig = {}
+    for key, row in spec["rows"].items():
+        if not row["corners"]:
+            continue
+        lim = float(row["limit"])
+        val = lim / 2 if row["side"] == "max" else lim * 1.5
+        for c in row["corners"]:
+            fig.setdefault(c, {})[key] = mismatch if key == "mismatch_pct" else val
+    return {"schematic": fig, "extracted": fig, "area_um2": 3000.0}
+
+
 def test_unmet_is_one_list_with_reasons():
-    spec = load_spec("cp_core")
-    rows = check(_figures(0.5), "sky130", spec) + check(_figures(1.5), "sg13g2", spec)
-    items = unmet(rows, spec)
+    core, cp = load_spec("cp_core"), load_spec("cp")
+    rows = check(_cp_figures(0.5), "sky130", cp) + check(_cp_figures(1.5), "sg13g2", cp)
+    items = unmet(rows, cp)
     keys = [u["key"] for u in items]
     assert keys.count("mismatch_pct") == 1 and "sg13g2" in dict((u["key"], u["reason"]) for u in items)["mismatch_pct"]
     reasons = {u["key"]: u["reason"] for u in items}
-    assert reasons["inl_ps"] == "not measured yet: needs the PFD"
-    assert reasons["monotonic_skew_ps"] == "not measured yet: needs the PFD"
     assert "deviation_pct" not in reasons and "area_um2" not in reasons
-    assert "mc_worst_3sigma_pct" not in reasons   # information row, not binding
-    missing = unmet(check({"schematic": {}}, "sky130", spec), spec)
-    assert {u["key"] for u in missing} == set(BRIEF)
+    assert "q_fixed_max_fc" not in reasons   # information row, not binding
+    core_items = {u["key"]: u["reason"] for u in unmet(check(_figures(5.0), "sky130", core), core)}
+    assert core_items["inl_ps"] == "not measured yet: needs the PFD"
+    assert core_items["monotonic_skew_ps"] == "not measured yet: needs the PFD"
+    assert "mismatch_pct" not in core_items     # information in cp_core since issue 7
+    missing = unmet(check({"schematic": {}}, "sky130", core), core)
+    assert {u["key"] for u in missing} == {k for k, h in BRIEF_HOME.items() if "cp_core" in h}
     assert "not measured" in format_unmet(missing)
 
 
@@ -187,11 +220,12 @@ def test_frozen_limits_are_the_ones_in_milestone1():
 
 
 def test_a_silently_changed_limit_fails_the_frozen_compare(tmp_path, monkeypatch):
-    """The compare above is sharp: the cp_core spec with one limit nudged no longer matches."""
-    text = (ROOT / "spec" / "cp_core.yaml").read_text()
+    """The compare above is sharp: the cp spec with its mismatch limit nudged no longer matches."""
+    for f in (ROOT / "spec").glob("*.yaml"):
+        shutil.copy(f, tmp_path / f.name)
+    text = (ROOT / "spec" / "cp.yaml").read_text()
     assert "    limit: 1.0\n" in text
-    (tmp_path / "cp_core.yaml").write_text(text.replace("    limit: 1.0\n", "    limit: 1.05\n", 1))
-    shutil.copy(ROOT / "spec" / "corners.yaml", tmp_path / "corners.yaml")
+    (tmp_path / "cp.yaml").write_text(text.replace("    limit: 1.0\n", "    limit: 1.05\n", 1))
     monkeypatch.setattr(spec_mod, "SPEC_DIR", tmp_path)
     monkeypatch.setattr(spec_mod, "CORNERS_PATH", tmp_path / "corners.yaml")
     with pytest.raises(AssertionError):

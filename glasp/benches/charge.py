@@ -17,9 +17,11 @@ from typing import Any
 
 import numpy as np
 
-from glasp.benches.dc import window_points
+from glasp.benches.dc import (CONTROLS, DIODE_MODEL, compliance_line, control_pins,
+                              window_points)
 from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, probe_vectors,
-                                   read_probes, read_wrdata, run_deck, used_record)
+                                   read_probes, read_wrdata, run_deck, subckt_pins,
+                                   used_record)
 from glasp.kits import Kit
 
 # The pulse current still settles 40 ns into a pulse: SG13G2 at the slow corner and 50 uA, the
@@ -44,12 +46,14 @@ MISMATCH_TOL_PP = 0.05    # signed mismatch within 0.05 percentage point of the 
 RECORD_KEYS = ("kit", "corner", "supply_v", "temp_c", "i_target_ua", "window_v")
 
 
-def _pwl(high: float, low: float, slots: tuple[str, ...], active_low: bool) -> str:
-    """PWL text of a control that is active during the pulses of `slots` (50 % points exact)."""
+def _pwl(high: float, low: float, slots: tuple[str, ...], active_low: bool,
+         slot_ns: float = SLOT_NS) -> str:
+    """PWL text of a control that is active during the pulses of `slots` (50 % points exact),
+    each slot `slot_ns` long."""
     idle, act = (high, low) if active_low else (low, high)
     pts = [(0.0, idle)]
     for name in slots:
-        t_on = SLOTS.index(name) * SLOT_NS + PULSE_AT_NS
+        t_on = SLOTS.index(name) * slot_ns + PULSE_AT_NS
         width = T1_NS if name.endswith("1") else T2_NS
         for t, val in ((t_on - EDGE_NS / 2, idle), (t_on + EDGE_NS / 2, act),
                        (t_on + width - EDGE_NS / 2, act), (t_on + width + EDGE_NS / 2, idle)):
@@ -58,20 +62,25 @@ def _pwl(high: float, low: float, slots: tuple[str, ...], active_low: bool) -> s
 
 
 def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float,
-                top: str) -> str:
-    """The transient deck text; writes q.dat (time, one hold-source current per OUT point)."""
+                top: str, slot_ns: float = SLOT_NS) -> str:
+    """The transient deck text; writes q.dat (time, one hold-source current per OUT point).
+    The control pins are driven as the block has them (glasp.benches.dc.CONTROLS)."""
     c = corner_of(kit, corner)
     s = c.supply_v
     pts = window_points(s, window_v)
-    tstop = len(SLOTS) * SLOT_NS
+    tstop = len(SLOTS) * slot_ns
+    pins = subckt_pins(netlist, top)
+    ctl = control_pins(pins)
     lines = header("charge bench", kit, c, netlist) + [
-        ".options method=gear", f"VDD vdd 0 {s:g}", "VSS vss 0 0",
-        f"VUPB upb 0 {_pwl(s, 0.0, ('up1', 'up2'), active_low=True)}",
-        f"VDN dn 0 {_pwl(s, 0.0, ('dn1', 'dn2'), active_low=False)}"]
+        ".options method=gear", f"VDD vdd 0 {s:g}", "VSS vss 0 0", DIODE_MODEL,
+        *(f"V{pin} {pin.lower()} 0 "
+          f"{_pwl(s, 0.0, (side + '1', side + '2'), not high, slot_ns)}"
+          for pin in ctl for side, high in [CONTROLS[pin]])]
     for p in POINTS:
-        nodes = {"VDD": "vdd", "VSS": "vss", "IREF": f"iref_{p}", "UPB": "upb", "DN": "dn",
-                 "OUT": f"out_{p}"}
-        lines += [f"IREF_{p} vdd iref_{p} {i_ua:g}u", f"RH_{p} out_{p} hold_{p} {HOLD_R_OHM:g}",
+        nodes = {"VDD": "vdd", "VSS": "vss", "IREF": f"iref_{p}", "OUT": f"out_{p}",
+                 **{pin: pin.lower() for pin in ctl}}
+        lines += [f"IREF_{p} vdd iref_{p} {i_ua:g}u", compliance_line(f"iref_{p}", tag=f"_{p}"),
+                  f"RH_{p} out_{p} hold_{p} {HOLD_R_OHM:g}",
                   f"VH_{p} hold_{p} 0 {pts[p]:.9g}", dut_line(f"DUT_{p}", netlist, top, nodes)]
     amm = " ".join(f"i(VH_{p})" for p in POINTS)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -86,12 +95,12 @@ def integral(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
     return float(np.interp(b, t, cum) - np.interp(a, t, cum))
 
 
-def point_charges(t: np.ndarray, i_a: np.ndarray) -> dict[str, float]:
+def point_charges(t: np.ndarray, i_a: np.ndarray, slot_ns: float = SLOT_NS) -> dict[str, float]:
     """Currents in uA, fixed charges in fC and signed mismatch in % of one held OUT point.
 
-    `i_a` is the current in A into the held OUT node (up positive).
+    `i_a` is the current in A into the held OUT node (up positive); slots `slot_ns` long.
     """
-    q = {name: integral(t, i_a, k * SLOT_NS * 1e-9, (k + 1) * SLOT_NS * 1e-9)
+    q = {name: integral(t, i_a, k * slot_ns * 1e-9, (k + 1) * slot_ns * 1e-9)
          for k, name in enumerate(SLOTS)}
     dt = (T2_NS - T1_NS) * 1e-9
     iup = (q["up2"] - q["up1"]) / dt
@@ -114,7 +123,8 @@ def check_tstop(t: np.ndarray, tstop_s: float) -> None:
 
 
 def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
-               i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
+               i_ua: float = 100.0, window_v: float | None = None,
+               slot_ns: float = SLOT_NS) -> dict[str, Any]:
     """Charge bench on `netlist` at `corner`: currents (uA), mismatch (%), fixed charge (fC).
 
     IREF is `i_ua` uA; OUT is held at `window_v` V (default the kit's) from either rail and mid.
@@ -124,21 +134,21 @@ def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     c = corner_of(kit, corner)
     window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
-    run_deck(kit, charge_deck(kit, netlist, corner, i_ua, window_v, top), run_dir, "charge",
-             ["q.dat"])
+    run_deck(kit, charge_deck(kit, netlist, corner, i_ua, window_v, top, slot_ns), run_dir,
+             "charge", ["q.dat"])
     d = read_wrdata(run_dir / "q.dat")
     t = d["time"]
-    tstop = len(SLOTS) * SLOT_NS * 1e-9
+    tstop = len(SLOTS) * slot_ns * 1e-9
     check_tstop(t, tstop)
     res = used_record(kit, c, netlist)
     res.update({"bench": "charge", "i_target_ua": i_ua, "window_v": window_v,
                 "sim_supply_v": float(d["v(vdd)"][0]), "sim_temp_c": float(d["v(tmeas)"][0]),
                 "sim_section_probe": read_probes(kit, d),
                 "tstop_s": tstop, "t_end_s": float(t[-1]), "timepoints": int(len(t)),
-                "t1_ns": T1_NS, "t2_ns": T2_NS, "hold_r_ohm": HOLD_R_OHM})
+                "t1_ns": T1_NS, "t2_ns": T2_NS, "slot_ns": slot_ns, "hold_r_ohm": HOLD_R_OHM})
     pts = {}
     for p, at in window_points(c.supply_v, window_v).items():
-        fig = point_charges(t, d[f"i(vh_{p})"])
+        fig = point_charges(t, d[f"i(vh_{p})"], slot_ns)
         fig["out_v"] = at
         pts[p] = fig
         res.update({f"{k}_{p}": v for k, v in fig.items()})

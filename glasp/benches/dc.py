@@ -1,8 +1,11 @@
 """DC bench: up and down currents of the pump across the output window at one corner.
 
 OUT is held by an ideal source and swept across [window, supply - window] at the corner's own
-supply; once with the up path on (UPB low, DN low), once with the down path on (UPB high,
-DN high). IREF is an ideal current source from VDD.
+supply; once with the up path on, once with the down path on (and, when asked, once idle: both
+off). The pump's control pins are driven as the block has them (`control_levels`): UP / DN
+active high, UPB / DNB active low; a block with all four gets the complementary drive. IREF is
+an ideal current source from VDD with one diode of compliance to VDD (a real source cannot lift
+IREF above its supply; the diode is reverse biased at every operating point of a pump).
 
 mismatch_pct  = max over the window of |Iup - Idn| / ((Iup + Idn) / 2) * 100
 deviation_pct = max over the window and both currents of |I - i_ua| / i_ua * 100
@@ -15,11 +18,44 @@ from typing import Any
 import numpy as np
 
 from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, probe_vectors,
-                                   read_probes, read_wrdata, run_deck, used_record)
+                                   read_probes, read_wrdata, run_deck, subckt_pins,
+                                   used_record)
 from glasp.kits import Kit
 
 N_STEPS = 60          # sweep intervals: edges and middle are sweep points
 PUMP_PINS = ("VDD", "VSS", "IREF", "UPB", "DN", "OUT")   # the pins every pump bench drives
+SUPPLY_PINS = ("VDD", "VSS", "IREF", "OUT")
+# control pin -> (side it switches, active high)
+CONTROLS = {"UP": ("up", True), "UPB": ("up", False), "DN": ("dn", True), "DNB": ("dn", False)}
+# A regulated pump's first DC point can come back from ngspice's transient operating point not
+# fully converged (seen: SKY130 slow, 102.5 uA at the first point against 99.92 uA when the same
+# point is reached from a lower one). Such a sweep starts LEAD points early; they are dropped.
+DIODE_MODEL = ".model glasp_compliance d(is=1e-15 cjo=0)"
+
+
+def compliance_line(node: str, vdd: str = "vdd", tag: str = "") -> str:
+    """The diode that keeps a bench current source's node at most one diode above VDD."""
+    return f"DCOMP{tag} {node} {vdd} glasp_compliance"
+
+
+def control_pins(pins: list[str] | tuple[str, ...]) -> list[str]:
+    """The pump control pins among `pins` (UP, UPB, DN, DNB), in CONTROLS order."""
+    upper = {p.upper() for p in pins}
+    return [c for c in CONTROLS if c in upper]
+
+
+def control_levels(pins: list[str] | tuple[str, ...], supply_v: float, up: bool,
+                   dn: bool) -> dict[str, float]:
+    """{control pin: level in V} with the up side `up` and the down side `dn` on."""
+    on = {"up": up, "dn": dn}
+    return {c: (supply_v if on[CONTROLS[c][0]] == CONTROLS[c][1] else 0.0)
+            for c in control_pins(pins)}
+
+
+def control_alters(pins: list[str] | tuple[str, ...], supply_v: float, up: bool,
+                   dn: bool) -> list[str]:
+    """`alter` lines that set the control sources (V<pin>) to the up/down state."""
+    return [f"alter V{c} dc={v:g}" for c, v in control_levels(pins, supply_v, up, dn).items()]
 
 
 def window_points(supply_v: float, window_v: float) -> dict[str, float]:
@@ -29,25 +65,32 @@ def window_points(supply_v: float, window_v: float) -> dict[str, float]:
     return {"lo": round(lo, 9), "mid": round((lo + hi) / 2, 9), "hi": round(hi, 9)}
 
 
-def dc_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float, top: str) -> str:
-    """The DC deck text; writes up.dat and dn.dat (OUT V, i(VOUT), v(VDD), temperature)."""
+def dc_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float, top: str,
+            probes: tuple[str, ...] = (), idle: bool = False, lead: int = 0) -> str:
+    """The DC deck text; writes up.dat and dn.dat (and idle.dat when `idle`): OUT V, i(VOUT),
+    the `probes` (node names, e.g. `xdut.n2`), v(VDD), temperature. Each sweep starts `lead`
+    steps below the window's low edge."""
     c = corner_of(kit, corner)
     pts = window_points(c.supply_v, window_v)
     step = (pts["hi"] - pts["lo"]) / N_STEPS
-    nodes = {p: p.lower() for p in PUMP_PINS}
+    pins = subckt_pins(netlist, top)
+    ctl = control_pins(pins)
+    nodes = {p: p.lower() for p in (*SUPPLY_PINS, *ctl)}
     s = c.supply_v
+    start = pts["lo"] - lead * step
+    sweep = f"dc VOUT {start:.9g} {pts['hi']:.9g} {step:.9g}"
+    vecs = " ".join(["i(VOUT)", *(f"v({p})" for p in probes), "v(vdd) v(tmeas)",
+                     probe_vectors(kit)])
+    states = [("up", True, False), ("dn", False, True)] + ([("idle", False, False)] if idle else [])
     lines = header("DC bench", kit, c, netlist) + [
-        f"VDD vdd 0 {s:g}", "VSS vss 0 0", f"IREF vdd iref {i_ua:g}u",
-        f"VUPB upb 0 {s:g}", "VDN dn 0 0", f"VOUT out 0 {pts['mid']:g}",
-        dut_line("DUT", netlist, top, nodes),
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-        "alter VUPB dc=0", "alter VDN dc=0",
-        f"dc VOUT {pts['lo']:.9g} {pts['hi']:.9g} {step:.9g}",
-        f"wrdata up.dat i(VOUT) v(vdd) v(tmeas) {probe_vectors(kit)}",
-        f"alter VUPB dc={s:g}", f"alter VDN dc={s:g}",
-        f"dc VOUT {pts['lo']:.9g} {pts['hi']:.9g} {step:.9g}",
-        f"wrdata dn.dat i(VOUT) v(vdd) v(tmeas) {probe_vectors(kit)}",
-        ".endc", ".end", ""]
+        f"VDD vdd 0 {s:g}", "VSS vss 0 0", f"IREF vdd iref {i_ua:g}u", DIODE_MODEL,
+        compliance_line("iref"),
+        *(f"V{p} {p.lower()} 0 {v:g}" for p, v in control_levels(pins, s, False, False).items()),
+        f"VOUT out 0 {pts['mid']:g}", dut_line("DUT", netlist, top, nodes),
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    for tag, up, dn in states:
+        lines += [*control_alters(pins, s, up, dn), sweep, f"wrdata {tag}.dat {vecs}"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -61,21 +104,31 @@ def point_figures(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, at_v: float) 
             "mismatch_signed_pct": 100.0 * (up - dn) / ((up + dn) / 2)}
 
 
+def _dropped(d: dict[str, np.ndarray], lead: int) -> dict[str, np.ndarray]:
+    """A sweep's columns without its first `lead` points."""
+    return {k: col[lead:] for k, col in d.items()}
+
+
 def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
-           i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
+           i_ua: float = 100.0, window_v: float | None = None, probes: tuple[str, ...] = (),
+           idle: bool = False, lead: int = 0) -> dict[str, Any]:
     """Run the DC bench on `netlist` (.subckt `top`) at `corner`; figures in % and uA.
 
     IREF is `i_ua` uA; OUT sweeps `window_v` V (default the kit's) from either rail.
     Returns flat records of what was used (kit, corner, sections, supply_v, temp_c, and the
     supply and temperature ngspice reported), mismatch_pct, deviation_pct, the sweep and the
-    figures at the window's edges and middle (`points`).
+    figures at the window's edges and middle (`points`). With `probes` (node names) the
+    voltages of those nodes along each sweep come back under `probe_up`, `probe_dn` (and
+    `probe_idle`, with `idle`: a third sweep with both sides off, whose OUT current is
+    `iidle_ua`); `lead` extra points below the window start each sweep and are dropped.
     """
     c = corner_of(kit, corner)
     window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
-    run_deck(kit, dc_deck(kit, netlist, corner, i_ua, window_v, top), run_dir, "dc",
-             ["up.dat", "dn.dat"])
-    up, dn = read_wrdata(run_dir / "up.dat"), read_wrdata(run_dir / "dn.dat")
+    outs = ["up.dat", "dn.dat"] + (["idle.dat"] if idle else [])
+    run_deck(kit, dc_deck(kit, netlist, corner, i_ua, window_v, top, probes, idle, lead),
+             run_dir, "dc", outs)
+    up, dn = (_dropped(read_wrdata(run_dir / f), lead) for f in outs[:2])
     v = up["v-sweep"]
     if len(v) != N_STEPS + 1 or not np.allclose(v, dn["v-sweep"]):
         raise BenchError(f"DC sweep has {len(v)} points, expected {N_STEPS + 1}")
@@ -100,4 +153,13 @@ def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
         "out_v": v.tolist(), "iup_ua": iup.tolist(), "idn_ua": idn.tolist(),
         "mismatch_signed_pct": mm.tolist(), "points": pts,
     })
+    if probes or idle:
+        sweeps = {"up": up, "dn": dn}
+        if idle:
+            sweeps["idle"] = _dropped(read_wrdata(run_dir / "idle.dat"), lead)
+            if not np.allclose(sweeps["idle"]["v-sweep"], v):
+                raise BenchError("DC idle sweep does not match the up sweep")
+            res["iidle_ua"] = (sweeps["idle"]["i(vout)"] * 1e6).tolist()
+        for tag, d in sweeps.items():
+            res[f"probe_{tag}"] = {p: d[f"v({p})".lower()].tolist() for p in probes}
     return res

@@ -13,15 +13,18 @@ mc_worst_3sigma_pct = 3 x sample sigma of each sample's worst-window mismatch, m
 """
 from __future__ import annotations
 
+import re
 import zlib
 from pathlib import Path
 from typing import Any
 
 import numpy as np
 
-from glasp.benches.dc import window_points
+from glasp.benches.dc import (DIODE_MODEL, compliance_line, control_alters, control_levels,
+                              control_pins, window_points)
 from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, probe_vectors,
-                                   read_probes, read_wrdata, run_deck, used_record)
+                                   read_probes, read_wrdata, run_deck, subckt_pins,
+                                   used_record)
 from glasp.kits import Kit
 
 MC_STEPS = 12           # sweep intervals across the window (edges and middle are points)
@@ -35,34 +38,69 @@ def corner_seed(corner: str) -> int:
 
 
 def mc_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: float,
-            window_v: float, top: str) -> str:
-    """The ensemble deck text; writes mc_up.dat and mc_dn.dat (one ammeter column per sample)."""
+            window_v: float, top: str, lead: int = 0) -> str:
+    """The ensemble deck text; writes mc_up.dat and mc_dn.dat (one ammeter column per sample).
+    The control pins are driven as the block has them (glasp.benches.dc.control_levels); each
+    sweep starts `lead` steps below the window (points dropped by run_mc)."""
     c = corner_of(kit, corner)
     pts = window_points(c.supply_v, window_v)
     step = (pts["hi"] - pts["lo"]) / MC_STEPS
     s = c.supply_v
+    pins = subckt_pins(netlist, top)
+    ctl = {p: p.lower() for p in control_pins(pins)}
     lines = header("Monte Carlo bench", kit, c, netlist, mismatch=True) + [
-        f"VDD vdd 0 {s:g}", "VSS vss 0 0", f"VUPB upb 0 {s:g}", "VDN dn 0 0",
+        f"VDD vdd 0 {s:g}", "VSS vss 0 0", DIODE_MODEL,
+        *(f"V{p} {p.lower()} 0 {v:g}" for p, v in control_levels(pins, s, False, False).items()),
         f"VOUT vo 0 {pts['mid']:g}"]
     for k in range(runs):
-        nodes = {"VDD": "vdd", "VSS": "vss", "IREF": f"iref{k}", "UPB": "upb", "DN": "dn",
-                 "OUT": f"out{k}"}
-        lines += [f"IREF{k} vdd iref{k} {i_ua:g}u", f"VM{k} vo out{k} 0",
-                  dut_line(f"DUT{k}", netlist, top, nodes)]
+        nodes = {"VDD": "vdd", "VSS": "vss", "IREF": f"iref{k}", "OUT": f"out{k}", **ctl}
+        lines += [f"IREF{k} vdd iref{k} {i_ua:g}u", compliance_line(f"iref{k}", tag=str(k)),
+                  f"VM{k} vo out{k} 0", dut_line(f"DUT{k}", netlist, top, nodes)]
     amm = " ".join(f"i(VM{k})" for k in range(runs))
     sim = f"v(vdd) v(tmeas) {probe_vectors(kit, mismatch=True)}"
-    sweep = f"dc VOUT {pts['lo']:.9g} {pts['hi']:.9g} {step:.9g}"
+    sweep = f"dc VOUT {pts['lo'] - lead * step:.9g} {pts['hi']:.9g} {step:.9g}"
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"setseed {seed}", "reset",
-              "alter VUPB dc=0", "alter VDN dc=0", sweep, f"wrdata mc_up.dat {amm} {sim}",
-              f"alter VUPB dc={s:g}", f"alter VDN dc={s:g}", sweep,
+              *control_alters(pins, s, True, False), sweep, f"wrdata mc_up.dat {amm} {sim}",
+              *control_alters(pins, s, False, True), sweep,
               f"wrdata mc_dn.dat {amm} {sim}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def prime_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: float,
+               top: str, side: str = "up") -> str:
+    """One nominal copy at `out_v` V with `side` (up or dn) on: a short DC sweep ending at
+    `out_v`, every vector to prime.dat."""
+    c = corner_of(kit, corner)
+    s = c.supply_v
+    pins = subckt_pins(netlist, top)
+    ctl = {p: p.lower() for p in control_pins(pins)}
+    nodes = {"VDD": "vdd", "VSS": "vss", "IREF": "iref0", "OUT": "out0", **ctl}
+    lines = header("Monte Carlo priming op", kit, c, netlist) + [
+        f"VDD vdd 0 {s:g}", "VSS vss 0 0", DIODE_MODEL,
+        *(f"V{p} {p.lower()} 0 {v:g}"
+          for p, v in control_levels(pins, s, side == "up", side == "dn").items()),
+        f"VOUT out0 0 {out_v:.9g}", f"IREF0 vdd iref0 {i_ua:g}u", compliance_line("iref0"),
+        dut_line("DUT0", netlist, top, nodes),
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        f"dc VOUT {out_v - 0.02:.9g} {out_v:.9g} 0.01", "wrdata prime.dat all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def primed_nodes(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: float, top: str,
+                 run_dir: Path, side: str = "up") -> dict[str, float]:
+    """{node inside the DUT: V} of a nominal copy at `out_v` with `side` on (the last point of
+    a short DC sweep, so that it is a converged Newton solution)."""
+    run_deck(kit, prime_deck(kit, netlist, corner, i_ua, out_v, top, side), run_dir, "prime",
+             ["prime.dat"])
+    d = read_wrdata(run_dir / "prime.dat")
+    return {k[len("xdut0."):]: float(v[-1]) for k, v in d.items()
+            if k.startswith("xdut0.") and "#" not in k}
+
+
 def run_mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, runs: int = 40,
            seed: int | None = None, i_ua: float = 100.0,
-           window_v: float | None = None) -> dict[str, Any]:
+           window_v: float | None = None, lead: int = 0) -> dict[str, Any]:
     """Run `runs` fixed-seed mismatch samples of `netlist` at `corner`; figures in %.
 
     IREF is `i_ua` uA, OUT sweeps `window_v` V (default the kit's) from either rail. `seed`
@@ -75,24 +113,36 @@ def run_mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, run
     seed = corner_seed(corner) if seed is None else int(seed)
     window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
-    deck = mc_deck(kit, netlist, corner, runs, seed, i_ua, window_v, top)
+    deck = mc_deck(kit, netlist, corner, runs, seed, i_ua, window_v, top, lead)
     run_deck(kit, deck, run_dir, "mc", ["mc_up.dat", "mc_dn.dat"])
-    up, dn = read_wrdata(run_dir / "mc_up.dat"), read_wrdata(run_dir / "mc_dn.dat")
+    up, dn = ({k: col[lead:] for k, col in read_wrdata(run_dir / f).items()}
+              for f in ("mc_up.dat", "mc_dn.dat"))
     v = up["v-sweep"]
     if len(v) != MC_STEPS + 1:
         raise BenchError(f"Monte Carlo sweep has {len(v)} points, expected {MC_STEPS + 1}")
     iup = np.array([-up[f"i(vm{k})"] for k in range(runs)]) * 1e6    # [run, point] uA
     idn = np.array([dn[f"i(vm{k})"] for k in range(runs)]) * 1e6
-    mm = 100.0 * (iup - idn) / ((iup + idn) / 2)
-    mid = int(np.argmin(np.abs(v - window_points(c.supply_v, window_v)["mid"])))
-    worst = np.max(np.abs(mm), axis=1)
     res = used_record(kit, c, netlist, mismatch=True)
-    res.update({
-        "bench": "mc", "runs": runs, "seed": seed, "i_target_ua": i_ua, "window_v": window_v,
-        "sim_supply_v": float(up["v(vdd)"][0]), "sim_temp_c": float(up["v(tmeas)"][0]),
-        "sim_section_probe": read_probes(kit, up, mismatch=True), "mid_v": float(v[mid]),
+    res.update({"bench": "mc", "runs": runs, "seed": seed, "i_target_ua": i_ua,
+                "window_v": window_v, "sim_supply_v": float(up["v(vdd)"][0]),
+                "sim_temp_c": float(up["v(tmeas)"][0]),
+                "sim_section_probe": read_probes(kit, up, mismatch=True)})
+    res.update(mc_figures(v, iup, idn, window_points(c.supply_v, window_v)["mid"]))
+    return res
+
+
+def mc_figures(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, mid_v: float) -> dict[str, Any]:
+    """The Monte Carlo figures (%) of currents [run, point] (uA) swept over OUT = `v` (V)."""
+    mm = 100.0 * (iup - idn) / ((iup + idn) / 2)
+    mid = int(np.argmin(np.abs(v - mid_v)))
+    if abs(v[mid] - mid_v) > 1e-6:
+        raise BenchError(f"Monte Carlo sweep has no point at mid-window {mid_v} V")
+    worst = np.max(np.abs(mm), axis=1)
+    res = {"mid_v": float(v[mid]),
         "mc_3sigma_pct": float(3 * np.std(mm[:, mid], ddof=1)),
         "mc_mean_pct": float(np.mean(mm[:, mid])),
+        "mc_abs_mean_plus_3sigma_pct": float(abs(np.mean(mm[:, mid]))
+                                             + 3 * np.std(mm[:, mid], ddof=1)),
         "mc_worst_3sigma_pct": float(3 * np.std(worst, ddof=1)),
         "mc_worst_mean_pct": float(np.mean(worst)),
         "mc_worst_abs_max_pct": float(np.max(np.abs(mm))),
@@ -100,5 +150,100 @@ def run_mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, run
         "idn_sigma_pct": float(100 * np.std(idn[:, mid], ddof=1) / np.mean(idn[:, mid])),
         "out_v": v.tolist(), "mismatch_mid_pct": mm[:, mid].tolist(),
         "mismatch_worst_pct": worst.tolist(),
-    })
+    }
+    return res
+
+
+# ------------------------------------------------------------------ primed ensembles
+# A regulated pump's operating point is hard to find from nothing: each fresh `op` of a 40-copy
+# ensemble fell back to gmin and source stepping and the transient operating point (55 s for 8
+# copies, and its result not refined by Newton: up currents 1-4 uA off). Started from the
+# nominal copy's own solution (.nodeset of every internal node), the ensemble converges by
+# Newton in about a second. One deck a side (up, down), each primed in its own state, at
+# mid-window only (the row's point): a 40-copy sweep out to the edges took 167 s a corner
+# (SG13G2), the point alone a few seconds.
+FALLBACK = re.compile(r"Transient op started|source stepping failed", re.IGNORECASE)
+
+
+def primed_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: float,
+                window_v: float, top: str, side: str, nodeset: dict[str, float]) -> str:
+    """The ensemble deck of one side (`up` or `dn`) primed with `nodeset` (node inside the DUT
+    -> V); writes mc_mid.dat (the currents at mid-window)."""
+    c = corner_of(kit, corner)
+    pts = window_points(c.supply_v, window_v)
+    s = c.supply_v
+    pins = subckt_pins(netlist, top)
+    ctl = {p: p.lower() for p in control_pins(pins)}
+    on = {"up": (True, False), "dn": (False, True)}[side]
+    lines = header(f"Monte Carlo bench ({side} side, primed)", kit, c, netlist, mismatch=True) + [
+        f"VDD vdd 0 {s:g}", "VSS vss 0 0", DIODE_MODEL,
+        *(f"V{p} {p.lower()} 0 {v:g}" for p, v in control_levels(pins, s, *on).items()),
+        f"VOUT vo 0 {pts['mid']:g}"]
+    for k in range(runs):
+        nodes = {"VDD": "vdd", "VSS": "vss", "IREF": f"iref{k}", "OUT": f"out{k}", **ctl}
+        lines += [f"IREF{k} vdd iref{k} {i_ua:g}u", compliance_line(f"iref{k}", tag=str(k)),
+                  f"VM{k} vo out{k} 0", dut_line(f"DUT{k}", netlist, top, nodes)]
+    for node, v in sorted(nodeset.items()):
+        lines.append(".nodeset " + " ".join(f"v(xdut{k}.{node})={v:.9g}" for k in range(runs)))
+    amm = " ".join(f"i(VM{k})" for k in range(runs))
+    sim = f"v(vdd) v(tmeas) {probe_vectors(kit, mismatch=True)}"
+    # `.options seed` draws at parse time (deterministic, measured: the same currents to 12
+    # digits twice, other ones at another seed), so the deck needs no `reset`, whose second
+    # parse doubled a small deck's run time
+    lines += [f".options seed={seed}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=12",
+              f"dc VOUT {pts['mid']:.9g} {pts['mid']:.9g} 0.01", f"wrdata mc_mid.dat {amm} {sim}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_mc_primed(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
+                  runs: int = 40, seed: int | None = None, i_ua: float = 100.0,
+                  window_v: float | None = None, group: int = 1) -> dict[str, Any]:
+    """run_mc for a regulated block, at mid-window: per side, a nominal copy's operating point
+    primes every copy of the ensemble (primed_nodes, primed_deck). The same seed on both sides:
+    each copy draws the same devices in both decks. A deck whose log shows stepping or the
+    transient operating point (an unrefined solution) is a BenchError, never a number. Figures
+    as run_mc (the worst-window ones over the middle alone). The samples run `group` copies
+    a deck, group g at seed + g."""
+    if runs < 2:
+        raise BenchError(f"Monte Carlo needs at least 2 runs, got {runs}")
+    c = corner_of(kit, corner)
+    seed = corner_seed(corner) if seed is None else int(seed)
+    window_v = kit.window_v if window_v is None else float(window_v)
+    run_dir = Path(run_dir)
+    pts = window_points(c.supply_v, window_v)
+    cur: dict[str, np.ndarray] = {}
+    data = {}
+    for side, sign in (("up", -1.0), ("dn", 1.0)):
+        nodes = primed_nodes(kit, netlist, corner, i_ua, pts["mid"], top, run_dir / f"prime_{side}",
+                             side=side)
+        # `group` copies a deck, group g at seed + g (SKY130's 40-copy ensemble of a 200-device
+        # pump took over 12 min for one operating point and groups of 8 fell back to stepping;
+        # one copy a deck converges by Newton in 19 iterations, 0.6 s a deck)
+        jobs = [(seed + g, min(group, runs - g * group), f"{side}/g{g:02d}")
+                for g in range(-(-runs // group))]
+        cols = []
+        for sd, n, sub in jobs:
+            deck = primed_deck(kit, netlist, corner, n, sd, i_ua, window_v, top, side, nodes)
+            log = run_deck(kit, deck, run_dir / sub, "mc", ["mc_mid.dat"])
+            bad = [ln for ln in log.read_text(errors="replace").splitlines() if FALLBACK.search(ln)]
+            if bad:
+                raise BenchError(f"{log}: {len(bad)} operating points fell back to stepping or "
+                                 "the transient operating point: not a trustworthy result")
+            d = read_wrdata(run_dir / sub / "mc_mid.dat")
+            cols += [d[f"i(vm{k})"] for k in range(n)]
+        cur[side] = np.array(cols) * 1e6 * sign
+        data[side] = (d["v-sweep"], d)
+    v = data["up"][0]
+    if len(v) != 1 or not np.allclose(v, data["dn"][0]):
+        raise BenchError(f"primed Monte Carlo has {len(v)} points, expected the middle alone")
+    hi = data["up"][1]
+    res = used_record(kit, c, netlist, mismatch=True)
+    res.update({"bench": "mc", "runs": runs, "seed": seed, "i_target_ua": i_ua,
+                "window_v": window_v, "sim_supply_v": float(hi["v(vdd)"][0]),
+                "sim_temp_c": float(hi["v(tmeas)"][0]), "primed": True,
+                "group": group,
+                "sim_section_probe": read_probes(kit, hi, mismatch=True)})
+    res.update(mc_figures(v, cur["up"], cur["dn"], pts["mid"]))
     return res

@@ -30,6 +30,11 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 # the window's high edge (SKY130 slow: 96.088 vs 96.026 uA); at 1e-5 the DC and charge benches
 # agree within 0.008 percentage point of mismatch, for ~20 % more run time (measured).
 RELTOL = 1e-5
+# Newton iterations of an operating point (itl1) and of each DC sweep point (itl2). ngspice's
+# 100 and 50 made every 0.1 V step of the regulated pump's 40-copy Monte Carlo fall back to gmin
+# and source stepping and then to the transient operating point, whose result is not refined by
+# Newton (seen: SKY130 typical, the up current 1-4 uA off its neighbours at those points).
+ITL1, ITL2 = 400, 400
 
 
 class BenchError(RuntimeError):
@@ -215,5 +220,5 @@ def header(title: str, kit: Kit, c: Corner, netlist: Path | None,
     probes = [f"BPRB{k} glasp_prb{k} 0 V={{{name}}}"
               for k, name in enumerate(probe_params(kit, mismatch))]
     return [f"* glasp {title}: kit {kit.name} corner {c.name}", *model_lines(kit, c, mismatch),
-            *inc, f".options reltol={RELTOL:g}", f".temp {c.temp_c:g}", "BTEMP tmeas 0 V=temper",
+            *inc, f".options reltol={RELTOL:g} itl1={ITL1} itl2={ITL2}", f".temp {c.temp_c:g}", "BTEMP tmeas 0 V=temper",
             *probes]

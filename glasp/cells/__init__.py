@@ -63,7 +63,7 @@ from types import ModuleType
 
 import gdstk
 
-BLOCKS = ("cp_core", "cp_amp")
+BLOCKS = ("cp_core", "cp_amp", "cp")
 GDS_TIMESTAMP = datetime(2000, 1, 1, 0, 0, 0)
 # Why a block without a layout has no sign-off: printed in the summary, the spec table's unmet
 # list, the fault campaign and `glasp signoff`.

@@ -1,0 +1,307 @@
+"""Benches of the regulated pump (pins VDD VSS IREF and its controls and OUT; the caller names the
+.subckt, `top`): its regulation loops, their step response, the currents outside the window,
+start-up and the idle node during short pulses. Ideal sources live in these decks only.
+
+IREF is an ideal current source from VDD with one diode of compliance (glasp.benches.dc); the
+controls are driven as the block has them (glasp.benches.dc.control_levels).
+
+run_loop     loop gain of one regulation loop, broken at its amplifier's output: the netlist
+             is the block with that output net cut into two pins, LA (the amplifier's side) and
+             LG (the gates' side); a series AC source from LA to LG and a shunt AC current into
+             LA, combined by Middlebrook's double injection (glasp.benches.amp), at the
+             window's low edge, middle and high edge (OUT held), both sides off.
+run_step     OUT steps by `step_mv` at mid-window (both sides off): each regulated node (e.g.
+             n3 for A1, IREF for A3) follows OUT through its closed loop; its overshoot gives a
+             phase margin by the second-order relation, to compare with run_loop's.
+run_floor    the up current from 0 V to the window's low edge and the down current from the
+             high edge to the supply (sweeps that start inside the window and step out).
+run_startup  the supply ramps from 0 with both sides off and OUT held (window edges and
+             middle); after the ramp, reference-length up and down pulses; then the DC currents
+             with the same drive are compared with a fresh operating point's.
+run_pulse    short up and down pulses (PULSE_NS) at mid-window: the idle node's largest distance
+             from OUT during and after them (the charge it shares with OUT feeds the PFD's INL).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+from typing import Any
+
+import numpy as np
+
+from glasp.benches.amp import (_control, _loop_common, _loop_control, _sim, pm_from_overshoot,
+                               step_figures)
+from glasp.benches.charge import check_tstop
+from glasp.benches.dc import (DIODE_MODEL, compliance_line, control_alters, control_levels,
+                              control_pins, window_points)
+from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, read_wrdata,
+                                   run_deck, subckt_pins, used_record)
+from glasp.kits import Kit
+
+BREAK_PINS = ("LA", "LG")
+STEP_MV = 5.0
+STEP_AT_NS = 50.0
+STEP_STOP_NS = 2000.0
+STEP_TMAX_NS = 0.5
+FLOOR_STEPS = 30          # points of each outside-the-window sweep
+# Start-up: supply ramp, then pulses of one reference length each way, then DC comparison.
+RAMP_US = 1.0
+SETTLE_US = 4.0
+REF_PERIOD_NS = 100.0     # the reference period the pulses stand for (10 MHz reference)
+N_PULSES = 5              # up and down pulses after the ramp, each PULSE_NS long
+PULSE_NS = 2.0            # skew-length pulse (the INL row's +-2 ns)
+PULSE_GAP_NS = 200.0
+TRAN_TMAX_NS = 0.5
+EDGE_NS = 0.1
+
+
+def _nodes(pins: list[str], tag: str, extra: dict[str, str] | None = None) -> dict[str, str]:
+    """Pin -> bench node of one DUT copy `tag`: IREF and OUT its own, the rest shared."""
+    own = {"IREF": f"iref_{tag}", "OUT": f"out_{tag}", "LA": f"la_{tag}", "LG": f"lg_{tag}"}
+    return {p: own.get(p.upper(), p.lower()) for p in pins} | (extra or {})
+
+
+def _copy(netlist: Path, top: str, pins: list[str], tag: str, i_ua: float, out: str) -> list[str]:
+    """One DUT copy `tag`: its IREF source with compliance diode and its OUT node `out`."""
+    nodes = _nodes(pins, tag, {"OUT": out})
+    return [f"IREF_{tag} vdd iref_{tag} {i_ua:g}u", compliance_line(f"iref_{tag}", tag=f"_{tag}"),
+            dut_line(f"DUT_{tag}", netlist, top, nodes)]
+
+
+def _start(kit: Kit, c: Any, netlist: Path, title: str, pins: list[str],
+           up: bool = False, dn: bool = False, vdd: str | None = None) -> list[str]:
+    """Deck head: models, supplies (VDD `vdd` source text or the corner's), controls."""
+    s = c.supply_v
+    return header(title, kit, c, netlist) + [
+        f"VDD vdd 0 {vdd or f'{s:g}'}", "VSS vss 0 0", DIODE_MODEL,
+        *(f"V{p} {p.lower()} 0 {v:g}" for p, v in control_levels(pins, s, up, dn).items())]
+
+
+def _base(kit: Kit, corner: str, netlist: Path, bench: str, i_ua: float,
+          window_v: float | None) -> tuple[Any, float, dict[str, Any]]:
+    c = corner_of(kit, corner)
+    window_v = kit.window_v if window_v is None else float(window_v)
+    res = used_record(kit, c, Path(netlist))
+    res.update({"bench": bench, "i_target_ua": float(i_ua), "window_v": window_v})
+    return c, window_v, res
+
+
+# ------------------------------------------------------------------ loop gain
+
+
+def run_loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, amp: str,
+             i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
+    """Loop gain of amplifier `amp`'s regulation loop in `netlist` (.subckt `top` with the
+    break pins LA, LG) at the window's edges and middle: per point ugf_mhz, pm_deg,
+    dc_loop_gain_db; summary pm_deg (min), ugf_mhz (min), positive_feedback (see
+    glasp.benches.amp.loop_figures)."""
+    c, window_v, res = _base(kit, corner, netlist, "loop", i_ua, window_v)
+    pins = subckt_pins(netlist, top)
+    if not all(p in [q.upper() for q in pins] for p in BREAK_PINS):
+        raise BenchError(f"{netlist}: .subckt {top} has no break pins {BREAK_PINS}")
+    pts = window_points(c.supply_v, window_v)
+    lines = _start(kit, c, netlist, f"loop gain of {amp}", pins)
+    for p, v in pts.items():
+        lines += [f"VOUT_{p} out_{p} 0 {v:.9g}", *_copy(netlist, top, pins, p, i_ua, f"out_{p}"),
+                  f"VINJ_{p} lg_{p} la_{p} DC 0 AC 1", f"IINJ_{p} 0 la_{p} DC 0 AC 0"]
+    stem = f"loop_{amp.lower()}"
+    ctl = _loop_control(list(pts), "la", "lg", kit, stem)
+    res.update({"amp": amp, "method": f"double injection at {amp}'s output"})
+    res = _loop_common(kit, Path(run_dir), stem, "\n".join(lines + ctl), list(pts), pts, "la",
+                       "lg", c, res)
+    return res
+
+
+# ------------------------------------------------------------------ step
+
+
+def run_step(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
+             nodes: dict[str, str], i_ua: float = 100.0, window_v: float | None = None,
+             step_mv: float = STEP_MV) -> dict[str, Any]:
+    """OUT steps by `step_mv` at mid-window with both sides off; for each of `nodes` (name ->
+    node in the deck, e.g. {"A1": "xdut_s.n3", "A3": "iref_s"}) the step figures of that node
+    (glasp.benches.amp.step_figures) and the PM its overshoot gives (`pm_from_os_deg`, None
+    with no overshoot; `pm_from_os_min_deg` its bound), under `nodes`[name]."""
+    c, window_v, res = _base(kit, corner, netlist, "step", i_ua, window_v)
+    pins = subckt_pins(netlist, top)
+    mid = window_points(c.supply_v, window_v)["mid"]
+    v1 = mid + step_mv * 1e-3
+    pwl = f"PWL(0 {mid:.9g} {STEP_AT_NS:g}n {mid:.9g} {STEP_AT_NS + EDGE_NS:g}n {v1:.9g})"
+    lines = _start(kit, c, netlist, "step of OUT", pins) + [
+        ".options method=gear", f"VOUT out_s 0 {pwl}",
+        *_copy(netlist, top, pins, "s", i_ua, "out_s")]
+    vecs = " ".join(f"v({n})" for n in nodes.values())
+    lines += _control(f"tran {EDGE_NS / 10:g}n {STEP_STOP_NS:g}n 0 {STEP_TMAX_NS:g}n",
+                      f"wrdata step.dat v(out_s) {vecs} v(vdd) v(tmeas)")
+    run_dir = Path(run_dir)
+    run_deck(kit, "\n".join(lines), run_dir, "step", ["step.dat"])
+    d = read_wrdata(run_dir / "step.dat")
+    t = d["time"]
+    check_tstop(t, STEP_STOP_NS * 1e-9)
+    res.update({"sim_supply_v": float(d["v(vdd)"][0]), "sim_temp_c": float(d["v(tmeas)"][0]),
+                "step_mv": step_mv, "vcm_v": mid, "tstop_ns": STEP_STOP_NS})
+    for name, node in nodes.items():
+        fig = step_figures(t, d[f"v({node})".lower()], STEP_AT_NS * 1e-9)
+        gain = (fig["out_final_v"] - fig["out_initial_v"]) / (step_mv * 1e-3)
+        settled = 0.5 < gain < 1.5 and fig["tail_ptp_mv"] <= 0.02 * step_mv
+        os_pct = fig["overshoot_pct"] if fig["overshoot_pct"] is not None else float("nan")
+        pm, bound = pm_from_overshoot(os_pct) if settled else (None, 0.0)
+        res[name] = {**fig, "node": node, "step_gain": gain, "settled": bool(settled),
+                     "pm_from_os_deg": pm, "pm_from_os_min_deg": bound}
+    return res
+
+
+# ------------------------------------------------------------------ outside the window
+
+
+def run_floor(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
+              i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
+    """The up current from the window's low edge down to 0 V and the down current from the
+    high edge up to the supply (uA; sweeps start inside the window, where the loops hold, and
+    step out). Figures: iup_below_min_ua, idn_above_min_ua and the same in % of `i_ua`
+    (iup_below_min_pct, idn_above_min_pct), the sweeps."""
+    c, window_v, res = _base(kit, corner, netlist, "floor", i_ua, window_v)
+    pins = subckt_pins(netlist, top)
+    s = c.supply_v
+    pts = window_points(s, window_v)
+    lo_step = pts["lo"] / FLOOR_STEPS
+    hi_step = (s - pts["hi"]) / FLOOR_STEPS
+    lines = _start(kit, c, netlist, "currents outside the window", pins) + [
+        f"VOUT out_f 0 {pts['mid']:.9g}", *_copy(netlist, top, pins, "f", i_ua, "out_f")]
+    lines += _control(
+        *control_alters(pins, s, True, False),
+        f"dc VOUT {pts['lo'] + lo_step:.9g} 0 {-lo_step:.9g}", "wrdata below.dat i(VOUT) v(vdd)",
+        *control_alters(pins, s, False, True),
+        f"dc VOUT {pts['hi'] - hi_step:.9g} {s:.9g} {hi_step:.9g}",
+        "wrdata above.dat i(VOUT) v(vdd) v(tmeas)")
+    run_dir = Path(run_dir)
+    run_deck(kit, "\n".join(lines), run_dir, "floor", ["below.dat", "above.dat"])
+    lo, hi = read_wrdata(run_dir / "below.dat"), read_wrdata(run_dir / "above.dat")
+    iup = -lo["i(vout)"] * 1e6            # into OUT (the source's current runs out of its + end)
+    idn = hi["i(vout)"] * 1e6
+    keep_lo, keep_hi = lo["v-sweep"] <= pts["lo"] + 1e-9, hi["v-sweep"] >= pts["hi"] - 1e-9
+    if keep_lo.sum() < FLOOR_STEPS or keep_hi.sum() < FLOOR_STEPS:
+        raise BenchError("floor sweeps are short")
+    res.update({"sim_supply_v": float(hi["v(vdd)"][0]), "sim_temp_c": float(hi["v(tmeas)"][0]),
+                "iup_below_min_ua": float(iup[keep_lo].min()),
+                "idn_above_min_ua": float(idn[keep_hi].min()),
+                "iup_below_max_ua": float(iup[keep_lo].max()),
+                "idn_above_max_ua": float(idn[keep_hi].max()),
+                "out_below_v": lo["v-sweep"].tolist(), "iup_below_ua": iup.tolist(),
+                "out_above_v": hi["v-sweep"].tolist(), "idn_above_ua": idn.tolist()})
+    res["iup_below_min_pct"] = 100 * res["iup_below_min_ua"] / i_ua
+    res["idn_above_min_pct"] = 100 * res["idn_above_min_ua"] / i_ua
+    return res
+
+
+# ------------------------------------------------------------------ start-up
+
+
+def _pulse_train(s: float, t0_ns: float, n: int, width_ns: float, gap_ns: float,
+                 active_low: bool) -> str:
+    """PWL of `n` pulses of `width_ns` every `gap_ns` from `t0_ns` (0/`s` levels)."""
+    idle, act = (s, 0.0) if active_low else (0.0, s)
+    pts = [(0.0, idle)]
+    for k in range(n):
+        t = t0_ns + k * gap_ns
+        pts += [(t, idle), (t + EDGE_NS, act), (t + width_ns, act), (t + width_ns + EDGE_NS, idle)]
+    return "PWL(" + " ".join(f"{t:.4f}n {v:g}" for t, v in pts) + ")"
+
+
+def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
+                i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
+    """The supply ramps from 0 to the corner's supply in RAMP_US with both sides off and OUT
+    held at the window's low edge, middle and high edge (one copy each). From the end of the
+    ramp + SETTLE_US, N_PULSES up pulses then N_PULSES down pulses of REF_PERIOD_NS each, one
+    per 2 REF_PERIOD_NS; then the up side is switched on and held, and the current into OUT at
+    the end is compared with a fresh operating point's (same drive, `op`), per copy.
+    startup_err_pct = max over the copies of |I_tran - I_op| / I_op x 100 (up side on)."""
+    c, window_v, res = _base(kit, corner, netlist, "startup", i_ua, window_v)
+    pins = subckt_pins(netlist, top)
+    s = c.supply_v
+    pts = window_points(s, window_v)
+    t_p = (RAMP_US + SETTLE_US) * 1e3
+    t_on = t_p + 2 * N_PULSES * 2 * REF_PERIOD_NS + REF_PERIOD_NS
+    t_stop = t_on + SETTLE_US * 1e3
+    ramp = f"DC {s:g} PWL(0 0 {RAMP_US:g}u {s:g})"
+    drive = {}
+    for p in control_pins(pins):
+        side, high = {"UP": ("up", True), "UPB": ("up", False), "DN": ("dn", True),
+                      "DNB": ("dn", False)}[p.upper()]
+        t0 = t_p if side == "up" else t_p + N_PULSES * 2 * REF_PERIOD_NS
+        train = _pulse_train(1.0, t0, N_PULSES, REF_PERIOD_NS, 2 * REF_PERIOD_NS, not high)
+        if side == "up":   # after the pulses the up side stays on
+            on = 1.0 if high else 0.0
+            train = train[:-1] + f" {t_on:.4f}n {1.0 - on:g} {t_on + EDGE_NS:.4f}n {on:g})"
+        # control levels follow the ramping supply: V = level x v(vdd); the DC value (the fresh
+        # operating point's drive) is the final state, up side on
+        final = control_levels(pins, 1.0, True, False)[p]
+        drive[p] = f"DC {final:g} {train}"
+    lines = header("start-up", kit, c, netlist) + [
+        f"VDD vdd 0 {ramp}", "VSS vss 0 0", DIODE_MODEL, ".options method=gear"]
+    for p, train in drive.items():
+        lines += [f"VL{p} l{p.lower()} 0 {train}", f"B{p} {p.lower()} 0 V=v(l{p.lower()})*v(vdd)"]
+    for k, v in pts.items():
+        lines += [f"VOUT_{k} out_{k} 0 {v:.9g}", *_copy(netlist, top, pins, k, i_ua, f"out_{k}")]
+    amm = " ".join(f"i(VOUT_{k})" for k in pts)
+    lines += _control(f"tran {EDGE_NS:g}n {t_stop:g}n 0 {TRAN_TMAX_NS * 20:g}n",
+                      f"wrdata tran.dat {amm} v(vdd) v(tmeas)", "op",
+                      f"wrdata op.dat {amm} v(vdd)")
+    run_dir = Path(run_dir)
+    run_deck(kit, "\n".join(lines), run_dir, "startup", ["tran.dat", "op.dat"])
+    d, op = read_wrdata(run_dir / "tran.dat"), read_wrdata(run_dir / "op.dat")
+    t = d["time"]
+    check_tstop(t, t_stop * 1e-9)
+    end = t >= t[-1] - 0.1 * SETTLE_US * 1e-6
+    per = {}
+    for k in pts:
+        i_tr = -float(np.mean(d[f"i(vout_{k})"][end])) * 1e6
+        i_op = -float(op[f"i(vout_{k})"][0]) * 1e6
+        per[k] = {"out_v": pts[k], "i_tran_ua": i_tr, "i_op_ua": i_op,
+                  "err_pct": 100 * abs(i_tr - i_op) / abs(i_op) if i_op else float("inf")}
+    res.update({"sim_supply_v": float(op["v(vdd)"][0]), "sim_temp_c": float(d["v(tmeas)"][0]),
+                "ramp_us": RAMP_US, "settle_us": SETTLE_US, "ref_period_ns": REF_PERIOD_NS,
+                "n_pulses": N_PULSES, "t_stop_ns": t_stop, "points": per,
+                "startup_err_pct": max(q["err_pct"] for q in per.values())})
+    return res
+
+
+# ------------------------------------------------------------------ short pulses
+
+
+def run_pulse(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, idle_node: str,
+              i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
+    """One PULSE_NS up pulse, then one down pulse, PULSE_GAP_NS apart, at mid-window (OUT held);
+    `idle_node` names the idle node inside the DUT (e.g. `n2`). idle_step_mv: the idle node's
+    largest distance from OUT from the first pulse to the end; idle_err_end_mv: its distance at
+    the end (the recovery)."""
+    c, window_v, res = _base(kit, corner, netlist, "pulse", i_ua, window_v)
+    pins = subckt_pins(netlist, top)
+    s = c.supply_v
+    mid = window_points(s, window_v)["mid"]
+    t0 = PULSE_GAP_NS
+    t_stop = t0 + 3 * PULSE_GAP_NS
+    lines = header("short pulses", kit, c, netlist) + [
+        f"VDD vdd 0 {s:g}", "VSS vss 0 0", DIODE_MODEL, ".options method=gear"]
+    for p in control_pins(pins):
+        side, high = {"UP": ("up", True), "UPB": ("up", False), "DN": ("dn", True),
+                      "DNB": ("dn", False)}[p.upper()]
+        start = t0 if side == "up" else t0 + PULSE_GAP_NS
+        lines.append(f"V{p} {p.lower()} 0 "
+                     f"{_pulse_train(s, start, 1, PULSE_NS, PULSE_GAP_NS, not high)}")
+    lines += [f"VOUT out_p 0 {mid:.9g}", *_copy(netlist, top, pins, "p", i_ua, "out_p")]
+    node = f"xdut_p.{idle_node}"
+    lines += _control(f"tran {EDGE_NS / 10:g}n {t_stop:g}n 0 {TRAN_TMAX_NS / 5:g}n",
+                      f"wrdata pulse.dat v({node}) i(VOUT) v(vdd) v(tmeas)")
+    run_dir = Path(run_dir)
+    run_deck(kit, "\n".join(lines), run_dir, "pulse", ["pulse.dat"])
+    d = read_wrdata(run_dir / "pulse.dat")
+    t = d["time"]
+    check_tstop(t, t_stop * 1e-9)
+    err = (d[f"v({node})"] - mid) * 1e3
+    after = t >= t0 * 1e-9
+    res.update({"sim_supply_v": float(d["v(vdd)"][0]), "sim_temp_c": float(d["v(tmeas)"][0]),
+                "pulse_ns": PULSE_NS, "out_v": mid, "idle_node": idle_node,
+                "idle_err_start_mv": float(err[~after][-1]),
+                "idle_step_mv": float(np.max(np.abs(err[after]))),
+                "idle_err_end_mv": float(err[-1])})
+    return res

@@ -162,6 +162,44 @@ cp_amp layout does not meet it (summary.json): every device has its own ring bes
 routing channel, and the output MIM alone is 576 um2 (sky130) and 961 um2 (sg13g2). The row
 stays in the unmet list for issue 9 (matched arrays in shared rings, the MIM over the devices).
 
+## 7. The regulated pump `cp` (issue 7): what the hand analysis missed, and the frozen rows
+
+Measured before drawing it (schematic, `glasp/sizing/cp.py` decks, typical unless named):
+
+1. **A fixed-VDS reference cannot hold the deviation row on SG13G2.** One NMOS sink swept over
+   its window VDS (0.25 V to supply - 0.35 V) against a reference at the best single VDS, worst
+   of typical, slow and fast: SG13G2 keeps 7.2-16 % at L = 1-4 um and W/L = 10-80 (the lv NMOS
+   rises 15-20 %/V even at L = 4 um); SKY130 reaches 3.8 % only at L = 4 um and W/L = 40 (640
+   um2 a device) and 6-13 % at the Pelgrom sizes. A cascode does not fit: two saturation
+   voltages and the switch drop exceed 0.3 V at 125 C. **Decision: a third cp_amp, A3, holds the
+   reference's drain (the IREF pin, behind MNRS, the sink switch's twin) at OUT**, so the
+   reference carries IREF at the sink's own VDS for every OUT; the deviation falls to the
+   amplifiers' offsets (under 0.5 % on both kits in the prototype) and section 3's slow-corner
+   fix is no longer needed.
+2. **The mirrors need no saturation margin once A1 and A3 regulate them**: main and replica sit
+   at the same VDS. Their overdrive 2/(gm/Id) is the window (gm/Id = 6.7 /V, both types), and
+   the Monte Carlo target alone sets the gate area (Pelgrom, least total area over main and
+   replica of each type, the kit's Avt): 615 um2 on SKY130 and 265 um2 on SG13G2 for 1.5 %.
+3. **The loops' right-half-plane zero.** A Miller capacitor from the driven gate to the
+   regulated node puts a zero at gm_mirror / Cm, only gm_mirror / Gm_amp (about 3-6) above the
+   unity-gain frequency at any Cm: the first cut needed 16 pF a loop on SKY130. A nulling
+   resistor (an NMOS in triode, gate at VDD, R = 2 / gm_mirror) and A1/A3 at a fifth of cp_amp's
+   bias (1 uA; A2 keeps 5 uA for the idle node) bring each loop to 69 deg with 2.9-4.1 pF.
+4. **Below the window** the regulation asks for the replica's current at VDS = 0, and the up
+   current collapses (under 1 uA at OUT = 0 V). A current comparator (MPK = Iup/4 against MNK =
+   I/6, an inverter, MCL) pulls VBP down when Iup falls below 2/3 I: the row `iup_below_min_pct`
+   holds the floor at half the pump current. With A3 the IREF pin floats up when VBN is low, so
+   a start-up path (MSP, MSN, MST) feeds the amplifiers' bias until VBN rises; the bench's IREF
+   source has one diode of compliance to VDD, as a real source has.
+
+The rows (spec/cp.yaml): the brief's mismatch, deviation and Monte Carlo rows at their brief
+limits; the A1 and A3 phase margins at 60 deg (section 2's reason); the idle node within 50 mV
+of OUT (the gain row's reason); the currents outside the window at least half the pump current;
+start-up within 0.1 % of a fresh operating point; the area of the pump with its three
+amplifiers at 4000 um2, the PFD's 1000 um2 left of the brief's 5000 (the brief printed beside
+it). cp_core keeps its pump rows as information: the brief's rows belong to the pump the brief
+asks for.
+
 ## Frozen limits
 
 The binding rows of every block, as frozen at milestone 1. `tests/test_spec.py` parses this
@@ -171,14 +209,21 @@ kept; the cp_amp rows have no brief figure of their own (derived above).
 
 | block | row | limit | unit | side | brief | frozen | reason |
 |---|---|---|---|---|---|---|---|
-| cp_core | mismatch_pct | 1.0 | % | max | 1.0 | 2026-12-17 | kept: the budget after A1 sums to <= 0.6 % at the worst window edge; docs/milestone1.md |
-| cp_core | deviation_pct | 5.0 | % | max | 5.0 | 2026-12-17 | kept: a reference diode at the sink's VDS and a <= 50 mV switch drop fix the slow corner; docs/milestone1.md |
 | cp_core | inl_ps | 50.0 | ps | max | 50.0 | 2026-12-17 | kept: dI/I x 500 ps gives <= 5 ps at 1 % mismatch; docs/milestone1.md |
 | cp_core | monotonic_skew_ps | 10.0 | ps | max | 10.0 | 2026-12-17 | kept: the reset pulse (200-460 ps) spans the switches' turn-on, so no dead zone; docs/milestone1.md |
-| cp_core | mc_3sigma_pct | 2.0 | % | max | 2.0 | 2026-12-17 | kept: Pelgrom on the mirrors gives 1.5 %, A1's offset adds <= 0.15 % at mid-window; docs/milestone1.md |
 | cp_core | area_um2 | 5000.0 | um2 | max | 5000.0 | 2026-12-17 | kept: pump core 2500 + two amplifiers 1500 + PFD 1000 um2; docs/milestone1.md |
 | cp_amp | gain_db | 30.0 | dB | min | - | 2026-12-17 | derived at milestone 1: A2 holds n2 within 50 mV of OUT at 1.5 V; A1 needs 24 dB; docs/milestone1.md |
 | cp_amp | offset_3sigma_mv | 10.0 | mV | max | - | 2026-12-17 | derived at milestone 1: 10 mV x 16 %/V mid-window slope = 0.16 % of the 2 % MC row; docs/milestone1.md |
 | cp_amp | pm_a1_deg | 60.0 | deg | min | - | 2026-12-17 | derived at milestone 1: the up current settles after a pulse with <= 9 % overshoot; docs/milestone1.md |
 | cp_amp | pm_a2_deg | 60.0 | deg | min | - | 2026-12-17 | derived at milestone 1: n2 settles after a steering edge with <= 9 % overshoot; docs/milestone1.md |
 | cp_amp | area_um2 | 750.0 | um2 | max | - | 2026-12-17 | derived at milestone 1: two amplifiers share 5000 um2 with pump core 2500 and PFD 1000; docs/milestone1.md |
+| cp | mismatch_pct | 1.0 | % | max | 1.0 | 2026-12-17 | kept: A1 and A3 regulate both currents; the amplifiers' offsets times the slopes stay below 0.5 %; docs/milestone1.md |
+| cp | deviation_pct | 5.0 | % | max | 5.0 | 2026-12-17 | kept: A3 holds the reference at the sink's own VDS at every OUT; docs/milestone1.md |
+| cp | mc_3sigma_pct | 2.0 | % | max | 2.0 | 2026-12-17 | kept: Pelgrom on main and replica mirrors sized for 1.5 %; docs/milestone1.md |
+| cp | pm_a1_deg | 60.0 | deg | min | - | 2026-12-17 | derived at milestone 1: the up current settles after a pulse with <= 9 % overshoot; docs/milestone1.md |
+| cp | pm_a3_deg | 60.0 | deg | min | - | 2026-12-17 | derived at milestone 1: the down current follows IREF after a step of OUT with <= 9 % overshoot; docs/milestone1.md |
+| cp | idle_err_mv | 50.0 | mV | max | - | 2026-12-17 | derived at milestone 1: A2 holds n2 within 50 mV of OUT (the gain row's reason); docs/milestone1.md |
+| cp | iup_below_min_pct | 50.0 | % | min | - | 2026-12-17 | set at milestone 1: half the pump current, so a discharged loop filter charges; docs/milestone1.md |
+| cp | idn_above_min_pct | 50.0 | % | min | - | 2026-12-17 | set at milestone 1: half the pump current, so a filter charged to the rail discharges; docs/milestone1.md |
+| cp | startup_err_pct | 0.1 | % | max | - | 2026-12-17 | set at milestone 1: no stuck state; the regulated currents are those of a fresh operating point; docs/milestone1.md |
+| cp | area_um2 | 4000.0 | um2 | max | 5000.0 | 2026-12-17 | set at milestone 1: the pump with its three amplifiers, the PFD's 1000 um2 left of the brief's 5000; docs/milestone1.md |
