@@ -273,7 +273,9 @@ def _flat(d: dict, prefix: str = "") -> dict[str, object]:
 def test_cp_core_figures_unchanged_from_the_snapshot(flow):
     kit, _, s = flow
     snap = json.loads((CASES / f"cp_core_snapshot_{kit}.json").read_text())
-    assert (snap["kit"], snap["block"], snap["inputs"]) == (kit, "cp_core", s["inputs"])
+    # the inputs the snapshot knew (mc_runs came later, for blocks with a long Monte Carlo)
+    assert (snap["kit"], snap["block"], snap["inputs"]) == \
+        (kit, "cp_core", {k: s["inputs"][k] for k in snap["inputs"]})
     want, got = _flat(snap["figures"]), _flat(s["figures"])
     assert set(got) == set(want), sorted(set(got) ^ set(want))
     moved = {k: (want[k], got[k]) for k in want if not _close(got[k], want[k])}

@@ -442,15 +442,17 @@ def _loop_common(kit: Kit, run_dir: Path, stem: str, deck: str, names: list[str]
     return res
 
 
-def _loop_control(names: list[str], ret: str, inj: str, kit: Kit, stem: str) -> list[str]:
+def _loop_control(names: list[str], ret: str, inj: str, kit: Kit, stem: str,
+                  f_hz: tuple[float, float] = LOOP_F_HZ, pts_dec: int = LOOP_PTS_DEC) -> list[str]:
     """Control block of a loop deck: op, the voltage-injection run (Tv = -v(ret)/v(inj)) and
-    the current-injection run (i_f = current through VINJ into the forward side)."""
+    the current-injection run (i_f = current through VINJ into the forward side), each an AC
+    sweep over `f_hz` (Hz) at `pts_dec` points a decade."""
     lets_v, lets_i = [], []
     for p in names:
         tv = f"(-v({ret}_{p})/v({inj}_{p}))"
         lets_v += [f"let tvr_{p} = real{tv}", f"let tvi_{p} = imag{tv}"]
         lets_i += [f"let ifr_{p} = real(-i(VINJ_{p}))", f"let ifi_{p} = imag(-i(VINJ_{p}))"]
-    ac = f"ac dec {LOOP_PTS_DEC} {LOOP_F_HZ[0]:g} {LOOP_F_HZ[1]:g}"
+    ac = f"ac dec {pts_dec} {f_hz[0]:g} {f_hz[1]:g}"
     return _control(
         "op", f"wrdata {stem}_op.dat {' '.join(f'v(out_{p})' for p in names)} v(vdd) v(tmeas) "
               f"{probe_vectors(kit)}",

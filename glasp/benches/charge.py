@@ -62,9 +62,10 @@ def _pwl(high: float, low: float, slots: tuple[str, ...], active_low: bool,
 
 
 def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float,
-                top: str, slot_ns: float = SLOT_NS) -> str:
+                top: str, slot_ns: float = SLOT_NS, extra: list[str] | None = None) -> str:
     """The transient deck text; writes q.dat (time, one hold-source current per OUT point).
-    The control pins are driven as the block has them (glasp.benches.dc.CONTROLS)."""
+    The control pins are driven as the block has them (glasp.benches.dc.CONTROLS); `extra`
+    lines (e.g. nodesets of the copies XDUT_lo, XDUT_mid, XDUT_hi) go into the deck."""
     c = corner_of(kit, corner)
     s = c.supply_v
     pts = window_points(s, window_v)
@@ -83,6 +84,7 @@ def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: flo
                   f"RH_{p} out_{p} hold_{p} {HOLD_R_OHM:g}",
                   f"VH_{p} hold_{p} 0 {pts[p]:.9g}", dut_line(f"DUT_{p}", netlist, top, nodes)]
     amm = " ".join(f"i(VH_{p})" for p in POINTS)
+    lines += list(extra or [])
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"tran {EDGE_NS / 10:g}n {tstop:g}n 0 {TMAX_NS:g}n",
               f"wrdata q.dat {amm} v(vdd) v(tmeas) {probe_vectors(kit)}", ".endc", ".end", ""]
@@ -124,7 +126,7 @@ def check_tstop(t: np.ndarray, tstop_s: float) -> None:
 
 def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
                i_ua: float = 100.0, window_v: float | None = None,
-               slot_ns: float = SLOT_NS) -> dict[str, Any]:
+               slot_ns: float = SLOT_NS, extra: list[str] | None = None) -> dict[str, Any]:
     """Charge bench on `netlist` at `corner`: currents (uA), mismatch (%), fixed charge (fC).
 
     IREF is `i_ua` uA; OUT is held at `window_v` V (default the kit's) from either rail and mid.
@@ -134,8 +136,8 @@ def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     c = corner_of(kit, corner)
     window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
-    run_deck(kit, charge_deck(kit, netlist, corner, i_ua, window_v, top, slot_ns), run_dir,
-             "charge", ["q.dat"])
+    run_deck(kit, charge_deck(kit, netlist, corner, i_ua, window_v, top, slot_ns, extra),
+             run_dir, "charge", ["q.dat"])
     d = read_wrdata(run_dir / "q.dat")
     t = d["time"]
     tstop = len(SLOTS) * slot_ns * 1e-9

@@ -69,8 +69,8 @@ def mc_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: fl
 
 def prime_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: float,
                top: str, side: str = "up") -> str:
-    """One nominal copy at `out_v` V with `side` (up or dn) on: a short DC sweep ending at
-    `out_v`, every vector to prime.dat."""
+    """One nominal copy at `out_v` V with `side` on (up, dn, or idle: both off): a short DC
+    sweep ending at `out_v`, every vector to prime.dat."""
     c = corner_of(kit, corner)
     s = c.supply_v
     pins = subckt_pins(netlist, top)

@@ -38,6 +38,11 @@ from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, read
 from glasp.kits import Kit
 
 BREAK_PINS = ("LA", "LG")
+# The regulation loops cross unity at 1-20 MHz with 70-125 dB at DC (still over 40 dB at 1 kHz):
+# 1 kHz to 10 GHz at 20 points a decade resolves them (the same PM to 0.03 deg as cp_amp's 1 Hz
+# to 100 GHz at 40 points, in a third of the points). dc_loop_gain_db is the gain at 1 kHz.
+LOOP_F_HZ = (1e3, 1e10)
+LOOP_PTS_DEC = 20
 STEP_MV = 5.0
 STEP_AT_NS = 50.0
 STEP_STOP_NS = 2000.0
@@ -67,6 +72,29 @@ def _copy(netlist: Path, top: str, pins: list[str], tag: str, i_ua: float, out: 
             dut_line(f"DUT_{tag}", netlist, top, nodes)]
 
 
+def nodesets(kit: Kit, netlist: Path, corner: str, i_ua: float, top: str,
+             copies: dict[str, float], side: str, run_dir: Path,
+             extra: dict[str, str] | None = None, skip: tuple[str, ...] = ()) -> list[str]:
+    """`.nodeset` lines that start each DUT copy (instance XDUT_<tag>, OUT at `copies`[tag] V,
+    `side` on: up, dn or idle) from a nominal copy's own converged operating point
+    (glasp.benches.mc.primed_nodes on `netlist`); `extra` maps a deck node (`{tag}` filled in)
+    to the internal node whose voltage it takes; `skip` names internal nodes the deck's DUT
+    does not have (a cut net). A regulated pump's operating point found from
+    nothing falls back to the transient operating point (14 s of a 3-copy loop deck on SKY130,
+    its result not refined by Newton)."""
+    from glasp.benches.mc import primed_nodes
+
+    out = []
+    for tag, v in copies.items():
+        nodes = primed_nodes(kit, netlist, corner, i_ua, v, top, Path(run_dir) / f"prime_{tag}",
+                             side=side)
+        sets = [f"v(xdut_{tag}.{n})={x:.9g}" for n, x in sorted(nodes.items()) if n not in skip]
+        sets += [f"v({node.format(tag=tag)})={nodes[src]:.9g}"
+                 for node, src in sorted((extra or {}).items())]
+        out.append(".nodeset " + " ".join(sets))
+    return out
+
+
 def _start(kit: Kit, c: Any, netlist: Path, title: str, pins: list[str],
            up: bool = False, dn: bool = False, vdd: str | None = None) -> list[str]:
     """Deck head: models, supplies (VDD `vdd` source text or the corner's), controls."""
@@ -89,25 +117,33 @@ def _base(kit: Kit, corner: str, netlist: Path, bench: str, i_ua: float,
 
 
 def run_loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, amp: str,
-             i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
+             i_ua: float = 100.0, window_v: float | None = None,
+             points: tuple[str, ...] = ("lo", "mid", "hi"),
+             prime: tuple[Path, str] | None = None) -> dict[str, Any]:
     """Loop gain of amplifier `amp`'s regulation loop in `netlist` (.subckt `top` with the
-    break pins LA, LG) at the window's edges and middle: per point ugf_mhz, pm_deg,
+    break pins LA, LG) at the window `points` (lo, mid, hi): per point ugf_mhz, pm_deg,
     dc_loop_gain_db; summary pm_deg (min), ugf_mhz (min), positive_feedback (see
-    glasp.benches.amp.loop_figures)."""
+    glasp.benches.amp.loop_figures). `prime` = (the unbroken netlist, the cut net's name in
+    it): every copy starts from that netlist's nominal operating point (nodesets)."""
     c, window_v, res = _base(kit, corner, netlist, "loop", i_ua, window_v)
     pins = subckt_pins(netlist, top)
     if not all(p in [q.upper() for q in pins] for p in BREAK_PINS):
         raise BenchError(f"{netlist}: .subckt {top} has no break pins {BREAK_PINS}")
-    pts = window_points(c.supply_v, window_v)
+    pts = {p: v for p, v in window_points(c.supply_v, window_v).items() if p in points}
     lines = _start(kit, c, netlist, f"loop gain of {amp}", pins)
+    if prime:
+        cut = prime[1].lower()
+        lines += nodesets(kit, prime[0], corner, i_ua, top, pts, "idle", Path(run_dir),
+                          {"la_{tag}": cut, "lg_{tag}": cut}, skip=(cut,))
     for p, v in pts.items():
         lines += [f"VOUT_{p} out_{p} 0 {v:.9g}", *_copy(netlist, top, pins, p, i_ua, f"out_{p}"),
                   f"VINJ_{p} lg_{p} la_{p} DC 0 AC 1", f"IINJ_{p} 0 la_{p} DC 0 AC 0"]
     stem = f"loop_{amp.lower()}"
-    ctl = _loop_control(list(pts), "la", "lg", kit, stem)
+    ctl = _loop_control(list(pts), "la", "lg", kit, stem, LOOP_F_HZ, LOOP_PTS_DEC)
     res.update({"amp": amp, "method": f"double injection at {amp}'s output"})
     res = _loop_common(kit, Path(run_dir), stem, "\n".join(lines + ctl), list(pts), pts, "la",
                        "lg", c, res)
+    res["loop_f_hz"], res["loop_pts_dec"] = list(LOOP_F_HZ), LOOP_PTS_DEC
     return res
 
 
@@ -116,11 +152,12 @@ def run_loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, a
 
 def run_step(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
              nodes: dict[str, str], i_ua: float = 100.0, window_v: float | None = None,
-             step_mv: float = STEP_MV) -> dict[str, Any]:
+             step_mv: float = STEP_MV, prime: bool = False) -> dict[str, Any]:
     """OUT steps by `step_mv` at mid-window with both sides off; for each of `nodes` (name ->
     node in the deck, e.g. {"A1": "xdut_s.n3", "A3": "iref_s"}) the step figures of that node
     (glasp.benches.amp.step_figures) and the PM its overshoot gives (`pm_from_os_deg`, None
-    with no overshoot; `pm_from_os_min_deg` its bound), under `nodes`[name]."""
+    with no overshoot; `pm_from_os_min_deg` its bound), under `nodes`[name]. `prime`: the copy
+    starts from its own nominal operating point (nodesets)."""
     c, window_v, res = _base(kit, corner, netlist, "step", i_ua, window_v)
     pins = subckt_pins(netlist, top)
     mid = window_points(c.supply_v, window_v)["mid"]
@@ -129,6 +166,8 @@ def run_step(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     lines = _start(kit, c, netlist, "step of OUT", pins) + [
         ".options method=gear", f"VOUT out_s 0 {pwl}",
         *_copy(netlist, top, pins, "s", i_ua, "out_s")]
+    if prime:
+        lines += nodesets(kit, netlist, corner, i_ua, top, {"s": mid}, "idle", Path(run_dir))
     vecs = " ".join(f"v({n})" for n in nodes.values())
     lines += _control(f"tran {EDGE_NS / 10:g}n {STEP_STOP_NS:g}n 0 {STEP_TMAX_NS:g}n",
                       f"wrdata step.dat v(out_s) {vecs} v(vdd) v(tmeas)")
@@ -154,11 +193,12 @@ def run_step(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
 
 
 def run_floor(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
-              i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
+              i_ua: float = 100.0, window_v: float | None = None,
+              prime: bool = False) -> dict[str, Any]:
     """The up current from the window's low edge down to 0 V and the down current from the
     high edge up to the supply (uA; sweeps start inside the window, where the loops hold, and
     step out). Figures: iup_below_min_ua, idn_above_min_ua and the same in % of `i_ua`
-    (iup_below_min_pct, idn_above_min_pct), the sweeps."""
+    (iup_below_min_pct, idn_above_min_pct), the sweeps. `prime` as run_step."""
     c, window_v, res = _base(kit, corner, netlist, "floor", i_ua, window_v)
     pins = subckt_pins(netlist, top)
     s = c.supply_v
@@ -167,6 +207,9 @@ def run_floor(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     hi_step = (s - pts["hi"]) / FLOOR_STEPS
     lines = _start(kit, c, netlist, "currents outside the window", pins) + [
         f"VOUT out_f 0 {pts['mid']:.9g}", *_copy(netlist, top, pins, "f", i_ua, "out_f")]
+    if prime:       # the first sweep's start, up side on
+        lines += nodesets(kit, netlist, corner, i_ua, top, {"f": pts["lo"] + lo_step}, "up",
+                          Path(run_dir))
     lines += _control(
         *control_alters(pins, s, True, False),
         f"dc VOUT {pts['lo'] + lo_step:.9g} 0 {-lo_step:.9g}", "wrdata below.dat i(VOUT) v(vdd)",
@@ -269,11 +312,12 @@ def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str
 
 
 def run_pulse(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, idle_node: str,
-              i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
+              i_ua: float = 100.0, window_v: float | None = None,
+              prime: bool = False) -> dict[str, Any]:
     """One PULSE_NS up pulse, then one down pulse, PULSE_GAP_NS apart, at mid-window (OUT held);
     `idle_node` names the idle node inside the DUT (e.g. `n2`). idle_step_mv: the idle node's
     largest distance from OUT from the first pulse to the end; idle_err_end_mv: its distance at
-    the end (the recovery)."""
+    the end (the recovery). `prime` as run_step."""
     c, window_v, res = _base(kit, corner, netlist, "pulse", i_ua, window_v)
     pins = subckt_pins(netlist, top)
     s = c.supply_v
@@ -289,6 +333,8 @@ def run_pulse(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, 
         lines.append(f"V{p} {p.lower()} 0 "
                      f"{_pulse_train(s, start, 1, PULSE_NS, PULSE_GAP_NS, not high)}")
     lines += [f"VOUT out_p 0 {mid:.9g}", *_copy(netlist, top, pins, "p", i_ua, "out_p")]
+    if prime:
+        lines += nodesets(kit, netlist, corner, i_ua, top, {"p": mid}, "idle", Path(run_dir))
     node = f"xdut_p.{idle_node}"
     lines += _control(f"tran {EDGE_NS / 10:g}n {t_stop:g}n 0 {TRAN_TMAX_NS / 5:g}n",
                       f"wrdata pulse.dat v({node}) i(VOUT) v(vdd) v(tmeas)")

@@ -86,15 +86,26 @@ def check_inputs(kit: Kit, inp: Any) -> None:
     pump_inputs(kit, inp.i_ua, inp.window_v, None)
 
 
+# The sizing brackets each Miller capacitor at mid-window alone: both pairs of the amplifier
+# conduct there, so its Gm and the loop's unity-gain frequency are highest and its PM lowest
+# (measured, SKY130 typical: A1 69.8 deg mid against 74.9 high and 80.7 low). The flow's loop
+# bench then checks all three points at every corner.
+SIZING_POINTS = ("mid",)
+
+
 def loop_pm(kit: Kit, circ: Circuit, amp: str, run_dir: Path, window_v: float,
             i_ua: float, corner: str = "typical") -> float:
-    """The worst phase margin (deg) over the window of `amp`'s loop in `circ` (schematic)."""
+    """The worst phase margin (deg) over SIZING_POINTS of `amp`'s loop in `circ` (schematic)."""
     from glasp.benches.pump import run_loop
 
-    net = Path(run_dir) / f"{NAME}_{amp.lower()}_break.spice"
-    net.parent.mkdir(parents=True, exist_ok=True)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    net = run_dir / f"{NAME}_{amp.lower()}_break.spice"
     net.write_text(subckt(kit, broken(circ, amp), "sim"))
-    r = run_loop(kit, net, corner, run_dir, top=NAME, amp=amp, i_ua=i_ua, window_v=window_v)
+    whole = run_dir / f"{NAME}.spice"
+    whole.write_text(subckt(kit, circ, "sim"))
+    r = run_loop(kit, net, corner, run_dir, top=NAME, amp=amp, i_ua=i_ua, window_v=window_v,
+                 points=SIZING_POINTS, prime=(whole, AMPS[amp]["OUT"]))
     if r["pm_deg"] is None:
         return -180.0
     return float(r["pm_deg"])
@@ -299,10 +310,15 @@ def _mc_long(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> d
 
 
 def _charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
-    from glasp.benches.charge import run_charge
+    from glasp.benches.charge import POINTS, run_charge
+    from glasp.benches.dc import window_points
+    from glasp.benches.pump import nodesets
 
+    pts = window_points(kit.corners[corner].supply_v, inp.window_v)
+    sets = nodesets(kit, netlist, corner, inp.i_ua, NAME, {p: pts[p] for p in POINTS}, "idle",
+                    Path(run_dir))
     return run_charge(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua,
-                      window_v=inp.window_v, slot_ns=CHARGE_SLOT_NS)
+                      window_v=inp.window_v, slot_ns=CHARGE_SLOT_NS, extra=sets)
 
 
 def _loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
@@ -317,7 +333,7 @@ def _loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict
         net.parent.mkdir(parents=True, exist_ok=True)
         net.write_text(subckt(kit, broken(circ, amp), "sim"))
         r = run_loop(kit, net, corner, net.parent, top=NAME, amp=amp, i_ua=inp.i_ua,
-                     window_v=inp.window_v)
+                     window_v=inp.window_v, prime=(Path(netlist), AMPS[amp]["OUT"]))
         out[amp.lower()] = r
         out[f"pm_{amp.lower()}_deg"] = r["pm_deg"]
         out[f"ugf_{amp.lower()}_mhz"] = r["ugf_mhz"]
@@ -331,14 +347,14 @@ def _step(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict
 
     nodes = {"A1": "xdut_s.n3", "A3": "iref_s"}
     return run_step(kit, netlist, corner, run_dir, top=NAME, nodes=nodes, i_ua=inp.i_ua,
-                    window_v=inp.window_v)
+                    window_v=inp.window_v, prime=True)
 
 
 def _floor(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
     from glasp.benches.pump import run_floor
 
     return run_floor(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua,
-                     window_v=inp.window_v)
+                     window_v=inp.window_v, prime=True)
 
 
 def _startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
@@ -352,7 +368,7 @@ def _pulse(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dic
     from glasp.benches.pump import run_pulse
 
     return run_pulse(kit, netlist, corner, run_dir, top=NAME, idle_node=IDLE_NODE,
-                     i_ua=inp.i_ua, window_v=inp.window_v)
+                     i_ua=inp.i_ua, window_v=inp.window_v, prime=True)
 
 
 BENCHES = {"dc": _dc, "mc": _mc, "mc_long": _mc_long, "charge": _charge, "loop": _loop,

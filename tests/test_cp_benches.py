@@ -1,0 +1,57 @@
+"""cp's loop benches are sharp: a factor of 2 planted in A1's compensation moves the AC phase
+margin and the step's overshoot together, and the two methods still agree on the planted
+cell (the PM cross-check would catch a bench that moved alone)."""
+from __future__ import annotations
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from glasp.benches.pump import run_loop, run_step
+from glasp.cells import cp
+from glasp.circuit import subckt
+from glasp.kits import load_kit
+
+from conftest import RUNS, kit_params
+
+
+def _a1(kit, sz, tag: str) -> tuple[dict, dict]:
+    """(loop record shaped as the flow's, step record) of A1 at typical for sizes `sz`."""
+    out = RUNS / kit.name / "cp_comp" / tag
+    circ = cp.schematic(kit, sz)
+    net = out / "cp.spice"
+    brk = out / "cp_a1_break.spice"
+    out.mkdir(parents=True, exist_ok=True)
+    net.write_text(subckt(kit, circ, "sim"))
+    brk.write_text(subckt(kit, cp.broken(circ, "A1"), "sim"))
+    lp = run_loop(kit, brk, "typical", out / "loop", top=cp.NAME, amp="A1")
+    st = run_step(kit, net, "typical", out / "step", top=cp.NAME, nodes={"A1": "xdut_s.n3"})
+    loop = {k: lp[k] for k in ("kit", "corner", "supply_v", "temp_c", "window_v", "i_target_ua")}
+    loop["a1"] = lp
+    return loop, st
+
+
+@pytest.fixture(params=kit_params("cp_comp"), scope="module")
+def planted(request):
+    kit = load_kit(request.param)
+    sz = cp.default_sizes(kit)
+    half = replace(sz, cm1_nm=int(round(sz.cm1_nm / math.sqrt(2) / 1000)) * 1000)
+    return kit, sz, half, _a1(kit, sz, "good"), _a1(kit, half, "cm1_half")
+
+
+def test_half_the_miller_capacitor_lowers_pm_and_raises_overshoot(planted):
+    kit, sz, half, (lg, sg), (lh, sh) = planted
+    c_ratio = (half.cm1_nm / sz.cm1_nm) ** 2
+    assert 0.4 <= c_ratio <= 0.6, c_ratio
+    pm_g, pm_h = lg["a1"]["points"]["mid"]["pm_deg"], lh["a1"]["points"]["mid"]["pm_deg"]
+    assert pm_h < pm_g - 5.0, (pm_g, pm_h)
+    assert sh["A1"]["overshoot_pct"] > sg["A1"]["overshoot_pct"], (sg["A1"], sh["A1"])
+    assert sh["A1"]["pm_from_os_min_deg"] <= sg["A1"]["pm_from_os_min_deg"]
+
+
+def test_both_methods_agree_on_the_good_and_the_planted_cell(planted):
+    _, _, _, (lg, sg), (lh, sh) = planted
+    assert cp.pm_crosscheck(lg, sg, "A1") == []
+    assert cp.pm_crosscheck(lh, sh, "A1") == []

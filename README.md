@@ -10,6 +10,7 @@ Blocks so far (figure 3 of the UWB paper, `../shared/refs/000_a6fcaaab03db27ee.t
 |---|---|---|
 | `cp_core` | the pump's output stage with its bias, without A1, A2 and the dummies | `spec/cp_core.yaml` |
 | `cp_amp` | the pump's amplifier, one cell for A1 and A2: a rail-to-rail folded cascode (NMOS and PMOS pairs in weak inversion, so both kits' common mode is covered at every corner), cascode gates from stacked replicas, a MIM at the output; pins `VDD VSS IBIAS INP INN OUT` | `spec/cp_amp.yaml` |
+| `cp` | the regulated pump the brief asks for, at schematic level (its layout is issue 9): current steering into OUT or the idle node n2, a replica branch with the dummies Mn3/Mp3, A1 (n3 held at OUT through the PMOS gates), A2 (n2 held at OUT), A3 (the reference held at the sink's own VDS), each a flat `cp_amp`; Miller capacitors behind nulling resistors, a clamp for the up current below the window, a start-up path; pins `VDD VSS IREF UP UPB DN DNB OUT`. It carries the brief's pump rows; cp_core keeps them as information | `spec/cp.yaml` |
 
 The spec's limits were frozen at milestone 1 (`docs/milestone1.md`: the hand analysis, the
 reasons, and the table a test compares with the spec files). `glasp check` prints the brief's
@@ -45,6 +46,7 @@ None was replaced.
 | command | what it does |
 |---|---|
 | `glasp flow --kit K [--block B] [--out DIR] [--i-ua 100] [--window-v 0.3] [--l-nm L] [-j N]` | sizing, netlists, benches, layout, DRC, LVS, own checks, extraction, benches on the extracted netlist of block B (default: the first of `BLOCKS`, cp_core); run folder `runs/K/B/`. The current and window reach the sizing and every bench. Prints `sign-off PASS|FAIL; spec: N binding rows unmet (see glasp check)`; exit 0 when sign-off passed, 1 when it failed, 2 on bad input or a run that could not finish |
+| `glasp flow --kit K --block cp [--mc-runs 200]` | the regulated pump, schematic only: the sizing measures the devices' gm/Id, sizes the mirrors for the Monte Carlo target with the least Pelgrom area, the switches for a 50 mV drop, and brackets both Miller capacitors with the loop bench; benches: DC with the complementary drive (mismatch, deviation, the idle node and both loops' tracking, the switch-sense check), Monte Carlo (40 samples, one primed deck a sample; the long one `--mc-runs`, 200 by default, 40 in the tests), charge (cross-checks the DC figures, fixed charge), loop gain of A1 and A3 broken at the amplifier's output, a step of OUT (its overshoot cross-checks the loop PM), the currents outside the window, start-up from a supply ramp, short pulses (the idle node's step). The layout views are in the unmet list as "not drawn yet" |
 | `glasp flow --kit K --block cp_amp` | the amplifier: the sizing measures gm/Id curves at every corner, picks the input pairs' density for a 0.1 V common-mode overlap at each corner, sizes the loads from the offset budget, sets the cascode replicas by measurement and the output MIM from the A2 loop-gain bench; benches: gain two ways at 7 common-mode points, follower offset, 40-run Monte Carlo, loop gain as A1 (the pump's measured load, `sizes.loads`) and as A2, a small step (its overshoot cross-checks the A2 phase margin) |
 | `glasp signoff --kit K --gds FILE [--top NAME] [--netlist F \| --sizing sizing.json] [--out DIR]` | DRC, LVS and the own checks on any GDS (e.g. one edited by hand). The LVS reference is `--netlist` (a `.subckt` named like the top cell), else the cells built from `--sizing`, else from the block's committed default sizes: no earlier flow is needed |
 | `glasp check [--runs DIR]` | the spec table of every block on every kit (value, limit, brief, margin per block, kit, corner and row, schematic and extracted; one "not run" line for a block and kit without a run) and the ONE list of what is not met: binding rows that fail or are not measured (`block/row`), and every kit and block with no current summary (`block/kit: not run`: missing, or written under another spec or code) |
@@ -75,7 +77,7 @@ the environment it needs), so a run folder can be moved and its decks rerun by h
 |---|---|
 | `glasp/kits/` | one YAML data file a kit: layer roles named by the kit's own `.lyp` entries (numbers read from it), rules in integer nm with deck rule IDs, devices, instance syntax, model libraries and corners, supply, window, sign-off decks |
 | `glasp/devices/` | gdstk generators: MOS with fingers, tap guard ring, via stack, MIM |
-| `glasp/cells/` | one module a block (`cp_core.py`): pins, sizing entry, schematic, layout, benches, cross-checks, fault data; `BLOCKS` names them, `__init__.py` states the contract |
+| `glasp/cells/` | one module a block (`cp_core.py`, `cp_amp.py`, `cp.py`): pins, sizing entry, schematic, layout, benches, cross-checks, fault data; `BLOCKS` names them, `__init__.py` states the contract |
 | `glasp/faults.py` | planted layout faults as post-edits of the good layout (which devices and nets: the block's `FAULTS`), and the campaign |
 | `glasp/jobs.py` | independent flow steps in worker processes |
 | `glasp/sizing/` | square-law sizing from measured operating points (no geometry), one module a block (`cp_core.py`, its report `cp_core_report.py`); `defaults/` the sizes it gives at the default inputs |
