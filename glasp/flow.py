@@ -228,9 +228,12 @@ def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run
 
 
 def disagreements(xc: Any) -> list[str]:
-    """Every disagreement string in a cross-check result (named lists, nested dicts of them)."""
+    """Every disagreement string in a cross-check result (named lists, nested dicts of them; a
+    number beside them is information, never a disagreement)."""
     if isinstance(xc, str):
         return [xc]
+    if xc is None or isinstance(xc, (int, float)):
+        return []
     if isinstance(xc, dict):
         return [m for v in xc.values() for m in disagreements(v)]
     return [m for v in xc for m in disagreements(v)]

@@ -47,14 +47,14 @@ RECORD_KEYS = ("kit", "corner", "supply_v", "temp_c", "i_target_ua", "window_v")
 
 
 def _pwl(high: float, low: float, slots: tuple[str, ...], active_low: bool,
-         slot_ns: float = SLOT_NS) -> str:
+         slot_ns: float = SLOT_NS, widths_ns: tuple[float, float] = (T1_NS, T2_NS)) -> str:
     """PWL text of a control that is active during the pulses of `slots` (50 % points exact),
     each slot `slot_ns` long."""
     idle, act = (high, low) if active_low else (low, high)
     pts = [(0.0, idle)]
     for name in slots:
         t_on = SLOTS.index(name) * slot_ns + PULSE_AT_NS
-        width = T1_NS if name.endswith("1") else T2_NS
+        width = widths_ns[0] if name.endswith("1") else widths_ns[1]
         for t, val in ((t_on - EDGE_NS / 2, idle), (t_on + EDGE_NS / 2, act),
                        (t_on + width - EDGE_NS / 2, act), (t_on + width + EDGE_NS / 2, idle)):
             pts.append((t, val))
@@ -62,7 +62,8 @@ def _pwl(high: float, low: float, slots: tuple[str, ...], active_low: bool,
 
 
 def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float,
-                top: str, slot_ns: float = SLOT_NS, extra: list[str] | None = None) -> str:
+                top: str, slot_ns: float = SLOT_NS, extra: list[str] | None = None,
+                widths_ns: tuple[float, float] = (T1_NS, T2_NS)) -> str:
     """The transient deck text; writes q.dat (time, one hold-source current per OUT point).
     The control pins are driven as the block has them (glasp.benches.dc.CONTROLS); `extra`
     lines (e.g. nodesets of the copies XDUT_lo, XDUT_mid, XDUT_hi) go into the deck."""
@@ -75,7 +76,7 @@ def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: flo
     lines = header("charge bench", kit, c, netlist) + [
         ".options method=gear", f"VDD vdd 0 {s:g}", "VSS vss 0 0", DIODE_MODEL,
         *(f"V{pin} {pin.lower()} 0 "
-          f"{_pwl(s, 0.0, (side + '1', side + '2'), not high, slot_ns)}"
+          f"{_pwl(s, 0.0, (side + '1', side + '2'), not high, slot_ns, widths_ns)}"
           for pin in ctl for side, high in [CONTROLS[pin]])]
     for p in POINTS:
         nodes = {"VDD": "vdd", "VSS": "vss", "IREF": f"iref_{p}", "OUT": f"out_{p}",
@@ -97,23 +98,25 @@ def integral(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
     return float(np.interp(b, t, cum) - np.interp(a, t, cum))
 
 
-def point_charges(t: np.ndarray, i_a: np.ndarray, slot_ns: float = SLOT_NS) -> dict[str, float]:
+def point_charges(t: np.ndarray, i_a: np.ndarray, slot_ns: float = SLOT_NS,
+                  widths_ns: tuple[float, float] = (T1_NS, T2_NS)) -> dict[str, float]:
     """Currents in uA, fixed charges in fC and signed mismatch in % of one held OUT point.
 
     `i_a` is the current in A into the held OUT node (up positive); slots `slot_ns` long.
     """
     q = {name: integral(t, i_a, k * slot_ns * 1e-9, (k + 1) * slot_ns * 1e-9)
          for k, name in enumerate(SLOTS)}
-    dt = (T2_NS - T1_NS) * 1e-9
+    t1_ns, t2_ns = widths_ns
+    dt = (t2_ns - t1_ns) * 1e-9
     iup = (q["up2"] - q["up1"]) / dt
     idn = (q["dn1"] - q["dn2"]) / dt
-    qf_up = q["up1"] - q["idle"] - iup * T1_NS * 1e-9
-    qf_dn = -(q["dn1"] - q["idle"]) - idn * T1_NS * 1e-9
+    qf_up = q["up1"] - q["idle"] - iup * t1_ns * 1e-9
+    qf_dn = -(q["dn1"] - q["idle"]) - idn * t1_ns * 1e-9
     return {"iup_ua": iup * 1e6, "idn_ua": idn * 1e6,
             "mismatch_signed_pct": 100.0 * (iup - idn) / ((iup + idn) / 2),
             "q_fixed_up_fc": qf_up * 1e15, "q_fixed_dn_fc": qf_dn * 1e15,
             "q_idle_fc": q["idle"] * 1e15,
-            "iup_q_over_t_ua": (q["up1"] - q["idle"]) / (T1_NS * 1e-9) * 1e6}
+            "iup_q_over_t_ua": (q["up1"] - q["idle"]) / (t1_ns * 1e-9) * 1e6}
 
 
 def check_tstop(t: np.ndarray, tstop_s: float) -> None:
@@ -126,7 +129,8 @@ def check_tstop(t: np.ndarray, tstop_s: float) -> None:
 
 def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
                i_ua: float = 100.0, window_v: float | None = None,
-               slot_ns: float = SLOT_NS, extra: list[str] | None = None) -> dict[str, Any]:
+               slot_ns: float = SLOT_NS, extra: list[str] | None = None,
+               widths_ns: tuple[float, float] = (T1_NS, T2_NS)) -> dict[str, Any]:
     """Charge bench on `netlist` at `corner`: currents (uA), mismatch (%), fixed charge (fC).
 
     IREF is `i_ua` uA; OUT is held at `window_v` V (default the kit's) from either rail and mid.
@@ -136,8 +140,8 @@ def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     c = corner_of(kit, corner)
     window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
-    run_deck(kit, charge_deck(kit, netlist, corner, i_ua, window_v, top, slot_ns, extra),
-             run_dir, "charge", ["q.dat"])
+    run_deck(kit, charge_deck(kit, netlist, corner, i_ua, window_v, top, slot_ns, extra,
+                              widths_ns), run_dir, "charge", ["q.dat"])
     d = read_wrdata(run_dir / "q.dat")
     t = d["time"]
     tstop = len(SLOTS) * slot_ns * 1e-9
@@ -147,10 +151,11 @@ def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
                 "sim_supply_v": float(d["v(vdd)"][0]), "sim_temp_c": float(d["v(tmeas)"][0]),
                 "sim_section_probe": read_probes(kit, d),
                 "tstop_s": tstop, "t_end_s": float(t[-1]), "timepoints": int(len(t)),
-                "t1_ns": T1_NS, "t2_ns": T2_NS, "slot_ns": slot_ns, "hold_r_ohm": HOLD_R_OHM})
+                "t1_ns": widths_ns[0], "t2_ns": widths_ns[1], "slot_ns": slot_ns,
+                "hold_r_ohm": HOLD_R_OHM})
     pts = {}
     for p, at in window_points(c.supply_v, window_v).items():
-        fig = point_charges(t, d[f"i(vh_{p})"], slot_ns)
+        fig = point_charges(t, d[f"i(vh_{p})"], slot_ns, widths_ns)
         fig["out_v"] = at
         pts[p] = fig
         res.update({f"{k}_{p}": v for k, v in fig.items()})
@@ -165,19 +170,23 @@ def _agree(a: float, b: float, tol: float) -> bool:
     return abs(a - b) <= tol and (a > 0) == (b > 0)
 
 
-def crosscheck(dc: dict[str, Any], charge: dict[str, Any]) -> list[str]:
+def crosscheck(dc: dict[str, Any], charge: dict[str, Any],
+               points: tuple[str, ...] = POINTS) -> list[str]:
     """Disagreements between the DC bench and the charge bench ([] when they agree).
 
     Both benches must have run the same kit, corner, supply, temperature, IREF and window. At
     each held OUT point: Iup and Idn from charge within CURRENT_TOL_REL of the DC figure, with
     the same sign; the signed mismatch (Iup - Idn)/mean within MISMATCH_TOL_PP percentage point
     of the DC figure, with the same sign where the DC figure is larger than that tolerance.
+    Only the held points named in `points` (default all three) are compared.
     """
     out = []
     for key in RECORD_KEYS:
         if dc.get(key) != charge.get(key):
             out.append(f"{key}: dc ran {dc.get(key)!r}, charge ran {charge.get(key)!r}")
     for p, q in charge["points"].items():
+        if p not in points:
+            continue
         d = dc["points"].get(p)
         if d is None or abs(d["out_v"] - q["out_v"]) > 1e-6:
             out.append(f"{p}: no DC figure at OUT = {q['out_v']} V")

@@ -163,6 +163,14 @@ def mc_figures(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, mid_v: float) ->
 # mid-window only (the row's point): a 40-copy sweep out to the edges took 167 s a corner
 # (SG13G2), the point alone a few seconds.
 FALLBACK = re.compile(r"Transient op started|source stepping failed", re.IGNORECASE)
+# Each deck steps up to mid-window from PRIMED_LEAD steps below it: a sample's point that still
+# fell back to the transient operating point (SKY130: 1 of 40, up to 0.3 % off) stands out
+# against its neighbours. The mid-window value counts when it agrees with another point of
+# its own sweep to SMOOTH_REL of the current per step (the regulated currents move by under
+# 1e-5 per 5 mV there); otherwise the sample is no result.
+PRIMED_LEAD = 2
+PRIMED_STEP_V = 0.005
+SMOOTH_REL = 1e-4
 
 
 def primed_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: float,
@@ -190,9 +198,11 @@ def primed_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua
     # `.options seed` draws at parse time (deterministic, measured: the same currents to 12
     # digits twice, other ones at another seed), so the deck needs no `reset`, whose second
     # parse doubled a small deck's run time
+    lead = pts["mid"] - PRIMED_LEAD * PRIMED_STEP_V
     lines += [f".options seed={seed}", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12",
-              f"dc VOUT {pts['mid']:.9g} {pts['mid']:.9g} 0.01", f"wrdata mc_mid.dat {amm} {sim}",
+              f"dc VOUT {lead:.9g} {pts['mid']:.9g} {PRIMED_STEP_V:g}",
+              f"wrdata mc_mid.dat {amm} {sim}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -203,7 +213,8 @@ def run_mc_primed(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: s
     """run_mc for a regulated block, at mid-window: per side, a nominal copy's operating point
     primes every copy of the ensemble (primed_nodes, primed_deck). The same seed on both sides:
     each copy draws the same devices in both decks. A deck whose log shows stepping or the
-    transient operating point (an unrefined solution) is a BenchError, never a number. Figures
+    transient operating point and was not refined by the steps into mid-window (a kink
+    between the last steps) is a BenchError, never a number. Figures
     as run_mc (the worst-window ones over the middle alone). The samples run `group` copies
     a deck, group g at seed + g."""
     if runs < 2:
@@ -226,15 +237,21 @@ def run_mc_primed(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: s
         cols = []
         for sd, n, sub in jobs:
             deck = primed_deck(kit, netlist, corner, n, sd, i_ua, window_v, top, side, nodes)
-            log = run_deck(kit, deck, run_dir / sub, "mc", ["mc_mid.dat"])
-            bad = [ln for ln in log.read_text(errors="replace").splitlines() if FALLBACK.search(ln)]
-            if bad:
-                raise BenchError(f"{log}: {len(bad)} operating points fell back to stepping or "
-                                 "the transient operating point: not a trustworthy result")
+            run_deck(kit, deck, run_dir / sub, "mc", ["mc_mid.dat"])
             d = read_wrdata(run_dir / sub / "mc_mid.dat")
-            cols += [d[f"i(vm{k})"] for k in range(n)]
+            if len(d["v-sweep"]) != PRIMED_LEAD + 1:
+                raise BenchError(f"{run_dir / sub}: {len(d['v-sweep'])} points")
+            for k in range(n):
+                i = d[f"i(vm{k})"]
+                last = len(i) - 1
+                if not any(abs(i[-1] - i[j]) <= SMOOTH_REL * abs(i[-1]) * (last - j)
+                           for j in range(last)):
+                    raise BenchError(f"{run_dir / sub}: copy {k}'s mid-window current agrees with "
+                                     f"no other point of its sweep ({i.tolist()} A): not a "
+                                     "converged result")
+                cols.append(i[-1:])
         cur[side] = np.array(cols) * 1e6 * sign
-        data[side] = (d["v-sweep"], d)
+        data[side] = (d["v-sweep"][-1:], {k: col[-1:] for k, col in d.items()})
     v = data["up"][0]
     if len(v) != 1 or not np.allclose(v, data["dn"][0]):
         raise BenchError(f"primed Monte Carlo has {len(v)} points, expected the middle alone")

@@ -39,7 +39,7 @@ from glasp.kits import Kit
 
 BREAK_PINS = ("LA", "LG")
 # The regulation loops cross unity at 1-20 MHz with 70-125 dB at DC (still over 40 dB at 1 kHz):
-# 1 kHz to 10 GHz at 20 points a decade resolves them (the same PM to 0.03 deg as cp_amp's 1 Hz
+# 1 kHz to 10 GHz at 20 points a decade resolves them (the same PM to 0.03 deg as the amplifier bench's 1 Hz
 # to 100 GHz at 40 points, in a third of the points). dc_loop_gain_db is the gain at 1 kHz.
 LOOP_F_HZ = (1e3, 1e10)
 LOOP_PTS_DEC = 20
@@ -219,8 +219,8 @@ def run_floor(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     run_dir = Path(run_dir)
     run_deck(kit, "\n".join(lines), run_dir, "floor", ["below.dat", "above.dat"])
     lo, hi = read_wrdata(run_dir / "below.dat"), read_wrdata(run_dir / "above.dat")
-    iup = -lo["i(vout)"] * 1e6            # into OUT (the source's current runs out of its + end)
-    idn = hi["i(vout)"] * 1e6
+    iup = lo["i(vout)"] * 1e6             # into OUT: the DUT drives it into the source's + end
+    idn = -hi["i(vout)"] * 1e6
     keep_lo, keep_hi = lo["v-sweep"] <= pts["lo"] + 1e-9, hi["v-sweep"] >= pts["hi"] - 1e-9
     if keep_lo.sum() < FLOOR_STEPS or keep_hi.sum() < FLOOR_STEPS:
         raise BenchError("floor sweeps are short")
@@ -250,13 +250,26 @@ def _pulse_train(s: float, t0_ns: float, n: int, width_ns: float, gap_ns: float,
     return "PWL(" + " ".join(f"{t:.4f}n {v:g}" for t, v in pts) + ")"
 
 
+def fresh_current_ua(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: float, top: str,
+                     side: str, run_dir: Path) -> float:
+    """The current (uA) the DUT drives into OUT held at `out_v` V with `side` on, from a fresh
+    deck (glasp.benches.mc.prime_deck: the last point of a short DC sweep)."""
+    from glasp.benches.mc import prime_deck
+
+    run_deck(kit, prime_deck(kit, netlist, corner, i_ua, out_v, top, side), Path(run_dir),
+             "fresh", ["prime.dat"])
+    d = read_wrdata(Path(run_dir) / "prime.dat")
+    return float(d["vout#branch"][-1]) * 1e6
+
+
 def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
                 i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
     """The supply ramps from 0 to the corner's supply in RAMP_US with both sides off and OUT
     held at the window's low edge, middle and high edge (one copy each). From the end of the
     ramp + SETTLE_US, N_PULSES up pulses then N_PULSES down pulses of REF_PERIOD_NS each, one
     per 2 REF_PERIOD_NS; then the up side is switched on and held, and the current into OUT at
-    the end is compared with a fresh operating point's (same drive, `op`), per copy.
+    the end is compared with a fresh operating point's (same drive, its own deck: a short DC
+    sweep ending at the point, glasp.benches.mc.prime_deck), per copy.
     startup_err_pct = max over the copies of |I_tran - I_op| / I_op x 100 (up side on)."""
     c, window_v, res = _base(kit, corner, netlist, "startup", i_ua, window_v)
     pins = subckt_pins(netlist, top)
@@ -265,7 +278,7 @@ def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str
     t_p = (RAMP_US + SETTLE_US) * 1e3
     t_on = t_p + 2 * N_PULSES * 2 * REF_PERIOD_NS + REF_PERIOD_NS
     t_stop = t_on + SETTLE_US * 1e3
-    ramp = f"DC {s:g} PWL(0 0 {RAMP_US:g}u {s:g})"
+    ramp = f"PWL(0 0 {RAMP_US:g}u {s:g})"
     drive = {}
     for p in control_pins(pins):
         side, high = {"UP": ("up", True), "UPB": ("up", False), "DN": ("dn", True),
@@ -275,10 +288,8 @@ def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str
         if side == "up":   # after the pulses the up side stays on
             on = 1.0 if high else 0.0
             train = train[:-1] + f" {t_on:.4f}n {1.0 - on:g} {t_on + EDGE_NS:.4f}n {on:g})"
-        # control levels follow the ramping supply: V = level x v(vdd); the DC value (the fresh
-        # operating point's drive) is the final state, up side on
-        final = control_levels(pins, 1.0, True, False)[p]
-        drive[p] = f"DC {final:g} {train}"
+        # control levels follow the ramping supply: V = level x v(vdd)
+        drive[p] = train
     lines = header("start-up", kit, c, netlist) + [
         f"VDD vdd 0 {ramp}", "VSS vss 0 0", DIODE_MODEL, ".options method=gear"]
     for p, train in drive.items():
@@ -287,21 +298,21 @@ def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str
         lines += [f"VOUT_{k} out_{k} 0 {v:.9g}", *_copy(netlist, top, pins, k, i_ua, f"out_{k}")]
     amm = " ".join(f"i(VOUT_{k})" for k in pts)
     lines += _control(f"tran {EDGE_NS:g}n {t_stop:g}n 0 {TRAN_TMAX_NS * 20:g}n",
-                      f"wrdata tran.dat {amm} v(vdd) v(tmeas)", "op",
-                      f"wrdata op.dat {amm} v(vdd)")
+                      f"wrdata tran.dat {amm} v(vdd) v(tmeas)")
     run_dir = Path(run_dir)
-    run_deck(kit, "\n".join(lines), run_dir, "startup", ["tran.dat", "op.dat"])
-    d, op = read_wrdata(run_dir / "tran.dat"), read_wrdata(run_dir / "op.dat")
+    run_deck(kit, "\n".join(lines), run_dir, "startup", ["tran.dat"])
+    d = read_wrdata(run_dir / "tran.dat")
     t = d["time"]
     check_tstop(t, t_stop * 1e-9)
     end = t >= t[-1] - 0.1 * SETTLE_US * 1e-6
     per = {}
     for k in pts:
-        i_tr = -float(np.mean(d[f"i(vout_{k})"][end])) * 1e6
-        i_op = -float(op[f"i(vout_{k})"][0]) * 1e6
+        i_tr = float(np.mean(d[f"i(vout_{k})"][end])) * 1e6
+        i_op = fresh_current_ua(kit, netlist, corner, i_ua, pts[k], top, "up",
+                                run_dir / f"fresh_{k}")
         per[k] = {"out_v": pts[k], "i_tran_ua": i_tr, "i_op_ua": i_op,
                   "err_pct": 100 * abs(i_tr - i_op) / abs(i_op) if i_op else float("inf")}
-    res.update({"sim_supply_v": float(op["v(vdd)"][0]), "sim_temp_c": float(d["v(tmeas)"][0]),
+    res.update({"sim_supply_v": float(d["v(vdd)"][-1]), "sim_temp_c": float(d["v(tmeas)"][0]),
                 "ramp_us": RAMP_US, "settle_us": SETTLE_US, "ref_period_ns": REF_PERIOD_NS,
                 "n_pulses": N_PULSES, "t_stop_ns": t_stop, "points": per,
                 "startup_err_pct": max(q["err_pct"] for q in per.values())})

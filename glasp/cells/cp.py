@@ -209,9 +209,23 @@ def area_estimate(kit: Kit, sizes: CpSizes) -> dict[str, Any]:
 # ---------------------------------------------------------------- benches
 # The pump benches (glasp.benches.dc, mc, charge, pump) at the run's pump current and window,
 # with the complementary drive. Internal nodes are read by name on the DUT instance (XDUT).
-LEAD = 2                       # DC sweeps start this many steps early (glasp.benches.dc)
+LEAD = 5                       # DC sweeps start this many steps early (glasp.benches.dc)
+# A DC point that came back from ngspice's transient operating point unrefined stands out from
+# its neighbours (seen: SKY130 fast, 1.4 % at the window's low edge, the next point 0.02 %);
+# every in-window point must lie within KINK_REL of I of the line through its neighbours.
+KINK_REL = 2e-3
 PROBES = ("xdut.n2", "xdut.n3", "xdut.vbp", "xdut.vbn", "iref")
-CHARGE_SLOT_NS = 600.0         # the idle node recovers from a single-sided pulse within a slot
+# Charge bench: a single-sided pulse empties or fills the idle node (A2 cannot carry the full
+# pump current), and the up current then settles with A1's loop: with 60/120 ns pulses the
+# charge estimate of Iup sat 0.3-0.6 % high on SG13G2; with 200/400 ns pulses in 1000 ns slots
+# it agrees with DC within 0.025 percentage point at mid-window (measured, typical). At the
+# window's edges it does not settle within the pulse: the idle node's collapse drags the sink's
+# bias (SKY130 slow, low edge: the up current 0.2 % low over a whole 800 ns pulse, -300 fC of
+# fixed charge). The cross-check is therefore held at mid-window (CHARGE_XC_POINTS); the edges'
+# differences are reported beside it (`charge_edges_pp`), a finding for issue 9's A2.
+CHARGE_XC_POINTS = ("mid",)
+CHARGE_SLOT_NS = 1000.0
+CHARGE_WIDTHS_NS = (200.0, 400.0)
 SENSE_MIN_FRAC = 0.5           # switch sense: the switched-on side delivers at least this x I
 SENSE_IDLE_FRAC = 0.01         # ... and with both sides off OUT takes at most this x I
 
@@ -243,8 +257,28 @@ def switch_sense(r: dict[str, Any]) -> list[str]:
     return out
 
 
+def kinks(r: dict[str, Any]) -> list[str]:
+    """Points of the up and down sweeps off the line through their neighbours by more than
+    KINK_REL of the target current (an unconverged point; [] when smooth)."""
+    i0 = float(r["i_target_ua"])
+    out = []
+    for key in ("iup_ua", "idn_ua"):
+        i = np.asarray(r[key])
+        line = np.concatenate([[2 * i[1] - i[2]], (i[:-2] + i[2:]) / 2, [2 * i[-2] - i[-3]]])
+        for k in np.nonzero(np.abs(i - line) > KINK_REL * i0)[0]:
+            out.append(f"{key} at {r['out_v'][k]:.3f} V: {i[k]:.3f} uA against "
+                       f"{line[k]:.3f} uA from its neighbours")
+    return out
+
+
 def dc_figures(r: dict[str, Any]) -> dict[str, Any]:
-    """The cp rows of a DC bench result run with PROBES and the idle sweep (mV, V)."""
+    """The cp rows of a DC bench result run with PROBES and the idle sweep (mV, V); a kinked
+    sweep (kinks) is a BenchError, never a figure."""
+    from glasp.benches.ngspice import BenchError
+
+    bad = kinks(r)
+    if bad:
+        raise BenchError("DC sweep not converged: " + "; ".join(bad[:4]))
     v = np.asarray(r["out_v"])
     sweeps = [r["probe_up"], r["probe_dn"], r["probe_idle"]]
 
@@ -318,7 +352,8 @@ def _charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> di
     sets = nodesets(kit, netlist, corner, inp.i_ua, NAME, {p: pts[p] for p in POINTS}, "idle",
                     Path(run_dir))
     return run_charge(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua,
-                      window_v=inp.window_v, slot_ns=CHARGE_SLOT_NS, extra=sets)
+                      window_v=inp.window_v, slot_ns=CHARGE_SLOT_NS, extra=sets,
+                      widths_ns=CHARGE_WIDTHS_NS)
 
 
 def _loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
@@ -424,15 +459,22 @@ def mc_vs_prediction(sz: CpSizes, typical: dict[str, Any]) -> list[str]:
 
 def crosschecks(kit: Kit, inp: Any, sizes: CpSizes,
                 results: dict[tuple[str, str, str], dict[str, Any]]) -> dict[str, Any]:
-    """`charge`: the charge bench against DC; `pm`: each loop's AC PM against its step's;
+    """`charge`: the charge bench against DC at CHARGE_XC_POINTS (`charge_edges_pp`: the other
+    points' signed-mismatch differences, charge minus DC, information); `pm`: each loop's AC PM
+    against its step's;
     `switch_sense`: the DC bench's sense check; `mc_vs_pelgrom`: Monte Carlo against the
     sizing's estimate; each {view: {corner: disagreements}} (mc_vs_pelgrom a list)."""
     from glasp.benches.charge import crosscheck
 
-    xc: dict[str, Any] = {"charge": {}, "pm": {}, "switch_sense": {}}
+    xc: dict[str, Any] = {"charge": {}, "pm": {}, "switch_sense": {}, "charge_edges_pp": {}}
     for (view, bench, corner), r in results.items():
         if bench == "charge":
-            xc["charge"].setdefault(view, {})[corner] = crosscheck(results[(view, "dc", corner)], r)
+            dc = results[(view, "dc", corner)]
+            xc["charge"].setdefault(view, {})[corner] = crosscheck(dc, r, CHARGE_XC_POINTS)
+            xc["charge_edges_pp"].setdefault(view, {})[corner] = {
+                p: round(r["points"][p]["mismatch_signed_pct"]
+                         - dc["points"][p]["mismatch_signed_pct"], 4)
+                for p in r["points"] if p not in CHARGE_XC_POINTS}
         if bench == "step":
             loop = results[(view, "loop", corner)]
             xc["pm"].setdefault(view, {})[corner] = [m for a in REGULATED

@@ -26,14 +26,16 @@ from typing import Any, Callable
 
 from glasp.kits import Kit
 from glasp.sizing import SizingError
-from glasp.sizing.cp_amp import (CpAmpSizes, even_fingers, measure_curves, mim_side_nm)
+from glasp.sizing.cp_amp import (CpAmpSizes, even_fingers, gmid_at, measure_curves,
+                                 mim_side_nm)
 from glasp.sizing.cp_core import mos_size
 from glasp.sizing.measure import Bias, measure
 from glasp.sizing.types import MosSize
 
 VOV_FRAC = 1.0              # mirror overdrive 2/(gm/Id) = this x window (both types regulated)
 VSW_FRAC = 1.0 / 6.0        # switch drop at the pump current = this x window
-MC_DESIGN_FRACTION = 0.75   # design for this fraction of the spec's Monte Carlo limit
+MC_DESIGN_FRACTION = 0.75   # design for this fraction of the spec's Monte Carlo limit ...
+MC_CORNERS = ("typical", "slow", "fast")   # ... at the worst of the row's corners
 L_MIN_MIRROR_NM = 500       # no mirror shorter than this
 CLAMP_SENSE = 1 / 4         # MPK = this x the PMOS source: senses Iup / 4 ...
 CLAMP_REF = 1 / 6           # ... against MNK = this x the sink: the clamp acts below Iup = 2/3 I
@@ -131,15 +133,23 @@ def first_cut(kit: Kit, i_ua: float, window_v: float, run_dir: Path,
     i_a = i_ua * 1e-6
     curves = measure_curves(kit, run_dir / "curves", "typical")
     gmid_t = 2.0 / (VOV_FRAC * window_v)
-    sigma_t = MC_DESIGN_FRACTION * mc_limit_pct / 300.0
     n_dev = {"nmos": 2, "pmos": 2}
     avt = {k: float(kit.device(k)["avt_mv_um"]) * 1e-3 for k in n_dev}
     dens = {k: curves[k].density_at(gmid_t) for k in n_dev}
+    # the Monte Carlo row holds at typical, slow and fast: at the chosen densities gm/Id (and
+    # with it sigma) is largest at one of them (the cold fast corner); design for that one
+    spread = {}
+    for corner in MC_CORNERS:
+        cv = curves if corner == "typical" else measure_curves(kit, run_dir / f"curves_{corner}", corner)
+        spread[corner] = max(gmid_at(cv[k], dens[k]) / gmid_t for k in n_dev)
+    worst = max(spread, key=spread.get)
+    sigma_t = MC_DESIGN_FRACTION * mc_limit_pct / 300.0 / spread[worst]
     c_um = {k: gmid_t * avt[k] for k in n_dev}
     area = pelgrom_areas_um2(c_um, n_dev, sigma_t)
     mirrors = {}
     notes: dict[str, Any] = {"gmid": gmid_t, "sigma_design_pct": 100 * sigma_t,
-                             "n_dev": n_dev, "c_um": c_um, "area_um2": area}
+                             "n_dev": n_dev, "c_um": c_um, "area_um2": area,
+                             "gmid_spread": spread, "worst_corner": worst}
     for k in n_dev:
         wl = i_a / dens[k]
         l_nm = max(L_MIN_MIRROR_NM, _grid_up(math.sqrt(area[k] / wl) * 1000, g))
@@ -275,8 +285,13 @@ def report(kit: Kit, sz: CpSizes, info: dict[str, Any]) -> str:
         f"- Overdrive 2/(gm/Id) = VOV_FRAC x window = {VOV_FRAC:g} x {info['window_v']:g} V: "
         f"gm/Id = {info['gmid']:.3f} /V for both types (A1 and A3 regulate both; no saturation "
         "margin is needed).",
-        f"- Design sigma_t = {MC_DESIGN_FRACTION:g} x {info['limits']['mc_3sigma_pct']:g} % / 3 = "
-        f"{info['sigma_design_pct']:.4f} % (Iup - Idn over I, 1 sigma).",
+        f"- gm/Id at these densities against typical, per Monte Carlo corner (the larger of the "
+        "two types): " + ", ".join(f"{c} {r:.3f}" for c, r in info["gmid_spread"].items())
+        + f"; the worst is {info['worst_corner']}.",
+        f"- Design sigma_t = {MC_DESIGN_FRACTION:g} x {info['limits']['mc_3sigma_pct']:g} % / 3 / "
+        f"{info['gmid_spread'][info['worst_corner']]:.3f} = {info['sigma_design_pct']:.4f} % at "
+        "typical (Iup - Idn over I, 1 sigma), so that the worst corner lands at the design "
+        "fraction.",
         f"- c = (gm/Id) Avt: NMOS {info['gmid']:.3f} x {kit.device('nmos')['avt_mv_um']} mV um = "
         f"{c['nmos'] * 1e3:.2f} mV um; PMOS {info['gmid']:.3f} x {kit.device('pmos')['avt_mv_um']}"
         f" mV um = {c['pmos'] * 1e3:.2f} mV um.",
