@@ -68,9 +68,9 @@ def mc_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: fl
 
 
 def prime_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: float,
-               top: str, side: str = "up") -> str:
-    """One nominal copy at `out_v` V with `side` on (up, dn, or idle: both off): a short DC
-    sweep ending at `out_v`, every vector to prime.dat."""
+               top: str, side: str = "up", steps: int = 2, step_v: float = 0.01) -> str:
+    """One nominal copy at `out_v` V with `side` on (up, dn, or idle: both off): a DC sweep
+    of `steps` steps of `step_v` V ending at `out_v`, every vector to prime.dat."""
     c = corner_of(kit, corner)
     s = c.supply_v
     pins = subckt_pins(netlist, top)
@@ -83,7 +83,8 @@ def prime_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: float,
         f"VOUT out0 0 {out_v:.9g}", f"IREF0 vdd iref0 {i_ua:g}u", compliance_line("iref0"),
         dut_line("DUT0", netlist, top, nodes),
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-        f"dc VOUT {out_v - 0.02:.9g} {out_v:.9g} 0.01", "wrdata prime.dat all", ".endc", ".end", ""]
+        f"dc VOUT {out_v - steps * step_v:.9g} {out_v:.9g} {step_v:g}", "wrdata prime.dat all",
+        ".endc", ".end", ""]
     return "\n".join(lines)
 
 

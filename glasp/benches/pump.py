@@ -57,6 +57,9 @@ PULSE_NS = 2.0            # skew-length pulse (the INL row's +-2 ns)
 PULSE_GAP_NS = 200.0
 TRAN_TMAX_NS = 0.5
 EDGE_NS = 0.1
+FRESH_STEPS = 5           # the fresh operating point: the last of a 5-step sweep ...
+FRESH_STEP_V = 0.005      # ... of 5 mV steps, ...
+FRESH_REL = 2e-4          # ... agreeing with another of its points within this x I a step
 
 
 def _nodes(pins: list[str], tag: str, extra: dict[str, str] | None = None) -> dict[str, str]:
@@ -253,13 +256,20 @@ def _pulse_train(s: float, t0_ns: float, n: int, width_ns: float, gap_ns: float,
 def fresh_current_ua(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: float, top: str,
                      side: str, run_dir: Path) -> float:
     """The current (uA) the DUT drives into OUT held at `out_v` V with `side` on, from a fresh
-    deck (glasp.benches.mc.prime_deck: the last point of a short DC sweep)."""
+    deck (glasp.benches.mc.prime_deck: the last point of a DC sweep of FRESH_STEPS steps up to
+    it). A first point can come back from the transient operating point unrefined (seen: 0.13-
+    0.5 % off); the last one counts when it agrees with another point of the sweep within
+    FRESH_REL of I a step, else BenchError."""
     from glasp.benches.mc import prime_deck
 
-    run_deck(kit, prime_deck(kit, netlist, corner, i_ua, out_v, top, side), Path(run_dir),
-             "fresh", ["prime.dat"])
-    d = read_wrdata(Path(run_dir) / "prime.dat")
-    return float(d["vout#branch"][-1]) * 1e6
+    run_deck(kit, prime_deck(kit, netlist, corner, i_ua, out_v, top, side, FRESH_STEPS,
+                             FRESH_STEP_V), Path(run_dir), "fresh", ["prime.dat"])
+    i = read_wrdata(Path(run_dir) / "prime.dat")["vout#branch"] * 1e6
+    last = len(i) - 1
+    if not any(abs(i[-1] - i[j]) <= FRESH_REL * i_ua * (last - j) for j in range(last)):
+        raise BenchError(f"{run_dir}: the fresh operating point agrees with no other point of "
+                         f"its sweep ({i.tolist()} uA)")
+    return float(i[-1])
 
 
 def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
