@@ -51,7 +51,10 @@ def test_half_the_miller_capacitor_lowers_pm_and_raises_overshoot(planted):
     assert sh["A1"]["pm_from_os_min_deg"] <= sg["A1"]["pm_from_os_min_deg"]
 
 
-def test_both_methods_agree_on_the_good_and_the_planted_cell(planted):
-    _, _, _, (lg, sg), (lh, sh) = planted
+def test_both_methods_agree_on_the_good_cell(planted):
+    """The good cell's AC PM and step agree (the flow's cross-check). On the planted cell they
+    need not: the nulling resistor's zero keeps the step from overshooting down to a PM below
+    the second-order relation's bound (SG13G2: no overshoot over 0.05 % at an AC PM of 65.9
+    deg, the bound 66.35 deg) - the reason the test above asks only that both move."""
+    _, _, _, (lg, sg), _ = planted
     assert cp.pm_crosscheck(lg, sg, "A1") == []
-    assert cp.pm_crosscheck(lh, sh, "A1") == []

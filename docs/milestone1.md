@@ -179,12 +179,22 @@ Measured before drawing it (schematic, `glasp/sizing/cp.py` decks, typical unles
 2. **The mirrors need no saturation margin once A1 and A3 regulate them**: main and replica sit
    at the same VDS. Their overdrive 2/(gm/Id) is the window (gm/Id = 6.7 /V, both types), and
    the Monte Carlo target alone sets the gate area (Pelgrom, least total area over main and
-   replica of each type, the kit's Avt): 615 um2 on SKY130 and 265 um2 on SG13G2 for 1.5 %.
+   replica of each type, the kit's Avt), designed for 1.5 % at the worst Monte Carlo corner:
+   gm/Id at fast (-40 C) is 1.21 (SKY130) and 1.25 (SG13G2) times typical's, so the least
+   total is 895 um2 (SKY130) and 413 um2 (SG13G2). A first cut sized at typical alone gave
+   2.06 % at SG13G2 fast.
 3. **The loops' right-half-plane zero.** A Miller capacitor from the driven gate to the
    regulated node puts a zero at gm_mirror / Cm, only gm_mirror / Gm_amp (about 3-6) above the
    unity-gain frequency at any Cm: the first cut needed 16 pF a loop on SKY130. A nulling
    resistor (an NMOS in triode, gate at VDD, R = 2 / gm_mirror) and A1/A3 at a fifth of cp_amp's
-   bias (1 uA; A2 keeps 5 uA for the idle node) bring each loop to 69 deg with 2.9-4.1 pF.
+   bias (1 uA; A2 keeps 5 uA for the idle node) bring each loop to 69 deg or more at typical
+   with 2.9 pF (SKY130) and 4.1 pF (SG13G2) a loop.
+5. **A2 cannot carry the pump current.** With one side on, the other side's current is steered
+   into n2, which A2 (a 5 uA folded cascode) cannot supply: n2 leaves OUT during single-sided
+   pulses (about 130 mV after 2 ns) and, at the window's low edge, drags the sink's bias over a
+   long pulse. The DC rows do not see it; the fixed charge (24-163 fC against the 50 fC target)
+   and the charge bench's edges do. A2 needs an output stage that sources and sinks the pump
+   current (issue 9's layout or a later amplifier issue).
 4. **Below the window** the regulation asks for the replica's current at VDS = 0, and the up
    current collapses (under 1 uA at OUT = 0 V). A current comparator (MPK = Iup/4 against MNK =
    I/6, an inverter, MCL) pulls VBP down when Iup falls below 2/3 I: the row `iup_below_min_pct`
