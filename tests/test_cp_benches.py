@@ -26,7 +26,8 @@ def _a1(kit, sz, tag: str) -> tuple[dict, dict]:
     out.mkdir(parents=True, exist_ok=True)
     net.write_text(subckt(kit, circ, "sim"))
     brk.write_text(subckt(kit, cp.broken(circ, "A1"), "sim"))
-    lp = run_loop(kit, brk, "typical", out / "loop", top=cp.NAME, amp="A1")
+    lp = run_loop(kit, brk, "typical", out / "loop", top=cp.NAME, amp="A1", points=("mid",),
+                  prime=(net, cp.AMPS["A1"]["OUT"]))
     st = run_step(kit, net, "typical", out / "step", top=cp.NAME, nodes={"A1": "xdut_s.n3"})
     loop = {k: lp[k] for k in ("kit", "corner", "supply_v", "temp_c", "window_v", "i_target_ua")}
     loop["a1"] = lp

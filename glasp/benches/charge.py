@@ -63,7 +63,7 @@ def _pwl(high: float, low: float, slots: tuple[str, ...], active_low: bool,
 
 def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float,
                 top: str, slot_ns: float = SLOT_NS, extra: list[str] | None = None,
-                widths_ns: tuple[float, float] = (T1_NS, T2_NS)) -> str:
+                widths_ns: tuple[float, float] = (T1_NS, T2_NS), tmax_ns: float = TMAX_NS) -> str:
     """The transient deck text; writes q.dat (time, one hold-source current per OUT point).
     The control pins are driven as the block has them (glasp.benches.dc.CONTROLS); `extra`
     lines (e.g. nodesets of the copies XDUT_lo, XDUT_mid, XDUT_hi) go into the deck."""
@@ -87,7 +87,7 @@ def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: flo
     amm = " ".join(f"i(VH_{p})" for p in POINTS)
     lines += list(extra or [])
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"tran {EDGE_NS / 10:g}n {tstop:g}n 0 {TMAX_NS:g}n",
+              f"tran {EDGE_NS / 10:g}n {tstop:g}n 0 {tmax_ns:g}n",
               f"wrdata q.dat {amm} v(vdd) v(tmeas) {probe_vectors(kit)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -130,7 +130,8 @@ def check_tstop(t: np.ndarray, tstop_s: float) -> None:
 def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
                i_ua: float = 100.0, window_v: float | None = None,
                slot_ns: float = SLOT_NS, extra: list[str] | None = None,
-               widths_ns: tuple[float, float] = (T1_NS, T2_NS)) -> dict[str, Any]:
+               widths_ns: tuple[float, float] = (T1_NS, T2_NS),
+               tmax_ns: float = TMAX_NS) -> dict[str, Any]:
     """Charge bench on `netlist` at `corner`: currents (uA), mismatch (%), fixed charge (fC).
 
     IREF is `i_ua` uA; OUT is held at `window_v` V (default the kit's) from either rail and mid.
@@ -141,7 +142,7 @@ def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
     run_deck(kit, charge_deck(kit, netlist, corner, i_ua, window_v, top, slot_ns, extra,
-                              widths_ns), run_dir, "charge", ["q.dat"])
+                              widths_ns, tmax_ns), run_dir, "charge", ["q.dat"])
     d = read_wrdata(run_dir / "q.dat")
     t = d["time"]
     tstop = len(SLOTS) * slot_ns * 1e-9
@@ -152,6 +153,7 @@ def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
                 "sim_section_probe": read_probes(kit, d),
                 "tstop_s": tstop, "t_end_s": float(t[-1]), "timepoints": int(len(t)),
                 "t1_ns": widths_ns[0], "t2_ns": widths_ns[1], "slot_ns": slot_ns,
+                "tmax_ns": tmax_ns,
                 "hold_r_ohm": HOLD_R_OHM})
     pts = {}
     for p, at in window_points(c.supply_v, window_v).items():

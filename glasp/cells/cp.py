@@ -224,6 +224,9 @@ PROBES = ("xdut.n2", "xdut.n3", "xdut.vbp", "xdut.vbn", "iref")
 # fixed charge). The cross-check is therefore held at mid-window (CHARGE_XC_POINTS); the edges'
 # differences are reported beside it (`charge_edges_pp`), a finding for issue 9's A2.
 CHARGE_XC_POINTS = ("mid",)
+# Largest time step: 1 ns gives the same currents to 0.001 uA and fixed charges to 0.1 fC as
+# 0.2 ns in a third of the time (measured, SKY130 typical); the PWL corners keep every edge.
+CHARGE_TMAX_NS = 1.0
 CHARGE_SLOT_NS = 1000.0
 CHARGE_WIDTHS_NS = (200.0, 400.0)
 SENSE_MIN_FRAC = 0.5           # switch sense: the switched-on side delivers at least this x I
@@ -353,7 +356,7 @@ def _charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> di
                     Path(run_dir))
     return run_charge(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua,
                       window_v=inp.window_v, slot_ns=CHARGE_SLOT_NS, extra=sets,
-                      widths_ns=CHARGE_WIDTHS_NS)
+                      widths_ns=CHARGE_WIDTHS_NS, tmax_ns=CHARGE_TMAX_NS)
 
 
 def _loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
