@@ -158,7 +158,7 @@ def _check_cp_rows(rows: list[dict]) -> None:
         up, dn, idle = (_raw(dirs[tag] / f) for f in ("up.dat", "dn.dat", "idle.dat"))
         lo = 0.3 - 1e-6
         w = up["v-sweep"] >= lo
-        iup, idn = -up["i(vout)"][w] * 1e6, dn["i(vout)"][w] * 1e6
+        iup, idn = up["i(vout)"][w] * 1e6, -dn["i(vout)"][w] * 1e6
         return {"mismatch_pct": float(np.max(np.abs(iup - idn) / ((iup + idn) / 2)) * 100),
                 "deviation_pct": float(max(np.max(np.abs(iup - 100)), np.max(np.abs(idn - 100)))),
                 "idle_err_mv": float(np.max(np.abs(idle["v(xdut.n2)"][w] - idle["v-sweep"][w])) * 1e3),

@@ -274,12 +274,13 @@ def kinks(r: dict[str, Any]) -> list[str]:
     return out
 
 
-def dc_figures(r: dict[str, Any]) -> dict[str, Any]:
-    """The cp rows of a DC bench result run with PROBES and the idle sweep (mV, V); a kinked
-    sweep (kinks) is a BenchError, never a figure."""
+def dc_figures(r: dict[str, Any], strict: bool = True) -> dict[str, Any]:
+    """The cp rows of a DC bench result run with PROBES and the idle sweep (mV, V); with
+    `strict`, a kinked sweep (kinks) is a BenchError, never a figure (a planted fault's sweep
+    may kink for real: an amplifier at its rail)."""
     from glasp.benches.ngspice import BenchError
 
-    bad = kinks(r)
+    bad = kinks(r) if strict else []
     if bad:
         raise BenchError("DC sweep not converged: " + "; ".join(bad[:4]))
     v = np.asarray(r["out_v"])
@@ -541,7 +542,7 @@ def spec_faults(kit: Kit, sz: CpSizes, run_dir: Path) -> list[dict[str, Any]]:
         net.write_text(subckt(kit, circ, "sim"))
         r = run_dc(kit, net, "typical", run_dir / tag / "dc", top=NAME, i_ua=sz.i_ua,
                    probes=PROBES, idle=True, lead=LEAD)
-        r.update(dc_figures(r))
+        r.update(dc_figures(r, strict=tag == "good"))
         res[tag] = r
 
     def ev(r: dict[str, Any]) -> str:
