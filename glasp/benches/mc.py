@@ -88,15 +88,22 @@ def prime_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: float,
     return "\n".join(lines)
 
 
+_PRIMED: dict[tuple, dict[str, float]] = {}
+
+
 def primed_nodes(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: float, top: str,
                  run_dir: Path, side: str = "up") -> dict[str, float]:
     """{node inside the DUT: V} of a nominal copy at `out_v` with `side` on (the last point of
-    a short DC sweep, so that it is a converged Newton solution)."""
-    run_deck(kit, prime_deck(kit, netlist, corner, i_ua, out_v, top, side), run_dir, "prime",
-             ["prime.dat"])
-    d = read_wrdata(run_dir / "prime.dat")
-    return {k[len("xdut0."):]: float(v[-1]) for k, v in d.items()
-            if k.startswith("xdut0.") and "#" not in k}
+    a short DC sweep, so that it is a converged Newton solution). Kept for the process: the
+    same netlist (path and contents), corner, current, point and side run once."""
+    deck = prime_deck(kit, netlist, corner, i_ua, out_v, top, side)
+    key = (kit.name, str(Path(netlist).resolve()), Path(netlist).read_text(), deck)
+    if key not in _PRIMED:
+        run_deck(kit, deck, run_dir, "prime", ["prime.dat"])
+        d = read_wrdata(run_dir / "prime.dat")
+        _PRIMED[key] = {k[len("xdut0."):]: float(v[-1]) for k, v in d.items()
+                        if k.startswith("xdut0.") and "#" not in k}
+    return dict(_PRIMED[key])
 
 
 def run_mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, runs: int = 40,
