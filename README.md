@@ -61,7 +61,11 @@ takes 346 s (cp_core 32 s and 35 s, cp_amp 183 s and 95 s, sky130 and sg13g2); `
 fresh clone with an empty HOME 598 s (450 tests). SKY130 decks load the model section without
 its legacy discrete models (`models: skip_includes` in the kit data: 0.08 s against 3.6 s a
 deck, the same figures), which is most of why the sky130 cp_core flow went from 104 s to 32 s.
-The last measured figures are in `docs/cp_core.md` (cp_core) and `docs/milestone1.md`.
+The regulated pump `cp` (issue 7) adds 624 s (sky130, of which the 200-run Monte Carlo is about
+5 min) and 310 s (sg13g2) to `make flow` with 4 workers on this machine (measured before the
+primed operating points were shared between benches, which took the sky130 loop bench from 34
+s to 19 s a corner). The last measured figures are in `docs/cp_core.md` (cp_core) and
+`docs/milestone1.md`; cp's are in its sizing report and summary.json.
 
 ### Run folders
 A flow is built in `<target>.new` beside its target and moved into place only when it is complete
