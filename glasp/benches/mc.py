@@ -173,12 +173,21 @@ def mc_figures(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, mid_v: float) ->
 FALLBACK = re.compile(r"Transient op started|source stepping failed", re.IGNORECASE)
 # Each deck steps up to mid-window from PRIMED_LEAD steps below it: a sample's point that still
 # fell back to the transient operating point (SKY130: 1 of 40, up to 0.3 % off) stands out
-# against its neighbours. The mid-window value counts when it agrees with another point of
-# its own sweep to SMOOTH_REL of the current per step (the regulated currents move by under
-# 1e-5 per 5 mV there); otherwise the sample is no result.
-PRIMED_LEAD = 2
+# against its neighbours. The mid-window value counts when it lies on the line through two
+# other points of its own sweep within SMOOTH_REL of the current (on_a_line); otherwise the
+# sample is no result.
+PRIMED_LEAD = 3
 PRIMED_STEP_V = 0.005
 SMOOTH_REL = 1e-4
+
+
+def on_a_line(i: np.ndarray, tol: float) -> bool:
+    """True when the last value of a sweep at equal steps lies within `tol` of the straight
+    line through some two earlier values (so an unrefined point among them cannot hide it, and
+    a real slope passes)."""
+    last = len(i) - 1
+    return any(abs(i[last] - (i[k] + (i[k] - i[j]) * (last - k) / (k - j))) <= tol
+               for j in range(last) for k in range(j + 1, last))
 
 
 def primed_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: float,
@@ -251,9 +260,7 @@ def run_mc_primed(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: s
                 raise BenchError(f"{run_dir / sub}: {len(d['v-sweep'])} points")
             for k in range(n):
                 i = d[f"i(vm{k})"]
-                last = len(i) - 1
-                if not any(abs(i[-1] - i[j]) <= SMOOTH_REL * abs(i[-1]) * (last - j)
-                           for j in range(last)):
+                if not on_a_line(i, SMOOTH_REL * abs(i[-1])):
                     raise BenchError(f"{run_dir / sub}: copy {k}'s mid-window current agrees with "
                                      f"no other point of its sweep ({i.tolist()} A): not a "
                                      "converged result")

@@ -59,7 +59,7 @@ TRAN_TMAX_NS = 0.5
 EDGE_NS = 0.1
 FRESH_STEPS = 5           # the fresh operating point: the last of a 5-step sweep ...
 FRESH_STEP_V = 0.005      # ... of 5 mV steps, ...
-FRESH_REL = 2e-4          # ... agreeing with another of its points within this x I a step
+FRESH_REL = 2e-4          # ... on the line through two others within this x I
 
 
 def _nodes(pins: list[str], tag: str, extra: dict[str, str] | None = None) -> dict[str, str]:
@@ -258,15 +258,15 @@ def fresh_current_ua(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: f
     """The current (uA) the DUT drives into OUT held at `out_v` V with `side` on, from a fresh
     deck (glasp.benches.mc.prime_deck: the last point of a DC sweep of FRESH_STEPS steps up to
     it). A first point can come back from the transient operating point unrefined (seen: 0.13-
-    0.5 % off); the last one counts when it agrees with another point of the sweep within
-    FRESH_REL of I a step, else BenchError."""
-    from glasp.benches.mc import prime_deck
+    0.5 % off); the last one counts when it lies on the line through two other points of the
+    sweep within FRESH_REL of I (glasp.benches.mc.on_a_line: a real slope passes, SG13G2 slow
+    at the high edge 6 %/V), else BenchError."""
+    from glasp.benches.mc import on_a_line, prime_deck
 
     run_deck(kit, prime_deck(kit, netlist, corner, i_ua, out_v, top, side, FRESH_STEPS,
                              FRESH_STEP_V), Path(run_dir), "fresh", ["prime.dat"])
     i = read_wrdata(Path(run_dir) / "prime.dat")["vout#branch"] * 1e6
-    last = len(i) - 1
-    if not any(abs(i[-1] - i[j]) <= FRESH_REL * i_ua * (last - j) for j in range(last)):
+    if not on_a_line(i, FRESH_REL * i_ua):
         raise BenchError(f"{run_dir}: the fresh operating point agrees with no other point of "
                          f"its sweep ({i.tolist()} uA)")
     return float(i[-1])
