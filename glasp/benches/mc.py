@@ -37,6 +37,24 @@ def corner_seed(corner: str) -> int:
     return SEED_BASE + zlib.crc32(corner.encode()) % 1_000_000
 
 
+def ensemble_lines(title: str, kit: Kit, c: Any, netlist: Path, top: str, pins: list[str],
+                   on: tuple[bool, bool], runs: int, i_ua: float, out_v: float) -> list[str]:
+    """Head and DUT copies of an ensemble deck (mismatch section): supplies, the controls with
+    (up, dn) = `on`, OUT held at `out_v` V through one ammeter VM<k> a copy, each copy with its
+    own IREF source and compliance diode."""
+    s = c.supply_v
+    ctl = {p: p.lower() for p in control_pins(pins)}
+    lines = header(title, kit, c, netlist, mismatch=True) + [
+        f"VDD vdd 0 {s:g}", "VSS vss 0 0", DIODE_MODEL,
+        *(f"V{p} {p.lower()} 0 {v:g}" for p, v in control_levels(pins, s, *on).items()),
+        f"VOUT vo 0 {out_v:g}"]
+    for k in range(runs):
+        nodes = {"VDD": "vdd", "VSS": "vss", "IREF": f"iref{k}", "OUT": f"out{k}", **ctl}
+        lines += [f"IREF{k} vdd iref{k} {i_ua:g}u", compliance_line(f"iref{k}", tag=str(k)),
+                  f"VM{k} vo out{k} 0", dut_line(f"DUT{k}", netlist, top, nodes)]
+    return lines
+
+
 def mc_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: float,
             window_v: float, top: str, lead: int = 0) -> str:
     """The ensemble deck text; writes mc_up.dat and mc_dn.dat (one ammeter column per sample).
@@ -47,15 +65,8 @@ def mc_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: fl
     step = (pts["hi"] - pts["lo"]) / MC_STEPS
     s = c.supply_v
     pins = subckt_pins(netlist, top)
-    ctl = {p: p.lower() for p in control_pins(pins)}
-    lines = header("Monte Carlo bench", kit, c, netlist, mismatch=True) + [
-        f"VDD vdd 0 {s:g}", "VSS vss 0 0", DIODE_MODEL,
-        *(f"V{p} {p.lower()} 0 {v:g}" for p, v in control_levels(pins, s, False, False).items()),
-        f"VOUT vo 0 {pts['mid']:g}"]
-    for k in range(runs):
-        nodes = {"VDD": "vdd", "VSS": "vss", "IREF": f"iref{k}", "OUT": f"out{k}", **ctl}
-        lines += [f"IREF{k} vdd iref{k} {i_ua:g}u", compliance_line(f"iref{k}", tag=str(k)),
-                  f"VM{k} vo out{k} 0", dut_line(f"DUT{k}", netlist, top, nodes)]
+    lines = ensemble_lines("Monte Carlo bench", kit, c, netlist, top, pins, (False, False), runs,
+                           i_ua, pts["mid"])
     amm = " ".join(f"i(VM{k})" for k in range(runs))
     sim = f"v(vdd) v(tmeas) {probe_vectors(kit, mismatch=True)}"
     sweep = f"dc VOUT {pts['lo'] - lead * step:.9g} {pts['hi']:.9g} {step:.9g}"
@@ -196,18 +207,10 @@ def primed_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua
     -> V); writes mc_mid.dat (the currents at mid-window)."""
     c = corner_of(kit, corner)
     pts = window_points(c.supply_v, window_v)
-    s = c.supply_v
     pins = subckt_pins(netlist, top)
-    ctl = {p: p.lower() for p in control_pins(pins)}
     on = {"up": (True, False), "dn": (False, True)}[side]
-    lines = header(f"Monte Carlo bench ({side} side, primed)", kit, c, netlist, mismatch=True) + [
-        f"VDD vdd 0 {s:g}", "VSS vss 0 0", DIODE_MODEL,
-        *(f"V{p} {p.lower()} 0 {v:g}" for p, v in control_levels(pins, s, *on).items()),
-        f"VOUT vo 0 {pts['mid']:g}"]
-    for k in range(runs):
-        nodes = {"VDD": "vdd", "VSS": "vss", "IREF": f"iref{k}", "OUT": f"out{k}", **ctl}
-        lines += [f"IREF{k} vdd iref{k} {i_ua:g}u", compliance_line(f"iref{k}", tag=str(k)),
-                  f"VM{k} vo out{k} 0", dut_line(f"DUT{k}", netlist, top, nodes)]
+    lines = ensemble_lines(f"Monte Carlo bench ({side} side, primed)", kit, c, netlist, top, pins,
+                           on, runs, i_ua, pts["mid"])
     for node, v in sorted(nodeset.items()):
         lines.append(".nodeset " + " ".join(f"v(xdut{k}.{node})={v:.9g}" for k in range(runs)))
     amm = " ".join(f"i(VM{k})" for k in range(runs))

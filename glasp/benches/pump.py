@@ -107,6 +107,17 @@ def _start(kit: Kit, c: Any, netlist: Path, title: str, pins: list[str],
         *(f"V{p} {p.lower()} 0 {v:g}" for p, v in control_levels(pins, s, up, dn).items())]
 
 
+def _transient(kit: Kit, lines: list[str], run_dir: Path, stem: str, tstop_ns: float,
+               dat: str | None = None) -> tuple[dict[str, np.ndarray], np.ndarray]:
+    """Run a transient deck `stem` in `run_dir`; its wrdata columns and time axis (a run that
+    stopped before `tstop_ns` is a BenchError)."""
+    dat = dat or f"{stem}.dat"
+    run_deck(kit, "\n".join(lines), run_dir, stem, [dat])
+    d = read_wrdata(run_dir / dat)
+    check_tstop(d["time"], tstop_ns * 1e-9)
+    return d, d["time"]
+
+
 def _base(kit: Kit, corner: str, netlist: Path, bench: str, i_ua: float,
           window_v: float | None) -> tuple[Any, float, dict[str, Any]]:
     c = corner_of(kit, corner)
@@ -174,11 +185,7 @@ def run_step(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     vecs = " ".join(f"v({n})" for n in nodes.values())
     lines += _control(f"tran {EDGE_NS / 10:g}n {STEP_STOP_NS:g}n 0 {STEP_TMAX_NS:g}n",
                       f"wrdata step.dat v(out_s) {vecs} v(vdd) v(tmeas)")
-    run_dir = Path(run_dir)
-    run_deck(kit, "\n".join(lines), run_dir, "step", ["step.dat"])
-    d = read_wrdata(run_dir / "step.dat")
-    t = d["time"]
-    check_tstop(t, STEP_STOP_NS * 1e-9)
+    d, t = _transient(kit, lines, Path(run_dir), "step", STEP_STOP_NS)
     res.update({"sim_supply_v": float(d["v(vdd)"][0]), "sim_temp_c": float(d["v(tmeas)"][0]),
                 "step_mv": step_mv, "vcm_v": mid, "tstop_ns": STEP_STOP_NS})
     for name, node in nodes.items():
@@ -310,10 +317,7 @@ def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str
     lines += _control(f"tran {EDGE_NS:g}n {t_stop:g}n 0 {TRAN_TMAX_NS * 20:g}n",
                       f"wrdata tran.dat {amm} v(vdd) v(tmeas)")
     run_dir = Path(run_dir)
-    run_deck(kit, "\n".join(lines), run_dir, "startup", ["tran.dat"])
-    d = read_wrdata(run_dir / "tran.dat")
-    t = d["time"]
-    check_tstop(t, t_stop * 1e-9)
+    d, t = _transient(kit, lines, run_dir, "startup", t_stop, "tran.dat")
     end = t >= t[-1] - 0.1 * SETTLE_US * 1e-6
     per = {}
     for k in pts:
@@ -359,11 +363,7 @@ def run_pulse(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, 
     node = f"xdut_p.{idle_node}"
     lines += _control(f"tran {EDGE_NS / 10:g}n {t_stop:g}n 0 {TRAN_TMAX_NS / 5:g}n",
                       f"wrdata pulse.dat v({node}) i(VOUT) v(vdd) v(tmeas)")
-    run_dir = Path(run_dir)
-    run_deck(kit, "\n".join(lines), run_dir, "pulse", ["pulse.dat"])
-    d = read_wrdata(run_dir / "pulse.dat")
-    t = d["time"]
-    check_tstop(t, t_stop * 1e-9)
+    d, t = _transient(kit, lines, Path(run_dir), "pulse", t_stop)
     err = (d[f"v({node})"] - mid) * 1e3
     after = t >= t0 * 1e-9
     res.update({"sim_supply_v": float(d["v(vdd)"][0]), "sim_temp_c": float(d["v(tmeas)"][0]),
