@@ -230,3 +230,28 @@ def test_nulling_resistors_and_miller_capacitors_in_series(kit_circ):
         assert len(mid) == 1 and mid == {m.nets["p"]} and m.nets["n"] == node
         assert gate_net in (r.nets["d"], r.nets["s"])
     assert replace(sz, cm1_nm=sz.cm1_nm).cm1_nm == sz.cm1_nm
+
+
+@pytest.mark.parametrize("bump, ok", [(0.99, True), (1.01, False), (-1.01, False)])
+def test_dc_kink_check_each_side(bump, ok):
+    """A point off the line through its neighbours by just under KINK_REL x I passes, just over
+    (either sense) fails; an end point is checked against the line through the next two."""
+    i0 = 100.0
+    v = [0.3 + 0.02 * k for k in range(8)]
+    for at in (3, 0, 7):
+        iup = [i0 + 0.01 * k for k in range(8)]       # a real slope passes
+        iup[at] += bump * cp.KINK_REL * i0
+        r = {"i_target_ua": i0, "out_v": v, "iup_ua": iup, "idn_ua": [i0] * 8}
+        assert (cp.kinks(r) == []) == ok, (at, bump)
+
+
+@pytest.mark.parametrize("off, ok", [(0.99, True), (1.01, False), (-1.01, False)])
+def test_sweep_point_on_a_line_each_side(off, ok):
+    from glasp.benches.mc import on_a_line
+
+    i = np.array([100.0, 100.03, 100.06, 100.09])     # a 0.03 uA-a-step slope
+    tol = 0.02
+    i[-1] += off * tol
+    assert on_a_line(i, tol) == ok
+    j = np.array([100.0, 100.5, 100.06, 100.09])       # one bad earlier point cannot hide it
+    assert on_a_line(j, tol)
