@@ -28,26 +28,33 @@ tools:
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "missing sky130A under PDK_ROOT" >&2; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "missing ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
 
+# Every block on every kit runs (a failed one does not stop the others), then every block's
+# fault campaign (the faults of the requirement are read from them); then the spec table and
+# the ONE unmet list; the target fails when a flow or a campaign did.
 flow: setup
-	$(MAKE) $(addprefix flow-,$(KITS))
-	$(GLASP) check --runs runs
+	rc=0; $(MAKE) -k $(addprefix flow-,$(KITS)) || rc=$$?; \
+	$(MAKE) faults || rc=$$?; \
+	$(GLASP) check --runs runs; exit $$rc
 
 $(addprefix flow-,$(KITS)): flow-%: setup
-	for b in $(BLOCKS); do $(GLASP) flow --kit $* --block $$b $(if $(JOBS),-j $(JOBS)) || exit 1; done
+	rc=0; for b in $(BLOCKS); do \
+	  $(GLASP) flow --kit $* --block $$b $(if $(JOBS),-j $(JOBS)) || rc=1; done; exit $$rc
 
 check: setup
 	$(GLASP) check --runs runs
 
 faults: setup
-	for k in $(KITS); do for b in $(BLOCKS); do \
-	  $(GLASP) faults --kit $$k --block $$b || exit 1; done; done
+	rc=0; for k in $(KITS); do for b in $(BLOCKS); do \
+	  $(GLASP) faults --kit $$k --block $$b || rc=1; done; done; exit $$rc
 
 # The tests run the flows (one a kit and block, shared by the tests), the fault campaigns and
 # the just-past cases on every core (pytest-xdist; a kit and block's flow and its tests stay on
 # one worker); then every block's campaign, the spec table and the ONE unmet list print,
 # whatever the tests said (a block or kit without its campaign fails the target).
 test: setup
-	rc=0; $(PY) -m pytest -q -p no:cacheprovider -n $(NPROC) --dist loadgroup tests || rc=$$?; \
+	rc=0; rm -f runs/test/junit.xml; \
+	$(PY) -m pytest -q -p no:cacheprovider -n $(NPROC) --dist loadgroup \
+	  --junitxml=runs/test/junit.xml tests || rc=$$?; \
 	for k in $(KITS); do for b in $(BLOCKS); do \
 	  cat runs/test/faults/$$k/$$b/campaign.txt || rc=1; done; done; \
 	$(GLASP) check --runs runs/test; exit $$rc

@@ -43,8 +43,12 @@ def _cmd_flow(args: argparse.Namespace) -> int:
 
     summary = run_flow(args.kit, args.block, Path(args.out) if args.out else None, i_ua=args.i_ua,
                        window_v=args.window_v, l_nm=args.l_nm, jobs=args.jobs,
-                       mc_runs=args.mc_runs)
-    return 0 if summary["signoff_passed"] else 1
+                       mc_runs=args.mc_runs, form=args.form)
+    # 0: the run completed, its layout sign-off did not fail (passed, or not run for a block
+    # without a layout: the printed line says which) and its cross-checks agree
+    from glasp.flow import FAILED
+
+    return 0 if summary["signoff_state"] != FAILED and summary["crosschecks_agree"] else 1
 
 
 def _reference(args: argparse.Namespace, kit: Kit, mod: ModuleType, top: str) -> Reference:
@@ -88,7 +92,7 @@ def _cmd_signoff(args: argparse.Namespace) -> int:
     run_dir = _out_dir(args.out, Path("runs") / kit.name / args.block / "signoff").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     results = run_drc(kit, gds, top, run_dir / "drc")
-    results.append(run_lvs(kit, gds, top, ref, run_dir / "lvs"))
+    results.append(run_lvs(kit, gds, top, ref, run_dir / "lvs", pins=mod.PINS))   # interface order
     results.append(check_rings(kit, gds, top))
     for r in results:
         why = f"  cause: {r.cause}" if r.cause else ""
@@ -102,10 +106,18 @@ def _cmd_signoff(args: argparse.Namespace) -> int:
 
 
 def _cmd_check(args: argparse.Namespace) -> int:
-    from glasp.spec import load_runs, print_report
+    from glasp.requirements import evaluate, load_requirements
+    from glasp.spec import SpecError, load_runs, print_report
 
-    summaries, not_run = load_runs(Path(args.runs))
-    print_report(summaries, not_run)
+    # the requirement first: a missing or garbled spec/requirements.yaml (or block spec) stops
+    # here, before any list is printed (an empty list must mean every entry is satisfied)
+    try:
+        reqs = load_requirements()
+        summaries, not_run = load_runs(Path(args.runs))
+        decided = evaluate(reqs, Path(args.runs), summaries)
+        print_report(summaries, not_run, requirements=decided)   # prints once all is loaded
+    except SpecError as exc:
+        raise UsageError(str(exc)) from exc
     return 0
 
 
@@ -144,6 +156,9 @@ def parser() -> argparse.ArgumentParser:
                    "mismatch target)")
     f.add_argument("--mc-runs", type=int, help="samples of the long Monte Carlo bench "
                    "(default 200; blocks without one ignore it)")
+    f.add_argument("--form", default="full", help="the corners and rows to run: full (every "
+                   "corner and row, default) or short (CI's: typical, slow and fast, no long Monte "
+                   "Carlo; spec/corners.yaml `forms`)")
     f.add_argument("-j", "--jobs", type=_jobs, help="worker processes for the independent "
                    "benches and sign-off steps (default: the cores this process may use, at most 8)")
     f.set_defaults(func=_cmd_flow)

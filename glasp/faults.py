@@ -13,7 +13,10 @@ Gates and their cases:
 - LVS: the good layout, an open and a short, and the width of the block's `FAULTS["width"]`
   device on each side of the LVS width tolerance, just inside (passes) and just past (fails
   with a property error) - on the drawn width where the kit grid allows a width inside the
-  tolerance, else on the schematic width;
+  tolerance, else on the schematic width; the same for the length (`FAULTS["length"]`, else
+  the width device) against the LVS length tolerance, longer and shorter; the reference netlist
+  (a file, as `glasp signoff --netlist` takes it) with the two ports at SWAP_PORTS exchanged in
+  its .subckt line fails on the pin order, the same file in the interface order passes;
 - DRC (each deck): the good layout (whose lowest tracks sit exactly at the bus spacing rule)
   passes; the same gap one grid step short fails, as exactly one violation on every deck whose
   report lists one item per violation;
@@ -32,6 +35,7 @@ LAYOUT_PENDING entry per block and kit).
 """
 from __future__ import annotations
 
+import json
 import math
 import time
 from dataclasses import replace
@@ -47,6 +51,7 @@ from glasp.devices.geom import Drawing, Rect, snap_down
 from glasp.devices.place import PIN_LEN_NM, Block, free_x, jumper, riser_width, to_library
 from glasp.kits import Kit, load_kit
 from glasp.runner import progress
+from glasp.spec import fingerprints
 
 
 def with_device_width(circ: Circuit, name: str, w_nm: float, nf: int | None = None) -> Circuit:
@@ -55,6 +60,18 @@ def with_device_width(circ: Circuit, name: str, w_nm: float, nf: int | None = No
     devs = tuple(replace(d, w_nm=w_nm, nf=nf or d.nf) if d.name == name else d
                  for d in circ.devices)
     return replace(circ, devices=devs)
+
+
+def with_device_length(circ: Circuit, name: str, l_nm: float) -> Circuit:
+    """A copy of `circ` with device `name` at length `l_nm` (nm). A fractional `l_nm` is for a
+    netlisted schematic only (never drawn)."""
+    devs = tuple(replace(d, l_nm=l_nm) if d.name == name else d for d in circ.devices)
+    return replace(circ, devices=devs)
+
+
+def length_device(faults: dict[str, Any]) -> str:
+    """The device whose length the LVS length cases move: FAULTS["length"], else FAULTS["width"]."""
+    return str(faults.get("length") or faults["width"])
 
 
 def fingers_for(kit: Kit, dv: Device, w_nm: int) -> int:
@@ -131,14 +148,15 @@ LAYOUT_FAULTS: dict[str, Callable[[Kit, Block, dict[str, Any]], None]] = {
 
 
 def fault_gds(kit: Kit, block: str, sz: Any, path: Path, fault: str | None = None,
-              width_nm: int | None = None) -> Path:
+              width_nm: int | None = None, length_nm: int | None = None) -> Path:
     """Write the layout of `block` at sizes `sz` with one planted layout fault (None: the good
     layout) to `path`.
 
     `fault` is one of LAYOUT_FAULTS, a post-edit of the good block; `width_nm` lays out a copy of
     the circuit with the block's FAULTS["width"] device at that total width in nm (fingers
-    multiplied to keep the kit's finger maximum) while the schematic keeps its size. The one
-    entry point for faulty layouts in tests.
+    multiplied to keep the kit's finger maximum), `length_nm` one with the length device
+    (length_device) at that length in nm, while the schematic keeps its size. The one entry
+    point for faulty layouts in tests.
     """
     if fault is not None and fault not in LAYOUT_FAULTS:
         raise ValueError(f"unknown layout fault {fault!r}; known: {', '.join(LAYOUT_FAULTS)}")
@@ -147,6 +165,8 @@ def fault_gds(kit: Kit, block: str, sz: Any, path: Path, fault: str | None = Non
     if width_nm is not None:
         name = mod.FAULTS["width"]
         circ = with_device_width(circ, name, width_nm, fingers_for(kit, circ.device(name), width_nm))
+    if length_nm is not None:
+        circ = with_device_length(circ, length_device(mod.FAULTS), length_nm)
     blk = mod.block(kit, circ)
     if fault is not None:
         LAYOUT_FAULTS[fault](kit, blk, mod.FAULTS)
@@ -193,12 +213,9 @@ def narrower_widths_nm(kit: Kit, w_nm: int, step_nm: int) -> tuple[int, int]:
     """Narrowest drawn width that still matches `w_nm` and the widest narrower one that fails
     (steps of `step_nm`; compare |Wl - Ws| / mean(Wl, Ws) <= tol, as
     glasp.signoff.lvs.tolerance_widths_nm for the wider side)."""
-    from glasp.signoff.lvs import lvs_width_tolerance
+    from glasp.signoff.lvs import lvs_width_tolerance, tolerance_sizes_nm
 
-    tol = lvs_width_tolerance(kit)
-    dw_max = tol * w_nm / (1.0 + tol / 2.0)   # dw / (w - dw/2) <= tol
-    inside = int(math.floor(dw_max / step_nm + 1e-9)) * step_nm
-    return w_nm - inside, w_nm - inside - step_nm
+    return tolerance_sizes_nm(lvs_width_tolerance(kit), w_nm, step_nm, wider=False)
 
 
 def rel_diff(wl: float, ws: float) -> float:
@@ -235,6 +252,42 @@ def width_cases(kit: Kit, dv: Device) -> list[dict[str, Any]]:
     return out
 
 
+def length_cases(kit: Kit, dv: Device) -> list[dict[str, Any]]:
+    """Length cases of device `dv`: each side (layout longer / shorter) just inside and just past
+    the kit's LVS length tolerance. Drawn lengths move by one grid step (every finger has the
+    length); when no step fits inside the tolerance, the schematic length moves instead by
+    TOL_INSIDE / TOL_PAST tolerances (the layout stays the good one)."""
+    from glasp.signoff.lvs import lvs_length_tolerance, tolerance_sizes_nm
+
+    tol = lvs_length_tolerance(kit)
+    ln = dv.l_nm
+    out = []
+    for side, longer in (("longer", True), ("shorter", False)):
+        l_in, l_past = tolerance_sizes_nm(tol, ln, kit.grid_nm, wider=longer)
+        if l_in != ln:
+            for case, ll in (("inside", l_in), ("past", l_past)):
+                out.append({"side": side, "case": case, "layout_l_nm": ll, "schematic_l_nm": ln,
+                            "moved": "drawn", "rel": rel_diff(ll, ln)})
+        else:
+            for case, k in (("inside", TOL_INSIDE), ("past", TOL_PAST)):
+                ls = _schematic_width(ln, k * tol, longer)
+                out.append({"side": side, "case": case, "layout_l_nm": ln, "schematic_l_nm": ls,
+                            "moved": "schematic", "rel": rel_diff(ln, ls)})
+    return out
+
+
+# The reference's .subckt ports exchanged by the pin-order fault: the third and fourth (0-based
+# 2, 3; in every block the first two after the supplies VDD VSS).
+SWAP_PORTS = (2, 3)
+
+
+def swapped_ports(pins: tuple[str, ...], at: tuple[int, int] = SWAP_PORTS) -> tuple[str, ...]:
+    """`pins` with the two at positions `at` (0-based) exchanged."""
+    out = list(pins)
+    out[at[0]], out[at[1]] = out[at[1]], out[at[0]]
+    return tuple(out)
+
+
 # ---------------------------------------------------------------- the layout fault campaign
 def _compared(r: Any) -> bool:
     """The LVS result shows devices on both sides (the compare ran on the cell)."""
@@ -267,6 +320,71 @@ def _fault_label(fault: str, f: dict[str, Any]) -> str:
     return fault
 
 
+def _length_rows(kit: Kit, circ: Circuit, name: str, lvs: Callable, gds_of: Callable,
+                 good_gds: Path) -> list[dict[str, Any]]:
+    """LVS rows of device `name`'s length each side of the LVS length tolerance: just inside
+    passes, just past is a property error on that device alone."""
+    from glasp.signoff.lvs import lvs_length_tolerance
+
+    tol = lvs_length_tolerance(kit)
+    dv = circ.device(name)
+    rows = []
+    for lc in length_cases(kit, dv):
+        tag = f"{name.lower()}_l_{lc['side']}_{lc['case']}"
+        if lc["moved"] == "drawn":
+            gds, c = gds_of(tag, length_nm=lc["layout_l_nm"]), circ
+            what = f"{name} drawn L {dv.l_nm}->{lc['layout_l_nm']} nm"
+        else:
+            gds, c = good_gds, with_device_length(circ, name, lc["schematic_l_nm"])
+            what = f"{name} schematic L {dv.l_nm}->{lc['schematic_l_nm']:.6f} nm"
+        r = lvs(tag, gds, c)
+        prop = int(r.details.get("property_errors", 0))
+        label = (f"just {lc['case']} LVS length tol ({tol:g}), layout {lc['side']}: {what} "
+                 f"(|dL|/L {lc['rel']:.3g})")
+        ev = f"passed={r.passed} errors={r.errors} property_errors={prop}"
+        data = {"layout_l_nm": lc["layout_l_nm"], "schematic_l_nm": lc["schematic_l_nm"],
+                "property_mismatches": r.details.get("property_mismatches", [])}
+        if lc["case"] == "inside":
+            rows.append(fault_row("control: " + label, "LVS passes",
+                                  r.passed and _compared(r), ev, **data))
+        else:
+            rows.append(fault_row(label, "LVS property error", _size_only(r, name), ev, **data))
+    return rows
+
+
+def _port_rows(kit: Kit, circ: Circuit, top: str, pins: tuple[str, ...], lvs: Callable,
+               good_gds: Path, run_dir: Path) -> list[dict[str, Any]]:
+    """LVS of the good layout against the reference netlist written as a file (the kit's LVS
+    form): in the interface order it passes; with the ports at SWAP_PORTS exchanged in its
+    .subckt line it fails on the pin order alone (the tool's own compare matches by name)."""
+    from glasp.circuit import subckt
+
+    rows = []
+    swapped = swapped_ports(tuple(circ.pins))
+    a, b = (swapped[k] for k in SWAP_PORTS)
+    for tag, order in (("ports_good", tuple(circ.pins)), ("ports_swapped", swapped)):
+        ref = run_dir / tag / f"{top}_ref.spice"
+        ref.parent.mkdir(parents=True, exist_ok=True)
+        ref.write_text(subckt(kit, replace(circ, pins=order), "lvs", name=top))
+        r = lvs(tag, good_gds, ref)
+        same = bool(r.proof.get("pin_order", {}).get("same"))
+        ev = f"passed={r.passed} errors={r.errors} {r.cause}".strip()
+        data = {"reference": str(ref), "pin_order": r.proof.get("pin_order")}
+        if tag == "ports_good":
+            rows.append(fault_row(f"control: reference .subckt {top} {' '.join(order)} "
+                                  "(the interface order)", "LVS passes",
+                                  r.passed and same and _compared(r), ev, **data))
+        else:
+            at = [f"position {k + 1}" for k in SWAP_PORTS]
+            rows.append(fault_row(f"reference: .subckt {top} with {b} and {a} swapped "
+                                  f"({' '.join(order)})", "LVS fails (pin order)",
+                                  not r.passed and not same and _compared(r)
+                                  and all(p in r.cause for p in at)
+                                  and int(r.details.get("property_errors", 0)) == 0
+                                  and tuple(pins) != order, ev, **data))
+    return rows
+
+
 def layout_faults(kit: Kit, block: str, sz: Any, run_dir: Path) -> list[dict[str, Any]]:
     """Layout faults of `block` against LVS, DRC and the ring check, each gate with its controls."""
     from glasp.signoff.drc import run_drc
@@ -283,9 +401,9 @@ def layout_faults(kit: Kit, block: str, sz: Any, run_dir: Path) -> list[dict[str
 
     good_gds = gds_of("good")
 
-    def lvs(tag: str, gds: Path, c: Circuit = circ):
+    def lvs(tag: str, gds: Path, c: Circuit | Path = circ):
         progress(f"{kit.name}: fault {tag}: LVS")
-        return run_lvs(kit, gds, top, c, run_dir / tag / "lvs")
+        return run_lvs(kit, gds, top, c, run_dir / tag / "lvs", pins=mod.PINS)
 
     # LVS: control, connectivity faults, width tolerance each side
     good = lvs("good", good_gds)
@@ -316,6 +434,8 @@ def layout_faults(kit: Kit, block: str, sz: Any, run_dir: Path) -> list[dict[str
             rows.append(fault_row("control: " + label, "LVS passes", r.passed and _compared(r), ev))
         else:
             rows.append(fault_row(label, "LVS property error", _size_only(r, name), ev))
+    rows += _length_rows(kit, circ, length_device(f), lvs, gds_of, good_gds)
+    rows += _port_rows(kit, circ, top, mod.PINS, lvs, good_gds, run_dir)
 
     # DRC: the good layout is clean on each deck, its lowest track gap sits at the bus rule;
     # one grid step less is one violation
@@ -378,6 +498,7 @@ def run_campaign(kit_name: str, block: str, out: Path | None = None,
     run_dir = (out or Path("runs") / kit.name / "faults" / block).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
+    prints = fingerprints(block)
     sizes = sizes or mod.default_sizes(kit)
     rows = mod.spec_faults(kit, sizes, run_dir)
     drawn = has_layout(mod)
@@ -388,6 +509,11 @@ def run_campaign(kit_name: str, block: str, out: Path | None = None,
     print_campaign(rows, lines.append)
     lines += [] if drawn else [layout_note(kit.name, block)]
     (run_dir / "campaign.txt").write_text("\n".join(lines) + "\n")
+    # the same rows for glasp.requirements (which faults of the requirement were caught), under
+    # the fingerprints of the spec and code the campaign ran
+    (run_dir / "campaign.json").write_text(json.dumps(
+        {"kit": kit.name, "block": block, "fingerprints": prints, "layout_drawn": drawn,
+         "rows": rows}, indent=1, default=str) + "\n")
     progress(f"{kit.name}/{block}: fault campaign {time.monotonic() - t0:.1f} s")
     return rows
 

@@ -13,9 +13,9 @@ independent jobs (glasp.jobs) in `jobs` worker processes; summary.json is the sa
 
 A block without a layout (glasp.cells.has_layout False) runs its schematic-view benches only:
 no GDS, DRC, LVS, ring check, extraction or extracted view. Its summary says so (`layout`:
-drawn false with LAYOUT_PENDING, `signoff` empty, drc {}, lvs and rings null), its area is the
-block's `area_estimate` (`area_klayout_um2` null, no area cross-check: there is no box to compare),
-and its signoff_passed means only that its cross-checks agree.
+drawn false with LAYOUT_PENDING, `signoff` empty, drc {}, lvs and rings null, signoff_state
+NOT_SIGNED and signoff_passed false: nothing was signed off), and its area is the block's
+`area_estimate` (`area_klayout_um2` null, no area cross-check: there is no box to compare).
 """
 from __future__ import annotations
 
@@ -26,21 +26,27 @@ import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 from types import ModuleType
-from typing import Any, Hashable
+from typing import Any, Callable, Hashable
 
 from glasp.cells import LAYOUT_PENDING, block_module, has_layout
 from glasp.circuit import Circuit, subckt
-from glasp.jobs import Job, default_jobs, run_jobs
+from glasp.crosscheck import flow_limits
+from glasp.jobs import Chunked, Job, default_jobs, run_jobs
 from glasp.kits import Kit, load_kit
 from glasp.runner import progress
 from glasp.signoff.result import SignoffResult
 from glasp.spec import fingerprints
 
 # The boundary layer is drawn as the bounding box of everything: KLayout's own box of the cell
-# must give the same area; 1 % catches a missing shape or a unit slip, not grid rounding.
-AREA_CROSSCHECK_REL = 0.01
+# must give the same area, within spec/flow.yaml's `crosschecks: area_rel` (value and reason).
+AREA_CROSSCHECK_REL = flow_limits()["area_rel"]
 VIEWS = ("schematic", "extracted")
 MC_LONG_RUNS = 200      # samples of a block's long Monte Carlo bench (the issue's 200-run row)
+
+
+# summary["signoff_state"]: the layout's sign-off passed, failed, or was not run (no layout)
+PASSED, FAILED = "passed", "failed"
+NOT_SIGNED = f"not run: {LAYOUT_PENDING}"
 
 
 class FlowError(RuntimeError):
@@ -50,9 +56,10 @@ class FlowError(RuntimeError):
 @dataclass(frozen=True)
 class Inputs:
     """What a run was asked for: kit, block, current (uA), window from each rail (V), forced
-    length (nm, None: the block's own choice), and the sample count of a block's long Monte
-    Carlo bench (MC_LONG_RUNS in make flow; the tests keep 40). The block's check_inputs, size
-    and benches read them."""
+    length (nm, None: the block's own choice), the sample count of a block's long Monte Carlo
+    bench (MC_LONG_RUNS in make flow), and the run's form (spec/corners.yaml `forms`: `full`
+    runs every corner and row; CI's `short` runs the corners and rows its form names). The
+    block's check_inputs, size and benches read them."""
 
     kit: str
     block: str
@@ -60,11 +67,13 @@ class Inputs:
     window_v: float
     l_nm: int | None
     mc_runs: int = 200
+    form: str = "full"
 
     def to_json(self) -> dict[str, Any]:
         """Plain dict for summary.json."""
         return {"kit": self.kit, "block": self.block, "i_ua": self.i_ua,
-                "window_v": self.window_v, "l_nm": self.l_nm, "mc_runs": self.mc_runs}
+                "window_v": self.window_v, "l_nm": self.l_nm, "mc_runs": self.mc_runs,
+                "form": self.form}
 
 
 # ------------------------------------------------------------------ what the spec asks for
@@ -80,7 +89,8 @@ def bench_plan(spec: dict[str, Any], companions: dict[str, str] | None = None,
     """{(view, bench): corners} the spec's rows need (row `bench`, `views`, `corners`) in
     `views` (block_views: no extracted view without a layout), in the spec's corner order; each
     bench of `companions` (the block's CROSSCHECK_BENCHES) also runs wherever the bench it
-    names runs."""
+    names runs (in a shorter run form, only at the corners the form gives that bench: the
+    spec's `bench_corners`, set by glasp.spec.in_form)."""
     plan: dict[tuple[str, str], set[str]] = {}
     for row in spec["rows"].values():
         if row.get("pending") or not row.get("bench"):
@@ -89,10 +99,12 @@ def bench_plan(spec: dict[str, Any], companions: dict[str, str] | None = None,
             if view not in views:
                 continue
             plan.setdefault((view, row["bench"]), set()).update(row["corners"])
+    only = spec.get("bench_corners") or {}
     for extra, base in (companions or {}).items():
         for (view, bench), corners in list(plan.items()):
             if bench == base:
-                plan.setdefault((view, extra), set()).update(corners)
+                keep = {c for c in corners if extra not in only or c in only[extra]}
+                plan.setdefault((view, extra), set()).update(keep)
     order = list(spec["corners"])
     return {k: sorted(v, key=order.index) for k, v in sorted(plan.items())}
 
@@ -108,6 +120,13 @@ def bench_job(kit: Kit, block: str, bench: str, netlist: Path, corner: str, run_
     return run(kit, netlist, corner, run_dir, inp)
 
 
+def part_job(kit: Kit, block: str, bench: str, netlist: Path, corner: str, run_dir: Path,
+             inp: Inputs, part: Any) -> Any:
+    """One part of a Chunked bench of the block's BENCHES (glasp.jobs.Chunked), in `run_dir`."""
+    progress(f"{kit.name}: {bench} bench at {corner} on {netlist.name}, part {part}")
+    return block_module(block).BENCHES[bench].run_part(kit, netlist, corner, run_dir, inp, part)
+
+
 def drc_job(kit: Kit, gds: Path, top: str, run_dir: Path) -> list[SignoffResult]:
     """Every DRC deck of the kit on `top`."""
     from glasp.signoff.drc import run_drc
@@ -116,12 +135,14 @@ def drc_job(kit: Kit, gds: Path, top: str, run_dir: Path) -> list[SignoffResult]
     return run_drc(kit, gds, top, run_dir)
 
 
-def lvs_job(kit: Kit, gds: Path, top: str, circ: Circuit, run_dir: Path) -> SignoffResult:
-    """LVS of `top` against `circ`."""
+def lvs_job(kit: Kit, gds: Path, top: str, circ: Circuit, run_dir: Path,
+            pins: tuple[str, ...]) -> SignoffResult:
+    """LVS of `top` against `circ`, whose .subckt pins must be in the order `pins` (the block's
+    interface, PINS)."""
     from glasp.signoff.lvs import run_lvs
 
     progress(f"{kit.name}: LVS ({kit.data['signoff']['lvs']['tool']})")
-    return run_lvs(kit, gds, top, circ, run_dir)
+    return run_lvs(kit, gds, top, circ, run_dir, pins=pins)
 
 
 def rings_job(kit: Kit, gds: Path, top: str) -> SignoffResult:
@@ -154,16 +175,21 @@ def area_crosscheck(boundary_um2: float, klayout_um2: float) -> list[str]:
 
 
 def resolve_inputs(kit: Kit, block: str, i_ua: float, window_v: float | None,
-                   l_nm: int | None, mc_runs: int = MC_LONG_RUNS) -> Inputs:
+                   l_nm: int | None, mc_runs: int = MC_LONG_RUNS, form: str = "full") -> Inputs:
     """Inputs checked by the block (the kit's window when none is given); SizingError or
-    NoBlockError on bad ones."""
+    NoBlockError on bad ones (an unknown form among them)."""
+    from glasp.sizing import SizingError
+    from glasp.spec import SpecError, load_form
+
     mod = block_module(block)
     window_v = kit.window_v if window_v is None else float(window_v)
     if not (isinstance(mc_runs, int) and mc_runs >= 2):
-        from glasp.sizing import SizingError
-
         raise SizingError(f"the long Monte Carlo needs at least 2 runs, got {mc_runs!r}")
-    inp = Inputs(kit.name, block, i_ua, window_v, l_nm, mc_runs)
+    try:
+        load_form(form)
+    except SpecError as exc:
+        raise SizingError(str(exc)) from exc
+    inp = Inputs(kit.name, block, i_ua, window_v, l_nm, mc_runs, form)
     mod.check_inputs(kit, inp)
     return replace(inp, i_ua=float(i_ua))
 
@@ -203,10 +229,17 @@ def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run
         out = []
         for (v, bench), cs in plan.items():
             for corner in cs:
-                if v == view and (corners is None or corner in corners):
+                if v != view or (corners is not None and corner not in corners):
+                    continue
+                where = run_dir / f"sim_{view}" / bench / corner
+                fn = mod.BENCHES[bench]
+                if isinstance(fn, Chunked):     # one job a part, merged by merge_parts
+                    out += [Job(("part", view, bench, corner, k), part_job,
+                                (kit, inp.block, bench, netlist, corner, fn.part_dir(where, k),
+                                 inp, part)) for k, part in enumerate(fn.parts(kit, corner, inp))]
+                else:
                     out.append(Job(("bench", view, bench, corner), bench_job,
-                                   (kit, inp.block, bench, netlist, corner,
-                                    run_dir / f"sim_{view}" / bench / corner, inp)))
+                                   (kit, inp.block, bench, netlist, corner, where, inp)))
         return out
 
     rcs = sorted({corner_rc[c] for (v, _), cs in plan.items() if v == "extracted" for c in cs})
@@ -215,7 +248,7 @@ def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run
             for rc in rcs]
     if has_layout(mod):
         jobs += [Job(("drc",), drc_job, (kit, gds, top, run_dir / "drc")),
-                 Job(("lvs",), lvs_job, (kit, gds, top, circ, run_dir / "lvs")),
+                 Job(("lvs",), lvs_job, (kit, gds, top, circ, run_dir / "lvs", tuple(mod.PINS))),
                  Job(("rings",), rings_job, (kit, gds, top))]
     jobs += benches("schematic", sim_net)
 
@@ -225,6 +258,28 @@ def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run
         return []
 
     return jobs, follow
+
+
+def merge_parts(kit: Kit, inp: Inputs, mod: ModuleType, run_dir: Path,
+                res: dict[Hashable, Any], netlist_of: Callable[[str, str], Path]
+                ) -> dict[Hashable, Any]:
+    """`res` with the parts of each Chunked bench (keys ("part", view, bench, corner, k))
+    replaced by the bench's merged result under ("bench", view, bench, corner), parts in order;
+    `netlist_of(view, corner)` is the netlist the bench ran there."""
+    parts: dict[tuple, dict[int, Any]] = {}
+    out = {}
+    for key, val in res.items():
+        if isinstance(key, tuple) and key[0] == "part":
+            parts.setdefault(key[1:4], {})[key[4]] = val
+        else:
+            out[key] = val
+    for (view, bench, corner), got in sorted(parts.items()):
+        if sorted(got) != list(range(len(got))):
+            raise FlowError(f"{bench} at {corner} ({view}): parts {sorted(got)} are not 0..n-1")
+        out[("bench", view, bench, corner)] = mod.BENCHES[bench].merge(
+            kit, netlist_of(view, corner), corner, run_dir / f"sim_{view}" / bench / corner, inp,
+            [got[k] for k in range(len(got))])
+    return out
 
 
 def disagreements(xc: Any) -> list[str]:
@@ -237,6 +292,18 @@ def disagreements(xc: Any) -> list[str]:
     if isinstance(xc, dict):
         return [m for v in xc.values() for m in disagreements(v)]
     return [m for v in xc for m in disagreements(v)]
+
+
+def located(xc: Any, path: tuple[str, ...] = ()) -> list[str]:
+    """disagreements(xc), each prefixed with the keys that lead to it ("charge/schematic/slow:
+    lo (0.3 V): ..."), so a flat list still says which check, view and corner disagrees."""
+    if isinstance(xc, str):
+        return [f"{'/'.join(path)}: {xc}" if path else xc]
+    if xc is None or isinstance(xc, (int, float)):
+        return []
+    if isinstance(xc, dict):
+        return [m for k, v in xc.items() for m in located(v, path + (str(k),))]
+    return [m for v in xc for m in located(v, path)]
 
 
 def _assemble(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType,
@@ -265,8 +332,12 @@ def _assemble(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType,
     for bench, s in seeds.items():
         if len(set(s.values())) != len(s):
             raise FlowError(f"{bench} seeds are not distinct between corners: {s}")
-    return {"figures": figures, "bench_detail": detail,
-            "crosscheck": mod.crosschecks(kit, inp, sz, results), "seeds": seeds}
+    # each cross-check the block declares must have a result wherever its bench ran
+    from glasp.crosscheck import missing
+
+    xc = mod.crosschecks(kit, inp, sz, results)
+    xc["missing"] = missing(mod.CROSSCHECKS, plan, xc)
+    return {"figures": figures, "bench_detail": detail, "crosscheck": xc, "seeds": seeds}
 
 
 def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
@@ -277,9 +348,9 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     from glasp.signoff.area import area_um2
     from glasp.signoff.extract import pex_settings
     from glasp.sizing.files import write_sizing
-    from glasp.spec import check, load_spec
+    from glasp.spec import check, in_form, load_spec
 
-    spec = load_spec(inp.block)
+    spec = in_form(load_spec(inp.block), inp.form)
     mod = block_module(inp.block)
     progress(f"{kit.name}/{inp.block}: sizing at {inp.i_ua:g} uA, window {inp.window_v:g} V")
     sz, report = mod.size(kit, inp, run_dir / "sizing")
@@ -295,6 +366,9 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     gds = mod.write_gds(kit, sz, run_dir / f"{mod.NAME}.gds") if drawn else None
     todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, gds, circ, sim_net)
     res = run_jobs(todo, jobs, follow)
+    rc_of = {c: str(v["rc"]) for c, v in spec["corners"].items()}
+    res = merge_parts(kit, inp, mod, run_dir, res, lambda view, corner: sim_net
+                      if view == "schematic" else res[("extract", rc_of[corner])])
     results: list[SignoffResult] = [*res[("drc",)], res[("lvs",)], res[("rings",)]] if drawn else []
     out = _assemble(kit, inp, spec, mod, res, sz)
     if drawn:
@@ -306,7 +380,8 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     rows = check(out["figures"], kit, spec, area_um2=area, layout_drawn=drawn)
     unmet = sorted({r["key"] for r in rows if r["binding"] and
                     (r["status"] != "pass" or r.get("estimate"))}, key=list(spec["rows"]).index)
-    xc_ok = not disagreements(out["crosscheck"])
+    xc_bad = located(out["crosscheck"])
+    signed = all(r.passed for r in results) and not out["crosscheck"].get("area")
     extracted = {k[1]: p for k, p in res.items() if k[0] == "extract"}
     summary = {
         "kit": kit.name, "block": inp.block, "inputs": inp.to_json(),
@@ -324,7 +399,11 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
         "layout": {"drawn": True} if drawn else {"drawn": False, "reason": LAYOUT_PENDING},
         "signoff": [r.to_json() for r in results],
         "spec": rows, "spec_unmet": unmet,
-        "signoff_passed": all(r.passed for r in results) and xc_ok,
+        # sign-off is DRC, LVS, the ring check and the area cross-check of a drawn layout; a
+        # block without one has nothing signed off (state NOT_SIGNED, passed False)
+        "signoff_state": (PASSED if signed else FAILED) if drawn else NOT_SIGNED,
+        "signoff_passed": bool(drawn and signed),
+        "crosschecks_agree": not xc_bad, "crosscheck_disagreements": xc_bad,
         "tool_versions": tool_versions(),
     }
     if not drawn:
@@ -334,14 +413,19 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
 
 def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 100.0,
              window_v: float | None = None, l_nm: int | None = None,
-             jobs: int | None = None, mc_runs: int | None = None) -> dict[str, Any]:
+             jobs: int | None = None, mc_runs: int | None = None,
+             form: str = "full") -> dict[str, Any]:
     """Run the whole flow for one kit and block; return the summary (also in summary.json).
 
     `i_ua` (uA) and `window_v` (V from each rail; default the kit's) reach the sizing and every
-    bench; `l_nm` forces a length (nm) as the block reads it. Bad inputs raise before anything
+    bench; `l_nm` forces a length (nm) as the block reads it; `form` names the corners and rows
+    the run measures (spec/corners.yaml `forms`: `full`, or CI's `short`). Bad inputs raise
+    before anything
     is written. The run is built beside the target and moved into place when it is complete and
-    its sign-off passed; otherwise it stays in `<target>.failed` (FlowError for an error; a run
-    whose sign-off failed returns its summary with signoff_passed False).
+    its layout sign-off did not fail (passed, or not run for a block without a layout); a run
+    whose sign-off failed stays in `<target>.failed` and returns its summary with signoff_state
+    FAILED; an error raises FlowError. Cross-checks that disagree do not hold a run back: the
+    summary lists them (`crosscheck_disagreements`) and `glasp check` puts them in the unmet list.
     """
     t0 = time.monotonic()
     kit = load_kit(kit_name)
@@ -349,7 +433,7 @@ def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 1
     if target.exists() and not target.is_dir():
         raise FlowError(f"--out {target} is an existing file, not a run folder")
     inp = resolve_inputs(kit, block, i_ua, window_v, l_nm,
-                         MC_LONG_RUNS if mc_runs is None else mc_runs)
+                         MC_LONG_RUNS if mc_runs is None else mc_runs, form)
     jobs = jobs or default_jobs()
     fresh, failed = run_folders(target)
     for stale in (fresh, failed):
@@ -365,7 +449,9 @@ def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 1
     (fresh / "summary.json").write_text(json.dumps(summary, indent=2, sort_keys=True) + "\n")
     wall = round(time.monotonic() - t0, 1)
     (fresh / "timing.json").write_text(json.dumps({"wall_s": wall, "jobs": jobs}) + "\n")
-    if summary["signoff_passed"]:
+    # a complete run replaces the last one unless its layout sign-off failed; cross-checks that
+    # disagree are in its summary and in `glasp check`'s unmet list, and the exit status is 1
+    if summary["signoff_state"] != FAILED:
         old = target.with_name(target.name + ".old")
         if target.exists():
             target.rename(old)
@@ -377,10 +463,10 @@ def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 1
         where = failed
     n = len(summary["spec_unmet"])
     progress(f"{kit.name}/{block}: done in {wall} s with {jobs} workers, in {where}")
-    verdict = "PASS" if summary["signoff_passed"] else "FAIL"
-    if not summary["layout"]["drawn"]:
-        verdict = (f"not run ({LAYOUT_PENDING}); cross-checks "
-                   f"{'agree' if summary['signoff_passed'] else 'DISAGREE'}")
-    print(f"{kit.name}/{block}: sign-off {verdict}; "
+    verdict = {PASSED: "PASS", FAILED: "FAIL"}.get(summary["signoff_state"],
+                                                   f"not run ({LAYOUT_PENDING})")
+    nx = len(summary["crosscheck_disagreements"])
+    xc = "agree" if not nx else f"DISAGREE ({nx})"
+    print(f"{kit.name}/{block}: sign-off {verdict}; cross-checks {xc}; "
           f"spec: {n} binding row{'s' if n != 1 else ''} unmet (see glasp check)", flush=True)
     return summary

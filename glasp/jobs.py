@@ -31,6 +31,32 @@ class Job:
 Follow = Callable[[Hashable, Any], list[Job]]
 
 
+@dataclass(frozen=True)
+class Chunked:
+    """A bench whose work splits into independent parts (e.g. Monte Carlo samples, each with
+    its own fixed seed): the flow runs each part as a job of its own, in its own folder, and
+    merges the parts' results in part order, so the result is the same for any worker count.
+
+    parts(kit, corner, inp) -> [part]: what each part does (plain, picklable data)
+    run_part(kit, netlist, corner, run_dir, inp, part) -> part result
+    merge(kit, netlist, corner, run_dir, inp, [part result]) -> the bench's result dict
+    Called like a plain bench, it runs every part here, one after the other, in `run_dir`.
+    """
+
+    parts: Callable[..., list[Any]]
+    run_part: Callable[..., Any]
+    merge: Callable[..., dict[str, Any]]
+
+    def part_dir(self, run_dir: Any, k: int) -> Any:
+        """The folder of part `k` inside the bench's `run_dir`."""
+        return run_dir / f"part{k:02d}"
+
+    def __call__(self, kit: Any, netlist: Any, corner: str, run_dir: Any, inp: Any) -> dict[str, Any]:
+        got = [self.run_part(kit, netlist, corner, self.part_dir(run_dir, k), inp, part)
+               for k, part in enumerate(self.parts(kit, corner, inp))]
+        return self.merge(kit, netlist, corner, run_dir, inp, got)
+
+
 def default_jobs() -> int:
     """Worker count: the cores this process may use, capped at MAX_JOBS."""
     return max(1, min(MAX_JOBS, len(os.sched_getaffinity(0))))

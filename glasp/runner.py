@@ -6,6 +6,7 @@ import os
 import re
 import shlex
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -41,13 +42,33 @@ def python_exe() -> str:
 
 def run_tool(cmd: list[str], cwd: Path, log: Path, env: dict[str, str] | None = None,
              stdin: str | None = None) -> subprocess.CompletedProcess:
-    """Run `cmd` in `cwd`, write stdout+stderr to `log`; the caller parses reports."""
+    """Run `cmd` in `cwd`, write stdout+stderr to `log`; the caller parses reports.
+
+    The caller also judges `returncode`: a non-zero exit that the step's own report does not
+    explain fails the step (exit_text words it for the cause). Per tool (kit-facts): netgen and
+    the SG13G2 KLayout LVS driver exit 0 even on a mismatch, so any other exit is unexplained;
+    run_drc.py exits 1 on violations (the kit data's `violation_exit`); a KLayout .drc deck,
+    Magic and ngspice exit 0 when they finished.
+    """
     need(cmd[0])
     cwd.mkdir(parents=True, exist_ok=True)
     proc = subprocess.run(cmd, cwd=cwd, env=env, input=stdin, text=True,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     log.write_text(proc.stdout)
     return proc
+
+
+def exit_text(rc: int) -> str:
+    """How a tool ended, for a cause: "exit 3", or "killed by SIGSEGV" for a negative code
+    (a signal, from subprocess) or 128 + N (a signal, from a shell's exec)."""
+    sig = -rc if rc < 0 else (rc - 128 if 128 < rc < 160 else 0)
+    if sig:
+        try:
+            name = signal.Signals(sig).name
+        except ValueError:
+            name = f"signal {sig}"
+        return f"exit {rc} (killed by {name})" if rc > 0 else f"killed by {name}"
+    return f"exit {rc}"
 
 
 def kit_env(kit: Kit) -> dict[str, str]:

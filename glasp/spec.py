@@ -4,8 +4,9 @@
 Figures are shaped {view: {corner: {row_key: value}}} with view `schematic` or `extracted`;
 the layout area may sit at the top level (`area_um2`) or be passed on its own.
 A row with side `max` passes when value <= limit, a row with side `min` when value >= limit.
-Every binding row carries `brief` (the brief's figure, or null), `frozen` (the ISO date its
-limit was frozen) and `reason`; a limit more than BRIEF_FACTOR from a non-null brief is refused.
+Every row carries `required` (the customer's figure for it, or null); every binding row also
+`frozen` (the ISO date its limit was frozen) and `reason`; a limit more than REQUIRED_FACTOR from
+a non-null `required` is refused.
 
 A block whose layout is not drawn yet (glasp.cells.has_layout False; its summary's `layout`
 record) has no extracted figures and only an estimated area: check() marks its extracted
@@ -28,15 +29,17 @@ from glasp.cells import LAYOUT_PENDING
 PACKAGE_DIR = Path(__file__).resolve().parent
 SPEC_DIR = PACKAGE_DIR.parent / "spec"
 CORNERS_PATH = SPEC_DIR / "corners.yaml"
+FLOW_SPEC_PATH = SPEC_DIR / "flow.yaml"      # the flow's own cross-check tolerances
 SOURCE_SUFFIXES = (".py", ".yaml", ".json")
 VIEWS = ("schematic", "extracted")
 SIDES = ("max", "min")
-ROW_FIELDS = ("limit", "side", "unit", "measured", "corners", "binding", "brief")
+ROW_FIELDS = ("limit", "side", "unit", "measured", "corners", "binding", "required")
 BINDING_FIELDS = ("frozen", "reason")
 CORNER_FIELDS = ("nmos", "pmos", "supply_scale", "temp_c", "rc")
-BRIEF_FACTOR = 2.0      # a limit sits at most this factor from a non-null brief, either way
+REQUIRED_FACTOR = 2.0   # a limit sits at most this factor from a non-null `required`, either way
 NOT_MEASURED = "not measured"
 NOT_RUN = "not run"
+OUT_OF_FORM = "not in form"      # an entry a run of a shorter form did not measure (check)
 ESTIMATE_MARK = "(estimate)"     # printed after an estimated value in the table
 AREA_ESTIMATE = f"area estimated from the sizes (the block's area_estimate); {LAYOUT_PENDING}"
 
@@ -63,12 +66,12 @@ def spec_path(block: str) -> Path:
 
 
 def fingerprints(block: str) -> dict[str, str]:
-    """{"spec": digest of the block's spec file and spec/corners.yaml, "code": digest of the
+    """{"spec": digest of the block's spec file, spec/corners.yaml and spec/flow.yaml, "code": digest of the
     package's sources (.py, .yaml, .json)}: a summary written under other ones is from another
     spec or another code."""
     code = [p for p in PACKAGE_DIR.rglob("*") if p.suffix in SOURCE_SUFFIXES and p.is_file()
             and "__pycache__" not in p.parts]
-    return {"spec": _digest([spec_path(block), CORNERS_PATH], SPEC_DIR),
+    return {"spec": _digest([spec_path(block), CORNERS_PATH, FLOW_SPEC_PATH], SPEC_DIR),
             "code": _digest(code, PACKAGE_DIR)}
 
 
@@ -83,10 +86,71 @@ def load_corners() -> dict[str, dict[str, Any]]:
     return corners
 
 
+def load_form(name: str) -> dict[str, Any]:
+    """The run form `name` of spec/corners.yaml `forms`: {corners: [...] or "all" (every row's
+    corners), required_corners: [...] (the rows with a `required` figure; default `corners`),
+    bench_corners: {bench: [...]} (the rows of that bench, whatever else holds; default none)};
+    SpecError for a form it does not name or one naming an unknown corner."""
+    data = yaml.safe_load(CORNERS_PATH.read_text())
+    forms = data.get("forms") or {}
+    if name not in forms:
+        raise SpecError(f"no run form {name!r} in {CORNERS_PATH.name}; known: {', '.join(forms)}")
+    form = dict(forms[name])
+    form.setdefault("required_corners", form.get("corners"))
+    form.setdefault("bench_corners", {})
+    if not isinstance(form["bench_corners"], dict):
+        raise SpecError(f"{CORNERS_PATH.name}: form {name}: bench_corners is not a mapping")
+    sets = [("corners", form["corners"]), ("required_corners", form["required_corners"]),
+            *((f"bench_corners {b}", cs) for b, cs in form["bench_corners"].items())]
+    for key, corners in sets:
+        if corners != "all" and (not isinstance(corners, list) or not corners
+                                 or set(corners) - set(data["corners"])):
+            raise SpecError(f"{CORNERS_PATH.name}: form {name}: {key} {corners!r} are not 'all' "
+                            f"or a list of known corners")
+    return form
+
+
+def in_form(spec: dict[str, Any], form: str) -> dict[str, Any]:
+    """`spec` as a run of `form` measures it: each row at the form's corners only (the form's
+    `bench_corners` of the row's bench where it names them, else its `required_corners` for a
+    row with a `required` figure and its `corners` for any other; and every corner its bench
+    runs at anyway for another row), rows whose `forms` field (default:
+    every form) leaves the form out dropped, and a row whose corners all fall outside the form
+    dropped (the area row, which has none, stays)."""
+    import copy
+
+    f = load_form(form)
+    out = copy.deepcopy(spec)
+    out["form"] = form
+    out["bench_corners"] = dict(f["bench_corners"])      # for a companion bench (glasp.flow)
+    rows = {k: r for k, r in out["rows"].items() if form in r.get("forms", [form])}
+
+    def corners_of(r: dict[str, Any]) -> Any:
+        if r.get("bench") in f["bench_corners"]:
+            return f["bench_corners"][r["bench"]]
+        return f["required_corners"] if r.get("required") is not None else f["corners"]
+
+    keep = {k: None if corners_of(r) == "all" else set(corners_of(r)) for k, r in rows.items()}
+    ran: dict[str, set[str]] = {}          # bench -> corners it runs at in this form
+    for k, r in rows.items():
+        if r.get("bench"):
+            ran.setdefault(r["bench"], set()).update(
+                c for c in r["corners"] if keep[k] is None or c in keep[k])
+    out["rows"] = {}
+    for k, r in rows.items():
+        if keep[k] is not None and r["corners"]:
+            also = ran.get(r.get("bench"), set())
+            r["corners"] = [c for c in r["corners"] if c in keep[k] or c in also]
+            if not r["corners"]:
+                continue
+        out["rows"][k] = r
+    return out
+
+
 def _check_row(key: str, row: dict[str, Any], corners: dict[str, Any]) -> None:
     """SpecError for a row that lacks a field (binding rows also `frozen` and `reason`), names
-    an unknown side or corner, or whose limit sits more than BRIEF_FACTOR from its non-null
-    brief. `frozen` becomes an ISO date string."""
+    an unknown side or corner, or whose limit sits more than REQUIRED_FACTOR from its non-null
+    `required`. `frozen` becomes an ISO date string."""
     need = ROW_FIELDS + (BINDING_FIELDS if row.get("binding") else ())
     missing = [f for f in need if f not in row]
     if missing:
@@ -96,11 +160,12 @@ def _check_row(key: str, row: dict[str, Any], corners: dict[str, Any]) -> None:
     unknown = [c for c in row["corners"] if c not in corners]
     if unknown:
         raise SpecError(f"spec row {key}: unknown corners {unknown}")
-    if row["brief"] is not None:
-        lo, hi = sorted((float(row["brief"]) / BRIEF_FACTOR, float(row["brief"]) * BRIEF_FACTOR))
+    if row["required"] is not None:
+        lo, hi = sorted((float(row["required"]) / REQUIRED_FACTOR,
+                         float(row["required"]) * REQUIRED_FACTOR))
         if not lo <= float(row["limit"]) <= hi:
             raise SpecError(f"spec row {key}: limit {row['limit']:g} is more than a factor "
-                            f"{BRIEF_FACTOR:g} from the brief's {row['brief']:g}")
+                            f"{REQUIRED_FACTOR:g} from the required {row['required']:g}")
     if row["binding"]:
         try:
             row["frozen"] = date.fromisoformat(str(row["frozen"])).isoformat()
@@ -155,19 +220,23 @@ def _entry(block: str, kit: str, view: str, corner: str, row: dict[str, Any],
     reason = row.get("pending", why) if not ok else ""
     return {"block": block, "kit": kit, "view": view, "corner": corner, "key": row["key"],
             "value": float(value) if ok else None, "limit": float(row["limit"]),
-            "side": row["side"], "unit": row["unit"], "brief": row.get("brief"),
+            "side": row["side"], "unit": row["unit"], "required": row.get("required"),
             "margin": margin(row, float(value)) if ok else None,
             "status": status, "binding": bool(row["binding"]), "reason": reason}
 
 
 def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
-          area_um2: float | None = None, layout_drawn: bool = True) -> list[dict[str, Any]]:
+          area_um2: float | None = None, layout_drawn: bool = True,
+          form: str = "full") -> list[dict[str, Any]]:
     """Rows (value, limit, margin, pass/fail) for every row of the block's `spec`, view and
     corner of one kit. The area row (`area_um2` in um2, no corners) is a layout figure.
 
     Without a drawn layout (`layout_drawn` False) every `extracted` entry is NOT_MEASURED with
     reason LAYOUT_PENDING, and the area entry, gated on the block's estimate, carries
     `estimate` True and reason AREA_ESTIMATE (entries of a drawn layout carry no such flag).
+    A run of another form than `full` (load_form, the summary's inputs.form) did not measure
+    the corners and rows outside its form: their entries have status OUT_OF_FORM (never a
+    pass; unmet() leaves them to the full form's run, print_report lists them apart).
 
     `kit` is a Kit or a kit name. Also accepts the call form check(spec, kit, figures, area_um2).
     """
@@ -175,8 +244,21 @@ def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
         figures, spec = spec, figures
     kit_name = kit if isinstance(kit, str) else kit.name
     area = area_um2 if area_um2 is not None else figures.get("area_um2")
+    inside = in_form(spec, form)["rows"]
     out = []
     for key, row in spec["rows"].items():
+        if row["corners"] and key not in inside or key in inside and \
+                set(row["corners"]) - set(inside[key]["corners"]):
+            keep = inside[key]["corners"] if key in inside else []
+            for view in row.get("views", VIEWS):
+                for corner in (c for c in row["corners"] if c not in keep):
+                    e = _entry(spec["block"], kit_name, view, corner, row, None)
+                    e.update(status=OUT_OF_FORM, reason=f"not run in the {form} form "
+                                                        "(make flow runs it)")
+                    out.append(e)
+            if key not in inside:
+                continue
+            row = inside[key]
         if not row["corners"]:
             value = area if key == "area_um2" and not row.get("pending") else None
             entry = _entry(spec["block"], kit_name, "layout", "-", row, value,
@@ -203,7 +285,8 @@ def unmet(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[dict[str, st
     block = spec["block"]
     out = []
     for key, srow in spec["rows"].items():
-        mine = [r for r in rows if r["key"] == key and r["binding"] and r["block"] == block]
+        mine = [r for r in rows if r["key"] == key and r["binding"] and r["block"] == block
+                and r["status"] != OUT_OF_FORM]
         if not srow["binding"] or (mine and all(r["status"] == "pass" and not r.get("estimate")
                                                 for r in mine)):
             continue
@@ -234,24 +317,24 @@ def unmet(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[dict[str, st
 
 
 def format_table(rows: list[dict[str, Any]]) -> str:
-    """The rows as a fixed-width text table, the brief's figure beside every limit; an entry
+    """The rows as a fixed-width text table, the required figure beside every limit; an entry
     with status NOT_RUN is one line for its block and kit."""
     head = f"{'block':10s} {'kit':7s} {'view':10s} {'corner':14s} {'row':20s} {'value':>10s} " \
-           f"{'limit':>12s} {'brief':>7s} {'margin':>10s}  status"
+           f"{'limit':>12s} {'required':>8s} {'margin':>10s}  status"
     lines = [head, "-" * len(head)]
     for r in rows:
         if r["status"] == NOT_RUN:
             lines.append(f"{r['block']:10s} {r['kit']:7s} {'-':10s} {'-':14s} {'-':20s} {'-':>10s} "
-                         f"{'-':>12s} {'-':>7s} {'-':>10s}  {NOT_RUN}")
+                         f"{'-':>12s} {'-':>8s} {'-':>10s}  {NOT_RUN}")
             continue
         val = "-" if r["value"] is None else f"{r['value']:.4g}"
         val += f" {ESTIMATE_MARK}" if r.get("estimate") else ""
         mar = "-" if r["margin"] is None else f"{r['margin']:+.4g}"
         lim = f"{'<=' if r['side'] == 'max' else '>='}{r['limit']:g} {r['unit']}"
         status = r["status"] + ("" if r["binding"] else " (info)")
-        brief = "-" if r.get("brief") is None else f"{r['brief']:g}"
+        req = "-" if r.get("required") is None else f"{r['required']:g}"
         lines.append(f"{r['block']:10s} {r['kit']:7s} {r['view']:10s} {r['corner']:14s} "
-                     f"{r['key']:20s} {val:>10s} {lim:>12s} {brief:>7s} {mar:>10s}  {status}")
+                     f"{r['key']:20s} {val:>10s} {lim:>12s} {req:>8s} {mar:>10s}  {status}")
     return "\n".join(lines)
 
 
@@ -266,10 +349,11 @@ def format_unmet(items: list[dict[str, str]]) -> str:
 def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
               blocks: tuple[str, ...] | None = None) -> tuple[list[dict[str, Any]], list[dict[str, str]]]:
     """The current summaries under `runs`/KIT/BLOCK/summary.json, and one unmet entry for each
-    kit and block (default: every known kit and block) that has no current summary: missing,
-    written under another spec or code (fingerprints), or whose sign-off failed; then one entry
-    LAYOUT_PENDING for each kit and block whose layout is not drawn (glasp.cells.has_layout),
-    whatever its summary.
+    kit and block (default: every known kit and block) that has no current summary (missing, or
+    written under another spec or code: fingerprints), whose sign-off failed or whose
+    cross-checks disagree; one entry LAYOUT_PENDING for each kit and block whose layout is not
+    drawn (glasp.cells.has_layout), whatever its summary; then the listed misses of the tests
+    (load_misses).
 
     Raises RunsError for a missing folder or a summary that is not a readable glasp summary.
     """
@@ -285,19 +369,40 @@ def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
         drawn = has_layout(block_module(block))
         for kit in kits or tuple(known_kits()):
             key = f"{block}/{kit}"
-            s, why = _current(runs / kit / block / "summary.json", block, kit, now)
+            s, whys = _current(runs / kit / block / "summary.json", block, kit, now, drawn)
             summaries += [s] if s is not None else []
-            not_run += [{"key": key, "reason": why}] if why else []
+            not_run += [{"key": key, "reason": why} for why in whys]
             not_run += [] if drawn else [{"key": key, "reason": LAYOUT_PENDING}]
-    return summaries, not_run
+    return summaries, not_run + load_misses(runs)
 
 
-def _current(path: Path, block: str, kit: str, now: dict[str, str]
-             ) -> tuple[dict[str, Any] | None, str | None]:
-    """(the summary at `path` if it is current, why it is not current or its sign-off failed);
-    `now` are the block's fingerprints. RunsError for a summary that cannot be read as one."""
+MISSES_DIR = "misses"     # <runs>/misses/*.json: the test suite's listed misses (tests/misses.py)
+
+
+def load_misses(runs: Path) -> list[dict[str, str]]:
+    """The listed misses recorded under `runs`/misses (one JSON file a test case: test, what,
+    evidence), each an unmet entry `test miss <test>`; RunsError for a file that is not one."""
+    out = []
+    for f in sorted((Path(runs) / MISSES_DIR).glob("*.json")):
+        try:
+            m = json.loads(f.read_text())
+            out.append({"key": f"test miss {m['test']}", "reason": f"{m['what']} ({m['evidence']})"})
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as exc:
+            raise RunsError(f"{f}: not a listed miss ({exc})") from exc
+    return out
+
+
+XC_LISTED = 6    # cross-check disagreements a summary's unmet entry quotes (then "and N more")
+
+
+def _current(path: Path, block: str, kit: str, now: dict[str, str], drawn: bool = True
+             ) -> tuple[dict[str, Any] | None, list[str]]:
+    """(the summary at `path` if it is current, the reasons it is not met as a run: not current,
+    its layout sign-off failed or its state is missing, its cross-checks disagree); `now` are
+    the block's fingerprints, `drawn` whether the block has a layout (then its sign-off must
+    have passed). RunsError for a summary that cannot be read as one."""
     if not path.is_file():
-        return None, f"{NOT_RUN}: no {path}"
+        return None, [f"{NOT_RUN}: no {path}"]
     try:
         s = json.loads(path.read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
@@ -307,17 +412,33 @@ def _current(path: Path, block: str, kit: str, now: dict[str, str]
         raise RunsError(f"{path}: not a glasp summary of {block}/{kit}")
     old = [k for k in ("spec", "code") if (s.get("fingerprints") or {}).get(k) != now[k]]
     if old:
-        return None, (f"{NOT_RUN} at this {' and '.join(old)}: "
-                      f"{path} is from another {' and '.join(old)}")
-    return s, None if s.get("signoff_passed") else f"sign-off failed ({path})"
+        return None, [f"{NOT_RUN} at this {' and '.join(old)}: "
+                      f"{path} is from another {' and '.join(old)}"]
+    whys = []
+    state = s.get("signoff_state")
+    if state is None or "crosschecks_agree" not in s:
+        whys.append(f"summary {path} has no sign-off state or cross-check verdict")
+    elif drawn and not (state == "passed" and s.get("signoff_passed") is True):
+        whys.append(f"sign-off {state} ({path})")
+    bad = list(s.get("crosscheck_disagreements") or [])
+    if bad or s.get("crosschecks_agree") is False:
+        more = f"; and {len(bad) - XC_LISTED} more" if len(bad) > XC_LISTED else ""
+        whys.append(f"cross-checks disagree ({len(bad)}): " + "; ".join(bad[:XC_LISTED]) + more)
+    return s, whys
 
 
 def print_report(summaries: list[dict[str, Any]], not_run: list[dict[str, str]] | None = None,
                  out: Callable[[str], None] = print,
-                 specs: dict[str, dict[str, Any]] | None = None) -> list[dict[str, Any]]:
+                 specs: dict[str, dict[str, Any]] | None = None,
+                 requirements: list[dict[str, Any]] | None = None) -> list[dict[str, Any]]:
     """Print the table of every block on every kit (known blocks and kits, and any other a
     summary names; a pair without a summary is one NOT_RUN line) and the ONE unmet list: each
-    block's binding rows not met, then each kit and block with no current summary (`not_run`).
+    block's binding rows not met, then each kit and block with no current summary (`not_run`),
+    then each gating entry of spec/requirements.yaml not satisfied (`requirements`, as
+    glasp.requirements.evaluate gives them: `requirement <id>: <reason>`). After the list, the
+    count of satisfied entries and the stretch entries (printed, never in the list); without
+    `requirements` a line says they were not evaluated, so an empty list is never the whole
+    requirement.
 
     `summaries` are flow summaries (keys block, kit, figures, area_um2, and `layout`: a summary
     whose layout is not drawn is checked as such); `specs` overrides the spec of a block
@@ -336,12 +457,57 @@ def print_report(summaries: list[dict[str, Any]], not_run: list[dict[str, str]] 
             got = [s for s in summaries if s["block"] == block and s["kit"] == kit]
             for s in got:
                 mine += check(s.get("figures") or {}, kit, spec, s.get("area_um2"),
-                              layout_drawn=(s.get("layout") or {}).get("drawn", True))
+                              layout_drawn=(s.get("layout") or {}).get("drawn", True),
+                              form=(s.get("inputs") or {}).get("form", "full"))
             if not got:
                 mine.append({"block": block, "kit": kit, "status": NOT_RUN})
         rows += mine
         items += unmet([r for r in mine if r["status"] != NOT_RUN], spec)
+    reqs = [{"key": f"{REQUIREMENT} {r['id']}", "reason": r["reason"]}
+            for r in requirements or [] if r["gating"] and not r["satisfied"]]
     out(format_table(rows))
     out("")
-    out(format_unmet(items + list(not_run or [])))
+    out(format_unmet(items + list(not_run or []) + reqs))
+    out("")
+    out(format_requirements(requirements))
+    apart = format_out_of_form(rows)
+    if apart:
+        out("")
+        out(apart)
     return rows
+
+
+def format_out_of_form(rows: list[dict[str, Any]]) -> str:
+    """What runs of a shorter form did not measure (entries OUT_OF_FORM), one line a block and
+    kit with the corners and rows left out; "" when every run was of the full form."""
+    by: dict[tuple[str, str], list[dict[str, Any]]] = {}
+    for r in rows:
+        if r["status"] == OUT_OF_FORM:
+            by.setdefault((r["block"], r["kit"]), []).append(r)
+    if not by:
+        return ""
+    lines = ["not measured in these runs' form (make flow's full form measures them; never a pass):"]
+    for (block, kit), these in sorted(by.items()):
+        corners = sorted({r["corner"] for r in these})
+        keys = sorted({r["key"] for r in these})
+        lines.append(f"  {block}/{kit}: {len(these)} entries at {', '.join(corners)} "
+                     f"(rows {', '.join(keys)})")
+    return "\n".join(lines)
+
+
+REQUIREMENT = "requirement"      # the key prefix of a requirement entry in the unmet list
+
+
+def format_requirements(requirements: list[dict[str, Any]] | None) -> str:
+    """The line after the unmet list: how many gating entries of spec/requirements.yaml are
+    satisfied (or that they were not evaluated), then each stretch entry with its state."""
+    if requirements is None:
+        return "requirements (spec/requirements.yaml): not evaluated"
+    gating = [r for r in requirements if r["gating"]]
+    lines = [f"requirements (spec/requirements.yaml): {sum(r['satisfied'] for r in gating)} "
+             f"of {len(gating)} satisfied"]
+    stretch = [r for r in requirements if not r["gating"]]
+    if stretch:
+        lines.append("stretch (printed, never in the unmet list):")
+        lines += [f"  {r['id']}: {'satisfied' if r['satisfied'] else r['reason']}" for r in stretch]
+    return "\n".join(lines)

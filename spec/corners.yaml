@@ -11,3 +11,22 @@ corners:
   fast:          {nmos: fast, pmos: fast, supply_scale: 1.1, temp_c: -40, rc: nominal}
   slow_n_fast_p: {nmos: slow, pmos: fast, supply_scale: 1.0, temp_c: 27, rc: nominal}
   fast_n_slow_p: {nmos: fast, pmos: slow, supply_scale: 1.0, temp_c: 27, rc: nominal}
+
+# Run forms: the corners and rows a run measures. `full` (make flow) measures every row at every
+# corner it names. `short` is CI's form: the rows the requirement names (a `required` figure)
+# at the corners it names, typical and the two extremes (`required_corners`), every other row
+# at typical (`corners`), so that every bench still runs; a bench named in `bench_corners`
+# (its rows, and the bench where it runs as another's cross-check) at those corners instead:
+# the 40-sample Monte Carlo (`mc`) at typical, its row's own sample count, where at three
+# corners it took over half of the regulated pump's short-form run time (measured: 318 of 567 s
+# of deck time on SKY130, 258 of 530 s on SG13G2), and the charge bench that cross-checks the
+# DC figures (`charge`, the next largest: 106 and 144 s) at typical; rows marked
+# `forms: [full]` (the 200-sample Monte Carlo) are left out. The rest stays in make flow;
+# `glasp check` says which corners and rows a short run did not measure (glasp.spec), never as
+# a pass.
+forms:
+  full: {corners: all}
+  short:
+    required_corners: [typical, slow, fast]
+    corners: [typical]
+    bench_corners: {mc: [typical], charge: [typical]}

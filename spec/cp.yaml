@@ -1,8 +1,8 @@
 # Glasp spec for block cp: the regulated charge pump of the UWB paper's figure 3 (A1 tracking,
 # A2 holding the idle node, A3 holding the reference at the sink's VDS, dummies Mn3/Mp3), 100 uA,
-# output window 0.3 V from either rail. The brief's rows belong to this block.
+# output window 0.3 V from either rail. The requirement's rows belong to this block.
 #
-# Fields as in spec/cp_core.yaml (limit, side, unit, measured, corners, binding, brief, frozen,
+# Fields as in spec/cp_core.yaml (limit, side, unit, measured, corners, binding, required, frozen,
 # reason, bench, views, pending). `bench` names a bench of glasp.cells.cp.BENCHES. The layout
 # is not drawn yet (issue 9): the extracted view is not measured and the area is an estimate,
 # both in the unmet list (glasp check).
@@ -21,7 +21,7 @@ rows:
       DNB high), then down on; max over the window of |Iup - Idn| / ((Iup + Idn) / 2).
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: true
-    brief: 1.0
+    required: 1.0
     frozen: "2026-12-17"
     reason: "kept: A1 and A3 regulate both currents; the amplifiers' offsets times the slopes stay below 0.5 %; docs/milestone1.md"
 
@@ -34,7 +34,7 @@ rows:
       DC bench, same sweeps: max over the window and over both currents of |I - IREF| / IREF.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: true
-    brief: 5.0
+    required: 5.0
     frozen: "2026-12-17"
     reason: "kept: A3 holds the reference at the sink's own VDS at every OUT; docs/milestone1.md"
 
@@ -50,7 +50,7 @@ rows:
     corners: [typical, slow, fast]
     views: [schematic]
     binding: true
-    brief: 2.0
+    required: 2.0
     frozen: "2026-12-17"
     reason: "kept: Pelgrom on main and replica mirrors sized for 1.5 %; docs/milestone1.md"
 
@@ -65,7 +65,7 @@ rows:
       margin of the three points.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: true
-    brief: null
+    required: null
     frozen: "2026-12-17"
     reason: "derived at milestone 1: the up current settles after a pulse with <= 9 % overshoot; docs/milestone1.md"
 
@@ -79,7 +79,7 @@ rows:
       three points; the lowest phase margin.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: true
-    brief: null
+    required: null
     frozen: "2026-12-17"
     reason: "derived at milestone 1: the down current follows IREF after a step of OUT with <= 9 % overshoot; docs/milestone1.md"
 
@@ -92,7 +92,7 @@ rows:
       DC bench, a third sweep with both sides off: max over the window of |V(n2) - V(OUT)|.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: true
-    brief: null
+    required: null
     frozen: "2026-12-17"
     reason: "derived at milestone 1: A2 holds n2 within 50 mV of OUT (the gain row's reason); docs/milestone1.md"
 
@@ -106,7 +106,7 @@ rows:
       down to 0 V; its minimum over that range in % of IREF.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: true
-    brief: null
+    required: null
     frozen: "2026-12-17"
     reason: "set at milestone 1: half the pump current, so a discharged loop filter charges; docs/milestone1.md"
 
@@ -120,7 +120,7 @@ rows:
       in % of IREF.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: true
-    brief: null
+    required: null
     frozen: "2026-12-17"
     reason: "set at milestone 1: half the pump current, so a filter charged to the rail discharges; docs/milestone1.md"
 
@@ -135,7 +135,7 @@ rows:
       period; the up current after that against a fresh operating point's, worst |difference|.
     corners: [typical, slow, fast]
     binding: true
-    brief: null
+    required: null
     frozen: "2026-12-17"
     reason: "set at milestone 1: no stuck state; the regulated currents are those of a fresh operating point; docs/milestone1.md"
 
@@ -149,7 +149,7 @@ rows:
       never saturated). Information only.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: false
-    brief: null
+    required: null
 
   a3_track_mv:
     bench: dc
@@ -160,7 +160,7 @@ rows:
       DC bench: max over the sweeps of |V(IREF) - V(OUT)| (A3 regulating). Information only.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: false
-    brief: null
+    required: null
 
   q_fixed_max_fc:
     bench: charge
@@ -172,7 +172,7 @@ rows:
       window's edges and middle; the largest magnitude. Feeds the PFD's INL budget.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: false
-    brief: null
+    required: null
 
   idle_step_mv:
     bench: pulse
@@ -184,7 +184,7 @@ rows:
       mid-window; the idle node's largest distance from OUT. Feeds the PFD's INL budget.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: false
-    brief: null
+    required: null
 
   mc_abs_mean_plus_3sigma_pct:
     bench: mc
@@ -195,7 +195,7 @@ rows:
     corners: [typical, slow, fast]
     views: [schematic]
     binding: false
-    brief: null
+    required: null
 
   mc_long_3sigma_pct:
     bench: mc_long
@@ -207,8 +207,9 @@ rows:
       40): 3 sigma at mid-window, typical. Information only.
     corners: [typical]
     views: [schematic]
+    forms: [full]
     binding: false
-    brief: null
+    required: null
 
   area_over_pelgrom:
     bench: mc
@@ -221,7 +222,7 @@ rows:
     corners: [typical]
     views: [schematic]
     binding: false
-    brief: null
+    required: null
 
   area_um2:
     limit: 4000.0
@@ -232,6 +233,58 @@ rows:
       layout factor (glasp.cells.cp.area_estimate). Then the layout's bounding box.
     corners: []
     binding: true
-    brief: 5000.0
+    required: 5000.0
     frozen: "2026-12-17"
-    reason: "set at milestone 1: the pump with its three amplifiers, the PFD's 1000 um2 left of the brief's 5000; docs/milestone1.md"
+    reason: "set at milestone 1: the pump with its three amplifiers, the PFD's 1000 um2 left of the requirement's 5000; docs/milestone1.md"
+
+# Cross-check tolerances: each compares two independent figures of the same quantity, or checks
+# a bench's own consistency (no row names them; a disagreement goes to the unmet list).
+# glasp.cells.cp reads them here (glasp.crosscheck.limits); each with its value, unit and reason.
+crosschecks:
+  charge_current_rel:
+    value: 0.01
+    unit: "fraction of the DC figure"
+    reason: >-
+      Charge bench against DC at each held OUT point (the window's edges and middle): each
+      current within 1 % of the DC figure, same sign; well inside the deviation row (5 %).
+  charge_mismatch_pp:
+    value: 0.05
+    unit: "percentage point"
+    reason: >-
+      The signed mismatch from charge within 0.05 percentage point of the DC figure (same sign
+      where DC is larger than that), at every held point; well inside the mismatch row (1 %).
+      Measured at mid-window with 200/400 ns pulses in 1000 ns slots: within 0.025 pp (typical).
+  pm_tol_deg:
+    value: 10.0
+    unit: deg
+    reason: >-
+      As the amplifier's (issue 6): each loop's AC phase margin at mid-window and the PM its
+      step's overshoot gives (second-order relation) within 10 deg; with no overshoot the AC PM
+      at least the no-overshoot bound (76.35 deg) less 10 deg.
+  mc_prediction_ratio:
+    value: 1.4
+    unit: "x (either way)"
+    reason: >-
+      Monte Carlo 3 sigma at typical against the sizing's Pelgrom estimate: the 40-sample sigma
+      alone spreads ~11 % (1 sigma) and the square law errs by ~10 %; a factor of 2 (sigma for
+      3 sigma, a mismatch section not loaded) falls outside.
+  switch_sense_min_frac:
+    value: 0.5
+    unit: "x the pump current"
+    reason: >-
+      Switch sense (DC bench, mid-window): the switched-on side delivers at least half the pump
+      current in its own direction; a swapped control pair delivers about none or the other way.
+  switch_sense_idle_frac:
+    value: 0.01
+    unit: "x the pump current"
+    reason: >-
+      Switch sense: with both sides off OUT takes at most 1 % of the pump current over the
+      window (steering keeps both sources on, into the idle node).
+  dc_kink_rel:
+    value: 0.002
+    unit: "x the pump current"
+    reason: >-
+      A DC point that came back from ngspice's transient operating point unrefined stands out
+      from its neighbours (seen: SKY130 fast, 1.4 % at the window's low edge, the next point
+      0.02 %): every in-window point lies within 0.2 % of the pump current of the line through
+      its neighbours, else the sweep is no result.

@@ -1,13 +1,13 @@
 # Glasp spec for block cp_core (PLL charge pump, 100 uA, output window 0.3 V from either rail):
-# the naive spine block that proves the flow. Since issue 7 the brief's pump rows (mismatch,
+# the naive spine block that proves the flow. Since issue 7 the requirement's pump rows (mismatch,
 # deviation, Monte Carlo) bind the regulated pump cp (spec/cp.yaml); here they are information.
 #
-# rows: every binding row of the brief, with its limit unchanged. Fields:
+# rows: every binding row of the requirement, with its limit unchanged. Fields:
 #   limit, side (max: value <= limit passes; min: value >= limit passes), unit,
 #   measured (how the figure is obtained), corners (where it must hold; the area row is a
 #   layout figure, one value a kit), binding (true: part of the unmet list),
-#   brief (the brief's own figure; equal to the limit for now; a limit more than a factor 2
-#   from a non-null brief is refused),
+#   required (the requirement's own figure; equal to the limit for now; a limit more than a factor 2
+#   from a non-null `required` is refused),
 #   frozen, reason (binding rows only: the date the limit was frozen and why it stands;
 #   docs/milestone1.md lists the frozen limits and a test compares them with this file),
 #   bench (the name in glasp.cells.cp_core.BENCHES whose result carries the figure under the
@@ -32,8 +32,8 @@ rows:
       (UPB high, DN high); max over the window of |Iup - Idn| / ((Iup + Idn) / 2).
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: false
-    brief: 1.0
-    reason: "information since issue 7: the brief's row belongs to the regulated pump cp, which carries it; this naive stage can never meet it; docs/milestone1.md"
+    required: 1.0
+    reason: "information since issue 7: the requirement's row belongs to the regulated pump cp, which carries it; this naive stage can never meet it; docs/milestone1.md"
 
   deviation_pct:
     bench: dc
@@ -45,8 +45,8 @@ rows:
       (IREF the run's pump current, 100 uA by default).
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: false
-    brief: 5.0
-    reason: "information since issue 7: the brief's row belongs to the regulated pump cp, which carries it; this naive stage can never meet it; docs/milestone1.md"
+    required: 5.0
+    reason: "information since issue 7: the requirement's row belongs to the regulated pump cp, which carries it; this naive stage can never meet it; docs/milestone1.md"
 
   inl_ps:
     bench: pfd
@@ -58,7 +58,7 @@ rows:
       divided by the pump current (time-referred); max deviation from the best straight line.
     corners: [typical, slow, fast]
     binding: true
-    brief: 50.0
+    required: 50.0
     frozen: "2026-12-17"
     reason: "kept: dI/I x 500 ps gives <= 5 ps at 1 % mismatch; docs/milestone1.md"
     pending: "not measured yet: needs the PFD"
@@ -73,7 +73,7 @@ rows:
       monotonic in the skew and nonzero of the right sign (no dead zone).
     corners: [typical, slow, fast]
     binding: true
-    brief: 10.0
+    required: 10.0
     frozen: "2026-12-17"
     reason: "kept: the reset pulse (200-460 ps) spans the switches' turn-on, so no dead zone; docs/milestone1.md"
     pending: "not measured yet: needs the PFD"
@@ -91,8 +91,8 @@ rows:
     # the finger-by-finger extracted netlist take ~3.5 min a corner on SKY130 (measured).
     views: [schematic]
     binding: false
-    brief: 2.0
-    reason: "information since issue 7: the brief's row belongs to the regulated pump cp, which carries it; this naive stage can never meet it; docs/milestone1.md"
+    required: 2.0
+    reason: "information since issue 7: the requirement's row belongs to the regulated pump cp, which carries it; this naive stage can never meet it; docs/milestone1.md"
 
   mc_worst_3sigma_pct:
     bench: mc
@@ -105,7 +105,7 @@ rows:
     corners: [typical, slow, fast]
     views: [schematic]
     binding: false
-    brief: null
+    required: null
 
   q_fixed_max_fc:
     bench: charge
@@ -119,7 +119,7 @@ rows:
       reach, a tenth of today's 160-450 fC (docs/milestone1.md, INL and fixed charge).
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: false
-    brief: null
+    required: null
 
   area_um2:
     limit: 5000.0
@@ -128,6 +128,32 @@ rows:
     measured: "Layout bounding box of the cp_core cell (glasp.signoff.area); one value a kit."
     corners: []
     binding: true
-    brief: 5000.0
+    required: 5000.0
     frozen: "2026-12-17"
     reason: "kept: pump core 2500 + two amplifiers 1500 + PFD 1000 um2; docs/milestone1.md"
+
+# Cross-check tolerances: each compares two independent figures of the same quantity (no row
+# names them; a disagreement goes to the unmet list). glasp.cells.cp_core reads them here
+# (glasp.crosscheck.limits); each with its value, unit and reason.
+crosschecks:
+  charge_current_rel:
+    value: 0.01
+    unit: "fraction of the DC figure"
+    reason: >-
+      Charge bench against DC at each held OUT point: each current within 1 % of the DC figure,
+      same sign. Measured agreement (reltol 1e-5, both kits, 5 corners, schematic and
+      extracted; SG13G2 also at 50 uA): within 0.01 %. Well inside the deviation row (5 %).
+  charge_mismatch_pp:
+    value: 0.05
+    unit: "percentage point"
+    reason: >-
+      The signed mismatch from charge within 0.05 percentage point of the DC figure (same sign
+      where DC is larger than that). Measured agreement: within 0.012 pp (same runs as above).
+      Well inside the mismatch row (1 %).
+  mc_prediction_ratio:
+    value: 1.4
+    unit: "x (either way)"
+    reason: >-
+      Monte Carlo 3 sigma at typical against the sizing's Pelgrom estimate: the 40-sample sigma
+      alone spreads ~11 % (1 sigma) and the square law errs by ~10 %; a factor of 2 (sigma for
+      3 sigma, a mismatch section not loaded) falls outside.

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import functools
 import os
+import shutil
 from pathlib import Path
 from typing import Callable
 
@@ -20,10 +21,40 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "runs" / "test"
 CASES = Path(__file__).resolve().parent / "cases"
 KITS = ("sky130", "sg13g2")
-TEST_MC_RUNS = 40
+TEST_FORM = "short"
 # The blocks with a drawn layout: tests about the layout (DRC, LVS, rings, extraction, area against
 # KLayout, the layout fault rows) take these; a block at schematic level only has none of it.
 DRAWN = tuple(b for b in BLOCKS if has_layout(block_module(b)))
+
+
+def pytest_configure(config) -> None:
+    """In the controlling process only (not in an xdist worker): empty RUNS/misses, so that the
+    listed misses `glasp check` prints are this session's (tests/misses.py)."""
+    if not hasattr(config, "workerinput"):
+        shutil.rmtree(RUNS / "misses", ignore_errors=True)
+
+
+# The longest xdist groups start first, so that no worker is left with one at the end (measured
+# on 2 cores, short form: the regulated pump's flow 300-330 s, the amplifier's 80-120 s, a fault
+# campaign 25-150 s, everything else shorter). Only the order changes; every test runs.
+FIRST = ("flow_{kit}_cp", "faults_{kit}_cp_amp", "faults_{kit}_cp_core", "flow_{kit}_cp_amp",
+         "faults_{kit}_cp", "flow_{kit}_cp_core")
+
+
+def _start_rank(item) -> int:
+    """Where the item's xdist group sits in FIRST (len(FIRST) for any other)."""
+    mark = item.get_closest_marker("xdist_group")
+    group = (mark.args[0] if mark and mark.args else mark.kwargs.get("name", "")) if mark else ""
+    for rank, pattern in enumerate(FIRST):
+        if any(group == pattern.format(kit=k) for k in KITS):
+            return rank
+    return len(FIRST)
+
+
+def pytest_collection_modifyitems(config, items) -> None:
+    """Order the tests so that the longest groups (FIRST) are scheduled first; a stable sort,
+    so the order within a group and among the rest stays as collected."""
+    items.sort(key=_start_rank)
 
 
 def atomic(path: Path, write: Callable[[Path], object]) -> Path:
@@ -60,8 +91,9 @@ def flow_run(kit: str, block: str) -> tuple[str, Path, dict]:
     from glasp.flow import run_flow
 
     out = RUNS / kit / block
-    # the long Monte Carlo keeps CI's 40 samples (make flow runs 200)
-    return kit, out, run_flow(kit, block, out, jobs=default_jobs(), mc_runs=TEST_MC_RUNS)
+    # CI's short form (spec/corners.yaml `forms`): the corners the requirement names, without
+    # the long Monte Carlo; make flow runs the full form
+    return kit, out, run_flow(kit, block, out, jobs=default_jobs(), form=TEST_FORM)
 
 
 @pytest.fixture(scope="session", params=kit_block_params())

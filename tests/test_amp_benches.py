@@ -8,8 +8,8 @@ Three kinds of evidence:
   from the DC slope, the follower's loop gain against the gain bench's INN gain, the step's
   final value against the gains, the step's overshoot against the AC phase margin);
 - planted faults (a factor 2 on one side, an inverted input sense) that each cross-check must
-  catch, and the tolerances (1 dB, 10 deg, as issue 6 states them) just inside and just past on
-  each side.
+  catch, and the tolerances (1 dB, 10 deg: spec/cp_amp.yaml `crosschecks:`, read here with
+  plain YAML) just inside and just past on each side.
 """
 from __future__ import annotations
 
@@ -21,6 +21,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import yaml
 
 from glasp.benches import amp
 from glasp.benches.dc import window_points
@@ -33,10 +34,14 @@ CASES = HERE / "cases"
 RUNS = HERE.parent / "runs" / "test" / "amp"
 KITS = ("sky130", "sg13g2")
 CORNERS = ("typical", "slow", "fast")
-# Tolerances as issue 6 states them.
-GAIN_TOL_DB = 1.0
-PM_TOL_DEG = 10.0
-# Bench parameters of these tests (the real roles' loads are the lead's).
+# The cross-checks' tolerances, from spec/cp_amp.yaml `crosschecks:` (read here, not from the
+# code under test).
+XC = {k: v["value"] for k, v in
+      yaml.safe_load((HERE.parent / "spec" / "cp_amp.yaml").read_text())["crosschecks"].items()}
+GAIN_TOL_DB = float(XC["gain_tol_db"])
+FLAT_DB = float(XC["gain_flat_db"])
+PM_TOL_DEG = float(XC["pm_tol_deg"])
+# Bench parameters of these tests (the real roles' loads come from the pump's own benches).
 IBIAS_UA = 10.0
 TOP = "cp_amp"            # the stand-in netlists' .subckt name
 C_LOAD_FF = 20.0           # A2 load with a visible overshoot on the stand-ins (PM ~60-68 deg)
@@ -46,6 +51,16 @@ STEP_SLOW = dict(tstop_ns=1000.0, tmax_ns=0.5)
 A1 = dict(c_gate_ff=200.0, gm_us=100.0, r_n3_kohm=50.0, c_n3_ff=500.0, cc_ff=1000.0)
 IDEAL_KIT = "sg13g2"       # any kit: the ideal amplifier uses no model (this one loads fastest)
 IDEAL_C_LOAD_FF = 100.0
+
+
+def crosscheck_gain(gain: dict) -> list[str]:
+    """glasp.benches.amp.crosscheck_gain at the spec's tolerances."""
+    return amp.crosscheck_gain(gain, tol_db=GAIN_TOL_DB, flat_db=FLAT_DB)
+
+
+def crosscheck_pm(loop_a2: dict, step: dict) -> list[str]:
+    """glasp.benches.amp.crosscheck_pm at the spec's tolerance."""
+    return amp.crosscheck_pm(loop_a2, step, tol_deg=PM_TOL_DEG)
 
 
 def _pm_second_order_numeric(zeta: float) -> float:
@@ -169,7 +184,7 @@ def test_ideal_gain_and_offset_are_the_hand_values():
             assert p[key] == pytest.approx(20 * math.log10(a0), abs=0.01), key
         # follower of a gain-a0 amplifier: OUT = VCM a0 / (1 + a0)
         assert p["offset_mv"] == pytest.approx(-1e3 * p["vcm_v"] / (1 + a0), rel=1e-4)
-    assert amp.crosscheck_gain(r) == []
+    assert crosscheck_gain(r) == []
     assert r["positive_feedback"] is False
 
 
@@ -230,7 +245,7 @@ def test_ideal_step_is_the_second_order_response():
     assert st["rise_ns"] == pytest.approx(rise_ns, rel=0.01)
     assert st["step_gain"] == pytest.approx(a0 / (1 + a0), rel=1e-4)
     assert st["pm_from_os_deg"] == pytest.approx(run["a2"]["points"]["mid"]["pm_deg"], abs=1.0)
-    assert amp.crosscheck_pm(run["a2"], st) == []
+    assert crosscheck_pm(run["a2"], st) == []
 
 
 @pytest.mark.xdist_group("amp_ideal")
@@ -240,16 +255,16 @@ def test_planted_factor_two_fails_the_pm_crosscheck():
     doublet, a factor 2 on T moves it only 3-7 deg: there the cross-check cannot see it.)"""
     run = ideal()
     a2, st = run["a2"], run["step"]
-    assert amp.crosscheck_pm(a2, st) == []
+    assert crosscheck_pm(a2, st) == []
     f, t, _ = _loop_t(run["dir"] / "a2", "loop_a2", "mid")
     for factor in (2.0, 0.5):
         bad = copy.deepcopy(a2)
         bad["points"]["mid"]["pm_deg"] = amp.loop_figures(f, factor * t)["pm_deg"]
-        assert any("PM from overshoot" in m for m in amp.crosscheck_pm(bad, st)), factor
+        assert any("PM from overshoot" in m for m in crosscheck_pm(bad, st)), factor
     bad_st = copy.deepcopy(st)
     bad_st["overshoot_pct"] *= 2
     bad_st["pm_from_os_deg"] = amp.pm_from_overshoot(bad_st["overshoot_pct"])[0]
-    assert any("PM from overshoot" in m for m in amp.crosscheck_pm(a2, bad_st))
+    assert any("PM from overshoot" in m for m in crosscheck_pm(a2, bad_st))
 
 
 @pytest.mark.xdist_group("amp_ideal")
@@ -267,9 +282,9 @@ def test_ideal_inverted_sense_is_positive_feedback():
                          c_load_ff=IDEAL_C_LOAD_FF)
     assert g["positive_feedback"] and a2["positive_feedback"]
     assert all(p["gain_inp_ac_sign"] == -1 and p["gain_inp_dc_sign"] == -1 for p in g["points"])
-    assert any("sign" in m for m in amp.crosscheck_gain(g))
+    assert any("sign" in m for m in crosscheck_gain(g))
     assert a2["pm_deg"] is None
-    assert any("positive feedback" in m for m in amp.crosscheck_pm(a2, ideal()["step"]))
+    assert any("positive feedback" in m for m in crosscheck_pm(a2, ideal()["step"]))
 
 
 # ------------------------------------------------------------------ stand-in OTAs, 3 corners
@@ -292,7 +307,7 @@ def test_standin_benches_report_what_they_ran(kit_name, corner):
 @pytest.mark.parametrize("kit_name,corner", kit_corner_params())
 def test_standin_gain_two_ways_agree(kit_name, corner):
     g = standin(kit_name, corner)["gain"]
-    assert amp.crosscheck_gain(g) == []
+    assert crosscheck_gain(g) == []
     c = load_kit(kit_name).corners[corner]
     vcms = [p["vcm_v"] for p in g["points"]]
     assert len(vcms) >= 7 and vcms[0] == pytest.approx(g["window_v"])
@@ -324,7 +339,7 @@ def test_standin_step_pm_agrees_with_ac_pm(kit_name, corner):
     r = standin(kit_name, corner)
     assert r["step"]["overshoot_pct"] > 1.0          # a real overshoot at this load
     assert r["step"]["pm_from_os_deg"] is not None
-    assert amp.crosscheck_pm(r["a2"], r["step"]) == []
+    assert crosscheck_pm(r["a2"], r["step"]) == []
     assert r["a2"]["pm_deg"] == min(q["pm_deg"] for q in r["a2"]["points"].values())
 
 
@@ -368,7 +383,7 @@ def test_planted_factor_two_fails_the_gain_crosscheck(x, method, factor):
     for name, key in (("gain_db", "gain_inp_ac_db"), ("gain_dc_db", "gain_inp_dc_db"),
                       ("gain_inn_db", "gain_inn_ac_db"), ("gain_inn_dc_db", "gain_inn_dc_db")):
         bad[name] = min(q[key] for q in bad["points"])
-    msgs = amp.crosscheck_gain(bad)
+    msgs = crosscheck_gain(bad)
     assert len(msgs) == 1 and "vs DC slope" in msgs[0], msgs
 
 
@@ -384,11 +399,11 @@ def test_swapped_input_sense_is_flagged_and_fails_both_crosschecks(kit_name):
                       **STEP_FAST)
     assert g["positive_feedback"] and a2["positive_feedback"] and st["positive_feedback"]
     assert not st["settled"]
-    assert amp.crosscheck_gain(g)
-    assert amp.crosscheck_pm(a2, st)
+    assert crosscheck_gain(g)
+    assert crosscheck_pm(a2, st)
     # the good amplifier's loop with the swapped one's step fails too
     good = standin(kit_name, "typical")
-    assert amp.crosscheck_pm(good["a2"], dict(st, netlist=good["a2"]["netlist"]))
+    assert crosscheck_pm(good["a2"], dict(st, netlist=good["a2"]["netlist"]))
 
 
 @pytest.mark.parametrize("kit_name", [pytest.param(k, marks=pytest.mark.xdist_group(
@@ -407,7 +422,7 @@ def test_no_overshoot_case_with_a_big_load(kit_name):
     assert st["pm_from_os_deg"] is None
     assert st["pm_from_os_min_deg"] == pytest.approx(PM_NO_OVERSHOOT, abs=1e-6)
     assert a2["points"]["mid"]["pm_deg"] > PM_NO_OVERSHOOT
-    assert amp.crosscheck_pm(a2, st) == []
+    assert crosscheck_pm(a2, st) == []
 
 
 @pytest.mark.xdist_group("amp_sg13g2_typical")
@@ -462,7 +477,17 @@ def _gain_point(ac_db: float, dc_db: float, x: str) -> dict:
                                         (-0.99 * GAIN_TOL_DB, True),
                                         (-1.01 * GAIN_TOL_DB, False)])
 def test_gain_crosscheck_one_db_each_side(x, d_db, agree):
-    assert (amp.crosscheck_gain(_gain_point(40.0 + d_db, 40.0, x)) == []) == agree
+    assert (crosscheck_gain(_gain_point(40.0 + d_db, 40.0, x)) == []) == agree
+
+
+@pytest.mark.parametrize("x", ["inp", "inn"])
+@pytest.mark.parametrize("frac,agree", [(0.99, True), (1.01, False)])
+def test_gain_flatness_each_side(x, frac, agree):
+    """The AC gain's change over the flat band: just inside the spec's gain_flat_db agrees, just
+    past fails (from either input)."""
+    g = _gain_point(40.0, 40.0, x)
+    g["points"][0][f"gain_{x}_ac_flat_db"] = frac * FLAT_DB
+    assert (crosscheck_gain(g) == []) == agree
 
 
 RUN = {"kit": "sky130", "corner": "typical", "supply_v": 1.8, "temp_c": 27.0, "ibias_ua": 10.0,
@@ -483,15 +508,15 @@ def _pm_pair(pm_ac: float, pm_os: float | None) -> tuple[dict, dict]:
                                          (-1.01 * PM_TOL_DEG, False)])
 @pytest.mark.parametrize("pm_ac", [45.0, 60.0])
 def test_pm_crosscheck_ten_degrees_each_side(pm_ac, d_deg, agree):
-    assert (amp.crosscheck_pm(*_pm_pair(pm_ac, pm_ac + d_deg)) == []) == agree
+    assert (crosscheck_pm(*_pm_pair(pm_ac, pm_ac + d_deg)) == []) == agree
 
 
 @pytest.mark.parametrize("d_deg,agree", [(0.1, True), (-0.1, False)])
 def test_pm_crosscheck_without_overshoot_each_side(d_deg, agree):
     """No overshoot: the AC PM agrees from 76.35 - 10 deg up; any AC PM above that agrees."""
-    assert (amp.crosscheck_pm(*_pm_pair(PM_NO_OVERSHOOT - PM_TOL_DEG + d_deg, None)) == []) \
+    assert (crosscheck_pm(*_pm_pair(PM_NO_OVERSHOOT - PM_TOL_DEG + d_deg, None)) == []) \
         == agree
-    assert amp.crosscheck_pm(*_pm_pair(120.0, None)) == []
+    assert crosscheck_pm(*_pm_pair(120.0, None)) == []
 
 
 @pytest.mark.parametrize("key", ["kit", "corner", "supply_v", "temp_c", "ibias_ua", "window_v",
@@ -499,4 +524,4 @@ def test_pm_crosscheck_without_overshoot_each_side(d_deg, agree):
 def test_pm_crosscheck_other_operating_point_disagrees(key):
     loop, step = _pm_pair(60.0, 60.0)
     step[key] = "other" if isinstance(step[key], str) else 2 * step[key]
-    assert any(key in m for m in amp.crosscheck_pm(loop, step))
+    assert any(key in m for m in crosscheck_pm(loop, step))

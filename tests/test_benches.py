@@ -1,5 +1,6 @@
 """ngspice benches on cp_core: the figures the flow's benches gave (tests/conftest.py's session
-run) read back independently from their own output files, the cross-check's planted faults,
+run) recomputed from their own output files (the same raw data: this catches a wrong reduction,
+not a wrong simulation), the cross-check's planted faults,
 Monte Carlo seeding, the kit sections against their labels and against the lib files, reruns by
 hand and tool versions.
 """
@@ -15,14 +16,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from glasp.benches.charge import check_tstop, crosscheck
+from glasp.benches.charge import check_tstop
+from glasp.benches.charge import crosscheck as charge_crosscheck
 from glasp.benches.corners import check_sections
 from glasp.benches.dc import run_dc
 from glasp.benches.mc import run_mc
 from glasp.benches.ngspice import BenchError, read_wrdata
 from glasp.kits import load_kit
 from glasp.runner import tool_versions
-from glasp.spec import load_spec
+from glasp.spec import in_form, load_spec
 
 HERE = Path(__file__).resolve().parent
 RUNS = HERE.parent / "runs" / "test" / "benches"
@@ -31,6 +33,13 @@ KITS = ("sky130", "sg13g2")
 
 def _detail(flow, view: str = "schematic") -> dict:
     return flow[2]["bench_detail"][view]
+
+
+def crosscheck(dc: dict, charge: dict) -> list[str]:
+    """The charge cross-check at cp_core's tolerances, read here from spec/cp_core.yaml."""
+    from test_crosscheck_limits import CURRENT_REL, MISMATCH_PP
+
+    return charge_crosscheck(dc, charge, current_tol_rel=CURRENT_REL, mismatch_tol_pp=MISMATCH_PP)
 
 
 def test_dc_figures_are_what_the_sweeps_say(flow):
@@ -269,7 +278,11 @@ def test_every_bench_reports_its_sections_lib_values(flow):
             for res in by_corner.values():
                 _assert_probe(kit, res, mismatch=(bench == "mc"))
                 seen.add(res["mos_section"])
-    assert len(seen) == len(load_spec("cp_core")["corners"]) + len(load_spec("cp_core")["rows"]["mc_3sigma_pct"]["corners"])
+    # one section a corner the run measured (its form: CI runs the short one), and a mismatch
+    # section a Monte Carlo corner
+    spec = in_form(load_spec("cp_core"), flow[2]["inputs"]["form"])
+    ran = {c for r in spec["rows"].values() for c in r["corners"]}
+    assert len(seen) == len(ran) + len(spec["rows"]["mc_3sigma_pct"]["corners"])
 
 
 def test_probe_of_another_section_fails_the_check(flow):

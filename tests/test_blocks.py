@@ -16,6 +16,7 @@ from conftest import DRAWN, KITS, ROOT
 # name: parameter names (None: a value, not a function)
 CONTRACT = {
     "NAME": None, "PINS": None, "BENCHES": None, "CROSSCHECK_BENCHES": None,
+    "CROSSCHECKS": None,
     "check_inputs": ["kit", "inp"], "size": ["kit", "inp", "run_dir"],
     "default_sizes": ["kit"], "load_sizes": ["d"], "schematic": ["kit", "sz"],
     "crosschecks": ["kit", "inp", "sizes", "results"], "spec_faults": ["kit", "sz", "run_dir"],
@@ -86,7 +87,8 @@ def test_unknown_block_names_the_known_ones():
 def test_no_code_outside_a_block_names_the_block_or_its_devices():
     """glasp/ (but the block's own files: glasp/cells/<block>.py, glasp/sizing/<block>*.py and
     its defaults), the Makefile (but its BLOCKS list) and the other spec files name no block
-    and no device of one."""
+    and no device of one (but spec/requirements.yaml, which names the block that carries each
+    requirement)."""
     words = set(BLOCKS)
     for block in BLOCKS:
         mod = block_module(block)
@@ -100,7 +102,7 @@ def test_no_code_outside_a_block_names_the_block_or_its_devices():
     for path in files:
         rel = path.relative_to(ROOT).as_posix()
         if any(rel == f"glasp/cells/{b}.py" or rel.startswith(f"glasp/sizing/{b}")
-               or rel == f"spec/{b}.yaml" for b in BLOCKS):
+               or rel == f"spec/{b}.yaml" for b in BLOCKS) or rel == "spec/requirements.yaml":
             continue
         for n, line in enumerate(path.read_text().splitlines(), 1):
             if rel == "glasp/cells/__init__.py" and line.startswith("BLOCKS = "):
@@ -137,7 +139,7 @@ def test_bench_plan_follows_the_spec_rows_and_the_crosscheck_benches():
 
 
 def test_any_disagreement_anywhere_in_the_crosschecks_counts():
-    from glasp.flow import disagreements
+    from glasp.flow import disagreements, located
 
     agree = {"charge": {"schematic": {"typical": []}, "extracted": {}}, "mc_vs_pelgrom": [],
              "area": []}
@@ -146,3 +148,7 @@ def test_any_disagreement_anywhere_in_the_crosschecks_counts():
             "mc_vs_pelgrom": [], "area": []}
     assert disagreements(deep) == ["lo: iup_ua off"]
     assert disagreements(dict(agree, area=["boundary vs KLayout"])) == ["boundary vs KLayout"]
+    # the summary's flat list (located) keeps the check, view and corner of each one
+    assert located(agree) == []
+    assert located(deep) == ["charge/schematic/slow: lo: iup_ua off"]
+    assert located({"area": ["boundary vs KLayout"]}) == ["area: boundary vs KLayout"]

@@ -58,19 +58,19 @@ def test_signoff_fails_broken_gds_against_a_given_netlist(capsys):
     assert any(ln.startswith("lvs") and "FAIL" in ln for ln in printed.splitlines()), printed
 
 
-def test_signoff_of_a_hand_renamed_cell_in_a_fresh_clone(good_gds, capsys):
-    """The good layout with its top cell renamed by hand: without --top it is refused in one
+def test_signoff_of_a_renamed_cell_in_a_fresh_clone(good_gds, capsys):
+    """The good layout with its top cell renamed (gdstk, in this test): without --top it is refused in one
     line; with --top it passes every gate, with no sizing.json anywhere (the LVS reference comes
     from the block's default sizes)."""
     lib = gdstk.read_gds(str(good_gds))
-    next(c for c in lib.cells if c.name == "cp_core").name = "pump_by_hand"
+    next(c for c in lib.cells if c.name == "cp_core").name = "pump_renamed"
     renamed = OUT / "renamed" / "pump.gds"
     renamed.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(renamed))
     line = _one_line_exit_2(capsys, ["signoff", "--kit", "sky130", "--gds", str(renamed)])
     assert "no cell 'cp_core'" in line and "--top" in line
     out = OUT / "renamed" / "signoff"
-    assert main(["signoff", "--kit", "sky130", "--gds", str(renamed), "--top", "pump_by_hand",
+    assert main(["signoff", "--kit", "sky130", "--gds", str(renamed), "--top", "pump_renamed",
                  "--out", str(out)]) == 0
     printed = capsys.readouterr().out
     gates = len(load_kit("sky130").data["signoff"]["drc"]) + 2     # DRC decks, LVS, rings
@@ -138,7 +138,9 @@ def test_out_pointing_at_a_regular_file(capsys):
 def _summary(kit: str, prints: dict | None = None) -> dict:
     figs = {"typical": {"mismatch_pct": 0.5, "deviation_pct": 6.0, "mc_3sigma_pct": 1.0}}
     return {"kit": kit, "block": "cp_core", "figures": {"schematic": figs, "extracted": figs},
-            "area_um2": 100.0, "signoff_passed": True, "fingerprints": prints or fingerprints("cp_core")}
+            "area_um2": 100.0, "signoff_passed": True, "signoff_state": "passed",
+            "crosschecks_agree": True, "crosscheck_disagreements": [],
+            "fingerprints": prints or fingerprints("cp_core")}
 
 
 def _write(root: Path, kit: str, s: dict | str) -> None:

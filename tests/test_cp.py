@@ -8,14 +8,22 @@ from dataclasses import replace
 
 import numpy as np
 import pytest
+import yaml
 
 from glasp.cells import cp, cp_core
 from glasp.kits import load_kit
 from glasp.sizing import cp as sizing
 
-from conftest import KITS
+from conftest import KITS, ROOT
 
 ISSUE_PINS = ("VDD", "VSS", "IREF", "UP", "UPB", "DN", "DNB", "OUT")
+# cp's cross-check tolerances, read here from spec/cp.yaml (`crosschecks:`) with plain YAML, not
+# from the code under test
+XC = {k: float(v["value"]) for k, v in
+      yaml.safe_load((ROOT / "spec" / "cp.yaml").read_text())["crosschecks"].items()}
+SENSE_MIN_FRAC, SENSE_IDLE_FRAC = XC["switch_sense_min_frac"], XC["switch_sense_idle_frac"]
+PM_TOL_DEG, MC_PREDICTION_RATIO, KINK_REL = (XC["pm_tol_deg"], XC["mc_prediction_ratio"],
+                                             XC["dc_kink_rel"])
 
 
 @pytest.fixture(params=KITS)
@@ -161,12 +169,12 @@ def _dc(iup=100.0, idn=100.0, idle=0.0):
 
 @pytest.mark.parametrize("args, ok", [
     ({}, True),
-    ({"idle": 100 * cp.SENSE_IDLE_FRAC * 0.99}, True),
-    ({"idle": 100 * cp.SENSE_IDLE_FRAC * 1.01}, False),
-    ({"idle": -100 * cp.SENSE_IDLE_FRAC * 1.01}, False),
-    ({"iup": 100 * cp.SENSE_MIN_FRAC * 1.01}, True),
-    ({"iup": 100 * cp.SENSE_MIN_FRAC * 0.99}, False),
-    ({"idn": 100 * cp.SENSE_MIN_FRAC * 0.99}, False),
+    ({"idle": 100 * SENSE_IDLE_FRAC * 0.99}, True),
+    ({"idle": 100 * SENSE_IDLE_FRAC * 1.01}, False),
+    ({"idle": -100 * SENSE_IDLE_FRAC * 1.01}, False),
+    ({"iup": 100 * SENSE_MIN_FRAC * 1.01}, True),
+    ({"iup": 100 * SENSE_MIN_FRAC * 0.99}, False),
+    ({"idn": 100 * SENSE_MIN_FRAC * 0.99}, False),
     ({"iup": -100.0}, False),
 ])
 def test_switch_sense_each_side(args, ok):
@@ -184,8 +192,8 @@ def _loop_step(pm_ac: float, pm_os: float | None, settled: bool = True):
 
 
 @pytest.mark.parametrize("pm_ac, pm_os, ok", [
-    (65.0, 65.0 + 0.99 * cp.PM_TOL_DEG, True), (65.0, 65.0 + 1.01 * cp.PM_TOL_DEG, False),
-    (65.0, 65.0 - 0.99 * cp.PM_TOL_DEG, True), (65.0, 65.0 - 1.01 * cp.PM_TOL_DEG, False),
+    (65.0, 65.0 + 0.99 * PM_TOL_DEG, True), (65.0, 65.0 + 1.01 * PM_TOL_DEG, False),
+    (65.0, 65.0 - 0.99 * PM_TOL_DEG, True), (65.0, 65.0 - 1.01 * PM_TOL_DEG, False),
     (68.0, None, True), (60.0, None, False),
 ])
 def test_pm_crosscheck_each_side(pm_ac, pm_os, ok):
@@ -201,10 +209,10 @@ def test_pm_crosscheck_needs_a_settled_step_at_the_same_point():
     assert cp.pm_crosscheck(loop, step, "A1")
 
 
-@pytest.mark.parametrize("ratio, ok", [(1.0, True), (0.99 * cp.MC_PREDICTION_RATIO, True),
-                                       (1.01 * cp.MC_PREDICTION_RATIO, False),
-                                       (1 / (0.99 * cp.MC_PREDICTION_RATIO), True),
-                                       (1 / (1.01 * cp.MC_PREDICTION_RATIO), False),
+@pytest.mark.parametrize("ratio, ok", [(1.0, True), (0.99 * MC_PREDICTION_RATIO, True),
+                                       (1.01 * MC_PREDICTION_RATIO, False),
+                                       (1 / (0.99 * MC_PREDICTION_RATIO), True),
+                                       (1 / (1.01 * MC_PREDICTION_RATIO), False),
                                        (2.0, False), (0.5, False)])
 def test_mc_against_pelgrom_each_side(kit_circ, ratio, ok):
     _, sz, _ = kit_circ
@@ -240,7 +248,7 @@ def test_dc_kink_check_each_side(bump, ok):
     v = [0.3 + 0.02 * k for k in range(8)]
     for at in (3, 0, 7):
         iup = [i0 + 0.01 * k for k in range(8)]       # a real slope passes
-        iup[at] += bump * cp.KINK_REL * i0
+        iup[at] += bump * KINK_REL * i0
         r = {"i_target_ua": i0, "out_v": v, "iup_ua": iup, "idn_ua": [i0] * 8}
         assert (cp.kinks(r) == []) == ok, (at, bump)
 

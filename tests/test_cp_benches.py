@@ -1,6 +1,7 @@
 """cp's loop benches are sharp: a factor of 2 planted in A1's compensation moves the AC phase
 margin and the step's overshoot together, and the two methods still agree on the planted
-cell (the PM cross-check would catch a bench that moved alone)."""
+cell (the PM cross-check would catch a bench that moved alone). Where they do not agree on the
+planted cell the case is a listed miss (tests/misses.py), never dropped."""
 from __future__ import annotations
 
 import math
@@ -15,6 +16,7 @@ from glasp.circuit import subckt
 from glasp.kits import load_kit
 
 from conftest import RUNS, kit_params
+from misses import check_or_list
 
 
 def _a1(kit, sz, tag: str) -> tuple[dict, dict]:
@@ -52,10 +54,26 @@ def test_half_the_miller_capacitor_lowers_pm_and_raises_overshoot(planted):
     assert sh["A1"]["pm_from_os_min_deg"] <= sg["A1"]["pm_from_os_min_deg"]
 
 
-def test_both_methods_agree_on_the_good_cell(planted):
-    """The good cell's AC PM and step agree (the flow's cross-check). On the planted cell they
-    need not: the nulling resistor's zero keeps the step from overshooting down to a PM below
-    the second-order relation's bound (SG13G2: no overshoot over 0.05 % at an AC PM of 65.9
-    deg, the bound 66.35 deg) - the reason the test above asks only that both move."""
-    _, _, _, (lg, sg), _ = planted
+def test_both_methods_agree_on_the_good_and_the_planted_cell(planted):
+    """The good cell's AC PM and step agree (the flow's cross-check), and so must the planted
+    cell's: both methods measure the same loop. Seen failing (SG13G2): the nulling resistor's
+    zero keeps the planted cell's step from overshooting (no overshoot over 0.05 % at an AC PM
+    of 65.9 deg, below 66.35 deg: the no-overshoot bound less the tolerance). The planted case
+    is then a listed miss with its figures, while the test above still asks both to move."""
+    kit, _, _, (lg, sg), (lh, sh) = planted
     assert cp.pm_crosscheck(lg, sg, "A1") == []
+    bad = cp.pm_crosscheck(lh, sh, "A1")
+    mid, step = lh["a1"]["points"]["mid"], sh["A1"]
+    check_or_list(
+        f"test_cp_benches::test_both_methods_agree_on_the_good_and_the_planted_cell[{kit.name}]",
+        not bad,
+        "the PM cross-check (A1's AC PM at mid-window against its step's overshoot) agrees on "
+        "the cell with the Miller capacitor CM1 halved",
+        f"{kit.name} typical: AC PM {_f(mid['pm_deg'])} deg, overshoot "
+        f"{_f(step['overshoot_pct'], 4)} % (PM from overshoot {_f(step['pm_from_os_deg'])}, "
+        f"bound {_f(step['pm_from_os_min_deg'])} deg): " + "; ".join(bad))
+
+
+def _f(x, digits: int = 2) -> str:
+    """`x` with `digits` decimals, or as it is (None)."""
+    return f"{x:.{digits}f}" if isinstance(x, (int, float)) else str(x)

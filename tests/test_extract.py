@@ -1,7 +1,9 @@
 """Parasitic extraction of cp_core with Magic on each kit: pins, units, byte-identical output,
 the RC name -> extract style pairing (read back from Magic), the DC bench on the extracted
 netlist against the schematic (capacitance does not move DC), rerun scripts, and the same-layer
-sidewall coupling Magic writes against the tech file's own coefficient.
+sidewall coupling Magic writes against the tech file's own coefficient. A truncated GDS and a
+missing top cell fail extraction; the extracted devices are the layout's (counted from the GDS,
+checked against the schematic's fingers), and a netlist with one device removed fails.
 """
 from __future__ import annotations
 
@@ -314,3 +316,71 @@ def test_missing_magic_raises(monkeypatch):
     monkeypatch.setenv("PATH", "")
     with pytest.raises(ToolMissing):
         extract(kit, gds, cp_core.NAME, out / "pex")
+
+
+# ------------------------------------------------------------ bad input, device count
+
+
+def test_truncated_gds_fails_extraction(pex):
+    """The GDS cut in half: Magic reads part of it, reports "Error while reading" and exits 0;
+    extract() must raise with Magic's own line (it used to write a netlist of part of the cell)."""
+    kit, _, net = pex
+    gds = net.parent.parent / f"{cp_core.NAME}.gds"
+    out = RUNS / kit.name / "pex_truncated"
+    out.mkdir(parents=True, exist_ok=True)
+    cut = out / f"{cp_core.NAME}.gds"
+    cut.write_bytes(gds.read_bytes()[:gds.stat().st_size // 2])
+    with pytest.raises(ExtractionError, match=r"Error while reading"):
+        extract(kit, cut, cp_core.NAME, out / "pex")
+
+
+def test_missing_top_cell_fails_extraction(pex):
+    kit, _, net = pex
+    with pytest.raises(ExtractionError, match=r"cp_cor\b"):
+        extract(kit, net.parent.parent / f"{cp_core.NAME}.gds", "cp_cor",
+                RUNS / kit.name / "pex_no_top", pins=cp_core.PINS)
+
+
+def _schematic_fingers(kit, sz) -> dict[str, int]:
+    """Devices the layout must hold, from the schematic: nf * m gates a MOS, m a MIM."""
+    out: dict[str, int] = {}
+    for d in cp_core.schematic(kit, sz).devices:
+        out[d.kind] = out.get(d.kind, 0) + (d.nf * d.m if d.kind != "mim" else d.m)
+    return out
+
+
+def test_extracted_devices_are_the_layouts(pex):
+    """Second method for the layout count (the kit's gate and MIM recipes on the GDS): the
+    schematic's fingers; the written netlist and its summary hold the same."""
+    from glasp.signoff.extract import device_counts, netlist_device_counts
+
+    kit, sz, net = pex
+    want = _schematic_fingers(kit, sz)
+    gds = net.parent.parent / f"{cp_core.NAME}.gds"
+    assert device_counts(kit, gds, cp_core.NAME) == want
+    assert netlist_device_counts(kit, net) == want
+    summary = json.loads(net.with_suffix(".json").read_text())
+    assert summary["devices_by_kind"] == want and summary["devices"] == sum(want.values())
+
+
+@pytest.mark.parametrize("kind", ["nmos", "mim"])
+def test_device_removed_from_the_netlist_fails_the_count(pex, kind):
+    """One device line of `kind` deleted from a copy of the written netlist: the count check
+    fails naming the kind; the untouched copy passes."""
+    from glasp.signoff.extract import check_device_count
+
+    kit, sz, net = pex
+    gds = net.parent.parent / f"{cp_core.NAME}.gds"
+    model = str(kit.device(kind)["model"])
+    out = RUNS / kit.name / f"pex_removed_{kind}"
+    out.mkdir(parents=True, exist_ok=True)
+    same = out / "same.spice"
+    same.write_text(net.read_text())
+    assert check_device_count(kit, gds, cp_core.NAME, same) == _schematic_fingers(kit, sz)
+    lines = net.read_text().splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln[:1] in "Xx" and model in ln.split())
+    cut = out / "cut.spice"
+    cut.write_text("\n".join(lines[:k] + lines[k + 1:]) + "\n")
+    n = _schematic_fingers(kit, sz)[kind]
+    with pytest.raises(ExtractionError, match=rf"{kind} {n - 1} extracted, {n} drawn"):
+        check_device_count(kit, gds, cp_core.NAME, cut)

@@ -2,9 +2,12 @@
 its gate must catch it, and every gate passes its controls (the good design, cases just inside a
 limit) in the same run.
 
-Besides the campaign's own verdicts, each block's spec-fault rows are re-read by a second method
-here (SPEC_FAULT_CHECKS: cp_core's from the bench's raw sweeps and its spec file), and the DRC
-count-of-one from the KLayout report. The layout rows are checked on the blocks with a drawn
+Besides the campaign's own verdicts, each block's spec-fault rows are recomputed here
+(SPEC_FAULT_CHECKS: cp_core's from the bench's raw sweeps and its spec file: the same raw data,
+so this catches a wrong reduction or gate, not a wrong simulation), the DRC
+count-of-one from the KLayout report, the LVS length rows (each side, just inside and just past,
+once each) against the kit's length tolerance, and the reference-port rows (in order, two
+swapped) against the block's PINS. The layout rows are checked on the blocks with a drawn
 layout (DRAWN); a block at schematic level only has none, and its campaign says why."""
 from __future__ import annotations
 
@@ -89,12 +92,67 @@ def test_every_layout_fault_is_caught_with_its_controls(kit_block):
         for case in ("inside", "past"):
             assert any(f"just {case} LVS width" in r["fault"] and f"layout {side}" in r["fault"]
                        for r in rows), (side, case)
-    # six generic controls (LVS good, the two just-inside widths, DRC good and its just-inside
-    # gap, the ring check's good layout) and at least one of the block's own spec faults
-    assert sum(r["fault"].startswith("control") for r in rows) >= 7
+    # each side of the LVS length tolerance, just inside and just past, once each
+    for side in ("longer", "shorter"):
+        for case in ("inside", "past"):
+            assert sum(f"just {case} LVS length" in r["fault"] and f"layout {side}" in r["fault"]
+                       for r in rows) == 1, (side, case)
+    assert sum("LVS length tol" in r["fault"] for r in rows) == 4
+    # the reference's ports: in the interface order (control) and two swapped, once each
+    assert sum(r["gate"] == "LVS fails (pin order)" for r in rows) == 1
+    assert sum(r["fault"].startswith("control: reference .subckt") for r in rows) == 1
+    # nine generic controls (LVS good, the two just-inside widths and lengths, the reference in
+    # order, DRC good and its just-inside gap, the ring check's good layout) and at least one of
+    # the block's own spec faults
+    assert sum(r["fault"].startswith("control") for r in rows) >= 10
     missed = [r for r in rows if not r["caught"]]
     assert not missed, missed
     _check_drc_count(rows)
+    _check_length_rows(*kit_block, rows)
+    _check_port_rows(kit_block[1], rows)
+
+
+def _check_length_rows(kit: str, block: str, rows: list[dict]) -> None:
+    """The length rows against the kit's LVS length tolerance (kit data, measured): inside
+    cases at most the tolerance, past cases above it; a past case's property errors are all on
+    the block's length device (FAULTS "length", else "width"), on L."""
+    tol = float(load_kit(kit).data["signoff"]["lvs"]["length_tol"])
+    faults = block_module(block).FAULTS
+    device = faults.get("length") or faults["width"]
+    for r in rows:
+        if "LVS length tol" not in r["fault"]:
+            continue
+        ll, ls = r["data"]["layout_l_nm"], r["data"]["schematic_l_nm"]
+        rel = abs(ll - ls) / ((ll + ls) / 2)
+        if r["fault"].startswith("control"):
+            assert rel <= tol and not r["data"]["property_mismatches"], r
+        else:
+            mism = r["data"]["property_mismatches"]
+            assert rel > tol and mism, r
+            assert {str(m["schematic"]).split(":")[-1] for m in mism} == {device}, r
+            assert all("l" in _param_names(m["values"]) for m in mism), mism
+
+
+def _param_names(values: dict) -> set[str]:
+    """Names of the differing parameters of one property mismatch, lower-case: KLayout gives
+    {param: [layout, schematic]}, netgen {layout: {param: v}, schematic: {param: v}}."""
+    if set(values) <= {"layout", "schematic"}:
+        return {k.lower() for side in values.values() for k in side}
+    return {k.lower() for k in values}
+
+
+def _check_port_rows(block: str, rows: list[dict]) -> None:
+    """The port rows against the block's interface (its PINS): the control's reference lists
+    them in order, the fault's differs from it in exactly two positions, the ones the cause
+    names."""
+    pins = list(block_module(block).PINS)
+    (good,) = [r for r in rows if r["fault"].startswith("control: reference .subckt")]
+    (bad,) = [r for r in rows if r["gate"] == "LVS fails (pin order)"]
+    assert good["data"]["pin_order"]["reference"] == pins == good["data"]["pin_order"]["interface"]
+    ref = bad["data"]["pin_order"]["reference"]
+    moved = [k for k in range(len(pins)) if ref[k] != pins[k]]
+    assert sorted(ref) == sorted(pins) and len(moved) == 2, ref
+    assert all(f"position {k + 1} is {ref[k]}" in bad["evidence"] for k in moved), bad
 
 
 def _check_sizing_rows(rows: list[dict]) -> None:

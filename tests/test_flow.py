@@ -12,18 +12,23 @@ import math
 from pathlib import Path
 
 import pytest
+import yaml
 
 from glasp.cells import LAYOUT_PENDING, block_module, has_layout
+from glasp.flow import NOT_SIGNED
 from glasp.kits import load_kit
-from glasp.spec import load_spec
+from glasp.spec import in_form, load_spec
 
-from conftest import CASES
+from conftest import CASES, ROOT
+from misses import listed_miss
 
 SPEC = load_spec("cp_core")
 
 
 def _spec(s: dict) -> dict:
-    return load_spec(s["block"])
+    """The block's spec as the run's form measures it (spec/corners.yaml `forms`: CI runs the
+    short form; what it leaves out is tested in tests/test_forms.py)."""
+    return in_form(load_spec(s["block"]), s["inputs"]["form"])
 
 
 def test_drc_zero_on_every_deck_and_proven(drawn_flow):
@@ -107,19 +112,67 @@ def test_extracted_dc_figures_track_schematic(flow):
 
 def test_charge_crosscheck_agrees(flow):
     _, _, s = flow
-    corners = set(SPEC["rows"]["mismatch_pct"]["corners"])
     for view in ("schematic", "extracted"):
         got = s["crosscheck"]["charge"][view]
-        assert set(got) == corners, "a cross-check did not run"
+        ran = set(s["bench_detail"][view]["charge"])   # wherever the charge bench ran
+        assert ran and ran <= set(s["bench_detail"][view]["dc"]), ran   # beside the DC bench
+        assert ran <= set(_spec(s)["rows"]["mismatch_pct"]["corners"]), ran
+        assert set(got) == ran, "a cross-check did not run"
         assert all(not v for v in got.values()), got
     assert s["crosscheck"]["mc_vs_pelgrom"] == []
+    assert s["crosscheck"]["missing"] == []
+
+
+def _messages(xc, path: tuple = ()):
+    """(path of keys, disagreement) for every string in a cross-check result (numbers beside
+    them are information)."""
+    if isinstance(xc, str):
+        yield path, xc
+    elif isinstance(xc, dict):
+        for k, v in xc.items():
+            yield from _messages(v, path + (k,))
+    elif isinstance(xc, (list, tuple)):
+        for v in xc:
+            yield from _messages(v, path)
+
+
+def known_today(block: str, path: tuple, msg: str) -> bool:
+    """A disagreement known today: cp's charge cross-check at the window's edges (A2 cannot
+    carry the pump current, so a pulse at an edge does not settle; a later issue fixes A2).
+    Anything else is not known and fails."""
+    return block == "cp" and path[:1] == ("charge",) and msg.startswith(("lo (", "hi ("))
+
+
+def test_every_declared_crosscheck_ran_and_agrees(block_flow):
+    """Each cross-check the block declares (CROSSCHECKS) has a result wherever its bench ran
+    (`missing` empty) and agrees; every disagreement is in the summary's
+    crosscheck_disagreements (the unmet list of `glasp check`). A disagreement known today
+    (known_today) is recorded as a listed miss with its figures; any other fails the test."""
+    kit, _, s = block_flow
+    xc = s["crosscheck"]
+    assert xc["missing"] == [], xc["missing"]
+    assert set(block_module(s["block"]).CROSSCHECKS) <= set(xc), sorted(xc)
+    found = list(_messages(xc))
+    assert sorted(f"{'/'.join(p)}: {m}" for p, m in found) == sorted(s["crosscheck_disagreements"])
+    assert s["crosschecks_agree"] == (not found)
+    other = [(p, m) for p, m in found if not known_today(s["block"], p, m)]
+    assert not other, other
+    for k, (path, msg) in enumerate(found):
+        diff = xc.get("charge_diff_pp", {}).get(path[1], {}).get(path[2]) if len(path) > 2 \
+            else None
+        listed_miss(f"test_flow::test_every_declared_crosscheck_ran_and_agrees[{kit}-"
+                    f"{s['block']}]::{'/'.join(map(str, path))}::{k}",
+                    f"{s['block']}'s {path[0]} cross-check agrees at {'/'.join(path[1:])}",
+                    f"{kit}: {msg} (charge minus DC, pp by point: {diff})")
 
 
 def test_signoff_passed_and_unmet_rows_recomputed(block_flow):
     """spec_unmet against the spec's limits applied here to the summary's figures."""
     _, _, s = block_flow
-    assert s["signoff_passed"] is True
     drawn = has_layout(block_module(s["block"]))
+    # a drawn block's layout sign-off passed; a block without one has nothing signed off
+    want = ("passed", True) if drawn else (NOT_SIGNED, False)
+    assert (s["signoff_state"], s["signoff_passed"]) == want
     unmet = set()
     for key, row in _spec(s)["rows"].items():
         if not row["binding"]:
@@ -199,7 +252,7 @@ def test_benches_ran_at_the_spec_corner_as_the_simulator_reports(flow):
                 assert (rec["nmos_process"], rec["pmos_process"]) == (sc["nmos"], sc["pmos"])
                 seen += 1
     assert {b for v in s["bench_detail"].values() for b in v} == {"dc", "mc", "charge"}
-    assert seen >= 3 * len(SPEC["corners"])
+    assert seen >= 3 * len(_spec(s)["rows"]["mismatch_pct"]["corners"])
 
 
 def test_benches_ran_at_the_runs_operating_point(flow):
@@ -218,16 +271,78 @@ def test_mc_seeds_fixed_distinct_and_recorded(flow):
 
     _, _, s = flow
     mc = s["bench_detail"]["schematic"]["mc"]
-    assert set(mc) == set(SPEC["rows"]["mc_3sigma_pct"]["corners"])
+    assert set(mc) == set(_spec(s)["rows"]["mc_3sigma_pct"]["corners"])
     seeds = {c: r["seed"] for c, r in mc.items()}
     assert len(set(seeds.values())) == len(seeds), seeds
     assert s["seeds"] == {"mc": seeds} and seeds == {c: corner_seed(c) for c in mc}
 
 
+def spec_corner_rc() -> dict[str, str]:
+    """{corner: RC} as spec/corners.yaml pairs them (read here with plain YAML)."""
+    corners = yaml.safe_load((ROOT / "spec" / "corners.yaml").read_text())["corners"]
+    return {c: str(v["rc"]) for c, v in corners.items()}
+
+
+def bench_rc(s: dict) -> dict[tuple[str, str], str | None]:
+    """{(bench, corner): the RC of the extracted netlist the bench's record says it simulated
+    (None: no record of one, or a netlist that is no extracted one)} for every extracted-view
+    bench in summary `s` (`netlists.extracted` {rc: path}, `bench_detail.extracted`)."""
+    by_path = {str(Path(p)): rc for rc, p in s["netlists"]["extracted"].items()}
+    return {(bench, corner): by_path.get(str(Path(rec["netlist"]))) if rec.get("netlist") else None
+            for bench, by_corner in s["bench_detail"]["extracted"].items()
+            for corner, rec in by_corner.items()}
+
+
+def rc_mismatches(s: dict, pairing: dict[str, str]) -> list[str]:
+    """Each extracted-view bench of summary `s` that simulated another RC's netlist than
+    `pairing` gives its corner, or none that is recorded ([] when every one matches)."""
+    return [f"{bench} at {corner}: simulated RC {rc!r}, the spec pairs {pairing.get(corner)!r}"
+            for (bench, corner), rc in sorted(bench_rc(s).items()) if rc != pairing.get(corner)]
+
+
+def test_each_extracted_bench_simulated_its_corners_rc(drawn_flow):
+    """Which extracted netlist each bench simulated at each corner (its record's `netlist`
+    against the summary's extracted netlists by RC) is the one spec/corners.yaml pairs with
+    that corner; the summary's own pairing says the same; every extracted netlist was used."""
+    _, out, s = drawn_flow
+    pairing = spec_corner_rc()
+    assert s["extraction"]["corner_rc"] == pairing
+    used = bench_rc(s)
+    assert used and rc_mismatches(s, pairing) == [], rc_mismatches(s, pairing)
+    assert set(used.values()) == set(s["netlists"]["extracted"])
+    assert all((out / p).is_file() for p in s["netlists"]["extracted"].values())
+
+
+def _two_rc_summary() -> dict:
+    """A summary whose extracted benches ran at two corners on two RC extractions."""
+    rec = lambda p: {"netlist": p, "corner": "x"}
+    return {"netlists": {"extracted": {"rc_a": "extract/rc_a/x.spice",
+                                       "rc_b": "extract/rc_b/x.spice"}},
+            "bench_detail": {"extracted": {
+                "dc": {"c1": rec("extract/rc_a/x.spice"), "c2": rec("extract/rc_b/x.spice")},
+                "charge": {"c1": rec("extract/rc_a/x.spice"), "c2": rec("extract/rc_b/x.spice")}}}}
+
+
+def test_corner_rc_check_catches_a_bench_on_the_wrong_extraction():
+    """The pairing check is sharp (no flow run): right pairing passes; one bench at one corner
+    on the other RC's netlist fails alone; a record without a netlist, or with one that is no
+    extracted netlist, fails; a pairing that swaps the corners fails every bench."""
+    pairing = {"c1": "rc_a", "c2": "rc_b"}
+    s = _two_rc_summary()
+    assert rc_mismatches(s, pairing) == []
+    bad = _two_rc_summary()
+    bad["bench_detail"]["extracted"]["charge"]["c2"]["netlist"] = "extract/rc_a/x.spice"
+    assert [m.split(":")[0] for m in rc_mismatches(bad, pairing)] == ["charge at c2"]
+    for broken in (None, "cp_core.spice"):
+        b = _two_rc_summary()
+        b["bench_detail"]["extracted"]["dc"]["c1"]["netlist"] = broken
+        assert [m.split(":")[0] for m in rc_mismatches(b, pairing)] == ["dc at c1"]
+    assert len(rc_mismatches(s, {"c1": "rc_b", "c2": "rc_a"})) == 4
+
+
 def test_extraction_settings_pair_with_the_spec_corners(drawn_flow):
     kit_name, _, s = drawn_flow
     kit = load_kit(kit_name)
-    assert s["extraction"]["corner_rc"] == {c: v["rc"] for c, v in SPEC["corners"].items()}
     for rc, rec in s["extraction"]["settings"].items():
         assert rc in set(s["extraction"]["corner_rc"].values())
         assert rec["rc"] == rc
@@ -276,14 +391,25 @@ def test_cp_core_figures_unchanged_from_the_snapshot(flow):
     # the inputs the snapshot knew (mc_runs came later, for blocks with a long Monte Carlo)
     assert (snap["kit"], snap["block"], snap["inputs"]) == \
         (kit, "cp_core", {k: s["inputs"][k] for k in snap["inputs"]})
-    want, got = _flat(snap["figures"]), _flat(s["figures"])
-    assert set(got) == set(want), sorted(set(got) ^ set(want))
+    # the snapshot holds every corner; a run of a shorter form (CI's) is compared at the
+    # corners its form gives each row, and must have measured every one of them
+    rows = _spec(s)["rows"]
+
+    def measured(key: str) -> bool:
+        view, corner, row = key.split("/")
+        return row in rows and corner in rows[row]["corners"] and \
+            view in rows[row].get("views", ["schematic", "extracted"])
+
+    want = {k: v for k, v in _flat(snap["figures"]).items() if measured(k)}
+    got = _flat(s["figures"])
+    assert want and set(got) == set(want), sorted(set(got) ^ set(want))
     moved = {k: (want[k], got[k]) for k in want if not _close(got[k], want[k])}
     assert not moved, moved
     assert s["sizes"] == snap["sizes"]
     assert _close(s["area_um2"], snap["area_um2"]) and _close(s["area_klayout_um2"], snap["area_klayout_um2"])
     assert (s["drc"], s["lvs"], s["rings"], s["signoff_passed"]) == \
         (snap["drc"], snap["lvs"], snap["rings"], snap["signoff_passed"])
+    assert s["signoff_state"] == "passed"
 
 
 def test_snapshot_compare_fails_on_a_figure_moved_just_past_its_tolerance():

@@ -13,12 +13,17 @@ I_UA = 50.0
 @pytest.mark.xdist_group("flow_50ua")
 def test_flow_at_50_ua_measures_50_ua(capsys):
     out = RUNS / "sg13g2_50ua" / "cp_core"
-    rc = main(["flow", "--kit", "sg13g2", "--block", "cp_core", "--out", str(out), "--i-ua", f"{I_UA:g}"])
+    # CI's short form (its corners are where the current is checked below)
+    rc = main(["flow", "--kit", "sg13g2", "--block", "cp_core", "--out", str(out), "--i-ua",
+               f"{I_UA:g}", "--form", "short"])
     last = capsys.readouterr().out.strip().splitlines()[-1]
-    assert rc == 0 and "sign-off PASS; spec:" in last and "unmet (see glasp check)" in last, last
+    assert rc == 0 and "sign-off PASS; cross-checks agree; spec:" in last \
+        and "unmet (see glasp check)" in last, last
     import json
     s = json.loads((out / "summary.json").read_text())
     assert s["inputs"]["i_ua"] == I_UA and s["sizes"]["i_ua"] == I_UA
+    assert s["inputs"]["form"] == "short" and set(s["bench_detail"]["schematic"]["dc"]) == \
+        {"typical", "slow", "fast"}
     for view, benches in s["bench_detail"].items():
         for bench, by_corner in benches.items():
             for corner, rec in by_corner.items():

@@ -24,7 +24,7 @@ def _jobs(tag: str) -> list[Job]:
     net.parent.mkdir(parents=True, exist_ok=True)
     net.write_text(subckt(kit, cp_core.schematic(kit, cp_core.default_sizes(kit)), "sim"))
     out = []
-    for corner in kit.corners:
+    for corner in ("typical", "fast"):       # two corners show the order does not matter
         for bench in ("dc", "mc"):
             out.append(Job((bench, corner), bench_job,
                            (kit, "cp_core", bench, net, corner, OUT / tag / bench / corner, INP)))

@@ -49,3 +49,24 @@ def test_corners_named_by_what_they_do(name):
     assert kit.corners["slow"].supply_v == pytest.approx(0.9 * nom)
     assert kit.corners["fast"].supply_v == pytest.approx(1.1 * nom)
     assert kit.corners["slow"].temp_c == 125 and kit.corners["fast"].temp_c == -40
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_signoff_records_what_each_check_must_see(name):
+    """Every KLayout DRC entry records the rule categories of each group (with a pattern of its
+    category names) or of each table the runner runs; LVS records its measured W and L
+    tolerances. None is missing, zero or unparsable."""
+    kit = load_kit(name)
+    signoff = kit.data["signoff"]
+    for e in signoff["drc"]:
+        if e["tool"] != "klayout":
+            continue
+        if str(e["deck"]).endswith(".py"):
+            assert e["tables"] and all(int(n) > 0 for n in e["tables"].values()), e
+            assert int(e["violation_exit"]) != 0, e
+        else:
+            assert e["groups"], e
+            for g, v in e["groups"].items():
+                assert int(v["rules"]) > 0 and re.compile(v["names"]), (g, v)
+    for key in ("width_tol", "length_tol"):
+        assert 0 < float(signoff["lvs"][key]) < 0.1, (key, signoff["lvs"])

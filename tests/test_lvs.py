@@ -8,17 +8,24 @@ Bad input must give a failed result with a cause read from the tool, never a tra
 never a pass on nothing: a misspelled top cell, a GDS cut to 200 bytes, a cp_core holding only
 metal and the pin labels (no devices), and one pin label renamed. Expected device counts and
 pin names come from the schematic (cp_core.schematic / cp_core.PINS), not from the runner.
+
+The reference's .subckt pin order must be the interface's (cp_core.PINS): two ports swapped in
+a reference file fail (the tools match by name and would pass it), the same file in order
+passes. On the kit whose LVS is KLayout, an ambiguous net match (two identical inverters with
+internal outputs) fails, and the same cell with the outputs as pins passes.
 """
 from __future__ import annotations
 
 import re
 from collections import Counter
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from glasp.cells import cp_core
+from glasp.cells import cp_core, write_library
+from glasp.circuit import Circuit, Device, subckt
 from glasp.faults import fault_gds
 from glasp.kits import load_kit
 from glasp.runner import ToolMissing
@@ -178,3 +185,99 @@ def test_missing_tool_raises(kit, monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", "")
     with pytest.raises(ToolMissing):
         run_lvs(kit, gds, TOP, cp_core.schematic(kit, sz), tmp_path / "lvs")
+
+
+# ------------------------------------------------------------------ the reference's pin order
+
+
+def _reference_file(kit, path: Path, pins: tuple[str, ...]) -> Path:
+    """cp_core's LVS reference written as a netlist file (the kit's LVS form, as `glasp signoff
+    --netlist` takes it) with its .subckt ports in the order `pins`."""
+    circ = cp_core.schematic(kit, sizes(kit))
+    return atomic(path, lambda p: p.write_text(subckt(kit, replace(circ, pins=pins), "lvs", name=TOP)))
+
+
+def test_ports_swapped_in_the_reference_fail_on_pin_order(kit, good_gds):
+    """IREF and UPB exchanged in the .subckt line: the tools match pins by name and pass it; the
+    order check against the interface (cp_core.PINS) fails it, naming both positions. The same
+    file in the interface order is the control."""
+    pins = tuple(cp_core.PINS)
+    i, u = pins.index("IREF"), pins.index("UPB")
+    swapped = list(pins)
+    swapped[i], swapped[u] = "UPB", "IREF"
+    base = RUNS / kit.name / "ports"
+    good = run_lvs(kit, good_gds, TOP, _reference_file(kit, base / "good" / "ref.spice", pins),
+                   base / "good" / "lvs", pins=pins)
+    assert good.passed and good.errors == 0, good.cause
+    assert good.proof["pin_order"] == {"interface": list(pins), "reference": list(pins),
+                                       "source": "caller", "same": True}, good.proof
+    bad = run_lvs(kit, good_gds, TOP, _reference_file(kit, base / "swapped" / "ref.spice",
+                                                      tuple(swapped)), base / "swapped" / "lvs", pins=pins)
+    assert not bad.passed and bad.errors >= 1, bad.cause
+    assert f"position {i + 1} is UPB" in bad.cause and f"position {u + 1} is IREF" in bad.cause, bad.cause
+    assert bad.proof["pin_order"]["reference"] == swapped and not bad.proof["pin_order"]["same"]
+    # the tool itself matched (pins by name): only the order check failed it
+    assert bad.details["property_errors"] == 0 and not bad.details["pins"]["set_difference"]
+    assert bad.errors == good.errors + 1, (bad.errors, good.errors)
+
+
+def test_pin_order_without_pins_uses_the_blocks_interface(kit, good_gds):
+    """A caller that passes no order still gets the block's PINS for a block's top cell."""
+    pins = tuple(cp_core.PINS)
+    swapped = (pins[1], pins[0], *pins[2:])
+    ref = _reference_file(kit, RUNS / kit.name / "ports_default" / "ref.spice", swapped)
+    r = run_lvs(kit, good_gds, TOP, ref, RUNS / kit.name / "ports_default" / "lvs")
+    assert not r.passed and r.proof["pin_order"]["source"] == "block", r.proof
+    assert "position 1" in r.cause and "position 2" in r.cause, r.cause
+
+
+def test_pin_order_problem_names_each_position():
+    from glasp.signoff.lvs import pin_order_problem
+
+    assert pin_order_problem(("A", "B", "C"), ("a", "b", "c")) == ""
+    msg = pin_order_problem(("A", "B", "C"), ("A", "C", "B"))
+    assert "position 2 is C, the interface has B" in msg and "position 3 is B" in msg, msg
+    assert "position 1" not in msg
+    msg = pin_order_problem(("A", "B", "C"), ("A", "B", "D"))
+    assert "missing ['C']" in msg and "extra ['D']" in msg, msg
+
+
+# ------------------------------------------------------------------ ambiguous matches (KLayout)
+
+KLAYOUT_LVS_KITS = [k for k in KITS if load_kit(k).data["signoff"]["lvs"]["tool"] == "klayout"]
+TWIN = "twin_inv"
+
+
+def _twin(pins: tuple[str, ...]) -> Circuit:
+    """Two identical inverters on one input G, outputs X1 and X2 (internal unless in `pins`):
+    with X1 and X2 internal the compare can only guess which layout net is which."""
+    def mos(name: str, kind: str, d: str, s: str) -> Device:
+        return Device(name, kind, {"d": d, "g": "G", "s": s, "b": s}, 2000, 500, 1, 1)
+
+    return Circuit(TWIN, pins, (mos("MA", "nmos", "X1", "VSS"), mos("MB", "nmos", "X2", "VSS"),
+                                mos("PA", "pmos", "X1", "VDD"), mos("PB", "pmos", "X2", "VDD")))
+
+
+@pytest.mark.parametrize("name", KLAYOUT_LVS_KITS)
+def test_ambiguous_net_match_fails(name):
+    """A real ambiguity: the KLayout compare pairs X1/X2 by a guess (net pairs MatchWithWarning,
+    circuit status Match, the deck's match line printed); each ambiguous net is an error. The
+    control draws X1 and X2 as pins (named, so nothing to guess) and passes."""
+    from glasp.devices.place import build, to_library
+
+    assert KLAYOUT_LVS_KITS, "no kit runs KLayout LVS"
+    kit = load_kit(name)
+    out = RUNS / kit.name / "ambiguous"
+    for tag, pins in (("named", ("VDD", "VSS", "G", "X1", "X2")), ("internal", ("VDD", "VSS", "G"))):
+        circ = _twin(pins)
+        lib = to_library(kit, build(kit, circ, (["MA", "MB"], ["PA", "PB"])), TWIN)
+        gds = atomic(out / tag / f"{TWIN}.gds", lambda p: write_library(lib, p))
+        r = run_lvs(kit, gds, TWIN, circ, out / tag / "lvs")
+        amb = r.details["ambiguous_nets"]
+        if tag == "named":
+            assert r.passed and r.errors == 0 and amb == [], (r.cause, amb)
+            continue
+        assert r.details["circuit_status"] == "Match" and r.details["match_line_found"], r.details
+        assert sorted(e["schematic"] for e in amb) == ["X1", "X2"], amb
+        assert not r.passed and r.errors == len(amb), (r.errors, r.cause)
+        assert "matched ambiguously" in r.cause and "X1" in r.cause, r.cause

@@ -8,7 +8,6 @@ an area estimate of its own); the flow test gives it instant benches, so nothing
 simulator. Every expected string comes from the constants, every expected plan from the spec."""
 from __future__ import annotations
 
-import hashlib
 import json
 import re
 from pathlib import Path
@@ -20,7 +19,8 @@ from glasp.cells import BLOCKS, LAYOUT_PENDING, block_module, cp_core, has_layou
 from glasp.circuit import subckt
 from glasp.cli import main
 from glasp.faults import fault_row, layout_note, run_campaign
-from glasp.flow import VIEWS, Inputs, _plan_jobs, bench_plan, block_views, run_flow, run_folders
+from glasp.flow import (NOT_SIGNED, VIEWS, Inputs, _plan_jobs, bench_plan, block_views, run_flow,
+                        run_folders)
 from glasp.kits import known_kits, load_kit
 from glasp.spec import (AREA_ESTIMATE, ESTIMATE_MARK, NOT_MEASURED, check, fingerprints,
                         format_table, format_unmet, load_runs, load_spec, unmet)
@@ -167,7 +167,8 @@ def _summary(kit: str) -> dict:
     return {"kit": kit, "block": "cp_core", "figures": {"schematic": _figures()["schematic"],
                                                         "extracted": {}},
             "area_um2": 1000.0, "layout": {"drawn": False, "reason": LAYOUT_PENDING},
-            "signoff_passed": True, "fingerprints": fingerprints("cp_core")}
+            "signoff_passed": False, "signoff_state": NOT_SIGNED, "crosschecks_agree": True,
+            "crosscheck_disagreements": [], "fingerprints": fingerprints("cp_core")}
 
 
 def _write(root: Path, s: dict) -> None:
@@ -252,11 +253,6 @@ def test_campaign_runs_spec_faults_only_and_notes_the_layout(schematic_only, mon
 # ------------------------------------------------------------------ the whole flow, instant benches
 
 
-def _tree(root: Path) -> dict[str, str]:
-    return {p.relative_to(root).as_posix(): hashlib.sha256(p.read_bytes()).hexdigest()
-            for p in sorted(root.rglob("*")) if p.is_file()}
-
-
 @pytest.fixture
 def instant_benches(schematic_only, monkeypatch):
     """cp_core without a layout, sized at its defaults, each bench giving a passing figure of its
@@ -273,6 +269,7 @@ def instant_benches(schematic_only, monkeypatch):
                         lambda kit, inp, run_dir: (cp_core.default_sizes(kit), "defaults\n"))
     monkeypatch.setattr(cp_core, "BENCHES", {n: bench(n) for n in cp_core.BENCHES})
     monkeypatch.setattr(cp_core, "crosschecks", lambda kit, inp, sizes, results: {"fake": []})
+    monkeypatch.setattr(cp_core, "CROSSCHECKS", {})      # the stand-in declares none
     return ran
 
 
@@ -296,8 +293,12 @@ def test_flow_without_layout_runs_the_schematic_view_and_says_so(instant_benches
     assert (s["drc"], s["lvs"], s["rings"], s["signoff"], s["gds"]) == ({}, None, None, [], None)
     assert s["netlists"]["extracted"] == s["extraction"]["settings"] == {}
     assert s["figures"]["extracted"] == {}
-    assert s["crosscheck"] == {"fake": []}          # no area cross-check: no box to compare
-    assert s["signoff_passed"] is True              # the cross-checks agree; nothing signed off
+    # no area cross-check (no box to compare); nothing declared, nothing missing
+    assert s["crosscheck"] == {"fake": [], "missing": []}
+    # nothing was signed off: no state or flag reads as a pass; the cross-checks agree
+    assert (s["signoff_state"], s["signoff_passed"]) == (NOT_SIGNED, False)
+    assert (s["crosschecks_agree"], s["crosscheck_disagreements"]) == (True, [])
+    assert "pass" not in s["signoff_state"].lower()
     assert set(s["spec_unmet"]) >= _measured("extracted") | {"area_um2"}
     assert not set(s["spec_unmet"]) & (_measured("schematic") - _measured("extracted"))
     (area,) = [r for r in s["spec"] if r["key"] == "area_um2"]
@@ -306,10 +307,12 @@ def test_flow_without_layout_runs_the_schematic_view_and_says_so(instant_benches
     assert json.loads((out / "summary.json").read_text()) == s
     last = capsys.readouterr().out.strip().splitlines()[-1]
     assert last.startswith("sky130/cp_core: sign-off not run") and LAYOUT_PENDING in last, last
-    # a run whose cross-checks disagree fails and leaves the good run as it was
-    before = _tree(out)
+    assert "PASS" not in last
+    # a run whose cross-checks disagree is complete: it takes the run's place, its summary and
+    # `glasp check`'s unmet list name the disagreement, and `glasp flow` exits 1
     monkeypatch.setattr(cp_core, "crosschecks", lambda kit, inp, sizes, results: {"fake": ["off"]})
     bad = run_flow("sky130", "cp_core", out, jobs=1)
-    assert bad["signoff_passed"] is False and (run_folders(out)[1] / "summary.json").is_file()
-    assert _tree(out) == before
-    assert "cross-checks DISAGREE" in capsys.readouterr().out
+    assert (bad["crosschecks_agree"], bad["crosscheck_disagreements"]) == (False, ["fake: off"])
+    assert json.loads((out / "summary.json").read_text()) == bad
+    assert "cross-checks DISAGREE (1)" in capsys.readouterr().out
+    assert main(["flow", "--kit", "sky130", "--block", "cp_core", "--out", str(out), "-j", "1"]) == 1

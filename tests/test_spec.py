@@ -1,7 +1,8 @@
-"""The spec tables: the brief's binding rows unchanged and frozen (docs/milestone1.md), limits
-near their brief, gates on both sides (a min row too), one unmet list over every block."""
+"""The spec tables: the requirement's binding rows unchanged and frozen (docs/milestone1.md), limits
+near their required figure, gates on both sides (a min row too), one unmet list over every block."""
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 import yaml
@@ -14,7 +15,7 @@ from glasp.spec import (SpecError, check, fingerprints, format_table, format_unm
 
 from conftest import CASES, ROOT
 
-BRIEF = {  # key: (limit, side, unit) as the brief states them
+REQUIRED = {  # key: (limit, side, unit) as the requirement states them
     "mismatch_pct": (1.0, "max", "%"),
     "deviation_pct": (5.0, "max", "%"),
     "inl_ps": (50.0, "max", "ps"),
@@ -25,22 +26,22 @@ BRIEF = {  # key: (limit, side, unit) as the brief states them
 EXTREMES = {"slow", "fast", "slow_n_fast_p", "fast_n_slow_p"}
 
 
-# Where each of the brief's rows is binding: the pump's own rows belong to the regulated pump
+# Where each of the requirement's rows is binding: the pump's own rows belong to the regulated pump
 # cp (issue 7); the PFD rows wait on cp_core until the PFD exists; the area binds both.
-BRIEF_HOME = {"mismatch_pct": ("cp",), "deviation_pct": ("cp",), "mc_3sigma_pct": ("cp",),
+REQUIRED_HOME = {"mismatch_pct": ("cp",), "deviation_pct": ("cp",), "mc_3sigma_pct": ("cp",),
               "inl_ps": ("cp_core",), "monotonic_skew_ps": ("cp_core",),
               "area_um2": ("cp_core", "cp")}
 
 
-def test_every_binding_row_of_the_brief_unchanged():
-    """Each brief row is binding where BRIEF_HOME puts it, at the brief's limit (or, for cp's
-    area, within the spec's factor 2 of it with the brief printed beside it)."""
-    assert set(BRIEF_HOME) == set(BRIEF)
-    for key, (limit, side, unit) in BRIEF.items():
-        for block in BRIEF_HOME[key]:
+def test_every_binding_row_of_the_requirement_unchanged():
+    """Each required row is binding where REQUIRED_HOME puts it, at the requirement's limit (or, for cp's
+    area, within the spec's factor 2 of it with the required figure printed beside it)."""
+    assert set(REQUIRED_HOME) == set(REQUIRED)
+    for key, (limit, side, unit) in REQUIRED.items():
+        for block in REQUIRED_HOME[key]:
             row = load_spec(block)["rows"][key]
             assert row["binding"], (block, key)
-            assert (row["side"], row["unit"], row["brief"]) == (side, unit, limit), (block, key)
+            assert (row["side"], row["unit"], row["required"]) == (side, unit, limit), (block, key)
             assert row["measured"].strip(), key
             if (block, key) == ("cp", "area_um2"):
                 assert limit / 2 <= row["limit"] < limit
@@ -147,7 +148,7 @@ def test_unmet_is_one_list_with_reasons():
     assert core_items["monotonic_skew_ps"] == "not measured yet: needs the PFD"
     assert "mismatch_pct" not in core_items     # information in cp_core since issue 7
     missing = unmet(check({"schematic": {}}, "sky130", core), core)
-    assert {u["key"] for u in missing} == {k for k, h in BRIEF_HOME.items() if "cp_core" in h}
+    assert {u["key"] for u in missing} == {k for k, h in REQUIRED_HOME.items() if "cp_core" in h}
     assert "not measured" in format_unmet(missing)
 
 
@@ -162,7 +163,7 @@ def test_flow_call_form_and_report(capsys):
 
 
 def test_report_prints_every_block_on_every_kit(capsys):
-    """A block and kit without a summary is one `not run` line of the table; the brief stands
+    """A block and kit without a summary is one `not run` line of the table; the required figure stands
     beside every limit."""
     rows = print_report([{"block": "cp_core", "kit": "sky130", "figures": _figures(0.5),
                           "area_um2": 4000.0}])
@@ -174,15 +175,15 @@ def test_report_prints_every_block_on_every_kit(capsys):
     spec = load_spec("cp_core")
     for r in rows:
         if r["status"] != "not run":
-            assert r["brief"] == spec["rows"][r["key"]]["brief"]
+            assert r["required"] == spec["rows"][r["key"]]["required"]
     line = next(ln for ln in table.splitlines() if "sky130" in ln and " mismatch_pct " in ln)
     assert "<=1 %" in line and re.search(r"<=1 %\s+1\s", line), line
 
 
 # ------------------------------------------------------------------ frozen limits
-# docs/milestone1.md holds the frozen limits as a table the lead writes; the spec files must say
+# docs/milestone1.md holds the frozen limits as a table; the spec files must say
 # the same, row for row.
-FROZEN_COLUMNS = ["block", "row", "limit", "unit", "side", "brief", "frozen", "reason"]
+FROZEN_COLUMNS = ["block", "row", "limit", "unit", "side", "required", "frozen", "reason"]
 
 
 def frozen_table() -> dict[tuple[str, str], dict[str, str]]:
@@ -212,8 +213,8 @@ def test_frozen_limits_are_the_ones_in_milestone1():
             assert frozen, f"{block}/{key} is binding but not in docs/milestone1.md"
             assert float(frozen["limit"]) == row["limit"], (block, key)
             assert (frozen["unit"], frozen["side"]) == (row["unit"], row["side"]), (block, key)
-            assert (None if frozen["brief"] in ("", "-", "null") else float(frozen["brief"])) \
-                == row["brief"], (block, key)
+            assert (None if frozen["required"] in ("", "-", "null") else float(frozen["required"])) \
+                == row["required"], (block, key)
             assert (frozen["frozen"], frozen["reason"]) == (row["frozen"], row["reason"]), (block, key)
             seen.add((block, key))
     assert set(table) == seen, f"frozen rows missing from the specs: {set(table) - seen}"
@@ -232,11 +233,11 @@ def test_a_silently_changed_limit_fails_the_frozen_compare(tmp_path, monkeypatch
         test_frozen_limits_are_the_ones_in_milestone1()
 
 
-def test_binding_rows_carry_brief_frozen_and_reason():
+def test_binding_rows_carry_required_frozen_and_reason():
     for block in BLOCKS:
         for key, row in load_spec(block)["rows"].items():
             if row["binding"]:
-                assert "brief" in row and row["frozen"] == "2026-12-17", (block, key)
+                assert "required" in row and row["frozen"] == "2026-12-17", (block, key)
                 assert row["reason"].strip(), (block, key)
                 assert "docs/milestone1.md" in row["reason"], (block, key)
 
@@ -250,8 +251,8 @@ def _case(tmp_path, edit) -> object:
     return path
 
 
-@pytest.mark.parametrize("field", ["frozen", "reason", "brief"])
-def test_binding_row_without_frozen_reason_or_brief_is_refused(tmp_path, field):
+@pytest.mark.parametrize("field", ["frozen", "reason", "required"])
+def test_binding_row_without_frozen_reason_or_required_is_refused(tmp_path, field):
     path = _case(tmp_path, lambda d: d["rows"]["gain_db"].pop(field))
     with pytest.raises(SpecError, match=field):
         load_spec("min_case", path)
@@ -278,7 +279,7 @@ def test_information_rows_need_no_frozen_date(tmp_path):
 
 @pytest.mark.parametrize("factor,ok", [(1.99, True), (2.0, True), (2.01, False),
                                        (1 / 1.99, True), (0.5, True), (1 / 2.01, False)])
-def test_limit_more_than_a_factor_two_from_its_brief_is_refused(tmp_path, factor, ok):
+def test_limit_more_than_a_factor_two_from_its_required_is_refused(tmp_path, factor, ok):
     path = _case(tmp_path, lambda d: d["rows"]["gain_db"].update(limit=40.0 * factor))
     if ok:
         assert load_spec("min_case", path)["rows"]["gain_db"]["limit"] == pytest.approx(40.0 * factor)
@@ -287,11 +288,11 @@ def test_limit_more_than_a_factor_two_from_its_brief_is_refused(tmp_path, factor
             load_spec("min_case", path)
 
 
-def test_real_limits_within_a_factor_two_of_their_brief():
+def test_real_limits_within_a_factor_two_of_their_required():
     for block in BLOCKS:
         for key, row in load_spec(block)["rows"].items():
-            if row["brief"] is not None:
-                assert 0.5 <= row["limit"] / row["brief"] <= 2.0, (block, key)
+            if row["required"] is not None:
+                assert 0.5 <= row["limit"] / row["required"] <= 2.0, (block, key)
 
 
 # ------------------------------------------------------------------ a min-side row everywhere
@@ -342,13 +343,14 @@ def test_min_row_through_the_report(capsys):
 # ------------------------------------------------------------------ fingerprints
 
 
-def test_fingerprints_cover_the_block_spec_and_the_corners(tmp_path, monkeypatch):
-    for name in ("cp_core.yaml", "corners.yaml"):
+def test_fingerprints_cover_the_block_spec_the_corners_and_the_flow(tmp_path, monkeypatch):
+    for name in ("cp_core.yaml", "corners.yaml", "flow.yaml"):
         shutil.copy(ROOT / "spec" / name, tmp_path / name)
     monkeypatch.setattr(spec_mod, "SPEC_DIR", tmp_path)
     monkeypatch.setattr(spec_mod, "CORNERS_PATH", tmp_path / "corners.yaml")
+    monkeypatch.setattr(spec_mod, "FLOW_SPEC_PATH", tmp_path / "flow.yaml")
     base = fingerprints("cp_core")["spec"]
-    for name in ("cp_core.yaml", "corners.yaml"):
+    for name in ("cp_core.yaml", "corners.yaml", "flow.yaml"):
         f = tmp_path / name
         keep = f.read_text()
         f.write_text(keep + "\n# touched\n")
@@ -388,3 +390,116 @@ def test_every_real_row_just_inside_passes_just_past_fails_and_a_flipped_side_fa
     other = {"max": "min", "min": "max"}[row["side"]]
     flipped = dict(spec, rows=dict(spec["rows"], **{key: dict(row, side=other)}))
     assert statuses(flipped, inside) == {"fail"}
+
+
+# ------------------------------------------------------------------ one item past, the rest inside
+# Every binding row of every block (and the min-side test spec): the spec files read as YAML here,
+# a second method beside glasp.spec.load_spec; the limit is never typed in. Just past is the
+# limit moved outward by NEAR of itself, just inside inward; "far" is ten times further past.
+NEAR = 1e-4
+
+
+def _raw_specs() -> list[tuple[str, Path, dict]]:
+    """(block, spec file, the file read as YAML) of every block and the min-side test spec."""
+    out = [(b, ROOT / "spec" / f"{b}.yaml") for b in BLOCKS] + [("min_case", CASES / "min_side.yaml")]
+    return [(b, p, yaml.safe_load(p.read_text())) for b, p in out]
+
+
+def _binding_rows() -> list:
+    """pytest params (block, spec file, row key) of every binding row a bench measures."""
+    return [pytest.param(b, p, k, id=f"{b}-{k}") for b, p, raw in _raw_specs()
+            for k, r in raw["rows"].items() if r["binding"] and not r.get("pending")]
+
+
+def _near(row: dict, where: str) -> float:
+    """The row's limit moved `where`: inside, past (NEAR outward) or far (10 NEAR outward)."""
+    lim, outward = float(row["limit"]), 1.0 if row["side"] == "max" else -1.0
+    return lim * (1 + outward * {"inside": -NEAR, "past": NEAR, "far": 10 * NEAR}[where])
+
+
+def _items(raw: dict, key: str) -> list[tuple[str, str]]:
+    """(view, corner) of every entry of row `key`; the area row is one layout item."""
+    row = raw["rows"][key]
+    if not row["corners"]:
+        return [("layout", "-")]
+    return [(v, c) for v in row.get("views", raw["views"]) for c in row["corners"]]
+
+
+def _placed(key: str, values: dict[tuple[str, str], float]) -> dict:
+    """Figures holding `values` {(view, corner): value} of row `key` (the layout item: area)."""
+    fig: dict = {}
+    for (view, corner), v in values.items():
+        if view == "layout":
+            fig["area_um2"] = v
+        else:
+            fig.setdefault(view, {}).setdefault(corner, {})[key] = v
+    return fig
+
+
+@pytest.mark.parametrize("block,path,key", _binding_rows())
+def test_one_item_just_past_while_the_rest_are_just_inside_fails(block, path, key):
+    """For each item (view and corner) of the row in turn: that one just past the limit, every
+    other just inside. check() fails exactly that item, unmet() lists the row once as failing
+    at 1 of N and names it; with every item just inside the row is met."""
+    raw = yaml.safe_load(path.read_text())
+    row, spec = raw["rows"][key], load_spec(block, path)
+    items = _items(raw, key)
+    inside = {it: _near(row, "inside") for it in items}
+    rows = check(_placed(key, inside), "sky130", spec)
+    assert {r["status"] for r in rows if r["key"] == key} == {"pass"}
+    assert key not in [u["key"] for u in unmet(rows, spec)]
+    for bad in items:
+        rows = check(_placed(key, {**inside, bad: _near(row, "past")}), "sky130", spec)
+        mine = [r for r in rows if r["key"] == key]
+        assert len(mine) == len(items)
+        assert [(r["view"], r["corner"]) for r in mine if r["status"] == "fail"] == [bad]
+        assert all(r["status"] == "pass" for r in mine if (r["view"], r["corner"]) != bad)
+        (item,) = [u for u in unmet(rows, spec) if u["key"] == key]
+        assert f"fails at 1 of {len(items)} (worst sky130/{bad[0]}/{bad[1]}: " in item["reason"]
+        assert f"vs {row['side']} {float(row['limit']):g})" in item["reason"]
+
+
+@pytest.mark.parametrize("block,path,key", _binding_rows())
+def test_one_kit_just_past_while_the_other_is_just_inside_fails(block, path, key):
+    """Two kits, every item of one just inside, one item of the other just past (each kit the
+    failing one in turn): the row is unmet and names the failing kit only."""
+    raw = yaml.safe_load(path.read_text())
+    row, spec = raw["rows"][key], load_spec(block, path)
+    items = _items(raw, key)
+    inside = {it: _near(row, "inside") for it in items}
+    kits = ("sky130", "sg13g2")
+    for bad_kit in kits:
+        rows = []
+        for kit in kits:
+            vals = {**inside, items[-1]: _near(row, "past")} if kit == bad_kit else inside
+            rows += check(_placed(key, vals), kit, spec)
+        (item,) = [u for u in unmet(rows, spec) if u["key"] == key]
+        assert f"fails at 1 of {2 * len(items)} (worst {bad_kit}/" in item["reason"], item
+    rows = [r for kit in kits for r in check(_placed(key, inside), kit, spec)]
+    assert key not in [u["key"] for u in unmet(rows, spec)]
+
+
+@pytest.mark.parametrize("block,path,key", _binding_rows())
+def test_unmet_names_the_worst_of_two_failing_entries_in_either_order(block, path, key):
+    """Two entries past the limit by unequal steps (two corners where the row has them, else
+    the two kits), each way round and with the rows in either order: the worst named is the one
+    further past; it would be the nearer one if min and max changed places."""
+    raw = yaml.safe_load(path.read_text())
+    row, spec = raw["rows"][key], load_spec(block, path)
+    items = _items(raw, key)
+    inside = {it: _near(row, "inside") for it in items}
+    if len(items) >= 2:
+        a, b = items[0], items[-1]
+        for near, far in ((a, b), (b, a)):
+            vals = {**inside, near: _near(row, "past"), far: _near(row, "far")}
+            rows = check(_placed(key, vals), "sky130", spec)
+            for order in (rows, rows[::-1]):
+                (item,) = [u for u in unmet(order, spec) if u["key"] == key]
+                assert f"fails at 2 of {len(items)} (worst sky130/{far[0]}/{far[1]}: " \
+                    in item["reason"], (near, far, item)
+    for near_kit, far_kit in (("sky130", "sg13g2"), ("sg13g2", "sky130")):
+        rows = (check(_placed(key, {**inside, items[0]: _near(row, "past")}), near_kit, spec)
+                + check(_placed(key, {**inside, items[0]: _near(row, "far")}), far_kit, spec))
+        for order in (rows, rows[::-1]):
+            (item,) = [u for u in unmet(order, spec) if u["key"] == key]
+            assert f"(worst {far_kit}/{items[0][0]}/{items[0][1]}: " in item["reason"], item

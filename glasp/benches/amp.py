@@ -46,8 +46,7 @@ N_CM = 7                  # common-mode points across the window (edges included
 L_HUGE_H = 1e12
 C_HUGE_F = 1.0
 GAIN_F_HZ = 1.0
-FLAT_F_HZ = (0.1, 10.0)   # the AC gain must be flat (within FLAT_DB) over this band
-FLAT_DB = 0.05
+FLAT_F_HZ = (0.1, 10.0)   # the AC gain must be flat over this band (crosscheck_gain's flat_db)
 # (b) DC slope: INP sweeps +-DC_SWEEP_MV in DC_STEP_UV steps around the follower's point; the
 # slope is the derivative at zero of a quadratic fitted to the points whose output lies within
 # DC_FIT_OUT_MV of the follower's output (at least 3 points up to ~74 dB; two steps up to ~94 dB).
@@ -61,10 +60,9 @@ LOOP_PTS_DEC = 40
 # Step bench.
 EDGE_NS = 0.1
 SETTLE_FRAC = 0.02        # last 10 % of the run must stay within 2 % of the step
-# Cross-check tolerances (issue 6): gain two ways within 1 dB; PM from the step's overshoot
-# within 10 degrees of the AC loop's PM.
-GAIN_TOL_DB = 1.0
-PM_TOL_DEG = 10.0
+# The cross-checks' tolerances (gain two ways, flatness, PM two ways) are the block's: the
+# `crosschecks:` section of its spec, with their reasons (glasp.crosscheck.limits); the caller
+# passes them to crosscheck_gain and crosscheck_pm.
 # An overshoot at or below this counts as none (0.05 % would mean PM 75.0 deg). Measured: the
 # stand-in OTAs with 1 pF (AC PM 88-91 deg) overshoot by 0 (SKY130) and 5e-9 % (SG13G2).
 OS_FLOOR_PCT = 0.05
@@ -271,26 +269,38 @@ def run_gain(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, ibias_ua: f
         pt["gain_ac_db"], pt["gain_dc_db"] = pt["gain_inp_ac_db"], pt["gain_inp_dc_db"]
         pts.append(pt)
 
-    def lowest(key: str) -> tuple[float, float]:
-        p = min(pts, key=lambda q: q[key])
-        return p[key], p["vcm_v"]
-
     res.update(_sim(kit, op))
     res.update({"n_cm": n_cm, "gain_f_hz": GAIN_F_HZ})
-    for name, key in (("gain_db", "gain_inp_ac_db"), ("gain_dc_db", "gain_inp_dc_db"),
-                      ("gain_inn_db", "gain_inn_ac_db"), ("gain_inn_dc_db", "gain_inn_dc_db"),
-                      ("gain_diff_db", "gain_diff_ac_db")):
-        res[name], res[f"{name}_at_v"] = lowest(key)
+    res.update(gain_summary(pts))
+    res["points"] = pts
+    return res
+
+
+# the gain figures (lowest over the CM points) and the per-point key each is the minimum of
+GAIN_MINIMA = (("gain_db", "gain_inp_ac_db"), ("gain_dc_db", "gain_inp_dc_db"),
+               ("gain_inn_db", "gain_inn_ac_db"), ("gain_inn_dc_db", "gain_inn_dc_db"),
+               ("gain_diff_db", "gain_diff_ac_db"))
+
+
+def gain_summary(pts: list[dict[str, Any]]) -> dict[str, Any]:
+    """The gain bench's figures over its CM points `pts` (run_gain's per-point records): each
+    gain of GAIN_MINIMA the lowest over the points (dB) with its CM (`<name>_at_v`, V);
+    gain_ac_flat_db the largest flatness error of either input (dB); offset_sys_mv the largest
+    |offset| (mV) and its CM; positive_feedback when any point sits at a rail or shows a
+    negative gain sign."""
+    out: dict[str, Any] = {}
+    for name, key in GAIN_MINIMA:
+        p = min(pts, key=lambda q: q[key])
+        out[name], out[f"{name}_at_v"] = p[key], p["vcm_v"]
     k_os = max(range(len(pts)), key=lambda i: abs(pts[i]["offset_mv"]))
-    res.update({
+    out.update({
         "gain_ac_flat_db": max(max(p["gain_inp_ac_flat_db"], p["gain_inn_ac_flat_db"])
                                for p in pts),
         "offset_sys_mv": abs(pts[k_os]["offset_mv"]), "offset_sys_at_v": pts[k_os]["vcm_v"],
         "positive_feedback": any(p["at_rail"] or min(p[f"gain_{x}_{m}_sign"] for x in
                                                      ("inp", "inn") for m in ("ac", "dc")) < 0
-                                 for p in pts),
-        "points": pts})
-    return res
+                                 for p in pts)})
+    return out
 
 
 # ------------------------------------------------------------------ 3: Monte Carlo offset
@@ -427,19 +437,25 @@ def _loop_common(kit: Kit, run_dir: Path, stem: str, deck: str, names: list[str]
                     "at_rail": _at_rail(float(op[f"v(out_{p})"][0]), c.supply_v),
                     "ugf_vinj_mhz": vonly["ugf_mhz"], "pm_vinj_deg": vonly["pm_deg"]})
         pts[p] = fig
-    pms = [q["pm_deg"] for q in pts.values()]
     res.update(_sim(kit, op))
-    res.update({
-        "loop_f_hz": list(LOOP_F_HZ), "return_node": ret, "inject_node": inj,
-        "pm_deg": None if any(x is None for x in pms) else min(pms),
-        "ugf_mhz": min((q["ugf_mhz"] for q in pts.values() if q["ugf_mhz"] is not None),
-                       default=None),
-        "dc_loop_gain_db": min(q["dc_loop_gain_db"] for q in pts.values()),
-        "positive_feedback": any(q["positive_feedback"] for q in pts.values()),
-        "points": pts})
+    res.update({"loop_f_hz": list(LOOP_F_HZ), "return_node": ret, "inject_node": inj})
+    res.update(loop_summary(pts))
+    res["points"] = pts
     for p, q in pts.items():
         res.update({f"{k}_{p}": q[k] for k in ("ugf_mhz", "pm_deg", "dc_loop_gain_db", "out_v")})
     return res
+
+
+def loop_summary(pts: dict[str, dict[str, Any]]) -> dict[str, Any]:
+    """A loop bench's figures over its window points `pts` (loop_figures records by point):
+    pm_deg the lowest PM (deg; None when any point has none), ugf_mhz the lowest UGF (MHz) of
+    the points that have one, dc_loop_gain_db the lowest (dB), positive_feedback at any point."""
+    pms = [q["pm_deg"] for q in pts.values()]
+    return {"pm_deg": None if any(x is None for x in pms) else min(pms),
+            "ugf_mhz": min((q["ugf_mhz"] for q in pts.values() if q["ugf_mhz"] is not None),
+                           default=None),
+            "dc_loop_gain_db": min(q["dc_loop_gain_db"] for q in pts.values()),
+            "positive_feedback": any(q["positive_feedback"] for q in pts.values())}
 
 
 def _loop_control(names: list[str], ret: str, inj: str, kit: Kit, stem: str,
@@ -700,11 +716,12 @@ def _same_run(a: dict[str, Any], b: dict[str, Any], keys: tuple[str, ...]) -> li
             for k in keys if a.get(k) != b.get(k)]
 
 
-def crosscheck_gain(gain: dict[str, Any]) -> list[str]:
+def crosscheck_gain(gain: dict[str, Any], *, tol_db: float, flat_db: float) -> list[str]:
     """Disagreements between the AC gain and the DC-slope gain of one run_gain result ([] when
     they agree): at every CM point and from each input, both gains positive (negative-feedback
-    sense) and within GAIN_TOL_DB (1 dB) of each other, the AC gain flat within FLAT_DB over
-    FLAT_F_HZ; no positive feedback flagged; the minimum figures consistent with the points."""
+    sense) and within `tol_db` dB of each other, the AC gain flat within `flat_db` dB over
+    FLAT_F_HZ; no positive feedback flagged; the minimum figures consistent with the points.
+    The tolerances are the block's (its spec's `crosschecks:`)."""
     out = []
     if gain.get("positive_feedback"):
         out.append("positive feedback: the follower has an inverted gain sign or sits at a rail")
@@ -715,27 +732,27 @@ def crosscheck_gain(gain: dict[str, Any]) -> list[str]:
             if sa <= 0 or sd <= 0:
                 out.append(f"{at}: {x.upper()} gain sign AC {sa:+d}, DC {sd:+d} (both must be +1)")
             ga, gd = p[f"gain_{x}_ac_db"], p[f"gain_{x}_dc_db"]
-            if not abs(ga - gd) <= GAIN_TOL_DB:
+            if not abs(ga - gd) <= tol_db:
                 out.append(f"{at}: {x.upper()} gain AC {ga:.3f} dB vs DC slope {gd:.3f} dB "
-                           f"(differ {ga - gd:+.3f} dB, tolerance {GAIN_TOL_DB:g} dB)")
-            if not p[f"gain_{x}_ac_flat_db"] <= FLAT_DB:
+                           f"(differ {ga - gd:+.3f} dB, tolerance {tol_db:g} dB)")
+            if not p[f"gain_{x}_ac_flat_db"] <= flat_db:
                 out.append(f"{at}: {x.upper()} AC gain not flat over {FLAT_F_HZ} Hz "
-                           f"({p[f'gain_{x}_ac_flat_db']:.3f} dB > {FLAT_DB:g})")
-    for name, key in (("gain_db", "gain_inp_ac_db"), ("gain_dc_db", "gain_inp_dc_db"),
-                      ("gain_inn_db", "gain_inn_ac_db"), ("gain_inn_dc_db", "gain_inn_dc_db")):
+                           f"({p[f'gain_{x}_ac_flat_db']:.3f} dB > {flat_db:g})")
+    for name, key in GAIN_MINIMA[:4]:
         if gain["points"] and gain.get(name) != min(p[key] for p in gain["points"]):
             out.append(f"{name} is not the minimum of {key} over the points")
     return out
 
 
-def crosscheck_pm(loop_a2: dict[str, Any], step: dict[str, Any]) -> list[str]:
+def crosscheck_pm(loop_a2: dict[str, Any], step: dict[str, Any], *,
+                  tol_deg: float) -> list[str]:
     """Disagreements between the A2 loop's AC phase margin at mid-window and the PM the step's
     overshoot gives ([] when they agree).
 
     Same kit, corner, supply, temperature, bias, window, netlist and load; neither flags
-    positive feedback; the step settled. With an overshoot the two PMs agree within PM_TOL_DEG
-    (10 deg). With no overshoot the relation only bounds PM >= 76.35 deg, so the AC PM must be
-    at least that bound less PM_TOL_DEG (66.35 deg).
+    positive feedback; the step settled. With an overshoot the two PMs agree within `tol_deg`
+    (the block's spec, `crosschecks:`). With no overshoot the relation only bounds PM >= 76.35
+    deg, so the AC PM must be at least that bound less `tol_deg`.
     """
     out = _same_run(loop_a2, step, RECORD_KEYS + ("c_load_ff",))
     mid = loop_a2["points"].get("mid", {})
@@ -755,10 +772,10 @@ def crosscheck_pm(loop_a2: dict[str, Any], step: dict[str, Any]) -> list[str]:
         return out
     pm_os = step["pm_from_os_deg"]
     if pm_os is None:
-        if not pm_ac >= PM_NO_OVERSHOOT_DEG - PM_TOL_DEG:
+        if not pm_ac >= PM_NO_OVERSHOOT_DEG - tol_deg:
             out.append(f"no overshoot (PM >= {PM_NO_OVERSHOOT_DEG:.2f} deg) but AC PM "
-                       f"{pm_ac:.2f} deg (tolerance {PM_TOL_DEG:g} deg)")
-    elif not abs(pm_os - pm_ac) <= PM_TOL_DEG:
+                       f"{pm_ac:.2f} deg (tolerance {tol_deg:g} deg)")
+    elif not abs(pm_os - pm_ac) <= tol_deg:
         out.append(f"PM from overshoot {step['overshoot_pct']:.3f} %: {pm_os:.2f} deg vs AC "
-                   f"{pm_ac:.2f} deg (differ {pm_os - pm_ac:+.2f}, tolerance {PM_TOL_DEG:g} deg)")
+                   f"{pm_ac:.2f} deg (differ {pm_os - pm_ac:+.2f}, tolerance {tol_deg:g} deg)")
     return out

@@ -38,11 +38,8 @@ TMAX_NS = 0.2
 HOLD_R_OHM = 1.0
 SLOTS = ("idle", "up1", "up2", "dn1", "dn2")
 POINTS = ("lo", "mid", "hi")
-# Cross-check tolerances. Measured agreement (reltol 1e-5, both kits, 5 corners, schematic and
-# extracted; SG13G2 also at 50 uA): currents within 0.01 %, signed mismatch within 0.012
-# percentage point. The limits sit well inside the rows they guard (deviation 5 %, mismatch 1 %).
-CURRENT_TOL_REL = 0.01    # each current within 1 % of the DC figure, same sign
-MISMATCH_TOL_PP = 0.05    # signed mismatch within 0.05 percentage point of the DC figure
+# The cross-check's tolerances are the block's (the `crosschecks:` section of its spec, with
+# their reasons; glasp.crosscheck.limits): the caller passes them to crosscheck().
 RECORD_KEYS = ("kit", "corner", "supply_v", "temp_c", "i_target_ua", "window_v")
 
 
@@ -162,9 +159,14 @@ def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
         pts[p] = fig
         res.update({f"{k}_{p}": v for k, v in fig.items()})
     res["points"] = pts
-    res["q_fixed_max_fc"] = max(max(abs(f["q_fixed_up_fc"]), abs(f["q_fixed_dn_fc"]))
-                                for f in pts.values())
+    res["q_fixed_max_fc"] = q_fixed_max_fc(pts)
     return res
+
+
+def q_fixed_max_fc(points: dict[str, dict[str, float]]) -> float:
+    """The largest magnitude (fC) of the up and down fixed charges over the held points (a
+    large negative fixed charge counts as much as a large positive one)."""
+    return max(max(abs(f["q_fixed_up_fc"]), abs(f["q_fixed_dn_fc"])) for f in points.values())
 
 
 def _agree(a: float, b: float, tol: float) -> bool:
@@ -172,33 +174,38 @@ def _agree(a: float, b: float, tol: float) -> bool:
     return abs(a - b) <= tol and (a > 0) == (b > 0)
 
 
-def crosscheck(dc: dict[str, Any], charge: dict[str, Any],
-               points: tuple[str, ...] = POINTS) -> list[str]:
+def crosscheck(dc: dict[str, Any], charge: dict[str, Any], *, current_tol_rel: float,
+               mismatch_tol_pp: float, points: tuple[str, ...] = POINTS) -> list[str]:
     """Disagreements between the DC bench and the charge bench ([] when they agree).
 
     Both benches must have run the same kit, corner, supply, temperature, IREF and window. At
-    each held OUT point: Iup and Idn from charge within CURRENT_TOL_REL of the DC figure, with
-    the same sign; the signed mismatch (Iup - Idn)/mean within MISMATCH_TOL_PP percentage point
-    of the DC figure, with the same sign where the DC figure is larger than that tolerance.
-    Only the held points named in `points` (default all three) are compared.
+    each held OUT point of `points` (default all three): Iup and Idn from charge within
+    `current_tol_rel` (fraction) of the DC figure, with the same sign; the signed mismatch
+    (Iup - Idn)/mean within `mismatch_tol_pp` percentage point of the DC figure, with the same
+    sign where the DC figure is larger than that tolerance. A point of `points` that either
+    bench lacks is a disagreement (it was asked for and not compared).
     """
     out = []
     for key in RECORD_KEYS:
         if dc.get(key) != charge.get(key):
             out.append(f"{key}: dc ran {dc.get(key)!r}, charge ran {charge.get(key)!r}")
-    for p, q in charge["points"].items():
-        if p not in points:
+    for p in points:
+        q = (charge.get("points") or {}).get(p)
+        if q is None:
+            out.append(f"{p}: no charge figure at this point")
             continue
-        d = dc["points"].get(p)
+        d = (dc.get("points") or {}).get(p)
         if d is None or abs(d["out_v"] - q["out_v"]) > 1e-6:
             out.append(f"{p}: no DC figure at OUT = {q['out_v']} V")
             continue
         for k in ("iup_ua", "idn_ua"):
-            if not _agree(q[k], d[k], CURRENT_TOL_REL * abs(d[k])):
-                out.append(f"{p} ({d['out_v']:g} V): {k} charge {q[k]:.3f} vs DC {d[k]:.3f}")
+            if not _agree(q[k], d[k], current_tol_rel * abs(d[k])):
+                out.append(f"{p} ({d['out_v']:g} V): {k} charge {q[k]:.3f} vs DC {d[k]:.3f} "
+                           f"(tolerance {100 * current_tol_rel:g} %, same sign)")
         m_q, m_d = q["mismatch_signed_pct"], d["mismatch_signed_pct"]
-        sign_bad = abs(m_d) > MISMATCH_TOL_PP and (m_q > 0) != (m_d > 0)
-        if abs(m_q - m_d) > MISMATCH_TOL_PP or sign_bad:
+        sign_bad = abs(m_d) > mismatch_tol_pp and (m_q > 0) != (m_d > 0)
+        if abs(m_q - m_d) > mismatch_tol_pp or sign_bad:
             out.append(f"{p} ({d['out_v']:g} V): signed mismatch charge {m_q:.3f} % vs DC "
-                       f"{m_d:.3f} % (tolerance {MISMATCH_TOL_PP:g} pp, same sign)")
+                       f"{m_d:.3f} % (differ {m_q - m_d:+.3f} pp; tolerance "
+                       f"{mismatch_tol_pp:g} pp, same sign)")
     return out

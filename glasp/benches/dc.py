@@ -82,7 +82,7 @@ def dc_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float, 
     vecs = " ".join(["i(VOUT)", *(f"v({p})" for p in probes), "v(vdd) v(tmeas)",
                      probe_vectors(kit)])
     states = [("up", True, False), ("dn", False, True)] + ([("idle", False, False)] if idle else [])
-    lines = header("DC bench", kit, c, netlist) + [
+    lines = header("DC bench", kit, c, netlist, fast_op=True) + [
         f"VDD vdd 0 {s:g}", "VSS vss 0 0", f"IREF vdd iref {i_ua:g}u", DIODE_MODEL,
         compliance_line("iref"),
         *(f"V{p} {p.lower()} 0 {v:g}" for p, v in control_levels(pins, s, False, False).items()),
@@ -102,6 +102,23 @@ def point_figures(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, at_v: float) 
     up, dn = float(iup[k]), float(idn[k])
     return {"out_v": float(v[k]), "iup_ua": up, "idn_ua": dn,
             "mismatch_signed_pct": 100.0 * (up - dn) / ((up + dn) / 2)}
+
+
+def window_figures(v: np.ndarray, iup: np.ndarray, idn: np.ndarray,
+                   i_ua: float) -> dict[str, Any]:
+    """The DC rows over a sweep (OUT `v` in V, currents in uA): mismatch_pct the largest
+    |Iup - Idn| / mean (%) and its OUT (mismatch_at_v), deviation_pct the largest |I - i_ua| /
+    i_ua of either current (%) and its OUT, the least and greatest of each current (uA), and
+    the signed mismatch along the sweep (mismatch_signed_pct, %)."""
+    v, iup, idn = np.asarray(v), np.asarray(iup), np.asarray(idn)
+    mm = 100.0 * (iup - idn) / ((iup + idn) / 2)
+    dev = 100.0 * np.maximum(np.abs(iup - i_ua), np.abs(idn - i_ua)) / i_ua
+    k_mm, k_dev = int(np.argmax(np.abs(mm))), int(np.argmax(dev))
+    return {"mismatch_pct": float(abs(mm[k_mm])), "mismatch_at_v": float(v[k_mm]),
+            "deviation_pct": float(dev[k_dev]), "deviation_at_v": float(v[k_dev]),
+            "iup_min_ua": float(iup.min()), "iup_max_ua": float(iup.max()),
+            "idn_min_ua": float(idn.min()), "idn_max_ua": float(idn.max()),
+            "mismatch_signed_pct": mm.tolist()}
 
 
 def _dropped(d: dict[str, np.ndarray], lead: int) -> dict[str, np.ndarray]:
@@ -134,10 +151,6 @@ def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
         raise BenchError(f"DC sweep has {len(v)} points, expected {N_STEPS + 1}")
     iup = up["i(vout)"] * 1e6           # current into the held OUT node: up is positive
     idn = -dn["i(vout)"] * 1e6          # current drawn from OUT: down is positive
-    mean = (iup + idn) / 2
-    mm = 100.0 * (iup - idn) / mean
-    dev = 100.0 * np.maximum(np.abs(iup - i_ua), np.abs(idn - i_ua)) / i_ua
-    k_mm, k_dev = int(np.argmax(np.abs(mm))), int(np.argmax(dev))
     pts = {name: point_figures(v, iup, idn, at) for name, at in
            window_points(c.supply_v, window_v).items()}
     res = used_record(kit, c, netlist)
@@ -146,12 +159,8 @@ def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
         "sim_supply_v": float(up["v(vdd)"][0]), "sim_temp_c": float(up["v(tmeas)"][0]),
         "sim_section_probe": read_probes(kit, up),
         "window_lo_v": pts["lo"]["out_v"], "window_hi_v": pts["hi"]["out_v"],
-        "mismatch_pct": float(abs(mm[k_mm])), "mismatch_at_v": float(v[k_mm]),
-        "deviation_pct": float(dev[k_dev]), "deviation_at_v": float(v[k_dev]),
-        "iup_min_ua": float(iup.min()), "iup_max_ua": float(iup.max()),
-        "idn_min_ua": float(idn.min()), "idn_max_ua": float(idn.max()),
-        "out_v": v.tolist(), "iup_ua": iup.tolist(), "idn_ua": idn.tolist(),
-        "mismatch_signed_pct": mm.tolist(), "points": pts,
+        **window_figures(v, iup, idn, i_ua),
+        "out_v": v.tolist(), "iup_ua": iup.tolist(), "idn_ua": idn.tolist(), "points": pts,
     })
     if probes or idle:
         sweeps = {"up": up, "dn": dn}

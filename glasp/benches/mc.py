@@ -44,7 +44,7 @@ def ensemble_lines(title: str, kit: Kit, c: Any, netlist: Path, top: str, pins: 
     own IREF source and compliance diode."""
     s = c.supply_v
     ctl = {p: p.lower() for p in control_pins(pins)}
-    lines = header(title, kit, c, netlist, mismatch=True) + [
+    lines = header(title, kit, c, netlist, mismatch=True, fast_op=True) + [
         f"VDD vdd 0 {s:g}", "VSS vss 0 0", DIODE_MODEL,
         *(f"V{p} {p.lower()} 0 {v:g}" for p, v in control_levels(pins, s, *on).items()),
         f"VOUT vo 0 {out_v:g}"]
@@ -87,7 +87,7 @@ def prime_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: float,
     pins = subckt_pins(netlist, top)
     ctl = {p: p.lower() for p in control_pins(pins)}
     nodes = {"VDD": "vdd", "VSS": "vss", "IREF": "iref0", "OUT": "out0", **ctl}
-    lines = header("Monte Carlo priming op", kit, c, netlist) + [
+    lines = header("Monte Carlo priming op", kit, c, netlist, fast_op=True) + [
         f"VDD vdd 0 {s:g}", "VSS vss 0 0", DIODE_MODEL,
         *(f"V{p} {p.lower()} 0 {v:g}"
           for p, v in control_levels(pins, s, side == "up", side == "dn").items()),
@@ -178,9 +178,11 @@ def mc_figures(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, mid_v: float) ->
 # ensemble fell back to gmin and source stepping and the transient operating point (55 s for 8
 # copies, and its result not refined by Newton: up currents 1-4 uA off). Started from the
 # nominal copy's own solution (.nodeset of every internal node), the ensemble converges by
-# Newton in about a second. One deck a side (up, down), each primed in its own state, at
-# mid-window only (the row's point): a 40-copy sweep out to the edges took 167 s a corner
-# (SG13G2), the point alone a few seconds.
+# Newton in about a second. One deck a sample holds both sides (up, then down), primed in the
+# up state: the down side converges from it by Newton (measured, SKY130 typical: the same
+# current to 1.5e-12 relative as a deck primed in the down state, 1.6 s for both sides against
+# 2.8 s in two decks), at mid-window only (the row's point): a 40-copy sweep out to the edges
+# took 167 s a corner (SG13G2), the point alone a few seconds.
 FALLBACK = re.compile(r"Transient op started|source stepping failed", re.IGNORECASE)
 # Each deck steps up to mid-window from PRIMED_LEAD steps below it: a sample's point that still
 # fell back to the transient operating point (SKY130: 1 of 40, up to 0.3 % off) stands out
@@ -188,6 +190,7 @@ FALLBACK = re.compile(r"Transient op started|source stepping failed", re.IGNOREC
 # other points of its own sweep within SMOOTH_REL of the current (on_a_line); otherwise the
 # sample is no result.
 PRIMED_LEAD = 3
+SIDES = ("up", "dn")      # the sides of a primed deck, in order (the first one primes it)
 PRIMED_STEP_V = 0.005
 SMOOTH_REL = 1e-4
 
@@ -202,15 +205,19 @@ def on_a_line(i: np.ndarray, tol: float) -> bool:
 
 
 def primed_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: float,
-                window_v: float, top: str, side: str, nodeset: dict[str, float]) -> str:
-    """The ensemble deck of one side (`up` or `dn`) primed with `nodeset` (node inside the DUT
-    -> V); writes mc_mid.dat (the currents at mid-window)."""
+                window_v: float, top: str, sides: tuple[str, ...],
+                nodeset: dict[str, float]) -> str:
+    """The ensemble deck primed with `nodeset` (node inside the DUT -> V, the first side's
+    nominal solution): for each of `sides` (`up`, `dn`) in turn, the controls set to it and a
+    short sweep up to mid-window, written to mc_<side>.dat (the currents at each point). The
+    other side starts from the first side's solution: one parse (most of a deck's time: 1.15 s
+    of 1.3 s for the regulated pump on SKY130) serves both, the same draws for both."""
     c = corner_of(kit, corner)
     pts = window_points(c.supply_v, window_v)
     pins = subckt_pins(netlist, top)
-    on = {"up": (True, False), "dn": (False, True)}[side]
-    lines = ensemble_lines(f"Monte Carlo bench ({side} side, primed)", kit, c, netlist, top, pins,
-                           on, runs, i_ua, pts["mid"])
+    on = {"up": (True, False), "dn": (False, True)}
+    lines = ensemble_lines(f"Monte Carlo bench ({', '.join(sides)}, primed)", kit, c, netlist, top,
+                           pins, on[sides[0]], runs, i_ua, pts["mid"])
     for node, v in sorted(nodeset.items()):
         lines.append(".nodeset " + " ".join(f"v(xdut{k}.{node})={v:.9g}" for k in range(runs)))
     amm = " ".join(f"i(VM{k})" for k in range(runs))
@@ -220,65 +227,100 @@ def primed_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua
     # parse doubled a small deck's run time
     lead = pts["mid"] - PRIMED_LEAD * PRIMED_STEP_V
     lines += [f".options seed={seed}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=12",
-              f"dc VOUT {lead:.9g} {pts['mid']:.9g} {PRIMED_STEP_V:g}",
-              f"wrdata mc_mid.dat {amm} {sim}",
-              ".endc", ".end", ""]
+              "option numdgt=12"]
+    for side in sides:
+        lines += [*control_alters(pins, c.supply_v, *on[side]),
+                  f"dc VOUT {lead:.9g} {pts['mid']:.9g} {PRIMED_STEP_V:g}",
+                  f"wrdata mc_{side}.dat {amm} {sim}"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def sample_parts(runs: int, size: int) -> list[tuple[int, int]]:
+    """The samples 0..runs-1 in consecutive parts of at most `size`: [(start, stop), ...]."""
+    if runs < 2 or size < 1:
+        raise BenchError(f"Monte Carlo needs at least 2 runs in parts of at least 1, got "
+                         f"{runs} in parts of {size}")
+    return [(a, min(a + size, runs)) for a in range(0, runs, size)]
+
+
+def primed_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
+                samples: tuple[int, int], seed: int, i_ua: float = 100.0,
+                window_v: float | None = None) -> dict[str, Any]:
+    """Samples start..stop-1 of the primed Monte Carlo (run_mc_primed), each one copy in a deck
+    of its own at seed + its index, so that a sample's draw does not depend on how the samples
+    are split: {"samples": [index], "iup_ua", "idn_ua": [mid-window current, uA, a sample],
+    "sim": {column: value} of the up side in the last deck (OUT, supply, temperature, section
+    probes)}. Both sides of a sample run in one deck (primed_deck), primed by a nominal copy's
+    operating point with the up side on (primed_nodes, in `run_dir`); the samples' decks go in
+    `run_dir`/g<index>. A side whose mid-window point agrees with no other point of its sweep
+    (on_a_line) is a BenchError, never a number."""
+    c = corner_of(kit, corner)
+    window_v = kit.window_v if window_v is None else float(window_v)
+    run_dir = Path(run_dir)
+    pts = window_points(c.supply_v, window_v)
+    start, stop = samples
+    out: dict[str, Any] = {"samples": list(range(start, stop)), "iup_ua": [], "idn_ua": []}
+    # the up side's nominal solution primes both sides (primed_deck)
+    nodes = primed_nodes(kit, netlist, corner, i_ua, pts["mid"], top, run_dir / "prime_up",
+                         side="up")
+    for g in range(start, stop):
+        sub = run_dir / f"g{g:02d}"
+        deck = primed_deck(kit, netlist, corner, 1, seed + g, i_ua, window_v, top, SIDES, nodes)
+        run_deck(kit, deck, sub, "mc", [f"mc_{side}.dat" for side in SIDES])
+        for side, sign in zip(SIDES, (-1.0, 1.0)):
+            d = read_wrdata(sub / f"mc_{side}.dat")
+            if len(d["v-sweep"]) != PRIMED_LEAD + 1:
+                raise BenchError(f"{sub}: {side}: {len(d['v-sweep'])} points")
+            i = d["i(vm0)"]
+            if not on_a_line(i, SMOOTH_REL * abs(i[-1])):
+                raise BenchError(f"{sub}: {side}: the mid-window current agrees with no other "
+                                 f"point of its sweep ({i.tolist()} A): not a converged result")
+            if abs(float(d["v-sweep"][-1]) - pts["mid"]) > 1e-6:
+                raise BenchError(f"{sub}: {side}: the last point is at {d['v-sweep'][-1]} V, "
+                                 f"not at mid-window {pts['mid']} V")
+            out[f"i{side}_ua"].append(float(i[-1]) * 1e6 * sign)
+            if side == "up":       # the record reads the up side's columns
+                out["sim"] = {k: float(col[-1]) for k, col in d.items()}
+    return out
+
+
+def primed_merge(kit: Kit, netlist: Path, corner: str, parts: list[dict[str, Any]], *,
+                 runs: int, seed: int, i_ua: float = 100.0,
+                 window_v: float | None = None) -> dict[str, Any]:
+    """The primed Monte Carlo's record and figures (as run_mc_primed) from its parts
+    (primed_part), whatever their order: the samples must be exactly 0..runs-1, each once."""
+    c = corner_of(kit, corner)
+    window_v = kit.window_v if window_v is None else float(window_v)
+    order = sorted((g, k, j) for k, p in enumerate(parts) for j, g in enumerate(p["samples"]))
+    if [g for g, _, _ in order] != list(range(runs)):
+        raise BenchError(f"Monte Carlo parts hold samples {[g for g, _, _ in order]}, "
+                         f"expected 0..{runs - 1} once each")
+    iup = np.array([[parts[k]["iup_ua"][j]] for _, k, j in order])     # [run, point] uA
+    idn = np.array([[parts[k]["idn_ua"][j]] for _, k, j in order])
+    sim = parts[order[-1][1]]["sim"]
+    mid = window_points(c.supply_v, window_v)["mid"]
+    res = used_record(kit, c, netlist, mismatch=True)
+    res.update({"bench": "mc", "runs": runs, "seed": seed, "i_target_ua": i_ua,
+                "window_v": window_v, "sim_supply_v": sim["v(vdd)"],
+                "sim_temp_c": sim["v(tmeas)"], "primed": True, "group": 1,
+                "parts": len(parts),
+                "sim_section_probe": read_probes(kit, {k: np.array([v]) for k, v in sim.items()},
+                                                 mismatch=True)})
+    res.update(mc_figures(np.array([sim["v-sweep"]]), iup, idn, mid))
+    return res
 
 
 def run_mc_primed(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
                   runs: int = 40, seed: int | None = None, i_ua: float = 100.0,
-                  window_v: float | None = None, group: int = 1) -> dict[str, Any]:
-    """run_mc for a regulated block, at mid-window: per side, a nominal copy's operating point
-    primes every copy of the ensemble (primed_nodes, primed_deck). The same seed on both sides:
-    each copy draws the same devices in both decks. A deck whose log shows stepping or the
-    transient operating point and was not refined by the steps into mid-window (a kink
-    between the last steps) is a BenchError, never a number. Figures
-    as run_mc (the worst-window ones over the middle alone). The samples run `group` copies
-    a deck, group g at seed + g."""
-    if runs < 2:
-        raise BenchError(f"Monte Carlo needs at least 2 runs, got {runs}")
-    c = corner_of(kit, corner)
+                  window_v: float | None = None) -> dict[str, Any]:
+    """run_mc for a regulated block, at mid-window: `runs` samples, sample g at seed + g
+    (default seed: corner_seed), each side primed by a nominal copy's operating point
+    (primed_part), in this process; figures as run_mc (the worst-window ones over the middle
+    alone). The flow splits the same samples over its workers (glasp.jobs.Chunked) and gets the
+    same figures."""
     seed = corner_seed(corner) if seed is None else int(seed)
-    window_v = kit.window_v if window_v is None else float(window_v)
-    run_dir = Path(run_dir)
-    pts = window_points(c.supply_v, window_v)
-    cur: dict[str, np.ndarray] = {}
-    data = {}
-    for side, sign in (("up", -1.0), ("dn", 1.0)):
-        nodes = primed_nodes(kit, netlist, corner, i_ua, pts["mid"], top, run_dir / f"prime_{side}",
-                             side=side)
-        # `group` copies a deck, group g at seed + g (SKY130's 40-copy ensemble of a 200-device
-        # pump took over 12 min for one operating point and groups of 8 fell back to stepping;
-        # one copy a deck converges by Newton in 19 iterations, 0.6 s a deck)
-        jobs = [(seed + g, min(group, runs - g * group), f"{side}/g{g:02d}")
-                for g in range(-(-runs // group))]
-        cols = []
-        for sd, n, sub in jobs:
-            deck = primed_deck(kit, netlist, corner, n, sd, i_ua, window_v, top, side, nodes)
-            run_deck(kit, deck, run_dir / sub, "mc", ["mc_mid.dat"])
-            d = read_wrdata(run_dir / sub / "mc_mid.dat")
-            if len(d["v-sweep"]) != PRIMED_LEAD + 1:
-                raise BenchError(f"{run_dir / sub}: {len(d['v-sweep'])} points")
-            for k in range(n):
-                i = d[f"i(vm{k})"]
-                if not on_a_line(i, SMOOTH_REL * abs(i[-1])):
-                    raise BenchError(f"{run_dir / sub}: copy {k}'s mid-window current agrees with "
-                                     f"no other point of its sweep ({i.tolist()} A): not a "
-                                     "converged result")
-                cols.append(i[-1:])
-        cur[side] = np.array(cols) * 1e6 * sign
-        data[side] = (d["v-sweep"][-1:], {k: col[-1:] for k, col in d.items()})
-    v = data["up"][0]
-    if len(v) != 1 or not np.allclose(v, data["dn"][0]):
-        raise BenchError(f"primed Monte Carlo has {len(v)} points, expected the middle alone")
-    hi = data["up"][1]
-    res = used_record(kit, c, netlist, mismatch=True)
-    res.update({"bench": "mc", "runs": runs, "seed": seed, "i_target_ua": i_ua,
-                "window_v": window_v, "sim_supply_v": float(hi["v(vdd)"][0]),
-                "sim_temp_c": float(hi["v(tmeas)"][0]), "primed": True,
-                "group": group,
-                "sim_section_probe": read_probes(kit, hi, mismatch=True)})
-    res.update(mc_figures(v, cur["up"], cur["dn"], pts["mid"]))
-    return res
+    part = primed_part(kit, netlist, corner, run_dir, top=top, samples=(0, runs), seed=seed,
+                       i_ua=i_ua, window_v=window_v)
+    return primed_merge(kit, netlist, corner, [part], runs=runs, seed=seed, i_ua=i_ua,
+                        window_v=window_v)

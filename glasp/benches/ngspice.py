@@ -20,7 +20,7 @@ from typing import Any
 import numpy as np
 
 from glasp.kits import Corner, Kit
-from glasp.runner import need, run_tool, tool_env, write_rerun_script
+from glasp.runner import exit_text, need, run_tool, tool_env, write_rerun_script
 
 FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"could not find|unknown subckt|no such file", re.IGNORECASE)
@@ -35,6 +35,14 @@ RELTOL = 1e-5
 # and source stepping and then to the transient operating point, whose result is not refined by
 # Newton (seen: SKY130 typical, the up current 1-4 uA off its neighbours at those points).
 ITL1, ITL2 = 400, 400
+# `fast_op` decks add the kit's `models: fast_op_options` (SKY130: no gmin stepping, which
+# failed every time before source stepping converged and took most of a deck's time). Where
+# source stepping then fails too, ngspice falls back to its transient operating point, which
+# Newton does not refine: seen once with gmin stepping off (SKY130 fast, the floor bench, one
+# point 2 % off its neighbours). So only decks whose reader proves each figure converged (the
+# DC bench's kink check, the primed Monte Carlo's and the fresh points' on-a-line check, the
+# priming decks whose result is only a starting guess) and the loop bench (whose SKY130
+# fast-corner operating point falls back to the transient one either way, measured) take it.
 
 
 class BenchError(RuntimeError):
@@ -114,7 +122,9 @@ def run_deck(kit: Kit, deck: str, run_dir: Path, stem: str, outputs: list[str]) 
     """Write `stem`.cir (relative_includes), .spiceinit and the rerun script `stem`.sh into
     `run_dir`, run the script (ngspice -b); return the log path.
 
-    Raises BenchError when the log shows an error or any file in `outputs` is missing or empty.
+    Raises BenchError when ngspice exits non-zero (no deck here ends with `quit`, so nothing
+    explains another exit: not the abort at exit of `.options maxord=1` with `quit`), when the
+    log shows an error, or when any file in `outputs` is missing or empty.
     """
     need("ngspice")
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -125,14 +135,15 @@ def run_deck(kit: Kit, deck: str, run_dir: Path, stem: str, outputs: list[str]) 
     cir.write_text(relative_includes(deck, run_dir, (str(Path(kit.pdk_root).resolve()) + os.sep,)))
     script = write_rerun_script(run_dir / f"{stem}.sh", kit, ["ngspice", "-b", cir.name])
     log = run_dir / f"{stem}.log"
-    run_tool(["/bin/sh", script.name], cwd=run_dir, log=log, env=tool_env(kit))
+    proc = run_tool(["/bin/sh", script.name], cwd=run_dir, log=log, env=tool_env(kit))
     text = log.read_text(errors="replace")
     bad = [ln for ln in text.splitlines() if FATAL.search(ln)]
     missing = [n for n in outputs
                if not (run_dir / n).is_file() or (run_dir / n).stat().st_size == 0]
-    if bad or missing:
+    if bad or missing or proc.returncode != 0:
         tail = "\n".join(text.splitlines()[-15:])
-        raise BenchError(f"ngspice run {cir}: errors {bad[:5]} missing outputs {missing}\n{tail}")
+        raise BenchError(f"ngspice run {cir}: {exit_text(proc.returncode)}, errors {bad[:5]} "
+                         f"missing outputs {missing}\n{tail}")
     return log
 
 
@@ -209,16 +220,19 @@ def read_probes(kit: Kit, data: dict[str, np.ndarray], mismatch: bool = False) -
 
 
 def header(title: str, kit: Kit, c: Corner, netlist: Path | None,
-           mismatch: bool = False) -> list[str]:
+           mismatch: bool = False, fast_op: bool = False) -> list[str]:
     """Deck head: title, model lines, the DUT netlist (if any), temperature, probes.
 
     The probe node `tmeas` carries the simulator's own temperature (B source `temper`) and each
     node `glasp_prb<k>` the value of the k-th probe_params() parameter of the loaded section, so
-    the result records what ngspice used, not only what was asked for.
+    the result records what ngspice used, not only what was asked for. `fast_op`: the kit's
+    `models: fast_op_options` (only for decks whose reader proves convergence).
     """
     inc = [f".include {netlist.resolve()}"] if netlist else []
     probes = [f"BPRB{k} glasp_prb{k} 0 V={{{name}}}"
               for k, name in enumerate(probe_params(kit, mismatch))]
     return [f"* glasp {title}: kit {kit.name} corner {c.name}", *model_lines(kit, c, mismatch),
-            *inc, f".options reltol={RELTOL:g} itl1={ITL1} itl2={ITL2}", f".temp {c.temp_c:g}", "BTEMP tmeas 0 V=temper",
+            *inc, f".options reltol={RELTOL:g} itl1={ITL1} itl2={ITL2}"
+            + (f" {kit.data['models'].get('fast_op_options') or ''}".rstrip() if fast_op else ""),
+            f".temp {c.temp_c:g}", "BTEMP tmeas 0 V=temper",
             *probes]

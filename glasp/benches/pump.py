@@ -99,10 +99,12 @@ def nodesets(kit: Kit, netlist: Path, corner: str, i_ua: float, top: str,
 
 
 def _start(kit: Kit, c: Any, netlist: Path, title: str, pins: list[str],
-           up: bool = False, dn: bool = False, vdd: str | None = None) -> list[str]:
-    """Deck head: models, supplies (VDD `vdd` source text or the corner's), controls."""
+           up: bool = False, dn: bool = False, vdd: str | None = None,
+           fast_op: bool = False) -> list[str]:
+    """Deck head: models, supplies (VDD `vdd` source text or the corner's), controls;
+    `fast_op` as glasp.benches.ngspice.header."""
     s = c.supply_v
-    return header(title, kit, c, netlist) + [
+    return header(title, kit, c, netlist, fast_op=fast_op) + [
         f"VDD vdd 0 {vdd or f'{s:g}'}", "VSS vss 0 0", DIODE_MODEL,
         *(f"V{p} {p.lower()} 0 {v:g}" for p, v in control_levels(pins, s, up, dn).items())]
 
@@ -144,7 +146,7 @@ def run_loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, a
     if not all(p in [q.upper() for q in pins] for p in BREAK_PINS):
         raise BenchError(f"{netlist}: .subckt {top} has no break pins {BREAK_PINS}")
     pts = {p: v for p, v in window_points(c.supply_v, window_v).items() if p in points}
-    lines = _start(kit, c, netlist, f"loop gain of {amp}", pins)
+    lines = _start(kit, c, netlist, f"loop gain of {amp}", pins, fast_op=True)
     if prime:
         cut = prime[1].lower()
         lines += nodesets(kit, prime[0], corner, i_ua, top, pts, "idle", Path(run_dir),
@@ -231,19 +233,31 @@ def run_floor(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     lo, hi = read_wrdata(run_dir / "below.dat"), read_wrdata(run_dir / "above.dat")
     iup = lo["i(vout)"] * 1e6             # into OUT: the DUT drives it into the source's + end
     idn = -hi["i(vout)"] * 1e6
-    keep_lo, keep_hi = lo["v-sweep"] <= pts["lo"] + 1e-9, hi["v-sweep"] >= pts["hi"] - 1e-9
-    if keep_lo.sum() < FLOOR_STEPS or keep_hi.sum() < FLOOR_STEPS:
-        raise BenchError("floor sweeps are short")
     res.update({"sim_supply_v": float(hi["v(vdd)"][0]), "sim_temp_c": float(hi["v(tmeas)"][0]),
-                "iup_below_min_ua": float(iup[keep_lo].min()),
-                "idn_above_min_ua": float(idn[keep_hi].min()),
-                "iup_below_max_ua": float(iup[keep_lo].max()),
-                "idn_above_max_ua": float(idn[keep_hi].max()),
                 "out_below_v": lo["v-sweep"].tolist(), "iup_below_ua": iup.tolist(),
                 "out_above_v": hi["v-sweep"].tolist(), "idn_above_ua": idn.tolist()})
-    res["iup_below_min_pct"] = 100 * res["iup_below_min_ua"] / i_ua
-    res["idn_above_min_pct"] = 100 * res["idn_above_min_ua"] / i_ua
+    res.update(floor_figures(lo["v-sweep"], iup, hi["v-sweep"], idn, pts["lo"], pts["hi"], i_ua))
     return res
+
+
+def floor_figures(v_below: np.ndarray, iup_ua: np.ndarray, v_above: np.ndarray,
+                  idn_ua: np.ndarray, lo_v: float, hi_v: float, i_ua: float) -> dict[str, float]:
+    """The floor bench's figures: the least and greatest up current (uA) at OUT at or below the
+    window's low edge `lo_v` (V) and the least and greatest down current at or above its high
+    edge `hi_v`; the least ones also in % of `i_ua` (iup_below_min_pct, idn_above_min_pct).
+    BenchError when either sweep has fewer than FLOOR_STEPS points outside the window."""
+    v_below, v_above = np.asarray(v_below), np.asarray(v_above)
+    iup_ua, idn_ua = np.asarray(iup_ua), np.asarray(idn_ua)
+    keep_lo, keep_hi = v_below <= lo_v + 1e-9, v_above >= hi_v - 1e-9
+    if keep_lo.sum() < FLOOR_STEPS or keep_hi.sum() < FLOOR_STEPS:
+        raise BenchError("floor sweeps are short")
+    out = {"iup_below_min_ua": float(iup_ua[keep_lo].min()),
+           "idn_above_min_ua": float(idn_ua[keep_hi].min()),
+           "iup_below_max_ua": float(iup_ua[keep_lo].max()),
+           "idn_above_max_ua": float(idn_ua[keep_hi].max())}
+    out["iup_below_min_pct"] = 100 * out["iup_below_min_ua"] / i_ua
+    out["idn_above_min_pct"] = 100 * out["idn_above_min_ua"] / i_ua
+    return out
 
 
 # ------------------------------------------------------------------ start-up
@@ -329,8 +343,13 @@ def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str
     res.update({"sim_supply_v": float(d["v(vdd)"][-1]), "sim_temp_c": float(d["v(tmeas)"][0]),
                 "ramp_us": RAMP_US, "settle_us": SETTLE_US, "ref_period_ns": REF_PERIOD_NS,
                 "n_pulses": N_PULSES, "t_stop_ns": t_stop, "points": per,
-                "startup_err_pct": max(q["err_pct"] for q in per.values())})
+                "startup_err_pct": startup_err_pct(per)})
     return res
+
+
+def startup_err_pct(per: dict[str, dict[str, float]]) -> float:
+    """The start-up figure: the largest `err_pct` (|I_tran - I_op| / I_op, %) over the copies."""
+    return max(q["err_pct"] for q in per.values())
 
 
 # ------------------------------------------------------------------ short pulses
@@ -364,11 +383,19 @@ def run_pulse(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, 
     lines += _control(f"tran {EDGE_NS / 10:g}n {t_stop:g}n 0 {TRAN_TMAX_NS / 5:g}n",
                       f"wrdata pulse.dat v({node}) i(VOUT) v(vdd) v(tmeas)")
     d, t = _transient(kit, lines, Path(run_dir), "pulse", t_stop)
-    err = (d[f"v({node})"] - mid) * 1e3
-    after = t >= t0 * 1e-9
     res.update({"sim_supply_v": float(d["v(vdd)"][0]), "sim_temp_c": float(d["v(tmeas)"][0]),
-                "pulse_ns": PULSE_NS, "out_v": mid, "idle_node": idle_node,
-                "idle_err_start_mv": float(err[~after][-1]),
-                "idle_step_mv": float(np.max(np.abs(err[after]))),
-                "idle_err_end_mv": float(err[-1])})
+                "pulse_ns": PULSE_NS, "out_v": mid, "idle_node": idle_node})
+    res.update(pulse_figures(t, d[f"v({node})"], mid, t0 * 1e-9))
     return res
+
+
+def pulse_figures(t_s: np.ndarray, v_idle: np.ndarray, out_v: float,
+                  t0_s: float) -> dict[str, float]:
+    """The idle node's distance from OUT (`out_v`, V) in mV: idle_step_mv the largest |distance|
+    from `t0_s` (the first pulse) to the end, idle_err_start_mv (signed) just before it,
+    idle_err_end_mv (signed) at the end."""
+    err = (np.asarray(v_idle) - out_v) * 1e3
+    after = np.asarray(t_s) >= t0_s
+    return {"idle_err_start_mv": float(err[~after][-1]),
+            "idle_step_mv": float(np.max(np.abs(err[after]))),
+            "idle_err_end_mv": float(err[-1])}

@@ -33,8 +33,17 @@ Benches
     crosschecks(kit, inp, sizes, results) -> dict[str, Any]
         `results` maps (view, bench, corner) to the bench dict; returns named lists of
         disagreement strings (empty: agree), a value may also be a dict of such lists (e.g. by
-        view and corner). Any string anywhere fails sign-off. (The area cross-check is the
-        flow's own, for every block.)
+        view and corner). Any string anywhere is a disagreement: the summary's
+        crosscheck_disagreements, in `glasp check`'s unmet list. (The area cross-check is the
+        flow's own, for every block.) The tolerances are the `crosschecks:` section of the
+        block's spec (each with value, unit, reason; glasp.crosscheck.limits), not constants.
+    CROSSCHECKS: dict[str, str | tuple[str, tuple[str, ...]]]
+        each cross-check crosschecks() returns, with the bench whose runs it must cover:
+        `name: bench` (every (view, corner) the flow ran the bench at) or `name: (bench,
+        corners)` (only those corners, e.g. a Monte Carlo check at typical). Its result is
+        {view: {corner: [disagreements]}}, or a list where it covers one (view, corner). The
+        flow adds `missing` to the cross-checks: a string for each declared check without a
+        result where its bench ran (glasp.crosscheck.missing), a disagreement like any other.
 
 Planted faults (glasp.faults)
     FAULTS: dict with "open": ((device, terminal d|g|s), ...) left unrouted; "short": (net_a,

@@ -1,5 +1,5 @@
-"""cp: the regulated charge pump of the UWB paper's figure 3 (../shared/refs/000_a6fcaaab03db27ee
-.txt lines 51-61), with current steering, the dummies Mn3/Mp3 and three cp_amp amplifiers.
+"""cp: the regulated charge pump of the UWB synthesizer paper (section 2.1, figure 3), with
+current steering, the dummies Mn3/Mp3 and three cp_amp amplifiers.
 
 Main branch: PMOS source MP1 (gate VBP) feeds PS; MP2 (gate UPB) steers it into OUT, MP2B (gate
 UP) into the idle node n2. NMOS sink MN1 (gate VBN) draws NS; MN2 (gate DN) from OUT, MN2B (gate
@@ -32,6 +32,7 @@ from typing import Any
 import numpy as np
 
 from glasp.circuit import Circuit, Device, subckt
+from glasp.jobs import Chunked
 from glasp.kits import Kit
 from glasp.sizing import SizingError
 from glasp.sizing.cp import CpSizes
@@ -211,9 +212,8 @@ def area_estimate(kit: Kit, sizes: CpSizes) -> dict[str, Any]:
 # with the complementary drive. Internal nodes are read by name on the DUT instance (XDUT).
 LEAD = 5                       # DC sweeps start this many steps early (glasp.benches.dc)
 # A DC point that came back from ngspice's transient operating point unrefined stands out from
-# its neighbours (seen: SKY130 fast, 1.4 % at the window's low edge, the next point 0.02 %);
-# every in-window point must lie within KINK_REL of I of the line through its neighbours.
-KINK_REL = 2e-3
+# its neighbours: every in-window point must lie on the line through its neighbours within
+# spec/cp.yaml's `crosschecks: dc_kink_rel` (its value and reason there).
 PROBES = ("xdut.n2", "xdut.n3", "xdut.vbp", "xdut.vbn", "iref")
 # Charge bench: a single-sided pulse empties or fills the idle node (A2 cannot carry the full
 # pump current), and the up current then settles with A1's loop: with 60/120 ns pulses the
@@ -221,16 +221,23 @@ PROBES = ("xdut.n2", "xdut.n3", "xdut.vbp", "xdut.vbn", "iref")
 # it agrees with DC within 0.025 percentage point at mid-window (measured, typical). At the
 # window's edges it does not settle within the pulse: the idle node's collapse drags the sink's
 # bias (SKY130 slow, low edge: the up current 0.2 % low over a whole 800 ns pulse, -300 fC of
-# fixed charge). The cross-check is therefore held at mid-window (CHARGE_XC_POINTS); the edges'
-# differences are reported beside it (`charge_edges_pp`), a finding for issue 9's A2.
-CHARGE_XC_POINTS = ("mid",)
+# fixed charge). The cross-check gates every point it measures (the window's edges and
+# middle): the edges' disagreement is a real finding (A2 cannot carry the pump current) and
+# goes to the unmet list; `charge_diff_pp` prints each point's difference beside it.
 # Largest time step: 1 ns gives the same currents to 0.001 uA and fixed charges to 0.1 fC as
 # 0.2 ns in a third of the time (measured, SKY130 typical); the PWL corners keep every edge.
 CHARGE_TMAX_NS = 1.0
 CHARGE_SLOT_NS = 1000.0
 CHARGE_WIDTHS_NS = (200.0, 400.0)
-SENSE_MIN_FRAC = 0.5           # switch sense: the switched-on side delivers at least this x I
-SENSE_IDLE_FRAC = 0.01         # ... and with both sides off OUT takes at most this x I
+# The cross-checks' tolerances (switch sense, DC kinks, charge against DC, PM two ways, Monte
+# Carlo against Pelgrom) are spec/cp.yaml's `crosschecks:` section, each with its reason.
+
+
+def xc_limits() -> dict[str, float]:
+    """{name: value} of spec/cp.yaml's `crosschecks:` section (glasp.crosscheck.limits)."""
+    from glasp.crosscheck import limits
+
+    return limits(NAME)
 
 
 def _sizes_for(netlist: Path) -> CpSizes:
@@ -242,33 +249,38 @@ def _sizes_for(netlist: Path) -> CpSizes:
     raise SizingError(f"no sizing.json above {netlist}")
 
 
-def switch_sense(r: dict[str, Any]) -> list[str]:
+def switch_sense(r: dict[str, Any], lim: dict[str, float] | None = None) -> list[str]:
     """The DC bench's switch-sense check ([] when right): with the up side on, current flows into
-    OUT; with the down side on, out of it; with both off, OUT takes (almost) nothing."""
+    OUT (at least `switch_sense_min_frac` x I at mid-window); with the down side on, out of it;
+    with both off, OUT takes at most `switch_sense_idle_frac` x I (`lim`: xc_limits())."""
+    lim = lim or xc_limits()
+    min_frac, idle_frac = lim["switch_sense_min_frac"], lim["switch_sense_idle_frac"]
     i = float(r["i_target_ua"])
     out = []
     mid = r["points"]["mid"]
-    if not mid["iup_ua"] >= SENSE_MIN_FRAC * i:
+    if not mid["iup_ua"] >= min_frac * i:
         out.append(f"up side on: {mid['iup_ua']:.2f} uA into OUT at mid-window "
-                   f"(>= {SENSE_MIN_FRAC * i:g} uA expected)")
-    if not mid["idn_ua"] >= SENSE_MIN_FRAC * i:
+                   f"(>= {min_frac * i:g} uA expected)")
+    if not mid["idn_ua"] >= min_frac * i:
         out.append(f"down side on: {mid['idn_ua']:.2f} uA out of OUT at mid-window "
-                   f"(>= {SENSE_MIN_FRAC * i:g} uA expected)")
+                   f"(>= {min_frac * i:g} uA expected)")
     idle = max(abs(x) for x in r["iidle_ua"])
-    if not idle <= SENSE_IDLE_FRAC * i:
-        out.append(f"both sides off: {idle:.2f} uA at OUT (<= {SENSE_IDLE_FRAC * i:g} uA expected)")
+    if not idle <= idle_frac * i:
+        out.append(f"both sides off: {idle:.2f} uA at OUT (<= {idle_frac * i:g} uA expected)")
     return out
 
 
-def kinks(r: dict[str, Any]) -> list[str]:
+def kinks(r: dict[str, Any], lim: dict[str, float] | None = None) -> list[str]:
     """Points of the up and down sweeps off the line through their neighbours by more than
-    KINK_REL of the target current (an unconverged point; [] when smooth)."""
+    `dc_kink_rel` of the target current (`lim`: xc_limits(); an unconverged point; [] when
+    smooth)."""
+    rel = (lim or xc_limits())["dc_kink_rel"]
     i0 = float(r["i_target_ua"])
     out = []
     for key in ("iup_ua", "idn_ua"):
         i = np.asarray(r[key])
         line = np.concatenate([[2 * i[1] - i[2]], (i[:-2] + i[2:]) / 2, [2 * i[-2] - i[-3]]])
-        for k in np.nonzero(np.abs(i - line) > KINK_REL * i0)[0]:
+        for k in np.nonzero(np.abs(i - line) > rel * i0)[0]:
             out.append(f"{key} at {r['out_v'][k]:.3f} V: {i[k]:.3f} uA against "
                        f"{line[k]:.3f} uA from its neighbours")
     return out
@@ -280,7 +292,8 @@ def dc_figures(r: dict[str, Any], strict: bool = True) -> dict[str, Any]:
     may kink for real: an amplifier at its rail)."""
     from glasp.benches.ngspice import BenchError
 
-    bad = kinks(r) if strict else []
+    lim = xc_limits()
+    bad = kinks(r, lim) if strict else []
     if bad:
         raise BenchError("DC sweep not converged: " + "; ".join(bad[:4]))
     v = np.asarray(r["out_v"])
@@ -295,7 +308,7 @@ def dc_figures(r: dict[str, Any], strict: bool = True) -> dict[str, Any]:
             "vbp_max_v": float(max(max(s["xdut.vbp"]) for s in sweeps)),
             "vbn_min_v": float(min(min(s["xdut.vbn"]) for s in sweeps)),
             "vbn_max_v": float(max(max(s["xdut.vbn"]) for s in sweeps)),
-            "switch_sense": switch_sense(r)}
+            "switch_sense": switch_sense(r, lim)}
 
 
 def _dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
@@ -319,32 +332,62 @@ def area_over_pelgrom(sz: CpSizes, mc_3sigma_pct: float) -> float:
     return drawn / pelgrom_min_area_um2(c, n, mc_3sigma_pct / 300.0)
 
 
-MC_RUNS = 40                   # the Monte Carlo row's samples (the brief's 40-run row)
+MC_RUNS = 40                   # the Monte Carlo row's samples (the requirement's 40-run row)
+# Samples a flow job: the flow spreads a Monte Carlo's parts over its workers (glasp.jobs.Chunked);
+# sample g runs at the bench's seed + g whatever the split, so the figures do not depend on it.
+MC_PART = 10
 
 
-def _mc_runs(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
-             runs: int) -> dict[str, Any]:
-    from glasp.benches.mc import run_mc_primed
+def _mc_seed(corner: str, long: bool) -> int:
+    """The fixed seed of the Monte Carlo at `corner`: the long one draws at the seed of
+    `<corner>_long` (glasp.benches.mc.corner_seed), so its samples are not the 40's."""
+    from glasp.benches.mc import corner_seed
 
-    r = run_mc_primed(kit, netlist, corner, run_dir, top=NAME, runs=runs, i_ua=inp.i_ua,
-                      window_v=inp.window_v)
-    r["area_over_pelgrom"] = area_over_pelgrom(_sizes_for(netlist), r["mc_3sigma_pct"])
+    return corner_seed(f"{corner}_long" if long else corner)
+
+
+def _mc_split(kit: Kit, corner: str, inp: Any, long: bool = False) -> list[tuple[int, int, int]]:
+    """The parts (seed, first sample, end) of the Monte Carlo at `corner` (MC_RUNS samples; the
+    long one the run's `mc_runs`)."""
+    from glasp.benches.mc import sample_parts
+
+    seed = _mc_seed(corner, long)
+    return [(seed, a, b) for a, b in sample_parts(int(inp.mc_runs) if long else MC_RUNS, MC_PART)]
+
+
+def _mc_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
+             part: tuple[int, int, int]) -> dict[str, Any]:
+    """Samples part[1]..part[2]-1 of a Monte Carlo at seed part[0] (glasp.benches.mc.primed_part)."""
+    from glasp.benches.mc import primed_part
+
+    seed, a, b = part
+    return primed_part(kit, netlist, corner, run_dir, top=NAME, samples=(a, b), seed=seed,
+                       i_ua=inp.i_ua, window_v=inp.window_v)
+
+
+def _mc_merge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
+              parts: list[dict[str, Any]], long: bool = False) -> dict[str, Any]:
+    """The Monte Carlo's figures from its parts; the 40-run one adds area_over_pelgrom, the long
+    one mc_long_3sigma_pct."""
+    from glasp.benches.mc import primed_merge
+
+    runs = int(inp.mc_runs) if long else MC_RUNS
+    r = primed_merge(kit, netlist, corner, parts, runs=runs, seed=_mc_seed(corner, long),
+                     i_ua=inp.i_ua, window_v=inp.window_v)
+    if long:
+        r["mc_long_3sigma_pct"] = r["mc_3sigma_pct"]
+    else:
+        r["area_over_pelgrom"] = area_over_pelgrom(_sizes_for(netlist), r["mc_3sigma_pct"])
     return r
 
 
-def _mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
-    return _mc_runs(kit, netlist, corner, run_dir, inp, MC_RUNS)
+def _mc_long_split(kit: Kit, corner: str, inp: Any) -> list[tuple[int, int, int]]:
+    return _mc_split(kit, corner, inp, long=True)
 
 
-def _mc_long(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
-    """The long Monte Carlo (the run's `mc_runs` samples; 200 in make flow) at its own seed
-    (glasp.benches.mc.corner_seed of `<corner>_long`), so its samples are not the 40's."""
-    from glasp.benches.mc import corner_seed, run_mc_primed
-
-    r = run_mc_primed(kit, netlist, corner, run_dir, top=NAME, runs=int(inp.mc_runs),
-                      seed=corner_seed(f"{corner}_long"), i_ua=inp.i_ua, window_v=inp.window_v)
-    r["mc_long_3sigma_pct"] = r["mc_3sigma_pct"]
-    return r
+def _mc_long_merge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
+                   parts: list[dict[str, Any]]) -> dict[str, Any]:
+    return _mc_merge(kit, netlist, corner, run_dir, inp, parts, long=True)
 
 
 def _charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
@@ -410,20 +453,26 @@ def _pulse(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dic
                      i_ua=inp.i_ua, window_v=inp.window_v, prime=True)
 
 
+_mc = Chunked(_mc_split, _mc_part, _mc_merge)
+_mc_long = Chunked(_mc_long_split, _mc_part, _mc_long_merge)
 BENCHES = {"dc": _dc, "mc": _mc, "mc_long": _mc_long, "charge": _charge, "loop": _loop,
            "floor": _floor, "startup": _startup, "pulse": _pulse, "step": _step}
 # The charge bench cross-checks the DC bench; the step cross-checks the loops' phase margins.
 CROSSCHECK_BENCHES = {"charge": "dc", "step": "loop"}
-MC_PREDICTION_RATIO = 1.4      # as cp_core: 40-sample spread ~11 %, the square law ~10 %
-PM_TOL_DEG = 10.0              # as cp_amp: PM from the step's overshoot within 10 deg of AC
+# The cross-checks crosschecks() returns, each with the bench whose runs it must cover (the
+# Monte Carlo one at typical only); glasp.crosscheck.missing lists any without a result.
+CROSSCHECKS = {"charge": "charge", "pm": "step", "switch_sense": "dc",
+               "mc_vs_pelgrom": ("mc", ("typical",))}
 
 
-def pm_crosscheck(loop: dict[str, Any], step: dict[str, Any], amp: str) -> list[str]:
+def pm_crosscheck(loop: dict[str, Any], step: dict[str, Any], amp: str,
+                  tol_deg: float | None = None) -> list[str]:
     """`amp`'s loop PM at mid-window against the PM its step overshoot gives ([] = agree):
-    within PM_TOL_DEG, or with no overshoot the AC PM at least the no-overshoot bound less
-    PM_TOL_DEG."""
+    within `tol_deg` (default spec/cp.yaml's `crosschecks: pm_tol_deg`), or with no overshoot
+    the AC PM at least the no-overshoot bound less `tol_deg`."""
     from glasp.benches.amp import PM_NO_OVERSHOOT_DEG
 
+    tol = xc_limits()["pm_tol_deg"] if tol_deg is None else tol_deg
     out = []
     for k in ("kit", "corner", "supply_v", "temp_c", "window_v", "i_target_ua"):
         if loop.get(k) != step.get(k):
@@ -440,52 +489,58 @@ def pm_crosscheck(loop: dict[str, Any], step: dict[str, Any], amp: str) -> list[
         return out
     pm_ac, pm_os = mid["pm_deg"], s["pm_from_os_deg"]
     if pm_os is None:
-        if not pm_ac >= PM_NO_OVERSHOOT_DEG - PM_TOL_DEG:
+        if not pm_ac >= PM_NO_OVERSHOOT_DEG - tol:
             out.append(f"{amp}: no overshoot (PM >= {PM_NO_OVERSHOOT_DEG:.2f}) but AC PM "
-                       f"{pm_ac:.2f} deg")
-    elif not abs(pm_os - pm_ac) <= PM_TOL_DEG:
+                       f"{pm_ac:.2f} deg (tolerance {tol:g})")
+    elif not abs(pm_os - pm_ac) <= tol:
         out.append(f"{amp}: PM from overshoot {s['overshoot_pct']:.3f} %: {pm_os:.2f} deg vs AC "
-                   f"{pm_ac:.2f} deg (tolerance {PM_TOL_DEG:g})")
+                   f"{pm_ac:.2f} deg (tolerance {tol:g})")
     return out
 
 
-def mc_vs_prediction(sz: CpSizes, typical: dict[str, Any]) -> list[str]:
+def mc_vs_prediction(sz: CpSizes, typical: dict[str, Any],
+                     ratio_max: float | None = None) -> list[str]:
     """The schematic Monte Carlo 3 sigma at typical against the sizing's Pelgrom estimate,
-    within MC_PREDICTION_RATIO either way."""
+    within a factor `ratio_max` either way (default spec/cp.yaml's `crosschecks:
+    mc_prediction_ratio`)."""
+    r_max = xc_limits()["mc_prediction_ratio"] if ratio_max is None else ratio_max
     pred, mc = sz.predicted_mc_3sigma_pct, typical.get("mc_3sigma_pct")
     if not pred or mc is None:
         return [f"no Monte Carlo figure ({mc}) or no prediction ({pred}) to compare"]
-    if not 1 / MC_PREDICTION_RATIO <= mc / pred <= MC_PREDICTION_RATIO:
+    if not 1 / r_max <= mc / pred <= r_max:
         return [f"Monte Carlo 3 sigma {mc:.3f} % vs Pelgrom estimate {pred:.3f} %: ratio "
-                f"{mc / pred:.2f}"]
+                f"{mc / pred:.2f} (tolerance a factor {r_max:g} either way)"]
     return []
 
 
 def crosschecks(kit: Kit, inp: Any, sizes: CpSizes,
                 results: dict[tuple[str, str, str], dict[str, Any]]) -> dict[str, Any]:
-    """`charge`: the charge bench against DC at CHARGE_XC_POINTS (`charge_edges_pp`: the other
-    points' signed-mismatch differences, charge minus DC, information); `pm`: each loop's AC PM
-    against its step's;
-    `switch_sense`: the DC bench's sense check; `mc_vs_pelgrom`: Monte Carlo against the
-    sizing's estimate; each {view: {corner: disagreements}} (mc_vs_pelgrom a list)."""
+    """`charge`: the charge bench against DC at every held point (the window's edges and middle;
+    `charge_diff_pp`: each point's signed-mismatch difference, charge minus DC, information);
+    `pm`: each loop's AC PM against its step's; `switch_sense`: the DC bench's sense check;
+    `mc_vs_pelgrom`: Monte Carlo against the sizing's estimate; each {view: {corner:
+    disagreements}} (mc_vs_pelgrom a list). Tolerances: spec/cp.yaml `crosschecks:`."""
     from glasp.benches.charge import crosscheck
 
-    xc: dict[str, Any] = {"charge": {}, "pm": {}, "switch_sense": {}, "charge_edges_pp": {}}
+    lim = xc_limits()
+    xc: dict[str, Any] = {"charge": {}, "pm": {}, "switch_sense": {}, "charge_diff_pp": {}}
     for (view, bench, corner), r in results.items():
         if bench == "charge":
             dc = results[(view, "dc", corner)]
-            xc["charge"].setdefault(view, {})[corner] = crosscheck(dc, r, CHARGE_XC_POINTS)
-            xc["charge_edges_pp"].setdefault(view, {})[corner] = {
-                p: round(r["points"][p]["mismatch_signed_pct"]
-                         - dc["points"][p]["mismatch_signed_pct"], 4)
-                for p in r["points"] if p not in CHARGE_XC_POINTS}
+            xc["charge"].setdefault(view, {})[corner] = crosscheck(
+                dc, r, current_tol_rel=lim["charge_current_rel"],
+                mismatch_tol_pp=lim["charge_mismatch_pp"])
+            xc["charge_diff_pp"].setdefault(view, {})[corner] = {
+                p: round(q["mismatch_signed_pct"] - dc["points"][p]["mismatch_signed_pct"], 4)
+                for p, q in r["points"].items() if p in dc["points"]}
         if bench == "step":
             loop = results[(view, "loop", corner)]
-            xc["pm"].setdefault(view, {})[corner] = [m for a in REGULATED
-                                                     for m in pm_crosscheck(loop, r, a)]
+            xc["pm"].setdefault(view, {})[corner] = [
+                m for a in REGULATED for m in pm_crosscheck(loop, r, a, lim["pm_tol_deg"])]
         if bench == "dc":
             xc["switch_sense"].setdefault(view, {})[corner] = list(r["switch_sense"])
-    xc["mc_vs_pelgrom"] = mc_vs_prediction(sizes, results.get(("schematic", "mc", "typical"), {}))
+    xc["mc_vs_pelgrom"] = mc_vs_prediction(sizes, results.get(("schematic", "mc", "typical"), {}),
+                                           lim["mc_prediction_ratio"])
     return xc
 
 

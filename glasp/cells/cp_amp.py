@@ -1,5 +1,5 @@
-"""cp_amp: the pump's amplifier, one cell for A1 and A2 (fig. 3 of the UWB paper,
-../shared/refs/000_a6fcaaab03db27ee.txt lines 54-57): a rail-to-rail folded cascode.
+"""cp_amp: the pump's amplifier, one cell for A1 and A2 (the UWB
+synthesizer paper, section 2.1, figure 3): a rail-to-rail folded cascode.
 
 Both input pairs see the window's common mode (0.3 V from either rail): the NMOS pair MN1/MN2
 (tail MTN) works from about 0.6 V up, the PMOS pair MP1/MP2 (tail MTP) from about 0.75 V down
@@ -177,7 +177,7 @@ def _loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict
                      c_gate_ff=ld["c_gate_ff"], gm_us=ld["gm_us"], vg_ref_v=ld["vg_ref_v"],
                      r_n3_kohm=ld["r_n3_kohm"], c_n3_ff=ld["c_n3_ff"], cc_ff=ld["cm_ff"],
                      window_v=inp.window_v, top=NAME)
-    return {"bench": "amp_loop", "kit": kit.name, "corner": corner,
+    return {"bench": "amp_loop", "kit": kit.name, "corner": corner, "netlist": str(netlist),
             "pm_a1_deg": a1["pm_deg"], "pm_a2_deg": a2["pm_deg"],
             "ugf_a1_mhz": a1["ugf_mhz"], "ugf_a2_mhz": a2["ugf_mhz"], "a1": a1, "a2": a2}
 
@@ -193,34 +193,50 @@ def _step(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict
 BENCHES = {"amp_dc": _gain, "amp_mc": _mc, "amp_loop": _loop, "amp_step": _step}
 # The step carries no spec row: it runs wherever the loop bench runs, to cross-check its PM.
 CROSSCHECK_BENCHES = {"amp_step": "amp_loop"}
-# The 40-sample sigma alone spreads ~11 % (1 sigma) and the referred-gm estimate ~15 %: a factor
-# of 2 (sigma for 3 sigma, a mismatch section not loaded) falls outside.
-MC_PREDICTION_RATIO = 1.4
+# The cross-checks crosschecks() returns, each with the bench whose runs it must cover (the
+# Monte Carlo one at typical only); glasp.crosscheck.missing lists any without a result.
+CROSSCHECKS = {"gain": "amp_dc", "pm": "amp_step", "mc_vs_pelgrom": ("amp_mc", ("typical",))}
+
+
+def mc_vs_prediction(sizes: CpAmpSizes, typical: dict[str, Any],
+                     ratio_max: float | None = None) -> list[str]:
+    """The typical Monte Carlo offset 3 sigma against the sizing's mid-window estimate, within
+    a factor `ratio_max` either way (default: the spec's `mc_prediction_ratio`, spec/cp_amp.yaml
+    `crosschecks:`)."""
+    from glasp.crosscheck import limits
+
+    r_max = limits(NAME)["mc_prediction_ratio"] if ratio_max is None else ratio_max
+    mc = typical.get("offset_3sigma_mv")
+    pred = sizes.predicted_offset_3sigma_mv
+    if not pred or mc is None:
+        return [f"no Monte Carlo offset ({mc}) or no estimate ({pred}) to compare"]
+    if not 1 / r_max <= mc / pred <= r_max:
+        return [f"Monte Carlo offset 3 sigma {mc:.3f} mV vs Pelgrom estimate {pred:.3f} mV: "
+                f"ratio {mc / pred:.2f} (tolerance a factor {r_max:g} either way)"]
+    return []
 
 
 def crosschecks(kit: Kit, inp: Any, sizes: CpAmpSizes,
                 results: dict[tuple[str, str, str], dict[str, Any]]) -> dict[str, Any]:
     """`gain`: {view: {corner: AC against DC-slope gain}}; `pm`: {view: {corner: the step's
     overshoot PM against the A2 loop's}}; `mc_vs_pelgrom`: the typical Monte Carlo 3 sigma
-    against the sizing's mid-window estimate within MC_PREDICTION_RATIO."""
+    against the sizing's mid-window estimate. Tolerances: spec/cp_amp.yaml `crosschecks:`."""
     from glasp.benches.amp import crosscheck_gain, crosscheck_pm
+    from glasp.crosscheck import limits
 
+    lim = limits(NAME)
     gain: dict[str, dict[str, list[str]]] = {}
     pm: dict[str, dict[str, list[str]]] = {}
     for (view, bench, corner), r in results.items():
         if bench == "amp_dc":
-            gain.setdefault(view, {})[corner] = crosscheck_gain(r)
+            gain.setdefault(view, {})[corner] = crosscheck_gain(
+                r, tol_db=lim["gain_tol_db"], flat_db=lim["gain_flat_db"])
         if bench == "amp_step":
-            pm.setdefault(view, {})[corner] = crosscheck_pm(results[(view, "amp_loop", corner)]["a2"], r)
-    mc = results.get(("schematic", "amp_mc", "typical"), {}).get("offset_3sigma_mv")
-    pred = sizes.predicted_offset_3sigma_mv
-    mcx = []
-    if not pred or mc is None:
-        mcx.append(f"no Monte Carlo offset ({mc}) or no estimate ({pred}) to compare")
-    elif not 1 / MC_PREDICTION_RATIO <= mc / pred <= MC_PREDICTION_RATIO:
-        mcx.append(f"Monte Carlo offset 3 sigma {mc:.3f} mV vs Pelgrom estimate {pred:.3f} mV: "
-                   f"ratio {mc / pred:.2f}")
-    return {"gain": gain, "pm": pm, "mc_vs_pelgrom": mcx}
+            pm.setdefault(view, {})[corner] = crosscheck_pm(
+                results[(view, "amp_loop", corner)]["a2"], r, tol_deg=lim["pm_tol_deg"])
+    typical = results.get(("schematic", "amp_mc", "typical"), {})
+    return {"gain": gain, "pm": pm,
+            "mc_vs_pelgrom": mc_vs_prediction(sizes, typical, lim["mc_prediction_ratio"])}
 
 
 # ---------------------------------------------------------------- planted faults

@@ -1,5 +1,5 @@
-"""cp_core: the charge pump's output stage with its bias (fig. 3 of the UWB paper
-without A1, A2 and the dummies; ../shared/refs/000_a6fcaaab03db27ee.txt lines 54-59).
+"""cp_core: the charge pump's output stage with its bias (the UWB synthesizer paper, section 2.1,
+figure 3, without A1, A2 and the dummies).
 
 IREF (the NMOS diode's drain and gate, VBN) mirrors into sink Mn1 under down switch
 Mn2, and into a copy that feeds the PMOS diode VBP; VBP mirrors into source Mp1 over
@@ -124,36 +124,47 @@ def _charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> di
 BENCHES = {"dc": _dc, "mc": _mc, "charge": _charge}
 # The charge bench carries no spec row: it runs wherever the DC bench runs, to cross-check it.
 CROSSCHECK_BENCHES = {"charge": "dc"}
+# The cross-checks crosschecks() returns, each with the bench whose runs it must cover (the
+# Monte Carlo one at typical only); glasp.crosscheck.missing lists any without a result.
+CROSSCHECKS = {"charge": "charge", "mc_vs_pelgrom": ("mc", ("typical",))}
 
-# The 40-sample sigma alone spreads ~11 % (1 sigma); the square law errs by ~10 %. A factor
-# of 2 (e.g. sigma for 3-sigma slipped in, or a mismatch section not loaded) falls outside.
-MC_PREDICTION_RATIO = 1.4
 
-
-def mc_vs_prediction(sz: CpCoreSizes, typical: dict[str, float]) -> list[str]:
+def mc_vs_prediction(sz: CpCoreSizes, typical: dict[str, float],
+                     ratio_max: float | None = None) -> list[str]:
     """Monte Carlo 3-sigma at typical against the sizing's Pelgrom estimate: an independent
-    figure within a factor of MC_PREDICTION_RATIO either way (catches a factor of 2)."""
+    figure within a factor `ratio_max` either way (default: the spec's `mc_prediction_ratio`,
+    spec/cp_core.yaml `crosschecks:`; catches a factor of 2)."""
+    from glasp.crosscheck import limits
+
+    r_max = limits(NAME)["mc_prediction_ratio"] if ratio_max is None else ratio_max
     pred, mc = sz.predicted_mc_3sigma_pct, typical.get("mc_3sigma_pct")
     if not pred or mc is None:
         return [f"no Monte Carlo figure ({mc}) or no prediction ({pred}) to compare"]
     ratio = mc / pred
-    if not 1 / MC_PREDICTION_RATIO <= ratio <= MC_PREDICTION_RATIO:
-        return [f"Monte Carlo 3-sigma {mc:.3f} % vs Pelgrom estimate {pred:.3f} %: ratio {ratio:.2f}"]
+    if not 1 / r_max <= ratio <= r_max:
+        return [f"Monte Carlo 3-sigma {mc:.3f} % vs Pelgrom estimate {pred:.3f} %: ratio "
+                f"{ratio:.2f} (tolerance a factor {r_max:g} either way)"]
     return []
 
 
 def crosschecks(kit: Kit, inp: Any, sizes: CpCoreSizes,
                 results: dict[tuple[str, str, str], dict[str, Any]]) -> dict[str, Any]:
-    """`charge`: {view: {corner: disagreements of the charge bench with the DC bench}};
-    `mc_vs_pelgrom`: the schematic Monte Carlo at typical against the sizing's estimate."""
+    """`charge`: {view: {corner: disagreements of the charge bench with the DC bench}} at the
+    window's edges and middle; `mc_vs_pelgrom`: the schematic Monte Carlo at typical against
+    the sizing's estimate. Tolerances: spec/cp_core.yaml `crosschecks:`."""
     from glasp.benches.charge import crosscheck
+    from glasp.crosscheck import limits
 
+    lim = limits(NAME)
     charge: dict[str, dict[str, list[str]]] = {}
     for (view, bench, corner), r in results.items():
         if bench == "charge":
-            charge.setdefault(view, {})[corner] = crosscheck(results[(view, "dc", corner)], r)
+            charge.setdefault(view, {})[corner] = crosscheck(
+                results[(view, "dc", corner)], r, current_tol_rel=lim["charge_current_rel"],
+                mismatch_tol_pp=lim["charge_mismatch_pp"])
     typical = results.get(("schematic", "mc", "typical"), {})
-    return {"charge": charge, "mc_vs_pelgrom": mc_vs_prediction(sizes, typical)}
+    return {"charge": charge,
+            "mc_vs_pelgrom": mc_vs_prediction(sizes, typical, lim["mc_prediction_ratio"])}
 
 
 # ---------------------------------------------------------------- planted faults

@@ -10,6 +10,15 @@ options, technology) go into <top>_pex.json and must be the ones asked for.
 The kit data names the Magic startup file (`extraction: magicrc`) and any extra ext2spice
 options (`extraction: ext2spice`). Every Magic script gets a rerun script `<stem>.sh` beside it.
 
+Magic keeps going after a GDS it cannot read whole (a truncated file gives part of the layout
+and a netlist of part of the devices) and exits 0: every Magic run here fails with
+ExtractionError when its log has a reader error ("Error while reading ...", Magic's own line in
+the message) or Magic exited non-zero, and the PEX netlist's devices must be the layout's:
+`device_counts` counts each MOS kind's gates (the kit's gate recipes, `layout: ring_check:
+<kind>: gate`: one gate region a drawn finger, as Magic extracts them) and the MIM caps (`layout:
+mim: cap`) in the GDS with klayout.db, and `check_device_count` compares them, kind by kind,
+with the device lines of the written netlist (by model name).
+
 Sidewall capacitance (kit-facts says Magic 8.3.629 counts it twice): measured on two parallel
 100 um x 1 um metal2 wires, flattened, with this flow. The coupling C(A,B) equals the tech
 file's `defaultsidewall` value L * C_sw / (s + offset) within 0.7 % (SKY130 met2: 3.846 fF at
@@ -26,13 +35,16 @@ import re
 from pathlib import Path
 from typing import Any, Sequence
 
+import klayout.db as kdb
+
 from glasp.benches.ngspice import subckt_pins as spice_subckt_pins  # one implementation
 from glasp.kits import Kit
-from glasp.runner import need, run_tool, tool_env, write_rerun_script
+from glasp.runner import exit_text, need, run_tool, tool_env, write_rerun_script
 
-__all__ = ["ExtractionError", "extract", "magic_extract_lvs", "net_caps_ff", "pex_settings",
-           "rc_settings", "read_magic_settings", "rewrite_header", "run_magic", "sort_caps",
-           "spice_subckt_pins", "spice_value"]
+__all__ = ["ExtractionError", "check_device_count", "device_counts", "extract",
+           "magic_extract_lvs", "magic_read_error", "net_caps_ff", "netlist_device_counts",
+           "pex_settings", "rc_settings", "read_magic_settings", "rewrite_header", "run_magic",
+           "sort_caps", "spice_subckt_pins", "spice_value"]
 
 _NO_TOP = "GLASP_NO_TOP_CELL"
 _SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -69,9 +81,22 @@ def _load_lines(gds: Path, top: str, run_dir: Path) -> list[str]:
             f"load {{{top}}}", "select top cell"]
 
 
+_READ_ERROR = re.compile(r"^\s*(Error while reading .+?)\s*$", re.M)   # Magic's GDS reader
+
+
+def magic_read_error(log_text: str) -> str:
+    """The last line of Magic's GDS reader error ("Error while reading cell "x" (byte
+    position 9): Unexpected EOF."), "" when none."""
+    found = _READ_ERROR.findall(log_text)
+    return found[-1] if found else ""
+
+
 def run_magic(kit: Kit, lines: list[str], run_dir: Path, stem: str) -> str:
     """Run Magic (kit magicrc, no graphics) on script `lines` in `run_dir` through the rerun
-    script `stem`.sh written beside `stem`.tcl; return its log text (`stem`.log)."""
+    script `stem`.sh written beside `stem`.tcl; return its log text (`stem`.log).
+
+    ExtractionError when Magic exits non-zero (the script ends with `quit -noprompt`, which
+    exits 0) or its log has a GDS reader error."""
     need("magic")
     rc = kit.path(kit.data["extraction"]["magicrc"])
     script = run_dir / f"{stem}.tcl"
@@ -80,8 +105,15 @@ def run_magic(kit: Kit, lines: list[str], run_dir: Path, stem: str) -> str:
                                ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
                                stdin_null=True)
     log = run_dir / f"{stem}.log"
-    run_tool(["/bin/sh", rerun.name], cwd=run_dir, log=log, env=tool_env(kit), stdin="")
-    return log.read_text(errors="replace")
+    proc = run_tool(["/bin/sh", rerun.name], cwd=run_dir, log=log, env=tool_env(kit), stdin="")
+    text = log.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise ExtractionError(f"magic {exit_text(proc.returncode)} running {script.name} "
+                              f"(see {log})")
+    bad = magic_read_error(text)
+    if bad:
+        raise ExtractionError(f"magic could not read the GDS whole: {bad} (see {log})")
+    return text
 
 
 def magic_extract_lvs(kit: Kit, gds: Path, top: str, run_dir: Path) -> Path:
@@ -280,10 +312,11 @@ def extract(kit: Kit, gds: Path, top: str, run_dir: Path, rc: str = "nominal", *
     body, extra = rewrite_header(raw.read_text(), top, order)
     out = run_dir / f"{top}_pex.spice"
     out.write_text(sort_caps(body))
-    ndev = sum(1 for ln in body.splitlines() if ln[:1] and ln[0] in "XxMm")
+    devices = check_device_count(kit, gds, top, out)
     settings = {"rc": rc, "magicrc": str(kit.path(kit.data["extraction"]["magicrc"])),
                 "asked": {"style": style, "ext2spice": options}, **got}
-    summary = {"top": top, "pins": order, "extra_ports": extra, "devices": ndev,
+    summary = {"top": top, "pins": order, "extra_ports": extra,
+               "devices": sum(devices.values()), "devices_by_kind": devices,
                "cap_ff_by_net": net_caps_ff(out), "magic_log": str(run_dir / "magic_pex.log"),
                "settings": settings}
     out.with_suffix(".json").write_text(json.dumps(summary, indent=1))
@@ -295,3 +328,70 @@ def pex_settings(pex: Path) -> dict[str, Any]:
     `settings`): rc, magicrc, what was asked (style, ext2spice options) and what Magic reported
     (style from its log and from the .ext file, extract_options, ext2spice, tech)."""
     return json.loads(Path(pex).with_suffix(".json").read_text())["settings"]
+
+
+# ------------------------------------------------------------------ device count, two ways
+
+
+def device_counts(kit: Kit, gds: Path, top: str) -> dict[str, int]:
+    """Devices drawn in cell `top` of `gds` (hierarchy flattened), read with klayout.db:
+    {kind: n} for each MOS kind of the kit's gate recipes (`layout: ring_check: <kind>:
+    gate`, {and: [roles], not: [roles]}: one merged gate region a finger) and `mim` (merged
+    `layout: mim: cap` shapes). ExtractionError when the GDS or the cell cannot be read."""
+    from glasp.signoff.area import GdsError, read_layout
+
+    try:
+        ly = read_layout(gds, top)
+    except GdsError as exc:
+        raise ExtractionError(f"KLayout: {exc}") from exc
+    cell = ly.cell(top)
+
+    def region(role: str) -> kdb.Region:
+        idx = ly.find_layer(*kit.layer(role))
+        return kdb.Region() if idx is None else kdb.Region(cell.begin_shapes_rec(idx))
+
+    out = {}
+    for kind, rec in kit.data["layout"]["ring_check"].items():
+        gate = region(rec["gate"]["and"][0])
+        for role in rec["gate"]["and"][1:]:
+            gate &= region(role)
+        for role in rec["gate"].get("not", []):
+            gate -= region(role)
+        out[kind] = gate.merged().count()
+    mim = kit.data["layout"].get("mim")
+    if mim:
+        out["mim"] = region(mim["cap"]).merged().count()
+    return out
+
+
+def netlist_device_counts(kit: Kit, spice: Path) -> dict[str, int]:
+    """Device lines of a SPICE netlist by the kit's device kind ({nmos, pmos, mim: n}), told
+    by model name (the last word before the parameters of an X or M line), times any `m=`;
+    a device line of another model counts under its model's name."""
+    kinds = {str(d["model"]).lower(): k for k, d in kit.data["devices"].items()}
+    out = {k: 0 for k in kinds.values()}
+    for line in re.sub(r"\n\+", " ", Path(spice).read_text()).splitlines():
+        tok = line.split()
+        if not tok or tok[0][0] not in "XxMm":
+            continue
+        words = [t for t in tok[1:] if "=" not in t]
+        params = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
+        kind = kinds.get(words[-1].lower(), words[-1]) if words else tok[0]
+        mult = int(round(spice_value(params.get("m", params.get("M", "1")))))
+        out[kind] = out.get(kind, 0) + mult
+    return out
+
+
+def check_device_count(kit: Kit, gds: Path, top: str, spice: Path) -> dict[str, int]:
+    """The netlist `spice` extracted from `top` of `gds` holds the devices the layout draws,
+    kind by kind (device_counts against netlist_device_counts); returns the counts, else
+    ExtractionError naming each kind that differs."""
+    drawn = device_counts(kit, gds, top)
+    found = netlist_device_counts(kit, spice)
+    kinds = sorted(set(drawn) | set(found))
+    bad = [f"{k} {found.get(k, 0)} extracted, {drawn.get(k, 0)} drawn" for k in kinds
+           if found.get(k, 0) != drawn.get(k, 0)]
+    if bad:
+        raise ExtractionError(f"{Path(spice).name}: devices differ from the layout of {top}: "
+                              + ", ".join(bad))
+    return {k: drawn[k] for k in sorted(drawn)}

@@ -2,7 +2,8 @@
 
 `run_lvs` writes the schematic in the kit's `lvs` netlist form, runs the tool the kit names
 under `signoff: lvs: tool:` and returns a SignoffResult whose verdict is parsed from the
-tool's own report (never its exit code: netgen and the SG13G2 KLayout deck exit 0 on a fail).
+tool's own report (never from its exit code alone: netgen and the SG13G2 KLayout deck exit 0
+on a fail; since they exit 0 whatever the compare finds, any other exit fails the result).
 
 `details` (both tools): devices {model: [layout, schematic]}, nets [layout, schematic],
 property_errors (count), property_mismatches (device pairs and the differing values),
@@ -35,12 +36,32 @@ block's mirror output) changed:
 
 Both numbers sit in the kit data (`signoff: lvs: width_tol`); read them with
 `lvs_width_tolerance`; `tolerance_widths_nm` gives the on-grid widths either side.
+
+Length tolerance, measured the same way on the first pump block's mirror output (the
+schematic L moved by a relative step, the drawn layout the good one):
+
+- SKY130, netgen (`tolerance {l 0.01}`): L = 3.245 um, |dL| / mean(Ll, Ls) = 0.999 % matches
+  and 1.001 % is a property error ("delta=1%, cutoff=1%"), on either side. 0.999 % of the mean
+  is 1.004 % of the drawn L and 1.001 % is 0.996 % of the schematic L, so the compare is
+  relative to the mean, as for W.
+- SG13G2, KLayout deck: L = 3.145 um, a relative change of 0.99e-6 matches and 1.01e-6 is a
+  property error (on L), on either side: the class default, as for W.
+
+Both sit in the kit data (`signoff: lvs: length_tol`, read with `lvs_length_tolerance`).
+
+Pin order. Both tools match pins by name, so a reference whose .subckt line lists two ports
+swapped matches the layout (measured: the first pump block with IREF and UPB exchanged reads a clean match
+under netgen and KLayout alike), while a user who instances the cell by position would wire
+them crossed. run_lvs therefore compares the reference's .subckt pin order with the cell's
+interface order (`pins`, the block module's PINS, which the layout's labels carry): another
+order is a failed result whose cause names each position that differs.
 """
 from __future__ import annotations
 
 import math
+from dataclasses import replace
 from pathlib import Path
-from typing import Any, Callable, Union
+from typing import Any, Callable, Sequence, Union
 
 from glasp.circuit import Circuit, subckt
 from glasp.kits import Kit
@@ -52,18 +73,29 @@ def lvs_width_tolerance(kit: Kit) -> float:
     return float(kit.data["signoff"]["lvs"]["width_tol"])
 
 
+def lvs_length_tolerance(kit: Kit) -> float:
+    """Relative length tolerance of the kit's LVS compare (|dL| / mean L), from the kit data."""
+    return float(kit.data["signoff"]["lvs"]["length_tol"])
+
+
+def tolerance_sizes_nm(tol: float, x_nm: int, step_nm: int, wider: bool = True) -> tuple[int, int]:
+    """The drawn size (nm) furthest from `x_nm` that still matches it under the relative
+    tolerance `tol` (compare |Xl - Xs| / mean(Xl, Xs) <= tol), and the next one a step further
+    that fails; sizes move in `step_nm`, above `x_nm` when `wider`, else below."""
+    # wider: dx / (x + dx/2) <= tol -> dx <= tol x / (1 - tol/2); narrower: / (1 + tol/2)
+    dx_max = tol * x_nm / (1.0 - tol / 2.0 if wider else 1.0 + tol / 2.0)
+    inside = int(math.floor(dx_max / step_nm + 1e-9)) * step_nm
+    sign = 1 if wider else -1
+    return x_nm + sign * inside, x_nm + sign * (inside + step_nm)
+
+
 def tolerance_widths_nm(kit: Kit, w_nm: int, step_nm: int | None = None) -> tuple[int, int]:
     """Widest drawn width that still matches `w_nm`, and the narrowest wider one that fails.
 
     Widths move in `step_nm` (default the kit grid; use grid * fingers for a multi-finger
     device). The compare is |Wl - Ws| / mean(Wl, Ws) <= tol.
     """
-    step = step_nm or kit.grid_nm
-    tol = lvs_width_tolerance(kit)
-    # largest dw with dw / (w + dw/2) <= tol  ->  dw <= tol * w / (1 - tol/2)
-    dw_max = tol * w_nm / (1.0 - tol / 2.0)
-    inside = int(math.floor(dw_max / step + 1e-9)) * step
-    return w_nm + inside, w_nm + inside + step
+    return tolerance_sizes_nm(lvs_width_tolerance(kit), w_nm, step_nm or kit.grid_nm)
 
 
 def lvs_proof(top: str, found: dict[str, bool], devices: dict[str, list[int]],
@@ -125,11 +157,50 @@ def _runners() -> dict[str, Callable[[Kit, Path, str, Reference, Path], SignoffR
     return {"netgen": run_lvs_netgen, "klayout": run_lvs_klayout}
 
 
-def run_lvs(kit: Kit, gds: Path, top: str, circ: Reference, run_dir: Path) -> SignoffResult:
+def interface_pins(top: str, circ: Reference,
+                   pins: Sequence[str] | None) -> tuple[tuple[str, ...] | None, str]:
+    """The cell's interface pin order and where it came from: `pins` ("caller"), else the
+    PINS of the block named `top` ("block"), else a Circuit reference's own pins ("reference
+    circuit": a cell that is no block); (None, "none") for a netlist file of another cell."""
+    from glasp.cells import BLOCKS, block_module
+
+    if pins is not None:
+        return tuple(pins), "caller"
+    if top in BLOCKS:
+        order = getattr(block_module(top), "PINS", None)
+        if order:
+            return tuple(order), "block"
+    if isinstance(circ, Circuit):
+        return tuple(circ.pins), "reference circuit"
+    return None, "none"
+
+
+def pin_order_problem(interface: Sequence[str], reference: Sequence[str]) -> str:
+    """"" when the reference's .subckt pins are the interface pins in the interface order
+    (names compared without case, as SPICE does); else one sentence naming each position
+    (1-based) that differs, or the pins one side lacks."""
+    a, b = [p.upper() for p in interface], [p.upper() for p in reference]
+    if a == b:
+        return ""
+    if sorted(a) != sorted(b):
+        return (f"reference .subckt pins {list(reference)} are not the interface pins "
+                f"{list(interface)} (missing {sorted(set(a) - set(b))}, extra {sorted(set(b) - set(a))})")
+    bad = [f"position {k + 1} is {reference[k]}, the interface has {interface[k]}"
+           for k in range(len(a)) if a[k] != b[k]]
+    return (f"reference .subckt pin order differs from the interface {' '.join(interface)}: "
+            + "; ".join(bad))
+
+
+def run_lvs(kit: Kit, gds: Path, top: str, circ: Reference, run_dir: Path,
+            pins: Sequence[str] | None = None) -> SignoffResult:
     """LVS of cell `top` in `gds` against `circ` (a Circuit, or a reference netlist file with
     `.subckt top`); tool output goes into `run_dir`.
 
-    Raises glasp.runner.ToolMissing when a tool is not on PATH (never a pass).
+    `pins` is the cell's interface order (callers pass the block module's PINS; default: see
+    interface_pins). The reference's .subckt must list exactly these pins in this order, else
+    the result fails (the tools match pins by name and would not notice); `proof["pin_order"]`
+    records both orders. Raises glasp.runner.ToolMissing when a tool is not on PATH (never a
+    pass), ValueError for a reference file without `.subckt top`.
     """
     tool = kit.data["signoff"]["lvs"]["tool"]
     try:
@@ -138,7 +209,17 @@ def run_lvs(kit: Kit, gds: Path, top: str, circ: Reference, run_dir: Path) -> Si
         raise ValueError(f"kit {kit.name}: no LVS runner for tool {tool!r}") from exc
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    return runner(kit, Path(gds).resolve(), top, circ, run_dir)
+    _, ref_pins = reference_netlist(kit, circ, top)
+    order, source = interface_pins(top, circ, pins)
+    res = runner(kit, Path(gds).resolve(), top, circ, run_dir)
+    problem = (pin_order_problem(order, ref_pins) if order is not None else
+               f"no interface pin order for cell {top} to compare the reference's .subckt with")
+    res.proof["pin_order"] = {"interface": list(order or []), "reference": list(ref_pins),
+                              "source": source, "same": not problem}
+    if problem:
+        res = replace(res, passed=False, errors=res.errors + 1,
+                      cause=problem + (f"; {res.cause}" if res.cause else ""))
+    return res
 
 
 def kit_models(kit: Kit) -> set[str]:

@@ -6,7 +6,9 @@ match line, `signoff: lvs: match:`) and from the .lvsdb it writes, read with KLa
 `klayout.db.LayoutVsSchematic` (the venv's 0.30.12 reads the files the kit's 0.30.8 writes):
 the layout netlist, the reference (schematic) netlist and their cross-reference. Every net,
 pin and device pair of the top circuit must be `Match`; a device pair `MatchWithWarning` is a
-parameter (size) mismatch, a net pair `MatchWithWarning` an ambiguous match. A pin present on
+parameter (size) mismatch, a net pair `MatchWithWarning` an ambiguous match (the compare had
+to guess which of two or more equivalent nets pairs with which): each is one error, listed in
+`ambiguous_nets` and in `messages`, since a guessed pairing proves nothing. A pin present on
 one side only can still be `Match` in the cross-reference, and a renamed pin label pairs with
 the schematic pin as `Match`, so pins are also compared by name (case-insensitive: the deck
 upper-cases the CDL).
@@ -26,7 +28,7 @@ from typing import Any
 import klayout.db as kdb
 
 from glasp.kits import Kit
-from glasp.runner import need, python_exe, run_tool
+from glasp.runner import exit_text, need, python_exe, run_tool
 from glasp.signoff.lvs import Reference, kit_models, lvs_proof, reference_netlist
 from glasp.signoff.result import SignoffResult
 
@@ -50,7 +52,7 @@ def run_lvs_klayout(kit: Kit, gds: Path, top: str, circ: Reference, run_dir: Pat
     driver_log = run_dir / "klayout_lvs.log"
     cmd = [py, str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
            f"--run_dir={out_dir}", *cfg.get("options", [])]
-    run_tool(cmd, cwd=run_dir, log=driver_log)
+    proc = run_tool(cmd, cwd=run_dir, log=driver_log)
     log_text = deck_log.read_text(errors="replace") if deck_log.is_file() else ""
     tool_line = deck_error(driver_log.read_text(errors="replace") + "\n" + log_text)
     lvs = None
@@ -76,7 +78,11 @@ def run_lvs_klayout(kit: Kit, gds: Path, top: str, circ: Reference, run_dir: Pat
         passed, errors, details, proof, cause = judge_klayout(
             lvs, log_text, top, kit_models(kit), cfg["match"], tool_line)
     details.update({"deck_log": str(deck_log), "driver_log": str(driver_log),
-                    "schematic_netlist": str(cdl)})
+                    "schematic_netlist": str(cdl), "driver_exit": proc.returncode})
+    if proc.returncode != 0:     # the deck exits 0 whatever the compare found: unexplained
+        passed, errors = False, max(1, errors)
+        cause = (f"the KLayout LVS deck {exit_text(proc.returncode)}, which its report does not "
+                 f"explain" + (f"; {cause}" if cause else f" ({tool_line or 'no error line'})"))
     return SignoffResult(step="lvs", tool="klayout", deck=str(deck), passed=passed, errors=errors,
                          report=str(lvsdb), details=details, cause=cause, proof=proof)
 
@@ -171,6 +177,7 @@ def judge_klayout(lvs: kdb.LayoutVsSchematic, log_text: str, top: str, models: s
             entry = {"layout": a, "schematic": b, "status": st.to_s()}
             if st == _X.MatchWithWarning and a and b:
                 ambiguous.append(entry)
+                msgs.append(f"net {a} (layout) / {b} (schematic): ambiguous match")
             elif st != _X.Match or a is None or b is None:
                 nets_bad.append(entry)
                 msgs.append(f"net {a} (layout) / {b} (schematic): {st.to_s()}")
@@ -191,8 +198,8 @@ def judge_klayout(lvs: kdb.LayoutVsSchematic, log_text: str, top: str, models: s
     pin_set_bad = sorted({p.upper() for p in rpin} ^ {p.upper() for p in lpin})
     foreign = sorted(c for c in counts if c not in {m.lower() for m in models})
     count_bad = sum(1 for a, b in counts.values() if a != b)
-    errors = (len(props) + len(nets_bad) + len(devs_bad) + max(len(pins_bad), len(pin_set_bad))
-              + len(foreign) + count_bad)
+    errors = (len(props) + len(nets_bad) + len(ambiguous) + len(devs_bad)
+              + max(len(pins_bad), len(pin_set_bad)) + len(foreign) + count_bad)
     circuit_ok = pair is not None and pair.status() == _X.Match
     passed = matched and circuit_ok and errors == 0 and not reason
     if not passed and errors == 0:
@@ -215,6 +222,8 @@ def judge_klayout(lvs: kdb.LayoutVsSchematic, log_text: str, top: str, models: s
         what += [f"{len(devs_bad)} device(s) unmatched"] if devs_bad else []
         what += [f"{len(nets_bad)} net(s) unmatched: "
                  + ", ".join(f"{e['layout']}/{e['schematic']}" for e in nets_bad)] if nets_bad else []
+        what += [f"{len(ambiguous)} net(s) matched ambiguously: "
+                 + ", ".join(f"{e['layout']}/{e['schematic']}" for e in ambiguous)] if ambiguous else []
         what += [f"pins unmatched: {pins_bad}"] if pins_bad else []
         what += [f"device classes outside the kit: {foreign}"] if foreign else []
         what += [f"circuit {top}: {details['circuit_status']}"] if not what and not circuit_ok else []

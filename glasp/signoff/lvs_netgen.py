@@ -1,6 +1,7 @@
 """LVS with Magic extraction and netgen (SKY130).
 
-netgen exits 0 whatever happens. The verdict is read from its report: a pass needs the kit's
+netgen exits 0 whatever the compare finds, so any other exit fails the result (with the exit in
+its cause). The verdict is read from its report: a pass needs the kit's
 unique-match line (`signoff: lvs: match:`) and none of the fail markers (`fail_markers:`),
 plus zero mismatches counted from the JSON report (bad nets, bad elements, property errors,
 pins) and no black box other than a kit device, and the proof that netgen compared cell `top`
@@ -20,7 +21,7 @@ from pathlib import Path
 from typing import Any
 
 from glasp.kits import Kit
-from glasp.runner import need, run_tool
+from glasp.runner import exit_text, need, run_tool
 from glasp.signoff.extract import ExtractionError, magic_extract_lvs, spice_subckt_pins
 from glasp.signoff.lvs import Reference, kit_models, lvs_proof, reference_netlist
 from glasp.signoff.result import SignoffResult
@@ -50,8 +51,8 @@ def run_lvs_netgen(kit: Kit, gds: Path, top: str, circ: Reference, run_dir: Path
     sch = run_dir / f"{top}_sch.spice"
     sch_text, sch_pins = reference_netlist(kit, circ, top)
     sch.write_text(sch_text)
-    run_tool(["netgen", "-batch", "lvs", f"{lay.name} {top}", f"{sch.name} {top}", str(setup),
-              out_txt.name, "-json"], cwd=run_dir, log=netgen_log)
+    proc = run_tool(["netgen", "-batch", "lvs", f"{lay.name} {top}", f"{sch.name} {top}",
+                     str(setup), out_txt.name, "-json"], cwd=run_dir, log=netgen_log)
     text = out_txt.read_text(errors="replace") if out_txt.is_file() else ""
     log = netgen_log.read_text(errors="replace") if netgen_log.is_file() else ""
     try:
@@ -64,6 +65,11 @@ def run_lvs_netgen(kit: Kit, gds: Path, top: str, circ: Reference, run_dir: Path
     details["layout_netlist"] = str(lay)
     details["schematic_netlist"] = str(sch)
     details["netgen_log"] = str(netgen_log)
+    details["netgen_exit"] = proc.returncode
+    if proc.returncode != 0:     # netgen exits 0 whatever the compare found: unexplained
+        passed, errors = False, max(1, errors)
+        cause = (f"netgen {exit_text(proc.returncode)}, which its report does not explain"
+                 + (f"; {cause}" if cause else f" ({_netgen_line(text, log, top, _final_result(text))})"))
     return SignoffResult(step="lvs", tool="netgen", deck=str(setup), passed=passed, errors=errors,
                          report=str(out_txt), details=details, cause=cause, proof=proof)
 

@@ -13,7 +13,7 @@ rows:
     corners: [typical, slow]
     views: [schematic]
     binding: true
-    brief: 40.0
+    required: 40.0
     frozen: "2026-12-17"
     reason: "test case for the min side"
 
@@ -25,4 +25,4 @@ rows:
     measured: "test row: information only"
     corners: [typical]
     binding: false
-    brief: null
+    required: null

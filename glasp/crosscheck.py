@@ -1,0 +1,115 @@
+"""Cross-checks as data: their tolerances in spec/, and whether each one a block declares ran.
+
+Tolerances. A block's cross-check tolerances are the `crosschecks:` section of its spec file
+(spec/<block>.yaml); the flow's own (the area of a drawn layout against KLayout's box, which
+belongs to no block) are the `crosschecks:` section of spec/flow.yaml. Each entry is
+`name: {value: <number>, unit: <str>, reason: <str>}`; `limits` returns {name: value} and
+refuses (SpecError) a missing section, an entry without a number, a unit or a reason.
+
+Coverage. A block declares its cross-checks (`CROSSCHECKS` in its module, the block contract
+of glasp/cells/__init__.py): {name: bench} or {name: (bench, corners)}. The check `name` must
+have a result at every (view, corner) the run's plan (glasp.flow.bench_plan) ran `bench` at,
+or at the named `corners` only. `missing` lists each one that has none.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+from typing import Any, Mapping
+
+import yaml
+
+from glasp.spec import SpecError
+
+SECTION = "crosschecks"
+ENTRY_FIELDS = ("value", "unit", "reason")
+FLOW_SPEC = "flow.yaml"
+
+# a block's declaration: {cross-check: bench} or {cross-check: (bench, corners)}
+Declared = Mapping[str, "str | tuple[str, tuple[str, ...]]"]
+Plan = Mapping[tuple[str, str], "list[str] | tuple[str, ...]"]
+
+
+def section_limits(section: Any, where: str) -> dict[str, float]:
+    """{name: value} of a `crosschecks:` section read from `where` (a file name, for messages);
+    SpecError for a missing or empty section and for an entry without a numeric value, a unit
+    or a reason."""
+    if not isinstance(section, dict) or not section:
+        raise SpecError(f"{where}: no `{SECTION}:` section (each tolerance with value, unit, "
+                        "reason)")
+    out = {}
+    for name, entry in section.items():
+        if not isinstance(entry, dict):
+            raise SpecError(f"{where}: {SECTION}.{name} is not a mapping of {ENTRY_FIELDS}")
+        missing = [f for f in ENTRY_FIELDS if f not in entry]
+        if missing:
+            raise SpecError(f"{where}: {SECTION}.{name}: missing {', '.join(missing)}")
+        value = entry["value"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SpecError(f"{where}: {SECTION}.{name}: value {value!r} is not a number")
+        for f in ("unit", "reason"):
+            if not isinstance(entry[f], str) or not entry[f].strip():
+                raise SpecError(f"{where}: {SECTION}.{name}: {f} must be a non-empty string")
+        out[str(name)] = float(value)
+    return out
+
+
+def limits(block: str, path: Path | None = None) -> dict[str, float]:
+    """The cross-check tolerances of `block`: {name: value} of the `crosschecks:` section of its
+    spec (glasp.spec.load_spec; `path` another spec file of the block)."""
+    from glasp.spec import load_spec, spec_path
+
+    spec = load_spec(block, path)
+    return section_limits(spec.get(SECTION), Path(path or spec_path(block)).name)
+
+
+def flow_limits(path: Path | None = None) -> dict[str, float]:
+    """The flow's own cross-check tolerances: {name: value} of spec/flow.yaml's `crosschecks:`
+    section (or of the file `path`); SpecError when the file is missing."""
+    from glasp import spec as spec_mod
+
+    path = Path(path or spec_mod.SPEC_DIR / FLOW_SPEC)
+    if not path.is_file():
+        raise SpecError(f"no flow spec: {path} is missing")
+    data = yaml.safe_load(path.read_text())
+    return section_limits(data.get(SECTION) if isinstance(data, dict) else None, path.name)
+
+
+def _coverage(bench: str, corners: tuple[str, ...] | None,
+              plan: Plan) -> tuple[list[tuple[str, str]], list[str]]:
+    """((view, corner) pairs the plan ran `bench` at, restricted to `corners` when given; the
+    declared `corners` the plan ran `bench` at in no view)."""
+    pairs = [(view, c) for (view, b), cs in plan.items() if b == bench for c in cs
+             if corners is None or c in corners]
+    ran = {c for _, c in pairs}
+    return pairs, [c for c in (corners or ()) if c not in ran]
+
+
+def missing(declared: Declared, plan: Plan, xc: Mapping[str, Any]) -> list[str]:
+    """One string for each cross-check of `declared` (a block's CROSSCHECKS) that has no result
+    in `xc` (the block's crosschecks() output) where the run's `plan` ({(view, bench):
+    corners}) ran its bench ([] when every one ran).
+
+    A result is {view: {corner: [disagreements]}}, or a list of disagreements when the check
+    covers a single (view, corner). A declared bench the plan never ran, or a declared corner
+    it did not run the bench at, is missing too: the check could not run.
+    """
+    out = []
+    for name, how in declared.items():
+        bench, corners = (how, None) if isinstance(how, str) else (how[0], tuple(how[1]))
+        pairs, unplanned = _coverage(bench, corners, plan)
+        if not pairs:
+            at = f" at {', '.join(corners)}" if corners else ""
+            out.append(f"cross-check {name}: its bench {bench} did not run{at}; no result")
+            continue
+        out += [f"cross-check {name}: its bench {bench} did not run at {c}; no result"
+                for c in unplanned]
+        res = xc.get(name)
+        if isinstance(res, list) and len(pairs) == 1:
+            continue
+        for view, corner in pairs:
+            got = res.get(view) if isinstance(res, dict) else None
+            got = got.get(corner) if isinstance(got, dict) else None
+            if not isinstance(got, list):
+                out.append(f"cross-check {name}: no result at {view}/{corner} (the {bench} "
+                           "bench ran there)")
+    return out

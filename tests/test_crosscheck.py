@@ -1,0 +1,379 @@
+"""Cross-checks as data (glasp.crosscheck), on synthetic bench results (no simulation).
+
+- Each block declares its cross-checks (CROSSCHECKS); its crosschecks() on a full, agreeing set
+  of bench results (every (view, bench, corner) of the flow's plan) has a result for every one
+  (glasp.crosscheck.missing gives []) and no disagreement; with one check's result dropped, or
+  one view/corner of it, or its bench out of the plan, `missing` names it.
+- Each block's cross-checks gate at the tolerances of its spec's `crosschecks:` section (read
+  here with plain YAML): a planted difference just inside agrees, just past (each side)
+  disagrees, through the block's own crosschecks().
+- cp's charge cross-check gates every held point, the window's edges as well as the middle.
+- The tolerance loader refuses a missing section, value, unit or reason.
+"""
+from __future__ import annotations
+
+import copy
+import functools
+
+import pytest
+import yaml
+
+from glasp.cells import BLOCKS, block_module
+from glasp.crosscheck import flow_limits, limits, missing, section_limits
+from glasp.flow import bench_plan, block_views
+from glasp.kits import load_kit as _load_kit
+from glasp.spec import SpecError, load_spec
+
+from conftest import ROOT
+
+KIT = "sky130"
+load_kit = functools.lru_cache(maxsize=None)(_load_kit)     # the kit data once a session
+WINDOW = {"lo": 0.3, "mid": 0.9, "hi": 1.5}
+PM_AC_DEG = 65.0
+
+
+def spec_tolerances(block: str) -> dict[str, float]:
+    """{name: value} of spec/<block>.yaml's `crosschecks:` read with plain YAML."""
+    data = yaml.safe_load((ROOT / "spec" / f"{block}.yaml").read_text())
+    return {k: float(v["value"]) for k, v in data["crosschecks"].items()}
+
+
+# ------------------------------------------------------------------ synthetic bench results
+
+
+def _rec(view: str, corner: str) -> dict:
+    """What every bench records of its run (the same for all benches of one view and corner)."""
+    return {"kit": KIT, "corner": corner, "supply_v": 1.8, "temp_c": 27.0, "window_v": 0.3,
+            "i_target_ua": 100.0, "ibias_ua": 10.0, "netlist": f"{view}.spice",
+            "c_load_ff": 20.0}
+
+
+def _pump_points() -> dict:
+    return {p: {"out_v": v, "iup_ua": 100.0, "idn_ua": 100.0, "mismatch_signed_pct": 0.0}
+            for p, v in WINDOW.items()}
+
+
+def _gain_record(rec: dict) -> dict:
+    pt = {"vcm_v": 0.9, "out_v": 0.9, "offset_mv": 0.0, "at_rail": False}
+    for x in ("inp", "inn"):
+        pt.update({f"gain_{x}_ac_db": 40.0, f"gain_{x}_dc_db": 40.0, f"gain_{x}_ac_sign": 1,
+                   f"gain_{x}_dc_sign": 1, f"gain_{x}_ac_flat_db": 0.0})
+    return {**rec, "bench": "amp_gain", "positive_feedback": False, "points": [pt],
+            "gain_db": 40.0, "gain_dc_db": 40.0, "gain_inn_db": 40.0, "gain_inn_dc_db": 40.0}
+
+
+def _bench(bench: str, view: str, corner: str, sizes) -> dict:
+    """An agreeing synthetic result of `bench` (the fields the blocks' cross-checks read)."""
+    rec = _rec(view, corner)
+    mid_pm = {"vcm_v": WINDOW["mid"], "pm_deg": PM_AC_DEG, "positive_feedback": False}
+    step = {"settled": True, "step_gain": 1.0, "pm_from_os_deg": PM_AC_DEG, "overshoot_pct": 5.0}
+    if bench in ("dc", "charge"):
+        return {**rec, "bench": bench, "points": _pump_points(), "switch_sense": [],
+                "iidle_ua": [0.0]}
+    if bench == "mc":
+        return {**rec, "mc_3sigma_pct": sizes.predicted_mc_3sigma_pct}
+    if bench == "loop":
+        return {**rec, "a1": {"points": {"mid": dict(mid_pm)}},
+                "a3": {"points": {"mid": dict(mid_pm)}}}
+    if bench == "step":
+        return {**rec, "vcm_v": WINDOW["mid"], "A1": dict(step), "A3": dict(step)}
+    if bench == "amp_dc":
+        return _gain_record(rec)
+    if bench == "amp_loop":
+        return {**rec, "a2": {**rec, "bench": "amp_loop_a2", "positive_feedback": False,
+                              "points": {"mid": dict(mid_pm)}}}
+    if bench == "amp_step":
+        return {**rec, "bench": "amp_step", "vcm_v": WINDOW["mid"], "positive_feedback": False,
+                "settled": True, "overshoot_pct": 5.0, "pm_from_os_deg": PM_AC_DEG,
+                "pm_from_os_min_deg": PM_AC_DEG}
+    if bench == "amp_mc":
+        return {**rec, "offset_3sigma_mv": sizes.predicted_offset_3sigma_mv}
+    return dict(rec)
+
+
+def _plan(block: str) -> dict:
+    mod = block_module(block)
+    return bench_plan(load_spec(block), mod.CROSSCHECK_BENCHES, block_views(mod))
+
+
+def _results(block: str) -> tuple[object, dict, dict]:
+    """(module, plan, {(view, bench, corner): agreeing result}) of `block` at the default sizes."""
+    mod = block_module(block)
+    sizes = mod.default_sizes(load_kit(KIT))
+    plan = _plan(block)
+    res = {(v, b, c): _bench(b, v, c, sizes) for (v, b), cs in plan.items() for c in cs}
+    return mod, plan, res
+
+
+def _run(block: str, res: dict) -> dict:
+    mod = block_module(block)
+    return mod.crosschecks(load_kit(KIT), None, mod.default_sizes(load_kit(KIT)), res)
+
+
+def _strings(x) -> list[str]:
+    if isinstance(x, str):
+        return [x]
+    if isinstance(x, dict):
+        return [m for v in x.values() for m in _strings(v)]
+    if isinstance(x, (list, tuple)):
+        return [m for v in x for m in _strings(v)]
+    return []
+
+
+# ------------------------------------------------------------------ coverage
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_every_block_declares_its_crosschecks_and_the_full_result_covers_them(block):
+    mod, plan, res = _results(block)
+    assert mod.CROSSCHECKS, block
+    xc = _run(block, res)
+    assert set(mod.CROSSCHECKS) <= set(xc), (block, sorted(xc))
+    assert missing(mod.CROSSCHECKS, plan, xc) == []
+    assert _strings(xc) == [], _strings(xc)       # the synthetic results agree
+
+
+def _nested(block: str) -> list[tuple[str, str, str]]:
+    """(check, view, corner) of every nested result entry of `block`'s declared checks."""
+    mod, plan, res = _results(block)
+    xc = _run(block, res)
+    return [(name, v, c) for name in mod.CROSSCHECKS if isinstance(xc[name], dict)
+            for v, by_corner in xc[name].items() for c in by_corner]
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_a_dropped_crosscheck_is_missing(block):
+    """Each declared check's whole result dropped: `missing` names that check (and only it)."""
+    mod, plan, res = _results(block)
+    xc = _run(block, res)
+    for name in mod.CROSSCHECKS:
+        cut = {k: v for k, v in xc.items() if k != name}
+        got = missing(mod.CROSSCHECKS, plan, cut)
+        assert got and all(m.startswith(f"cross-check {name}:") for m in got), (name, got)
+
+
+@pytest.mark.parametrize("block, name, view, corner",
+                         [(b, *e) for b in BLOCKS for e in _nested(b)])
+def test_one_dropped_corner_of_a_crosscheck_is_missing(block, name, view, corner):
+    """One view/corner of one check dropped (the rest there): `missing` names exactly it; the
+    same entry with None for its list is missing too."""
+    mod, plan, res = _results(block)
+    xc = _run(block, res)
+    how = mod.CROSSCHECKS[name]
+    bench = how if isinstance(how, str) else how[0]
+    cut = copy.deepcopy(xc)
+    del cut[name][view][corner]
+    assert missing(mod.CROSSCHECKS, plan, cut) == [
+        f"cross-check {name}: no result at {view}/{corner} (the {bench} bench ran there)"]
+    cut[name][view][corner] = None
+    assert len(missing(mod.CROSSCHECKS, plan, cut)) == 1
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_a_crosscheck_whose_bench_or_corner_did_not_run_is_missing(block):
+    """A declared check's bench absent from the plan, or the declared corner absent from its
+    bench's corners: the check could not run, and `missing` says so."""
+    mod, plan, res = _results(block)
+    xc = _run(block, res)
+    for name, how in mod.CROSSCHECKS.items():
+        bench = how if isinstance(how, str) else how[0]
+        no_bench = {k: v for k, v in plan.items() if k[1] != bench}
+        assert any(m.startswith(f"cross-check {name}: its bench {bench} did not run")
+                   for m in missing(mod.CROSSCHECKS, no_bench, xc)), name
+        if not isinstance(how, str):
+            for c in how[1]:
+                fewer = {k: [x for x in v if x != c] if k[1] == bench else v
+                         for k, v in plan.items()}
+                assert any(f"did not run at {c}" in m
+                           for m in missing(mod.CROSSCHECKS, fewer, xc)), (name, c)
+
+
+def test_a_list_result_covers_only_a_single_view_and_corner():
+    """A flat list answers for a check that covers one (view, corner); for a check that covers
+    more it is no result at any of them."""
+    plan = {("schematic", "dc"): ["typical", "slow"], ("schematic", "mc"): ["typical"]}
+    declared = {"a": "dc", "b": ("mc", ("typical",))}
+    assert missing(declared, plan, {"a": {"schematic": {"typical": [], "slow": []}}, "b": []}) == []
+    got = missing(declared, plan, {"a": [], "b": []})
+    assert got == ["cross-check a: no result at schematic/typical (the dc bench ran there)",
+                   "cross-check a: no result at schematic/slow (the dc bench ran there)"]
+
+
+# ------------------------------------------------------------------ tolerances each side
+
+
+def _set_mid_mismatch(res, block, f, tol):
+    for k, r in res.items():
+        if k[1] == "charge" and k[2] == "slow":
+            r["points"]["mid"]["mismatch_signed_pct"] = f * tol
+
+
+def _set_mid_iup(res, block, f, tol):
+    for k, r in res.items():
+        if k[1] == "charge" and k[2] == "slow":
+            r["points"]["mid"]["iup_ua"] = 100.0 * (1 + f * tol)
+
+
+def _set_mc(res, block, f, tol):
+    """Monte Carlo at |f| x the ratio tolerance above the estimate (f > 0) or below it."""
+    sz = block_module(block).default_sizes(load_kit(KIT))
+    bench, field, pred = (("amp_mc", "offset_3sigma_mv", sz.predicted_offset_3sigma_mv)
+                          if block == "cp_amp" else
+                          ("mc", "mc_3sigma_pct", sz.predicted_mc_3sigma_pct))
+    ratio = abs(f) * tol
+    res[("schematic", bench, "typical")][field] = pred * ratio if f > 0 else pred / ratio
+
+
+def _set_pm(res, block, f, tol):
+    for k, r in res.items():
+        if k[1] == "step" and k[2] == "fast":
+            r["A3"]["pm_from_os_deg"] = PM_AC_DEG + f * tol
+        if k[1] == "amp_step" and k[2] == "fast":
+            r["pm_from_os_deg"] = PM_AC_DEG + f * tol
+
+
+def _set_gain(res, block, f, tol):
+    for k, r in res.items():
+        if k[1] == "amp_dc" and k[2] == "fast":
+            r["points"][0]["gain_inn_dc_db"] = 40.0 + f * tol
+            r["gain_inn_dc_db"] = 40.0 + f * tol
+
+
+def _set_flat(res, block, f, tol):
+    for k, r in res.items():
+        if k[1] == "amp_dc" and k[2] == "fast":
+            r["points"][0]["gain_inp_ac_flat_db"] = abs(f) * tol
+
+
+PLANTS = {"charge_mismatch_pp": (_set_mid_mismatch, "charge"),
+          "charge_current_rel": (_set_mid_iup, "charge"),
+          "mc_prediction_ratio": (_set_mc, "mc_vs_pelgrom"),
+          "pm_tol_deg": (_set_pm, "pm"), "gain_tol_db": (_set_gain, "gain"),
+          "gain_flat_db": (_set_flat, "gain")}
+CASES = [(b, name) for b in BLOCKS for name in spec_tolerances(b) if name in PLANTS]
+
+
+def test_every_tolerance_a_crosscheck_reads_has_a_planted_case():
+    """Every tolerance of a spec's `crosschecks:` is gated here through the block's
+    crosschecks(), or (switch sense, DC kinks: judged inside cp's DC bench) in tests/test_cp.py."""
+    bench_side = {("cp", "switch_sense_min_frac"), ("cp", "switch_sense_idle_frac"),
+                  ("cp", "dc_kink_rel")}
+    for b in BLOCKS:
+        for name in spec_tolerances(b):
+            assert (b, name) in CASES or (b, name) in bench_side, (b, name)
+
+
+@pytest.mark.parametrize("block, name", CASES)
+@pytest.mark.parametrize("f, agree", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_each_crosscheck_tolerance_each_side_through_the_block(block, name, f, agree):
+    """A planted difference just inside the spec's tolerance agrees, just past disagrees (each
+    side), in the block's own crosschecks() at the spec's value."""
+    tol = spec_tolerances(block)[name]
+    plant, check = PLANTS[name]
+    _, _, res = _results(block)
+    plant(res, block, f, tol)
+    xc = _run(block, res)
+    bad = _strings(xc[check])
+    if name == "charge_current_rel":       # the mismatch moves too: judge the current alone
+        bad = [m for m in bad if "iup_ua" in m]
+    assert (bad == []) == agree, (block, name, f, bad)
+
+
+# ------------------------------------------------------------------ cp's charge edges
+
+
+@pytest.mark.parametrize("point", ["lo", "mid", "hi"])
+@pytest.mark.parametrize("f, agree", [(0.99, True), (1.01, False), (-1.01, False)])
+def test_cp_charge_crosscheck_gates_every_point(point, f, agree):
+    """cp's charge cross-check gates each held point it measures, the window's edges as well as
+    the middle (issue 14: it was held at mid-window while the edges gated nothing): a point
+    just past the spec's tolerance, the other two agreeing, disagrees; just inside agrees."""
+    tol = spec_tolerances("cp")["charge_mismatch_pp"]
+    _, _, res = _results("cp")
+    res[("schematic", "charge", "slow")]["points"][point]["mismatch_signed_pct"] = f * tol
+    xc = _run("cp", res)
+    bad = _strings(xc["charge"])
+    assert (bad == []) == agree, bad
+    assert all(m.startswith(f"{point} (") for m in bad), bad
+    assert xc["charge"]["schematic"]["slow"] == bad
+    assert xc["charge_diff_pp"]["schematic"]["slow"][point] == pytest.approx(f * tol, abs=1e-4)
+
+
+# ------------------------------------------------------------------ loader
+
+
+def test_limits_are_the_spec_sections():
+    """glasp.crosscheck reads the same values as plain YAML does, for every block and the flow."""
+    for b in BLOCKS:
+        assert limits(b) == spec_tolerances(b), b
+    flow = yaml.safe_load((ROOT / "spec" / "flow.yaml").read_text())["crosschecks"]
+    assert flow_limits() == {k: float(v["value"]) for k, v in flow.items()}
+
+
+@pytest.mark.parametrize("edit", ["no_section", "empty", "no_value", "no_unit", "no_reason",
+                                  "blank_reason", "text_value", "bool_value"])
+def test_a_malformed_tolerance_is_refused(edit, tmp_path):
+    good = {"tol": {"value": 1.0, "unit": "dB", "reason": "why"}}
+    sec = copy.deepcopy(good)
+    if edit == "no_section":
+        sec = None
+    elif edit == "empty":
+        sec = {}
+    elif edit.startswith("no_"):
+        del sec["tol"][edit[3:]]
+    elif edit == "blank_reason":
+        sec["tol"]["reason"] = "  "
+    elif edit == "text_value":
+        sec["tol"]["value"] = "1.0"
+    else:
+        sec["tol"]["value"] = True
+    assert section_limits(good, "x.yaml") == {"tol": 1.0}
+    with pytest.raises(SpecError):
+        section_limits(sec, "x.yaml")
+    # a block spec without the section, and a missing flow spec, are refused the same way
+    text = (ROOT / "spec" / "cp_core.yaml").read_text()
+    cut = tmp_path / "cp_core.yaml"
+    cut.write_text(text[:text.index("\ncrosschecks:")] + "\n")
+    with pytest.raises(SpecError):
+        limits("cp_core", cut)
+    with pytest.raises(SpecError):
+        flow_limits(tmp_path / "flow.yaml")
+
+
+# ------------------------------------------------------------------ the flow's wiring
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_the_flow_puts_missing_crosschecks_among_the_disagreements(block, monkeypatch):
+    """glasp.flow._assemble on synthetic bench results (every row's figure a number): with the
+    block's own crosschecks() `missing` is empty; with one corner of one check's result
+    dropped, `missing` names it and it is a disagreement (glasp.flow.disagreements)."""
+    from glasp.flow import Inputs, _assemble, disagreements
+
+    mod, plan, res = _results(block)
+    spec = load_spec(block)
+    for key, r in res.items():
+        for row_key, row in spec["rows"].items():
+            if row.get("bench") == key[1]:
+                r.setdefault(row_key, 1.0)
+    jobs = {("bench", *k): r for k, r in res.items()}
+    kit = load_kit(KIT)
+    inp = Inputs(KIT, block, 100.0, 0.3, None, 40)
+    sz = mod.default_sizes(kit)
+    out = _assemble(kit, inp, spec, mod, jobs, sz)
+    assert out["crosscheck"]["missing"] == [] and disagreements(out["crosscheck"]) == []
+    name = next(n for n in mod.CROSSCHECKS if isinstance(mod.CROSSCHECKS[n], str))
+    real = mod.crosschecks
+
+    def dropped(*args):
+        xc = real(*args)
+        view = sorted(xc[name])[0]
+        corner = sorted(xc[name][view])[0]
+        del xc[name][view][corner]
+        return xc
+
+    monkeypatch.setattr(mod, "crosschecks", dropped)
+    out = _assemble(kit, inp, spec, mod, jobs, sz)
+    assert len(out["crosscheck"]["missing"]) == 1
+    assert disagreements(out["crosscheck"]) == out["crosscheck"]["missing"]
+    assert out["crosscheck"]["missing"][0].startswith(f"cross-check {name}: no result at ")

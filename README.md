@@ -4,16 +4,18 @@ Glasp sizes, netlists, lays out and signs off a compact PLL phase-frequency dete
 pump on SKY130 (`sky130A`: nfet_01v8, pfet_01v8, cap_mim_m3_1, 1.8 V) and IHP SG13G2
 (`ihp-sg13g2`: sg13_lv_nmos, sg13_lv_pmos, cap_cmim, 1.2 V) from one description.
 
-Blocks so far (figure 3 of the UWB paper, `../shared/refs/000_a6fcaaab03db27ee.txt` lines 51-59):
+Blocks so far (the UWB synthesizer paper, *A 6.6 GHz Quadrature Frequency Synthesizer with -78 dBc
+Reference Spur for UWB Application*, section 2.1, figure 3; `../shared/refs/INDEX.md` lists the
+references):
 
 | block | what | spec |
 |---|---|---|
 | `cp_core` | the pump's output stage with its bias, without A1, A2 and the dummies | `spec/cp_core.yaml` |
 | `cp_amp` | the pump's amplifier, one cell for A1 and A2: a rail-to-rail folded cascode (NMOS and PMOS pairs in weak inversion, so both kits' common mode is covered at every corner), cascode gates from stacked replicas, a MIM at the output; pins `VDD VSS IBIAS INP INN OUT` | `spec/cp_amp.yaml` |
-| `cp` | the regulated pump the brief asks for, at schematic level (its layout is issue 9): current steering into OUT or the idle node n2, a replica branch with the dummies Mn3/Mp3, A1 (n3 held at OUT through the PMOS gates), A2 (n2 held at OUT), A3 (the reference held at the sink's own VDS), each a flat `cp_amp`; Miller capacitors behind nulling resistors, a clamp for the up current below the window, a start-up path; pins `VDD VSS IREF UP UPB DN DNB OUT`. It carries the brief's pump rows; cp_core keeps them as information | `spec/cp.yaml` |
+| `cp` | the regulated pump the requirement asks for, at schematic level (its layout is issue 9): current steering into OUT or the idle node n2, a replica branch with the dummies Mn3/Mp3, A1 (n3 held at OUT through the PMOS gates), A2 (n2 held at OUT), A3 (the reference held at the sink's own VDS), each a flat `cp_amp`; Miller capacitors behind nulling resistors, a clamp for the up current below the window, a start-up path; pins `VDD VSS IREF UP UPB DN DNB OUT`. It carries the requirement's pump rows; cp_core keeps them as information | `spec/cp.yaml` |
 
 The spec's limits were frozen at milestone 1 (`docs/milestone1.md`: the hand analysis, the
-reasons, and the table a test compares with the spec files). `glasp check` prints the brief's
+reasons, and the table a test compares with the spec files). `glasp check` prints the requirement's
 figure beside every limit.
 
 A block is data: one module `glasp/cells/<block>.py` (pins, sizing, schematic, layout, benches,
@@ -24,9 +26,24 @@ the Makefile; the flow, the fault campaign, `glasp check` and the tests take eve
 ## Two commands
 
 ```sh
-make flow   # sets up the venv, runs the whole flow of every block (BLOCKS) on both kits, prints the spec table
-make test   # the tests: every block's flows and fault campaigns, the just-past cases; then the spec table
+make flow   # sets up the venv, runs the whole flow of every block (BLOCKS) on both kits and every
+            # block's fault campaign, then prints the spec table and the ONE unmet list
+make test   # the tests: every block's flows (short form) and fault campaigns, the just-past cases;
+            # then the campaigns, the spec table and the ONE unmet list
 ```
+
+`make flow` runs the full form of every bench: every row at each of the five corners of
+`spec/corners.yaml` it names, and the 200-sample Monte Carlo. `make test` (and so CI) runs the
+short form (`spec/corners.yaml` `forms: short`): the rows the requirement names (those with a
+`required` figure: the pump's mismatch and deviation) at the corners it names, typical, slow and
+fast; the 40-sample Monte Carlo (its row's own sample count) and the charge bench that
+cross-checks the DC figures at typical only (at three corners the two took over two thirds of
+the pump's run); every other row at typical (and wherever its bench runs anyway), so every
+bench still runs; no cross corner (slow N / fast P, fast N / slow P) and no 200-sample Monte
+Carlo. Nothing that gates is dropped: every block's whole fault campaign, each gate's
+just-past cases and the garbled-input tests run in CI. `glasp check` on a short run lists what
+it did not measure apart from the unmet list ("not measured in these runs' form"), never as a
+pass.
 
 `.ci/run` installs what it uses (apt packages when missing, a venv in `.venv` for gdstk, KLayout's
 Python module, PyYAML, numpy, pytest and pytest-xdist) and runs `make test`. It needs no HOME.
@@ -38,19 +55,19 @@ tests in that many pytest-xdist workers (a kit and block's flow and the tests th
 on one worker), and each flow runs its independent steps in that many worker processes. `make flow
 JOBS=1` runs a flow's steps one after the other.
 
-Every package the brief names was served: gdstk from PyPI, the tools from the machine image.
+Every package the requirement names was served: gdstk from PyPI, the tools from the machine image.
 None was replaced.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `glasp flow --kit K [--block B] [--out DIR] [--i-ua 100] [--window-v 0.3] [--l-nm L] [-j N]` | sizing, netlists, benches, layout, DRC, LVS, own checks, extraction, benches on the extracted netlist of block B (default: the first of `BLOCKS`, cp_core); run folder `runs/K/B/`. The current and window reach the sizing and every bench. Prints `sign-off PASS|FAIL; spec: N binding rows unmet (see glasp check)`; exit 0 when sign-off passed, 1 when it failed, 2 on bad input or a run that could not finish |
-| `glasp flow --kit K --block cp [--mc-runs 200]` | the regulated pump, schematic only: the sizing measures the devices' gm/Id, sizes the mirrors for the Monte Carlo target with the least Pelgrom area, the switches for a 50 mV drop, and brackets both Miller capacitors with the loop bench; benches: DC with the complementary drive (mismatch, deviation, the idle node and both loops' tracking, the switch-sense check), Monte Carlo (40 samples, one primed deck a sample; the long one `--mc-runs`, 200 by default, 40 in the tests), charge (cross-checks the DC figures, fixed charge), loop gain of A1 and A3 broken at the amplifier's output, a step of OUT (its overshoot cross-checks the loop PM), the currents outside the window, start-up from a supply ramp, short pulses (the idle node's step). The layout views are in the unmet list as "not drawn yet" |
+| `glasp flow --kit K [--block B] [--out DIR] [--i-ua 100] [--window-v 0.3] [--l-nm L] [--form full\|short] [-j N]` | sizing, netlists, benches, layout, DRC, LVS, own checks, extraction, benches on the extracted netlist of block B (default: the first of `BLOCKS`, cp_core); run folder `runs/K/B/`. The current and window reach the sizing and every bench; `--form short` runs CI's corners and rows only. Prints `sign-off PASS|FAIL|not run (...); cross-checks agree|DISAGREE (n); spec: N binding rows unmet (see glasp check)`; exit 0 when the run completed, its sign-off did not fail (passed, or not run for a block without a layout) and its cross-checks agree, 1 otherwise, 2 on bad input or a run that could not finish |
+| `glasp flow --kit K --block cp [--mc-runs 200]` | the regulated pump, schematic only: the sizing measures the devices' gm/Id, sizes the mirrors for the Monte Carlo target with the least Pelgrom area, the switches for a 50 mV drop, and brackets both Miller capacitors with the loop bench; benches: DC with the complementary drive (mismatch, deviation, the idle node and both loops' tracking, the switch-sense check), Monte Carlo (40 samples, each with its own fixed seed, one primed deck a sample holding both sides, in parts of 10 samples that the flow spreads over its workers; the long one `--mc-runs`, 200 by default, in the full form only), charge (cross-checks the DC figures, fixed charge), loop gain of A1 and A3 broken at the amplifier's output, a step of OUT (its overshoot cross-checks the loop PM), the currents outside the window, start-up from a supply ramp, short pulses (the idle node's step). The layout views are in the unmet list as "not drawn yet" |
 | `glasp flow --kit K --block cp_amp` | the amplifier: the sizing measures gm/Id curves at every corner, picks the input pairs' density for a 0.1 V common-mode overlap at each corner, sizes the loads from the offset budget, sets the cascode replicas by measurement and the output MIM from the A2 loop-gain bench; benches: gain two ways at 7 common-mode points, follower offset, 40-run Monte Carlo, loop gain as A1 (the pump's measured load, `sizes.loads`) and as A2, a small step (its overshoot cross-checks the A2 phase margin) |
-| `glasp signoff --kit K --gds FILE [--top NAME] [--netlist F \| --sizing sizing.json] [--out DIR]` | DRC, LVS and the own checks on any GDS (e.g. one edited by hand). The LVS reference is `--netlist` (a `.subckt` named like the top cell), else the cells built from `--sizing`, else from the block's committed default sizes: no earlier flow is needed |
-| `glasp check [--runs DIR]` | the spec table of every block on every kit (value, limit, brief, margin per block, kit, corner and row, schematic and extracted; one "not run" line for a block and kit without a run) and the ONE list of what is not met: binding rows that fail or are not measured (`block/row`), and every kit and block with no current summary (`block/kit: not run`: missing, or written under another spec or code) |
-| `glasp faults --kit K [--block B] [--out DIR]` | the planted-fault campaign of block B (default: the first of `BLOCKS`) with its controls, in `runs/K/faults/B/` (the block's own spec faults, then the layout faults the block's `FAULTS` data places); exits non-zero unless every fault fails its gate and every control passes |
+| `glasp signoff --kit K --gds FILE [--top NAME] [--netlist F \| --sizing sizing.json] [--out DIR]` | DRC, LVS and the own checks on any GDS (e.g. one edited by hand). The LVS reference is `--netlist` (a `.subckt` named like the top cell, its pins in the block's `PINS` order: a reference with two ports swapped fails LVS, since both tools match pins by name), else the cells built from `--sizing`, else from the block's committed default sizes: no earlier flow is needed |
+| `glasp check [--runs DIR]` | the spec table of every block on every kit (value, limit, required, margin per block, kit, corner and row, schematic and extracted; one "not run" line for a block and kit without a run) and the ONE list of what is not met: binding rows that fail or are not measured (`block/row`, the worst failing entry named), every kit and block with no current summary (`block/kit: not run`: missing, or written under another spec or code), sign-off failed, cross-checks that disagree or a layout not drawn, the tests' listed misses, and every entry of `spec/requirements.yaml` not yet satisfied (`requirement ID: reason`, e.g. "not built", "layout not drawn", a failing row with its figure); then how many entries are satisfied and the stretch entries. The list is empty only when every entry is satisfied. A missing or garbled `spec/requirements.yaml` (or block spec) prints no list: one line `glasp: ...`, exit 2 |
+| `glasp faults --kit K [--block B] [--out DIR]` | the planted-fault campaign of block B (default: the first of `BLOCKS`) with its controls, in `runs/K/faults/B/` (the block's own spec faults, then the layout faults the block's `FAULTS` data places: LVS on an open, a short, one device's W and L each side of the LVS tolerance and the reference's ports swapped, DRC on a spacing cut, the ring check on a removed guard ring, each with its control); writes `campaign.txt` and `campaign.json`; exits non-zero unless every fault fails its gate and every control passes |
 
 Run them as `.venv/bin/python -m glasp.cli ...` or `.venv/bin/glasp ...`. Bad input (unknown kit
 or block, a file that is no GDS or lacks the cell, `--out` at a regular file, sizing that cannot
@@ -68,12 +85,37 @@ s to 19 s a corner). The last measured figures are in `docs/cp_core.md` (cp_core
 `docs/milestone1.md`; cp's are in its sizing report and summary.json.
 
 ### Run folders
-A flow is built in `<target>.new` beside its target and moved into place only when it is complete
-and its sign-off passed; the last good run is not touched before that. A run that failed stays in
-`<target>.failed`, which the message names. Paths in summary.json are relative to the run
+A flow is built in `<target>.new` beside its target and moved into place when it is complete and
+its layout sign-off did not fail (passed, or not run for a block without a layout); the last
+good run is not touched before that. A run whose sign-off failed stays in `<target>.failed`,
+which the message names. Cross-checks that disagree do not hold a complete run back: its summary
+lists them and `glasp check` puts them in the unmet list. Paths in summary.json are relative to the run
 folder, and every ngspice deck and Magic script has a rerun script beside it (`<stem>.sh`, with
 the environment it needs), so a run folder can be moved and its decks rerun by hand.
 `summary.json` is the same whatever `-j` is (wall time and worker count are in `timing.json`).
+
+## The requirement as data: spec/requirements.yaml
+
+One entry a requirement of the product (the blocks the UWB synthesizer paper's sections 2.1-2.4
+describe, the sign-off views of every block that must be laid out, the required rows at
+typical, slow and fast on each kit, the five planted faults, the skew-stepping INL bench, the
+divider's test over its 128 words), each with what satisfies it. `glasp/requirements.py` loads
+and checks the file (an unknown kind, field, kit, corner or view, a missing field, a duplicate
+id, or a block, row, bench or test that does not exist without `planned` is refused) and decides
+each entry from what the project writes under the runs folder:
+
+| kind | satisfied when |
+|---|---|
+| `block` | the block is in `BLOCKS` and its current summary on the kit has a drawn layout signed off, cross-checks that agree and every binding row met |
+| `view` | the current summary shows each named view: `layout` drawn, `drc` every deck at 0, `lvs` match, `rings` 0, `extraction` an extracted netlist, `extracted` a figure for every binding row at its corners |
+| `row` | the current summary meets the block's binding spec row at the named corners and views, measured (an estimated area never meets it) |
+| `fault` | the block's campaign on the kit (`campaign.json` with the current fingerprints, under `RUNS/KIT/faults/BLOCK` or `RUNS/faults/KIT/BLOCK`) shows the fault row CAUGHT and every control caught |
+| `bench` | the block has the bench and its current summary records it at the named corners and views |
+| `test` | `RUNS/junit.xml` (pytest's report of the session) shows every case of the test passed, and no listed miss names it |
+| `stretch` | decided as its `evidence` entry, printed after the list and never in it |
+
+An entry for what is not built yet carries `planned` and reads "not built" until it exists.
+Limits are never in this file: a `row` entry names the spec row that carries the limit.
 
 ## Layout of the package
 
@@ -87,7 +129,7 @@ the environment it needs), so a run folder can be moved and its decks rerun by h
 | `glasp/sizing/` | square-law sizing from measured operating points (no geometry), one module a block (`cp_core.py`, its report `cp_core_report.py`); `defaults/` the sizes it gives at the default inputs |
 | `glasp/benches/` | ngspice decks: DC, Monte Carlo, charge cross-check |
 | `glasp/signoff/` | one runner a tool (DRC, LVS, extraction, ring check, area), all returning `SignoffResult` |
-| `spec/` | `corners.yaml` (the corners every block shares, with their extraction RC) and one spec a block (`cp_core.yaml`: binding rows with their brief figure, frozen date and reason; the area row is the block's area budget); the frozen limits are listed in `docs/milestone1.md` |
+| `spec/` | `corners.yaml` (the corners every block shares, with their extraction RC) and one spec a block (`cp_core.yaml`: binding rows with their required figure, frozen date and reason; the area row is the block's area budget); the frozen limits are listed in `docs/milestone1.md` |
 | `tests/` | pytest; `tests/conftest.py` holds the one flow run a kit and block the tests share (`flow_run(kit, block)`); `tests/cases/` is for inputs the project writes itself (the cp_core snapshot the refactored flow is compared with, a min-side test spec) |
 
 ## summary.json
@@ -96,8 +138,8 @@ Each flow run writes `RUN/summary.json`:
 
 | key | meaning |
 |---|---|
-| `kit`, `block`, `inputs` | what ran, at which current (uA), window (V) and forced L |
-| `fingerprints` | digests of spec/BLOCK.yaml with spec/corners.yaml, and of the package's sources: `glasp check` counts a summary written under others as "not run" |
+| `kit`, `block`, `inputs` | what ran, at which current (uA), window (V), forced L, long Monte Carlo samples and form (`full` or CI's `short`) |
+| `fingerprints` | digests of spec/BLOCK.yaml with spec/corners.yaml and spec/flow.yaml, and of the package's sources: `glasp check` counts a summary written under others as "not run" |
 | `drc` | `{ "tool:deck": error count }` per deck, read from each deck's report |
 | `lvs` | `{tool, verdict ("match" or "mismatch"), errors}` |
 | `rings` | MOS devices without a closed tap ring of the right type (own check) |
@@ -106,12 +148,13 @@ Each flow run writes `RUN/summary.json`:
 | `extraction` | the RC name of each spec corner, and the extraction settings Magic reported for each |
 | `sizes` | the sizes chosen (nm, fingers, uA) |
 | `figures` | `{schematic|extracted: {corner: {row: value}}}` |
-| `crosscheck` | the block's cross-checks (cp_core: `charge`, per view and corner the disagreements of the charge bench with the DC figures, and `mc_vs_pelgrom`) and the flow's `area`: empty = agree |
+| `crosscheck` | the block's cross-checks (cp_core: `charge`, per view and corner the disagreements of the charge bench with the DC figures at the window's edges and middle, and `mc_vs_pelgrom`; cp also `pm`, `switch_sense` and `charge_diff_pp`, information), the flow's `area`, and `missing`: each cross-check the block declares (`CROSSCHECKS`) without a result where its bench ran; empty = agree. Tolerances: the `crosschecks:` section of each spec file and `spec/flow.yaml` |
 | `seeds` | `{bench: {corner: seed}}` for each bench with a fixed seed (cp_core: `mc`), distinct between corners |
 | `bench_detail` | each bench's record without its sweeps: what the simulator reported (supply, temperature, the model section's probe parameters), the operating point, the figures at the window points |
-| `signoff` | every `SignoffResult` in full, with `cause` and `proof` (the cell found, rules run, devices and pins on each side) |
+| `signoff` | every `SignoffResult` in full, with `cause` and `proof` (the cell found, the rules run: for KLayout each group or table the kit names with the rule categories the kit data records for it, devices and pins on each side, the reference's pin order against the block's `PINS`, the tool's exit code) |
 | `spec`, `spec_unmet` | the checked spec rows, and the binding rows this kit does not meet |
-| `signoff_passed` | DRC, LVS, the ring check and every cross-check passed (the spec rows are not in it) |
+| `signoff_state`, `signoff_passed` | `passed` (and true): DRC, LVS, the ring check and the area cross-check of the drawn layout passed; `failed` (false); `not run: layout not drawn yet ...` (false) for a block without a layout: nothing was signed off |
+| `crosschecks_agree`, `crosscheck_disagreements` | whether every cross-check agrees, and each disagreement prefixed with its check, view and corner (`charge/schematic/slow: lo (0.3 V): ...`) |
 | `tool_versions` | glasp, ngspice, KLayout, Magic, netgen |
 
 GDS, waveforms, logs and extraction output stay in the run folder and are never committed.

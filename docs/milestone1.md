@@ -2,10 +2,10 @@
 
 Date: 2026-12-17. Kits: SKY130 (`sky130A`: nfet_01v8, pfet_01v8, cap_mim_m3_1, 1.8 V) and
 IHP SG13G2 (`ihp-sg13g2`: sg13_lv_nmos, sg13_lv_pmos, cap_cmim, 1.2 V). The architecture is the
-UWB paper's (`../shared/refs/000_a6fcaaab03db27ee.txt`): the charge-averaging pump of figure 3
-(lines 51-57: A1 forces Iup to track Idn through the replica node n3, A2 holds the idle node n2 at
-OUT, dummies Mn3/Mp3) and the PFD whose reset delay sits on Up's reset path (equations (2)-(5),
-lines 63-92).
+UWB synthesizer paper's (*A 6.6 GHz Quadrature Frequency Synthesizer with -78 dBc Reference Spur
+for UWB Application*): the charge-averaging pump of section 2.1, figure 3 (A1 forces Iup to track
+Idn through the replica node n3, A2 holds the idle node n2 at OUT, dummies Mn3/Mp3) and the PFD
+whose reset delay sits on Up's reset path (section 2.2, equations (2)-(5), figures 5 and 6).
 
 Every number below comes from an ngspice operating point or sweep of the kit's own devices,
 reproducible by the named command (one thread a run, typical corner unless a corner is named):
@@ -34,7 +34,7 @@ cp_core (simple mirrors, L = 2-3 um, 100 uA), in %/V:
 The edges are where one mirror leaves saturation; the regulated pump keeps the same mirrors, so
 its S is of this size. The budget below takes S_mid <= 16 %/V and S_edge <= 80 %/V.
 
-## 2. The mismatch budget after A1 (row `mismatch_pct`, brief 1 %)
+## 2. The mismatch budget after A1 (row `mismatch_pct`, required 1 %)
 
 In regulation Ip(Vg, n3) = In(n3) and the mismatch is (OUT - n3) x S plus the random difference
 between replica and main devices. Four contributors:
@@ -59,7 +59,7 @@ Worst-case systematic sum: sky130 0.02 + 0.07 + 0.07 (3 sigma of 4) = 0.16 %; sg
 0.02 + 0.29 + 0.07 = 0.38 %, inside 1 % with room for the layout (and for an amplifier whose
 systematic offset doubles). **Decision: keep 1 %.**
 
-The Monte Carlo row (`mc_3sigma_pct`, brief 2 %): sqrt(1.50^2 + 0.16^2) = 1.51 % at mid-window.
+The Monte Carlo row (`mc_3sigma_pct`, required 2 %): sqrt(1.50^2 + 0.16^2) = 1.51 % at mid-window.
 **Decision: keep 2 %.**
 
 ### The amplifier's own rows, derived from this budget
@@ -86,7 +86,7 @@ loop's second pole is gm_p over the gate capacitance of today's huge mirrors, so
 section 3) or run A1 at a lower bias before it draws this capacitor. The bench models the A1 load with these
 numbers (`sizes.loads` in summary.json).
 
-## 3. The deviation row at the slow corner (row `deviation_pct`, brief 5 %)
+## 3. The deviation row at the slow corner (row `deviation_pct`, required 5 %)
 
 Measured with the simple mirror: 8.13 % (sky130) and 7.63 % (sg13g2) at the slow corner. It sits
 at the low edge of the window: the NMOS sink's slope rises to 79 %/V (sky130) and 67 %/V
@@ -126,7 +126,7 @@ The common mode of both amplifiers is OUT, 0.3 V to VDD - 0.3 V at each corner's
 A pair turns on at VGS plus its tail's drop (0.5 x window = 150 mV). Measured at 5 uA on
 SKY130, an NMOS pair at moderate density needs about 0.85 V and a pfet_01v8 pair (|VGS| about
 1.06 V) works only below about 0.6 V: a 0.6-0.85 V dead band for a plain complementary pair.
-The chosen stage keeps both pairs of the brief's devices (nfet_01v8 and pfet_01v8; sg13_lv_nmos
+The chosen stage keeps both pairs of the requirement's devices (nfet_01v8 and pfet_01v8; sg13_lv_nmos
 and sg13_lv_pmos) but runs them deep in weak inversion: the sizing picks the highest current
 density at which the NMOS pair turns on at least 0.1 V (a third of the window) below the PMOS
 pair's turn-off at every corner, from VGS curves measured at each corner's supply and
@@ -152,7 +152,7 @@ the common mode; A1's output sits at the PMOS gate (0.61 V / 0.68 V) whatever OU
 bench confirms the coverage: 7 common-mode points across the window at all 5 corners, both views
 (closing note of issue 6 and summary.json).
 
-## 6. Area (rows `area_um2`; brief 5000 um2 for PFD and pump together)
+## 6. Area (rows `area_um2`; required 5000 um2 for PFD and pump together)
 
 A designer's estimate for the pump with its amplifiers is about 3500 um2 on SKY130 and 2500 um2
 on SG13G2 (issue 9). Budget: pump core 2500 um2, two amplifiers 750 um2 each, PFD 1000 um2
@@ -202,22 +202,22 @@ Measured before drawing it (schematic, `glasp/sizing/cp.py` decks, typical unles
    a start-up path (MSP, MSN, MST) feeds the amplifiers' bias until VBN rises; the bench's IREF
    source has one diode of compliance to VDD, as a real source has.
 
-The rows (spec/cp.yaml): the brief's mismatch, deviation and Monte Carlo rows at their brief
+The rows (spec/cp.yaml): the requirement's mismatch, deviation and Monte Carlo rows at their required
 limits; the A1 and A3 phase margins at 60 deg (section 2's reason); the idle node within 50 mV
 of OUT (the gain row's reason); the currents outside the window at least half the pump current;
 start-up within 0.1 % of a fresh operating point; the area of the pump with its three
-amplifiers at 4000 um2, the PFD's 1000 um2 left of the brief's 5000 (the brief printed beside
-it). cp_core keeps its pump rows as information: the brief's rows belong to the pump the brief
+amplifiers at 4000 um2, the PFD's 1000 um2 left of the requirement's 5000 (the requirement printed beside
+it). cp_core keeps its pump rows as information: the requirement's rows belong to the pump the requirement
 asks for.
 
 ## Frozen limits
 
 The binding rows of every block, as frozen at milestone 1. `tests/test_spec.py` parses this
-table and compares it with `spec/<block>.yaml`: a limit, unit, side, brief, date or reason that
-changes in one and not the other fails the tests. No limit was revised: every brief figure is
-kept; the cp_amp rows have no brief figure of their own (derived above).
+table and compares it with `spec/<block>.yaml`: a limit, unit, side, required, date or reason that
+changes in one and not the other fails the tests. No limit was revised: every required figure is
+kept; the cp_amp rows have no required figure of their own (derived above).
 
-| block | row | limit | unit | side | brief | frozen | reason |
+| block | row | limit | unit | side | required | frozen | reason |
 |---|---|---|---|---|---|---|---|
 | cp_core | inl_ps | 50.0 | ps | max | 50.0 | 2026-12-17 | kept: dI/I x 500 ps gives <= 5 ps at 1 % mismatch; docs/milestone1.md |
 | cp_core | monotonic_skew_ps | 10.0 | ps | max | 10.0 | 2026-12-17 | kept: the reset pulse (200-460 ps) spans the switches' turn-on, so no dead zone; docs/milestone1.md |
@@ -236,4 +236,4 @@ kept; the cp_amp rows have no brief figure of their own (derived above).
 | cp | iup_below_min_pct | 50.0 | % | min | - | 2026-12-17 | set at milestone 1: half the pump current, so a discharged loop filter charges; docs/milestone1.md |
 | cp | idn_above_min_pct | 50.0 | % | min | - | 2026-12-17 | set at milestone 1: half the pump current, so a filter charged to the rail discharges; docs/milestone1.md |
 | cp | startup_err_pct | 0.1 | % | max | - | 2026-12-17 | set at milestone 1: no stuck state; the regulated currents are those of a fresh operating point; docs/milestone1.md |
-| cp | area_um2 | 4000.0 | um2 | max | 5000.0 | 2026-12-17 | set at milestone 1: the pump with its three amplifiers, the PFD's 1000 um2 left of the brief's 5000; docs/milestone1.md |
+| cp | area_um2 | 4000.0 | um2 | max | 5000.0 | 2026-12-17 | set at milestone 1: the pump with its three amplifiers, the PFD's 1000 um2 left of the requirement's 5000; docs/milestone1.md |
