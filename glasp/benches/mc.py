@@ -178,11 +178,13 @@ def mc_figures(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, mid_v: float) ->
 # ensemble fell back to gmin and source stepping and the transient operating point (55 s for 8
 # copies, and its result not refined by Newton: up currents 1-4 uA off). Started from the
 # nominal copy's own solution (.nodeset of every internal node), the ensemble converges by
-# Newton in about a second. One deck a sample holds both sides (up, then down), primed in the
-# up state: the down side converges from it by Newton (measured, SKY130 typical: the same
-# current to 1.5e-12 relative as a deck primed in the down state, 1.6 s for both sides against
-# 2.8 s in two decks), at mid-window only (the row's point): a 40-copy sweep out to the edges
-# took 167 s a corner (SG13G2), the point alone a few seconds.
+# Newton in about a second. A sample runs both sides (up, then down), at mid-window only (the
+# row's point): a 40-copy sweep out to the edges took 167 s a corner (SG13G2), the point alone a
+# few seconds. Where the kit data says so (`mc_sides_in_one_deck`), one deck primed in the up
+# state holds both sides: on SKY130 the down side converges from it by Newton (the same
+# current to 1.5e-12 relative as a deck primed in the down state) and the deck's parse, most of
+# its time, serves both: 1.6 s against 2.8 s in two decks. On SG13G2 the down side needs gmin
+# stepping from the up state's solution: 2.0 s against 2 x 0.5 s (measured, typical).
 FALLBACK = re.compile(r"Transient op started|source stepping failed", re.IGNORECASE)
 # Each deck steps up to mid-window from PRIMED_LEAD steps below it: a sample's point that still
 # fell back to the transient operating point (SKY130: 1 of 40, up to 0.3 % off) stands out
@@ -251,24 +253,30 @@ def primed_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str
     of its own at seed + its index, so that a sample's draw does not depend on how the samples
     are split: {"samples": [index], "iup_ua", "idn_ua": [mid-window current, uA, a sample],
     "sim": {column: value} of the up side in the last deck (OUT, supply, temperature, section
-    probes)}. Both sides of a sample run in one deck (primed_deck), primed by a nominal copy's
-    operating point with the up side on (primed_nodes, in `run_dir`); the samples' decks go in
-    `run_dir`/g<index>. A side whose mid-window point agrees with no other point of its sweep
-    (on_a_line) is a BenchError, never a number."""
+    probes)}. Where the kit data says so (`models: mc_sides_in_one_deck`), both sides of a
+    sample run in one deck (primed_deck), primed by a nominal copy's operating point with the
+    up side on; else one deck a side, each primed in its own state (primed_nodes, in
+    `run_dir`). The samples' decks go in `run_dir`/g<index>[/<side>]. A side whose mid-window
+    point agrees with no other point of its sweep (on_a_line) is a BenchError, never a
+    number."""
     c = corner_of(kit, corner)
     window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
     pts = window_points(c.supply_v, window_v)
     start, stop = samples
     out: dict[str, Any] = {"samples": list(range(start, stop)), "iup_ua": [], "idn_ua": []}
-    # the up side's nominal solution primes both sides (primed_deck)
-    nodes = primed_nodes(kit, netlist, corner, i_ua, pts["mid"], top, run_dir / "prime_up",
-                         side="up")
+    one_deck = bool(kit.data["models"].get("mc_sides_in_one_deck"))
+    groups = [SIDES] if one_deck else [(s,) for s in SIDES]
+    nodes = {grp: primed_nodes(kit, netlist, corner, i_ua, pts["mid"], top,
+                               run_dir / f"prime_{grp[0]}", side=grp[0]) for grp in groups}
     for g in range(start, stop):
-        sub = run_dir / f"g{g:02d}"
-        deck = primed_deck(kit, netlist, corner, 1, seed + g, i_ua, window_v, top, SIDES, nodes)
-        run_deck(kit, deck, sub, "mc", [f"mc_{side}.dat" for side in SIDES])
+        for grp in groups:
+            sub = run_dir / f"g{g:02d}" / ("" if one_deck else grp[0])
+            deck = primed_deck(kit, netlist, corner, 1, seed + g, i_ua, window_v, top, grp,
+                               nodes[grp])
+            run_deck(kit, deck, sub, "mc", [f"mc_{side}.dat" for side in grp])
         for side, sign in zip(SIDES, (-1.0, 1.0)):
+            sub = run_dir / f"g{g:02d}" / ("" if one_deck else side)
             d = read_wrdata(sub / f"mc_{side}.dat")
             if len(d["v-sweep"]) != PRIMED_LEAD + 1:
                 raise BenchError(f"{sub}: {side}: {len(d['v-sweep'])} points")
