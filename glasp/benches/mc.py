@@ -13,6 +13,9 @@ mc_worst_3sigma_pct = 3 x sample sigma of each sample's worst-window mismatch, m
 """
 from __future__ import annotations
 
+import hashlib
+import json
+import os
 import re
 import zlib
 from pathlib import Path
@@ -102,18 +105,33 @@ def prime_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: float,
 _PRIMED: dict[tuple, dict[str, float]] = {}
 
 
+PRIMED_DIR = "primed"    # beside the netlist: the priming solutions the run's workers share
+
+
 def primed_nodes(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: float, top: str,
                  run_dir: Path, side: str = "up") -> dict[str, float]:
     """{node inside the DUT: V} of a nominal copy at `out_v` with `side` on (the last point of
-    a short DC sweep, so that it is a converged Newton solution). Kept for the process: the
-    same netlist (path and contents), corner, current, point and side run once."""
+    a short DC sweep, so that it is a converged Newton solution). The same netlist (path and
+    contents), corner, current, point and side run once a run: kept for the process, and as
+    `<netlist folder>/primed/<digest>.json` for the run's other workers (the digest covers the
+    kit, the netlist's path and text and the priming deck; the file is written whole or not at
+    all). The deck itself runs in `run_dir`."""
     deck = prime_deck(kit, netlist, corner, i_ua, out_v, top, side)
     key = (kit.name, str(Path(netlist).resolve()), Path(netlist).read_text(), deck)
     if key not in _PRIMED:
-        run_deck(kit, deck, run_dir, "prime", ["prime.dat"])
-        d = read_wrdata(run_dir / "prime.dat")
-        _PRIMED[key] = {k[len("xdut0."):]: float(v[-1]) for k, v in d.items()
-                        if k.startswith("xdut0.") and "#" not in k}
+        digest = hashlib.sha256("\0".join(key).encode()).hexdigest()[:32]
+        shared = Path(netlist).resolve().parent / PRIMED_DIR / f"{digest}.json"
+        if shared.is_file():
+            _PRIMED[key] = {k: float(v) for k, v in json.loads(shared.read_text()).items()}
+        else:
+            run_deck(kit, deck, run_dir, "prime", ["prime.dat"])
+            d = read_wrdata(run_dir / "prime.dat")
+            _PRIMED[key] = {k[len("xdut0."):]: float(v[-1]) for k, v in d.items()
+                            if k.startswith("xdut0.") and "#" not in k}
+            shared.parent.mkdir(parents=True, exist_ok=True)
+            tmp = shared.with_name(f".{shared.name}.{os.getpid()}.tmp")
+            tmp.write_text(json.dumps(_PRIMED[key], sort_keys=True))
+            os.replace(tmp, shared)
     return dict(_PRIMED[key])
 
 

@@ -73,16 +73,21 @@ Run them as `.venv/bin/python -m glasp.cli ...` or `.venv/bin/glasp ...`. Bad in
 or block, a file that is no GDS or lacks the cell, `--out` at a regular file, sizing that cannot
 settle, a corrupt summary) gives one line `glasp: ...` on stderr and exit 2.
 
-Measured on 2 cores (`taskset -c 0,1`, `taskset -c 2,3`): `make flow` (both blocks, both kits)
-takes 346 s (cp_core 32 s and 35 s, cp_amp 183 s and 95 s, sky130 and sg13g2); `.ci/run` on a
-fresh clone with an empty HOME 598 s (450 tests). SKY130 decks load the model section without
-its legacy discrete models (`models: skip_includes` in the kit data: 0.08 s against 3.6 s a
-deck, the same figures), which is most of why the sky130 cp_core flow went from 104 s to 32 s.
-The regulated pump `cp` (issue 7) adds 624 s (sky130, of which the 200-run Monte Carlo is about
-5 min) and 310 s (sg13g2) to `make flow` with 4 workers on this machine (measured before the
-primed operating points were shared between benches, which took the sky130 loop bench from 34
-s to 19 s a corner). The last measured figures are in `docs/cp_core.md` (cp_core) and
-`docs/milestone1.md`; cp's are in its sizing report and summary.json.
+Measured on 2 cores (each run pinned to its own pair with `taskset`, 2026-12-17; the figures of
+earlier milestones are in `docs/cp_core.md` and `docs/milestone1.md`):
+
+| what | before (commit 1d2764d) | after (issue 14) |
+|---|---|---|
+| `glasp flow --block cp`, full form, SKY130 | 1318 s | 856 s |
+| `glasp flow --block cp`, full form, SG13G2 | 572 s | 642 s (one deck a Monte Carlo side again on this kit; not re-measured since) |
+| `glasp flow --block cp --form short`, SKY130 / SG13G2 | - | 326 s / 303 s |
+| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` | 2624 s (issue 14's figure) | see the closing note of issue 14 |
+
+The SKY130 gain is the priming decks without gmin stepping (kit data `fast_op_options`) and one
+Monte Carlo deck a sample for both sides; the split of the Monte Carlo over the workers changes
+no figure (`tests/test_mc_split.py`) and matters where there are more workers than benches. The
+figures of the full-form runs agree with those before to 1.8e-4 relative or better (the same
+200-sample Monte Carlo, 1.1589 %).
 
 ### Run folders
 A flow is built in `<target>.new` beside its target and moved into place when it is complete and
