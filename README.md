@@ -81,7 +81,7 @@ earlier milestones are in `docs/cp_core.md` and `docs/milestone1.md`):
 | `glasp flow --block cp`, full form, SKY130 | 1318 s | 856 s |
 | `glasp flow --block cp`, full form, SG13G2 | 572 s | 642 s (one deck a Monte Carlo side again on this kit; not re-measured since) |
 | `glasp flow --block cp --form short`, SKY130 / SG13G2 | - | 326 s / 303 s |
-| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` | 2624 s (issue 14's figure) | see the closing note of issue 14 |
+| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` | 2624 s (issue 14's figure) | 1273 s at commit 73d3ac1 (other runs on cores 4-7 at the time); the closing note of issue 14 gives the last |
 
 The SKY130 gain is the priming decks without gmin stepping (kit data `fast_op_options`) and one
 Monte Carlo deck a sample for both sides; the split of the Monte Carlo over the workers changes
