@@ -243,10 +243,12 @@ def _row(e: dict[str, Any], s: dict[str, Any]) -> str | None:
         if view == "extracted" and s.get("signoff_state") != "passed":
             parts.append(f"extracted view of a layout whose sign-off is {s.get('signoff_state')}")
             continue
+        inside = (in_form(spec, _form(s))["rows"].get(e["row"]) or {}).get("corners", [])
         for c in e["corners"]:
             v = _figure(s, view, c, e["row"])
-            if v is None:
-                missing.append(f"{view}/{c}")
+            if v is None:       # a corner the run's form leaves to make flow says so
+                missing.append(f"{view}/{c}" + ("" if c in inside else
+                                                f" (not in the {_form(s)} form)"))
             else:
                 got.append((view, c, v))
     fails = [g for g in got if not gate(row, g[2])]

@@ -488,10 +488,11 @@ def format_out_of_form(rows: list[dict[str, Any]]) -> str:
         return ""
     lines = ["not measured in these runs' form (make flow's full form measures them; never a pass):"]
     for (block, kit), these in sorted(by.items()):
-        corners = sorted({r["corner"] for r in these})
-        keys = sorted({r["key"] for r in these})
-        lines.append(f"  {block}/{kit}: {len(these)} entries at {', '.join(corners)} "
-                     f"(rows {', '.join(keys)})")
+        at: dict[str, set[str]] = {}
+        for r in these:
+            at.setdefault(r["key"], set()).add(r["corner"])
+        rows = "; ".join(f"{k} at {', '.join(sorted(cs))}" for k, cs in sorted(at.items()))
+        lines.append(f"  {block}/{kit} ({len(these)} entries): {rows}")
     return "\n".join(lines)
 
 

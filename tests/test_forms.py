@@ -177,9 +177,13 @@ def test_print_report_lists_what_a_short_run_left_out(capsys):
     print_report([s], [])
     text = capsys.readouterr().out
     assert "not measured in these runs' form" in text
-    line = next(ln for ln in text.splitlines() if ln.strip().startswith("cp_core/sky130:"))
+    line = next(ln for ln in text.splitlines() if ln.strip().startswith("cp_core/sky130 ("))
     cross = [c for c in CORNERS["corners"] if c not in SHORT]
     assert all(c in line for c in cross)
+    # each row with the corners left out of it: the mismatch row (required) at the cross
+    # corners only
+    part = next(p for p in line.split("; ") if "mismatch_pct at" in p)
+    assert set(part.split(" at ")[1].split(", ")) == set(cross), part
 
 
 # ------------------------------------------------------------------ split benches
