@@ -78,9 +78,9 @@ earlier milestones are in `docs/cp_core.md` and `docs/milestone1.md`):
 
 | what | before (commit 1d2764d) | after (issue 14) |
 |---|---|---|
-| `glasp flow --block cp`, full form, SKY130 | 1318 s | 856 s |
-| `glasp flow --block cp`, full form, SG13G2 | 572 s | 642 s (one deck a Monte Carlo side again on this kit; not re-measured since) |
-| `glasp flow --block cp --form short`, SKY130 / SG13G2 | - | 326 s / 303 s |
+| `glasp flow --block cp`, full form, SKY130 | 1318 s | 856 s (at 73d3ac1) |
+| `glasp flow --block cp`, full form, SG13G2 | 572 s | 642 s (at e7cfbb1; the priming solutions shared between workers came after) |
+| `glasp flow --block cp --form short`, SKY130 / SG13G2 | - | 326 s / 303 s (before CI's form put the Monte Carlo and the charge bench at typical only) |
 | `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` | 2624 s (issue 14's figure) | 1273 s at commit 73d3ac1 (other runs on cores 4-7 at the time); the closing note of issue 14 gives the last |
 
 The SKY130 gain is the priming decks without gmin stepping (kit data `fast_op_options`) and one
