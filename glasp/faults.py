@@ -352,21 +352,31 @@ def _length_rows(kit: Kit, circ: Circuit, name: str, lvs: Callable, gds_of: Call
     return rows
 
 
-def _port_rows(kit: Kit, circ: Circuit, top: str, pins: tuple[str, ...], lvs: Callable,
-               good_gds: Path, run_dir: Path) -> list[dict[str, Any]]:
-    """LVS of the good layout against the reference netlist written as a file (the kit's LVS
-    form): in the interface order it passes; with the ports at SWAP_PORTS exchanged in its
-    .subckt line it fails on the pin order alone (the tool's own compare matches by name)."""
+def reference_file(kit: Kit, circ: Circuit, top: str, order: tuple[str, ...], path: Path) -> Path:
+    """`circ` written to `path` as the LVS reference netlist a user hands in (the kit's LVS
+    form, `.subckt top` with its ports in `order`)."""
     from glasp.circuit import subckt
 
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(subckt(kit, replace(circ, pins=order), "lvs", name=top))
+    return path
+
+
+def _port_rows(kit: Kit, circ: Circuit, top: str, pins: tuple[str, ...], lvs: Callable,
+               good_gds: Path, run_dir: Path, good: tuple[Path, Any]) -> list[dict[str, Any]]:
+    """LVS of the good layout against the reference netlist written as a file (the kit's LVS
+    form): in the interface order it passes (the good layout's own control, `good` = (its
+    reference file, its result): the same run); with the ports at SWAP_PORTS exchanged in its
+    .subckt line it fails on the pin order alone (the tool's own compare matches by name)."""
     rows = []
     swapped = swapped_ports(tuple(circ.pins))
     a, b = (swapped[k] for k in SWAP_PORTS)
     for tag, order in (("ports_good", tuple(circ.pins)), ("ports_swapped", swapped)):
-        ref = run_dir / tag / f"{top}_ref.spice"
-        ref.parent.mkdir(parents=True, exist_ok=True)
-        ref.write_text(subckt(kit, replace(circ, pins=order), "lvs", name=top))
-        r = lvs(tag, good_gds, ref)
+        if tag == "ports_good":
+            ref, r = good
+        else:
+            ref = reference_file(kit, circ, top, order, run_dir / tag / f"{top}_ref.spice")
+            r = lvs(tag, good_gds, ref)
         same = bool(r.proof.get("pin_order", {}).get("same"))
         ev = f"passed={r.passed} errors={r.errors} {r.cause}".strip()
         data = {"reference": str(ref), "pin_order": r.proof.get("pin_order")}
@@ -405,8 +415,10 @@ def layout_faults(kit: Kit, block: str, sz: Any, run_dir: Path) -> list[dict[str
         progress(f"{kit.name}: fault {tag}: LVS")
         return run_lvs(kit, gds, top, c, run_dir / tag / "lvs", pins=mod.PINS)
 
-    # LVS: control, connectivity faults, width tolerance each side
-    good = lvs("good", good_gds)
+    # LVS: control (against the reference written as a file in the interface order, which
+    # also serves the port rows' control), connectivity faults, width tolerance each side
+    good_ref = reference_file(kit, circ, top, tuple(circ.pins), run_dir / "good" / f"{top}_ref.spice")
+    good = lvs("good", good_gds, good_ref)
     rows.append(fault_row("control: good layout", "LVS passes", good.passed and _compared(good),
                           f"passed={good.passed} errors={good.errors} {good.cause}".strip()))
     for fault in ("open", "short"):
@@ -435,7 +447,7 @@ def layout_faults(kit: Kit, block: str, sz: Any, run_dir: Path) -> list[dict[str
         else:
             rows.append(fault_row(label, "LVS property error", _size_only(r, name), ev))
     rows += _length_rows(kit, circ, length_device(f), lvs, gds_of, good_gds)
-    rows += _port_rows(kit, circ, top, mod.PINS, lvs, good_gds, run_dir)
+    rows += _port_rows(kit, circ, top, mod.PINS, lvs, good_gds, run_dir, (good_ref, good))
 
     # DRC: the good layout is clean on each deck, its lowest track gap sits at the bus rule;
     # one grid step less is one violation

@@ -15,12 +15,13 @@ from glasp.cells import cp
 from glasp.circuit import subckt
 from glasp.kits import load_kit
 
-from conftest import RUNS, kit_params
+from conftest import RUNS, flow_run, kit_block_params
 from misses import check_or_list
 
 
 def _a1(kit, sz, tag: str) -> tuple[dict, dict]:
-    """(loop record shaped as the flow's, step record) of A1 at typical for sizes `sz`."""
+    """(loop record shaped as the flow's, step record) of A1 at typical for sizes `sz`, each
+    bench as the flow runs it (primed; the loop at mid-window)."""
     out = RUNS / kit.name / "cp_comp" / tag
     circ = cp.schematic(kit, sz)
     net = out / "cp.spice"
@@ -30,18 +31,30 @@ def _a1(kit, sz, tag: str) -> tuple[dict, dict]:
     brk.write_text(subckt(kit, cp.broken(circ, "A1"), "sim"))
     lp = run_loop(kit, brk, "typical", out / "loop", top=cp.NAME, amp="A1", points=("mid",),
                   prime=(net, cp.AMPS["A1"]["OUT"]))
-    st = run_step(kit, net, "typical", out / "step", top=cp.NAME, nodes={"A1": "xdut_s.n3"})
+    st = run_step(kit, net, "typical", out / "step", top=cp.NAME, nodes={"A1": "xdut_s.n3"},
+                  prime=True)
     loop = {k: lp[k] for k in ("kit", "corner", "supply_v", "temp_c", "window_v", "i_target_ua")}
     loop["a1"] = lp
     return loop, st
 
 
-@pytest.fixture(params=kit_params("cp_comp"), scope="module")
+def _flow_a1(kit_name: str) -> tuple[dict, dict]:
+    """(loop, step) records of the good cell at typical from the session's cp flow (its
+    sizes are the committed defaults: tests/test_flow.py), as the flow's cross-check reads them."""
+    _, _, s = flow_run(kit_name, cp.NAME)
+    detail = s["bench_detail"]["schematic"]
+    return detail["loop"]["typical"], detail["step"]["typical"]
+
+
+@pytest.fixture(params=kit_block_params((cp.NAME,)), scope="module")
 def planted(request):
-    kit = load_kit(request.param)
+    """The good cell's A1 benches from the session's cp flow (same xdist group), the cell
+    with CM1 halved run here the same way."""
+    kit_name, _ = request.param
+    kit = load_kit(kit_name)
     sz = cp.default_sizes(kit)
     half = replace(sz, cm1_nm=int(round(sz.cm1_nm / math.sqrt(2) / 1000)) * 1000)
-    return kit, sz, half, _a1(kit, sz, "good"), _a1(kit, half, "cm1_half")
+    return kit, sz, half, _flow_a1(kit_name), _a1(kit, half, "cm1_half")
 
 
 def test_half_the_miller_capacitor_lowers_pm_and_raises_overshoot(planted):

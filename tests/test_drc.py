@@ -26,7 +26,7 @@ from glasp.kits import Kit, load_kit
 from glasp.runner import ToolMissing
 from glasp.signoff.drc import run_drc
 
-from conftest import atomic
+from conftest import atomic, kit_params
 from examples import example_sizes as sizes
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "drc"
@@ -90,7 +90,9 @@ def misspelled_selection(kit: Kit) -> Kit:
     return kit_with_drc(kit, entries)
 
 
-@pytest.fixture(scope="module", params=KITS)
+# One xdist group a kit, so that the module's layouts and its good KLayout run (good_klayout,
+# 7-25 s) are made once a kit, not once in each worker that draws one of its tests.
+@pytest.fixture(scope="module", params=kit_params("drc"))
 def kit(request):
     return load_kit(request.param)
 
@@ -257,7 +259,7 @@ def test_group_patterns_are_the_decks_sections(kit, good_klayout):
         assert hits == [sections[n]], (n, hits, sections.get(n))
 
 
-@pytest.fixture(scope="module", params=MAGIC_KITS)
+@pytest.fixture(scope="module", params=[p for p in kit_params("drc") if p.values[0] in MAGIC_KITS])
 def magic_kit(request):
     kit = load_kit(request.param)
     return kit, magic_only(kit), write_layouts(kit)
