@@ -12,7 +12,7 @@ references):
 |---|---|---|
 | `cp_core` | the pump's output stage with its bias, without A1, A2 and the dummies | `spec/cp_core.yaml` |
 | `cp_amp` | the pump's amplifier, one cell for A1 and A2: a rail-to-rail folded cascode (NMOS and PMOS pairs in weak inversion, so both kits' common mode is covered at every corner), cascode gates from stacked replicas, a MIM at the output; pins `VDD VSS IBIAS INP INN OUT` | `spec/cp_amp.yaml` |
-| `cp` | the regulated pump the requirement asks for, at schematic level (its layout is issue 9): current steering into OUT or the idle node n2, a replica branch with the dummies Mn3/Mp3, A1 (n3 held at OUT through the PMOS gates), A2 (n2 held at OUT), A3 (the reference held at the sink's own VDS), each a flat `cp_amp`; Miller capacitors behind nulling resistors, a clamp for the up current below the window, a start-up path; pins `VDD VSS IREF UP UPB DN DNB OUT`. It carries the requirement's pump rows; cp_core keeps them as information | `spec/cp.yaml` |
+| `cp` | the regulated pump the requirement asks for, at schematic level (its layout is the pump-layout issue, #18): current steering into OUT or the idle node n2, a replica branch with the dummies Mn3/Mp3, A1 (n3 held at OUT through the PMOS gates), A2 (n2 held at OUT), A3 (the reference held at the sink's own VDS), each a flat `cp_amp`; Miller capacitors behind nulling resistors, a clamp for the up current below the window, a start-up path; pins `VDD VSS IREF UP UPB DN DNB OUT`. It carries the requirement's pump rows; cp_core keeps them as information | `spec/cp.yaml` |
 
 The spec's limits were frozen at milestone 1 (`docs/milestone1.md`: the hand analysis, the
 reasons, and the table a test compares with the spec files). `glasp check` prints the requirement's
@@ -81,7 +81,7 @@ earlier milestones are in `docs/cp_core.md` and `docs/milestone1.md`):
 | `glasp flow --block cp`, full form, SKY130 | 1318 s | 856 s (at 73d3ac1) |
 | `glasp flow --block cp`, full form, SG13G2 | 572 s | 642 s (at e7cfbb1; the priming solutions shared between workers came after) |
 | `glasp flow --block cp --form short`, SKY130 / SG13G2 | - | 326 s / 303 s (before CI's form put the Monte Carlo and the charge bench at typical only) |
-| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` | 2624 s (issue 14's figure) | 1273 s at commit 73d3ac1 (other runs on cores 4-7 at the time); the closing note of issue 14 gives the last |
+| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` | 2624 s (issue 14's figure) | 1160 s at commit 45580e1 (903 passed, 106 fault rows caught, none missed; nothing else running) |
 
 The SKY130 gain is the priming decks without gmin stepping (kit data `fast_op_options`) and one
 Monte Carlo deck a sample for both sides; the split of the Monte Carlo over the workers changes
@@ -130,12 +130,14 @@ Limits are never in this file: a `row` entry names the spec row that carries the
 | `glasp/devices/` | gdstk generators: MOS with fingers, tap guard ring, via stack, MIM |
 | `glasp/cells/` | one module a block (`cp_core.py`, `cp_amp.py`, `cp.py`): pins, sizing entry, schematic, layout, benches, cross-checks, fault data; `BLOCKS` names them, `__init__.py` states the contract |
 | `glasp/faults.py` | planted layout faults as post-edits of the good layout (which devices and nets: the block's `FAULTS`), and the campaign |
-| `glasp/jobs.py` | independent flow steps in worker processes |
+| `glasp/jobs.py` | independent flow steps in worker processes; `Chunked`: a bench split into parts (the Monte Carlo's samples) |
+| `glasp/requirements.py` | loads `spec/requirements.yaml` and decides each entry from the runs folder (`glasp check`) |
+| `glasp/crosscheck.py` | the cross-check tolerances read from spec/, and the check that every cross-check a block declares ran |
 | `glasp/sizing/` | square-law sizing from measured operating points (no geometry), one module a block (`cp_core.py`, its report `cp_core_report.py`); `defaults/` the sizes it gives at the default inputs |
 | `glasp/benches/` | ngspice decks: DC, Monte Carlo, charge cross-check |
 | `glasp/signoff/` | one runner a tool (DRC, LVS, extraction, ring check, area), all returning `SignoffResult` |
-| `spec/` | `corners.yaml` (the corners every block shares, with their extraction RC) and one spec a block (`cp_core.yaml`: binding rows with their required figure, frozen date and reason; the area row is the block's area budget); the frozen limits are listed in `docs/milestone1.md` |
-| `tests/` | pytest; `tests/conftest.py` holds the one flow run a kit and block the tests share (`flow_run(kit, block)`); `tests/cases/` is for inputs the project writes itself (the cp_core snapshot the refactored flow is compared with, a min-side test spec) |
+| `spec/` | `corners.yaml` (the corners every block shares, with their extraction RC, and the run forms: `full`, CI's `short`), one spec a block (`cp_core.yaml`: binding rows with their required figure, frozen date and reason; the area row is the block's area budget; `crosschecks:` the block's cross-check tolerances with their reasons), `flow.yaml` (the flow's own cross-check tolerance) and `requirements.yaml` (the whole requirement, one entry a requirement); the frozen limits are listed in `docs/milestone1.md` |
+| `tests/` | pytest; `tests/conftest.py` holds the one flow run a kit and block the tests share (`flow_run(kit, block)`); `tests/cases/` is for inputs the project writes itself (the cp_core snapshot the refactored flow is compared with, a min-side test spec, a requirements case); `tests/misses.py` records a test case that fails today as a listed miss, which `glasp check` prints in the unmet list without failing CI |
 
 ## summary.json
 
