@@ -14,7 +14,7 @@ run_gain      open-loop DC gain two ways and the follower offset at N_CM common-
               slope is taken at the follower's own operating point. Offset = V(OUT) - V(INP) of
               the follower.
 run_mc_offset 40 fixed-seed mismatch samples of the follower offset (kit mismatch sections; the
-              seeding of glasp.benches.mc: `setseed N` then `reset`), one ensemble deck.
+              seeding of glasp.benches.mc: `.options seed=N`), one ensemble deck.
 run_loop_a2   loop gain of the A2 role: unity-gain follower loaded by `c_load_ff` to ground.
 run_loop_a1   loop gain of the A1 role: OUT drives a PMOS-mirror gate (`c_gate_ff` to VDD); the
               mirror and replica are a VCCS into node n3 that feeds INP (n3 loaded by
@@ -317,7 +317,11 @@ def mc_offset_deck(kit: Kit, netlist: Path, corner: str, ibias_ua: float, vcm: f
         lines += _biased(f"m{k}", netlist, top, ibias_ua, "cm", f"out{k}", f"out{k}")
     outs = " ".join(f"v(out{k})" for k in range(runs))
     sim = f"v(cm) v(vdd) v(tmeas) {probe_vectors(kit, mismatch=True)}"
-    body = [f"setseed {seed}", "reset", "op", f"wrdata mc_offset.dat {outs} {sim}"]
+    # `.options seed` draws at parse time: the deck is parsed once (`setseed` then `reset` parsed
+    # it twice, and the expansion of 40 mismatched followers is most of the deck's time: 28-47 s
+    # a parse on SKY130, measured at typical)
+    lines.append(f".options seed={seed}")
+    body = ["op", f"wrdata mc_offset.dat {outs} {sim}"]
     if sweep:
         step = (sweep[-1] - sweep[0]) / (len(sweep) - 1)
         body += [f"dc VCM {sweep[0]:.9g} {sweep[-1]:.9g} {step:.9g}",
@@ -333,7 +337,7 @@ def run_mc_offset(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, ibias_
     """`runs` fixed-seed mismatch samples of the follower offset V(OUT) - V(INP) in mV.
 
     One ensemble deck: `runs` followers (each its own IBIAS source) on one VCM source at
-    mid-window, kit mismatch section, `setseed` then `reset` before the op. `seed` defaults to
+    mid-window, kit mismatch section, `.options seed` (drawn at parse). `seed` defaults to
     the corner's fixed seed (glasp.benches.mc.corner_seed). Figures at mid-window:
     offset_3sigma_mv (3 x sample sigma, ddof 1), offset_mc_sigma_mv, offset_mc_mean_mv,
     offset_mc_abs_mean_plus_3sigma_mv (|mean| + 3 sigma), offset_mc_mv (the samples). With

@@ -2,8 +2,9 @@
 
 One ensemble deck holds `runs` copies of the pump, each with its own IREF source and its own
 ammeter to a shared OUT source; the corner's mismatch section gives every device instance its
-own draw. The seed is fixed: `setseed N` then `reset` before the first analysis (the same
-mechanism on both kits). OUT is swept across the window with the up path on, then the down path.
+own draw. The seed is fixed: `.options seed=N`, drawn at parse time (the same mechanism on
+both kits; one parse, where `setseed N` then `reset` parsed the deck twice). OUT is swept
+across the window with the up path on, then the down path.
 
 mc_3sigma_pct       = 3 x sample sigma (ddof 1) of the signed mismatch (Iup - Idn)/mean at
                       mid-window
@@ -73,8 +74,8 @@ def mc_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: fl
     amm = " ".join(f"i(VM{k})" for k in range(runs))
     sim = f"v(vdd) v(tmeas) {probe_vectors(kit, mismatch=True)}"
     sweep = f"dc VOUT {pts['lo'] - lead * step:.9g} {pts['hi']:.9g} {step:.9g}"
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"setseed {seed}", "reset",
+    lines += [f".options seed={seed}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=12",
               *control_alters(pins, s, True, False), sweep, f"wrdata mc_up.dat {amm} {sim}",
               *control_alters(pins, s, False, True), sweep,
               f"wrdata mc_dn.dat {amm} {sim}", ".endc", ".end", ""]

@@ -224,9 +224,11 @@ PROBES = ("xdut.n2", "xdut.n3", "xdut.vbp", "xdut.vbn", "iref")
 # fixed charge). The cross-check gates every point it measures (the window's edges and
 # middle): the edges' disagreement is a real finding (A2 cannot carry the pump current) and
 # goes to the unmet list; `charge_diff_pp` prints each point's difference beside it.
-# Largest time step: 1 ns gives the same currents to 0.001 uA and fixed charges to 0.1 fC as
-# 0.2 ns in a third of the time (measured, SKY130 typical); the PWL corners keep every edge.
-CHARGE_TMAX_NS = 1.0
+# Largest time step: 2 ns gives the same currents to 0.0004 uA, signed mismatch to 0.0002
+# percentage point and fixed charges to 0.3 fC as 1 ns, in 0.4 of the time on SG13G2 (73 s
+# against 180 s) and the same time on SKY130 (measured, typical; 1 ns had matched 0.2 ns to
+# 0.001 uA on SKY130); 4 ns is no faster. The PWL corners keep every edge.
+CHARGE_TMAX_NS = 2.0
 CHARGE_SLOT_NS = 1000.0
 CHARGE_WIDTHS_NS = (200.0, 400.0)
 # The cross-checks' tolerances (switch sense, DC kinks, charge against DC, PM two ways, Monte

@@ -122,7 +122,10 @@ def magic_extract_lvs(kit: Kit, gds: Path, top: str, run_dir: Path) -> Path:
     run_dir.mkdir(parents=True, exist_ok=True)
     out = run_dir / f"{top}_lay.spice"
     out.unlink(missing_ok=True)
+    # LVS compares devices and nets only: no parasitic or coupling capacitance is extracted
+    # (the same netlist; measured on cp_amp, SKY130: 1.5 s against 7.2 s)
     lines = _load_lines(gds, top, run_dir) + [
+        "extract no coupling", "extract no capacitance",
         "extract all", "ext2spice lvs", f"ext2spice -o {out.name}"]
     text = run_magic(kit, lines, run_dir, "magic_lvs")
     if _NO_TOP in text:
