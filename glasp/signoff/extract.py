@@ -123,7 +123,7 @@ def magic_extract_lvs(kit: Kit, gds: Path, top: str, run_dir: Path) -> Path:
     out = run_dir / f"{top}_lay.spice"
     out.unlink(missing_ok=True)
     # LVS compares devices and nets only: no parasitic or coupling capacitance is extracted
-    # (the same netlist; measured on cp_amp, SKY130: 1.5 s against 7.2 s)
+    # (the same netlist; measured on the amplifier block, SKY130: 1.5 s against 7.2 s)
     lines = _load_lines(gds, top, run_dir) + [
         "extract no coupling", "extract no capacitance",
         "extract all", "ext2spice lvs", f"ext2spice -o {out.name}"]
