@@ -50,7 +50,10 @@ def test_dc_figures_are_what_the_sweeps_say(flow):
         for corner, rec in _detail(flow, view)["dc"].items():
             d = out / f"sim_{view}" / "dc" / corner
             up, dn = read_wrdata(d / "up.dat"), read_wrdata(d / "dn.dat")
-            iup, idn = up["i(vout)"] * 1e6, -dn["i(vout)"] * 1e6
+            # the down sweep runs from the high edge down: pair the points by OUT voltage
+            k = np.argsort(dn["v-sweep"])
+            assert np.allclose(dn["v-sweep"][k], up["v-sweep"]), (view, corner)
+            iup, idn = up["i(vout)"] * 1e6, -dn["i(vout)"][k] * 1e6
             assert np.all((iup > 0.8 * i_ua) & (iup < 1.2 * i_ua)), (view, corner)
             assert np.all((idn > 0.8 * i_ua) & (idn < 1.2 * i_ua)), (view, corner)
             mm = np.max(np.abs(iup - idn) / ((iup + idn) / 2)) * 100
