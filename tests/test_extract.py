@@ -79,7 +79,9 @@ def test_device_widths_in_sim_units_sum_to_schematic(pex):
         tok = line.split()
         if tok and tok[0][0] in "Xx" and len(tok) > 5 and tok[5] in want:
             w = re.search(r"\bw=(\S+)", line).group(1)
-            got[tok[5]] = got.get(tok[5], 0.0) + spice_value(w) / scale
+            m = re.search(r"\b[mM]=(\S+)", line)       # parallel fingers merged: M=n
+            n = spice_value(m.group(1)) if m else 1.0
+            got[tok[5]] = got.get(tok[5], 0.0) + n * spice_value(w) / scale
     assert got.keys() == want.keys()
     for model, w_um in want.items():
         assert got[model] == pytest.approx(w_um, rel=1e-6), (model, got, want)
@@ -382,5 +384,7 @@ def test_device_removed_from_the_netlist_fails_the_count(pex, kind):
     cut = out / "cut.spice"
     cut.write_text("\n".join(lines[:k] + lines[k + 1:]) + "\n")
     n = _schematic_fingers(kit, sz)[kind]
-    with pytest.raises(ExtractionError, match=rf"{kind} {n - 1} extracted, {n} drawn"):
+    m = re.search(r"\b[mM]=(\S+)", lines[k])      # a line of merged fingers holds M of them
+    gone = int(round(spice_value(m.group(1)))) if m else 1
+    with pytest.raises(ExtractionError, match=rf"{kind} {n - gone} extracted, {n} drawn"):
         check_device_count(kit, gds, cp_core.NAME, cut)

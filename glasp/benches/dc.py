@@ -66,14 +66,17 @@ def window_points(supply_v: float, window_v: float) -> dict[str, float]:
 
 
 def dc_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float, top: str,
-            probes: tuple[str, ...] = (), idle: bool = False, lead: int = 0) -> str:
+            probes: tuple[str, ...] = (), idle: bool = False, lead: int = 0,
+            chained: bool = False) -> str:
     """The DC deck text; writes up.dat and dn.dat (and idle.dat when `idle`): OUT V, i(VOUT),
-    the `probes` (node names, e.g. `xdut.n2`), v(VDD), temperature. The up and idle sweeps
-    start `lead` steps below the window's low edge and step up; the down sweep, between them,
-    starts `lead` steps above its high edge and steps down to where the idle sweep starts
-    (read back in rising order by run_dc). Measured on the regulated pump at SKY130 typical:
-    17.6 s against 56 s with every sweep rising (each started from nothing, and the rising
-    down sweep's start below the window fell back to the transient operating point twice)."""
+    the `probes` (node names, e.g. `xdut.n2`), v(VDD), temperature. Each sweep starts `lead`
+    steps below the window's low edge and steps up; `chained`: the down sweep, between the
+    others, starts `lead` steps above the high edge and steps down to where the idle sweep
+    starts (read back in rising order by run_dc), so that each sweep starts at the OUT where
+    the one before ended. Measured on the regulated pump at SKY130 typical: 17.6 s against
+    56 s unchained (each sweep started from nothing, and the rising down sweep's start below
+    the window fell back to the transient operating point twice); its figures moved within
+    ngspice's tolerance (1e-5 relative)."""
     c = corner_of(kit, corner)
     pts = window_points(c.supply_v, window_v)
     step = (pts["hi"] - pts["lo"]) / N_STEPS
@@ -82,12 +85,11 @@ def dc_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float, 
     nodes = {p: p.lower() for p in (*SUPPLY_PINS, *ctl)}
     s = c.supply_v
     lo_v, hi_v = pts["lo"] - lead * step, pts["hi"] + lead * step
-    # the down sweep runs back from above the window (its `lead` points lie above the high edge
-    # and are dropped; then on past the low edge to where the next sweep starts): each sweep
-    # after the first starts at the OUT where the one before ended, from that state's solution
-    sweeps = {"up": f"dc VOUT {lo_v:.9g} {pts['hi']:.9g} {step:.9g}",
-              "dn": f"dc VOUT {hi_v:.9g} {lo_v:.9g} {-step:.9g}",
-              "idle": f"dc VOUT {lo_v:.9g} {pts['hi']:.9g} {step:.9g}"}
+    # chained, the down sweep runs back from above the window (its `lead` points lie above the
+    # high edge and are dropped; then on past the low edge to where the next sweep starts)
+    rising = f"dc VOUT {lo_v:.9g} {pts['hi']:.9g} {step:.9g}"
+    sweeps = {"up": rising, "idle": rising,
+              "dn": f"dc VOUT {hi_v:.9g} {lo_v:.9g} {-step:.9g}" if chained else rising}
     vecs = " ".join(["i(VOUT)", *(f"v({p})" for p in probes), "v(vdd) v(tmeas)",
                      probe_vectors(kit)])
     states = [("up", True, False), ("dn", False, True)] + ([("idle", False, False)] if idle else [])
@@ -144,7 +146,7 @@ def _rising(d: dict[str, np.ndarray], lead: int) -> dict[str, np.ndarray]:
 
 def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
            i_ua: float = 100.0, window_v: float | None = None, probes: tuple[str, ...] = (),
-           idle: bool = False, lead: int = 0) -> dict[str, Any]:
+           idle: bool = False, lead: int = 0, chained: bool = False) -> dict[str, Any]:
     """Run the DC bench on `netlist` (.subckt `top`) at `corner`; figures in % and uA.
 
     IREF is `i_ua` uA; OUT sweeps `window_v` V (default the kit's) from either rail.
@@ -153,17 +155,18 @@ def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     figures at the window's edges and middle (`points`). With `probes` (node names) the
     voltages of those nodes along each sweep come back under `probe_up`, `probe_dn` (and
     `probe_idle`, with `idle`: a third sweep with both sides off, whose OUT current is
-    `iidle_ua`); `lead` extra points outside the window start each sweep (below it; above it
-    for the down sweep, which also runs on `lead` points below it) and are dropped.
+    `iidle_ua`); `lead` extra points below the window start each sweep and are dropped
+    (`chained`, dc_deck: the down sweep's above the window, and it runs on `lead` points
+    below it, dropped too).
     """
     c = corner_of(kit, corner)
     window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
     outs = ["up.dat", "dn.dat"] + (["idle.dat"] if idle else [])
-    run_deck(kit, dc_deck(kit, netlist, corner, i_ua, window_v, top, probes, idle, lead),
-             run_dir, "dc", outs)
+    run_deck(kit, dc_deck(kit, netlist, corner, i_ua, window_v, top, probes, idle, lead,
+                          chained), run_dir, "dc", outs)
     up = _dropped(read_wrdata(run_dir / outs[0]), lead)
-    dn = _rising(read_wrdata(run_dir / outs[1]), lead)
+    dn = (_rising if chained else _dropped)(read_wrdata(run_dir / outs[1]), lead)
     v = up["v-sweep"]
     if len(v) != N_STEPS + 1 or not np.allclose(v, dn["v-sweep"]):
         raise BenchError(f"DC sweep has {len(v)} points, expected {N_STEPS + 1}")

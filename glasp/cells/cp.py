@@ -317,7 +317,7 @@ def _dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[s
     from glasp.benches.dc import run_dc
 
     r = run_dc(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua, window_v=inp.window_v,
-               probes=PROBES, idle=True, lead=LEAD)
+               probes=PROBES, idle=True, lead=LEAD, chained=True)
     r.update(dc_figures(r))
     return r
 
@@ -598,7 +598,7 @@ def spec_faults(kit: Kit, sz: CpSizes, run_dir: Path) -> list[dict[str, Any]]:
         net.parent.mkdir(parents=True, exist_ok=True)
         net.write_text(subckt(kit, circ, "sim"))
         r = run_dc(kit, net, "typical", run_dir / tag / "dc", top=NAME, i_ua=sz.i_ua,
-                   probes=PROBES, idle=True, lead=LEAD)
+                   probes=PROBES, idle=True, lead=LEAD, chained=True)
         r.update(dc_figures(r, strict=tag == "good"))
         res[tag] = r
 
