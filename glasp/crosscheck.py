@@ -62,6 +62,14 @@ def limits(block: str, path: Path | None = None) -> dict[str, float]:
     return section_limits(spec.get(SECTION), Path(path or spec_path(block)).name)
 
 
+def mc_ratio(lim: Mapping[str, float], rec: Mapping[str, Any], full_runs: int) -> float:
+    """The Monte Carlo-against-Pelgrom tolerance for the record `rec`: the block's
+    `mc_prediction_ratio` when it drew its full count `full_runs` (or says nothing), else
+    `mc_prediction_ratio_short` (a run form's short count: glasp.spec.form_samples)."""
+    runs = int(rec.get("runs", full_runs))
+    return float(lim["mc_prediction_ratio" if runs >= full_runs else "mc_prediction_ratio_short"])
+
+
 def flow_limits(path: Path | None = None) -> dict[str, float]:
     """The flow's own cross-check tolerances: {name: value} of spec/flow.yaml's `crosschecks:`
     section (or of the file `path`); SpecError when the file is missing."""

@@ -89,8 +89,10 @@ def load_corners() -> dict[str, dict[str, Any]]:
 def load_form(name: str) -> dict[str, Any]:
     """The run form `name` of spec/corners.yaml `forms`: {corners: [...] or "all" (every row's
     corners), required_corners: [...] (the rows with a `required` figure; default `corners`),
-    bench_corners: {bench: [...]} (the rows of that bench, whatever else holds; default none)};
-    SpecError for a form it does not name or one naming an unknown corner."""
+    bench_corners: {bench: [...]} (the rows of that bench, whatever else holds; default none),
+    samples: {bench: n} (a Monte Carlo bench's sample count in this form; default none: the
+    bench's own)}; SpecError for a form it does not name, one naming an unknown corner, or a
+    sample count that is not an integer of at least 2."""
     data = yaml.safe_load(CORNERS_PATH.read_text())
     forms = data.get("forms") or {}
     if name not in forms:
@@ -98,6 +100,12 @@ def load_form(name: str) -> dict[str, Any]:
     form = dict(forms[name])
     form.setdefault("required_corners", form.get("corners"))
     form.setdefault("bench_corners", {})
+    form.setdefault("samples", {})
+    if not isinstance(form["samples"], dict) or any(
+            isinstance(n, bool) or not isinstance(n, int) or n < 2
+            for n in form["samples"].values()):
+        raise SpecError(f"{CORNERS_PATH.name}: form {name}: samples {form['samples']!r} is not "
+                        "a mapping of bench to a sample count of at least 2")
     if not isinstance(form["bench_corners"], dict):
         raise SpecError(f"{CORNERS_PATH.name}: form {name}: bench_corners is not a mapping")
     sets = [("corners", form["corners"]), ("required_corners", form["required_corners"]),
@@ -108,6 +116,13 @@ def load_form(name: str) -> dict[str, Any]:
             raise SpecError(f"{CORNERS_PATH.name}: form {name}: {key} {corners!r} are not 'all' "
                             f"or a list of known corners")
     return form
+
+
+def form_samples(inp: Any, bench: str, default: int) -> int:
+    """The sample count of Monte Carlo bench `bench` in the form of the run whose inputs are
+    `inp` (its `form`, default `full`; spec/corners.yaml `forms: <form>: samples`), else
+    `default` (the bench's own count)."""
+    return int(load_form(getattr(inp, "form", "full"))["samples"].get(bench, default))
 
 
 def in_form(spec: dict[str, Any], form: str) -> dict[str, Any]:
@@ -235,8 +250,9 @@ def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
     reason LAYOUT_PENDING, and the area entry, gated on the block's estimate, carries
     `estimate` True and reason AREA_ESTIMATE (entries of a drawn layout carry no such flag).
     A run of another form than `full` (load_form, the summary's inputs.form) did not measure
-    the corners and rows outside its form: their entries have status OUT_OF_FORM (never a
-    pass; unmet() leaves them to the full form's run, print_report lists them apart).
+    the corners and rows outside its form, nor the rows of a bench it ran at a short sample
+    count (the form's `samples`): their entries have status OUT_OF_FORM (never a pass; unmet()
+    leaves them to the full form's run, print_report lists them apart).
 
     `kit` is a Kit or a kit name. Also accepts the call form check(spec, kit, figures, area_um2).
     """
@@ -245,8 +261,18 @@ def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
     kit_name = kit if isinstance(kit, str) else kit.name
     area = area_um2 if area_um2 is not None else figures.get("area_um2")
     inside = in_form(spec, form)["rows"]
+    short = load_form(form)["samples"]
     out = []
     for key, row in spec["rows"].items():
+        if key in inside and row.get("bench") in short:
+            # its bench drew the form's short sample count: not the row's own
+            for view in row.get("views", VIEWS):
+                for corner in row["corners"]:
+                    e = _entry(spec["block"], kit_name, view, corner, row, None)
+                    e.update(status=OUT_OF_FORM, reason=f"measured on {short[row['bench']]} "
+                             f"samples in the {form} form (make flow runs the row's own count)")
+                    out.append(e)
+            continue
         if row["corners"] and key not in inside or key in inside and \
                 set(row["corners"]) - set(inside[key]["corners"]):
             keep = inside[key]["corners"] if key in inside else []

@@ -20,7 +20,8 @@ corners:
 # the 40-sample Monte Carlo (`mc`) at typical, its row's own sample count, where at three
 # corners it took over half of the regulated pump's short-form run time (measured: 318 of 567 s
 # of deck time on SKY130, 258 of 530 s on SG13G2), and the charge bench that cross-checks the
-# DC figures (`charge`, the next largest: 106 and 144 s) at typical; rows marked
+# DC figures (`charge`, the next largest: 106 and 144 s) at typical, and the Monte Carlo benches
+# at 10 samples (`samples`; on this machine CI took 1322 s at 08fe258 with 40); rows marked
 # `forms: [full]` (the 200-sample Monte Carlo) are left out. The rest stays in make flow;
 # `glasp check` says which corners and rows a short run did not measure (glasp.spec), never as
 # a pass.
@@ -30,3 +31,8 @@ forms:
     required_corners: [typical, slow, fast]
     corners: [typical]
     bench_corners: {mc: [typical], charge: [typical]}
+    # a short fixed-seed Monte Carlo: each Monte Carlo bench draws `samples` samples at the
+    # full form's fixed seeds; the rows it measures need their own count (the
+    # requirement's 40 runs), so a short run lists them apart as not measured, never a pass,
+    # and its cross-checks compare at the short count's tolerance
+    samples: {mc: 10, amp_mc: 10}

@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import yaml
 
 from glasp.benches.charge import check_tstop
 from glasp.benches.charge import crosscheck as charge_crosscheck
@@ -27,6 +28,7 @@ from glasp.runner import tool_versions
 from glasp.spec import in_form, load_spec
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 RUNS = HERE.parent / "runs" / "test" / "benches"
 KITS = ("sky130", "sg13g2")
 
@@ -146,7 +148,11 @@ def test_mc_reproducible_and_seeded(flow):
 def test_flow_mc_scatters_around_the_nominal_mismatch(flow):
     det = _detail(flow)
     mc, dc = det["mc"]["typical"], det["dc"]["typical"]
-    assert mc["runs"] == 40 and mc["seed"] == flow[2]["seeds"]["mc"]["typical"]
+    # the form's sample count (spec/corners.yaml: CI's short form draws fewer), else 40
+    form = yaml.safe_load((ROOT / "spec" / "corners.yaml").read_text())["forms"][
+        flow[2]["inputs"]["form"]]
+    assert mc["runs"] == form.get("samples", {}).get("mc", 40)
+    assert mc["seed"] == flow[2]["seeds"]["mc"]["typical"]
     assert mc["mc_mean_pct"] == pytest.approx(dc["points"]["mid"]["mismatch_signed_pct"], abs=0.5)
     assert mc["mc_3sigma_pct"] > 0.2 and mc["mc_worst_3sigma_pct"] > 0
 

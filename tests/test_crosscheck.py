@@ -245,7 +245,16 @@ def _set_flat(res, block, f, tol):
             r["points"][0]["gain_inp_ac_flat_db"] = abs(f) * tol
 
 
+def _set_mc_short(res, block, f, tol):
+    """A short-form Monte Carlo (10 samples, below the block's own count) at |f| x the short
+    tolerance above the estimate (f > 0) or below it."""
+    _set_mc(res, block, f, tol)
+    bench = "amp_mc" if block == "cp_amp" else "mc"
+    res[("schematic", bench, "typical")]["runs"] = 10
+
+
 PLANTS = {"charge_mismatch_pp": (_set_mid_mismatch, "charge"),
+          "mc_prediction_ratio_short": (_set_mc_short, "mc_vs_pelgrom"),
           "charge_current_rel": (_set_mid_iup, "charge"),
           "mc_prediction_ratio": (_set_mc, "mc_vs_pelgrom"),
           "pm_tol_deg": (_set_pm, "pm"), "gain_tol_db": (_set_gain, "gain"),

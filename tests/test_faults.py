@@ -203,7 +203,7 @@ def _raw(path: Path) -> dict[str, np.ndarray]:
 
 
 def _check_cp_rows(rows: list[dict]) -> None:
-    """cp, from the DC bench's raw sweeps (window points only: the sweep starts below the
+    """cp, from the DC bench's raw sweeps (window points only: the sweeps start outside the
     window) and spec/cp.yaml: the good cell inside mismatch, deviation and idle limits; A1 tied
     past mismatch; the doubled sink past deviation; A2 tied past the idle limit; the swapped
     controls drive current into OUT with both sides off."""
@@ -212,15 +212,25 @@ def _check_cp_rows(rows: list[dict]) -> None:
     dirs = {r["data"]["run_dir"].rsplit("/", 1)[-1]: Path(r["data"]["run_dir"]) / "dc"
             for r in rows if "run_dir" in r["data"]}
 
+    def window(d: dict, hi: float) -> dict:
+        """A raw sweep's points inside the window, in rising OUT order (the down sweep runs
+        back from above the window)."""
+        k = np.argsort(d["v-sweep"])
+        v = d["v-sweep"][k]
+        w = (v >= 0.3 - 1e-6) & (v <= hi + 1e-6)
+        return {c: col[k][w] for c, col in d.items()}
+
     def figures(tag: str) -> dict[str, float]:
         up, dn, idle = (_raw(dirs[tag] / f) for f in ("up.dat", "dn.dat", "idle.dat"))
-        lo = 0.3 - 1e-6
-        w = up["v-sweep"] >= lo
-        iup, idn = up["i(vout)"][w] * 1e6, -dn["i(vout)"][w] * 1e6
+        hi = float(np.max(up["v-sweep"]))          # the up sweep ends at the high edge
+        up, dn, idle = window(up, hi), window(dn, hi), window(idle, hi)
+        assert np.allclose(up["v-sweep"], dn["v-sweep"])
+        assert np.allclose(up["v-sweep"], idle["v-sweep"])
+        iup, idn = up["i(vout)"] * 1e6, -dn["i(vout)"] * 1e6
         return {"mismatch_pct": float(np.max(np.abs(iup - idn) / ((iup + idn) / 2)) * 100),
                 "deviation_pct": float(max(np.max(np.abs(iup - 100)), np.max(np.abs(idn - 100)))),
-                "idle_err_mv": float(np.max(np.abs(idle["v(xdut.n2)"][w] - idle["v-sweep"][w])) * 1e3),
-                "idle_ua": float(np.max(np.abs(idle["i(vout)"][w])) * 1e6)}
+                "idle_err_mv": float(np.max(np.abs(idle["v(xdut.n2)"] - idle["v-sweep"])) * 1e3),
+                "idle_ua": float(np.max(np.abs(idle["i(vout)"])) * 1e6)}
 
     good = figures("good")
     for key in ("mismatch_pct", "deviation_pct", "idle_err_mv"):

@@ -8,6 +8,7 @@ result whatever the worker count and order, and a lost or doubled part or sample
 """
 from __future__ import annotations
 
+import copy
 import json
 from pathlib import Path
 
@@ -139,8 +140,18 @@ def test_a_short_run_never_passes_what_it_did_not_measure(block):
     spec = load_spec(block)
     rows = check(_figures(spec, SHORT), "sky130", spec, 1.0, form="short")
     out = [r for r in rows if r["status"] == OUT_OF_FORM]
-    assert out and all(r["corner"] not in _short_corners(spec["rows"], r["key"]) for r in out)
+    sampled = CORNERS["forms"]["short"].get("samples", {})
+    # outside the form's corners, or a row of a bench the form ran at a short sample count
+    assert out and all(r["corner"] not in _short_corners(spec["rows"], r["key"])
+                       or spec["rows"][r["key"]].get("bench") in sampled for r in out)
     assert not any(r["status"] == "pass" for r in out)
+    # every entry of a short-sampled bench's row is out of form, whatever its corner
+    for key, row in spec["rows"].items():
+        if row.get("bench") in sampled:
+            mine = [r for r in rows if r["key"] == key]
+            assert mine and all(r["status"] == OUT_OF_FORM for r in mine), key
+            assert all(f"{sampled[row['bench']]} samples" in r["reason"] for r in mine
+                       if r["corner"] in _short_corners(spec["rows"], key)), key
     # the same figures (every row at SHORT) read as a full run: the cross corners are not
     # measured, so every binding row with one is unmet
     full = check(_figures(spec, SHORT), "sky130", spec, 1.0, form="full")
@@ -276,3 +287,29 @@ def test_a_lost_or_doubled_sample_fails_the_monte_carlo(edit):
 
 def test_inputs_record_their_form():
     assert Inputs("sky130", "cp", 100.0, 0.3, None, 40, "short").to_json()["form"] == "short"
+
+
+def test_the_short_form_draws_a_short_monte_carlo_and_the_full_form_the_benches_own():
+    """CI's form names a sample count for each Monte Carlo bench; the full form none, so the
+    bench's own count holds there (glasp.spec.form_samples)."""
+    from types import SimpleNamespace
+
+    from glasp.spec import form_samples
+
+    short = CORNERS["forms"]["short"]["samples"]
+    assert short and all(isinstance(n, int) and 2 <= n < 40 for n in short.values())
+    for bench, n in short.items():
+        assert form_samples(SimpleNamespace(form="short"), bench, 40) == n
+        assert form_samples(SimpleNamespace(form="full"), bench, 40) == 40
+        assert form_samples(SimpleNamespace(), bench, 40) == 40     # no form: the full one
+
+
+@pytest.mark.parametrize("bad", [{"mc": 1}, {"mc": "10"}, {"mc": True}, ["mc"]])
+def test_a_bad_sample_count_is_refused(tmp_path, monkeypatch, bad):
+    data = copy.deepcopy(CORNERS)
+    data["forms"]["short"]["samples"] = bad
+    f = tmp_path / "corners.yaml"
+    f.write_text(yaml.safe_dump(data))
+    monkeypatch.setattr(spec_mod, "CORNERS_PATH", f)
+    with pytest.raises(SpecError):
+        load_form("short")

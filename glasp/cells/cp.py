@@ -354,7 +354,15 @@ def _mc_split(kit: Kit, corner: str, inp: Any, long: bool = False) -> list[tuple
     from glasp.benches.mc import sample_parts
 
     seed = _mc_seed(corner, long)
-    return [(seed, a, b) for a, b in sample_parts(int(inp.mc_runs) if long else MC_RUNS, MC_PART)]
+    return [(seed, a, b) for a, b in sample_parts(_mc_runs(inp, long), MC_PART)]
+
+
+def _mc_runs(inp: Any, long: bool) -> int:
+    """Samples of the Monte Carlo: the long one the run's `mc_runs`, the other MC_RUNS, or the
+    run form's short count (glasp.spec.form_samples)."""
+    from glasp.spec import form_samples
+
+    return int(inp.mc_runs) if long else form_samples(inp, "mc", MC_RUNS)
 
 
 def _mc_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
@@ -373,7 +381,7 @@ def _mc_merge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
     one mc_long_3sigma_pct."""
     from glasp.benches.mc import primed_merge
 
-    runs = int(inp.mc_runs) if long else MC_RUNS
+    runs = _mc_runs(inp, long)
     r = primed_merge(kit, netlist, corner, parts, runs=runs, seed=_mc_seed(corner, long),
                      i_ua=inp.i_ua, window_v=inp.window_v)
     if long:
@@ -541,8 +549,10 @@ def crosschecks(kit: Kit, inp: Any, sizes: CpSizes,
                 m for a in REGULATED for m in pm_crosscheck(loop, r, a, lim["pm_tol_deg"])]
         if bench == "dc":
             xc["switch_sense"].setdefault(view, {})[corner] = list(r["switch_sense"])
-    xc["mc_vs_pelgrom"] = mc_vs_prediction(sizes, results.get(("schematic", "mc", "typical"), {}),
-                                           lim["mc_prediction_ratio"])
+    from glasp.crosscheck import mc_ratio
+
+    typical = results.get(("schematic", "mc", "typical"), {})
+    xc["mc_vs_pelgrom"] = mc_vs_prediction(sizes, typical, mc_ratio(lim, typical, MC_RUNS))
     return xc
 
 

@@ -156,12 +156,18 @@ def _gain(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict
                     top=NAME)
 
 
+MC_RUNS = 40            # the Monte Carlo's samples (a run form may draw fewer: form_samples)
+
+
 def _mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
     from glasp.benches.amp import run_mc_offset
 
+    from glasp.spec import form_samples
+
     sz = _sizes_for(netlist)
     return run_mc_offset(kit, netlist, corner, run_dir, ibias_ua=sz.ibias_ua,
-                         window_v=inp.window_v, top=NAME)
+                         window_v=inp.window_v, top=NAME,
+                         runs=form_samples(inp, "amp_mc", MC_RUNS))
 
 
 def _loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
@@ -222,7 +228,7 @@ def crosschecks(kit: Kit, inp: Any, sizes: CpAmpSizes,
     overshoot PM against the A2 loop's}}; `mc_vs_pelgrom`: the typical Monte Carlo 3 sigma
     against the sizing's mid-window estimate. Tolerances: spec/cp_amp.yaml `crosschecks:`."""
     from glasp.benches.amp import crosscheck_gain, crosscheck_pm
-    from glasp.crosscheck import limits
+    from glasp.crosscheck import limits, mc_ratio
 
     lim = limits(NAME)
     gain: dict[str, dict[str, list[str]]] = {}
@@ -236,7 +242,7 @@ def crosschecks(kit: Kit, inp: Any, sizes: CpAmpSizes,
                 results[(view, "amp_loop", corner)]["a2"], r, tol_deg=lim["pm_tol_deg"])
     typical = results.get(("schematic", "amp_mc", "typical"), {})
     return {"gain": gain, "pm": pm,
-            "mc_vs_pelgrom": mc_vs_prediction(sizes, typical, lim["mc_prediction_ratio"])}
+            "mc_vs_pelgrom": mc_vs_prediction(sizes, typical, mc_ratio(lim, typical, MC_RUNS))}
 
 
 # ---------------------------------------------------------------- planted faults

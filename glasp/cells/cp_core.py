@@ -108,10 +108,15 @@ def _dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[s
     return run_dc(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua, window_v=inp.window_v)
 
 
+MC_RUNS = 40            # the Monte Carlo's samples (a run form may draw fewer: form_samples)
+
+
 def _mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
     from glasp.benches.mc import run_mc
+    from glasp.spec import form_samples
 
-    return run_mc(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua, window_v=inp.window_v)
+    return run_mc(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua, window_v=inp.window_v,
+                  runs=form_samples(inp, "mc", MC_RUNS))
 
 
 def _charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
@@ -153,7 +158,7 @@ def crosschecks(kit: Kit, inp: Any, sizes: CpCoreSizes,
     window's edges and middle; `mc_vs_pelgrom`: the schematic Monte Carlo at typical against
     the sizing's estimate. Tolerances: spec/cp_core.yaml `crosschecks:`."""
     from glasp.benches.charge import crosscheck
-    from glasp.crosscheck import limits
+    from glasp.crosscheck import limits, mc_ratio
 
     lim = limits(NAME)
     charge: dict[str, dict[str, list[str]]] = {}
@@ -164,7 +169,7 @@ def crosschecks(kit: Kit, inp: Any, sizes: CpCoreSizes,
                 mismatch_tol_pp=lim["charge_mismatch_pp"])
     typical = results.get(("schematic", "mc", "typical"), {})
     return {"charge": charge,
-            "mc_vs_pelgrom": mc_vs_prediction(sizes, typical, lim["mc_prediction_ratio"])}
+            "mc_vs_pelgrom": mc_vs_prediction(sizes, typical, mc_ratio(lim, typical, MC_RUNS))}
 
 
 # ---------------------------------------------------------------- planted faults

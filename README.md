@@ -36,11 +36,12 @@ make test   # the tests: every block's flows (short form) and fault campaigns, t
 `spec/corners.yaml` it names, and the 200-sample Monte Carlo. `make test` (and so CI) runs the
 short form (`spec/corners.yaml` `forms: short`): the rows the requirement names (those with a
 `required` figure: the pump's mismatch and deviation) at the corners it names, typical, slow and
-fast; the 40-sample Monte Carlo (its row's own sample count) and the charge bench that
-cross-checks the DC figures at typical only (at three corners the two took over two thirds of
-the pump's run); every other row at typical (and wherever its bench runs anyway), so every
-bench still runs; no cross corner (slow N / fast P, fast N / slow P) and no 200-sample Monte
-Carlo. Nothing that gates is dropped: every block's whole fault campaign, each gate's
+fast; the Monte Carlo and the charge bench that cross-checks the DC figures at typical only
+(at three corners the two took over two thirds of the pump's run), the Monte Carlo a short one
+of 10 fixed-seed samples (`samples`: the 40-run rows it measures are listed as not measured in
+CI's form, its cross-check against Pelgrom compares at the short count's tolerance); every
+other row at typical (and wherever its bench runs anyway), so every bench still runs; no cross
+corner (slow N / fast P, fast N / slow P) and no 200-sample Monte Carlo. Nothing that gates is dropped: every block's whole fault campaign, each gate's
 just-past cases and the garbled-input tests run in CI. `glasp check` on a short run lists what
 it did not measure apart from the unmet list ("not measured in these runs' form"), never as a
 pass.
