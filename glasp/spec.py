@@ -316,6 +316,9 @@ def unmet(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[dict[str, st
         if not srow["binding"] or (mine and all(r["status"] == "pass" and not r.get("estimate")
                                                 for r in mine)):
             continue
+        if not mine and any(r["key"] == key and r["block"] == block and
+                            r["status"] == OUT_OF_FORM for r in rows):
+            continue        # the run's form measured none of it: left to the full form's run
         if srow.get("pending"):
             out.append({"block": block, "key": key, "reason": srow["pending"]})
             continue

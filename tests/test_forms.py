@@ -313,3 +313,16 @@ def test_a_bad_sample_count_is_refused(tmp_path, monkeypatch, bad):
     monkeypatch.setattr(spec_mod, "CORNERS_PATH", f)
     with pytest.raises(SpecError):
         load_form("short")
+
+
+def test_a_short_sampled_row_is_neither_met_nor_unmet_in_the_short_form():
+    """The cp Monte Carlo row in a short run (10 samples drawn): unmet() leaves it to the full
+    form's run, even with a passing figure recorded, and the same figure read as a full run is
+    a pass only where it was measured."""
+    spec = load_spec("cp")
+    sampled = CORNERS["forms"]["short"]["samples"]
+    keys = [k for k, r in spec["rows"].items() if r["binding"] and r.get("bench") in sampled]
+    assert keys
+    rows = check(_figures(spec, SHORT), "sky130", spec, 1.0, form="short")
+    assert not {u["key"] for u in unmet(rows, spec)} & set(keys)
+    assert all(r["status"] == OUT_OF_FORM for r in rows if r["key"] in keys)

@@ -422,3 +422,19 @@ def test_check_with_a_garbled_entry_fails(tmp_path, capsys, monkeypatch):
 def test_the_real_file_through_the_garbles_is_otherwise_intact(tmp_path):
     """The garbles above break one thing each: the file written back without an edit loads."""
     assert len(load_requirements(_garbled(tmp_path, lambda es: None))) == len(load_requirements())
+
+
+@pytest.mark.parametrize("form, satisfied", [("full", True), ("short", False)])
+def test_a_monte_carlo_row_from_a_short_sampled_run_is_not_measured(tmp_path, form, satisfied):
+    """The requirement's Monte Carlo row (the real file's row_mc) with every figure inside its
+    limit: a full run satisfies it; a short run, whose Monte Carlo drew the form's short sample
+    count (spec/corners.yaml), measured none of it and says so."""
+    short = yaml.safe_load((ROOT / "spec" / "corners.yaml").read_text())["forms"]["short"]
+    for kit in known_kits():
+        s = _summary("cp", kit, drawn=False)
+        s["inputs"] = {"form": form}
+        _write_summary(tmp_path, s)
+    got = _decided(tmp_path, req_mod.REQUIREMENTS_PATH)["row_mc"]
+    assert got["satisfied"] == satisfied, got
+    if not satisfied:
+        assert f"measured on {short['samples']['mc']} samples in the short form" in got["reason"]

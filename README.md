@@ -82,7 +82,7 @@ earlier milestones are in `docs/cp_core.md` and `docs/milestone1.md`):
 | `glasp flow --block cp`, full form, SKY130 | 1318 s | 856 s (at 73d3ac1) |
 | `glasp flow --block cp`, full form, SG13G2 | 572 s | 642 s (at e7cfbb1; the priming solutions shared between workers came after) |
 | `glasp flow --block cp --form short`, SKY130 / SG13G2 | - | 326 s / 303 s (before CI's form put the Monte Carlo and the charge bench at typical only) |
-| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` | 2624 s (issue 14's figure) | 1160 s at commit 45580e1 (903 passed, 106 fault rows caught, none missed; nothing else running) |
+| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` | 2624 s (issue 14's figure) | 1160 s at commit 45580e1 on an earlier machine of this kind; on this one 1508 s at e3739cb, then 1170 s at 80316d0 (920 passed, 106 fault rows caught, none missed; nothing else running): LVS extraction without capacitance, one parse a Monte Carlo ensemble, the charge bench at a 2 ns step, the pump's DC sweeps chained, the PEX netlist's parallel fingers merged, CI's Monte Carlo at 10 samples |
 
 The SKY130 gain is the priming decks without gmin stepping (kit data `fast_op_options`) and one
 Monte Carlo deck a sample for both sides; the split of the Monte Carlo over the workers changes
