@@ -62,6 +62,16 @@ def limits(block: str, path: Path | None = None) -> dict[str, float]:
     return section_limits(spec.get(SECTION), Path(path or spec_path(block)).name)
 
 
+def conditions(block: str, path: Path | None = None) -> dict[str, float]:
+    """The bench conditions `block` is specified for (a load, a source's capacitance): {name:
+    value} of the `conditions:` section of its spec, each entry with value, unit and reason as
+    a tolerance's (section_limits); SpecError for a missing section or a malformed entry."""
+    from glasp.spec import load_spec, spec_path
+
+    spec = load_spec(block, path)
+    return section_limits(spec.get("conditions"), Path(path or spec_path(block)).name)
+
+
 def mc_ratio(lim: Mapping[str, float], rec: Mapping[str, Any], full_runs: int) -> float:
     """The Monte Carlo-against-Pelgrom tolerance for the record `rec`: the block's
     `mc_prediction_ratio` when it drew its full count `full_runs` (or says nothing), else

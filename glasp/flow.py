@@ -16,6 +16,8 @@ no GDS, DRC, LVS, ring check, extraction or extracted view. Its summary says so 
 drawn false with LAYOUT_PENDING, `signoff` empty, drc {}, lvs and rings null, signoff_state
 NOT_SIGNED and signoff_passed false: nothing was signed off), and its area is the block's
 `area_estimate` (`area_klayout_um2` null, no area cross-check: there is no box to compare).
+Every block's summary carries its `area_estimate` (the area model, glasp.sizing.area: method,
+inputs, parts per class); a drawn block's adds `vs_drawn`, the drawn area and the error.
 """
 from __future__ import annotations
 
@@ -161,6 +163,13 @@ def extract_job(kit: Kit, gds: Path, top: str, run_dir: Path, rc: str) -> Path:
 
 
 # ------------------------------------------------------------------ cross-checks
+
+
+def area_vs_drawn(estimate_um2: float, drawn_um2: float) -> dict[str, float]:
+    """The area model's estimate (um2) beside the drawn area (um2) and its error (%, signed:
+    estimate over drawn less 1)."""
+    return {"drawn_um2": round(drawn_um2, 1),
+            "error_pct": round(100.0 * (estimate_um2 / drawn_um2 - 1.0), 2)}
 
 
 def area_crosscheck(boundary_um2: float, klayout_um2: float) -> list[str]:
@@ -371,11 +380,13 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
                       if view == "schematic" else res[("extract", rc_of[corner])])
     results: list[SignoffResult] = [*res[("drc",)], res[("lvs",)], res[("rings",)]] if drawn else []
     out = _assemble(kit, inp, spec, mod, res, sz)
+    # every block carries the area model's estimate; a drawn block's beside its drawn area
+    estimate = mod.area_estimate(kit, sz)
     if drawn:
         area, area_kl = area_um2(kit, gds, mod.NAME)
         out["crosscheck"]["area"] = area_crosscheck(area, area_kl)
+        estimate = {**estimate, "vs_drawn": area_vs_drawn(float(estimate["area_um2"]), area)}
     else:
-        estimate = mod.area_estimate(kit, sz)
         area, area_kl = float(estimate["area_um2"]), None
     rows = check(out["figures"], kit, spec, area_um2=area, layout_drawn=drawn)
     unmet = sorted({r["key"] for r in rows if r["binding"] and
@@ -406,8 +417,7 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
         "crosschecks_agree": not xc_bad, "crosscheck_disagreements": xc_bad,
         "tool_versions": tool_versions(),
     }
-    if not drawn:
-        summary["area_estimate"] = estimate
+    summary["area_estimate"] = estimate
     return relative(summary, run_dir)
 
 

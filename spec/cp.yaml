@@ -76,7 +76,9 @@ rows:
     unit: deg
     measured: >-
       Loop bench: A3's loop (the reference's drain held at OUT) broken at its output, the same
-      three points; the lowest phase margin.
+      three points, run twice: with IREF driven by the ideal source alone and with the
+      reference's capacitance (`conditions: iref_cap_pf`) from IREF to ground; the lowest phase
+      margin of the six (the worse run's; both printed, pm_a3_nocap_deg and pm_a3_cap_deg).
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
     binding: true
     required: null
@@ -224,18 +226,187 @@ rows:
     binding: false
     required: null
 
+  # ---- issue 15: Monte Carlo across the window (H1)
+  mc_window_3sigma_pct:
+    bench: mc
+    limit: 2.0
+    side: max
+    unit: "%"
+    measured: >-
+      Monte Carlo bench (glasp.benches.mc, primed): the same 40 fixed-seed local-mismatch
+      samples as mc_3sigma_pct, each measured at the window's low edge, middle and high edge
+      (OUT held at window_v, mid-window and supply - window_v; up side on, then down side on);
+      at each point 3 x sample sigma (ddof 1) of the signed mismatch (Iup - Idn)/mean; the
+      largest of the three (mc_window_worst_point names it). Printed beside it: each point's
+      3 sigma and mean, and the 3 sigma of each sample's worst-window mismatch (the signed
+      value at its point of largest magnitude, mc_sample_worst_3sigma_pct).
+    corners: [typical, slow, fast]
+    views: [schematic]
+    binding: true
+    required: 2.0
+    frozen: "2026-12-17"
+    reason: "the requirement's 40-run Monte Carlo row (3 sigma <= 2 %) holds over the output window, not at its middle alone: taken at the worst of the window's edges and middle (issue 15); docs/cp.md"
+
+  mc_window_abs_mean_plus_3sigma_pct:
+    bench: mc
+    limit: 2.0
+    side: max
+    unit: "%"
+    measured: >-
+      Monte Carlo bench, the same samples and points: |mean| + 3 x sample sigma of the signed
+      mismatch at each of the window's low edge, middle and high edge; the largest of the
+      three. Information only.
+    corners: [typical, slow, fast]
+    views: [schematic]
+    binding: false
+    required: null
+
+  # ---- issue 15: loops, A2's loop, the reference's capacitance (H2)
+  pm_a2_deg:
+    bench: loop
+    limit: 60.0
+    side: min
+    unit: deg
+    measured: >-
+      Loop bench: A2's loop (a unity-gain follower: its INN gates on its own output, the idle
+      node n2) broken at its output (double injection), OUT held at the window's edges and
+      middle, both sides off, from 1 Hz; the lowest phase margin of the three points.
+    corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
+    binding: true
+    required: null
+    frozen: "2026-12-17"
+    reason: "derived at issue 15: the idle node n2 follows OUT after a step with <= 9 % overshoot, so that A2 holds it at OUT between pulses (the idle-error row) without ringing; docs/cp.md"
+
+  # ---- issue 15: floor bounds, start-up from a discharged filter (H3)
+  iup_below_max_pct:
+    bench: floor
+    limit: 200.0
+    side: max
+    unit: "%"
+    measured: >-
+      Floor bench (glasp.benches.pump.run_floor): the up current from mid-window out to 0 V and
+      back in one continued DC sweep; its maximum at or below the window's low edge, in % of
+      IREF.
+    corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
+    binding: true
+    required: null
+    frozen: "2026-12-17"
+    reason: "set at issue 15: the supply line and the loop filter's zero resistor are budgeted for twice the pump current, so a discharged filter must draw no more than that; docs/cp.md"
+
+  idn_above_max_pct:
+    bench: floor
+    limit: 200.0
+    side: max
+    unit: "%"
+    measured: >-
+      Floor bench: the down current from mid-window out to the supply and back; its maximum at
+      or above the window's high edge, in % of IREF.
+    corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
+    binding: true
+    required: null
+    frozen: "2026-12-17"
+    reason: "set at issue 15: the ground line and the loop filter's zero resistor are budgeted for twice the pump current, so a filter charged to the rail must draw no more than that; docs/cp.md"
+
+  floor_return_err_pct:
+    bench: floor
+    limit: 0.1
+    side: max
+    unit: "%"
+    measured: >-
+      Floor bench: after each outward sweep OUT sweeps back to mid-window, each point continuing
+      from the one before; the largest |I_back - I_out| / I_out over the in-window points of the
+      up and the down side.
+    corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
+    binding: true
+    required: null
+    frozen: "2026-12-17"
+    reason: "set at issue 15: no stuck state after leaving the window; back inside it the regulated currents are those of the way out, within the start-up row's 0.1 %; docs/cp.md"
+
+  startup_filter_err_pct:
+    bench: filter
+    limit: 0.1
+    side: max
+    unit: "%"
+    measured: >-
+      Filter bench (glasp.benches.filter.run_filter): OUT on the loop filter's capacitor
+      (conditions: filter_cap_pf), one copy from 0 V charged by the up side, one from the supply
+      discharged by the down side, into the window; both sides off, then OUT held where it
+      got; the up and down currents against a fresh operating point's, worst |difference| / I
+      over copies and sides; a copy that did not reach the window fails (inf).
+    corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
+    binding: true
+    required: null
+    frozen: "2026-12-17"
+    reason: "set at issue 15: a discharged or rail-charged loop filter leaves no stuck state; the pump charges it into the window and regulates there as from a fresh operating point, within the start-up row's 0.1 %; docs/cp.md"
+
+
+  # ---- issue 15: the plain testbench (H4)
+  plain_op_fallbacks:
+    bench: plain
+    limit: 0
+    side: max
+    unit: states
+    measured: >-
+      Plain testbench (glasp.benches.plain): cp in a designer's top-level bench (ideal supplies,
+      the ideal reference with one diode of compliance, OUT held at mid-window, no nodesets, no
+      priming, ngspice's default tolerances); a plain `op` in each control state (up on, down
+      on, both off), the method read from ngspice's log; the number of states whose op needed
+      the transient operating point or failed.
+    corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
+    binding: true
+    required: null
+    frozen: "2026-12-17"
+    reason: "set at issue 15: a designer's top-level bench with no hints must find the operating point without the transient fallback (whose result Newton does not refine), or the block must ship its hints inside its netlist and say so in its datasheet; docs/cp.md"
+
+  plain_kink_pct:
+    bench: plain
+    limit: 0.1
+    side: max
+    unit: "%"
+    measured: >-
+      Plain testbench, same decks: a DC sweep of OUT in each control state from one step below
+      the window to one step above it (the DC bench's step); the largest distance of any
+      in-window point of the state's OUT current from the line through its two neighbours, in
+      % of IREF, over the three states.
+    corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
+    binding: true
+    required: null
+    frozen: "2026-12-17"
+    reason: "set at issue 15: a tenth of the mismatch row (1 %), so that a jump cannot hide inside it; a converged sweep at ngspice's default tolerances lies within 0.004 % of IREF of that line on SG13G2 at all 5 corners (measured), 25 times below it; docs/cp.md"
+
   area_um2:
     limit: 4000.0
     side: max
     unit: um2
     measured: >-
-      Until the layout exists: the gate-area estimate of every MOS times cp_core's measured
-      layout factor (glasp.cells.cp.area_estimate). Then the layout's bounding box.
+      Until the layout exists: the area model's footprint by device class, its factors
+      measured on the drawn blocks (glasp.cells.cp.area_estimate, glasp.sizing.area). Then the
+      layout's bounding box.
     corners: []
     binding: true
     required: 5000.0
     frozen: "2026-12-17"
     reason: "set at milestone 1: the pump with its three amplifiers, the PFD's 1000 um2 left of the requirement's 5000; docs/milestone1.md"
+
+# Bench conditions: what the pump is specified to work into and from (glasp.crosscheck.conditions),
+# each with its value, unit and reason; the benches that use one say so.
+conditions:
+  iref_cap_pf:
+    value: 1.0
+    unit: pF
+    reason: >-
+      The reference current comes from a mirror output of the bias block (a PMOS of about
+      20 um / 2 um at 100 uA: about 0.05 pF of drain junction and overlap) over up to 1 mm of
+      minimum-width metal (0.1 to 0.2 pF); 1 pF covers both four times over. The loop bench
+      runs A3's loop with it on IREF and without it; its row takes the worse.
+  filter_cap_pf:
+    value: 100.0
+    unit: pF
+    reason: >-
+      The loop filter's main capacitor for a 100 uA pump and an on-chip filter (tens to a
+      couple of hundred pF; 100 pF charges at 1 V/us at the pump current). The start-up bench
+      starts OUT at 0 V on it (and one copy at the supply), not held in the window.
+  # ---- issue 15: more conditions (helpers add here)
 
 # Cross-check tolerances: each compares two independent figures of the same quantity, or checks
 # a bench's own consistency (no row names them; a disagreement goes to the unmet list).
@@ -265,9 +436,12 @@ crosschecks:
     value: 1.4
     unit: "x (either way)"
     reason: >-
-      Monte Carlo 3 sigma at typical against the sizing's Pelgrom estimate: the 40-sample sigma
-      alone spreads ~11 % (1 sigma) and the square law errs by ~10 %; a factor of 2 (sigma for
-      3 sigma, a mismatch section not loaded) falls outside.
+      Monte Carlo 3 sigma at each window point (low edge, middle, high edge) and every corner
+      the Monte Carlo ran, against the sizing's Pelgrom estimate (one figure, at the typical
+      corner's gm/Id): the 40-sample sigma alone spreads ~11 % (1 sigma) and the square law errs
+      by ~10 %; a factor of 2 (sigma for 3 sigma, a mismatch section not loaded) falls outside.
+      Where an edge or corner moves the devices' operating point further (the sink near triode
+      at the low edge), the disagreement is a finding for the design, not a reason to widen it.
   mc_prediction_ratio_short:
     value: 1.8
     unit: "x (either way)"
@@ -296,3 +470,64 @@ crosschecks:
       from its neighbours (seen: SKY130 fast, 1.4 % at the window's low edge, the next point
       0.02 %): every in-window point lies within 0.2 % of the pump current of the line through
       its neighbours, else the sweep is no result.
+  # ---- issue 15: Monte Carlo across the window (H1)
+  mc_raw_rel:
+    value: 1.0e-9
+    unit: "x (relative)"
+    reason: >-
+      The Monte Carlo's window figures (each point's 3 sigma, mc_window_3sigma_pct, each
+      sample's mismatch at each point) recomputed from the samples' raw .dat files agree with
+      the bench's to 1e-9 of the figure (of the window 3 sigma for a sample's value): the same
+      twelve-digit numbers read twice, so only rounding differs, and a sample, side or point
+      mixed up or a sign flipped moves a figure by far more.
+
+  # ---- issue 15: loops, A2's loop, the reference's capacitance (H2)
+
+  # ---- issue 15: floor bounds, start-up from a discharged filter (H3)
+  floor_filter_rel:
+    value: 0.1
+    unit: "fraction of the DC figure"
+    reason: >-
+      The floor's second method (glasp.benches.filter): the capacitor current of the filter
+      bench outside the window, its least and greatest against the floor bench's DC sweep at
+      the same voltages. The transient's own error: while OUT moves at I / C_filter (1 V/us),
+      the nodes the loops hold at OUT (IREF by A3, n3 by A1) move with it and their Miller
+      capacitors (2.9 pF on SKY130, 4.1 pF on SG13G2) take about C / C_filter of the current,
+      up to 4 %; measured on the down side: within 2.3 % (SKY130) and 3.5 % (SG13G2), 5 corners. 10 % of the DC
+      figure catches a factor of 2 and a least taken for a greatest wherever the two differ by
+      more than 10 %. A pump whose state lags OUT by more than the time OUT takes to cross
+      the range fails it: the DC sweep then does not describe what the filter gets.
+
+  # ---- issue 15: the plain testbench (H4)
+
+  # ---- issue 15: second methods (lead)
+  idle_tran_rel:
+    value: 0.1
+    unit: "fraction of the DC figure"
+    reason: >-
+      The idle state after the start-up ramp (both sides off, OUT held at the window's edges
+      and middle) against the DC bench's idle sweep at the same points: each node's signed
+      distance from OUT (n2, n3, the IREF pin) within 10 % of the DC figure or idle_tran_abs_mv,
+      whichever is larger; a factor of 2 or a swapped sign falls outside.
+  idle_tran_abs_mv:
+    value: 0.02
+    unit: mV
+    reason: >-
+      The floor of the idle-state compare: the settled transient (Gear, 10 ns largest step,
+      averaged over 0.2 us) resolves a node's distance from OUT to about 1 uV; 20 uV keeps the
+      sub-millivolt figures (SKY130 A1 tracking 0.05-0.3 mV) judged by their 10 %.
+  startup_dc_pp:
+    value: 0.01
+    unit: "percentage point"
+    reason: >-
+      The start-up error recomputed against the DC bench's up current at each copy's point
+      instead of the fresh operating point: both are converged DC solutions of the same netlist,
+      so the two figures agree within 0.01 percentage point, a tenth of the start-up row.
+  idle_step_cap_ratio:
+    value: 1.25
+    unit: "x (either way)"
+    reason: >-
+      The idle step of a 2 ns pulse against I x T / C with C the idle node's small-signal
+      capacitance at 100 MHz (A2, at 1-20 MHz, barely answers within the pulse): measured 136
+      against 139 mV (SKY130) and 129 against 135 mV (SG13G2) at typical; the edges and the
+      switches' charge make the rest. A factor of 2 falls outside.

@@ -197,7 +197,16 @@ requirements:
     row: mc_3sigma_pct
     corners: [typical, slow, fast]
     views: [schematic]
-    what: "40-run Monte Carlo 3-sigma of the mismatch <= 2 %."
+    what: "40-run Monte Carlo 3-sigma of the mismatch <= 2 % at mid-window."
+
+  - id: row_mc_window
+    kind: row
+    block: cp
+    row: mc_window_3sigma_pct
+    corners: [typical, slow, fast]
+    views: [schematic]
+    what: "40-run Monte Carlo 3-sigma of the mismatch <= 2 % over the output window: the worst of the window's low edge, middle and high edge."
+    cite: "UWB synthesizer paper, section 2.1, figure 4 (the mismatch over the output voltage)"
 
   - id: row_inl
     kind: row

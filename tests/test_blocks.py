@@ -20,10 +20,11 @@ CONTRACT = {
     "check_inputs": ["kit", "inp"], "size": ["kit", "inp", "run_dir"],
     "default_sizes": ["kit"], "load_sizes": ["d"], "schematic": ["kit", "sz"],
     "crosschecks": ["kit", "inp", "sizes", "results"], "spec_faults": ["kit", "sz", "run_dir"],
+    "area_estimate": ["kit", "sizes"],
 }
 # a block with a drawn layout, and a block at schematic level only (LAYOUT = False)
 LAYOUT_CONTRACT = {"FAULTS": None, "block": ["kit", "circ"], "write_gds": ["kit", "sz", "path"]}
-NO_LAYOUT_CONTRACT = {"area_estimate": ["kit", "sizes"]}
+NO_LAYOUT_CONTRACT: dict[str, list[str]] = {}
 BENCH_PARAMS = ["kit", "netlist", "corner", "run_dir", "inp"]
 
 
@@ -41,11 +42,10 @@ def test_block_module_meets_the_contract(block):
     for name, run in mod.BENCHES.items():
         assert list(inspect.signature(run).parameters) == BENCH_PARAMS, (block, name)
     assert set(mod.CROSSCHECK_BENCHES) | set(mod.CROSSCHECK_BENCHES.values()) <= set(mod.BENCHES)
-    if not drawn:   # the estimate is the block's own; its shape is the contract's
-        for kit in map(load_kit, KITS):
-            est = mod.area_estimate(kit, mod.default_sizes(kit))
-            assert isinstance(est["area_um2"], float) and est["area_um2"] > 0, est
-            assert isinstance(est["method"], str) and est["method"].strip(), est
+    for kit in map(load_kit, KITS):   # every block's own estimate, in the contract's shape
+        est = mod.area_estimate(kit, mod.default_sizes(kit))
+        assert isinstance(est["area_um2"], float) and est["area_um2"] > 0, est
+        assert isinstance(est["method"], str) and est["method"].strip(), est
 
 
 @pytest.mark.parametrize("block", BLOCKS)

@@ -131,12 +131,13 @@ def test_default_sizes_hold_the_design_sigma(kit_circ):
 
 
 def test_area_estimate_factor_from_klayout(kit_circ, tmp_path):
-    """The layout factor comes from cp_core's drawn cell: KLayout's own bounding box of the
-    written GDS gives the same area within 1 %."""
+    """The estimate the area model replaced (`previous`, printed beside it): its layout factor
+    comes from cp_core's drawn cell, KLayout's own bounding box of the written GDS gives the
+    same area within 1 %. The model itself: tests/test_area_model.py."""
     from glasp.signoff.area import klayout_bbox_um
 
     kit, sz, _ = kit_circ
-    est = cp.area_estimate(kit, sz)
+    est = cp.area_estimate(kit, sz)["previous"]
     gds = cp_core.write_gds(kit, cp_core.default_sizes(kit), tmp_path / "cp_core.gds")
     x0, y0, x1, y1 = klayout_bbox_um(gds, cp_core.NAME)
     assert est["cp_core_area_um2"] == pytest.approx((x1 - x0) * (y1 - y0), rel=0.01)

@@ -62,6 +62,22 @@ def _gain_record(rec: dict) -> dict:
             "gain_db": 40.0, "gain_dc_db": 40.0, "gain_inn_db": 40.0, "gain_inn_dc_db": 40.0}
 
 
+OUT_V = [0.3 + 0.02 * k for k in range(61)]            # the DC bench's sweep over the window
+IDLE_MV = {"xdut.n2": 0.37, "xdut.n3": -0.30, "iref": 0.65}   # each node's distance from OUT
+BELOW_V = [0.3 - 0.01 * k for k in range(31)]          # the floor sweeps outside the window
+ABOVE_V = [1.5 + 0.01 * k for k in range(31)]
+NODE_CAP_PF = 1.45
+
+
+def _floor_ua(v: float) -> float:
+    """The synthetic up current below the window (uA): 100 at its edge, rising towards 0 V."""
+    return 100.0 + 1000.0 * (0.3 - v)
+
+
+def _step_run(rec: dict, step: dict) -> dict:
+    return {**rec, "vcm_v": WINDOW["mid"], **step}
+
+
 def _bench(bench: str, view: str, corner: str, sizes) -> dict:
     """An agreeing synthetic result of `bench` (the fields the blocks' cross-checks read)."""
     rec = _rec(view, corner)
@@ -69,14 +85,45 @@ def _bench(bench: str, view: str, corner: str, sizes) -> dict:
     step = {"settled": True, "step_gain": 1.0, "pm_from_os_deg": PM_AC_DEG, "overshoot_pct": 5.0}
     if bench in ("dc", "charge"):
         return {**rec, "bench": bench, "points": _pump_points(), "switch_sense": [],
-                "iidle_ua": [0.0]}
+                "iidle_ua": [0.0], "out_v": list(OUT_V), "iup_ua": [100.0] * len(OUT_V),
+                "mismatch_pct": 0.01, "deviation_pct": 0.02,
+                "probe_idle": {p: [v + mv * 1e-3 for v in OUT_V] for p, mv in IDLE_MV.items()}}
     if bench == "mc":
-        return {**rec, "mc_3sigma_pct": sizes.predicted_mc_3sigma_pct}
+        pred = sizes.predicted_mc_3sigma_pct
+        figs = {f"mc_{p}_3sigma_pct": pred for p in WINDOW}
+        return {**rec, "mc_3sigma_pct": pred, **figs, "mc_window_3sigma_pct": pred,
+                "mc_window_worst_point": "lo", **{f"mismatch_{p}_pct": [0.0] * 3 for p in WINDOW},
+                "mc_raw_figures": {**figs, "mc_window_3sigma_pct": pred,
+                                   "mc_window_worst_point": "lo"},
+                "mismatch_window_raw_pct": [[0.0] * 3] * 3}
     if bench == "loop":
-        return {**rec, "a1": {"points": {"mid": dict(mid_pm)}},
-                "a3": {"points": {"mid": dict(mid_pm)}}}
+        return {**rec, **{a: {"points": {"mid": dict(mid_pm)}} for a in ("a1", "a2", "a3")},
+                "a3_cap": {"points": {"mid": dict(mid_pm)}, "iref_cap_pf": 1.0}}
     if bench == "step":
-        return {**rec, "vcm_v": WINDOW["mid"], "A1": dict(step), "A3": dict(step)}
+        return {**rec, "vcm_v": WINDOW["mid"], "iref_cap_pf": 1.0,
+                **{a: dict(step) for a in ("A1", "A2", "A3", "A3_cap")},
+                "a2_run": _step_run(rec, {}), "cap_run": _step_run(rec, {})}
+    if bench == "floor":
+        return {**rec, "out_below_v": list(BELOW_V),
+                "iup_below_ua": [_floor_ua(v) for v in BELOW_V],
+                "out_above_v": list(ABOVE_V), "idn_above_ua": [100.0] * len(ABOVE_V)}
+    if bench == "filter":
+        vc = [0.29 - 0.02 * k for k in range(10)]
+        vd = [1.52 + 0.02 * k for k in range(10)]
+        return {**rec, "charge_c_out_v": vc, "charge_c_i_ua": [_floor_ua(v) for v in vc],
+                "charge_d_out_v": vd, "charge_d_i_ua": [100.0] * len(vd)}
+    if bench == "plain":
+        return {**rec, "plain_mismatch_pct": 0.01, "plain_deviation_pct": 0.02}
+    if bench == "startup":
+        pts = {p: {"out_v": v, "i_tran_ua": 100.0,
+                   "settled_mv": {"n2": IDLE_MV["xdut.n2"], "n3": IDLE_MV["xdut.n3"],
+                                  "iref": IDLE_MV["iref"]}} for p, v in WINDOW.items()}
+        return {**rec, "points": pts, "startup_err_pct": 0.0}
+    if bench == "pulse":
+        return {**rec, "pulse_ns": 2.0,
+                "idle_step_mv": 100e-6 * 2e-9 / (NODE_CAP_PF * 1e-12) * 1e3}
+    if bench == "node_cap":
+        return {**rec, "node_cap_pf": NODE_CAP_PF}
     if bench == "amp_dc":
         return _gain_record(rec)
     if bench == "amp_loop":
@@ -253,8 +300,56 @@ def _set_mc_short(res, block, f, tol):
     res[("schematic", bench, "typical")]["runs"] = 10
 
 
+def _set_raw(res, block, f, tol):
+    """cp's Monte Carlo high-edge 3 sigma at slow moved by f x the raw-file tolerance."""
+    r = res[("schematic", "mc", "slow")]
+    r["mc_hi_3sigma_pct"] = r["mc_raw_figures"]["mc_hi_3sigma_pct"] * (1 + f * tol)
+
+
+def _set_filter(res, block, f, tol):
+    """The filter's up current below the window at fast, every sample f x the tolerance off
+    the DC sweep (its least and greatest with it)."""
+    r = res[("schematic", "filter", "fast")]
+    r["charge_c_i_ua"] = [_floor_ua(v) * (1 + f * tol) for v in r["charge_c_out_v"]]
+
+
+def _set_idle_rel(res, block, f, tol):
+    """A3's tracking after the start-up ramp at slow, high edge: f x 10 % off the DC figure."""
+    q = res[("schematic", "startup", "slow")]["points"]["hi"]["settled_mv"]
+    q["iref"] = IDLE_MV["iref"] * (1 + f * tol)
+
+
+def _set_idle_abs(res, block, f, tol):
+    """n3 at mid-window after the ramp, its DC figure set below the floor: f x the floor off."""
+    for (v, b, c), r in res.items():
+        if b == "dc" and c == "slow":
+            r["probe_idle"]["xdut.n3"] = [x + 0.001e-3 for x in OUT_V]
+    res[("schematic", "startup", "slow")]["points"]["mid"]["settled_mv"]["n3"] = 0.001 + f * tol
+    for p in ("lo", "hi"):
+        res[("schematic", "startup", "slow")]["points"][p]["settled_mv"]["n3"] = 0.001
+
+
+def _set_startup(res, block, f, tol):
+    """The start-up figure at fast f x the tolerance off its recomputation (which is 0)."""
+    res[("schematic", "startup", "fast")]["startup_err_pct"] = abs(f) * tol if f > 0 else 0.0
+    if f < 0:       # the recomputation off instead: one copy's current moved
+        res[("schematic", "startup", "fast")]["points"]["lo"]["i_tran_ua"] = 100.0 * (1 + abs(f) * tol / 100)
+
+
+def _set_cap(res, block, f, tol):
+    """The idle step at typical |f| x the ratio above I T / C (f > 0) or below it."""
+    r = res[("schematic", "pulse", "typical")]
+    r["idle_step_mv"] = r["idle_step_mv"] * (abs(f) * tol if f > 0 else 1 / (abs(f) * tol))
+
+
 PLANTS = {"charge_mismatch_pp": (_set_mid_mismatch, "charge"),
           "mc_prediction_ratio_short": (_set_mc_short, "mc_vs_pelgrom"),
+          "mc_raw_rel": (_set_raw, "mc_window_raw"),
+          "floor_filter_rel": (_set_filter, "floor_vs_filter"),
+          "idle_tran_rel": (_set_idle_rel, "idle_tran"),
+          "idle_tran_abs_mv": (_set_idle_abs, "idle_tran"),
+          "startup_dc_pp": (_set_startup, "startup_dc"),
+          "idle_step_cap_ratio": (_set_cap, "idle_step_cap"),
           "charge_current_rel": (_set_mid_iup, "charge"),
           "mc_prediction_ratio": (_set_mc, "mc_vs_pelgrom"),
           "pm_tol_deg": (_set_pm, "pm"), "gain_tol_db": (_set_gain, "gain"),

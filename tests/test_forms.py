@@ -248,10 +248,13 @@ def test_sample_parts_cover_every_sample_once(runs, size, want):
 
 
 def _mc_part(kit, samples: list[int], rng: np.random.Generator) -> dict:
-    sim = {"v-sweep": 0.9, "v(vdd)": 1.8, "v(tmeas)": 27.0}
+    """A part as glasp.benches.mc.primed_part returns it: each sample's currents at the
+    window's low edge, middle and high edge (SKY130 typical: 0.3, 0.9, 1.5 V)."""
+    sim = {"v-sweep": 3.0, "v(vo)": 0.9, "v(vdd)": 1.8, "v(tmeas)": 27.0}
     sim.update({f"v(glasp_prb{k})": 0.0 for k in range(len(probe_params(kit, True)))})
-    return {"samples": samples, "iup_ua": list(100 + rng.normal(0, 1, len(samples))),
-            "idn_ua": list(100 + rng.normal(0, 1, len(samples))), "sim": sim}
+    return {"samples": samples, "points": ["lo", "mid", "hi"], "out_v": [0.3, 0.9, 1.5],
+            "iup_ua": (100 + rng.normal(0, 1, (len(samples), 3))).tolist(),
+            "idn_ua": (100 + rng.normal(0, 1, (len(samples), 3))).tolist(), "sim": sim}
 
 
 def test_monte_carlo_parts_merge_to_the_same_figures_in_any_order():
@@ -263,8 +266,8 @@ def test_monte_carlo_parts_merge_to_the_same_figures_in_any_order():
     b = primed_merge(kit, Path("x.spice"), "typical", parts[::-1], **kw)
     assert json.dumps(a, sort_keys=True) == json.dumps(b, sort_keys=True)
     assert a["runs"] == 12 and a["parts"] == 3
-    iup = np.concatenate([p["iup_ua"] for p in parts])
-    idn = np.concatenate([p["idn_ua"] for p in parts])
+    iup = np.concatenate([p["iup_ua"] for p in parts])[:, 1]      # mid-window
+    idn = np.concatenate([p["idn_ua"] for p in parts])[:, 1]
     mm = 100 * (iup - idn) / ((iup + idn) / 2)
     assert a["mc_3sigma_pct"] == pytest.approx(3 * np.std(mm, ddof=1), rel=1e-12)
 

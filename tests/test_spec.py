@@ -186,19 +186,28 @@ def test_report_prints_every_block_on_every_kit(capsys):
 FROZEN_COLUMNS = ["block", "row", "limit", "unit", "side", "required", "frozen", "reason"]
 
 
+# Where each frozen table lies: the milestone's, and the rows added after it (each frozen when
+# it was added), in the block's datasheet.
+FROZEN_TABLES = (("milestone1.md", "## Frozen limits\n"),
+                 ("cp.md", "## Frozen limits added after milestone 1\n"))
+
+
 def frozen_table() -> dict[tuple[str, str], dict[str, str]]:
-    """{(block, row): {column: text}} from the "## Frozen limits" table of docs/milestone1.md."""
-    text = (ROOT / "docs" / "milestone1.md").read_text()
-    section = text.split("## Frozen limits", 1)[1].split("\n## ", 1)[0]
-    lines = [ln.strip() for ln in section.splitlines() if ln.strip().startswith("|")]
-    head = [c.strip() for c in lines[0].strip("|").split("|")]
-    assert head == FROZEN_COLUMNS, head
-    assert set(lines[1].replace("|", "").strip()) <= set("-: ")
+    """{(block, row): {column: text}} from the frozen tables (FROZEN_TABLES): the "## Frozen
+    limits" table of docs/milestone1.md and the rows added after it (docs/cp.md)."""
     out = {}
-    for ln in lines[2:]:
-        cells = dict(zip(head, (c.strip() for c in ln.strip("|").split("|"))))
-        assert (cells["block"], cells["row"]) not in out, ln
-        out[(cells["block"], cells["row"])] = cells
+    for doc, heading in FROZEN_TABLES:
+        text = (ROOT / "docs" / doc).read_text()
+        assert heading in text, (doc, heading)
+        section = text.split(heading, 1)[1].split("\n## ", 1)[0]
+        lines = [ln.strip() for ln in section.splitlines() if ln.strip().startswith("|")]
+        head = [c.strip() for c in lines[0].strip("|").split("|")]
+        assert head == FROZEN_COLUMNS, head
+        assert set(lines[1].replace("|", "").strip()) <= set("-: ")
+        for ln in lines[2:]:
+            cells = dict(zip(head, (c.strip() for c in ln.strip("|").split("|"))))
+            assert (cells["block"], cells["row"]) not in out, ln
+            out[(cells["block"], cells["row"])] = cells
     return out
 
 
@@ -239,7 +248,8 @@ def test_binding_rows_carry_required_frozen_and_reason():
             if row["binding"]:
                 assert "required" in row and row["frozen"] == "2026-12-17", (block, key)
                 assert row["reason"].strip(), (block, key)
-                assert "docs/milestone1.md" in row["reason"], (block, key)
+                # the reason names the document whose frozen table holds the row
+                assert any(f"docs/{doc}" in row["reason"] for doc, _ in FROZEN_TABLES), (block, key)
 
 
 def _case(tmp_path, edit) -> object:
@@ -412,9 +422,11 @@ def _binding_rows() -> list:
 
 
 def _near(row: dict, where: str) -> float:
-    """The row's limit moved `where`: inside, past (NEAR outward) or far (10 NEAR outward)."""
+    """The row's limit moved `where`: inside, past (NEAR outward) or far (10 NEAR outward), by
+    that fraction of the limit, or by that much where the limit is 0 (a count: max 0)."""
     lim, outward = float(row["limit"]), 1.0 if row["side"] == "max" else -1.0
-    return lim * (1 + outward * {"inside": -NEAR, "past": NEAR, "far": 10 * NEAR}[where])
+    step = outward * {"inside": -NEAR, "past": NEAR, "far": 10 * NEAR}[where]
+    return lim * (1 + step) if lim else step
 
 
 def _items(raw: dict, key: str) -> list[tuple[str, str]]:

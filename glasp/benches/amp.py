@@ -57,6 +57,8 @@ RAIL_FRAC = 0.05          # a follower output within 5 % of the supply from a ra
 # Loop-gain AC sweep.
 LOOP_F_HZ = (1.0, 1e11)
 LOOP_PTS_DEC = 40
+# A phase margin over this at any unity crossing is a broken loop, never a figure (loop_figures).
+PM_MAX_DEG = 180.0
 # Step bench.
 EDGE_NS = 0.1
 SETTLE_FRAC = 0.02        # last 10 % of the run must stay within 2 % of the step
@@ -395,11 +397,15 @@ def loop_figures(f_hz: np.ndarray, t: np.ndarray) -> dict[str, Any]:
     crossing, pm_deg the lowest PM over the crossings. No crossing: ugf_mhz 0 and pm_deg None
     when |T| < 1 throughout (no loop gain), None and None when |T| stays above 1 to the
     sweep's end. positive_feedback when Re T < 0 at the lowest frequency (pm_deg then None).
+    A PM over PM_MAX_DEG (180) at any crossing is a broken loop (pm_over_180; pm_deg then None):
+    a negative-feedback loop's phase at a crossing lies below its phase at DC, and a loop whose
+    sense is inverted there reads 180 deg more (seen: a swapped A1, 251 deg). dc_loop_f_hz is
+    the lowest frequency.
     """
     mag = np.abs(t)
     ph = np.degrees(np.unwrap(np.angle(t)))
     ph = ph - 360.0 * np.round(ph[0] / 360.0)
-    out: dict[str, Any] = {"dc_loop_gain_db": _db(float(mag[0])),
+    out: dict[str, Any] = {"dc_loop_gain_db": _db(float(mag[0])), "dc_loop_f_hz": float(f_hz[0]),
                            "dc_loop_sign": int(np.sign(t[0].real)),
                            "positive_feedback": bool(t[0].real < 0)}
     ugfs, pms = [], []
@@ -412,9 +418,10 @@ def loop_figures(f_hz: np.ndarray, t: np.ndarray) -> dict[str, Any]:
             pms.append(180.0 + float(ph[i] + w * (ph[i + 1] - ph[i])))
     out["crossings_mhz"] = ugfs
     out["crossing_pm_deg"] = pms
+    out["pm_over_180"] = any(pm > PM_MAX_DEG for pm in pms)
     if ugfs:
         out["ugf_mhz"] = max(ugfs)
-        out["pm_deg"] = None if out["positive_feedback"] else min(pms)
+        out["pm_deg"] = None if out["positive_feedback"] or out["pm_over_180"] else min(pms)
     else:
         out["ugf_mhz"] = 0.0 if mag[0] < 1.0 else None
         out["pm_deg"] = None
@@ -453,13 +460,15 @@ def _loop_common(kit: Kit, run_dir: Path, stem: str, deck: str, names: list[str]
 def loop_summary(pts: dict[str, dict[str, Any]]) -> dict[str, Any]:
     """A loop bench's figures over its window points `pts` (loop_figures records by point):
     pm_deg the lowest PM (deg; None when any point has none), ugf_mhz the lowest UGF (MHz) of
-    the points that have one, dc_loop_gain_db the lowest (dB), positive_feedback at any point."""
+    the points that have one, dc_loop_gain_db the lowest (dB), positive_feedback and
+    pm_over_180 (a broken loop: its pm_deg is None) at any point."""
     pms = [q["pm_deg"] for q in pts.values()]
     return {"pm_deg": None if any(x is None for x in pms) else min(pms),
             "ugf_mhz": min((q["ugf_mhz"] for q in pts.values() if q["ugf_mhz"] is not None),
                            default=None),
             "dc_loop_gain_db": min(q["dc_loop_gain_db"] for q in pts.values()),
-            "positive_feedback": any(q["positive_feedback"] for q in pts.values())}
+            "positive_feedback": any(q["positive_feedback"] for q in pts.values()),
+            "pm_over_180": any(q.get("pm_over_180", False) for q in pts.values())}
 
 
 def _loop_control(names: list[str], ret: str, inj: str, kit: Kit, stem: str,

@@ -9,12 +9,14 @@ run_loop     loop gain of one regulation loop, broken at its amplifier's output:
              is the block with that output net cut into two pins, LA (the amplifier's side) and
              LG (the gates' side); a series AC source from LA to LG and a shunt AC current into
              LA, combined by Middlebrook's double injection (glasp.benches.amp), at the
-             window's low edge, middle and high edge (OUT held), both sides off.
+             window's low edge, middle and high edge (OUT held), both sides off; from 1 Hz;
+             optionally a capacitor on IREF (the reference's own capacitance).
 run_step     OUT steps by `step_mv` at mid-window (both sides off): each regulated node (e.g.
              n3 for A1, IREF for A3) follows OUT through its closed loop; its overshoot gives a
              phase margin by the second-order relation, to compare with run_loop's.
-run_floor    the up current from 0 V to the window's low edge and the down current from the
-             high edge to the supply (sweeps that start inside the window and step out).
+run_floor    the up current from mid-window out to 0 V and back, the down current from
+             mid-window out to the supply and back: the floor and its upper bound outside the
+             window, and whether the regulation returns to the same currents inside it.
 run_startup  the supply ramps from 0 with both sides off and OUT held (window edges and
              middle); after the ramp, reference-length up and down pulses; then the DC currents
              with the same drive are compared with a fresh operating point's.
@@ -38,16 +40,25 @@ from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, read
 from glasp.kits import Kit
 
 BREAK_PINS = ("LA", "LG")
-# The regulation loops cross unity at 1-20 MHz with 70-125 dB at DC (still over 40 dB at 1 kHz):
-# 1 kHz to 10 GHz at 20 points a decade resolves them (the same PM to 0.03 deg as the amplifier bench's 1 Hz
-# to 100 GHz at 40 points, in a third of the points). dc_loop_gain_db is the gain at 1 kHz.
-LOOP_F_HZ = (1e3, 1e10)
+# The regulation loops cross unity at 0.7-23 MHz; at 1 Hz A1's and A3's carry 54-130 dB, A2's -7
+# to 42 dB (measured, both kits, 5 corners), A1's and A3's first pole lying below 1 kHz. The
+# sweep starts at 1 Hz, so that the loop's sign and gain are read where it is at DC (measured,
+# SKY130 typical, A1's inputs swapped: at 1 kHz the loop's phase was 90.16 deg, its real part's
+# sign 0.16 deg from the other; at 1 Hz 160-180 deg), and ends at 10 GHz; 20 points a decade
+# resolve the crossings (measured: the PM within 0.03 deg of 40 points a decade).
+# dc_loop_gain_db is the gain at 1 Hz.
+LOOP_F_HZ = (1.0, 1e10)
 LOOP_PTS_DEC = 20
 STEP_MV = 5.0
 STEP_AT_NS = 50.0
 STEP_STOP_NS = 2000.0
 STEP_TMAX_NS = 0.5
-FLOOR_STEPS = 30          # points of each outside-the-window sweep
+FLOOR_STEPS = 30          # points of each outside-the-window sweep (at least)
+# The floor sweep steps outside the window at FLOOR_STEPS x FLOOR_SUBSTEPS: where A3 lets go of
+# OUT and the clamp trips (~0.19 V, SKY130 typical) Newton does not reach the next point of a
+# 10 mV step, and ngspice restarts the point from scratch (gmin, then source stepping): 4 such
+# restarts and 34 s for the up deck at 10 mV steps, 1 and 10 s at 2 mV (measured).
+FLOOR_SUBSTEPS = 5
 # Start-up: supply ramp, then pulses of one reference length each way, then DC comparison.
 RAMP_US = 1.0
 SETTLE_US = 4.0
@@ -135,12 +146,18 @@ def _base(kit: Kit, corner: str, netlist: Path, bench: str, i_ua: float,
 def run_loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, amp: str,
              i_ua: float = 100.0, window_v: float | None = None,
              points: tuple[str, ...] = ("lo", "mid", "hi"),
-             prime: tuple[Path, str] | None = None) -> dict[str, Any]:
+             prime: tuple[Path, str] | None = None,
+             iref_cap_pf: float | None = None) -> dict[str, Any]:
     """Loop gain of amplifier `amp`'s regulation loop in `netlist` (.subckt `top` with the
-    break pins LA, LG) at the window `points` (lo, mid, hi): per point ugf_mhz, pm_deg,
-    dc_loop_gain_db; summary pm_deg (min), ugf_mhz (min), positive_feedback (see
+    break pins LA, LG) at the window `points` (lo, mid, hi), LOOP_F_HZ at LOOP_PTS_DEC: per
+    point ugf_mhz, pm_deg, dc_loop_gain_db (at the lowest frequency, dc_loop_f_hz); summary
+    pm_deg (min), ugf_mhz (min), positive_feedback, pm_over_180 (see
     glasp.benches.amp.loop_figures). `prime` = (the unbroken netlist, the cut net's name in
-    it): every copy starts from that netlist's nominal operating point (nodesets)."""
+    it): every copy starts from that netlist's nominal operating point (nodesets).
+    `iref_cap_pf`: an ideal capacitor (pF) from each copy's IREF node to ground, the reference's
+    own capacitance (recorded as iref_cap_pf, 0 without)."""
+    if iref_cap_pf is not None and not iref_cap_pf >= 0:
+        raise BenchError(f"IREF capacitance {iref_cap_pf} pF: not a capacitance")
     c, window_v, res = _base(kit, corner, netlist, "loop", i_ua, window_v)
     pins = subckt_pins(netlist, top)
     if not all(p in [q.upper() for q in pins] for p in BREAK_PINS):
@@ -154,9 +171,12 @@ def run_loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, a
     for p, v in pts.items():
         lines += [f"VOUT_{p} out_{p} 0 {v:.9g}", *_copy(netlist, top, pins, p, i_ua, f"out_{p}"),
                   f"VINJ_{p} lg_{p} la_{p} DC 0 AC 1", f"IINJ_{p} 0 la_{p} DC 0 AC 0"]
+        if iref_cap_pf:
+            lines.append(f"CIREF_{p} iref_{p} 0 {iref_cap_pf:g}p")
     stem = f"loop_{amp.lower()}"
     ctl = _loop_control(list(pts), "la", "lg", kit, stem, LOOP_F_HZ, LOOP_PTS_DEC)
-    res.update({"amp": amp, "method": f"double injection at {amp}'s output"})
+    res.update({"amp": amp, "method": f"double injection at {amp}'s output",
+                "iref_cap_pf": float(iref_cap_pf or 0.0)})
     res = _loop_common(kit, Path(run_dir), stem, "\n".join(lines + ctl), list(pts), pts, "la",
                        "lg", c, res)
     res["loop_f_hz"], res["loop_pts_dec"] = list(LOOP_F_HZ), LOOP_PTS_DEC
@@ -168,12 +188,13 @@ def run_loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, a
 
 def run_step(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
              nodes: dict[str, str], i_ua: float = 100.0, window_v: float | None = None,
-             step_mv: float = STEP_MV, prime: bool = False) -> dict[str, Any]:
+             step_mv: float = STEP_MV, prime: bool = False,
+             stop_ns: float = STEP_STOP_NS) -> dict[str, Any]:
     """OUT steps by `step_mv` at mid-window with both sides off; for each of `nodes` (name ->
     node in the deck, e.g. {"A1": "xdut_s.n3", "A3": "iref_s"}) the step figures of that node
     (glasp.benches.amp.step_figures) and the PM its overshoot gives (`pm_from_os_deg`, None
     with no overshoot; `pm_from_os_min_deg` its bound), under `nodes`[name]. `prime`: the copy
-    starts from its own nominal operating point (nodesets)."""
+    starts from its own nominal operating point (nodesets). `stop_ns`: the run's length (ns)."""
     c, window_v, res = _base(kit, corner, netlist, "step", i_ua, window_v)
     pins = subckt_pins(netlist, top)
     mid = window_points(c.supply_v, window_v)["mid"]
@@ -185,11 +206,11 @@ def run_step(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     if prime:
         lines += nodesets(kit, netlist, corner, i_ua, top, {"s": mid}, "idle", Path(run_dir))
     vecs = " ".join(f"v({n})" for n in nodes.values())
-    lines += _control(f"tran {EDGE_NS / 10:g}n {STEP_STOP_NS:g}n 0 {STEP_TMAX_NS:g}n",
+    lines += _control(f"tran {EDGE_NS / 10:g}n {stop_ns:g}n 0 {STEP_TMAX_NS:g}n",
                       f"wrdata step.dat v(out_s) {vecs} v(vdd) v(tmeas)")
-    d, t = _transient(kit, lines, Path(run_dir), "step", STEP_STOP_NS)
+    d, t = _transient(kit, lines, Path(run_dir), "step", stop_ns)
     res.update({"sim_supply_v": float(d["v(vdd)"][0]), "sim_temp_c": float(d["v(tmeas)"][0]),
-                "step_mv": step_mv, "vcm_v": mid, "tstop_ns": STEP_STOP_NS})
+                "step_mv": step_mv, "vcm_v": mid, "tstop_ns": stop_ns})
     for name, node in nodes.items():
         fig = step_figures(t, d[f"v({node})".lower()], STEP_AT_NS * 1e-9)
         gain = (fig["out_final_v"] - fig["out_initial_v"]) / (step_mv * 1e-3)
@@ -204,39 +225,177 @@ def run_step(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
 # ------------------------------------------------------------------ outside the window
 
 
+def floor_index_pwl(mid_v: float, edge_v: float, rail_v: float, n_in: int, n_out: int) -> str:
+    """The OUT voltage of one floor copy as a function of the sweep index `v(x)` (a B-source
+    pwl): from `mid_v` to the window's edge `edge_v` in `n_in` steps, on to the rail `rail_v` in
+    `n_out` steps, back to the edge in `n_out` and to `mid_v` in `n_in` (index 0 .. 2 (n_in +
+    n_out)); each integer index lands on its segment's grid, and the way back on the way out's
+    voltages."""
+    m, n = n_in, n_out
+    pts = ((0, mid_v), (m, edge_v), (m + n, rail_v), (m + 2 * n, edge_v), (2 * m + 2 * n, mid_v))
+    return "pwl(v(x), " + ", ".join(f"{k}, {v:.9g}" for k, v in pts) + ")"
+
+
+def floor_kinks(v: np.ndarray, i_ua: np.ndarray, lo_v: float, hi_v: float,
+                tol_ua: float) -> list[str]:
+    """The in-window points of one leg of a floor sweep (OUT `v` V, current `i_ua` uA, in sweep
+    order) off the line through their in-window neighbours by more than `tol_ua` (the two ends
+    against the line through the next two): a point ngspice did not refine stands out ([] when
+    every one lies on it). BenchError for fewer than 3 in-window points (no check can run)."""
+    v, i = np.asarray(v, float), np.asarray(i_ua, float)
+    keep = (v >= lo_v - 1e-9) & (v <= hi_v + 1e-9)
+    vi, ii = v[keep], i[keep]
+    if len(ii) < 3:
+        raise BenchError(f"floor sweep: {len(ii)} in-window points, no convergence check")
+    line = np.concatenate([[2 * ii[1] - ii[2]], (ii[:-2] + ii[2:]) / 2, [2 * ii[-2] - ii[-3]]])
+    return [f"{vi[k]:.4f} V: {ii[k]:.4f} uA against {line[k]:.4f} uA from its neighbours"
+            for k in np.nonzero(np.abs(ii - line) > tol_ua)[0]]
+
+
+def return_figures(v_out: np.ndarray, i_out: np.ndarray, v_back: np.ndarray,
+                   i_back: np.ndarray, lo_v: float, hi_v: float) -> dict[str, float]:
+    """How the regulation returns after a floor sweep's excursion: over the in-window points
+    (OUT within [`lo_v`, `hi_v`] V) of the way out (`v_out`, `i_out` uA) and the way back
+    (`v_back`, `i_back`), matched by voltage (within 1 uV), the largest |I_back - I_out| /
+    |I_out| in % (return_err_pct) and its OUT (return_at_v). BenchError when a way-back point
+    has no way-out twin or none lies in the window."""
+    v_out, i_out = np.asarray(v_out, float), np.asarray(i_out, float)
+    v_back, i_back = np.asarray(v_back, float), np.asarray(i_back, float)
+    errs = []
+    for vb, ib in zip(v_back, i_back):
+        if not lo_v - 1e-9 <= vb <= hi_v + 1e-9:
+            continue
+        k = int(np.argmin(np.abs(v_out - vb)))
+        if abs(v_out[k] - vb) > 1e-6:
+            raise BenchError(f"floor sweep: the way back's {vb:.6f} V is not on the way out")
+        errs.append((float(100.0 * abs(ib - i_out[k]) / abs(i_out[k])), float(vb)))
+    if not errs:
+        raise BenchError("floor sweep: no in-window point on the way back")
+    err, at = max(errs)
+    return {"return_err_pct": err, "return_at_v": at}
+
+
+FLOOR_PROBES = ("vbn", "vbp", "n3")     # nodes inside the DUT recorded along the floor sweeps
+
+
+def sweep_restarts(log_text: str) -> dict[str, int]:
+    """From a DC sweep's ngspice log: `restarts`, how many points after the first ngspice
+    solved again from scratch with gmin or source stepping (Newton did not reach them from the
+    point before; a restart whose plain Newton succeeds logs nothing, so this is a lower bound),
+    and `unrefined`, how many of those ended in the transient operating point. The first point's
+    own operating point (logged before the first `Reference value` line) does not count."""
+    after = log_text.split("Reference value", 1)[1] if "Reference value" in log_text else ""
+    # each restart ends in a completed gmin stepping or goes on to source stepping
+    return {"restarts": after.count("gmin stepping completed")
+            + after.count("Starting source stepping"),
+            "unrefined": after.count("Transient op started")}
+
+
+def _floor_side(kit: Kit, c: Any, netlist: Path, corner: str, run_dir: Path, top: str,
+                pins: list[str], side: str, i_ua: float, pts: dict[str, float],
+                edge: str, rail_v: float, n_in: int, prime: bool) -> dict[str, np.ndarray]:
+    """One side's floor deck (`side` up or dn on): OUT from mid-window out to `rail_v` past the
+    window's `edge` (lo, hi) and back, one DC sweep of the index (floor_index_pwl), so that every
+    point continues from the one before; columns by name: out_v, i_ua (into OUT), the probes."""
+    tag = "u" if side == "up" else "d"
+    n_out = FLOOR_STEPS * FLOOR_SUBSTEPS
+    pwl = floor_index_pwl(pts["mid"], pts[edge], rail_v, n_in, n_out)
+    n = 2 * (n_in + n_out)
+    lines = _start(kit, c, netlist, f"floor, {side} side on", pins, up=side == "up",
+                   dn=side == "dn") + [
+        "VX x 0 0", f"BOUT_{tag} bo_{tag} 0 V={pwl}", f"VM_{tag} out_{tag} bo_{tag} 0",
+        *_copy(netlist, top, pins, tag, i_ua, f"out_{tag}")]
+    if prime:       # the sweep's start: mid-window, this side on
+        lines += nodesets(kit, netlist, corner, i_ua, top, {tag: pts["mid"]}, side,
+                          Path(run_dir) / side)
+    probes = " ".join(f"v(xdut_{tag}.{p})" for p in FLOOR_PROBES)
+    lines += _control(f"dc VX 0 {n} 1",
+                      f"wrdata {side}.dat v(out_{tag}) i(VM_{tag}) {probes} v(vdd) v(tmeas)")
+    log = run_deck(kit, "\n".join(lines), Path(run_dir), f"floor_{side}", [f"{side}.dat"])
+    d = read_wrdata(Path(run_dir) / f"{side}.dat")
+    if len(d["v-sweep"]) != n + 1:
+        raise BenchError(f"{run_dir}: floor sweep ({side}) has {len(d['v-sweep'])} points, "
+                         f"expected {n + 1}")
+    restarts = sweep_restarts(log.read_text(errors="replace"))
+    if restarts["unrefined"]:
+        raise BenchError(f"{log}: a point after the first came from ngspice's transient "
+                         "operating point, which Newton does not refine: not a result")
+    out = {"out_v": d[f"v(out_{tag})"], "i_ua": d[f"i(vm_{tag})"] * 1e6,
+           "vdd": d["v(vdd)"], "tmeas": d["v(tmeas)"], "restarts": restarts["restarts"]}
+    out.update({p: d[f"v(xdut_{tag}.{p})"] for p in FLOOR_PROBES})
+    return out
+
+
 def run_floor(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
-              i_ua: float = 100.0, window_v: float | None = None,
+              kink_rel: float, i_ua: float = 100.0, window_v: float | None = None,
               prime: bool = False) -> dict[str, Any]:
-    """The up current from the window's low edge down to 0 V and the down current from the
-    high edge up to the supply (uA; sweeps start inside the window, where the loops hold, and
-    step out). Figures: iup_below_min_ua, idn_above_min_ua and the same in % of `i_ua`
-    (iup_below_min_pct, idn_above_min_pct), the sweeps. `prime` as run_step."""
+    """The up current from mid-window out to 0 V and back, and the down current from mid-window
+    out to the supply and back (uA): one deck a side, OUT a function of one swept index
+    (floor_index_pwl), so the way back continues from the way out's last solution; in the
+    window the steps are the DC bench's (glasp.benches.dc.N_STEPS over the window), outside it
+    FLOOR_STEPS x FLOOR_SUBSTEPS steps to the rail. Figures (floor_figures over both ways):
+    iup_below_min_ua / _max_ua, idn_above_min_ua / _max_ua and each in % of `i_ua`;
+    floor_return_err_pct: the larger of the two sides' return_figures (the regulation returns to
+    the way out's currents). The sweeps: sweep_<side>_out_v, _i_ua and the probes
+    (FLOOR_PROBES), in index order, the down current positive; out_below_v / iup_below_ua and
+    out_above_v / idn_above_ua the way out's points outside the window. Every in-window point of
+    each leg must lie within `kink_rel` x `i_ua` of the line through its neighbours
+    (floor_kinks), and no point after the first may come from ngspice's transient operating
+    point (sweep_restarts), else BenchError: an unrefined point is no result; the restarts from
+    scratch are counted (restarts_up, restarts_dn) and the way back's difference outside the
+    window kept (outside_return_up_pct, _dn_pct), as information. `prime`: each deck starts
+    from a nominal copy's operating point at mid-window with its side on."""
+    from glasp.benches.dc import N_STEPS
+
     c, window_v, res = _base(kit, corner, netlist, "floor", i_ua, window_v)
     pins = subckt_pins(netlist, top)
     s = c.supply_v
     pts = window_points(s, window_v)
-    lo_step = pts["lo"] / FLOOR_STEPS
-    hi_step = (s - pts["hi"]) / FLOOR_STEPS
-    lines = _start(kit, c, netlist, "currents outside the window", pins) + [
-        f"VOUT out_f 0 {pts['mid']:.9g}", *_copy(netlist, top, pins, "f", i_ua, "out_f")]
-    if prime:       # the first sweep's start, up side on
-        lines += nodesets(kit, netlist, corner, i_ua, top, {"f": pts["lo"] + lo_step}, "up",
-                          Path(run_dir))
-    lines += _control(
-        *control_alters(pins, s, True, False),
-        f"dc VOUT {pts['lo'] + lo_step:.9g} 0 {-lo_step:.9g}", "wrdata below.dat i(VOUT) v(vdd)",
-        *control_alters(pins, s, False, True),
-        f"dc VOUT {pts['hi'] - hi_step:.9g} {s:.9g} {hi_step:.9g}",
-        "wrdata above.dat i(VOUT) v(vdd) v(tmeas)")
+    n_in = N_STEPS // 2
     run_dir = Path(run_dir)
-    run_deck(kit, "\n".join(lines), run_dir, "floor", ["below.dat", "above.dat"])
-    lo, hi = read_wrdata(run_dir / "below.dat"), read_wrdata(run_dir / "above.dat")
-    iup = lo["i(vout)"] * 1e6             # into OUT: the DUT drives it into the source's + end
-    idn = -hi["i(vout)"] * 1e6
-    res.update({"sim_supply_v": float(hi["v(vdd)"][0]), "sim_temp_c": float(hi["v(tmeas)"][0]),
-                "out_below_v": lo["v-sweep"].tolist(), "iup_below_ua": iup.tolist(),
-                "out_above_v": hi["v-sweep"].tolist(), "idn_above_ua": idn.tolist()})
-    res.update(floor_figures(lo["v-sweep"], iup, hi["v-sweep"], idn, pts["lo"], pts["hi"], i_ua))
+    up = _floor_side(kit, c, netlist, corner, run_dir, top, pins, "up", i_ua, pts, "lo", 0.0,
+                     n_in, prime)
+    dn = _floor_side(kit, c, netlist, corner, run_dir, top, pins, "dn", i_ua, pts, "hi", s,
+                     n_in, prime)
+    dn["i_ua"] = -dn["i_ua"]              # drawn from OUT: down is positive
+    half = n_in + FLOOR_STEPS * FLOOR_SUBSTEPS     # the rail: the way out ends, back starts
+    bad, ret, outside = [], {}, {}
+    for side, d in (("up", up), ("dn", dn)):
+        legs = {"out": slice(0, half + 1), "back": slice(half, None)}
+        for leg, sl in legs.items():
+            bad += [f"{side} {leg} {m}" for m in floor_kinks(d["out_v"][sl], d["i_ua"][sl],
+                                                             pts["lo"], pts["hi"],
+                                                             kink_rel * i_ua)]
+        args = (d["out_v"][legs["out"]], d["i_ua"][legs["out"]], d["out_v"][legs["back"]],
+                d["i_ua"][legs["back"]])
+        ret[side] = return_figures(*args, pts["lo"], pts["hi"])
+        # information: the same comparison outside the window (a hysteresis there)
+        outside[side] = return_figures(*args, *((0.0, pts["lo"]) if side == "up"
+                                                else (pts["hi"], s)))
+    if bad:
+        raise BenchError(f"{run_dir}: floor sweep not converged in the window: "
+                         + "; ".join(bad[:4]))
+    below = up["out_v"] <= pts["lo"] + 1e-9
+    above = dn["out_v"] >= pts["hi"] - 1e-9
+    out = np.arange(len(up["out_v"])) <= half
+    sweep = {f"sweep_{side}_{k}": v.tolist() for side, d in (("up", up), ("dn", dn))
+             for k, v in d.items() if k not in ("vdd", "tmeas", "restarts")}
+    res.update({"sim_supply_v": float(dn["vdd"][0]), "sim_temp_c": float(dn["tmeas"][0]),
+                "out_below_v": up["out_v"][out & below].tolist(),
+                "iup_below_ua": up["i_ua"][out & below].tolist(),
+                "out_above_v": dn["out_v"][out & above].tolist(),
+                "idn_above_ua": dn["i_ua"][out & above].tolist(),
+                **sweep,
+                "return_up": ret["up"], "return_dn": ret["dn"],
+                "floor_return_err_pct": float(max(ret["up"]["return_err_pct"],
+                                                  ret["dn"]["return_err_pct"])),
+                "outside_return_up_pct": outside["up"]["return_err_pct"],
+                "outside_return_dn_pct": outside["dn"]["return_err_pct"],
+                "restarts_up": up["restarts"], "restarts_dn": dn["restarts"],
+                "kink_rel": kink_rel, "in_window_steps": n_in,
+                "outside_steps": FLOOR_STEPS * FLOOR_SUBSTEPS})
+    res.update(floor_figures(up["out_v"][below], up["i_ua"][below], dn["out_v"][above],
+                             dn["i_ua"][above], pts["lo"], pts["hi"], i_ua))
     return res
 
 
@@ -244,8 +403,9 @@ def floor_figures(v_below: np.ndarray, iup_ua: np.ndarray, v_above: np.ndarray,
                   idn_ua: np.ndarray, lo_v: float, hi_v: float, i_ua: float) -> dict[str, float]:
     """The floor bench's figures: the least and greatest up current (uA) at OUT at or below the
     window's low edge `lo_v` (V) and the least and greatest down current at or above its high
-    edge `hi_v`; the least ones also in % of `i_ua` (iup_below_min_pct, idn_above_min_pct).
-    BenchError when either sweep has fewer than FLOOR_STEPS points outside the window."""
+    edge `hi_v`, each also in % of `i_ua` (iup_below_min_pct, iup_below_max_pct,
+    idn_above_min_pct, idn_above_max_pct). BenchError when either sweep has fewer than
+    FLOOR_STEPS points outside the window."""
     v_below, v_above = np.asarray(v_below), np.asarray(v_above)
     iup_ua, idn_ua = np.asarray(iup_ua), np.asarray(idn_ua)
     keep_lo, keep_hi = v_below <= lo_v + 1e-9, v_above >= hi_v - 1e-9
@@ -255,8 +415,8 @@ def floor_figures(v_below: np.ndarray, iup_ua: np.ndarray, v_above: np.ndarray,
            "idn_above_min_ua": float(idn_ua[keep_hi].min()),
            "iup_below_max_ua": float(iup_ua[keep_lo].max()),
            "idn_above_max_ua": float(idn_ua[keep_hi].max())}
-    out["iup_below_min_pct"] = 100 * out["iup_below_min_ua"] / i_ua
-    out["idn_above_min_pct"] = 100 * out["idn_above_min_ua"] / i_ua
+    for k in ("iup_below_min", "idn_above_min", "iup_below_max", "idn_above_max"):
+        out[f"{k}_pct"] = 100 * out[f"{k}_ua"] / i_ua
     return out
 
 
@@ -328,8 +488,10 @@ def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str
     for k, v in pts.items():
         lines += [f"VOUT_{k} out_{k} 0 {v:.9g}", *_copy(netlist, top, pins, k, i_ua, f"out_{k}")]
     amm = " ".join(f"i(VOUT_{k})" for k in pts)
+    held = " ".join(f"v(xdut_{k}.{n})" for k in pts for n in SETTLED_NODES) + " " + \
+        " ".join(f"v(iref_{k})" for k in pts)
     lines += _control(f"tran {EDGE_NS:g}n {t_stop:g}n 0 {TRAN_TMAX_NS * 20:g}n",
-                      f"wrdata tran.dat {amm} v(vdd) v(tmeas)")
+                      f"wrdata tran.dat {amm} {held} v(vdd) v(tmeas)")
     run_dir = Path(run_dir)
     d, t = _transient(kit, lines, run_dir, "startup", t_stop, "tran.dat")
     end = t >= t[-1] - 0.1 * SETTLE_US * 1e-6
@@ -339,12 +501,33 @@ def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str
         i_op = fresh_current_ua(kit, netlist, corner, i_ua, pts[k], top, "up",
                                 run_dir / f"fresh_{k}")
         per[k] = {"out_v": pts[k], "i_tran_ua": i_tr, "i_op_ua": i_op,
+                  "settled_mv": settled_mv(t, d, k, pts[k], t_p * 1e-9),
                   "err_pct": 100 * abs(i_tr - i_op) / abs(i_op) if i_op else float("inf")}
     res.update({"sim_supply_v": float(d["v(vdd)"][-1]), "sim_temp_c": float(d["v(tmeas)"][0]),
                 "ramp_us": RAMP_US, "settle_us": SETTLE_US, "ref_period_ns": REF_PERIOD_NS,
                 "n_pulses": N_PULSES, "t_stop_ns": t_stop, "points": per,
                 "startup_err_pct": startup_err_pct(per)})
     return res
+
+
+# The idle state the transient reaches after the ramp (both sides off, OUT held): each node's
+# distance from OUT, the idle-node and tracking errors of the DC bench's idle sweep found by
+# another analysis (the supply ramped from 0 instead of an operating point).
+SETTLED_NODES = ("n2", "n3")
+SETTLED_AVG_US = 0.2      # averaged over the last 0.2 us of the settle time, before the pulses
+
+
+def settled_mv(t_s: np.ndarray, d: dict[str, np.ndarray], tag: str, out_v: float,
+               t_end_s: float) -> dict[str, float]:
+    """Copy `tag`'s settled idle state before `t_end_s` (s): {node: mean V(node) - `out_v` in
+    mV} over the last SETTLED_AVG_US, for SETTLED_NODES and the IREF pin (`iref`); BenchError
+    when the transient has no sample in that span."""
+    t = np.asarray(t_s)
+    span = (t >= t_end_s - SETTLED_AVG_US * 1e-6) & (t < t_end_s)
+    if not span.any():
+        raise BenchError(f"start-up: no sample in the {SETTLED_AVG_US} us before {t_end_s} s")
+    cols = {n: f"v(xdut_{tag}.{n})" for n in SETTLED_NODES} | {"iref": f"v(iref_{tag})"}
+    return {n: float(1e3 * (np.mean(d[c][span]) - out_v)) for n, c in cols.items()}
 
 
 def startup_err_pct(per: dict[str, dict[str, float]]) -> float:
@@ -399,3 +582,40 @@ def pulse_figures(t_s: np.ndarray, v_idle: np.ndarray, out_v: float,
     return {"idle_err_start_mv": float(err[~after][-1]),
             "idle_step_mv": float(np.max(np.abs(err[after]))),
             "idle_err_end_mv": float(err[-1])}
+
+
+# ------------------------------------------------------------------ a node's capacitance
+
+
+NODE_CAP_F_HZ = 1e8       # well above the amplifiers' unity-gain frequencies (1-20 MHz), near
+                          # a 2 ns pulse's bandwidth: the node looks like its capacitance
+
+
+def run_node_cap(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, node: str,
+                 i_ua: float = 100.0, window_v: float | None = None,
+                 f_hz: float = NODE_CAP_F_HZ, prime: bool = False) -> dict[str, Any]:
+    """The small-signal capacitance (pF) of internal node `node` of the DUT at mid-window, both
+    sides off (OUT held): an AC current of 1 A into the node at `f_hz`, C = Im(1 / v) / (2 pi
+    f); `node_cap_pf`, and `node_re_ohm` (the real part of its impedance, to show it is a
+    capacitance there). `prime` as run_step."""
+    c, window_v, res = _base(kit, corner, netlist, "node_cap", i_ua, window_v)
+    pins = subckt_pins(netlist, top)
+    mid = window_points(c.supply_v, window_v)["mid"]
+    lines = _start(kit, c, netlist, f"capacitance of node {node}", pins) + [
+        f"VOUT out_c 0 {mid:.9g}", *_copy(netlist, top, pins, "c", i_ua, "out_c"),
+        f"IINJ 0 xdut_c.{node} DC 0 AC 1"]
+    if prime:
+        lines += nodesets(kit, netlist, corner, i_ua, top, {"c": mid}, "idle", Path(run_dir))
+    lines += _control("op", f"ac lin 1 {f_hz:g} {f_hz:g}",
+                      f"let zr = real(v(xdut_c.{node}))", f"let zi = imag(v(xdut_c.{node}))",
+                      "wrdata cap.dat zr zi")
+    run_dir = Path(run_dir)
+    run_deck(kit, "\n".join(lines), run_dir, "node_cap", ["cap.dat"])
+    d = read_wrdata(run_dir / "cap.dat")
+    z = complex(float(d["zr"][0]), float(d["zi"][0]))
+    if z == 0:
+        raise BenchError(f"{run_dir}: zero impedance at {node}")
+    y = 1 / z
+    res.update({"node": node, "f_hz": f_hz, "out_v": mid, "node_re_ohm": z.real,
+                "node_cap_pf": y.imag / (2 * np.pi * f_hz) * 1e12})
+    return res

@@ -22,6 +22,13 @@ Schematic and layout
     block(kit, circ) -> glasp.devices.place.Block     the placed, routed block of `circ`
     write_gds(kit, sz, path: Path) -> Path             byte-identical for identical inputs
 
+Area (every block)
+    area_estimate(kit, sizes) -> dict
+        the area model's footprint (glasp.sizing.area.estimate): at least {"area_um2": float
+        (um2), "method": str, "inputs": dict, "parts_um2": {class: um2}}; the block says which
+        of its devices is in which class (its rows, its matched arrays, its sub-blocks). The
+        flow puts it in every summary, beside the drawn area where one exists.
+
 Benches
     BENCHES: dict[str, callable(kit, netlist: Path, corner: str, run_dir: Path, inp) -> dict]
         each bench's result dict carries the figure of every spec row that names the bench
@@ -53,10 +60,7 @@ Planted faults (glasp.faults)
         the block's own spec/bench faults and their controls, as glasp.faults.fault_row rows
 
 A block without a layout (LAYOUT = False; has_layout() reads it)
-    has no block, write_gds or FAULTS; instead
-    area_estimate(kit, sizes) -> dict
-        at least {"area_um2": float (um2), "method": str}: the block's gate-area estimate times
-        a layout factor, and how it was made
+    has no block, write_gds or FAULTS; its area is its area_estimate.
     The flow runs its schematic-view benches only (no GDS, DRC, LVS, ring check, extraction or
     extracted view) and records LAYOUT_PENDING; the spec marks its extracted entries not
     measured and its area an estimate, and `glasp check` lists it as unmet (glasp.spec); the

@@ -67,8 +67,9 @@ AMPS = {
     "A2": {"INP": "OUT", "INN": "N2", "OUT": "N2", "IBIAS": "IB2"},
     "A3": {"INP": "IREF", "INN": "OUT", "OUT": "VBN", "IBIAS": "IB3"},
 }
-# the regulated node of each loop amplifier (step bench) and its Miller capacitor
-REGULATED = {"A1": "N3", "A3": "IREF"}
+# the regulated node of each loop amplifier (step bench: it follows a step of OUT through that
+# amplifier's loop; A2's is the idle node, a unity-gain follower's output)
+REGULATED = {"A1": "N3", "A2": "N2", "A3": "IREF"}
 BREAK_PINS = ("LA", "LG")
 DEFAULTS_DIR = Path(__file__).resolve().parent.parent / "sizing" / "defaults"
 
@@ -168,29 +169,52 @@ def schematic(kit: Kit, sz: CpSizes) -> Circuit:
 
 
 def broken(circ: Circuit, amp: str) -> Circuit:
-    """`circ` with `amp`'s output net cut: the amplifier's own devices keep it as pin LA, every
-    other device (the gates it drives, its Miller capacitor) as pin LG."""
+    """`circ` with `amp`'s output net cut: the amplifier's own devices keep it as pin LA (its
+    output stage and output capacitor), except their gate terminals on it, which go to pin LG
+    (the driven side) with every other device (the gates it drives, its Miller capacitor, the
+    loads). A1 and A3 have no gate of their own on their output; A2, a unity-gain follower,
+    has its INN pair's gates there: on LA they would keep its loop closed."""
     net = AMPS[amp]["OUT"]
     pre = f"{amp}_"
 
     def cut(d: Device) -> Device:
-        side = "LA" if d.name.startswith(pre) else "LG"
-        return replace(d, nets={k: side if v == net else v for k, v in d.nets.items()})
+        own = d.name.startswith(pre)
+        return replace(d, nets={k: ("LA" if own and k != "g" else "LG") if v == net else v
+                                for k, v in d.nets.items()})
 
     return replace(circ, pins=circ.pins + BREAK_PINS, devices=tuple(cut(d) for d in circ.devices))
 
 
 def area_estimate(kit: Kit, sizes: CpSizes) -> dict[str, Any]:
-    """Area (um2) of cp at `sizes` until the layout exists: the gate area of every MOS (own and the three
-    amplifiers') times cp_core's measured layout factor (its drawn area over its gate area), or
-    the MIMs' plates times the same factor where they are larger (the MIM may sit over the
-    devices only where the kit's MIM lies above the routing metals)."""
-    from glasp.cells import cp_core
-    from glasp.sizing.cp import gate_area_um2
+    """Area (um2) of cp at `sizes` until the layout exists: the area model's footprint
+    (glasp.sizing.area, factors measured on the drawn cp_core and cp_amp). The classes come
+    from the block: its own MOS in two rows by kind (NMOS at the bottom, as cp_core and cp_amp
+    draw them), the sizing's matched mirrors (glasp.sizing.cp.MATCHED, grouped by kind, gate
+    net and size) as arrays with dummies, the Miller MIMs placed by the kit's layers and their
+    bottom nets (signal nets: beside the rows), and each amplifier as a cp_amp cell of its own
+    (cp_amp.ROWS: its rows and matched pairs), the cells abutted. `previous` is the estimate
+    this replaced (every gate area times cp_core's drawn area over its gate area, or the MIM
+    plates where larger), kept beside it for comparison."""
+    from glasp.cells import cp_amp, cp_core
+    from glasp.sizing.area import Array, Plan, estimate, plan_from_rows
+    from glasp.sizing.cp import MATCHED, gate_area_um2
+
+    circ = schematic(kit, sizes)
+    amp_devs = {a: tuple(d for d in circ.devices if d.name.startswith(f"{a}_")) for a in AMPS}
+    inside = {d.name for ds in amp_devs.values() for d in ds}
+    own = tuple(d for d in circ.devices if d.name not in inside)
+    groups: dict[tuple[Any, ...], list[str]] = {}
+    for d in (d for d in own if d.name in MATCHED):
+        groups.setdefault((d.kind, d.nets["g"], d.w_nm, d.l_nm, d.nf, d.m), []).append(d.name)
+    arrays = tuple(Array(tuple(v)) for _, v in sorted(groups.items()) if len(v) > 1)
+    rows = tuple(tuple(d.name for d in own if d.kind == k) for k in ("nmos", "pmos"))
+    blocks = tuple((a, plan_from_rows(f"{cp_amp.NAME} {a}", amp_devs[a], cp_amp.ROWS,
+                                      prefix=f"{a}_")) for a in AMPS)
+    est = estimate(kit, Plan(NAME, own, (rows[0], rows[1]), arrays, blocks))
 
     core = cp_core.default_sizes(kit)
-    circ = cp_core.schematic(kit, core)
-    core_gate = sum(d.w_nm * d.l_nm * d.m for d in circ.devices if d.kind != "mim") * 1e-6
+    core_circ = cp_core.schematic(kit, core)
+    core_gate = sum(d.w_nm * d.l_nm * d.m for d in core_circ.devices if d.kind != "mim") * 1e-6
     top = next(c for c in cp_core.layout(kit, core).cells if c.name == cp_core.NAME)
     (x0, y0), (x1, y1) = top.bounding_box()
     core_area = round((x1 - x0) * (y1 - y0), 1)     # gdstk units: um
@@ -198,12 +222,13 @@ def area_estimate(kit: Kit, sizes: CpSizes) -> dict[str, Any]:
     amp_gate = 3 * sum(s.w_nm * s.l_nm * s.m for s in sizes.amp.devs.values()) * 1e-6
     gate = gate_area_um2(sizes) + amp_gate
     mim = (sizes.cm1_nm ** 2 + sizes.cm3_nm ** 2 + 3 * sizes.amp.cc_w_nm * sizes.amp.cc_l_nm) * 1e-6
-    area = max(gate * factor, mim)
-    return {"area_um2": round(area, 1), "gate_area_um2": round(gate, 1),
-            "own_gate_area_um2": round(gate_area_um2(sizes), 1), "mim_area_um2": round(mim, 1),
-            "layout_factor": round(factor, 3), "cp_core_area_um2": core_area,
-            "cp_core_gate_area_um2": round(core_gate, 1),
-            "method": f"max(gate area x cp_core's layout factor {factor:.2f}, MIM plates)"}
+    est["previous"] = {
+        "area_um2": round(max(gate * factor, mim), 1), "gate_area_um2": round(gate, 1),
+        "own_gate_area_um2": round(gate_area_um2(sizes), 1), "mim_area_um2": round(mim, 1),
+        "layout_factor": round(factor, 3), "cp_core_area_um2": core_area,
+        "cp_core_gate_area_um2": round(core_gate, 1),
+        "method": f"max(gate area x cp_core's layout factor {factor:.2f}, MIM plates)"}
+    return est
 
 
 
@@ -377,13 +402,20 @@ def _mc_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
 
 def _mc_merge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
               parts: list[dict[str, Any]], long: bool = False) -> dict[str, Any]:
-    """The Monte Carlo's figures from its parts; the 40-run one adds area_over_pelgrom, the long
-    one mc_long_3sigma_pct."""
+    """The Monte Carlo's figures from its parts (at the window's edges and middle); the 40-run
+    one adds area_over_pelgrom, the long one mc_long_3sigma_pct; both carry the recomputation
+    from the samples' raw files (mc_window_from_raw: `mc_raw_figures`,
+    `mismatch_window_raw_pct`), which the cross-check mc_window_raw compares."""
+    from glasp.benches.dc import window_points
     from glasp.benches.mc import primed_merge
 
     runs = _mc_runs(inp, long)
     r = primed_merge(kit, netlist, corner, parts, runs=runs, seed=_mc_seed(corner, long),
                      i_ua=inp.i_ua, window_v=inp.window_v)
+    raw = mc_window_from_raw(parts, runs, window_points(kit.corners[corner].supply_v,
+                                                        inp.window_v))
+    r["mc_raw_figures"] = raw["figures"]
+    r["mismatch_window_raw_pct"] = raw["mismatch_pct"]
     if long:
         r["mc_long_3sigma_pct"] = r["mc_3sigma_pct"]
     else:
@@ -414,39 +446,88 @@ def _charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> di
 
 
 def _loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
-    """A1's and A3's loops, each broken at its amplifier's output (schematic at the run's
-    sizes): pm_a1_deg, pm_a3_deg, ugf_a1_mhz, ugf_a3_mhz and each record under a1, a3."""
+    """A1's, A2's and A3's loops, each broken at its amplifier's output (schematic at the run's
+    sizes) at the window's low edge, middle and high edge; A3's twice (LOOP_RUNS): without and
+    with spec/cp.yaml's `conditions: iref_cap_pf` on IREF. pm_a1_deg, pm_a2_deg, pm_a3_deg (the
+    worse of pm_a3_nocap_deg and pm_a3_cap_deg: worse_pm), ugf_<key>_mhz, pm_over_180 (any run),
+    no_crossing ({key: the points with |T| < 1 throughout, whose PM is None}), iref_cap_pf,
+    and each run's record under its key (a1, a2, a3, a3_cap)."""
     from glasp.benches.pump import run_loop
+    from glasp.crosscheck import conditions
 
+    cap_pf = conditions(NAME)["iref_cap_pf"]
     circ = schematic(kit, _sizes_for(netlist))
-    out: dict[str, Any] = {"bench": "loop", "kit": kit.name, "corner": corner}
-    for amp in REGULATED:
-        net = Path(run_dir) / amp.lower() / f"{NAME}_{amp.lower()}_break.spice"
+    out: dict[str, Any] = {"bench": "loop", "kit": kit.name, "corner": corner,
+                           "iref_cap_pf": cap_pf}
+    for amp, key, with_cap in LOOP_RUNS:
+        net = Path(run_dir) / key / f"{NAME}_{amp.lower()}_break.spice"
         net.parent.mkdir(parents=True, exist_ok=True)
         net.write_text(subckt(kit, broken(circ, amp), "sim"))
         r = run_loop(kit, net, corner, net.parent, top=NAME, amp=amp, i_ua=inp.i_ua,
-                     window_v=inp.window_v, prime=(Path(netlist), AMPS[amp]["OUT"]))
-        out[amp.lower()] = r
-        out[f"pm_{amp.lower()}_deg"] = r["pm_deg"]
-        out[f"ugf_{amp.lower()}_mhz"] = r["ugf_mhz"]
+                     window_v=inp.window_v, prime=(Path(netlist), AMPS[amp]["OUT"]),
+                     iref_cap_pf=cap_pf if with_cap else None)
+        out[key] = r
+        out[f"pm_{key}_deg"] = r["pm_deg"]
+        out[f"ugf_{key}_mhz"] = r["ugf_mhz"]
+    out["pm_a3_nocap_deg"] = out["pm_a3_deg"]
+    out["pm_a3_deg"] = worse_pm(out["pm_a3_nocap_deg"], out["pm_a3_cap_deg"])
+    out["pm_over_180"] = any(out[key]["pm_over_180"] for _, key, _ in LOOP_RUNS)
+    # where a run has no PM because |T| < 1 at every frequency (no loop gain to cross unity)
+    out["no_crossing"] = {key: [p for p, q in out[key]["points"].items() if q["ugf_mhz"] == 0.0]
+                          for _, key, _ in LOOP_RUNS}
     for k in ("supply_v", "temp_c", "window_v", "i_target_ua"):
         out[k] = out["a1"][k]
     return out
 
 
-def _step(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
-    from glasp.benches.pump import run_step
+# A2's held step settles within about 200 ns (its loop crosses at 2-23 MHz): 1000 ns leaves its
+# tail flat for the settling test in half the pump's run length.
+HELD_STEP_NS = 1000.0
 
-    nodes = {"A1": "xdut_s.n3", "A3": "iref_s"}
-    return run_step(kit, netlist, corner, run_dir, top=NAME, nodes=nodes, i_ua=inp.i_ua,
-                    window_v=inp.window_v, prime=True)
+
+def _step(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
+    """OUT steps at mid-window (glasp.benches.pump.run_step), three runs:
+    - the pump: n3 follows through A1 (figures under A1), IREF through A3 (A3), and n2 as the
+      pump has it (A2_pump, information: A1's and A3's answers to the step move VBP and VBN,
+      and the currents' difference swings n2 too);
+    - A2 alone (held_bias_netlist, the reason at HELD_TOP): VBP and VBN held at the point's
+      own operating values, so that n2 follows OUT through A2's loop only (figures under A2,
+      its record under a2_run; the cell is the schematic at the run's sizes, as the loop
+      bench's breaks);
+    - with spec/cp.yaml's `conditions: iref_cap_pf` on IREF (iref_cap_netlist): A3's
+      figures under A3_cap, its record under cap_run."""
+    from glasp.benches.mc import primed_nodes
+    from glasp.benches.pump import run_step
+    from glasp.crosscheck import conditions
+
+    run_dir = Path(run_dir)
+    nodes = {"A1": "xdut_s.n3", "A2_pump": "xdut_s.n2", "A3": "iref_s"}
+    r = run_step(kit, netlist, corner, run_dir, top=NAME, nodes=nodes, i_ua=inp.i_ua,
+                 window_v=inp.window_v, prime=True)
+    op = primed_nodes(kit, netlist, corner, inp.i_ua, r["vcm_v"], NAME, run_dir / "prime_held",
+                      side="idle")
+    held_dir = run_dir / "a2_held"
+    wrap = held_bias_netlist(kit, schematic(kit, _sizes_for(netlist)), op, held_dir)
+    rh = run_step(kit, wrap, corner, held_dir, top=HELD_TOP, nodes={"A2": HELD_N2},
+                  i_ua=inp.i_ua, window_v=inp.window_v, prime=True, stop_ns=HELD_STEP_NS)
+    r["A2"] = rh.pop("A2")
+    r["a2_run"] = rh
+    cap_pf = conditions(NAME)["iref_cap_pf"]
+    cap_dir = run_dir / "iref_cap"
+    wrap = iref_cap_netlist(Path(netlist), cap_pf, cap_dir)
+    rc = run_step(kit, wrap, corner, cap_dir, top=IREF_CAP_TOP, nodes={"A3": "iref_s"},
+                  i_ua=inp.i_ua, window_v=inp.window_v, prime=True)
+    r["A3_cap"] = rc.pop("A3")
+    r["cap_run"] = rc
+    r["iref_cap_pf"] = cap_pf
+    return r
 
 
 def _floor(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
     from glasp.benches.pump import run_floor
 
     return run_floor(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua,
-                     window_v=inp.window_v, prime=True)
+                     window_v=inp.window_v, prime=True, kink_rel=xc_limits()["dc_kink_rel"])
 
 
 def _startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
@@ -470,16 +551,18 @@ BENCHES = {"dc": _dc, "mc": _mc, "mc_long": _mc_long, "charge": _charge, "loop":
 # The charge bench cross-checks the DC bench; the step cross-checks the loops' phase margins.
 CROSSCHECK_BENCHES = {"charge": "dc", "step": "loop"}
 # The cross-checks crosschecks() returns, each with the bench whose runs it must cover (the
-# Monte Carlo one at typical only); glasp.crosscheck.missing lists any without a result.
+# Monte Carlo one at every corner it ran); glasp.crosscheck.missing lists any without a result.
 CROSSCHECKS = {"charge": "charge", "pm": "step", "switch_sense": "dc",
-               "mc_vs_pelgrom": ("mc", ("typical",))}
+               "mc_vs_pelgrom": "mc"}
 
 
 def pm_crosscheck(loop: dict[str, Any], step: dict[str, Any], amp: str,
                   tol_deg: float | None = None) -> list[str]:
-    """`amp`'s loop PM at mid-window against the PM its step overshoot gives ([] = agree):
-    within `tol_deg` (default spec/cp.yaml's `crosschecks: pm_tol_deg`), or with no overshoot
-    the AC PM at least the no-overshoot bound less `tol_deg`."""
+    """`amp`'s loop PM at mid-window (loop[amp.lower()]) against the PM its step overshoot
+    gives (step[amp]; A1, A2 or A3) ([] = agree): within `tol_deg` (default spec/cp.yaml's
+    `crosschecks: pm_tol_deg`), or with no overshoot the AC PM at least the no-overshoot bound
+    less `tol_deg`. A loop point with no PM (a broken loop: positive feedback, a PM over 180
+    deg) disagrees."""
     from glasp.benches.amp import PM_NO_OVERSHOOT_DEG
 
     tol = xc_limits()["pm_tol_deg"] if tol_deg is None else tol_deg
@@ -487,6 +570,9 @@ def pm_crosscheck(loop: dict[str, Any], step: dict[str, Any], amp: str,
     for k in ("kit", "corner", "supply_v", "temp_c", "window_v", "i_target_ua"):
         if loop.get(k) != step.get(k):
             out.append(f"{k}: loop ran {loop.get(k)!r}, step ran {step.get(k)!r}")
+    if amp.lower() not in loop or amp not in step:
+        return out + [f"{amp}: no loop ({amp.lower() in loop}) or no step ({amp in step}) "
+                      "figures"]
     mid = loop[amp.lower()]["points"]["mid"]
     s = step[amp]
     if abs(mid["vcm_v"] - step["vcm_v"]) > 1e-6:
@@ -510,9 +596,10 @@ def pm_crosscheck(loop: dict[str, Any], step: dict[str, Any], amp: str,
 
 def mc_vs_prediction(sz: CpSizes, typical: dict[str, Any],
                      ratio_max: float | None = None) -> list[str]:
-    """The schematic Monte Carlo 3 sigma at typical against the sizing's Pelgrom estimate,
-    within a factor `ratio_max` either way (default spec/cp.yaml's `crosschecks:
-    mc_prediction_ratio`)."""
+    """The schematic Monte Carlo 3 sigma at mid-window (`mc_3sigma_pct` of the record
+    `typical`) against the sizing's Pelgrom estimate, within a factor `ratio_max` either way
+    (default spec/cp.yaml's `crosschecks: mc_prediction_ratio`). mc_window_vs_prediction
+    applies it at each window point."""
     r_max = xc_limits()["mc_prediction_ratio"] if ratio_max is None else ratio_max
     pred, mc = sz.predicted_mc_3sigma_pct, typical.get("mc_3sigma_pct")
     if not pred or mc is None:
@@ -528,8 +615,9 @@ def crosschecks(kit: Kit, inp: Any, sizes: CpSizes,
     """`charge`: the charge bench against DC at every held point (the window's edges and middle;
     `charge_diff_pp`: each point's signed-mismatch difference, charge minus DC, information);
     `pm`: each loop's AC PM against its step's; `switch_sense`: the DC bench's sense check;
-    `mc_vs_pelgrom`: Monte Carlo against the sizing's estimate; each {view: {corner:
-    disagreements}} (mc_vs_pelgrom a list). Tolerances: spec/cp.yaml `crosschecks:`."""
+    `mc_vs_pelgrom`: the Monte Carlo 3 sigma at each window point against the sizing's
+    estimate (mc_window_vs_prediction), at every corner it ran; each {view: {corner:
+    disagreements}}; then each of XC_MORE. Tolerances: spec/cp.yaml `crosschecks:`."""
     from glasp.benches.charge import crosscheck
 
     lim = xc_limits()
@@ -545,15 +633,471 @@ def crosschecks(kit: Kit, inp: Any, sizes: CpSizes,
                 for p, q in r["points"].items() if p in dc["points"]}
         if bench == "step":
             loop = results[(view, "loop", corner)]
-            xc["pm"].setdefault(view, {})[corner] = [
-                m for a in REGULATED for m in pm_crosscheck(loop, r, a, lim["pm_tol_deg"])]
+            xc["pm"].setdefault(view, {})[corner] = pm_crosschecks(loop, r, lim["pm_tol_deg"])
         if bench == "dc":
             xc["switch_sense"].setdefault(view, {})[corner] = list(r["switch_sense"])
     from glasp.crosscheck import mc_ratio
 
-    typical = results.get(("schematic", "mc", "typical"), {})
-    xc["mc_vs_pelgrom"] = mc_vs_prediction(sizes, typical, mc_ratio(lim, typical, MC_RUNS))
+    xc["mc_vs_pelgrom"] = {}
+    for (view, bench, corner), r in results.items():
+        if bench == "mc":
+            xc["mc_vs_pelgrom"].setdefault(view, {})[corner] = mc_window_vs_prediction(
+                sizes, r, mc_ratio(lim, r, MC_RUNS))
+    for name, fn in XC_MORE.items():
+        xc[name] = fn(kit, inp, sizes, results, lim)
     return xc
+
+
+# The cross-checks each section below adds: name -> fn(kit, inp, sizes, results, lim) returning
+# {view: {corner: [disagreement]}} (or a list); each also named in CROSSCHECKS with its bench.
+XC_MORE: dict[str, Any] = {}
+
+
+# ---------------------------------------------------------------- issue 15: Monte Carlo across the window (H1)
+# The Monte Carlo row over the window (mc_window_3sigma_pct): each sample measured at the
+# window's low edge, middle and high edge (glasp.benches.mc.primed_part), the row the largest
+# point's 3 sigma. Two second methods, each at every corner the Monte Carlo ran:
+# - mc_vs_pelgrom (crosschecks above): the 3 sigma at each point against the sizing's Pelgrom
+#   prediction (glasp.sizing.cp: the kit's Avt, the drawn areas, no simulation), the
+#   independent one;
+# - mc_window_raw: the figures recomputed from the samples' raw .dat files read back with numpy
+#   (mc_window_from_raw); the same raw data, so a consistency check of the merge's bookkeeping
+#   and reduction, not an independent measurement.
+MC_SIGNS = {"up": -1.0, "dn": 1.0}    # i(VM) of a side to its own current: up flows into OUT
+
+
+def mc_window_vs_prediction(sz: CpSizes, rec: dict[str, Any],
+                            ratio_max: float | None = None) -> list[str]:
+    """The Monte Carlo 3 sigma at each window point (lo, hi: `mc_<point>_3sigma_pct`; mid: the
+    row's `mc_3sigma_pct`) of the record `rec` against the sizing's Pelgrom estimate
+    (mc_vs_prediction), within a factor `ratio_max` either way (default spec/cp.yaml's
+    `crosschecks: mc_prediction_ratio`); each disagreement names its point."""
+    from glasp.benches.mc import WINDOW_POINTS
+
+    out = []
+    for p in WINDOW_POINTS:
+        key = "mc_3sigma_pct" if p == "mid" else f"mc_{p}_3sigma_pct"
+        out += [f"{p}: {m}" for m in mc_vs_prediction(sz, {"mc_3sigma_pct": rec.get(key)},
+                                                     ratio_max)]
+    return out
+
+
+def _read_dat(path: Path) -> tuple[dict[str, int], np.ndarray]:
+    """({column name: index}, rows) of a wrdata file, read with numpy; BenchError for a missing
+    or empty file, a row that does not parse or has another column count, a value not finite."""
+    from glasp.benches.ngspice import BenchError
+
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"Monte Carlo raw file {path} is missing or empty")
+    names = path.read_text(errors="replace").splitlines()[0].lower().split()
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as e:
+        raise BenchError(f"Monte Carlo raw file {path} does not parse: {e}") from e
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise BenchError(f"Monte Carlo raw file {path}: {data.shape[1]} columns for "
+                         f"{len(names)} names, or a value not finite")
+    return {n: k for k, n in enumerate(names)}, data
+
+
+def mc_window_from_raw(parts: list[dict[str, Any]], runs: int,
+                       points: dict[str, float]) -> dict[str, Any]:
+    """The window figures recomputed from the samples' raw .dat files (each part's `raw`:
+    {side: {file, rows: {point: row}}} a sample), read back with numpy, independently of
+    primed_merge's arrays: {"figures": {mc_<point>_3sigma_pct, mc_window_3sigma_pct,
+    mc_window_worst_point}, "mismatch_pct": [[lo, mid, hi] a sample]} (%, 3 x sample sigma with
+    n - 1, the signed (Iup - Idn)/mean). It reads the same raw data the bench's figures come
+    from: a consistency check (a sample, side or point mixed up, a sign flipped, a figure taken
+    at the wrong point), not an independent measurement; the Pelgrom compare
+    (mc_window_vs_prediction) is the independent one. BenchError for samples not exactly
+    0..runs-1, a missing or garbled file, a row off its window point (`points`, V), or a side
+    whose current does not flow its own way."""
+    from glasp.benches.mc import WINDOW_POINTS
+    from glasp.benches.ngspice import BenchError
+
+    raw: dict[int, dict[str, Any]] = {}
+    for part in parts:
+        for g, r in zip(part["samples"], part.get("raw") or []):
+            if g in raw:
+                raise BenchError(f"Monte Carlo raw files: sample {g} twice")
+            raw[g] = r
+    if sorted(raw) != list(range(runs)):
+        raise BenchError(f"Monte Carlo raw files for samples {sorted(raw)}, expected "
+                         f"0..{runs - 1}")
+    mm = np.zeros((runs, len(WINDOW_POINTS)))
+    for g in range(runs):
+        cur = {}
+        for side, sign in MC_SIGNS.items():
+            if side not in raw[g]:
+                raise BenchError(f"Monte Carlo sample {g}: no raw file of the {side} side")
+            cols, data = _read_dat(raw[g][side]["file"])
+            if "v(vo)" not in cols or "i(vm0)" not in cols:
+                raise BenchError(f"{raw[g][side]['file']}: no v(vo) or i(vm0) column")
+            for p in WINDOW_POINTS:
+                k = int(raw[g][side]["rows"][p])
+                if not 0 <= k < len(data) or abs(data[k, cols["v(vo)"]] - points[p]) > 1e-6:
+                    raise BenchError(f"{raw[g][side]['file']}: row {k} is not at the window's "
+                                     f"{p} ({points[p]} V)")
+                cur[side, p] = sign * data[k, cols["i(vm0)"]] * 1e6
+                if not cur[side, p] > 0:
+                    raise BenchError(f"{raw[g][side]['file']}: the {side} current at {p} flows "
+                                     f"the wrong way ({cur[side, p]:.3f} uA)")
+        mm[g] = [100.0 * (cur["up", p] - cur["dn", p]) / ((cur["up", p] + cur["dn", p]) / 2)
+                 for p in WINDOW_POINTS]
+    dev = mm - mm.sum(axis=0) / runs
+    s3 = 3.0 * np.sqrt((dev ** 2).sum(axis=0) / (runs - 1))
+    worst = int(np.argmax(s3))
+    figs = {f"mc_{p}_3sigma_pct": float(s3[j]) for j, p in enumerate(WINDOW_POINTS)}
+    figs.update({"mc_window_3sigma_pct": float(s3[worst]),
+                 "mc_window_worst_point": WINDOW_POINTS[worst]})
+    return {"figures": figs, "mismatch_pct": mm.tolist()}
+
+
+def mc_raw_crosscheck(rec: dict[str, Any], rel: float | None = None) -> list[str]:
+    """The Monte Carlo record's window figures against their recomputation from the raw files
+    (`mc_raw_figures`, `mismatch_window_raw_pct`: _mc_merge) ([] = agree): each point's 3 sigma
+    and mc_window_3sigma_pct within `rel` of the raw figure (default spec/cp.yaml's
+    `crosschecks: mc_raw_rel`), the same worst point, and every sample's mismatch at every
+    point within `rel` x the raw window 3 sigma."""
+    from glasp.benches.mc import WINDOW_POINTS
+
+    rel = xc_limits()["mc_raw_rel"] if rel is None else rel
+    raw, mm = rec.get("mc_raw_figures"), rec.get("mismatch_window_raw_pct")
+    if not isinstance(raw, dict) or mm is None:
+        return ["no recomputation from the raw files to compare"]
+    out = []
+    for key in [f"mc_{p}_3sigma_pct" for p in WINDOW_POINTS] + ["mc_window_3sigma_pct"]:
+        a, b = rec.get(key), raw.get(key)
+        if a is None or b is None or not abs(a - b) <= rel * abs(b):
+            out.append(f"{key}: {a} from the bench, {b} from the raw files (tolerance {rel:g} "
+                       "relative)")
+    if rec.get("mc_window_worst_point") != raw.get("mc_window_worst_point"):
+        out.append(f"worst point {rec.get('mc_window_worst_point')} from the bench, "
+                   f"{raw.get('mc_window_worst_point')} from the raw files")
+    got = np.array([rec.get(f"mismatch_{p}_pct") or [] for p in WINDOW_POINTS], dtype=float).T
+    mm = np.asarray(mm, dtype=float)
+    scale = rel * float(raw.get("mc_window_3sigma_pct") or 0.0)
+    if got.shape != mm.shape:
+        out.append(f"the bench's samples {got.shape}, the raw files' {mm.shape}")
+    elif not np.all(np.abs(got - mm) <= scale):
+        g, j = np.unravel_index(int(np.argmax(np.abs(got - mm))), mm.shape)
+        out.append(f"sample {g} at {WINDOW_POINTS[j]}: {got[g, j]:.6f} % from the bench, "
+                   f"{mm[g, j]:.6f} % from the raw files")
+    return out
+
+
+def _xc_mc_window_raw(kit: Kit, inp: Any, sizes: CpSizes,
+                      results: dict[tuple[str, str, str], dict[str, Any]],
+                      lim: dict[str, float]) -> dict[str, dict[str, list[str]]]:
+    """mc_raw_crosscheck at every (view, corner) the Monte Carlo ran."""
+    out: dict[str, dict[str, list[str]]] = {}
+    for (view, bench, corner), r in results.items():
+        if bench == "mc":
+            out.setdefault(view, {})[corner] = mc_raw_crosscheck(r, lim["mc_raw_rel"])
+    return out
+
+
+XC_MORE["mc_window_raw"] = _xc_mc_window_raw
+CROSSCHECKS["mc_window_raw"] = "mc"
+
+
+
+# ---------------------------------------------------------------- issue 15: loops, A2's loop, the reference's capacitance (H2)
+# The loop bench's runs: (amplifier, key, with the reference's capacitance on IREF). A3's loop
+# runs through the IREF pin: a real reference (a bias block's mirror output and its wire) adds
+# capacitance there, which every other bench leaves out (an ideal source); spec/cp.yaml's
+# `conditions: iref_cap_pf` states it with its reason. pm_a3_deg is the worse of the two runs.
+LOOP_RUNS = (("A1", "a1", False), ("A2", "a2", False), ("A3", "a3", False),
+             ("A3", "a3_cap", True))
+IREF_CAP_TOP = f"{NAME}_iref_cap"     # the step's wrapper: cp with the capacitor on IREF
+
+
+def worse_pm(a_deg: float | None, b_deg: float | None) -> float | None:
+    """The worse (lower) of two phase margins in degrees; None when either is None (a run
+    without a PM: its loop is broken)."""
+    if a_deg is None or b_deg is None:
+        return None
+    return min(a_deg, b_deg)
+
+
+def iref_cap_netlist(netlist: Path, cap_pf: float, run_dir: Path) -> Path:
+    """A bench netlist (in `run_dir`): .subckt IREF_CAP_TOP, `netlist`'s cp with an ideal
+    capacitor of `cap_pf` pF from IREF to ground, pins as cp's (the reference's capacitance
+    for a bench that takes a netlist only, e.g. the step)."""
+    from glasp.benches.ngspice import subckt_pins
+
+    pins = subckt_pins(netlist, NAME)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    out = run_dir / f"{IREF_CAP_TOP}.spice"
+    out.write_text("\n".join([
+        f"* {NAME} with {cap_pf:g} pF from IREF to ground (bench only: the reference's C)",
+        f".include {Path(netlist).resolve()}", f".subckt {IREF_CAP_TOP} {' '.join(pins)}",
+        f"XCORE {' '.join(pins)} {NAME}", f"CIREF IREF 0 {cap_pf:g}p", ".ends", ""]))
+    return out
+
+
+# A2's step (its PM's second method) holds VBP and VBN at the point's operating values: in the
+# whole pump a step of OUT also moves A1's and A3's outputs, and the up and down currents'
+# difference, through A2's closed-loop output impedance, swings n2 by more than A2's own
+# response (measured, SKY130 typical: n2 overshoots by 44 % in the pump, by 0.4 % with VBP and
+# VBN held, the AC PM 69.7 deg). Ideal sources in a bench netlist; the block is unchanged.
+HELD_TOP = f"{NAME}_held_bias"
+HELD_N2 = "xdut_s.xh.n2"          # n2 inside the held wrapper's cell, in the step's deck
+HELD_NETS = {"VBP": ("A1", "VBPX"), "VBN": ("A3", "VBNX")}
+
+
+def held_bias(circ: Circuit) -> Circuit:
+    """`circ` with every terminal on VBP and VBN moved to the extra pins VBPX and VBNX, except
+    those of the amplifier that drives each (A1: VBP, A3: VBN), whose outputs then drive
+    their own devices only."""
+    def move(d: Device) -> Device:
+        return replace(d, nets={k: HELD_NETS[v][1] if v in HELD_NETS and
+                                not d.name.startswith(f"{HELD_NETS[v][0]}_") else v
+                                for k, v in d.nets.items()})
+
+    return replace(circ, name=f"{NAME}_held", pins=circ.pins + ("VBPX", "VBNX"),
+                   devices=tuple(move(d) for d in circ.devices))
+
+
+def held_bias_netlist(kit: Kit, circ: Circuit, op: dict[str, float], run_dir: Path) -> Path:
+    """A bench netlist (in `run_dir`): .subckt HELD_TOP with cp's pins, held_bias(`circ`) inside
+    (instance XH) with VBPX and VBNX held by ideal sources at `op`'s vbp and vbn (V from VSS;
+    a copy's operating point, glasp.benches.mc.primed_nodes)."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    held = held_bias(circ)
+    inner = run_dir / f"{held.name}.spice"
+    inner.write_text(subckt(kit, held, "sim"))
+    pins = " ".join(circ.pins)
+    out = run_dir / f"{HELD_TOP}.spice"
+    out.write_text("\n".join([
+        f"* {NAME} with VBP and VBN held at {op['vbp']:.6g} V and {op['vbn']:.6g} V (bench only)",
+        f".include {inner.resolve()}", f".subckt {HELD_TOP} {pins}",
+        f"XH {pins} vbpx vbnx {held.name}", f"VBPX vbpx VSS {op['vbp']:.9g}",
+        f"VBNX vbnx VSS {op['vbn']:.9g}", ".ends", ""]))
+    return out
+
+
+def pm_crosschecks(loop: dict[str, Any], step: dict[str, Any],
+                   tol_deg: float | None = None) -> list[str]:
+    """Every loop's mid-window PM against its step's (pm_crosscheck for each REGULATED
+    amplifier; A2's step the held run, _step), and A3's with the reference's capacitance (loop
+    a3_cap against step A3_cap, both at the same capacitance); [] = all agree. A run missing
+    on either side, or a step run at another point, disagrees."""
+    out = [m for a in REGULATED for m in pm_crosscheck(loop, step, a, tol_deg)]
+    for run in ("a2_run", "cap_run"):
+        sub = step.get(run)
+        if not isinstance(sub, dict):
+            out.append(f"step: no {run}")
+            continue
+        out += [f"step {run}: {k} {sub.get(k)!r}, the loop ran {loop.get(k)!r}"
+                for k in ("kit", "corner", "supply_v", "temp_c", "window_v", "i_target_ua",
+                          "vcm_v") if k in loop and sub.get(k) != loop.get(k)]
+        if sub.get("vcm_v") != step.get("vcm_v"):
+            out.append(f"step {run} at {sub.get('vcm_v')} V, the pump's at {step.get('vcm_v')} V")
+    if "a3_cap" not in loop or "A3_cap" not in step:
+        return out + ["A3 with the reference's capacitance: the loop or the step did not run it"]
+    cap = (loop["a3_cap"].get("iref_cap_pf"), step.get("iref_cap_pf"))
+    if cap[0] != cap[1]:
+        return out + [f"A3: the loop ran {cap[0]} pF on IREF, the step {cap[1]} pF"]
+    with_cap = pm_crosscheck({**loop, "a3": loop["a3_cap"]}, {**step, "A3": step["A3_cap"]},
+                             "A3", tol_deg)
+    return out + [f"with {cap[0]:g} pF on IREF: {m}" for m in with_cap]
+
+
+
+# ---------------------------------------------------------------- issue 15: floor bounds, start-up from a discharged filter (H3)
+# The floor bench (_floor, glasp.benches.pump.run_floor) gives the floor's upper bound and the
+# sweep back into the window; the filter bench starts the pump on the loop filter's capacitor
+# (spec/cp.yaml `conditions: filter_cap_pf`) from 0 V and from the supply, and its capacitor
+# current outside the window is the floor's second method (floor_vs_filter).
+
+
+def _filter(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
+    """Start-up from a discharged filter (glasp.benches.filter.run_filter) on spec/cp.yaml's
+    `conditions: filter_cap_pf`."""
+    from glasp.benches.filter import run_filter
+    from glasp.crosscheck import conditions
+
+    return run_filter(kit, netlist, corner, run_dir, top=NAME,
+                      cap_pf=conditions(NAME)["filter_cap_pf"], i_ua=inp.i_ua,
+                      window_v=inp.window_v)
+
+
+def floor_filter_xc(kit: Kit, inp: Any, sizes: CpSizes,
+                    results: dict[tuple[str, str, str], dict[str, Any]],
+                    lim: dict[str, float]) -> dict[str, dict[str, list[str]]]:
+    """`floor_vs_filter` at every (view, corner) the filter bench ran: its capacitor current
+    outside the window against the floor bench's DC sweep there (glasp.benches.filter.
+    floor_vs_filter, tolerance spec/cp.yaml `crosschecks: floor_filter_rel`); no floor result
+    at that corner is a disagreement."""
+    from glasp.benches.filter import floor_vs_filter
+
+    out: dict[str, dict[str, list[str]]] = {}
+    for (view, bench, corner), r in results.items():
+        if bench != "filter":
+            continue
+        floor = results.get((view, "floor", corner))
+        out.setdefault(view, {})[corner] = (
+            floor_vs_filter(r, floor, lim["floor_filter_rel"]) if floor is not None
+            else [f"no floor bench result at {corner} ({view}) to compare with"])
+    return out
+
+
+def floor_filter_info(kit: Kit, inp: Any, sizes: CpSizes,
+                      results: dict[tuple[str, str, str], dict[str, Any]],
+                      lim: dict[str, float]) -> dict[str, dict[str, Any]]:
+    """Information beside floor_vs_filter: the figures it compared (glasp.benches.filter.
+    floor_filter_table), {view: {corner: {side: {...}}}}; numbers only, never a disagreement."""
+    from glasp.benches.filter import floor_filter_table
+
+    out: dict[str, dict[str, Any]] = {}
+    for (view, bench, corner), r in results.items():
+        if bench == "filter" and (view, "floor", corner) in results:
+            out.setdefault(view, {})[corner] = floor_filter_table(
+                r, results[(view, "floor", corner)])
+    return out
+
+
+BENCHES["filter"] = _filter
+XC_MORE["floor_vs_filter"] = floor_filter_xc
+XC_MORE["floor_vs_filter_ua"] = floor_filter_info
+CROSSCHECKS["floor_vs_filter"] = "filter"
+
+
+# ---------------------------------------------------------------- issue 15: the plain testbench (H4)
+# The pump in a designer's top-level bench (glasp.benches.plain): ideal supplies, the ideal
+# reference with its compliance diode, no nodesets or priming, ngspice's default tolerances; an
+# op and a sweep of OUT at each control state. Rows plain_op_fallbacks and plain_kink_pct
+# (spec/cp.yaml, with their reasons); the op's method and time per state under `states`.
+
+
+def _plain(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
+    """The plain testbench at the run's pump current and window (glasp.benches.plain.run_plain),
+    the bias nodes (PROBES) recorded at each op."""
+    from glasp.benches.plain import run_plain
+
+    return run_plain(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua,
+                     window_v=inp.window_v, probes=PROBES)
+
+
+def plain_vs_dc(kit: Kit, inp: Any, sizes: CpSizes, results: dict[tuple[str, str, str], Any],
+                lim: dict[str, float]) -> dict[str, Any]:
+    """Information beside the plain bench (never a disagreement): at each view and corner where
+    both ran, its window mismatch and deviation less the DC bench's, in percentage points
+    ({view: {corner: {"mismatch_pp": .., "deviation_pp": ..}}})."""
+    out: dict[str, Any] = {}
+    for (view, bench, corner), r in results.items():
+        dc = results.get((view, "dc", corner)) if bench == "plain" else None
+        if dc is not None:
+            out.setdefault(view, {})[corner] = {
+                "mismatch_pp": round(r["plain_mismatch_pct"] - dc["mismatch_pct"], 5),
+                "deviation_pp": round(r["plain_deviation_pct"] - dc["deviation_pct"], 5)}
+    return out
+
+
+BENCHES["plain"] = _plain
+XC_MORE["plain_vs_dc_pp"] = plain_vs_dc     # numbers only: information, so no CROSSCHECKS entry
+
+
+# ---------------------------------------------------------------- issue 15: second methods (lead)
+# Second methods of figures that had none: the idle and tracking errors from the start-up
+# transient's settled idle state (another analysis: the supply ramped from 0) against the DC
+# bench's idle sweep at the same points; the start-up error recomputed against the DC bench's
+# up current instead of the fresh operating point; the idle step against the charge a 2 ns
+# pulse takes from the idle node's small-signal capacitance (its own AC bench, node_cap).
+# Tolerances: spec/cp.yaml `crosschecks:` (idle_tran_rel, idle_tran_abs_mv, startup_dc_pp,
+# idle_step_cap_ratio), each with its reason.
+SETTLED_PROBES = {"n2": "xdut.n2", "n3": "xdut.n3", "iref": "iref"}   # settled node -> DC probe
+
+
+def _node_cap(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
+    """The idle node's capacitance at mid-window, both sides off (glasp.benches.pump.run_node_cap)."""
+    from glasp.benches.pump import run_node_cap
+
+    return run_node_cap(kit, netlist, corner, run_dir, top=NAME, node=IDLE_NODE.lower(),
+                        i_ua=inp.i_ua, window_v=inp.window_v, prime=True)
+
+
+def idle_tran_check(dc: dict[str, Any], startup: dict[str, Any], rel: float,
+                    abs_mv: float) -> list[str]:
+    """The start-up transient's settled idle state against the DC bench's idle sweep at each of
+    its points ([] = agree): each node's signed distance from OUT (n2: the idle error, n3: A1's
+    tracking, the IREF pin: A3's) within max(`rel` x |DC|, `abs_mv`) mV."""
+    v = np.asarray(dc["out_v"])
+    out = []
+    for k, q in startup["points"].items():
+        for node, probe in SETTLED_PROBES.items():
+            ref = float(1e3 * (np.interp(q["out_v"], v, dc["probe_idle"][probe]) - q["out_v"]))
+            got = q["settled_mv"][node]
+            if not abs(got - ref) <= max(rel * abs(ref), abs_mv):
+                out.append(f"{k} ({q['out_v']:g} V): {node} - OUT {got:.4f} mV after the ramp, "
+                           f"{ref:.4f} mV in the DC idle sweep (tolerance max({rel:g} x DC, "
+                           f"{abs_mv:g} mV))")
+    return out
+
+
+def startup_dc_check(dc: dict[str, Any], startup: dict[str, Any], tol_pp: float) -> list[str]:
+    """startup_err_pct recomputed with the DC bench's up current at each copy's point in place
+    of the fresh operating point: the two within `tol_pp` percentage point ([] = agree)."""
+    v = np.asarray(dc["out_v"])
+    errs = []
+    for q in startup["points"].values():
+        i_dc = float(np.interp(q["out_v"], v, dc["iup_ua"]))
+        errs.append(100 * abs(q["i_tran_ua"] - i_dc) / abs(i_dc))
+    again = max(errs)
+    if not abs(again - startup["startup_err_pct"]) <= tol_pp:
+        return [f"start-up error {startup['startup_err_pct']:.4f} % against the fresh operating "
+                f"point, {again:.4f} % against the DC bench's up current (tolerance {tol_pp:g} pp)"]
+    return []
+
+
+def idle_step_cap_check(pulse: dict[str, Any], cap: dict[str, Any], i_ua: float,
+                        ratio_max: float) -> list[str]:
+    """The pulse bench's idle step against I x T / C: the pump current `i_ua` (uA) for the
+    pulse's width from the idle node's capacitance at mid-window (node_cap), within a factor
+    `ratio_max` either way ([] = agree)."""
+    pred = i_ua * 1e-6 * pulse["pulse_ns"] * 1e-9 / (cap["node_cap_pf"] * 1e-12) * 1e3
+    ratio = pulse["idle_step_mv"] / pred if pred > 0 else float("inf")
+    if not 1 / ratio_max <= ratio <= ratio_max:
+        return [f"idle step {pulse['idle_step_mv']:.2f} mV against I T / C = {pred:.2f} mV "
+                f"(C {cap['node_cap_pf']:.4f} pF): ratio {ratio:.3f} (tolerance a factor "
+                f"{ratio_max:g} either way)"]
+    return []
+
+
+def _xc_second(kit: Kit, inp: Any, sizes: CpSizes,
+               results: dict[tuple[str, str, str], dict[str, Any]], lim: dict[str, float],
+               which: str) -> dict[str, Any]:
+    """{view: {corner: disagreements}} of one of the checks above, wherever its benches ran."""
+    out: dict[str, Any] = {}
+    for (view, bench, corner), r in results.items():
+        if which == "idle_tran" and bench == "startup" and (view, "dc", corner) in results:
+            msg = idle_tran_check(results[(view, "dc", corner)], r, lim["idle_tran_rel"],
+                                  lim["idle_tran_abs_mv"])
+        elif which == "startup_dc" and bench == "startup" and (view, "dc", corner) in results:
+            msg = startup_dc_check(results[(view, "dc", corner)], r, lim["startup_dc_pp"])
+        elif which == "idle_step_cap" and bench == "node_cap":
+            pulse = results[(view, "pulse", corner)]
+            msg = idle_step_cap_check(pulse, r, float(pulse["i_target_ua"]),
+                                      lim["idle_step_cap_ratio"])
+        else:
+            continue
+        out.setdefault(view, {})[corner] = msg
+    return out
+
+
+BENCHES["node_cap"] = _node_cap
+CROSSCHECK_BENCHES["node_cap"] = "pulse"
+for _which, _bench in (("idle_tran", "startup"), ("startup_dc", "startup"),
+                       ("idle_step_cap", "node_cap")):
+    CROSSCHECKS[_which] = _bench
+    XC_MORE[_which] = (lambda kit, inp, sizes, results, lim, _w=_which:
+                       _xc_second(kit, inp, sizes, results, lim, _w))
+
+
 
 
 # ---------------------------------------------------------------- planted faults

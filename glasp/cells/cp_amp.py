@@ -131,6 +131,22 @@ def write_gds(kit: Kit, sz: CpAmpSizes, path: Path) -> Path:
     return write_library(layout(kit, sz), path)
 
 
+def area_plan(kit: Kit, sz: CpAmpSizes) -> Any:
+    """What the area model (glasp.sizing.area) takes of cp_amp at sizes `sz`: its devices in
+    the rows the layout places (ROWS), the matched pairs as arrays with their dummies."""
+    from glasp.sizing.area import plan_from_rows
+
+    return plan_from_rows(NAME, schematic(kit, sz).devices, ROWS)
+
+
+def area_estimate(kit: Kit, sizes: CpAmpSizes) -> dict[str, Any]:
+    """The area model's footprint (um2) of cp_amp at `sizes`, with its method, inputs and
+    parts per class (glasp.sizing.area.estimate); the flow prints it beside the drawn area."""
+    from glasp.sizing.area import estimate
+
+    return estimate(kit, area_plan(kit, sizes))
+
+
 # ---------------------------------------------------------------- benches
 # glasp.benches.amp at the sized bias current, over the run's window; the role loads are the
 # sizing's (sizes.loads: n2's capacitance for A2; the pump's measured gate capacitance,

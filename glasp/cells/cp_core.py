@@ -97,6 +97,22 @@ def write_gds(kit: Kit, sz: CpCoreSizes, path: Path) -> Path:
     return write_library(layout(kit, sz), path)
 
 
+def area_plan(kit: Kit, sz: CpCoreSizes) -> Any:
+    """What the area model (glasp.sizing.area) takes of cp_core at sizes `sz`: its devices in
+    the rows the layout places (LAYOUT_ROWS: every MOS in its own ring, no matched array)."""
+    from glasp.sizing.area import plan_from_rows
+
+    return plan_from_rows(NAME, schematic(kit, sz).devices, LAYOUT_ROWS)
+
+
+def area_estimate(kit: Kit, sizes: CpCoreSizes) -> dict[str, Any]:
+    """The area model's footprint (um2) of cp_core at `sizes`, with its method, inputs and
+    parts per class (glasp.sizing.area.estimate); the flow prints it beside the drawn area."""
+    from glasp.sizing.area import estimate
+
+    return estimate(kit, area_plan(kit, sizes))
+
+
 # ---------------------------------------------------------------- benches
 # The pump benches (glasp.benches.dc, mc, charge) on this block, at the run's pump current and
 # window.

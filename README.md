@@ -64,7 +64,7 @@ None was replaced.
 | command | what it does |
 |---|---|
 | `glasp flow --kit K [--block B] [--out DIR] [--i-ua 100] [--window-v 0.3] [--l-nm L] [--form full\|short] [-j N]` | sizing, netlists, benches, layout, DRC, LVS, own checks, extraction, benches on the extracted netlist of block B (default: the first of `BLOCKS`, cp_core); run folder `runs/K/B/`. The current and window reach the sizing and every bench; `--form short` runs CI's corners and rows only. Prints `sign-off PASS|FAIL|not run (...); cross-checks agree|DISAGREE (n); spec: N binding rows unmet (see glasp check)`; exit 0 when the run completed, its sign-off did not fail (passed, or not run for a block without a layout) and its cross-checks agree, 1 otherwise, 2 on bad input or a run that could not finish |
-| `glasp flow --kit K --block cp [--mc-runs 200]` | the regulated pump, schematic only: the sizing measures the devices' gm/Id, sizes the mirrors for the Monte Carlo target with the least Pelgrom area, the switches for a 50 mV drop, and brackets both Miller capacitors with the loop bench; benches: DC with the complementary drive (mismatch, deviation, the idle node and both loops' tracking, the switch-sense check), Monte Carlo (40 samples, each with its own fixed seed, one primed deck a sample holding both sides, in parts of 10 samples that the flow spreads over its workers; the long one `--mc-runs`, 200 by default, in the full form only), charge (cross-checks the DC figures, fixed charge), loop gain of A1 and A3 broken at the amplifier's output, a step of OUT (its overshoot cross-checks the loop PM), the currents outside the window, start-up from a supply ramp, short pulses (the idle node's step). The layout views are in the unmet list as "not drawn yet" |
+| `glasp flow --kit K --block cp [--mc-runs 200]` | the regulated pump, schematic only: the sizing measures the devices' gm/Id, sizes the mirrors for the Monte Carlo target with the least Pelgrom area, the switches for a 50 mV drop, and brackets both Miller capacitors with the loop bench; benches: DC with the complementary drive (mismatch, deviation, the idle node and both loops' tracking, the switch-sense check), Monte Carlo (40 samples, each with its own fixed seed, measured at the window's low edge, middle and high edge, one primed deck a sample and side, in parts of 10 samples that the flow spreads over its workers; the long one `--mc-runs`, 200 by default, in the full form only), charge (cross-checks the DC figures at the window's edges and middle, fixed charge), loop gain of A1, A2 and A3 broken at the amplifier's output from 1 Hz (A3 also with the reference's specified capacitance on IREF; a phase margin over 180 deg is a broken loop), a step of OUT (its overshoot cross-checks each loop's PM; A2's with the bias nodes held), the currents outside the window with their floor and upper bound and the sweep back into the window, start-up from a supply ramp, start-up from a discharged loop filter (and one charged to the rail), short pulses (the idle node's step, cross-checked against the idle node's capacitance), a plain testbench (no hints, the simulator's defaults: does its operating point converge, is its sweep smooth). The area is the area model's estimate until the layout exists; the layout views are in the unmet list as "not drawn yet" |
 | `glasp flow --kit K --block cp_amp` | the amplifier: the sizing measures gm/Id curves at every corner, picks the input pairs' density for a 0.1 V common-mode overlap at each corner, sizes the loads from the offset budget, sets the cascode replicas by measurement and the output MIM from the A2 loop-gain bench; benches: gain two ways at 7 common-mode points, follower offset, 40-run Monte Carlo, loop gain as A1 (the pump's measured load, `sizes.loads`) and as A2, a small step (its overshoot cross-checks the A2 phase margin) |
 | `glasp signoff --kit K --gds FILE [--top NAME] [--netlist F \| --sizing sizing.json] [--out DIR]` | DRC, LVS and the own checks on any GDS (e.g. one edited by hand). The LVS reference is `--netlist` (a `.subckt` named like the top cell, its pins in the block's `PINS` order: a reference with two ports swapped fails LVS, since both tools match pins by name), else the cells built from `--sizing`, else from the block's committed default sizes: no earlier flow is needed |
 | `glasp check [--runs DIR]` | the spec table of every block on every kit (value, limit, required, margin per block, kit, corner and row, schematic and extracted; one "not run" line for a block and kit without a run) and the ONE list of what is not met: binding rows that fail or are not measured (`block/row`, the worst failing entry named), every kit and block with no current summary (`block/kit: not run`: missing, or written under another spec or code), sign-off failed, cross-checks that disagree or a layout not drawn, the tests' listed misses, and every entry of `spec/requirements.yaml` not yet satisfied (`requirement ID: reason`, e.g. "not built", "layout not drawn", a failing row with its figure); then how many entries are satisfied and the stretch entries. The list is empty only when every entry is satisfied. A missing or garbled `spec/requirements.yaml` (or block spec) prints no list: one line `glasp: ...`, exit 2 |
@@ -134,10 +134,10 @@ Limits are never in this file: a `row` entry names the spec row that carries the
 | `glasp/jobs.py` | independent flow steps in worker processes; `Chunked`: a bench split into parts (the Monte Carlo's samples) |
 | `glasp/requirements.py` | loads `spec/requirements.yaml` and decides each entry from the runs folder (`glasp check`) |
 | `glasp/crosscheck.py` | the cross-check tolerances read from spec/, and the check that every cross-check a block declares ran |
-| `glasp/sizing/` | square-law sizing from measured operating points (no geometry), one module a block (`cp_core.py`, its report `cp_core_report.py`); `defaults/` the sizes it gives at the default inputs |
-| `glasp/benches/` | ngspice decks: DC, Monte Carlo, charge cross-check |
+| `glasp/sizing/` | square-law sizing from measured operating points (no geometry), one module a block (`cp_core.py`, its report `cp_core_report.py`); `area.py` the area model by device class (its factors `area_factors.yaml`, measured on the drawn blocks by `area_measure.py`); `defaults/` the sizes it gives at the default inputs |
+| `glasp/benches/` | ngspice decks: DC, Monte Carlo, charge, the pump's loops, steps, floor, start-up, pulses and node capacitance (`pump.py`), start-up from a discharged filter (`filter.py`), the plain testbench (`plain.py`), the amplifier's benches (`amp.py`) |
 | `glasp/signoff/` | one runner a tool (DRC, LVS, extraction, ring check, area), all returning `SignoffResult` |
-| `spec/` | `corners.yaml` (the corners every block shares, with their extraction RC, and the run forms: `full`, CI's `short`), one spec a block (`cp_core.yaml`: binding rows with their required figure, frozen date and reason; the area row is the block's area budget; `crosschecks:` the block's cross-check tolerances with their reasons), `flow.yaml` (the flow's own cross-check tolerance) and `requirements.yaml` (the whole requirement, one entry a requirement); the frozen limits are listed in `docs/milestone1.md` |
+| `spec/` | `corners.yaml` (the corners every block shares, with their extraction RC, and the run forms: `full`, CI's `short`), one spec a block (`cp_core.yaml`: binding rows with their required figure, frozen date and reason; the area row is the block's area budget; `crosschecks:` the block's cross-check tolerances with their reasons), `flow.yaml` (the flow's own cross-check tolerance) and `requirements.yaml` (the whole requirement, one entry a requirement); a block's `conditions:` are what it is specified to work into (cp: the reference's capacitance, the loop filter's capacitor), each with its reason; the frozen limits are listed in `docs/milestone1.md` and, for rows added after it, the block's datasheet (`docs/cp.md`) |
 | `tests/` | pytest; `tests/conftest.py` holds the one flow run a kit and block the tests share (`flow_run(kit, block)`); `tests/cases/` is for inputs the project writes itself (the cp_core snapshot the refactored flow is compared with, a min-side test spec, a requirements case); `tests/misses.py` records a test case that fails today as a listed miss, which `glasp check` prints in the unmet list without failing CI |
 
 ## summary.json
@@ -152,6 +152,7 @@ Each flow run writes `RUN/summary.json`:
 | `lvs` | `{tool, verdict ("match" or "mismatch"), errors}` |
 | `rings` | MOS devices without a closed tap ring of the right type (own check) |
 | `area_um2`, `area_klayout_um2` | cell boundary area, and KLayout's own bounding box of the GDS |
+| `area_estimate` | the area model's footprint (glasp.sizing.area): method, inputs, factors and parts by device class; beside the drawn area (`vs_drawn`) where the block is drawn; for a block not drawn it is the area row's figure |
 | `netlists`, `gds` | the schematic, LVS and extracted netlists (one per RC name) and the GDS, relative to the run folder |
 | `extraction` | the RC name of each spec corner, and the extraction settings Magic reported for each |
 | `sizes` | the sizes chosen (nm, fingers, uA) |
