@@ -15,9 +15,10 @@ JOBS   ?=
 
 setup: $(VENV)/.stamp tools
 
+# The venv's own pip (Python 3.11 ships pip 23, which installs this editable package); it is
+# not upgraded first, which took 4 s of each CI run (measured 2026-12-17).
 $(VENV)/.stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 

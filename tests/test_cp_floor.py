@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 import yaml
 
-from glasp.benches.filter import (crossing_time, filter_err_pct, floor_filter_table,
-                                  floor_vs_filter, reach)
+from glasp.benches.filter import (COPIES, crossing_time, filter_err_pct, floor_filter_table,
+                                  floor_vs_filter, merge_filter, reach)
 from glasp.benches.ngspice import BenchError
 from glasp.benches.pump import (FLOOR_STEPS, floor_figures, floor_index_pwl, floor_kinks,
                                 return_figures, sweep_restarts)
@@ -234,6 +234,51 @@ def test_filter_row_just_past_and_just_inside(planted):
         errs = {"c": [0.001, 0.002], "d": [0.003, 0.001]}
         errs[planted[0]][planted[1]] = row["limit"] * scale
         assert gate(row, filter_err_pct(_per({k: tuple(v) for k, v in errs.items()}))) is ok
+
+
+def _part(tag: str, err: tuple[float, float], reached: bool = True, supply_v: float = 1.8):
+    """A copy's result as glasp.benches.filter.run_filter_copy returns it (figures only)."""
+    side = COPIES[tag][0]
+    name = "filter_iup_below" if side == "up" else "filter_idn_above"
+    copy = _per({tag: err}, {tag: reached})[tag]
+    return {"tag": tag, "record": {"bench": "filter", "sim_supply_v": supply_v,
+                                   "sim_temp_c": 27.0},
+            "copy": {**copy, "side": side},
+            "charge": {f"charge_{tag}_out_v": [0.1 if side == "up" else 1.7],
+                       f"charge_{tag}_i_ua": [300.0], f"{name}_min_ua": 300.0,
+                       f"{name}_max_ua": 300.0},
+            "failures": [] if reached else [f"copy {tag}: never reached"]}
+
+
+@pytest.mark.parametrize("rev", ORDERS)
+@pytest.mark.parametrize("worse", ["c", "d"])
+def test_the_copies_merge_to_one_result_in_either_order(rev, worse):
+    """One deck a copy (glasp.benches.filter): the merged row is the worse copy's, whichever
+    copy comes first, with both copies' charge figures and each copy's supply."""
+    errs = {"c": (0.001, 0.002), "d": (0.003, 0.001)}
+    errs[worse] = (0.05, 0.002)
+    parts = [_part("c", errs["c"], supply_v=1.8), _part("d", errs["d"], supply_v=1.79)]
+    r = merge_filter(parts[::-1] if rev else parts)
+    assert r["startup_filter_err_pct"] == 0.05
+    assert set(r["copies"]) == set(COPIES) and r["failures"] == ""
+    assert r["copy_records"]["c"]["sim_supply_v"] == 1.8
+    assert r["copy_records"]["d"]["sim_supply_v"] == 1.79
+    for tag in COPIES:
+        assert r[f"charge_{tag}_i_ua"] == [300.0]
+
+
+@pytest.mark.parametrize("failing", ["c", "d"])
+def test_a_merged_copy_that_failed_fails_the_row(failing):
+    parts = [_part(t, (0.001, 0.001), reached=t != failing) for t in COPIES]
+    r = merge_filter(parts)
+    assert r["startup_filter_err_pct"] == float("inf")
+    assert r["failures"] == f"copy {failing}: never reached"
+
+
+@pytest.mark.parametrize("tags", [["c"], ["d"], ["c", "c"], ["c", "d", "d"], []])
+def test_a_missing_or_doubled_copy_is_no_result(tags):
+    with pytest.raises(BenchError, match="copies"):
+        merge_filter([_part(t, (0.001, 0.001)) for t in tags])
 
 
 @pytest.mark.parametrize("rising", ORDERS)

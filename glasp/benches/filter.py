@@ -1,17 +1,23 @@
 """Start-up from a discharged filter: OUT is not held; it sits on a loop filter's capacitor.
 
-Two copies of the pump in one deck, each with its own IREF source and its own control sources:
+Two copies of the pump, each in a deck of its own with its own IREF source and control sources:
 copy `c` on a capacitor to ground (a discharged filter, OUT at 0 V), copy `d` on a capacitor to
-VDD (a filter charged to the rail). The supply ramps from 0 in RAMP_US with both sides off
-(the phase detector starts in its reset state) and stays PRE_US; then copy c's up side and
-copy d's down side switch on and charge (discharge) the filter towards mid-window, where a
-bench comparator switches the side off again (the side is fully on until OUT is within a few
-CMP_MV of the target); after CHARGE_US both sides are off for SETTLE_US. Then each copy's OUT
-is held at the voltage it reached (a track-and-hold followed by a clamp of CLAMP_S siemens, both
-behavioural, enabled at one instant), and with OUT held the up side is on for MEAS_US, then the
-down side for MEAS_US. The current the pump drives into OUT (the clamp's plus the capacitor's,
-each through its own ammeter) at the end of each is compared with a fresh operating point's at
-the same OUT (glasp.benches.pump.fresh_current_ua).
+VDD (a filter charged to the rail). One deck a copy, because a copy's time steps are its own:
+below the window, 1.5 to 3.5 us after the ramp while A3 slews, copy c's VBP rings (SG13G2
+typical: 12-35 ns periods, up to 49 mV peak to peak within 20 ns; SKY130 typical: excursions of
+100-170 mV about 200 ns apart), and in one deck copy d was solved at those steps too (measured,
+typical: SG13G2 75 s for both in one deck against 34 + 17 s apart; SKY130 25 against 15 + 7 s).
+The flow runs the copies as parts (glasp.jobs.Chunked; run_filter runs both here). In each deck
+the supply ramps from 0 in RAMP_US with both sides off (the phase detector starts in its reset
+state) and stays PRE_US; then copy c's up side and copy d's down side switch on and charge
+(discharge) the filter towards mid-window, where a bench comparator switches the side off again
+(the side is fully on until OUT is within a few CMP_MV of the target); after CHARGE_US both
+sides are off for SETTLE_US. Then each copy's OUT is held at the voltage it reached (a track-
+and-hold followed by a clamp of CLAMP_S siemens, both behavioural, enabled at one instant), and
+with OUT held the up side is on for MEAS_US, then the down side for MEAS_US. The current the
+pump drives into OUT (the clamp's plus the capacitor's, each through its own ammeter) at the end
+of each is compared with a fresh operating point's at the same OUT
+(glasp.benches.pump.fresh_current_ua).
 
 startup_filter_err_pct = max over the copies and sides of |I_tran - I_op| / |I_op| x 100;
     a copy whose OUT was not in the window at the end of its charge phase, or whose held OUT is
@@ -92,8 +98,10 @@ def _gate(t0: float, t1: float | None) -> str:
 
 
 def filter_deck(kit: Kit, c: Any, netlist: Path, top: str, pins: list[str], i_ua: float,
-                cap_pf: float, target_v: float) -> list[str]:
-    """The deck's lines (without the control block): supply ramp, the enables, both copies."""
+                cap_pf: float, target_v: float, tags: tuple[str, ...] = tuple(COPIES)
+                ) -> list[str]:
+    """The deck's lines (without the control block): supply ramp, the enables, the copies
+    `tags` (of COPIES)."""
     t = schedule_ns()
     s = c.supply_v
     w = CMP_MV * 1e-3
@@ -102,7 +110,8 @@ def filter_deck(kit: Kit, c: Any, netlist: Path, top: str, pins: list[str], i_ua
         ".options method=gear",
         f"VEN en 0 {_gate(t['t_on'], t['t_off'])}", f"VHE hen 0 {_gate(t['t_hold'], None)}",
         f"VMU mu 0 {_gate(t['t_up'], t['t_dn'])}", f"VMD md 0 {_gate(t['t_dn'], None)}"]
-    for tag, (side, _) in COPIES.items():
+    for tag in tags:
+        side = COPIES[tag][0]
         out = f"out_{tag}"
         sense = "1-" if side == "up" else "1+"    # on below the target (up), above it (down)
         charge = f"v(en)*0.5*({sense}tanh((v({out})-{target_v:.9g})/{w:g}))"
@@ -185,88 +194,119 @@ def filter_err_pct(per: dict[str, dict[str, Any]]) -> float:
     return max(errs) if errs else float("inf")
 
 
-def run_filter(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, cap_pf: float,
-               i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
-    """Start-up from a discharged filter (the module's text) on `netlist` (.subckt `top`) at
-    `corner`, the filter capacitor `cap_pf` pF: per copy (`copies`: c from 0 V with the up side,
-    d from the supply with the down side) the time from switch-on to the window's edge
-    (t_window_us, None when never), OUT at the end of the charge phase and held, the held up and
-    down currents against fresh operating points; startup_filter_err_pct (filter_err_pct),
-    `failures` (why a copy failed, one string, "" when none: the summary keeps it; each copy's
-    own under `failure`); the capacitor's current against V(OUT) outside the window
-    (charge_c_out_v, charge_c_i_ua, the side's current into OUT and out of it, and
-    charge_c_t_s, _vbn_v, _vbp_v; the same for copy d; in time order from SKIP_NS after the
-    switch-on edge) and their least and greatest (filter_iup_below_min_ua ...
-    filter_idn_above_max_ua); per copy, as information, the last
-    OUT (over_2i_until_v) and time after switch-on (over_2i_for_us) at which the capacitor still
-    took more than twice the pump current."""
+def run_filter_copy(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
+                    cap_pf: float, tag: str, i_ua: float = 100.0,
+                    window_v: float | None = None) -> dict[str, Any]:
+    """Copy `tag` of COPIES (c: from 0 V with the up side, d: from the supply with the down
+    side) of the filter bench in a deck of its own in `run_dir`, the filter capacitor `cap_pf`
+    pF: {"record": the run's record, "copy": the time from switch-on to the window's edge
+    (t_window_us, None when never), OUT at the end of the charge phase and held, the held up
+    and down currents against fresh operating points (`sides`), `reached`, `failure`;
+    "charge": the capacitor's current against V(OUT) outside the window (charge_<tag>_out_v,
+    _i_ua, the side's current into OUT and out of it, and _t_s, _vbn_v, _vbp_v, in time order
+    from SKIP_NS after the switch-on edge) and its least and greatest (filter_iup_below_min_ua
+    ... filter_idn_above_max_ua); "failures": why the copy failed, as the merged result words
+    it ([] when it did not)} (merge_filter joins the copies)."""
     if not cap_pf > 0:
         raise BenchError(f"filter capacitor {cap_pf} pF: not a capacitance")
+    if tag not in COPIES:
+        raise BenchError(f"filter copy {tag!r}: not one of {sorted(COPIES)}")
+    side = COPIES[tag][0]
     c, window_v, res = _base(kit, corner, netlist, "filter", i_ua, window_v)
     pins = subckt_pins(netlist, top)
     pts = window_points(c.supply_v, window_v)
     sch = schedule_ns()
-    lines = filter_deck(kit, c, netlist, top, pins, i_ua, cap_pf, pts["mid"])
-    probes = " ".join(f"v(xdut_{k}.vbn) v(xdut_{k}.vbp)" for k in COPIES)
-    vecs = " ".join(f"v(out_{k}) i(vam_{k}) i(vcl_{k}) v(h_{k})" for k in COPIES)
+    lines = filter_deck(kit, c, netlist, top, pins, i_ua, cap_pf, pts["mid"], (tag,))
     lines += _control(f"tran {EDGE_NS / 10:g}n {sch['t_stop']:g}n 0 {TMAX_NS:g}n",
-                      f"wrdata filter.dat {vecs} {probes} v(vdd) v(tmeas)")
+                      f"wrdata filter.dat v(out_{tag}) i(vam_{tag}) i(vcl_{tag}) v(h_{tag}) "
+                      f"v(xdut_{tag}.vbn) v(xdut_{tag}.vbp) v(vdd) v(tmeas)")
     run_dir = Path(run_dir)
     d, t = _transient(kit, lines, run_dir, "filter", sch["t_stop"])
     ts = {k: v * 1e-9 for k, v in sch.items()}
-    per: dict[str, dict[str, Any]] = {}
-    failures = []
-    for tag, (side, edge) in COPIES.items():
-        sign = 1.0 if side == "up" else -1.0        # the side's own current is positive
-        v = d[f"v(out_{tag})"]
-        i_into = (d[f"i(vam_{tag})"] + d[f"i(vcl_{tag})"]) * 1e6     # the pump's, into OUT
-        v_held = float(np.interp(ts["t_up"], t, d[f"v(h_{tag})"]))
-        q: dict[str, Any] = {"side": side, "v_start": float(np.interp(ts["t_on"], t, v)),
-                             "v_end_charge": float(np.interp(ts["t_off"], t, v)),
-                             "v_held": v_held, "sides": {}}
-        t_win, why = reach(t, v, ts["t_on"], ts["t_off"], v_held, pts["lo"], pts["hi"], side)
-        q["t_window_us"] = None if t_win is None else (t_win - ts["t_on"]) * 1e6
-        q["reached"] = not why
-        q["failure"] = "; ".join(why)
-        if why:
-            failures += [f"copy {tag} ({side} side from "
-                         f"{'0 V' if side == 'up' else 'the supply'}): {m}" for m in why]
-        else:
-            for s_side, (t0, t1) in (("up", (ts["t_up"], ts["t_dn"])),
-                                     ("dn", (ts["t_dn"], ts["t_stop"]))):
-                a = t1 - AVG_FRAC * (t1 - t0)
-                i_tr = _mean(t, i_into, a, t1)
-                v_at = _mean(t, v, a, t1)
-                i_op = fresh_current_ua(kit, netlist, corner, i_ua, v_at, top, s_side,
-                                        run_dir / f"fresh_{tag}_{s_side}")
-                q["sides"][s_side] = {"out_v": v_at, "i_tran_ua": i_tr, "i_op_ua": i_op,
-                                      "err_pct": 100 * abs(i_tr - i_op) / abs(i_op)
-                                      if i_op else float("inf")}
-        # the capacitor's current outside the window while the side charges it
-        out_side = v <= pts["lo"] + 1e-9 if side == "up" else v >= pts["hi"] - 1e-9
-        k = (t >= ts["t_on"] + (EDGE_NS + SKIP_NS) * 1e-9) & (t <= ts["t_off"]) & out_side
-        i_cap = sign * d[f"i(vam_{tag})"][k] * 1e6
-        res.update({f"charge_{tag}_t_s": t[k].tolist(), f"charge_{tag}_out_v": v[k].tolist(),
-                    f"charge_{tag}_i_ua": i_cap.tolist(),
-                    f"charge_{tag}_vbn_v": d[f"v(xdut_{tag}.vbn)"][k].tolist(),
-                    f"charge_{tag}_vbp_v": d[f"v(xdut_{tag}.vbp)"][k].tolist()})
-        # information: how far into the window the side still drove over twice the pump current
-        k_all = (t >= ts["t_on"] + (EDGE_NS + SKIP_NS) * 1e-9) & (t <= ts["t_off"])
-        over = np.nonzero(sign * d[f"i(vam_{tag})"][k_all] * 1e6 > 2 * i_ua)[0]
-        q["over_2i_until_v"] = float(v[k_all][over[-1]]) if len(over) else None
-        q["over_2i_for_us"] = (float(t[k_all][over[-1]]) - ts["t_on"]) * 1e6 if len(over) \
-            else None
-        name = "filter_iup_below" if side == "up" else "filter_idn_above"
-        res[f"{name}_min_ua"] = float(i_cap.min()) if len(i_cap) else None
-        res[f"{name}_max_ua"] = float(i_cap.max()) if len(i_cap) else None
-        per[tag] = q
+    sign = 1.0 if side == "up" else -1.0        # the side's own current is positive
+    v = d[f"v(out_{tag})"]
+    i_into = (d[f"i(vam_{tag})"] + d[f"i(vcl_{tag})"]) * 1e6     # the pump's, into OUT
+    v_held = float(np.interp(ts["t_up"], t, d[f"v(h_{tag})"]))
+    q: dict[str, Any] = {"side": side, "v_start": float(np.interp(ts["t_on"], t, v)),
+                         "v_end_charge": float(np.interp(ts["t_off"], t, v)),
+                         "v_held": v_held, "sides": {}}
+    t_win, why = reach(t, v, ts["t_on"], ts["t_off"], v_held, pts["lo"], pts["hi"], side)
+    q["t_window_us"] = None if t_win is None else (t_win - ts["t_on"]) * 1e6
+    q["reached"] = not why
+    q["failure"] = "; ".join(why)
+    failures = [f"copy {tag} ({side} side from {'0 V' if side == 'up' else 'the supply'}): {m}"
+                for m in why]
+    if not why:
+        for s_side, (t0, t1) in (("up", (ts["t_up"], ts["t_dn"])),
+                                 ("dn", (ts["t_dn"], ts["t_stop"]))):
+            a = t1 - AVG_FRAC * (t1 - t0)
+            i_tr = _mean(t, i_into, a, t1)
+            v_at = _mean(t, v, a, t1)
+            i_op = fresh_current_ua(kit, netlist, corner, i_ua, v_at, top, s_side,
+                                    run_dir / f"fresh_{tag}_{s_side}")
+            q["sides"][s_side] = {"out_v": v_at, "i_tran_ua": i_tr, "i_op_ua": i_op,
+                                  "err_pct": 100 * abs(i_tr - i_op) / abs(i_op)
+                                  if i_op else float("inf")}
+    # the capacitor's current outside the window while the side charges it
+    out_side = v <= pts["lo"] + 1e-9 if side == "up" else v >= pts["hi"] - 1e-9
+    k = (t >= ts["t_on"] + (EDGE_NS + SKIP_NS) * 1e-9) & (t <= ts["t_off"]) & out_side
+    i_cap = sign * d[f"i(vam_{tag})"][k] * 1e6
+    charge = {f"charge_{tag}_t_s": t[k].tolist(), f"charge_{tag}_out_v": v[k].tolist(),
+              f"charge_{tag}_i_ua": i_cap.tolist(),
+              f"charge_{tag}_vbn_v": d[f"v(xdut_{tag}.vbn)"][k].tolist(),
+              f"charge_{tag}_vbp_v": d[f"v(xdut_{tag}.vbp)"][k].tolist()}
+    # information: how far into the window the side still drove over twice the pump current
+    k_all = (t >= ts["t_on"] + (EDGE_NS + SKIP_NS) * 1e-9) & (t <= ts["t_off"])
+    over = np.nonzero(sign * d[f"i(vam_{tag})"][k_all] * 1e6 > 2 * i_ua)[0]
+    q["over_2i_until_v"] = float(v[k_all][over[-1]]) if len(over) else None
+    q["over_2i_for_us"] = (float(t[k_all][over[-1]]) - ts["t_on"]) * 1e6 if len(over) \
+        else None
+    name = "filter_iup_below" if side == "up" else "filter_idn_above"
+    charge[f"{name}_min_ua"] = float(i_cap.min()) if len(i_cap) else None
+    charge[f"{name}_max_ua"] = float(i_cap.max()) if len(i_cap) else None
     res.update({"sim_supply_v": float(d["v(vdd)"][-1]), "sim_temp_c": float(d["v(tmeas)"][0]),
                 "cap_pf": cap_pf, "rs_ohm": RS_OHM, "target_v": pts["mid"],
                 "window_lo_v": pts["lo"], "window_hi_v": pts["hi"],
-                "schedule_ns": sch, "tmax_ns": TMAX_NS, "copies": per,
-                "failures": "; ".join(failures),
+                "schedule_ns": sch, "tmax_ns": TMAX_NS})
+    return {"tag": tag, "record": res, "copy": q, "charge": charge, "failures": failures}
+
+
+def merge_filter(parts: list[dict[str, Any]]) -> dict[str, Any]:
+    """The filter bench's result from its copies (run_filter_copy, one each of COPIES in any
+    order): the record (the first copy's, with each copy's simulated supply and temperature
+    under `copy_records`), `copies`, the charge figures of both, `failures` (one string, ""
+    when none: the summary keeps it), startup_filter_err_pct (filter_err_pct). A copy missing
+    or doubled is a BenchError."""
+    tags = sorted(p["tag"] for p in parts)
+    if tags != sorted(COPIES):
+        raise BenchError(f"filter bench: copies {tags}, expected one each of {sorted(COPIES)}")
+    by = {p["tag"]: p for p in parts}
+    res = dict(by[next(iter(COPIES))]["record"])
+    per: dict[str, dict[str, Any]] = {}
+    failures: list[str] = []
+    for tag in COPIES:
+        p = by[tag]
+        res.update(p["charge"])
+        per[tag] = p["copy"]
+        failures += p["failures"]
+    res.update({"copies": per, "failures": "; ".join(failures),
+                "copy_records": {t: {"sim_supply_v": by[t]["record"]["sim_supply_v"],
+                                     "sim_temp_c": by[t]["record"]["sim_temp_c"]}
+                                 for t in COPIES},
                 "startup_filter_err_pct": filter_err_pct(per)})
     return res
+
+
+def run_filter(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, cap_pf: float,
+               i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
+    """Start-up from a discharged filter (the module's text) on `netlist` (.subckt `top`) at
+    `corner`, the filter capacitor `cap_pf` pF: each copy of COPIES in its own deck under
+    `run_dir`/copy_<tag> (run_filter_copy), one after the other, merged (merge_filter).
+    As information, per copy, the last OUT (over_2i_until_v) and time after switch-on
+    (over_2i_for_us) at which the capacitor still took more than twice the pump current."""
+    return merge_filter([run_filter_copy(kit, netlist, corner, Path(run_dir) / f"copy_{tag}",
+                                         top=top, cap_pf=cap_pf, tag=tag, i_ua=i_ua,
+                                         window_v=window_v) for tag in COPIES])
 
 
 def floor_filter_table(filt: dict[str, Any], floor: dict[str, Any]) -> dict[str, Any]:

@@ -52,7 +52,12 @@ LOOP_PTS_DEC = 20
 STEP_MV = 5.0
 STEP_AT_NS = 50.0
 STEP_STOP_NS = 2000.0
-STEP_TMAX_NS = 0.5
+# The step's largest time step: 1 ns against 0.5 ns moved the PM its overshoot gives by at most
+# 0.48 deg (A2's held-bias loop, SG13G2 fast: 66.53 against 66.05 deg; every other loop and
+# corner of both kits within 0.3 deg), a twentieth of the step cross-check's 10 deg tolerance,
+# in 0.5-0.8 x the time (measured, 2026-12-17, 5 corners, both kits; the loops cross unity at
+# 0.7-23 MHz, 43 ns or more a period).
+STEP_TMAX_NS = 1.0
 FLOOR_STEPS = 30          # points of each outside-the-window sweep (at least)
 # The floor sweep steps outside the window at FLOOR_STEPS x FLOOR_SUBSTEPS: where A3 lets go of
 # OUT and the clamp trips (~0.19 V, SKY130 typical) Newton does not reach the next point of a

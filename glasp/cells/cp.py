@@ -915,15 +915,34 @@ def pm_crosschecks(loop: dict[str, Any], step: dict[str, Any],
 # current outside the window is the floor's second method (floor_vs_filter).
 
 
-def _filter(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
-    """Start-up from a discharged filter (glasp.benches.filter.run_filter) on spec/cp.yaml's
-    `conditions: filter_cap_pf`."""
-    from glasp.benches.filter import run_filter
+def _filter_split(kit: Kit, corner: str, inp: Any) -> list[str]:
+    """The filter bench's parts: its copies (glasp.benches.filter.COPIES), a deck each."""
+    from glasp.benches.filter import COPIES
+
+    return list(COPIES)
+
+
+def _filter_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
+                 tag: str) -> dict[str, Any]:
+    """Copy `tag` of the start-up from a discharged filter (glasp.benches.filter.
+    run_filter_copy) on spec/cp.yaml's `conditions: filter_cap_pf`."""
+    from glasp.benches.filter import run_filter_copy
     from glasp.crosscheck import conditions
 
-    return run_filter(kit, netlist, corner, run_dir, top=NAME,
-                      cap_pf=conditions(NAME)["filter_cap_pf"], i_ua=inp.i_ua,
-                      window_v=inp.window_v)
+    return run_filter_copy(kit, netlist, corner, run_dir, top=NAME,
+                           cap_pf=conditions(NAME)["filter_cap_pf"], tag=tag, i_ua=inp.i_ua,
+                           window_v=inp.window_v)
+
+
+def _filter_merge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
+                  parts: list[dict[str, Any]]) -> dict[str, Any]:
+    """The filter bench's result from its copies (glasp.benches.filter.merge_filter)."""
+    from glasp.benches.filter import merge_filter
+
+    return merge_filter(parts)
+
+
+_filter = Chunked(_filter_split, _filter_part, _filter_merge)
 
 
 def floor_filter_xc(kit: Kit, inp: Any, sizes: CpSizes,
