@@ -60,10 +60,12 @@ def _pwl(high: float, low: float, slots: tuple[str, ...], active_low: bool,
 
 def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float,
                 top: str, slot_ns: float = SLOT_NS, extra: list[str] | None = None,
-                widths_ns: tuple[float, float] = (T1_NS, T2_NS), tmax_ns: float = TMAX_NS) -> str:
-    """The transient deck text; writes q.dat (time, one hold-source current per OUT point).
-    The control pins are driven as the block has them (glasp.benches.dc.CONTROLS); `extra`
-    lines (e.g. nodesets of the copies XDUT_lo, XDUT_mid, XDUT_hi) go into the deck."""
+                widths_ns: tuple[float, float] = (T1_NS, T2_NS), tmax_ns: float = TMAX_NS,
+                points: tuple[str, ...] = POINTS) -> str:
+    """The transient deck text; writes q.dat (time, one hold-source current per OUT point of
+    `points`, a copy each). The control pins are driven as the block has them
+    (glasp.benches.dc.CONTROLS); `extra` lines (e.g. nodesets of the copies XDUT_lo, XDUT_mid,
+    XDUT_hi) go into the deck."""
     c = corner_of(kit, corner)
     s = c.supply_v
     pts = window_points(s, window_v)
@@ -75,13 +77,13 @@ def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: flo
         *(f"V{pin} {pin.lower()} 0 "
           f"{_pwl(s, 0.0, (side + '1', side + '2'), not high, slot_ns, widths_ns)}"
           for pin in ctl for side, high in [CONTROLS[pin]])]
-    for p in POINTS:
+    for p in points:
         nodes = {"VDD": "vdd", "VSS": "vss", "IREF": f"iref_{p}", "OUT": f"out_{p}",
                  **{pin: pin.lower() for pin in ctl}}
         lines += [f"IREF_{p} vdd iref_{p} {i_ua:g}u", compliance_line(f"iref_{p}", tag=f"_{p}"),
                   f"RH_{p} out_{p} hold_{p} {HOLD_R_OHM:g}",
                   f"VH_{p} hold_{p} 0 {pts[p]:.9g}", dut_line(f"DUT_{p}", netlist, top, nodes)]
-    amm = " ".join(f"i(VH_{p})" for p in POINTS)
+    amm = " ".join(f"i(VH_{p})" for p in points)
     lines += list(extra or [])
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"tran {EDGE_NS / 10:g}n {tstop:g}n 0 {tmax_ns:g}n",
@@ -128,18 +130,21 @@ def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
                i_ua: float = 100.0, window_v: float | None = None,
                slot_ns: float = SLOT_NS, extra: list[str] | None = None,
                widths_ns: tuple[float, float] = (T1_NS, T2_NS),
-               tmax_ns: float = TMAX_NS) -> dict[str, Any]:
+               tmax_ns: float = TMAX_NS, points: tuple[str, ...] = POINTS) -> dict[str, Any]:
     """Charge bench on `netlist` at `corner`: currents (uA), mismatch (%), fixed charge (fC).
 
     IREF is `i_ua` uA; OUT is held at `window_v` V (default the kit's) from either rail and mid.
-    `points` holds, at the window's low edge, middle and high edge: out_v, iup_ua, idn_ua,
-    mismatch_signed_pct, q_fixed_up_fc, q_fixed_dn_fc; the same also flat as `<name>_<point>`.
+    `points` holds, at the window's low edge, middle and high edge (those of `points`, one copy
+    each in the deck): out_v, iup_ua, idn_ua, mismatch_signed_pct, q_fixed_up_fc,
+    q_fixed_dn_fc; the same also flat as `<name>_<point>`.
     """
     c = corner_of(kit, corner)
     window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
+    if not points or any(p not in POINTS for p in points) or len(set(points)) != len(points):
+        raise BenchError(f"charge bench: points {points!r}, expected some of {POINTS} once")
     run_deck(kit, charge_deck(kit, netlist, corner, i_ua, window_v, top, slot_ns, extra,
-                              widths_ns, tmax_ns), run_dir, "charge", ["q.dat"])
+                              widths_ns, tmax_ns, points), run_dir, "charge", ["q.dat"])
     d = read_wrdata(run_dir / "q.dat")
     t = d["time"]
     tstop = len(SLOTS) * slot_ns * 1e-9
@@ -154,12 +159,35 @@ def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
                 "hold_r_ohm": HOLD_R_OHM})
     pts = {}
     for p, at in window_points(c.supply_v, window_v).items():
+        if p not in points:
+            continue
         fig = point_charges(t, d[f"i(vh_{p})"], slot_ns, widths_ns)
         fig["out_v"] = at
         pts[p] = fig
         res.update({f"{k}_{p}": v for k, v in fig.items()})
     res["points"] = pts
     res["q_fixed_max_fc"] = q_fixed_max_fc(pts)
+    return res
+
+
+def merge_charge(parts: list[dict[str, Any]]) -> dict[str, Any]:
+    """One charge-bench result from runs of the same bench on parts of POINTS (run_charge with
+    `points`, a deck each, in any order): the record of the part with the first point, every
+    point's figures (`points` and flat), q_fixed_max_fc over all of them, `timepoints` summed,
+    `t_end_s` the least over the decks. Every point exactly once, else BenchError."""
+    got = [p for r in parts for p in (r.get("points") or {})]
+    if sorted(got) != sorted(POINTS):
+        raise BenchError(f"charge bench: points {sorted(got)} from the parts, expected each of "
+                         f"{list(POINTS)} once")
+    first = next(r for r in parts if POINTS[0] in r["points"])
+    res = {k: v for k, v in first.items() if k not in ("points", "q_fixed_max_fc")
+           and not any(k.endswith(f"_{p}") for p in POINTS)}
+    pts = {p: r["points"][p] for p in POINTS for r in parts if p in r["points"]}
+    for p, fig in pts.items():
+        res.update({f"{k}_{p}": v for k, v in fig.items()})
+    res.update({"points": pts, "q_fixed_max_fc": q_fixed_max_fc(pts),
+                "timepoints": sum(int(r["timepoints"]) for r in parts),
+                "t_end_s": min(float(r["t_end_s"]) for r in parts)})
     return res
 
 

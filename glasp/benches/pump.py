@@ -459,9 +459,11 @@ def fresh_current_ua(kit: Kit, netlist: Path, corner: str, i_ua: float, out_v: f
 
 
 def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
-                i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
+                i_ua: float = 100.0, window_v: float | None = None,
+                points: tuple[str, ...] = ("lo", "mid", "hi")) -> dict[str, Any]:
     """The supply ramps from 0 to the corner's supply in RAMP_US with both sides off and OUT
-    held at the window's low edge, middle and high edge (one copy each). From the end of the
+    held at the window's low edge, middle and high edge (those of `points`, one copy each; the
+    flow runs one deck a point and merges them, merge_startup). From the end of the
     ramp + SETTLE_US, N_PULSES up pulses then N_PULSES down pulses of REF_PERIOD_NS each, one
     per 2 REF_PERIOD_NS; then the up side is switched on and held, and the current into OUT at
     the end is compared with a fresh operating point's (same drive, its own deck: a short DC
@@ -470,7 +472,10 @@ def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str
     c, window_v, res = _base(kit, corner, netlist, "startup", i_ua, window_v)
     pins = subckt_pins(netlist, top)
     s = c.supply_v
-    pts = window_points(s, window_v)
+    every = window_points(s, window_v)
+    if not points or any(p not in every for p in points) or len(set(points)) != len(points):
+        raise BenchError(f"start-up bench: points {points!r}, expected some of {list(every)} once")
+    pts = {k: v for k, v in every.items() if k in points}
     t_p = (RAMP_US + SETTLE_US) * 1e3
     t_on = t_p + 2 * N_PULSES * 2 * REF_PERIOD_NS + REF_PERIOD_NS
     t_stop = t_on + SETTLE_US * 1e3
@@ -512,6 +517,22 @@ def run_startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str
                 "ramp_us": RAMP_US, "settle_us": SETTLE_US, "ref_period_ns": REF_PERIOD_NS,
                 "n_pulses": N_PULSES, "t_stop_ns": t_stop, "points": per,
                 "startup_err_pct": startup_err_pct(per)})
+    return res
+
+
+def merge_startup(parts: list[dict[str, Any]]) -> dict[str, Any]:
+    """One start-up result from runs on parts of the window's points (run_startup with
+    `points`, a deck each, any order): the record of the part with the low edge, every point
+    (`points`), startup_err_pct over all of them. The low edge, middle and high edge each
+    exactly once, else BenchError."""
+    want = ["hi", "lo", "mid"]
+    got = sorted(p for r in parts for p in (r.get("points") or {}))
+    if got != want:
+        raise BenchError(f"start-up bench: points {got} from the parts, expected each of "
+                         f"{want} once")
+    res = dict(next(r for r in parts if "lo" in r["points"]))
+    per = {p: r["points"][p] for p in ("lo", "mid", "hi") for r in parts if p in r["points"]}
+    res.update({"points": per, "startup_err_pct": startup_err_pct(per)})
     return res
 
 

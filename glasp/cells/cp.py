@@ -432,17 +432,41 @@ def _mc_long_merge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any
     return _mc_merge(kit, netlist, corner, run_dir, inp, parts, long=True)
 
 
-def _charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
-    from glasp.benches.charge import POINTS, run_charge
+# The charge and start-up benches run one deck a point of the window (the low edge, middle and
+# high edge, a copy of the pump each), as parts (glasp.jobs.Chunked) merged into one result:
+# apart, each copy takes only the time steps its own transient needs, and a third of the
+# matrix solves a step (measured, the start-up bench at typical: SG13G2 60 s for the three
+# apart against 76 s in one deck, SKY130 29 against 38 s).
+def _points(kit: Kit, corner: str, inp: Any) -> list[str]:
+    """The parts of a bench run one deck a point: the window's points."""
+    from glasp.benches.charge import POINTS
+
+    return list(POINTS)
+
+
+def _charge_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
+                 point: str) -> dict[str, Any]:
+    """The charge bench (glasp.benches.charge) at one point of the window, its copy primed."""
+    from glasp.benches.charge import run_charge
     from glasp.benches.dc import window_points
     from glasp.benches.pump import nodesets
 
-    pts = window_points(kit.corners[corner].supply_v, inp.window_v)
-    sets = nodesets(kit, netlist, corner, inp.i_ua, NAME, {p: pts[p] for p in POINTS}, "idle",
-                    Path(run_dir))
+    at = window_points(kit.corners[corner].supply_v, inp.window_v)[point]
+    sets = nodesets(kit, netlist, corner, inp.i_ua, NAME, {point: at}, "idle", Path(run_dir))
     return run_charge(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua,
                       window_v=inp.window_v, slot_ns=CHARGE_SLOT_NS, extra=sets,
-                      widths_ns=CHARGE_WIDTHS_NS, tmax_ns=CHARGE_TMAX_NS)
+                      widths_ns=CHARGE_WIDTHS_NS, tmax_ns=CHARGE_TMAX_NS, points=(point,))
+
+
+def _charge_merge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
+                  parts: list[dict[str, Any]]) -> dict[str, Any]:
+    """The charge bench's result from its points (glasp.benches.charge.merge_charge)."""
+    from glasp.benches.charge import merge_charge
+
+    return merge_charge(parts)
+
+
+_charge = Chunked(_points, _charge_part, _charge_merge)
 
 
 def _loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
@@ -530,11 +554,24 @@ def _floor(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dic
                      window_v=inp.window_v, prime=True, kink_rel=xc_limits()["dc_kink_rel"])
 
 
-def _startup(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
+def _startup_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
+                  point: str) -> dict[str, Any]:
+    """The start-up bench (glasp.benches.pump.run_startup) at one point of the window."""
     from glasp.benches.pump import run_startup
 
     return run_startup(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua,
-                       window_v=inp.window_v)
+                       window_v=inp.window_v, points=(point,))
+
+
+def _startup_merge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
+                   parts: list[dict[str, Any]]) -> dict[str, Any]:
+    """The start-up bench's result from its points (glasp.benches.pump.merge_startup)."""
+    from glasp.benches.pump import merge_startup
+
+    return merge_startup(parts)
+
+
+_startup = Chunked(_points, _startup_part, _startup_merge)
 
 
 def _pulse(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
