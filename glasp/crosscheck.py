@@ -102,6 +102,22 @@ def _coverage(bench: str, corners: tuple[str, ...] | None,
     return pairs, [c for c in (corners or ()) if c not in ran]
 
 
+def left_out(declared: Declared, full_plan: Plan, plan: Plan) -> dict[str, str]:
+    """{name: bench} of the cross-checks of `declared` (a block's CROSSCHECKS) whose bench the
+    run's form leaves out: the full form's `full_plan` runs it, the run's `plan` nowhere (its
+    rows are all `forms: [full]`, glasp.spec.in_form). The run cannot check them and says so
+    (the flow's summary, `glasp check`); missing() leaves them to the full form's run. A bench
+    the full form does not run either is not left out: missing() reports it."""
+    ran = {b for (_, b) in plan}
+    full = {b for (_, b) in full_plan}
+    out = {}
+    for name, how in declared.items():
+        bench = how if isinstance(how, str) else how[0]
+        if bench in full and bench not in ran:
+            out[name] = bench
+    return out
+
+
 def missing(declared: Declared, plan: Plan, xc: Mapping[str, Any]) -> list[str]:
     """One string for each cross-check of `declared` (a block's CROSSCHECKS) that has no result
     in `xc` (the block's crosschecks() output) where the run's `plan` ({(view, bench):

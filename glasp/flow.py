@@ -341,12 +341,19 @@ def _assemble(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType,
     for bench, s in seeds.items():
         if len(set(s.values())) != len(s):
             raise FlowError(f"{bench} seeds are not distinct between corners: {s}")
-    # each cross-check the block declares must have a result wherever its bench ran
-    from glasp.crosscheck import missing
+    # each cross-check the block declares must have a result wherever its bench ran; one whose
+    # bench the run's form leaves out (its rows `forms: [full]`) is listed apart, never a pass
+    from glasp.crosscheck import left_out, missing
+    from glasp.spec import load_spec
 
+    full_plan = bench_plan(load_spec(inp.block), mod.CROSSCHECK_BENCHES, block_views(mod))
+    apart = left_out(mod.CROSSCHECKS, full_plan, plan)
     xc = mod.crosschecks(kit, inp, sz, results)
-    xc["missing"] = missing(mod.CROSSCHECKS, plan, xc)
-    return {"figures": figures, "bench_detail": detail, "crosscheck": xc, "seeds": seeds}
+    xc["missing"] = missing({k: v for k, v in mod.CROSSCHECKS.items() if k not in apart},
+                            plan, xc)
+    return {"figures": figures, "bench_detail": detail, "crosscheck": xc, "seeds": seeds,
+            "crosschecks_out_of_form": {k: f"its bench {b} is not run in the {inp.form} form "
+                                           "(make flow runs it)" for k, b in apart.items()}}
 
 
 def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,

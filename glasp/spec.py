@@ -499,7 +499,8 @@ def print_report(summaries: list[dict[str, Any]], not_run: list[dict[str, str]] 
     out(format_unmet(items + list(not_run or []) + reqs))
     out("")
     out(format_requirements(requirements))
-    apart = format_out_of_form(rows)
+    apart = "\n".join(x for x in (format_out_of_form(rows),
+                                   format_crosschecks_out_of_form(summaries)) if x)
     if apart:
         out("")
         out(apart)
@@ -523,6 +524,20 @@ def format_out_of_form(rows: list[dict[str, Any]]) -> str:
         rows = "; ".join(f"{k} at {', '.join(sorted(cs))}" for k, cs in sorted(at.items()))
         lines.append(f"  {block}/{kit} ({len(these)} entries): {rows}")
     return "\n".join(lines)
+
+
+def format_crosschecks_out_of_form(summaries: list[dict[str, Any]]) -> str:
+    """The cross-checks runs of a shorter form could not make (each summary's
+    `crosschecks_out_of_form`, glasp.crosscheck.left_out), one line a block and kit; "" when
+    there are none."""
+    lines = [f"  {s['block']}/{s['kit']}: cross-checks " + "; ".join(
+        f"{name} ({why})" for name, why in sorted(s["crosschecks_out_of_form"].items()))
+        for s in sorted(summaries, key=lambda s: (s["block"], s["kit"]))
+        if s.get("crosschecks_out_of_form")]
+    if not lines:
+        return ""
+    return "\n".join(["not checked in these runs' form (make flow's full form checks them; "
+                      "never a pass):", *lines])
 
 
 REQUIREMENT = "requirement"      # the key prefix of a requirement entry in the unmet list

@@ -13,18 +13,24 @@ corners:
   fast_n_slow_p: {nmos: fast, pmos: slow, supply_scale: 1.0, temp_c: 27, rc: nominal}
 
 # Run forms: the corners and rows a run measures. `full` (make flow) measures every row at every
-# corner it names. `short` is CI's form: the rows the requirement names (a `required` figure)
-# at the corners it names, typical and the two extremes (`required_corners`), every other row
-# at typical (`corners`), so that every bench still runs; a bench named in `bench_corners`
-# (its rows, and the bench where it runs as another's cross-check) at those corners instead:
-# the 40-sample Monte Carlo (`mc`) at typical, its row's own sample count, where at three
-# corners it took over half of the regulated pump's short-form run time (measured: 318 of 567 s
-# of deck time on SKY130, 258 of 530 s on SG13G2), and the charge bench that cross-checks the
-# DC figures (`charge`, the next largest: 106 and 144 s) at typical, and the Monte Carlo benches
-# at 10 samples (`samples`; on this machine CI took 1322 s at 08fe258 with 40); rows marked
-# `forms: [full]` (the 200-sample Monte Carlo) are left out. The rest stays in make flow;
-# `glasp check` says which corners and rows a short run did not measure (glasp.spec), never as
-# a pass.
+# corner it names. `short` is CI's form: the rows the requirement names (a `required` figure) at
+# the corners it names, typical and the two extremes (`required_corners`), every other row at
+# typical (`corners`), so that every bench but those left out below still runs; a bench named in
+# `bench_corners` (its rows, and the bench where it runs as another's cross-check) at those
+# corners instead: the 40-sample Monte Carlo (`mc`) at typical, its row's own sample count,
+# where at three corners it took over half of the regulated pump's short-form run time
+# (measured: 318 of 567 s of deck time on SKY130, 258 of 530 s on SG13G2), and the charge bench
+# that cross-checks the DC figures (`charge`, the next largest: 106 and 144 s) at typical, and
+# the Monte Carlo benches at 10 samples (`samples`; on this machine CI took 1322 s at 08fe258
+# with 40); rows marked `forms: [full]` are left out: the 200-sample Monte Carlo, and the
+# regulated pump's start-up, filter and floor benches (their rows; their cross-checks,
+# idle_tran, startup_dc and floor_vs_filter, with them). In CI at commit 14da15c (fresh clone,
+# 2026-12-17) their decks ran 132, 132 and 46 s (both kits at typical; deck wall time on CI's
+# two shared cores, halved) of the 2580 CPU-s the whole run used, most of it in operating points
+# that fall back to ngspice's transient one (the pump's datasheet, the plain testbench); with
+# them CI took 1195-1323 s against its 1200 s budget as the host's load varied. The rest stays
+# in make flow; `glasp check` says which corners and rows a short run did not measure
+# (glasp.spec), never as a pass.
 forms:
   full: {corners: all}
   short:

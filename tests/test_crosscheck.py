@@ -481,3 +481,87 @@ def test_the_flow_puts_missing_crosschecks_among_the_disagreements(block, monkey
     assert len(out["crosscheck"]["missing"]) == 1
     assert disagreements(out["crosscheck"]) == out["crosscheck"]["missing"]
     assert out["crosscheck"]["missing"][0].startswith(f"cross-check {name}: no result at ")
+
+
+# ------------------------------------------------------------------ checks a run's form leaves out
+
+
+def _left_by_spec(block: str, form: str) -> dict[str, str]:
+    """{check: bench} of the block's declared checks whose bench has rows in the spec and none
+    in `form` (read from the rows' `forms` fields, not through bench_plan)."""
+    mod = block_module(block)
+    rows = load_spec(block)["rows"].values()
+    benches = {r["bench"] for r in rows if r.get("bench")}
+    kept = {r["bench"] for r in rows if r.get("bench") and form in r.get("forms", [form])}
+    kept |= {e for e, base in mod.CROSSCHECK_BENCHES.items() if base in kept}
+    out = {}
+    for name, how in mod.CROSSCHECKS.items():
+        bench = how if isinstance(how, str) else how[0]
+        if bench in benches - kept:
+            out[name] = bench
+    return out
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_the_short_form_leaves_out_the_checks_of_the_benches_it_leaves_out(block):
+    """left_out against the rows' `forms` fields read directly: in the full form none; in the
+    short one the checks of the benches whose every row is `forms: [full]` (cp: the start-up,
+    filter and floor benches' idle_tran, startup_dc and floor_vs_filter)."""
+    from glasp.crosscheck import left_out
+    from glasp.flow import bench_plan
+    from glasp.spec import in_form
+
+    mod = block_module(block)
+    full = bench_plan(load_spec(block), mod.CROSSCHECK_BENCHES)
+    assert left_out(mod.CROSSCHECKS, full, full) == {}
+    short = bench_plan(in_form(load_spec(block), "short"), mod.CROSSCHECK_BENCHES)
+    assert left_out(mod.CROSSCHECKS, full, short) == _left_by_spec(block, "short")
+    if block == "cp":
+        assert set(_left_by_spec(block, "short")) >= {"idle_tran", "startup_dc",
+                                                       "floor_vs_filter"}
+
+
+def test_a_bench_no_form_runs_is_missing_not_left_out():
+    """A check whose bench the full form does not run either is not left out (missing()
+    reports it); one whose bench this run ran is not left out; (bench, corners) checks too."""
+    from glasp.crosscheck import left_out
+
+    declared = {"a": "b1", "b": ("b2", ["typical"]), "c": "b3"}
+    full = {("schematic", "b1"): ["typical"], ("schematic", "b2"): ["typical"]}
+    run = {("schematic", "b1"): ["typical"]}
+    assert left_out(declared, full, run) == {"b": "b2"}
+    assert left_out(declared, full, full) == {}
+    got = missing({k: v for k, v in declared.items() if k not in left_out(declared, full, run)},
+                  run, {"a": {"schematic": {"typical": []}}})
+    assert got == ["cross-check c: its bench b3 did not run; no result"]
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_a_short_run_lists_the_checks_it_left_out_and_misses_none(block):
+    """glasp.flow._assemble on synthetic results of the short form's plan: `missing` empty, the
+    left-out checks in `crosschecks_out_of_form` (each naming its bench), none a disagreement;
+    `glasp check` prints them apart, never as a pass."""
+    from glasp.flow import Inputs, _assemble, bench_plan, disagreements
+    from glasp.spec import format_crosschecks_out_of_form, in_form
+
+    mod = block_module(block)
+    spec = in_form(load_spec(block), "short")
+    plan = bench_plan(spec, mod.CROSSCHECK_BENCHES, block_views(mod))
+    sizes = mod.default_sizes(load_kit(KIT))
+    res = {(v, b, c): _bench(b, v, c, sizes) for (v, b), cs in plan.items() for c in cs}
+    for key, r in res.items():
+        for row_key, row in spec["rows"].items():
+            if row.get("bench") == key[1]:
+                r.setdefault(row_key, 1.0)
+    inp = Inputs(KIT, block, 100.0, 0.3, None, 40, "short")
+    out = _assemble(load_kit(KIT), inp, spec, mod, {("bench", *k): r for k, r in res.items()},
+                    sizes)
+    want = _left_by_spec(block, "short")
+    assert out["crosscheck"]["missing"] == [] and disagreements(out["crosscheck"]) == []
+    assert set(out["crosschecks_out_of_form"]) == set(want)
+    for name, why in out["crosschecks_out_of_form"].items():
+        assert f"its bench {want[name]} is not run in the short form" in why
+    text = format_crosschecks_out_of_form([{"block": block, "kit": KIT, **out}])
+    assert (text != "") == bool(want)
+    assert all(name in text for name in want)
+    assert "never a pass" in text or not want
