@@ -352,8 +352,8 @@ def _assemble(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType,
     xc["missing"] = missing({k: v for k, v in mod.CROSSCHECKS.items() if k not in apart},
                             plan, xc)
     return {"figures": figures, "bench_detail": detail, "crosscheck": xc, "seeds": seeds,
-            "crosschecks_out_of_form": {k: f"its bench {b} is not run in the {inp.form} form "
-                                           "(make flow runs it)" for k, b in apart.items()}}
+            "crosschecks_out_of_form": {k: f"its bench {b} is not run in the {inp.form} form; "
+                                           "make flow runs it" for k, b in apart.items()}}
 
 
 def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,

@@ -97,6 +97,16 @@ no figure (`tests/test_mc_split.py`) and matters where there are more workers th
 figures of the full-form runs agree with those before to 1.8e-4 relative or better (the same
 200-sample Monte Carlo, 1.1589 %).
 
+Issue 15's benches took CI (`.ci/run`, fresh clone, empty HOME, `taskset -c 0,1`) to 1225 s at
+3733b56 (2026-12-17). Then, each change measured: the filter bench one deck a copy, the step
+bench at a 1 ns largest step, SG13G2's KLayout DRC in the deck's flat mode (0.64 x the time on
+the amplifier, the same findings), the venv's own pip: 1195 s at fefaa4b; the charge and
+start-up benches one deck a point: 1323 s at 14da15c, and 1320 s against fefaa4b's 1338 s in a
+pair run at the same time on cores 0,1 and 4,5 (2580 against 2614 CPU-s): the host's load moved
+CI by more than the change. With the pump's start-up, filter and floor benches left to
+`make flow` (CI's form, above): 1144 s at dba0b67 (2238 CPU-s; 1373 passed, 106 fault rows
+caught, none missed) while two full-form runs used cores 4-7.
+
 ### Run folders
 A flow is built in `<target>.new` beside its target and moved into place when it is complete and
 its layout sign-off did not fail (passed, or not run for a block without a layout); the last

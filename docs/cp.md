@@ -44,6 +44,23 @@ alone, or holding A2's loop changed nothing. The compact pump must not bias its 
 a node one of them drives: a current from outside every regulation loop (a second output of the
 bias block that supplies IREF) does not have this loop.
 
+The project's own primed benches meet the same trouble in their operating points (read from
+the decks' logs of a CI run at commit 14da15c, 2026-12-17, both kits at typical): on SKY130 the
+fresh operating points of the start-up and filter benches and the floor's priming fall back to
+the transient one (5-7 s each); on SG13G2 the up state's DC sweep loses Newton at 0.835 V,
+inside the window, and falls back to the transient operating point there, and the charge
+bench's priming and the start-up bench's fresh operating point at the window's high edge
+(0.875-0.9 V) fail dynamic gmin, true gmin and source stepping before the transient one gets
+through (about 20 s each). This is most of
+what the start-up, filter and floor benches cost, and why CI's short form leaves them to
+`make flow` (`spec/corners.yaml`).
+
+The filter bench shows a second symptom of the amplifiers' loops outside the window: with OUT
+at 0 V on the filter's 100 pF and both sides off, VBP rings while A3 slews, 1.5 to 3.5 us
+after the supply ramp (SG13G2 typical: periods of 12 to 35 ns, up to 49 mV peak to peak within
+20 ns; SKY130 typical: excursions of 100 to 170 mV about 200 ns apart). A1's loop is not
+stable in that state. The compact-pump issue inherits both findings.
+
 Measured with `glasp.cells.cp.BENCHES["plain"]` at each corner on the committed default sizes
 (2026-12-17, the working tree of issue 15 on commit e3739cb; the figures agree with the
 full-form run below), and single `op` decks on copies of the schematic netlist with one change
@@ -51,12 +68,15 @@ each for the cause.
 
 ## The issue 15 rows, full form (each kit, 5 corners)
 
-Run: `glasp flow --kit K --block cp --form full -j 4` on the working tree of issue 15 on top of
-commit dcf4f3e (2026-12-17, each kit pinned to 4 cores; SKY130 641 s, SG13G2 498 s). The filter
-bench ran at typical, slow and fast in that run; its two cross corners were added to the row
-after it and ran afterwards on the same netlist (`glasp.cells.cp.BENCHES["filter"]`, SKY130
-55-61 s, SG13G2 100-102 s a corner). A figure "none": no phase margin (A2's loop gain stays below 1 at the window's
-edges at slow, both kits: A2's loop has no crossing there, so the row is unmet, never a pass).
+Run: `glasp flow --kit K --block cp --form full -j 2 --out /work/runs/full16/K` at commit
+dba0b67 (2026-12-18, each kit pinned to 2 cores beside a CI run; SKY130 1360 s, SG13G2 904 s),
+every bench at every corner its rows name in one run. The figures agree with the earlier run
+on the working tree of issue 15 on top of dcf4f3e (2026-12-17) to the digits shown, but the
+filter bench's errors (each now from a deck of its own copy: 4.7e-09 to 7.5e-09 % on SG13G2
+against 3.6e-09 to 1.0e-08 %); the step bench now runs at a 1 ns largest step (its PMs from
+overshoot within 0.5 deg of 0.5 ns). A figure "none": no phase margin (A2's loop gain stays
+below 1 at the window's edges at slow, both kits: A2's loop has no crossing there, so the row
+is unmet, never a pass).
 
 SKY130:
 
@@ -89,7 +109,7 @@ SG13G2:
 | iup_below_max_pct (%) | <= 200 | 464 | 245 | 787 | 485 | 441 |
 | idn_above_max_pct (%) | <= 200 | 100.00 | 99.99 | 100.00 | 100.00 | 100.00 |
 | floor_return_err_pct (%) | <= 0.1 | 1.4e-08 | 2.1e-07 | 8.9e-09 | 9.5e-09 | 8.2e-09 |
-| startup_filter_err_pct (%) | <= 0.1 | 4.8e-09 | 1.0e-08 | 4.4e-09 | 5.9e-09 | 3.6e-09 |
+| startup_filter_err_pct (%) | <= 0.1 | 5.0e-09 | 7.5e-09 | 6.5e-09 | 4.7e-09 | 5.6e-09 |
 | plain_op_fallbacks (states) | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | plain_kink_pct (%) | <= 0.1 | 0.0031 | 0.0035 | 0.0004 | 0.0036 | 0.0028 |
 
