@@ -105,7 +105,11 @@ start-up benches one deck a point: 1323 s at 14da15c, and 1320 s against fefaa4b
 pair run at the same time on cores 0,1 and 4,5 (2580 against 2614 CPU-s): the host's load moved
 CI by more than the change. With the pump's start-up, filter and floor benches left to
 `make flow` (CI's form, above): 1144 s at dba0b67 (2238 CPU-s; 1373 passed, 106 fault rows
-caught, none missed) while two full-form runs used cores 4-7.
+caught, none missed) while two full-form runs used cores 4-7; at bfa3a9b (the same code, docs
+changed) with nothing else running, 1210 s (2372 CPU-s) and 1287 s (2456 CPU-s) later the same
+night. The budget is not met on this host today: the same work varied by 12 % in CPU time
+between runs. The time goes mostly to the pump's operating points that fall back to ngspice's
+transient one (`docs/cp.md`); issue 15 stays open on it.
 
 ### Run folders
 A flow is built in `<target>.new` beside its target and moved into place when it is complete and
