@@ -334,7 +334,7 @@ rows:
     side: max
     unit: "%"
     measured: >-
-      Filter bench (glasp.benches.filter.run_filter): OUT on the loop filter's capacitor
+      Filter bench (glasp.benches.filter.run_filter_copy): OUT on the loop filter's capacitor
       (conditions: filter_cap_pf), one copy from 0 V charged by the up side, one from the supply
       discharged by the down side, into the window; both sides off, then OUT held where it
       got; the up and down currents against a fresh operating point's, worst |difference| / I

@@ -7,7 +7,7 @@ below the window, 1.5 to 3.5 us after the ramp while A3 slews, copy c's VBP ring
 typical: 12-35 ns periods, up to 49 mV peak to peak within 20 ns; SKY130 typical: excursions of
 100-170 mV about 200 ns apart), and in one deck copy d was solved at those steps too (measured,
 typical: SG13G2 75 s for both in one deck against 34 + 17 s apart; SKY130 25 against 15 + 7 s).
-The flow runs the copies as parts (glasp.jobs.Chunked; run_filter runs both here). In each deck
+The flow runs the copies as parts (glasp.jobs.Chunked), merged by merge_filter. In each deck
 the supply ramps from 0 in RAMP_US with both sides off (the phase detector starts in its reset
 state) and stays PRE_US; then copy c's up side and copy d's down side switch on and charge
 (discharge) the filter towards mid-window, where a bench comparator switches the side off again
@@ -206,7 +206,9 @@ def run_filter_copy(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top:
     _i_ua, the side's current into OUT and out of it, and _t_s, _vbn_v, _vbp_v, in time order
     from SKIP_NS after the switch-on edge) and its least and greatest (filter_iup_below_min_ua
     ... filter_idn_above_max_ua); "failures": why the copy failed, as the merged result words
-    it ([] when it did not)} (merge_filter joins the copies)."""
+    it ([] when it did not)} (merge_filter joins the copies). As information, the copy also
+    gives the last OUT (over_2i_until_v) and time after switch-on (over_2i_for_us) at which the
+    capacitor still took more than twice the pump current."""
     if not cap_pf > 0:
         raise BenchError(f"filter capacitor {cap_pf} pF: not a capacitance")
     if tag not in COPIES:
@@ -295,18 +297,6 @@ def merge_filter(parts: list[dict[str, Any]]) -> dict[str, Any]:
                                  for t in COPIES},
                 "startup_filter_err_pct": filter_err_pct(per)})
     return res
-
-
-def run_filter(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, cap_pf: float,
-               i_ua: float = 100.0, window_v: float | None = None) -> dict[str, Any]:
-    """Start-up from a discharged filter (the module's text) on `netlist` (.subckt `top`) at
-    `corner`, the filter capacitor `cap_pf` pF: each copy of COPIES in its own deck under
-    `run_dir`/copy_<tag> (run_filter_copy), one after the other, merged (merge_filter).
-    As information, per copy, the last OUT (over_2i_until_v) and time after switch-on
-    (over_2i_for_us) at which the capacitor still took more than twice the pump current."""
-    return merge_filter([run_filter_copy(kit, netlist, corner, Path(run_dir) / f"copy_{tag}",
-                                         top=top, cap_pf=cap_pf, tag=tag, i_ua=i_ua,
-                                         window_v=window_v) for tag in COPIES])
 
 
 def floor_filter_table(filt: dict[str, Any], floor: dict[str, Any]) -> dict[str, Any]:
