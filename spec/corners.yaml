@@ -22,15 +22,12 @@ corners:
 # (measured: 318 of 567 s of deck time on SKY130, 258 of 530 s on SG13G2), and the charge bench
 # that cross-checks the DC figures (`charge`, the next largest: 106 and 144 s) at typical, and
 # the Monte Carlo benches at 10 samples (`samples`; on this machine CI took 1322 s at 08fe258
-# with 40); rows marked `forms: [full]` are left out: the 200-sample Monte Carlo, and the
-# regulated pump's start-up, filter and floor benches (their rows; their cross-checks,
-# idle_tran, startup_dc and floor_vs_filter, with them). In CI at commit 14da15c (fresh clone,
-# 2026-12-17) their decks ran 132, 132 and 46 s (both kits at typical; deck wall time on CI's
-# two shared cores, halved) of the 2580 CPU-s the whole run used, most of it in operating points
-# that fall back to ngspice's transient one (the pump's datasheet, the plain testbench); with
-# them CI took 1195-1323 s against its 1200 s budget as the host's load varied. The rest stays
+# with 40); rows marked `forms: [full]` are left out: the 200-sample Monte Carlo. The rest stays
 # in make flow; `glasp check` says which corners and rows a short run did not measure
-# (glasp.spec), never as a pass.
+# (glasp.spec), never as a pass. CI's ceiling is 40 minutes on 2 cores; the regulated pump's
+# start-up, filter and floor benches, left to make flow from dba0b67 to meet an earlier 20-minute
+# aim, run in the short form again at typical (their decks, both kits at typical, took about 132,
+# 132 and 46 s of CI's two shared cores at 14da15c).
 forms:
   full: {corners: all}
   short:

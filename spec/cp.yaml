@@ -107,7 +107,6 @@ rows:
       Floor bench (glasp.benches.pump.run_floor): the up current from the window's low edge
       down to 0 V; its minimum over that range in % of IREF.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
-    forms: [full]        # CI's short form leaves its bench to make flow (spec/corners.yaml)
     binding: true
     required: null
     frozen: "2026-12-17"
@@ -122,7 +121,6 @@ rows:
       Floor bench: the down current from the window's high edge up to the supply; its minimum
       in % of IREF.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
-    forms: [full]        # CI's short form leaves its bench to make flow (spec/corners.yaml)
     binding: true
     required: null
     frozen: "2026-12-17"
@@ -138,7 +136,6 @@ rows:
       OUT held at the window's edges and middle, then 5 up and 5 down pulses of one reference
       period; the up current after that against a fresh operating point's, worst |difference|.
     corners: [typical, slow, fast]
-    forms: [full]        # CI's short form leaves its bench to make flow (spec/corners.yaml)
     binding: true
     required: null
     frozen: "2026-12-17"
@@ -291,7 +288,6 @@ rows:
       back in one continued DC sweep; its maximum at or below the window's low edge, in % of
       IREF.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
-    forms: [full]        # CI's short form leaves its bench to make flow (spec/corners.yaml)
     binding: true
     required: null
     frozen: "2026-12-17"
@@ -306,7 +302,6 @@ rows:
       Floor bench: the down current from mid-window out to the supply and back; its maximum at
       or above the window's high edge, in % of IREF.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
-    forms: [full]        # CI's short form leaves its bench to make flow (spec/corners.yaml)
     binding: true
     required: null
     frozen: "2026-12-17"
@@ -322,7 +317,6 @@ rows:
       from the one before; the largest |I_back - I_out| / I_out over the in-window points of the
       up and the down side.
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
-    forms: [full]        # CI's short form leaves its bench to make flow (spec/corners.yaml)
     binding: true
     required: null
     frozen: "2026-12-17"
@@ -340,7 +334,6 @@ rows:
       got; the up and down currents against a fresh operating point's, worst |difference| / I
       over copies and sides; a copy that did not reach the window fails (inf).
     corners: [typical, slow, fast, slow_n_fast_p, fast_n_slow_p]
-    forms: [full]        # CI's short form leaves its bench to make flow (spec/corners.yaml)
     binding: true
     required: null
     frozen: "2026-12-17"

@@ -505,8 +505,9 @@ def _left_by_spec(block: str, form: str) -> dict[str, str]:
 @pytest.mark.parametrize("block", BLOCKS)
 def test_the_short_form_leaves_out_the_checks_of_the_benches_it_leaves_out(block):
     """left_out against the rows' `forms` fields read directly: in the full form none; in the
-    short one the checks of the benches whose every row is `forms: [full]` (cp: the start-up,
-    filter and floor benches' idle_tran, startup_dc and floor_vs_filter)."""
+    short one the checks of the benches whose every row is `forms: [full]` (cp: none of the
+    start-up, filter and floor benches' idle_tran, startup_dc and floor_vs_filter, which CI's
+    form runs)."""
     from glasp.crosscheck import left_out
     from glasp.flow import bench_plan
     from glasp.spec import in_form
@@ -517,8 +518,10 @@ def test_the_short_form_leaves_out_the_checks_of_the_benches_it_leaves_out(block
     short = bench_plan(in_form(load_spec(block), "short"), mod.CROSSCHECK_BENCHES)
     assert left_out(mod.CROSSCHECKS, full, short) == _left_by_spec(block, "short")
     if block == "cp":
-        assert set(_left_by_spec(block, "short")) >= {"idle_tran", "startup_dc",
-                                                       "floor_vs_filter"}
+        # CI's ceiling (40 minutes on 2 cores) holds the start-up, filter and floor benches:
+        # the short form runs them, so their checks are not left out
+        assert not set(_left_by_spec(block, "short")) & {"idle_tran", "startup_dc",
+                                                          "floor_vs_filter"}
 
 
 def test_a_bench_no_form_runs_is_missing_not_left_out():

@@ -333,8 +333,8 @@ def test_raw_recomputation_gives_the_figures(tmp_path, one_deck):
     assert np.asarray(got["mismatch_pct"]) == pytest.approx(mm)
 
 
-@pytest.mark.parametrize("edit", ["garbled", "missing", "empty", "short_row", "off_point",
-                                  "wrong_sign", "lost_sample"])
+@pytest.mark.parametrize("edit", ["garbled", "missing", "empty", "short_row", "not_finite",
+                                  "off_point", "wrong_sign", "lost_sample"])
 def test_raw_recomputation_fails_on_a_bad_file(tmp_path, edit):
     pts = window_points(1.8, 0.3)
     mm = _mm({"lo": 0.25, "mid": 0.4, "hi": 0.3}, n=4)
@@ -345,6 +345,8 @@ def test_raw_recomputation_fails_on_a_bad_file(tmp_path, edit):
         text[3] = text[3].replace("e-04", "e-0x")
     elif edit == "short_row":
         text[3] = " ".join(text[3].split()[:-1])
+    elif edit == "not_finite":
+        text[3] = " ".join(text[3].split()[:-1] + ["nan"])
     elif edit == "off_point":
         parts[2]["raw"][0]["dn"]["rows"]["hi"] -= 1
     elif edit == "wrong_sign":

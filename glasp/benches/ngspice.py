@@ -148,12 +148,25 @@ def run_deck(kit: Kit, deck: str, run_dir: Path, stem: str, outputs: list[str]) 
 
 
 def read_wrdata(path: Path) -> dict[str, np.ndarray]:
-    """Columns of a `wrdata` file written with wr_singlescale and wr_vecnames, by vector name."""
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    rows = [[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()]
+    """Columns of a `wrdata` file written with wr_singlescale and wr_vecnames, by vector name
+    (lower case). BenchError for a missing or empty file, a row that does not parse or has
+    another column count than the names, or a value that is not finite."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"wrdata file {path} is missing or empty")
+    lines = path.read_text(errors="replace").splitlines()
+    names = lines[0].lower().split()
+    try:
+        rows = [[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()]
+    except ValueError as e:
+        raise BenchError(f"wrdata file {path}: a row does not parse: {e}") from e
+    if not names or any(len(r) != len(names) for r in rows):
+        raise BenchError(f"wrdata file {path}: a row's column count differs from the "
+                         f"{len(names)} names")
     data = np.array(rows, dtype=float).reshape(len(rows), len(names))
-    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"wrdata file {path}: a value is not finite")
+    return {n: data[:, i] for i, n in enumerate(names)}
 
 
 def subckt_pins(netlist: Path, top: str | None = None) -> list[str]:

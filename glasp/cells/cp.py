@@ -719,25 +719,6 @@ def mc_window_vs_prediction(sz: CpSizes, rec: dict[str, Any],
     return out
 
 
-def _read_dat(path: Path) -> tuple[dict[str, int], np.ndarray]:
-    """({column name: index}, rows) of a wrdata file, read with numpy; BenchError for a missing
-    or empty file, a row that does not parse or has another column count, a value not finite."""
-    from glasp.benches.ngspice import BenchError
-
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"Monte Carlo raw file {path} is missing or empty")
-    names = path.read_text(errors="replace").splitlines()[0].lower().split()
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as e:
-        raise BenchError(f"Monte Carlo raw file {path} does not parse: {e}") from e
-    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise BenchError(f"Monte Carlo raw file {path}: {data.shape[1]} columns for "
-                         f"{len(names)} names, or a value not finite")
-    return {n: k for k, n in enumerate(names)}, data
-
-
 def mc_window_from_raw(parts: list[dict[str, Any]], runs: int,
                        points: dict[str, float]) -> dict[str, Any]:
     """The window figures recomputed from the samples' raw .dat files (each part's `raw`:
@@ -751,7 +732,7 @@ def mc_window_from_raw(parts: list[dict[str, Any]], runs: int,
     0..runs-1, a missing or garbled file, a row off its window point (`points`, V), or a side
     whose current does not flow its own way."""
     from glasp.benches.mc import WINDOW_POINTS
-    from glasp.benches.ngspice import BenchError
+    from glasp.benches.ngspice import BenchError, read_wrdata
 
     raw: dict[int, dict[str, Any]] = {}
     for part in parts:
@@ -768,15 +749,16 @@ def mc_window_from_raw(parts: list[dict[str, Any]], runs: int,
         for side, sign in MC_SIGNS.items():
             if side not in raw[g]:
                 raise BenchError(f"Monte Carlo sample {g}: no raw file of the {side} side")
-            cols, data = _read_dat(raw[g][side]["file"])
+            cols = read_wrdata(Path(raw[g][side]["file"]))
             if "v(vo)" not in cols or "i(vm0)" not in cols:
                 raise BenchError(f"{raw[g][side]['file']}: no v(vo) or i(vm0) column")
+            vo, im = cols["v(vo)"], cols["i(vm0)"]
             for p in WINDOW_POINTS:
                 k = int(raw[g][side]["rows"][p])
-                if not 0 <= k < len(data) or abs(data[k, cols["v(vo)"]] - points[p]) > 1e-6:
+                if not 0 <= k < len(vo) or abs(vo[k] - points[p]) > 1e-6:
                     raise BenchError(f"{raw[g][side]['file']}: row {k} is not at the window's "
                                      f"{p} ({points[p]} V)")
-                cur[side, p] = sign * data[k, cols["i(vm0)"]] * 1e6
+                cur[side, p] = sign * im[k] * 1e6
                 if not cur[side, p] > 0:
                     raise BenchError(f"{raw[g][side]['file']}: the {side} current at {p} flows "
                                      f"the wrong way ({cur[side, p]:.3f} uA)")

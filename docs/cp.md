@@ -52,8 +52,9 @@ inside the window, and falls back to the transient operating point there, and th
 bench's priming and the start-up bench's fresh operating point at the window's high edge
 (0.875-0.9 V) fail dynamic gmin, true gmin and source stepping before the transient one gets
 through (about 20 s each). This is most of
-what the start-up, filter and floor benches cost, and why CI's short form leaves them to
-`make flow` (`spec/corners.yaml`).
+what the start-up, filter and floor benches cost. CI's short form left them to `make flow`
+from dba0b67 to meet a 20-minute aim; under CI's 40-minute ceiling it runs them again at
+typical (`spec/corners.yaml`).
 
 The filter bench shows a second symptom of the amplifiers' loops outside the window: with OUT
 at 0 V on the filter's 100 pF and both sides off, VBP rings while A3 slews, 1.5 to 3.5 us
