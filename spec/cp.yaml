@@ -480,6 +480,16 @@ crosschecks:
       the bench's to 1e-9 of the figure (of the window 3 sigma for a sample's value): the same
       twelve-digit numbers read twice, so only rounding differs, and a sample, side or point
       mixed up or a sign flipped moves a figure by far more.
+  mc_mean_std_errors:
+    value: 4.0
+    unit: "standard errors of the mean"
+    reason: >-
+      The Monte Carlo's mean signed mismatch at each window point against the DC bench's
+      nominal one at the same corner: the mismatch draws have zero mean, so the two differ by
+      the mean's sampling error, sigma / sqrt(runs) (40 samples at sigma 0.5 %: 0.08 pp); 4 of
+      them leave a false disagreement at about 6e-5 a point. It bounds the |mean| part of the
+      |mean| + 3 sigma rows (their 3 sigma part is the Pelgrom compare's); a nominal mismatch
+      below the sampling error (here 0.001-0.5 %) cannot be checked to a factor of 2 by it.
 
   # ---- issue 15: loops, A2's loop, the reference's capacitance (H2)
 

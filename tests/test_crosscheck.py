@@ -67,6 +67,7 @@ IDLE_MV = {"xdut.n2": 0.37, "xdut.n3": -0.30, "iref": 0.65}   # each node's dist
 BELOW_V = [0.3 - 0.01 * k for k in range(31)]          # the floor sweeps outside the window
 ABOVE_V = [1.5 + 0.01 * k for k in range(31)]
 NODE_CAP_PF = 1.45
+MC_RUNS = {"mc": 40, "mc_long": 200}                   # samples of each Monte Carlo bench
 
 
 def _floor_ua(v: float) -> float:
@@ -88,10 +89,11 @@ def _bench(bench: str, view: str, corner: str, sizes) -> dict:
                 "iidle_ua": [0.0], "out_v": list(OUT_V), "iup_ua": [100.0] * len(OUT_V),
                 "mismatch_pct": 0.01, "deviation_pct": 0.02,
                 "probe_idle": {p: [v + mv * 1e-3 for v in OUT_V] for p, mv in IDLE_MV.items()}}
-    if bench == "mc":
+    if bench in ("mc", "mc_long"):
         pred = sizes.predicted_mc_3sigma_pct
         figs = {f"mc_{p}_3sigma_pct": pred for p in WINDOW}
-        return {**rec, "mc_3sigma_pct": pred, **figs, "mc_window_3sigma_pct": pred,
+        return {**rec, "runs": MC_RUNS[bench], **{f"mc_{p}_mean_pct": 0.0 for p in WINDOW},
+                "mc_3sigma_pct": pred, **figs, "mc_window_3sigma_pct": pred,
                 "mc_window_worst_point": "lo", **{f"mismatch_{p}_pct": [0.0] * 3 for p in WINDOW},
                 "mc_raw_figures": {**figs, "mc_window_3sigma_pct": pred,
                                    "mc_window_worst_point": "lo"},
@@ -342,7 +344,16 @@ def _set_cap(res, block, f, tol):
     r["idle_step_mv"] = r["idle_step_mv"] * (abs(f) * tol if f > 0 else 1 / (abs(f) * tol))
 
 
+def _set_mean(res, block, f, tol):
+    """The Monte Carlo mean at the high edge, slow, f x the tolerance (standard errors of the
+    mean) off the DC bench's nominal mismatch there (0)."""
+    r = res[("schematic", "mc", "slow")]
+    err = r["mc_hi_3sigma_pct"] / 3 / r["runs"] ** 0.5
+    r["mc_hi_mean_pct"] = f * tol * err
+
+
 PLANTS = {"charge_mismatch_pp": (_set_mid_mismatch, "charge"),
+          "mc_mean_std_errors": (_set_mean, "mc_mean_vs_dc"),
           "mc_prediction_ratio_short": (_set_mc_short, "mc_vs_pelgrom"),
           "mc_raw_rel": (_set_raw, "mc_window_raw"),
           "floor_filter_rel": (_set_filter, "floor_vs_filter"),

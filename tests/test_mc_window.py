@@ -293,6 +293,73 @@ def test_pelgrom_one_corner_fails_alone_through_the_blocks_crosschecks(f, ok, mo
     assert all(m.startswith("lo: ") for m in got["slow"])
 
 
+# ------------------------------------------------------------------ the mean against DC
+
+MEAN_ERRS = float(SPEC["crosschecks"]["mc_mean_std_errors"]["value"])
+
+
+def _mean_record(means: dict[str, float], s3: float = 1.2, runs: int = 40) -> dict:
+    """A Monte Carlo record with 3 sigma `s3` (%) at every point and the given means (%)."""
+    return {"runs": runs, **{f"mc_{p}_3sigma_pct": s3 for p in WINDOW_POINTS},
+            **{f"mc_{p}_mean_pct": means.get(p, 0.0) for p in WINDOW_POINTS}}
+
+
+def _dc_points(signed: dict[str, float]) -> dict:
+    return {"points": {p: {"mismatch_signed_pct": signed.get(p, 0.0)} for p in WINDOW_POINTS}}
+
+
+@pytest.mark.parametrize("point", WINDOW_POINTS)
+@pytest.mark.parametrize("f, ok", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_mean_against_dc_each_point_each_side(point, f, ok):
+    """One point's mean f x the tolerance off the DC figure there (0.3 %): the standard error
+    computed here as sigma / sqrt(n) with sigma = 1.2 / 3 % and n = 40 (0.0632 pp); only that
+    point disagrees, by name."""
+    err = (1.2 / 3) / 40 ** 0.5
+    rec = _mean_record({q: 0.3 + (f * MEAN_ERRS * err if q == point else 0.0)
+                        for q in WINDOW_POINTS})
+    bad = cp.mc_mean_vs_dc(rec, _dc_points({q: 0.3 for q in WINDOW_POINTS}), MEAN_ERRS)
+    assert (bad == []) == ok, bad
+    assert all(m.startswith(f"{point}: ") for m in bad), bad
+
+
+def test_mean_against_dc_catches_a_swapped_sign_and_another_point():
+    """A DC mismatch well above the sampling error (0.6 % against 0.063 pp): the mean with its
+    sign swapped, or taken at the low edge's point for the high edge's, disagrees."""
+    dc = _dc_points({"lo": -0.6, "mid": 0.05, "hi": 0.6})
+    assert cp.mc_mean_vs_dc(_mean_record({"lo": -0.6, "mid": 0.05, "hi": 0.6}), dc,
+                            MEAN_ERRS) == []
+    assert cp.mc_mean_vs_dc(_mean_record({"lo": 0.6, "mid": 0.05, "hi": -0.6}), dc, MEAN_ERRS)
+    assert cp.mc_mean_vs_dc(_mean_record({"lo": -0.6, "mid": 0.05, "hi": -0.6}), dc,
+                            MEAN_ERRS)[0].startswith("hi: ")
+
+
+@pytest.mark.parametrize("edit", ["no_runs", "no_mean", "no_dc_point"])
+def test_mean_against_dc_without_its_inputs_disagrees(edit):
+    rec, dc = _mean_record({}), _dc_points({})
+    if edit == "no_runs":
+        del rec["runs"]
+    elif edit == "no_mean":
+        del rec["mc_mid_mean_pct"]
+    else:
+        del dc["points"]["lo"]
+    assert cp.mc_mean_vs_dc(rec, dc, MEAN_ERRS)
+
+
+@pytest.mark.parametrize("f, ok", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_the_long_runs_pelgrom_compare_each_side_through_the_blocks_crosschecks(f, ok,
+                                                                                 monkeypatch):
+    """The long Monte Carlo (200 samples) at typical with its high edge just past (or inside)
+    the ratio: cp's crosschecks() reports it in mc_long_vs_pelgrom, at that point."""
+    kit = load_kit("sky130")
+    sz = cp.default_sizes(kit)
+    rec = {**_record(sz, {"hi": _ratio(f)}), "runs": 200}
+    monkeypatch.setattr(cp, "XC_MORE", {"mc_long_vs_pelgrom": cp.XC_MORE["mc_long_vs_pelgrom"]})
+    got = cp.crosschecks(kit, None, sz, {("schematic", "mc_long", "typical"): rec})
+    bad = got["mc_long_vs_pelgrom"]["schematic"]["typical"]
+    assert (bad == []) == ok, bad
+    assert all(m.startswith("hi: ") for m in bad)
+
+
 # ------------------------------------------------------------------ raw files
 
 

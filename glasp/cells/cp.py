@@ -806,19 +806,91 @@ def mc_raw_crosscheck(rec: dict[str, Any], rel: float | None = None) -> list[str
     return out
 
 
+def _at_each_run(results: dict[tuple[str, str, str], dict[str, Any]], bench: str,
+                 fn: Any) -> dict[str, dict[str, list[str]]]:
+    """{view: {corner: fn(view, corner, record)}} over every run of `bench` in `results`."""
+    out: dict[str, dict[str, list[str]]] = {}
+    for (view, b, corner), r in results.items():
+        if b == bench:
+            out.setdefault(view, {})[corner] = fn(view, corner, r)
+    return out
+
+
 def _xc_mc_window_raw(kit: Kit, inp: Any, sizes: CpSizes,
                       results: dict[tuple[str, str, str], dict[str, Any]],
                       lim: dict[str, float]) -> dict[str, dict[str, list[str]]]:
     """mc_raw_crosscheck at every (view, corner) the Monte Carlo ran."""
-    out: dict[str, dict[str, list[str]]] = {}
-    for (view, bench, corner), r in results.items():
-        if bench == "mc":
-            out.setdefault(view, {})[corner] = mc_raw_crosscheck(r, lim["mc_raw_rel"])
-    return out
+    return _at_each_run(results, "mc", lambda v, c, r: mc_raw_crosscheck(r, lim["mc_raw_rel"]))
 
 
 XC_MORE["mc_window_raw"] = _xc_mc_window_raw
 CROSSCHECKS["mc_window_raw"] = "mc"
+
+
+# The Monte Carlo's mean and its long run, each against a figure from another analysis:
+# - mc_mean_vs_dc (mc_long_mean_vs_dc for the long run): at each window point the samples'
+#   mean signed mismatch against the DC bench's nominal one at the same corner and point (the
+#   mismatch draws have zero mean, so the two differ by the mean's sampling error); with the
+#   3 sigma's Pelgrom check it covers the |mean| + 3 sigma figures. The tolerance is that
+#   sampling error (mc_mean_std_errors x sigma / sqrt(runs)): a mean taken at another point,
+#   with another sign or scale, is caught only where it moves by more than that.
+# - mc_long_vs_pelgrom: the long run's 3 sigma at each point against the sizing's Pelgrom
+#   estimate, as mc_vs_pelgrom does for the 40 samples.
+def mc_mean_vs_dc(rec: dict[str, Any], dc: dict[str, Any], n_err: float) -> list[str]:
+    """The Monte Carlo record `rec`'s mean signed mismatch at each window point
+    (`mc_<point>_mean_pct`) against the DC bench's nominal one (`dc['points'][point]`), within
+    `n_err` standard errors of the mean (sigma = the point's 3 sigma / 3, over sqrt(runs))
+    ([] = agree); a point missing from either side disagrees."""
+    from glasp.benches.mc import WINDOW_POINTS
+
+    runs = rec.get("runs")
+    if not isinstance(runs, int) or runs < 2:
+        return [f"Monte Carlo record without its sample count ({runs!r})"]
+    out = []
+    for p in WINDOW_POINTS:
+        mean, s3 = rec.get(f"mc_{p}_mean_pct"), rec.get(f"mc_{p}_3sigma_pct")
+        ref = ((dc.get("points") or {}).get(p) or {}).get("mismatch_signed_pct")
+        if mean is None or s3 is None or ref is None:
+            out.append(f"{p}: no Monte Carlo mean ({mean}) or 3 sigma ({s3}), or no DC "
+                       f"mismatch ({ref})")
+            continue
+        tol = n_err * (s3 / 3.0) / float(np.sqrt(runs))
+        if not abs(mean - ref) <= tol:
+            out.append(f"{p}: Monte Carlo mean {mean:.4f} % against the DC bench's {ref:.4f} % "
+                       f"(tolerance {tol:.4f} pp: {n_err:g} standard errors of {runs} samples)")
+    return out
+
+
+def _xc_mc_mean(bench: str) -> Any:
+    """mc_mean_vs_dc at every (view, corner) where `bench` (mc or mc_long) ran, against the DC
+    bench of the same view and corner."""
+    def one(results: dict[tuple[str, str, str], dict[str, Any]], lim: dict[str, float],
+            view: str, corner: str, r: dict[str, Any]) -> list[str]:
+        dc = results.get((view, "dc", corner))
+        if dc is None:
+            return [f"no DC bench at {view}/{corner} to compare the mean with"]
+        return mc_mean_vs_dc(r, dc, lim["mc_mean_std_errors"])
+
+    return lambda kit, inp, sizes, results, lim: _at_each_run(
+        results, bench, lambda v, c, r: one(results, lim, v, c, r))
+
+
+def _xc_mc_long_pelgrom(kit: Kit, inp: Any, sizes: CpSizes,
+                        results: dict[tuple[str, str, str], dict[str, Any]],
+                        lim: dict[str, float]) -> dict[str, dict[str, list[str]]]:
+    """mc_window_vs_prediction of the long Monte Carlo wherever it ran."""
+    from glasp.crosscheck import mc_ratio
+
+    return _at_each_run(results, "mc_long", lambda v, c, r: mc_window_vs_prediction(
+        sizes, r, mc_ratio(lim, r, MC_RUNS)))
+
+
+XC_MORE["mc_mean_vs_dc"] = _xc_mc_mean("mc")
+CROSSCHECKS["mc_mean_vs_dc"] = "mc"
+XC_MORE["mc_long_mean_vs_dc"] = _xc_mc_mean("mc_long")
+CROSSCHECKS["mc_long_mean_vs_dc"] = "mc_long"
+XC_MORE["mc_long_vs_pelgrom"] = _xc_mc_long_pelgrom
+CROSSCHECKS["mc_long_vs_pelgrom"] = "mc_long"
 
 
 

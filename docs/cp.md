@@ -138,6 +138,29 @@ What fails today (the compact-pump issue inherits each; no limit moved):
 - The area model: cp 19324 um2 (SKY130) and 33582 um2 (SG13G2) against the area row's
   4000 um2 (the previous estimate 6338 and 8432).
 
+## Each figure's second method
+
+Every figure the pump reports, and what checks it from another analysis (its cross-check in
+`summary.json` `crosscheck`, tolerance in spec/cp.yaml `crosschecks:`). A disagreement goes to
+the unmet list; a figure with no second method says so here, with the reason.
+
+| figure | second method (cross-check) |
+|---|---|
+| mismatch_pct, deviation_pct | the charge bench's currents at the window's low edge, middle and high edge against the DC bench's (`charge`: 1 % a current, 0.05 pp the signed mismatch) |
+| mc_3sigma_pct, mc_window_3sigma_pct (and each point's 3 sigma) | the sizing's Pelgrom estimate (kit Avt, drawn areas, no simulation) at each window point and corner (`mc_vs_pelgrom`, a factor 1.4 either way); the recomputation from the samples' raw files (`mc_window_raw`) reads the same data, so it checks the bookkeeping only |
+| mc_abs_mean_plus_3sigma_pct, mc_window_abs_mean_plus_3sigma_pct | the 3 sigma as above; the mean at each point against the DC bench's nominal signed mismatch at the same corner (`mc_mean_vs_dc`, 4 standard errors of the mean). The mean is checked to its sampling error only (0.05-0.11 pp for 40 samples): the nominal mismatch is below that at every point but SG13G2 slow's edges (0.49 and 0.51 %), so only there would a factor of 2 or a swapped sign in the mean alone show |
+| mc_long_3sigma_pct (200 samples, make flow) | Pelgrom at each point (`mc_long_vs_pelgrom`) and its mean against DC (`mc_long_mean_vs_dc`) |
+| area_over_pelgrom | **unchecked**: it divides the sizing's mirror gate area by the Pelgrom least area for the Monte Carlo's own 3 sigma, so it is arithmetic on two figures that are each checked (the 3 sigma above; the gate area by LVS once the pump is drawn) and no other analysis gives the ratio |
+| pm_a1_deg, pm_a2_deg, pm_a3_deg | each loop's step overshoot (`pm`, 10 deg; A2's with the bias nodes held, A3's with the reference's capacitance) |
+| idle_err_mv, a1_track_mv, a3_track_mv | the settled idle state after the start-up bench's supply ramp against the DC bench's idle sweep (`idle_tran`) |
+| iup_below_min_pct, idn_above_min_pct, iup_below_max_pct, idn_above_max_pct | the filter bench's capacitor current outside the window against the floor sweep at the same voltages (`floor_vs_filter`, 10 %) |
+| startup_err_pct | recomputed against the DC bench's up current in place of the fresh operating point (`startup_dc`, 0.01 pp) |
+| idle_step_mv | I x T / C with the idle node's small-signal capacitance from its own AC bench (`idle_step_cap`, a factor 1.25) |
+| q_fixed_max_fc | **unchecked**: the intercept of the charge-against-width line; no other bench measures the charge a pulse carries beyond its width (the idle step sees the idle node only). Information, not binding |
+| floor_return_err_pct, startup_filter_err_pct | **unchecked** as figures: each compares two states of the same netlist (the way back against the way out; the filter's end against a fresh operating point), so it is itself a consistency check of the regulation; the floor sweep it starts from is checked by the filter bench |
+| plain_op_fallbacks, plain_kink_pct | **unchecked**: counts of the simulator's own fallbacks and the sweep's distance from its neighbours' line; the plain bench's mismatch and deviation are compared with the DC bench's (`plain_vs_dc_pp`, information today: the gates-repair issue makes it gate) |
+| switch-sense | inside the DC bench: the switched-on side delivers at least half the current its own way |
+
 ## Frozen limits added after milestone 1
 
 The rows added by issue 15, each frozen when it was added. `tests/test_spec.py` parses this
