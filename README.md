@@ -99,12 +99,14 @@ the amplifier, the same findings), the venv's own pip: 1195 s at fefaa4b; the ch
 start-up benches one deck a point: 1323 s at 14da15c, and 1320 s against fefaa4b's 1338 s in a
 pair run at the same time on cores 0,1 and 4,5 (2580 against 2614 CPU-s): the host's load moved
 CI by more than the change. With the pump's start-up, filter and floor benches left to
-`make flow` (CI's form, above): 1144 s at dba0b67 (2238 CPU-s; 1373 passed, 106 fault rows
-caught, none missed) while two full-form runs used cores 4-7; at bfa3a9b (the same code, docs
-changed) with nothing else running, 1210 s (2372 CPU-s) and 1287 s (2456 CPU-s) later the same
-night. The budget is not met on this host today: the same work varied by 12 % in CPU time
-between runs. The time goes mostly to the pump's operating points that fall back to ngspice's
-transient one (`docs/cp.md`); issue 15 stays open on it.
+`make flow`: 1144 s at dba0b67, 1210 s and 1287 s at bfa3a9b (the same work varied by 12 % in
+CPU time). CI's ceiling is 40 minutes on 2 cores (20 minutes was an aim), so those three
+benches are back in CI's form: on 2026-12-18, in a pair run with other work on cores 2-7,
+`make test` took 1142 s at 789ccc2 (without them, 1373 passed) and 1160 s at 52fc5fd (with
+them, 1375 passed); at b870950 (with them and the Monte Carlo mean's cross-check), 992 s
+(1404 passed, 106 fault rows caught, none missed) beside the two full-form cp flows on cores
+4-7. The time goes mostly to the pump's operating points that fall back to ngspice's transient
+one (`docs/cp.md`) and the fault campaigns.
 
 ### Run folders
 A flow is built in `<target>.new` beside its target and moved into place when it is complete and

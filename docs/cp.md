@@ -71,7 +71,13 @@ each for the cause.
 
 Run: `glasp flow --kit K --block cp --form full -j 2 --out /work/runs/full16/K` at commit
 dba0b67 (2026-12-18, each kit pinned to 2 cores beside a CI run; SKY130 1360 s, SG13G2 904 s),
-every bench at every corner its rows name in one run. The figures agree with the earlier run
+every bench at every corner its rows name in one run. Re-run the same way (default run folder)
+at 52fc5fd and at b870950 (2026-12-18; at b870950 SKY130 1063 s, SG13G2 686 s): every figure
+below the same to the last digit of summary.json. At b870950 the Monte Carlo's mean agrees with
+the DC bench's nominal mismatch at every point and corner (`mc_mean_vs_dc`; the largest gap
+1.7 standard errors, SKY130 typical and fast, low edge), and the 200-sample run agrees with
+Pelgrom at each point (SKY130 typical 1.389 / 1.159 / 1.142 % against 1.242 %; SG13G2 1.442 /
+1.495 / 1.516 % against 1.199 %). The figures agree with the earlier run
 on the working tree of issue 15 on top of dcf4f3e (2026-12-17) to the digits shown, but the
 filter bench's errors (each now from a deck of its own copy: 4.7e-09 to 7.5e-09 % on SG13G2
 against 3.6e-09 to 1.0e-08 %); the step bench now runs at a 1 ns largest step (its PMs from
