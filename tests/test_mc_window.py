@@ -345,6 +345,30 @@ def test_mean_against_dc_without_its_inputs_disagrees(edit):
     assert cp.mc_mean_vs_dc(rec, dc, MEAN_ERRS)
 
 
+@pytest.mark.parametrize("bench, check", [("mc", "mc_mean_vs_dc"),
+                                          ("mc_long", "mc_long_mean_vs_dc")])
+@pytest.mark.parametrize("f, ok", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_each_runs_mean_check_through_the_blocks_crosschecks(bench, check, f, ok, monkeypatch):
+    """The 40- and the 200-sample run each against the DC bench of its own corner: slow's low
+    edge f x the tolerance off (typical agrees) is reported by that run's check alone, at slow;
+    a run with no DC bench at its corner disagrees."""
+    kit = load_kit("sky130")
+    sz = cp.default_sizes(kit)
+    monkeypatch.setattr(cp, "XC_MORE", {check: cp.XC_MORE[check]})
+    runs = 40 if bench == "mc" else 200
+    err = (1.2 / 3) / runs ** 0.5
+    res = {("schematic", bench, "typical"): _mean_record({}, runs=runs),
+           ("schematic", bench, "slow"): _mean_record({"lo": f * MEAN_ERRS * err}, runs=runs),
+           ("schematic", "dc", "typical"): {**_dc_points({}), "switch_sense": []},
+           ("schematic", "dc", "slow"): {**_dc_points({}), "switch_sense": []}}
+    got = cp.crosschecks(kit, None, sz, res)[check]["schematic"]
+    assert got["typical"] == []
+    assert (got["slow"] == []) == ok, got
+    assert all(m.startswith("lo: ") for m in got["slow"])
+    del res[("schematic", "dc", "slow")]
+    assert cp.crosschecks(kit, None, sz, res)[check]["schematic"]["slow"]
+
+
 @pytest.mark.parametrize("f, ok", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
 def test_the_long_runs_pelgrom_compare_each_side_through_the_blocks_crosschecks(f, ok,
                                                                                  monkeypatch):

@@ -24,6 +24,7 @@ same way). The block has no layout yet (`LAYOUT = False`; issue 9 draws it).
 """
 from __future__ import annotations
 
+import functools
 import json
 from dataclasses import replace
 from pathlib import Path
@@ -861,18 +862,15 @@ def mc_mean_vs_dc(rec: dict[str, Any], dc: dict[str, Any], n_err: float) -> list
     return out
 
 
-def _xc_mc_mean(bench: str) -> Any:
+def _xc_mc_mean(kit: Kit, inp: Any, sizes: CpSizes,
+                results: dict[tuple[str, str, str], dict[str, Any]], lim: dict[str, float],
+                bench: str = "mc") -> dict[str, dict[str, list[str]]]:
     """mc_mean_vs_dc at every (view, corner) where `bench` (mc or mc_long) ran, against the DC
-    bench of the same view and corner."""
-    def one(results: dict[tuple[str, str, str], dict[str, Any]], lim: dict[str, float],
-            view: str, corner: str, r: dict[str, Any]) -> list[str]:
-        dc = results.get((view, "dc", corner))
-        if dc is None:
-            return [f"no DC bench at {view}/{corner} to compare the mean with"]
-        return mc_mean_vs_dc(r, dc, lim["mc_mean_std_errors"])
-
-    return lambda kit, inp, sizes, results, lim: _at_each_run(
-        results, bench, lambda v, c, r: one(results, lim, v, c, r))
+    bench of the same view and corner (none there: a disagreement)."""
+    n_err = lim["mc_mean_std_errors"]
+    return _at_each_run(results, bench, lambda v, c, r: (
+        mc_mean_vs_dc(r, results[(v, "dc", c)], n_err) if (v, "dc", c) in results
+        else [f"no DC bench at {v}/{c} to compare the mean with"]))
 
 
 def _xc_mc_long_pelgrom(kit: Kit, inp: Any, sizes: CpSizes,
@@ -885,9 +883,9 @@ def _xc_mc_long_pelgrom(kit: Kit, inp: Any, sizes: CpSizes,
         sizes, r, mc_ratio(lim, r, MC_RUNS)))
 
 
-XC_MORE["mc_mean_vs_dc"] = _xc_mc_mean("mc")
+XC_MORE["mc_mean_vs_dc"] = _xc_mc_mean
 CROSSCHECKS["mc_mean_vs_dc"] = "mc"
-XC_MORE["mc_long_mean_vs_dc"] = _xc_mc_mean("mc_long")
+XC_MORE["mc_long_mean_vs_dc"] = functools.partial(_xc_mc_mean, bench="mc_long")
 CROSSCHECKS["mc_long_mean_vs_dc"] = "mc_long"
 XC_MORE["mc_long_vs_pelgrom"] = _xc_mc_long_pelgrom
 CROSSCHECKS["mc_long_vs_pelgrom"] = "mc_long"
