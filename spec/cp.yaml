@@ -502,8 +502,9 @@ crosschecks:
       bench outside the window, its least and greatest against the floor bench's DC sweep at
       the same voltages. The transient's own error: while OUT moves at I / C_filter (1 V/us),
       the nodes the loops hold at OUT (IREF by A3, n3 by A1) move with it and their Miller
-      capacitors (2.9 pF on SKY130, 4.1 pF on SG13G2) take about C / C_filter of the current,
-      up to 4 %; measured on the down side: within 2.3 % (SKY130) and 3.5 % (SG13G2), 5 corners. 10 % of the DC
+      capacitors take about C / C_filter of the current (issue 15's 2.9 pF on SKY130 and 4.1 pF
+      on SG13G2: up to 4 %, measured within 2.3 % and 3.5 % on the down side, 5 corners; issue
+      16's at most 1.5 pF: up to 1.5 %). 10 % of the DC
       figure catches a factor of 2 and a least taken for a greatest wherever the two differ by
       more than 10 %. A pump whose state lags OUT by more than the time OUT takes to cross
       the range fails it: the DC sweep then does not describe what the filter gets.
@@ -533,11 +534,15 @@ crosschecks:
       The start-up error recomputed against the DC bench's up current at each copy's point
       instead of the fresh operating point: both are converged DC solutions of the same netlist,
       so the two figures agree within 0.01 percentage point, a tenth of the start-up row.
-  idle_step_cap_ratio:
-    value: 1.25
-    unit: "x (either way)"
+  # ---- issue 16: the idle step's second method
+  idle_step_charge_rel:
+    value: 0.25
+    unit: "fraction of the charge bench's step"
     reason: >-
-      The idle step of a 2 ns pulse against I x T / C with C the idle node's small-signal
-      capacitance at 100 MHz (A2, at 1-20 MHz, barely answers within the pulse): measured 136
-      against 139 mV (SKY130) and 129 against 135 mV (SG13G2) at typical; the edges and the
-      switches' charge make the rest. A factor of 2 falls outside.
+      The pulse bench's idle step (a 2 ns pulse each way at mid-window) against the idle node's
+      largest distance from OUT in the first 2 ns of the charge bench's long up and down pulses
+      at mid-window: a run of its own (other pulse train, edges and largest time step). In 2 ns
+      A2 barely answers, so both see the steered current on the idle node's capacitance; the
+      charge bench's 2 ns largest step and the recovery the pulse bench adds after its pulse
+      ends make the rest. A factor of 2 (a step taken on the wrong node or at the wrong point)
+      falls outside.

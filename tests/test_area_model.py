@@ -215,14 +215,14 @@ def test_the_longer_row_sets_the_width_either_way(kit_name):
 
 @pytest.mark.parametrize("kit_name", KITS)
 def test_cp_classes_follow_its_sizes(kit_name):
-    """cp (no layout): a Miller MIM moves the cap part and no other class; both matched PMOS
-    mirrors widened move the array part and not the single one; a clamp device widened the
-    single part and not the array one (a longer row widens the channel, and the MIMs beside
-    it span its height, so those parts may move with either)."""
+    """cp (no layout): a Miller MIM moves the cap part and no other class (the MIMs are a cell
+    of their own); both matched PMOS mirrors widened move the array part and not the single
+    one; a bias device widened the single part and not the array one (a longer row widens the
+    channel, so that part may move with either)."""
     kit = load_kit(kit_name)
     sz = cp.default_sizes(kit)
     base = cp.area_estimate(kit, sz)
-    m = replace(sz, cm1_nm=sz.cm1_nm + 4000)
+    m = replace(sz, caps={**sz.caps, "CM1": sz.caps["CM1"] + 4000})
     assert _moved(base, cp.area_estimate(kit, m)) & {"cap"}
     assert not _moved(base, cp.area_estimate(kit, m)) & {"single", "array", "channel"}
     devs = dict(sz.devs)
@@ -231,7 +231,7 @@ def test_cp_classes_follow_its_sizes(kit_name):
     a = cp.area_estimate(kit, replace(sz, devs=devs))
     assert "array" in _moved(base, a) and "single" not in _moved(base, a)
     devs = dict(sz.devs)
-    devs["MPI"] = replace(devs["MPI"], m=3)
+    devs["MBP"] = replace(devs["MBP"], m=3)
     s = cp.area_estimate(kit, replace(sz, devs=devs))
     assert "single" in _moved(base, s) and "array" not in _moved(base, s)
 
@@ -253,21 +253,21 @@ def test_every_block_estimate_is_complete_and_deterministic(kit_name, block):
                                                          sort_keys=True)
 
 
-def test_cp_estimate_beside_the_previous_one():
-    """cp's estimate carries the one it replaced (gate area times cp_core's factor), and
-    prints both with the limit of its area row."""
-    limit = yaml.safe_load((Path(cp.__file__).parents[2] / "spec" / "cp.yaml").read_text())[
+def test_cp_estimate_by_part():
+    """cp's estimate by part (issue 16's floorplan: the mirrors' own rows, then the switches,
+    the bias, each amplifier and the MIMs as cells of their own): the parts add up to the
+    area, each printed with the limit of its area row (read here from spec/cp.yaml)."""
+    limit = yaml.safe_load((Path(cp.__file__).parents[3] / "spec" / "cp.yaml").read_text())[
         "rows"]["area_um2"]["limit"]
     for name in KITS:
         kit = load_kit(name)
         est = cp.area_estimate(kit, cp.default_sizes(kit))
-        prev = est["previous"]
-        assert prev["area_um2"] > 0 and "cp_core's layout factor" in prev["method"]
-        assert set(est["blocks"]) == set(cp.AMPS)
-        print(f"{name} cp: model {est['area_um2']:.0f} um2 (own {est['own_area_um2']:.0f}, "
-              f"amplifiers {sum(b['area_um2'] for b in est['blocks'].values()):.0f}), "
-              f"previous {prev['area_um2']:.0f} um2, limit {limit:g} um2; parts "
-              f"{est['parts_um2']}")
+        parts = est["by_part_um2"]
+        assert set(parts) == {"mirrors", "switches", "bias", "A1", "A2", "A3", "caps"}
+        assert set(est["blocks"]) == set(parts) - {"mirrors"}
+        assert sum(parts.values()) == pytest.approx(est["area_um2"], abs=0.1 * len(parts))
+        print(f"{name} cp: model {est['area_um2']:.0f} um2 by part {parts}, limit {limit:g} "
+              f"um2; classes {est['parts_um2']}")
 
 
 def _kit_names() -> set[str]:

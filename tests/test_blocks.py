@@ -85,8 +85,8 @@ def test_unknown_block_names_the_known_ones():
 
 
 def test_no_code_outside_a_block_names_the_block_or_its_devices():
-    """glasp/ (but the block's own files: glasp/cells/<block>.py, glasp/sizing/<block>*.py and
-    its defaults), the Makefile (but its BLOCKS list) and the other spec files name no block
+    """glasp/ (but the block's own files: glasp/cells/<block>.py or the package
+    glasp/cells/<block>/, glasp/sizing/<block>*.py and its defaults), the Makefile (but its BLOCKS list) and the other spec files name no block
     and no device of one (but spec/requirements.yaml, which names the block that carries each
     requirement)."""
     words = set(BLOCKS)
@@ -101,7 +101,8 @@ def test_no_code_outside_a_block_names_the_block_or_its_devices():
     hits = []
     for path in files:
         rel = path.relative_to(ROOT).as_posix()
-        if any(rel == f"glasp/cells/{b}.py" or rel.startswith(f"glasp/sizing/{b}")
+        if any(rel == f"glasp/cells/{b}.py" or rel.startswith(f"glasp/cells/{b}/")
+               or rel.startswith(f"glasp/sizing/{b}")
                or rel == f"spec/{b}.yaml" for b in BLOCKS) or rel == "spec/requirements.yaml":
             continue
         for n, line in enumerate(path.read_text().splitlines(), 1):

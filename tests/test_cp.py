@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 import yaml
 
-from glasp.cells import cp, cp_core
+from glasp.cells import cp
 from glasp.kits import load_kit
 from glasp.sizing import cp as sizing
 
@@ -59,7 +59,9 @@ def test_pins_and_current_steering_as_the_issue_states(kit_circ):
 def test_replica_dummies_and_amplifiers(kit_circ):
     """The replica branch repeats the main devices (mirrors and always-on dummy switches Mn3,
     Mp3 at the main switches' sizes); A1 compares n3 with OUT and drives the PMOS gates; A2 is
-    a unity-gain buffer from OUT to n2; A3 compares the IREF pin with OUT and drives VBN."""
+    a unity-gain buffer from OUT to n2 (its folded cascode drives the gates of its output
+    devices MOP and MON, which invert: n2 on its INP side); A3 compares the IREF pin with OUT
+    and drives VBN."""
     _, sz, c = kit_circ
     dv = {d.name: d for d in c.devices}
     size = lambda d: (d.w_nm, d.l_nm, d.nf, d.m)
@@ -69,11 +71,21 @@ def test_replica_dummies_and_amplifiers(kit_circ):
     assert size(dv["MP1R"]) == size(dv["MP1"]) and size(dv["MN1R"]) == size(dv["MN1"])
     assert size(dv["MNR"]) == size(dv["MN1"])
     assert {dv["MP3"].nets["d"], dv["MN3"].nets["d"]} == {"N3"}
-    for amp, inp, inn, out in (("A1", "N3", "OUT", "VBP"), ("A2", "OUT", "N2", "N2"),
-                               ("A3", "IREF", "OUT", "VBN")):
+    for amp, inp, inn, top, bot in (("A1", "N3", "OUT", "VBP", "VBP"),
+                                     ("A2", "N2", "OUT", "A2_GP", "A2_GN"),
+                                     ("A3", "IREF", "OUT", "VBN", "VBN")):
         assert dv[f"{amp}_MN1"].nets["g"] == inp and dv[f"{amp}_MP1"].nets["g"] == inp
         assert dv[f"{amp}_MN2"].nets["g"] == inn and dv[f"{amp}_MP2"].nets["g"] == inn
-        assert dv[f"{amp}_MC2"].nets["d"] == out and dv[f"{amp}_MK2"].nets["d"] == out
+        assert dv[f"{amp}_MC2"].nets["d"] == top and dv[f"{amp}_MK2"].nets["d"] == bot
+    assert dv["A2_MOP"].nets["d"] == dv["A2_MON"].nets["d"] == "N2"
+    assert (dv["A2_MOP"].kind, dv["A2_MOP"].nets["s"]) == ("pmos", "VDD")
+    assert (dv["A2_MON"].kind, dv["A2_MON"].nets["s"]) == ("nmos", "VSS")
+    # A1's and A3's clamp: the INN side's PMOS cascode gated by VL, the INP side's always on
+    for amp in ("A1", "A3"):
+        assert dv[f"{amp}_MLN"].nets["g"] == "VL" and dv[f"{amp}_MLN"].nets["s"] == \
+            dv[f"{amp}_MP2"].nets["d"]
+        assert dv[f"{amp}_MLP"].nets["g"] == "VSS" and dv[f"{amp}_MLP"].nets["s"] == \
+            dv[f"{amp}_MP1"].nets["d"]
     gates_vbp = {d.name for d in c.devices if d.nets.get("g") == "VBP"}
     assert {"MP1", "MP1R"} <= gates_vbp
     # no device is an ideal element; the Miller capacitors are the kit's MIM
@@ -130,21 +142,6 @@ def test_default_sizes_hold_the_design_sigma(kit_circ):
     assert three_sigma <= sizing.MC_DESIGN_FRACTION * limit * 1.001
 
 
-def test_area_estimate_factor_from_klayout(kit_circ, tmp_path):
-    """The estimate the area model replaced (`previous`, printed beside it): its layout factor
-    comes from cp_core's drawn cell, KLayout's own bounding box of the written GDS gives the
-    same area within 1 %. The model itself: tests/test_area_model.py."""
-    from glasp.signoff.area import klayout_bbox_um
-
-    kit, sz, _ = kit_circ
-    est = cp.area_estimate(kit, sz)["previous"]
-    gds = cp_core.write_gds(kit, cp_core.default_sizes(kit), tmp_path / "cp_core.gds")
-    x0, y0, x1, y1 = klayout_bbox_um(gds, cp_core.NAME)
-    assert est["cp_core_area_um2"] == pytest.approx((x1 - x0) * (y1 - y0), rel=0.01)
-    assert est["area_um2"] >= est["gate_area_um2"] * est["layout_factor"] * 0.999
-    assert est["area_um2"] >= est["mim_area_um2"] * 0.999
-
-
 def test_fault_variants_change_only_what_they_name(kit_circ):
     _, _, c = kit_circ
     for amp in ("A1", "A2"):
@@ -158,6 +155,12 @@ def test_fault_variants_change_only_what_they_name(kit_circ):
     s = cp.swapped_controls(c)
     changed = {a.name for a, b in zip(c.devices, s.devices) if a != b}
     assert changed == {d.name for d in c.devices if d.nets.get("g") in ("UP", "UPB")}
+    for name in ("A2_MOP", "A2_MON"):
+        o = cp.without(c, name)
+        assert [d.name for d in c.devices if d not in o.devices] == [name]
+        assert len(o.devices) == len(c.devices) - 1
+    with pytest.raises(KeyError):
+        cp.without(c, "NOSUCH")
 
 
 # ------------------------------------------------------------------ gates each side
@@ -230,15 +233,20 @@ def test_area_over_pelgrom_is_one_at_the_design_sigma(kit_circ):
     assert cp.area_over_pelgrom(sz, 2 * sz.predicted_mc_3sigma_pct) == pytest.approx(4 * r, rel=1e-9)
 
 
-def test_nulling_resistors_and_miller_capacitors_in_series(kit_circ):
+def test_compensation_capacitors_sit_where_the_design_says(kit_circ):
+    """Each loop's Miller capacitor between the gate its amplifier drives and the node it
+    regulates (CM1: VBP to n3; CM3: VBN to the IREF pin), A2's pair from its output stage's
+    gates to the idle node; square plates at the sizing's sides, nothing else a MIM."""
     _, sz, c = kit_circ
-    for rz, cm, gate_net, node in (("RZ1", "CM1", "VBP", "N3"), ("RZ3", "CM3", "VBN", "IREF")):
-        r, m = c.device(rz), c.device(cm)
-        assert r.kind == "nmos" and r.nets["g"] == "VDD"
-        mid = {r.nets["d"], r.nets["s"]} - {gate_net}
-        assert len(mid) == 1 and mid == {m.nets["p"]} and m.nets["n"] == node
-        assert gate_net in (r.nets["d"], r.nets["s"])
-    assert replace(sz, cm1_nm=sz.cm1_nm).cm1_nm == sz.cm1_nm
+    want = {"CM1": ("VBP", "N3"), "CM3": ("VBN", "IREF"), "A2_CCP": ("A2_GP", "N2"),
+            "A2_CCN": ("A2_GN", "N2")}
+    mims = {d.name: d for d in c.devices if d.kind == "mim"}
+    assert sorted(mims) == sorted(want) == sorted(sz.caps)
+    for name, (p, n) in want.items():
+        m = mims[name]
+        assert (m.nets["p"], m.nets["n"]) == (p, n), name
+        assert m.w_nm == m.l_nm == sz.caps[name], name
+    assert c.device("A2_MOP").nets["g"] == "A2_GP" and c.device("A2_MON").nets["g"] == "A2_GN"
 
 
 @pytest.mark.parametrize("bump, ok", [(0.99, True), (1.01, False), (-1.01, False)])

@@ -53,13 +53,14 @@ def planted(request):
     kit_name, _ = request.param
     kit = load_kit(kit_name)
     sz = cp.default_sizes(kit)
-    half = replace(sz, cm1_nm=int(round(sz.cm1_nm / math.sqrt(2) / 1000)) * 1000)
+    half = replace(sz, caps={**sz.caps,
+                             "CM1": int(round(sz.caps["CM1"] / math.sqrt(2) / 1000)) * 1000})
     return kit, sz, half, _flow_a1(kit_name), _a1(kit, half, "cm1_half")
 
 
 def test_half_the_miller_capacitor_lowers_pm_and_raises_overshoot(planted):
     kit, sz, half, (lg, sg), (lh, sh) = planted
-    c_ratio = (half.cm1_nm / sz.cm1_nm) ** 2
+    c_ratio = (half.caps["CM1"] / sz.caps["CM1"]) ** 2
     assert 0.4 <= c_ratio <= 0.6, c_ratio
     pm_g, pm_h = lg["a1"]["points"]["mid"]["pm_deg"], lh["a1"]["points"]["mid"]["pm_deg"]
     assert pm_h < pm_g - 5.0, (pm_g, pm_h)

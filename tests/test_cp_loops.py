@@ -137,18 +137,18 @@ def test_a1_and_a3_breaks_are_unchanged(circ, amp_name, net):
     assert cp.broken(circ, amp_name).devices == _old_break(circ, amp_name, net)
 
 
-def test_a2_break_puts_its_inn_gates_and_the_loads_on_the_driven_side(circ):
-    """A2 is a follower (INP on OUT, INN on its own output, n2): its INN pair's gates (MN2,
-    MP2, cp_amp's INN side) and the idle branch's switches (MP2B, MN2B, drains on n2) take LG;
-    its output stage (MC2, MK2 drains) and its output capacitor CC take LA; nothing else
-    changes, and no A2 gate is left on LA (its loop would stay closed)."""
+def test_a2_break_puts_its_input_gates_and_the_loads_on_the_driven_side(circ):
+    """A2 is a follower through an inverting output stage (INP on its own output n2, INN on
+    OUT): its INP pair's gates (MN1, MP1) and the idle branch's switches (MP2B, MN2B, drains on
+    n2) take LG; its output stage (MOP, MON drains) and its Miller capacitors' n2 plates take
+    LA; nothing else changes, and no A2 gate is left on LA (its loop would stay closed)."""
     b = cp.broken(circ, "A2")
     assert "N2" not in b.nets()
     by = {d.name: d for d in b.devices}
     lg = {(d.name, k) for d in b.devices for k, v in d.nets.items() if v == "LG"}
     la = {(d.name, k) for d in b.devices for k, v in d.nets.items() if v == "LA"}
-    assert lg == {("A2_MN2", "g"), ("A2_MP2", "g"), ("MP2B", "d"), ("MN2B", "d")}
-    assert la == {("A2_MC2", "d"), ("A2_MK2", "d"), ("A2_CC", "p")}
+    assert lg == {("A2_MN1", "g"), ("A2_MP1", "g"), ("MP2B", "d"), ("MN2B", "d")}
+    assert la == {("A2_MOP", "d"), ("A2_MON", "d"), ("A2_CCP", "n"), ("A2_CCN", "n")}
     assert not any(d.nets.get("g") == "LA" for d in b.devices)
     for d in circ.devices:
         new = by[d.name]

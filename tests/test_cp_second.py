@@ -93,17 +93,6 @@ def test_startup_dc_recomputes_the_largest_copy_whichever_it_is(worst):
     assert cp.startup_dc_check(_dc(), {**st, "startup_err_pct": least}, LIM["startup_dc_pp"])
 
 
-@pytest.mark.parametrize("cap_pf", [1.4, 1.5])
-def test_idle_step_against_i_t_over_c_each_side(cap_pf):
-    r = LIM["idle_step_cap_ratio"]
-    pred = 100e-6 * 2e-9 / (cap_pf * 1e-12) * 1e3
-    for ratio, ok in ((0.99 * r, True), (1.01 * r, False), (1 / (0.99 * r), True),
-                      (1 / (1.01 * r), False), (2.0, False), (0.5, False)):
-        pulse = {"idle_step_mv": ratio * pred, "pulse_ns": 2.0}
-        msg = cp.idle_step_cap_check(pulse, {"node_cap_pf": cap_pf}, 100.0, r)
-        assert (msg == []) == ok, (ratio, msg)
-
-
 def test_settled_state_needs_samples_before_the_pulses():
     t = np.linspace(0, 1e-6, 11)
     d = {"v(xdut_lo.n2)": np.full(11, 0.3004), "v(xdut_lo.n3)": np.full(11, 0.2999),

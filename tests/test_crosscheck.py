@@ -66,7 +66,7 @@ OUT_V = [0.3 + 0.02 * k for k in range(61)]            # the DC bench's sweep ov
 IDLE_MV = {"xdut.n2": 0.37, "xdut.n3": -0.30, "iref": 0.65}   # each node's distance from OUT
 BELOW_V = [0.3 - 0.01 * k for k in range(31)]          # the floor sweeps outside the window
 ABOVE_V = [1.5 + 0.01 * k for k in range(31)]
-NODE_CAP_PF = 1.45
+IDLE_STEP_MV = 120.0                                   # the idle step, both benches
 MC_RUNS = {"mc": 40, "mc_long": 200}                   # samples of each Monte Carlo bench
 
 
@@ -85,7 +85,10 @@ def _bench(bench: str, view: str, corner: str, sizes) -> dict:
     mid_pm = {"vcm_v": WINDOW["mid"], "pm_deg": PM_AC_DEG, "positive_feedback": False}
     step = {"settled": True, "step_gain": 1.0, "pm_from_os_deg": PM_AC_DEG, "overshoot_pct": 5.0}
     if bench in ("dc", "charge"):
-        return {**rec, "bench": bench, "points": _pump_points(), "switch_sense": [],
+        pts = _pump_points()
+        if bench == "charge":
+            pts["mid"]["probe_steps_mv"] = {"n2": {"up1": IDLE_STEP_MV, "dn1": 0.8 * IDLE_STEP_MV}}
+        return {**rec, "bench": bench, "points": pts, "switch_sense": [],
                 "iidle_ua": [0.0], "out_v": list(OUT_V), "iup_ua": [100.0] * len(OUT_V),
                 "mismatch_pct": 0.01, "deviation_pct": 0.02,
                 "probe_idle": {p: [v + mv * 1e-3 for v in OUT_V] for p, mv in IDLE_MV.items()}}
@@ -122,10 +125,8 @@ def _bench(bench: str, view: str, corner: str, sizes) -> dict:
                                   "iref": IDLE_MV["iref"]}} for p, v in WINDOW.items()}
         return {**rec, "points": pts, "startup_err_pct": 0.0}
     if bench == "pulse":
-        return {**rec, "pulse_ns": 2.0,
-                "idle_step_mv": 100e-6 * 2e-9 / (NODE_CAP_PF * 1e-12) * 1e3}
-    if bench == "node_cap":
-        return {**rec, "node_cap_pf": NODE_CAP_PF}
+        return {**rec, "pulse_ns": 2.0, "idle_step_mv": IDLE_STEP_MV,
+                "idle_step_in_pulse_mv": IDLE_STEP_MV}
     if bench == "amp_dc":
         return _gain_record(rec)
     if bench == "amp_loop":
@@ -338,10 +339,11 @@ def _set_startup(res, block, f, tol):
         res[("schematic", "startup", "fast")]["points"]["lo"]["i_tran_ua"] = 100.0 * (1 + abs(f) * tol / 100)
 
 
-def _set_cap(res, block, f, tol):
-    """The idle step at typical |f| x the ratio above I T / C (f > 0) or below it."""
+def _set_step(res, block, f, tol):
+    """The pulse bench's idle step at typical f x the tolerance (a fraction of the charge
+    bench's step) above (f > 0) or below the charge bench's at mid-window."""
     r = res[("schematic", "pulse", "typical")]
-    r["idle_step_mv"] = r["idle_step_mv"] * (abs(f) * tol if f > 0 else 1 / (abs(f) * tol))
+    r["idle_step_in_pulse_mv"] = IDLE_STEP_MV * (1 + f * tol)
 
 
 def _set_mean(res, block, f, tol):
@@ -360,7 +362,7 @@ PLANTS = {"charge_mismatch_pp": (_set_mid_mismatch, "charge"),
           "idle_tran_rel": (_set_idle_rel, "idle_tran"),
           "idle_tran_abs_mv": (_set_idle_abs, "idle_tran"),
           "startup_dc_pp": (_set_startup, "startup_dc"),
-          "idle_step_cap_ratio": (_set_cap, "idle_step_cap"),
+          "idle_step_charge_rel": (_set_step, "idle_step_vs_charge"),
           "charge_current_rel": (_set_mid_iup, "charge"),
           "mc_prediction_ratio": (_set_mc, "mc_vs_pelgrom"),
           "pm_tol_deg": (_set_pm, "pm"), "gain_tol_db": (_set_gain, "gain"),

@@ -240,6 +240,47 @@ def _check_cp_rows(rows: list[dict]) -> None:
     assert figures("a2_open")["idle_err_mv"] > float(spec["idle_err_mv"]["limit"])
     assert figures("up_swapped")["idle_ua"] > 50 > good["idle_ua"]
     assert by["schematic: UP and UPB exchanged"]["caught"]
+    _check_cp_output_stage(spec, dirs)
+
+
+# The charge bench's deck layout (glasp.benches.charge: its slots in order, the run's pulse
+# widths in cp's charge bench), stated: the fixed charge is re-derived from each run's raw q.dat
+# against the good cell's DC up current at the same point, not from the bench's two widths.
+CHARGE_SLOTS = ("idle", "up1", "up2", "dn1", "dn2")
+CHARGE_SLOT_NS, CHARGE_T1_NS = 1000.0, 200.0
+
+
+def _check_cp_output_stage(spec: dict, dirs: dict[str, Path]) -> None:
+    """cp's A2 output-stage faults, a second method: the up pulse's charge (raw q.dat of the
+    charge run at mid-window, less the idle slot's) against the good cell's DC up current at
+    mid-window times the pulse width; the good cell's difference within q_fixed_max_fc's
+    limit, each fault's (the push device MOP removed, the pull device MON removed) past it,
+    on the up or the down pulse."""
+    limit = float(spec["q_fixed_max_fc"]["limit"])
+    up = _raw(dirs["good"] / "up.dat")
+    mid = (0.3 + float(np.max(up["v-sweep"]))) / 2     # the up sweep ends at the high edge
+    iup = float(np.interp(mid, up["v-sweep"], up["i(vout)"]))
+    dn = _raw(dirs["good"] / "dn.dat")
+    k = np.argsort(dn["v-sweep"])
+    idn = -float(np.interp(mid, dn["v-sweep"][k], dn["i(vout)"][k]))
+
+    def fixed_fc(tag: str) -> float:
+        q = _raw(dirs[tag].parent / "charge" / "q.dat")
+        t, i = q["time"], q["i(vh_mid)"]
+        cum = np.concatenate([[0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
+
+        def slot(name: str) -> float:
+            k = CHARGE_SLOTS.index(name)
+            a, b = k * CHARGE_SLOT_NS * 1e-9, (k + 1) * CHARGE_SLOT_NS * 1e-9
+            return float(np.interp(b, t, cum) - np.interp(a, t, cum))
+
+        q_up = slot("up1") - slot("idle") - iup * CHARGE_T1_NS * 1e-9
+        q_dn = -(slot("dn1") - slot("idle")) - idn * CHARGE_T1_NS * 1e-9
+        return max(abs(q_up), abs(q_dn)) * 1e15
+
+    assert fixed_fc("good_q") <= limit
+    assert fixed_fc("a2_no_push") > limit
+    assert fixed_fc("a2_no_pull") > limit
 
 
 # The second-method check of each block's spec faults: a new block adds its own here.

@@ -36,6 +36,7 @@ from glasp.benches.mc import (PRIMED_LEAD, WINDOW_COARSE_V, WINDOW_FINE_V, WINDO
                               window_currents, window_plan)
 from glasp.benches.ngspice import BenchError, probe_params
 from glasp.cells import cp
+from glasp.cells.cp import benches as cp_benches
 from glasp.kits import load_kit
 
 from conftest import ROOT, flow_run, kit_block_params
@@ -282,7 +283,7 @@ def test_pelgrom_one_corner_fails_alone_through_the_blocks_crosschecks(f, ok, mo
     """Monte Carlo records at typical, slow and fast; slow's low edge just past (or inside) the
     ratio: cp's crosschecks() reports slow alone, at its low edge; the other corners agree (the
     other sections' checks, which read other benches, left out here)."""
-    monkeypatch.setattr(cp, "XC_MORE", {})
+    monkeypatch.setattr(cp_benches, "XC_MORE", {})
     kit = load_kit("sky130")
     sz = cp.default_sizes(kit)
     results = {("schematic", "mc", c): _record(sz, {"lo": _ratio(f)} if c == "slow" else {})
@@ -354,7 +355,7 @@ def test_each_runs_mean_check_through_the_blocks_crosschecks(bench, check, f, ok
     a run with no DC bench at its corner disagrees."""
     kit = load_kit("sky130")
     sz = cp.default_sizes(kit)
-    monkeypatch.setattr(cp, "XC_MORE", {check: cp.XC_MORE[check]})
+    monkeypatch.setattr(cp_benches, "XC_MORE", {check: cp.XC_MORE[check]})
     runs = 40 if bench == "mc" else 200
     err = (1.2 / 3) / runs ** 0.5
     res = {("schematic", bench, "typical"): _mean_record({}, runs=runs),
@@ -377,7 +378,7 @@ def test_the_long_runs_pelgrom_compare_each_side_through_the_blocks_crosschecks(
     kit = load_kit("sky130")
     sz = cp.default_sizes(kit)
     rec = {**_record(sz, {"hi": _ratio(f)}), "runs": 200}
-    monkeypatch.setattr(cp, "XC_MORE", {"mc_long_vs_pelgrom": cp.XC_MORE["mc_long_vs_pelgrom"]})
+    monkeypatch.setattr(cp_benches, "XC_MORE", {"mc_long_vs_pelgrom": cp.XC_MORE["mc_long_vs_pelgrom"]})
     got = cp.crosschecks(kit, None, sz, {("schematic", "mc_long", "typical"): rec})
     bad = got["mc_long_vs_pelgrom"]["schematic"]["typical"]
     assert (bad == []) == ok, bad

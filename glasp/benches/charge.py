@@ -61,9 +61,10 @@ def _pwl(high: float, low: float, slots: tuple[str, ...], active_low: bool,
 def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float,
                 top: str, slot_ns: float = SLOT_NS, extra: list[str] | None = None,
                 widths_ns: tuple[float, float] = (T1_NS, T2_NS), tmax_ns: float = TMAX_NS,
-                points: tuple[str, ...] = POINTS) -> str:
+                points: tuple[str, ...] = POINTS, probes: tuple[str, ...] = ()) -> str:
     """The transient deck text; writes q.dat (time, one hold-source current per OUT point of
-    `points`, a copy each). The control pins are driven as the block has them
+    `points`, a copy each, and the voltage of each of the block's internal nodes `probes` in
+    each copy: v(xdut_<point>.<node>)). The control pins are driven as the block has them
     (glasp.benches.dc.CONTROLS); `extra` lines (e.g. nodesets of the copies XDUT_lo, XDUT_mid,
     XDUT_hi) go into the deck."""
     c = corner_of(kit, corner)
@@ -84,6 +85,7 @@ def charge_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: flo
                   f"RH_{p} out_{p} hold_{p} {HOLD_R_OHM:g}",
                   f"VH_{p} hold_{p} 0 {pts[p]:.9g}", dut_line(f"DUT_{p}", netlist, top, nodes)]
     amm = " ".join(f"i(VH_{p})" for p in points)
+    amm += "".join(f" v(xdut_{p}.{n})" for p in points for n in probes)
     lines += list(extra or [])
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"tran {EDGE_NS / 10:g}n {tstop:g}n 0 {tmax_ns:g}n",
@@ -118,6 +120,23 @@ def point_charges(t: np.ndarray, i_a: np.ndarray, slot_ns: float = SLOT_NS,
             "iup_q_over_t_ua": (q["up1"] - q["idle"]) / (t1_ns * 1e-9) * 1e6}
 
 
+PROBE_WINDOW_NS = 2.0     # the probes' step: the first 2 ns of each pulse (the INL row's 2 ns)
+
+
+def pulse_steps_mv(t: np.ndarray, v: np.ndarray, out_v: float, slot_ns: float = SLOT_NS,
+                   window_ns: float = PROBE_WINDOW_NS) -> dict[str, float]:
+    """{slot: the largest |v - out_v| (mV) from the slot's pulse start to `window_ns` later}
+    for the pulses up1 and dn1 (time `t` in s)."""
+    out = {}
+    for name in ("up1", "dn1"):
+        t_on = (SLOTS.index(name) * slot_ns + PULSE_AT_NS) * 1e-9
+        k = (t >= t_on) & (t <= t_on + window_ns * 1e-9)
+        if not np.any(k):
+            raise BenchError(f"no time point in the first {window_ns} ns of pulse {name}")
+        out[name] = float(np.max(np.abs(np.asarray(v)[k] - out_v)) * 1e3)
+    return out
+
+
 def check_tstop(t: np.ndarray, tstop_s: float) -> None:
     """BenchError unless the transient's time axis reaches tstop (a cut-short run is no result)."""
     if len(t) < 100 or not np.all(np.diff(t) > 0) or t[-1] < tstop_s * (1 - 1e-9):
@@ -130,13 +149,16 @@ def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
                i_ua: float = 100.0, window_v: float | None = None,
                slot_ns: float = SLOT_NS, extra: list[str] | None = None,
                widths_ns: tuple[float, float] = (T1_NS, T2_NS),
-               tmax_ns: float = TMAX_NS, points: tuple[str, ...] = POINTS) -> dict[str, Any]:
+               tmax_ns: float = TMAX_NS, points: tuple[str, ...] = POINTS,
+               probes: tuple[str, ...] = ()) -> dict[str, Any]:
     """Charge bench on `netlist` at `corner`: currents (uA), mismatch (%), fixed charge (fC).
 
     IREF is `i_ua` uA; OUT is held at `window_v` V (default the kit's) from either rail and mid.
     `points` holds, at the window's low edge, middle and high edge (those of `points`, one copy
     each in the deck): out_v, iup_ua, idn_ua, mismatch_signed_pct, q_fixed_up_fc,
-    q_fixed_dn_fc; the same also flat as `<name>_<point>`.
+    q_fixed_dn_fc; the same also flat as `<name>_<point>`. With `probes` (internal node names),
+    each point also holds `probe_steps_mv`: {node: {slot: the node's largest distance from
+    OUT (mV) in the first `probe_window_ns` of that slot's pulse}} (pulse_steps_mv).
     """
     c = corner_of(kit, corner)
     window_v = kit.window_v if window_v is None else float(window_v)
@@ -144,7 +166,7 @@ def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     if not points or any(p not in POINTS for p in points) or len(set(points)) != len(points):
         raise BenchError(f"charge bench: points {points!r}, expected some of {POINTS} once")
     run_deck(kit, charge_deck(kit, netlist, corner, i_ua, window_v, top, slot_ns, extra,
-                              widths_ns, tmax_ns, points), run_dir, "charge", ["q.dat"])
+                              widths_ns, tmax_ns, points, probes), run_dir, "charge", ["q.dat"])
     d = read_wrdata(run_dir / "q.dat")
     t = d["time"]
     tstop = len(SLOTS) * slot_ns * 1e-9
@@ -163,6 +185,9 @@ def run_charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
             continue
         fig = point_charges(t, d[f"i(vh_{p})"], slot_ns, widths_ns)
         fig["out_v"] = at
+        if probes:
+            fig["probe_steps_mv"] = {n: pulse_steps_mv(t, d[f"v(xdut_{p}.{n})"], at, slot_ns)
+                                     for n in probes}
         pts[p] = fig
         res.update({f"{k}_{p}": v for k, v in fig.items()})
     res["points"] = pts

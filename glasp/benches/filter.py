@@ -59,7 +59,12 @@ HOLD_NS = 100.0         # OUT held, both off, before the up side is measured
 # last AVG_FRAC of each (the held currents settle within 1e-4 in 0.42 us, SKY130, 5 corners).
 MEAS_US = 2.0
 AVG_FRAC = 0.1
-EDGE_NS = 1.0           # edges of the control enables and of the hold
+EDGE_NS = 1.0           # edges of the control enables and of the hold, but ...
+EN_FALL_NS = 20.0       # ... the charging enable's fall: OUT sits at the comparator's target
+#                         with the switches' gates between the rails when it falls; a 1 ns fall
+#                         there made SG13G2's transient chatter at sub-picosecond steps (compact
+#                         pump, typical: over 15 min of one core for 9.0 to 9.0003 us), a 20 ns
+#                         fall passes it in seconds (measured)
 # Largest time step: 5 ns gives the same held currents to 1e-7 and the same capacitor currents
 # outside the window to 0.5 uA as 2 ns (SG13G2 typical); below the window OUT then moves up to
 # 28 mV a step (SKY130, 5.3 x I into 100 pF), where the current is flat.
@@ -89,11 +94,12 @@ def schedule_ns() -> dict[str, float]:
             "t_stop": t_dn + MEAS_US * 1e3}
 
 
-def _gate(t0: float, t1: float | None) -> str:
-    """PWL (ns) of a 0/1 enable that rises at `t0` and falls at `t1` (stays on when None)."""
+def _gate(t0: float, t1: float | None, fall_ns: float = EDGE_NS) -> str:
+    """PWL (ns) of a 0/1 enable that rises at `t0` (EDGE_NS) and falls at `t1` in `fall_ns`
+    (stays on when None)."""
     pts = [(0.0, 0), (t0, 0), (t0 + EDGE_NS, 1)]
     if t1 is not None:
-        pts += [(t1, 1), (t1 + EDGE_NS, 0)]
+        pts += [(t1, 1), (t1 + fall_ns, 0)]
     return "PWL(" + " ".join(f"{t:.4f}n {v:g}" for t, v in pts) + ")"
 
 
@@ -108,7 +114,8 @@ def filter_deck(kit: Kit, c: Any, netlist: Path, top: str, pins: list[str], i_ua
     lines = header("start-up from a discharged filter", kit, c, netlist) + [
         f"VDD vdd 0 PWL(0 0 {RAMP_US:g}u {s:g})", "VSS vss 0 0", DIODE_MODEL,
         ".options method=gear",
-        f"VEN en 0 {_gate(t['t_on'], t['t_off'])}", f"VHE hen 0 {_gate(t['t_hold'], None)}",
+        f"VEN en 0 {_gate(t['t_on'], t['t_off'], EN_FALL_NS)}",
+        f"VHE hen 0 {_gate(t['t_hold'], None)}",
         f"VMU mu 0 {_gate(t['t_up'], t['t_dn'])}", f"VMD md 0 {_gate(t['t_dn'], None)}"]
     for tag in tags:
         side = COPIES[tag][0]

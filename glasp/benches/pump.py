@@ -595,7 +595,23 @@ def run_pulse(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, 
     res.update({"sim_supply_v": float(d["v(vdd)"][0]), "sim_temp_c": float(d["v(tmeas)"][0]),
                 "pulse_ns": PULSE_NS, "out_v": mid, "idle_node": idle_node})
     res.update(pulse_figures(t, d[f"v({node})"], mid, t0 * 1e-9))
+    res["idle_step_in_pulse_mv"] = in_pulse_step_mv(
+        t, d[f"v({node})"], mid, (t0 * 1e-9, (t0 + PULSE_GAP_NS) * 1e-9), PULSE_NS * 1e-9)
     return res
+
+
+def in_pulse_step_mv(t_s: np.ndarray, v_idle: np.ndarray, out_v: float,
+                     starts_s: tuple[float, ...], width_s: float) -> float:
+    """The idle node's largest distance from OUT (mV) within `width_s` of each pulse start in
+    `starts_s` (the steered current on the node, before the switches turn back)."""
+    t = np.asarray(t_s)
+    err = np.abs(np.asarray(v_idle) - out_v) * 1e3
+    k = np.zeros(len(t), dtype=bool)
+    for t0 in starts_s:
+        k |= (t >= t0) & (t <= t0 + width_s)
+    if not np.any(k):
+        raise BenchError("no time point inside a pulse")
+    return float(np.max(err[k]))
 
 
 def pulse_figures(t_s: np.ndarray, v_idle: np.ndarray, out_v: float,
@@ -608,40 +624,3 @@ def pulse_figures(t_s: np.ndarray, v_idle: np.ndarray, out_v: float,
     return {"idle_err_start_mv": float(err[~after][-1]),
             "idle_step_mv": float(np.max(np.abs(err[after]))),
             "idle_err_end_mv": float(err[-1])}
-
-
-# ------------------------------------------------------------------ a node's capacitance
-
-
-NODE_CAP_F_HZ = 1e8       # well above the amplifiers' unity-gain frequencies (1-20 MHz), near
-                          # a 2 ns pulse's bandwidth: the node looks like its capacitance
-
-
-def run_node_cap(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, node: str,
-                 i_ua: float = 100.0, window_v: float | None = None,
-                 f_hz: float = NODE_CAP_F_HZ, prime: bool = False) -> dict[str, Any]:
-    """The small-signal capacitance (pF) of internal node `node` of the DUT at mid-window, both
-    sides off (OUT held): an AC current of 1 A into the node at `f_hz`, C = Im(1 / v) / (2 pi
-    f); `node_cap_pf`, and `node_re_ohm` (the real part of its impedance, to show it is a
-    capacitance there). `prime` as run_step."""
-    c, window_v, res = _base(kit, corner, netlist, "node_cap", i_ua, window_v)
-    pins = subckt_pins(netlist, top)
-    mid = window_points(c.supply_v, window_v)["mid"]
-    lines = _start(kit, c, netlist, f"capacitance of node {node}", pins) + [
-        f"VOUT out_c 0 {mid:.9g}", *_copy(netlist, top, pins, "c", i_ua, "out_c"),
-        f"IINJ 0 xdut_c.{node} DC 0 AC 1"]
-    if prime:
-        lines += nodesets(kit, netlist, corner, i_ua, top, {"c": mid}, "idle", Path(run_dir))
-    lines += _control("op", f"ac lin 1 {f_hz:g} {f_hz:g}",
-                      f"let zr = real(v(xdut_c.{node}))", f"let zi = imag(v(xdut_c.{node}))",
-                      "wrdata cap.dat zr zi")
-    run_dir = Path(run_dir)
-    run_deck(kit, "\n".join(lines), run_dir, "node_cap", ["cap.dat"])
-    d = read_wrdata(run_dir / "cap.dat")
-    z = complex(float(d["zr"][0]), float(d["zi"][0]))
-    if z == 0:
-        raise BenchError(f"{run_dir}: zero impedance at {node}")
-    y = 1 / z
-    res.update({"node": node, "f_hz": f_hz, "out_v": mid, "node_re_ohm": z.real,
-                "node_cap_pf": y.imag / (2 * np.pi * f_hz) * 1e12})
-    return res

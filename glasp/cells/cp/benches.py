@@ -1,27 +1,6 @@
-"""cp: the regulated charge pump of the UWB synthesizer paper (section 2.1, figure 3), with
-current steering, the dummies Mn3/Mp3 and three cp_amp amplifiers.
-
-Main branch: PMOS source MP1 (gate VBP) feeds PS; MP2 (gate UPB) steers it into OUT, MP2B (gate
-UP) into the idle node n2. NMOS sink MN1 (gate VBN) draws NS; MN2 (gate DN) from OUT, MN2B (gate
-DNB) from n2. Neither source ever switches off.
-Replica: MP1R (gate VBP) - Mp3 (MP3, gate VSS, always on) - n3 - Mn3 (MN3, gate VDD, always on)
-- MN1R (gate VBN). A1 (INP n3, INN OUT) drives VBP, so that n3 = OUT: the replica PMOS then
-carries the replica NMOS's current at the main devices' own VDS, and Iup = Idn whatever OUT is.
-Reference: IREF enters the pin over MNRS (gate VDD, the sink switch's twin) into MNR (gate VBN).
-A3 (INP IREF, INN OUT) drives VBN so that the pin sits at OUT: MNR carries IREF at the sink's
-own VDS, so Idn = IREF across the window (docs/milestone1.md, section 7: a fixed-VDS reference
-cannot hold the deviation row on SG13G2).
-A2 (INP OUT, INN = output = n2) holds the idle node at OUT.
-Miller capacitors, each behind a nulling resistor (an NMOS in triode, gate at VDD): RZ1 + CM1
-from VBP to n3 (A1), RZ3 + CM3 from VBN to IREF (A3); A2 has its own output MIM.
-Below the window the regulation asks for a current the replica cannot carry: a clamp (MPK =
-Iup/4 against MNK = I/6, inverter MPI/MNI, MCL) pulls VBP down when Iup falls below 2/3 I.
-Bias: MNBI (gate VBN) feeds the PMOS diode MPBD; MPB1..3 give each amplifier its IBIAS.
-Start-up: while VBN is low, MSP (weak) lifts SU and MST draws bias from MPBD.
-
-The amplifiers are placed flat (devices `A1_*`, `A2_*`, `A3_*`; internal nets prefixed the
-same way). The block has no layout yet (`LAYOUT = False`; issue 9 draws it).
-"""
+"""cp's benches and cross-checks: the pump benches (glasp.benches.dc, mc, charge, pump, filter,
+plain) at the run's pump current and window, with the complementary drive, each figure's second
+method, and what the flow and the fault campaign read (BENCHES, CROSSCHECKS, crosschecks)."""
 from __future__ import annotations
 
 import functools
@@ -37,201 +16,8 @@ from glasp.jobs import Chunked
 from glasp.kits import Kit
 from glasp.sizing import SizingError
 from glasp.sizing.cp import CpSizes
-
-NAME = "cp"
-PINS = ("VDD", "VSS", "IREF", "UP", "UPB", "DN", "DNB", "OUT")
-LAYOUT = False
-IDLE_NODE = "n2"
-
-# name, type, d, g, s (bulk: the type's rail)
-NETS = (
-    ("MP1", "pmos", "PS", "VBP", "VDD"), ("MP2", "pmos", "OUT", "UPB", "PS"),
-    ("MP2B", "pmos", "N2", "UP", "PS"),
-    ("MN1", "nmos", "NS", "VBN", "VSS"), ("MN2", "nmos", "OUT", "DN", "NS"),
-    ("MN2B", "nmos", "N2", "DNB", "NS"),
-    ("MP1R", "pmos", "PR", "VBP", "VDD"), ("MP3", "pmos", "N3", "VSS", "PR"),
-    ("MN3", "nmos", "N3", "VDD", "NR"), ("MN1R", "nmos", "NR", "VBN", "VSS"),
-    ("MNRS", "nmos", "IREF", "VDD", "XR"), ("MNR", "nmos", "XR", "VBN", "VSS"),
-    ("MPK", "pmos", "K", "VBP", "VDD"), ("MNK", "nmos", "K", "VBN", "VSS"),
-    ("MPI", "pmos", "KB", "K", "VDD"), ("MNI", "nmos", "KB", "VBN", "VSS"),
-    ("MCL", "nmos", "VBP", "KB", "VSS"),
-    ("MNBI", "nmos", "VBB", "VBN", "VSS"), ("MPBD", "pmos", "VBB", "VBB", "VDD"),
-    ("MPB1", "pmos", "IB1", "VBB", "VDD"), ("MPB2", "pmos", "IB2", "VBB", "VDD"),
-    ("MPB3", "pmos", "IB3", "VBB", "VDD"),
-    ("MSP", "pmos", "SU", "VSS", "VDD"), ("MSN", "nmos", "SU", "VBN", "VSS"),
-    ("MST", "nmos", "VBB", "SU", "VSS"),
-    ("RZ1", "nmos", "VBP", "VDD", "ZM1"), ("RZ3", "nmos", "VBN", "VDD", "ZM3"),
-)
-# amplifier -> its pins' nets (VDD, VSS shared)
-AMPS = {
-    "A1": {"INP": "N3", "INN": "OUT", "OUT": "VBP", "IBIAS": "IB1"},
-    "A2": {"INP": "OUT", "INN": "N2", "OUT": "N2", "IBIAS": "IB2"},
-    "A3": {"INP": "IREF", "INN": "OUT", "OUT": "VBN", "IBIAS": "IB3"},
-}
-# the regulated node of each loop amplifier (step bench: it follows a step of OUT through that
-# amplifier's loop; A2's is the idle node, a unity-gain follower's output)
-REGULATED = {"A1": "N3", "A2": "N2", "A3": "IREF"}
-BREAK_PINS = ("LA", "LG")
-DEFAULTS_DIR = Path(__file__).resolve().parent.parent / "sizing" / "defaults"
-
-
-# ---------------------------------------------------------------- sizing
-
-
-def check_inputs(kit: Kit, inp: Any) -> None:
-    """SizingError for a pump current (uA) or window (V) that cannot be sized; cp takes no
-    forced length."""
-    from glasp.sizing.cp_core import check_inputs as pump_inputs
-
-    if inp.l_nm is not None:
-        raise SizingError("cp takes no forced length (its lengths follow from the Monte Carlo "
-                          "target)")
-    pump_inputs(kit, inp.i_ua, inp.window_v, None)
-
-
-# The sizing brackets each Miller capacitor at mid-window alone: both pairs of the amplifier
-# conduct there, so its Gm and the loop's unity-gain frequency are highest and its PM lowest
-# (measured, SKY130 typical: A1 69.8 deg mid against 74.9 high and 80.7 low). The flow's loop
-# bench then checks all three points at every corner.
-SIZING_POINTS = ("mid",)
-
-
-def loop_pm(kit: Kit, circ: Circuit, amp: str, run_dir: Path, window_v: float,
-            i_ua: float, corner: str = "typical") -> float:
-    """The worst phase margin (deg) over SIZING_POINTS of `amp`'s loop in `circ` (schematic)."""
-    from glasp.benches.pump import run_loop
-
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    net = run_dir / f"{NAME}_{amp.lower()}_break.spice"
-    net.write_text(subckt(kit, broken(circ, amp), "sim"))
-    whole = run_dir / f"{NAME}.spice"
-    whole.write_text(subckt(kit, circ, "sim"))
-    r = run_loop(kit, net, corner, run_dir, top=NAME, amp=amp, i_ua=i_ua, window_v=window_v,
-                 points=SIZING_POINTS, prime=(whole, AMPS[amp]["OUT"]))
-    if r["pm_deg"] is None:
-        return -180.0
-    return float(r["pm_deg"])
-
-
-def size(kit: Kit, inp: Any, run_dir: Path) -> tuple[CpSizes, str]:
-    """Sizes at the run's pump current and window, and the sizing report (glasp.sizing.cp).
-    The amplifiers are cp_amp's committed default sizes (signed off in their own flow)."""
-    from glasp.cells import cp_amp
-    from glasp.sizing import cp as sizing
-
-    amp = cp_amp.default_sizes(kit)
-    sz, info = sizing.size(
-        kit, inp.i_ua, inp.window_v, amp, lambda s: schematic(kit, s),
-        lambda c, a, d: loop_pm(kit, c, a, d, inp.window_v, inp.i_ua), run_dir)
-    return sz, sizing.report(kit, sz, info)
-
-
-def default_sizes(kit: Kit) -> CpSizes:
-    """The sizes size() gave at the default inputs, as committed (defaults/cp_<kit>.json)."""
-    path = DEFAULTS_DIR / f"{NAME}_{kit.name}.json"
-    if not path.is_file():
-        raise SizingError(f"no default sizes of {NAME} for kit {kit.name} ({path})")
-    return load_sizes(json.loads(path.read_text()))
-
-
-def load_sizes(d: dict[str, Any]) -> CpSizes:
-    """Sizes from the dict of a sizing.json (CpSizes.to_json)."""
-    return CpSizes.from_json(d)
-
-
-# ---------------------------------------------------------------- schematic
-
-
-def _amp_devices(kit: Kit, sz: CpSizes) -> tuple[Device, ...]:
-    """The three amplifiers' devices, flat: names and internal nets prefixed by the amplifier."""
-    from glasp.cells import cp_amp
-
-    inner = cp_amp.schematic(kit, sz.amp)
-    out = []
-    for a, pins in AMPS.items():
-        nets = {"VDD": "VDD", "VSS": "VSS", **pins}
-        for d in inner.devices:
-            out.append(replace(d, name=f"{a}_{d.name}",
-                               nets={k: nets.get(v, f"{a}_{v}") for k, v in d.nets.items()}))
-    return tuple(out)
-
-
-def schematic(kit: Kit, sz: CpSizes) -> Circuit:
-    """The cp circuit at sizes `sz` (the kit only picks device models)."""
-    devs = []
-    for n, t, d, g, s in NETS:
-        m = sz.devs[n]
-        b = "VSS" if t == "nmos" else "VDD"
-        devs.append(Device(n, t, {"d": d, "g": g, "s": s, "b": b}, m.w_nm, m.l_nm, m.nf, m.m))
-    devs += [Device("CM1", "mim", {"p": "ZM1", "n": "N3"}, sz.cm1_nm, sz.cm1_nm),
-             Device("CM3", "mim", {"p": "ZM3", "n": "IREF"}, sz.cm3_nm, sz.cm3_nm)]
-    return Circuit(NAME, PINS, tuple(devs) + _amp_devices(kit, sz))
-
-
-def broken(circ: Circuit, amp: str) -> Circuit:
-    """`circ` with `amp`'s output net cut: the amplifier's own devices keep it as pin LA (its
-    output stage and output capacitor), except their gate terminals on it, which go to pin LG
-    (the driven side) with every other device (the gates it drives, its Miller capacitor, the
-    loads). A1 and A3 have no gate of their own on their output; A2, a unity-gain follower,
-    has its INN pair's gates there: on LA they would keep its loop closed."""
-    net = AMPS[amp]["OUT"]
-    pre = f"{amp}_"
-
-    def cut(d: Device) -> Device:
-        own = d.name.startswith(pre)
-        return replace(d, nets={k: ("LA" if own and k != "g" else "LG") if v == net else v
-                                for k, v in d.nets.items()})
-
-    return replace(circ, pins=circ.pins + BREAK_PINS, devices=tuple(cut(d) for d in circ.devices))
-
-
-def area_estimate(kit: Kit, sizes: CpSizes) -> dict[str, Any]:
-    """Area (um2) of cp at `sizes` until the layout exists: the area model's footprint
-    (glasp.sizing.area, factors measured on the drawn cp_core and cp_amp). The classes come
-    from the block: its own MOS in two rows by kind (NMOS at the bottom, as cp_core and cp_amp
-    draw them), the sizing's matched mirrors (glasp.sizing.cp.MATCHED, grouped by kind, gate
-    net and size) as arrays with dummies, the Miller MIMs placed by the kit's layers and their
-    bottom nets (signal nets: beside the rows), and each amplifier as a cp_amp cell of its own
-    (cp_amp.ROWS: its rows and matched pairs), the cells abutted. `previous` is the estimate
-    this replaced (every gate area times cp_core's drawn area over its gate area, or the MIM
-    plates where larger), kept beside it for comparison."""
-    from glasp.cells import cp_amp, cp_core
-    from glasp.sizing.area import Array, Plan, estimate, plan_from_rows
-    from glasp.sizing.cp import MATCHED, gate_area_um2
-
-    circ = schematic(kit, sizes)
-    amp_devs = {a: tuple(d for d in circ.devices if d.name.startswith(f"{a}_")) for a in AMPS}
-    inside = {d.name for ds in amp_devs.values() for d in ds}
-    own = tuple(d for d in circ.devices if d.name not in inside)
-    groups: dict[tuple[Any, ...], list[str]] = {}
-    for d in (d for d in own if d.name in MATCHED):
-        groups.setdefault((d.kind, d.nets["g"], d.w_nm, d.l_nm, d.nf, d.m), []).append(d.name)
-    arrays = tuple(Array(tuple(v)) for _, v in sorted(groups.items()) if len(v) > 1)
-    rows = tuple(tuple(d.name for d in own if d.kind == k) for k in ("nmos", "pmos"))
-    blocks = tuple((a, plan_from_rows(f"{cp_amp.NAME} {a}", amp_devs[a], cp_amp.ROWS,
-                                      prefix=f"{a}_")) for a in AMPS)
-    est = estimate(kit, Plan(NAME, own, (rows[0], rows[1]), arrays, blocks))
-
-    core = cp_core.default_sizes(kit)
-    core_circ = cp_core.schematic(kit, core)
-    core_gate = sum(d.w_nm * d.l_nm * d.m for d in core_circ.devices if d.kind != "mim") * 1e-6
-    top = next(c for c in cp_core.layout(kit, core).cells if c.name == cp_core.NAME)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    core_area = round((x1 - x0) * (y1 - y0), 1)     # gdstk units: um
-    factor = core_area / core_gate
-    amp_gate = 3 * sum(s.w_nm * s.l_nm * s.m for s in sizes.amp.devs.values()) * 1e-6
-    gate = gate_area_um2(sizes) + amp_gate
-    mim = (sizes.cm1_nm ** 2 + sizes.cm3_nm ** 2 + 3 * sizes.amp.cc_w_nm * sizes.amp.cc_l_nm) * 1e-6
-    est["previous"] = {
-        "area_um2": round(max(gate * factor, mim), 1), "gate_area_um2": round(gate, 1),
-        "own_gate_area_um2": round(gate_area_um2(sizes), 1), "mim_area_um2": round(mim, 1),
-        "layout_factor": round(factor, 3), "cp_core_area_um2": core_area,
-        "cp_core_gate_area_um2": round(core_gate, 1),
-        "method": f"max(gate area x cp_core's layout factor {factor:.2f}, MIM plates)"}
-    return est
-
-
+from glasp.cells.cp.cell import (AMPS, IDLE_NODE, NAME, REGULATED, broken, load_sizes,
+                                      schematic)
 
 # ---------------------------------------------------------------- benches
 # The pump benches (glasp.benches.dc, mc, charge, pump) at the run's pump current and window,
@@ -456,7 +242,8 @@ def _charge_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
     sets = nodesets(kit, netlist, corner, inp.i_ua, NAME, {point: at}, "idle", Path(run_dir))
     return run_charge(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua,
                       window_v=inp.window_v, slot_ns=CHARGE_SLOT_NS, extra=sets,
-                      widths_ns=CHARGE_WIDTHS_NS, tmax_ns=CHARGE_TMAX_NS, points=(point,))
+                      widths_ns=CHARGE_WIDTHS_NS, tmax_ns=CHARGE_TMAX_NS, points=(point,),
+                      probes=(IDLE_NODE,))
 
 
 def _charge_merge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
@@ -1114,19 +901,13 @@ XC_MORE["plain_vs_dc_pp"] = plain_vs_dc     # numbers only: information, so no C
 # Second methods of figures that had none: the idle and tracking errors from the start-up
 # transient's settled idle state (another analysis: the supply ramped from 0) against the DC
 # bench's idle sweep at the same points; the start-up error recomputed against the DC bench's
-# up current instead of the fresh operating point; the idle step against the charge a 2 ns
-# pulse takes from the idle node's small-signal capacitance (its own AC bench, node_cap).
-# Tolerances: spec/cp.yaml `crosschecks:` (idle_tran_rel, idle_tran_abs_mv, startup_dc_pp,
-# idle_step_cap_ratio), each with its reason.
+# up current instead of the fresh operating point. (Issue 15 also checked the idle step against
+# I x T / C with the idle node's small-signal capacitance; with A2's class-AB output stage,
+# whose Miller capacitors turn its output devices within the pulse, the step is a fifth of
+# that and the model no longer describes it: the charge bench's first 2 ns check it instead,
+# below.) Tolerances: spec/cp.yaml `crosschecks:` (idle_tran_rel, idle_tran_abs_mv,
+# startup_dc_pp), each with its reason.
 SETTLED_PROBES = {"n2": "xdut.n2", "n3": "xdut.n3", "iref": "iref"}   # settled node -> DC probe
-
-
-def _node_cap(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
-    """The idle node's capacitance at mid-window, both sides off (glasp.benches.pump.run_node_cap)."""
-    from glasp.benches.pump import run_node_cap
-
-    return run_node_cap(kit, netlist, corner, run_dir, top=NAME, node=IDLE_NODE.lower(),
-                        i_ua=inp.i_ua, window_v=inp.window_v, prime=True)
 
 
 def idle_tran_check(dc: dict[str, Any], startup: dict[str, Any], rel: float,
@@ -1162,20 +943,6 @@ def startup_dc_check(dc: dict[str, Any], startup: dict[str, Any], tol_pp: float)
     return []
 
 
-def idle_step_cap_check(pulse: dict[str, Any], cap: dict[str, Any], i_ua: float,
-                        ratio_max: float) -> list[str]:
-    """The pulse bench's idle step against I x T / C: the pump current `i_ua` (uA) for the
-    pulse's width from the idle node's capacitance at mid-window (node_cap), within a factor
-    `ratio_max` either way ([] = agree)."""
-    pred = i_ua * 1e-6 * pulse["pulse_ns"] * 1e-9 / (cap["node_cap_pf"] * 1e-12) * 1e3
-    ratio = pulse["idle_step_mv"] / pred if pred > 0 else float("inf")
-    if not 1 / ratio_max <= ratio <= ratio_max:
-        return [f"idle step {pulse['idle_step_mv']:.2f} mV against I T / C = {pred:.2f} mV "
-                f"(C {cap['node_cap_pf']:.4f} pF): ratio {ratio:.3f} (tolerance a factor "
-                f"{ratio_max:g} either way)"]
-    return []
-
-
 def _xc_second(kit: Kit, inp: Any, sizes: CpSizes,
                results: dict[tuple[str, str, str], dict[str, Any]], lim: dict[str, float],
                which: str) -> dict[str, Any]:
@@ -1187,104 +954,58 @@ def _xc_second(kit: Kit, inp: Any, sizes: CpSizes,
                                   lim["idle_tran_abs_mv"])
         elif which == "startup_dc" and bench == "startup" and (view, "dc", corner) in results:
             msg = startup_dc_check(results[(view, "dc", corner)], r, lim["startup_dc_pp"])
-        elif which == "idle_step_cap" and bench == "node_cap":
-            pulse = results[(view, "pulse", corner)]
-            msg = idle_step_cap_check(pulse, r, float(pulse["i_target_ua"]),
-                                      lim["idle_step_cap_ratio"])
         else:
             continue
         out.setdefault(view, {})[corner] = msg
     return out
 
 
-BENCHES["node_cap"] = _node_cap
-CROSSCHECK_BENCHES["node_cap"] = "pulse"
-for _which, _bench in (("idle_tran", "startup"), ("startup_dc", "startup"),
-                       ("idle_step_cap", "node_cap")):
+for _which, _bench in (("idle_tran", "startup"), ("startup_dc", "startup")):
     CROSSCHECKS[_which] = _bench
     XC_MORE[_which] = (lambda kit, inp, sizes, results, lim, _w=_which:
                        _xc_second(kit, inp, sizes, results, lim, _w))
 
 
+# ---------------------------------------------------------------- issue 16: the idle step, second method
+# The pulse bench's idle step within its pulses (glasp.benches.pump.run_pulse: one 2 ns pulse
+# each way at mid-window, idle_step_in_pulse_mv) against the idle node's largest distance from
+# OUT in the first 2 ns of the charge bench's long up and down pulses at mid-window
+# (glasp.benches.charge: probe_steps_mv), a run of its own with other pulses, edges and time
+# steps. Both see the steered current on the idle node while A2's output stage turns. The
+# row's figure (idle_step_mv) is the largest distance from the first pulse on; where it comes
+# after a pulse (the switches turning back), this check does not reach it (the datasheet says
+# where it does). Tolerance: spec/cp.yaml `crosschecks: idle_step_charge_rel`, with its reason.
 
 
-# ---------------------------------------------------------------- planted faults
-# Schematic faults (the layout faults wait for the layout, glasp.faults): each variant runs the
-# DC bench at typical beside the good cell, and the named gate must fail on it alone.
-TIE_NET = "VBN"      # a fixed voltage inside the window's common-mode range (the sink bias)
+def idle_step_charge_check(pulse: dict[str, Any], charge: dict[str, Any],
+                           rel: float) -> list[str]:
+    """The pulse bench's idle step within its pulses against the charge bench's at mid-window
+    (the larger of its up and down pulses' first 2 ns), within `rel` of the latter ([] =
+    agree)."""
+    steps = ((charge.get("points") or {}).get("mid") or {}).get("probe_steps_mv", {}).get(
+        IDLE_NODE)
+    if not steps:
+        return ["the charge bench at mid-window recorded no idle-node step"]
+    c, p = max(steps.values()), float(pulse["idle_step_in_pulse_mv"])
+    if not abs(p - c) <= rel * c:
+        return [f"idle step {p:.2f} mV in the pulse bench's pulses against {c:.2f} mV in the "
+                f"charge bench's first 2 ns (up {steps['up1']:.2f}, down {steps['dn1']:.2f} mV): "
+                "differ "
+                f"{p - c:+.2f} mV (tolerance {rel:g} x the charge bench's)"]
+    return []
 
 
-def tied_input(circ: Circuit, amp: str, pin: str = "INP") -> Circuit:
-    """`circ` with amplifier `amp`'s input `pin` (its net on both input pairs' gates) tied to
-    TIE_NET: the amplifier no longer sees that node."""
-    net = AMPS[amp][pin]
-    pairs = {f"{amp}_MN1", f"{amp}_MP1"} if pin == "INP" else {f"{amp}_MN2", f"{amp}_MP2"}
-    return replace(circ, devices=tuple(
-        replace(d, nets={**d.nets, "g": TIE_NET}) if d.name in pairs and d.nets["g"] == net
-        else d for d in circ.devices))
+def _xc_idle_step_charge(kit: Kit, inp: Any, sizes: CpSizes,
+                         results: dict[tuple[str, str, str], dict[str, Any]],
+                         lim: dict[str, float]) -> dict[str, Any]:
+    """{view: {corner: disagreements}} of idle_step_charge_check wherever both benches ran."""
+    out: dict[str, Any] = {}
+    for (view, bench, corner), r in results.items():
+        if bench == "charge" and (view, "pulse", corner) in results:
+            out.setdefault(view, {})[corner] = idle_step_charge_check(
+                results[(view, "pulse", corner)], r, lim["idle_step_charge_rel"])
+    return out
 
 
-def widened(circ: Circuit, name: str, factor: float) -> Circuit:
-    """`circ` with device `name` `factor` x as wide (same fingers scaled)."""
-    return replace(circ, devices=tuple(
-        replace(d, w_nm=int(round(d.w_nm * factor))) if d.name == name else d
-        for d in circ.devices))
-
-
-def swapped_controls(circ: Circuit, a: str = "UP", b: str = "UPB") -> Circuit:
-    """`circ` with control nets `a` and `b` exchanged on every gate."""
-    swap = {a: b, b: a}
-    return replace(circ, devices=tuple(
-        replace(d, nets={**d.nets, "g": swap.get(d.nets["g"], d.nets["g"])})
-        if d.kind != "mim" else d for d in circ.devices))
-
-
-def spec_faults(kit: Kit, sz: CpSizes, run_dir: Path) -> list[dict[str, Any]]:
-    """A1's n3 input tied (mismatch_pct fails), the sink MN1 doubled (deviation_pct fails), UP
-    and UPB exchanged (the DC bench's switch-sense check fails), A2's input tied (idle_err_mv
-    fails); the good cell passes all four gates in the same run (typical corner)."""
-    from glasp.benches.dc import run_dc
-    from glasp.faults import fault_row
-    from glasp.runner import progress
-    from glasp.spec import gate, load_spec
-
-    rows_spec = load_spec(NAME)["rows"]
-    run_dir = Path(run_dir)
-    good = schematic(kit, sz)
-    cases = {"good": good, "a1_open": tied_input(good, "A1"), "sink_x2": widened(good, "MN1", 2.0),
-             "up_swapped": swapped_controls(good), "a2_open": tied_input(good, "A2")}
-    res = {}
-    for tag, circ in cases.items():
-        progress(f"{kit.name}: cp fault {tag}: DC")
-        net = run_dir / tag / f"{NAME}.spice"
-        net.parent.mkdir(parents=True, exist_ok=True)
-        net.write_text(subckt(kit, circ, "sim"))
-        r = run_dc(kit, net, "typical", run_dir / tag / "dc", top=NAME, i_ua=sz.i_ua,
-                   probes=PROBES, idle=True, lead=LEAD, chained=True)
-        r.update(dc_figures(r, strict=tag == "good"))
-        res[tag] = r
-
-    def ev(r: dict[str, Any]) -> str:
-        return (f"mismatch {r['mismatch_pct']:.3f} %, deviation {r['deviation_pct']:.2f} %, "
-                f"idle {r['idle_err_mv']:.1f} mV, sense {'ok' if not r['switch_sense'] else 'wrong'}")
-
-    gates = {"mismatch_pct": "a1_open", "deviation_pct": "sink_x2", "idle_err_mv": "a2_open"}
-    labels = {"a1_open": "A1's n3 input tied to VBN (feedback opened)",
-              "sink_x2": "the sink MN1 doubled in width",
-              "a2_open": "A2's input tied to VBN", "up_swapped": "UP and UPB exchanged"}
-    rows = []
-    for key, tag in gates.items():
-        g = res["good"]
-        rows.append(fault_row(f"control: good cell, {key}", f"spec {key} passes",
-                              gate(rows_spec[key], g[key]), ev(g), run_dir=str(run_dir / "good")))
-        f = res[tag]
-        rows.append(fault_row(f"schematic: {labels[tag]}", f"spec {key} fails",
-                              not gate(rows_spec[key], f[key]), ev(f), run_dir=str(run_dir / tag)))
-    rows.append(fault_row("control: good cell, switch sense", "DC switch-sense check passes",
-                          not res["good"]["switch_sense"], ev(res["good"]),
-                          run_dir=str(run_dir / "good")))
-    rows.append(fault_row(f"schematic: {labels['up_swapped']}", "DC switch-sense check fails",
-                          bool(res["up_swapped"]["switch_sense"]),
-                          "; ".join(res["up_swapped"]["switch_sense"]) or ev(res["up_swapped"]),
-                          run_dir=str(run_dir / "up_swapped")))
-    return rows
+XC_MORE["idle_step_vs_charge"] = _xc_idle_step_charge
+CROSSCHECKS["idle_step_vs_charge"] = "charge"

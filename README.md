@@ -11,8 +11,8 @@ references):
 | block | what | spec |
 |---|---|---|
 | `cp_core` | the pump's output stage with its bias, without A1, A2 and the dummies | `spec/cp_core.yaml` |
-| `cp_amp` | the pump's amplifier, one cell for A1 and A2: a rail-to-rail folded cascode (NMOS and PMOS pairs in weak inversion, so both kits' common mode is covered at every corner), cascode gates from stacked replicas, a MIM at the output; pins `VDD VSS IBIAS INP INN OUT` | `spec/cp_amp.yaml` |
-| `cp` | the regulated pump the requirement asks for, at schematic level (its layout is the pump-layout issue, #18): current steering into OUT or the idle node n2, a replica branch with the dummies Mn3/Mp3, A1 (n3 held at OUT through the PMOS gates), A2 (n2 held at OUT), A3 (the reference held at the sink's own VDS), each a flat `cp_amp`; Miller capacitors behind nulling resistors, a clamp for the up current below the window, a start-up path; pins `VDD VSS IREF UP UPB DN DNB OUT`. It carries the requirement's pump rows; cp_core keeps them as information | `spec/cp.yaml` |
+| `cp_amp` | the amplifier issue 6 drew for the pump: a rail-to-rail folded cascode (NMOS and PMOS pairs in weak inversion, so both kits' common mode is covered at every corner), cascode gates from stacked replicas, a MIM at the output; pins `VDD VSS IBIAS INP INN OUT`. Signed off with its layout; cp no longer instantiates it (issue 16 gives each role its own cell inside cp), and its drawn layout is one of the two the area model's factors are measured on | `spec/cp_amp.yaml` |
+| `cp` | the regulated pump the requirement asks for, at schematic level (its layout is the pump-layout issue, #18): current steering into OUT or the idle node n2, a replica branch with the dummies Mn3/Mp3, A1 (n3 held at OUT through the PMOS gates), A2 (n2 held at OUT, class AB: it carries the steered current), A3 (the reference held at the sink's own VDS); one compact rail-to-rail folded cascode a role (A1 and A3 with a low-side input clamp for the floor rows, A2 with a class-AB output), a shared bias from a weak always-on device (outside every loop: no start-up circuit), Miller MIMs (issue 16, `docs/cp.md`); pins `VDD VSS IREF UP UPB DN DNB OUT`. It carries the requirement's pump rows; cp_core keeps them as information | `spec/cp.yaml` |
 
 The spec's limits were frozen at milestone 1 (`docs/milestone1.md`: the hand analysis, the
 reasons, and the table a test compares with the spec files). `glasp check` prints the requirement's
@@ -66,7 +66,7 @@ None was replaced.
 | command | what it does |
 |---|---|
 | `glasp flow --kit K [--block B] [--out DIR] [--i-ua 100] [--window-v 0.3] [--l-nm L] [--form full\|short] [-j N]` | sizing, netlists, benches, layout, DRC, LVS, own checks, extraction, benches on the extracted netlist of block B (default: the first of `BLOCKS`, cp_core); run folder `runs/K/B/`. The current and window reach the sizing and every bench; `--form short` runs CI's corners and rows only. Prints `sign-off PASS|FAIL|not run (...); cross-checks agree|DISAGREE (n); spec: N binding rows unmet (see glasp check)`; exit 0 when the run completed, its sign-off did not fail (passed, or not run for a block without a layout) and its cross-checks agree, 1 otherwise, 2 on bad input or a run that could not finish |
-| `glasp flow --kit K --block cp [--mc-runs 200]` | the regulated pump, schematic only: the sizing measures the devices' gm/Id, sizes the mirrors for the Monte Carlo target with the least Pelgrom area, the switches for a 50 mV drop, and brackets both Miller capacitors with the loop bench; benches: DC with the complementary drive (mismatch, deviation, the idle node and both loops' tracking, the switch-sense check), Monte Carlo (40 samples, each with its own fixed seed, measured at the window's low edge, middle and high edge, one primed deck a sample and side, in parts of 10 samples that the flow spreads over its workers; the long one `--mc-runs`, 200 by default, in the full form only), charge (cross-checks the DC figures at the window's edges and middle, fixed charge), loop gain of A1, A2 and A3 broken at the amplifier's output from 1 Hz (A3 also with the reference's specified capacitance on IREF; a phase margin over 180 deg is a broken loop), a step of OUT (its overshoot cross-checks each loop's PM; A2's with the bias nodes held), the currents outside the window with their floor and upper bound and the sweep back into the window, start-up from a supply ramp, start-up from a discharged loop filter (and one charged to the rail), short pulses (the idle node's step, cross-checked against the idle node's capacitance), a plain testbench (no hints, the simulator's defaults: does its operating point converge, is its sweep smooth). The area is the area model's estimate until the layout exists; the layout views are in the unmet list as "not drawn yet" |
+| `glasp flow --kit K --block cp [--mc-runs 200]` | the regulated pump, schematic only: the sizing measures the devices' gm/Id, sizes the mirrors for the Monte Carlo target with the least Pelgrom area, the switches for a drop of a 24th of the window, each amplifier's devices by gm/Id at their own currents (A1's pairs from its offset budget), solves the bias by measurement and brackets each loop's Miller capacitor with the loop bench (`sizing.md` in the run folder gives every equation); benches: DC with the complementary drive (mismatch, deviation, the idle node and both loops' tracking, the switch-sense check), Monte Carlo (40 samples, each with its own fixed seed, measured at the window's low edge, middle and high edge, one primed deck a sample and side, in parts of 10 samples that the flow spreads over its workers; the long one `--mc-runs`, 200 by default, in the full form only), charge (cross-checks the DC figures at the window's edges and middle, fixed charge), loop gain of A1, A2 and A3 broken at the amplifier's output from 1 Hz (A3 also with the reference's specified capacitance on IREF; a phase margin over 180 deg is a broken loop), a step of OUT (its overshoot cross-checks each loop's PM; A2's with the bias nodes held), the currents outside the window with their floor and upper bound and the sweep back into the window, start-up from a supply ramp, start-up from a discharged loop filter (and one charged to the rail), short pulses (the idle node's step, cross-checked against the charge bench's first 2 ns), a plain testbench (no hints, the simulator's defaults: does its operating point converge, is its sweep smooth). The area is the area model's estimate until the layout exists; the layout views are in the unmet list as "not drawn yet" |
 | `glasp flow --kit K --block cp_amp` | the amplifier: the sizing measures gm/Id curves at every corner, picks the input pairs' density for a 0.1 V common-mode overlap at each corner, sizes the loads from the offset budget, sets the cascode replicas by measurement and the output MIM from the A2 loop-gain bench; benches: gain two ways at 7 common-mode points, follower offset, 40-run Monte Carlo, loop gain as A1 (the pump's measured load, `sizes.loads`) and as A2, a small step (its overshoot cross-checks the A2 phase margin) |
 | `glasp signoff --kit K --gds FILE [--top NAME] [--netlist F \| --sizing sizing.json] [--out DIR]` | DRC, LVS and the own checks on any GDS (e.g. one edited by hand). The LVS reference is `--netlist` (a `.subckt` named like the top cell, its pins in the block's `PINS` order: a reference with two ports swapped fails LVS, since both tools match pins by name), else the cells built from `--sizing`, else from the block's committed default sizes: no earlier flow is needed |
 | `glasp check [--runs DIR]` | the spec table of every block on every kit (value, limit, required, margin per block, kit, corner and row, schematic and extracted; one "not run" line for a block and kit without a run) and the ONE list of what is not met: binding rows that fail or are not measured (`block/row`, the worst failing entry named), every kit and block with no current summary (`block/kit: not run`: missing, or written under another spec or code), sign-off failed, cross-checks that disagree or a layout not drawn, the tests' listed misses, and every entry of `spec/requirements.yaml` not yet satisfied (`requirement ID: reason`, e.g. "not built", "layout not drawn", a failing row with its figure); then how many entries are satisfied and the stretch entries. The list is empty only when every entry is satisfied. A missing or garbled `spec/requirements.yaml` (or block spec) prints no list: one line `glasp: ...`, exit 2 |
@@ -147,12 +147,12 @@ Limits are never in this file: a `row` entry names the spec row that carries the
 |---|---|
 | `glasp/kits/` | one YAML data file a kit: layer roles named by the kit's own `.lyp` entries (numbers read from it), rules in integer nm with deck rule IDs, devices, instance syntax, model libraries and corners, supply, window, sign-off decks |
 | `glasp/devices/` | gdstk generators: MOS with fingers, tap guard ring, via stack, MIM |
-| `glasp/cells/` | one module a block (`cp_core.py`, `cp_amp.py`, `cp.py`): pins, sizing entry, schematic, layout, benches, cross-checks, fault data; `BLOCKS` names them, `__init__.py` states the contract |
+| `glasp/cells/` | one module a block (`cp_core.py`, `cp_amp.py`), or a package once a block passes about 600 lines (`cp/`: `cell.py` the circuit, its sizing entry and area floorplan, `benches.py` the benches and cross-checks, `faults.py` the planted faults): pins, sizing entry, schematic, layout, benches, cross-checks, fault data; `BLOCKS` names them, `__init__.py` states the contract |
 | `glasp/faults.py` | planted layout faults as post-edits of the good layout (which devices and nets: the block's `FAULTS`), and the campaign |
 | `glasp/jobs.py` | independent flow steps in worker processes; `Chunked`: a bench split into parts (the Monte Carlo's samples) |
 | `glasp/requirements.py` | loads `spec/requirements.yaml` and decides each entry from the runs folder (`glasp check`) |
 | `glasp/crosscheck.py` | the cross-check tolerances read from spec/, and the check that every cross-check a block declares ran |
-| `glasp/sizing/` | square-law sizing from measured operating points (no geometry), one module a block (`cp_core.py`, its report `cp_core_report.py`); `area.py` the area model by device class (its factors `area_factors.yaml`, measured on the drawn blocks by `area_measure.py`); `defaults/` the sizes it gives at the default inputs |
+| `glasp/sizing/` | sizing from measured operating points and gm/Id curves (no geometry), one module a block (`cp_core.py` with its report `cp_core_report.py`, `cp_amp.py`, `cp.py`); `area.py` the area model by device class (its factors `area_factors.yaml`, measured on the drawn blocks by `area_measure.py`); `defaults/` the sizes it gives at the default inputs |
 | `glasp/benches/` | ngspice decks: DC, Monte Carlo, charge, the pump's loops, steps, floor, start-up, pulses and node capacitance (`pump.py`), start-up from a discharged filter (`filter.py`), the plain testbench (`plain.py`), the amplifier's benches (`amp.py`) |
 | `glasp/signoff/` | one runner a tool (DRC, LVS, extraction, ring check, area), all returning `SignoffResult` |
 | `spec/` | `corners.yaml` (the corners every block shares, with their extraction RC, and the run forms: `full`, CI's `short`), one spec a block (`cp_core.yaml`: binding rows with their required figure, frozen date and reason; the area row is the block's area budget; `crosschecks:` the block's cross-check tolerances with their reasons), `flow.yaml` (the flow's own cross-check tolerance) and `requirements.yaml` (the whole requirement, one entry a requirement); a block's `conditions:` are what it is specified to work into (cp: the reference's capacitance, the loop filter's capacitor), each with its reason; the frozen limits are listed in `docs/milestone1.md` and, for rows added after it, the block's datasheet (`docs/cp.md`) |
