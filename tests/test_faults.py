@@ -244,19 +244,22 @@ def _check_cp_rows(rows: list[dict]) -> None:
 
 
 # The charge bench's deck layout (glasp.benches.charge: its slots in order, the run's pulse
-# widths in cp's charge bench), stated: the fixed charge is re-derived from each run's raw q.dat
-# against the good cell's DC up current at the same point, not from the bench's two widths.
+# widths in cp's charge bench) and the pulse bench's (glasp.benches.pump.run_pulse: its first
+# pulse 200 ns in), stated: each figure is re-derived from its run's raw file, the fixed charge
+# against the good cell's DC up current at the same point (not from the bench's two widths).
 CHARGE_SLOTS = ("idle", "up1", "up2", "dn1", "dn2")
 CHARGE_SLOT_NS, CHARGE_T1_NS = 1000.0, 200.0
+PULSE_FIRST_NS = 200.0
 
 
 def _check_cp_output_stage(spec: dict, dirs: dict[str, Path]) -> None:
-    """cp's A2 output-stage faults, a second method: the up pulse's charge (raw q.dat of the
-    charge run at mid-window, less the idle slot's) against the good cell's DC up current at
-    mid-window times the pulse width; the good cell's difference within q_fixed_max_fc's
-    limit, each fault's (the push device MOP removed, the pull device MON removed) past it,
-    on the up or the down pulse."""
-    limit = float(spec["q_fixed_max_fc"]["limit"])
+    """cp's A2 output-stage faults, a second method: the up and down pulses' charge (raw q.dat
+    of the charge run at mid-window, less the idle slot's) against the good cell's DC currents
+    at mid-window times the pulse width, and the idle node's largest distance from OUT after
+    the first pulse (raw pulse.dat); the good cell within q_fixed_max_fc's and idle_step_mv's
+    limits, each fault (the push device MOP removed, the pull device MON removed) past one."""
+    q_lim = float(spec["q_fixed_max_fc"]["limit"])
+    s_lim = float(spec["idle_step_mv"]["limit"])
     up = _raw(dirs["good"] / "up.dat")
     mid = (0.3 + float(np.max(up["v-sweep"]))) / 2     # the up sweep ends at the high edge
     iup = float(np.interp(mid, up["v-sweep"], up["i(vout)"]))
@@ -270,17 +273,22 @@ def _check_cp_output_stage(spec: dict, dirs: dict[str, Path]) -> None:
         cum = np.concatenate([[0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
 
         def slot(name: str) -> float:
-            k = CHARGE_SLOTS.index(name)
-            a, b = k * CHARGE_SLOT_NS * 1e-9, (k + 1) * CHARGE_SLOT_NS * 1e-9
+            n = CHARGE_SLOTS.index(name)
+            a, b = n * CHARGE_SLOT_NS * 1e-9, (n + 1) * CHARGE_SLOT_NS * 1e-9
             return float(np.interp(b, t, cum) - np.interp(a, t, cum))
 
         q_up = slot("up1") - slot("idle") - iup * CHARGE_T1_NS * 1e-9
         q_dn = -(slot("dn1") - slot("idle")) - idn * CHARGE_T1_NS * 1e-9
         return max(abs(q_up), abs(q_dn)) * 1e15
 
-    assert fixed_fc("good_q") <= limit
-    assert fixed_fc("a2_no_push") > limit
-    assert fixed_fc("a2_no_pull") > limit
+    def step_mv(tag: str) -> float:
+        p = _raw(dirs[tag].parent / "pulse" / "pulse.dat")
+        after = p["time"] >= PULSE_FIRST_NS * 1e-9
+        return float(np.max(np.abs(p["v(xdut_p.n2)"][after] - mid)) * 1e3)
+
+    assert fixed_fc("good_q") <= q_lim and step_mv("good_q") <= s_lim
+    for tag in ("a2_no_push", "a2_no_pull"):
+        assert fixed_fc(tag) > q_lim or step_mv(tag) > s_lim, tag
 
 
 # The second-method check of each block's spec faults: a new block adds its own here.

@@ -6,7 +6,10 @@ never a switch in the product): the layout faults wait for the layout (glasp.fau
 - UP and UPB exchanged: the DC bench's switch-sense check fails;
 - A2's input tied to VBN: the idle-node row fails (DC bench);
 - A2's output stage limited to its quiescent current, its push device (MOP) or its pull device
-  (MON) removed: the fixed charge per pulse (charge bench, mid-window) moves past its row.
+  (MON) removed: the fixed charge per pulse (charge bench, mid-window) or the idle step (pulse
+  bench) moves past its row (without the push device the long up pulse drains the idle node
+  and the charge moves; without the pull device the down pulse lifts it and A2 cannot pull it
+  back, which the idle step sees while the charge at OUT barely moves: 1-5 fC, measured).
 Each runs at typical beside the good cell, and the named gate must fail on it alone while the
 good cell passes it in the same run.
 """
@@ -126,33 +129,51 @@ def spec_faults(kit: Kit, sz: CpSizes, run_dir: Path) -> list[dict[str, Any]]:
     return rows
 
 
+OUTPUT_STAGE_ROWS = ("q_fixed_max_fc", "idle_step_mv")
+
+
 def output_stage_rows(kit: Kit, sz: CpSizes, run_dir: Path, good: Circuit,
                       rows_spec: dict[str, Any]) -> list[dict[str, Any]]:
-    """A2's push (MOP) or pull (MON) device removed: q_fixed_max_fc (charge bench at Q_POINT,
-    typical) fails; the good cell passes it in the same run."""
+    """A2's push (MOP) or pull (MON) device removed: q_fixed_max_fc (charge bench at Q_POINT)
+    or idle_step_mv (pulse bench) fails, typical; the good cell passes both in the same run. A
+    bench that cannot finish is a figure of None: never a pass of the good cell, never a catch."""
     from glasp.benches.ngspice import BenchError
+    from glasp.benches.pump import run_pulse
+    from glasp.cells.cp.cell import IDLE_NODE
     from glasp.faults import fault_row
     from glasp.runner import progress
     from glasp.spec import gate
 
-    key = "q_fixed_max_fc"
     cases = {"good_q": good, "a2_no_push": without(good, "A2_MOP"),
              "a2_no_pull": without(good, "A2_MON")}
     labels = {"a2_no_push": "A2's push device MOP removed (its output sinks only)",
               "a2_no_pull": "A2's pull device MON removed (its output sources only)"}
     out = []
     for tag, circ in cases.items():
-        progress(f"{kit.name}: cp fault {tag}: charge at {Q_POINT}")
+        progress(f"{kit.name}: cp fault {tag}: charge at {Q_POINT}, pulse")
         net = _net(run_dir, kit, tag, circ)
-        try:
-            r = _charge_at_mid(kit, net, run_dir / tag / "charge", sz.i_ua)
-            q, ok, why = r[key], gate(rows_spec[key], r[key]), f"fixed charge {r[key]:.1f} fC"
-        except BenchError as e:        # a run that cannot finish is no pass of the good cell
-            q, ok, why = None, False, f"charge bench failed: {str(e).splitlines()[0]}"
+        fig: dict[str, float | None] = {}
+        why = []
+        for key, run in (("q_fixed_max_fc", lambda: _charge_at_mid(
+                kit, net, run_dir / tag / "charge", sz.i_ua)),
+                         ("idle_step_mv", lambda: run_pulse(
+                             kit, net, "typical", run_dir / tag / "pulse", top=NAME,
+                             idle_node=IDLE_NODE, i_ua=sz.i_ua, prime=True))):
+            try:
+                fig[key] = float(run()[key])
+                why.append(f"{key} {fig[key]:.1f}")
+            except BenchError as e:
+                fig[key] = None
+                why.append(f"{key}: bench failed: {str(e).splitlines()[0]}")
+        ok = {k: v is not None and gate(rows_spec[k], v) for k, v in fig.items()}
+        past = {k: v is not None and not gate(rows_spec[k], v) for k, v in fig.items()}
+        names = " and ".join(OUTPUT_STAGE_ROWS)
         if tag == "good_q":
-            out.append(fault_row(f"control: good cell, {key}", f"spec {key} passes", ok, why,
-                                 run_dir=str(run_dir / tag)))
+            out.append(fault_row(f"control: good cell, {names}", f"spec {names} pass",
+                                 all(ok.values()), "; ".join(why), run_dir=str(run_dir / tag)))
         else:
-            out.append(fault_row(f"schematic: {labels[tag]}", f"spec {key} fails",
-                                 q is not None and not ok, why, run_dir=str(run_dir / tag)))
+            out.append(fault_row(f"schematic: {labels[tag]}",
+                                 f"spec {' or '.join(OUTPUT_STAGE_ROWS)} fails",
+                                 any(past.values()), "; ".join(why),
+                                 run_dir=str(run_dir / tag)))
     return out
