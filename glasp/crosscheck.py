@@ -74,10 +74,15 @@ def conditions(block: str, path: Path | None = None) -> dict[str, float]:
 
 def mc_ratio(lim: Mapping[str, float], rec: Mapping[str, Any], full_runs: int) -> float:
     """The Monte Carlo-against-Pelgrom tolerance for the record `rec`: the block's
-    `mc_prediction_ratio` when it drew its full count `full_runs` (or says nothing), else
-    `mc_prediction_ratio_short` (a run form's short count: glasp.spec.form_samples)."""
-    runs = int(rec.get("runs", full_runs))
-    return float(lim["mc_prediction_ratio" if runs >= full_runs else "mc_prediction_ratio_short"])
+    `mc_prediction_ratio`, set for its row's sample count `full_runs`; it holds for a record
+    of at least that many samples (the long run's too). A record of fewer samples, or one
+    that does not say how many, has no tolerance: SpecError (the compare is undecided, never
+    a pass)."""
+    runs = rec.get("runs")
+    if isinstance(runs, bool) or not isinstance(runs, int) or runs < full_runs:
+        raise SpecError(f"Monte Carlo record of {runs!r} samples: the Pelgrom compare's "
+                        f"tolerance (mc_prediction_ratio) holds for at least {full_runs}")
+    return float(lim["mc_prediction_ratio"])
 
 
 def flow_limits(path: Path | None = None) -> dict[str, float]:

@@ -91,8 +91,7 @@ def bench_plan(spec: dict[str, Any], companions: dict[str, str] | None = None,
     """{(view, bench): corners} the spec's rows need (row `bench`, `views`, `corners`) in
     `views` (block_views: no extracted view without a layout), in the spec's corner order; each
     bench of `companions` (the block's CROSSCHECK_BENCHES) also runs wherever the bench it
-    names runs (in a shorter run form, only at the corners the form gives that bench: the
-    spec's `bench_corners`, set by glasp.spec.in_form)."""
+    names runs."""
     plan: dict[tuple[str, str], set[str]] = {}
     for row in spec["rows"].values():
         if row.get("pending") or not row.get("bench"):
@@ -101,12 +100,10 @@ def bench_plan(spec: dict[str, Any], companions: dict[str, str] | None = None,
             if view not in views:
                 continue
             plan.setdefault((view, row["bench"]), set()).update(row["corners"])
-    only = spec.get("bench_corners") or {}
     for extra, base in (companions or {}).items():
         for (view, bench), corners in list(plan.items()):
             if bench == base:
-                keep = {c for c in corners if extra not in only or c in only[extra]}
-                plan.setdefault((view, extra), set()).update(keep)
+                plan.setdefault((view, extra), set()).update(corners)
     order = list(spec["corners"])
     return {k: sorted(v, key=order.index) for k, v in sorted(plan.items())}
 

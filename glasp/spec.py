@@ -87,30 +87,22 @@ def load_corners() -> dict[str, dict[str, Any]]:
 
 
 def load_form(name: str) -> dict[str, Any]:
-    """The run form `name` of spec/corners.yaml `forms`: {corners: [...] or "all" (every row's
-    corners), required_corners: [...] (the rows with a `required` figure; default `corners`),
-    bench_corners: {bench: [...]} (the rows of that bench, whatever else holds; default none),
-    samples: {bench: n} (a Monte Carlo bench's sample count in this form; default none: the
-    bench's own)}; SpecError for a form it does not name, one naming an unknown corner, or a
-    sample count that is not an integer of at least 2."""
+    """The run form `name` of spec/corners.yaml `forms`: {corners: [...] or "all" (the corners
+    of every row that is not binding; "all": every row's own), binding_corners: [...] (the
+    binding rows'; default `corners`)}; SpecError for a form it does not name, an unknown key,
+    or a corner list that is empty or names an unknown corner."""
     data = yaml.safe_load(CORNERS_PATH.read_text())
     forms = data.get("forms") or {}
     if name not in forms:
         raise SpecError(f"no run form {name!r} in {CORNERS_PATH.name}; known: {', '.join(forms)}")
     form = dict(forms[name])
-    form.setdefault("required_corners", form.get("corners"))
-    form.setdefault("bench_corners", {})
-    form.setdefault("samples", {})
-    if not isinstance(form["samples"], dict) or any(
-            isinstance(n, bool) or not isinstance(n, int) or n < 2
-            for n in form["samples"].values()):
-        raise SpecError(f"{CORNERS_PATH.name}: form {name}: samples {form['samples']!r} is not "
-                        "a mapping of bench to a sample count of at least 2")
-    if not isinstance(form["bench_corners"], dict):
-        raise SpecError(f"{CORNERS_PATH.name}: form {name}: bench_corners is not a mapping")
-    sets = [("corners", form["corners"]), ("required_corners", form["required_corners"]),
-            *((f"bench_corners {b}", cs) for b, cs in form["bench_corners"].items())]
-    for key, corners in sets:
+    unknown = set(form) - {"corners", "binding_corners"}
+    if unknown or "corners" not in form:
+        raise SpecError(f"{CORNERS_PATH.name}: form {name}: keys {sorted(form)}; a form has "
+                        "`corners` and may have `binding_corners`, nothing else")
+    form.setdefault("binding_corners", form["corners"])
+    for key in ("corners", "binding_corners"):
+        corners = form[key]
         if corners != "all" and (not isinstance(corners, list) or not corners
                                  or set(corners) - set(data["corners"])):
             raise SpecError(f"{CORNERS_PATH.name}: form {name}: {key} {corners!r} are not 'all' "
@@ -118,32 +110,21 @@ def load_form(name: str) -> dict[str, Any]:
     return form
 
 
-def form_samples(inp: Any, bench: str, default: int) -> int:
-    """The sample count of Monte Carlo bench `bench` in the form of the run whose inputs are
-    `inp` (its `form`, default `full`; spec/corners.yaml `forms: <form>: samples`), else
-    `default` (the bench's own count)."""
-    return int(load_form(getattr(inp, "form", "full"))["samples"].get(bench, default))
-
-
 def in_form(spec: dict[str, Any], form: str) -> dict[str, Any]:
-    """`spec` as a run of `form` measures it: each row at the form's corners only (the form's
-    `bench_corners` of the row's bench where it names them, else its `required_corners` for a
-    row with a `required` figure and its `corners` for any other; and every corner its bench
-    runs at anyway for another row), rows whose `forms` field (default:
-    every form) leaves the form out dropped, and a row whose corners all fall outside the form
+    """`spec` as a run of `form` measures it: each row at the form's corners only (its
+    `binding_corners` for a binding row, its `corners` for any other, and every corner the
+    row's bench runs at anyway for another row), rows whose `forms` field (default: every
+    form) leaves the form out dropped, and a row whose corners all fall outside the form
     dropped (the area row, which has none, stays)."""
     import copy
 
     f = load_form(form)
     out = copy.deepcopy(spec)
     out["form"] = form
-    out["bench_corners"] = dict(f["bench_corners"])      # for a companion bench (glasp.flow)
     rows = {k: r for k, r in out["rows"].items() if form in r.get("forms", [form])}
 
     def corners_of(r: dict[str, Any]) -> Any:
-        if r.get("bench") in f["bench_corners"]:
-            return f["bench_corners"][r["bench"]]
-        return f["required_corners"] if r.get("required") is not None else f["corners"]
+        return f["binding_corners"] if r.get("binding") else f["corners"]
 
     keep = {k: None if corners_of(r) == "all" else set(corners_of(r)) for k, r in rows.items()}
     ran: dict[str, set[str]] = {}          # bench -> corners it runs at in this form
@@ -250,9 +231,8 @@ def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
     reason LAYOUT_PENDING, and the area entry, gated on the block's estimate, carries
     `estimate` True and reason AREA_ESTIMATE (entries of a drawn layout carry no such flag).
     A run of another form than `full` (load_form, the summary's inputs.form) did not measure
-    the corners and rows outside its form, nor the rows of a bench it ran at a short sample
-    count (the form's `samples`): their entries have status OUT_OF_FORM (never a pass; unmet()
-    leaves them to the full form's run, print_report lists them apart).
+    the corners and rows outside its form: their entries have status OUT_OF_FORM (never a
+    pass; unmet() leaves them to the full form's run, print_report lists them apart).
 
     `kit` is a Kit or a kit name. Also accepts the call form check(spec, kit, figures, area_um2).
     """
@@ -261,18 +241,8 @@ def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
     kit_name = kit if isinstance(kit, str) else kit.name
     area = area_um2 if area_um2 is not None else figures.get("area_um2")
     inside = in_form(spec, form)["rows"]
-    short = load_form(form)["samples"]
     out = []
     for key, row in spec["rows"].items():
-        if key in inside and row.get("bench") in short:
-            # its bench drew the form's short sample count: not the row's own
-            for view in row.get("views", VIEWS):
-                for corner in row["corners"]:
-                    e = _entry(spec["block"], kit_name, view, corner, row, None)
-                    e.update(status=OUT_OF_FORM, reason=f"measured on {short[row['bench']]} "
-                             f"samples in the {form} form (make flow runs the row's own count)")
-                    out.append(e)
-            continue
         if row["corners"] and key not in inside or key in inside and \
                 set(row["corners"]) - set(inside[key]["corners"]):
             keep = inside[key]["corners"] if key in inside else []

@@ -13,29 +13,15 @@ corners:
   fast_n_slow_p: {nmos: fast, pmos: slow, supply_scale: 1.0, temp_c: 27, rc: nominal}
 
 # Run forms: the corners and rows a run measures. `full` (make flow) measures every row at every
-# corner it names. `short` is CI's form: the rows the requirement names (a `required` figure) at
-# the corners it names, typical and the two extremes (`required_corners`), every other row at
-# typical (`corners`), so that every bench but those left out below still runs; a bench named in
-# `bench_corners` (its rows, and the bench where it runs as another's cross-check) at those
-# corners instead: the 40-sample Monte Carlo (`mc`) at typical, its row's own sample count,
-# where at three corners it took over half of the regulated pump's short-form run time
-# (measured: 318 of 567 s of deck time on SKY130, 258 of 530 s on SG13G2), and the charge bench
-# that cross-checks the DC figures (`charge`, the next largest: 106 and 144 s) at typical, and
-# the Monte Carlo benches at 10 samples (`samples`; on this machine CI took 1322 s at 08fe258
-# with 40); rows marked `forms: [full]` are left out: the 200-sample Monte Carlo. The rest stays
-# in make flow; `glasp check` says which corners and rows a short run did not measure
-# (glasp.spec), never as a pass. CI's ceiling is 40 minutes on 2 cores; the regulated pump's
-# start-up, filter and floor benches, left to make flow from dba0b67 to meet an earlier 20-minute
-# aim, run in the short form again at typical (their decks, both kits at typical, took about 132,
-# 132 and 46 s of CI's two shared cores at 14da15c).
+# corner it names. `short` is CI's form (issue 24): every binding row at typical and the two
+# extreme corners (`binding_corners`), every other row at typical (`corners`), and wherever its
+# bench runs for a binding row; the Monte Carlo benches draw their rows' own sample count (the
+# requirement's 40 runs), so every bench runs. Rows marked `forms: [full]` are left out (the
+# 200-sample Monte Carlo), and so are the cross corners; both stay in make flow, and `glasp
+# check` says which corners and rows a short run did not measure (glasp.spec), never as a pass.
+# CI's ceiling is 40 minutes on 2 cores.
 forms:
   full: {corners: all}
   short:
-    required_corners: [typical, slow, fast]
+    binding_corners: [typical, slow, fast]
     corners: [typical]
-    bench_corners: {mc: [typical], charge: [typical]}
-    # a short fixed-seed Monte Carlo: each Monte Carlo bench draws `samples` samples at the
-    # full form's fixed seeds; the rows it measures need their own count (the
-    # requirement's 40 runs), so a short run lists them apart as not measured, never a pass,
-    # and its cross-checks compare at the short count's tolerance
-    samples: {mc: 10, amp_mc: 10}

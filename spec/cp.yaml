@@ -442,14 +442,6 @@ crosschecks:
       by ~10 %; a factor of 2 (sigma for 3 sigma, a mismatch section not loaded) falls outside.
       Where an edge or corner moves the devices' operating point further (the sink near triode
       at the low edge), the disagreement is a finding for the design, not a reason to widen it.
-  mc_prediction_ratio_short:
-    value: 1.8
-    unit: "x (either way)"
-    reason: >-
-      The same compare on a run form's short Monte Carlo (CI's 10 samples, spec/corners.yaml
-      `samples`): a 10-sample sigma spreads ~24 % (1 sigma) and the square law errs by ~10 %;
-      1.8 keeps about 2.5 sigma of both, and a factor of 2 (sigma for 3 sigma, a mismatch
-      section not loaded) still falls outside.
   switch_sense_min_frac:
     value: 0.5
     unit: "x the pump current"

@@ -122,11 +122,3 @@ crosschecks:
       Monte Carlo offset 3 sigma at typical against the sizing's estimate: the 40-sample sigma
       alone spreads ~11 % (1 sigma) and the referred-gm estimate ~15 %; a factor of 2 (sigma
       for 3 sigma, a mismatch section not loaded) falls outside.
-  mc_prediction_ratio_short:
-    value: 1.8
-    unit: "x (either way)"
-    reason: >-
-      The same compare on a run form's short Monte Carlo (CI's 10 samples, spec/corners.yaml
-      `samples`): a 10-sample sigma spreads ~24 % (1 sigma) and the square law errs by ~10 %;
-      1.8 keeps about 2.5 sigma of both, and a factor of 2 (sigma for 3 sigma, a mismatch
-      section not loaded) still falls outside.

@@ -137,7 +137,7 @@ def _bench(bench: str, view: str, corner: str, sizes) -> dict:
                 "settled": True, "overshoot_pct": 5.0, "pm_from_os_deg": PM_AC_DEG,
                 "pm_from_os_min_deg": PM_AC_DEG}
     if bench == "amp_mc":
-        return {**rec, "offset_3sigma_mv": sizes.predicted_offset_3sigma_mv}
+        return {**rec, "runs": MC_RUNS["mc"], "offset_3sigma_mv": sizes.predicted_offset_3sigma_mv}
     return dict(rec)
 
 
@@ -295,14 +295,6 @@ def _set_flat(res, block, f, tol):
             r["points"][0]["gain_inp_ac_flat_db"] = abs(f) * tol
 
 
-def _set_mc_short(res, block, f, tol):
-    """A short-form Monte Carlo (10 samples, below the block's own count) at |f| x the short
-    tolerance above the estimate (f > 0) or below it."""
-    _set_mc(res, block, f, tol)
-    bench = "amp_mc" if block == "cp_amp" else "mc"
-    res[("schematic", bench, "typical")]["runs"] = 10
-
-
 def _set_raw(res, block, f, tol):
     """cp's Monte Carlo high-edge 3 sigma at slow moved by f x the raw-file tolerance."""
     r = res[("schematic", "mc", "slow")]
@@ -356,7 +348,6 @@ def _set_mean(res, block, f, tol):
 
 PLANTS = {"charge_mismatch_pp": (_set_mid_mismatch, "charge"),
           "mc_mean_std_errors": (_set_mean, "mc_mean_vs_dc"),
-          "mc_prediction_ratio_short": (_set_mc_short, "mc_vs_pelgrom"),
           "mc_raw_rel": (_set_raw, "mc_window_raw"),
           "floor_filter_rel": (_set_filter, "floor_vs_filter"),
           "idle_tran_rel": (_set_idle_rel, "idle_tran"),
@@ -394,6 +385,25 @@ def test_each_crosscheck_tolerance_each_side_through_the_block(block, name, f, a
     if name == "charge_current_rel":       # the mismatch moves too: judge the current alone
         bad = [m for m in bad if "iup_ua" in m]
     assert (bad == []) == agree, (block, name, f, bad)
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("runs", [40, 39, 41, 200, 10, None])
+def test_the_pelgrom_tolerance_holds_from_the_rows_own_sample_count(block, runs):
+    """The Monte Carlo-against-Pelgrom tolerance (1.4, the spec's mc_prediction_ratio) holds
+    for a record of the Monte Carlo row's own 40 samples or more (the 200-sample run too); a
+    record of 39, or one that does not say, has no tolerance: the compare is undecided, an
+    error, never a pass (fails at 43d10b2: 39 and 10 samples read the short form's 1.8, a record
+    without a count the full 1.4)."""
+    from glasp.crosscheck import limits, mc_ratio
+
+    lim = limits(block)
+    rec = {} if runs is None else {"runs": runs}
+    if runs is not None and runs >= 40:
+        assert mc_ratio(lim, rec, 40) == spec_tolerances(block)["mc_prediction_ratio"] == 1.4
+    else:
+        with pytest.raises(SpecError, match="holds for at least 40"):
+            mc_ratio(lim, rec, 40)
 
 
 # ------------------------------------------------------------------ cp's charge edges

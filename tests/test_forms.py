@@ -29,24 +29,21 @@ from glasp.spec import (OUT_OF_FORM, SpecError, check, in_form, load_form, load_
 from conftest import ROOT
 
 CORNERS = yaml.safe_load((ROOT / "spec" / "corners.yaml").read_text())
-SHORT = CORNERS["forms"]["short"]["required_corners"]     # the required rows' corners
+SHORT = CORNERS["forms"]["short"]["binding_corners"]      # the binding rows' corners
 SHORT_OTHER = CORNERS["forms"]["short"]["corners"]         # every other row's
-SHORT_BENCH = CORNERS["forms"]["short"].get("bench_corners", {})   # a named bench's rows'
 
 
 def _short_corners(spec_rows: dict, key: str) -> list[str]:
     """A second reading of the short form from the YAML: a row marked for the full form only at
-    none, a row with a `required` figure at SHORT, any other at SHORT_OTHER plus wherever its
-    bench runs for a required row."""
+    none, a binding row at SHORT, any other at SHORT_OTHER plus wherever its bench runs for a
+    binding row."""
     row = spec_rows[key]
     if "short" not in row.get("forms", ["short"]):
         return []
-    if row.get("bench") in SHORT_BENCH:
-        return [c for c in row["corners"] if c in SHORT_BENCH[row["bench"]]]
-    if row.get("required") is not None:
+    if row["binding"]:
         return [c for c in row["corners"] if c in SHORT]
     bench = {c for r in spec_rows.values() if r.get("bench") and r.get("bench") == row.get("bench")
-             and r.get("required") is not None and "short" in r.get("forms", ["short"])
+             and r["binding"] and "short" in r.get("forms", ["short"])
              for c in r["corners"] if c in SHORT}
     return [c for c in row["corners"] if c in SHORT_OTHER or c in bench]
 
@@ -70,14 +67,42 @@ def _figures(spec: dict, corners: list[str], bad: tuple[str, str] | None = None)
 
 
 def test_the_short_form_is_the_requirements_three_corners():
-    """The requirement names typical and the two extremes for its rows; the short form runs
-    them there and every other row at typical."""
+    """CI holds every binding row at typical and the two extremes (the requirement's three
+    corners), every other row at typical, and nothing else: no bench at fewer corners, no
+    Monte Carlo at fewer samples (issue 24)."""
     assert SHORT == ["typical", "slow", "fast"] and SHORT_OTHER == ["typical"]
-    # the 40-sample Monte Carlo and the DC bench's charge cross-check at typical
-    assert SHORT_BENCH == {"mc": ["typical"], "charge": ["typical"]}
-    assert load_form("short")["required_corners"] == SHORT
+    assert set(CORNERS["forms"]["short"]) == {"binding_corners", "corners"}
+    assert load_form("short")["binding_corners"] == SHORT
     assert load_form("short")["corners"] == SHORT_OTHER
-    assert load_form("full")["corners"] == load_form("full")["required_corners"] == "all"
+    assert load_form("full")["corners"] == load_form("full")["binding_corners"] == "all"
+
+
+@pytest.mark.parametrize("block", ["cp_core", "cp_amp", "cp"])
+def test_every_binding_row_runs_at_the_three_corners_in_the_short_form(block):
+    """Each binding row of every block at each of typical, slow and fast that the row names,
+    in CI's form (fails at 43d10b2: rows without a `required` figure ran at typical only, and
+    the Monte Carlo and charge benches at typical only)."""
+    spec = load_spec(block)
+    short = in_form(spec, "short")["rows"]
+    for key, row in spec["rows"].items():
+        if not row["binding"] or not row["corners"] or "short" not in row.get("forms", ["short"]):
+            continue
+        want = [c for c in row["corners"] if c in ("typical", "slow", "fast")]
+        assert key in short and short[key]["corners"] == want, (block, key)
+
+
+@pytest.mark.parametrize("bad", [{"samples": {"mc": 10}}, {"bench_corners": {"mc": ["typical"]}},
+                                 {"required_corners": ["typical"]}])
+def test_a_form_key_the_code_does_not_know_is_refused(tmp_path, monkeypatch, bad):
+    """A form may say `corners` and `binding_corners` only: a sample count or a bench's own
+    corners (what the short form used to carry) would let CI draw less than a row's own run."""
+    data = copy.deepcopy(CORNERS)
+    data["forms"]["short"].update(bad)
+    f = tmp_path / "corners.yaml"
+    f.write_text(yaml.safe_dump(data))
+    monkeypatch.setattr(spec_mod, "CORNERS_PATH", f)
+    with pytest.raises(SpecError, match="nothing else"):
+        load_form("short")
 
 
 @pytest.mark.parametrize("bad", ["nokit_form", ""])
@@ -90,7 +115,7 @@ def test_an_unknown_form_is_refused(bad):
 
 
 def test_a_form_naming_an_unknown_corner_is_refused(tmp_path, monkeypatch):
-    garbled = dict(CORNERS, forms={"short": {"required_corners": ["typical", "nocorner"],
+    garbled = dict(CORNERS, forms={"short": {"binding_corners": ["typical", "nocorner"],
                                              "corners": ["typical"]}})
     path = tmp_path / "corners.yaml"
     path.write_text(yaml.safe_dump(garbled))
@@ -117,22 +142,19 @@ def test_in_form_keeps_the_forms_corners_and_drops_full_only_rows():
 
 @pytest.mark.parametrize("block", ["cp_core", "cp"])
 def test_a_companion_bench_follows_its_form(block):
-    """The charge bench runs beside the DC bench as its cross-check: wherever DC runs in the
-    full form, and only at the short form's `bench_corners` for it in the short one."""
+    """The charge bench runs beside the DC bench as its cross-check: wherever DC runs, in
+    either form."""
     from glasp.cells import block_module
     from glasp.flow import bench_plan
 
     mod = block_module(block)
-    extra = {e: b for e, b in mod.CROSSCHECK_BENCHES.items() if e in SHORT_BENCH}
-    assert extra, mod.CROSSCHECK_BENCHES
+    assert mod.CROSSCHECK_BENCHES
     for form in ("full", "short"):
         plan = bench_plan(in_form(load_spec(block), form), mod.CROSSCHECK_BENCHES)
-        for e, base in extra.items():
+        for e, base in mod.CROSSCHECK_BENCHES.items():
             for (view, bench), corners in plan.items():
-                if bench != base:
-                    continue
-                want = corners if form == "full" else [c for c in corners if c in SHORT_BENCH[e]]
-                assert plan[(view, e)] == want, (form, view, e, plan[(view, e)], want)
+                if bench == base:
+                    assert plan[(view, e)] == corners, (form, view, e, plan[(view, e)])
 
 
 @pytest.mark.parametrize("block", ["cp_core", "cp"])
@@ -140,18 +162,9 @@ def test_a_short_run_never_passes_what_it_did_not_measure(block):
     spec = load_spec(block)
     rows = check(_figures(spec, SHORT), "sky130", spec, 1.0, form="short")
     out = [r for r in rows if r["status"] == OUT_OF_FORM]
-    sampled = CORNERS["forms"]["short"].get("samples", {})
-    # outside the form's corners, or a row of a bench the form ran at a short sample count
-    assert out and all(r["corner"] not in _short_corners(spec["rows"], r["key"])
-                       or spec["rows"][r["key"]].get("bench") in sampled for r in out)
+    # outside the form's corners only
+    assert out and all(r["corner"] not in _short_corners(spec["rows"], r["key"]) for r in out)
     assert not any(r["status"] == "pass" for r in out)
-    # every entry of a short-sampled bench's row is out of form, whatever its corner
-    for key, row in spec["rows"].items():
-        if row.get("bench") in sampled:
-            mine = [r for r in rows if r["key"] == key]
-            assert mine and all(r["status"] == OUT_OF_FORM for r in mine), key
-            assert all(f"{sampled[row['bench']]} samples" in r["reason"] for r in mine
-                       if r["corner"] in _short_corners(spec["rows"], key)), key
     # the same figures (every row at SHORT) read as a full run: the cross corners are not
     # measured, so every binding row with one is unmet
     full = check(_figures(spec, SHORT), "sky130", spec, 1.0, form="full")
@@ -292,40 +305,3 @@ def test_inputs_record_their_form():
     assert Inputs("sky130", "cp", 100.0, 0.3, None, 40, "short").to_json()["form"] == "short"
 
 
-def test_the_short_form_draws_a_short_monte_carlo_and_the_full_form_the_benches_own():
-    """CI's form names a sample count for each Monte Carlo bench; the full form none, so the
-    bench's own count holds there (glasp.spec.form_samples)."""
-    from types import SimpleNamespace
-
-    from glasp.spec import form_samples
-
-    short = CORNERS["forms"]["short"]["samples"]
-    assert short and all(isinstance(n, int) and 2 <= n < 40 for n in short.values())
-    for bench, n in short.items():
-        assert form_samples(SimpleNamespace(form="short"), bench, 40) == n
-        assert form_samples(SimpleNamespace(form="full"), bench, 40) == 40
-        assert form_samples(SimpleNamespace(), bench, 40) == 40     # no form: the full one
-
-
-@pytest.mark.parametrize("bad", [{"mc": 1}, {"mc": "10"}, {"mc": True}, ["mc"]])
-def test_a_bad_sample_count_is_refused(tmp_path, monkeypatch, bad):
-    data = copy.deepcopy(CORNERS)
-    data["forms"]["short"]["samples"] = bad
-    f = tmp_path / "corners.yaml"
-    f.write_text(yaml.safe_dump(data))
-    monkeypatch.setattr(spec_mod, "CORNERS_PATH", f)
-    with pytest.raises(SpecError):
-        load_form("short")
-
-
-def test_a_short_sampled_row_is_neither_met_nor_unmet_in_the_short_form():
-    """The cp Monte Carlo row in a short run (10 samples drawn): unmet() leaves it to the full
-    form's run, even with a passing figure recorded, and the same figure read as a full run is
-    a pass only where it was measured."""
-    spec = load_spec("cp")
-    sampled = CORNERS["forms"]["short"]["samples"]
-    keys = [k for k, r in spec["rows"].items() if r["binding"] and r.get("bench") in sampled]
-    assert keys
-    rows = check(_figures(spec, SHORT), "sky130", spec, 1.0, form="short")
-    assert not {u["key"] for u in unmet(rows, spec)} & set(keys)
-    assert all(r["status"] == OUT_OF_FORM for r in rows if r["key"] in keys)

@@ -172,18 +172,16 @@ def _gain(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict
                     top=NAME)
 
 
-MC_RUNS = 40            # the Monte Carlo's samples (a run form may draw fewer: form_samples)
+MC_RUNS = 40            # the Monte Carlo's samples (the row's own count, in every run form)
 
 
 def _mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
     from glasp.benches.amp import run_mc_offset
 
-    from glasp.spec import form_samples
-
     sz = _sizes_for(netlist)
     return run_mc_offset(kit, netlist, corner, run_dir, ibias_ua=sz.ibias_ua,
                          window_v=inp.window_v, top=NAME,
-                         runs=form_samples(inp, "amp_mc", MC_RUNS))
+                         runs=MC_RUNS)
 
 
 def _loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:

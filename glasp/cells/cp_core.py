@@ -124,15 +124,14 @@ def _dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[s
     return run_dc(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua, window_v=inp.window_v)
 
 
-MC_RUNS = 40            # the Monte Carlo's samples (a run form may draw fewer: form_samples)
+MC_RUNS = 40            # the Monte Carlo's samples (the row's own count, in every run form)
 
 
 def _mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
     from glasp.benches.mc import run_mc
-    from glasp.spec import form_samples
 
     return run_mc(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua, window_v=inp.window_v,
-                  runs=form_samples(inp, "mc", MC_RUNS))
+                  runs=MC_RUNS)
 
 
 def _charge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:

@@ -170,11 +170,9 @@ def _mc_split(kit: Kit, corner: str, inp: Any, long: bool = False) -> list[tuple
 
 
 def _mc_runs(inp: Any, long: bool) -> int:
-    """Samples of the Monte Carlo: the long one the run's `mc_runs`, the other MC_RUNS, or the
-    run form's short count (glasp.spec.form_samples)."""
-    from glasp.spec import form_samples
-
-    return int(inp.mc_runs) if long else form_samples(inp, "mc", MC_RUNS)
+    """Samples of the Monte Carlo: the long one the run's `mc_runs`, the other MC_RUNS (the
+    row's own count, in every run form)."""
+    return int(inp.mc_runs) if long else MC_RUNS
 
 
 def _mc_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
