@@ -274,7 +274,9 @@ def merge_parts(kit: Kit, inp: Inputs, mod: ModuleType, run_dir: Path,
                 ) -> dict[Hashable, Any]:
     """`res` with the parts of each Chunked bench (keys ("part", view, bench, corner, k))
     replaced by the bench's merged result under ("bench", view, bench, corner), parts in order;
-    `netlist_of(view, corner)` is the netlist the bench ran there."""
+    `netlist_of(view, corner)` is the netlist the bench ran there. Every part that was sent (the
+    bench's parts(kit, corner, inp), as _plan_jobs sent them) must be back, and no other: a lost
+    part, the last one too, fails the run."""
     parts: dict[tuple, dict[int, Any]] = {}
     out = {}
     for key, val in res.items():
@@ -283,11 +285,14 @@ def merge_parts(kit: Kit, inp: Inputs, mod: ModuleType, run_dir: Path,
         else:
             out[key] = val
     for (view, bench, corner), got in sorted(parts.items()):
-        if sorted(got) != list(range(len(got))):
-            raise FlowError(f"{bench} at {corner} ({view}): parts {sorted(got)} are not 0..n-1")
-        out[("bench", view, bench, corner)] = mod.BENCHES[bench].merge(
+        fn = mod.BENCHES[bench]
+        sent = len(fn.parts(kit, corner, inp))
+        if sorted(got) != list(range(sent)):
+            raise FlowError(f"{bench} at {corner} ({view}): parts {sorted(got)} came back, "
+                            f"parts 0..{sent - 1} were sent")
+        out[("bench", view, bench, corner)] = fn.merge(
             kit, netlist_of(view, corner), corner, run_dir / f"sim_{view}" / bench / corner, inp,
-            [got[k] for k in range(len(got))])
+            [got[k] for k in range(sent)])
     return out
 
 

@@ -6,12 +6,15 @@ kit, and tests/test_benches.py and tests/test_crosscheck.py read their merged re
 from __future__ import annotations
 
 import itertools
+from pathlib import Path
 
 import pytest
 
 from glasp.benches.charge import POINTS, merge_charge
 from glasp.benches.ngspice import BenchError
 from glasp.benches.pump import merge_startup
+from glasp.flow import FlowError, merge_parts
+from glasp.jobs import Chunked
 
 ORDERS = list(itertools.permutations(range(3)))
 
@@ -71,3 +74,50 @@ def test_startup_points_merge_to_the_largest_error_in_any_order(order, worst):
 def test_a_missing_or_doubled_startup_point_is_no_result(pts):
     with pytest.raises(BenchError, match="points"):
         merge_startup([_startup_part(p, 1e-4) for p in pts])
+
+
+# ------------------------------------------------------------------ the flow's merge of parts
+# glasp.flow.merge_parts on a small split bench of 4 parts (no simulation): every part the flow
+# sent (the bench's own parts()) must come back, no more, or the merge fails.
+
+def _sum_part(kit, netlist, corner, run_dir, inp, part):
+    return {"part": part, "sq": part * part}
+
+
+def _sum_merge(kit, netlist, corner, run_dir, inp, parts):
+    return {"order": [p["part"] for p in parts], "sum": sum(p["sq"] for p in parts)}
+
+
+SENT = 4
+_SPLIT4 = Chunked(lambda kit, corner, inp: list(range(SENT)), _sum_part, _sum_merge)
+
+
+class _Mod4:
+    BENCHES = {"split": _SPLIT4}
+
+
+def _results(keys) -> dict:
+    return {("part", "schematic", "split", "typical", k): _sum_part(None, None, "typical", None,
+                                                                    None, k) for k in keys}
+
+
+def _merge(res: dict) -> dict:
+    return merge_parts(None, None, _Mod4, Path("/nonexistent"), res,
+                       lambda view, corner: Path("/nonexistent"))
+
+
+def test_every_part_back_merges_in_order():
+    got = _merge(_results(reversed(range(SENT))))
+    assert got == {("bench", "schematic", "split", "typical"): {"order": [0, 1, 2, 3], "sum": 14}}
+
+
+@pytest.mark.parametrize("lost", range(SENT))
+def test_a_lost_part_fails_the_merge_whichever_it_is(lost):
+    # the last one too: parts 0..2 alone are 0..n-1 of what came back, not of what was sent
+    with pytest.raises(FlowError, match="parts"):
+        _merge(_results(k for k in range(SENT) if k != lost))
+
+
+def test_a_part_that_was_not_sent_fails_the_merge():
+    with pytest.raises(FlowError, match="parts"):
+        _merge(_results(range(SENT + 1)))
