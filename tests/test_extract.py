@@ -3,7 +3,8 @@ the RC name -> extract style pairing (read back from Magic), the DC bench on the
 netlist against the schematic (capacitance does not move DC), rerun scripts, and the same-layer
 sidewall coupling Magic writes against the tech file's own coefficient. A truncated GDS and a
 missing top cell fail extraction; the extracted devices are the layout's (counted from the GDS,
-checked against the schematic's fingers), and a netlist with one device removed fails.
+checked against the schematic's fingers), and a netlist with one NMOS, PMOS or MIM line removed
+or one added fails.
 """
 from __future__ import annotations
 
@@ -365,26 +366,39 @@ def test_extracted_devices_are_the_layouts(pex):
     assert summary["devices_by_kind"] == want and summary["devices"] == sum(want.values())
 
 
-@pytest.mark.parametrize("kind", ["nmos", "mim"])
-def test_device_removed_from_the_netlist_fails_the_count(pex, kind):
-    """One device line of `kind` deleted from a copy of the written netlist: the count check
-    fails naming the kind; the untouched copy passes."""
+def _device_line(kit, net: Path, kind: str) -> tuple[list[str], int, int]:
+    """The written netlist's lines, the index of its first device line of `kind` (told by the
+    kit's model name) and how many devices that line holds (its `m=`, else 1)."""
+    model = str(kit.device(kind)["model"])
+    lines = net.read_text().splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln[:1] in "Xx" and model in ln.split())
+    m = re.search(r"\b[mM]=(\S+)", lines[k])      # a line of merged fingers holds M of them
+    return lines, k, int(round(spice_value(m.group(1)))) if m else 1
+
+
+@pytest.mark.parametrize("change", ["removed", "added"])
+@pytest.mark.parametrize("kind", ["nmos", "pmos", "mim"])
+def test_device_line_removed_or_added_fails_the_count(pex, kind, change):
+    """One device line of `kind` deleted from a copy of the written netlist, or copied once
+    more under a new instance name: the count check fails naming the kind with the count below
+    or above the drawn one; the untouched copy passes."""
     from glasp.signoff.extract import check_device_count
 
     kit, sz, net = pex
     gds = net.parent.parent / f"{cp_core.NAME}.gds"
-    model = str(kit.device(kind)["model"])
-    out = RUNS / kit.name / f"pex_removed_{kind}"
+    out = RUNS / kit.name / f"pex_{change}_{kind}"
     out.mkdir(parents=True, exist_ok=True)
     same = out / "same.spice"
     same.write_text(net.read_text())
     assert check_device_count(kit, gds, cp_core.NAME, same) == _schematic_fingers(kit, sz)
-    lines = net.read_text().splitlines()
-    k = next(i for i, ln in enumerate(lines) if ln[:1] in "Xx" and model in ln.split())
-    cut = out / "cut.spice"
-    cut.write_text("\n".join(lines[:k] + lines[k + 1:]) + "\n")
+    lines, k, held = _device_line(kit, net, kind)
+    if change == "removed":
+        lines, want = lines[:k] + lines[k + 1:], -held
+    else:
+        name, rest = lines[k].split(None, 1)
+        lines, want = lines[:k + 1] + [f"{name}extra {rest}"] + lines[k + 1:], held
+    bad = out / f"{change}.spice"
+    bad.write_text("\n".join(lines) + "\n")
     n = _schematic_fingers(kit, sz)[kind]
-    m = re.search(r"\b[mM]=(\S+)", lines[k])      # a line of merged fingers holds M of them
-    gone = int(round(spice_value(m.group(1)))) if m else 1
-    with pytest.raises(ExtractionError, match=rf"{kind} {n - gone} extracted, {n} drawn"):
-        check_device_count(kit, gds, cp_core.NAME, cut)
+    with pytest.raises(ExtractionError, match=rf"{kind} {n + want} extracted, {n} drawn"):
+        check_device_count(kit, gds, cp_core.NAME, bad)
