@@ -11,7 +11,9 @@ pin names come from the schematic (cp_core.schematic / cp_core.PINS), not from t
 
 The reference's .subckt pin order must be the interface's (cp_core.PINS): two ports swapped in
 a reference file fail (the tools match by name and would pass it), the same file in order
-passes. On the kit whose LVS is KLayout, an ambiguous net match (two identical inverters with
+passes; the same holds for cp_core's layout under a cell name that is no block, with no order
+passed (the interface is the PINS of the block the reference circuit is named for, never the
+circuit's own pins). On the kit whose LVS is KLayout, an ambiguous net match (two identical inverters with
 internal outputs) fails, and the same cell with the outputs as pins passes.
 """
 from __future__ import annotations
@@ -231,6 +233,57 @@ def test_pin_order_without_pins_uses_the_blocks_interface(kit, good_gds):
     assert "position 1" in r.cause and "position 2" in r.cause, r.cause
 
 
+RENAMED = "cp_core_b"      # cp_core's layout under a cell name that is no block
+
+
+def _rename_top(src: Path, dst: Path, new: str) -> None:
+    """Copy of `src` with its top cell TOP renamed to `new` (klayout.db)."""
+    ly = kdb.Layout()
+    ly.read(str(src))
+    ly.cell(TOP).name = new
+    ly.write(str(dst))
+
+
+def test_pin_order_of_a_blocks_circuit_under_another_cell_name_is_the_blocks(kit, good_gds):
+    """cp_core's layout with its top cell renamed to a name that is no block, the reference
+    the cp_core Circuit, no order passed: the interface is cp_core.PINS (the block the circuit
+    is named for). The circuit with IREF and UPB exchanged fails on pin order, naming both
+    positions; the circuit in the interface order is the control. (The fallback used to take
+    the circuit's own pins as the interface, which always agree with themselves.)"""
+    pins = tuple(cp_core.PINS)
+    i, u = pins.index("IREF"), pins.index("UPB")
+    swapped = list(pins)
+    swapped[i], swapped[u] = "UPB", "IREF"
+    base = RUNS / kit.name / "renamed_top"
+    gds = atomic(base / f"{RENAMED}.gds", lambda p: _rename_top(good_gds, p, RENAMED))
+    circ = cp_core.schematic(kit, sizes(kit))
+    good = run_lvs(kit, gds, RENAMED, circ, base / "good" / "lvs")
+    assert good.passed and good.errors == 0, good.cause
+    bad = run_lvs(kit, gds, RENAMED, replace(circ, pins=tuple(swapped)), base / "swapped" / "lvs")
+    assert not bad.passed, bad.proof["pin_order"]
+    assert f"position {i + 1} is UPB" in bad.cause and f"position {u + 1} is IREF" in bad.cause, bad.cause
+    assert good.proof["pin_order"] == {"interface": list(pins), "reference": list(pins),
+                                       "source": "reference circuit's block", "same": True}
+    assert bad.proof["pin_order"]["interface"] == list(pins)
+    assert bad.details["property_errors"] == 0 and not bad.details["pins"]["set_difference"]
+
+
+def test_interface_pins_never_a_reference_circuits_own():
+    """No tools: where the interface order comes from. A Circuit of a cell that is no block,
+    with no order passed, has none (run_lvs then fails it); a block's name, as the top cell or
+    as the circuit's name, gives that block's PINS whatever order the circuit lists."""
+    from glasp.signoff.lvs import interface_pins
+
+    kit = load_kit("sky130")
+    circ = cp_core.schematic(kit, sizes(kit))
+    rev = replace(circ, pins=tuple(reversed(circ.pins)))
+    assert interface_pins(TOP, rev, None) == (tuple(cp_core.PINS), "block")
+    assert interface_pins(RENAMED, rev, None) == (tuple(cp_core.PINS), "reference circuit's block")
+    assert interface_pins(TWIN, _twin(("VDD", "VSS", "G")), None) == (None, "none")
+    assert interface_pins(TWIN, _twin(("VDD", "VSS", "G")), ("G", "VDD", "VSS")) == \
+        (("G", "VDD", "VSS"), "caller")
+
+
 def test_pin_order_problem_names_each_position():
     from glasp.signoff.lvs import pin_order_problem
 
@@ -272,7 +325,7 @@ def test_ambiguous_net_match_fails(name):
         circ = _twin(pins)
         lib = to_library(kit, build(kit, circ, (["MA", "MB"], ["PA", "PB"])), TWIN)
         gds = atomic(out / tag / f"{TWIN}.gds", lambda p: write_library(lib, p))
-        r = run_lvs(kit, gds, TWIN, circ, out / tag / "lvs")
+        r = run_lvs(kit, gds, TWIN, circ, out / tag / "lvs", pins=pins)
         amb = r.details["ambiguous_nets"]
         if tag == "named":
             assert r.passed and r.errors == 0 and amb == [], (r.cause, amb)

@@ -188,7 +188,7 @@ def _merged_counts(kit, circ: Circuit) -> dict[str, int]:
 
 def test_lvs_matches(kit, good_gds):
     circ = circuit()
-    r = run_lvs(kit, good_gds, TOP, circ, RUNS / kit.name / "good" / "lvs")
+    r = run_lvs(kit, good_gds, TOP, circ, RUNS / kit.name / "good" / "lvs", pins=PINS)
     assert r.passed and r.errors == 0 and r.cause == "", (r.cause, r.details)
     assert r.details["property_errors"] == 0
     assert not r.details["pins"]["set_difference"] and not r.details["pins"]["unmatched"]
@@ -203,7 +203,7 @@ def test_open_a_drain_fails_lvs(kit):
         gone = set(rs)
         blk.top.rects[role] = [x for x in blk.top.rects[role] if x not in gone]
     r = run_lvs(kit, write(kit, blk, "a_drain_open"), TOP, circuit(),
-                RUNS / kit.name / "a_drain_open" / "lvs")
+                RUNS / kit.name / "a_drain_open" / "lvs", pins=PINS)
     assert not r.passed and r.errors >= 1 and r.cause
     assert r.details["property_errors"] == 0
     a_drain = circuit().device(DIFF.a).nets["d"]
@@ -215,6 +215,6 @@ def test_multiplier_is_compared(kit, good_gds):
     circ = circuit()
     one = replace(circ, devices=tuple(replace(d, m=1) if d.name == "MN3" else d
                                       for d in circ.devices))
-    r = run_lvs(kit, good_gds, TOP, one, RUNS / kit.name / "mn3_m1" / "lvs")
+    r = run_lvs(kit, good_gds, TOP, one, RUNS / kit.name / "mn3_m1" / "lvs", pins=PINS)
     assert not r.passed and r.details["property_errors"] >= 1, r.details
     assert "MN3" in r.cause, r.cause

@@ -54,7 +54,9 @@ swapped matches the layout (measured: the first pump block with IREF and UPB exc
 under netgen and KLayout alike), while a user who instances the cell by position would wire
 them crossed. run_lvs therefore compares the reference's .subckt pin order with the cell's
 interface order (`pins`, the block module's PINS, which the layout's labels carry): another
-order is a failed result whose cause names each position that differs.
+order is a failed result whose cause names each position that differs. Without `pins` the
+order is the PINS of the block named by the top cell or by the reference Circuit; a cell that
+is neither has no interface order to compare with, and its result fails.
 """
 from __future__ import annotations
 
@@ -160,18 +162,21 @@ def _runners() -> dict[str, Callable[[Kit, Path, str, Reference, Path], SignoffR
 def interface_pins(top: str, circ: Reference,
                    pins: Sequence[str] | None) -> tuple[tuple[str, ...] | None, str]:
     """The cell's interface pin order and where it came from: `pins` ("caller"), else the
-    PINS of the block named `top` ("block"), else a Circuit reference's own pins ("reference
-    circuit": a cell that is no block); (None, "none") for a netlist file of another cell."""
+    PINS of the block named `top` ("block"), else the PINS of the block a Circuit reference
+    is named for ("reference circuit's block": a block's layout under another cell name);
+    (None, "none") for any other cell, whose reference is then checked against nothing and
+    fails. A reference's own pins are never its interface: compared with themselves they
+    would always agree."""
     from glasp.cells import BLOCKS, block_module
 
     if pins is not None:
         return tuple(pins), "caller"
-    if top in BLOCKS:
-        order = getattr(block_module(top), "PINS", None)
+    for name, source in ((top, "block"),
+                         (circ.name if isinstance(circ, Circuit) else None,
+                          "reference circuit's block")):
+        order = getattr(block_module(name), "PINS", None) if name in BLOCKS else None
         if order:
-            return tuple(order), "block"
-    if isinstance(circ, Circuit):
-        return tuple(circ.pins), "reference circuit"
+            return tuple(order), source
     return None, "none"
 
 
@@ -197,8 +202,9 @@ def run_lvs(kit: Kit, gds: Path, top: str, circ: Reference, run_dir: Path,
     `.subckt top`); tool output goes into `run_dir`.
 
     `pins` is the cell's interface order (callers pass the block module's PINS; default: see
-    interface_pins). The reference's .subckt must list exactly these pins in this order, else
-    the result fails (the tools match pins by name and would not notice); `proof["pin_order"]`
+    interface_pins: a cell that is no block needs it). The reference's .subckt must list
+    exactly these pins in this order, else the result fails (the tools match pins by name and
+    would not notice); `proof["pin_order"]`
     records both orders. Raises glasp.runner.ToolMissing when a tool is not on PATH (never a
     pass), ValueError for a reference file without `.subckt top`.
     """
