@@ -29,6 +29,8 @@ from glasp.signoff.area import area_um2
 from glasp.sizing import area as model
 from glasp.sizing.area_measure import layouts, measure
 
+from planted_area import scaled
+
 KITS = ("sky130", "sg13g2")
 ISSUE_REL = 0.15
 MODEL_REL = 0.01
@@ -122,7 +124,7 @@ def test_classes_and_rows_agree_with_the_drawing(drawn, kit_name):
 @pytest.mark.parametrize("cls", ["single", "array", "channel"])
 def test_a_factor_of_2_in_a_class_fails_the_issue_bound(drawn, kit_name, cls):
     kit, lays, areas = drawn[kit_name]
-    errs = _errors(kit, lays, areas, model.scaled(model.factors(kit), cls, 2.0))
+    errs = _errors(kit, lays, areas, scaled(model.factors(kit), cls, 2.0))
     assert max(abs(e) for e in errs.values()) > ISSUE_REL, errs
 
 
@@ -130,7 +132,7 @@ def test_a_factor_of_2_in_a_class_fails_the_issue_bound(drawn, kit_name, cls):
 @pytest.mark.parametrize("cls", ["single", "array", "channel", "cap", "block"])
 def test_a_factor_of_2_in_any_class_fails_the_model_bound(drawn, kit_name, cls):
     kit, lays, areas = drawn[kit_name]
-    errs = _errors(kit, lays, areas, model.scaled(model.factors(kit), cls, 2.0))
+    errs = _errors(kit, lays, areas, scaled(model.factors(kit), cls, 2.0))
     assert max(abs(e) for e in errs.values()) > MODEL_REL, errs
 
 
@@ -295,3 +297,30 @@ def test_model_names_no_kit_and_no_device():
             devices |= {d.name for d in mod.schematic(kit, mod.default_sizes(kit)).devices}
     words = {w for s in strings for w in re.findall(r"[A-Za-z0-9_]+", s)}
     assert not words & devices, sorted(words & devices)
+
+
+def _referenced(tree: ast.AST) -> set[str]:
+    """Every name a module uses: names, attributes and what it imports."""
+    out = set()
+    for n in ast.walk(tree):
+        if isinstance(n, ast.Name):
+            out.add(n.id)
+        elif isinstance(n, ast.Attribute):
+            out.add(n.attr)
+        elif isinstance(n, ast.ImportFrom):
+            out |= {a.name for a in n.names}
+    return out
+
+
+def test_every_public_function_of_the_model_is_used_by_the_product():
+    """Product and test code apart: each public function of glasp/sizing/area.py is used
+    somewhere in glasp/ (a helper only tests use, such as planting a wrong factor, lives in
+    tests/: tests/planted_area.py)."""
+    glasp_dir = Path(model.__file__).parents[1]
+    tree = ast.parse(Path(model.__file__).read_text())
+    public = {n.name for n in tree.body if isinstance(n, ast.FunctionDef)
+              and not n.name.startswith("_")}
+    used = set()
+    for p in glasp_dir.rglob("*.py"):
+        used |= _referenced(ast.parse(p.read_text()))
+    assert public and not public - used, sorted(public - used)

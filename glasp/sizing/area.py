@@ -356,19 +356,3 @@ def _rounded(x: Any) -> Any:
     if isinstance(x, float):
         return round(x, 3)
     return x
-
-
-def scaled(f: Mapping[str, Any], path: str, by: float) -> dict[str, Any]:
-    """A copy of factors `f` with the entry at `path` (dotted, e.g. "single.end_nm.nmos"; a
-    section scales every number in it; a null stays null) multiplied by `by`: for planting a
-    wrong factor in a test."""
-    def go(node: Any, keys: list[str]) -> Any:
-        if keys:
-            if keys[0] not in node:
-                raise KeyError(f"no factor {path!r}")
-            return {k: (go(v, keys[1:]) if k == keys[0] else v) for k, v in node.items()}
-        if isinstance(node, Mapping):
-            return {k: go(v, []) for k, v in node.items()}
-        return None if node is None else node * by
-
-    return go(dict(f), path.split("."))
