@@ -17,7 +17,8 @@ drawn false with LAYOUT_PENDING, `signoff` empty, drc {}, lvs and rings null, si
 NOT_SIGNED and signoff_passed false: nothing was signed off), and its area is the block's
 `area_estimate` (`area_klayout_um2` null, no area cross-check: there is no box to compare).
 Every block's summary carries its `area_estimate` (the area model, glasp.sizing.area: method,
-inputs, parts per class); a drawn block's adds `vs_drawn`, the drawn area and the error.
+inputs, parts per class); a drawn block's adds `vs_drawn`, the drawn area and the error, and
+whether that is a fit (the factors were fitted on this layout) or a prediction.
 """
 from __future__ import annotations
 
@@ -165,11 +166,22 @@ def extract_job(kit: Kit, gds: Path, top: str, run_dir: Path, rc: str) -> Path:
 # ------------------------------------------------------------------ cross-checks
 
 
-def area_vs_drawn(estimate_um2: float, drawn_um2: float) -> dict[str, float]:
-    """The area model's estimate (um2) beside the drawn area (um2) and its error (%, signed:
-    estimate over drawn less 1)."""
+def area_vs_drawn(block: str, estimate_um2: float, drawn_um2: float) -> dict[str, Any]:
+    """The area model's estimate (um2) of `block` beside its drawn area (um2) and its error
+    (%, signed: estimate over drawn less 1). `fit` is true when the model's factors were fitted
+    on this block's layout (glasp.sizing.area_measure.fitted_blocks): the error then shows how
+    well the fit reproduces its own data, not how well the model predicts a layout; `basis`
+    says which in a sentence."""
+    from glasp.sizing.area_measure import fitted_blocks
+
+    fitted = block in fitted_blocks()
+    basis = (f"a fit, not a prediction: the model's factors were fitted on {block}'s layout "
+             "(glasp.sizing.area_measure), and no layout they were not fitted on has checked "
+             "them yet" if fitted else
+             f"a prediction: the model's factors were not fitted on {block}'s layout")
     return {"drawn_um2": round(drawn_um2, 1),
-            "error_pct": round(100.0 * (estimate_um2 / drawn_um2 - 1.0), 2)}
+            "error_pct": round(100.0 * (estimate_um2 / drawn_um2 - 1.0), 2),
+            "fit": fitted, "basis": basis}
 
 
 def area_crosscheck(boundary_um2: float, klayout_um2: float) -> list[str]:
@@ -397,7 +409,8 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     if drawn:
         area, area_kl = area_um2(kit, gds, mod.NAME)
         out["crosscheck"]["area"] = area_crosscheck(area, area_kl)
-        estimate = {**estimate, "vs_drawn": area_vs_drawn(float(estimate["area_um2"]), area)}
+        vs = area_vs_drawn(inp.block, float(estimate["area_um2"]), area)
+        estimate = {**estimate, "vs_drawn": vs}
     else:
         area, area_kl = float(estimate["area_um2"]), None
     rows = check(out["figures"], kit, spec, area_um2=area, layout_drawn=drawn)

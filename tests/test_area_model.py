@@ -1,4 +1,11 @@
-"""The area model (glasp.sizing.area) predicts the drawing.
+"""The area model (glasp.sizing.area) against the drawing.
+
+A fit, not a prediction: the model's factors (glasp/sizing/area_factors.yaml) are fitted by
+glasp.sizing.area_measure on cp_core's and cp_amp's layouts (and a variant of each with its
+MIM widened), and the tests below check the model against those same layouts. Agreement here
+shows the equations reproduce the data they were fitted on; it does not show the model
+predicts a layout it was not fitted on. That takes a layout left out of the fit (the pump's,
+once drawn). The flow's summary says the same (`vs_drawn`: `fit`, `basis`).
 
 The drawn areas are measured by the project's own area function (glasp.signoff.area.area_um2,
 the flow's) on the GDS each block writes; nothing here is typed in. The layouts are drawn once
@@ -74,7 +81,7 @@ def test_model_within_the_issue_bound_of_the_drawn_area(drawn, kit_name, block):
     est = mod.area_estimate(kit, mod.default_sizes(kit))
     err = est["area_um2"] / areas[block] - 1
     print(f"{kit_name} {block}: model {est['area_um2']:.1f} um2, drawn {areas[block]:.1f} um2, "
-          f"error {100 * err:+.2f} %")
+          f"error {100 * err:+.2f} % (a fit: the factors were fitted on this layout)")
     assert abs(err) <= ISSUE_REL, (est["area_um2"], areas[block])
     assert abs(err) <= MODEL_REL, (est["area_um2"], areas[block])
 
@@ -297,6 +304,33 @@ def test_model_names_no_kit_and_no_device():
             devices |= {d.name for d in mod.schematic(kit, mod.default_sizes(kit)).devices}
     words = {w for s in strings for w in re.findall(r"[A-Za-z0-9_]+", s)}
     assert not words & devices, sorted(words & devices)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_the_layouts_checked_here_are_the_fitted_ones(kit_name):
+    """The factors are fitted on cp_core's and cp_amp's layouts (stated here, from the issue),
+    and those are the layouts every test above checks: nothing here is a held-out layout."""
+    from glasp.sizing.area_measure import fitted_blocks
+
+    kit = load_kit(kit_name)
+    assert fitted_blocks() == ("cp_core", "cp_amp")
+    assert {lay.block for lay in layouts(kit)} == set(DRAWN_BLOCKS) == set(fitted_blocks())
+
+
+@pytest.mark.parametrize("block,fit", [("cp_core", True), ("cp_amp", True), ("cp", False)])
+def test_the_summarys_vs_drawn_says_fit_or_prediction(block, fit):
+    """The flow's `vs_drawn` (glasp.flow.area_vs_drawn) for a block the factors were fitted on
+    says it is a fit, not a prediction; for a block they were not fitted on (cp: no layout yet),
+    a prediction. Error: 110 um2 against 100 um2 drawn is +10 %."""
+    from glasp.flow import area_vs_drawn
+
+    vs = area_vs_drawn(block, 110.0, 100.0)
+    assert (vs["drawn_um2"], vs["error_pct"]) == (100.0, 10.0)
+    assert vs["fit"] is fit, vs
+    if fit:
+        assert vs["basis"].startswith("a fit, not a prediction") and block in vs["basis"], vs
+    else:
+        assert vs["basis"].startswith("a prediction") and "fit, not" not in vs["basis"], vs
 
 
 def _referenced(tree: ast.AST) -> set[str]:

@@ -64,13 +64,18 @@ def _beside(blk: Any) -> bool:
     return mm.drawing.bbox().move(dx, dy).x0 >= x1
 
 
+def fitted_blocks() -> tuple[str, ...]:
+    """The blocks whose layouts the factors are fitted on: every block with a layout, in
+    glasp.cells.BLOCKS order. The model's figure against one of these layouts is a fit, not a
+    prediction."""
+    return tuple(b for b in BLOCKS if has_layout(block_module(b)))
+
+
 def layouts(kit: Kit) -> list[Layout]:
     """The measured layouts on `kit` (module docstring), in glasp.cells.BLOCKS order."""
     out = []
-    for name in BLOCKS:
+    for name in fitted_blocks():
         mod = block_module(name)
-        if not has_layout(mod):
-            continue
         sz = mod.default_sizes(kit)
         plan = mod.area_plan(kit, sz)
         circ = mod.schematic(kit, sz)
