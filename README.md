@@ -156,7 +156,7 @@ Limits are never in this file: a `row` entry names the spec row that carries the
 | `glasp/benches/` | ngspice decks: DC, Monte Carlo, charge, the pump's loops, steps, floor, start-up, pulses and node capacitance (`pump.py`), start-up from a discharged filter (`filter.py`), the plain testbench (`plain.py`), the amplifier's benches (`amp.py`) |
 | `glasp/signoff/` | one runner a tool (DRC, LVS, extraction, ring check, area), all returning `SignoffResult` |
 | `spec/` | `corners.yaml` (the corners every block shares, with their extraction RC, and the run forms: `full`, CI's `short`), one spec a block (`cp_core.yaml`: binding rows with their required figure, frozen date and reason; the area row is the block's area budget; `crosschecks:` the block's cross-check tolerances with their reasons), `flow.yaml` (the flow's own cross-check tolerance) and `requirements.yaml` (the whole requirement, one entry a requirement); a block's `conditions:` are what it is specified to work into (cp: the reference's capacitance, the loop filter's capacitor), each with its reason; the frozen limits are listed in `docs/milestone1.md` and, for rows added after it, the block's datasheet (`docs/cp.md`) |
-| `tests/` | pytest; `tests/conftest.py` holds the one flow run a kit and block the tests share (`flow_run(kit, block)`); `tests/cases/` is for inputs the project writes itself (the cp_core snapshot the refactored flow is compared with, a min-side test spec, a requirements case); `tests/misses.py` records a test case that fails today as a listed miss, which `glasp check` prints in the unmet list without failing CI |
+| `tests/` | pytest; `tests/conftest.py` holds the one flow run a kit and block the tests share (`flow_run(kit, block)`); `tests/cases/` is for inputs the project writes itself (the cp_core snapshot the refactored flow is compared with: a regression snapshot of the flow's own output, not an independent figure; a min-side test spec, a requirements case); `tests/misses.py` records a test case that fails today as a listed miss, which `glasp check` prints in the unmet list without failing CI |
 
 ## summary.json
 
