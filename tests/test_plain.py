@@ -16,7 +16,8 @@ echoed last; named *_log.txt, since the repository ignores *.log):
   typical, up on)
 A garbled log (cut short, a stepping without its end, an end without its start) is derived
 from these and must be a BenchError. Expectations come from the log text itself (the lines it
-holds), from the spec's rows, and from the line-through-neighbours distance worked by hand.
+holds), from the spec's rows, and from a parabola's distance to the line through its
+neighbours, derived by algebra in its test's docstring (a h^2).
 
 One real op deck a kit (typical, up on), one ngspice thread: 1.7 s on SG13G2 and 5.6 s on
 SKY130 with the netlist written (its op falls back to the transient operating point).
@@ -152,7 +153,9 @@ def test_kink_is_the_largest_distance_from_the_neighbours_line(rev):
 
 @pytest.mark.parametrize("rev", [False, True])
 def test_kink_of_a_parabola_is_its_second_difference(rev):
-    """i = a v^2 lies a h^2 off every chord through its neighbours (h the step): worked by hand."""
+    """i = a v^2 lies a h^2 off every chord through its neighbours (h the step): the chord
+    through v - h and v + h is a ((v - h)^2 + (v + h)^2) / 2 = a (v^2 + h^2) at v, a h^2 above
+    the parabola (algebra, stated here; not taken from the code under test)."""
     v = _sweep()
     a = 3.0
     k, _ = _kink(v, a * v ** 2, rev)
