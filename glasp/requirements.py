@@ -9,7 +9,9 @@ Every entry has `id` (unique), `kind`, `what` (the requirement in words) and opt
 
   block  (block)              the block is in glasp.cells.BLOCKS and its current summary on the
                               kit has a drawn layout whose sign-off passed, cross-checks that
-                              agree, and every binding row of its spec met (glasp.spec.check)
+                              agree, and every binding row of its spec met (glasp.spec.check,
+                              unmet): measured at every corner the spec names, so a run of a
+                              shorter form never satisfies it
   view   (block, views)       from the current summary: `layout` drawn, `drc` every deck at 0,
                               `lvs` match, `rings` 0 unringed, `extraction` an extracted netlist,
                               `extracted` a figure for every binding row at every corner it names
@@ -250,7 +252,7 @@ def _row(e: dict[str, Any], s: dict[str, Any]) -> str | None:
             if short:           # its bench drew the form's short sample count, not the row's
                 missing.append(f"{view}/{c} (measured on {short} samples in the {_form(s)} "
                                "form)")
-            elif v is None:     # a corner the run's form leaves to make flow says so
+            elif v is None or c not in inside:     # a corner the run's form leaves out
                 missing.append(f"{view}/{c}" + ("" if c in inside else
                                                 f" (not in the {_form(s)} form)"))
             else:
@@ -307,8 +309,7 @@ def _block(e: dict[str, Any], s: dict[str, Any]) -> str | None:
         parts.append(f"sign-off {s.get('signoff_state')}")
     if s.get("crosschecks_agree") is not True:
         parts.append("cross-checks disagree")
-    # what the run's form did not measure is OUT_OF_FORM: never a pass, listed apart by
-    # glasp.spec.print_report, left out of unmet()
+    # what the run's form did not measure (OUT_OF_FORM) is never a pass: unmet() lists it
     rows = check(s.get("figures") or {}, s["kit"], spec, s.get("area_um2"),
                  layout_drawn=_drawn(s), form=_form(s))
     keys = [u["key"] for u in unmet(rows, spec)]

@@ -252,7 +252,8 @@ def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
     A run of another form than `full` (load_form, the summary's inputs.form) did not measure
     the corners and rows outside its form, nor the rows of a bench it ran at a short sample
     count (the form's `samples`): their entries have status OUT_OF_FORM (never a pass; unmet()
-    leaves them to the full form's run, print_report lists them apart).
+    lists a binding row with one as not measured, print_report also lists them beside the
+    unmet list by row and corner).
 
     `kit` is a Kit or a kit name. Also accepts the call form check(spec, kit, figures, area_um2).
     """
@@ -305,25 +306,23 @@ def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
 
 def unmet(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[dict[str, str]]:
     """The binding rows of the block's `spec` not yet met (all kits together, from the rows
-    check() gave), each with the block, the row key and the reason. An estimate (entry
-    `estimate`) never meets a row, and entries not measured for a reason of their own (e.g.
-    LAYOUT_PENDING) name it."""
+    check() gave), each with the block, the row key and the reason. A row is met only when every
+    one of its entries passes: an entry not measured (NOT_MEASURED, or OUT_OF_FORM: outside the
+    run's form, or measured at the form's short sample count) never meets it, and neither does
+    an estimate (entry `estimate`). The entries not measured are named by count, kit/view,
+    corners and reason (e.g. LAYOUT_PENDING, "not run in the short form")."""
     block = spec["block"]
     out = []
     for key, srow in spec["rows"].items():
-        mine = [r for r in rows if r["key"] == key and r["binding"] and r["block"] == block
-                and r["status"] != OUT_OF_FORM]
+        mine = [r for r in rows if r["key"] == key and r["binding"] and r["block"] == block]
         if not srow["binding"] or (mine and all(r["status"] == "pass" and not r.get("estimate")
                                                 for r in mine)):
             continue
-        if not mine and any(r["key"] == key and r["block"] == block and
-                            r["status"] == OUT_OF_FORM for r in rows):
-            continue        # the run's form measured none of it: left to the full form's run
         if srow.get("pending"):
             out.append({"block": block, "key": key, "reason": srow["pending"]})
             continue
         fails = [r for r in mine if r["status"] == "fail"]
-        missing = [r for r in mine if r["status"] == NOT_MEASURED]
+        missing = [r for r in mine if r["status"] in (NOT_MEASURED, OUT_OF_FORM)]
         parts = []
         if fails:
             worst = min(fails, key=lambda r: r["margin"])
@@ -335,8 +334,10 @@ def unmet(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[dict[str, st
             by_reason.setdefault(r["reason"], []).append(r)
         for why, these in sorted(by_reason.items()) or ([(NOT_MEASURED, [])] if not mine else []):
             where = sorted({f"{r['kit']}/{r['view']}" for r in these}) or ["everywhere"]
+            at = sorted({r["corner"] for r in these if r["status"] == OUT_OF_FORM})
             tail = "" if why == NOT_MEASURED else f": {why}"
-            parts.append(f"not measured at {len(these)} ({', '.join(where)}){tail}")
+            parts.append(f"not measured at {len(these)} ({', '.join(where)}"
+                         f"{' at ' + ', '.join(at) if at else ''}){tail}")
         est = [r for r in mine if r.get("estimate")]
         if est:
             vals = ", ".join(f"{r['kit']} {r['value']:.4g} {srow['unit']}" for r in est)
@@ -462,12 +463,14 @@ def print_report(summaries: list[dict[str, Any]], not_run: list[dict[str, str]] 
                  requirements: list[dict[str, Any]] | None = None) -> list[dict[str, Any]]:
     """Print the table of every block on every kit (known blocks and kits, and any other a
     summary names; a pair without a summary is one NOT_RUN line) and the ONE unmet list: each
-    block's binding rows not met, then each kit and block with no current summary (`not_run`),
+    block's binding rows not met (failing, or not measured: a row or corner the run's form left
+    out included, unmet()), then each kit and block with no current summary (`not_run`),
     then each gating entry of spec/requirements.yaml not satisfied (`requirements`, as
     glasp.requirements.evaluate gives them: `requirement <id>: <reason>`). After the list, the
     count of satisfied entries and the stretch entries (printed, never in the list); without
     `requirements` a line says they were not evaluated, so an empty list is never the whole
-    requirement.
+    requirement. Last, what runs of a shorter form did not measure or check, by row and corner
+    (format_out_of_form, format_crosschecks_out_of_form).
 
     `summaries` are flow summaries (keys block, kit, figures, area_um2, and `layout`: a summary
     whose layout is not drawn is checked as such); `specs` overrides the spec of a block
@@ -509,20 +512,27 @@ def print_report(summaries: list[dict[str, Any]], not_run: list[dict[str, str]] 
 
 def format_out_of_form(rows: list[dict[str, Any]]) -> str:
     """What runs of a shorter form did not measure (entries OUT_OF_FORM), one line a block and
-    kit with the corners and rows left out; "" when every run was of the full form."""
+    kit: the binding rows with the corners left out of each (each binding row is also in the
+    unmet list), then the information rows; "" when every run was of the full form."""
     by: dict[tuple[str, str], list[dict[str, Any]]] = {}
     for r in rows:
         if r["status"] == OUT_OF_FORM:
             by.setdefault((r["block"], r["kit"]), []).append(r)
     if not by:
         return ""
-    lines = ["not measured in these runs' form (make flow's full form measures them; never a pass):"]
+    lines = ["not measured in these runs' form (never a pass: the binding rows are in the unmet "
+             "list; make flow's full form measures them):"]
     for (block, kit), these in sorted(by.items()):
-        at: dict[str, set[str]] = {}
-        for r in these:
-            at.setdefault(r["key"], set()).add(r["corner"])
-        rows = "; ".join(f"{k} at {', '.join(sorted(cs))}" for k, cs in sorted(at.items()))
-        lines.append(f"  {block}/{kit} ({len(these)} entries): {rows}")
+        groups = []
+        for label, binding in (("binding rows", True), ("information rows", False)):
+            at: dict[str, set[str]] = {}
+            for r in these:
+                if r["binding"] == binding:
+                    at.setdefault(r["key"], set()).add(r["corner"])
+            if at:
+                groups.append(f"{label}: " + "; ".join(
+                    f"{k} at {', '.join(sorted(cs))}" for k, cs in sorted(at.items())))
+        lines.append(f"  {block}/{kit} ({len(these)} entries): {'; '.join(groups)}")
     return "\n".join(lines)
 
 
