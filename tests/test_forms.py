@@ -2,8 +2,8 @@
 
 Forms (spec/corners.yaml `forms`): CI's `short` form measures the required rows at the corners
 its form names and leaves the rest to make flow's `full` form; what a short run did not measure
-is never a pass and is printed apart from the unmet list, and a corner it did measure still
-fails alone. Split benches (glasp.jobs.Chunked, the Monte Carlo): the parts merge to the same
+is never a pass (a binding row is in the unmet list as not measured, and every row is printed
+beside the list by corner), and a corner it did measure still fails alone. Split benches (glasp.jobs.Chunked, the Monte Carlo): the parts merge to the same
 result whatever the worker count and order, and a lost or doubled part or sample is an error.
 """
 from __future__ import annotations
@@ -318,14 +318,17 @@ def test_a_bad_sample_count_is_refused(tmp_path, monkeypatch, bad):
         load_form("short")
 
 
-def test_a_short_sampled_row_is_neither_met_nor_unmet_in_the_short_form():
-    """The cp Monte Carlo row in a short run (10 samples drawn): unmet() leaves it to the full
-    form's run, even with a passing figure recorded, and the same figure read as a full run is
-    a pass only where it was measured."""
+def test_a_short_sampled_row_is_unmet_in_the_short_form():
+    """The cp Monte Carlo rows in a short run (the form's short sample count drawn): never met,
+    even with a passing figure recorded; unmet() lists each as measured on the short count (at
+    43d10b2 unmet() left them out, to the full form's run)."""
     spec = load_spec("cp")
     sampled = CORNERS["forms"]["short"]["samples"]
     keys = [k for k, r in spec["rows"].items() if r["binding"] and r.get("bench") in sampled]
     assert keys
     rows = check(_figures(spec, SHORT), "sky130", spec, 1.0, form="short")
-    assert not {u["key"] for u in unmet(rows, spec)} & set(keys)
+    got = {u["key"]: u["reason"] for u in unmet(rows, spec)}
+    assert set(keys) <= set(got), got
+    assert all(f"measured on {sampled[spec['rows'][k]['bench']]} samples" in got[k]
+               for k in keys), got
     assert all(r["status"] == OUT_OF_FORM for r in rows if r["key"] in keys)
