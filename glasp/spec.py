@@ -162,10 +162,17 @@ def in_form(spec: dict[str, Any], form: str) -> dict[str, Any]:
     return out
 
 
-def _check_row(key: str, row: dict[str, Any], corners: dict[str, Any]) -> None:
+def form_names() -> list[str]:
+    """The names of the run forms of spec/corners.yaml `forms`, in file order."""
+    return list(yaml.safe_load(CORNERS_PATH.read_text()).get("forms") or {})
+
+
+def _check_row(key: str, row: dict[str, Any], corners: dict[str, Any],
+               forms: list[str] | None = None) -> None:
     """SpecError for a row that lacks a field (binding rows also `frozen` and `reason`), names
-    an unknown side or corner, or whose limit sits more than REQUIRED_FACTOR from its non-null
-    `required`. `frozen` becomes an ISO date string."""
+    an unknown side or corner, whose `forms` (when present) is not a non-empty list of distinct
+    names of `forms` (default form_names()), or whose limit sits more than REQUIRED_FACTOR from
+    its non-null `required`. `frozen` becomes an ISO date string."""
     need = ROW_FIELDS + (BINDING_FIELDS if row.get("binding") else ())
     missing = [f for f in need if f not in row]
     if missing:
@@ -175,6 +182,13 @@ def _check_row(key: str, row: dict[str, Any], corners: dict[str, Any]) -> None:
     unknown = [c for c in row["corners"] if c not in corners]
     if unknown:
         raise SpecError(f"spec row {key}: unknown corners {unknown}")
+    if "forms" in row:      # a mistyped or empty list would drop the row from every run
+        known = form_names() if forms is None else forms
+        f = row["forms"]
+        if not isinstance(f, list) or not f or any(
+                not isinstance(n, str) or n not in known for n in f) or len(set(f)) != len(f):
+            raise SpecError(f"spec row {key}: forms {f!r} is not a non-empty list of distinct "
+                            f"run forms of {CORNERS_PATH.name} ({', '.join(known)})")
     if row["required"] is not None:
         lo, hi = sorted((float(row["required"]) / REQUIRED_FACTOR,
                          float(row["required"]) * REQUIRED_FACTOR))
@@ -203,8 +217,9 @@ def load_spec(block: str, path: Path | None = None) -> dict[str, Any]:
     if "corners" in spec:
         raise SpecError(f"{path}: the corners belong in {CORNERS_PATH.name} (shared)")
     spec["corners"] = load_corners()
+    forms = form_names()
     for key, row in spec["rows"].items():
-        _check_row(key, row, spec["corners"])
+        _check_row(key, row, spec["corners"], forms)
         row["key"] = key
     return spec
 

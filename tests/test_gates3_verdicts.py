@@ -195,3 +195,28 @@ def test_glasp_check_prints_the_unmeasured_binding_rows_in_the_list_and_beside_i
                                                  sorted(set(at) - in_list))
         for key, corners in want.items():
             assert {c for c in corners if c not in CI_CORNERS} <= at[key], (key, at[key])
+
+
+# ------------------------------------------------------------------ item 1: forms of a row
+
+
+def _spec_copy(tmp_path: Path, block: str, key: str, **edit) -> Path:
+    raw = _raw(block)
+    raw["rows"][key].update(edit)
+    path = tmp_path / f"{block}.yaml"
+    path.write_text(yaml.safe_dump(raw, sort_keys=False))
+    return path
+
+
+@pytest.mark.parametrize("forms", [["fulll"], [], "full", ["full", "full"], [None], ["full", 1]])
+def test_a_mistyped_or_empty_forms_list_is_refused(tmp_path, forms):
+    """`forms: [fulll]` on startup_err_pct dropped the row from every run (a figure 500 times
+    its limit read "not in form"); an empty list drops it the same way."""
+    with pytest.raises(SpecError, match=r"startup_err_pct: forms "):
+        load_spec("cp", _spec_copy(tmp_path, "cp", "startup_err_pct", forms=forms))
+
+
+@pytest.mark.parametrize("forms", [["full"], ["short"], ["short", "full"]])
+def test_a_forms_list_of_known_forms_loads(tmp_path, forms):
+    spec = load_spec("cp", _spec_copy(tmp_path, "cp", "startup_err_pct", forms=forms))
+    assert spec["rows"]["startup_err_pct"]["forms"] == forms
