@@ -14,7 +14,10 @@ Every entry has `id` (unique), `kind`, `what` (the requirement in words) and opt
                               shorter form never satisfies it
   view   (block, views)       from the current summary: `layout` drawn, `drc` every deck at 0,
                               `lvs` match, `rings` 0 unringed, `extraction` an extracted netlist,
-                              `extracted` a figure for every binding row at every corner it names
+                              `extracted` a figure for every binding row at every corner it
+                              names (a pending row, or a corner outside the run's form, shows
+                              none; a spec with no such row has nothing to show: never
+                              satisfied)
   row    (block, row,         the current summary meets the block's binding spec row at every
           corners, views)     named corner in every named view, measured (the `layout` view: the
                               area of a drawn layout, never an estimate); the extracted view of a
@@ -291,14 +294,30 @@ def _view(e: dict[str, Any], s: dict[str, Any]) -> str | None:
             bad.append(f"ring check {s.get('rings', 'not run')} unringed")
         elif v == "extraction" and not (s.get("netlists") or {}).get("extracted"):
             bad.append("not extracted")
-        elif v == "extracted":      # every binding row at the corners the run's form measures
-            spec = in_form(load_spec(e["block"]), _form(s))
-            lost = [f"{k}/{c}" for k, r in spec["rows"].items() if r["binding"]
-                    and not r.get("pending") and "extracted" in r.get("views", VIEWS)
-                    for c in r["corners"] if _figure(s, "extracted", c, k) is None]
-            if lost:
-                bad.append(f"extracted figures missing at {len(lost)} (first {lost[0]})")
+        elif v == "extracted":
+            bad += _extracted(e["block"], s)
     return "; ".join(bad) or None
+
+
+def _extracted(block: str, s: dict[str, Any]) -> list[str]:
+    """Why the summary `s` does not show an extracted figure for every binding row of the
+    block's spec at every corner the spec names ([]: it does): a row `pending`, a corner the
+    run's form left out or a figure missing is not shown, and a spec with no binding row in the
+    extracted view has nothing to show."""
+    spec = load_spec(block)
+    rows = [r for r in check(s.get("figures") or {}, s["kit"], spec, s.get("area_um2"),
+                             layout_drawn=True, form=_form(s))
+            if r["binding"] and r["view"] == "extracted"]
+    if not rows:
+        return [f"nothing to show: no binding row of spec/{block}.yaml has an extracted view"]
+    lost = [r for r in rows if r["status"] not in ("pass", "fail")]
+    if not lost:
+        return []
+    first = f"first {lost[0]['key']}/{lost[0]['corner']}: {lost[0]['reason']}"
+    if len(lost) == len(rows):
+        return [f"no extracted figure to show: none of {len(rows)} binding entries measured "
+                f"({first})"]
+    return [f"extracted figures missing at {len(lost)} of {len(rows)} ({first})"]
 
 
 def _block(e: dict[str, Any], s: dict[str, Any]) -> str | None:

@@ -220,3 +220,45 @@ def test_a_mistyped_or_empty_forms_list_is_refused(tmp_path, forms):
 def test_a_forms_list_of_known_forms_loads(tmp_path, forms):
     spec = load_spec("cp", _spec_copy(tmp_path, "cp", "startup_err_pct", forms=forms))
     assert spec["rows"]["startup_err_pct"]["forms"] == forms
+
+
+# ------------------------------------------------------------------ item 1: the extracted view
+
+
+def test_cp_cores_extracted_view_with_nothing_to_show_is_not_satisfied():
+    """cp_core's binding rows with corners are all `pending` (they need the PFD): a drawn,
+    signed-off full run with every other figure in place has no extracted figure to show. At
+    43d10b2 the list of missing figures left pending rows out, came back empty and the view read
+    satisfied."""
+    pending = [k for k, r in _raw("cp_core")["rows"].items()
+               if r["binding"] and r["corners"] and "extracted" in r.get("views", ["extracted"])]
+    assert pending and all(_raw("cp_core")["rows"][k].get("pending") for k in pending)
+    sums = [_signed_off("cp_core", k, "full", None) for k in known_kits()]
+    (v,) = evaluate([_entry("view", block="cp_core", views=["extracted"])], Path("/x"), sums)
+    assert not v["satisfied"] and v["reason"].startswith("no extracted figure to show"), v
+
+
+def test_a_spec_without_a_binding_extracted_row_has_nothing_to_show(monkeypatch):
+    spec = load_spec("cp")
+    for row in spec["rows"].values():
+        row["views"] = ["schematic"]
+    monkeypatch.setattr(req_mod, "load_spec", lambda block: copy.deepcopy(spec))
+    sums = [_signed_off("cp", k, "full", None) for k in known_kits()]
+    (v,) = evaluate([_entry("view", block="cp", views=["extracted"])], Path("/x"), sums)
+    assert not v["satisfied"] and v["reason"].startswith("nothing to show"), v
+
+
+@pytest.mark.parametrize("case", ["every figure", "one missing", "short form"])
+def test_the_extracted_view_needs_every_binding_row_at_every_corner(case):
+    """cp drawn and signed off: every extracted figure of a full run satisfies the view; one
+    missing does not; a short run's figures at CI's corners do not (the cross corners)."""
+    form = "short" if case == "short form" else "full"
+    sums = [_signed_off("cp", k, form, CI_CORNERS if form == "short" else None)
+            for k in known_kits()]
+    if case == "one missing":
+        del sums[-1]["figures"]["extracted"]["fast_n_slow_p"]["deviation_pct"]
+    (v,) = evaluate([_entry("view", block="cp", views=["extracted"])], Path("/x"), sums)
+    assert v["satisfied"] == (case == "every figure"), v
+    if case == "one missing":
+        assert v["reason"].startswith("extracted figures missing at 1 of ") and \
+            "deviation_pct/fast_n_slow_p" in v["reason"], v

@@ -201,6 +201,7 @@ def test_planted_runs_satisfy_the_met_entries_only(tmp_path):
     assert d["block_unmet"]["reason"].startswith("not built: a block the tests never build")
     assert d["view_unmet"]["reason"] == f"layout not drawn ({', '.join(known_kits())})"
     assert "MISSED layout: track gap" in d["fault_unmet"]["reason"]
+    assert d["view_extracted_unmet"]["reason"].startswith("no extracted figure to show: none of 6 ")
 
 
 def test_glasp_check_lists_the_unsatisfied_entries_with_their_reasons(tmp_path, capsys, monkeypatch):
@@ -210,8 +211,9 @@ def test_glasp_check_lists_the_unsatisfied_entries_with_their_reasons(tmp_path, 
     out = capsys.readouterr().out
     listed, after = out.split("unmet binding rows:")[1].split("\nrequirements (spec/requirements.yaml)")
     ids = re.findall(r"^  requirement (\w+): ", listed, re.M)
-    assert sorted(ids) == ["block_unmet", "fault_unmet", "row_unmet", "view_unmet"], ids
-    assert after.startswith(": 5 of 9 satisfied")
+    assert sorted(ids) == ["block_unmet", "fault_unmet", "row_unmet", "view_extracted_unmet",
+                           "view_unmet"], ids
+    assert after.startswith(": 5 of 10 satisfied")
     assert re.search(r"^  spur_stretch: not built", after, re.M) and "spur_stretch" not in listed
     line = next(ln for ln in listed.splitlines() if "requirement row_unmet" in ln)
     unit, limit = _raw("cp")["rows"]["mismatch_pct"]["unit"], _raw("cp")["rows"]["mismatch_pct"]["limit"]

@@ -22,8 +22,14 @@ requirements:
   - id: view_met
     kind: view
     block: cp_core
-    views: [layout, drc, lvs, rings, extraction, extracted]
+    views: [layout, drc, lvs, rings, extraction]
     what: "test: a drawn layout, clean and extracted"
+
+  - id: view_extracted_unmet
+    kind: view
+    block: cp_core
+    views: [extracted]
+    what: "test: cp_core's extracted figures, none to show (its binding rows with corners are pending)"
 
   - id: view_unmet
     kind: view
