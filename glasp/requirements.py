@@ -25,7 +25,8 @@ Every entry has `id` (unique), `kind`, `what` (the requirement in words) and opt
   fault  (block, gate,        the block's fault campaign on the kit (campaign.json under
           match)              RUNS/KIT/faults/BLOCK or RUNS/faults/KIT/BLOCK, written under the
                               current spec and code) has a fault row with that gate whose label
-                              contains `match`, every such row CAUGHT and every control caught
+                              contains `match`, every such row CAUGHT, a control row of
+                              the same gate (gate_subject) and every control caught
   bench  (block, bench,       the bench is one of the block's BENCHES (or CROSSCHECK_BENCHES) and
           corners, views)     the current summary records it at every named corner and view;
                               cross-checks agree
@@ -392,9 +393,24 @@ def _fault(e: dict[str, Any], kit: str, runs: Path) -> str | None:
         return f"no fault row '{e['match']}' -> '{e['gate']}' in {path}"
     parts = [f"MISSED {r['fault']} ({r.get('evidence', '')})" for r in hits
              if r["caught"] is not True]
+    own = [r for r in rows if str(r["fault"]).startswith("control:")
+           and gate_subject(str(r["gate"])) == gate_subject(e["gate"])]
+    if not own:     # a gate that fails on everything would look like a catch
+        parts.append(f"no control row of the gate '{gate_subject(e['gate'])}' in {path}")
     parts += [f"control failed: {r['fault']} -> {r['gate']}" for r in rows
               if str(r["fault"]).startswith("control:") and r["caught"] is not True]
     return "; ".join(parts) or None
+
+
+VERDICT_RE = re.compile(r"(?::\s*\d+\s+errors?\b|\s+(?:fails|passes|pass|property error|count\s*==)"
+                        r"(?!\w)).*$")
+
+
+def gate_subject(gate: str) -> str:
+    """The check a campaign row's gate names, without its verdict: "spec mismatch_pct fails" and
+    "spec mismatch_pct passes" are both "spec mismatch_pct", "ring check: 1 error" and "ring
+    check passes" both "ring check" (a fault row and the control row of the same gate)."""
+    return VERDICT_RE.sub("", gate).strip()
 
 
 def _test(e: dict[str, Any], runs: Path) -> str | None:

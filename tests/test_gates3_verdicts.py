@@ -262,3 +262,61 @@ def test_the_extracted_view_needs_every_binding_row_at_every_corner(case):
     if case == "one missing":
         assert v["reason"].startswith("extracted figures missing at 1 of ") and \
             "deviation_pct/fast_n_slow_p" in v["reason"], v
+
+
+# ------------------------------------------------------------------ item 1: a fault's control
+
+
+def _campaign(runs: Path, kit: str, rows: list[dict]) -> None:
+    d = runs / kit / "faults" / "cp_core"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "campaign.json").write_text(json.dumps(
+        {"kit": kit, "block": "cp_core", "fingerprints": fingerprints("cp_core"), "rows": rows}))
+
+
+RING = {"fault": "layout: M1's guard ring removed", "gate": "ring check: 1 error",
+        "caught": True, "evidence": "errors=1"}
+RING_CONTROL = {"fault": "control: good layout", "gate": "ring check passes", "caught": True,
+                "evidence": "errors=0"}
+LVS_CONTROL = {"fault": "control: good layout", "gate": "LVS passes", "caught": True,
+               "evidence": "match"}
+
+
+@pytest.mark.parametrize("controls, satisfied", [([], False), ([LVS_CONTROL], False),
+                                                 ([RING_CONTROL], True),
+                                                 ([LVS_CONTROL, RING_CONTROL], True)])
+def test_a_fault_needs_the_control_of_its_gate_in_the_same_campaign(tmp_path, controls,
+                                                                    satisfied):
+    """The guard-ring fault caught: without a control row of the ring check (none at all, or
+    only LVS's) the entry is not satisfied. At 43d10b2 a campaign with no control row satisfied
+    it ("every control caught" is true of none)."""
+    for k in known_kits():
+        _campaign(tmp_path, k, [RING, *controls])
+    e = _entry("fault", block="cp_core", gate="ring check: 1 error", match="guard ring removed")
+    (v,) = evaluate([e], tmp_path, [])
+    assert v["satisfied"] == satisfied, v
+    if not satisfied:
+        assert "no control row of the gate 'ring check'" in v["reason"], v
+
+
+@pytest.mark.parametrize("fault_gate, control_gate", [
+    ("spec mismatch_pct fails", "spec mismatch_pct passes"),
+    ("spec deviation_pct fails", "spec deviation_pct passes"),
+    ("LVS fails", "LVS passes"), ("LVS property error", "LVS passes"),
+    ("DRC fails (each deck)", "DRC passes (each deck)"),
+    ("ring check: 1 error", "ring check passes"),
+    ("DC switch-sense check fails", "DC switch-sense check passes")])
+def test_a_fault_gate_and_its_controls_gate_name_one_check(fault_gate, control_gate):
+    """The gates glasp/faults.py and the blocks' campaigns write, in pairs."""
+    from glasp.requirements import gate_subject
+
+    assert gate_subject(fault_gate) == gate_subject(control_gate)
+
+
+@pytest.mark.parametrize("a, b", [("spec mismatch_pct fails", "spec deviation_pct passes"),
+                                  ("LVS fails", "DRC passes (each deck)"),
+                                  ("ring check: 1 error", "LVS passes")])
+def test_another_gates_control_is_not_the_faults(a, b):
+    from glasp.requirements import gate_subject
+
+    assert gate_subject(a) != gate_subject(b)
