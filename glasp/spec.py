@@ -422,18 +422,30 @@ def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
 
 
 MISSES_DIR = "misses"     # <runs>/misses/*.json: the test suite's listed misses (tests/misses.py)
+MISS_FIELDS = ("test", "what", "evidence")
 
 
 def load_misses(runs: Path) -> list[dict[str, str]]:
-    """The listed misses recorded under `runs`/misses (one JSON file a test case: test, what,
-    evidence), each an unmet entry `test miss <test>`; RunsError for a file that is not one."""
+    """The listed misses recorded under `runs`/misses (one JSON file a test case: an object of
+    exactly `test`, `what` and `evidence`, each a non-empty string), each an unmet entry
+    `test miss <test>`. RunsError for anything else in that folder (a file that is not one, a
+    half-written `.tmp` left by a writer that stopped, a folder): a miss that cannot be read
+    would hide a failing test."""
     out = []
-    for f in sorted((Path(runs) / MISSES_DIR).glob("*.json")):
+    folder = Path(runs) / MISSES_DIR
+    if folder.exists() and not folder.is_dir():
+        raise RunsError(f"{folder}: not a folder of listed misses")
+    for f in sorted(folder.iterdir()) if folder.is_dir() else []:
         try:
+            if not f.is_file() or f.suffix != ".json" or f.name.startswith("."):
+                raise ValueError("not a miss file (<name>.json)")
             m = json.loads(f.read_text())
-            out.append({"key": f"test miss {m['test']}", "reason": f"{m['what']} ({m['evidence']})"})
-        except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as exc:
+            if not isinstance(m, dict) or sorted(m) != sorted(MISS_FIELDS) or any(
+                    not isinstance(m[k], str) or not m[k].strip() for k in MISS_FIELDS):
+                raise ValueError(f"not an object of non-empty strings {', '.join(MISS_FIELDS)}")
+        except (OSError, UnicodeDecodeError, ValueError) as exc:
             raise RunsError(f"{f}: not a listed miss ({exc})") from exc
+        out.append({"key": f"test miss {m['test']}", "reason": f"{m['what']} ({m['evidence']})"})
     return out
 
 

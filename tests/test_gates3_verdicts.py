@@ -320,3 +320,69 @@ def test_another_gates_control_is_not_the_faults(a, b):
     from glasp.requirements import gate_subject
 
     assert gate_subject(a) != gate_subject(b)
+
+
+# ------------------------------------------------------------------ item 4: listed misses
+
+
+MISS = ("tests/test_x.py::test_y[sky130]", "the y figure within its limit",
+        "sky130 typical: 1.23 % vs 1 %")
+
+
+def test_a_listed_miss_is_printed_in_the_unmet_list(tmp_path, capsys):
+    listed_miss(*MISS, folder=tmp_path / "misses")
+    assert main(["check", "--runs", str(tmp_path)]) == 0
+    listed, after = _sections(capsys.readouterr().out)
+    assert f"  test miss {MISS[0]}: {MISS[1]} ({MISS[2]})" in listed.splitlines()
+    assert MISS[0] not in after
+
+
+def test_two_misses_whose_names_read_alike_both_surface(tmp_path, capsys):
+    """`a/b` and `a_b` make the same file-safe name: neither miss may overwrite the other."""
+    for name in ("test_z[a/b]", "test_z[a_b]"):
+        listed_miss(name, "z holds", f"evidence of {name}", folder=tmp_path / "misses")
+    assert main(["check", "--runs", str(tmp_path)]) == 0
+    listed, _ = _sections(capsys.readouterr().out)
+    for name in ("test_z[a/b]", "test_z[a_b]"):
+        assert f"  test miss {name}: z holds (evidence of {name})" in listed.splitlines()
+
+
+def test_a_miss_without_evidence_is_not_written(tmp_path):
+    with pytest.raises(ValueError, match="evidence"):
+        listed_miss(MISS[0], MISS[1], " ", folder=tmp_path / "misses")
+    assert not (tmp_path / "misses").exists()
+
+
+GARBLED_MISSES = {   # what: how the misses folder is garbled
+    "not JSON": lambda d: (d / "m.json").write_text('{"test": "t", "what'),
+    "a list": lambda d: (d / "m.json").write_text(json.dumps(list(MISS))),
+    "no evidence": lambda d: (d / "m.json").write_text(json.dumps({"test": "t", "what": "w"})),
+    "an empty test": lambda d: (d / "m.json").write_text(
+        json.dumps({"test": "", "what": "w", "evidence": "e"})),
+    "what not text": lambda d: (d / "m.json").write_text(
+        json.dumps({"test": "t", "what": 1, "evidence": "e"})),
+    "an extra field": lambda d: (d / "m.json").write_text(
+        json.dumps({"test": "t", "what": "w", "evidence": "e", "ok": True})),
+    "a half-written miss": lambda d: (d / ".m.json.tmp").write_text('{"test": "t"'),
+    "another file": lambda d: (d / "m.txt").write_text("t: w (e)\n"),
+    "a folder": lambda d: (d / "m.json").mkdir(),
+}
+
+
+@pytest.mark.parametrize("what", list(GARBLED_MISSES))
+def test_a_garbled_miss_file_stops_glasp_check(tmp_path, capsys, what):
+    """Beside a good miss, one entry of the misses folder that is no miss: `glasp check` prints
+    no list, one line naming the file, exit 2."""
+    listed_miss(*MISS, folder=tmp_path / "misses")
+    GARBLED_MISSES[what](tmp_path / "misses")
+    assert main(["check", "--runs", str(tmp_path)]) == 2
+    cap = capsys.readouterr()
+    lines = [ln for ln in cap.err.splitlines() if ln.strip()]
+    assert len(lines) == 1 and "not a listed miss" in lines[0], cap.err
+    assert "unmet" not in cap.out, cap.out
+
+
+def test_a_misses_path_that_is_a_file_stops_glasp_check(tmp_path, capsys):
+    (tmp_path / "misses").write_text("test miss t: w (e)\n")
+    assert main(["check", "--runs", str(tmp_path)]) == 2
+    assert "not a folder of listed misses" in capsys.readouterr().err
