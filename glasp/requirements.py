@@ -9,10 +9,15 @@ Every entry has `id` (unique), `kind`, `what` (the requirement in words) and opt
 
   block  (block)              the block is in glasp.cells.BLOCKS and its current summary on the
                               kit has a drawn layout whose sign-off passed, cross-checks that
-                              agree, and every binding row of its spec met (glasp.spec.check)
+                              agree, and every binding row of its spec met (glasp.spec.check,
+                              unmet): measured at every corner the spec names, so a run of a
+                              shorter form never satisfies it
   view   (block, views)       from the current summary: `layout` drawn, `drc` every deck at 0,
                               `lvs` match, `rings` 0 unringed, `extraction` an extracted netlist,
-                              `extracted` a figure for every binding row at every corner it names
+                              `extracted` a figure for every binding row at every corner it
+                              names (a pending row, or a corner outside the run's form, shows
+                              none; a spec with no such row has nothing to show: never
+                              satisfied)
   row    (block, row,         the current summary meets the block's binding spec row at every
           corners, views)     named corner in every named view, measured (the `layout` view: the
                               area of a drawn layout, never an estimate); the extracted view of a
@@ -20,7 +25,8 @@ Every entry has `id` (unique), `kind`, `what` (the requirement in words) and opt
   fault  (block, gate,        the block's fault campaign on the kit (campaign.json under
           match)              RUNS/KIT/faults/BLOCK or RUNS/faults/KIT/BLOCK, written under the
                               current spec and code) has a fault row with that gate whose label
-                              contains `match`, every such row CAUGHT and every control caught
+                              contains `match`, every such row CAUGHT, a control row of
+                              the same gate (gate_subject) and every control caught
   bench  (block, bench,       the bench is one of the block's BENCHES (or CROSSCHECK_BENCHES) and
           corners, views)     the current summary records it at every named corner and view;
                               cross-checks agree
@@ -250,7 +256,7 @@ def _row(e: dict[str, Any], s: dict[str, Any]) -> str | None:
             if short:           # its bench drew the form's short sample count, not the row's
                 missing.append(f"{view}/{c} (measured on {short} samples in the {_form(s)} "
                                "form)")
-            elif v is None:     # a corner the run's form leaves to make flow says so
+            elif v is None or c not in inside:     # a corner the run's form leaves out
                 missing.append(f"{view}/{c}" + ("" if c in inside else
                                                 f" (not in the {_form(s)} form)"))
             else:
@@ -289,14 +295,30 @@ def _view(e: dict[str, Any], s: dict[str, Any]) -> str | None:
             bad.append(f"ring check {s.get('rings', 'not run')} unringed")
         elif v == "extraction" and not (s.get("netlists") or {}).get("extracted"):
             bad.append("not extracted")
-        elif v == "extracted":      # every binding row at the corners the run's form measures
-            spec = in_form(load_spec(e["block"]), _form(s))
-            lost = [f"{k}/{c}" for k, r in spec["rows"].items() if r["binding"]
-                    and not r.get("pending") and "extracted" in r.get("views", VIEWS)
-                    for c in r["corners"] if _figure(s, "extracted", c, k) is None]
-            if lost:
-                bad.append(f"extracted figures missing at {len(lost)} (first {lost[0]})")
+        elif v == "extracted":
+            bad += _extracted(e["block"], s)
     return "; ".join(bad) or None
+
+
+def _extracted(block: str, s: dict[str, Any]) -> list[str]:
+    """Why the summary `s` does not show an extracted figure for every binding row of the
+    block's spec at every corner the spec names ([]: it does): a row `pending`, a corner the
+    run's form left out or a figure missing is not shown, and a spec with no binding row in the
+    extracted view has nothing to show."""
+    spec = load_spec(block)
+    rows = [r for r in check(s.get("figures") or {}, s["kit"], spec, s.get("area_um2"),
+                             layout_drawn=True, form=_form(s))
+            if r["binding"] and r["view"] == "extracted"]
+    if not rows:
+        return [f"nothing to show: no binding row of spec/{block}.yaml has an extracted view"]
+    lost = [r for r in rows if r["status"] not in ("pass", "fail")]
+    if not lost:
+        return []
+    first = f"first {lost[0]['key']}/{lost[0]['corner']}: {lost[0]['reason']}"
+    if len(lost) == len(rows):
+        return [f"no extracted figure to show: none of {len(rows)} binding entries measured "
+                f"({first})"]
+    return [f"extracted figures missing at {len(lost)} of {len(rows)} ({first})"]
 
 
 def _block(e: dict[str, Any], s: dict[str, Any]) -> str | None:
@@ -307,8 +329,7 @@ def _block(e: dict[str, Any], s: dict[str, Any]) -> str | None:
         parts.append(f"sign-off {s.get('signoff_state')}")
     if s.get("crosschecks_agree") is not True:
         parts.append("cross-checks disagree")
-    # what the run's form did not measure is OUT_OF_FORM: never a pass, listed apart by
-    # glasp.spec.print_report, left out of unmet()
+    # what the run's form did not measure (OUT_OF_FORM) is never a pass: unmet() lists it
     rows = check(s.get("figures") or {}, s["kit"], spec, s.get("area_um2"),
                  layout_drawn=_drawn(s), form=_form(s))
     keys = [u["key"] for u in unmet(rows, spec)]
@@ -372,9 +393,24 @@ def _fault(e: dict[str, Any], kit: str, runs: Path) -> str | None:
         return f"no fault row '{e['match']}' -> '{e['gate']}' in {path}"
     parts = [f"MISSED {r['fault']} ({r.get('evidence', '')})" for r in hits
              if r["caught"] is not True]
+    own = [r for r in rows if str(r["fault"]).startswith("control:")
+           and gate_subject(str(r["gate"])) == gate_subject(e["gate"])]
+    if not own:     # a gate that fails on everything would look like a catch
+        parts.append(f"no control row of the gate '{gate_subject(e['gate'])}' in {path}")
     parts += [f"control failed: {r['fault']} -> {r['gate']}" for r in rows
               if str(r["fault"]).startswith("control:") and r["caught"] is not True]
     return "; ".join(parts) or None
+
+
+VERDICT_RE = re.compile(r"(?::\s*\d+\s+errors?\b|\s+(?:fails|passes|pass|property error|count\s*==)"
+                        r"(?!\w)).*$")
+
+
+def gate_subject(gate: str) -> str:
+    """The check a campaign row's gate names, without its verdict: "spec mismatch_pct fails" and
+    "spec mismatch_pct passes" are both "spec mismatch_pct", "ring check: 1 error" and "ring
+    check passes" both "ring check" (a fault row and the control row of the same gate)."""
+    return VERDICT_RE.sub("", gate).strip()
 
 
 def _test(e: dict[str, Any], runs: Path) -> str | None:

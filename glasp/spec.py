@@ -143,10 +143,17 @@ def in_form(spec: dict[str, Any], form: str) -> dict[str, Any]:
     return out
 
 
-def _check_row(key: str, row: dict[str, Any], corners: dict[str, Any]) -> None:
+def form_names() -> list[str]:
+    """The names of the run forms of spec/corners.yaml `forms`, in file order."""
+    return list(yaml.safe_load(CORNERS_PATH.read_text()).get("forms") or {})
+
+
+def _check_row(key: str, row: dict[str, Any], corners: dict[str, Any],
+               forms: list[str] | None = None) -> None:
     """SpecError for a row that lacks a field (binding rows also `frozen` and `reason`), names
-    an unknown side or corner, or whose limit sits more than REQUIRED_FACTOR from its non-null
-    `required`. `frozen` becomes an ISO date string."""
+    an unknown side or corner, whose `forms` (when present) is not a non-empty list of distinct
+    names of `forms` (default form_names()), or whose limit sits more than REQUIRED_FACTOR from
+    its non-null `required`. `frozen` becomes an ISO date string."""
     need = ROW_FIELDS + (BINDING_FIELDS if row.get("binding") else ())
     missing = [f for f in need if f not in row]
     if missing:
@@ -156,6 +163,13 @@ def _check_row(key: str, row: dict[str, Any], corners: dict[str, Any]) -> None:
     unknown = [c for c in row["corners"] if c not in corners]
     if unknown:
         raise SpecError(f"spec row {key}: unknown corners {unknown}")
+    if "forms" in row:      # a mistyped or empty list would drop the row from every run
+        known = form_names() if forms is None else forms
+        f = row["forms"]
+        if not isinstance(f, list) or not f or any(
+                not isinstance(n, str) or n not in known for n in f) or len(set(f)) != len(f):
+            raise SpecError(f"spec row {key}: forms {f!r} is not a non-empty list of distinct "
+                            f"run forms of {CORNERS_PATH.name} ({', '.join(known)})")
     if row["required"] is not None:
         lo, hi = sorted((float(row["required"]) / REQUIRED_FACTOR,
                          float(row["required"]) * REQUIRED_FACTOR))
@@ -184,8 +198,9 @@ def load_spec(block: str, path: Path | None = None) -> dict[str, Any]:
     if "corners" in spec:
         raise SpecError(f"{path}: the corners belong in {CORNERS_PATH.name} (shared)")
     spec["corners"] = load_corners()
+    forms = form_names()
     for key, row in spec["rows"].items():
-        _check_row(key, row, spec["corners"])
+        _check_row(key, row, spec["corners"], forms)
         row["key"] = key
     return spec
 
@@ -232,7 +247,8 @@ def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
     `estimate` True and reason AREA_ESTIMATE (entries of a drawn layout carry no such flag).
     A run of another form than `full` (load_form, the summary's inputs.form) did not measure
     the corners and rows outside its form: their entries have status OUT_OF_FORM (never a
-    pass; unmet() leaves them to the full form's run, print_report lists them apart).
+    pass; unmet() lists a binding row with one as not measured, print_report also lists them
+    beside the unmet list by row and corner).
 
     `kit` is a Kit or a kit name. Also accepts the call form check(spec, kit, figures, area_um2).
     """
@@ -275,25 +291,23 @@ def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
 
 def unmet(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[dict[str, str]]:
     """The binding rows of the block's `spec` not yet met (all kits together, from the rows
-    check() gave), each with the block, the row key and the reason. An estimate (entry
-    `estimate`) never meets a row, and entries not measured for a reason of their own (e.g.
-    LAYOUT_PENDING) name it."""
+    check() gave), each with the block, the row key and the reason. A row is met only when every
+    one of its entries passes: an entry not measured (NOT_MEASURED, or OUT_OF_FORM: outside the
+    run's form, or measured at the form's short sample count) never meets it, and neither does
+    an estimate (entry `estimate`). The entries not measured are named by count, kit/view,
+    corners and reason (e.g. LAYOUT_PENDING, "not run in the short form")."""
     block = spec["block"]
     out = []
     for key, srow in spec["rows"].items():
-        mine = [r for r in rows if r["key"] == key and r["binding"] and r["block"] == block
-                and r["status"] != OUT_OF_FORM]
+        mine = [r for r in rows if r["key"] == key and r["binding"] and r["block"] == block]
         if not srow["binding"] or (mine and all(r["status"] == "pass" and not r.get("estimate")
                                                 for r in mine)):
             continue
-        if not mine and any(r["key"] == key and r["block"] == block and
-                            r["status"] == OUT_OF_FORM for r in rows):
-            continue        # the run's form measured none of it: left to the full form's run
         if srow.get("pending"):
             out.append({"block": block, "key": key, "reason": srow["pending"]})
             continue
         fails = [r for r in mine if r["status"] == "fail"]
-        missing = [r for r in mine if r["status"] == NOT_MEASURED]
+        missing = [r for r in mine if r["status"] in (NOT_MEASURED, OUT_OF_FORM)]
         parts = []
         if fails:
             worst = min(fails, key=lambda r: r["margin"])
@@ -305,8 +319,10 @@ def unmet(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[dict[str, st
             by_reason.setdefault(r["reason"], []).append(r)
         for why, these in sorted(by_reason.items()) or ([(NOT_MEASURED, [])] if not mine else []):
             where = sorted({f"{r['kit']}/{r['view']}" for r in these}) or ["everywhere"]
+            at = sorted({r["corner"] for r in these if r["status"] == OUT_OF_FORM})
             tail = "" if why == NOT_MEASURED else f": {why}"
-            parts.append(f"not measured at {len(these)} ({', '.join(where)}){tail}")
+            parts.append(f"not measured at {len(these)} ({', '.join(where)}"
+                         f"{' at ' + ', '.join(at) if at else ''}){tail}")
         est = [r for r in mine if r.get("estimate")]
         if est:
             vals = ", ".join(f"{r['kit']} {r['value']:.4g} {srow['unit']}" for r in est)
@@ -376,18 +392,30 @@ def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
 
 
 MISSES_DIR = "misses"     # <runs>/misses/*.json: the test suite's listed misses (tests/misses.py)
+MISS_FIELDS = ("test", "what", "evidence")
 
 
 def load_misses(runs: Path) -> list[dict[str, str]]:
-    """The listed misses recorded under `runs`/misses (one JSON file a test case: test, what,
-    evidence), each an unmet entry `test miss <test>`; RunsError for a file that is not one."""
+    """The listed misses recorded under `runs`/misses (one JSON file a test case: an object of
+    exactly `test`, `what` and `evidence`, each a non-empty string), each an unmet entry
+    `test miss <test>`. RunsError for anything else in that folder (a file that is not one, a
+    half-written `.tmp` left by a writer that stopped, a folder): a miss that cannot be read
+    would hide a failing test."""
     out = []
-    for f in sorted((Path(runs) / MISSES_DIR).glob("*.json")):
+    folder = Path(runs) / MISSES_DIR
+    if folder.exists() and not folder.is_dir():
+        raise RunsError(f"{folder}: not a folder of listed misses")
+    for f in sorted(folder.iterdir()) if folder.is_dir() else []:
         try:
+            if not f.is_file() or f.suffix != ".json" or f.name.startswith("."):
+                raise ValueError("not a miss file (<name>.json)")
             m = json.loads(f.read_text())
-            out.append({"key": f"test miss {m['test']}", "reason": f"{m['what']} ({m['evidence']})"})
-        except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as exc:
+            if not isinstance(m, dict) or sorted(m) != sorted(MISS_FIELDS) or any(
+                    not isinstance(m[k], str) or not m[k].strip() for k in MISS_FIELDS):
+                raise ValueError(f"not an object of non-empty strings {', '.join(MISS_FIELDS)}")
+        except (OSError, UnicodeDecodeError, ValueError) as exc:
             raise RunsError(f"{f}: not a listed miss ({exc})") from exc
+        out.append({"key": f"test miss {m['test']}", "reason": f"{m['what']} ({m['evidence']})"})
     return out
 
 
@@ -432,12 +460,14 @@ def print_report(summaries: list[dict[str, Any]], not_run: list[dict[str, str]] 
                  requirements: list[dict[str, Any]] | None = None) -> list[dict[str, Any]]:
     """Print the table of every block on every kit (known blocks and kits, and any other a
     summary names; a pair without a summary is one NOT_RUN line) and the ONE unmet list: each
-    block's binding rows not met, then each kit and block with no current summary (`not_run`),
+    block's binding rows not met (failing, or not measured: a row or corner the run's form left
+    out included, unmet()), then each kit and block with no current summary (`not_run`),
     then each gating entry of spec/requirements.yaml not satisfied (`requirements`, as
     glasp.requirements.evaluate gives them: `requirement <id>: <reason>`). After the list, the
     count of satisfied entries and the stretch entries (printed, never in the list); without
     `requirements` a line says they were not evaluated, so an empty list is never the whole
-    requirement.
+    requirement. Last, what runs of a shorter form did not measure or check, by row and corner
+    (format_out_of_form, format_crosschecks_out_of_form).
 
     `summaries` are flow summaries (keys block, kit, figures, area_um2, and `layout`: a summary
     whose layout is not drawn is checked as such); `specs` overrides the spec of a block
@@ -479,20 +509,27 @@ def print_report(summaries: list[dict[str, Any]], not_run: list[dict[str, str]] 
 
 def format_out_of_form(rows: list[dict[str, Any]]) -> str:
     """What runs of a shorter form did not measure (entries OUT_OF_FORM), one line a block and
-    kit with the corners and rows left out; "" when every run was of the full form."""
+    kit: the binding rows with the corners left out of each (each binding row is also in the
+    unmet list), then the information rows; "" when every run was of the full form."""
     by: dict[tuple[str, str], list[dict[str, Any]]] = {}
     for r in rows:
         if r["status"] == OUT_OF_FORM:
             by.setdefault((r["block"], r["kit"]), []).append(r)
     if not by:
         return ""
-    lines = ["not measured in these runs' form (make flow's full form measures them; never a pass):"]
+    lines = ["not measured in these runs' form (never a pass: the binding rows are in the unmet "
+             "list; make flow's full form measures them):"]
     for (block, kit), these in sorted(by.items()):
-        at: dict[str, set[str]] = {}
-        for r in these:
-            at.setdefault(r["key"], set()).add(r["corner"])
-        rows = "; ".join(f"{k} at {', '.join(sorted(cs))}" for k, cs in sorted(at.items()))
-        lines.append(f"  {block}/{kit} ({len(these)} entries): {rows}")
+        groups = []
+        for label, binding in (("binding rows", True), ("information rows", False)):
+            at: dict[str, set[str]] = {}
+            for r in these:
+                if r["binding"] == binding:
+                    at.setdefault(r["key"], set()).add(r["corner"])
+            if at:
+                groups.append(f"{label}: " + "; ".join(
+                    f"{k} at {', '.join(sorted(cs))}" for k, cs in sorted(at.items())))
+        lines.append(f"  {block}/{kit} ({len(these)} entries): {'; '.join(groups)}")
     return "\n".join(lines)
 
 

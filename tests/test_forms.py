@@ -2,8 +2,8 @@
 
 Forms (spec/corners.yaml `forms`): CI's `short` form measures the required rows at the corners
 its form names and leaves the rest to make flow's `full` form; what a short run did not measure
-is never a pass and is printed apart from the unmet list, and a corner it did measure still
-fails alone. Split benches (glasp.jobs.Chunked, the Monte Carlo): the parts merge to the same
+is never a pass (a binding row is in the unmet list as not measured, and every row is printed
+beside the list by corner), and a corner it did measure still fails alone. Split benches (glasp.jobs.Chunked, the Monte Carlo): the parts merge to the same
 result whatever the worker count and order, and a lost or doubled part or sample is an error.
 """
 from __future__ import annotations
@@ -303,5 +303,3 @@ def test_a_lost_or_doubled_sample_fails_the_monte_carlo(edit):
 
 def test_inputs_record_their_form():
     assert Inputs("sky130", "cp", 100.0, 0.3, None, 40, "short").to_json()["form"] == "short"
-
-
