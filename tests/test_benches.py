@@ -15,7 +15,6 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-import yaml
 
 from glasp.benches.charge import check_tstop
 from glasp.benches.charge import crosscheck as charge_crosscheck
@@ -148,10 +147,8 @@ def test_mc_reproducible_and_seeded(flow):
 def test_flow_mc_scatters_around_the_nominal_mismatch(flow):
     det = _detail(flow)
     mc, dc = det["mc"]["typical"], det["dc"]["typical"]
-    # the form's sample count (spec/corners.yaml: CI's short form draws fewer), else 40
-    form = yaml.safe_load((ROOT / "spec" / "corners.yaml").read_text())["forms"][
-        flow[2]["inputs"]["form"]]
-    assert mc["runs"] == form.get("samples", {}).get("mc", 40)
+    # the Monte Carlo row's own 40 samples, in every form (CI's too)
+    assert mc["runs"] == 40
     assert mc["seed"] == flow[2]["seeds"]["mc"]["typical"]
     assert mc["mc_mean_pct"] == pytest.approx(dc["points"]["mid"]["mismatch_signed_pct"], abs=0.5)
     assert mc["mc_3sigma_pct"] > 0.2 and mc["mc_worst_3sigma_pct"] > 0

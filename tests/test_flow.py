@@ -407,21 +407,15 @@ def test_cp_core_figures_unchanged_from_the_snapshot(flow):
     # the snapshot holds every corner; a run of a shorter form (CI's) is compared at the
     # corners its form gives each row, and must have measured every one of them
     rows = _spec(s)["rows"]
-    # a bench the form ran at a short sample count (its `samples`) measured none of its rows
-    short = yaml.safe_load((ROOT / "spec" / "corners.yaml").read_text())["forms"][
-        s["inputs"]["form"]].get("samples", {})
 
     def measured(key: str) -> bool:
         view, corner, row = key.split("/")
         return row in rows and corner in rows[row]["corners"] and \
-            view in rows[row].get("views", ["schematic", "extracted"]) and \
-            rows[row].get("bench") not in short
+            view in rows[row].get("views", ["schematic", "extracted"])
 
     want = {k: v for k, v in _flat(snap["figures"]).items() if measured(k)}
     got = _flat(s["figures"])
-    # the short-sampled rows' figures are recorded (information), never compared
-    assert all(measured(k) or rows[k.split("/")[2]].get("bench") in short for k in got), got
-    got = {k: v for k, v in got.items() if measured(k)}
+    assert all(measured(k) for k in got), sorted(k for k in got if not measured(k))
     assert want and set(got) == set(want), sorted(set(got) ^ set(want))
     moved = {k: (want[k], got[k]) for k in want if not _close(got[k], want[k])}
     assert not moved, moved

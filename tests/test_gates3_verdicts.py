@@ -37,8 +37,6 @@ from misses import listed_miss
 # CI's form measures every bench at typical, slow and fast (the issue's item 2); the cross corners
 # stay in make flow.
 CI_CORNERS = ("typical", "slow", "fast")
-SHORT_SAMPLES = yaml.safe_load((ROOT / "spec" / "corners.yaml").read_text())["forms"]["short"] \
-    .get("samples", {})
 
 
 def _raw(block: str) -> dict:
@@ -75,14 +73,12 @@ def _signed_off(block: str, kit: str, form: str, corners: tuple[str, ...] | None
 
 def _not_measured_by_ci(block: str) -> dict[str, list[str]]:
     """The binding rows of `block` a run at CI_CORNERS leaves unmeasured, with those corners:
-    each corner outside CI_CORNERS; every corner of a row whose bench the short form draws at
-    a short sample count (spec/corners.yaml `samples`)."""
+    each corner outside CI_CORNERS."""
     out = {}
     for key, row in _raw(block)["rows"].items():
         if not row["binding"]:
             continue
-        left = [c for c in row["corners"]
-                if c not in CI_CORNERS or row.get("bench") in SHORT_SAMPLES]
+        left = [c for c in row["corners"] if c not in CI_CORNERS]
         if left:
             out[key] = left
     return out
