@@ -55,7 +55,7 @@ from typing import Any
 import yaml
 
 from glasp.spec import (SPEC_DIR, VIEWS, RunsError, SpecError, check, fingerprints, gate,
-                        in_form, load_corners, load_form, load_misses, load_spec, margin, unmet)
+                        in_form, load_corners, load_misses, load_spec, margin, unmet)
 
 REQUIREMENTS_PATH = SPEC_DIR / "requirements.yaml"
 ROOT = SPEC_DIR.parent
@@ -250,13 +250,9 @@ def _row(e: dict[str, Any], s: dict[str, Any]) -> str | None:
             parts.append(f"extracted view of a layout whose sign-off is {s.get('signoff_state')}")
             continue
         inside = (in_form(spec, _form(s))["rows"].get(e["row"]) or {}).get("corners", [])
-        short = load_form(_form(s))["samples"].get(row.get("bench"))
         for c in e["corners"]:
-            v = None if short else _figure(s, view, c, e["row"])
-            if short:           # its bench drew the form's short sample count, not the row's
-                missing.append(f"{view}/{c} (measured on {short} samples in the {_form(s)} "
-                               "form)")
-            elif v is None or c not in inside:     # a corner the run's form leaves out
+            v = _figure(s, view, c, e["row"])
+            if v is None or c not in inside:     # a corner the run's form leaves out
                 missing.append(f"{view}/{c}" + ("" if c in inside else
                                                 f" (not in the {_form(s)} form)"))
             else:

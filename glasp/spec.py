@@ -293,7 +293,7 @@ def unmet(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[dict[str, st
     """The binding rows of the block's `spec` not yet met (all kits together, from the rows
     check() gave), each with the block, the row key and the reason. A row is met only when every
     one of its entries passes: an entry not measured (NOT_MEASURED, or OUT_OF_FORM: outside the
-    run's form, or measured at the form's short sample count) never meets it, and neither does
+    run's form) never meets it, and neither does
     an estimate (entry `estimate`). The entries not measured are named by count, kit/view,
     corners and reason (e.g. LAYOUT_PENDING, "not run in the short form")."""
     block = spec["block"]

@@ -1006,4 +1006,4 @@ def _xc_idle_step_charge(kit: Kit, inp: Any, sizes: CpSizes,
 
 
 XC_MORE["idle_step_vs_charge"] = _xc_idle_step_charge
-CROSSCHECKS["idle_step_vs_charge"] = "charge"
+CROSSCHECKS["idle_step_vs_charge"] = "pulse"     # the charge bench runs wherever DC does

@@ -34,19 +34,16 @@ make test   # the tests: every block's flows (short form) and fault campaigns, t
 
 `make flow` runs the full form of every bench: every row at each of the five corners of
 `spec/corners.yaml` it names, and the 200-sample Monte Carlo. `make test` (and so CI) runs the
-short form (`spec/corners.yaml` `forms: short`) of every bench: the rows the requirement names
-(those with a `required` figure: the pump's mismatch and deviation) at the corners it names,
-typical, slow and fast; the Monte Carlo and the charge bench that cross-checks the DC figures at
-typical only (at three corners the two took over two thirds of the pump's run), the Monte Carlo
-a short one of 10 fixed-seed samples (`samples`: the 40-run rows it measures are listed as not
-measured in CI's form, its cross-check against Pelgrom compares at the short count's
-tolerance); every other row at typical (and wherever its bench runs anyway); no cross corner
-(slow N / fast P, fast N / slow P) and no 200-sample Monte Carlo. Every block's whole fault
-campaign, each gate's just-past cases and the garbled-input tests run in CI. `glasp check` on a
-short run lists what it did not measure or check apart from the unmet list ("not measured in
-these runs' form", "not checked in these runs' form"), never as a pass. Binding rows at slow
-and fast that are not required figures are measured in `make flow` only: CI's form does not
-yet hold every binding row at typical, slow and fast (the gates-repair issue, #24).
+short form (`spec/corners.yaml` `forms: short`) of every bench: every binding row of every block
+at typical, slow and fast (where the row names them), the Monte Carlo rows with their own 40
+fixed-seed samples, every other row at typical (and wherever its bench runs anyway); no cross
+corner (slow N / fast P, fast N / slow P) and no 200-sample Monte Carlo. Every block's whole
+fault campaign, each gate's just-past cases and the garbled-input tests run in CI. `glasp check`
+on a short run puts each binding row it did not measure at some corner in the ONE unmet list
+("not measured ... not run in the short form"), never as a pass, and lists beside it by row and
+corner what the run did not measure or check ("not measured in these runs' form", "not checked
+in these runs' form"): the unmet list of a CI run is never empty while the cross corners are
+rows of the spec.
 
 `.ci/run` installs what it uses (apt packages when missing, a venv in `.venv` for gdstk, KLayout's
 Python module, PyYAML, numpy, pytest and pytest-xdist) and runs `make test`. It needs no HOME.
