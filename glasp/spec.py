@@ -88,8 +88,8 @@ def load_corners() -> dict[str, dict[str, Any]]:
 
 def load_form(name: str) -> dict[str, Any]:
     """The run form `name` of spec/corners.yaml `forms`: {corners: [...] or "all" (the corners
-    of every row that is not binding; "all": every row's own), binding_corners: [...] (the
-    binding rows'; default `corners`)}; SpecError for a form it does not name, an unknown key,
+    of every row that is neither binding nor a `required` figure; "all": every row's own),
+    binding_corners: [...] (the binding and the required rows'; default `corners`)}; SpecError for a form it does not name, an unknown key,
     or a corner list that is empty or names an unknown corner."""
     data = yaml.safe_load(CORNERS_PATH.read_text())
     forms = data.get("forms") or {}
@@ -112,7 +112,8 @@ def load_form(name: str) -> dict[str, Any]:
 
 def in_form(spec: dict[str, Any], form: str) -> dict[str, Any]:
     """`spec` as a run of `form` measures it: each row at the form's corners only (its
-    `binding_corners` for a binding row, its `corners` for any other, and every corner the
+    `binding_corners` for a binding row or one with a `required` figure, its `corners` for any
+    other, and every corner the
     row's bench runs at anyway for another row), rows whose `forms` field (default: every
     form) leaves the form out dropped, and a row whose corners all fall outside the form
     dropped (the area row, which has none, stays)."""
@@ -124,7 +125,8 @@ def in_form(spec: dict[str, Any], form: str) -> dict[str, Any]:
     rows = {k: r for k, r in out["rows"].items() if form in r.get("forms", [form])}
 
     def corners_of(r: dict[str, Any]) -> Any:
-        return f["binding_corners"] if r.get("binding") else f["corners"]
+        held = r.get("binding") or r.get("required") is not None
+        return f["binding_corners"] if held else f["corners"]
 
     keep = {k: None if corners_of(r) == "all" else set(corners_of(r)) for k, r in rows.items()}
     ran: dict[str, set[str]] = {}          # bench -> corners it runs at in this form

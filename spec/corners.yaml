@@ -13,9 +13,9 @@ corners:
   fast_n_slow_p: {nmos: fast, pmos: slow, supply_scale: 1.0, temp_c: 27, rc: nominal}
 
 # Run forms: the corners and rows a run measures. `full` (make flow) measures every row at every
-# corner it names. `short` is CI's form (issue 24): every binding row at typical and the two
-# extreme corners (`binding_corners`), every other row at typical (`corners`), and wherever its
-# bench runs for a binding row; the Monte Carlo benches draw their rows' own sample count (the
+# corner it names. `short` is CI's form (issue 24): every binding row, and every row with a
+# `required` figure, at typical and the two extreme corners (`binding_corners`), every other
+# row at typical (`corners`), and wherever its bench runs for one of those; the Monte Carlo benches draw their rows' own sample count (the
 # requirement's 40 runs), so every bench runs. Rows marked `forms: [full]` are left out (the
 # 200-sample Monte Carlo), and so are the cross corners; both stay in make flow, and `glasp
 # check` says which corners and rows a short run did not measure (glasp.spec), never as a pass.

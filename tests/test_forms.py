@@ -35,15 +35,19 @@ SHORT_OTHER = CORNERS["forms"]["short"]["corners"]         # every other row's
 
 def _short_corners(spec_rows: dict, key: str) -> list[str]:
     """A second reading of the short form from the YAML: a row marked for the full form only at
-    none, a binding row at SHORT, any other at SHORT_OTHER plus wherever its bench runs for a
-    binding row."""
+    none, a binding row or one with a `required` figure at SHORT, any other at SHORT_OTHER plus
+    wherever its bench runs for one of those."""
     row = spec_rows[key]
     if "short" not in row.get("forms", ["short"]):
         return []
-    if row["binding"]:
+
+    def held(r: dict) -> bool:
+        return r["binding"] or r.get("required") is not None
+
+    if held(row):
         return [c for c in row["corners"] if c in SHORT]
     bench = {c for r in spec_rows.values() if r.get("bench") and r.get("bench") == row.get("bench")
-             and r["binding"] and "short" in r.get("forms", ["short"])
+             and held(r) and "short" in r.get("forms", ["short"])
              for c in r["corners"] if c in SHORT}
     return [c for c in row["corners"] if c in SHORT_OTHER or c in bench]
 
@@ -79,13 +83,14 @@ def test_the_short_form_is_the_requirements_three_corners():
 
 @pytest.mark.parametrize("block", ["cp_core", "cp_amp", "cp"])
 def test_every_binding_row_runs_at_the_three_corners_in_the_short_form(block):
-    """Each binding row of every block at each of typical, slow and fast that the row names,
-    in CI's form (fails at 43d10b2: rows without a `required` figure ran at typical only, and
-    the Monte Carlo and charge benches at typical only)."""
+    """Each binding row (and each with a `required` figure) of every block at each of typical,
+    slow and fast that the row names, in CI's form (fails at 43d10b2: binding rows without a
+    `required` figure ran at typical only, and the Monte Carlo rows at typical only)."""
     spec = load_spec(block)
     short = in_form(spec, "short")["rows"]
     for key, row in spec["rows"].items():
-        if not row["binding"] or not row["corners"] or "short" not in row.get("forms", ["short"]):
+        held = row["binding"] or row.get("required") is not None
+        if not held or not row["corners"] or "short" not in row.get("forms", ["short"]):
             continue
         want = [c for c in row["corners"] if c in ("typical", "slow", "fast")]
         assert key in short and short[key]["corners"] == want, (block, key)

@@ -426,17 +426,20 @@ def test_the_real_file_through_the_garbles_is_otherwise_intact(tmp_path):
     assert len(load_requirements(_garbled(tmp_path, lambda es: None))) == len(load_requirements())
 
 
-@pytest.mark.parametrize("form, satisfied", [("full", True), ("short", False)])
-def test_a_monte_carlo_row_from_a_short_sampled_run_is_not_measured(tmp_path, form, satisfied):
-    """The requirement's Monte Carlo row (the real file's row_mc) with every figure inside its
-    limit: a full run satisfies it; a short run, whose Monte Carlo drew the form's short sample
-    count (spec/corners.yaml), measured none of it and says so."""
-    short = yaml.safe_load((ROOT / "spec" / "corners.yaml").read_text())["forms"]["short"]
+@pytest.mark.parametrize("form", ["full", "short"])
+@pytest.mark.parametrize("lost", [None, "typical", "slow", "fast"])
+def test_the_monte_carlo_row_from_ci_s_form_and_from_make_flow(tmp_path, form, lost):
+    """The requirement's Monte Carlo row (the real file's row_mc: typical, slow and fast) with
+    every figure inside its limit: CI's short form measures it at those three corners with the
+    row's own 40 samples, so a short run satisfies it as a full one does; a run that lost one
+    of the three corners does not, and names it."""
     for kit in known_kits():
         s = _summary("cp", kit, drawn=False)
+        if lost:
+            del s["figures"]["schematic"][lost]["mc_3sigma_pct"]
         s["inputs"] = {"form": form}
         _write_summary(tmp_path, s)
     got = _decided(tmp_path, req_mod.REQUIREMENTS_PATH)["row_mc"]
-    assert got["satisfied"] == satisfied, got
-    if not satisfied:
-        assert f"measured on {short['samples']['mc']} samples in the short form" in got["reason"]
+    assert got["satisfied"] == (lost is None), got
+    if lost:
+        assert f"schematic/{lost}" in got["reason"], got

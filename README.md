@@ -34,8 +34,8 @@ make test   # the tests: every block's flows (short form) and fault campaigns, t
 
 `make flow` runs the full form of every bench: every row at each of the five corners of
 `spec/corners.yaml` it names, and the 200-sample Monte Carlo. `make test` (and so CI) runs the
-short form (`spec/corners.yaml` `forms: short`) of every bench: every binding row of every block
-at typical, slow and fast (where the row names them), the Monte Carlo rows with their own 40
+short form (`spec/corners.yaml` `forms: short`) of every bench: every binding row of every block,
+and every row with a `required` figure, at typical, slow and fast (where the row names them), the Monte Carlo rows with their own 40
 fixed-seed samples, every other row at typical (and wherever its bench runs anyway); no cross
 corner (slow N / fast P, fast N / slow P) and no 200-sample Monte Carlo. Every block's whole
 fault campaign, each gate's just-past cases and the garbled-input tests run in CI. `glasp check`
