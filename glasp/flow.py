@@ -9,7 +9,7 @@ run that fails stays in `<target>.failed`, which the error message names.
 
 Benches (corner x bench x view), the DRC decks, LVS, the ring check and the extraction are
 independent jobs (glasp.jobs) in `jobs` worker processes; summary.json is the same whatever
-`jobs` is (wall time and worker count go to timing.json).
+`jobs` is (wall time, worker count and each step's wall and CPU time go to timing.json).
 
 A block without a layout (glasp.cells.has_layout False) runs its schematic-view benches only:
 no GDS, DRC, LVS, ring check, extraction or extracted view. Its summary says so (`layout`:
@@ -370,10 +370,25 @@ def _assemble(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType,
                                            "make flow runs it" for k, b in apart.items()}}
 
 
+def step_times(times: dict[Any, dict[str, float]]) -> dict[str, dict[str, float]]:
+    """Each step's wall and CPU time (s) from run_jobs' `times`, a bench's parts added up under
+    "view/bench/corner", every other step under its key's words ("drc", "extract/nominal"),
+    the largest CPU time first."""
+    out: dict[str, dict[str, float]] = {}
+    for key, t in times.items():
+        name = "/".join(str(k) for k in (key[1:4] if key[0] in ("bench", "part") else key))
+        acc = out.setdefault(name, {"wall_s": 0.0, "cpu_s": 0.0})
+        for k in acc:
+            acc[k] = round(acc[k] + float(t[k]), 2)
+    return dict(sorted(out.items(), key=lambda kv: (-kv[1]["cpu_s"], kv[0])))
+
+
 def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
-           prints: dict[str, str]) -> dict[str, Any]:
+           prints: dict[str, str], times: dict[Any, dict[str, float]] | None = None
+           ) -> dict[str, Any]:
     """Every step of the run inside `run_dir`; returns the summary (paths relative to run_dir).
-    `prints` are the spec and code fingerprints taken when the run started."""
+    `prints` are the spec and code fingerprints taken when the run started; each step's time
+    goes into `times` (run_jobs)."""
     from glasp.runner import tool_versions
     from glasp.signoff.area import area_um2
     from glasp.signoff.extract import pex_settings
@@ -395,7 +410,7 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
         progress(f"{kit.name}/{inp.block}: schematic view only ({LAYOUT_PENDING})")
     gds = mod.write_gds(kit, sz, run_dir / f"{mod.NAME}.gds") if drawn else None
     todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, gds, circ, sim_net)
-    res = run_jobs(todo, jobs, follow)
+    res = run_jobs(todo, jobs, follow, times)
     rc_of = {c: str(v["rc"]) for c, v in spec["corners"].items()}
     res = merge_parts(kit, inp, mod, run_dir, res, lambda view, corner: sim_net
                       if view == "schematic" else res[("extract", rc_of[corner])])
@@ -472,15 +487,17 @@ def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 1
         if stale.exists():
             shutil.rmtree(stale)
     fresh.mkdir(parents=True)
+    times: dict[Any, dict[str, float]] = {}
     try:
-        summary = _build(kit, inp, fresh, jobs, fingerprints(block))
+        summary = _build(kit, inp, fresh, jobs, fingerprints(block), times)
     except Exception as exc:
         fresh.rename(failed)
         raise FlowError(f"{kit.name}/{block} failed: {exc}".splitlines()[0] +
                         f"; this run is in {failed}; the last good run in {target} is untouched") from exc
     (fresh / "summary.json").write_text(json.dumps(summary, indent=2, sort_keys=True) + "\n")
     wall = round(time.monotonic() - t0, 1)
-    (fresh / "timing.json").write_text(json.dumps({"wall_s": wall, "jobs": jobs}) + "\n")
+    (fresh / "timing.json").write_text(json.dumps(
+        {"wall_s": wall, "jobs": jobs, "steps": step_times(times)}, indent=1) + "\n")
     # a complete run replaces the last one unless its layout sign-off failed; cross-checks that
     # disagree are in its summary and in `glasp check`'s unmet list, and the exit status is 1
     if summary["signoff_state"] != FAILED:

@@ -60,3 +60,41 @@ def test_follow_up_jobs_and_default_worker_count():
                    if k == 0 else [])
     assert got == {0: 0, 10: 1}
     assert 1 <= default_jobs() <= 8
+
+
+def _spin(n: int) -> int:
+    """CPU work that grows with n (a sum over n million terms), and a child process's."""
+    import subprocess
+    import sys
+
+    subprocess.run([sys.executable, "-c", f"sum(range({n} * 10 ** 6))"], check=True)
+    return n
+
+
+@pytest.mark.parametrize("n", [1, 2])
+def test_each_job_s_time_is_recorded_where_it_ran(n):
+    """run_jobs' `times`: every job's wall and CPU time, the child process's CPU included (a
+    job ten times the work of another takes more CPU, in either order of submission)."""
+    from glasp.flow import step_times
+
+    for order in ((1, 10), (10, 1)):
+        times: dict = {}
+        got = run_jobs([Job(("bench", "schematic", "mc", f"c{k}"), _spin, (k,)) for k in order],
+                       n, times=times)
+        assert set(got) == set(times)
+        small, big = (times[("bench", "schematic", "mc", f"c{k}")]["cpu_s"] for k in (1, 10))
+        assert big > small > 0 and big > 2 * small, times
+        steps = step_times(times)
+        assert list(steps) == ["schematic/mc/c10", "schematic/mc/c1"], steps
+
+
+def test_step_times_add_a_bench_s_parts():
+    from glasp.flow import step_times
+
+    times = {("part", "schematic", "mc", "slow", 0): {"wall_s": 1.0, "cpu_s": 2.0},
+             ("part", "schematic", "mc", "slow", 1): {"wall_s": 3.0, "cpu_s": 4.0},
+             ("bench", "schematic", "dc", "slow"): {"wall_s": 5.0, "cpu_s": 5.5},
+             ("drc",): {"wall_s": 0.5, "cpu_s": 0.5}}
+    assert step_times(times) == {"schematic/mc/slow": {"wall_s": 4.0, "cpu_s": 6.0},
+                                 "schematic/dc/slow": {"wall_s": 5.0, "cpu_s": 5.5},
+                                 "drc": {"wall_s": 0.5, "cpu_s": 0.5}}
