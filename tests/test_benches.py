@@ -317,7 +317,8 @@ def test_rerun_script_reproduces_the_bench_output(flow):
     script = src / "dc.sh"
     assert script.is_file() and os.access(script, os.X_OK)
     text = script.read_text()
-    assert text.startswith("#!/bin/sh\n") and "exec ngspice -b dc.cir" in text
+    assert text.startswith("#!/bin/sh\n")
+    assert "exec env TERM=vt100 stdbuf -o0 ngspice -b dc.cir" in text
     # the netlist is included by a relative path; only the kit's own model files are absolute
     pdk = str(load_kit(kit_name).pdk_root.resolve())
     absolute = re.findall(r"^\.include\s+(/\S+)", (src / "dc.cir").read_text(), re.M | re.I)

@@ -2,9 +2,13 @@
 (glasp.benches.pump.run_floor, glasp.benches.filter): their reductions on synthetic sweeps in
 both orders, each new row just past and just inside its limit (read from spec/cp.yaml), one
 corner, point or copy failing while the rest pass, and the floor_vs_filter cross-check each
-side of its tolerance (spec/cp.yaml `crosschecks: floor_filter_rel`). No simulation here: the
-flow's own run (tests/conftest.py) runs both benches at typical on each kit."""
+side of its tolerance (spec/cp.yaml `crosschecks: floor_filter_rel`); the floor sweep's restarts,
+each placed on its point by the log's trace lines (a recorded log, and the same log with notes
+planted or garbled: tests/traced.py). No simulation here: the flow's own run
+(tests/conftest.py) runs both benches at typical on each kit."""
 from __future__ import annotations
+
+import re
 
 import numpy as np
 import pytest
@@ -18,6 +22,7 @@ from glasp.benches.pump import (FLOOR_STEPS, floor_figures, floor_index_pwl, flo
 from glasp.crosscheck import limits
 from glasp.spec import check, gate, load_spec
 
+import traced
 from conftest import ROOT
 
 ROWS = load_spec("cp")["rows"]
@@ -178,20 +183,69 @@ def test_a_step_outside_the_window_is_not_a_kink():
         floor_kinks(v[29:], i[29:], LO, HI, 0.2)       # two in-window points: no check
 
 
-def test_restarts_are_counted_after_the_first_point_and_the_transient_op_refused():
-    head = "Note: Starting dynamic gmin stepping\nNote: Transient op started\n"
-    body = (" Reference value :  0.00000e+00\r Reference value :  2.2e+01\n"
-            "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-            "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
-            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-            "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-            "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
-            "Note: Starting source stepping\nNote: Source stepping completed\n")
-    assert sweep_restarts(head + body) == {"restarts": 3, "unrefined": 0}
-    late = body + "Note: Starting source stepping\nWarning: source stepping failed\n" \
-                  "Note: Transient op started\n"
-    assert sweep_restarts(head + late) == {"restarts": 4, "unrefined": 1}
-    assert sweep_restarts("no data") == {"restarts": 0, "unrefined": 0}
+# The floor's sweep log, each point placed by its trace line (tests/traced.py): the recorded
+# down-side deck's only stepping notes are one dynamic gmin stepping that completed between the
+# trace lines of index 180 (the rail) and 181 (the first point back), read from the file.
+FLOOR_INDEX = np.arange(361.0)          # the recorded deck's sweep: dc VX 0 360 1
+
+
+def test_each_restart_is_placed_on_its_point_by_its_trace_line():
+    text = traced.log("floor_dn_traced")
+    k = text.index("Starting dynamic gmin stepping")
+    assert text.rindex("v-sweep: 180", 0, k) < k < text.index("v-sweep: 181")
+    r = sweep_restarts(text, FLOOR_INDEX)
+    assert r["restarts"] == 1 and r["unrefined"] == 0 and r["fallback_at"] == [[181.0, "gmin"]]
+    assert len(r["methods"]) == 361 and r["methods"][181] == "gmin"
+
+
+def test_a_fallback_before_the_first_progress_line_is_counted():
+    """The issue's case: no `Reference value` progress line before the fallbacks (ngspice prints
+    one at most every quarter second of CPU): a source stepping at index 1 and a transient
+    operating point at index 7 are each placed on their point."""
+    text = re.sub(r" Reference value :[^\r\n]*[\r\n]?", "", traced.log("floor_dn_traced"))
+    assert "reference value" not in text.lower()
+    text = traced.plant(traced.plant(text, 7, traced.notes("transient")), 1,
+                        traced.notes("source"))
+    r = sweep_restarts(text, FLOOR_INDEX)
+    assert r["fallback_at"] == [[1.0, "source"], [7.0, "transient"], [181.0, "gmin"]]
+    assert r["restarts"] == 3 and r["unrefined"] == 1
+
+
+def test_the_first_points_own_op_is_no_restart_but_an_unrefined_one_counts():
+    text = traced.plant(traced.log("floor_dn_traced"), 0, traced.notes("transient"))
+    r = sweep_restarts(text, FLOOR_INDEX)
+    assert r["restarts"] == 1 and r["unrefined"] == 1
+    assert r["fallback_at"] == [[0.0, "transient"], [181.0, "gmin"]]
+
+
+UNPLACED = {
+    # the log the old reader read as 0 restarts: no trace line (and three progress lines)
+    "no trace line": lambda t: traced.log("plain_dc_source"),
+    "no data": lambda t: "no data",
+    "a point's trace line lost": lambda t: traced.drop_trace(t, 200),
+    "notes after the last point": lambda t: t.replace("No. of Data Rows",
+                                                      traced.notes("gmin") + "No. of Data Rows"),
+    "notes after the sweep's end": lambda t: t + traced.notes("gmin"),
+    "a stepping that never ended": lambda t: traced.plant(t, 100,
+                                                          "Note: Starting source stepping\n"),
+    "a completion without its start": lambda t: traced.plant(t, 100,
+                                                             "Note: Source stepping completed\n"),
+    "the row count differs": lambda t: t.replace("No. of Data Rows : 361",
+                                                 "No. of Data Rows : 360"),
+    "a second sweep": lambda t: t + t,
+}
+
+
+@pytest.mark.parametrize("case", list(UNPLACED))
+def test_a_floor_log_it_cannot_place_fails(case):
+    with pytest.raises(BenchError):
+        sweep_restarts(UNPLACED[case](traced.log("floor_dn_traced")), FLOOR_INDEX)
+
+
+@pytest.mark.parametrize("shift", [1.0, -1.0])
+def test_a_log_of_another_sweep_than_the_data_fails(shift):
+    with pytest.raises(BenchError):
+        sweep_restarts(traced.log("floor_dn_traced"), FLOOR_INDEX + shift)
 
 
 # ------------------------------------------------------------------ start-up from a filter

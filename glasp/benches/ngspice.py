@@ -6,6 +6,11 @@ a script `<stem>.sh` beside it that reruns the deck by hand.
 The device under test is any netlist file with a `.subckt` of the block; it is instantiated by
 pin NAME, so an extracted netlist with another pin order still connects right.
 
+ngspice runs with its standard output unbuffered (UNBUFFERED), so that the log holds its output
+and its notes (standard error) in the order it wrote them: a sweep deck that traces its swept
+node (`trace`, sweep_methods) then shows, for each point, the notes of the point's own solution
+just before the point's trace line.
+
 The deck header makes the simulator report what it ran with: its temperature (`temper`) and
 the values of the kit's probe parameters (`models: probe_params`, plus `probe_params_mismatch`
 in a mismatch deck), `.param`s set by the loaded model section that tell the sections apart.
@@ -47,6 +52,141 @@ ITL1, ITL2 = 400, 400
 
 class BenchError(RuntimeError):
     """A bench did not produce a trustworthy result (ngspice error, missing or short data)."""
+
+
+# How every deck's ngspice runs (run_deck). Its standard output goes to a pipe, which the C
+# library buffers in blocks, while its notes (standard error) are written at once: without
+# `stdbuf -o0` the log held a sweep's trace lines after all of its stepping notes (measured,
+# ngspice 45). `trace` writes through the terminal's capabilities, and ngspice 45 crashes
+# (SIGSEGV) when TERM is unset or names a terminal without them (measured: unset, dumb): the
+# deck runs with vt100's (ncurses-base's terminfo).
+UNBUFFERED = ("env", "TERM=vt100", "stdbuf", "-o0")
+
+# The convergence notes of an operating point (ngspice 45, cktop.c and the transient operating
+# point), lower case: each method in the order ngspice tries them, started, then completed or
+# failed.
+CONVERGENCE_NOTES = (
+    ("gmin_start", re.compile(r"starting (dynamic |true |spice3 )?gmin stepping")),
+    ("gmin_done", re.compile(r"(dynamic |true |spice3 )?gmin stepping completed")),
+    ("gmin_fail", re.compile(r"(dynamic |true |spice3 )?gmin stepping failed")),
+    ("src_start", re.compile(r"starting (source|spice3 source) stepping")),
+    ("src_done", re.compile(r"source stepping completed")),
+    ("src_fail", re.compile(r"source stepping failed")),
+    ("tran_start", re.compile(r"transient op started")),
+    ("tran_done", re.compile(r"transient op finished successfully")),
+    ("tran_fail", re.compile(r"transient op failed")))
+METHOD_OF = {"gmin": "gmin", "src": "source", "tran": "transient"}
+# A traced sweep point (`trace`): the sweep variable and its value, printed when the point is
+# accepted (5 significant digits), e.g. "     v-sweep:   0.29235".
+_TRACED = re.compile(r"^\s*([a-z]+-sweep):\s+(\S+)\s*$")
+_PLOT_END = re.compile(r"^\s*no\. of data rows\s*:\s*(\d+)\s*$")
+_ANSI = re.compile(r"\x1b\[[0-9;]*[a-z]", re.IGNORECASE)
+
+
+def log_lines(text: str) -> list[str]:
+    """The lines of an ngspice log in lower case, split at carriage returns too (the progress
+    line `Reference value` ends with one) and without terminal control sequences (`trace`
+    writes some)."""
+    return [_ANSI.sub("", ln).strip().lower() for ln in re.split(r"[\r\n]", text)]
+
+
+def note_of(line: str) -> str | None:
+    """The CONVERGENCE_NOTES tag of one log line (log_lines), or None."""
+    for tag, rx in CONVERGENCE_NOTES:
+        if rx.search(line):
+            return tag
+    return None
+
+
+def walk_notes(events: list[str]) -> tuple[str | None, str | None, str | None]:
+    """(the method that completed, the stepping still open, the last one that failed) of one
+    operating point's convergence notes (CONVERGENCE_NOTES tags, in order). BenchError for a
+    sequence ngspice does not write: a completion or failure without its start, a stepping
+    started inside another, anything after a method completed."""
+    method, open_step, last_fail = None, None, None
+    for ev in events:
+        kind, what = ev.split("_")
+        if method is not None:
+            raise BenchError(f"log: {ev} after the op converged by {method} ({events})")
+        if what == "start":
+            if open_step is not None:
+                raise BenchError(f"log: {kind} started inside {open_step} ({events})")
+            open_step = kind
+            continue
+        if open_step != kind:
+            raise BenchError(f"log: {ev} without its start ({events})")
+        open_step = None
+        if what == "done":
+            method = METHOD_OF[kind]
+        else:
+            last_fail = kind
+    return method, open_step, last_fail
+
+
+def point_method(events: list[str]) -> str:
+    """How ngspice solved one accepted sweep point, from the convergence notes logged since the
+    point before (walk_notes): `newton` (none: Newton from the point before, or a restart
+    from scratch whose plain Newton converged, which logs nothing), `gmin`, `source` or
+    `transient` (the transient operating point, which Newton does not refine). BenchError
+    when the notes end in no method (an accepted point needs one)."""
+    if not events:
+        return "newton"
+    method, open_step, _ = walk_notes(events)
+    if method is None or open_step is not None:
+        raise BenchError(f"log: a sweep point was accepted after {events}")
+    return method
+
+
+def sweep_methods(log: str, sweeps: list[np.ndarray]) -> list[list[str]]:
+    """Each point's point_method in a deck's traced DC sweeps (a `trace` of any node before
+    them; one list a sweep, in order), from the deck's log. The notes before a point's trace
+    line and after the one before (or after the sweep before, or from the log's start) are
+    that point's. `sweeps`: each sweep's swept values as the data holds them (the `v-sweep`
+    column), so that every trace line is placed on its point. BenchError when the log cannot
+    be placed: another number of sweeps or of points in one, a traced value that is not the
+    data's (to its 5 printed digits), a sweep whose row count ngspice printed differs, a note
+    after a sweep's last point or after the last sweep."""
+    out: list[list[str]] = []
+    values: list[float] = []
+    points: list[str] = []
+    events: list[str] = []
+    for ln in log_lines(log):
+        m = _TRACED.match(ln)
+        if m:
+            try:
+                values.append(float(m.group(2)))
+            except ValueError as e:
+                raise BenchError(f"log: trace line {ln!r} does not parse") from e
+            points.append(point_method(events))
+            events = []
+            continue
+        m = _PLOT_END.match(ln)
+        if m:
+            if events:
+                raise BenchError(f"log: notes {events} after the last point of sweep {len(out)}")
+            if not points or int(m.group(1)) != len(points):
+                raise BenchError(f"log: sweep {len(out)} has {len(points)} traced points, "
+                                 f"ngspice wrote {m.group(1)} rows")
+            k = len(out)
+            if k >= len(sweeps):
+                raise BenchError(f"log: more than the {len(sweeps)} sweeps expected")
+            want = np.asarray(sweeps[k], dtype=float)
+            got = np.asarray(values)
+            if len(want) != len(got) or not np.allclose(got, want, rtol=1e-4, atol=1e-12):
+                raise BenchError(f"log: sweep {k} traced {len(got)} points, the data holds "
+                                 f"{len(want)} (or other values)")
+            out.append(points)
+            values, points = [], []
+            continue
+        tag = note_of(ln)
+        if tag:
+            events.append(tag)
+    if events or points:
+        raise BenchError(f"log: notes {events} or {len(points)} traced points after the last "
+                         "sweep's end")
+    if len(out) != len(sweeps):
+        raise BenchError(f"log: {len(out)} traced sweeps, expected {len(sweeps)}")
+    return out
 
 
 def corner_of(kit: Kit, corner: str) -> Corner:
@@ -120,7 +260,8 @@ def relative_includes(deck: str, run_dir: Path, keep: tuple[str, ...] = ()) -> s
 
 def run_deck(kit: Kit, deck: str, run_dir: Path, stem: str, outputs: list[str]) -> Path:
     """Write `stem`.cir (relative_includes), .spiceinit and the rerun script `stem`.sh into
-    `run_dir`, run the script (ngspice -b); return the log path.
+    `run_dir`, run the script (ngspice -b, its standard output unbuffered and TERM set:
+    UNBUFFERED); return the log path.
 
     Raises BenchError when ngspice exits non-zero (no deck here ends with `quit`, so nothing
     explains another exit: not the abort at exit of `.options maxord=1` with `quit`), when the
@@ -133,7 +274,10 @@ def run_deck(kit: Kit, deck: str, run_dir: Path, stem: str, outputs: list[str]) 
         (run_dir / name).unlink(missing_ok=True)
     cir = run_dir / f"{stem}.cir"
     cir.write_text(relative_includes(deck, run_dir, (str(Path(kit.pdk_root).resolve()) + os.sep,)))
-    script = write_rerun_script(run_dir / f"{stem}.sh", kit, ["ngspice", "-b", cir.name])
+    for tool in ("env", "stdbuf"):
+        need(tool)
+    script = write_rerun_script(run_dir / f"{stem}.sh", kit, [*UNBUFFERED, "ngspice", "-b",
+                                                               cir.name])
     log = run_dir / f"{stem}.log"
     proc = run_tool(["/bin/sh", script.name], cwd=run_dir, log=log, env=tool_env(kit))
     text = log.read_text(errors="replace")

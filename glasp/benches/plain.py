@@ -40,9 +40,9 @@ import numpy as np
 
 from glasp.benches.dc import (DIODE_MODEL, N_STEPS, compliance_line, control_levels,
                               control_pins, window_figures, window_points)
-from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, probe_vectors,
-                                   read_wrdata, relative_includes, spiceinit_text, subckt_pins,
-                                   used_record)
+from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, note_of,
+                                   probe_vectors, read_wrdata, relative_includes, spiceinit_text,
+                                   subckt_pins, used_record, walk_notes)
 from glasp.kits import Kit
 from glasp.runner import need, run_tool, tool_env, write_rerun_script
 
@@ -54,17 +54,10 @@ FALLBACKS = ("transient", "failed")   # what plain_op_fallbacks counts
 END_MARK = "glasp-plain-end"          # echoed last: a log without it was cut short
 EDGE_TOL_V = 1e-9
 
-# The op's log messages (ngspice 45, cktop.c and the transient operating point), lower case.
-_GMIN_START = re.compile(r"starting (dynamic |true |spice3 )?gmin stepping")
-_GMIN_DONE = re.compile(r"(dynamic |true |spice3 )?gmin stepping completed")
-_GMIN_FAIL = re.compile(r"(dynamic |true |spice3 )?gmin stepping failed")
-_SRC_START = re.compile(r"starting (source|spice3 source) stepping")
-_SRC_DONE = re.compile(r"source stepping completed")
-_SRC_FAIL = re.compile(r"source stepping failed")
-_TRAN_START = re.compile(r"transient op started")
-_TRAN_DONE = re.compile(r"transient op finished successfully")
-_TRAN_FAIL = re.compile(r"transient op failed")
 _ABORTED = re.compile(r"simulation\(s\) aborted")
+_GMIN_DONE = re.compile(r"(dynamic |true |spice3 )?gmin stepping completed")
+_SRC_DONE = re.compile(r"source stepping completed")
+_TRAN_DONE = re.compile(r"transient op finished successfully")
 
 
 def op_method(log: str) -> str:
@@ -78,34 +71,8 @@ def op_method(log: str) -> str:
     if END_MARK not in lines:
         raise BenchError(f"op log has no end marker {END_MARK!r}: the run was cut short")
     aborted = any(_ABORTED.search(ln) for ln in lines)
-    events = []
-    for ln in lines:
-        for tag, rx in (("gmin_start", _GMIN_START), ("gmin_done", _GMIN_DONE),
-                        ("gmin_fail", _GMIN_FAIL), ("src_start", _SRC_START),
-                        ("src_done", _SRC_DONE), ("src_fail", _SRC_FAIL),
-                        ("tran_start", _TRAN_START), ("tran_done", _TRAN_DONE),
-                        ("tran_fail", _TRAN_FAIL)):
-            if rx.search(ln):
-                events.append(tag)
-                break
-    # each method in the order ngspice tries them: started, then completed or failed
-    method, open_step, last_fail = None, None, None
-    for ev in events:
-        kind, what = ev.split("_")
-        if method is not None:
-            raise BenchError(f"op log: {ev} after the op converged by {method} ({events})")
-        if what == "start":
-            if open_step is not None:
-                raise BenchError(f"op log: {kind} started inside {open_step} ({events})")
-            open_step = kind
-            continue
-        if open_step != kind:
-            raise BenchError(f"op log: {ev} without its start ({events})")
-        open_step = None
-        if what == "done":
-            method = {"gmin": "gmin", "src": "source", "tran": "transient"}[kind]
-        else:
-            last_fail = kind
+    events = [t for t in (note_of(ln) for ln in lines) if t]
+    method, open_step, last_fail = walk_notes(events)
     if method is not None:
         if aborted or open_step is not None:
             why = "the op aborted" if aborted else f"{open_step} started again"

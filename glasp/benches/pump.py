@@ -36,7 +36,7 @@ from glasp.benches.charge import check_tstop
 from glasp.benches.dc import (DIODE_MODEL, compliance_line, control_alters, control_levels,
                               control_pins, window_points)
 from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, read_wrdata,
-                                   run_deck, subckt_pins, used_record)
+                                   run_deck, subckt_pins, sweep_methods, used_record)
 from glasp.kits import Kit
 
 BREAK_PINS = ("LA", "LG")
@@ -283,17 +283,23 @@ def return_figures(v_out: np.ndarray, i_out: np.ndarray, v_back: np.ndarray,
 FLOOR_PROBES = ("vbn", "vbp", "n3")     # nodes inside the DUT recorded along the floor sweeps
 
 
-def sweep_restarts(log_text: str) -> dict[str, int]:
-    """From a DC sweep's ngspice log: `restarts`, how many points after the first ngspice
-    solved again from scratch with gmin or source stepping (Newton did not reach them from the
-    point before; a restart whose plain Newton succeeds logs nothing, so this is a lower bound),
-    and `unrefined`, how many of those ended in the transient operating point. The first point's
-    own operating point (logged before the first `Reference value` line) does not count."""
-    after = log_text.split("Reference value", 1)[1] if "Reference value" in log_text else ""
-    # each restart ends in a completed gmin stepping or goes on to source stepping
-    return {"restarts": after.count("gmin stepping completed")
-            + after.count("Starting source stepping"),
-            "unrefined": after.count("Transient op started")}
+def sweep_restarts(log_text: str, index: np.ndarray) -> dict[str, Any]:
+    """From a floor deck's log (one DC sweep of the index, its swept node traced) and the
+    sweep's index values as its data holds them, each point placed by its trace line
+    (glasp.benches.ngspice.sweep_methods): `methods`, how ngspice solved each point (newton,
+    gmin, source, transient); `restarts`, how many points after the first it solved again
+    from scratch with gmin or source stepping or the transient operating point; `unrefined`,
+    how many points, the first included, came from the transient operating point, which Newton
+    does not refine; `fallback_at`, [index, method] of each point that needed more than Newton.
+    A restart from scratch whose plain Newton converged logs nothing: it is a converged Newton
+    solution, as a continued point is, and not counted. BenchError when the log cannot be
+    placed (no trace line, another number of points, a note after the last point)."""
+    (methods,) = sweep_methods(log_text, [np.asarray(index, dtype=float)])
+    at = [[float(x), m] for x, m in zip(index, methods) if m != "newton"]
+    return {"methods": methods,
+            "restarts": sum(m != "newton" for m in methods[1:]),
+            "unrefined": sum(m == "transient" for m in methods),
+            "fallback_at": at}
 
 
 def _floor_side(kit: Kit, c: Any, netlist: Path, corner: str, run_dir: Path, top: str,
@@ -314,19 +320,21 @@ def _floor_side(kit: Kit, c: Any, netlist: Path, corner: str, run_dir: Path, top
         lines += nodesets(kit, netlist, corner, i_ua, top, {tag: pts["mid"]}, side,
                           Path(run_dir) / side)
     probes = " ".join(f"v(xdut_{tag}.{p})" for p in FLOOR_PROBES)
-    lines += _control(f"dc VX 0 {n} 1",
+    lines += _control("trace v(x)", f"dc VX 0 {n} 1",
                       f"wrdata {side}.dat v(out_{tag}) i(VM_{tag}) {probes} v(vdd) v(tmeas)")
     log = run_deck(kit, "\n".join(lines), Path(run_dir), f"floor_{side}", [f"{side}.dat"])
     d = read_wrdata(Path(run_dir) / f"{side}.dat")
     if len(d["v-sweep"]) != n + 1:
         raise BenchError(f"{run_dir}: floor sweep ({side}) has {len(d['v-sweep'])} points, "
                          f"expected {n + 1}")
-    restarts = sweep_restarts(log.read_text(errors="replace"))
+    restarts = sweep_restarts(log.read_text(errors="replace"), d["v-sweep"])
     if restarts["unrefined"]:
-        raise BenchError(f"{log}: a point after the first came from ngspice's transient "
+        at = [x for x, m in restarts["fallback_at"] if m == "transient"]
+        raise BenchError(f"{log}: the points at index {at} came from ngspice's transient "
                          "operating point, which Newton does not refine: not a result")
     out = {"out_v": d[f"v(out_{tag})"], "i_ua": d[f"i(vm_{tag})"] * 1e6,
-           "vdd": d["v(vdd)"], "tmeas": d["v(tmeas)"], "restarts": restarts["restarts"]}
+           "vdd": d["v(vdd)"], "tmeas": d["v(tmeas)"], "restarts": restarts["restarts"],
+           "fallback_at": restarts["fallback_at"]}
     out.update({p: d[f"v(xdut_{tag}.{p})"] for p in FLOOR_PROBES})
     return out
 
@@ -345,10 +353,12 @@ def run_floor(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     (FLOOR_PROBES), in index order, the down current positive; out_below_v / iup_below_ua and
     out_above_v / idn_above_ua the way out's points outside the window. Every in-window point of
     each leg must lie within `kink_rel` x `i_ua` of the line through its neighbours
-    (floor_kinks), and no point after the first may come from ngspice's transient operating
-    point (sweep_restarts), else BenchError: an unrefined point is no result; the restarts from
-    scratch are counted (restarts_up, restarts_dn) and the way back's difference outside the
-    window kept (outside_return_up_pct, _dn_pct), as information. `prime`: each deck starts
+    (floor_kinks), and no point, in the window or outside it, the first included, may come from
+    ngspice's transient operating point (each point placed by its trace line, sweep_restarts),
+    else BenchError: an unrefined point is no result; the restarts from scratch are counted
+    (restarts_up, restarts_dn; each with its sweep index and method, `fallbacks`) and the way
+    back's difference outside the window kept (outside_return_up_pct, _dn_pct), as
+    information. `prime`: each deck starts
     from a nominal copy's operating point at mid-window with its side on."""
     from glasp.benches.dc import N_STEPS
 
@@ -384,7 +394,7 @@ def run_floor(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     above = dn["out_v"] >= pts["hi"] - 1e-9
     out = np.arange(len(up["out_v"])) <= half
     sweep = {f"sweep_{side}_{k}": v.tolist() for side, d in (("up", up), ("dn", dn))
-             for k, v in d.items() if k not in ("vdd", "tmeas", "restarts")}
+             for k, v in d.items() if k not in ("vdd", "tmeas", "restarts", "fallback_at")}
     res.update({"sim_supply_v": float(dn["vdd"][0]), "sim_temp_c": float(dn["tmeas"][0]),
                 "out_below_v": up["out_v"][out & below].tolist(),
                 "iup_below_ua": up["i_ua"][out & below].tolist(),
@@ -397,6 +407,7 @@ def run_floor(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
                 "outside_return_up_pct": outside["up"]["return_err_pct"],
                 "outside_return_dn_pct": outside["dn"]["return_err_pct"],
                 "restarts_up": up["restarts"], "restarts_dn": dn["restarts"],
+                "fallbacks": {"up": up["fallback_at"], "dn": dn["fallback_at"]},
                 "kink_rel": kink_rel, "in_window_steps": n_in,
                 "outside_steps": FLOOR_STEPS * FLOOR_SUBSTEPS})
     res.update(floor_figures(up["out_v"][below], up["i_ua"][below], dn["out_v"][above],
