@@ -150,6 +150,18 @@ crosschecks:
       The signed mismatch from charge within 0.05 percentage point of the DC figure (same sign
       where DC is larger than that). Measured agreement: within 0.012 pp (same runs as above).
       Well inside the mismatch row (1 %).
+  dc_kink_rel:
+    value: 0.005
+    unit: "x the pump current"
+    reason: >-
+      The DC bench's sweeps are smooth: every point lies within 0.5 % of the pump current of
+      the line through its neighbours (an end point, of the line through the next two), else
+      the sweep is no result. A point that stands out is an unrefined operating point (seen on
+      cp: 1.4 % at the window's low edge, SKY130 fast) or a jump to another state. This core's
+      own curvature at its 20 mV (SKY130) and 10 mV (SG13G2) steps reaches 0.29 % (SKY130 slow,
+      the down current's end point at the low edge, where the sink leaves saturation; interior
+      points 0.14 %) and 0.06 % on SG13G2 (measured, 5 corners, issue 24); 0.5 % leaves that a
+      factor 1.7, and a 1.4 % step still stands out by more than twice the tolerance.
   mc_prediction_ratio:
     value: 1.4
     unit: "x (either way)"

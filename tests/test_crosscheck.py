@@ -372,9 +372,10 @@ CASES = [(b, name) for b in BLOCKS for name in spec_tolerances(b) if name in PLA
 
 def test_every_tolerance_a_crosscheck_reads_has_a_planted_case():
     """Every tolerance of a spec's `crosschecks:` is gated here through the block's
-    crosschecks(), or (switch sense, DC kinks: judged inside cp's DC bench) in tests/test_cp.py."""
+    crosschecks(), or (switch sense, DC kinks: judged inside cp's DC bench) in tests/test_cp.py,
+    or (cp_core's DC kinks, judged inside its DC bench) in tests/test_sweep_log.py."""
     bench_side = {("cp", "switch_sense_min_frac"), ("cp", "switch_sense_idle_frac"),
-                  ("cp", "dc_kink_rel")}
+                  ("cp", "dc_kink_rel"), ("cp_core", "dc_kink_rel")}
     for b in BLOCKS:
         for name in spec_tolerances(b):
             assert (b, name) in CASES or (b, name) in bench_side, (b, name)

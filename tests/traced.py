@@ -6,6 +6,10 @@ Recorded logs (each the log of one deck of the project's benches, run for issue 
 at commit 43d10b2, ngspice's standard output unbuffered; named *_log.txt since the repository
 ignores *.log):
 - floor_dn_traced_log: cp's floor bench, down side, SKY130 typical: `dc VX 0 360 1`, `trace v(x)`
+- dc_traced_log: cp's DC bench, SKY130 typical, 5 lead points, chained: `dc VOUT 0.2 1.5 0.02`
+  (up), `dc VOUT 1.6 0.2 -0.02` (down), `dc VOUT 0.2 1.5 0.02` (both off), `trace v(out)`
+- mc_traced_log: cp_core's Monte Carlo ensemble (40 samples), SKY130 typical: `dc VOUT 0.3 1.5
+  0.1` twice (up, down), `trace v(vo)`
 The notes planted are the lines of the recorded operating-point logs plain_op_<method>_log.txt.
 """
 from __future__ import annotations

@@ -19,7 +19,7 @@ import numpy as np
 
 from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, probe_vectors,
                                    read_probes, read_wrdata, run_deck, subckt_pins,
-                                   used_record)
+                                   sweep_methods, unrefined_points, used_record)
 from glasp.kits import Kit
 
 N_STEPS = 60          # sweep intervals: edges and middle are sweep points
@@ -98,7 +98,8 @@ def dc_deck(kit: Kit, netlist: Path, corner: str, i_ua: float, window_v: float, 
         compliance_line("iref"),
         *(f"V{p} {p.lower()} 0 {v:g}" for p, v in control_levels(pins, s, False, False).items()),
         f"VOUT out 0 {pts['mid']:g}", dut_line("DUT", netlist, top, nodes),
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        "trace v(out)"]
     for tag, up, dn in states:
         lines += [*control_alters(pins, s, up, dn), sweeps[tag], f"wrdata {tag}.dat {vecs}"]
     lines += [".endc", ".end", ""]
@@ -144,6 +145,53 @@ def _rising(d: dict[str, np.ndarray], lead: int) -> dict[str, np.ndarray]:
     return {k: col[lead:len(col) - lead][::-1] for k, col in d.items()}
 
 
+SWEEPS = ("up", "dn", "idle")      # the DC deck's sweeps, in the deck's order
+
+
+def kept_fallbacks(log: str, swept: list[np.ndarray], lead: int, chained: bool,
+                   where: str) -> dict[str, list[list[Any]]]:
+    """{sweep (SWEEPS, in the deck's order): [[OUT, method], ...]} of the points a DC deck's
+    reader keeps that ngspice solved with more than Newton, each placed by its trace line in the
+    deck's log (`swept`: each sweep's OUT as its data holds them;
+    glasp.benches.ngspice.sweep_methods). Kept: all but the `lead` points at a sweep's start
+    and, `chained`, the down sweep's last `lead` too (run_dc; the Monte Carlo's up and down
+    sweeps alike). BenchError when the log cannot be placed or a kept point came from the
+    transient operating point (glasp.benches.ngspice.unrefined_points)."""
+    methods = sweep_methods(log, swept)
+    if len(swept) > len(SWEEPS):
+        raise BenchError(f"{where}: {len(swept)} sweeps, a DC deck has at most {len(SWEEPS)}")
+    out = {}
+    for k, (name, m, vals) in enumerate(zip(SWEEPS, methods, swept)):
+        stop = len(m) - lead if chained and k == 1 else len(m)
+        out[name] = unrefined_points(m, vals, slice(lead, stop), f"{where} ({name})")
+    return out
+
+
+def kinks(r: dict[str, Any], rel: float) -> list[str]:
+    """Points of a DC result's up and down sweeps (`iup_ua`, `idn_ua` over `out_v`) off the line
+    through their neighbours by more than `rel` of the target current (each end point off the
+    line through the next two); [] when smooth."""
+    i0 = float(r["i_target_ua"])
+    out = []
+    for key in ("iup_ua", "idn_ua"):
+        i = np.asarray(r[key], dtype=float)
+        line = np.concatenate([[2 * i[1] - i[2]], (i[:-2] + i[2:]) / 2, [2 * i[-2] - i[-3]]])
+        for k in np.nonzero(~(np.abs(i - line) <= rel * i0))[0]:
+            out.append(f"{key} at {r['out_v'][k]:.3f} V: {i[k]:.3f} uA against "
+                       f"{line[k]:.3f} uA from its neighbours")
+    return out
+
+
+def check_smooth(r: dict[str, Any], rel: float) -> dict[str, Any]:
+    """`r` (a DC result) when every point of its up and down sweeps lies within `rel` of the
+    target current of the line through its neighbours (kinks), else BenchError: a point that
+    stands out is no result (an unrefined operating point, or a jump to another state)."""
+    bad = kinks(r, rel)
+    if bad:
+        raise BenchError("DC sweep not converged: " + "; ".join(bad[:4]))
+    return r
+
+
 def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
            i_ua: float = 100.0, window_v: float | None = None, probes: tuple[str, ...] = (),
            idle: bool = False, lead: int = 0, chained: bool = False) -> dict[str, Any]:
@@ -157,16 +205,21 @@ def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
     `probe_idle`, with `idle`: a third sweep with both sides off, whose OUT current is
     `iidle_ua`); `lead` extra points below the window start each sweep and are dropped
     (`chained`, dc_deck: the down sweep's above the window, and it runs on `lead` points
-    below it, dropped too).
+    below it, dropped too). Each point is placed in the log by its trace line: a kept point
+    that came from ngspice's transient operating point is a BenchError, and the kept points
+    that needed gmin or source stepping are listed under `fallbacks` (kept_fallbacks).
     """
     c = corner_of(kit, corner)
     window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
     outs = ["up.dat", "dn.dat"] + (["idle.dat"] if idle else [])
-    run_deck(kit, dc_deck(kit, netlist, corner, i_ua, window_v, top, probes, idle, lead,
-                          chained), run_dir, "dc", outs)
-    up = _dropped(read_wrdata(run_dir / outs[0]), lead)
-    dn = (_rising if chained else _dropped)(read_wrdata(run_dir / outs[1]), lead)
+    log = run_deck(kit, dc_deck(kit, netlist, corner, i_ua, window_v, top, probes, idle, lead,
+                                chained), run_dir, "dc", outs)
+    raw = [read_wrdata(run_dir / f) for f in outs]
+    fallbacks = kept_fallbacks(log.read_text(errors="replace"), [d["v-sweep"] for d in raw],
+                               lead, chained, str(log))
+    up = _dropped(raw[0], lead)
+    dn = (_rising if chained else _dropped)(raw[1], lead)
     v = up["v-sweep"]
     if len(v) != N_STEPS + 1 or not np.allclose(v, dn["v-sweep"]):
         raise BenchError(f"DC sweep has {len(v)} points, expected {N_STEPS + 1}")
@@ -182,11 +235,12 @@ def run_dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str,
         "window_lo_v": pts["lo"]["out_v"], "window_hi_v": pts["hi"]["out_v"],
         **window_figures(v, iup, idn, i_ua),
         "out_v": v.tolist(), "iup_ua": iup.tolist(), "idn_ua": idn.tolist(), "points": pts,
+        "fallbacks": fallbacks,
     })
     if probes or idle:
         sweeps = {"up": up, "dn": dn}
         if idle:
-            sweeps["idle"] = _dropped(read_wrdata(run_dir / "idle.dat"), lead)
+            sweeps["idle"] = _dropped(raw[2], lead)
             if not np.allclose(sweeps["idle"]["v-sweep"], v):
                 raise BenchError("DC idle sweep does not match the up sweep")
             res["iidle_ua"] = (sweeps["idle"]["i(vout)"] * 1e6).tolist()

@@ -34,7 +34,7 @@ from typing import Any
 import numpy as np
 
 from glasp.benches.dc import (DIODE_MODEL, compliance_line, control_alters, control_levels,
-                              control_pins, window_points)
+                              control_pins, kept_fallbacks, window_points)
 from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, probe_vectors,
                                    read_probes, read_wrdata, run_deck, subckt_pins,
                                    used_record)
@@ -84,7 +84,7 @@ def mc_deck(kit: Kit, netlist: Path, corner: str, runs: int, seed: int, i_ua: fl
     sim = f"v(vdd) v(tmeas) {probe_vectors(kit, mismatch=True)}"
     sweep = f"dc VOUT {pts['lo'] - lead * step:.9g} {pts['hi']:.9g} {step:.9g}"
     lines += [f".options seed={seed}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=12",
+              "option numdgt=12", "trace v(vo)",
               *control_alters(pins, s, True, False), sweep, f"wrdata mc_up.dat {amm} {sim}",
               *control_alters(pins, s, False, True), sweep,
               f"wrdata mc_dn.dat {amm} {sim}", ".endc", ".end", ""]
@@ -152,7 +152,10 @@ def run_mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, run
 
     IREF is `i_ua` uA, OUT sweeps `window_v` V (default the kit's) from either rail. `seed`
     defaults to the corner's own fixed seed (corner_seed). Same seed, netlist and corner: the
-    same numbers.
+    same numbers. Each point of the two sweeps is placed in the log by its trace line
+    (glasp.benches.dc.kept_fallbacks): a kept point (after the `lead` ones) that came from
+    ngspice's transient operating point is a BenchError, never a figure, and those that needed
+    gmin or source stepping are listed under `fallbacks` ({up, dn: [[OUT, method], ...]}).
     """
     if runs < 2:
         raise BenchError(f"Monte Carlo needs at least 2 runs, got {runs}")
@@ -161,9 +164,11 @@ def run_mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, run
     window_v = kit.window_v if window_v is None else float(window_v)
     run_dir = Path(run_dir)
     deck = mc_deck(kit, netlist, corner, runs, seed, i_ua, window_v, top, lead)
-    run_deck(kit, deck, run_dir, "mc", ["mc_up.dat", "mc_dn.dat"])
-    up, dn = ({k: col[lead:] for k, col in read_wrdata(run_dir / f).items()}
-              for f in ("mc_up.dat", "mc_dn.dat"))
+    log = run_deck(kit, deck, run_dir, "mc", ["mc_up.dat", "mc_dn.dat"])
+    raw = [read_wrdata(run_dir / f) for f in ("mc_up.dat", "mc_dn.dat")]
+    fallbacks = kept_fallbacks(log.read_text(errors="replace"), [d["v-sweep"] for d in raw],
+                               lead, False, str(log))
+    up, dn = ({k: col[lead:] for k, col in d.items()} for d in raw)
     v = up["v-sweep"]
     if len(v) != MC_STEPS + 1:
         raise BenchError(f"Monte Carlo sweep has {len(v)} points, expected {MC_STEPS + 1}")
@@ -172,7 +177,7 @@ def run_mc(kit: Kit, netlist: Path, corner: str, run_dir: Path, *, top: str, run
     res = used_record(kit, c, netlist, mismatch=True)
     res.update({"bench": "mc", "runs": runs, "seed": seed, "i_target_ua": i_ua,
                 "window_v": window_v, "sim_supply_v": float(up["v(vdd)"][0]),
-                "sim_temp_c": float(up["v(tmeas)"][0]),
+                "sim_temp_c": float(up["v(tmeas)"][0]), "fallbacks": fallbacks,
                 "sim_section_probe": read_probes(kit, up, mismatch=True)})
     pts = window_points(c.supply_v, window_v)
     res.update(mc_figures(v, iup, idn, pts["mid"], pts))

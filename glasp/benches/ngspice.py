@@ -44,10 +44,13 @@ ITL1, ITL2 = 400, 400
 # failed every time before source stepping converged and took most of a deck's time). Where
 # source stepping then fails too, ngspice falls back to its transient operating point, which
 # Newton does not refine: seen once with gmin stepping off (SKY130 fast, the floor bench, one
-# point 2 % off its neighbours). So only decks whose reader proves each figure converged (the
-# DC bench's kink check, the primed Monte Carlo's and the fresh points' on-a-line check, the
-# priming decks whose result is only a starting guess) and the loop bench (whose SKY130
-# fast-corner operating point falls back to the transient one either way, measured) take it.
+# point 2 % off its neighbours). So only these decks take it, each with the reader that proves
+# its figures converged: the DC bench (glasp.benches.dc.run_dc: no kept point from the
+# transient operating point, read point by point from its traced log, sweep_methods) and the
+# Monte Carlo ensemble (glasp.benches.mc.run_mc, the same); the primed Monte Carlo and the
+# fresh points (on-a-line checks, glasp.benches.mc.on_a_line); the priming decks, whose result
+# is only a starting guess; and the loop bench, whose SKY130 fast-corner operating point falls
+# back to the transient one either way (measured), with no such check.
 
 
 class BenchError(RuntimeError):
@@ -187,6 +190,20 @@ def sweep_methods(log: str, sweeps: list[np.ndarray]) -> list[list[str]]:
     if len(out) != len(sweeps):
         raise BenchError(f"log: {len(out)} traced sweeps, expected {len(sweeps)}")
     return out
+
+
+def unrefined_points(methods: list[str], values: np.ndarray, keep: slice,
+                     where: str) -> list[list[Any]]:
+    """[value, method] of each point of one traced sweep (sweep_methods' `methods`, the swept
+    `values`) that needed more than Newton, among the points `keep` selects (those the bench
+    reports); BenchError when one of them came from the transient operating point, which Newton
+    does not refine (`where` names the deck in the message)."""
+    idx = range(len(methods))[keep]
+    bad = [float(values[k]) for k in idx if methods[k] == "transient"]
+    if bad:
+        raise BenchError(f"{where}: the points at {bad} came from ngspice's transient operating "
+                         "point, which Newton does not refine: not a result")
+    return [[float(values[k]), methods[k]] for k in idx if methods[k] != "newton"]
 
 
 def corner_of(kit: Kit, corner: str) -> Corner:

@@ -119,9 +119,14 @@ def area_estimate(kit: Kit, sizes: CpCoreSizes) -> dict[str, Any]:
 
 
 def _dc(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict[str, Any]:
-    from glasp.benches.dc import run_dc
+    """The DC bench (glasp.benches.dc.run_dc, which refuses a point from the transient operating
+    point), its sweeps smooth within spec/cp_core.yaml's `crosschecks: dc_kink_rel` (check_smooth),
+    else BenchError."""
+    from glasp.benches.dc import check_smooth, run_dc
+    from glasp.crosscheck import limits
 
-    return run_dc(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua, window_v=inp.window_v)
+    r = run_dc(kit, netlist, corner, run_dir, top=NAME, i_ua=inp.i_ua, window_v=inp.window_v)
+    return check_smooth(r, limits(NAME)["dc_kink_rel"])
 
 
 MC_RUNS = 40            # the Monte Carlo's samples (a run form may draw fewer: form_samples)

@@ -86,18 +86,11 @@ def switch_sense(r: dict[str, Any], lim: dict[str, float] | None = None) -> list
 
 def kinks(r: dict[str, Any], lim: dict[str, float] | None = None) -> list[str]:
     """Points of the up and down sweeps off the line through their neighbours by more than
-    `dc_kink_rel` of the target current (`lim`: xc_limits(); an unconverged point; [] when
+    `dc_kink_rel` of the target current (`lim`: xc_limits(); glasp.benches.dc.kinks; [] when
     smooth)."""
-    rel = (lim or xc_limits())["dc_kink_rel"]
-    i0 = float(r["i_target_ua"])
-    out = []
-    for key in ("iup_ua", "idn_ua"):
-        i = np.asarray(r[key])
-        line = np.concatenate([[2 * i[1] - i[2]], (i[:-2] + i[2:]) / 2, [2 * i[-2] - i[-3]]])
-        for k in np.nonzero(np.abs(i - line) > rel * i0)[0]:
-            out.append(f"{key} at {r['out_v'][k]:.3f} V: {i[k]:.3f} uA against "
-                       f"{line[k]:.3f} uA from its neighbours")
-    return out
+    from glasp.benches.dc import kinks as dc_kinks
+
+    return dc_kinks(r, (lim or xc_limits())["dc_kink_rel"])
 
 
 def dc_figures(r: dict[str, Any], strict: bool = True) -> dict[str, Any]:
