@@ -510,6 +510,20 @@ crosschecks:
       the range fails it: the DC sweep then does not describe what the filter gets.
 
   # ---- issue 15: the plain testbench (H4)
+  plain_dc_frac:
+    value: 0.1
+    unit: "x the mismatch row's limit, in % of the pump current"
+    reason: >-
+      The plain testbench's currents (each control state's sweep at every in-window point, and
+      its op at mid-window) against the DC bench's at the same OUT: the same currents found two
+      ways (a fresh operating point and sweep with ngspice's default tolerances, against the
+      project's continued sweeps at reltol 1e-5), so the two agree within a tenth of the
+      mismatch row (1 % -> 0.1 % of the pump current, 0.1 uA at 100 uA), and a jump cannot hide
+      inside the row. ngspice's default reltol left a sweep 0.06 uA off its converged value
+      (glasp.benches.ngspice RELTOL); at the 5 corners the two agreed within 0.0039 uA
+      (SG13G2 slow; SKY130 within 0.0034 uA, at typical), the ops within 0.00001 uA (measured,
+      issue 24, the design at commit 43d10b2). A plain operating point in another state (a dead
+      pump carrying 0 uA up and down while the DC bench carries 100 uA) fails it.
 
   # ---- issue 15: second methods (lead)
   idle_tran_rel:

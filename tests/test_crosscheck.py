@@ -89,7 +89,8 @@ def _bench(bench: str, view: str, corner: str, sizes) -> dict:
         if bench == "charge":
             pts["mid"]["probe_steps_mv"] = {"n2": {"up1": IDLE_STEP_MV, "dn1": 0.8 * IDLE_STEP_MV}}
         return {**rec, "bench": bench, "points": pts, "switch_sense": [],
-                "iidle_ua": [0.0], "out_v": list(OUT_V), "iup_ua": [100.0] * len(OUT_V),
+                "iidle_ua": [0.0] * len(OUT_V), "out_v": list(OUT_V),
+                "iup_ua": [100.0] * len(OUT_V), "idn_ua": [100.0] * len(OUT_V),
                 "mismatch_pct": 0.01, "deviation_pct": 0.02,
                 "probe_idle": {p: [v + mv * 1e-3 for v in OUT_V] for p, mv in IDLE_MV.items()}}
     if bench in ("mc", "mc_long"):
@@ -117,8 +118,14 @@ def _bench(bench: str, view: str, corner: str, sizes) -> dict:
         vd = [1.52 + 0.02 * k for k in range(10)]
         return {**rec, "charge_c_out_v": vc, "charge_c_i_ua": [_floor_ua(v) for v in vc],
                 "charge_d_out_v": vd, "charge_d_i_ua": [100.0] * len(vd)}
-    if bench == "plain":
-        return {**rec, "plain_mismatch_pct": 0.01, "plain_deviation_pct": 0.02}
+    if bench == "plain":      # its sweep one step past each edge of the window
+        v = [round(OUT_V[0] - 0.02, 9), *OUT_V, round(OUT_V[-1] + 0.02, 9)]
+        return {**rec, "plain_mismatch_pct": 0.01, "plain_deviation_pct": 0.02, "out_v": v,
+                "window_lo_v": WINDOW["lo"], "window_hi_v": WINDOW["hi"],
+                "i_up_ua": [100.0] * len(v), "i_dn_ua": [100.0] * len(v),
+                "i_idle_ua": [0.0] * len(v),
+                "states": {s: {"op_out_ua": 0.0 if s == "idle" else 100.0}
+                           for s in ("up", "dn", "idle")}}
     if bench == "startup":
         pts = {p: {"out_v": v, "i_tran_ua": 100.0,
                    "settled_mv": {"n2": IDLE_MV["xdut.n2"], "n3": IDLE_MV["xdut.n3"],
@@ -354,7 +361,17 @@ def _set_mean(res, block, f, tol):
     r["mc_hi_mean_pct"] = f * tol * err
 
 
+def _set_plain(res, block, f, tol):
+    """The plain bench's down current at slow, one in-window point (0.7 V), f x the tolerance
+    (`tol` of the mismatch row's limit, in % of the pump current) off the DC bench's."""
+    lim = load_spec(block)["rows"]["mismatch_pct"]["limit"]
+    r = res[("schematic", "plain", "slow")]
+    k = min(range(len(r["out_v"])), key=lambda j: abs(r["out_v"][j] - 0.7))
+    r["i_dn_ua"][k] = 100.0 + f * tol * lim / 100 * 100.0
+
+
 PLANTS = {"charge_mismatch_pp": (_set_mid_mismatch, "charge"),
+          "plain_dc_frac": (_set_plain, "plain_vs_dc"),
           "mc_mean_std_errors": (_set_mean, "mc_mean_vs_dc"),
           "mc_prediction_ratio_short": (_set_mc_short, "mc_vs_pelgrom"),
           "mc_raw_rel": (_set_raw, "mc_window_raw"),

@@ -1,5 +1,8 @@
 """The plain testbench (glasp.benches.plain): how ngspice's op ended, read from recorded logs;
-the smoothness figure on synthetic sweeps; the rows' reductions over the three control states.
+the smoothness figure on synthetic sweeps; the rows' reductions over the three control states;
+the plain bench's currents against the DC bench's (cp.plain_vs_dc, a gate) on both benches'
+results recorded at SKY130 typical (tests/cases/cp_plain_dc_sky130_typical.json), with planted
+differences.
 
 Recorded ngspice 45 logs in tests/cases (each the log of one deck, the bench's end marker
 echoed last; named *_log.txt, since the repository ignores *.log):
@@ -23,6 +26,8 @@ SKY130 with the netlist written (its op falls back to the transient operating po
 """
 from __future__ import annotations
 
+import copy
+import json
 import time
 from pathlib import Path
 
@@ -245,14 +250,127 @@ def test_a_failed_op_leaves_no_op_distance():
     assert f["plain_op_vs_sweep_pct"] is None and f["plain_op_fallbacks"] == 1
 
 
-def test_plain_against_dc_is_information_at_each_corner_both_ran():
+def test_plain_against_dc_in_percentage_points_is_information_at_each_corner_both_ran():
     res = {("schematic", "plain", "typical"): {"plain_mismatch_pct": 0.05,
                                                "plain_deviation_pct": 0.10},
            ("schematic", "dc", "typical"): {"mismatch_pct": 0.07, "deviation_pct": 0.07},
            ("schematic", "plain", "fast"): {"plain_mismatch_pct": 0.5,
                                             "plain_deviation_pct": 0.5}}
-    out = cp.plain_vs_dc(None, None, None, res, {})
+    out = cp.plain_vs_dc_pp(None, None, None, res, {})
     assert out == {"schematic": {"typical": {"mismatch_pp": -0.02, "deviation_pp": 0.03}}}
+
+
+# ------------------------------------------------------------------ plain against DC (gate)
+# The plain bench's currents against the DC bench's (cp.plain_vs_dc): every state, every
+# in-window point of the plain sweep and the plain op at mid-window, within a tenth of the
+# mismatch row (the issue's figure; the row's limit from spec/cp.yaml) of the pump current.
+# Input: both benches recorded at SKY130 typical on the design at commit 43d10b2
+# (tests/cases/cp_plain_dc_sky130_typical.json; the largest difference there 0.0034 uA).
+PLAIN_DC_TOL_PCT = ROWS["mismatch_pct"]["limit"] / 10
+PLAIN_COLS = {"up": "iup_ua", "dn": "idn_ua", "idle": "iidle_ua"}
+
+
+def _recorded() -> tuple[dict, dict]:
+    d = json.loads((CASES / "cp_plain_dc_sky130_typical.json").read_text())
+    return d["plain"], d["dc"]
+
+
+def _gate(results: dict) -> dict:
+    return cp.XC_MORE["plain_vs_dc"](None, None, None, results, cp.xc_limits())
+
+
+def _at(plain: dict, v: float) -> int:
+    return int(np.argmin(np.abs(np.asarray(plain["out_v"]) - v)))
+
+
+def test_plain_against_dc_gates_at_a_tenth_of_the_mismatch_row():
+    assert cp.CROSSCHECKS["plain_vs_dc"] == "plain"
+    assert cp.plain_dc_tol_pct(cp.xc_limits()) == pytest.approx(PLAIN_DC_TOL_PCT)
+
+
+def test_the_recorded_typical_runs_agree():
+    plain, dc = _recorded()
+    assert cp.plain_dc_check(plain, dc, PLAIN_DC_TOL_PCT) == []
+
+
+def test_a_dead_plain_state_fails():
+    """The issue's dead state: the plain op and sweep carry 0.000 uA up and down while the DC
+    bench carries 100 uA."""
+    plain, dc = _recorded()
+    for s in ("up", "dn"):
+        plain[f"i_{s}_ua"] = [0.0] * len(plain["out_v"])
+        plain["states"][s]["op_out_ua"] = 0.0
+    bad = _gate({("schematic", "plain", "typical"): plain, ("schematic", "dc", "typical"): dc})
+    bad = bad["schematic"]["typical"]
+    assert len(bad) == 4 and all(m.startswith(("up:", "dn:")) for m in bad), bad
+
+
+@pytest.mark.parametrize("state", ["up", "dn", "idle"])
+@pytest.mark.parametrize("where", ["sweep", "op"])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("factor, ok", [(1.001, False), (0.999, True)])
+def test_plain_against_dc_just_past_fails_just_inside_passes(state, where, sign, factor, ok):
+    """One state's current at one point (a sweep point at 0.7 V, or the op) set to the DC
+    bench's there plus or minus the tolerance x factor, everything else as recorded."""
+    plain, dc = _recorded()
+    tol_ua = PLAIN_DC_TOL_PCT / 100 * dc["i_target_ua"]
+    v = np.asarray(dc["out_v"])
+    if where == "sweep":
+        j = int(np.argmin(np.abs(v - 0.7)))
+        plain[f"i_{state}_ua"][_at(plain, 0.7)] = dc[PLAIN_COLS[state]][j] + sign * factor * tol_ua
+    else:
+        j = int(np.argmin(np.abs(v - 0.9)))
+        plain["states"][state]["op_out_ua"] = dc[PLAIN_COLS[state]][j] + sign * factor * tol_ua
+    bad = cp.plain_dc_check(plain, dc, PLAIN_DC_TOL_PCT)
+    assert (bad == []) is ok, bad
+    assert all(m.startswith(f"{state}:") for m in bad), bad
+
+
+@pytest.mark.parametrize("failing", ["typical", "slow", "fast"])
+def test_one_corner_failing_while_the_others_pass(failing):
+    plain, dc = _recorded()
+    res = {}
+    for c in ("typical", "slow", "fast"):
+        p = copy.deepcopy(plain)
+        if c == failing:
+            p["i_dn_ua"][_at(p, 1.1)] += 0.5
+        res[("schematic", "plain", c)], res[("schematic", "dc", c)] = p, copy.deepcopy(dc)
+    out = _gate(res)["schematic"]
+    assert {c: bool(m) for c, m in out.items()} == {c: c == failing for c in out}
+
+
+def test_a_point_outside_the_window_is_not_compared():
+    """The plain sweep's points one step past each edge have no DC twin."""
+    plain, dc = _recorded()
+    plain["i_up_ua"][0] = plain["i_up_ua"][-1] = 0.0
+    assert cp.plain_dc_check(plain, dc, PLAIN_DC_TOL_PCT) == []
+
+
+def _no_dc(plain, dc):
+    return {("schematic", "plain", "slow"): plain, ("schematic", "dc", "typical"): dc}
+
+
+UNCOMPARABLE = {
+    "the plain op failed": lambda p, d: p["states"]["dn"].update(op_out_ua=None),
+    "a state missing": lambda p, d: p["states"].pop("idle"),
+    "the DC bench without its idle sweep": lambda p, d: d.pop("iidle_ua"),
+    "another OUT grid": lambda p, d: p.update(out_v=[x + 0.005 for x in p["out_v"]]),
+    "a DC point missing": lambda p, d: [d[k].pop(30) for k in ("out_v", "iup_ua", "idn_ua",
+                                                                "iidle_ua")],
+}
+
+
+@pytest.mark.parametrize("case", list(UNCOMPARABLE))
+def test_what_cannot_be_compared_disagrees(case):
+    plain, dc = _recorded()
+    UNCOMPARABLE[case](plain, dc)
+    assert cp.plain_dc_check(plain, dc, PLAIN_DC_TOL_PCT) != []
+
+
+def test_a_plain_run_without_its_dc_bench_disagrees():
+    plain, dc = _recorded()
+    out = _gate(_no_dc(plain, dc))
+    assert out["schematic"]["slow"] and "no DC bench" in out["schematic"]["slow"][0]
 
 
 # ------------------------------------------------------------------ the deck
@@ -332,4 +450,5 @@ def test_the_flow_runs_the_plain_bench_and_its_sweeps_agree_with_dc(kit_name):
     diff = s["crosscheck"]["plain_vs_dc_pp"]["schematic"]["typical"]
     tol = ROWS["mismatch_pct"]["limit"] / 10
     assert abs(diff["mismatch_pp"]) <= tol and abs(diff["deviation_pp"]) <= tol
+    assert s["crosscheck"]["plain_vs_dc"]["schematic"]["typical"] == []
     assert limits("cp")       # the block's tolerances load beside the new rows

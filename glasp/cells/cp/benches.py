@@ -871,11 +871,80 @@ def _plain(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dic
                      window_v=inp.window_v, probes=PROBES)
 
 
+# The plain bench's currents against the DC bench's (spec/cp.yaml `crosschecks: plain_dc_frac`,
+# with its reason): the same quantity two ways, a fresh operating point and sweep with ngspice's
+# defaults against the project's continued sweeps. A plain operating point that converges into
+# another state (a dead pump: 0 uA up and down) passes the plain rows (it converged, and smoothly)
+# and fails here.
+PLAIN_STATES = {"up": "iup_ua", "dn": "idn_ua", "idle": "iidle_ua"}   # plain state -> DC column
+
+
+def plain_dc_tol_pct(lim: dict[str, float]) -> float:
+    """The plain-against-DC tolerance in % of the pump current: `plain_dc_frac` (`lim`:
+    xc_limits()) of the mismatch row's limit (spec/cp.yaml `rows: mismatch_pct`)."""
+    from glasp.spec import load_spec
+
+    return lim["plain_dc_frac"] * float(load_spec(NAME)["rows"]["mismatch_pct"]["limit"])
+
+
+def plain_dc_check(plain: dict[str, Any], dc: dict[str, Any], tol_pct: float) -> list[str]:
+    """The plain bench's currents against the DC bench's at one corner ([] = agree): in each
+    state (up on, down on, both off) the plain sweep's current at every in-window point and the
+    plain op's at mid-window each within `tol_pct` % of the pump current of the DC bench's at
+    the same OUT (its up, down and idle sweeps). A state, a current or an OUT point one bench
+    lacks, or a plain op that failed, disagrees."""
+    tol = tol_pct / 100 * float(dc["i_target_ua"])
+    v_dc = np.asarray(dc["out_v"], dtype=float)
+    v = np.asarray(plain["out_v"], dtype=float)
+    lo, hi = float(plain["window_lo_v"]), float(plain["window_hi_v"])
+    inside = np.nonzero((v >= lo - 1e-9) & (v <= hi + 1e-9))[0]
+    twin = [int(np.argmin(np.abs(v_dc - v[k]))) for k in inside]
+    if len(inside) != len(v_dc) or any(abs(v_dc[j] - v[k]) > 1e-6 for j, k in zip(twin, inside)):
+        return [f"the plain sweep's {len(inside)} in-window points are not the DC bench's "
+                f"{len(v_dc)}"]
+    mid = int(np.argmin(np.abs(v_dc - (lo + hi) / 2)))
+    out = []
+    for state, col in PLAIN_STATES.items():
+        if col not in dc or f"i_{state}_ua" not in plain or state not in plain.get("states", {}):
+            out.append(f"{state}: no current in the plain or the DC bench's result")
+            continue
+        i_dc = np.asarray(dc[col], dtype=float)
+        i_pl = np.asarray(plain[f"i_{state}_ua"], dtype=float)[inside]
+        far = np.nonzero(~(np.abs(i_pl - i_dc[twin]) <= tol))[0]
+        if len(far):
+            k = int(far[np.argmax(np.abs(i_pl[far] - i_dc[twin][far]))])
+            out.append(f"{state}: the plain sweep at {len(far)} point(s), worst {v[inside][k]:.3f} "
+                       f"V: {i_pl[k]:.4f} uA against the DC bench's {i_dc[twin][k]:.4f} uA "
+                       f"(tolerance {tol:.4g} uA)")
+        op = plain["states"][state].get("op_out_ua")
+        if op is None:
+            out.append(f"{state}: the plain op failed: no current to compare")
+        elif not abs(op - i_dc[mid]) <= tol:
+            out.append(f"{state}: the plain op at mid-window {op:.4f} uA against the DC bench's "
+                       f"{i_dc[mid]:.4f} uA at {v_dc[mid]:.3f} V (tolerance {tol:.4g} uA)")
+    return out
+
+
 def plain_vs_dc(kit: Kit, inp: Any, sizes: CpSizes, results: dict[tuple[str, str, str], Any],
                 lim: dict[str, float]) -> dict[str, Any]:
-    """Information beside the plain bench (never a disagreement): at each view and corner where
-    both ran, its window mismatch and deviation less the DC bench's, in percentage points
-    ({view: {corner: {"mismatch_pp": .., "deviation_pp": ..}}})."""
+    """{view: {corner: disagreements}} of plain_dc_check wherever the plain bench ran (no DC
+    bench result at its corner disagrees), at plain_dc_tol_pct."""
+    tol = plain_dc_tol_pct(lim)
+    out: dict[str, Any] = {}
+    for (view, bench, corner), r in results.items():
+        if bench == "plain":
+            dc = results.get((view, "dc", corner))
+            out.setdefault(view, {})[corner] = (
+                plain_dc_check(r, dc, tol) if dc is not None
+                else [f"no DC bench result at {corner} ({view}) to compare with"])
+    return out
+
+
+def plain_vs_dc_pp(kit: Kit, inp: Any, sizes: CpSizes, results: dict[tuple[str, str, str], Any],
+                   lim: dict[str, float]) -> dict[str, Any]:
+    """Information beside plain_vs_dc (never a disagreement): at each view and corner where
+    both ran, the plain bench's window mismatch and deviation less the DC bench's, in
+    percentage points ({view: {corner: {"mismatch_pp": .., "deviation_pp": ..}}})."""
     out: dict[str, Any] = {}
     for (view, bench, corner), r in results.items():
         dc = results.get((view, "dc", corner)) if bench == "plain" else None
@@ -887,7 +956,9 @@ def plain_vs_dc(kit: Kit, inp: Any, sizes: CpSizes, results: dict[tuple[str, str
 
 
 BENCHES["plain"] = _plain
-XC_MORE["plain_vs_dc_pp"] = plain_vs_dc     # numbers only: information, so no CROSSCHECKS entry
+XC_MORE["plain_vs_dc"] = plain_vs_dc
+CROSSCHECKS["plain_vs_dc"] = "plain"
+XC_MORE["plain_vs_dc_pp"] = plain_vs_dc_pp      # numbers only: information
 
 
 # ---------------------------------------------------------------- issue 15: second methods (lead)

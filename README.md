@@ -175,7 +175,7 @@ Each flow run writes `RUN/summary.json`:
 | `extraction` | the RC name of each spec corner, and the extraction settings Magic reported for each |
 | `sizes` | the sizes chosen (nm, fingers, uA) |
 | `figures` | `{schematic|extracted: {corner: {row: value}}}` |
-| `crosscheck` | the block's cross-checks (cp_core: `charge`, per view and corner the disagreements of the charge bench with the DC figures at the window's edges and middle, and `mc_vs_pelgrom`; cp's, one a figure, are the table "Each figure's second method" in `docs/cp.md`, with `charge_diff_pp` and `plain_vs_dc_pp` as information), the flow's `area`, and `missing`: each cross-check the block declares (`CROSSCHECKS`) without a result where its bench ran; empty = agree. Tolerances: the `crosschecks:` section of each spec file and `spec/flow.yaml` |
+| `crosscheck` | the block's cross-checks (cp_core: `charge`, per view and corner the disagreements of the charge bench with the DC figures at the window's edges and middle, and `mc_vs_pelgrom`; cp's, one a figure, are the table "Each figure's second method" in `docs/cp.md`, with `charge_diff_pp` and `plain_vs_dc_pp` as information; `plain_vs_dc` gates), the flow's `area`, and `missing`: each cross-check the block declares (`CROSSCHECKS`) without a result where its bench ran; empty = agree. Tolerances: the `crosschecks:` section of each spec file and `spec/flow.yaml` |
 | `seeds` | `{bench: {corner: seed}}` for each bench with a fixed seed (cp_core: `mc`), distinct between corners |
 | `bench_detail` | each bench's record without its sweeps: what the simulator reported (supply, temperature, the model section's probe parameters), the operating point, the figures at the window points |
 | `signoff` | every `SignoffResult` in full, with `cause` and `proof` (the cell found, the rules run: for KLayout each group or table the kit names with the rule categories the kit data records for it, devices and pins on each side, the reference's pin order against the block's `PINS`, the tool's exit code) |

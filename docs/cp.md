@@ -233,7 +233,7 @@ the unmet list; a figure with no second method says so here, with the reason.
 | idle_step_mv | the idle node's largest distance from OUT in the first 2 ns of the charge bench's long pulses at mid-window against the pulse bench's within its 2 ns pulses (`idle_step_vs_charge`, 25 % of the charge bench's figure). The row's figure runs on past the pulse (the switches turning back kick n2 again); where its largest value falls there, this check does not reach it. Issue 15 checked the step against I x T / C with the node's small-signal capacitance: A2's class-AB output stage now answers within the pulse (its Miller capacitors turn MOP and MON at once), so the step is a fraction of that model and the check was replaced |
 | q_fixed_max_fc | **unchecked**: the intercept of the charge-against-width line; no other bench measures the charge a pulse carries beyond its width (the idle step sees the idle node only). Information, not binding |
 | floor_return_err_pct, startup_filter_err_pct | **unchecked** as figures: each compares two states of the same netlist (the way back against the way out; the filter's end against a fresh operating point), so it is itself a consistency check of the regulation; the floor sweep it starts from is checked by the filter bench |
-| plain_op_fallbacks, plain_kink_pct | **unchecked**: counts of the simulator's own fallbacks and the sweep's distance from its neighbours' line; the plain bench's mismatch and deviation are compared with the DC bench's (`plain_vs_dc_pp`, information today: the gates-repair issue makes it gate) |
+| plain_op_fallbacks, plain_kink_pct | the rows themselves are **unchecked**: counts of the simulator's own fallbacks and the sweep's distance from its neighbours' line. The plain bench's currents are checked against the DC bench's (`plain_vs_dc`, a tenth of the mismatch row's limit, 0.1 % of the pump current): each state's sweep at every in-window point and its op at mid-window, so a plain operating point that converges into another state (a dead pump) fails; at all 5 corners the two agree within 0.0039 uA (SG13G2 slow; SKY130 0.0034 uA, typical). Its mismatch and deviation less the DC bench's are printed beside it (`plain_vs_dc_pp`, information) |
 | switch-sense | inside the DC bench: the switched-on side delivers at least half the current its own way |
 
 ## Frozen limits added after milestone 1
