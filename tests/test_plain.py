@@ -47,6 +47,9 @@ from conftest import CASES, RUNS, flow_group, flow_run, kit_params
 ROWS = load_spec("cp")["rows"]
 KINK_ROW, FALLBACK_ROW = ROWS["plain_kink_pct"], ROWS["plain_op_fallbacks"]
 I_UA = 100.0
+# What plain_op_fallbacks counts, as spec/cp.yaml's row says it: "the number of states whose op
+# needed the transient operating point or failed"
+FALLBACK_METHODS = ("transient", "failed")
 
 
 def _log(name: str) -> str:
@@ -221,6 +224,15 @@ def test_one_state_falling_back_fails_the_row_while_the_others_pass(bad, rev):
     ok = _figures({s: _state(m, 0.001) for s, m in
                    (("up", "newton"), ("dn", "gmin"), ("idle", "source"))})
     assert ok["plain_op_fallbacks"] == 0 and gate(FALLBACK_ROW, ok["plain_op_fallbacks"])
+
+
+@pytest.mark.parametrize("method", ["newton", "gmin", "source", "transient", "failed"])
+def test_the_row_counts_the_stated_fallbacks_and_nothing_else(method):
+    """Every op method in one state, the others by Newton: the row counts it exactly when it is
+    one of FALLBACK_METHODS (stated above from the row's text, not taken from the code)."""
+    f = _figures({"up": _state("newton", 0), "dn": _state(method, 0),
+                  "idle": _state("newton", 0)})
+    assert f["plain_op_fallbacks"] == (1 if method in FALLBACK_METHODS else 0)
 
 
 def test_every_state_falling_back_counts_three():
@@ -445,7 +457,7 @@ def test_the_flow_runs_the_plain_bench_and_its_sweeps_agree_with_dc(kit_name):
     states = s["bench_detail"]["schematic"]["plain"]["typical"]["states"]
     assert set(states) == set(plain.STATES)
     assert all(r["op_method"] in plain.OP_METHODS for r in states.values())
-    assert fig["plain_op_fallbacks"] == sum(r["op_method"] in plain.FALLBACKS
+    assert fig["plain_op_fallbacks"] == sum(r["op_method"] in FALLBACK_METHODS
                                             for r in states.values())
     diff = s["crosscheck"]["plain_vs_dc_pp"]["schematic"]["typical"]
     tol = ROWS["mismatch_pct"]["limit"] / 10
