@@ -283,7 +283,6 @@ def mc_figures(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, mid_v: float,
 # deck a side 1.7 s, no notes; both in one deck 8.7 s (gmin stepping in the ramp, 10 or 40
 # steps alike); mid-only 1.4 s. The mid-window currents agree with the mid-only deck's to
 # 2e-6 uA (same draws).
-FALLBACK = re.compile(r"Transient op started|source stepping failed", re.IGNORECASE)
 # Each window point counts when it lies on the line through two other points of its own
 # approach (the PRIMED_LEAD fine steps before it) within SMOOTH_REL of the current (on_a_line);
 # otherwise the sample is no result. A point that fell back to the transient operating point
