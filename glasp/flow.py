@@ -425,9 +425,11 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
         estimate = {**estimate, "vs_drawn": vs}
     else:
         area, area_kl = float(estimate["area_um2"]), None
-    rows = check(out["figures"], kit, spec, area_um2=area, layout_drawn=drawn)
+    # every row of the block's spec, those the run's form left out as not measured (OUT_OF_FORM)
+    whole = load_spec(inp.block)
+    rows = check(out["figures"], kit, whole, area_um2=area, layout_drawn=drawn, form=inp.form)
     unmet = sorted({r["key"] for r in rows if r["binding"] and
-                    (r["status"] != "pass" or r.get("estimate"))}, key=list(spec["rows"]).index)
+                    (r["status"] != "pass" or r.get("estimate"))}, key=list(whole["rows"]).index)
     xc_bad = located(out["crosscheck"])
     signed = all(r.passed for r in results) and not out["crosscheck"].get("area")
     extracted = {k[1]: p for k, p in res.items() if k[0] == "extract"}

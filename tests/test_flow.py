@@ -187,9 +187,15 @@ def test_signoff_passed_and_unmet_rows_recomputed(block_flow):
     want = ("passed", True) if drawn else (NOT_SIGNED, False)
     assert (s["signoff_state"], s["signoff_passed"]) == want
     unmet = set()
-    for key, row in _spec(s)["rows"].items():
+    inside = _spec(s)["rows"]
+    for key, row in load_spec(s["block"])["rows"].items():
         if not row["binding"]:
             continue
+        # a row the run's form left out at some corner is not measured there: unmet (issue 24)
+        if row["corners"] and (key not in inside or inside[key]["corners"] != row["corners"]):
+            unmet.add(key)
+            continue
+        row = inside[key]
         views = row.get("views", ["schematic", "extracted"])
         # without a layout: nothing extracted, and the area is an estimate
         if row.get("pending") or not drawn and (not row["corners"] or "extracted" in views):
@@ -210,7 +216,7 @@ def test_checked_rows_carry_the_spec_limits(block_flow):
     these analog blocks have no SDC and no derates: the spec says so by having neither, and
     adding one must extend this test."""
     kit, _, s = block_flow
-    spec = _spec(s)
+    spec = load_spec(s["block"])    # every row and corner: those out of the run's form too
     assert "sdc" not in spec and "derates" not in spec, "SDC/derates appeared: compare them here"
     want = {(k, v, c) for k, row in spec["rows"].items()
             for v, cs in ((v, row["corners"]) for v in row.get("views", ["schematic", "extracted"]))
