@@ -251,6 +251,7 @@ def _record(sz, f: dict[str, float]) -> dict:
     pred = sz.predicted_mc_3sigma_pct
     rec = {f"mc_{p}_3sigma_pct": pred * f.get(p, 1.0) for p in WINDOW_POINTS}
     rec["mc_3sigma_pct"] = rec["mc_mid_3sigma_pct"]
+    rec["runs"] = 40            # the row's own count, for which the tolerance holds
     return rec
 
 
