@@ -1,7 +1,8 @@
 """The Monte Carlo across the window (issue 15): cp's row mc_window_3sigma_pct and its checks.
 
 Pure functions on synthetic [run, point] arrays (no simulation), expectations computed here by
-a second method (the statistics module, by hand), limits and tolerances read from spec/cp.yaml
+a second method (Python's statistics module on values the tests state, and each sample's
+largest-magnitude value read off the stated arrays), limits and tolerances read from spec/cp.yaml
 with plain YAML:
 - the window figures (glasp.benches.mc.mc_window_figures): the worst point is the largest
   3 sigma whichever point holds it, in either order; |mean| + 3 sigma takes its own worst
@@ -99,7 +100,8 @@ def test_abs_mean_plus_3sigma_takes_its_own_worst_point(swap):
 @pytest.mark.parametrize("swap", ORDERS)
 def test_each_samples_worst_window_mismatch_is_its_largest_magnitude_with_its_sign(swap):
     """-3.5 % at one edge beats +3.1 % at the other in the same sample (its largest magnitude,
-    negative); each sample's worst and their 3 sigma by hand, lo and hi either way round."""
+    negative); each sample's worst stated here (read off the array), their 3 sigma and mean by
+    the statistics module, lo and hi either way round."""
     mm = np.array([[-3.5, 0.1, 3.1], [0.5, -0.2, 1.5], [0.3, 0.0, -0.4], [-0.9, 1.4, 0.2]])
     pts = ["lo", "mid", "hi"]
     if swap:
