@@ -105,6 +105,16 @@ them, 1375 passed); at b870950 (with them and the Monte Carlo mean's cross-check
 4-7. The time goes mostly to the pump's operating points that fall back to ngspice's transient
 one (`docs/cp.md`) and the fault campaigns.
 
+Issue 24's form (every binding row at typical, slow and fast, the Monte Carlo rows with their
+own 40 samples at the three corners) took CI (`.ci/run`, fresh clone, empty HOME, `taskset -c
+0,1`, nothing else on those cores) to 1411 s at 8581115 (2026-12-18; 1649 passed, 112 fault rows
+caught, none missed), against 1199 s at 43d10b2 in the old form (1426 passed). Each flow writes
+every step's wall and CPU time to `timing.json` (`steps`, the largest CPU time first). The three
+slowest benches of that run, by ngspice CPU time over their corners: SKY130 cp_amp's Monte Carlo
+(164 s), SKY130 cp's Monte Carlo (163 s) and SKY130 cp's loop bench (150 s, of which 130 s at
+the fast corner, where its operating point falls back to ngspice's transient one: a circuit
+finding for the compact pump's loops, `docs/cp.md`).
+
 ### Run folders
 A flow is built in `<target>.new` beside its target and moved into place when it is complete and
 its layout sign-off did not fail (passed, or not run for a block without a layout); the last
