@@ -85,6 +85,19 @@ def mc_ratio(lim: Mapping[str, float], rec: Mapping[str, Any], full_runs: int) -
     return float(lim["mc_prediction_ratio"])
 
 
+def pelgrom_compare(what: str, unit: str, mc: float | None, pred: float | None,
+                    r_max: float) -> list[str]:
+    """A Monte Carlo figure `mc` (its name `what`, in `unit`) against the sizing's Pelgrom
+    estimate `pred`, within a factor `r_max` either way ([] = agree); either missing (None, or
+    an estimate of 0) disagrees."""
+    if not pred or mc is None:
+        return [f"no Monte Carlo {what} ({mc}) or no Pelgrom estimate ({pred}) to compare"]
+    if not 1 / r_max <= mc / pred <= r_max:
+        return [f"Monte Carlo {what} {mc:.3f} {unit} vs Pelgrom estimate {pred:.3f} {unit}: "
+                f"ratio {mc / pred:.2f} (tolerance a factor {r_max:g} either way)"]
+    return []
+
+
 def flow_limits(path: Path | None = None) -> dict[str, float]:
     """The flow's own cross-check tolerances: {name: value} of spec/flow.yaml's `crosschecks:`
     section (or of the file `path`); SpecError when the file is missing."""

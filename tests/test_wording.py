@@ -1,5 +1,5 @@
-"""Words in the tests: a test says what was computed and how, never that a person worked it
-(RULES: never write that a person did what was done by a program). No tool runs here."""
+"""Words in the tests: each test file says what computes its expectations (the program, the
+formula, the values stated), read here as text; no tool runs here."""
 from __future__ import annotations
 
 from pathlib import Path

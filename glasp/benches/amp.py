@@ -783,12 +783,19 @@ def crosscheck_pm(loop_a2: dict[str, Any], step: dict[str, Any], *,
         out.append("no AC phase margin at mid-window")
     if out:
         return out
-    pm_os = step["pm_from_os_deg"]
+    return pm_agree(pm_ac, step["pm_from_os_deg"], step.get("overshoot_pct"), tol_deg)
+
+
+def pm_agree(pm_ac: float, pm_os: float | None, overshoot_pct: float | None,
+             tol_deg: float) -> list[str]:
+    """An AC phase margin (deg) against the one a step's overshoot gives (`pm_os`, None: no
+    overshoot) ([] when they agree): within `tol_deg`; with no overshoot the relation only bounds
+    PM >= PM_NO_OVERSHOOT_DEG, so the AC PM must be at least that bound less `tol_deg`."""
     if pm_os is None:
         if not pm_ac >= PM_NO_OVERSHOOT_DEG - tol_deg:
-            out.append(f"no overshoot (PM >= {PM_NO_OVERSHOOT_DEG:.2f} deg) but AC PM "
-                       f"{pm_ac:.2f} deg (tolerance {tol_deg:g} deg)")
+            return [f"no overshoot (PM >= {PM_NO_OVERSHOOT_DEG:.2f} deg) but AC PM "
+                    f"{pm_ac:.2f} deg (tolerance {tol_deg:g} deg)"]
     elif not abs(pm_os - pm_ac) <= tol_deg:
-        out.append(f"PM from overshoot {step['overshoot_pct']:.3f} %: {pm_os:.2f} deg vs AC "
-                   f"{pm_ac:.2f} deg (differ {pm_os - pm_ac:+.2f}, tolerance {tol_deg:g} deg)")
-    return out
+        return [f"PM from overshoot {overshoot_pct:.3f} %: {pm_os:.2f} deg vs AC {pm_ac:.2f} deg "
+                f"(differ {pm_os - pm_ac:+.2f}, tolerance {tol_deg:g} deg)"]
+    return []

@@ -66,7 +66,6 @@ ROWS = (
 
 
 # ---------------------------------------------------------------- sizing
-DEFAULTS_DIR = Path(__file__).resolve().parent.parent / "sizing" / "defaults"
 
 
 def check_inputs(kit: Kit, inp: Any) -> None:
@@ -90,10 +89,9 @@ def size(kit: Kit, inp: Any, run_dir: Path) -> tuple[CpAmpSizes, str]:
 
 def default_sizes(kit: Kit) -> CpAmpSizes:
     """The sizes size() gave at the default inputs, as committed (defaults/cp_amp_<kit>.json)."""
-    path = DEFAULTS_DIR / f"{NAME}_{kit.name}.json"
-    if not path.is_file():
-        raise SizingError(f"no default sizes of {NAME} for kit {kit.name} ({path})")
-    return load_sizes(json.loads(path.read_text()))
+    from glasp.sizing.files import read_defaults
+
+    return load_sizes(read_defaults(NAME, kit.name))
 
 
 def load_sizes(d: dict[str, Any]) -> CpAmpSizes:
@@ -223,17 +221,11 @@ def mc_vs_prediction(sizes: CpAmpSizes, typical: dict[str, Any],
     """The typical Monte Carlo offset 3 sigma against the sizing's mid-window estimate, within
     a factor `ratio_max` either way (default: the spec's `mc_prediction_ratio`, spec/cp_amp.yaml
     `crosschecks:`)."""
-    from glasp.crosscheck import limits
+    from glasp.crosscheck import limits, pelgrom_compare
 
     r_max = limits(NAME)["mc_prediction_ratio"] if ratio_max is None else ratio_max
-    mc = typical.get("offset_3sigma_mv")
-    pred = sizes.predicted_offset_3sigma_mv
-    if not pred or mc is None:
-        return [f"no Monte Carlo offset ({mc}) or no estimate ({pred}) to compare"]
-    if not 1 / r_max <= mc / pred <= r_max:
-        return [f"Monte Carlo offset 3 sigma {mc:.3f} mV vs Pelgrom estimate {pred:.3f} mV: "
-                f"ratio {mc / pred:.2f} (tolerance a factor {r_max:g} either way)"]
-    return []
+    return pelgrom_compare("offset 3 sigma", "mV", typical.get("offset_3sigma_mv"),
+                           sizes.predicted_offset_3sigma_mv, r_max)
 
 
 def crosschecks(kit: Kit, inp: Any, sizes: CpAmpSizes,

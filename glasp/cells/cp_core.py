@@ -159,17 +159,11 @@ def mc_vs_prediction(sz: CpCoreSizes, typical: dict[str, float],
     """Monte Carlo 3-sigma at typical against the sizing's Pelgrom estimate: an independent
     figure within a factor `ratio_max` either way (default: the spec's `mc_prediction_ratio`,
     spec/cp_core.yaml `crosschecks:`; catches a factor of 2)."""
-    from glasp.crosscheck import limits
+    from glasp.crosscheck import limits, pelgrom_compare
 
     r_max = limits(NAME)["mc_prediction_ratio"] if ratio_max is None else ratio_max
-    pred, mc = sz.predicted_mc_3sigma_pct, typical.get("mc_3sigma_pct")
-    if not pred or mc is None:
-        return [f"no Monte Carlo figure ({mc}) or no prediction ({pred}) to compare"]
-    ratio = mc / pred
-    if not 1 / r_max <= ratio <= r_max:
-        return [f"Monte Carlo 3-sigma {mc:.3f} % vs Pelgrom estimate {pred:.3f} %: ratio "
-                f"{ratio:.2f} (tolerance a factor {r_max:g} either way)"]
-    return []
+    return pelgrom_compare("3 sigma", "%", typical.get("mc_3sigma_pct"),
+                           sz.predicted_mc_3sigma_pct, r_max)
 
 
 def crosschecks(kit: Kit, inp: Any, sizes: CpCoreSizes,

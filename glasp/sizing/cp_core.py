@@ -216,13 +216,9 @@ def load_sizing(path: Path) -> CpCoreSizes:
     return CpCoreSizes.from_json(json.loads(Path(path).read_text()))
 
 
-DEFAULTS_DIR = Path(__file__).resolve().parent / "defaults"
-
-
 def default_sizes(kit: Kit) -> CpCoreSizes:
     """The sizes `size(kit)` gave at the default inputs, as committed (defaults/cp_core_<kit>.json):
     what sign-off compares a GDS with when no sizing.json is at hand."""
-    path = DEFAULTS_DIR / f"cp_core_{kit.name}.json"
-    if not path.is_file():
-        raise SizingError(f"no default sizes of cp_core for kit {kit.name} ({path})")
-    return load_sizing(path)
+    from glasp.sizing.files import read_defaults
+
+    return CpCoreSizes.from_json(read_defaults("cp_core", kit.name))

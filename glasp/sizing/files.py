@@ -16,6 +16,21 @@ def _atomic_write(path: Path, text: str) -> None:
     os.replace(tmp, path)
 
 
+DEFAULTS_DIR = Path(__file__).resolve().parent / "defaults"
+
+
+def read_defaults(block: str, kit_name: str) -> dict[str, Any]:
+    """The committed default sizes of `block` on kit `kit_name` (defaults/<block>_<kit>.json,
+    the sizing.json its sizing gave at the default inputs), as a dict; SizingError when there
+    is none."""
+    from glasp.sizing import SizingError
+
+    path = DEFAULTS_DIR / f"{block}_{kit_name}.json"
+    if not path.is_file():
+        raise SizingError(f"no default sizes of {block} for kit {kit_name} ({path})")
+    return json.loads(path.read_text())
+
+
 def write_sizing(run_dir: Path, sizes: Any, report_md: str) -> tuple[Path, Path]:
     """Write sizing.json (`sizes.to_json()`) and sizing.md into `run_dir` (each by an atomic
     rename); return both.

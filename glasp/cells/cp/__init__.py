@@ -8,7 +8,7 @@ second method: BENCHES, CROSSCHECKS, crosschecks), `faults` (the planted faults,
 This package is the block module glasp.flow, glasp.faults and the tests read.
 """
 from glasp.cells.cp.cell import *  # noqa: F401,F403  (the block's public names)
-from glasp.cells.cp.cell import (AMPS, BIAS, BREAK_PINS, CLAMPED, DEFAULTS_DIR,  # noqa: F401
+from glasp.cells.cp.cell import (AMPS, BIAS, BREAK_PINS, CLAMPED,  # noqa: F401
                                       IDLE_NODE, LAYOUT, MIMS, NAME, NETS, PINS, REGULATED,
                                       area_estimate, area_plan, broken, check_inputs,
                                       default_sizes, device_nets, load_sizes, schematic, size)

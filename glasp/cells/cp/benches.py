@@ -379,7 +379,7 @@ def pm_crosscheck(loop: dict[str, Any], step: dict[str, Any], amp: str,
     `crosschecks: pm_tol_deg`), or with no overshoot the AC PM at least the no-overshoot bound
     less `tol_deg`. A loop point with no PM (a broken loop: positive feedback, a PM over 180
     deg) disagrees."""
-    from glasp.benches.amp import PM_NO_OVERSHOOT_DEG
+    from glasp.benches.amp import pm_agree
 
     tol = xc_limits()["pm_tol_deg"] if tol_deg is None else tol_deg
     out = []
@@ -399,15 +399,8 @@ def pm_crosscheck(loop: dict[str, Any], step: dict[str, Any], amp: str,
         out.append(f"{amp}: the step did not settle (gain {s['step_gain']:.3f})")
     if out:
         return out
-    pm_ac, pm_os = mid["pm_deg"], s["pm_from_os_deg"]
-    if pm_os is None:
-        if not pm_ac >= PM_NO_OVERSHOOT_DEG - tol:
-            out.append(f"{amp}: no overshoot (PM >= {PM_NO_OVERSHOOT_DEG:.2f}) but AC PM "
-                       f"{pm_ac:.2f} deg (tolerance {tol:g})")
-    elif not abs(pm_os - pm_ac) <= tol:
-        out.append(f"{amp}: PM from overshoot {s['overshoot_pct']:.3f} %: {pm_os:.2f} deg vs AC "
-                   f"{pm_ac:.2f} deg (tolerance {tol:g})")
-    return out
+    return [f"{amp}: {m}" for m in pm_agree(mid["pm_deg"], s["pm_from_os_deg"],
+                                             s.get("overshoot_pct"), tol)]
 
 
 def mc_vs_prediction(sz: CpSizes, typical: dict[str, Any],
@@ -416,14 +409,11 @@ def mc_vs_prediction(sz: CpSizes, typical: dict[str, Any],
     `typical`) against the sizing's Pelgrom estimate, within a factor `ratio_max` either way
     (default spec/cp.yaml's `crosschecks: mc_prediction_ratio`). mc_window_vs_prediction
     applies it at each window point."""
+    from glasp.crosscheck import pelgrom_compare
+
     r_max = xc_limits()["mc_prediction_ratio"] if ratio_max is None else ratio_max
-    pred, mc = sz.predicted_mc_3sigma_pct, typical.get("mc_3sigma_pct")
-    if not pred or mc is None:
-        return [f"no Monte Carlo figure ({mc}) or no prediction ({pred}) to compare"]
-    if not 1 / r_max <= mc / pred <= r_max:
-        return [f"Monte Carlo 3 sigma {mc:.3f} % vs Pelgrom estimate {pred:.3f} %: ratio "
-                f"{mc / pred:.2f} (tolerance a factor {r_max:g} either way)"]
-    return []
+    return pelgrom_compare("3 sigma", "%", typical.get("mc_3sigma_pct"),
+                           sz.predicted_mc_3sigma_pct, r_max)
 
 
 def crosschecks(kit: Kit, inp: Any, sizes: CpSizes,

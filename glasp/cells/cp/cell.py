@@ -34,7 +34,6 @@ Compensation: CM1 from VBP to n3 (A1), CM3 from VBN to the IREF pin (A3); A2's o
 """
 from __future__ import annotations
 
-import json
 from dataclasses import replace
 from pathlib import Path
 from typing import Any
@@ -104,7 +103,6 @@ MIMS = (("CM1", "VBP", "N3"), ("CM3", "VBN", "IREF"), ("A2_CCP", "A2_GP", "N2"),
 # amplifier's loop; A2's is the idle node, a unity-gain follower's output)
 REGULATED = {"A1": "N3", "A2": "N2", "A3": "IREF"}
 BREAK_PINS = ("LA", "LG")
-DEFAULTS_DIR = Path(__file__).resolve().parent.parent.parent / "sizing" / "defaults"
 
 
 def amp_nets(role: str) -> tuple[tuple[str, str, str, str, str], ...]:
@@ -221,10 +219,9 @@ def size(kit: Kit, inp: Any, run_dir: Path) -> tuple[CpSizes, str]:
 
 def default_sizes(kit: Kit) -> CpSizes:
     """The sizes size() gave at the default inputs, as committed (defaults/cp_<kit>.json)."""
-    path = DEFAULTS_DIR / f"{NAME}_{kit.name}.json"
-    if not path.is_file():
-        raise SizingError(f"no default sizes of {NAME} for kit {kit.name} ({path})")
-    return load_sizes(json.loads(path.read_text()))
+    from glasp.sizing.files import read_defaults
+
+    return load_sizes(read_defaults(NAME, kit.name))
 
 
 def load_sizes(d: dict[str, Any]) -> CpSizes:
