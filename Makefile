@@ -3,8 +3,12 @@ VENV   ?= .venv
 PY     := $(VENV)/bin/python
 GLASP  := $(PY) -m glasp.cli
 KITS   := sky130 sg13g2
-# The blocks (glasp/cells/<block>.py with spec/<block>.yaml); flow, faults and test take them all.
-BLOCKS := cp_core cp_amp cp
+# The blocks (glasp/cells/<block>.py with spec/<block>.yaml); flow and check take them all; the
+# fault campaigns take the blocks with devices (a behavioural block's planted faults are copies
+# its tests make).
+BLOCKS := cp_core cp_amp cp divider loop_beh
+BEHAVIOURAL := divider loop_beh
+FAULTED := $(filter-out $(BEHAVIOURAL),$(BLOCKS))
 PYTHON ?= python3
 # Cores this make may use (nproc honours taskset); JOBS sets the flow's worker count (default:
 # those cores, at most 8).
@@ -45,7 +49,7 @@ check: setup
 	$(GLASP) check --runs runs
 
 faults: setup
-	rc=0; for k in $(KITS); do for b in $(BLOCKS); do \
+	rc=0; for k in $(KITS); do for b in $(FAULTED); do \
 	  $(GLASP) faults --kit $$k --block $$b || rc=1; done; done; exit $$rc
 
 # The tests run the flows (one a kit and block, shared by the tests), the fault campaigns and
@@ -56,7 +60,7 @@ test: setup
 	rc=0; rm -f runs/test/junit.xml; \
 	$(PY) -m pytest -q -p no:cacheprovider -n $(NPROC) --dist loadgroup \
 	  --junitxml=runs/test/junit.xml tests || rc=$$?; \
-	for k in $(KITS); do for b in $(BLOCKS); do \
+	for k in $(KITS); do for b in $(FAULTED); do \
 	  cat runs/test/faults/$$k/$$b/campaign.txt || rc=1; done; done; \
 	$(GLASP) check --runs runs/test; exit $$rc
 

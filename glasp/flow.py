@@ -31,7 +31,7 @@ from pathlib import Path
 from types import ModuleType
 from typing import Any, Callable, Hashable
 
-from glasp.cells import LAYOUT_PENDING, block_module, has_layout
+from glasp.cells import BEHAVIOURAL_NOTE, LAYOUT_PENDING, block_module, has_layout, is_behavioural
 from glasp.circuit import Circuit, subckt
 from glasp.crosscheck import flow_limits
 from glasp.jobs import Chunked, Job, default_jobs, run_jobs
@@ -50,6 +50,7 @@ MC_LONG_RUNS = 200      # samples of a block's long Monte Carlo bench (the issue
 # summary["signoff_state"]: the layout's sign-off passed, failed, or was not run (no layout)
 PASSED, FAILED = "passed", "failed"
 NOT_SIGNED = f"not run: {LAYOUT_PENDING}"
+NOT_APPLICABLE = f"not applicable: {BEHAVIOURAL_NOTE}"
 
 
 class FlowError(RuntimeError):
@@ -400,6 +401,8 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     progress(f"{kit.name}/{inp.block}: sizing at {inp.i_ua:g} uA, window {inp.window_v:g} V")
     sz, report = mod.size(kit, inp, run_dir / "sizing")
     write_sizing(run_dir, sz, report)
+    if is_behavioural(mod):
+        return _build_behavioural(kit, inp, run_dir, jobs, prints, times, spec, mod, sz)
     circ = mod.schematic(kit, sz)
     sim_net = run_dir / f"{circ.name}.spice"
     sim_net.write_text(subckt(kit, circ, "sim"))
@@ -460,6 +463,40 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     return relative(summary, run_dir)
 
 
+def _build_behavioural(kit: Kit, inp: Inputs, run_dir: Path, jobs: int, prints: dict[str, str],
+                       times: dict[Any, dict[str, float]] | None, spec: dict[str, Any],
+                       mod: ModuleType, sz: Any) -> dict[str, Any]:
+    """_build for a behavioural block (glasp.cells.is_behavioural): its netlist, its schematic
+    benches, its rows and cross-checks; no layout, sign-off or area."""
+    from glasp.runner import tool_versions
+    from glasp.spec import check, load_spec
+
+    net = run_dir / f"{mod.NAME}.spice"
+    net.write_text(mod.netlist(kit, sz))
+    progress(f"{kit.name}/{inp.block}: behavioural block, schematic view only")
+    todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, None, None, net)  # type: ignore[arg-type]
+    res = run_jobs(todo, jobs, follow, times)
+    res = merge_parts(kit, inp, mod, run_dir, res, lambda view, corner: net)
+    out = _assemble(kit, inp, spec, mod, res, sz)
+    whole = load_spec(inp.block)
+    rows = check(out["figures"], kit, whole, area_um2=None, layout_drawn=False, form=inp.form)
+    unmet = sorted({r["key"] for r in rows if r["binding"] and r["status"] != "pass"},
+                   key=list(whole["rows"]).index)
+    xc_bad = located(out["crosscheck"])
+    summary = {
+        "kit": kit.name, "block": inp.block, "inputs": inp.to_json(), "fingerprints": prints,
+        "drc": {}, "lvs": None, "rings": None, "area_um2": None, "area_klayout_um2": None,
+        "netlists": {"schematic": str(net), "lvs": None, "extracted": {}},
+        "extraction": {}, "gds": None, "sizes": sz.to_json(), **out,
+        "layout": {"drawn": False, "behavioural": True, "reason": BEHAVIOURAL_NOTE},
+        "signoff": [], "spec": rows, "spec_unmet": unmet,
+        "signoff_state": NOT_APPLICABLE, "signoff_passed": False,
+        "crosschecks_agree": not xc_bad, "crosscheck_disagreements": xc_bad,
+        "tool_versions": tool_versions(), "area_estimate": None,
+    }
+    return relative(summary, run_dir)
+
+
 def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 100.0,
              window_v: float | None = None, l_nm: int | None = None,
              jobs: int | None = None, mc_runs: int | None = None,
@@ -514,8 +551,8 @@ def run_flow(kit_name: str, block: str, out: Path | None = None, i_ua: float = 1
         where = failed
     n = len(summary["spec_unmet"])
     progress(f"{kit.name}/{block}: done in {wall} s with {jobs} workers, in {where}")
-    verdict = {PASSED: "PASS", FAILED: "FAIL"}.get(summary["signoff_state"],
-                                                   f"not run ({LAYOUT_PENDING})")
+    verdict = {PASSED: "PASS", FAILED: "FAIL", NOT_APPLICABLE: "not applicable (behavioural)"
+               }.get(summary["signoff_state"], f"not run ({LAYOUT_PENDING})")
     nx = len(summary["crosscheck_disagreements"])
     xc = "agree" if not nx else f"DISAGREE ({nx})"
     print(f"{kit.name}/{block}: sign-off {verdict}; cross-checks {xc}; "

@@ -100,9 +100,10 @@ def _names(e: dict[str, Any], field: str, where: str, allowed: tuple[str, ...] |
     return v
 
 
-def _missing(e: dict[str, Any], where: str) -> str | None:
+def _missing(e: dict[str, Any], where: str, nested: bool = False) -> str | None:
     """What the entry names that does not exist yet (None: it all exists); RequirementsError
-    for a row that exists but is not binding."""
+    for a row that exists but is not binding, unless the entry is a stretch's evidence
+    (`nested`: an information row is printed, never gating)."""
     from glasp.cells import BLOCKS, block_module
 
     if e["kind"] == "test":
@@ -120,7 +121,7 @@ def _missing(e: dict[str, Any], where: str) -> str | None:
         row = load_spec(block)["rows"].get(e["row"])
         if row is None:
             return f"spec/{block}.yaml has no row {e['row']}"
-        if not row["binding"]:
+        if not row["binding"] and not nested:
             raise _fail(where, f"row {block}/{e['row']} is information, not binding")
     if e["kind"] == "bench":
         mod = block_module(block)
@@ -176,7 +177,7 @@ def _entry(e: Any, where: str, kits: list[str], corners: list[str],
         out["evidence"] = _entry(e["evidence"], f"{where} evidence", kits, corners, nested=True)
         out["missing"] = None
         return out
-    out["missing"] = _missing(e, where)
+    out["missing"] = _missing(e, where, nested)
     if out["missing"] and "planned" not in e:
         raise _fail(where, f"{out['missing']}: an entry for what is not built yet needs "
                            f"`planned`")
@@ -320,8 +321,9 @@ def _extracted(block: str, s: dict[str, Any]) -> list[str]:
 def _block(e: dict[str, Any], s: dict[str, Any]) -> str | None:
     """Why the summary `s` does not show the block signed off with its spec met."""
     spec = load_spec(e["block"])
-    parts = [] if _drawn(s) else [NO_LAYOUT]
-    if parts == [] and s.get("signoff_state") != "passed":
+    behavioural = (s.get("layout") or {}).get("behavioural") is True
+    parts = [] if _drawn(s) or behavioural else [NO_LAYOUT]
+    if parts == [] and not behavioural and s.get("signoff_state") != "passed":
         parts.append(f"sign-off {s.get('signoff_state')}")
     if s.get("crosschecks_agree") is not True:
         parts.append("cross-checks disagree")

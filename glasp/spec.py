@@ -30,7 +30,7 @@ PACKAGE_DIR = Path(__file__).resolve().parent
 SPEC_DIR = PACKAGE_DIR.parent / "spec"
 CORNERS_PATH = SPEC_DIR / "corners.yaml"
 FLOW_SPEC_PATH = SPEC_DIR / "flow.yaml"      # the flow's own cross-check tolerances
-SOURCE_SUFFIXES = (".py", ".yaml", ".json")
+SOURCE_SUFFIXES = (".py", ".yaml", ".json", ".spice")
 VIEWS = ("schematic", "extracted")
 SIDES = ("max", "min")
 ROW_FIELDS = ("limit", "side", "unit", "measured", "corners", "binding", "required")
@@ -369,12 +369,13 @@ def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
     kit and block (default: every known kit and block) that has no current summary (missing, or
     written under another spec or code: fingerprints), whose sign-off failed or whose
     cross-checks disagree; one entry LAYOUT_PENDING for each kit and block whose layout is not
-    drawn (glasp.cells.has_layout), whatever its summary; then the listed misses of the tests
+    drawn (glasp.cells.has_layout) but for a behavioural block (glasp.cells.is_behavioural:
+    never drawn), whatever its summary; then the listed misses of the tests
     (load_misses).
 
     Raises RunsError for a missing folder or a summary that is not a readable glasp summary.
     """
-    from glasp.cells import BLOCKS, block_module, has_layout
+    from glasp.cells import BLOCKS, block_module, has_layout, is_behavioural
     from glasp.kits import known_kits
 
     runs = Path(runs)
@@ -384,12 +385,13 @@ def load_runs(runs: Path, kits: tuple[str, ...] | None = None,
     for block in blocks or BLOCKS:
         now = fingerprints(block)
         drawn = has_layout(block_module(block))
+        waits = not drawn and not is_behavioural(block_module(block))
         for kit in kits or tuple(known_kits()):
             key = f"{block}/{kit}"
             s, whys = _current(runs / kit / block / "summary.json", block, kit, now, drawn)
             summaries += [s] if s is not None else []
             not_run += [{"key": key, "reason": why} for why in whys]
-            not_run += [] if drawn else [{"key": key, "reason": LAYOUT_PENDING}]
+            not_run += [{"key": key, "reason": LAYOUT_PENDING}] if waits else []
     return summaries, not_run + load_misses(runs)
 
 

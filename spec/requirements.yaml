@@ -54,7 +54,6 @@ requirements:
       The programmable divider: a chain of 7 divide-by-2/3 cells dividing by 128 to 255 as the
       control word sets it.
     cite: "UWB synthesizer paper, section 2.4, equation (6), figure 11"
-    planned: "the 7-stage divide-by-2/3 chain"
 
   - id: loop_behavioural
     kind: block
@@ -63,7 +62,6 @@ requirements:
       The behavioural closed loop: the PFD and pump co-simulated with their XSPICE control, the
       VCO and divider behavioural, locking from a frequency step.
     cite: "UWB synthesizer paper, section 2, figure 1"
-    planned: "the behavioural closed loop with its XSPICE control"
 
   - id: ring_vco
     kind: block
@@ -126,7 +124,6 @@ requirements:
       The behavioural loop's static-offset check: the locked loop's phase offset is the fixed
       dI x delta / I of the PFD with the reset delay, and stays within its spec row.
     cite: "UWB synthesizer paper, section 2.2, equations (4)-(5)"
-    planned: "the behavioural loop's static-offset row"
 
   # ---------------------------------------------------------------- views of every laid-out block
   - id: signoff_cp_core
@@ -335,7 +332,16 @@ requirements:
       The divider tested over all 128 control words: each divides by 128 plus its word, on both
       kits at typical and the two extreme corners.
     cite: "UWB synthesizer paper, section 2.4, equation (6)"
-    planned: "the divider and its test over the 128 words"
+
+  - id: band_word_control
+    kind: test
+    test: tests/test_vco_bands.py::test_bands_overlap_and_order
+    what: >-
+      The control side's 5-bit band word: the behavioural VCO the loop co-simulates steps
+      through all 32 words at fixed VCTRL, each word its own band, monotonic in VCTRL, the
+      bands in order and overlapping by the band table's stated fraction, on both kits. The
+      ring VCO's own capacitor bank is the entry band_word.
+    cite: "UWB synthesizer paper, section 2.3 (5 bits, 32 overlapping sub-bands)"
 
   # ---------------------------------------------------------------- stretch (never gating)
   - id: spur_equation_1
@@ -350,4 +356,3 @@ requirements:
       row: spur_dbc
       corners: [typical]
       views: [schematic]
-      planned: "the behavioural loop's spur row from equation (1)"

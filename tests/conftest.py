@@ -14,7 +14,7 @@ from typing import Callable
 
 import pytest
 
-from glasp.cells import BLOCKS, block_module, has_layout
+from glasp.cells import BLOCKS, block_module, has_layout, is_behavioural
 from glasp.jobs import default_jobs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +25,9 @@ TEST_FORM = "short"
 # The blocks with a drawn layout: tests about the layout (DRC, LVS, rings, extraction, area against
 # KLayout, the layout fault rows) take these; a block at schematic level only has none of it.
 DRAWN = tuple(b for b in BLOCKS if has_layout(block_module(b)))
+# The blocks built of devices (a schematic, an area, a fault campaign); the others are
+# behavioural (glasp.cells.is_behavioural: the control side's XSPICE models and their loop).
+CIRCUIT = tuple(b for b in BLOCKS if not is_behavioural(block_module(b)))
 
 
 def pytest_configure(config) -> None:
@@ -35,9 +38,9 @@ def pytest_configure(config) -> None:
 
 
 # The longest xdist groups start first, so that no worker is left with one at the end (measured
-# on 2 cores, short form: the regulated pump's flow 300-330 s, the amplifier's 80-120 s, a fault
+# on 2 cores, short form: the behavioural loop's flow and the regulated pump's, 300-330 s each, the amplifier's 80-120 s, a fault
 # campaign 25-150 s, everything else shorter). Only the order changes; every test runs.
-FIRST = ("flow_{kit}_cp", "faults_{kit}_cp_amp", "faults_{kit}_cp_core", "flow_{kit}_cp_amp",
+FIRST = ("flow_{kit}_loop_beh", "flow_{kit}_cp", "faults_{kit}_cp_amp", "faults_{kit}_cp_core", "flow_{kit}_cp_amp",
          "faults_{kit}_cp", "flow_{kit}_cp_core")
 
 

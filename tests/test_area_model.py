@@ -36,6 +36,7 @@ from glasp.signoff.area import area_um2
 from glasp.sizing import area as model
 from glasp.sizing.area_measure import layouts, measure
 
+from conftest import CIRCUIT
 from planted_area import scaled
 
 KITS = ("sky130", "sg13g2")
@@ -246,7 +247,7 @@ def test_cp_classes_follow_its_sizes(kit_name):
 
 
 @pytest.mark.parametrize("kit_name", KITS)
-@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("block", CIRCUIT)
 def test_every_block_estimate_is_complete_and_deterministic(kit_name, block):
     """Every block's estimate: area, method, inputs with the factors' source, parts per class
     adding up to the area (to their rounding); the same JSON from two calls."""
@@ -299,7 +300,7 @@ def test_model_names_no_kit_and_no_device():
     devices = set()
     for name in KITS:
         kit = load_kit(name)
-        for b in BLOCKS:
+        for b in CIRCUIT:
             mod = block_module(b)
             devices |= {d.name for d in mod.schematic(kit, mod.default_sizes(kit)).devices}
     words = {w for s in strings for w in re.findall(r"[A-Za-z0-9_]+", s)}

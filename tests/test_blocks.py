@@ -7,11 +7,11 @@ import re
 
 import pytest
 
-from glasp.cells import BLOCKS, NoBlockError, block_module, has_layout
+from glasp.cells import BLOCKS, NoBlockError, block_module, has_layout, is_behavioural
 from glasp.kits import load_kit
 from glasp.spec import load_spec
 
-from conftest import DRAWN, KITS, ROOT
+from conftest import CIRCUIT, DRAWN, KITS, ROOT
 
 # name: parameter names (None: a value, not a function)
 CONTRACT = {
@@ -25,6 +25,9 @@ CONTRACT = {
 # a block with a drawn layout, and a block at schematic level only (LAYOUT = False)
 LAYOUT_CONTRACT = {"FAULTS": None, "block": ["kit", "circ"], "write_gds": ["kit", "sz", "path"]}
 NO_LAYOUT_CONTRACT: dict[str, list[str]] = {}
+# a behavioural block (XSPICE, never drawn): its netlist instead of a schematic, no area
+BEHAVIOURAL_CONTRACT = {"netlist": ["kit", "sz"]}
+NOT_BEHAVIOURAL = ("schematic", "area_estimate")
 BENCH_PARAMS = ["kit", "netlist", "corner", "run_dir", "inp"]
 
 
@@ -32,7 +35,11 @@ BENCH_PARAMS = ["kit", "netlist", "corner", "run_dir", "inp"]
 def test_block_module_meets_the_contract(block):
     mod = block_module(block)
     drawn = has_layout(mod)
-    for name, params in {**CONTRACT, **(LAYOUT_CONTRACT if drawn else NO_LAYOUT_CONTRACT)}.items():
+    beh = is_behavioural(mod)
+    need = {k: v for k, v in CONTRACT.items() if not (beh and k in NOT_BEHAVIOURAL)}
+    need.update(BEHAVIOURAL_CONTRACT if beh else {})
+    assert not beh or not [n for n in NOT_BEHAVIOURAL if hasattr(mod, n)], block
+    for name, params in {**need, **(LAYOUT_CONTRACT if drawn else NO_LAYOUT_CONTRACT)}.items():
         assert hasattr(mod, name), f"{block}: no {name}"
         if params is not None:
             assert list(inspect.signature(getattr(mod, name)).parameters) == params, (block, name)
@@ -43,6 +50,9 @@ def test_block_module_meets_the_contract(block):
         assert list(inspect.signature(run).parameters) == BENCH_PARAMS, (block, name)
     assert set(mod.CROSSCHECK_BENCHES) | set(mod.CROSSCHECK_BENCHES.values()) <= set(mod.BENCHES)
     for kit in map(load_kit, KITS):   # every block's own estimate, in the contract's shape
+        if beh:
+            assert ".subckt" in mod.netlist(kit, mod.default_sizes(kit)).lower(), block
+            continue
         est = mod.area_estimate(kit, mod.default_sizes(kit))
         assert isinstance(est["area_um2"], float) and est["area_um2"] > 0, est
         assert isinstance(est["method"], str) and est["method"].strip(), est
@@ -56,8 +66,11 @@ def test_block_data_names_its_own_devices_nets_and_benches(block, kit_name):
     kit = load_kit(kit_name)
     sz = mod.default_sizes(kit)
     assert mod.load_sizes(sz.to_json()) == sz
-    circ = mod.schematic(kit, sz)
-    assert circ.name == mod.NAME and tuple(circ.pins) == tuple(mod.PINS)
+    if is_behavioural(mod):
+        assert mod.netlist(kit, sz).strip()
+    else:
+        circ = mod.schematic(kit, sz)
+        assert circ.name == mod.NAME and tuple(circ.pins) == tuple(mod.PINS)
     for key, row in load_spec(block)["rows"].items():
         if row.get("bench") and not row.get("pending"):
             assert row["bench"] in mod.BENCHES, (block, key, row["bench"])
@@ -90,7 +103,7 @@ def test_no_code_outside_a_block_names_the_block_or_its_devices():
     and no device of one (but spec/requirements.yaml, which names the block that carries each
     requirement)."""
     words = set(BLOCKS)
-    for block in BLOCKS:
+    for block in CIRCUIT:
         mod = block_module(block)
         circ = mod.schematic(load_kit("sky130"), mod.default_sizes(load_kit("sky130")))
         words |= {d.name for d in circ.devices}
@@ -108,7 +121,7 @@ def test_no_code_outside_a_block_names_the_block_or_its_devices():
         for n, line in enumerate(path.read_text().splitlines(), 1):
             if rel == "glasp/cells/__init__.py" and line.startswith("BLOCKS = "):
                 continue
-            if rel == "Makefile" and line.startswith("BLOCKS := "):
+            if rel == "Makefile" and line.startswith(("BLOCKS := ", "BEHAVIOURAL := ")):
                 continue
             if pattern.search(line):
                 hits.append(f"{rel}:{n}: {line.strip()}")

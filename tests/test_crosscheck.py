@@ -24,7 +24,7 @@ from glasp.flow import bench_plan, block_views
 from glasp.kits import load_kit as _load_kit
 from glasp.spec import SpecError, load_spec
 
-from conftest import ROOT
+from conftest import CIRCUIT, ROOT
 
 KIT = "sky130"
 load_kit = functools.lru_cache(maxsize=None)(_load_kit)     # the kit data once a session
@@ -180,7 +180,7 @@ def _strings(x) -> list[str]:
 # ------------------------------------------------------------------ coverage
 
 
-@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("block", CIRCUIT)
 def test_every_block_declares_its_crosschecks_and_the_full_result_covers_them(block):
     mod, plan, res = _results(block)
     assert mod.CROSSCHECKS, block
@@ -198,7 +198,7 @@ def _nested(block: str) -> list[tuple[str, str, str]]:
             for v, by_corner in xc[name].items() for c in by_corner]
 
 
-@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("block", CIRCUIT)
 def test_a_dropped_crosscheck_is_missing(block):
     """Each declared check's whole result dropped: `missing` names that check (and only it)."""
     mod, plan, res = _results(block)
@@ -210,7 +210,7 @@ def test_a_dropped_crosscheck_is_missing(block):
 
 
 @pytest.mark.parametrize("block, name, view, corner",
-                         [(b, *e) for b in BLOCKS for e in _nested(b)])
+                         [(b, *e) for b in CIRCUIT for e in _nested(b)])
 def test_one_dropped_corner_of_a_crosscheck_is_missing(block, name, view, corner):
     """One view/corner of one check dropped (the rest there): `missing` names exactly it; the
     same entry with None for its list is missing too."""
@@ -226,7 +226,7 @@ def test_one_dropped_corner_of_a_crosscheck_is_missing(block, name, view, corner
     assert len(missing(mod.CROSSCHECKS, plan, cut)) == 1
 
 
-@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("block", CIRCUIT)
 def test_a_crosscheck_whose_bench_or_corner_did_not_run_is_missing(block):
     """A declared check's bench absent from the plan, or the declared corner absent from its
     bench's corners: the check could not run, and `missing` says so."""
@@ -375,7 +375,7 @@ PLANTS = {"charge_mismatch_pp": (_set_mid_mismatch, "charge"),
           "mc_prediction_ratio": (_set_mc, "mc_vs_pelgrom"),
           "pm_tol_deg": (_set_pm, "pm"), "gain_tol_db": (_set_gain, "gain"),
           "gain_flat_db": (_set_flat, "gain")}
-CASES = [(b, name) for b in BLOCKS for name in spec_tolerances(b) if name in PLANTS]
+CASES = [(b, name) for b in CIRCUIT for name in spec_tolerances(b) if name in PLANTS]
 
 
 def test_every_tolerance_a_crosscheck_reads_has_a_planted_case():
@@ -383,7 +383,11 @@ def test_every_tolerance_a_crosscheck_reads_has_a_planted_case():
     crosschecks(), or (switch sense, DC kinks: judged inside cp's DC bench) in tests/test_cp.py,
     or (cp_core's DC kinks, judged inside its DC bench) in tests/test_sweep_log.py."""
     bench_side = {("cp", "switch_sense_min_frac"), ("cp", "switch_sense_idle_frac"),
-                  ("cp", "dc_kink_rel"), ("cp_core", "dc_kink_rel")}
+                  ("cp", "dc_kink_rel"), ("cp_core", "dc_kink_rel"),
+                  # the behavioural loop's settling check: tests/test_loop_beh.py, each side
+                  ("loop_beh", "settle_rms"), ("loop_beh", "settle_overshoot_pp"),
+                  # the divider's timed reading against its count: tests/test_divider.py
+                  ("divider", "ratio_timed_tol")}
     for b in BLOCKS:
         for name in spec_tolerances(b):
             assert (b, name) in CASES or (b, name) in bench_side, (b, name)
@@ -405,7 +409,7 @@ def test_each_crosscheck_tolerance_each_side_through_the_block(block, name, f, a
     assert (bad == []) == agree, (block, name, f, bad)
 
 
-@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("block", CIRCUIT)
 @pytest.mark.parametrize("runs", [40, 39, 41, 200, 10, None])
 def test_the_pelgrom_tolerance_holds_from_the_rows_own_sample_count(block, runs):
     """The Monte Carlo-against-Pelgrom tolerance (1.4, the spec's mc_prediction_ratio) holds
@@ -488,7 +492,7 @@ def test_a_malformed_tolerance_is_refused(edit, tmp_path):
 # ------------------------------------------------------------------ the flow's wiring
 
 
-@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("block", CIRCUIT)
 def test_the_flow_puts_missing_crosschecks_among_the_disagreements(block, monkeypatch):
     """glasp.flow._assemble on synthetic bench results (every row's figure a number): with the
     block's own crosschecks() `missing` is empty; with one corner of one check's result
@@ -543,7 +547,7 @@ def _left_by_spec(block: str, form: str) -> dict[str, str]:
     return out
 
 
-@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("block", CIRCUIT)
 def test_the_short_form_leaves_out_the_checks_of_the_benches_it_leaves_out(block):
     """left_out against the rows' `forms` fields read directly: in the full form none; in the
     short one the checks of the benches whose every row is `forms: [full]` (cp: none of the
@@ -580,7 +584,7 @@ def test_a_bench_no_form_runs_is_missing_not_left_out():
     assert got == ["cross-check c: its bench b3 did not run; no result"]
 
 
-@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("block", CIRCUIT)
 def test_a_short_run_lists_the_checks_it_left_out_and_misses_none(block):
     """glasp.flow._assemble on synthetic results of the short form's plan: `missing` empty, the
     left-out checks in `crosschecks_out_of_form` (each naming its bench), none a disagreement;

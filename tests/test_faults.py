@@ -23,7 +23,7 @@ from glasp.cells import block_module, has_layout
 from glasp.faults import layout_note, print_campaign, run_campaign
 from glasp.kits import load_kit
 
-from conftest import DRAWN, ROOT, RUNS, kit_block_params
+from conftest import CIRCUIT, DRAWN, ROOT, RUNS, kit_block_params
 
 LAYOUT_GATES = ("LVS", "DRC", "ring check")
 
@@ -62,7 +62,7 @@ def _kinds(rows: list[dict], kinds: tuple[str, ...]) -> None:
         assert any(g.startswith(kind) and "pass" not in g for g in gates), kind
 
 
-@pytest.mark.parametrize("kit_block", kit_block_params(prefix="faults"))
+@pytest.mark.parametrize("kit_block", kit_block_params(CIRCUIT, prefix="faults"))
 def test_every_planted_fault_is_caught(kit_block, capsys):
     """Every block's campaign: all rows caught and printed, its spec faults re-read by a second
     method; layout rows exactly when the block has a layout, else campaign.txt ends with the

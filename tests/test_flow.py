@@ -14,8 +14,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from glasp.cells import LAYOUT_PENDING, block_module, has_layout
-from glasp.flow import NOT_SIGNED
+from glasp.cells import BEHAVIOURAL_NOTE, LAYOUT_PENDING, block_module, has_layout, is_behavioural
+from glasp.flow import NOT_APPLICABLE, NOT_SIGNED
 from glasp.kits import load_kit
 from glasp.spec import in_form, load_spec
 
@@ -88,7 +88,13 @@ def test_layout_record_says_what_was_drawn_and_signed_off(block_flow):
     """A drawn block has its GDS and every sign-off step; a block at schematic level only says
     LAYOUT_PENDING and carries no sign-off figure, no extracted view and an estimated area."""
     _, out, s = block_flow
-    if has_layout(block_module(s["block"])):
+    if is_behavioural(block_module(s["block"])):
+        # a behavioural block is never drawn: no layout, sign-off, extraction or area
+        assert s["layout"] == {"drawn": False, "behavioural": True, "reason": BEHAVIOURAL_NOTE}
+        assert (s["gds"], s["lvs"], s["rings"], s["area_um2"], s["area_estimate"]) == (None,) * 5
+        assert (s["drc"], s["signoff"], s["figures"]["extracted"]) == ({}, [], {})
+        assert not list(out.rglob("*.gds"))
+    elif has_layout(block_module(s["block"])):
         assert s["layout"] == {"drawn": True} and (out / s["gds"]).is_file()
         assert {r["step"] for r in s["signoff"]} == {"drc", "lvs", "rings"}
         assert s["crosscheck"]["area"] == []
@@ -190,6 +196,8 @@ def test_signoff_passed_and_unmet_rows_recomputed(block_flow):
     drawn = has_layout(block_module(s["block"]))
     # a drawn block's layout sign-off passed; a block without one has nothing signed off
     want = ("passed", True) if drawn else (NOT_SIGNED, False)
+    if is_behavioural(block_module(s["block"])):
+        want = (NOT_APPLICABLE, False)
     assert (s["signoff_state"], s["signoff_passed"]) == want
     unmet = set()
     inside = _spec(s)["rows"]
@@ -236,7 +244,7 @@ def test_checked_rows_carry_the_spec_limits(block_flow):
 def test_paths_relative_and_present(block_flow):
     _, out, s = block_flow
     gds = [s["gds"]] if s["layout"]["drawn"] else []     # the layout record: test above
-    paths = [*gds, s["netlists"]["schematic"], s["netlists"]["lvs"],
+    paths = [*gds, s["netlists"]["schematic"], *([s["netlists"]["lvs"]] if s["netlists"]["lvs"] else []),
              *s["netlists"]["extracted"].values(), *(r["report"] for r in s["signoff"])]
     for p in paths:
         assert not Path(p).is_absolute(), p

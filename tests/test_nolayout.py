@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 import glasp.faults as faults_mod
-from glasp.cells import BLOCKS, LAYOUT_PENDING, block_module, cp_core, has_layout
+from glasp.cells import BLOCKS, LAYOUT_PENDING, block_module, cp_core, has_layout, is_behavioural
 from glasp.circuit import subckt
 from glasp.cli import main
 from glasp.faults import fault_row, layout_note, run_campaign
@@ -184,7 +184,9 @@ def _layout_items(not_run: list[dict]) -> list[str]:
 def test_load_runs_lists_the_layout_once_a_kit(schematic_only, tmp_path, capsys):
     """With current summaries or none at all: one LAYOUT_PENDING entry per kit for the block
     without a layout, none for the others; `glasp check` prints them, the estimate marked."""
-    want = [f"{b}/{k}" for b in BLOCKS if not has_layout(block_module(b)) for k in known_kits()]
+    # a behavioural block is never drawn: nothing of it waits for a layout
+    want = [f"{b}/{k}" for b in BLOCKS if not has_layout(block_module(b))
+            and not is_behavioural(block_module(b)) for k in known_kits()]
     assert [w for w in want if w.startswith("cp_core/")] == [f"cp_core/{k}" for k in known_kits()]
     _, not_run = load_runs(tmp_path)
     assert _layout_items(not_run) == want
@@ -209,7 +211,10 @@ def test_load_runs_lists_the_layout_once_a_kit(schematic_only, tmp_path, capsys)
 def test_load_runs_has_no_layout_entry_for_drawn_blocks(tmp_path):
     _, not_run = load_runs(tmp_path)
     assert _layout_items(not_run) == [f"{b}/{k}" for b in BLOCKS if not has_layout(block_module(b))
+                                      and not is_behavioural(block_module(b))
                                       for k in known_kits()]
+    assert not [u for u in not_run if u["reason"] == LAYOUT_PENDING
+                and is_behavioural(block_module(u["key"].split("/")[0]))]
     assert all(not u["key"].startswith(("cp_core/", "cp_amp/")) for u in not_run
                if u["reason"] == LAYOUT_PENDING)
 

@@ -157,7 +157,10 @@ def test_the_real_file_names_the_requirements_rows_at_typical_and_two_extremes()
                 assert key in rows, (block, key)
     for key, e in rows.items():
         row = _raw(e["block"])["rows"][key]
-        assert row["binding"] and float(row["limit"]) == float(row["required"]), key
+        # a customer figure is the limit; a row with none (the behavioural loop's static
+        # offset: issue 17's check, its limit stated with its reason) still binds
+        assert row["binding"] and (row["required"] is None
+                                   or float(row["limit"]) == float(row["required"])), key
         if e["views"] != ["layout"]:
             assert {"typical", "slow", "fast"} <= set(e["corners"]), key
     assert {"inl_ps", "monotonic_skew_ps", "area_um2"} <= planned
@@ -169,7 +172,9 @@ def test_the_real_file_has_the_five_faults_and_every_drawn_blocks_views():
     assert {"spec mismatch_pct fails", "spec deviation_pct fails", "LVS fails",
             "DRC fails (each deck)", "ring check: 1 error"} <= gates
     viewed = {e["block"] for e in entries if e["kind"] == "view"}
-    assert set(glasp.cells.BLOCKS) <= viewed
+    # every block built of devices will be drawn; a behavioural block never is (no view)
+    assert {b for b in glasp.cells.BLOCKS
+            if not glasp.cells.is_behavioural(glasp.cells.block_module(b))} <= viewed
     for e in entries:
         if e["kind"] == "view":
             assert e["views"] == ["layout", "drc", "lvs", "rings", "extraction", "extracted"]
@@ -186,8 +191,9 @@ def test_on_an_empty_runs_folder_every_entry_is_listed_once(tmp_path, capsys):
     gating = [e for e in entries if e["kind"] != "stretch"]
     assert after.startswith(f": 0 of {len(gating)} satisfied"), after
     for e in entries:
-        if e["kind"] == "stretch":
-            assert f"  {e['id']}: not built" in after
+        if e["kind"] == "stretch":    # not built, or built with no run in the empty folder
+            assert f"  {e['id']}: " + ("not built" if e["evidence"].get("planned")
+                                       else "no current run of") in after
 
 
 # ------------------------------------------------------------------ planted evidence
@@ -381,8 +387,8 @@ GARBLES = {   # what: (the edit, a word of the refusal)
     "unknown bench, not planned": (lambda es: _by_id(es, "band_word").update(
         block="cp_core", kits=["sky130"]) or _by_id(es, "band_word").pop("planned"),
         "has no bench band"),
-    "test not built, not planned": (lambda es: _by_id(es, "divider_all_words").pop("planned"),
-                                    "does not exist"),
+    "test not built, not planned": (lambda es: _by_id(es, "divider_all_words").update(
+        test="tests/test_no_such_file.py::test_x"), "does not exist"),
     "test not a node id": (lambda es: _by_id(es, "divider_all_words").update(test="test_divider"),
                            "not tests/<file>.py"),
     "test with kits": (lambda es: _by_id(es, "divider_all_words").update(kits=["sky130"]),

@@ -189,12 +189,13 @@ FROZEN_COLUMNS = ["block", "row", "limit", "unit", "side", "required", "frozen",
 # Where each frozen table lies: the milestone's, and the rows added after it (each frozen when
 # it was added), in the block's datasheet.
 FROZEN_TABLES = (("milestone1.md", "## Frozen limits\n"),
-                 ("cp.md", "## Frozen limits added after milestone 1\n"))
+                 ("cp.md", "## Frozen limits added after milestone 1\n"),
+                 ("loop.md", "## Frozen limits added after milestone 1\n"))
 
 
 def frozen_table() -> dict[tuple[str, str], dict[str, str]]:
     """{(block, row): {column: text}} from the frozen tables (FROZEN_TABLES): the "## Frozen
-    limits" table of docs/milestone1.md and the rows added after it (docs/cp.md)."""
+    limits" table of docs/milestone1.md and the rows added after it (docs/cp.md, docs/loop.md)."""
     out = {}
     for doc, heading in FROZEN_TABLES:
         text = (ROOT / "docs" / doc).read_text()
@@ -246,7 +247,10 @@ def test_binding_rows_carry_required_frozen_and_reason():
     for block in BLOCKS:
         for key, row in load_spec(block)["rows"].items():
             if row["binding"]:
-                assert "required" in row and row["frozen"] == "2026-12-17", (block, key)
+                # milestone 1 and the rows issue 15 added (2026-12-17); the control side's,
+                # added by issue 17 (2026-12-18)
+                assert "required" in row and row["frozen"] in ("2026-12-17", "2026-12-18"), \
+                    (block, key)
                 assert row["reason"].strip(), (block, key)
                 # the reason names the document whose frozen table holds the row
                 assert any(f"docs/{doc}" in row["reason"] for doc, _ in FROZEN_TABLES), (block, key)

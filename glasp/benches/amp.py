@@ -41,7 +41,7 @@ from glasp.kits import Kit
 
 AMP_PINS = ("VDD", "VSS", "IBIAS", "INP", "INN", "OUT")
 N_CM = 7                  # common-mode points across the window (edges included)
-# (a) AC gain: the DC feedback path. At 1 Hz the L/C divider feeds back 1/(w^2 L C) = 2.5e-14
+# (a) AC gain: the DC feedback path. At 1 Hz the L/C network feeds back 1/(w^2 L C) = 2.5e-14
 # and the L loads OUT with 6.3e12 ohm; the gain is also taken against v(inp) - v(inn).
 L_HUGE_H = 1e12
 C_HUGE_F = 1.0

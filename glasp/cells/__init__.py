@@ -59,6 +59,16 @@ Planted faults (glasp.faults)
     spec_faults(kit, sz, run_dir: Path) -> list[dict]
         the block's own spec/bench faults and their controls, as glasp.faults.fault_row rows
 
+A behavioural block (BEHAVIOURAL = True, with LAYOUT = False; is_behavioural() reads it): the
+control side's XSPICE models and the loop that co-simulates them with the pump (issue 17). It is
+a bench model, never drawn: no devices, no layout, no area, no layout faults. Instead of
+schematic, block, write_gds, FAULTS and area_estimate it has
+    netlist(kit, sz) -> str        the SPICE its benches include (the flow writes it to the run)
+The flow runs its schematic-view benches; its summary says `layout`: {"drawn": false,
+"behavioural": true} and no area; nothing waits for a layout (no LAYOUT_PENDING entry), and its
+`block` requirement is met by its current summary's rows and cross-checks alone. Its planted
+faults are copies the tests make (its spec_faults returns none; it has no fault campaign).
+
 A block without a layout (LAYOUT = False; has_layout() reads it)
     has no block, write_gds or FAULTS; its area is its area_estimate.
     The flow runs its schematic-view benches only (no GDS, DRC, LVS, ring check, extraction or
@@ -76,7 +86,7 @@ from types import ModuleType
 
 import gdstk
 
-BLOCKS = ("cp_core", "cp_amp", "cp")
+BLOCKS = ("cp_core", "cp_amp", "cp", "divider", "loop_beh")
 GDS_TIMESTAMP = datetime(2000, 1, 1, 0, 0, 0)
 # Why a block without a layout has no sign-off: printed in the summary, the spec table's unmet
 # list, the fault campaign and `glasp signoff`.
@@ -97,6 +107,14 @@ def block_module(block: str) -> ModuleType:
 def has_layout(mod: ModuleType) -> bool:
     """True unless the block module says `LAYOUT = False` (a block at schematic level only)."""
     return bool(getattr(mod, "LAYOUT", True))
+
+
+def is_behavioural(mod: ModuleType) -> bool:
+    """True when the block module says `BEHAVIOURAL = True` (an XSPICE model, never drawn)."""
+    return bool(getattr(mod, "BEHAVIOURAL", False))
+
+
+BEHAVIOURAL_NOTE = "behavioural block (XSPICE): never drawn, no layout, area or layout faults"
 
 
 def write_library(lib: gdstk.Library, path: Path) -> Path:

@@ -1,0 +1,331 @@
+"""The behavioural loop (issue 17): lock from a cold start at N = 128, 200, 255 and two band words
+on both kits at typical, slow and fast; the static offset against -dI delta / I (the UWB
+synthesizer paper, section 2.2, equations (4)-(5)), also with a planted 5 % pump mismatch of
+either sign (a netlist copy this test makes) and with the traditional PFD (equation (2)); the
+settling after a reference step against the loop's linear model, sharp enough to catch a
+factor 2 in the pump current; and the readers' worst values and limits, each side.
+
+Expectations are stated here or read from spec/loop_beh.yaml: the lock and offset limits, the
+issue's 10 % or 2 ps rule for the planted mismatch.
+"""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+
+from glasp.benches import loop as L
+from glasp.benches.ngspice import BenchError
+from glasp.cells import loop_beh
+from glasp.crosscheck import limits
+from glasp.flow import Inputs
+from glasp.kits import load_kit
+from glasp.sizing.loop_beh import (LoopPlan, kvco_hz_per_v, margins, size_filter,
+                                   step_response, words_for)
+
+from conftest import KITS, ROOT, flow_group, flow_run
+from misses import check_or_list
+
+CORNERS = ("typical", "slow", "fast")
+SPEC = yaml.safe_load((ROOT / "spec" / "loop_beh.yaml").read_text())["rows"]
+PLANT = 0.05            # the planted pump mismatch (issue 17: about +5 %)
+
+
+def _kit_params(prefix: str) -> list:
+    return [pytest.param(k, marks=pytest.mark.xdist_group(f"{prefix}_{k}")) for k in KITS]
+
+
+def _flow_params() -> list:
+    return [pytest.param(k, marks=pytest.mark.xdist_group(flow_group(k, "loop_beh")))
+            for k in KITS]
+
+
+# ------------------------------------------------------------------ the flow's run
+
+
+@pytest.mark.parametrize("kit", _flow_params())
+def test_the_loop_locks_at_every_n_and_word_and_corner(kit):
+    """Every Up-delay part at every corner locks within the spec's count (stated in
+    spec/loop_beh.yaml), at N = 128, 200 and 255, two band words each; its locked VCTRL lies
+    inside the window and its VCO runs at N x f_ref there (the band table's frequency)."""
+    from glasp.benches.xspice import band_mhz
+    from glasp.benches.ngspice import corner_of
+
+    _, _, s = flow_run(kit, "loop_beh")
+    k = load_kit(kit)
+    limit = SPEC["lock_cycles"]["limit"]
+    for corner in CORNERS:
+        r = s["bench_detail"]["schematic"]["lock"][corner]
+        beh = [p for p in r["parts"].values() if p["pfd"] == "beh"]
+        assert sorted((p["n"], p["word"]) for p in beh) == sorted(
+            (n, w) for n in (128, 200, 255) for w in words_for(n, 5e6, (0.35, 0.65)))
+        assert len({p["word"] for p in beh if p["n"] == 200}) == 2
+        sup = corner_of(k, corner).supply_v
+        for p in beh:
+            assert p["lock_cycles"] <= limit, (kit, corner, p["n"], p["word"], p["lock_cycles"])
+            assert k.window_v < p["vctrl_lock_v"] < sup - k.window_v, (corner, p)
+            f = band_mhz(p["word"], p["vctrl_lock_v"], k.window_v, sup - k.window_v)
+            assert f == pytest.approx(p["n"] * 5.0, rel=2e-3), (corner, p["n"], p["word"], f)
+        # the row is the greatest over the parts (recomputed here)
+        assert s["figures"]["schematic"][corner]["lock_cycles"] == \
+            max(p["lock_cycles"] for p in beh)
+
+
+@pytest.mark.parametrize("kit", _flow_params())
+def test_the_static_offset_agrees_with_dI_delta_over_I(kit):
+    """Every Up-delay part: the locked offset settled, and within the spec row's 2 ps of
+    -(I_up - I_dn) w_up / I_dn; the row is the greatest difference (recomputed here). A part
+    that misses is a listed miss with its figures (the row is then unmet in glasp check)."""
+    _, _, s = flow_run(kit, "loop_beh")
+    limit = SPEC["static_offset_ps"]["limit"]
+    for corner in CORNERS:
+        r = s["bench_detail"]["schematic"]["lock"][corner]
+        errs = []
+        for name, p in r["parts"].items():
+            assert not p["reasons"], (corner, name, p["reasons"])
+            assert abs(p["offset_drift_ps"]) <= 0.5
+            pred = -(p["iup_ua"] - p["idn_ua"]) * p["w_up_ps"] / p["idn_ua"]
+            if p["pfd"] == "beh":
+                assert p["predicted_ps"] == pytest.approx(pred, abs=1e-9)
+                err = abs(p["offset_ps"] - pred)
+                errs.append(err)
+                check_or_list(f"test_loop_beh::test_the_static_offset_agrees_with_dI_delta_over_I"
+                              f"[{kit}]::{corner}::{name}", err <= limit,
+                              f"the locked offset within {limit:g} ps of -dI w_up / I",
+                              f"{kit} {corner} {name}: measured {p['offset_ps']:.3f} ps, "
+                              f"predicted {pred:.4f} ps (I_up {p['iup_ua']:.5f}, I_dn "
+                              f"{p['idn_ua']:.5f} uA, w_up {p['w_up_ps']:.1f} ps)")
+        assert s["figures"]["schematic"][corner]["static_offset_ps"] == pytest.approx(max(errs))
+
+
+@pytest.mark.parametrize("kit", _flow_params())
+def test_settling_follows_the_model_and_a_doubled_or_halved_pump_current_does_not(kit):
+    """At every corner the settling part's VCTRL after the 0.5 % reference step against the
+    linear model: the model at twice and at half the pump's measured current disagrees (the
+    spec's tolerances catch a factor 2); the model at the measured current is the flow's own
+    cross-check (a disagreement there is in the summary; listed here as a miss)."""
+    _, _, s = flow_run(kit, "loop_beh")
+    k = load_kit(kit)
+    lim = limits("loop_beh")
+    inp = Inputs(kit, "loop_beh", 100.0, k.window_v, None, form="short")
+    for corner in CORNERS:
+        r = s["bench_detail"]["schematic"]["lock"][corner]
+        g = next(p for p in r["parts"].values() if p.get("step"))
+        from glasp.benches.ngspice import corner_of
+        sz = loop_beh.default_sizes(k)
+        kv = kvco_hz_per_v(g["word"], corner_of(k, corner).supply_v, k.window_v)
+        t = np.array(g["step"]["t_s"])
+        dv = np.array(g["step"]["dv_v"])
+        i_ua = (g["iup_ua"] + g["idn_ua"]) / 2
+        df = 5e6 * L.STEP_FRAC
+        final = g["n"] * df / kv
+        assert dv[-1] == pytest.approx(final, rel=0.05), (corner, dv[-1], final)
+        for factor in (2.0, 0.5):
+            m = step_response(sz.filter, i_ua * factor, kv, g["n"], df, t)
+            assert loop_beh.settling_disagreements(t, dv, m, final, lim), (corner, factor)
+        own = loop_beh.settling_check(k, inp, corner, r, lim)
+        check_or_list(f"test_loop_beh::test_settling_follows_the_model[{kit}]::{corner}",
+                      own == [], "the settling after a reference step follows the linear model",
+                      f"{kit} {corner}: {own}")
+
+
+# ------------------------------------------------------------------ planted pump mismatch
+
+
+def widened(netlist: str, device: str, factor: float) -> str:
+    """A DELIBERATE TEST BUG planted in a copy: the netlist with `device`'s width times
+    `factor` (its `w=` value, unit suffix kept). Raises unless exactly one line changes."""
+    out, hits = [], 0
+    for ln in netlist.splitlines():
+        if ln.split()[:1] and ln.split()[0].upper() == f"X{device}":
+            m = re.search(r"\bw=([0-9.eE+-]+)([a-zA-Z]*)", ln)
+            assert m, ln
+            ln = ln[:m.start(1)] + f"{float(m.group(1)) * factor:.6g}" + ln[m.end(1):]
+            hits += 1
+        out.append(ln)
+    assert hits == 1, (device, hits)
+    return "\n".join(out) + "\n"
+
+
+def _planted_run(kit_name: str, tmp: Path, device: str, pfd: str) -> dict:
+    kit = load_kit(kit_name)
+    sz = loop_beh.default_sizes(kit)
+    net = tmp / f"loop_{device}_{pfd}.spice"
+    net.write_text(widened(loop_beh.netlist(kit, sz), device, 1 + PLANT))
+    loop = {"fref_hz": sz.plan.fref_hz, "delta_s": sz.delta_s, "i_ua": sz.plan.i_ua,
+            "window_v": sz.plan.window_v, "filter": sz.filter.to_json()}
+    word = words_for(200, 5e6, (0.35, 0.65))[0]
+    return L.run_part(kit, net, "typical", tmp / f"{device}_{pfd}",
+                      {"n": 200, "word": word, "pfd": pfd, "step": False}, loop, loop_beh.PUMP)
+
+
+def _issue_tol_ps(pred_ps: float) -> float:
+    """Issue 17: within 10 % or 2 ps, whichever is larger."""
+    return max(0.1 * abs(pred_ps), 2.0)
+
+
+@pytest.mark.parametrize("kit", _kit_params("planted_loop"))
+def test_a_planted_mismatch_sets_the_offset_and_its_sign_flips_it(kit, tmp_path):
+    """The source mirror MP1 widened by 5 % (I_up up) and, in a second copy, the sink mirror MN1
+    widened by 5 % (I_dn up): each part settles, the planted mismatch is there (5 % within a
+    quarter of it), the two locked offsets have opposite signs, each the sign of -dI (FB leads
+    when I_up > I_dn), and each agrees with -dI w_up / I_dn within the issue's 10 % or 2 ps (a
+    case that does not is a listed miss with its figures)."""
+    up = _planted_run(kit, tmp_path, "MP1", "beh")
+    dn = _planted_run(kit, tmp_path, "MN1", "beh")
+    for r, sign, name in ((up, 1, "MP1"), (dn, -1, "MN1")):
+        assert not r["reasons"], r["reasons"]
+        di = r["iup_ua"] - r["idn_ua"]
+        assert sign * di / r["idn_ua"] == pytest.approx(PLANT, rel=0.25), (r["iup_ua"], r["idn_ua"])
+        pred = -di * r["w_up_ps"] / r["idn_ua"]
+        assert r["predicted_ps"] == pytest.approx(pred, rel=1e-9)
+        assert np.sign(r["offset_ps"]) == -sign, r["offset_ps"]
+        err = abs(r["offset_ps"] - pred)
+        check_or_list(f"test_loop_beh::test_a_planted_mismatch_sets_the_offset[{kit}]::{name}",
+                      err <= _issue_tol_ps(pred),
+                      "the offset with a planted 5 % pump mismatch within 10 % or 2 ps of "
+                      "-dI w_up / I_dn (issue 17)",
+                      f"{kit} typical, {name} widened 5 %: measured {r['offset_ps']:.3f} ps, "
+                      f"predicted {pred:.3f} ps (I_up {r['iup_ua']:.4f}, I_dn {r['idn_ua']:.4f} "
+                      f"uA, w_up {r['w_up_ps']:.1f} ps, w_dn {r['w_dn_ps']:.1f} ps)")
+    assert np.sign(up["offset_ps"]) == -np.sign(dn["offset_ps"])
+
+
+@pytest.mark.parametrize("kit", _kit_params("planted_loop"))
+def test_the_traditional_pfd_follows_equation_2(kit, tmp_path):
+    """The traditional PFD with the sink widened by 5 % (I_dn > I_up: REF leads in lock): its
+    offset is positive and agrees with equation (2)'s -dI w_dn / I_up within the issue's 10 %
+    or 2 ps (a listed miss when it does not)."""
+    r = _planted_run(kit, tmp_path, "MN1", "trad")
+    assert not r["reasons"], r["reasons"]
+    di = r["iup_ua"] - r["idn_ua"]
+    assert di < 0
+    pred = -di * r["w_dn_ps"] / r["iup_ua"]
+    assert r["predicted_ps"] == pytest.approx(pred, rel=1e-9)
+    assert pred > 0 and r["offset_ps"] > 0, (r["offset_ps"], pred)
+    check_or_list(f"test_loop_beh::test_the_traditional_pfd_follows_equation_2[{kit}]",
+                  abs(r["offset_ps"] - pred) <= _issue_tol_ps(pred),
+                  "the traditional PFD's offset with a planted 5 % mismatch within 10 % or 2 ps "
+                  "of equation (2)'s -dI w_dn / I_up (issue 17)",
+                  f"{kit} typical, MN1 widened 5 %: measured {r['offset_ps']:.3f} ps, predicted "
+                  f"{pred:.3f} ps (I_up {r['iup_ua']:.4f}, I_dn {r['idn_ua']:.4f} uA)")
+
+
+# ------------------------------------------------------------------ readers, limits each side
+
+
+def test_lock_cycle_bound_and_hold_each_side():
+    err = np.array([5000.0, 900.0] + [99.9] * 10 + [1.0] * 5)
+    assert L.lock_cycle(err) == 3.0
+    assert L.lock_cycle(np.array([5000.0] + [100.1] * 12)) == math.inf     # just past the bound
+    assert L.lock_cycle(np.array([5000.0] + [100.0] * 10)) == 2.0          # the bound passes
+    assert L.lock_cycle(np.array([5000.0] + [1.0] * 9)) == math.inf         # one cycle short
+    assert L.lock_cycle(np.array([5000.0] + [-99.0] * 10)) == 2.0           # either sign
+
+
+def test_phase_errors_take_the_nearest_fb_edge_either_side():
+    ref = np.array([1.0, 2.0, 3.0])
+    fb = np.array([0.9, 2.05, 2.98])
+    assert L.phase_errors(ref, fb) == pytest.approx([-0.1, 0.05, -0.02])
+    assert L.phase_errors(ref, fb[::-1][::-1]) == pytest.approx([-0.1, 0.05, -0.02])
+
+
+def test_the_predicted_offset_signs():
+    # Up-delay PFD: I_up > I_dn -> t(FB) - t(REF) < 0 (FB leads), and the mirror case
+    assert L.predicted_offset_s("beh", 105.0, 100.0, 300e-12, 300e-12) == pytest.approx(-15e-12)
+    assert L.predicted_offset_s("beh", 95.0, 100.0, 300e-12, 300e-12) == pytest.approx(15e-12)
+    # traditional: REF leading uses w_dn / I_up (equation (2)), FB leading w_up / I_dn
+    assert L.predicted_offset_s("trad", 95.0, 100.0, 300e-12, 310e-12) == \
+        pytest.approx(5.0 * 310e-12 / 95.0)
+    assert L.predicted_offset_s("trad", 105.0, 100.0, 300e-12, 310e-12) == \
+        pytest.approx(-5.0 * 300e-12 / 100.0)
+
+
+def test_an_event_record_that_does_not_parse_fails(tmp_path):
+    f = tmp_path / "events.txt"
+    with pytest.raises(BenchError, match="missing"):
+        L.read_events(f, ("a", "b"))
+    f.write_text("Time a b\n0.0 0s 0s\n1e-9 1s 0s\n2e-9 0s 1s\n3e-9 Xq 0s\n")
+    with pytest.raises(BenchError, match="does not parse"):
+        L.read_events(f, ("a", "b"))
+    f.write_text("Time a b\n0.0 0s 0s\n1e-9 1s 0s\n2e-9 0s 0s\n")
+    with pytest.raises(BenchError, match="never rises"):
+        L.read_events(f, ("a", "b"))
+    f.write_text("Time a b\n0.0 0s 0s\n1e-9 1s 0s\n2e-9 0s 1s\n3e-9 1s 0s\n")
+    ev = L.read_events(f, ("a", "b"))
+    assert list(ev["a"][0]) == [1e-9, 3e-9] and list(ev["b"][1]) == [3e-9]
+
+
+def _part(n, word, lock, err, step=False, pfd="beh"):
+    return {"n": n, "word": word, "pfd": pfd, "step": step, "lock_cycles": lock,
+            "offset_err_ps": err, "w_up_ps": 291.0, "iup_ua": 100.0, "idn_ua": 99.99}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_merge_takes_the_greatest_lock_and_offset_error_in_either_order(order):
+    kit = load_kit("sky130")
+    parts = list(loop_beh._parts("slow"))
+    got = [_part(p["n"], p["word"], 30.0 + k, 0.1 * k, p["step"]) for k, p in enumerate(parts)]
+    got[2]["lock_cycles"], got[4]["offset_err_ps"] = 55.0, 1.9
+    inp = Inputs("sky130", "loop_beh", 100.0, kit.window_v, None)
+    order_got = got if order == 1 else got[::-1]
+    if order == -1:     # the merge refuses parts in another order than sent
+        with pytest.raises(ValueError):
+            loop_beh.merge(kit, Path("x"), "slow", Path("y"), inp, order_got)
+        return
+    r = loop_beh.merge(kit, Path("x"), "slow", Path("y"), inp, order_got)
+    assert r["lock_cycles"] == 55.0 and r["static_offset_ps"] == pytest.approx(1.9)
+    got[2]["lock_cycles"], got[4]["offset_err_ps"] = 30.0, 0.0
+    got[0]["lock_cycles"], got[5]["offset_err_ps"] = 58.0, math.inf
+    r = loop_beh.merge(kit, Path("x"), "slow", Path("y"), inp, got)
+    assert r["lock_cycles"] == 58.0 and r["static_offset_ps"] == math.inf
+
+
+def test_settling_tolerances_each_side():
+    lim = limits("loop_beh")
+    t = np.linspace(1e-7, 4e-6, 40)
+    model = 1 - np.exp(-t / 5e-7) * np.cos(t / 4e-7)
+    final = 1.0
+    for scale, rms_ok in ((0.99, True), (1.01, False)):
+        # a constant offset of the RMS tolerance times `scale` (overshoot moves too little)
+        dv = model + lim["settle_rms"] * scale
+        bad = [m for m in loop_beh.settling_disagreements(t, dv, model, final, lim)
+               if "RMS" in m]
+        assert (bad == []) == rms_ok, (scale, bad)
+    model = np.minimum(model, 1.1)
+    k = 10
+    model[k] = 1.25                 # an isolated peak: 25 % overshoot, the rest <= 10 %
+    for scale, ok in ((0.99, True), (1.01, False)):
+        for sign in (1, -1):
+            dv = model.copy()
+            dv[k] += sign * lim["settle_overshoot_pp"] / 100 * scale
+            bad = [m for m in loop_beh.settling_disagreements(t, dv, model, final, lim)
+                   if "overshoot" in m]
+            assert (bad == []) == ok, (scale, sign, bad)
+
+
+def test_the_filter_meets_its_crossover_and_margin():
+    """The sized filter's loop at the plan (N 200, the sizing word): the crossover within 10 %
+    of f_ref / 10 and the phase margin within 3 deg of 55 (the third pole is approximated in
+    the sizing); the step response settles to N df / K_VCO (the loop's steady state)."""
+    plan = LoopPlan(5e6, 0.1, 55.0, 200, 100.0, 0.3, 1.8)
+    word = words_for(200, 5e6, (0.5,))[0]
+    kv = kvco_hz_per_v(word, 1.8, 0.3)
+    f = size_filter(plan, kv)
+    m = margins(f, 100.0, kv, 200)
+    assert m["fc_hz"] == pytest.approx(5e5, rel=0.1) and m["pm_deg"] == pytest.approx(55, abs=3)
+    t = np.linspace(1e-8, 2e-5, 50)
+    assert step_response(f, 100.0, kv, 200, 25e3, t)[-1] == pytest.approx(200 * 25e3 / kv,
+                                                                           rel=1e-3)
+
+
+def test_spur_of_equation_1():
+    # delta 0.3 ns, dI 1 uA, K_VCO 100 MHz/V, C 10 pF, I 100 uA: stated arithmetic
+    x = (0.3e-9) ** 2 * 1e-6 * 100e6 / (4 * math.pi * 10e-12) * (1 + 0.01)
+    assert loop_beh.spur_dbc(0.3e-9, 1e-6, 100e-6, 100e6, 10e-12) == pytest.approx(
+        20 * math.log10(x))
+    assert loop_beh.spur_dbc(0.3e-9, 0.0, 100e-6, 100e6, 10e-12) == -math.inf

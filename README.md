@@ -12,6 +12,8 @@ references):
 |---|---|---|
 | `cp_core` | the pump's output stage with its bias, without A1, A2 and the dummies | `spec/cp_core.yaml` |
 | `cp_amp` | the amplifier issue 6 drew for the pump: a rail-to-rail folded cascode (NMOS and PMOS pairs in weak inversion, so both kits' common mode is covered at every corner), cascode gates from stacked replicas, a MIM at the output; pins `VDD VSS IBIAS INP INN OUT`. Signed off with its layout; cp no longer instantiates it (issue 16 gives each role its own cell inside cp), and its drawn layout is one of the two the area model's factors are measured on | `spec/cp_amp.yaml` |
+| `divider` | the programmable divider of section 2.4 (equation (6), figure 11): seven divide-by-2/3 cells from XSPICE gates and flip-flops between ADC/DAC bridges, dividing by 128 to 255; pins `VDD VSS IN OUT P0..P6`. Behavioural (issue 17, `docs/loop.md`): never drawn | `spec/divider.yaml` |
+| `loop_beh` | the behavioural closed loop (section 2, figure 1): REF, the PFD with the reset delay on Up's reset path (section 2.2), the transistor-level `cp`, a third-order loop filter sized by code, the behavioural VCO with its 5-bit band word (section 2.3) and the divider; rows: lock from a cold start, the static offset against -dI delta / I. Behavioural (issue 17, `docs/loop.md`) | `spec/loop_beh.yaml` |
 | `cp` | the regulated pump the requirement asks for, at schematic level (its layout is the pump-layout issue, #18): current steering into OUT or the idle node n2, a replica branch with the dummies Mn3/Mp3, A1 (n3 held at OUT through the PMOS gates), A2 (n2 held at OUT, class AB: it carries the steered current), A3 (the reference held at the sink's own VDS); one compact rail-to-rail folded cascode a role (A1 and A3 with a low-side input clamp for the floor rows, A2 with a class-AB output), a shared bias from a weak always-on device (outside every loop: no start-up circuit), Miller MIMs (issue 16, `docs/cp.md`); pins `VDD VSS IREF UP UPB DN DNB OUT`. It carries the requirement's pump rows; cp_core keeps them as information | `spec/cp.yaml` |
 
 The spec's limits were frozen at milestone 1 (`docs/milestone1.md`: the hand analysis, the
@@ -21,7 +23,10 @@ figure beside every limit.
 A block is data: one module `glasp/cells/<block>.py` (pins, sizing, schematic, layout, benches,
 cross-checks, planted faults; the contract is the docstring of `glasp/cells/__init__.py`) and
 one spec file `spec/<block>.yaml`. Add its name to `BLOCKS` in `glasp/cells/__init__.py` and in
-the Makefile; the flow, the fault campaign, `glasp check` and the tests take every block.
+the Makefile; the flow, the fault campaign, `glasp check` and the tests take every block. A
+behavioural block (`BEHAVIOURAL = True`: the control side's XSPICE models, `divider` and
+`loop_beh`) has a netlist instead of a schematic, no layout, area or fault campaign (its planted
+faults are copies its tests make); the Makefile lists it under `BEHAVIOURAL` too.
 
 ## Two commands
 
@@ -154,15 +159,15 @@ Limits are never in this file: a `row` entry names the spec row that carries the
 |---|---|
 | `glasp/kits/` | one YAML data file a kit: layer roles named by the kit's own `.lyp` entries (numbers read from it), rules in integer nm with deck rule IDs, devices, instance syntax, model libraries and corners, supply, window, sign-off decks |
 | `glasp/devices/` | gdstk generators: MOS with fingers, tap guard ring, via stack, MIM |
-| `glasp/cells/` | one module a block (`cp_core.py`, `cp_amp.py`), or a package once a block passes about 600 lines (`cp/`: `cell.py` the circuit, its sizing entry and area floorplan, `benches.py` the benches and cross-checks, `faults.py` the planted faults): pins, sizing entry, schematic, layout, benches, cross-checks, fault data; `BLOCKS` names them, `__init__.py` states the contract |
+| `glasp/cells/` | one module a block (`cp_core.py`, `cp_amp.py`, `divider.py`, `loop_beh.py`), or a package once a block passes about 600 lines (`cp/`: `cell.py` the circuit, its sizing entry and area floorplan, `benches.py` the benches and cross-checks, `faults.py` the planted faults): pins, sizing entry, schematic, layout, benches, cross-checks, fault data; `BLOCKS` names them, `__init__.py` states the contract; `xspice/` the control side's XSPICE subcircuits (`control.spice`: the divider, the PFDs, the DAC stage) and the behavioural VCO's band table (`vco_bands.yaml`) |
 | `glasp/faults.py` | planted layout faults as post-edits of the good layout (which devices and nets: the block's `FAULTS`), and the campaign |
 | `glasp/jobs.py` | independent flow steps in worker processes; `Chunked`: a bench split into parts (the Monte Carlo's samples) |
 | `glasp/requirements.py` | loads `spec/requirements.yaml` and decides each entry from the runs folder (`glasp check`) |
 | `glasp/crosscheck.py` | the cross-check tolerances read from spec/, and the check that every cross-check a block declares ran |
-| `glasp/sizing/` | sizing from measured operating points and gm/Id curves (no geometry), one module a block (`cp_core.py` with its report `cp_core_report.py`, `cp_amp.py`, `cp.py`); `area.py` the area model by device class (its factors `area_factors.yaml`, measured on the drawn blocks by `area_measure.py`); `defaults/` the sizes it gives at the default inputs |
-| `glasp/benches/` | ngspice decks: DC, Monte Carlo, charge, the pump's loops, steps, floor, start-up, pulses and node capacitance (`pump.py`), start-up from a discharged filter (`filter.py`), the plain testbench (`plain.py`), the amplifier's benches (`amp.py`) |
+| `glasp/sizing/` | sizing from measured operating points and gm/Id curves (no geometry), one module a block (`cp_core.py` with its report `cp_core_report.py`, `cp_amp.py`, `cp.py`, `loop_beh.py`: the loop filter from the classic charge-pump PLL equations and the loop's linear model); `area.py` the area model by device class (its factors `area_factors.yaml`, measured on the drawn blocks by `area_measure.py`); `defaults/` the sizes it gives at the default inputs |
+| `glasp/benches/` | ngspice decks: DC, Monte Carlo, charge, the pump's loops, steps, floor, start-up, pulses and node capacitance (`pump.py`), start-up from a discharged filter (`filter.py`), the plain testbench (`plain.py`), the amplifier's benches (`amp.py`), the control side's library and readers (`xspice.py`), the divider's word bench (`words.py`), the behavioural loop (`loop.py`) |
 | `glasp/signoff/` | one runner a tool (DRC, LVS, extraction, ring check, area), all returning `SignoffResult` |
-| `spec/` | `corners.yaml` (the corners every block shares, with their extraction RC, and the run forms: `full`, CI's `short`), one spec a block (`cp_core.yaml`: binding rows with their required figure, frozen date and reason; the area row is the block's area budget; `crosschecks:` the block's cross-check tolerances with their reasons), `flow.yaml` (the flow's own cross-check tolerance) and `requirements.yaml` (the whole requirement, one entry a requirement); a block's `conditions:` are what it is specified to work into (cp: the reference's capacitance, the loop filter's capacitor), each with its reason; the frozen limits are listed in `docs/milestone1.md` and, for rows added after it, the block's datasheet (`docs/cp.md`) |
+| `spec/` | `corners.yaml` (the corners every block shares, with their extraction RC, and the run forms: `full`, CI's `short`), one spec a block (`cp_core.yaml`: binding rows with their required figure, frozen date and reason; the area row is the block's area budget; `crosschecks:` the block's cross-check tolerances with their reasons), `flow.yaml` (the flow's own cross-check tolerance) and `requirements.yaml` (the whole requirement, one entry a requirement); a block's `conditions:` are what it is specified to work into (cp: the reference's capacitance, the loop filter's capacitor), each with its reason; the frozen limits are listed in `docs/milestone1.md` and, for rows added after it, the block's datasheet (`docs/cp.md`, `docs/loop.md`) |
 | `tests/` | pytest; `tests/conftest.py` holds the one flow run a kit and block the tests share (`flow_run(kit, block)`); `tests/cases/` is for inputs the project writes itself (the cp_core snapshot the refactored flow is compared with: a regression snapshot of the flow's own output, not an independent figure; a min-side test spec, a requirements case); `tests/misses.py` records a test case that fails today as a listed miss, which `glasp check` prints in the unmet list without failing CI |
 
 ## summary.json
