@@ -16,7 +16,8 @@ rows:
     measured: >-
       From a cold start (the filter and VCTRL at 0 V), the first reference cycle from which
       |t(FB) - t(REF)| stays within 100 ps for 10 cycles in a row, from ngspice's event record;
-      the greatest over the Up-delay PFD's parts (inf when a part never locks).
+      the greatest over the parts (inf when a part never locks): N = 128, 200 and 255 at two
+      band words each at typical, at one band word each at slow and fast.
     corners: [typical, slow, fast]
     views: [schematic]
     binding: true
@@ -24,7 +25,7 @@ rows:
     frozen: "2026-12-18"
     reason: >-
       issue 17 asks for lock within a stated count of reference cycles: about three times the
-      hand estimate of the loop's sizing (21 cycles on SKY130 at the window's span: the filter's
+      hand estimate of the loop's sizing (20 cycles on either kit at the window's span: the filter's
       total capacitance slewed at half the pump current, then ten loop time constants 1/w_c),
       so that a loop that locks at all but slowly, or rings, fails; docs/loop.md
 
@@ -34,12 +35,12 @@ rows:
     side: max
     unit: ps
     measured: >-
-      In lock, the mean of t(FB) - t(REF) over the last 10 of 90 reference cycles (settled:
+      In lock, the mean of t(FB) - t(REF) over the last 10 of 70 reference cycles (settled:
       its two halves within 0.5 ps), against the prediction -(I_up - I_dn) w_up / I_dn of
       equations (4)-(5), with I_up and I_dn from a DC operating point of the pump with OUT held
       at the locked OUT and w_up the measured Up pulse width (delta plus the reset path); the
-      greatest |measured - predicted| over the Up-delay PFD's parts (inf when a part's offset is
-      undecided).
+      greatest |measured - predicted| over the parts (those of lock_cycles; inf when a part's
+      offset is undecided).
     corners: [typical, slow, fast]
     views: [schematic]
     binding: true
@@ -50,20 +51,6 @@ rows:
       the pump's mismatch row (<= 1 %) and delta of about 0.3 ns put the prediction within 3 ps,
       so 10 % of it is below 2 ps and 2 ps binds. The tests plant a 5 % pump mismatch in a copy,
       where the 10 % part binds; docs/loop.md
-
-  trad_offset_err_ps:
-    bench: lock
-    limit: 2.0
-    side: max
-    unit: ps
-    measured: >-
-      The traditional PFD (delay after the AND gate) at N = 200: |measured - predicted| offset,
-      predicted by equation (2)'s form (-(I_up - I_dn) w_dn / I_up with REF leading, as for
-      the Up-delay PFD with FB leading). For comparison only.
-    corners: [typical]
-    views: [schematic]
-    binding: false
-    required: null
 
   spur_dbc:
     bench: lock
@@ -89,11 +76,13 @@ crosschecks:
     reason: >-
       The RMS of measured less modelled VCTRL over 30 cycles after the step, over the final
       change. The linear model is continuous while the loop samples at f_ref with f_c = f_ref/10
-      (a few % of the step); with the pump current doubled or halved the model differs from
-      the loop's response by several times this (tests/test_loop_beh.py computes both).
+      (measured 0.2-0.9 % on both kits at typical, slow and fast); with the pump current
+      doubled or halved the model differs from the loop's response by 15-18 %, three times
+      this (tests/test_loop_beh.py computes both).
   settle_overshoot_pp:
     value: 4.0
     unit: "percentage points"
     reason: >-
-      The overshoot of the same responses: the model's is about 21 % at the pump's current and
-      about 33 % at twice it; 4 pp tells those apart.
+      The overshoot of the same responses: measured 33-38 %, the model's 33-36 % at the pump's
+      current and 42-45 % at twice it; 4 pp tells those apart (half the current, 33-36 %, is
+      the RMS check's to catch).

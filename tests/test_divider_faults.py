@@ -3,7 +3,7 @@
 reader as pure functions.
 
 Each fault is a patched COPY of the control library made here (never a switch in glasp/), its
-first lines a comment that says it is a deliberate test bug, run with run_words on one deck of
+first lines a comment that says it is a deliberate test bug, run with run_words on the decks of
 WORDS (16 words: every bit set and clear, both states of the broken bit or pin pair, and words
 up to 127). Which words must fail is worked out here from the words' bits, not taken from the
 bench.
@@ -41,8 +41,8 @@ def patched(old: str, new: str, what: str) -> str:
 
 
 def run_patched(kit_name: str, text: str, tmp_path: Path) -> dict:
-    """run_words over WORDS (one deck) on the library text `text`, written to tmp_path."""
-    assert len(words.chunks(WORDS)) == 1
+    """run_words over WORDS (in the bench's decks) on the library text `text`, written to
+    tmp_path."""
     lib = tmp_path / "control_lib_fault.spice"
     lib.write_text(text)
     return words.run_words(load_kit(kit_name), lib, CORNER, tmp_path / "run", "divider",

@@ -31,6 +31,13 @@ from conftest import KITS, ROOT, flow_group, flow_run
 from misses import check_or_list
 
 CORNERS = ("typical", "slow", "fast")
+# The band words that put N x 5 MHz at about 35 % and 65 % of the VCTRL window (read off
+# glasp/cells/xspice/vco_bands.yaml: f = f_low + (f_high - f_low) x fraction), and the parts
+# the lock bench runs: both words at typical, the first word for N 128 and 200 and the second
+# for 255 at slow and fast (spec/loop_beh.yaml, lock_cycles).
+WORDS = {128: (29, 31), 200: (9, 12), 255: (1, 4)}
+PARTS = {"typical": sorted((n, w) for n, ws in WORDS.items() for w in ws),
+         "slow": [(128, 29), (200, 9), (255, 4)], "fast": [(128, 29), (200, 9), (255, 4)]}
 SPEC = yaml.safe_load((ROOT / "spec" / "loop_beh.yaml").read_text())["rows"]
 PLANT = 0.05            # the planted pump mismatch (issue 17: about +5 %)
 
@@ -49,9 +56,10 @@ def _flow_params() -> list:
 
 @pytest.mark.parametrize("kit", _flow_params())
 def test_the_loop_locks_at_every_n_and_word_and_corner(kit):
-    """Every Up-delay part at every corner locks within the spec's count (stated in
-    spec/loop_beh.yaml), at N = 128, 200 and 255, two band words each; its locked VCTRL lies
-    inside the window and its VCO runs at N x f_ref there (the band table's frequency)."""
+    """Every part at every corner locks within the spec's count (stated in spec/loop_beh.yaml):
+    N = 128, 200 and 255 at every corner, two band words each at typical (PARTS); its locked
+    VCTRL lies inside the window and its VCO runs at N x f_ref there (the band table's
+    frequency)."""
     from glasp.benches.xspice import band_mhz
     from glasp.benches.ngspice import corner_of
 
@@ -61,9 +69,8 @@ def test_the_loop_locks_at_every_n_and_word_and_corner(kit):
     for corner in CORNERS:
         r = s["bench_detail"]["schematic"]["lock"][corner]
         beh = [p for p in r["parts"].values() if p["pfd"] == "beh"]
-        assert sorted((p["n"], p["word"]) for p in beh) == sorted(
-            (n, w) for n in (128, 200, 255) for w in words_for(n, 5e6, (0.35, 0.65)))
-        assert len({p["word"] for p in beh if p["n"] == 200}) == 2
+        assert sorted((p["n"], p["word"]) for p in beh) == PARTS[corner]
+        assert len(beh) == len(r["parts"])
         sup = corner_of(k, corner).supply_v
         for p in beh:
             assert p["lock_cycles"] <= limit, (kit, corner, p["n"], p["word"], p["lock_cycles"])
@@ -268,20 +275,21 @@ def _part(n, word, lock, err, step=False, pfd="beh"):
 @pytest.mark.parametrize("order", [1, -1])
 def test_merge_takes_the_greatest_lock_and_offset_error_in_either_order(order):
     kit = load_kit("sky130")
-    parts = list(loop_beh._parts("slow"))
+    parts = list(loop_beh._parts("typical"))
+    assert [(p["n"], p["word"]) for p in parts] == [(n, w) for n in WORDS for w in WORDS[n]]
     got = [_part(p["n"], p["word"], 30.0 + k, 0.1 * k, p["step"]) for k, p in enumerate(parts)]
     got[2]["lock_cycles"], got[4]["offset_err_ps"] = 55.0, 1.9
     inp = Inputs("sky130", "loop_beh", 100.0, kit.window_v, None)
     order_got = got if order == 1 else got[::-1]
     if order == -1:     # the merge refuses parts in another order than sent
         with pytest.raises(ValueError):
-            loop_beh.merge(kit, Path("x"), "slow", Path("y"), inp, order_got)
+            loop_beh.merge(kit, Path("x"), "typical", Path("y"), inp, order_got)
         return
-    r = loop_beh.merge(kit, Path("x"), "slow", Path("y"), inp, order_got)
+    r = loop_beh.merge(kit, Path("x"), "typical", Path("y"), inp, order_got)
     assert r["lock_cycles"] == 55.0 and r["static_offset_ps"] == pytest.approx(1.9)
     got[2]["lock_cycles"], got[4]["offset_err_ps"] = 30.0, 0.0
     got[0]["lock_cycles"], got[5]["offset_err_ps"] = 58.0, math.inf
-    r = loop_beh.merge(kit, Path("x"), "slow", Path("y"), inp, got)
+    r = loop_beh.merge(kit, Path("x"), "typical", Path("y"), inp, got)
     assert r["lock_cycles"] == 58.0 and r["static_offset_ps"] == math.inf
 
 
@@ -310,8 +318,15 @@ def test_settling_tolerances_each_side():
 
 def test_the_filter_meets_its_crossover_and_margin():
     """The sized filter's loop at the plan (N 200, the sizing word): the crossover within 10 %
-    of f_ref / 10 and the phase margin within 3 deg of 55 (the third pole is approximated in
-    the sizing); the step response settles to N df / K_VCO (the loop's steady state)."""
+    of f_ref / 10 and the phase margin within 3 deg of the plan's 45 and 55 (the third pole is
+    approximated in the sizing); the step response settles to N df / K_VCO (the loop's steady
+    state)."""
+    for pm in (45.0, 55.0):
+        plan = LoopPlan(5e6, 0.1, pm, 200, 100.0, 0.3, 1.8)
+        word = words_for(200, 5e6, (0.5,))[0]
+        kv = kvco_hz_per_v(word, 1.8, 0.3)
+        m = margins(size_filter(plan, kv), 100.0, kv, 200)
+        assert m["fc_hz"] == pytest.approx(5e5, rel=0.1) and m["pm_deg"] == pytest.approx(pm, abs=3)
     plan = LoopPlan(5e6, 0.1, 55.0, 200, 100.0, 0.3, 1.8)
     word = words_for(200, 5e6, (0.5,))[0]
     kv = kvco_hz_per_v(word, 1.8, 0.3)

@@ -46,13 +46,13 @@ from glasp.kits import Kit
 
 LOCK_PS = 100.0        # lock: |phase error| within 100 ps (0.05 % of a 200 ns reference period)
 LOCK_HOLD = 10         # ... for 10 reference cycles in a row
-# Reference cycles a lock part runs: lock by cycle 44 (measured, both kits, 3 corners), then the
-# loop's slow tail (about 5 cycles a decade) before the last 10 are averaged. At 80 cycles the
-# offsets were up to 0.35 ps off those at 90 and SG13G2 slow's halves 0.43 ps apart.
-CYCLES = 90
+# Reference cycles a lock part runs: lock by cycle 24-30, the offset settled by cycle 55 (SKY130
+# typical N 255 word 4, SG13G2 slow N 128 word 31, the loop at 45 deg: measured), then the last
+# 10 are averaged. (At 55 deg the same parts locked at cycles 39-44 and needed 90.)
+CYCLES = 70
 OFFSET_CYCLES = 10     # the last cycles the offset is the mean of
 SETTLED_PS = 0.5       # the offset's two halves within 0.5 ps: settled
-STEP_CYCLE = 90        # the settling part: REF steps after this many cycles
+STEP_CYCLE = 70        # the settling part: REF steps after this many cycles
 STEP_FRAC = 0.005      # by 0.5 % (linear: VCTRL moves by about 20 mV)
 STEP_SPAN = 30         # cycles after the step (its peak comes at about 5, the ringing is gone by 20)
 EDGE_S = 20e-12

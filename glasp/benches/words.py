@@ -3,7 +3,8 @@
 The analog-pin chain (the subcircuit `top` of glasp/cells/xspice/control.spice) is instantiated
 once a word, the
 words in decks of CHUNK (a deck's run time grows faster than its word count: 16 words 2.8 s,
-32 words 10.4 s, 128 words 100 s, SKY130 typical, measured), each deck's words on one input clock (an ideal PULSE of IN_PERIOD_NS with EDGE_PS edges, levels 0 and the corner's
+32 words 10.4 s, 128 words 100 s; all 128 in decks of 8: 17.1 s, of 16: 19.0 s; SKY130
+typical, measured), each deck's words on one input clock (an ideal PULSE of IN_PERIOD_NS with EDGE_PS edges, levels 0 and the corner's
 supply), each with its control pins tied to 0 or the supply. After SETTLE_PERIODS output periods
 of the longest word, PERIODS more are measured on every output: the rising edges at half the
 supply give each period and each high time.
@@ -35,7 +36,7 @@ EDGE_PS = 1.0
 SETTLE_PERIODS = 1          # output periods of the longest word before the measured ones
 PERIODS = 2
 WORDS = tuple(range(2 ** DIVIDER_BITS))
-CHUNK = 16
+CHUNK = 8
 
 
 def ratio_of(word: int) -> int:

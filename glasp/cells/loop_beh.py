@@ -8,9 +8,12 @@ a bench circuit, never drawn; its rows are the loop's lock and static offset (sp
 Its "sizes" are the loop's: the plan (LOOP: reference, crossover, phase margin, nominal N), the
 filter sized from them (glasp.sizing.loop_beh), the PFD's Up-only delay, and the parts the lock
 bench runs at every corner: N = 128, 200 and 255, each at two band words (the target N x f_ref at
-about 35 % and 65 % of the VCTRL window, glasp.sizing.loop_beh.words_for) with the Up-delay PFD;
-the N = 200 part at its first word also takes the settling step; and, at typical, one part
-with the traditional PFD (figure 5(a)) at N = 200 for comparison.
+about 35 % and 65 % of the VCTRL window, glasp.sizing.loop_beh.words_for) at typical, one of
+the two at slow and fast (the 35 % word for N = 128 and 200, the 65 % word for 255: every N at
+every corner, both words where the process is typical; the CI time budget, 40 minutes on two
+cores, does not hold all six at every corner: a part costs 20-45 s of CPU), all with the
+Up-delay PFD; the N = 200 part at its first word also takes the settling step. The traditional
+PFD (figure 5(a)) runs in the tests, with a planted mismatch (tests/test_loop_beh.py).
 """
 from __future__ import annotations
 
@@ -40,7 +43,8 @@ BEHAVIOURAL = True
 PUMP = "cp"                  # the transistor-level pump in the loop
 FREF_HZ = 5e6                # N = 128..255 puts the VCO at 640-1275 MHz (vco_bands.yaml)
 FC_FRAC = 0.1                # crossover a tenth of the reference: the usual bound of a CP-PLL
-PM_DEG = 55.0
+PM_DEG = 45.0                # the usual margin of a CP-PLL: at 55 deg the loop settled its
+                             # offset only after 90 cycles, at 45 by 55 (measured, both kits)
 N_NOM = 200
 N_LIST = (128, 200, 255)
 WORD_AT = (0.35, 0.65)       # where in the VCTRL window each N's two band words put the target
@@ -65,7 +69,8 @@ class LoopSizes:
                 "parts": [dict(p) for p in self.parts]}
 
 
-TRAD_CORNERS = ("typical",)   # the traditional PFD, for comparison: at typical only
+ALL_WORDS_AT = ("typical",)  # where every N runs at both band words; elsewhere one word an N
+ONE_WORD = {128: 0, 200: 0, 255: 1}   # which of the two (WORD_AT's order) at the other corners
 
 
 def _parts(corner: str = "typical") -> tuple[dict[str, Any], ...]:
@@ -73,10 +78,8 @@ def _parts(corner: str = "typical") -> tuple[dict[str, Any], ...]:
     out = []
     for n in N_LIST:
         for k, w in enumerate(words_for(n, FREF_HZ, WORD_AT)):
-            out.append({"n": n, "word": w, "pfd": "beh", "step": n == N_NOM and k == 0})
-    if corner in TRAD_CORNERS:
-        first = words_for(N_NOM, FREF_HZ, WORD_AT)[0]
-        out.append({"n": N_NOM, "word": first, "pfd": "trad", "step": False})
+            if corner in ALL_WORDS_AT or ONE_WORD[n] == k:
+                out.append({"n": n, "word": w, "pfd": "beh", "step": n == N_NOM and k == 0})
     return tuple(out)
 
 
@@ -102,7 +105,7 @@ def size(kit: Kit, inp: Any, run_dir: Path) -> tuple[LoopSizes, str]:
     rows = []
     for p in sz.parts:
         kv = kvco_hz_per_v(p["word"], sz.plan.supply_v, sz.plan.window_v)
-        rows.append({"n": p["n"], "word": p["word"], "kv_hz_per_v": kv,
+        rows.append({"n": p["n"], "word": p["word"], "pfd": p["pfd"], "kv_hz_per_v": kv,
                      **margins(sz.filter, sz.plan.i_ua, kv, p["n"])})
     est = lock_estimate_cycles(sz.filter, sz.plan, sz.plan.supply_v - 2 * sz.plan.window_v)
     return sz, report(sz.plan, sz.word, sz.filter, rows) + (
@@ -156,13 +159,11 @@ def merge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
             [(p["n"], p["word"], p["pfd"]) for p in _parts(corner)]:
         raise ValueError(f"lock bench at {corner}: the parts back are not the parts sent")
     beh = [g for g in got if g["pfd"] == "beh"]
-    trad = [g for g in got if g["pfd"] == "trad"]
     nom = next(g for g in beh if g["step"])
     kv = kvco_hz_per_v(nom["word"], corner_of(kit, corner).supply_v, sz.plan.window_v)
     return {
         "lock_cycles": max(g["lock_cycles"] for g in beh),
         "static_offset_ps": max(g["offset_err_ps"] for g in beh),
-        **({"trad_offset_err_ps": max(g["offset_err_ps"] for g in trad)} if trad else {}),
         "spur_dbc": spur_dbc(nom["w_up_ps"] * 1e-12, (nom["iup_ua"] - nom["idn_ua"]) * 1e-6,
                              nom["idn_ua"] * 1e-6, kv, sz.filter.c_shunt_f),
         "parts": {f"{g['pfd']}_n{g['n']}_w{g['word']}": g for g in got},

@@ -183,7 +183,8 @@ def lock_estimate_cycles(f: Filter, plan: LoopPlan, dv_v: float) -> float:
 
 def report(plan: LoopPlan, word: int, f: Filter, rows: list[dict[str, Any]]) -> str:
     """The sizing report (Markdown): the plan, every equation with its numbers, and the margins
-    of each (N, word) the lock bench runs (`rows`: n, word, kv_hz_per_v, fc_hz, pm_deg)."""
+    of each (N, word, PFD) the lock bench runs (`rows`: n, word, pfd, kv_hz_per_v, fc_hz,
+    pm_deg)."""
     kv = kvco_hz_per_v(word, plan.supply_v, plan.window_v)
     wc = 2 * math.pi * plan.fc_hz
     phi2 = plan.pm_deg + math.degrees(math.atan(1 / POLE_RATIO))
@@ -201,7 +202,7 @@ def report(plan: LoopPlan, word: int, f: Filter, rows: list[dict[str, Any]]) -> 
         f"- C_SHUNT = {f.c_shunt_f * 1e12:.4g} pF, C_ZERO = {f.c_zero_f * 1e12:.4g} pF, "
         f"R_ZERO = {f.r_zero_ohm / 1e3:.4g} kohm, C_POLE = {f.c_pole_f * 1e12:.4g} pF, "
         f"R_POLE = {f.r_pole_ohm / 1e3:.4g} kohm", "",
-        "| N | word | K_VCO (MHz/V) | f_c (kHz) | PM (deg) |", "|---|---|---|---|---|"]
-    lines += [f"| {r['n']} | {r['word']} | {r['kv_hz_per_v'] / 1e6:.4g} | {r['fc_hz'] / 1e3:.4g} "
-              f"| {r['pm_deg']:.2f} |" for r in rows]
+        "| N | word | PFD | K_VCO (MHz/V) | f_c (kHz) | PM (deg) |", "|---|---|---|---|---|---|"]
+    lines += [f"| {r['n']} | {r['word']} | {r['pfd']} | {r['kv_hz_per_v'] / 1e6:.4g} | "
+              f"{r['fc_hz'] / 1e3:.4g} | {r['pm_deg']:.2f} |" for r in rows]
     return "\n".join(lines) + "\n"

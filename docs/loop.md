@@ -38,27 +38,101 @@ places a crossing at the next analog step (0.3-3 ps of error). Timing is read fr
 own event record (`eprint`, 0.01 ps at 20 us), not from interpolated waves.
 
 - **Filter** (glasp.sizing.loop_beh, every equation in the run's sizing.md): third-order
-  passive, sized for f_c = f_ref / 10 = 500 kHz and 55 deg at N = 200 and the band that holds
+  passive, sized for f_c = f_ref / 10 = 500 kHz and 45 deg at N = 200 and the band that holds
   1 GHz at mid-window; the third pole at 6 w_c with C_POLE = C_SHUNT / 10. The loop gain with
-  all five elements gives the margin of every (N, word) the bench runs (53-55 deg on SKY130 at
-  typical).
-- **Parts** at each corner: N = 128, 200 and 255, each at the two band words that put N x f_ref
-  at about 35 % and 65 % of the VCTRL window; at typical also the traditional PFD at N = 200.
-  Each part starts cold: the filter and VCTRL at 0 V (`.ic`), REF and the VCO at phase 0; 90
-  reference cycles.
+  all five elements gives the margin of every (N, word) the bench runs (43.5-44.3 deg on
+  SKY130 at typical). At 55 deg the offset's slow tail (the zero's closed-loop pole) took 90
+  cycles to settle, at 45 deg 55 (measured).
+- **Parts**: N = 128, 200 and 255 at every corner; at typical each at the two band words that
+  put N x f_ref at about 35 % and 65 % of the VCTRL window, at slow and fast at one of them
+  (35 % for N = 128 and 200, 65 % for 255). A part costs 20-45 s of CPU; all six at every
+  corner put CI over its 40 minutes (41.2 minutes measured at commit de7e98a, with six parts a
+  corner at 90 cycles). Each part starts cold: the filter and VCTRL at 0 V (`.ic`), REF and the
+  VCO at phase 0; 70 reference cycles. The traditional PFD runs in the tests, with a planted
+  mismatch.
 - **Lock**: the first cycle from which |t(FB) - t(REF)| <= 100 ps for 10 cycles in a row.
-- **Static offset**: the mean of t(FB) - t(REF) over the last 10 of the 90 cycles (settled: its
+- **Static offset**: the mean of t(FB) - t(REF) over the last 10 of the 70 cycles (settled: its
   halves within 0.5 ps), against -(I_up - I_dn) w_up / I_dn with I_up and I_dn from a DC
   operating point of the pump with OUT held at the locked OUT, and w_up the measured Up pulse
   width (delta plus the AND and reset delays: 291 ps).
 - **Settling**: in the N = 200 part at its first word, REF's frequency steps up by 0.5 % at
-  cycle 90; VCTRL's change (its mean over each reference cycle) over 30 cycles against the
+  cycle 70; VCTRL's change (its mean over each reference cycle) over 30 cycles against the
   linear model's (the filter's node equations and the phase integrator, fourth-order
   Runge-Kutta), at the pump's measured current and the band's gain at the corner's supply.
   The model at twice or half the current disagrees (tests/test_loop_beh.py).
-- **Solver**: gear, reltol 1e-4 in the transient (0.12 ps of offset against 1e-5, SKY130
-  typical), xtrtol 7 (ngspice cuts trtol to 1 with XSPICE devices present; 7 is 25 % faster and
-  moves the offset by 0.05 ps).
+- **Solver**: gear, reltol 1e-4 in the transient (against 1e-5: 0.12 ps of offset at SKY130
+  typical, 0.15 ps at SG13G2 slow), trtol 1 as ngspice sets it with XSPICE devices present
+  (xtrtol 7 was 25 % faster but moved SG13G2 slow's offset by 0.68 ps), 2 ns maximum step.
+
+## Figures
+
+Run: `glasp flow --kit K --block divider --form full -j 2` (the code of commit de7e98a) and
+`glasp flow --kit K --block loop_beh --form full -j 3` (this tree: the loop at 45 deg, 70 cycles,
+the parts below) on both kits, 2026-12-18. CI's short form runs the same corners and parts:
+these blocks' rows name typical, slow and fast only.
+
+**Divider.** All 128 words count their equation (6) ratio in both measured periods at typical,
+slow and fast on both kits (ratio_errors 0); the timed ratio agrees with the count to within
+0.018 input periods; duty 25.1-50.0 %. The planted faults (tests/test_divider_faults.py, copies
+of the library): P3 tied low fails exactly the words with P3 set (8 input periods short); P1
+and P2 exchanged fails exactly the words where they differ (off by 2).
+
+**Band word** (tests/test_vco_bands.py, both kits at typical): every word monotonic in VCTRL
+over 7 points, within 1e-10 % of its table line (the bench's bound, its docstring), the bands in
+order at mid-window and overlapping by 0.888 at least (table: 0.85).
+
+**Loop**, lock cycle / static offset t(FB) - t(REF) (ps) for N and band word (w), Up-delay PFD;
+the prediction -dI w_up / I_dn is within 0.06 ps of zero everywhere (the pump's own DC currents
+at the locked OUT: dI / I at most 0.02 %, w_up 291 ps):
+
+| kit | corner | N 128 w29 | N 128 w31 | N 200 w9 | N 200 w12 | N 255 w1 | N 255 w4 | lock row | offset row (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| SKY130 | typical | 27 / -0.37 | 26 / -0.33 | 27 / -0.35 | 25 / -0.80 | 27 / -0.34 | 24 / -1.12 | 27 | 1.12 |
+| SKY130 | slow | 29 / -0.33 | - | 29 / -0.33 | - | - | 28 / -1.19 | 29 | 1.19 |
+| SKY130 | fast | 24 / -0.30 | - | 24 / -0.31 | - | - | 23 / -1.36 | 24 | 1.36 |
+| SG13G2 | typical | 27 / -0.53 | 27 / -0.66 | 27 / -0.54 | 26 / -0.84 | 27 / -0.52 | 25 / -0.84 | 27 | 0.84 |
+| SG13G2 | slow | 30 / -3.88 | - | 30 / -3.81 | - | - | 30 / -3.40 | 30 | **3.82** |
+| SG13G2 | fast | 23 / -0.90 | - | 23 / -0.91 | - | - | 24 / -1.51 | 24 | 1.50 |
+
+So the offset row is the measured offset itself: the pump's switching charge in lock, 0.03-0.15
+fC a cycle on SKY130 and on SG13G2 at typical and fast, 0.34-0.39 fC at SG13G2 slow, which fails
+the 2 ps row (the unmet list). It grows towards the window's high edge on both kits. The offset
+depends on the filter too (SKY130 typical, N 255 w4: -1.31 ps with the 55 deg filter, -1.12 ps
+with this one, whose shunt capacitor is 41 % larger): the ripple on OUT during a pulse moves the
+pump's charge. At SG13G2 slow the charge bench's single-pulse fixed charges at mid-window (up
+-0.23 fC, down -0.60 fC: 0.37 fC more up than down) give about -3.7 ps; on SKY130 typical they
+give +2.1 ps against the -0.33 to -1.12 ps measured, so the single-pulse figures do not predict
+the loop's in general. The numerics matter at this level: at SG13G2 slow the offset moved by
+0.15 ps from reltol 1e-4 to 1e-5 (none further at 1e-6), by 0.68 ps with xtrtol 7 and by 0.8 ps
+with a 10 ns maximum step; the bench keeps 1e-4, trtol 1 and 2 ns.
+
+Planted 5 % pump mismatch (tests/test_loop_beh.py, typical, N = 200, word 9, a copy of the
+netlist with one mirror widened): the source widened (I_up up) follows -dI w_up / I_dn within
+the issue's 2 ps on both kits; the sink widened (I_dn up) gives +10.2 ps against +14.0 ps
+(SKY130) and +12.5 against +16.5 ps (SG13G2), 24-27 % short, and the traditional PFD +10.6
+against +14.7 and +13.2 against +17.5 ps: listed misses. In that copy A2 carries the 5 uA the
+sink steers in excess between pulses, and the idle node sits 2.5 mV from OUT (0.9 mV without
+the plant; SKY130, the 55 deg loop, measured); the charge the sink's node then shares into OUT at
+each pulse is the missing 0.4 fC. The sign flips with the plant, as the issue asks.
+
+Settling after the 0.5 % reference step: measured overshoot 33-38 %, the model's 33-36 %; RMS
+difference 0.2-0.9 % of the step at every corner on both kits (tolerance 5 %); the model at
+twice or half the pump current is 15-18 % off.
+
+Loop parameters (SKY130; SG13G2 in brackets, whose 0.6 V window doubles K_VCO): f_ref 5 MHz,
+f_c 500 kHz, PM 45 deg at N = 200 (the parts 43.5-44.3 deg, SKY130 typical, sizing.md);
+C_SHUNT 3.831 pF (7.663), C_ZERO 33.48 pF (66.95), R_ZERO 29.67 kohm (14.84), C_POLE 0.383 pF
+(0.766), R_POLE 138.5 kohm (69.2); delta 250 ps, the measured Up pulse 291 ps. The hand
+estimate of the cold start's lock: 20.4 cycles (measured 23-30).
+
+Spur of equation (1) (a stretch row): -219.9 dBc (SKY130) and -171.8 dBc (SG13G2) at typical
+from the DC dI at lock (0.0000-0.006 uA): meaningless as a spur, since the pump's switching
+charge, not dI, sets the ripple; with the planted 5 % (dI = 5 uA) the same equation gives about
+-113 dBc.
+
+Run time (CPU, ngspice's included; the full form is the short form here): the lock bench 240 s
+(SKY130) and 432 s (SG13G2) over its three corners; the word bench 85 s (SKY130) and 66 s
+(SG13G2) over its three corners (decks of 16 words; decks of 8 since).
 
 ## Frozen limits added after milestone 1
 
@@ -70,5 +144,5 @@ were added (issue 17). tests/test_spec.py compares this table with the spec file
 | divider | ratio_errors | 0 | words | max | - | 2026-12-18 | issue 17: every word divides by equation (6) exactly; one word off is a broken divider; docs/loop.md |
 | divider | duty_min_pct | 1.0 | % | min | - | 2026-12-18 | issue 17: the output toggles with a duty cycle between 1 % and 99 % (the PFD takes rising edges; a sliver of a pulse would not survive a real input stage); docs/loop.md |
 | divider | duty_max_pct | 99.0 | % | max | - | 2026-12-18 | issue 17: the output toggles with a duty cycle between 1 % and 99 %; docs/loop.md |
-| loop_beh | lock_cycles | 60 | cycles | max | - | 2026-12-18 | issue 17 asks for lock within a stated count of reference cycles: about three times the hand estimate of the loop's sizing (21 cycles on SKY130 at the window's span: the filter's total capacitance slewed at half the pump current, then ten loop time constants 1/w_c), so that a loop that locks at all but slowly, or rings, fails; docs/loop.md |
+| loop_beh | lock_cycles | 60 | cycles | max | - | 2026-12-18 | issue 17 asks for lock within a stated count of reference cycles: about three times the hand estimate of the loop's sizing (20 cycles on either kit at the window's span: the filter's total capacitance slewed at half the pump current, then ten loop time constants 1/w_c), so that a loop that locks at all but slowly, or rings, fails; docs/loop.md |
 | loop_beh | static_offset_ps | 2.0 | ps | max | - | 2026-12-18 | issue 17: the offset agrees with -dI delta / I within 10 % or 2 ps, whichever is larger; the pump's mismatch row (<= 1 %) and delta of about 0.3 ns put the prediction within 3 ps, so 10 % of it is below 2 ps and 2 ps binds. The tests plant a 5 % pump mismatch in a copy, where the 10 % part binds; docs/loop.md |
