@@ -120,6 +120,14 @@ slowest benches of that run, by ngspice CPU time over their corners: SKY130 cp_a
 the fast corner, where its operating point falls back to ngspice's transient one: a circuit
 finding for the compact pump's loops, `docs/cp.md`).
 
+Issue 17's control side (the divider's word bench, the behavioural loop's lock bench, the band
+and planted-mismatch tests) took CI to 2472 s at de7e98a (41.2 minutes, over the ceiling: the
+lock bench ran six parts a corner at 90 cycles, 487 + 871 s of CPU on the two kits), then to
+2039 s at 8d07770 (34.0 minutes; 2026-12-18, `.ci/run`, fresh clone, empty HOME, `taskset -c
+0,1`; 1768 passed, 112 fault rows caught, none missed), with the loop at 45 deg and 70 cycles,
+both band words at typical and one at slow and fast (`docs/loop.md`). Its flows' CPU time in that
+run: the lock bench 239 s (SKY130) and 418 s (SG13G2), the word bench 61 s each.
+
 ### Run folders
 A flow is built in `<target>.new` beside its target and moved into place when it is complete and
 its layout sign-off did not fail (passed, or not run for a block without a layout); the last
