@@ -371,6 +371,13 @@ def _assemble(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType,
                                            "make flow runs it" for k, b in apart.items()}}
 
 
+def unmet_keys(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[str]:
+    """The binding rows of `spec` with an entry in `rows` (glasp.spec.check) that does not pass
+    or is only an estimate, in spec order: the summary's spec_unmet."""
+    return sorted({r["key"] for r in rows if r["binding"] and
+                   (r["status"] != "pass" or r.get("estimate"))}, key=list(spec["rows"]).index)
+
+
 def step_times(times: dict[Any, dict[str, float]]) -> dict[str, dict[str, float]]:
     """Each step's wall and CPU time (s) from run_jobs' `times`, a bench's parts added up under
     "view/bench/corner", every other step under its key's words ("drc", "extract/nominal"),
@@ -431,8 +438,7 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     # every row of the block's spec, those the run's form left out as not measured (OUT_OF_FORM)
     whole = load_spec(inp.block)
     rows = check(out["figures"], kit, whole, area_um2=area, layout_drawn=drawn, form=inp.form)
-    unmet = sorted({r["key"] for r in rows if r["binding"] and
-                    (r["status"] != "pass" or r.get("estimate"))}, key=list(whole["rows"]).index)
+    unmet = unmet_keys(rows, whole)
     xc_bad = located(out["crosscheck"])
     signed = all(r.passed for r in results) and not out["crosscheck"].get("area")
     extracted = {k[1]: p for k, p in res.items() if k[0] == "extract"}
@@ -480,8 +486,7 @@ def _build_behavioural(kit: Kit, inp: Inputs, run_dir: Path, jobs: int, prints: 
     out = _assemble(kit, inp, spec, mod, res, sz)
     whole = load_spec(inp.block)
     rows = check(out["figures"], kit, whole, area_um2=None, layout_drawn=False, form=inp.form)
-    unmet = sorted({r["key"] for r in rows if r["binding"] and r["status"] != "pass"},
-                   key=list(whole["rows"]).index)
+    unmet = unmet_keys(rows, whole)
     xc_bad = located(out["crosscheck"])
     summary = {
         "kit": kit.name, "block": inp.block, "inputs": inp.to_json(), "fingerprints": prints,

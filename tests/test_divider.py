@@ -10,7 +10,7 @@ import pytest
 
 from glasp.benches.words import PERIODS, timed_disagreements
 
-from conftest import KITS, flow_group, flow_run
+from conftest import flow_run, kit_block_params
 
 CORNERS = ("typical", "slow", "fast")
 
@@ -21,12 +21,12 @@ def equation_6(word: int) -> int:
     return sum(((word >> k) & 1) << k for k in range(7)) + 2 ** 7
 
 
-@pytest.mark.parametrize("kit", [pytest.param(k, marks=pytest.mark.xdist_group(
-    flow_group(k, "divider"))) for k in KITS])
-def test_every_word_divides_by_its_ratio(kit):
+@pytest.mark.parametrize("kit_block", kit_block_params(("divider",)))
+def test_every_word_divides_by_its_ratio(kit_block):
     """Every one of the 128 words, at each corner: each counted output period is its equation (6)
     ratio, the timed ratio agrees within a quarter input period, and the output toggles with a
     duty cycle between 1 % and 99 % (issue 17)."""
+    kit, _ = kit_block
     _, _, s = flow_run(kit, "divider")
     ran = s["bench_detail"]["schematic"]["words"]
     assert set(ran) == set(CORNERS)

@@ -19,7 +19,7 @@ import pytest
 import yaml
 
 from glasp.benches import loop as L
-from glasp.benches.ngspice import BenchError
+from glasp.benches.ngspice import BenchError, corner_of
 from glasp.cells import loop_beh
 from glasp.crosscheck import limits
 from glasp.flow import Inputs
@@ -27,7 +27,7 @@ from glasp.kits import load_kit
 from glasp.sizing.loop_beh import (LoopPlan, kvco_hz_per_v, margins, size_filter,
                                    step_response, words_for)
 
-from conftest import KITS, ROOT, flow_group, flow_run
+from conftest import ROOT, flow_run, kit_block_params, kit_params
 from misses import check_or_list
 
 CORNERS = ("typical", "slow", "fast")
@@ -42,26 +42,17 @@ SPEC = yaml.safe_load((ROOT / "spec" / "loop_beh.yaml").read_text())["rows"]
 PLANT = 0.05            # the planted pump mismatch (issue 17: about +5 %)
 
 
-def _kit_params(prefix: str) -> list:
-    return [pytest.param(k, marks=pytest.mark.xdist_group(f"{prefix}_{k}")) for k in KITS]
-
-
-def _flow_params() -> list:
-    return [pytest.param(k, marks=pytest.mark.xdist_group(flow_group(k, "loop_beh")))
-            for k in KITS]
-
-
 # ------------------------------------------------------------------ the flow's run
 
 
-@pytest.mark.parametrize("kit", _flow_params())
-def test_the_loop_locks_at_every_n_and_word_and_corner(kit):
+@pytest.mark.parametrize("kit_block", kit_block_params(("loop_beh",)))
+def test_the_loop_locks_at_every_n_and_word_and_corner(kit_block):
     """Every part at every corner locks within the spec's count (stated in spec/loop_beh.yaml):
     N = 128, 200 and 255 at every corner, two band words each at typical (PARTS); its locked
     VCTRL lies inside the window and its VCO runs at N x f_ref there (the band table's
     frequency)."""
+    kit, _ = kit_block
     from glasp.benches.xspice import band_mhz
-    from glasp.benches.ngspice import corner_of
 
     _, _, s = flow_run(kit, "loop_beh")
     k = load_kit(kit)
@@ -82,11 +73,12 @@ def test_the_loop_locks_at_every_n_and_word_and_corner(kit):
             max(p["lock_cycles"] for p in beh)
 
 
-@pytest.mark.parametrize("kit", _flow_params())
-def test_the_static_offset_agrees_with_dI_delta_over_I(kit):
+@pytest.mark.parametrize("kit_block", kit_block_params(("loop_beh",)))
+def test_the_static_offset_agrees_with_dI_delta_over_I(kit_block):
     """Every Up-delay part: the locked offset settled, and within the spec row's 2 ps of
     -(I_up - I_dn) w_up / I_dn; the row is the greatest difference (recomputed here). A part
     that misses is a listed miss with its figures (the row is then unmet in glasp check)."""
+    kit, _ = kit_block
     _, _, s = flow_run(kit, "loop_beh")
     limit = SPEC["static_offset_ps"]["limit"]
     for corner in CORNERS:
@@ -109,12 +101,13 @@ def test_the_static_offset_agrees_with_dI_delta_over_I(kit):
         assert s["figures"]["schematic"][corner]["static_offset_ps"] == pytest.approx(max(errs))
 
 
-@pytest.mark.parametrize("kit", _flow_params())
-def test_settling_follows_the_model_and_a_doubled_or_halved_pump_current_does_not(kit):
+@pytest.mark.parametrize("kit_block", kit_block_params(("loop_beh",)))
+def test_settling_follows_the_model_and_a_doubled_or_halved_pump_current_does_not(kit_block):
     """At every corner the settling part's VCTRL after the 0.5 % reference step against the
     linear model: the model at twice and at half the pump's measured current disagrees (the
     spec's tolerances catch a factor 2); the model at the measured current is the flow's own
     cross-check (a disagreement there is in the summary; listed here as a miss)."""
+    kit, _ = kit_block
     _, _, s = flow_run(kit, "loop_beh")
     k = load_kit(kit)
     lim = limits("loop_beh")
@@ -122,7 +115,6 @@ def test_settling_follows_the_model_and_a_doubled_or_halved_pump_current_does_no
     for corner in CORNERS:
         r = s["bench_detail"]["schematic"]["lock"][corner]
         g = next(p for p in r["parts"].values() if p.get("step"))
-        from glasp.benches.ngspice import corner_of
         sz = loop_beh.default_sizes(k)
         kv = kvco_hz_per_v(g["word"], corner_of(k, corner).supply_v, k.window_v)
         t = np.array(g["step"]["t_s"])
@@ -175,7 +167,7 @@ def _issue_tol_ps(pred_ps: float) -> float:
     return max(0.1 * abs(pred_ps), 2.0)
 
 
-@pytest.mark.parametrize("kit", _kit_params("planted_loop"))
+@pytest.mark.parametrize("kit", kit_params("planted_loop"))
 def test_a_planted_mismatch_sets_the_offset_and_its_sign_flips_it(kit, tmp_path):
     """The source mirror MP1 widened by 5 % (I_up up) and, in a second copy, the sink mirror MN1
     widened by 5 % (I_dn up): each part settles, the planted mismatch is there (5 % within a
@@ -202,7 +194,7 @@ def test_a_planted_mismatch_sets_the_offset_and_its_sign_flips_it(kit, tmp_path)
     assert np.sign(up["offset_ps"]) == -np.sign(dn["offset_ps"])
 
 
-@pytest.mark.parametrize("kit", _kit_params("planted_loop"))
+@pytest.mark.parametrize("kit", kit_params("planted_loop"))
 def test_the_traditional_pfd_follows_equation_2(kit, tmp_path):
     """The traditional PFD with the sink widened by 5 % (I_dn > I_up: REF leads in lock): its
     offset is positive and agrees with equation (2)'s -dI w_dn / I_up within the issue's 10 %
@@ -238,7 +230,6 @@ def test_phase_errors_take_the_nearest_fb_edge_either_side():
     ref = np.array([1.0, 2.0, 3.0])
     fb = np.array([0.9, 2.05, 2.98])
     assert L.phase_errors(ref, fb) == pytest.approx([-0.1, 0.05, -0.02])
-    assert L.phase_errors(ref, fb[::-1][::-1]) == pytest.approx([-0.1, 0.05, -0.02])
 
 
 def test_the_predicted_offset_signs():
@@ -250,6 +241,35 @@ def test_the_predicted_offset_signs():
         pytest.approx(5.0 * 310e-12 / 95.0)
     assert L.predicted_offset_s("trad", 105.0, 100.0, 300e-12, 310e-12) == \
         pytest.approx(-5.0 * 300e-12 / 100.0)
+
+
+def test_the_offset_is_undecided_just_past_lock_and_settling_each_side():
+    """A part of 70 cycles: the offset's last 10 cycles need lock held 10 cycles before them,
+    i.e. lock by cycle 51 (stated: 70 - 10 - 10 + 1); the halves within 0.5 ps, either sign
+    (inf and nan are undecided too)."""
+    n = 70
+    assert L.CYCLES == n
+    assert L.offset_reasons(51.0, n, 0.0) == []
+    assert L.offset_reasons(52.0, n, 0.0)[0].startswith("not locked")
+    assert L.offset_reasons(math.inf, n, 0.0)[0].startswith("not locked")
+    for d in (0.5, -0.5, 0.499):
+        assert L.offset_reasons(30.0, n, d) == [], d
+    for d in (0.501, -0.501, math.inf, math.nan):
+        assert L.offset_reasons(30.0, n, d)[0].startswith("offset not settled"), d
+
+
+def test_pump_currents_that_do_not_parse_or_are_not_positive_fail(tmp_path):
+    f = tmp_path / "i.dat"
+    f.write_text("iu = 1.000001e-04\nidn = 9.99999e-05\n")
+    assert L.read_currents(f, 0.9) == pytest.approx({"iup_ua": 100.0001, "idn_ua": 99.9999})
+    for bad, match in (("iu = 1e-4\nidn = x\n", "does not parse"),
+                       ("iu = 1e-4\n", "expected iu and idn"),
+                       ("iu = 1e-4\nidn = 1e-4\nix = 1\n", "expected iu and idn"),
+                       ("iu = 1e-4\nidn = -1e-4\n", "not positive"),
+                       ("iu = 0\nidn = 1e-4\n", "not positive")):
+        f.write_text(bad)
+        with pytest.raises(BenchError, match=match):
+            L.read_currents(f, 0.9)
 
 
 def test_an_event_record_that_does_not_parse_fails(tmp_path):

@@ -38,6 +38,7 @@ from typing import Any
 
 import numpy as np
 
+from glasp.benches.charge import integral
 from glasp.benches.dc import DIODE_MODEL, compliance_line
 from glasp.benches.ngspice import (BenchError, corner_of, dut_line, header, read_wrdata,
                                    run_deck, subckt_pins)
@@ -217,27 +218,47 @@ def pump_currents(kit: Kit, netlist: Path, corner: str, run_dir: Path, out_v: fl
     """{iup_ua, idn_ua} of the pump at OUT = `out_v` (dc_deck): Up's current into OUT, Dn's out
     of it; BenchError unless both are positive."""
     run_deck(kit, dc_deck(kit, netlist, corner, out_v, i_ua, top), run_dir, "pump_dc", ["i.dat"])
+    return read_currents(run_dir / "i.dat", out_v)
+
+
+def read_currents(path: Path, out_v: float) -> dict[str, float]:
+    """{iup_ua, idn_ua} from dc_deck's i.dat (ngspice `print` lines `iu = ...`, `idn = ...`, A);
+    BenchError for a line that does not parse, another set of names, or a current that is not
+    positive."""
     got = {}
-    for ln in (run_dir / "i.dat").read_text().splitlines():
+    for ln in Path(path).read_text().splitlines():
         name, _, val = ln.partition("=")
         try:
             got[name.strip()] = float(val) * 1e6
         except ValueError as exc:
-            raise BenchError(f"{run_dir}/i.dat: a line does not parse: {ln!r}") from exc
+            raise BenchError(f"{path}: a line does not parse: {ln!r}") from exc
     if sorted(got) != ["idn", "iu"]:
-        raise BenchError(f"{run_dir}/i.dat: expected iu and idn, got {sorted(got)}")
+        raise BenchError(f"{path}: expected iu and idn, got {sorted(got)}")
     iup, idn = got["iu"], got["idn"]
     if not (iup > 0 and idn > 0):
-        raise BenchError(f"{run_dir}: pump currents at {out_v:.4f} V not positive: "
+        raise BenchError(f"{path}: pump currents at {out_v:.4f} V not positive: "
                          f"up {iup:.4g} uA, down {idn:.4g} uA")
     return {"iup_ua": iup, "idn_ua": idn}
 
 
+def offset_reasons(lock: float, n_cycles: int, drift_ps: float) -> list[str]:
+    """Why a part's offset is undecided: the loop locked too late for its last OFFSET_CYCLES
+    (lock held LOCK_HOLD cycles before them), or the two halves of those cycles differ by more
+    than SETTLED_PS ([] when it is decided)."""
+    out = []
+    if not lock <= n_cycles - OFFSET_CYCLES - LOCK_HOLD + 1:
+        out.append(f"not locked before the offset's last {OFFSET_CYCLES} cycles "
+                   f"(lock at cycle {lock})")
+    if not abs(drift_ps) <= SETTLED_PS:
+        out.append(f"offset not settled: its halves differ by {drift_ps:.3f} ps > "
+                   f"{SETTLED_PS} ps")
+    return out
+
+
 def cycle_means(t: np.ndarray, v: np.ndarray, edges: np.ndarray) -> np.ndarray:
-    """The mean of `v` over each interval between consecutive `edges` (trapezoidal)."""
-    cum = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
-    c = np.interp(edges, t, cum)
-    return np.diff(c) / np.diff(edges)
+    """The mean of `v` over each interval between consecutive `edges` (glasp.benches.charge's
+    trapezoidal integral)."""
+    return np.array([integral(t, v, a, b) / (b - a) for a, b in zip(edges, edges[1:])])
 
 
 def run_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, part: dict[str, Any],
@@ -252,17 +273,12 @@ def run_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, part: dict[str
     n_lock = CYCLES if not part["step"] else STEP_CYCLE
     err_lock = err_ps[:n_lock]
     out: dict[str, Any] = {**part, "phase_err_ps": [round(float(x), 3) for x in err_ps],
-                           "lock_cycles": lock_cycle(err_lock), "reasons": []}
+                           "lock_cycles": lock_cycle(err_lock)}
     tail = err_lock[-OFFSET_CYCLES:]
     first, second = tail[:OFFSET_CYCLES // 2].mean(), tail[OFFSET_CYCLES // 2:].mean()
     out["offset_ps"] = float(tail.mean())
     out["offset_drift_ps"] = float(second - first)
-    if not out["lock_cycles"] <= n_lock - OFFSET_CYCLES - LOCK_HOLD + 1:
-        out["reasons"].append(f"not locked before the offset's last {OFFSET_CYCLES} cycles "
-                              f"(lock at cycle {out['lock_cycles']})")
-    if abs(out["offset_drift_ps"]) > SETTLED_PS:
-        out["reasons"].append(f"offset not settled: its halves differ by "
-                              f"{out['offset_drift_ps']:.3f} ps > {SETTLED_PS} ps")
+    out["reasons"] = offset_reasons(out["lock_cycles"], n_lock, out["offset_drift_ps"])
     t_from = ref[n_lock - OFFSET_CYCLES] - 0.5 / loop["fref_hz"]
     t_to = ref[n_lock - 1] + 0.5 / loop["fref_hz"] if n_lock < len(ref) else math.inf
     w_up = widths(*ev["n_u"], t_from)

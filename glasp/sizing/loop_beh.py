@@ -89,11 +89,16 @@ def words_for(n: int, fref_hz: float, targets: tuple[float, ...]) -> list[int]:
     return out
 
 
+def spread(pm_deg: float) -> tuple[float, float]:
+    """(phi2 in deg, sqrt_b) for a phase margin `pm_deg` (module docstring)."""
+    phi2 = math.radians(pm_deg) + math.atan(1.0 / POLE_RATIO)
+    return math.degrees(phi2), math.tan(phi2) + 1.0 / math.cos(phi2)
+
+
 def size_filter(plan: LoopPlan, kv_hz_per_v: float) -> Filter:
     """The filter at `plan` for a VCO gain `kv_hz_per_v` (module docstring)."""
     wc = 2 * math.pi * plan.fc_hz
-    phi2 = math.radians(plan.pm_deg) + math.atan(1.0 / POLE_RATIO)
-    sqrt_b = math.tan(phi2) + 1.0 / math.cos(phi2)
+    _, sqrt_b = spread(plan.pm_deg)
     b = sqrt_b ** 2
     i_a = plan.i_ua * 1e-6
     c_tot = i_a / (2 * math.pi) * (2 * math.pi * kv_hz_per_v) * sqrt_b / (plan.n_nom * wc ** 2)
@@ -187,8 +192,7 @@ def report(plan: LoopPlan, word: int, f: Filter, rows: list[dict[str, Any]]) -> 
     pm_deg)."""
     kv = kvco_hz_per_v(word, plan.supply_v, plan.window_v)
     wc = 2 * math.pi * plan.fc_hz
-    phi2 = plan.pm_deg + math.degrees(math.atan(1 / POLE_RATIO))
-    sqrt_b = math.tan(math.radians(phi2)) + 1 / math.cos(math.radians(phi2))
+    phi2, sqrt_b = spread(plan.pm_deg)
     lines = [
         "# Behavioural loop: filter sizing", "",
         "Classic charge-pump PLL equations (glasp.sizing.loop_beh docstring).", "",
