@@ -38,19 +38,23 @@ rows:
       In lock, the mean of t(FB) - t(REF) over the last 10 of 70 reference cycles (settled:
       its two halves within 0.5 ps), against the prediction -(I_up - I_dn) w_up / I_dn of
       equations (4)-(5), with I_up and I_dn from a DC operating point of the pump with OUT held
-      at the locked OUT and w_up the measured Up pulse width (delta plus the reset path); the
-      greatest |measured - predicted| over the parts (those of lock_cycles; inf when a part's
-      offset is undecided).
+      at the locked OUT and w_up the measured Up pulse width (delta plus the reset path). A
+      part's figure is |measured - predicted| less max(0, 10 % of |predicted| - 2 ps), so that
+      it is within this row's 2 ps exactly when |measured - predicted| <= max(10 % of
+      |predicted|, 2 ps); inf when the measured sign differs from the prediction's where
+      |predicted| > 2 ps, or when the part's offset is undecided; the greatest over the parts
+      (those of lock_cycles; nan, a fail, when any part's is nan).
     corners: [typical, slow, fast]
     views: [schematic]
     binding: true
     required: null
     frozen: "2026-12-18"
     reason: >-
-      issue 17: the offset agrees with -dI delta / I within 10 % or 2 ps, whichever is larger;
-      the pump's mismatch row (<= 1 %) and delta of about 0.3 ns put the prediction within 3 ps,
-      so 10 % of it is below 2 ps and 2 ps binds. The tests plant a 5 % pump mismatch in a copy,
-      where the 10 % part binds; docs/loop.md
+      issue 17: the offset agrees with -dI delta / I within 10 % or 2 ps, whichever is larger,
+      with the same sign; the 2 ps floor is this limit, the 10 % branch takes over above a 20 ps
+      prediction. The pump's mismatch row (<= 1 %) and delta of about 0.3 ns put the design's
+      own prediction within 3 ps, and the tests' planted 5 % mismatch predicts 14-18 ps, so in
+      both the 2 ps floor binds; docs/loop.md
 
   spur_dbc:
     bench: lock

@@ -70,6 +70,22 @@ def atomic(path: Path, write: Callable[[Path], object]) -> Path:
     return path
 
 
+BUG_MARK = "DELIBERATE TEST BUG"
+
+
+def planted(test_file: str, what: str, text: str, comment: str) -> str:
+    """`text`, a file a test writes as a deliberate fault, behind a first line that says so: a
+    `comment` line (`*` for SPICE and wrdata, `#` for YAML) that its reader skips, naming the
+    test file and what was planted."""
+    return f"{comment} {BUG_MARK} ({test_file}): {what}\n" + text
+
+
+def says_planted(text: str, comment: str) -> bool:
+    """True when `text`'s first line is a `comment` line saying it is a deliberate test bug."""
+    first = text.splitlines()[0] if text else ""
+    return first.startswith(f"{comment} {BUG_MARK}")
+
+
 def flow_group(kit: str, block: str) -> str:
     """The xdist group of the session's flow run of `block` on `kit` and of the tests that read it."""
     return f"flow_{kit}_{block}"

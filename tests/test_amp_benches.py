@@ -27,6 +27,8 @@ from glasp.benches import amp
 from glasp.benches.dc import window_points
 from glasp.benches.ngspice import BenchError, read_wrdata
 from glasp.kits import load_kit
+
+from conftest import planted, says_planted
 from test_benches import expected_probe
 
 HERE = Path(__file__).resolve().parent
@@ -101,7 +103,7 @@ def standin(kit_name: str, corner: str) -> dict:
     }
 
 
-def swapped_netlist(kit_name: str) -> Path:
+def swapped_text(kit_name: str) -> str:
     """The stand-in OTA with INP and INN exchanged inside (the pin list unchanged)."""
     text = (CASES / f"cp_amp_{kit_name}.spice").read_text()
     out = []
@@ -110,10 +112,31 @@ def swapped_netlist(kit_name: str) -> Path:
             line = re.sub(r"\bINP\b", "@P@", line)
             line = re.sub(r"\bINN\b", "INP", line).replace("@P@", "INN")
         out.append(line)
+    return planted("tests/test_amp_benches.py", "INP and INN exchanged inside the stand-in OTA",
+                   "\n".join(out) + "\n", "*")
+
+
+def swapped_netlist(kit_name: str) -> Path:
+    """swapped_text written to a file of its own."""
     path = RUNS / kit_name / "swapped" / "cp_amp_swapped.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(out) + "\n")
+    path.write_text(swapped_text(kit_name))
     return path
+
+
+def inverted_ideal_text() -> str:
+    """The ideal amplifier with G1's inputs exchanged (its input sense inverted)."""
+    text = (CASES / "cp_amp_ideal.spice").read_text()
+    assert text.count("G1 VSS n1 INP INN") == 1
+    return planted("tests/test_amp_benches.py", "G1's inputs exchanged in the ideal amplifier",
+                   text.replace("G1 VSS n1 INP INN", "G1 VSS n1 INN INP"), "*")
+
+
+def test_each_planted_file_says_so_on_its_first_line():
+    """The netlists this module writes as deliberate faults each begin with a comment line
+    saying so."""
+    for text in [swapped_text(k) for k in KITS] + [inverted_ideal_text()]:
+        assert says_planted(text, "*"), text.splitlines()[0]
 
 
 def ideal_values() -> dict[str, float]:
@@ -272,11 +295,9 @@ def test_ideal_inverted_sense_is_positive_feedback():
     """The ideal amplifier with G1's inputs exchanged: linear, so the follower finds its
     (unstable) equilibrium instead of a rail; the gain signs and the loop's DC sign say so."""
     kit = load_kit(IDEAL_KIT)
-    text = (CASES / "cp_amp_ideal.spice").read_text().replace("G1 VSS n1 INP INN",
-                                                             "G1 VSS n1 INN INP")
     net = RUNS / "ideal_swapped" / "cp_amp_ideal_swapped.spice"
     net.parent.mkdir(parents=True, exist_ok=True)
-    net.write_text(text)
+    net.write_text(inverted_ideal_text())
     g = amp.run_gain(kit, net, "typical", net.parent / "gain", ibias_ua=IBIAS_UA, top=TOP)
     a2 = amp.run_loop_a2(kit, net, "typical", net.parent / "a2", ibias_ua=IBIAS_UA, top=TOP,
                          c_load_ff=IDEAL_C_LOAD_FF)

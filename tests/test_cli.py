@@ -18,7 +18,7 @@ from glasp.faults import fault_gds
 from glasp.kits import known_kits, load_kit
 from glasp.spec import fingerprints
 
-from conftest import RUNS, flow_group
+from conftest import RUNS, flow_group, planted, says_planted
 
 OUT = RUNS / "cli"
 
@@ -93,9 +93,21 @@ def test_signoff_on_a_file_that_is_no_gds(kind, good_gds, capsys):
     assert str(path) in line
 
 
+def renamed_netlist(text: str) -> str:
+    """An LVS netlist `text` with cp_core renamed other_cell, behind a first line that says it
+    is a deliberate test bug."""
+    return planted("tests/test_cli.py", "cp_core renamed other_cell (no .subckt cp_core)",
+                   text.replace("cp_core", "other_cell"), "*")
+
+
+def test_the_planted_netlist_says_so_on_its_first_line():
+    text = renamed_netlist(".subckt cp_core A B\n.ends cp_core\n")
+    assert says_planted(text, "*") and "cp_core" not in text.split("\n", 1)[1]
+
+
 def test_signoff_netlist_without_the_top_subckt(good_gds, capsys):
     other = _lvs_netlist("other.spice")
-    other.write_text(other.read_text().replace("cp_core", "other_cell"))
+    other.write_text(renamed_netlist(other.read_text()))
     line = _one_line_exit_2(capsys, ["signoff", "--kit", "sky130", "--gds", str(good_gds),
                                      "--netlist", str(other)])
     assert "no .subckt cp_core" in line

@@ -15,7 +15,7 @@ from glasp.cells import cp
 from glasp.circuit import subckt
 from glasp.kits import load_kit
 
-from conftest import RUNS, flow_run, kit_block_params
+from conftest import RUNS, kit_params
 from misses import check_or_list
 
 
@@ -38,24 +38,19 @@ def _a1(kit, sz, tag: str) -> tuple[dict, dict]:
     return loop, st
 
 
-def _flow_a1(kit_name: str) -> tuple[dict, dict]:
-    """(loop, step) records of the good cell at typical from the session's cp flow (its
-    sizes are the committed defaults: tests/test_flow.py), as the flow's cross-check reads them."""
-    _, _, s = flow_run(kit_name, cp.NAME)
-    detail = s["bench_detail"]["schematic"]
-    return detail["loop"]["typical"], detail["step"]["typical"]
-
-
-@pytest.fixture(params=kit_block_params((cp.NAME,)), scope="module")
+@pytest.fixture(params=kit_params("cp_comp"), scope="module")
 def planted(request):
-    """The good cell's A1 benches from the session's cp flow (same xdist group), the cell
-    with CM1 halved run here the same way."""
-    kit_name, _ = request.param
-    kit = load_kit(kit_name)
+    """A1's benches at typical (the loop at mid-window, the step) of the good cell (the committed
+    default sizes, as the session's cp flow runs them) and of the cell with CM1 divided by
+    sqrt(2), each run here the same way: 1.5-3 s of ngspice a cell. (Gates 4, item 8: this
+    fixture took the good cell's figures from the session's cp flow, so the flow's whole run,
+    1166 s of one CI worker, was charged to it; it now runs only the two benches the
+    assertions read, in a group of its own.)"""
+    kit = load_kit(request.param)
     sz = cp.default_sizes(kit)
     half = replace(sz, caps={**sz.caps,
                              "CM1": int(round(sz.caps["CM1"] / math.sqrt(2) / 1000)) * 1000})
-    return kit, sz, half, _flow_a1(kit_name), _a1(kit, half, "cm1_half")
+    return kit, sz, half, _a1(kit, sz, "good"), _a1(kit, half, "cm1_half")
 
 
 def test_half_the_miller_capacitor_lowers_pm_and_raises_overshoot(planted):

@@ -24,7 +24,7 @@ from glasp.flow import bench_plan, block_views
 from glasp.kits import load_kit as _load_kit
 from glasp.spec import SpecError, load_spec
 
-from conftest import CIRCUIT, ROOT
+from conftest import CIRCUIT, ROOT, planted, says_planted
 
 KIT = "sky130"
 load_kit = functools.lru_cache(maxsize=None)(_load_kit)     # the kit data once a session
@@ -459,6 +459,18 @@ def test_limits_are_the_spec_sections():
     assert flow_limits() == {k: float(v["value"]) for k, v in flow.items()}
 
 
+def cut_spec() -> str:
+    """spec/cp_core.yaml cut before its `crosschecks:` section, behind a first line that says it
+    is a deliberate test bug."""
+    text = (ROOT / "spec" / "cp_core.yaml").read_text()
+    return planted("tests/test_crosscheck.py", "cp_core's spec cut before crosschecks:",
+                   text[:text.index("\ncrosschecks:")] + "\n", "#")
+
+
+def test_the_cut_spec_says_so_on_its_first_line():
+    assert says_planted(cut_spec(), "#") and "\ncrosschecks:" not in cut_spec()
+
+
 @pytest.mark.parametrize("edit", ["no_section", "empty", "no_value", "no_unit", "no_reason",
                                   "blank_reason", "text_value", "bool_value"])
 def test_a_malformed_tolerance_is_refused(edit, tmp_path):
@@ -480,9 +492,8 @@ def test_a_malformed_tolerance_is_refused(edit, tmp_path):
     with pytest.raises(SpecError):
         section_limits(sec, "x.yaml")
     # a block spec without the section, and a missing flow spec, are refused the same way
-    text = (ROOT / "spec" / "cp_core.yaml").read_text()
     cut = tmp_path / "cp_core.yaml"
-    cut.write_text(text[:text.index("\ncrosschecks:")] + "\n")
+    cut.write_text(cut_spec())
     with pytest.raises(SpecError):
         limits("cp_core", cut)
     with pytest.raises(SpecError):

@@ -6,7 +6,8 @@ Each fault is a patched COPY of the control library made here (never a switch in
 first lines a comment that says it is a deliberate test bug, run with run_words on the decks of
 WORDS (16 words: every bit set and clear, both states of the broken bit or pin pair, and words
 up to 127). Which words must fail is worked out here from the words' bits, not taken from the
-bench.
+bench. The garbled words.dat files of the reader's tests also begin with a comment line that
+says so; the reader skips it and refuses the file for the planted reason.
 """
 from __future__ import annotations
 
@@ -20,6 +21,8 @@ from glasp.benches.ngspice import BenchError
 from glasp.benches.xspice import library_text
 from glasp.crosscheck import limits
 from glasp.kits import load_kit
+
+from conftest import planted, says_planted
 
 CORNER = "typical"
 WORDS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 13, 14, 22, 100, 127)
@@ -49,14 +52,25 @@ def run_patched(kit_name: str, text: str, tmp_path: Path) -> dict:
                            WORDS)
 
 
+def p3_tied_low() -> str:
+    """The library with divider_d's cell 3 on a tied-low control instead of P3."""
+    return patched("xc3 n_o2 n_m4 P3 n_o3 n_m3 div23_d",
+                   "an_lo_bug n_lo_bug gx_zero\nxc3 n_o2 n_m4 n_lo_bug n_o3 n_m3 div23_d",
+                   "divider_d's cell 3 takes a tied-low control instead of P3")
+
+
+def p1_p2_exchanged() -> str:
+    """The library with P1 and P2 exchanged in the `.subckt divider` line."""
+    return patched(".subckt divider VDD VSS IN OUT P0 P1 P2 P3 P4 P5 P6 vdd=1.8",
+                   ".subckt divider VDD VSS IN OUT P0 P2 P1 P3 P4 P5 P6 vdd=1.8",
+                   "pins P1 and P2 exchanged in the .subckt divider line")
+
+
 # ------------------------------------------------------------------ (a) one bit's weight broken
 def test_p3_tied_low_fails_the_words_with_p3(tmp_path):
     """divider_d's cell 3 gets a tied-low control instead of P3: the words with P3 set divide by
     8 less and fail; every other word still divides by equation (6)."""
-    text = patched("xc3 n_o2 n_m4 P3 n_o3 n_m3 div23_d",
-                   "an_lo_bug n_lo_bug gx_zero\nxc3 n_o2 n_m4 n_lo_bug n_o3 n_m3 div23_d",
-                   "divider_d's cell 3 takes a tied-low control instead of P3")
-    res = run_patched("sky130", text, tmp_path)
+    res = run_patched("sky130", p3_tied_low(), tmp_path)
     want = sorted(w for w in WORDS if bit(w, 3))
     assert want and len(want) < len(WORDS)
     assert res["failing_words"] == want
@@ -69,10 +83,7 @@ def test_p3_tied_low_fails_the_words_with_p3(tmp_path):
 def test_p1_p2_exchanged_fails_where_they_differ(kit_name, tmp_path):
     """P1 and P2 exchanged in the `.subckt divider` line: exactly the words with P1 != P2 fail
     (each off by 2 input periods: P1 weighs 2 and P2 weighs 4)."""
-    text = patched(".subckt divider VDD VSS IN OUT P0 P1 P2 P3 P4 P5 P6 vdd=1.8",
-                   ".subckt divider VDD VSS IN OUT P0 P2 P1 P3 P4 P5 P6 vdd=1.8",
-                   "pins P1 and P2 exchanged in the .subckt divider line")
-    res = run_patched(kit_name, text, tmp_path)
+    res = run_patched(kit_name, p1_p2_exchanged(), tmp_path)
     want = sorted(w for w in WORDS if bit(w, 1) != bit(w, 2))
     assert want and len(want) < len(WORDS)
     assert res["failing_words"] == want
@@ -173,8 +184,7 @@ def test_word_figures_too_few_edges():
 
 # ------------------------------------------------------------------ garbled words.dat
 def fake_run_deck(body: str):
-    """A run_deck stand-in that writes `body` as words.dat (a deliberate test bug: a garbled
-    result file) instead of running ngspice."""
+    """A run_deck stand-in that writes `body` as words.dat instead of running ngspice."""
     def run(kit, deck, run_dir, stem, outputs):
         run_dir.mkdir(parents=True, exist_ok=True)
         (run_dir / "words.dat").write_text(body)
@@ -182,15 +192,47 @@ def fake_run_deck(body: str):
     return run
 
 
-@pytest.mark.parametrize("body", [
-    # the column of word 1's output missing
-    " time v(in) v(out0)\n 0 0 0\n 1e-9 1.8 0\n",
-    # a row one value short
-    " time v(in) v(out0) v(out1)\n 0 0 0 0\n 1e-9 1.8 0\n",
-], ids=["missing_column", "short_row"])
-def test_garbled_words_dat_raises(body, tmp_path, monkeypatch):
-    """run_chunk's reader refuses a words.dat that lacks a word's column or a value."""
+def garbled(what: str, body: str) -> str:
+    """A words.dat `body` behind a first line, a comment read_wrdata skips, that says it is a
+    deliberate test bug and what was planted."""
+    return planted("tests/test_divider_faults.py", f"garbled words.dat, {what}", body, "*")
+
+
+# (id, the file, the reader's refusal: what must be named)
+GARBLED = {
+    "missing_column": (garbled("the column of word 1's output missing",
+                               " time v(in) v(out0)\n 0 0 0\n 1e-9 1.8 0\n"),
+                       r"no column v\(out1\)"),
+    "short_row": (garbled("a row one value short",
+                          " time v(in) v(out0) v(out1)\n 0 0 0 0\n 1e-9 1.8 0\n"),
+                  r"column count differs from the 4 names"),
+}
+# the same header on a whole file: what the garbled ones are read against
+WHOLE = garbled("none, the control", " time v(in) v(out0) v(out1)\n 0 0 0 0\n 1e-9 1.8 0 0\n")
+
+
+@pytest.mark.parametrize("kind", sorted(GARBLED))
+def test_garbled_words_dat_raises(kind, tmp_path, monkeypatch):
+    """run_chunk's reader refuses a words.dat that lacks a word's column or a value, for that
+    reason (past the header line, which it skips)."""
+    body, reason = GARBLED[kind]
     monkeypatch.setattr(words, "run_deck", fake_run_deck(body))
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError, match=reason):
         words.run_chunk(load_kit("sky130"), tmp_path / "lib.spice", CORNER, tmp_path / "run",
                         (0, 1), "divider")
+
+
+def test_the_header_alone_is_read_past(tmp_path, monkeypatch):
+    """The control: the same header on a whole words.dat reads without a refusal."""
+    monkeypatch.setattr(words, "run_deck", fake_run_deck(WHOLE))
+    per = words.run_chunk(load_kit("sky130"), tmp_path / "lib.spice", CORNER,
+                          tmp_path / "run", (0, 1), "divider")
+    assert sorted(per) == ["0", "1"]
+
+
+def test_each_planted_file_says_so_on_its_first_line():
+    """Every file this module writes as a deliberate fault (the two library copies, the garbled
+    words.dat) begins with a comment line saying it is a deliberate test bug."""
+    texts = [p3_tied_low(), p1_p2_exchanged()] + [body for body, _ in GARBLED.values()]
+    for text in texts:
+        assert says_planted(text, "*"), text.splitlines()[0]

@@ -30,6 +30,7 @@ from glasp.signoff.extract import (ExtractionError, extract, pex_settings, rc_se
                                    spice_subckt_pins, spice_value)
 from glasp.spec import load_corners
 
+from conftest import planted, says_planted
 from examples import example_sizes as sizes
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "extract"
@@ -376,6 +377,25 @@ def _device_line(kit, net: Path, kind: str) -> tuple[list[str], int, int]:
     return lines, k, int(round(spice_value(m.group(1)))) if m else 1
 
 
+def _changed(lines: list[str], k: int, change: str, kind: str) -> str:
+    """The netlist `lines` with line `k` removed, or copied once more under a new instance name
+    (`change`), behind a first line that says it is a deliberate test bug."""
+    if change == "removed":
+        lines = lines[:k] + lines[k + 1:]
+    else:
+        name, rest = lines[k].split(None, 1)
+        lines = lines[:k + 1] + [f"{name}extra {rest}"] + lines[k + 1:]
+    return planted("tests/test_extract.py", f"one {kind} device line {change}",
+                   "\n".join(lines) + "\n", "*")
+
+
+@pytest.mark.parametrize("change", ["removed", "added"])
+def test_the_changed_netlist_says_so_on_its_first_line(change):
+    text = _changed(["* extracted", "X1 d g s b nfet w=1"], 1, change, "nmos")
+    assert says_planted(text, "*")
+    assert text.count("X1") == (0 if change == "removed" else 2)
+
+
 @pytest.mark.parametrize("change", ["removed", "added"])
 @pytest.mark.parametrize("kind", ["nmos", "pmos", "mim"])
 def test_device_line_removed_or_added_fails_the_count(pex, kind, change):
@@ -392,13 +412,9 @@ def test_device_line_removed_or_added_fails_the_count(pex, kind, change):
     same.write_text(net.read_text())
     assert check_device_count(kit, gds, cp_core.NAME, same) == _schematic_fingers(kit, sz)
     lines, k, held = _device_line(kit, net, kind)
-    if change == "removed":
-        lines, want = lines[:k] + lines[k + 1:], -held
-    else:
-        name, rest = lines[k].split(None, 1)
-        lines, want = lines[:k + 1] + [f"{name}extra {rest}"] + lines[k + 1:], held
     bad = out / f"{change}.spice"
-    bad.write_text("\n".join(lines) + "\n")
+    bad.write_text(_changed(lines, k, change, kind))
+    want = -held if change == "removed" else held
     n = _schematic_fingers(kit, sz)[kind]
     with pytest.raises(ExtractionError, match=rf"{kind} {n + want} extracted, {n} drawn"):
         check_device_count(kit, gds, cp_core.NAME, bad)

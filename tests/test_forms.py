@@ -26,7 +26,7 @@ from glasp.sizing import SizingError
 from glasp.spec import (OUT_OF_FORM, SpecError, check, in_form, load_form, load_spec,
                         print_report, unmet)
 
-from conftest import ROOT
+from conftest import ROOT, planted, says_planted
 
 CORNERS = yaml.safe_load((ROOT / "spec" / "corners.yaml").read_text())
 SHORT = CORNERS["forms"]["short"]["binding_corners"]      # the binding rows' corners
@@ -96,6 +96,16 @@ def test_every_binding_row_runs_at_the_three_corners_in_the_short_form(block):
         assert key in short and short[key]["corners"] == want, (block, key)
 
 
+def garbled_corners(data: dict, what: str) -> str:
+    """`data`, a garbled copy of spec/corners.yaml, as YAML behind a first line that says it is
+    a deliberate test bug (`what` was planted)."""
+    return planted("tests/test_forms.py", what, yaml.safe_dump(data), "#")
+
+
+def test_a_garbled_corners_file_says_so_on_its_first_line():
+    assert says_planted(garbled_corners(CORNERS, "nothing"), "#")
+
+
 @pytest.mark.parametrize("bad", [{"samples": {"mc": 10}}, {"bench_corners": {"mc": ["typical"]}},
                                  {"required_corners": ["typical"]}])
 def test_a_form_key_the_code_does_not_know_is_refused(tmp_path, monkeypatch, bad):
@@ -104,7 +114,7 @@ def test_a_form_key_the_code_does_not_know_is_refused(tmp_path, monkeypatch, bad
     data = copy.deepcopy(CORNERS)
     data["forms"]["short"].update(bad)
     f = tmp_path / "corners.yaml"
-    f.write_text(yaml.safe_dump(data))
+    f.write_text(garbled_corners(data, f"the short form given {sorted(bad)}"))
     monkeypatch.setattr(spec_mod, "CORNERS_PATH", f)
     with pytest.raises(SpecError, match="nothing else"):
         load_form("short")
@@ -123,7 +133,7 @@ def test_a_form_naming_an_unknown_corner_is_refused(tmp_path, monkeypatch):
     garbled = dict(CORNERS, forms={"short": {"binding_corners": ["typical", "nocorner"],
                                              "corners": ["typical"]}})
     path = tmp_path / "corners.yaml"
-    path.write_text(yaml.safe_dump(garbled))
+    path.write_text(garbled_corners(garbled, "the short form names a corner nocorner"))
     monkeypatch.setattr(spec_mod, "CORNERS_PATH", path)
     with pytest.raises(SpecError, match="nocorner"):
         load_form("short")

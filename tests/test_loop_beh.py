@@ -73,32 +73,45 @@ def test_the_loop_locks_at_every_n_and_word_and_corner(kit_block):
             max(p["lock_cycles"] for p in beh)
 
 
+def _issue_tol_ps(pred_ps: float) -> float:
+    """Issue 17: within 10 % or 2 ps (the spec row's limit), whichever is larger."""
+    return max(0.1 * abs(pred_ps), SPEC["static_offset_ps"]["limit"])
+
+
+def _issue_ok(measured_ps: float, pred_ps: float) -> bool:
+    """Issue 17's rule, stated here: |measured - predicted| within _issue_tol_ps, and the same
+    sign wherever |predicted| is above 2 ps."""
+    same = np.sign(measured_ps) == np.sign(pred_ps) or abs(pred_ps) <= 2.0
+    return bool(same and abs(measured_ps - pred_ps) <= _issue_tol_ps(pred_ps))
+
+
 @pytest.mark.parametrize("kit_block", kit_block_params(("loop_beh",)))
 def test_the_static_offset_agrees_with_dI_delta_over_I(kit_block):
-    """Every Up-delay part: the locked offset settled, and within the spec row's 2 ps of
-    -(I_up - I_dn) w_up / I_dn; the row is the greatest difference (recomputed here). A part
-    that misses is a listed miss with its figures (the row is then unmet in glasp check)."""
+    """Every Up-delay part: the locked offset settled, and within 10 % or 2 ps (whichever is
+    larger, same sign above 2 ps) of -(I_up - I_dn) w_up / I_dn; the row passes exactly when
+    every part does (recomputed here). A part that misses is a listed miss with its figures (the
+    row is then unmet in glasp check)."""
     kit, _ = kit_block
     _, _, s = flow_run(kit, "loop_beh")
     limit = SPEC["static_offset_ps"]["limit"]
     for corner in CORNERS:
         r = s["bench_detail"]["schematic"]["lock"][corner]
-        errs = []
+        oks = []
         for name, p in r["parts"].items():
             assert not p["reasons"], (corner, name, p["reasons"])
             assert abs(p["offset_drift_ps"]) <= 0.5
             pred = -(p["iup_ua"] - p["idn_ua"]) * p["w_up_ps"] / p["idn_ua"]
             if p["pfd"] == "beh":
                 assert p["predicted_ps"] == pytest.approx(pred, abs=1e-9)
-                err = abs(p["offset_ps"] - pred)
-                errs.append(err)
+                ok = _issue_ok(p["offset_ps"], pred)
+                oks.append(ok)
                 check_or_list(f"test_loop_beh::test_the_static_offset_agrees_with_dI_delta_over_I"
-                              f"[{kit}]::{corner}::{name}", err <= limit,
-                              f"the locked offset within {limit:g} ps of -dI w_up / I",
+                              f"[{kit}]::{corner}::{name}", ok,
+                              "the locked offset within 10 % or 2 ps of -dI w_up / I",
                               f"{kit} {corner} {name}: measured {p['offset_ps']:.3f} ps, "
                               f"predicted {pred:.4f} ps (I_up {p['iup_ua']:.5f}, I_dn "
                               f"{p['idn_ua']:.5f} uA, w_up {p['w_up_ps']:.1f} ps)")
-        assert s["figures"]["schematic"][corner]["static_offset_ps"] == pytest.approx(max(errs))
+        assert (s["figures"]["schematic"][corner]["static_offset_ps"] <= limit) == all(oks)
 
 
 @pytest.mark.parametrize("kit_block", kit_block_params(("loop_beh",)))
@@ -147,7 +160,8 @@ def widened(netlist: str, device: str, factor: float) -> str:
             hits += 1
         out.append(ln)
     assert hits == 1, (device, hits)
-    return "\n".join(out) + "\n"
+    return (f"* DELIBERATE TEST BUG: {device}'s width times {factor:g} (a planted pump mismatch, "
+            "tests/test_loop_beh.py)\n" + "\n".join(out) + "\n")
 
 
 def _planted_run(kit_name: str, tmp: Path, device: str, pfd: str) -> dict:
@@ -160,11 +174,6 @@ def _planted_run(kit_name: str, tmp: Path, device: str, pfd: str) -> dict:
     word = words_for(200, 5e6, (0.35, 0.65))[0]
     return L.run_part(kit, net, "typical", tmp / f"{device}_{pfd}",
                       {"n": 200, "word": word, "pfd": pfd, "step": False}, loop, loop_beh.PUMP)
-
-
-def _issue_tol_ps(pred_ps: float) -> float:
-    """Issue 17: within 10 % or 2 ps, whichever is larger."""
-    return max(0.1 * abs(pred_ps), 2.0)
 
 
 @pytest.mark.parametrize("kit", kit_params("planted_loop"))
@@ -183,9 +192,8 @@ def test_a_planted_mismatch_sets_the_offset_and_its_sign_flips_it(kit, tmp_path)
         pred = -di * r["w_up_ps"] / r["idn_ua"]
         assert r["predicted_ps"] == pytest.approx(pred, rel=1e-9)
         assert np.sign(r["offset_ps"]) == -sign, r["offset_ps"]
-        err = abs(r["offset_ps"] - pred)
         check_or_list(f"test_loop_beh::test_a_planted_mismatch_sets_the_offset[{kit}]::{name}",
-                      err <= _issue_tol_ps(pred),
+                      _issue_ok(r["offset_ps"], pred),
                       "the offset with a planted 5 % pump mismatch within 10 % or 2 ps of "
                       "-dI w_up / I_dn (issue 17)",
                       f"{kit} typical, {name} widened 5 %: measured {r['offset_ps']:.3f} ps, "
@@ -207,7 +215,7 @@ def test_the_traditional_pfd_follows_equation_2(kit, tmp_path):
     assert r["predicted_ps"] == pytest.approx(pred, rel=1e-9)
     assert pred > 0 and r["offset_ps"] > 0, (r["offset_ps"], pred)
     check_or_list(f"test_loop_beh::test_the_traditional_pfd_follows_equation_2[{kit}]",
-                  abs(r["offset_ps"] - pred) <= _issue_tol_ps(pred),
+                  _issue_ok(r["offset_ps"], pred),
                   "the traditional PFD's offset with a planted 5 % mismatch within 10 % or 2 ps "
                   "of equation (2)'s -dI w_dn / I_up (issue 17)",
                   f"{kit} typical, MN1 widened 5 %: measured {r['offset_ps']:.3f} ps, predicted "
@@ -226,10 +234,39 @@ def test_lock_cycle_bound_and_hold_each_side():
     assert L.lock_cycle(np.array([5000.0] + [-99.0] * 10)) == 2.0           # either sign
 
 
-def test_phase_errors_take_the_nearest_fb_edge_either_side():
+def test_lock_is_held_to_the_end():
+    """Gates 4, item 3 (failed before: 10 cycles in bound then 59 at 5000 ps read lock at
+    cycle 2): lock lost after it was reached is no lock; a lone cycle out of bound restarts the
+    count, and lock reached again for the hold at the end counts from there."""
+    assert L.lock_cycle(np.array([5000.0] + [1.0] * 10 + [5000.0] * 59)) == math.inf
+    assert L.lock_cycle(np.array([5000.0] + [1.0] * 10 + [100.1])) == math.inf
+    assert L.lock_cycle(np.array([5000.0] + [1.0] * 10 + [100.1] + [1.0] * 10)) == 13.0
+    assert L.lock_cycle(np.array([5000.0] + [1.0] * 10 + [100.1] + [1.0] * 9)) == math.inf
+    assert L.lock_cycle(np.array([1.0] * 10 + [math.inf] + [1.0] * 10)) == 12.0
+
+
+def test_phase_errors_pair_each_ref_edge_with_one_fb_edge():
     ref = np.array([1.0, 2.0, 3.0])
     fb = np.array([0.9, 2.05, 2.98])
     assert L.phase_errors(ref, fb) == pytest.approx([-0.1, 0.05, -0.02])
+    # an FB edge just inside the half-period boundary belongs to the nearer REF edge
+    assert L.phase_errors(ref, np.array([1.4999, 2.4999, 3.0])) == pytest.approx(
+        [0.4999, 0.4999, 0.0])
+    e = L.phase_errors(ref, np.array([1.4999, 2.5, 3.0]))     # 2.5 is REF edge 3's
+    assert e[:2] == pytest.approx([0.4999, math.inf]) and e[2] == math.inf
+
+
+def test_fb_at_another_frequency_is_never_in_lock():
+    """Gates 4, item 3 (failed before: FB at twice REF's frequency, phase aligned, read 0 ps and
+    lock at cycle 1): a REF cycle with two FB edges, or none, has no phase error (inf)."""
+    ref = np.arange(1.0, 31.0)
+    fast = np.arange(1.0, 31.0, 0.5)
+    e = L.phase_errors(ref, fast)
+    assert e[0] == 0.0 and np.isinf(e[1:]).all()      # the first cycle holds one edge only
+    assert L.lock_cycle(e * 1e12) == math.inf
+    slow = np.arange(1.0, 31.0, 2.0)                 # every other REF cycle has no FB edge
+    assert np.isinf(L.phase_errors(ref, slow)[1::2]).all()
+    assert L.lock_cycle(L.phase_errors(ref, slow) * 1e12) == math.inf
 
 
 def test_the_predicted_offset_signs():
@@ -266,25 +303,71 @@ def test_pump_currents_that_do_not_parse_or_are_not_positive_fail(tmp_path):
                        ("iu = 1e-4\n", "expected iu and idn"),
                        ("iu = 1e-4\nidn = 1e-4\nix = 1\n", "expected iu and idn"),
                        ("iu = 1e-4\nidn = -1e-4\n", "not positive"),
-                       ("iu = 0\nidn = 1e-4\n", "not positive")):
+                       ("iu = 0\nidn = 1e-4\n", "not positive"),
+                       # Gates 4, item 2 (failed before: idn = inf was taken)
+                       ("iu = 1e-4\nidn = inf\n", "not finite"),
+                       ("iu = nan\nidn = 1e-4\n", "not finite"),
+                       ("iu = 1e-4\nidn = -inf\n", "not finite")):
         f.write_text(bad)
         with pytest.raises(BenchError, match=match):
             L.read_currents(f, 0.9)
+
+
+EPRINT_HEAD = "\n**** Results Data ****\n\nTime or Step\na\nb\n\n\n"
+EPRINT_TAIL = ("\n\n\n**** Messages ****\n\n\n**** Statistics ****\n\n"
+               "Operating point load calls:                 145\n")
+
+
+def _eprint(rows: str) -> str:
+    """An `eprint` record of nodes a and b laid out as ngspice 45 writes it (a real one's header
+    and trailer, glasp/benches/loop.py's events.txt), with the data `rows`."""
+    return EPRINT_HEAD + rows + EPRINT_TAIL
 
 
 def test_an_event_record_that_does_not_parse_fails(tmp_path):
     f = tmp_path / "events.txt"
     with pytest.raises(BenchError, match="missing"):
         L.read_events(f, ("a", "b"))
-    f.write_text("Time a b\n0.0 0s 0s\n1e-9 1s 0s\n2e-9 0s 1s\n3e-9 Xq 0s\n")
-    with pytest.raises(BenchError, match="does not parse"):
-        L.read_events(f, ("a", "b"))
-    f.write_text("Time a b\n0.0 0s 0s\n1e-9 1s 0s\n2e-9 0s 0s\n")
-    with pytest.raises(BenchError, match="never rises"):
-        L.read_events(f, ("a", "b"))
-    f.write_text("Time a b\n0.0 0s 0s\n1e-9 1s 0s\n2e-9 0s 1s\n3e-9 1s 0s\n")
+    good = "0.0    0s    0s\n1e-9    1s    0s\n2e-9    0s    1s\n3e-9    1s    0s\n"
+    f.write_text(_eprint(good))
     ev = L.read_events(f, ("a", "b"))
     assert list(ev["a"][0]) == [1e-9, 3e-9] and list(ev["b"][1]) == [3e-9]
+    for bad, match in ((good + "4e-9    Xq    0s\n", "does not parse"),
+                       ("0.0 0s 0s\n1e-9 1s 0s\n2e-9 0s 0s\n", "never rises"),
+                       (good + "4e-9    0s\n", "does not parse"),          # a value dropped
+                       (good + "4e-9    0s    1s    1s\n", "does not parse"),  # one too many
+                       (good + "x4e-9    0s    1s\n", "does not parse"),
+                       (good + "nan    0s    1s\n", "does not parse")):
+        f.write_text(_eprint(bad))
+        with pytest.raises(BenchError, match=match):
+            L.read_events(f, ("a", "b"))
+    f.write_text(_eprint(good))
+    with pytest.raises(BenchError, match="nodes"):            # another node order
+        L.read_events(f, ("b", "a"))
+    f.write_text(good)
+    with pytest.raises(BenchError, match="Time or Step"):
+        L.read_events(f, ("a", "b"))
+
+
+def test_a_short_row_in_a_record_is_refused(tmp_path):
+    """Gates 4, item 2 (failed before: a row with one value dropped was skipped without a word)."""
+    f = tmp_path / "events.txt"
+    f.write_text(_eprint("0.0 0s 0s\n1e-9 1s 0s\n1.5e-9 1s\n2e-9 0s 1s\n3e-9 1s 0s\n"))
+    with pytest.raises(BenchError, match="does not parse"):
+        L.read_events(f, ("a", "b"))
+
+
+def test_a_record_without_every_ref_edge_is_refused():
+    """Gates 4, item 2 (failed before: a record cut at 66 of 70 REF edges gave a lock cycle and
+    an offset): a part needs a REF edge for every cycle it runs (70; 100 with the step)."""
+    lock = {"n": 200, "word": 9, "pfd": "beh", "step": False}
+    L.require_ref_edges(np.arange(70.0), lock, Path("x"))
+    with pytest.raises(BenchError, match="69 REF edges"):
+        L.require_ref_edges(np.arange(69.0), lock, Path("x"))
+    step = {**lock, "step": True}
+    L.require_ref_edges(np.arange(100.0), step, Path("x"))
+    with pytest.raises(BenchError, match="99 REF edges"):
+        L.require_ref_edges(np.arange(99.0), step, Path("x"))
 
 
 def _part(n, word, lock, err, step=False, pfd="beh"):
@@ -364,3 +447,112 @@ def test_spur_of_equation_1():
     assert loop_beh.spur_dbc(0.3e-9, 1e-6, 100e-6, 100e6, 10e-12) == pytest.approx(
         20 * math.log10(x))
     assert loop_beh.spur_dbc(0.3e-9, 0.0, 100e-6, 100e6, 10e-12) == -math.inf
+
+
+# ------------------------------------------------------------------ Gates 4: the offset row
+
+
+def test_the_offset_floor_and_share_are_the_spec_rows():
+    """The bench's 2 ps floor is spec/loop_beh.yaml's static_offset_ps limit, and its 10 %
+    branch the issue's (stated here)."""
+    assert L.OFFSET_FLOOR_PS == SPEC["static_offset_ps"]["limit"] == 2.0
+    assert L.OFFSET_REL == 0.10
+
+
+@pytest.mark.parametrize("measured, predicted, ok", [
+    # the 2 ps floor, each side, either sign of the error (prediction below 20 ps)
+    (2.0, 0.0, True), (2.001, 0.0, False), (-2.001, 0.0, False), (-2.0, 0.0, True),
+    (15.0 + 1.999, 15.0, True), (15.0 + 2.001, 15.0, False), (15.0 - 2.001, 15.0, False),
+    # the 10 % branch (a prediction above 20 ps): 30 ps allows 3 ps, each side
+    (33.0, 30.0, True), (33.01, 30.0, False), (27.0, 30.0, True), (26.99, 30.0, False),
+    (-33.01, -30.0, False), (-32.99, -30.0, True),
+    # the sign, where |predicted| > 2 ps: just above the floor the other sign fails, just
+    # below it the sign is not asked (a pump's own charge may set it)
+    (-0.001, 2.01, False), (0.001, -2.01, False), (-0.001, 1.99, True), (0.0, 2.01, False),
+    # Gates 4 item 1 (failed before: at today's SKY130 typical the offset row held only
+    # |offset| <= 2 ps): these pass by the 2 ps floor, as the issue's rule says
+    (-1.12, 0.0002, True), (-1.99, 0.0001, True),
+])
+def test_the_offset_row_just_past_each_side_of_each_term(measured, predicted, ok):
+    fig = L.offset_figure_ps(measured, predicted)
+    row = SPEC["static_offset_ps"]
+    assert (fig <= row["limit"]) == ok, (measured, predicted, fig)
+    assert _issue_ok(measured, predicted) == ok        # the test's own statement of the rule
+
+
+def test_the_offset_row_above_20_ps_uses_its_10_percent():
+    """Gates 4, item 1 (failed before: the row held |measured - predicted| <= 2 ps flat, so a
+    30 ps prediction measured at 32.5 ps failed and one measured at -29 ps with the wrong sign
+    was only an error of 59 ps, no sign asked)."""
+    assert L.offset_figure_ps(32.5, 30.0) <= 2.0
+    assert L.offset_figure_ps(-29.0, 30.0) == math.inf
+
+
+def test_a_non_finite_offset_figure_is_nan():
+    for m, p in ((math.nan, 1.0), (1.0, math.nan), (math.inf, 1.0), (1.0, -math.inf)):
+        assert math.isnan(L.offset_figure_ps(m, p)), (m, p)
+
+
+@pytest.mark.parametrize("values, want", [
+    ([1.0, 2.0, 0.5], 2.0), ([0.5, 2.0, 1.0], 2.0), ([2.0, 1.0], 2.0), ([1.0, 2.0], 2.0),
+    ([1.0, math.inf], math.inf), ([math.inf, 1.0], math.inf)])
+def test_greatest_on_unequal_inputs_in_both_orders(values, want):
+    assert L.greatest(values) == want
+
+
+def test_greatest_is_nan_with_a_nan_anywhere():
+    """Gates 4, item 2 (failed before: the merge took Python's max, which keeps a nan only when it
+    comes first: NaN in part 0 failed, in part 5 passed)."""
+    for k in range(4):
+        v = [0.4, 0.1, 0.2, 0.3]
+        v[k] = math.nan
+        assert math.isnan(L.greatest(v)), k
+        assert math.isnan(L.greatest(v[::-1])), k
+    with pytest.raises(ValueError):
+        L.greatest([])
+
+
+@pytest.mark.parametrize("where", [0, 5])
+def test_the_merge_fails_a_nan_part_in_any_position(where):
+    kit = load_kit("sky130")
+    parts = list(loop_beh._parts("typical"))
+    got = [_part(p["n"], p["word"], 30.0, 0.1, p["step"]) for p in parts]
+    got[where]["offset_err_ps"] = math.nan
+    got[5 - where]["lock_cycles"] = math.nan
+    inp = Inputs("sky130", "loop_beh", 100.0, kit.window_v, None)
+    r = loop_beh.merge(kit, Path("x"), "typical", Path("y"), inp, got)
+    assert math.isnan(r["static_offset_ps"]) and math.isnan(r["lock_cycles"])
+    from glasp.spec import gate
+    assert not gate(SPEC["static_offset_ps"], r["static_offset_ps"])
+    assert not gate(SPEC["lock_cycles"], r["lock_cycles"])
+
+
+# ------------------------------------------------------------------ Gates 4: the pump current
+
+
+def test_the_pump_deviation_limit_is_cps_row():
+    cp_rows = yaml.safe_load((ROOT / "spec" / "cp.yaml").read_text())["rows"]
+    assert loop_beh.deviation_limit_pct() == cp_rows["deviation_pct"]["limit"] == 5.0
+
+
+@pytest.mark.parametrize("iup, idn, ok", [
+    (100.0, 100.0, True), (104.99, 95.01, True), (105.01, 100.0, False), (100.0, 94.99, False),
+    (94.99, 100.0, False), (100.0, 105.01, False),
+    (200.0, 200.0, False),     # a pump at twice its design current agrees with its own model
+    (50.0, 50.0, False), (math.nan, 100.0, False), (100.0, math.inf, False), (None, 100.0, False)])
+def test_the_locked_pump_current_just_past_the_deviation_row(iup, idn, ok):
+    """Gates 4, item 5 (nothing held the loop's currents before): each locked I_up and I_dn
+    within 5 % (cp's deviation row) of the 100 uA design current."""
+    parts = {"beh_n200_w9": {"iup_ua": iup, "idn_ua": idn},
+             "beh_n128_w29": {"iup_ua": 100.0, "idn_ua": 100.0}}
+    got = loop_beh.pump_current_check(parts, 100.0, 5.0)
+    assert (got == []) == ok, got
+    if not ok:
+        assert all("beh_n200_w9" in g for g in got)
+
+
+def test_the_planted_copy_says_it_is_a_deliberate_bug():
+    """Gates 4, item 6 (failed before: the copy began with the control library's header)."""
+    kit = load_kit("sky130")
+    net = widened(loop_beh.netlist(kit, loop_beh.default_sizes(kit)), "MN1", 1 + PLANT)
+    assert net.splitlines()[0].startswith("* DELIBERATE TEST BUG")

@@ -33,7 +33,7 @@ from glasp.kits import load_kit
 from glasp.runner import ToolMissing
 from glasp.signoff.lvs import run_lvs
 
-from conftest import atomic
+from conftest import atomic, planted, says_planted
 from examples import example_sizes as sizes
 
 RUNS = Path(__file__).resolve().parent.parent / "runs" / "test" / "lvs"
@@ -192,11 +192,27 @@ def test_missing_tool_raises(kit, monkeypatch, tmp_path):
 # ------------------------------------------------------------------ the reference's pin order
 
 
-def _reference_file(kit, path: Path, pins: tuple[str, ...]) -> Path:
-    """cp_core's LVS reference written as a netlist file (the kit's LVS form, as `glasp signoff
-    --netlist` takes it) with its .subckt ports in the order `pins`."""
+def _reference_text(kit, pins: tuple[str, ...]) -> str:
+    """cp_core's LVS reference as a netlist (the kit's LVS form, as `glasp signoff --netlist`
+    takes it) with its .subckt ports in the order `pins`; behind a first line that says it is a
+    deliberate test bug when `pins` is not cp_core.PINS."""
     circ = cp_core.schematic(kit, sizes(kit))
-    return atomic(path, lambda p: p.write_text(subckt(kit, replace(circ, pins=pins), "lvs", name=TOP)))
+    text = subckt(kit, replace(circ, pins=pins), "lvs", name=TOP)
+    if pins == tuple(cp_core.PINS):
+        return text
+    return planted("tests/test_lvs.py", f"the .subckt {TOP} ports in the order {' '.join(pins)}, "
+                   "not the interface's", text, "*")
+
+
+def _reference_file(kit, path: Path, pins: tuple[str, ...]) -> Path:
+    """_reference_text written to `path`."""
+    return atomic(path, lambda p: p.write_text(_reference_text(kit, pins)))
+
+
+def test_a_reference_with_ports_out_of_order_says_it_is_planted(kit):
+    pins = tuple(cp_core.PINS)
+    assert says_planted(_reference_text(kit, (pins[1], pins[0], *pins[2:])), "*")
+    assert not says_planted(_reference_text(kit, pins), "*")
 
 
 def test_ports_swapped_in_the_reference_fail_on_pin_order(kit, good_gds):

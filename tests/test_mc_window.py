@@ -40,7 +40,7 @@ from glasp.cells import cp
 from glasp.cells.cp import benches as cp_benches
 from glasp.kits import load_kit
 
-from conftest import ROOT, flow_run, kit_block_params
+from conftest import ROOT, flow_run, kit_block_params, planted, says_planted
 
 SPEC = yaml.safe_load((ROOT / "spec" / "cp.yaml").read_text())
 RATIO = float(SPEC["crosschecks"]["mc_prediction_ratio"]["value"])
@@ -428,6 +428,35 @@ def test_raw_recomputation_gives_the_figures(tmp_path, one_deck):
     assert np.asarray(got["mismatch_pct"]) == pytest.approx(mm)
 
 
+# a raw file's third data row made wrong, and what read_wrdata's refusal says of it
+GARBLED_ROW = {"garbled": r"does not parse: .*e-0x", "short_row": r"differs from the 4 names",
+               "not_finite": r"not finite"}
+
+
+def garbled_raw(text: str, edit: str) -> str:
+    """A raw mc.dat `text` with its third data row (line 3, counted from 0) made wrong by
+    `edit` (a key of GARBLED_ROW), behind a first line, a comment read_wrdata skips, that says
+    it is a deliberate test bug."""
+    lines = text.splitlines()
+    if edit == "garbled":
+        lines[3] = lines[3].replace("e-04", "e-0x")
+    elif edit == "short_row":
+        lines[3] = " ".join(lines[3].split()[:-1])
+    else:
+        lines[3] = " ".join(lines[3].split()[:-1] + ["nan"])
+    return planted("tests/test_mc_window.py", f"a raw mc.dat with a row {edit}",
+                   "\n".join(lines) + "\n", "*")
+
+
+@pytest.mark.parametrize("edit", sorted(GARBLED_ROW))
+def test_a_garbled_raw_file_says_so_on_its_first_line(tmp_path, edit):
+    parts = _write_raw(tmp_path, _mm({"lo": 0.25, "mid": 0.4, "hi": 0.3}, n=2),
+                       window_points(1.8, 0.3), False)
+    text = Path(parts[0]["raw"][0]["dn"]["file"]).read_text()
+    bad = garbled_raw(text, edit)
+    assert says_planted(bad, "*") and bad.splitlines()[4] != text.splitlines()[3]
+
+
 @pytest.mark.parametrize("edit", ["garbled", "missing", "empty", "short_row", "not_finite",
                                   "off_point", "wrong_sign", "lost_sample"])
 def test_raw_recomputation_fails_on_a_bad_file(tmp_path, edit):
@@ -435,23 +464,21 @@ def test_raw_recomputation_fails_on_a_bad_file(tmp_path, edit):
     mm = _mm({"lo": 0.25, "mid": 0.4, "hi": 0.3}, n=4)
     parts = _write_raw(tmp_path, mm, pts, False)
     f = Path(parts[2]["raw"][0]["dn"]["file"])
-    text = f.read_text().splitlines()
-    if edit == "garbled":
-        text[3] = text[3].replace("e-04", "e-0x")
-    elif edit == "short_row":
-        text[3] = " ".join(text[3].split()[:-1])
-    elif edit == "not_finite":
-        text[3] = " ".join(text[3].split()[:-1] + ["nan"])
-    elif edit == "off_point":
+    if edit in GARBLED_ROW:
+        f.write_text(garbled_raw(f.read_text(), edit))
+        with pytest.raises(BenchError, match=GARBLED_ROW[edit]):
+            cp.mc_window_from_raw(parts, len(mm), pts)
+        return
+    if edit == "off_point":
         parts[2]["raw"][0]["dn"]["rows"]["hi"] -= 1
     elif edit == "wrong_sign":
         parts[2]["raw"][0]["dn"]["file"] = parts[2]["raw"][0]["up"]["file"]
     elif edit == "lost_sample":
         parts = parts[:-1]
-    if edit == "missing":
+    elif edit == "missing":
         f.unlink()
-    else:
-        f.write_text("" if edit == "empty" else "\n".join(text) + "\n")
+    elif edit == "empty":
+        f.write_text("")
     with pytest.raises(BenchError):
         cp.mc_window_from_raw(parts, len(mm), pts)
 

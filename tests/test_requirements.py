@@ -23,7 +23,7 @@ from glasp.kits import known_kits
 from glasp.requirements import RequirementsError, evaluate, load_requirements
 from glasp.spec import fingerprints, load_spec, print_report
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, planted, says_planted
 
 REAL = ROOT / "spec" / "requirements.yaml"
 CASE = CASES / "requirements_case.yaml"
@@ -345,10 +345,13 @@ def test_check_without_the_requirements_file_fails(tmp_path, capsys, monkeypatch
 
 
 def _garbled(tmp_path: Path, edit) -> Path:
+    """spec/requirements.yaml with `edit` applied to its entries, written to tmp_path behind a
+    first line that says it is a deliberate test bug."""
     data = yaml.safe_load(REAL.read_text())
     edit(data["requirements"])
     path = tmp_path / "requirements.yaml"
-    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    path.write_text(planted("tests/test_requirements.py", "a garbled copy of the requirements",
+                            yaml.safe_dump(data, sort_keys=False), "#"))
     return path
 
 
@@ -402,6 +405,10 @@ GARBLES = {   # what: (the edit, a word of the refusal)
     "entry not a mapping": (lambda es: es.append("row_mismatch"), "is a mapping"),
     "empty list": (lambda es: es.clear(), "non-empty list"),
 }
+
+
+def test_a_garbled_copy_says_so_on_its_first_line(tmp_path):
+    assert says_planted(_garbled(tmp_path, GARBLES["unknown kind"][0]).read_text(), "#")
 
 
 @pytest.mark.parametrize("what", list(GARBLES))

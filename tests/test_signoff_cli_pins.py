@@ -13,9 +13,20 @@ from glasp.cli import main
 from glasp.faults import fault_gds
 from glasp.kits import load_kit
 
-from conftest import RUNS
+from conftest import RUNS, planted, says_planted
 
 OUT = RUNS / "signoff_cli_pins"
+
+
+def swapped_ports(text: str) -> str:
+    """The LVS netlist `text` (its ports already exchanged) behind a first line that says it is
+    a deliberate test bug."""
+    return planted("tests/test_signoff_cli_pins.py",
+                   "IREF and UPB exchanged in the .subckt cp_core line", text, "*")
+
+
+def test_the_planted_netlist_says_so_on_its_first_line():
+    assert says_planted(swapped_ports(".subckt cp_core A B\n.ends cp_core\n"), "*")
 
 
 def test_signoff_netlist_with_ports_swapped_fails(capsys):
@@ -30,7 +41,8 @@ def test_signoff_netlist_with_ports_swapped_fails(capsys):
     for tag, order in (("in_order", pins), ("swapped", tuple(swapped))):
         net = OUT / tag / "cp_core.spice"
         net.parent.mkdir(parents=True, exist_ok=True)
-        net.write_text(subckt(kit, replace(cp_core.schematic(kit, sz), pins=order), "lvs"))
+        text = subckt(kit, replace(cp_core.schematic(kit, sz), pins=order), "lvs")
+        net.write_text(text if tag == "in_order" else swapped_ports(text))
         codes[tag] = main(["signoff", "--kit", "sky130", "--gds", str(gds), "--netlist", str(net),
                            "--out", str(OUT / tag / "signoff")])
         printed[tag] = capsys.readouterr().out

@@ -13,7 +13,7 @@ from glasp.kits import load_kit
 from glasp.spec import (SpecError, check, fingerprints, format_table, format_unmet, gate,
                         load_spec, print_report, unmet)
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, planted, says_planted
 
 REQUIRED = {  # key: (limit, side, unit) as the requirement states them
     "mismatch_pct": (1.0, "max", "%"),
@@ -230,13 +230,24 @@ def test_frozen_limits_are_the_ones_in_milestone1():
     assert set(table) == seen, f"frozen rows missing from the specs: {set(table) - seen}"
 
 
+def nudged_cp_spec() -> str:
+    """spec/cp.yaml with its first `limit: 1.0` (the mismatch row's) made 1.05, behind a first
+    line that says it is a deliberate test bug."""
+    text = (ROOT / "spec" / "cp.yaml").read_text()
+    assert "    limit: 1.0\n" in text
+    return planted("tests/test_spec.py", "the mismatch row's limit nudged from 1.0 to 1.05",
+                   text.replace("    limit: 1.0\n", "    limit: 1.05\n", 1), "#")
+
+
+def test_the_nudged_spec_says_so_on_its_first_line():
+    assert says_planted(nudged_cp_spec(), "#")
+
+
 def test_a_silently_changed_limit_fails_the_frozen_compare(tmp_path, monkeypatch):
     """The compare above is sharp: the cp spec with its mismatch limit nudged no longer matches."""
     for f in (ROOT / "spec").glob("*.yaml"):
         shutil.copy(f, tmp_path / f.name)
-    text = (ROOT / "spec" / "cp.yaml").read_text()
-    assert "    limit: 1.0\n" in text
-    (tmp_path / "cp.yaml").write_text(text.replace("    limit: 1.0\n", "    limit: 1.05\n", 1))
+    (tmp_path / "cp.yaml").write_text(nudged_cp_spec())
     monkeypatch.setattr(spec_mod, "SPEC_DIR", tmp_path)
     monkeypatch.setattr(spec_mod, "CORNERS_PATH", tmp_path / "corners.yaml")
     with pytest.raises(AssertionError):

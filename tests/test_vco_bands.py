@@ -4,10 +4,12 @@ table, glasp/cells/xspice/vco_bands.yaml, through the band bench (glasp.benches.
 The expectations come from the table file, read here, and from the kit's supply and window:
 each word's frequency is linear in VCTRL through [f_low, f_high] at the window's edges
 (vco_bands.yaml's header), rises with VCTRL, lies below the previous word's at mid-window,
-and adjacent words overlap by at least the file's min_overlap. A planted fault (two words' band
-rows exchanged in a copy of the library) must fail the order or overlap check, and a garbled
-table must be refused. The bench's worst/least figures are checked as pure functions on
-unequal inputs, in both orders.
+and adjacent words overlap by at least the file's min_overlap (the range both bands cover over
+the narrower band's range). A planted fault (two words' band rows exchanged in a copy of the
+library) must fail the order or overlap check, and a garbled table must be refused; each file
+planted so begins with a line saying it is a deliberate test bug. The bench's worst/least
+figures are checked as pure functions on unequal inputs, in both orders, and the overlap just
+past the table's minimum on each side.
 """
 from __future__ import annotations
 
@@ -23,6 +25,8 @@ import glasp.benches.xspice as xspice
 from glasp.benches import bands as bench
 from glasp.benches.ngspice import corner_of
 from glasp.kits import load_kit
+
+from conftest import planted, says_planted
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE_FILE = ROOT / "glasp" / "cells" / "xspice" / "vco_bands.yaml"
@@ -72,16 +76,22 @@ def edge_index(res: dict, v: float) -> int:
     return k[0]
 
 
+def shared_over_narrower(a: tuple[float, float], b: tuple[float, float]) -> float:
+    """Two bands' overlap, computed here: the range both cover, min(f_high) - max(f_low), over
+    the narrower band's f_high - f_low (negative for a gap)."""
+    return (min(a[1], b[1]) - max(a[0], b[0])) / min(a[1] - a[0], b[1] - b[0])
+
+
 def overlaps(res: dict, lo_v: float, hi_v: float) -> list[tuple[int, float]]:
-    """(w, overlap of words w and w+1) from the measured frequencies at the window's edges,
-    computed here: (f_high[w+1] - f_low[w]) / (f_high[w+1] - f_low[w+1])."""
+    """(w, overlap of words w and w+1) from the measured frequencies at the window's edges
+    (shared_over_narrower)."""
     i_lo, i_hi = edge_index(res, lo_v), edge_index(res, hi_v)
     words = sorted(int(w) for w in res["words"])
     out = []
     for w in words:
         if w + 1 in words:
             f, g = measured(res, w), measured(res, w + 1)
-            out.append((w, (g[i_hi] - f[i_lo]) / (g[i_hi] - g[i_lo])))
+            out.append((w, shared_over_narrower((f[i_lo], f[i_hi]), (g[i_lo], g[i_hi]))))
     return out
 
 
@@ -211,25 +221,41 @@ def garbled_rows(kind: str) -> list[list[float]]:
     return rows
 
 
+def garbled_table(kind: str) -> str:
+    """The band table file with garbled_rows(kind), behind a first line that says it is a
+    deliberate test bug."""
+    bad = dict(table(), bands=garbled_rows(kind))    # a new dict: table()'s stays as read
+    return planted("tests/test_vco_bands.py", f"a garbled band table ({kind})",
+                   yaml.safe_dump(bad), "#")
+
+
 @pytest.mark.parametrize("kind", ["short", "flat_row"])
 def test_garbled_table_refused(kind, tmp_path, monkeypatch):
     """A band table with 31 rows, or a row with f_low >= f_high, raises XspiceError from the
     bench before it runs anything."""
     kit = load_kit("sky130")
     lib = xspice.write_library(tmp_path)            # from the good table
-    bad = dict(table(), bands=garbled_rows(kind))    # a new dict: table()'s stays as read
     path = tmp_path / "vco_bands.yaml"
-    path.write_text("# DELIBERATE TEST BUG: a garbled band table\n" + yaml.safe_dump(bad))
+    path.write_text(garbled_table(kind))
     monkeypatch.setattr(xspice, "BANDS_FILE", path)
     xspice.bands.cache_clear()
     try:
-        with pytest.raises(xspice.XspiceError):
+        with pytest.raises(xspice.XspiceError, match="32 rows"):
             bench.run_bands(kit, lib, CORNER, tmp_path / "run")
-        with pytest.raises(xspice.XspiceError):
+        with pytest.raises(xspice.XspiceError, match="32 rows"):
             xspice.vco_subckt()
     finally:
         xspice.bands.cache_clear()
     assert not (tmp_path / "run").exists()
+
+
+def test_each_planted_file_says_so_on_its_first_line():
+    """The files this module writes as deliberate faults (the library with two band rows
+    exchanged, the garbled band tables) each begin with a comment line saying so."""
+    texts = [(swapped_library(xspice.library_text(), *SWAP), "*")] + \
+        [(garbled_table(k), "#") for k in ("short", "flat_row")]
+    for text, comment in texts:
+        assert says_planted(text, comment), text.splitlines()[0]
 
 
 # ------------------------------------------------------------------ the figures as functions
@@ -248,20 +274,81 @@ def test_freq_err_max_both_orders():
 
 def test_overlap_min_both_orders():
     """The least pair overlap wins whichever pair it is; an inverted band counts as none."""
-    # words 0-1 overlap 0.95, 1-2 overlap 0.5 (computed by hand below)
+    # words 0-1 overlap 0.95, 1-2 overlap 0.55 (computed by hand below; every band 100 MHz wide)
     e = {0: (100.0, 200.0), 1: (95.0, 195.0), 2: (50.0, 150.0)}
-    # 0-1: (195 - 100) / (195 - 95) = 0.95; 1-2: (150 - 95) / (150 - 50) = 0.55
+    # 0-1: (195 - 100) / 100 = 0.95; 1-2: (150 - 95) / 100 = 0.55
     assert bench.overlap_min(e) == pytest.approx(0.55)
     f = {0: (100.0, 200.0), 1: (55.0, 155.0), 2: (50.0, 150.0)}
-    # 0-1: (155 - 100) / (155 - 55) = 0.55; 1-2: (150 - 55) / (150 - 50) = 0.95
+    # 0-1: (155 - 100) / 100 = 0.55; 1-2: (150 - 55) / 100 = 0.95
     assert bench.overlap_min(f) == pytest.approx(0.55)
     assert bench.overlap_min(dict(reversed(list(f.items())))) == pytest.approx(0.55)
-    assert bench.pair_overlap(100.0, 160.0, 150.0) == -math.inf
+    assert bench.pair_overlap((100.0, 200.0), (160.0, 150.0)) == -math.inf
     assert bench.overlap_min({0: (100.0, 200.0), 1: (None, 150.0)}) == -math.inf
     assert math.isnan(bench.overlap_min({3: (100.0, 200.0)}))
     # words that are not adjacent make no pair
     assert bench.overlap_min({0: (100.0, 200.0), 1: (95.0, 195.0), 3: (10.0, 20.0)}) \
         == pytest.approx(0.95)
+
+
+# the band table's min_overlap (glasp/cells/xspice/vco_bands.yaml), stated here and read there
+MIN_OVERLAP = 0.85
+
+
+def test_min_overlap_is_the_tables():
+    assert float(table()["min_overlap"]) == MIN_OVERLAP
+
+
+@pytest.mark.parametrize("first, second", [((100.0, 200.0), (300.0, 400.0)),
+                                           ((300.0, 400.0), (100.0, 200.0))],
+                         ids=["lower_first", "higher_first"])
+def test_disjoint_bands_fail_in_either_order(first, second):
+    """Two bands 100 MHz apart share nothing: -1.0 (the 100 MHz gap over the 100 MHz bands), in
+    either order, below the table's minimum (issue 29: (100, 200) then (300, 400) read 3.0)."""
+    assert bench.pair_overlap(first, second) == pytest.approx(-1.0)
+    assert bench.overlap_min({0: first, 1: second}) < MIN_OVERLAP
+
+
+def test_bands_that_touch_share_nothing():
+    assert bench.pair_overlap((100.0, 200.0), (200.0, 300.0)) == 0.0
+
+
+def narrow_upper(shared: float) -> tuple[tuple[float, float], tuple[float, float]]:
+    """(upper band, lower band) in MHz sharing `shared` MHz (< 100): the upper 100 MHz wide,
+    the lower 200."""
+    return (150.0, 250.0), (150.0 + shared - 200.0, 150.0 + shared)
+
+
+def narrow_lower(shared: float) -> tuple[tuple[float, float], tuple[float, float]]:
+    """(upper band, lower band) in MHz sharing `shared` MHz (< 100): the upper 200 MHz wide,
+    the lower 100."""
+    return (200.0 - shared, 400.0 - shared), (100.0, 200.0)
+
+
+@pytest.mark.parametrize("pair", [narrow_upper, narrow_lower])
+@pytest.mark.parametrize("swap", [False, True], ids=["upper_first", "lower_first"])
+def test_overlap_just_past_the_minimum_each_side(pair, swap):
+    """A shared range of 85.01 MHz over the narrower band's 100 MHz (0.8501) meets the table's
+    minimum, 84.99 MHz (0.8499) does not, whichever band is the narrower and whichever comes
+    first: the narrower band's range is the denominator."""
+    for shared, meets in ((100.0 * (MIN_OVERLAP + 1e-4), True),
+                          (100.0 * (MIN_OVERLAP - 1e-4), False)):
+        a, b = pair(shared)
+        if swap:
+            a, b = b, a
+        assert bench.pair_overlap(a, b) == pytest.approx(shared / 100.0, rel=1e-12)
+        assert (bench.overlap_min({0: a, 1: b}) >= MIN_OVERLAP) == meets, (a, b)
+
+
+def test_identical_or_nested_bands_overlap_fully():
+    """A band against itself, or inside a wider one (either order): 1.0."""
+    assert bench.pair_overlap((100.0, 200.0), (100.0, 200.0)) == 1.0
+    assert bench.pair_overlap((100.0, 400.0), (200.0, 300.0)) == 1.0
+    assert bench.pair_overlap((200.0, 300.0), (100.0, 400.0)) == 1.0
+
+
+def test_non_finite_band_counts_as_none():
+    assert bench.pair_overlap((100.0, math.inf), (100.0, 200.0)) == -math.inf
+    assert bench.pair_overlap((100.0, 200.0), (math.nan, 200.0)) == -math.inf
 
 
 def test_non_monotonic_words():

@@ -43,9 +43,11 @@ Figures:
   words               per word (str), per point: vctrl_v, measured_mhz, table_mhz (band_mhz)
   freq_err_max_pct    the largest |measured / table - 1| x 100 over every instance
   non_monotonic_words the words whose frequency does not rise strictly with VCTRL
-  overlap_min         the least (f_high[w+1] - f_low[w]) / (f_high[w+1] - f_low[w+1]) over the
-                      adjacent word pairs run (word w+1 the lower band), f_low and f_high the
-                      MEASURED frequencies at the window's low and high edge
+  overlap_min         the least overlap over the adjacent word pairs run (pair_overlap): the
+                      frequency range both bands of words w and w+1 cover, min(f_high) -
+                      max(f_low), over the narrower band's f_high - f_low; f_low and f_high the
+                      MEASURED frequencies at the window's low and high edge. Disjoint bands
+                      give 0 or less, whichever way round they lie.
   min_overlap         the band table's own min_overlap, the limit overlap_min is held to
 """
 from __future__ import annotations
@@ -133,21 +135,29 @@ def non_monotonic_words(measured_mhz: dict[int, list[float | None]]) -> list[int
     return sorted(bad)
 
 
-def pair_overlap(f_low_mhz: float | None, f_low_next_mhz: float | None,
-                 f_high_next_mhz: float | None) -> float:
-    """The overlap of word w's band with word w+1's (the lower band) as a fraction of w+1's
-    range: (f_high[w+1] - f_low[w]) / (f_high[w+1] - f_low[w+1]); -inf when a frequency is
-    missing or w+1's range is not positive."""
-    if f_low_mhz is None or f_low_next_mhz is None or f_high_next_mhz is None \
-            or f_high_next_mhz <= f_low_next_mhz:
+Band = tuple[float | None, float | None]     # (f at the window's low edge, f at its high edge) MHz
+
+
+def pair_overlap(band_mhz: Band, other_mhz: Band) -> float:
+    """The overlap of two bands, each (f_low, f_high) in MHz: the frequency range both cover,
+    min(f_high) - max(f_low), over the narrower band's range f_high - f_low. 1.0 when the
+    narrower band lies wholly inside the other; <= 0 when they share nothing (negative: the gap
+    between them over the narrower range); -inf when a frequency is missing or not finite, or
+    either band's range is not positive. The same whichever band comes first."""
+    (lo_a, hi_a), (lo_b, hi_b) = band_mhz, other_mhz
+    edges = (lo_a, hi_a, lo_b, hi_b)
+    if any(f is None or not math.isfinite(f) for f in edges) or not hi_a > lo_a \
+            or not hi_b > lo_b:
         return -math.inf
-    return (f_high_next_mhz - f_low_mhz) / (f_high_next_mhz - f_low_next_mhz)
+    shared_mhz = min(hi_a, hi_b) - max(lo_a, lo_b)
+    return shared_mhz / min(hi_a - lo_a, hi_b - lo_b)
 
 
-def overlap_min(edges_mhz: dict[int, tuple[float | None, float | None]]) -> float:
-    """The least pair_overlap over the adjacent words (w and w+1 both present) of `edges_mhz`
-    (word -> (f at the window's low edge, f at its high edge) in MHz); nan with no pair."""
-    got = [pair_overlap(edges_mhz[w][0], edges_mhz[w + 1][0], edges_mhz[w + 1][1])
+def overlap_min(edges_mhz: dict[int, Band]) -> float:
+    """The least pair_overlap of words w and w+1 over the adjacent words (both present) of
+    `edges_mhz` (word -> (f at the window's low edge, f at its high edge) in MHz); nan with no
+    pair."""
+    got = [pair_overlap(edges_mhz[w], edges_mhz[w + 1])
            for w in sorted(edges_mhz) if w + 1 in edges_mhz]
     return min(got) if got else math.nan
 

@@ -12,14 +12,19 @@ and REF sources, the filter's R and C (off chip in the paper).
 
 Read from ngspice's own event record (`eprint`, 0.01 ps resolution at 10 us) of REF, FB, Up and
 Dn, and the analog VCTRL and OUT:
-- phase error e_k = t(FB) - t(REF) for each REF rising edge k (the FB edge nearest it);
-- lock: the first cycle k (1 = the first REF edge) from which |e| <= LOCK_PS for LOCK_HOLD
-  cycles in a row; `lock_cycles` = k, inf when the run never locks;
+- phase error e_k = t(FB) - t(REF) for each REF rising edge k, the edges paired one to one (the
+  one FB edge within half a period of REF edge k; none or two give inf); the record must hold
+  every REF edge the part runs;
+- lock: the first cycle k (1 = the first REF edge) from which |e| <= LOCK_PS to the run's end
+  (the settling part: to its step), at least LOCK_HOLD cycles; `lock_cycles` = k, inf when the
+  run never locks or loses lock;
 - the static offset: the mean of e over the last OFFSET_CYCLES cycles; it must be settled
   (|mean of their first half - mean of their second half| <= SETTLED_PS) and the run locked
   before them, else the figure is undecided (inf, with the reason);
 - w_up, w_dn: the mean Up and Dn pulse widths over the same cycles (the reset delay delta plus
   the AND and reset delays, measured);
+- the offset row's figure of a part (offset_figure_ps): |measured - predicted| within
+  max(10 % |predicted|, 2 ps), the sign the prediction's where |predicted| > 2 ps;
 - the pump's DC currents at the locked OUT (a second deck: two copies of the pump with OUT
   held at the mean OUT of those cycles, one with Up on, one with Dn on), and the prediction
       Up-delay PFD (equations (4)-(5)):  e = -(I_up - I_dn) w_up / I_dn
@@ -56,6 +61,11 @@ SETTLED_PS = 0.5       # the offset's two halves within 0.5 ps: settled
 STEP_CYCLE = 70        # the settling part: REF steps after this many cycles
 STEP_FRAC = 0.005      # by 0.5 % (linear: VCTRL moves by about 20 mV)
 STEP_SPAN = 30         # cycles after the step (its peak comes at about 5, the ringing is gone by 20)
+# The offset row (issue 17): the locked offset within 10 % of -dI delta / I or 2 ps, whichever is
+# larger, with the prediction's sign where it is above 2 ps. The floor is spec/loop_beh.yaml's
+# static_offset_ps limit (tests/test_loop_beh.py compares them).
+OFFSET_FLOOR_PS = 2.0
+OFFSET_REL = 0.10
 EDGE_S = 20e-12
 TMAX_NS = 2.0
 PFDS = {"beh": "pfd_beh_d", "trad": "pfd_trad_beh_d"}
@@ -123,20 +133,32 @@ def loop_deck(kit: Kit, netlist: Path, corner: str, part: dict[str, Any],
 
 def read_events(path: Path, names: tuple[str, ...]) -> dict[str, tuple[np.ndarray, np.ndarray]]:
     """{node: (rising edge times, falling edge times)} from an `eprint` file of the nodes
-    `names` in that order: a row is a time and one value a node (0s, 1s, Us...). BenchError for
-    a missing file, a row that does not parse, or a node that never changes."""
+    `names` in that order: after "Time or Step" the node names, then one row a time with one value
+    a node (0s, 1s, Us...), up to "**** Messages ****". BenchError for a missing file, other node
+    names, a row of another length or that does not parse, no data, or a node that never rises."""
     if not Path(path).is_file():
         raise BenchError(f"event record {path} is missing")
+    lines = Path(path).read_text(errors="replace").splitlines()
+    try:
+        k0 = next(k for k, ln in enumerate(lines) if ln.strip() == "Time or Step")
+    except StopIteration:
+        raise BenchError(f"{path}: no 'Time or Step' header") from None
+    got = [ln.strip() for ln in lines[k0 + 1:k0 + 1 + len(names)]]
+    if got != list(names):
+        raise BenchError(f"{path}: nodes {got}, expected {list(names)}")
     rows = []
-    for ln in Path(path).read_text(errors="replace").splitlines():
+    for ln in lines[k0 + 1 + len(names):]:
+        if ln.startswith("****"):
+            break
         tok = ln.split()
-        if len(tok) != len(names) + 1:
+        if not tok:
             continue
         try:
             t = float(tok[0])
         except ValueError:
-            continue
-        if any(v[:1] not in "01U" for v in tok[1:]):
+            raise BenchError(f"{path}: an event row does not parse: {ln!r}") from None
+        if len(tok) != len(names) + 1 or not math.isfinite(t) \
+                or any(v[:1] not in "01U" for v in tok[1:]):
             raise BenchError(f"{path}: an event row does not parse: {ln!r}")
         rows.append((t, [v[0] for v in tok[1:]]))
     if len(rows) < 3:
@@ -156,21 +178,40 @@ def read_events(path: Path, names: tuple[str, ...]) -> dict[str, tuple[np.ndarra
     return out
 
 
+def require_ref_edges(ref: np.ndarray, part: dict[str, Any], where: Path) -> None:
+    """BenchError unless the event record holds a REF rising edge for every cycle the part runs
+    (a record cut short would shift the offset's last cycles onto earlier ones)."""
+    if len(ref) < part_cycles(part):
+        raise BenchError(f"{where}: the event record holds {len(ref)} REF edges, the part runs "
+                         f"{part_cycles(part)} cycles")
+
+
 def phase_errors(ref: np.ndarray, fb: np.ndarray) -> np.ndarray:
-    """t(FB) - t(REF) (s) for each REF rising edge, the FB edge nearest it."""
-    k = np.clip(np.searchsorted(fb, ref), 1, len(fb) - 1)
-    near = np.where(np.abs(fb[k] - ref) < np.abs(fb[k - 1] - ref), fb[k], fb[k - 1])
-    return near - ref
+    """t(FB) - t(REF) (s) for each REF rising edge, paired one to one: REF edge k owns the FB
+    edges from half-way to REF edge k-1 up to (not including) half-way to REF edge k+1 (the first
+    and last edge a half period outside, from the neighbouring period); exactly one FB edge
+    there gives its error, none or more than one gives inf (FB at another frequency is never
+    in lock)."""
+    ref, fb = np.asarray(ref, float), np.asarray(fb, float)
+    if len(ref) < 2:
+        return np.full(len(ref), math.inf)
+    mid = (ref[1:] + ref[:-1]) / 2
+    lo = np.concatenate(([ref[0] - (ref[1] - ref[0]) / 2], mid))
+    hi = np.concatenate((mid, [ref[-1] + (ref[-1] - ref[-2]) / 2]))
+    a, b = np.searchsorted(fb, lo, "left"), np.searchsorted(fb, hi, "left")
+    out = np.full(len(ref), math.inf)
+    one = (b - a) == 1
+    out[one] = fb[a[one]] - ref[one]
+    return out
 
 
 def lock_cycle(err_ps: np.ndarray, bound_ps: float = LOCK_PS, hold: int = LOCK_HOLD) -> float:
-    """The first cycle (1-based) from which |err| <= bound for `hold` cycles in a row; inf when
-    there is none."""
-    ok = np.abs(np.asarray(err_ps)) <= bound_ps
-    for k in range(len(ok) - hold + 1):
-        if ok[k:k + hold].all():
-            return float(k + 1)
-    return math.inf
+    """The first cycle (1-based) from which |err| <= bound to the last cycle, at least `hold`
+    cycles of them; inf when there is none (lock lost after it was reached is no lock)."""
+    ok = np.abs(np.asarray(err_ps, float)) <= bound_ps
+    bad = np.flatnonzero(~ok)
+    k = int(bad[-1]) + 1 if len(bad) else 0
+    return float(k + 1) if len(ok) - k >= hold else math.inf
 
 
 def widths(rise: np.ndarray, fall: np.ndarray, after: float) -> np.ndarray:
@@ -224,7 +265,7 @@ def pump_currents(kit: Kit, netlist: Path, corner: str, run_dir: Path, out_v: fl
 def read_currents(path: Path, out_v: float) -> dict[str, float]:
     """{iup_ua, idn_ua} from dc_deck's i.dat (ngspice `print` lines `iu = ...`, `idn = ...`, A);
     BenchError for a line that does not parse, another set of names, or a current that is not
-    positive."""
+    finite or not positive."""
     got = {}
     for ln in Path(path).read_text().splitlines():
         name, _, val = ln.partition("=")
@@ -235,10 +276,53 @@ def read_currents(path: Path, out_v: float) -> dict[str, float]:
     if sorted(got) != ["idn", "iu"]:
         raise BenchError(f"{path}: expected iu and idn, got {sorted(got)}")
     iup, idn = got["iu"], got["idn"]
+    if not (math.isfinite(iup) and math.isfinite(idn)):
+        raise BenchError(f"{path}: pump currents at {out_v:.4f} V not finite: "
+                         f"up {iup:.4g} uA, down {idn:.4g} uA")
     if not (iup > 0 and idn > 0):
         raise BenchError(f"{path}: pump currents at {out_v:.4f} V not positive: "
                          f"up {iup:.4g} uA, down {idn:.4g} uA")
     return {"iup_ua": iup, "idn_ua": idn}
+
+
+def offset_allowance_ps(predicted_ps: float) -> float:
+    """How far the measured offset may sit from the prediction (issue 17): 10 % of |prediction|
+    or the 2 ps floor, whichever is larger; nan for a prediction that is not finite."""
+    if not math.isfinite(predicted_ps):
+        return math.nan
+    return max(OFFSET_REL * abs(predicted_ps), OFFSET_FLOOR_PS)
+
+
+def offset_sign_ok(measured_ps: float, predicted_ps: float) -> bool:
+    """The measured offset has the predicted sign wherever |prediction| is above the 2 ps floor
+    (below it the sign is not asked: the pump's own charge may set it)."""
+    if abs(predicted_ps) <= OFFSET_FLOOR_PS:
+        return True
+    return math.copysign(1.0, measured_ps) == math.copysign(1.0, predicted_ps) and measured_ps != 0
+
+
+def offset_figure_ps(measured_ps: float, predicted_ps: float) -> float:
+    """The offset row's figure of one part, held against the row's 2 ps: |measured - predicted|
+    less what the 10 % branch allows above the floor (max(0, 10 % |predicted| - 2 ps)), so the
+    figure is within 2 ps exactly when |measured - predicted| <= max(10 % |predicted|, 2 ps);
+    inf when the sign is wrong where |predicted| > 2 ps (the magnitude test already fails there:
+    |measured - predicted| >= |predicted| > the allowance; checked on its own all the same);
+    nan when either figure is not finite."""
+    if not (math.isfinite(measured_ps) and math.isfinite(predicted_ps)):
+        return math.nan
+    if not offset_sign_ok(measured_ps, predicted_ps):
+        return math.inf
+    extra = offset_allowance_ps(predicted_ps) - OFFSET_FLOOR_PS
+    return abs(measured_ps - predicted_ps) - extra
+
+
+def greatest(values: list[float]) -> float:
+    """The greatest of `values`; nan when any is nan, whatever its position (Python's max drops
+    a nan that is not first); ValueError when there are none."""
+    v = [float(x) for x in values]
+    if not v:
+        raise ValueError("greatest of no values")
+    return math.nan if any(math.isnan(x) for x in v) else max(v)
 
 
 def offset_reasons(lock: float, n_cycles: int, drift_ps: float) -> list[str]:
@@ -269,6 +353,7 @@ def run_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, part: dict[str
     run_deck(kit, deck, run_dir, "loop", ["loop.dat", "events.txt"])
     ev = read_events(run_dir / "events.txt", ("n_ref", "n_fb", "n_u", "n_d"))
     ref, fb = ev["n_ref"][0], ev["n_fb"][0]
+    require_ref_edges(ref, part, run_dir)
     err_ps = phase_errors(ref, fb) * 1e12
     n_lock = CYCLES if not part["step"] else STEP_CYCLE
     err_lock = err_ps[:n_lock]
@@ -298,8 +383,10 @@ def run_part(kit: Kit, netlist: Path, corner: str, run_dir: Path, part: dict[str
     out.update(cur)
     out["predicted_ps"] = predicted_offset_s(part["pfd"], cur["iup_ua"], cur["idn_ua"],
                                              out["w_up_ps"] * 1e-12, out["w_dn_ps"] * 1e-12) * 1e12
-    out["offset_err_ps"] = abs(out["offset_ps"] - out["predicted_ps"]) if not out["reasons"] \
-        else math.inf
+    out["offset_allow_ps"] = offset_allowance_ps(out["predicted_ps"])
+    out["offset_sign_ok"] = offset_sign_ok(out["offset_ps"], out["predicted_ps"])
+    out["offset_err_ps"] = offset_figure_ps(out["offset_ps"], out["predicted_ps"]) \
+        if not out["reasons"] else math.inf
     if part["step"]:
         t_step = STEP_CYCLE / loop["fref_hz"]
         edges = ref[(ref > t_step - 5.5 / loop["fref_hz"])][: STEP_SPAN + 6]

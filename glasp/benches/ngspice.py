@@ -310,12 +310,18 @@ def run_deck(kit: Kit, deck: str, run_dir: Path, stem: str, outputs: list[str]) 
 
 def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     """Columns of a `wrdata` file written with wr_singlescale and wr_vecnames, by vector name
-    (lower case). BenchError for a missing or empty file, a row that does not parse or has
-    another column count than the names, or a value that is not finite."""
+    (lower case). Leading lines that start with `*` are comments and skipped (ngspice writes
+    none; a test's planted file says what it is there). BenchError for a missing or empty file,
+    a row that does not parse or has another column count than the names, or a value that is
+    not finite."""
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise BenchError(f"wrdata file {path} is missing or empty")
     lines = path.read_text(errors="replace").splitlines()
+    while lines and lines[0].lstrip().startswith("*"):
+        lines = lines[1:]
+    if not lines:
+        raise BenchError(f"wrdata file {path} holds only comments")
     names = lines[0].lower().split()
     try:
         rows = [[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()]

@@ -16,11 +16,15 @@ breakpoints of the solver, so an edge time errs by up to a time step, about 70 p
 bench's 1 ns maximum step: a coarse second reading, which the block's cross-check compares
 with the count), `duty_pct`. The row figures:
   ratio_errors   the count of words for which any counted period is not the word's equation
-                 (6) ratio, or that did not toggle PERIODS + 1 times;
-  duty_min_pct, duty_max_pct   the least and greatest duty cycle over the words.
+                 (6) ratio, or that did not toggle PERIODS + 1 times, or have no finite duty;
+  duty_min_pct, duty_max_pct   the least and greatest duty cycle over the words; NaN (a failed
+                 row) when a word has no finite duty.
+The merge refuses (BenchError) a record that does not hold exactly the words run: all 128 in
+the flow, so an empty, short or padded record cannot pass the rows.
 """
 from __future__ import annotations
 
+import math
 from pathlib import Path
 from typing import Any
 
@@ -81,11 +85,19 @@ def word_figures(t: np.ndarray, v: np.ndarray, clock: np.ndarray, supply_v: floa
             "duty_pct": duty, "edges": int(len(up))}
 
 
+def finite(x: Any) -> bool:
+    """True when `x` is a real number (not a bool) and finite."""
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
 def word_fails(word: int, f: dict[str, Any]) -> bool:
-    """True when word `word`'s figures miss equation (6) (module docstring)."""
+    """True when word `word`'s figures miss equation (6) (module docstring): its counted periods
+    are missing, not PERIODS of them, or not all the word's ratio; or its duty is missing or not
+    finite (an output that did not toggle PERIODS + 1 times has none)."""
     n = ratio_of(word)
-    return len(f["counts"]) != PERIODS or any(c != n for c in f["counts"]) \
-        or f["duty_pct"] is None
+    counts = f.get("counts") or []
+    return len(counts) != PERIODS or any(c != n for c in counts) \
+        or not finite(f.get("duty_pct"))
 
 
 def timed_disagreements(per: dict[str, dict[str, Any]], tol: float) -> list[str]:
@@ -119,13 +131,57 @@ def run_chunk(kit: Kit, netlist: Path, corner: str, run_dir: Path, words: tuple[
     return per
 
 
-def merge_words(kit: Kit, corner: str, per: dict[str, dict[str, Any]]) -> dict[str, Any]:
-    """The row figures (module docstring) over every word in `per`."""
-    duties = [f["duty_pct"] for f in per.values() if f["duty_pct"] is not None]
+def spans(words: list[int]) -> str:
+    """Sorted words written as runs: [0, 1, 2, 5] -> "0-2, 5"."""
+    runs: list[list[int]] = []
+    for w in sorted(words):
+        if runs and w == runs[-1][1] + 1:
+            runs[-1][1] = w
+        else:
+            runs.append([w, w])
+    return ", ".join(str(a) if a == b else f"{a}-{b}" for a, b in runs)
+
+
+def check_record(per: dict[str, dict[str, Any]], words: tuple[int, ...] = WORDS) -> None:
+    """BenchError unless the record `per` holds exactly the words `words` (keyed str(word)),
+    and `words` is not empty: a missing word, an extra one or an empty record is refused, by
+    count and by name."""
+    want = {str(w) for w in words}
+    if not want:
+        raise BenchError("word record: no words to merge")
+    missing = sorted(int(w) for w in want - set(per))
+    extra = sorted(str(w) for w in set(per) - want)
+    if missing or extra:
+        raise BenchError(f"word record of {len(per)} words, not the {len(want)} the bench runs: "
+                         f"missing {spans(missing) or 'none'}; extra {', '.join(extra) or 'none'}")
+
+
+def joined(parts: list[dict[str, dict[str, Any]]]) -> dict[str, dict[str, Any]]:
+    """The parts' word records as one; BenchError when a word is in more than one part."""
+    out: dict[str, dict[str, Any]] = {}
+    for part in parts:
+        twice = sorted(set(part) & set(out))
+        if twice:
+            raise BenchError(f"word record: words {', '.join(twice)} in more than one part")
+        out.update(part)
+    return out
+
+
+def merge_words(kit: Kit, corner: str, per: dict[str, dict[str, Any]],
+                words: tuple[int, ...] = WORDS) -> dict[str, Any]:
+    """The row figures (module docstring) over the record `per` of exactly the words `words`
+    (check_record: BenchError otherwise). A word without a finite duty fails (word_fails) and
+    makes both duty figures NaN, which no row passes: the least and greatest duty over the
+    words are not known."""
+    check_record(per, words)
+    duties = [f.get("duty_pct") for f in per.values()]
+    known = all(finite(d) for d in duties)
     bad = sorted(int(w) for w, f in per.items() if word_fails(int(w), f))
     return {"ratio_errors": float(len(bad)), "failing_words": bad,
-            "duty_min_pct": min(duties) if duties else float("nan"),
-            "duty_max_pct": max(duties) if duties else float("nan"),
+            "words_without_duty": sorted(int(w) for w, f in per.items()
+                                         if not finite(f.get("duty_pct"))),
+            "duty_min_pct": min(duties) if known else math.nan,
+            "duty_max_pct": max(duties) if known else math.nan,
             "words": dict(sorted(per.items(), key=lambda kv: int(kv[0]))),
             "supply_v": corner_of(kit, corner).supply_v, "in_period_ns": IN_PERIOD_NS,
             "corner": corner}
@@ -142,7 +198,7 @@ def run_words(kit: Kit, netlist: Path, corner: str, run_dir: Path, top: str,
     per: dict[str, dict[str, Any]] = {}
     for k, ws in enumerate(chunks(words)):
         per.update(run_chunk(kit, netlist, corner, run_dir / f"part{k:02d}", ws, top))
-    return merge_words(kit, corner, per)
+    return merge_words(kit, corner, per, words)
 
 
 def words_bench(top: str) -> Chunked:
@@ -153,4 +209,4 @@ def words_bench(top: str) -> Chunked:
         run_part=lambda kit, netlist, corner, run_dir, inp, part: run_chunk(
             kit, netlist, corner, run_dir, tuple(part), top),
         merge=lambda kit, netlist, corner, run_dir, inp, got: merge_words(
-            kit, corner, {w: f for g in got for w, f in g.items()}))
+            kit, corner, joined(got)))

@@ -24,7 +24,7 @@ from typing import Any
 
 import numpy as np
 
-from glasp.benches.loop import STEP_FRAC, run_part
+from glasp.benches.loop import STEP_FRAC, greatest, run_part
 from glasp.benches.ngspice import corner_of
 from glasp.benches.xspice import library_text
 from glasp.circuit import subckt
@@ -162,8 +162,8 @@ def merge(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any,
     nom = next(g for g in beh if g["step"])
     kv = kvco_hz_per_v(nom["word"], corner_of(kit, corner).supply_v, sz.plan.window_v)
     return {
-        "lock_cycles": max(g["lock_cycles"] for g in beh),
-        "static_offset_ps": max(g["offset_err_ps"] for g in beh),
+        "lock_cycles": greatest([g["lock_cycles"] for g in beh]),
+        "static_offset_ps": greatest([g["offset_err_ps"] for g in beh]),
         "spur_dbc": spur_dbc(nom["w_up_ps"] * 1e-12, (nom["iup_ua"] - nom["idn_ua"]) * 1e-6,
                              nom["idn_ua"] * 1e-6, kv, sz.filter.c_shunt_f),
         "parts": {f"{g['pfd']}_n{g['n']}_w{g['word']}": g for g in got},
@@ -174,7 +174,7 @@ LOCK_BENCH = Chunked(parts=lambda kit, corner, inp: list(_parts(corner)),
                      run_part=_run, merge=merge)
 BENCHES = {"lock": LOCK_BENCH}
 CROSSCHECK_BENCHES: dict[str, str] = {}
-CROSSCHECKS = {"settling_vs_model": "lock"}
+CROSSCHECKS = {"settling_vs_model": "lock", "pump_current": "lock"}
 
 
 def settling_disagreements(t_s: np.ndarray, dv_v: np.ndarray, model_v: np.ndarray,
@@ -214,14 +214,42 @@ def settling_check(kit: Kit, inp: Any, corner: str, r: dict[str, Any], lim: dict
                                   g["n"] * df / kv, lim)
 
 
+def deviation_limit_pct() -> float:
+    """The pump's deviation row (spec/cp.yaml deviation_pct): how far I_up and I_dn may sit from
+    the design current."""
+    from glasp.spec import load_spec
+
+    return float(load_spec(PUMP)["rows"]["deviation_pct"]["limit"])
+
+
+def pump_current_check(parts: dict[str, dict[str, Any]], i_ua: float, limit_pct: float
+                       ) -> list[str]:
+    """Each part's I_up and I_dn at its locked OUT against the design current `i_ua`: within
+    `limit_pct` % (the pump's deviation row), else a disagreement; the settling check models the
+    loop at the pump's measured current, so a pump at twice its current would agree with its own
+    model and only this catches it. A current that is missing or not finite disagrees."""
+    out = []
+    for name, g in parts.items():
+        for key in ("iup_ua", "idn_ua"):
+            v = g.get(key)
+            dev = abs(float(v) / i_ua - 1) * 100 if isinstance(v, (int, float)) else math.nan
+            if not dev <= limit_pct:
+                out.append(f"pump current: {name} {key} {v} uA is {dev:.3f} % from the design "
+                           f"{i_ua:g} uA (> {limit_pct:g} %, the pump's deviation row)")
+    return out
+
+
 def crosschecks(kit: Kit, inp: Any, sizes: Any, results: dict) -> dict[str, Any]:
-    """settling_vs_model at every (view, corner) the lock bench ran."""
+    """settling_vs_model and pump_current at every (view, corner) the lock bench ran."""
     lim = limits(NAME)
+    dev = deviation_limit_pct()
     out: dict[str, Any] = {}
     for (view, bench, corner), r in results.items():
         if bench == "lock":
             out.setdefault("settling_vs_model", {}).setdefault(view, {})[corner] = \
                 settling_check(kit, inp, corner, r, lim)
+            out.setdefault("pump_current", {}).setdefault(view, {})[corner] = \
+                pump_current_check(r["parts"], float(inp.i_ua), dev)
     return out
 
 

@@ -50,11 +50,25 @@ own event record (`eprint`, 0.01 ps at 20 us), not from interpolated waves.
   corner at 90 cycles). Each part starts cold: the filter and VCTRL at 0 V (`.ic`), REF and the
   VCO at phase 0; 70 reference cycles. The traditional PFD runs in the tests, with a planted
   mismatch.
-- **Lock**: the first cycle from which |t(FB) - t(REF)| <= 100 ps for 10 cycles in a row.
+- **Phase error**: t(FB) - t(REF) for each REF rising edge, the edges paired one to one (the one
+  FB edge within half a reference period of the REF edge; a cycle with none or two has no phase
+  error and is out of lock). The event record must hold a REF edge for every cycle the part
+  runs, and every row of it one value a node: a record cut short or a short row is refused.
+- **Lock**: the first cycle from which |t(FB) - t(REF)| <= 100 ps to the end of the run (the
+  settling part: to its step), at least 10 cycles; a loop that loses lock again never locked.
 - **Static offset**: the mean of t(FB) - t(REF) over the last 10 of the 70 cycles (settled: its
   halves within 0.5 ps), against -(I_up - I_dn) w_up / I_dn with I_up and I_dn from a DC
   operating point of the pump with OUT held at the locked OUT, and w_up the measured Up pulse
-  width (delta plus the AND and reset delays: 291 ps).
+  width (delta plus the AND and reset delays: 291 ps). The row (issue 17): |measured -
+  predicted| within 10 % of |predicted| or 2 ps, whichever is larger, with the prediction's sign
+  where |predicted| > 2 ps; a part's figure is |measured - predicted| less max(0, 10 % of
+  |predicted| - 2 ps), held against the row's 2 ps (inf for a wrong sign or an undecided
+  offset). The merge over the parts fails on a NaN in any position, and the pump currents must
+  be finite.
+- **Pump current** (cross-check `pump_current`): each part's I_up and I_dn at its locked OUT
+  within cp's deviation row (5 %) of the 100 uA design current. The settling check models the
+  loop at the pump's measured current, so without this a pump at twice its current would agree
+  with its own model.
 - **Settling**: in the N = 200 part at its first word, REF's frequency steps up by 0.5 % at
   cycle 70; VCTRL's change (its mean over each reference cycle) over 30 cycles against the
   linear model's (the filter's node equations and the phase integrator, fourth-order
@@ -79,7 +93,10 @@ and P2 exchanged fails exactly the words where they differ (off by 2).
 
 **Band word** (tests/test_vco_bands.py, both kits at typical): every word monotonic in VCTRL
 over 7 points, within 1e-10 % of its table line (the bench's bound, its docstring), the bands in
-order at mid-window and overlapping by 0.888 at least (table: 0.85).
+order at mid-window and overlapping by 0.888 at least (table: 0.85). The overlap of two adjacent
+bands is the frequency range both cover over the narrower band's range (disjoint bands give 0 or
+less, in either order); in this table the lower band of each pair is the narrower, and the least
+is words 0 and 1.
 
 **Loop**, lock cycle / static offset t(FB) - t(REF) (ps) for N and band word (w), Up-delay PFD;
 the prediction -dI w_up / I_dn is within 0.06 ps of zero everywhere (the pump's own DC currents
@@ -110,10 +127,10 @@ Planted 5 % pump mismatch (tests/test_loop_beh.py, typical, N = 200, word 9, a c
 netlist with one mirror widened): the source widened (I_up up) follows -dI w_up / I_dn within
 the issue's 2 ps on both kits; the sink widened (I_dn up) gives +10.2 ps against +14.0 ps
 (SKY130) and +12.5 against +16.5 ps (SG13G2), 24-27 % short, and the traditional PFD +10.6
-against +14.7 and +13.2 against +17.5 ps: listed misses. In that copy A2 carries the 5 uA the
-sink steers in excess between pulses, and the idle node sits 2.5 mV from OUT (0.9 mV without
-the plant; SKY130, the 55 deg loop, measured); the charge the sink's node then shares into OUT at
-each pulse is the missing 0.4 fC. The sign flips with the plant, as the issue asks.
+against +14.7 and +13.2 against +17.5 ps: listed misses. The sign flips with the plant, as the
+issue asks. Where the missing charge (about 0.4 fC a cycle) comes from is not settled here: an
+idle-node figure quoted for the earlier 55 deg loop came from a run that was not kept, so it is
+withdrawn; the charge terms of the locked loop are issue 30's to measure.
 
 Settling after the 0.5 % reference step: measured overshoot 33-38 %, the model's 33-36 %; RMS
 difference 0.2-0.9 % of the step at every corner on both kits (tolerance 5 %); the model at
@@ -145,4 +162,4 @@ were added (issue 17). tests/test_spec.py compares this table with the spec file
 | divider | duty_min_pct | 1.0 | % | min | - | 2026-12-18 | issue 17: the output toggles with a duty cycle between 1 % and 99 % (the PFD takes rising edges; a sliver of a pulse would not survive a real input stage); docs/loop.md |
 | divider | duty_max_pct | 99.0 | % | max | - | 2026-12-18 | issue 17: the output toggles with a duty cycle between 1 % and 99 %; docs/loop.md |
 | loop_beh | lock_cycles | 60 | cycles | max | - | 2026-12-18 | issue 17 asks for lock within a stated count of reference cycles: about three times the hand estimate of the loop's sizing (20 cycles on either kit at the window's span: the filter's total capacitance slewed at half the pump current, then ten loop time constants 1/w_c), so that a loop that locks at all but slowly, or rings, fails; docs/loop.md |
-| loop_beh | static_offset_ps | 2.0 | ps | max | - | 2026-12-18 | issue 17: the offset agrees with -dI delta / I within 10 % or 2 ps, whichever is larger; the pump's mismatch row (<= 1 %) and delta of about 0.3 ns put the prediction within 3 ps, so 10 % of it is below 2 ps and 2 ps binds. The tests plant a 5 % pump mismatch in a copy, where the 10 % part binds; docs/loop.md |
+| loop_beh | static_offset_ps | 2.0 | ps | max | - | 2026-12-18 | issue 17: the offset agrees with -dI delta / I within 10 % or 2 ps, whichever is larger, with the same sign; the 2 ps floor is this limit, the 10 % branch takes over above a 20 ps prediction. The pump's mismatch row (<= 1 %) and delta of about 0.3 ns put the design's own prediction within 3 ps, and the tests' planted 5 % mismatch predicts 14-18 ps, so in both the 2 ps floor binds; docs/loop.md |
