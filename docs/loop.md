@@ -80,20 +80,23 @@ own event record (`eprint`, 0.01 ps at 20 us), not from interpolated waves.
 
 ## Figures
 
-Run: `glasp flow --kit K --block divider --form full -j 2` (the code of commit de7e98a) and
-`glasp flow --kit K --block loop_beh --form full -j 3` (this tree: the loop at 45 deg, 70 cycles,
-the parts below) on both kits, 2026-12-18. CI's short form runs the same corners and parts:
-these blocks' rows name typical, slow and fast only.
+Run: `glasp flow --kit K --block divider --form full -j 3` and `glasp flow --kit K --block
+loop_beh --form full -j 3` on both kits at commit 05b70d8 (a fresh clone), 2026-12-18: the loop
+at 45 deg, 70 cycles, the parts below. CI's short form runs the same corners and parts: these
+blocks' rows name typical, slow and fast only. The planted-mismatch figures are
+tests/test_loop_beh.py's at the same commit and date (`pytest tests/test_loop_beh.py -k
+"planted or traditional"`).
 
 **Divider.** All 128 words count their equation (6) ratio in both measured periods at typical,
 slow and fast on both kits (ratio_errors 0); the timed ratio agrees with the count to within
-0.018 input periods; duty 25.1-50.0 %. The planted faults (tests/test_divider_faults.py, copies
-of the library): P3 tied low fails exactly the words with P3 set (8 input periods short); P1
+0.0175 input periods; duty 25.1-50.0 %. The planted faults (tests/test_divider_faults.py, copies
+of the library, at the same commit and date): P3 tied low fails exactly the words with P3 set (8 input periods short); P1
 and P2 exchanged fails exactly the words where they differ (off by 2).
 
-**Band word** (tests/test_vco_bands.py, both kits at typical): every word monotonic in VCTRL
-over 7 points, within 1e-10 % of its table line (the bench's bound, its docstring), the bands in
-order at mid-window and overlapping by 0.888 at least (table: 0.85). The overlap of two adjacent
+**Band word** (the band bench, glasp.benches.bands.run_bands, as tests/test_vco_bands.py runs
+it, both kits at typical, commit 05b70d8, 2026-12-18): every word monotonic in VCTRL over 7
+points, within 6e-11 % of its table line (the bench's bound, 1e-10 %, its docstring), the bands
+in order at mid-window and overlapping by 0.887 at least (table: 0.85). The overlap of two adjacent
 bands is the frequency range both cover over the narrower band's range (disjoint bands give 0 or
 less, in either order); in this table the lower band of each pair is the narrower, and the least
 is words 0 and 1.
@@ -117,7 +120,8 @@ the 2 ps row (the unmet list). It grows towards the window's high edge on both k
 depends on the filter too (SKY130 typical, N 255 w4: -1.31 ps with the 55 deg filter, -1.12 ps
 with this one, whose shunt capacitor is 41 % larger): the ripple on OUT during a pulse moves the
 pump's charge. At SG13G2 slow the charge bench's single-pulse fixed charges at mid-window (up
--0.23 fC, down -0.60 fC: 0.37 fC more up than down) give about -3.7 ps; on SKY130 typical they
+-0.23 fC, down -0.60 fC: 0.37 fC more up than down; `glasp flow --kit K --block cp --form
+short` at commit 05b70d8, 2026-12-18, as every charge figure here) give about -3.7 ps; on SKY130 typical they
 give +2.1 ps against the -0.33 to -1.12 ps measured, so the single-pulse figures do not predict
 the loop's in general. The numerics matter at this level: at SG13G2 slow the offset moved by
 0.15 ps from reltol 1e-4 to 1e-5 (none further at 1e-6), by 0.68 ps with xtrtol 7 and by 0.8 ps
@@ -147,9 +151,9 @@ from the DC dI at lock (0.0000-0.006 uA): meaningless as a spur, since the pump'
 charge, not dI, sets the ripple; with the planted 5 % (dI = 5 uA) the same equation gives about
 -113 dBc.
 
-Run time (CPU, ngspice's included; the full form is the short form here): the lock bench 240 s
-(SKY130) and 432 s (SG13G2) over its three corners; the word bench 85 s (SKY130) and 66 s
-(SG13G2) over its three corners (decks of 16 words; decks of 8 since).
+Run time (CPU, ngspice's included; the full form is the short form here; the runs above, on
+an 8-core machine, 3 workers): the lock bench 136 s (SKY130) and 244 s (SG13G2) over its three
+corners; the word bench 34 s on each kit over its three corners (decks of 8 words).
 
 ## Frozen limits added after milestone 1
 
