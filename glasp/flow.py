@@ -400,6 +400,7 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     from glasp.runner import tool_versions
     from glasp.signoff.area import area_um2
     from glasp.signoff.extract import pex_settings
+    from glasp.signoff.render import render_png
     from glasp.sizing.files import write_sizing
     from glasp.spec import check, in_form, load_spec
 
@@ -419,6 +420,7 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     if not drawn:
         progress(f"{kit.name}/{inp.block}: schematic view only ({LAYOUT_PENDING})")
     gds = mod.write_gds(kit, sz, run_dir / f"{mod.NAME}.gds") if drawn else None
+    png = render_png(kit, gds, mod.NAME, run_dir / f"{mod.NAME}.png") if drawn else None
     todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, gds, circ, sim_net)
     res = run_jobs(todo, jobs, follow, times)
     rc_of = {c: str(v["rc"]) for c, v in spec["corners"].items()}
@@ -454,7 +456,8 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
                      "extracted": {rc: str(p) for rc, p in extracted.items()}},
         "extraction": {"corner_rc": {c: str(v["rc"]) for c, v in spec["corners"].items()},
                        "settings": {rc: pex_settings(p) for rc, p in extracted.items()}},
-        "gds": str(gds) if drawn else None, "sizes": sz.to_json(), **out,
+        "gds": str(gds) if drawn else None, "png": str(png) if drawn else None,
+        "sizes": sz.to_json(), **out,
         "layout": {"drawn": True} if drawn else {"drawn": False, "reason": LAYOUT_PENDING},
         "signoff": [r.to_json() for r in results],
         "spec": rows, "spec_unmet": unmet,
@@ -492,7 +495,7 @@ def _build_behavioural(kit: Kit, inp: Inputs, run_dir: Path, jobs: int, prints: 
         "kit": kit.name, "block": inp.block, "inputs": inp.to_json(), "fingerprints": prints,
         "drc": {}, "lvs": None, "rings": None, "area_um2": None, "area_klayout_um2": None,
         "netlists": {"schematic": str(net), "lvs": None, "extracted": {}},
-        "extraction": {}, "gds": None, "sizes": sz.to_json(), **out,
+        "extraction": {}, "gds": None, "png": None, "sizes": sz.to_json(), **out,
         "layout": {"drawn": False, "behavioural": True, "reason": BEHAVIOURAL_NOTE},
         "signoff": [], "spec": rows, "spec_unmet": unmet,
         "signoff_state": NOT_APPLICABLE, "signoff_passed": False,

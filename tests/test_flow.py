@@ -91,11 +91,14 @@ def test_layout_record_says_what_was_drawn_and_signed_off(block_flow):
     if is_behavioural(block_module(s["block"])):
         # a behavioural block is never drawn: no layout, sign-off, extraction or area
         assert s["layout"] == {"drawn": False, "behavioural": True, "reason": BEHAVIOURAL_NOTE}
-        assert (s["gds"], s["lvs"], s["rings"], s["area_um2"], s["area_estimate"]) == (None,) * 5
+        assert (s["gds"], s["png"], s["lvs"], s["rings"], s["area_um2"],
+                s["area_estimate"]) == (None,) * 6
         assert (s["drc"], s["signoff"], s["figures"]["extracted"]) == ({}, [], {})
         assert not list(out.rglob("*.gds"))
     elif has_layout(block_module(s["block"])):
         assert s["layout"] == {"drawn": True} and (out / s["gds"]).is_file()
+        # the picture issue 18 asks for beside the GDS (glasp.signoff.render)
+        assert (out / s["png"]).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert {r["step"] for r in s["signoff"]} == {"drc", "lvs", "rings"}
         assert s["crosscheck"]["area"] == []
         # the area model's estimate beside the drawn area (tests/test_area_model.py checks it)
@@ -104,7 +107,7 @@ def test_layout_record_says_what_was_drawn_and_signed_off(block_flow):
         assert est["area_um2"] > 0 and est["method"] and set(est["parts_um2"])
     else:
         assert s["layout"] == {"drawn": False, "reason": LAYOUT_PENDING}
-        assert (s["gds"], s["lvs"], s["rings"], s["area_klayout_um2"]) == (None,) * 4
+        assert (s["gds"], s["png"], s["lvs"], s["rings"], s["area_klayout_um2"]) == (None,) * 5
         assert (s["drc"], s["signoff"], s["figures"]["extracted"]) == ({}, [], {})
         assert s["netlists"]["extracted"] == {} and s["extraction"]["settings"] == {}
         assert s["area_um2"] == s["area_estimate"]["area_um2"] > 0 and s["area_estimate"]["method"]

@@ -62,8 +62,8 @@ STEP_CYCLE = 70        # the settling part: REF steps after this many cycles
 STEP_FRAC = 0.005      # by 0.5 % (linear: VCTRL moves by about 20 mV)
 STEP_SPAN = 30         # cycles after the step (its peak comes at about 5, the ringing is gone by 20)
 # The offset row (issue 17): the locked offset within 10 % of -dI delta / I or 2 ps, whichever is
-# larger, with the prediction's sign where it is above 2 ps. The floor is spec/loop_beh.yaml's
-# static_offset_ps limit (tests/test_loop_beh.py compares them).
+# larger, with the prediction's sign where it is above 2 ps. The floor is the loop's spec row's
+# limit (static_offset_ps; its tests compare the two).
 OFFSET_FLOOR_PS = 2.0
 OFFSET_REL = 0.10
 EDGE_S = 20e-12

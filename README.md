@@ -191,7 +191,7 @@ Each flow run writes `RUN/summary.json`:
 | `rings` | MOS devices without a closed tap ring of the right type (own check) |
 | `area_um2`, `area_klayout_um2` | cell boundary area, and KLayout's own bounding box of the GDS |
 | `area_estimate` | the area model's footprint (glasp.sizing.area): method, inputs, factors and parts by device class; beside the drawn area (`vs_drawn`) where the block is drawn, with `fit` and `basis`: against cp_core's and cp_amp's layouts it is a fit, not a prediction (the factors were fitted on them); for a block not drawn it is the area row's figure |
-| `netlists`, `gds` | the schematic, LVS and extracted netlists (one per RC name) and the GDS, relative to the run folder |
+| `netlists`, `gds`, `png` | the schematic, LVS and extracted netlists (one per RC name), the GDS and its picture (KLayout, glasp.signoff.render; null for a block not drawn), relative to the run folder |
 | `extraction` | the RC name of each spec corner, and the extraction settings Magic reported for each |
 | `sizes` | the sizes chosen (nm, fingers, uA) |
 | `figures` | `{schematic|extracted: {corner: {row: value}}}` |
