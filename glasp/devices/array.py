@@ -20,7 +20,7 @@ from dataclasses import dataclass, field
 
 from glasp.devices import via
 from glasp.devices.geom import Drawing, Rect, even_up, rect_c, snap_up
-from glasp.devices.mos import _gate_bar, check_size, diffusion, finish
+from glasp.devices.mos import _gate_bar, check_size, diffusion, finish, sd_pad_nm
 from glasp.kits import Kit
 
 BUS_ORDER = ("A", "B", "S")   # bus keys from the channel side down
@@ -103,6 +103,7 @@ def finger_array(kit: Kit, kind: str, wf_nm: int, l_nm: int, labels: str,
     wf = wf_nm
     d = Drawing()
     sd, length, sd_strips = diffusion(kit, d, ng, l_nm, wf)
+    sd_pad = sd_pad_nm(kit, wf)        # a narrow finger's widened contacts (the same both sides)
     cuts = d.bbox([cut])
     gx = [sd + i * (sd + l_nm) for i in range(ng)]
 
@@ -151,10 +152,10 @@ def finger_array(kit: Kit, kind: str, wf_nm: int, l_nm: int, labels: str,
         gap = gap_top if sgn == 1 else gap_bot
         for lab, x0, x1 in items:
             if sgn == 1:
-                bar, top, pc = _gate_bar(kit, d, kind, x0, x1, wf, sd_strips, cuts.y1, gap)
+                bar, top, pc = _gate_bar(kit, d, kind, x0, x1, wf, sd_strips, cuts.y1, gap, sd_pad)
             else:
                 trial = Drawing()
-                bar, top, pc = _gate_bar(kit, trial, kind, x0, x1, wf, flipped, wf - cuts.y0, gap)
+                bar, top, pc = _gate_bar(kit, trial, kind, x0, x1, wf, flipped, wf - cuts.y0, gap, sd_pad)
                 d.merge(trial, 0, wf, mirror_y=True)
                 bar, pc, top = _flip(bar, wf), _flip(pc, wf), wf - top
             gap = (top - wf if sgn == 1 else -top) - bar_h   # the same height for the side's others

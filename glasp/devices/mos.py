@@ -5,13 +5,19 @@ gate bar with its contacts sits above the diffusion. Source/drain regions altern
 S D S ... from the left. Each region carries a contact strip up to the strap conductor;
 drain strips are tied by a bus on `layout.bus` near the top, source strips by a second
 bus lower down (or, when the sources go to the ring, by the caller).
+
+A finger narrower than a first cut with its diffusion enclosure is drawn as a kit's own MOS
+cell draws it: the diffusion keeps the finger width under the gates and widens, the same
+amount above and below, around each source/drain contact (`sd_pad_nm`); the widened part
+keeps `poly_diff_space` from the gate poly and `diff_space` across a gate, and the contact
+its enclosure inside it (`gate_cut_nm`). The gate itself stays a finger-wide rectangle.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 from glasp.devices import via
-from glasp.devices.geom import Drawing, Rect, even_up, rect_c
+from glasp.devices.geom import Drawing, Rect, even_up, rect_c, snap_up
 from glasp.devices.strip import contact_strip
 from glasp.kits import Kit
 
@@ -57,10 +63,34 @@ def check_size(kit: Kit, kind: str, w_nm: int, l_nm: int, nf: int) -> int:
     return wf
 
 
-def _sd_width(kit: Kit, l_nm: int, strap_w: int) -> int:
+def sd_pad_nm(kit: Kit, wf_nm: int) -> int:
+    """Diffusion (nm) added above and below a finger of width wf_nm at each source/drain
+    contact: half of what a first cut and its two end enclosures need beyond wf_nm (on an even
+    grid, so both sides get the same), 0 when the cut fits in the finger."""
+    cut = via.stack(kit)[0]["cut"]
+    _, dend = via.enc(kit, cut, kit.data["layout"]["diff"])
+    need = kit.rule(f"{cut}_size") + 2 * dend - wf_nm
+    return even_up(need, kit.grid_nm) // 2 if need > 0 else 0
+
+
+def gate_cut_nm(kit: Kit, l_nm: int, wf_nm: int) -> int:
+    """Least space in nm from a gate of length l_nm to a source/drain cut: `gate_cut_space`;
+    for a finger with widened contacts (sd_pad_nm > 0) also the cut's diffusion enclosure
+    plus `poly_diff_space` (the widened diffusion beside the gate poly) and plus half of
+    `diff_space` less l_nm (the widened parts on either side of a gate)."""
+    gsp = kit.rule("gate_cut_space")
+    if not sd_pad_nm(kit, wf_nm):
+        return gsp
+    cut = via.stack(kit)[0]["cut"]
+    dside, _ = via.enc(kit, cut, kit.data["layout"]["diff"])
+    across = -(-(kit.rule("diff_space") - l_nm) // 2)
+    return snap_up(max(gsp, dside + kit.rule("poly_diff_space"), dside + across), kit.grid_nm)
+
+
+def _sd_width(kit: Kit, l_nm: int, strap_w: int, wf_nm: int) -> int:
     """Width in nm of a source/drain region between gates."""
     cut = via.stack(kit)[0]["cut"]
-    w = max(kit.rule(f"{cut}_size") + 2 * kit.rule("gate_cut_space"), kit.rule("diff_sd_ext"))
+    w = max(kit.rule(f"{cut}_size") + 2 * gate_cut_nm(kit, l_nm, wf_nm), kit.rule("diff_sd_ext"))
     strap = kit.data["layout"]["strap"]
     for m in via.metals(kit)[: via.level(kit, strap) + 1]:
         w = max(w, (strap_w if m == strap else via.width(kit, m)) + via.space(kit, m) - l_nm)
@@ -69,9 +99,10 @@ def _sd_width(kit: Kit, l_nm: int, strap_w: int) -> int:
 
 def _gate_bar(kit: Kit, d: Drawing, kind: str, x0: int, x1: int, y_diff_top: int,
               sd_strips: list[dict[str, Rect]], sd_cuts_top: int,
-              min_gap: int = 0) -> tuple[Rect, int, Rect]:
+              min_gap: int = 0, pad: int = 0) -> tuple[Rect, int, Rect]:
     """Poly bar over the gates with its contact strip, at least `min_gap` nm above the
-    diffusion; returns (strap-layer bar, bar top y, bounding box of the poly contacts)."""
+    finger's top `y_diff_top` and its rule spaces above the widened contacts' diffusion (`pad`
+    nm higher); returns (strap-layer bar, bar top y, bounding box of the poly contacts)."""
     lay = kit.data["layout"]
     g = kit.grid_nm
     cut = via.stack(kit)[0]["cut"]
@@ -83,7 +114,8 @@ def _gate_bar(kit: Kit, d: Drawing, kind: str, x0: int, x1: int, y_diff_top: int
     cx = (x0 + x1) // 2
     bx0 = cx - even_up(bar_w, g) // 2 if bar_w > x1 - x0 else x0
     bx1 = bx0 + (even_up(bar_w, g) if bar_w > x1 - x0 else x1 - x0)
-    gap = max(kit.rule("poly_diff_space"), kit.rule(f"polycut_{DIFF_KIND[kind]}_space") - side, min_gap)
+    gap = max(pad + kit.rule("poly_diff_space"),
+              pad + kit.rule(f"polycut_{DIFF_KIND[kind]}_space") - side, min_gap)
     marks = lay.get("poly_cut_marks", [])
     metals = via.metals(kit)[: via.level(kit, strap) + 1]
     while True:
@@ -140,21 +172,28 @@ def diffusion(kit: Kit, d: Drawing, n_gates: int, l_nm: int, wf_nm: int
               ) -> tuple[int, int, list[dict[str, Rect]]]:
     """Draw into `d` the diffusion of `n_gates` gates of length l_nm and width wf_nm (nm), from
     (0, 0), with a contact strip up to the strap in each of its n_gates + 1 source/drain
-    regions; returns (source/drain region width, diffusion length, the strips by layer) in nm."""
+    regions; returns (source/drain region width, diffusion length, the strips by layer) in nm.
+    A narrow finger's diffusion widens by sd_pad_nm above and below around each region's
+    cuts (to the diffusion's ends in the end regions)."""
     lay = kit.data["layout"]
     cut = via.stack(kit)[0]["cut"]
     diff, strap = lay["diff"], lay["strap"]
     strap_w = via.pad_size(kit, strap, [via.cut_below(kit, lay["bus"])])[0]
-    sd = _sd_width(kit, l_nm, strap_w)
+    sd = _sd_width(kit, l_nm, strap_w, wf_nm)
     length = (n_gates + 1) * sd + n_gates * l_nm
     d.add(diff, Rect(0, 0, length, wf_nm))
     dside, dend = via.enc(kit, cut, diff)
-    gsp = kit.rule("gate_cut_space")
+    gsp = gate_cut_nm(kit, l_nm, wf_nm)
+    pad = sd_pad_nm(kit, wf_nm)
     strips: list[dict[str, Rect]] = []
     for i in range(n_gates + 1):
         x0 = i * (sd + l_nm)
-        region = Rect(x0 + (max(dside, gsp) if i == 0 else gsp), dend,
-                      x0 + sd - (max(dside, gsp) if i == n_gates else gsp), wf_nm - dend)
+        region = Rect(x0 + (max(dside, gsp) if i == 0 else gsp), dend - pad,
+                      x0 + sd - (max(dside, gsp) if i == n_gates else gsp), wf_nm + pad - dend)
+        if pad:
+            widened = region.grow(dside, dend)
+            d.add(diff, Rect(0 if i == 0 else widened.x0, widened.y0,
+                             length if i == n_gates else widened.x1, widened.y1))
         strips.append(contact_strip(kit, d, diff, region, strap, vertical=True, top_w=strap_w))
     return sd, length, strips
 
@@ -162,16 +201,18 @@ def diffusion(kit: Kit, d: Drawing, n_gates: int, l_nm: int, wf_nm: int
 def finish(kit: Kit, d: Drawing, kind: str, length: int, wf_nm: int, gate: Rect,
            polycut: Rect) -> dict[str, Rect]:
     """Close a drawn MOS (or finger array) `d`: the implants and the well of its diffusion
-    (length x wf_nm from the origin, nm; the cell carries its own well, as tools that read cell
-    by cell need); returns the keep-out boxes the ring is placed around (nm)."""
+    (length x wf_nm from the origin, with a narrow finger's widened contacts; nm; the cell
+    carries its own well, as tools that read cell by cell need); returns the keep-out boxes
+    the ring is placed around (nm)."""
     lay = kit.data["layout"]
     dk = DIFF_KIND[kind]
+    pad = sd_pad_nm(kit, wf_nm)
+    box = Rect(0, -pad, length, wf_nm + pad)
     for imp in lay["implants"][dk]:
-        d.add(imp, Rect(0, 0, length, wf_nm).grow(kit.rule(f"{imp}_enc_{dk}")))
-    keep = {"diff": Rect(0, 0, length, wf_nm), "poly": d.bbox([lay["poly"]]), "gate": gate,
-            "polycut": polycut}
+        d.add(imp, box.grow(kit.rule(f"{imp}_enc_{dk}")))
+    keep = {"diff": box, "poly": d.bbox([lay["poly"]]), "gate": gate, "polycut": polycut}
     if dk in lay["in_well"]:
-        d.add(lay["well"], Rect(0, 0, length, wf_nm).grow(kit.rule(f"{lay['well']}_enc_{dk}")))
+        d.add(lay["well"], box.grow(kit.rule(f"{lay['well']}_enc_{dk}")))
     imps = d.bbox(lay["implants"][dk])
     if imps is not None:
         keep["implant"] = imps
@@ -194,7 +235,8 @@ def mos(kit: Kit, kind: str, w_nm: int, l_nm: int, nf: int, source_bus: bool = T
     sd, length, sd_strips = diffusion(kit, d, nf, l_nm, wf)
     cuts_top = d.bbox([cut]).y1
     gx = [sd + i * (sd + l_nm) for i in range(nf)]
-    bar, bar_top, polycut = _gate_bar(kit, d, kind, gx[0], gx[-1] + l_nm, wf, sd_strips, cuts_top)
+    bar, bar_top, polycut = _gate_bar(kit, d, kind, gx[0], gx[-1] + l_nm, wf, sd_strips, cuts_top,
+                                      pad=sd_pad_nm(kit, wf))
     endcap = kit.rule("poly_endcap")
     for x in gx:
         d.add(poly, Rect(x, -endcap, x + l_nm, bar_top))
