@@ -111,7 +111,10 @@ def test_production_layout_has_no_fault_hooks():
     """Faults live in glasp.faults only: the cell and the placer take no fault or width override."""
     assert list(inspect.signature(cp_core.write_gds).parameters) == ["kit", "sz", "path"]
     assert list(inspect.signature(cp_core.layout).parameters) == ["kit", "sz"]
-    assert list(inspect.signature(place.build).parameters) == ["kit", "circ", "rows"]
+    params = inspect.signature(place.build).parameters
+    assert list(params) == ["kit", "circ", "rows", "pins"]
+    # `pins` only leaves the pins to an assembler (glasp.devices.stack); drawn by default
+    assert params["pins"].kind is inspect.Parameter.KEYWORD_ONLY and params["pins"].default is True
 
 
 def test_fault_gds_without_fault_is_the_good_layout(kit, gds, tmp_path):

@@ -681,10 +681,11 @@ def _pins(c: _Ctx, circ: Circuit) -> None:
             c.top.label(f"{metal}_{pr}", net, rc.cx, rc.cy)
 
 
-def build(kit: Kit, circ: Circuit, rows: tuple[Sequence[Entry], Sequence[Entry]]) -> Block:
+def build(kit: Kit, circ: Circuit, rows: tuple[Sequence[Entry], Sequence[Entry]], *,
+          pins: bool = True) -> Block:
     """Lay out `circ`: rows[0] (bottom, one MOS kind) and rows[1] (top, the other kind), each
     a list of device names and `Matched` pairs, the circuit's MIM (if any) to the right, pins
-    on the circuit's pins."""
+    on the circuit's pins (none when `pins` is False: an assembler that draws its own)."""
     pitch = drop_pitch(kit)
     devs = [[_entry(circ, e) for e in r] for r in rows]
     bulks = [(d[0].a if isinstance(d[0], _Group) else d[0]).nets["b"] for d in devs]
@@ -699,7 +700,8 @@ def build(kit: Kit, circ: Circuit, rows: tuple[Sequence[Entry], Sequence[Entry]]
     if len(mims) > 1:
         raise ValueError("at most one MIM per block")
     mim_place = (_mim_over(c, mims[0]) or _mim(c, mims[0], x_ch1)) if mims else None
-    _pins(c, circ)
+    if pins:
+        _pins(c, circ)
     g = kit.grid_nm
     bb = _outline(c.top, placed, c.rings, mim_place)
     bb = Rect(snap_down(bb.x0, g), snap_down(bb.y0, g), snap_up(bb.x1, g), snap_up(bb.y1, g))
