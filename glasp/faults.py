@@ -17,9 +17,9 @@ Gates and their cases:
   the width device) against the LVS length tolerance, longer and shorter; the reference netlist
   (a file, as `glasp signoff --netlist` takes it) with the two ports at SWAP_PORTS exchanged in
   its .subckt line fails on the pin order, the same file in the interface order passes;
-- DRC (each deck): the good layout (whose lowest tracks sit exactly at the bus spacing rule)
-  passes; the same gap one grid step short fails, as exactly one violation on every deck whose
-  report lists one item per violation;
+- DRC (each deck): the good layout (whose neighbouring track rows sit exactly at the bus
+  spacing rule: `spacing_site`) passes; the same gap one grid step short fails, as exactly one
+  violation on every deck whose report lists one item per violation;
 - the ring check: the good layout passes, one device without its ring is one error.
 
 Layout faults are post-edits of the good block (`fault_gds`); the production placer carries none.
@@ -103,31 +103,51 @@ def _open(kit: Kit, blk: Block, terms: tuple[tuple[str, str], ...]) -> None:
 
 
 def _short(kit: Kit, blk: Block, net_a: str, net_b: str) -> None:
-    """Join the tracks of two nets by a jumper at the leftmost free riser column."""
-    ta, tb = blk.track(net_a), blk.track(net_b)
-    ya, yb = sorted((ta.cy, tb.cy))
+    """Join a track of each net by a jumper at the leftmost free riser column both tracks
+    cover (of the nets' tracks, the pair sharing the longest x range that has one)."""
     rw, g = riser_width(kit), kit.grid_nm
-    x0 = max(ta.x0, tb.x0) + PIN_LEN_NM + blk.pitch
-    x = free_x(x0, ya - rw // 2, yb + rw // 2, blk.busy, blk.pitch, g)
-    if x + blk.pitch > min(ta.x1, tb.x1):
-        raise ValueError(f"short {net_a}-{net_b}: no free column on both tracks")
-    blk.busy.append(jumper(kit, blk.top, x, ya, yb))
+    pairs = [(blk.tracks[ka], blk.tracks[kb]) for ka in sorted(blk.tracks) if ka[1] == net_a
+             for kb in sorted(blk.tracks) if kb[1] == net_b]
+    pairs.sort(key=lambda ab: -(min(ab[0].x1, ab[1].x1) - max(ab[0].x0, ab[1].x0)))
+    for ta, tb in pairs:
+        ya, yb = sorted((ta.cy, tb.cy))
+        x0 = max(ta.x0, tb.x0) + PIN_LEN_NM + blk.pitch
+        x = free_x(x0, ya - rw // 2, yb + rw // 2, blk.busy, blk.pitch, g)
+        if x + blk.pitch <= min(ta.x1, tb.x1):
+            blk.busy.append(jumper(kit, blk.top, x, ya, yb))
+            return
+    raise ValueError(f"short {net_a}-{net_b}: no free column on a track of each")
+
+
+def spacing_site(blk: Block) -> tuple[Rect, Rect, int]:
+    """Where the metal-spacing fault goes: the lowest two tracks `a` below `b` in neighbouring
+    rows of one channel half (their gap the least of the channel) that share an x range of
+    2 * PIN_LEN_NM at least a drop pitch from any drop or jumper landing on either track and
+    from their ends (a drop pitch past a pin), and that range's left x (nm)."""
+    ts = sorted(blk.tracks.values(), key=lambda r: (r.y0, r.x0))
+    gaps = [b.y0 - a.y1 for a in ts for b in ts if b.y0 > a.y1]
+    least = min(gaps, default=None)
+    for a in ts:
+        for b in ts:
+            if b.y0 - a.y1 != least:
+                continue
+            x0 = max(a.x0, b.x0) + PIN_LEN_NM + blk.pitch
+            hi = min(a.x1, b.x1) - blk.pitch
+            while x0 + 2 * PIN_LEN_NM <= hi:
+                near = [bx for bx, by0, by1 in blk.busy if by0 <= b.y1 and a.y0 <= by1
+                        and x0 - blk.pitch < bx < x0 + 2 * PIN_LEN_NM + blk.pitch]
+                if not near:
+                    return a, b, x0
+                x0 = max(near) + blk.pitch
+    raise ValueError("no two neighbouring tracks share room for the metal-spacing fault")
 
 
 def _spacing(kit: Kit, blk: Block) -> None:
-    """Widen the lowest channel track towards the next one so that their gap is one grid step
-    below the bus spacing rule, over a length of 2 * PIN_LEN_NM from a drop pitch past the pin."""
+    """Widen a track towards the one above it (`spacing_site`) so that their gap is one grid
+    step below the bus spacing rule, over a length of 2 * PIN_LEN_NM."""
     bus, g = kit.data["layout"]["bus"], kit.grid_nm
-    a, b = sorted(blk.tracks.values(), key=lambda r: r.y0)[:2]
-    x0 = snap_down(a.x0 + PIN_LEN_NM + blk.pitch, g)
-    # clear of every drop or jumper that lands on either track (their pads would add a second
-    # violation): the first span of 2 * PIN_LEN_NM at least a drop pitch from any such column
-    while True:
-        near = [bx for bx, by0, by1 in blk.busy if by0 <= b.y1 and a.y0 <= by1
-                and x0 - blk.pitch < bx < x0 + 2 * PIN_LEN_NM + blk.pitch]
-        if not near:
-            break
-        x0 = snap_down(max(near) + blk.pitch, g)
+    a, b, x0 = spacing_site(blk)
+    x0 = snap_down(x0, g)
     blk.top.add(bus, Rect(x0, a.y1, x0 + 2 * PIN_LEN_NM, b.y0 - via.space(kit, bus) + g))
 
 
@@ -449,7 +469,7 @@ def layout_faults(kit: Kit, block: str, sz: Any, run_dir: Path) -> list[dict[str
     rows += _length_rows(kit, circ, length_device(f), lvs, gds_of, good_gds)
     rows += _port_rows(kit, circ, top, mod.PINS, lvs, good_gds, run_dir, (good_ref, good))
 
-    # DRC: the good layout is clean on each deck, its lowest track gap sits at the bus rule;
+    # DRC: the good layout is clean on each deck, its track rows' gap sits at the bus rule;
     # one grid step less is one violation
     bus = kit.data["layout"]["bus"]
     space, rule_id = via.space(kit, bus), kit.rules[f"{bus}_space"].rule_id
@@ -460,9 +480,9 @@ def layout_faults(kit: Kit, block: str, sz: Any, run_dir: Path) -> list[dict[str
                           len(dg) == len(decks) and all(d.passed and d.errors == 0 for d in dg),
                           f"counts={_drc_counts(dg)}"))
     blk = mod.block(kit, circ)
-    a, b = sorted(blk.tracks.values(), key=lambda r: r.y0)[:2]
+    a, b, _ = spacing_site(blk)
     gap = b.y0 - a.y1
-    rows.append(fault_row(f"control: just inside DRC: lowest track gap {gap} nm = {bus} space {space} nm",
+    rows.append(fault_row(f"control: just inside DRC: track gap {gap} nm = {bus} space {space} nm",
                           "DRC passes (each deck)", gap == space and all(d.passed for d in dg),
                           f"counts={_drc_counts(dg)}"))
     progress(f"{kit.name}: fault metal_spacing: DRC")

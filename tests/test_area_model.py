@@ -1,10 +1,10 @@
 """The area model (glasp.sizing.area) against the drawing.
 
 A fit, not a prediction: the model's factors (glasp/sizing/area_factors.yaml) are fitted by
-glasp.sizing.area_measure on cp_core's and cp_amp's layouts (and a variant of each with its
-MIM widened), and the tests below check the model against those same layouts. Agreement here
-shows the equations reproduce the data they were fitted on; it does not show the model
-predicts a layout it was not fitted on. That takes a layout left out of the fit (the pump's,
+glasp.sizing.area_measure on cp_core's and cp_amp's layouts (and, where the placer puts a MIM
+over the devices, a variant of each with that MIM widened), and the tests below check the
+model against those same layouts. Agreement here shows the equations reproduce the data they
+were fitted on; it does not show the model predicts a layout it was not fitted on. That takes a layout left out of the fit (the pump's,
 once drawn). The flow's summary says the same (`vs_drawn`: `fit`, `basis`).
 
 The drawn areas are measured by the project's own area function (glasp.signoff.area.area_um2,
@@ -14,9 +14,10 @@ a kit (module fixture); no simulator, DRC or LVS runs. Run time about 5 s on one
 Tolerances:
 - ISSUE_REL: the issue's bound on the model against cp_core's and cp_amp's drawn areas.
 - MODEL_REL: the model restates the placer's floorplan (glasp.devices.place) by equations, so
-  it should agree to within the rounding of its measured means (the block edges and the beside
-  gap, each the mean of two or three layouts: 0.2 % at most measured); 1 % still catches a
-  factor of 2 in any one class's factors, which the issue's 15 % does not for the MIM's.
+  it should agree to within the rounding of its measured means (the block edges, the mean of
+  two to four layouts: 0.6 % at most measured); 1 % still catches a factor of 2 in any one
+  class's factors, which the issue's 15 % does not for the MIM's (nor, on SG13G2, for the
+  packed channel's).
 """
 from __future__ import annotations
 
@@ -99,20 +100,21 @@ def test_model_matches_every_measured_layout(drawn, kit_name):
 @pytest.mark.parametrize("kit_name", KITS)
 def test_classes_and_rows_agree_with_the_drawing(drawn, kit_name):
     """Second method for each class: the placement the model picks for each MIM is where the
-    placer drew it (from the drawn boxes), the channel's track count is the drawn one, each
+    placer drew it (from the drawn boxes: right of both rows is beside, else over), the
+    channel's track count (a track a net and half) and its packed rows are the drawn ones, each
     row's length and height are the drawn rings' within MODEL_REL."""
     kit, lays, _ = drawn[kit_name]
     for lay in lays:
         label, blk = lay.label, lay.drawn
         est = model.estimate(kit, lay.plan)
         lo, hi = blk.rows
-        mm, dx, dy = blk.mim
-        box = mm.drawing.bbox().move(dx, dy)
         x1 = max(lo[-1].ring.outer.x1, hi[-1].ring.outer.x1)
-        seen = ("beside" if box.x0 >= x1 else "below" if box.y0 < lo[0].ring.outer.y0
-                else "over")
-        assert list(est["inputs"]["classes"]["cap"].values()) == [seen], (label, seen)
+        seen = ["beside" if mm.drawing.bbox().move(dx, dy).x0 >= x1 else "over"
+                for mm, dx, dy in blk.mims]
+        caps = [d.name for d in lay.circuit.devices if d.kind == "mim"]
+        assert [est["inputs"]["classes"]["cap"][n] for n in caps] == seen, (label, seen)
         assert est["inputs"]["channel"]["tracks"] == len(blk.tracks), label
+        assert est["inputs"]["channel"]["rows"] == sum(blk.channel_rows), label
         for row, drawn_row in zip(est["inputs"]["rows"], (lo, hi)):
             length = (drawn_row[-1].ring.outer.x1 - drawn_row[0].ring.outer.x0) / 1e3
             height = drawn_row[0].ring.outer.h / 1e3
@@ -129,10 +131,22 @@ def test_classes_and_rows_agree_with_the_drawing(drawn, kit_name):
 
 
 @pytest.mark.parametrize("kit_name", KITS)
-@pytest.mark.parametrize("cls", ["single", "array", "channel"])
+@pytest.mark.parametrize("cls", ["single", "array"])
 def test_a_factor_of_2_in_a_class_fails_the_issue_bound(drawn, kit_name, cls):
     kit, lays, areas = drawn[kit_name]
     errs = _errors(kit, lays, areas, scaled(model.factors(kit), cls, 2.0))
+    assert max(abs(e) for e in errs.values()) > ISSUE_REL, errs
+
+
+def test_a_factor_of_2_in_the_channel_fails_the_issue_bound_on_sky130(drawn):
+    """The packed channel is a small part of some blocks: doubled, it fails the issue bound on
+    SKY130's layouts (cp_amp's channel there is about a fifth of its height). On SG13G2 it
+    does not: the channel is about an eighth of cp_core's height, and cp_amp's MIM over the
+    devices is about as tall as the rows with a doubled channel, so the area moves by less than
+    15 %; the model's own bound catches it there
+    (test_a_factor_of_2_in_any_class_fails_the_model_bound)."""
+    kit, lays, areas = drawn["sky130"]
+    errs = _errors(kit, lays, areas, scaled(model.factors(kit), "channel", 2.0))
     assert max(abs(e) for e in errs.values()) > ISSUE_REL, errs
 
 
@@ -152,9 +166,10 @@ def test_the_wrong_mim_placement_fails_the_issue_bound(drawn, kit_name, monkeypa
     right = model.mim_over_allowed(kit)
     monkeypatch.setattr(model, "mim_over_allowed", lambda k: not right)
     f = model.factors(kit)
-    if f["cap"]["overlap_nm"] is None:        # never measured where it cannot happen: plant one
-        f = {**f, "cap": {**f["cap"], "overlap_nm": model.factors(load_kit("sg13g2"))["cap"]
-                          ["overlap_nm"]}}
+    over = model.factors(load_kit("sg13g2"))["cap"]
+    for key in ("inset_nm", "tile_extra_nm"):  # never measured where it cannot happen: plant one
+        if f["cap"][key] is None:
+            f = {**f, "cap": {**f["cap"], key: over[key]}}
     errs = _errors(kit, lays, areas, f)
     assert max(abs(e) for e in errs.values()) > ISSUE_REL, errs
 
@@ -180,35 +195,46 @@ def _with(plan, name: str, **change):
 @pytest.mark.parametrize("kit_name", KITS)
 def test_each_class_moves_with_its_own_devices_only(kit_name):
     """cp_amp's plan: a single device widened (more fingers) moves the single part and not the
-    array's or the MIM's; both devices of an array widened move the array part and not the
-    single's or the MIM's; the MIM's plate moves the cap part and no device class; a drain on
-    a new net moves the channel and neither MOS class (a MIM beside the rows spans their
-    height, so its part moves with the channel's)."""
+    array's; both devices of an array widened move the array part and not the single's; the
+    MIM's plate moves the cap part and no device class nor the channel; a drain on a new pin
+    net (its track reaches the left edge) moves neither MOS class, and the channel exactly when
+    it changes the packed rows, which some single device's drain does. A longer slot can change how the tracks pack (the channel
+    moves with it), and a MIM part moves only with the channel or the rows' box (beside the
+    rows it spans their height; over them, the rows' height bounds it)."""
     kit = load_kit(kit_name)
     plan = cp_amp.area_plan(kit, cp_amp.default_sizes(kit))
     base = model.estimate(kit, plan)
     in_arrays = {n for a in plan.arrays for n in a.members + a.dummies}
-    single = next(n for row in plan.rows for n in row if n not in in_arrays)
+    singles = [n for row in plan.rows for n in row if n not in in_arrays]
     pair = plan.arrays[0].members
     cap = next(d for d in plan.devices if d.kind == "mim")
-    s = model.estimate(kit, _with(plan, single, m=2))
-    assert "single" in _moved(base, s) and not {"array", "cap"} & _moved(base, s)
+    s = model.estimate(kit, _with(plan, singles[0], m=2))
+    assert "single" in _moved(base, s) and "array" not in _moved(base, s)
     p = plan
     for n in pair:
         p = _with(p, n, m=2)
     a = model.estimate(kit, p)
-    assert "array" in _moved(base, a) and not {"single", "cap"} & _moved(base, a)
+    assert "array" in _moved(base, a) and "single" not in _moved(base, a)
     c = model.estimate(kit, _with(plan, cap.name, w_nm=cap.w_nm + 2000, l_nm=cap.l_nm + 2000))
     assert "cap" in _moved(base, c) and not {"single", "array", "channel"} & _moved(base, c)
-    d = next(d for d in plan.devices if d.name == single)
-    ch = model.estimate(kit, _with(plan, single, nets={**d.nets, "d": "NEW_NET"}))
-    assert "channel" in _moved(base, ch) and not {"single", "array"} & _moved(base, ch)
+    rows_moved = 0
+    for name in singles:
+        d = next(d for d in plan.devices if d.name == name)
+        ch = model.estimate(kit, replace(_with(plan, name, nets={**d.nets, "d": "NEW_NET"}),
+                                         pins=plan.pins + ("NEW_NET",)))
+        moved = _moved(base, ch)
+        assert not {"single", "array"} & moved, (name, moved)
+        more = ch["inputs"]["channel"]["rows"] != base["inputs"]["channel"]["rows"]
+        assert ("channel" in moved) == more, (name, moved)
+        rows_moved += more
+    assert rows_moved, "no single device's drain on a new pin changes the channel's rows"
 
 
 @pytest.mark.parametrize("kit_name", KITS)
 def test_the_longer_row_sets_the_width_either_way(kit_name):
     """cp_core's plan with its bottom row made the longer one, and with its top row made the
-    longer one: the box is as wide as the longer row (plus what the MIM beside adds) in both."""
+    longer one: the box is as wide as the longer row (plus what a MIM beside adds: the gap to
+    its column, its lanes, the column's width) in both."""
     kit = load_kit(kit_name)
     plan = cp_core.area_plan(kit, cp_core.default_sizes(kit))
     f = model.factors(kit)
@@ -217,8 +243,10 @@ def test_the_longer_row_sets_the_width_either_way(kit_name):
         est = model.estimate(kit, p)
         lengths = [r["length_um"] for r in est["inputs"]["rows"]]
         assert lengths[row] > lengths[1 - row]
-        beside = sum(f["cap"]["gap_nm"] + d.w_nm + f["cap"]["extra_w_nm"] for d in p.devices
-                     if est["inputs"]["classes"]["cap"].get(d.name) == "beside")
+        widths = [d.w_nm + f["cap"]["extra_w_nm"] for d in p.devices
+                  if est["inputs"]["classes"]["cap"].get(d.name) == "beside"]
+        beside = (f["cap"]["beside_gap_nm"] + (2 * len(widths) - 1) * f["cap"]["lane_pitch_nm"]
+                  + max(widths)) if widths else 0.0
         want = lengths[row] + (beside + f["block"]["edge_w_nm"]) / 1e3
         assert est["inputs"]["box_um"][0] == pytest.approx(want, abs=2e-3), (row, lengths)
 

@@ -132,7 +132,7 @@ def test_placer_names_no_kit_and_no_cell():
     for k in known_kits():
         data = load_kit(k).data
         words |= {data["pdk"]} | {str(d["model"]) for d in data["devices"].values()}
-    for name in ("place.py", "array.py"):
+    for name in ("place.py", "array.py", "channel.py", "mim.py"):
         text = (ROOT / "glasp" / "devices" / name).read_text().lower()
         assert not [w for w in words if w.lower() in text], name
 

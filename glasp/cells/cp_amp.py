@@ -134,7 +134,7 @@ def area_plan(kit: Kit, sz: CpAmpSizes) -> Any:
     the rows the layout places (ROWS), the matched pairs as arrays with their dummies."""
     from glasp.sizing.area import plan_from_rows
 
-    return plan_from_rows(NAME, schematic(kit, sz).devices, ROWS)
+    return plan_from_rows(NAME, schematic(kit, sz).devices, ROWS, pins=PINS)
 
 
 def area_estimate(kit: Kit, sizes: CpAmpSizes) -> dict[str, Any]:

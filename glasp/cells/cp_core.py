@@ -102,7 +102,7 @@ def area_plan(kit: Kit, sz: CpCoreSizes) -> Any:
     the rows the layout places (LAYOUT_ROWS: every MOS in its own ring, no matched array)."""
     from glasp.sizing.area import plan_from_rows
 
-    return plan_from_rows(NAME, schematic(kit, sz).devices, LAYOUT_ROWS)
+    return plan_from_rows(NAME, schematic(kit, sz).devices, LAYOUT_ROWS, pins=PINS)
 
 
 def area_estimate(kit: Kit, sizes: CpCoreSizes) -> dict[str, Any]:

@@ -5,9 +5,11 @@ Kit data `layout.mim`: {bottom, cap, cut, top} layer roles. Rules (nm): `mim_bot
 (bottom plate around the cap), `<cut>_enc_<cap>` (cap around a cut), `<cut>_size`,
 `<cut>_space`, `<cut>_enc_<top>`, `mim_other_space` (cap and bottom plate to any other
 shape on the bottom-plate conductor).
-Terminals: the bottom plate (n) comes down to a pad on `layout.strap` above the cap; the
-top plate (p) is left to the caller (`top_tap`): a strap on the top conductor to a stack
-down to `layout.bus`, at least `stack_clear_nm` left of the cap.
+Terminals: the bottom plate (n) comes down to a pad on `layout.strap` above the cap (below it
+in the `flipped` copy, mirrored about the x axis; none when drawn without, for a caller that
+reaches the bottom plate from below); the top plate (p) is left to the caller
+(`top_tap`): a strap on the top conductor to a stack down to `layout.bus`, at least
+`stack_clear_nm` left of the cap.
 """
 from __future__ import annotations
 
@@ -27,17 +29,29 @@ class Mim:
     drawing: Drawing
     cap: Rect
     plate: Rect          # top plate on the top conductor
-    bottom_pad: Rect     # on layout.strap, tied to the bottom plate
+    bottom_pad: Rect | None  # on layout.strap, tied to the bottom plate (None: drawn without)
     stack_clear_nm: int  # a top-terminal stack centre stays this far left of cap.x0
+    is_flipped: bool = False  # mirrored about the x axis: the bottom pad below the cap
 
     @property
     def name(self) -> str:
         """Deterministic cell name."""
-        return f"mim_w{self.w_nm}_l{self.l_nm}"
+        return (f"mim_w{self.w_nm}_l{self.l_nm}" + ("" if self.bottom_pad else "_nopad")
+                + ("_flip" if self.is_flipped else ""))
 
 
-def mim(kit: Kit, w_nm: int, l_nm: int) -> Mim:
-    """Draw a MIM with a w_nm x l_nm capacitor plate."""
+def flipped(m: Mim) -> Mim:
+    """`m` mirrored about the x axis (y -> -y): the bottom plate's pad lies below the cap."""
+    d = Drawing()
+    d.merge(m.drawing, mirror_y=True)
+    pad = m.bottom_pad.mirror_y() if m.bottom_pad else None
+    return Mim(m.w_nm, m.l_nm, d, m.cap.mirror_y(), m.plate.mirror_y(), pad, m.stack_clear_nm,
+               not m.is_flipped)
+
+
+def mim(kit: Kit, w_nm: int, l_nm: int, pad: bool = True) -> Mim:
+    """Draw a MIM with a w_nm x l_nm capacitor plate; with `pad` False its bottom plate is the
+    cap's enclosure alone (the caller reaches it from below), with no pad."""
     lay = kit.data["layout"]
     m = lay["mim"]
     g = kit.grid_nm
@@ -49,12 +63,16 @@ def mim(kit: Kit, w_nm: int, l_nm: int) -> Mim:
     be = kit.rule("mim_bottom_enc")
     strap = lay["strap"]
     # bottom plate, extended upward to carry the stack down to the strap conductor
-    below_cut = via.cut_below(kit, bot)
-    pw, ph = via.pad_size(kit, bot, [below_cut])
-    bx = -be + pw // 2
-    by = l_nm + be + ph // 2
-    pads = via.via_stack(kit, d, strap, bot, bx, by, horizontal=True)
-    d.add(bot, Rect(-be, -be, w_nm + be, by + ph // 2))
+    bottom_pad = None
+    if pad:
+        below_cut = via.cut_below(kit, bot)
+        pw, ph = via.pad_size(kit, bot, [below_cut])
+        bx = -be + pw // 2
+        by = l_nm + be + ph // 2
+        bottom_pad = via.via_stack(kit, d, strap, bot, bx, by, horizontal=True)[strap]
+        d.add(bot, Rect(-be, -be, w_nm + be, by + ph // 2))
+    else:
+        d.add(bot, Rect(-be, -be, w_nm + be, l_nm + be))
     # cut array on the cap and the top plate over it
     ce = kit.rule(f"{cut}_enc_{cap}")
     size, sp = kit.rule(f"{cut}_size"), kit.rule(f"{cut}_space")
@@ -69,7 +87,7 @@ def mim(kit: Kit, w_nm: int, l_nm: int) -> Mim:
     plate = Rect(xs[0] - te, ys[0] - te, xs[-1] + size + te, ys[-1] + size + te)
     d.add(top, plate)
     d.check_grid(g)
-    return Mim(w_nm, l_nm, d, c, plate, pads[strap], _stack_clear(kit))
+    return Mim(w_nm, l_nm, d, c, plate, bottom_pad, _stack_clear(kit))
 
 
 def _stack_clear(kit: Kit) -> int:

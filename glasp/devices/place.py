@@ -1,13 +1,28 @@
-"""Two-row analog block: placement, guard rings, channel routing, MIM, pins.
+"""Two-row analog block: placement, guard rings, channel routing, MIMs, pins.
 
 The bottom row holds one kind of MOS (gate bars up), the top row the other (mirrored,
 gate bars down); every device sits in its own closed tap ring, and neighbouring rings
 share their common side. Between the rows runs a channel of horizontal tracks on
 `layout.bus`; each device terminal drops to its net's track on `layout.riser`. Nets with
-terminals in both rows get a track in each half of the channel, joined by a riser.
-Sources on the ring's net are tied to the ring by their strips. The MIM sits over the row
-whose ring carries its bottom net when all its conductors lie above the risers (else to the
-right of everything); its top plate joins its net's track, its bottom plate that ring.
+terminals in both rows get a track in each half of the channel, joined by a riser (a jumper)
+standing within both tracks. Sources on the ring's net are tied to the ring by their strips.
+
+Tracks are trimmed to their terminals: a net's track in a half runs from its leftmost to its
+rightmost connection there (drops, its jumper, MIM stacks) plus half a via pad, and a pin's
+track reaches on to the block's left edge, where the pin sits. Tracks share rows: in each half
+the rows are packed by the left-edge algorithm (glasp.devices.channel.pack_rows), two tracks
+in one row at least the bus spacing apart. Every riser of the channel (drop, jumper, stack)
+has a column of its own, a drop pitch from every other (jumper and stack columns are chosen
+clear of every drop column of both rows), so a via lands only on its own net's track.
+
+MIMs (any number): where the kit's MIM bottom plate lies above the risers, each sits over the
+devices, side by side along the rows (right first, the kit's MIM spacing apart, each with the
+top plate's stack at its left); else (or when one no longer fits) beside the block, stacked in
+a column right of the channel's end, each plate reached by a lane left of the column. The top
+plate joins its net's track through a stack. The bottom plate joins the ring of its net, where
+a row's ring carries it (over the devices: its pad on that row's far ring side, the MIM hung
+from it over the rows), else its net's track through a stack (under the plate over the
+devices; a lane beside).
 
 A row entry is a device name, or a `Matched` pair: two equal devices drawn as one finger
 array (glasp.devices.array) in one ring, a dummy finger at each end. The dummies are real
@@ -27,8 +42,9 @@ import gdstk
 from glasp.circuit import Circuit, Device
 from glasp.devices import via
 from glasp.devices.array import FingerArray, finger_array, finger_plan
+from glasp.devices.channel import best_column, extension, pack_rows
 from glasp.devices.geom import Drawing, Rect, even_up, snap_down, snap_up
-from glasp.devices.mim import Mim, mim, top_tap
+from glasp.devices.mim import Mim, flipped, mim, top_tap
 from glasp.devices.mos import Mos, mos
 from glasp.devices.tap import Ring, implant_enc, ring, tap_width
 from glasp.kits import Kit
@@ -132,20 +148,24 @@ class Placed:
 
 @dataclass
 class Block:
-    """Everything drawn: top-level shapes, placed devices, rings and the MIM, plus the routing
+    """Everything drawn: top-level shapes, placed devices, rings and MIMs, plus the routing
     they share (nm): each net's channel track by (half, net) with half 0 the lower and 1 the
-    upper, the riser columns (x, y0, y1), the drop pitch, and the top-level shapes of each
+    upper, trimmed to its connections; the packed row of each track (row 0 of the lower half
+    nearest the bottom devices, of the upper half nearest the top devices) and the rows each
+    half holds; the riser columns (x, y0, y1), the drop pitch, and the top-level shapes of each
     terminal's drop by (device, terminal)."""
 
     top: Drawing
     rows: list[list[Placed]]
     rings: list[tuple[Ring, int, int]]   # ring drawn at origin, placed at (dx, dy)
-    mim: tuple[Mim, int, int] | None
+    mims: list[tuple[Mim, int, int]]     # MIM drawn with its cap's lower left at the origin
     boundary: Rect
     tracks: dict[tuple[int, str], Rect] = field(default_factory=dict)
     busy: list[tuple[int, int, int]] = field(default_factory=list)
     pitch: int = 0
     drops: dict[tuple[str, str], Drawing] = field(default_factory=dict)
+    track_rows: dict[tuple[int, str], int] = field(default_factory=dict)
+    channel_rows: tuple[int, int] = (0, 0)
 
     def track(self, net: str) -> Rect:
         """The channel track of `net` (nm): the upper half's when it has one, else the lower's."""
@@ -161,8 +181,6 @@ class Block:
                 if name in names:
                     return p
         raise KeyError(name)
-
-
 def _transform(mirror: bool, dx: int, dy: int, r: Rect) -> Rect:
     rr = r.mirror_y() if mirror else r
     return rr.move(dx, dy)
@@ -310,8 +328,9 @@ def _shift(row: list[Placed], dy: int) -> None:
         p.inner = p.inner.move(0, dy)
 
 
+
 def _outline(top: Drawing, placed: list[list[Placed]], rings: list[tuple[Ring, int, int]],
-             mim_place: tuple[Mim, int, int] | None) -> Rect:
+             mims: list[tuple[Mim, int, int]]) -> Rect:
     """Bounding box in nm of everything drawn so far."""
     bb = top.bbox()
     for row in placed:
@@ -320,8 +339,7 @@ def _outline(top: Drawing, placed: list[list[Placed]], rings: list[tuple[Ring, i
             bb = b if bb is None else bb.union(b)
     for rg, dx, dy in rings:
         bb = bb.union(rg.drawing.bbox().move(dx, dy))
-    if mim_place:
-        mm, dx, dy = mim_place
+    for mm, dx, dy in mims:
         bb = bb.union(mm.drawing.bbox().move(dx, dy))
     return bb
 
@@ -340,9 +358,52 @@ def free_x(x_start: int, y0: int, y1: int, busy: list[tuple[int, int, int]], pit
         x = snap_up(max(clash) + pitch, g)
 
 
+@dataclass(frozen=True)
+class _Drop:
+    """A device terminal's drop to its net's track: its row, device and terminal, net, column
+    x (nm), the local shape it starts from and whether that is a gate bar (a stack from the
+    strap conductor) or a bus."""
+
+    row: int
+    p: Placed
+    name: str
+    term: str
+    net: str
+    x: int
+    src: Rect
+    gate: bool
+
+
+@dataclass
+class _Cap:
+    """A MIM of the circuit and where the placer puts it: `ring_row` is the row whose ring
+    carries its bottom net (None: the bottom plate goes to its net's track); `mode` "over" or
+    "beside"; its drawing and offset; the top plate's stack column (over) and track, the bottom
+    plate's stack column (over) and track (nm). Beside, the lanes take their columns once the
+    rows are known (`_beside`)."""
+
+    dev: Device
+    ring_row: int | None
+    mm: Mim | None = None
+    mode: str = ""
+    dx: int = 0
+    dy: int = 0
+    x_top: int = 0
+    x_bot: int = 0
+    key_p: tuple[int, str] = (1, "")
+    key_n: tuple[int, str] | None = None
+
+    def track_nets(self) -> list[str]:
+        """The nets this MIM reaches on channel tracks."""
+        return [self.dev.nets["p"]] + ([self.dev.nets["n"]] if self.ring_row is None else [])
+
+
 @dataclass
 class _Ctx:
-    """What the build steps share: kit data, the top drawing, rows and channel geometry (nm)."""
+    """What the build steps share: kit data, the top drawing, rows and channel geometry (nm):
+    each track's connection columns `pts` by (half, net), the columns risers stand in
+    (`blocked`), the x a track reaches for packing only (`reach`: a lane beside, placed once
+    the rows are known), the MIMs' footprints over the devices (`tiles`)."""
 
     kit: Kit
     top: Drawing
@@ -351,12 +412,21 @@ class _Ctx:
     pitch: int
     tw: int
     t_h: int = 0
+    t_end: int = 0
     track_y: dict[tuple[int, str], int] = field(default_factory=dict)
+    track_rows: dict[tuple[int, str], int] = field(default_factory=dict)
+    channel_rows: tuple[int, int] = (0, 0)
     tracks: dict[tuple[int, str], Rect] = field(default_factory=dict)
     busy: list[tuple[int, int, int]] = field(default_factory=list)
     rings: list[tuple[Ring, int, int]] = field(default_factory=list)
     both: list[str] = field(default_factory=list)
+    jumpers: dict[str, int] = field(default_factory=dict)
     drops: dict[tuple[str, str], Drawing] = field(default_factory=dict)
+    pts: dict[tuple[int, str], list[int]] = field(default_factory=dict)
+    blocked: list[int] = field(default_factory=list)
+    reach: dict[tuple[int, str], int] = field(default_factory=dict)
+    tiles: list[tuple[int, int]] = field(default_factory=list)
+    lane_x0: int = 0
 
     @property
     def lay(self) -> dict:
@@ -368,43 +438,155 @@ class _Ctx:
         """Grid in nm."""
         return self.kit.grid_nm
 
+    @property
+    def x0_ch(self) -> int:
+        """The channel's (and the pins') left edge in nm: the rows' outer ring edge."""
+        return min(row[0].inner.x0 for row in self.placed) - self.tw
+
+    @property
+    def x1_rows(self) -> int:
+        """The rows' outer right edge in nm."""
+        return max(row[-1].inner.x1 for row in self.placed) + self.tw
+
     def riser_w(self) -> int:
         """Width in nm of a riser line (short side of its via pad)."""
         return riser_width(self.kit)
 
-    def track_key(self, net: str) -> tuple[int, str]:
-        """The track of `net`: the upper half's when it has one, else the lower half's."""
-        return (1, net) if (1, net) in self.track_y else (0, net)
+    def span(self, key: tuple[int, str]) -> tuple[int, int] | None:
+        """(first, last) connection column of a track in nm, None before it has one."""
+        xs = self.pts.get(key, [])
+        return (min(xs), max(xs)) if xs else None
+
+    def block(self, x: int) -> None:
+        """Take column x for a riser."""
+        self.blocked.append(x)
 
 
-def _channel(c: _Ctx, circ: Circuit) -> None:
-    """Assign channel tracks (y in nm) and move the top row above the channel."""
+def _drop_plan(c: _Ctx) -> list[_Drop]:
+    """Every terminal's drop column (x only: the top row moves once the channel is known), in
+    drawing order: rows bottom first, devices left to right, terminals as `_terms` and
+    `_group_terms` list them."""
+    out: list[_Drop] = []
+    for row_i, row in enumerate(c.placed):
+        for p in row:
+            if p.group is not None:
+                out += _group_plan(c, row_i, p)
+                continue
+            bar = p.t(p.mos.gate_bar)
+            cols = [p.inner.x0 + c.pitch // 2 + k * c.pitch for k in range(p.inner.w // c.pitch)]
+            cols = [snap_down(x, c.g) for x in cols if abs(x - bar.cx) >= c.pitch]
+            for t, n in _terms(p):
+                if t == "g":
+                    out.append(_Drop(row_i, p, p.dev.name, t, n, snap_down(bar.cx, c.g),
+                                     p.mos.gate_bar, True))
+                else:
+                    src = p.mos.d_bus if t == "d" else p.mos.s_bus
+                    out.append(_Drop(row_i, p, p.dev.name, t, n, cols.pop(0), src, False))
+    return out
+
+
+def _group_plan(c: _Ctx, row_i: int, p: Placed) -> list[_Drop]:
+    """A matched array's drops: each gate from its bar, each drain and the common source
+    (unless on the ring) from its bus, at free drop columns."""
+    arr, gr, g = p.mos, p.group, c.g
+    gcol = _gate_columns(c, p)
+    cols = [snap_down(p.inner.x0 + c.pitch // 2 + k * c.pitch, g) for k in range(p.inner.w // c.pitch)]
+    cols = [x for x in cols if all(abs(x - y) >= c.pitch for y in gcol.values())]
+    lab = {gr.a.name: "A", gr.b.name: "B"}
+    out = []
+    for name, t, n in _group_terms(p):
+        if t == "g":
+            out.append(_Drop(row_i, p, name, t, n, gcol[lab[name]], arr.bars[lab[name]], True))
+            continue
+        if not cols:
+            raise ValueError(f"{gr.match.name}: no free drop column for {name}.{t}")
+        src = arr.buses[lab[name] if t == "d" else "S"]
+        out.append(_Drop(row_i, p, name, t, n, cols.pop(0), src, False))
+    return out
+
+
+def _column(c: _Ctx, spans: list[tuple[int, int] | None], lo: int | None = None,
+            hi: int | None = None) -> int | None:
+    """A free riser column (glasp.devices.channel.best_column) a drop pitch clear of every
+    column taken, within [lo, hi] (default: from a drop pitch inside the channel's left edge)."""
+    lo = c.x0_ch + c.pitch if lo is None else lo
+    return best_column(c.blocked, lo, spans, c.pitch, c.g, hi)
+
+
+def _tap_key(c: _Ctx, net: str, x: int) -> tuple[int, str]:
+    """The track of `net` a stack at column x joins: of its halves, the one whose span x
+    extends least (the upper on a tie)."""
+    keys = [k for k in ((1, net), (0, net)) if k in c.pts]
+    return min(keys, key=lambda k: extension(x, c.span(k)))
+
+
+def _channel(c: _Ctx, circ: Circuit, drops: list[_Drop], caps: list[_Cap]) -> None:
+    """Plan the channel: each track's connection columns (drops, the pin's left edge, its
+    jumper, MIM stacks), rows by left-edge packing in each half, their y (nm); then move the
+    top row above the channel."""
     kit, lay, g = c.kit, c.lay, c.g
     bus, riser = lay["bus"], lay["riser"]
-    nets = [sorted({n for p in row for n in _nets(p)}) for row in c.placed]
-    for cap in (d for d in circ.devices if d.kind == "mim"):
-        if cap.nets["p"] not in nets[0] + nets[1]:
-            nets[1].append(cap.nets["p"])
-    c.both = sorted(set(nets[0]) & set(nets[1]))
-    lower = [n for n in nets[0] if n not in c.both] + c.both
-    upper = list(reversed(c.both)) + [n for n in nets[1] if n not in c.both]
-    c.t_h = via.pad_size(kit, bus, [via.cut_below(kit, bus), via.cut_below(kit, riser)])[0]
+    c.t_h, t_long = via.pad_size(kit, bus, [via.cut_below(kit, bus), via.cut_below(kit, riser)])
+    c.t_end = t_long // 2
+    for d in drops:
+        c.pts.setdefault((d.row, d.net), []).append(d.x)
+    for cap in caps:
+        for net in cap.track_nets():
+            if (0, net) not in c.pts and (1, net) not in c.pts:
+                c.pts[(1, net)] = []
+    c.both = sorted(n for h, n in c.pts if h == 0 and (1, n) in c.pts)
+    for net in circ.pins:
+        key = next((k for k in ((0, net), (1, net)) if k in c.pts), None)
+        if key is not None:
+            c.pts[key].append(c.x0_ch + c.t_end)          # the track reaches the left edge
+    c.blocked = sorted({d.x for d in drops})
+    for n in c.both:
+        x = _column(c, [c.span((0, n)), c.span((1, n))])
+        c.jumpers[n] = x
+        c.block(x)
+        c.pts[(0, n)].append(x)
+        c.pts[(1, n)].append(x)
+    _plan_mims(c, caps)
+    _rows(c)
+
+
+def _extent(c: _Ctx, key: tuple[int, str], packing: bool = False) -> tuple[int, int]:
+    """Metal x range in nm of a track: its connection columns grown by half a via pad (for
+    packing, on to the lane it reaches beside)."""
+    span = c.span(key)
+    if span is None and packing and key in c.reach:
+        span = (c.reach[key], c.reach[key])
+    if span is None:
+        raise ValueError(f"track {key[1]} in channel half {key[0]} has no connection")
+    x1 = max(span[1], c.reach.get(key, span[1])) if packing else span[1]
+    return span[0] - c.t_end, x1 + c.t_end
+
+
+def _rows(c: _Ctx) -> None:
+    """Pack each half's tracks into rows and give each row its y (nm); move the top row."""
+    kit, lay, g = c.kit, c.lay, c.g
+    bus, riser = lay["bus"], lay["riser"]
+    space = via.space(kit, bus)
+    n_rows = []
+    for h in (0, 1):
+        spans = {k: _extent(c, k, packing=True) for k in c.pts if k[0] == h}
+        rows = pack_rows(spans, space)
+        c.track_rows.update(rows)
+        n_rows.append(max(rows.values(), default=-1) + 1)
+    c.channel_rows = (n_rows[0], n_rows[1])
     t_pitch = even_up(c.t_h + via.space(kit, bus), g)
     gap = even_up(via.space(kit, riser) + c.t_h, g)
     y_n = c.placed[0][0].inner.y1 + c.tw            # bottom row ring, outer top
-    for k, n in enumerate(lower):
-        c.track_y[(0, n)] = y_n + k * t_pitch + c.t_h // 2
-    y_u0 = y_n + len(lower) * t_pitch + gap
-    for k, n in enumerate(upper):
-        c.track_y[(1, n)] = y_u0 + k * t_pitch + c.t_h // 2
-    y_p = y_u0 + len(upper) * t_pitch               # top row ring, outer bottom
+    y_u0 = y_n + n_rows[0] * t_pitch + gap
+    for (h, n), k in c.track_rows.items():
+        row = k if h == 0 else n_rows[1] - 1 - k    # upper half: row 0 nearest the top row
+        c.track_y[(h, n)] = (y_n if h == 0 else y_u0) + row * t_pitch + c.t_h // 2
+    y_p = y_u0 + n_rows[1] * t_pitch                # top row ring, outer bottom
     kinds = [RING_KIND[row[0].mos.kind] for row in c.placed]
     well = lay["well"]
     if kinds[1] in lay["in_well"]:
         y_p = max(y_p, y_n + kit.rule(f"{well}_enc_{kinds[1]}") + kit.rule(f"{well}_{kinds[0]}_space"))
     _shift(c.placed[1], y_p + c.tw - c.placed[1][0].inner.y0)
-
-
 def _rings(c: _Ctx) -> None:
     """Rings around every device, sources tied to their ring, buses over the inner width."""
     strap, bus, g = c.lay["strap"], c.lay["bus"], c.g
@@ -510,32 +692,6 @@ def _since(d: Drawing, mark: dict[str, int]) -> Drawing:
     return out
 
 
-def _drops(c: _Ctx) -> None:
-    """Every device terminal down (or up) to its net's track."""
-    kit, strap, bus, riser, g = c.kit, c.lay["strap"], c.lay["bus"], c.lay["riser"], c.g
-    for row_i, row in enumerate(c.placed):
-        for p in row:
-            if p.group is not None:
-                _group_drops(c, row_i, p)
-                continue
-            bar = p.t(p.mos.gate_bar)
-            cols = [p.inner.x0 + c.pitch // 2 + k * c.pitch for k in range(p.inner.w // c.pitch)]
-            cols = [snap_down(x, g) for x in cols if abs(x - bar.cx) >= c.pitch]
-            for t, n in _terms(p):
-                mark = _mark(c.top)
-                if t == "g":
-                    x, y = snap_down(bar.cx, g), snap_down(bar.cy, g)
-                    via.via_stack(kit, c.top, strap, riser, x, y)
-                else:
-                    x = cols.pop(0)
-                    y = p.t(p.mos.d_bus if t == "d" else p.mos.s_bus).cy
-                    via.via_stack(kit, c.top, bus, riser, x, y)
-                yt = c.track_y[(row_i, n)]
-                via.via_stack(kit, c.top, bus, riser, x, yt)
-                _riser(c, x, y, yt)
-                c.drops[(p.dev.name, t)] = _since(c.top, mark)
-
-
 def _gate_columns(c: _Ctx, p: Placed) -> dict[str, int]:
     """x in nm of the gate stacks of a matched array's bars "A" and "B": on its strap span
     (the stack's strap pad within it), at least a drop pitch apart, on a drop column where one
@@ -558,110 +714,353 @@ def _gate_columns(c: _Ctx, p: Placed) -> dict[str, int]:
     return out
 
 
-def _group_drops(c: _Ctx, row_i: int, p: Placed) -> None:
-    """A matched array's terminals to their tracks: each gate from its bar, each drain and
-    the common source (unless on the ring) from its bus, at free drop columns."""
-    kit, strap, bus, riser, g = c.kit, c.lay["strap"], c.lay["bus"], c.lay["riser"], c.g
-    arr, gr = p.mos, p.group
-    gcol = _gate_columns(c, p)
-    cols = [snap_down(p.inner.x0 + c.pitch // 2 + k * c.pitch, g) for k in range(p.inner.w // c.pitch)]
-    cols = [x for x in cols if all(abs(x - y) >= c.pitch for y in gcol.values())]
-    lab = {gr.a.name: "A", gr.b.name: "B"}
-    for name, t, n in _group_terms(p):
-        mark = _mark(c.top)
-        if t == "g":
-            x, y = gcol[lab[name]], snap_down(p.t(arr.bars[lab[name]]).cy, g)
-            via.via_stack(kit, c.top, strap, riser, x, y)
+
+
+# ---------------------------------------------------------------- MIMs
+
+
+def mim_over_devices(kit: Kit) -> bool:
+    """True where the kit's MIM bottom plate lies above the riser conductor (kit data
+    layout.mim.bottom, layout.riser), so that a MIM may sit over the routed devices."""
+    lay = kit.data["layout"]
+    return via.level(kit, lay["mim"]["bottom"]) > via.level(kit, lay["riser"])
+
+
+def mim_gap(kit: Kit) -> int:
+    """Least gap in nm between two MIMs' drawn boxes (their top-plate stacks included): the
+    kit's cap-to-cap spacing less both bottom-plate enclosures, the cap to other bottom-plate
+    conductor spacing, and the top and bottom conductors' spacing."""
+    m = kit.data["layout"]["mim"]
+    return max(kit.rule("mim_space") - 2 * kit.rule("mim_bottom_enc"), kit.rule("mim_other_space"),
+               via.space(kit, m["top"]), via.space(kit, m["bottom"]))
+
+
+def _top_half(kit: Kit) -> int:
+    """Half the widest pad in nm of a stack from the bus up to the MIM's top conductor."""
+    lay = kit.data["layout"]
+    return max(max(sz) for sz in via.stack_pads(kit, lay["bus"], lay["mim"]["top"]).values()) // 2
+
+
+def lane_pitch(kit: Kit) -> int:
+    """Pitch in nm of the lanes beside the block (widest stack pad from the strap conductor up
+    to the MIM's top conductor, plus its spacing)."""
+    lay = kit.data["layout"]
+    pads = via.stack_pads(kit, lay["strap"], lay["mim"]["top"])
+    return even_up(max(max(sz) + via.space(kit, m) for m, sz in pads.items()), kit.grid_nm)
+
+
+def _far_x(c: _Ctx, row: int) -> tuple[int, int, int]:
+    """x range and width in nm of a row's far ring side on the strap conductor (all its
+    rings), before the rings are drawn."""
+    k = 0 if row == 0 else 1
+    ps = c.placed[row]
+    kind = RING_KIND[ps[0].mos.kind]
+    first = ring(c.kit, kind, Rect(0, 0, ps[0].inner.w, ps[0].inner.h)).strap[k]
+    last = ring(c.kit, kind, Rect(0, 0, ps[-1].inner.w, ps[-1].inner.h)).strap[k]
+    return first.x0 + ps[0].inner.x0, last.x1 + ps[-1].inner.x0, first.h
+
+
+def _far_side(c: _Ctx, row: int) -> Rect:
+    """A row's far ring side on the strap conductor, all its rings (nm, once drawn)."""
+    k = 0 if row == 0 else 1
+    out = c.placed[row][0].ring.strap[k]
+    for p in c.placed[row][1:]:
+        out = out.union(p.ring.strap[k])
+    return out
+
+
+def _caps(c: _Ctx, circ: Circuit) -> list[_Cap]:
+    """The circuit's MIMs, each with the row whose ring carries its bottom net (if any)."""
+    out = []
+    for d in circ.devices:
+        if d.kind == "mim":
+            rows = [i for i in (0, 1) if c.bulks[i] == d.nets["n"]]
+            out.append(_Cap(d, rows[0] if rows else None))
+    return out
+
+
+def _plan_mims(c: _Ctx, caps: list[_Cap]) -> None:
+    """Columns of every MIM's stacks (x only): over the devices where the kit allows it and
+    the MIM fits, else beside."""
+    rest = caps
+    if mim_over_devices(c.kit):
+        rest = [cap for cap in caps if not _plan_over(c, cap)]
+    _plan_beside(c, rest)
+
+
+def _plan_over(c: _Ctx, cap: _Cap) -> bool:
+    """Put MIM `cap` over the devices, as far right as it fits: clear of the MIMs already there
+    (`mim_gap`), its box within the rows (within its ring row for a MIM hung from a ring), its
+    top stack at a free column left of the cap, its bottom pad on the far ring side of its ring
+    row (the MIM flipped for the bottom row) or its bottom stack at a free column under the
+    cap. False when it does not fit."""
+    kit, lay, g = c.kit, c.lay, c.g
+    mm = mim(kit, cap.dev.w_nm, cap.dev.l_nm, pad=cap.ring_row is not None)
+    mm = flipped(mm) if cap.ring_row == 0 else mm
+    bb, gap, half = mm.drawing.bbox(), mim_gap(kit), _top_half(kit)
+    x0, x1 = c.x0_ch, c.x1_rows
+    hi, lo_pad = x1 - bb.x1, None
+    if cap.ring_row is not None:                 # over its ring's row, its pad on the far side
+        s0, s1, sh = _far_x(c, cap.ring_row)
+        hi = min(hi, c.placed[cap.ring_row][-1].inner.x1 + c.tw - bb.x1, s1 - sh - mm.bottom_pad.x1)
+        lo_pad = s0 + sh - mm.bottom_pad.x0
+    bot = via.stack_pads(kit, lay["bus"], lay["mim"]["bottom"])
+    mx = max(max(sz) for sz in bot.values()) // 2
+    dx = snap_down(hi, g)
+    while lo_pad is None or dx >= lo_pad:
+        lim = snap_down(dx + mm.cap.x0 - mm.stack_clear_nm, g)
+        x_s = _column(c, [(lim, lim)], hi=lim)
+        if x_s is None or x_s - half < x0:
+            return False
+        clash = [t for t in c.tiles if t[0] < dx + bb.x1 + gap and x_s - half - gap < t[1]]
+        if clash:
+            dx = snap_down(min(t[0] for t in clash) - gap - bb.x1, g)
+            continue
+        x_b = None
+        if cap.ring_row is None:
+            c.blocked.append(x_s)
+            x_b = _nearest_column(c, cap.dev.nets["n"], dx + mm.cap.x0 + mx, dx + mm.cap.x1 - mx)
+            c.blocked.pop()
+            if x_b is None:
+                dx = snap_down(dx - c.pitch, g)
+                continue
+        cap.mm, cap.mode, cap.dx, cap.x_top = mm, "over", dx, x_s
+        c.tiles.append((x_s - half, dx + bb.x1))
+        c.block(x_s)
+        cap.key_p = _tap_key(c, cap.dev.nets["p"], x_s)
+        c.pts[cap.key_p].append(x_s)
+        if x_b is not None:
+            cap.x_bot = x_b
+            c.block(x_b)
+            cap.key_n = _tap_key(c, cap.dev.nets["n"], x_b)
+            c.pts[cap.key_n].append(x_b)
+        return True
+    return False
+
+
+def _nearest_column(c: _Ctx, net: str, lo: int, hi: int) -> int | None:
+    """A free column in [lo, hi] (nm) adding the least length to one of `net`'s tracks (the
+    upper on a tie); None when none is free."""
+    best: tuple[tuple[int, int], int] | None = None
+    for k in ((1, net), (0, net)):
+        if k in c.pts:
+            x = _column(c, [c.span(k)], lo, hi)
+            if x is not None and (best is None or (extension(x, c.span(k)), 1 - k[0]) < best[0]):
+                best = ((extension(x, c.span(k)), 1 - k[0]), x)
+    return None if best is None else best[1]
+
+
+def _plan_beside(c: _Ctx, caps: list[_Cap]) -> None:
+    """MIMs beside the block: two lanes each right of the channel's end (the top plate's and
+    the bottom plate's), in an order set once the rows are known (`_beside`). Until then each
+    track a lane joins reaches the last lane for packing (`reach`)."""
+    if not caps:
+        return
+    lp = lane_pitch(c.kit)
+    c.lane_x0 = snap_up(max(c.x1_rows + lp, max(c.blocked, default=c.x0_ch) + max(c.pitch, lp)), c.g)
+    x_far = c.lane_x0 + (2 * len(caps) - 1) * lp
+    for cap in caps:
+        cap.mode = "beside"
+        cap.key_p = _tap_key(c, cap.dev.nets["p"], x_far)
+        c.reach[cap.key_p] = x_far
+        if cap.ring_row is None:
+            cap.key_n = _tap_key(c, cap.dev.nets["n"], x_far)
+            c.reach[cap.key_n] = x_far
+
+
+def _over_dy(c: _Ctx, cap: _Cap) -> int:
+    """y offset in nm of a MIM over the devices: its bottom pad on its ring row's far side;
+    or, for a bottom plate on a track, centred on the rows where that keeps the track's stack
+    under the cap (else as near as it does)."""
+    mm, g = cap.mm, c.g
+    if cap.ring_row is not None:
+        return _far_side(c, cap.ring_row).cy - mm.bottom_pad.cy
+    bb = mm.drawing.bbox()
+    bot = via.stack_pads(c.kit, c.lay["bus"], c.lay["mim"]["bottom"])
+    m = max(min(sz) for sz in bot.values()) // 2
+    yn = c.track_y[cap.key_n]
+    lo, hi = yn + m - mm.cap.y1, yn - m - mm.cap.y0
+    y0, y1 = c.placed[0][0].ring.outer.y0, c.placed[1][0].ring.outer.y1
+    want = snap_down((y0 + y1) // 2 - (bb.y0 + bb.y1) // 2, g)
+    a, b = max(lo, y0 - bb.y0), min(hi, y1 - bb.y1)
+    if a <= b:
+        lo, hi = a, b
+    return min(max(want, snap_up(lo, g)), snap_down(hi, g))
+
+
+def _draw_over(c: _Ctx, cap: _Cap) -> None:
+    """A MIM over the devices: placed, its top plate's stack and strap, its bottom plate's
+    stack on its track (its ring pad is part of its drawing)."""
+    kit, rw = c.kit, c.riser_w()
+    cap.dy = _over_dy(c, cap)
+    yp = c.track_y[cap.key_p]
+    top_tap(kit, c.top, cap.mm.plate.move(cap.dx, cap.dy), cap.x_top, yp)
+    c.busy.append((cap.x_top, yp - rw, yp + rw))
+    if cap.key_n is not None:
+        yn = c.track_y[cap.key_n]
+        via.via_stack(kit, c.top, c.lay["bus"], c.lay["mim"]["bottom"], cap.x_bot, yn)
+        c.busy.append((cap.x_bot, yn - rw, yn + rw))
+
+
+@dataclass
+class _Lane:
+    """A vertical line left of the MIM column from `anchor` (a track's y, or a ring side's)
+    to `target` (where it turns right into the MIM), on `layer`, `w` wide (nm)."""
+
+    cap: _Cap
+    layer: str
+    anchor: int
+    target: int
+    w: int
+    ring: Rect | None = None
+    x: int = 0
+
+    def ys(self) -> tuple[int, int]:
+        """y range in nm of the vertical line."""
+        return min(self.anchor, self.target) - self.w // 2, max(self.anchor, self.target) + self.w // 2
+
+
+def _crosses(a: _Lane, y: int, b: _Lane, space: int) -> bool:
+    """True when a horizontal of lane `a` at y would come within `space` of lane b's line."""
+    y0, y1 = b.ys()
+    return a is not b and a.layer == b.layer and y0 - space - a.w // 2 < y < y1 + space + a.w // 2
+
+
+def _lane_order(c: _Ctx, lanes: list[_Lane], y_mid: int) -> list[_Lane]:
+    """Lanes left to right such that no lane's turn into its MIM (rightward, at its target)
+    crosses a lane right of it, and no ring lane's run from its ring (leftward, at its anchor)
+    crosses a lane left of it; the lanes of MIMs farther from the channel's middle first.
+    ValueError when no order does."""
+    after: dict[int, set[int]] = {i: set() for i in range(len(lanes))}   # i left of each j
+    for i, a in enumerate(lanes):
+        sp = via.space(c.kit, a.layer)
+        for j, b in enumerate(lanes):
+            if _crosses(a, a.target, b, sp):
+                after[j].add(i)
+            if a.ring is not None and _crosses(a, a.anchor, b, sp):
+                after[i].add(j)
+    need = {i: sum(i in s for s in after.values()) for i in after}
+    out: list[_Lane] = []
+    while need:
+        ready = [i for i, n in need.items() if n == 0]
+        if not ready:
+            raise ValueError("MIMs beside the block: their lanes cannot be ordered without a crossing")
+        i = min(ready, key=lambda k: (-abs(lanes[k].target - y_mid), k))
+        out.append(lanes[i])
+        del need[i]
+        for j in after[i]:
+            if j in need:
+                need[j] -= 1
+    return out
+
+
+def _beside(c: _Ctx, caps: list[_Cap]) -> None:
+    """The MIMs beside the block, stacked in a column centred on the channel (those on the
+    bottom row's ring lowest, on the top row's highest, each pad towards what it joins), and
+    their lanes: ordered (`_lane_order`), each joined to its track (or ring side)."""
+    if not caps:
+        return
+    kit, lay, g = c.kit, c.lay, c.g
+    strap, top = lay["strap"], lay["mim"]["top"]
+    y_mid = (c.placed[0][0].ring.outer.y1 + c.placed[1][0].ring.outer.y0) // 2
+    order = ([cap for cap in caps if cap.ring_row == 0] + [cap for cap in caps if cap.ring_row is None]
+             + [cap for cap in caps if cap.ring_row == 1])
+    gap = mim_gap(kit)
+    base = [mim(kit, cap.dev.w_nm, cap.dev.l_nm) for cap in order]
+    y = snap_down(y_mid - (sum(m.drawing.bbox().h for m in base) + gap * (len(base) - 1)) // 2, g)
+    lp = lane_pitch(kit)
+    x_last = c.lane_x0 + (2 * len(caps) - 1) * lp
+    rows_x1 = _outline(c.top, c.placed, c.rings, []).x1
+    sp = max(via.space(kit, m) for m in via.metals(kit)[: via.level(kit, lay["riser"]) + 1])
+    lanes: list[_Lane] = []
+    w_top = max(via.stack_pads(kit, lay["bus"], top)[top])
+    for cap, mm in zip(order, base):
+        h = mm.drawing.bbox().h
+        flip = cap.ring_row == 0 or (cap.ring_row is None and y + h // 2 > y_mid)
+        cap.mm = flipped(mm) if flip else mm
+        bb = cap.mm.drawing.bbox()
+        cap.dy = y - bb.y0
+        y += h + gap
+        cap.dx = snap_up(max(x_last + cap.mm.stack_clear_nm - cap.mm.cap.x0, rows_x1 + sp - bb.x0), g)
+    dx = max(cap.dx for cap in order)
+    for cap in order:
+        cap.dx = dx
+        plate = cap.mm.plate.move(cap.dx, cap.dy)
+        yp = c.track_y[cap.key_p]
+        yc = min(max(yp, plate.y0 + w_top // 2), plate.y1 - w_top // 2)
+        lanes.append(_Lane(cap, top, yp, yc, w_top))
+        pad = cap.mm.bottom_pad.move(cap.dx, cap.dy)
+        if cap.ring_row is None:
+            lanes.append(_Lane(cap, strap, c.track_y[cap.key_n], pad.cy, pad.h))
         else:
-            if not cols:
-                raise ValueError(f"{gr.match.name}: no free drop column for {name}.{t}")
-            x = cols.pop(0)
-            y = p.t(arr.buses[lab[name] if t == "d" else "S"]).cy
-            via.via_stack(kit, c.top, bus, riser, x, y)
-        yt = c.track_y[(row_i, n)]
-        via.via_stack(kit, c.top, bus, riser, x, yt)
-        _riser(c, x, y, yt)
-        c.drops[(name, t)] = _since(c.top, mark)
-        if t == "s":
-            c.drops[(gr.b.name, t)] = c.drops[(name, t)]
+            side = _far_side(c, cap.ring_row)
+            lanes.append(_Lane(cap, strap, side.cy, pad.cy, pad.h, side))
+    for k, ln in enumerate(_lane_order(c, lanes, y_mid)):
+        ln.x = c.lane_x0 + k * lp
+        _draw_lane(c, ln)
 
 
-def _jumpers(c: _Ctx) -> int:
-    """Risers joining a net's two tracks; then draw the tracks.
-    Returns the channel's right end x in nm."""
-    bus, g = c.lay["bus"], c.g
-    x0_ch = min(row[0].inner.x0 for row in c.placed) - c.tw
+def _draw_lane(c: _Ctx, ln: _Lane) -> None:
+    """One lane: the top plate's stack on its track, the top-conductor strap to the plate
+    (`top_tap`); or the bottom plate's line on the strap conductor from its track's stack (or
+    its ring side) to the MIM's pad."""
+    kit, lay, cap, rw = c.kit, c.lay, ln.cap, c.riser_w()
+    if ln.layer == lay["mim"]["top"]:
+        top_tap(kit, c.top, cap.mm.plate.move(cap.dx, cap.dy), ln.x, ln.anchor)
+        c.busy.append((ln.x, ln.anchor - rw, ln.anchor + rw))
+        c.pts[cap.key_p].append(ln.x)
+        return
+    strap, w, x = lay["strap"], ln.w, ln.x
+    if ln.ring is None:
+        via.via_stack(kit, c.top, strap, lay["bus"], x, ln.anchor)
+        c.pts[cap.key_n].append(x)
+    else:
+        s = ln.ring
+        c.top.add(strap, Rect(s.x1 - s.h, s.y0, x - w // 2 + w, s.y1))
+    y0, y1 = ln.ys()
+    c.top.add(strap, Rect(x - w // 2, y0, x - w // 2 + w, y1))
+    pad = cap.mm.bottom_pad.move(cap.dx, cap.dy)
+    c.top.add(strap, Rect(x - w // 2, pad.y0, pad.x1, pad.y1))
+
+
+def _draw_drops(c: _Ctx, drops: list[_Drop]) -> None:
+    """Every device terminal down (or up) to its net's track: a stack at its start (from the
+    strap conductor at a gate bar, from the bus at a bus), a riser, a stack on the track."""
+    kit, strap, bus, riser, g = c.kit, c.lay["strap"], c.lay["bus"], c.lay["riser"], c.g
+    for d in drops:
+        mark = _mark(c.top)
+        y = d.p.t(d.src).cy
+        if d.gate:
+            y = snap_down(y, g)
+            via.via_stack(kit, c.top, strap, riser, d.x, y)
+        else:
+            via.via_stack(kit, c.top, bus, riser, d.x, y)
+        yt = c.track_y[(d.row, d.net)]
+        via.via_stack(kit, c.top, bus, riser, d.x, yt)
+        _riser(c, d.x, y, yt)
+        c.drops[(d.name, d.term)] = _since(c.top, mark)
+        if d.p.group is not None and d.term == "s":
+            c.drops[(d.p.group.b.name, "s")] = c.drops[(d.name, "s")]
+
+
+def _draw_jumpers(c: _Ctx) -> None:
+    """The riser joining each net's two tracks."""
     for n in c.both:
         ya, yb = sorted((c.track_y[(0, n)], c.track_y[(1, n)]))
-        rw = c.riser_w()
-        x = free_x(x0_ch + PIN_LEN_NM + c.pitch, ya - rw // 2, yb + rw // 2, c.busy, c.pitch, g)
-        c.busy.append(jumper(c.kit, c.top, x, ya, yb))
-    x_hi = max(row[-1].inner.x1 for row in c.placed)
-    x_ch1 = max([x_hi + c.tw] + [bx + c.pitch for bx, _, _ in c.busy])
+        c.busy.append(jumper(c.kit, c.top, c.jumpers[n], ya, yb))
+
+
+def _draw_tracks(c: _Ctx) -> None:
+    """Each track, from its first to its last connection plus half a via pad."""
+    bus = c.lay["bus"]
     for key, y in sorted(c.track_y.items()):
-        c.tracks[key] = c.top.add(bus, Rect(x0_ch, y - c.t_h // 2, x_ch1, y - c.t_h // 2 + c.t_h))
-    return x_ch1
-
-
-def _mim_over(c: _Ctx, cap: Device) -> tuple[Mim, int, int] | None:
-    """The MIM over the row whose ring carries its bottom net, when all its conductors lie above
-    the risers: bottom plate tapped on that ring's far side, top plate through a stack at a free
-    column of its net's track, left of the MIM. None when it does not fit (caller puts it aside)."""
-    kit, lay, g = c.kit, c.lay, c.g
-    if via.level(kit, lay["mim"]["bottom"]) <= via.level(kit, lay["riser"]):
-        return None
-    rows = [i for i in (0, 1) if c.bulks[i] == cap.nets["n"]]
-    if not rows:
-        return None
-    mm = mim(kit, cap.w_nm, cap.l_nm)
-    k = 1 if rows[0] == 1 else 0
-    rr = c.placed[rows[0]][-1].ring
-    side = c.placed[rows[0]][0].ring.strap[k].union(rr.strap[k])   # the row's far side, all rings
-    bb, bp = mm.drawing.bbox(), mm.bottom_pad
-    dx = snap_down(rr.outer.x1 - bb.x1, g)
-    dy = side.cy - bp.cy
-    row_x0 = c.placed[rows[0]][0].ring.outer.x0
-    if bb.x0 + dx < row_x0 or not side.x0 + side.h <= bp.cx + dx <= side.x1 - side.h:
-        return None
-    tr = c.tracks[c.track_key(cap.nets["p"])]
-    rw = c.riser_w()
-    x_s = free_x(tr.x0 + PIN_LEN_NM + c.pitch, tr.cy - rw, tr.cy + rw, c.busy, c.pitch, g)
-    if x_s > dx + mm.cap.x0 - mm.stack_clear_nm:
-        return None
-    top_tap(kit, c.top, mm.plate.move(dx, dy), x_s, tr.cy)
-    c.busy.append((x_s, tr.cy - rw, tr.cy + rw))
-    return mm, dx, dy
-
-
-def _mim(c: _Ctx, cap: Device, x_ch1: int) -> tuple[Mim, int, int]:
-    """The MIM right of everything, centred on the rows; top plate to its net's track through a
-    stack between the channel and the MIM, bottom plate to the ring of its net."""
-    kit, strap, bus, riser, g = c.kit, c.lay["strap"], c.lay["bus"], c.lay["riser"], c.g
-    mm = mim(kit, cap.w_nm, cap.l_nm)
-    tr = c.tracks[c.track_key(cap.nets["p"])]
-    sp = max(via.space(kit, m) for m in via.metals(kit)[: via.level(kit, riser) + 1])
-    half = max(max(sz) for sz in via.stack_pads(kit, bus, c.lay["mim"]["top"]).values()) // 2
-    x_s = snap_up(x_ch1 + half + sp, g)
-    rows_bb = _outline(c.top, c.placed, c.rings, None)
-    bb = mm.drawing.bbox()
-    dx = snap_up(max(rows_bb.x1 + sp, x_s + mm.stack_clear_nm + bb.x0 - mm.cap.x0) - bb.x0, g)
-    dy = snap_down((rows_bb.y0 + rows_bb.y1) // 2 - (bb.y0 + bb.y1) // 2, g)
-    tpad = top_tap(kit, c.top, mm.plate.move(dx, dy), x_s, tr.cy)
-    c.top.add(bus, Rect(tr.x1 - c.t_h, tr.y0, tpad.x1, tr.y1))
-    rows = [i for i in (0, 1) if c.bulks[i] == cap.nets["n"]]
-    if not rows:
-        raise ValueError(f"MIM bottom net {cap.nets['n']} is no ring net")
-    rr = c.placed[rows[0]][-1].ring
-    side = rr.strap[1] if rows[0] == 1 else rr.strap[0]
-    bp = mm.bottom_pad.move(dx, dy)
-    sw = side.h
-    c.top.add(strap, Rect(side.x0, side.y0, bp.cx - sw // 2 + sw, side.y1))
-    c.top.add(strap, Rect(bp.cx - sw // 2, min(side.y0, bp.y0), bp.cx - sw // 2 + sw, max(side.y1, bp.y1)))
-    return mm, dx, dy
+        x0, x1 = _extent(c, key)
+        c.tracks[key] = c.top.add(bus, Rect(x0, y - c.t_h // 2, x1, y - c.t_h // 2 + c.t_h))
 
 
 def _pins(c: _Ctx, circ: Circuit) -> None:
-    """A pin rectangle and texts (kit `layout.pin` purposes) for every pin of `circ`."""
+    """A pin rectangle and texts (kit `layout.pin` purposes) for every pin of `circ`: at the
+    left end of its track (the lower half's when it has one), else on its ring's far side."""
     strap, bus = c.lay["strap"], c.lay["bus"]
     for net in circ.pins:
         rc, metal = None, bus
@@ -683,30 +1082,34 @@ def _pins(c: _Ctx, circ: Circuit) -> None:
 
 def build(kit: Kit, circ: Circuit, rows: tuple[Sequence[Entry], Sequence[Entry]]) -> Block:
     """Lay out `circ`: rows[0] (bottom, one MOS kind) and rows[1] (top, the other kind), each
-    a list of device names and `Matched` pairs, the circuit's MIM (if any) to the right, pins
-    on the circuit's pins."""
+    a list of device names and `Matched` pairs, the circuit's MIMs over the devices or beside
+    them, pins on the circuit's pins."""
     pitch = drop_pitch(kit)
     devs = [[_entry(circ, e) for e in r] for r in rows]
     bulks = [(d[0].a if isinstance(d[0], _Group) else d[0]).nets["b"] for d in devs]
     placed = [_place_row(kit, devs[0], bulks[0], False, pitch),
               _place_row(kit, devs[1], bulks[1], True, pitch)]
     c = _Ctx(kit, Drawing(), placed, bulks, pitch, tap_width(kit))
-    _channel(c, circ)
+    caps = _caps(c, circ)
+    drops = _drop_plan(c)
+    _channel(c, circ, drops, caps)
     _rings(c)
-    _drops(c)
-    x_ch1 = _jumpers(c)
-    mims = [d for d in circ.devices if d.kind == "mim"]
-    if len(mims) > 1:
-        raise ValueError("at most one MIM per block")
-    mim_place = (_mim_over(c, mims[0]) or _mim(c, mims[0], x_ch1)) if mims else None
+    _draw_drops(c, drops)
+    _draw_jumpers(c)
+    for cap in caps:
+        if cap.mode == "over":
+            _draw_over(c, cap)
+    _beside(c, [cap for cap in caps if cap.mode == "beside"])
+    _draw_tracks(c)
     _pins(c, circ)
+    mims = [(cap.mm, cap.dx, cap.dy) for cap in caps]
     g = kit.grid_nm
-    bb = _outline(c.top, placed, c.rings, mim_place)
+    bb = _outline(c.top, placed, c.rings, mims)
     bb = Rect(snap_down(bb.x0, g), snap_down(bb.y0, g), snap_up(bb.x1, g), snap_up(bb.y1, g))
     c.top.add("boundary", bb)
     c.top.check_grid(g)
-    return Block(c.top, placed, c.rings, mim_place, bb, dict(c.tracks), list(c.busy), pitch,
-                 dict(c.drops))
+    return Block(c.top, placed, c.rings, mims, bb, dict(c.tracks), list(c.busy), pitch,
+                 dict(c.drops), dict(c.track_rows), c.channel_rows)
 
 
 def to_library(kit: Kit, blk: Block, name: str) -> gdstk.Library:
@@ -727,8 +1130,7 @@ def to_library(kit: Kit, blk: Block, name: str) -> gdstk.Library:
     for rg, dx, dy in blk.rings:
         c = sub(f"ring_{rg.kind}_{rg.inner.w}x{rg.inner.h}", rg.drawing)
         topc.add(gdstk.Reference(c, (dx / 1000, dy / 1000)))
-    if blk.mim:
-        mm, dx, dy = blk.mim
+    for mm, dx, dy in blk.mims:
         c = sub(mm.name, mm.drawing)
         topc.add(gdstk.Reference(c, (dx / 1000, dy / 1000)))
     lib.add(topc)

@@ -18,19 +18,30 @@ its neighbours share, a routing channel between the rows):
   more (the gate stacks may sit off the drop grid).
   Row height (ring outside): max over the row of (finger width + height[class][kind]) + 2 tap;
   row length: its slots + tap. A class's part is its slots times their row's height.
-- channel: one track per net a row drops to it (per row: drains, gates, sources not on the
-  ring net; a MIM's net that no row drops and no ring carries gets a track), height
-  tracks * track_pitch + gap, as long as the longer row: the channel's part.
+- channel: the placer's tracks trimmed to their terminals and packed into rows (left-edge
+  packing, glasp.devices.channel.pack_rows). Per half (a row's drops go to its half): a net's
+  span runs from the first to the last slot it drops from; a pin's (the plan's `pins`) on to
+  the row's left end; a net in both halves meets its other half (each span stretched to the
+  middle of the gap between them); a MIM's track net (its top net, and its bottom net when no
+  ring carries it; in the upper half when no row drops it) on to its stack: at the left of
+  its tile over the devices, at the far right beside. Spans that do not overlap (touching is
+  apart: slots are a ring's tap apart) share a row. Height rows * track_pitch + gap, as long
+  as the longer row: the channel's part.
 - cap (a MIM; drawn box: plate + extra_w, plate + extra_l), placed
-      over:   hung from the top row's far side over the devices:  H1 = max(H, l_box - overlap)
-      below:  hung from the bottom row's far side, outside it:    H2 = H1 + max(l_box - overlap)
-      beside: right of the rows:  W = W + sum(gap + w_box),  H = max(H2, l_box)
-  (several MIMs over, below or beside a row sit side by side). Over or below only where the
-  kit's MIM bottom conductor lies above the riser conductor (kit data: layout.mim.bottom above
-  layout.riser in layout.stack; where the bottom plate is the riser conductor itself, a MIM
-  over the devices would short their risers), the MIM's bottom net is that row's ring net and
-  it fits in the length of the row the MIMs already there leave (the placer's rule, which
-  draws one MIM a block); else beside. The cap's part is what it adds to the box.
+      over:   side by side along the rows from their right end (a MIM hung from a ring
+              within that ring's row), each taking its box width plus tile_extra (its top
+              plate's stack left of it and the gap to the next); hung from its ring row's
+              far side (H = max(H, l_box + inset)) or, for a bottom net on a track, across
+              the rows (H = max(H, l_box))
+      beside: stacked in a column right of the rows, centred on the channel:
+              W = W + beside_gap + (2 n - 1) lane_pitch + max(w_box), the column
+              sum(l_box) + (n - 1) mim_gap high; a block of MIMs alone (no rows: a cell
+              of its own, no channel) has them side by side, mim_gap apart
+  Over only where the kit's MIM bottom conductor lies above the riser conductor (kit data:
+  layout.mim.bottom above layout.riser in layout.stack; where the bottom plate is the riser
+  conductor itself, a MIM over the devices would short their risers) and the MIM's tile fits
+  in the length the MIMs already there leave (the placer's rule); else beside. The cap's part
+  is what it adds to the box.
 - block: the rows box W x H plus the edges (implant and well beyond the outer rings):
   (W + edge_w) * (H + edge_h). fill is the rest of the box: rows of unequal length, the rows'
   end taps, the edges.
@@ -49,11 +60,12 @@ from typing import Any, Iterable, Mapping, Sequence
 import yaml
 
 from glasp.circuit import Device
+from glasp.devices.channel import pack_rows
 from glasp.kits import Kit
 
 FACTORS_FILE = Path(__file__).resolve().parent / "area_factors.yaml"
 CLASSES = ("single", "array", "channel", "cap", "fill")
-PLACEMENTS = ("over", "below", "beside")
+PLACEMENTS = ("over", "beside")
 MOS = ("nmos", "pmos")
 
 
@@ -76,13 +88,15 @@ class Array:
 class Plan:
     """What a block says about its devices: `devices` (its own MOS and MIMs), `rows` (the MOS
     names of the bottom and the top row; each row holds one kind), `arrays` (the matched groups
-    drawn as arrays), `blocks` (name -> Plan of a block drawn as a cell of its own)."""
+    drawn as arrays), `blocks` (name -> Plan of a block drawn as a cell of its own), `pins`
+    (its pins: their tracks reach the left edge)."""
 
     name: str
     devices: tuple[Device, ...]
     rows: tuple[tuple[str, ...], tuple[str, ...]]
     arrays: tuple[Array, ...] = ()
     blocks: tuple[tuple[str, "Plan"], ...] = ()
+    pins: tuple[str, ...] = ()
 
 
 @lru_cache(maxsize=None)
@@ -108,11 +122,12 @@ def mim_over_allowed(kit: Kit) -> bool:
 
 
 def plan_from_rows(name: str, devices: Iterable[Device], rows: Sequence[Sequence[Any]],
-                   prefix: str = "", blocks: tuple[tuple[str, Plan], ...] = ()) -> Plan:
+                   prefix: str = "", blocks: tuple[tuple[str, Plan], ...] = (),
+                   pins: Sequence[str] = ()) -> Plan:
     """A Plan from a layout's row entries (glasp.devices.place: a device name, or a matched
     pair with `.a`, `.b` and `dummy_names()`): the pairs are the arrays, with their dummies.
     `prefix` is put before every name of the rows (a block placed flat inside another, its
-    devices renamed `<prefix><name>`)."""
+    devices renamed `<prefix><name>`); `pins` are the block's pins."""
     arrays, out_rows = [], []
     for row in rows:
         names = []
@@ -124,7 +139,8 @@ def plan_from_rows(name: str, devices: Iterable[Device], rows: Sequence[Sequence
                                     tuple(prefix + x for x in e.dummy_names())))
                 names += [prefix + e.a, prefix + e.b]
         out_rows.append(tuple(names))
-    return Plan(name, tuple(devices), (out_rows[0], out_rows[1]), tuple(arrays), blocks)
+    return Plan(name, tuple(devices), (out_rows[0], out_rows[1]), tuple(arrays), blocks,
+                tuple(pins))
 
 
 def _fingers(d: Device) -> int:
@@ -199,24 +215,20 @@ def _check(plan: Plan) -> dict[str, Device]:
     return by
 
 
-def placement(kit: Kit, f: dict[str, Any], cap: Device, ring_nets: tuple[str | None, str | None],
-              free_nm: tuple[float, float]) -> str:
-    """Where the MIM `cap` goes: over (the top row's ring net is its bottom net), below (the
-    bottom row's), only where the kit allows a MIM over routed devices and the MIM fits in the
-    length of that row the MIMs already there leave free (`free_nm`, bottom and top row);
-    else beside."""
+def placement(kit: Kit, f: dict[str, Any], cap: Device, right_nm: float) -> str:
+    """Where the MIM `cap` goes: over the devices where the kit allows a MIM over routed
+    devices and its tile (box width plus the cap factor tile_extra) fits left of `right_nm`
+    (the free length the rows leave it: the tiles already there taken off the right end,
+    within its ring's row for a MIM hung from a ring); else beside."""
     if not mim_over_allowed(kit):
         return "beside"
-    w_box = cap.w_nm + f["cap"]["extra_w_nm"]
-    for i, where in ((1, "over"), (0, "below")):
-        if cap.nets["n"] == ring_nets[i] and w_box <= free_nm[i]:
-            return where
-    return "beside"
+    tile = cap.w_nm + f["cap"]["extra_w_nm"] + f["cap"]["tile_extra_nm"]
+    return "over" if tile <= right_nm else "beside"
 
 
-def _one(kit: Kit, f: dict[str, Any], plan: Plan) -> dict[str, Any]:
-    """The model of one block's own devices (no sub-blocks)."""
-    by = _check(plan)
+def _row_slots(kit: Kit, f: dict[str, Any], plan: Plan, by: dict[str, Device]
+               ) -> tuple[list[list[_Slot]], list[str | None]]:
+    """Each row's slots left to right, and each row's ring net."""
     in_array = {n: a for a in plan.arrays for n in a.members}
     rows: list[list[_Slot]] = []
     ring_nets: list[str | None] = []
@@ -236,48 +248,108 @@ def _one(kit: Kit, f: dict[str, Any], plan: Plan) -> dict[str, Any]:
                 seen.add(d.name)
         rows.append(slots)
         ring_nets.append(ring)
+    return rows, ring_nets
+
+
+def _spans(rows: list[list[_Slot]]) -> list[dict[str, tuple[float, float]]]:
+    """Per half, each net's span (nm along the row) from the first to the last slot it drops
+    from."""
+    out = []
+    for r in rows:
+        spans: dict[str, tuple[float, float]] = {}
+        x = 0.0
+        for s in r:
+            for n in s.nets:
+                spans[n] = (spans.get(n, (x, x))[0], x + s.width_nm)
+            x += s.width_nm
+        out.append(spans)
+    return out
+
+
+def channel_rows(rows: list[list[_Slot]], pins: Sequence[str],
+                 taps: Sequence[tuple[str, float]]) -> tuple[int, int]:
+    """Packed track rows of each half (the module docstring's channel): `taps` are the MIM
+    stacks (net, x in nm; math.inf beside) the tracks reach."""
+    halves = _spans(rows)
+    for net in pins:
+        for h in halves:
+            if net in h:
+                h[net] = (0.0, h[net][1])
+                break
+    for net in sorted(set(halves[0]) & set(halves[1])):
+        a, b = halves[0][net], halves[1][net]
+        lo, hi = max(a[0], b[0]), min(a[1], b[1])
+        if lo > hi:
+            m = (lo + hi) / 2
+            halves[0][net] = (min(a[0], m), max(a[1], m))
+            halves[1][net] = (min(b[0], m), max(b[1], m))
+    far = 1e15                                   # beside: past every slot, one apart
+    for net, x in taps:                          # the half it extends least, the upper on a tie
+        x0, x1 = (far, far + 1) if math.isinf(x) else (x, x)
+        h = min((h for h in (halves[1], halves[0]) if net in h), default=halves[1],
+                key=lambda h: max(0.0, h[net][0] - x0, x1 - h[net][1]))
+        lo, hi = h.get(net, (x0, x1))
+        h[net] = (min(lo, x0), max(hi, x1))
+    packed = [pack_rows(h, 0) for h in halves]
+    return tuple(max(p.values(), default=-1) + 1 for p in packed)  # type: ignore[return-value]
+
+
+def _one(kit: Kit, f: dict[str, Any], plan: Plan) -> dict[str, Any]:
+    """The model of one block's own devices (no sub-blocks)."""
+    by = _check(plan)
+    rows, ring_nets = _row_slots(kit, f, plan, by)
     tap = f["tap_nm"]
     row_h = [max((s.height_nm for s in r), default=0.0) + 2 * tap if r else 0.0 for r in rows]
     row_len = [sum(s.width_nm for s in r) + tap if r else 0.0 for r in rows]
+    w_rows = max(row_len)
     caps = [d for d in plan.devices if d.kind not in MOS]
+    cf = f["cap"]
+    placed: dict[str, str] = {}
+    taps: list[tuple[str, float]] = []
+    cursor = w_rows                              # the tiles over the devices start here
+    for c in caps:                               # in the plan's order
+        ring = [row_len[i] for i in (0, 1) if ring_nets[i] == c.nets["n"]]
+        right = min([cursor] + ring)
+        where = placement(kit, f, c, right)
+        placed[c.name] = where
+        x = math.inf                             # beside: its stack past every slot
+        if where == "over":
+            cursor = right - c.w_nm - cf["extra_w_nm"] - cf["tile_extra_nm"]
+            x = cursor + cf["mim_gap_nm"]        # its top stack, at the tile's left
+        taps += [(c.nets["p"], x)] + ([(c.nets["n"], x)] if not ring else [])
     tracks = [len({n for s in r for n in s.nets}) for r in rows]
     row_nets = {n for r in rows for s in r for n in s.nets}
-    cap_nets = {c.nets["p"] for c in caps} | {c.nets["n"] for c in caps
-                                               if c.nets["n"] not in ring_nets}
-    tracks_cap = len(cap_nets - row_nets)
+    if not any(rows):                            # MIMs alone: no channel, nothing to route
+        taps = []
+    tracks_cap = len({n for n, _ in taps} - row_nets)
     n_tracks = sum(tracks) + tracks_cap
+    n_rows = sum(channel_rows(rows, plan.pins, taps))
     ch = f["channel"]
-    channel_h = n_tracks * ch["track_pitch_nm"] + ch["gap_nm"] if n_tracks else 0.0
-    w_rows = max(row_len)
+    channel_h = n_rows * ch["track_pitch_nm"] + ch["gap_nm"] if n_rows else 0.0
     h_rows = row_h[0] + channel_h + row_h[1]
     parts = {c: 0.0 for c in CLASSES}
     for r, h in zip(rows, row_h):
         for s in r:
             parts[s.cls] += s.width_nm * h
     parts["channel"] = w_rows * channel_h
-    cf = f["cap"]
-    placed: dict[str, str] = {}
-    free = [row_len[0], row_len[1]]              # row length left for MIMs over / below it
-    over_h = below_h = beside_w = beside_h = 0.0
-    for c in caps:                               # in the plan's order; side by side
-        where = placement(kit, f, c, (ring_nets[0], ring_nets[1]), (free[0], free[1]))
-        placed[c.name] = where
-        l_box = c.l_nm + cf["extra_l_nm"]
-        w_box = c.w_nm + cf["extra_w_nm"]
-        if where != "beside" and cf["overlap_nm"] is None:
-            raise AreaModelError(f"{plan.name}: {c.name} {where} the devices, but no MIM was "
-                                 f"measured {where} them on {kit.name} (cap.overlap_nm)")
-        if where == "over":
-            free[1] -= w_box
-            over_h = max(over_h, l_box - cf["overlap_nm"])
-        elif where == "below":
-            free[0] -= w_box
-            below_h = max(below_h, l_box - cf["overlap_nm"])
-        else:
-            beside_w += cf["gap_nm"] + w_box
-            beside_h = max(beside_h, l_box)
-    w = w_rows + beside_w
-    h = max(max(h_rows, over_h) + below_h, beside_h)
+    h = h_rows
+    beside = [c for c in caps if placed[c.name] == "beside"]
+    for c in caps:
+        if placed[c.name] == "over":
+            l_box = c.l_nm + cf["extra_l_nm"]
+            h = max(h, l_box + (cf["inset_nm"] if c.nets["n"] in ring_nets else 0.0))
+    w, y_lo, y_hi = w_rows, 0.0, h
+    if beside and not any(rows):                 # MIMs alone: side by side, a MIM gap apart
+        w = (sum(c.w_nm + cf["extra_w_nm"] for c in beside)
+             + (len(beside) - 1) * cf["mim_gap_nm"])
+        y_hi = max(c.l_nm + cf["extra_l_nm"] for c in beside)
+    elif beside:
+        w += (cf["beside_gap_nm"] + (2 * len(beside) - 1) * cf["lane_pitch_nm"]
+              + max(c.w_nm + cf["extra_w_nm"] for c in beside))
+        col = sum(c.l_nm + cf["extra_l_nm"] for c in beside) + (len(beside) - 1) * cf["mim_gap_nm"]
+        mid = row_h[0] + channel_h / 2
+        y_lo, y_hi = min(0.0, mid - col / 2), max(h, mid + col / 2)
+    h = y_hi - y_lo
     box = f["block"]
     area = (w + box["edge_w_nm"]) * (h + box["edge_h_nm"])
     parts["cap"] = w * h - w_rows * h_rows
@@ -292,16 +364,16 @@ def _one(kit: Kit, f: dict[str, Any], plan: Plan) -> dict[str, Any]:
         "rows": [{"kind": r[0].kind if r else None, "ring_net": ring_nets[i],
                   "length_um": round(row_len[i] / 1e3, 3), "height_um": round(row_h[i] / 1e3, 3),
                   "tracks": tracks[i]} for i, r in enumerate(rows)],
-        "channel": {"tracks": n_tracks, "height_um": round(channel_h / 1e3, 3)},
+        "channel": {"tracks": n_tracks, "rows": n_rows, "height_um": round(channel_h / 1e3, 3)},
         "box_um": [round((w + box["edge_w_nm"]) / 1e3, 3), round((h + box["edge_h_nm"]) / 1e3, 3)],
     }
 
 
 METHOD = ("area model by device class (glasp.sizing.area): single devices in their own rings "
           "and matched arrays with dummies in one ring, in two rows by MOS kind; the routing "
-          "channel by its tracks; each MIM over the devices, below the bottom row or beside, by "
-          "the kit's layers and its bottom net; sub-blocks abutted; factors measured on the "
-          "drawn blocks' layouts (glasp/sizing/area_factors.yaml)")
+          "channel by its packed track rows; each MIM over the devices or beside them in a "
+          "column, by the kit's layers and the room the rows leave; sub-blocks abutted; factors "
+          "measured on the drawn blocks' layouts (glasp/sizing/area_factors.yaml)")
 
 
 def estimate(kit: Kit, plan: Plan, f: Mapping[str, Any] | None = None) -> dict[str, Any]:

@@ -1,8 +1,8 @@
 """Measure the area model's factors (glasp.sizing.area) on drawn layouts, per kit.
 
 Layouts (`layouts`): every block with a layout (glasp.cells.BLOCKS, has_layout) at its
-committed default sizes; and each of them whose MIM the placer puts over or below its rows,
-again with that MIM's plate widened to its longer row plus WIDEN_NM, so that the placer puts it
+committed default sizes; and each of them with a MIM the placer puts over its rows, again
+with that MIM's plate widened to its longer row plus WIDEN_NM, so that the placer puts it
 beside (on a kit where a MIM may sit over the devices, the only beside MIM it draws).
 
 Method, each from the placed and routed block (glasp.devices.place.Block) the layout writes:
@@ -15,10 +15,15 @@ Method, each from the placed and routed block (glasp.devices.place.Block) the la
 - height_nm (per class and kind): the placer's required inner box of each drawn device
   (glasp.devices.place._inner_req) less its finger width: the largest of the class and kind.
 - channel: least squares of the channel height (the top row's rings' outer bottom less the
-  bottom row's outer top) against the drawn track count, over the kit's layouts.
-- cap: extra_w_nm, extra_l_nm: the drawn MIM cell's box less its plate; gap_nm: from the rows'
-  outer right edge to a beside MIM's box (mean); overlap_nm: how far a MIM hung below the
-  bottom row reaches into its ring (null where no MIM is drawn over or below the devices).
+  bottom row's outer top) against the drawn packed track rows (both halves), over the kit's
+  layouts.
+- cap: extra_w_nm, extra_l_nm: the drawn MIM cell's box less its plate (the largest);
+  inset_nm: how far inside its ring row's outer edge a MIM hung from that ring over the
+  devices starts (mean; null where no MIM is drawn over the devices); beside_gap_nm: from the
+  rows' outer right edge to a beside MIM's box less the 2 n - 1 lane pitches of its n beside
+  MIMs (mean); the placer's own pitches: lane_pitch_nm (glasp.devices.place.lane_pitch),
+  mim_gap_nm (place.mim_gap), tile_extra_nm (what a MIM over the devices takes beside its
+  box: its top plate's stack column left of it and the gap to the next).
 - block: edge_w_nm, edge_h_nm: the drawn boundary less the model's box without edges (every
   factor above), mean over the kit's layouts.
 
@@ -41,8 +46,8 @@ from glasp.sizing.area import FACTORS_FILE, MOS, Plan, _one
 WIDEN_NM = 10000
 MEASURED_ON = (
     "every block with a layout (glasp.cells.BLOCKS) at its committed default sizes; and each "
-    "of them whose MIM the placer puts over or below its rows, again with that MIM's plate "
-    f"widened to its longer row plus {WIDEN_NM} nm, so that the placer puts it beside")
+    "of them with a MIM the placer puts over its rows, again with that MIM's plate widened to "
+    f"its longer row plus {WIDEN_NM} nm, so that the placer puts it beside")
 
 
 @dataclass(frozen=True)
@@ -57,11 +62,15 @@ class Layout:
     drawn: Any
 
 
-def _beside(blk: Any) -> bool:
-    """True when the block's MIM lies right of both rows."""
-    mm, dx, dy = blk.mim
-    x1 = max(blk.rows[0][-1].ring.outer.x1, blk.rows[1][-1].ring.outer.x1)
-    return mm.drawing.bbox().move(dx, dy).x0 >= x1
+def _rows_x1(blk: Any) -> int:
+    """The rows' outer right edge in nm."""
+    return max(blk.rows[0][-1].ring.outer.x1, blk.rows[1][-1].ring.outer.x1)
+
+
+def _beside(blk: Any, i: int) -> bool:
+    """True when the block's i-th MIM lies right of both rows."""
+    mm, dx, dy = blk.mims[i]
+    return mm.drawing.bbox().move(dx, dy).x0 >= _rows_x1(blk)
 
 
 def fitted_blocks() -> tuple[str, ...]:
@@ -81,9 +90,10 @@ def layouts(kit: Kit) -> list[Layout]:
         circ = mod.schematic(kit, sz)
         blk = mod.block(kit, circ)
         out.append(Layout(name, name, plan, circ, blk))
-        if blk.mim is None or _beside(blk):
+        over = [i for i in range(len(blk.mims)) if not _beside(blk, i)]
+        if not over:
             continue
-        cap = next(d for d in circ.devices if d.kind not in MOS)
+        cap = [d for d in circ.devices if d.kind not in MOS][over[0]]
         rows = max(r[-1].ring.outer.x1 - r[0].ring.outer.x0 for r in blk.rows)
         g = kit.grid_nm
         wide = replace(cap, w_nm=-(-(rows + WIDEN_NM) // g) * g)
@@ -145,37 +155,17 @@ def measure(kit: Kit, lays: list[Layout] | None = None) -> dict[str, Any]:
         if cls == "array":
             f[cls]["dummy_fingers"] = 2
         fits[cls] = {"slots": len(body), "max_residual_nm": round(float(np.max(np.abs(res))), 1)}
-    # channel: height against drawn tracks
+    # channel: height against drawn packed rows
     pts = []
     for lay in lays:
         lo, hi = lay.drawn.rows
-        pts.append((len(lay.drawn.tracks), lo[0].ring.outer.y1, hi[0].ring.outer.y0))
+        pts.append((sum(lay.drawn.channel_rows), lo[0].ring.outer.y1, hi[0].ring.outer.y0))
     a = np.array([[n, 1.0] for n, _, _ in pts])
     y = np.array([y1 - y0 for _, y0, y1 in pts], dtype=float)
     (tp, gap), *_ = np.linalg.lstsq(a, y, rcond=None)
     f["channel"] = {"track_pitch_nm": round(float(tp), 1), "gap_nm": round(float(gap), 1)}
     fits["channel"] = {"points": [[n, round(float(h))] for (n, _, _), h in zip(pts, y)]}
-    # MIM
-    ex_w, ex_l, gaps, overlaps = set(), set(), [], []
-    for lay in lays:
-        blk = lay.drawn
-        if not blk.mim:
-            continue
-        mm, dx, dy = blk.mim
-        bb = mm.drawing.bbox().move(dx, dy)
-        ex_w.add(bb.w - mm.w_nm)
-        ex_l.add(bb.h - mm.l_nm)
-        lo, hi = blk.rows
-        x1 = max(lo[-1].ring.outer.x1, hi[-1].ring.outer.x1)
-        if bb.x0 >= x1:
-            gaps.append(bb.x0 - x1)
-        elif bb.y0 < lo[0].ring.outer.y0:
-            overlaps.append(bb.y1 - lo[0].ring.outer.y0)
-    f["cap"] = {"extra_w_nm": float(max(ex_w)), "extra_l_nm": float(max(ex_l)),
-                "gap_nm": round(float(np.mean(gaps)), 1) if gaps else None,
-                "overlap_nm": round(float(np.mean(overlaps)), 1) if overlaps else None}
-    fits["cap"] = {"extra_w_nm": sorted(ex_w), "extra_l_nm": sorted(ex_l), "gap_nm": gaps,
-                   "overlap_nm": overlaps}
+    f["cap"], fits["cap"] = _caps(kit, lays)
     # edges: the drawn boundary less the model's box without them
     f["block"] = {"edge_w_nm": 0.0, "edge_h_nm": 0.0}
     dw, dh = [], []
@@ -189,6 +179,39 @@ def measure(kit: Kit, lays: list[Layout] | None = None) -> dict[str, Any]:
     fits["boundary_um"] = [[lay.drawn.boundary.w / 1e3, lay.drawn.boundary.h / 1e3]
                            for lay in lays]
     return {"factors": f, "fits": fits}
+
+
+def _caps(kit: Kit, lays: list[Layout]) -> tuple[dict[str, Any], dict[str, Any]]:
+    """The cap factors (module docstring) and the records they came from."""
+    from glasp.devices.place import _top_half, lane_pitch, mim_gap
+
+    ex_w, ex_l, insets, gaps, tiles = set(), set(), [], [], set()
+    lp = lane_pitch(kit)
+    for lay in lays:
+        blk = lay.drawn
+        lo, hi = blk.rows
+        caps = [d for d in lay.circuit.devices if d.kind not in MOS]
+        n_beside = sum(_beside(blk, i) for i in range(len(blk.mims)))
+        for i, (cap, (mm, dx, dy)) in enumerate(zip(caps, blk.mims)):
+            bb = mm.drawing.bbox()
+            box = bb.move(dx, dy)
+            ex_w.add(box.w - mm.w_nm)
+            ex_l.add(box.h - mm.l_nm)
+            if _beside(blk, i):
+                gaps.append(box.x0 - _rows_x1(blk) - (2 * n_beside - 1) * lp)
+                continue
+            tiles.add(mm.stack_clear_nm + _top_half(kit) - (mm.cap.x0 - bb.x0) + mim_gap(kit))
+            if cap.nets["n"] == hi[0].dev.nets["b"]:
+                insets.append(hi[0].ring.outer.y1 - box.y1)
+            elif cap.nets["n"] == lo[0].dev.nets["b"]:
+                insets.append(box.y0 - lo[0].ring.outer.y0)
+    f = {"extra_w_nm": float(max(ex_w)), "extra_l_nm": float(max(ex_l)),
+         "inset_nm": round(float(np.mean(insets)), 1) if insets else None,
+         "beside_gap_nm": round(float(np.mean(gaps)), 1) if gaps else None,
+         "lane_pitch_nm": float(lp), "mim_gap_nm": float(mim_gap(kit)),
+         "tile_extra_nm": float(max(tiles)) if tiles else None}
+    return f, {"extra_w_nm": sorted(ex_w), "extra_l_nm": sorted(ex_l), "inset_nm": insets,
+               "beside_gap_nm": gaps, "tile_extra_nm": sorted(tiles)}
 
 
 HEADER = """\

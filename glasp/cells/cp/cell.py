@@ -274,8 +274,9 @@ def broken(circ: Circuit, amp: str) -> Circuit:
 # - "A1", "A2", "A3": each amplifier in its own rows, its matched pairs (the two input pairs,
 #   the PMOS sources, the NMOS mirror) as arrays;
 # - "caps": every MIM beside the others, in a cell of its own (none sits over devices: on
-#   SKY130 the MIM's bottom plate is the riser metal, and no MIM here has a rail for its
-#   bottom net).
+#   SKY130 the MIM's bottom plate is the riser metal; no MIM here has a rail for its bottom
+#   net, which the placer now joins to a track, so on SG13G2 they could go over the devices:
+#   this floorplan does not take that yet).
 SWITCHES = ("MN2", "MN2B", "MN3", "MNRS", "MP2", "MP2B", "MP3")
 AMP_MATCHED = (("MN1", "MN2"), ("MP1", "MP2"), ("MS1", "MS2"), ("MM1", "MM2"))
 
@@ -304,7 +305,7 @@ def area_plan(kit: Kit, sizes: CpSizes) -> Any:
     blocks.append(("caps", plan("caps", [n for n, *_ in MIMS])))
     own = ["MN1", "MN1R", "MNR", "MP1", "MP1R"]
     return Plan(NAME, tuple(by[n] for n in own), rows(own),
-                (Array(("MN1", "MN1R", "MNR")), Array(("MP1", "MP1R"))), tuple(blocks))
+                (Array(("MN1", "MN1R", "MNR")), Array(("MP1", "MP1R"))), tuple(blocks), PINS)
 
 
 def area_estimate(kit: Kit, sizes: CpSizes) -> dict[str, Any]:

@@ -166,7 +166,7 @@ Limits are never in this file: a `row` entry names the spec row that carries the
 | folder | what |
 |---|---|
 | `glasp/kits/` | one YAML data file a kit: layer roles named by the kit's own `.lyp` entries (numbers read from it), rules in integer nm with deck rule IDs, devices, instance syntax, model libraries and corners, supply, window, sign-off decks |
-| `glasp/devices/` | gdstk generators: MOS with fingers, tap guard ring, via stack, MIM |
+| `glasp/devices/` | gdstk generators: MOS with fingers, tap guard ring, via stack, MIM; `place.py` the two-row placer (rows, rings, a channel of tracks trimmed to their terminals and packed into shared rows by `channel.py`, any number of MIMs over the devices or beside them, pins) |
 | `glasp/cells/` | one module a block (`cp_core.py`, `cp_amp.py`, `divider.py`, `loop_beh.py`), or a package once a block passes about 600 lines (`cp/`: `cell.py` the circuit, its sizing entry and area floorplan, `benches.py` the benches and cross-checks, `faults.py` the planted faults): pins, sizing entry, schematic, layout, benches, cross-checks, fault data; `BLOCKS` names them, `__init__.py` states the contract; `xspice/` the control side's XSPICE subcircuits (`control.spice`: the divider, the PFDs, the DAC stage) and the behavioural VCO's band table (`vco_bands.yaml`) |
 | `glasp/faults.py` | planted layout faults as post-edits of the good layout (which devices and nets: the block's `FAULTS`), and the campaign |
 | `glasp/jobs.py` | independent flow steps in worker processes; `Chunked`: a bench split into parts (the Monte Carlo's samples) |
