@@ -54,7 +54,7 @@ NO_SPACING = ("boundary",)     # roles that take no part in the spacing between 
 class Tier:
     """A tier: its name and its two rows, bottom first (device names and `Matched` pairs, as
     place.build takes them; either row may hold either MOS kind), and the MIMs the placer
-    draws with it (`caps`, device names; place.build draws at most one)."""
+    draws with it (`caps`, device names: over its devices or beside them, as place.build places them)."""
 
     name: str
     rows: tuple[tuple[Entry, ...], tuple[Entry, ...]]
@@ -186,8 +186,7 @@ def flatten(blk: Block) -> Drawing:
             d.merge(p.mos.drawing, p.dx, p.dy, mirror_y=p.mirror)
     for rg, dx, dy in blk.rings:
         d.merge(rg.drawing, dx, dy)
-    if blk.mim:
-        mm, dx, dy = blk.mim
+    for mm, dx, dy in blk.mims:
         d.merge(mm.drawing, dx, dy)
     return d
 
@@ -484,8 +483,7 @@ def to_library(kit: Kit, st: Stacked, name: str) -> gdstk.Library:
         for rg, dx, ry in blk.rings:
             c = sub(f"ring_{rg.kind}_{rg.inner.w}x{rg.inner.h}", rg.drawing)
             topc.add(gdstk.Reference(c, (dx / 1000, (ry + dy) / 1000)))
-        if blk.mim:
-            mm, dx, my = blk.mim
+        for mm, dx, my in blk.mims:
             c = sub(mm.name, mm.drawing)
             topc.add(gdstk.Reference(c, (dx / 1000, (my + dy) / 1000)))
     lib.add(topc)
