@@ -1085,7 +1085,7 @@ def build(kit: Kit, circ: Circuit, rows: tuple[Sequence[Entry], Sequence[Entry]]
     """Lay out `circ`: rows[0] (bottom, one MOS kind) and rows[1] (top, the other kind), each
     a list of device names and `Matched` pairs, the circuit's MIMs over the devices or beside
     them, pins on the circuit's pins (none when `pins` is False: an assembler that draws its
-    own).
+    own)."""
     pitch = drop_pitch(kit)
     devs = [[_entry(circ, e) for e in r] for r in rows]
     bulks = [(d[0].a if isinstance(d[0], _Group) else d[0]).nets["b"] for d in devs]
