@@ -914,6 +914,7 @@ class _Lane:
     w: int
     ring: Rect | None = None
     x: int = 0
+    net: str = ""           # the net the lane carries (lanes of one net may cross)
 
     def ys(self) -> tuple[int, int]:
         """y range in nm of the vertical line."""
@@ -923,7 +924,8 @@ class _Lane:
 def _crosses(a: _Lane, y: int, b: _Lane, space: int) -> bool:
     """True when a horizontal of lane `a` at y would come within `space` of lane b's line."""
     y0, y1 = b.ys()
-    return a is not b and a.layer == b.layer and y0 - space - a.w // 2 < y < y1 + space + a.w // 2
+    return a is not b and a.layer == b.layer and not (a.net and a.net == b.net) \
+        and y0 - space - a.w // 2 < y < y1 + space + a.w // 2
 
 
 def _lane_order(c: _Ctx, lanes: list[_Lane], y_mid: int) -> list[_Lane]:
@@ -963,7 +965,10 @@ def _beside(c: _Ctx, caps: list[_Cap]) -> None:
     kit, lay, g = c.kit, c.lay, c.g
     strap, top = lay["strap"], lay["mim"]["top"]
     y_mid = (c.placed[0][0].ring.outer.y1 + c.placed[1][0].ring.outer.y0) // 2
-    order = ([cap for cap in caps if cap.ring_row == 0] + [cap for cap in caps if cap.ring_row is None]
+    # those on no ring in their top plates' track order (bottom up), so that the top plates'
+    # lanes (one layer) need not cross
+    free = sorted((cap for cap in caps if cap.ring_row is None), key=lambda cap: c.track_y[cap.key_p])
+    order = ([cap for cap in caps if cap.ring_row == 0] + free
              + [cap for cap in caps if cap.ring_row == 1])
     gap = mim_gap(kit)
     base = [mim(kit, cap.dev.w_nm, cap.dev.l_nm) for cap in order]
@@ -988,13 +993,13 @@ def _beside(c: _Ctx, caps: list[_Cap]) -> None:
         plate = cap.mm.plate.move(cap.dx, cap.dy)
         yp = c.track_y[cap.key_p]
         yc = min(max(yp, plate.y0 + w_top // 2), plate.y1 - w_top // 2)
-        lanes.append(_Lane(cap, top, yp, yc, w_top))
+        lanes.append(_Lane(cap, top, yp, yc, w_top, net=cap.dev.nets["p"]))
         pad = cap.mm.bottom_pad.move(cap.dx, cap.dy)
         if cap.ring_row is None:
-            lanes.append(_Lane(cap, strap, c.track_y[cap.key_n], pad.cy, pad.h))
+            lanes.append(_Lane(cap, strap, c.track_y[cap.key_n], pad.cy, pad.h, net=cap.dev.nets["n"]))
         else:
             side = _far_side(c, cap.ring_row)
-            lanes.append(_Lane(cap, strap, side.cy, pad.cy, pad.h, side))
+            lanes.append(_Lane(cap, strap, side.cy, pad.cy, pad.h, side, net=cap.dev.nets["n"]))
     for k, ln in enumerate(_lane_order(c, lanes, y_mid)):
         ln.x = c.lane_x0 + k * lp
         _draw_lane(c, ln)

@@ -309,13 +309,16 @@ def _bridges(kit: Kit, lo: StackedTier, hi: StackedTier) -> Drawing:
 
 def _tier_taps(kit: Kit, st: StackedTier) -> dict[str, list[Tap]]:
     """Each net's shapes in tier `st` the spine may join, in stack coordinates: the left end of
-    its channel track (the upper half's when it has two: a riser joins them) and, for a row's
-    bulk net, the left side of the row's first ring at the row's mid-height."""
+    the channel track of its that reaches furthest left (the placer runs a pin net's track to
+    the block's left edge, the lower half's when it has two; a track trimmed to its terminals
+    shares its row with other nets, so no extension may start from it) and, for a row's bulk
+    net, the left side of the row's first ring at the row's mid-height."""
     lay, g = kit.data["layout"], kit.grid_nm
     blk, dy, name = st.block, st.dy, st.tier.name
     out: dict[str, list[Tap]] = {}
     for net in sorted({n for _, n in blk.tracks}):
-        tr = blk.track(net).move(0, dy)
+        keys = [k for k in ((0, net), (1, net)) if k in blk.tracks]
+        tr = min((blk.tracks[k] for k in keys), key=lambda r: r.x0).move(0, dy)
         out.setdefault(net, []).append(Tap(net, name, lay["bus"], tr, tr.cy))
     for i in (0, 1):
         p = blk.rows[i][0]
