@@ -168,8 +168,12 @@ class Block:
     channel_rows: tuple[int, int] = (0, 0)
 
     def track(self, net: str) -> Rect:
-        """The channel track of `net` (nm): the upper half's when it has one, else the lower's."""
-        return self.tracks.get((1, net)) or self.tracks[(0, net)]
+        """The channel track of `net` (nm): of its tracks, the one with the highest key (in a
+        two-row block the upper half's when it has one, else the lower's)."""
+        keys = sorted(k for k in self.tracks if k[1] == net)
+        if not keys:
+            raise KeyError(net)
+        return self.tracks[keys[-1]]
 
     def placed(self, name: str) -> Placed:
         """The placed device called `name` (a Matched pair by either device or its name)."""

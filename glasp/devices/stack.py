@@ -35,7 +35,7 @@ All geometry is integer nm; no kit or cell names appear here.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from typing import Sequence
 
 import gdstk
@@ -43,7 +43,7 @@ import gdstk
 from glasp.circuit import Circuit, Device
 from glasp.devices import via
 from glasp.devices.geom import Drawing, Rect, snap_down, snap_up
-from glasp.devices.place import (PIN_LEN_NM, RING_KIND, Block, Entry, Matched, build,
+from glasp.devices.place import (PIN_LEN_NM, RING_KIND, Block, Entry, Matched, Placed, build,
                                  drop_pitch, free_x, riser_line, riser_width)
 from glasp.kits import Kit
 
@@ -493,3 +493,30 @@ def to_library(kit: Kit, st: Stacked, name: str) -> gdstk.Library:
     for cname in sorted(cells):
         lib.add(cells[cname][1])
     return lib
+
+
+def as_block(st: Stacked) -> Block:
+    """The stack as one placer Block in stack coordinates, for what reads a Block (the planted
+    layout faults, place.to_library): the stack's drawing as its top; every tier's placed
+    devices, rings and MIMs moved by the tier's offset; each tier's tracks keyed (2 x tier +
+    half, net), so that a net's tracks of every tier are there (Block.track gives the last);
+    the riser columns and drops moved likewise; the drop pitch (the same in every tier)."""
+    rows: list[list[Placed]] = []
+    rings, mims, busy = [], [], []
+    tracks: dict[tuple[int, str], Rect] = {}
+    track_rows: dict[tuple[int, str], int] = {}
+    drops: dict[tuple[str, str], Drawing] = {}
+    for i, t in enumerate(st.tiers):
+        blk, dy = t.block, t.dy
+        for row in blk.rows:
+            rows.append([replace(p, dy=p.dy + dy, inner=p.inner.move(0, dy)) for p in row])
+        rings += [(rg, dx, ry + dy) for rg, dx, ry in blk.rings]
+        mims += [(mm, dx, my + dy) for mm, dx, my in blk.mims]
+        busy += [(x, y0 + dy, y1 + dy) for x, y0, y1 in blk.busy]
+        for (half, net), r in blk.tracks.items():
+            tracks[(2 * i + half, net)] = r.move(0, dy)
+            track_rows[(2 * i + half, net)] = blk.track_rows.get((half, net), 0)
+        for key, d in blk.drops.items():
+            drops[key] = _moved(d, dy)
+    return Block(st.top, rows, rings, mims, st.boundary, tracks, busy, st.tiers[0].block.pitch,
+                 drops, track_rows, (0, 0))

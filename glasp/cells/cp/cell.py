@@ -39,13 +39,15 @@ from pathlib import Path
 from typing import Any
 
 from glasp.circuit import Circuit, Device, subckt
+from glasp.devices.place import Matched, dummy_devices
+from glasp.devices.stack import Tier
 from glasp.kits import Kit
 from glasp.sizing import SizingError
 from glasp.sizing.cp import CpSizes
 
 NAME = "cp"
 PINS = ("VDD", "VSS", "IREF", "UP", "UPB", "DN", "DNB", "OUT")
-LAYOUT = False
+LAYOUT = True
 IDLE_NODE = "n2"
 
 # name, type, d, g, s (bulk: the type's rail)
@@ -232,8 +234,59 @@ def load_sizes(d: dict[str, Any]) -> CpSizes:
 # ---------------------------------------------------------------- schematic
 
 
+# ---------------------------------------------------------------- tiers (the layout's rows)
+# Five tiers stacked bottom up (glasp.devices.stack; glasp.cells.cp.layout draws them), each a
+# two-row block, facing rows of one kind: the pump's own devices (the mirrors as matched arrays,
+# main beside replica, with the switches and the dummies Mn3/Mp3 beside them so that the
+# switched nodes stay short; NMOS below, PMOS above), then A1 (PMOS below), A2 (NMOS below),
+# A3 (PMOS below) each with its matched pairs (both input pairs, the NMOS mirror, the PMOS
+# sources) and its Miller capacitors, and the bias with the start-up assist on top. The matched
+# arrays' end dummies are devices of the circuit (`schematic` adds them).
+AMP_MATCHED = (("MN1", "MN2"), ("MP1", "MP2"), ("MS1", "MS2"), ("MM1", "MM2"))
+AMP_CAPS = {"A1": ("CM1",), "A2": ("A2_CCP", "A2_CCN"), "A3": ("CM3",)}
+CORE_PATTERN = "AABBBBAA"
+
+
+def amp_rows(role: str) -> tuple[tuple[Any, ...], tuple[Any, ...]]:
+    """(NMOS row, PMOS row) of amplifier `role`: its matched pairs as arrays."""
+    p = f"{role}_"
+    n = [Matched(p + "MN1", p + "MN2"), p + "MTN", Matched(p + "MM1", p + "MM2"), p + "MK1",
+         p + "MK2"]
+    pp = [Matched(p + "MP1", p + "MP2"), p + "MTP", Matched(p + "MS1", p + "MS2"), p + "MC1",
+          p + "MC2"]
+    if role in CLAMPED:
+        pp += [p + "MLP", p + "MLN"]
+    if role == "A2":
+        n += [p + "MBT", p + "MON"]
+        pp += [p + "MOP"]
+    return tuple(n), tuple(pp)
+
+
+def tiers() -> tuple[Tier, ...]:
+    """The layout's tiers, bottom up (see above)."""
+    # the mirrors in two-finger units, sources at the array's ends: the end dummies sit wholly
+    # on the rail (an end on a drain would hang a dummy's junction on the switched node)
+    core = (Tier("core", ((Matched("MN1", "MN1R", CORE_PATTERN), "MNR", "MN2", "MN2B", "MN3",
+                           "MNRS"),
+                          (Matched("MP1", "MP1R", CORE_PATTERN), "MP2", "MP2B", "MP3"))),)
+    amps = []
+    for k, role in enumerate(AMPS):
+        n, p = amp_rows(role)
+        amps.append(Tier(role, (p, n) if k % 2 == 0 else (n, p), AMP_CAPS[role]))
+    bias = Tier("bias", (tuple(n for n, t, *_ in BIAS + STARTUP if t == "nmos"),
+                         tuple(n for n, t, *_ in BIAS + STARTUP if t == "pmos")))
+    return core + tuple(amps) + (bias,)
+
+
+def matched_rows() -> tuple[tuple[Any, ...], tuple[Any, ...]]:
+    """Every tier's row entries in one row (for dummy_devices)."""
+    return tuple(e for t in tiers() for r in t.rows for e in r), ()
+
+
 def schematic(kit: Kit, sz: CpSizes) -> Circuit:
-    """The cp circuit at sizes `sz` (the kit only picks device models)."""
+    """The cp circuit at sizes `sz` (the kit only picks device models), with the end dummies of
+    the layout's matched arrays (each a device: gate, source and bulk on its rail, drain on the
+    array's end region)."""
     devs = []
     for n, t, d, g, s in device_nets():
         if n not in sz.devs:
@@ -241,10 +294,11 @@ def schematic(kit: Kit, sz: CpSizes) -> Circuit:
         m = sz.devs[n]
         b = "VSS" if t == "nmos" else "VDD"
         devs.append(Device(n, t, {"d": d, "g": g, "s": s, "b": b}, m.w_nm, m.l_nm, m.nf, m.m))
+    mos = tuple(devs)
     for n, p, q in MIMS:
         side = sz.caps[n]
         devs.append(Device(n, "mim", {"p": p, "n": q}, side, side))
-    return Circuit(NAME, PINS, tuple(devs))
+    return Circuit(NAME, PINS, tuple(devs) + dummy_devices(mos, matched_rows()))
 
 
 def broken(circ: Circuit, amp: str) -> Circuit:
@@ -278,7 +332,6 @@ def broken(circ: Circuit, amp: str) -> Circuit:
 #   net, which the placer now joins to a track, so on SG13G2 they could go over the devices:
 #   this floorplan does not take that yet).
 SWITCHES = ("MN2", "MN2B", "MN3", "MNRS", "MP2", "MP2B", "MP3")
-AMP_MATCHED = (("MN1", "MN2"), ("MP1", "MP2"), ("MS1", "MS2"), ("MM1", "MM2"))
 
 
 def area_plan(kit: Kit, sizes: CpSizes) -> Any:

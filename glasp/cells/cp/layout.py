@@ -1,0 +1,46 @@
+"""cp's layout: the tiers of glasp.cells.cp.cell (`tiers`) stacked bottom up and joined by a
+spine of trunks on the left (glasp.devices.stack), the pins on the spine at the left edge,
+the side where the PFD sits (UP, UPB, DN, DNB with the others); and the planted layout faults'
+data (FAULTS, glasp.faults).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+
+from glasp.circuit import Circuit
+from glasp.devices.place import Block, to_library
+from glasp.devices.stack import as_block, build_stack
+from glasp.kits import Kit
+from glasp.sizing.cp import CpSizes
+
+from glasp.cells.cp.cell import NAME, schematic, tiers
+
+# The fixed list of layout faults (glasp.faults), on the pump's own devices and A2:
+# - "open": A2's output device MON's drain left unrouted (A2 no longer reaches the idle node);
+# - "short": A2's two output-stage gate nets joined (one tier's nets only, so that the jumper
+#   stays in that tier's channel);
+# - "width": the reference mirror MNR (its width, and its length, each side of the LVS
+#   tolerance: the property check; MN1 and MP1 are matched arrays, drawn equal to their replicas);
+# - "no_ring": the down switch MN2 drawn without its tap ring.
+FAULTS = {"open": (("A2_MON", "d"),), "short": ("A2_GP", "A2_GN"), "width": "MNR",
+          "no_ring": "MN2"}
+
+
+def block(kit: Kit, circ: Circuit) -> Block:
+    """The placed and routed cp of `circ` (cp's devices, MIMs and dummies) on `kit`, as one
+    Block in the stack's coordinates."""
+    return as_block(build_stack(kit, circ, tiers()))
+
+
+def layout(kit: Kit, sz: CpSizes) -> gdstk.Library:
+    """cp's layout at sizes `sz`: a gdstk library with top cell `cp`."""
+    return to_library(kit, block(kit, schematic(kit, sz)), NAME)
+
+
+def write_gds(kit: Kit, sz: CpSizes, path: Path) -> Path:
+    """Write cp's layout to `path` (byte-identical for identical inputs)."""
+    from glasp.cells import write_library
+
+    return write_library(layout(kit, sz), path)
