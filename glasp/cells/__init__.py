@@ -21,6 +21,9 @@ Schematic and layout
                                    schematic level only (see "A block without a layout" below)
     block(kit, circ) -> glasp.devices.place.Block     the placed, routed block of `circ`
     write_gds(kit, sz, path: Path) -> Path             byte-identical for identical inputs
+    stacked(kit, circ) -> glasp.devices.stack.Stacked  a block drawn as stacked tiers (its
+                                   area_plan a stack) only: the built stack, which
+                                   glasp.sizing.area_measure measures
 
 Area (every block)
     area_estimate(kit, sizes) -> dict

@@ -16,8 +16,10 @@ its neighbours share, a routing channel between the rows):
   n = the members' fingers + dummy_fingers, the same slot equation with its own end[kind];
   drops: drain and gate of each member, the common source when not the ring net, and one
   more (the gate stacks may sit off the drop grid).
-  Row height (ring outside): max over the row of (finger width + height[class][kind]) + 2 tap;
-  row length: its slots + tap. A class's part is its slots times their row's height.
+  Row height (ring outside): max over the row of its slots' inner heights + 2 tap, a slot's
+  inner height max(finger width + height[class][kind], min_inner[class][kind]) (the floor a
+  narrow device's contacts and buses set, when one was measured); row length: its slots + tap.
+  A class's part is its slots times their row's height.
 - channel: the placer's tracks trimmed to their terminals and packed into rows (left-edge
   packing, glasp.devices.channel.pack_rows). Per half (a row's drops go to its half): a net's
   span runs from the first to the last slot it drops from; a pin's (the plan's `pins`) on to
@@ -27,12 +29,13 @@ its neighbours share, a routing channel between the rows):
   its tile over the devices, at the far right beside. Spans that do not overlap (touching is
   apart: slots are a ring's tap apart) share a row. Height rows * track_pitch + gap, as long
   as the longer row: the channel's part.
-- cap (a MIM; drawn box: plate + extra_w, plate + extra_l), placed
+- cap (a MIM; drawn box: plate + extra_w, plate + extra_l; a MIM over the devices with its
+  bottom net on a track has no bottom pad: plate + nopad_extra_l long), placed
       over:   side by side along the rows from their right end (a MIM hung from a ring
-              within that ring's row), each taking its box width plus tile_extra (its top
-              plate's stack left of it and the gap to the next); hung from its ring row's
-              far side (H = max(H, l_box + inset)) or, for a bottom net on a track, across
-              the rows (H = max(H, l_box))
+              within that ring's row), each taking its plate width plus tile_extra (its box,
+              its top plate's stack left of it and the gap to the next); hung from its ring
+              row's far side (H = max(H, l_box + inset)) or, for a bottom net on a track,
+              across the rows (H = max(H, l_box))
       beside: stacked in a column right of the rows, centred on the channel:
               W = W + beside_gap + (2 n - 1) lane_pitch + max(w_box), the column
               sum(l_box) + (n - 1) mim_gap high; a block of MIMs alone (no rows: a cell
@@ -48,6 +51,37 @@ its neighbours share, a routing channel between the rows):
 - sub-blocks (drawn as cells of their own, e.g. a pump's amplifiers): each modelled from its own
   devices by the same equations; their boxes add, abutted (no assembly overhead: none has been
   drawn and measured yet). Their parts add into the block's.
+- stack (a Plan with `stack` set, glasp.devices.stack's floorplan): its `blocks` are tiers,
+  bottom up, each a two-row block modelled by the equations above (its box W_i x H_i, edges
+  included, and its rows band b_i: the bottom row, the channel and the top row); the plan has
+  no devices or rows of its own, and its `pins` are the stack's pins.
+  Tiers: the rows bands stack at the face gap g (factor stack.face_gap_nm, measured between
+  the facing rows' rings: `same` when the two facing rows hold one MOS kind, `other` when
+  two). A tier's box reaches o_i = (H_i - b_i) / 2 past its rows on each side (its edges, a MIM
+  across its rows; taken as even on both sides: a MIM hung from one ring row reaches past one
+  side only), into its neighbour's box (the stack spaces each layer's shapes, and a MIM or an
+  implant past the rows meets none of the neighbour's on its layers, as drawn), so the gap
+  between the boxes of tiers j and j + 1 is
+      gap_j = g - o_j - o_(j+1)
+      H = sum_i H_i + sum_j gap_j + edge_h   (= o_first + sum_i b_i + sum_j g + o_last + edge_h)
+  with edge_h (stack.spine_edge_h_nm) how far the spine's top pin reaches past the top tier.
+  Spine: one trunk for each net that is a pin of the stack or has two or more shapes in the
+  tiers, where a net's shapes in a tier are its track (the net is a drop of a slot there, or a
+  MIM's track net: the channel's) and each row whose ring net it is: a net used in two or more
+  tiers, or in one tier with a ring and a track, gets one; a net in one tier only, on a track or
+  a ring, gets none. Columns: the trunks other than the pins packed by left edge over their
+  tier spans (lowest to highest tier holding a shape of theirs; two share a column when no tier
+  holds both). The stack packs them by their joins' y (a trunk ends at its last join, and two
+  trunks whose spans meet in one tier may share a column there), so this count bounds the
+  drawn one from above. Then each pin a column of its own, outermost: the pins sit one below
+  the other at the top of the spine, so every pin's trunk reaches the top and overlaps every
+  other pin's (exact while each pin has a join below the last pin). Width
+      S = columns x trunk_pitch + edge_w   (stack.trunk_pitch_nm: the riser pitch;
+                                             stack.spine_edge_w_nm: measured)
+      W = max_i W_i + S,   area = W x H.
+  Parts: the tiers' parts add; spine (a class of its own) = S x H; fill takes, besides the
+  tiers' own fill, max_i W_i x H - sum_i W_i x H_i: the tiers narrower than the widest, the gaps
+  between the boxes (less where the boxes overlap) and the spine's edge_h strip.
 """
 from __future__ import annotations
 
@@ -64,7 +98,7 @@ from glasp.devices.channel import pack_rows
 from glasp.kits import Kit
 
 FACTORS_FILE = Path(__file__).resolve().parent / "area_factors.yaml"
-CLASSES = ("single", "array", "channel", "cap", "fill")
+CLASSES = ("single", "array", "channel", "cap", "spine", "fill")
 PLACEMENTS = ("over", "beside")
 MOS = ("nmos", "pmos")
 
@@ -89,7 +123,9 @@ class Plan:
     """What a block says about its devices: `devices` (its own MOS and MIMs), `rows` (the MOS
     names of the bottom and the top row; each row holds one kind), `arrays` (the matched groups
     drawn as arrays), `blocks` (name -> Plan of a block drawn as a cell of its own), `pins`
-    (its pins: their tracks reach the left edge)."""
+    (its pins: their tracks reach the left edge). With `stack`, the blocks are tiers stacked
+    bottom up in their order and joined by a spine (the module docstring's stack): no devices
+    or rows of its own; each tier's pins are the nets that leave it."""
 
     name: str
     devices: tuple[Device, ...]
@@ -97,6 +133,7 @@ class Plan:
     arrays: tuple[Array, ...] = ()
     blocks: tuple[tuple[str, "Plan"], ...] = ()
     pins: tuple[str, ...] = ()
+    stack: bool = False
 
 
 @lru_cache(maxsize=None)
@@ -161,7 +198,7 @@ class _Slot:
     names: tuple[str, ...]
     kind: str
     width_nm: float          # slot width (inner + one shared tap side)
-    height_nm: float         # finger width + the class's height extra (inner box)
+    height_nm: float         # the inner box's height (finger width + extra, or the floor)
     nets: tuple[str, ...]    # nets dropped to the channel
 
 
@@ -185,6 +222,8 @@ def _slot(f: dict[str, Any], grid_nm: int, cls: str, devs: Sequence[Device],
     w_min = _round_up((drops + 1) * f["drop_pitch_nm"], 2 * grid_nm)
     width = max(w_min, body) + f["tap_nm"]
     height = max(_w_finger_nm(d) for d in devs) + c["height_nm"][a.kind]
+    floor = (c.get("min_inner_nm") or {}).get(a.kind)
+    height = height if floor is None else max(height, floor)
     return _Slot(cls, tuple(d.name for d in devs), a.kind, width, height, nets)
 
 
@@ -217,12 +256,12 @@ def _check(plan: Plan) -> dict[str, Device]:
 
 def placement(kit: Kit, f: dict[str, Any], cap: Device, right_nm: float) -> str:
     """Where the MIM `cap` goes: over the devices where the kit allows a MIM over routed
-    devices and its tile (box width plus the cap factor tile_extra) fits left of `right_nm`
+    devices and its tile (plate width plus the cap factor tile_extra) fits left of `right_nm`
     (the free length the rows leave it: the tiles already there taken off the right end,
     within its ring's row for a MIM hung from a ring); else beside."""
     if not mim_over_allowed(kit):
         return "beside"
-    tile = cap.w_nm + f["cap"]["extra_w_nm"] + f["cap"]["tile_extra_nm"]
+    tile = cap.w_nm + f["cap"]["tile_extra_nm"]
     return "over" if tile <= right_nm else "beside"
 
 
@@ -294,8 +333,10 @@ def channel_rows(rows: list[list[_Slot]], pins: Sequence[str],
     return tuple(max(p.values(), default=-1) + 1 for p in packed)  # type: ignore[return-value]
 
 
-def _one(kit: Kit, f: dict[str, Any], plan: Plan) -> dict[str, Any]:
-    """The model of one block's own devices (no sub-blocks)."""
+def _one(kit: Kit, f: dict[str, Any], plan: Plan, n_rows: int | None = None) -> dict[str, Any]:
+    """The model of one block's own devices (no sub-blocks); `n_rows` replaces the channel's
+    packed rows (glasp.sizing.area_measure: the drawn ones, so that the edges it measures hold
+    no packing error)."""
     by = _check(plan)
     rows, ring_nets = _row_slots(kit, f, plan, by)
     tap = f["tap_nm"]
@@ -314,16 +355,17 @@ def _one(kit: Kit, f: dict[str, Any], plan: Plan) -> dict[str, Any]:
         placed[c.name] = where
         x = math.inf                             # beside: its stack past every slot
         if where == "over":
-            cursor = right - c.w_nm - cf["extra_w_nm"] - cf["tile_extra_nm"]
+            cursor = right - c.w_nm - cf["tile_extra_nm"]
             x = cursor + cf["mim_gap_nm"]        # its top stack, at the tile's left
         taps += [(c.nets["p"], x)] + ([(c.nets["n"], x)] if not ring else [])
     tracks = [len({n for s in r for n in s.nets}) for r in rows]
     row_nets = {n for r in rows for s in r for n in s.nets}
     if not any(rows):                            # MIMs alone: no channel, nothing to route
         taps = []
+    track_nets = row_nets | {n for n, _ in taps}
     tracks_cap = len({n for n, _ in taps} - row_nets)
     n_tracks = sum(tracks) + tracks_cap
-    n_rows = sum(channel_rows(rows, plan.pins, taps))
+    n_rows = sum(channel_rows(rows, plan.pins, taps)) if n_rows is None else n_rows
     ch = f["channel"]
     channel_h = n_rows * ch["track_pitch_nm"] + ch["gap_nm"] if n_rows else 0.0
     h_rows = row_h[0] + channel_h + row_h[1]
@@ -336,8 +378,9 @@ def _one(kit: Kit, f: dict[str, Any], plan: Plan) -> dict[str, Any]:
     beside = [c for c in caps if placed[c.name] == "beside"]
     for c in caps:
         if placed[c.name] == "over":
-            l_box = c.l_nm + cf["extra_l_nm"]
-            h = max(h, l_box + (cf["inset_nm"] if c.nets["n"] in ring_nets else 0.0))
+            hung = c.nets["n"] in ring_nets
+            l_box = c.l_nm + cf["extra_l_nm" if hung else "nopad_extra_l_nm"]
+            h = max(h, l_box + (cf["inset_nm"] if hung else 0.0))
     w, y_lo, y_hi = w_rows, 0.0, h
     if beside and not any(rows):                 # MIMs alone: side by side, a MIM gap apart
         w = (sum(c.w_nm + cf["extra_w_nm"] for c in beside)
@@ -366,13 +409,19 @@ def _one(kit: Kit, f: dict[str, Any], plan: Plan) -> dict[str, Any]:
                   "tracks": tracks[i]} for i, r in enumerate(rows)],
         "channel": {"tracks": n_tracks, "rows": n_rows, "height_um": round(channel_h / 1e3, 3)},
         "box_um": [round((w + box["edge_w_nm"]) / 1e3, 3), round((h + box["edge_h_nm"]) / 1e3, 3)],
+        # for a stack of such blocks (nm; not rounded): the box, the rows band, the nets with
+        # a track and each row's ring net and kind
+        "box_nm": (w + box["edge_w_nm"], h + box["edge_h_nm"]), "rows_h_nm": h_rows,
+        "track_nets": frozenset(track_nets), "ring_nets": tuple(ring_nets),
+        "kinds": tuple(r[0].kind if r else None for r in rows),
     }
 
 
 METHOD = ("area model by device class (glasp.sizing.area): single devices in their own rings "
           "and matched arrays with dummies in one ring, in two rows by MOS kind; the routing "
           "channel by its packed track rows; each MIM over the devices or beside them in a "
-          "column, by the kit's layers and the room the rows leave; sub-blocks abutted; factors "
+          "column, by the kit's layers and the room the rows leave; sub-blocks abutted, or "
+          "tiers stacked at the facing rows' gap with a spine of trunks on the left; factors "
           "measured on the drawn blocks' layouts (glasp/sizing/area_factors.yaml)")
 
 
@@ -391,8 +440,118 @@ def estimate(kit: Kit, plan: Plan, f: Mapping[str, Any] | None = None) -> dict[s
     return out
 
 
+def _trunks(plan: Plan, tiers: Sequence[dict[str, Any]]) -> dict[str, Any]:
+    """The spine of stack `plan` whose tiers' models (_one) are `tiers`, bottom up: the trunk
+    nets, the shared columns of the trunks other than the pins, the columns (the module
+    docstring's spine)."""
+    shapes: dict[str, list[int]] = {}            # net -> the tier of each of its shapes
+    for i, t in enumerate(tiers):
+        for net in sorted(t["track_nets"]):
+            shapes.setdefault(net, []).append(i)
+        for net in t["ring_nets"]:
+            shapes.setdefault(net, []).append(i)
+    missing = [p for p in plan.pins if p not in shapes]
+    if missing:
+        raise AreaModelError(f"{plan.name}: pins {missing} have no shape in any tier")
+    inner = {n: (min(ts), max(ts)) for n, ts in shapes.items()
+             if n not in plan.pins and len(ts) > 1}
+    shared = max(pack_rows(inner, 1).values(), default=-1) + 1
+    return {"nets": sorted(inner) + list(plan.pins), "shared_columns": shared,
+            "columns": shared + len(plan.pins),
+            "spans": {n: list(inner[n]) for n in sorted(inner)}}
+
+
+@dataclass(frozen=True)
+class TierBox:
+    """A tier as the stack sees it (nm): its box (edges included), its rows band (bottom row,
+    channel, top row) and the MOS kind of its bottom and its top row."""
+
+    name: str
+    w_nm: float
+    h_nm: float
+    band_nm: float
+    kinds: tuple[str, str]
+
+
+def _stack_box(sf: Mapping[str, Any], tiers: Sequence[TierBox], columns: int
+               ) -> dict[str, Any]:
+    """The stack's box (nm) from its tiers bottom up and its trunk columns, by the stack
+    factors `sf` (the module docstring's stack): width, height, the spine's width, the gaps
+    between the tier boxes and the facing kinds (same, other) of each pair."""
+    over = [(t.h_nm - t.band_nm) / 2 for t in tiers]
+    facing, gaps = [], []
+    for j, (lo, up) in enumerate(zip(tiers, tiers[1:])):
+        key = "same" if lo.kinds[1] == up.kinds[0] else "other"
+        g = sf["face_gap_nm"].get(key)
+        if g is None:
+            raise AreaModelError(f"tiers {lo.name} and {up.name} face with rows of {key} kind: "
+                                 "no face gap measured for that (no drawn stack has them)")
+        facing.append(key)
+        gaps.append(g - over[j] - over[j + 1])
+    spine_w = columns * sf["trunk_pitch_nm"] + sf["spine_edge_w_nm"]
+    w_max = max(t.w_nm for t in tiers)
+    h = sum(t.h_nm for t in tiers) + sum(gaps) + sf["spine_edge_h_nm"]
+    return {"w_nm": w_max + spine_w, "h_nm": h, "spine_w_nm": spine_w, "tiers_w_nm": w_max,
+            "gaps_nm": gaps, "facing": facing}
+
+
+def _stack(kit: Kit, f: dict[str, Any], plan: Plan) -> dict[str, Any]:
+    """The model of a stack of tiers (the module docstring's stack): area and parts (nm2),
+    each tier's _one, and the stack's inputs."""
+    if plan.devices or any(plan.rows) or plan.arrays:
+        raise AreaModelError(f"{plan.name}: a stack has no devices of its own (its tiers do)")
+    if not plan.blocks:
+        raise AreaModelError(f"{plan.name}: a stack of no tiers")
+    sf = f.get("stack")
+    if not sf:
+        raise AreaModelError(f"no stack factors for kit {kit.name}; measure them with "
+                             "glasp.sizing.area_measure on a drawn stack")
+    tiers = []
+    for name, t in plan.blocks:
+        if t.blocks or t.stack or not all(t.rows):
+            raise AreaModelError(f"{plan.name}: tier {name} is not a two-row block of devices")
+        tiers.append(_one(kit, f, t))
+    boxes = [TierBox(name, t["box_nm"][0], t["box_nm"][1], t["rows_h_nm"], t["kinds"])
+             for (name, _), t in zip(plan.blocks, tiers)]
+    spine = _trunks(plan, tiers)
+    sb = _stack_box(sf, boxes, spine["columns"])
+    w, h, w_max = sb["w_nm"], sb["h_nm"], sb["tiers_w_nm"]
+    parts = {c: 0.0 for c in CLASSES}
+    for t in tiers:
+        for k, v in t["parts_nm2"].items():
+            parts[k] += v
+    own_sum = sum(b.w_nm * b.h_nm for b in boxes)
+    parts["spine"] = sb["spine_w_nm"] * h
+    fill_widths = sum((w_max - b.w_nm) * b.h_nm for b in boxes)
+    parts["fill"] += w_max * h - own_sum
+    inputs = {
+        "tiers": [{"name": b.name, "box_um": t["box_um"], "rows_band_um": round(b.band_nm / 1e3, 3),
+                   "row_kinds": list(b.kinds)} for b, t in zip(boxes, tiers)],
+        "facing": sb["facing"], "box_gaps_um": [round(g / 1e3, 3) for g in sb["gaps_nm"]],
+        "trunks": spine["nets"], "trunk_spans": spine["spans"],
+        "columns": spine["columns"], "shared_columns": spine["shared_columns"],
+        "spine_w_um": round(sb["spine_w_nm"] / 1e3, 3),
+        "fill_widths_um2": round(fill_widths / 1e6, 1),
+        "fill_gaps_um2": round((w_max * h - own_sum - fill_widths) / 1e6, 1),
+        "box_um": [round(w / 1e3, 3), round(h / 1e3, 3)],
+    }
+    return {"area_nm2": w * h, "parts_nm2": parts, "tiers": tiers, "inputs": inputs}
+
+
 def _estimate(kit: Kit, plan: Plan, f: dict[str, Any]) -> dict[str, Any]:
-    """estimate() without its method and factors (also for each sub-block)."""
+    """estimate() without its method and factors (also for each sub-block and tier)."""
+    if plan.stack:
+        st = _stack(kit, f, plan)
+        subs = {name: _estimate(kit, sub, f) for name, sub in plan.blocks}
+        return {
+            "area_um2": round(st["area_nm2"] / 1e6, 1),
+            "parts_um2": {k: round(st["parts_nm2"][k] / 1e6, 1) for k in CLASSES},
+            "inputs": {"block": plan.name, "stack": st["inputs"],
+                       "box_um": st["inputs"]["box_um"],
+                       "mim_over_devices_allowed": mim_over_allowed(kit)},
+            "blocks": {k: subs[k] for k in sorted(subs)},
+            "tiers": [name for name, _ in plan.blocks],
+        }
     own = _one(kit, f, plan)
     parts = dict(own["parts_nm2"])
     total = own["area_nm2"]

@@ -3,8 +3,8 @@ current steering, the dummies Mn3/Mp3 and one amplifier a role (A1 and A3 regula
 gates, A2 the idle node), drawn compact (issue 16).
 
 The block, in files of its own: `cell` (the circuit, its sizing call, the layout's tiers and
-the area floorplan; the circuit is described there), `layout` (the drawing: block, write_gds,
-and the planted layout faults' data FAULTS), `benches` (the pump benches and each figure's
+the area floorplan; the circuit is described there), `layout` (the drawing: stacked, block,
+write_gds, and the planted layout faults' data FAULTS), `benches` (the pump benches and each figure's
 second method: BENCHES, CROSSCHECKS, crosschecks), `faults` (the planted spec faults,
 spec_faults).
 This package is the block module glasp.flow, glasp.faults and the tests read.
@@ -14,7 +14,7 @@ from glasp.cells.cp.cell import (AMPS, BIAS, BREAK_PINS, CLAMPED,  # noqa: F401
                                       IDLE_NODE, LAYOUT, MIMS, NAME, NETS, PINS, REGULATED,
                                       area_estimate, area_plan, broken, check_inputs,
                                       default_sizes, device_nets, load_sizes, schematic, size)
-from glasp.cells.cp.layout import FAULTS, block, layout, write_gds  # noqa: F401
+from glasp.cells.cp.layout import FAULTS, block, layout, stacked, write_gds  # noqa: F401
 from glasp.cells.cp.benches import *  # noqa: F401,F403
 from glasp.cells.cp.benches import (BENCHES, CROSSCHECK_BENCHES, CROSSCHECKS,  # noqa: F401
                                     XC_MORE, crosschecks)

@@ -242,7 +242,6 @@ def load_sizes(d: dict[str, Any]) -> CpSizes:
 # A3 (PMOS below) each with its matched pairs (both input pairs, the NMOS mirror, the PMOS
 # sources) and its Miller capacitors, and the bias with the start-up assist on top. The matched
 # arrays' end dummies are devices of the circuit (`schematic` adds them).
-AMP_MATCHED = (("MN1", "MN2"), ("MP1", "MP2"), ("MS1", "MS2"), ("MM1", "MM2"))
 AMP_CAPS = {"A1": ("CM1",), "A2": ("A2_CCP", "A2_CCN"), "A3": ("CM3",)}
 CORE_PATTERN = "AABBBBAA"
 
@@ -319,55 +318,39 @@ def broken(circ: Circuit, amp: str) -> Circuit:
 
 
 # ---------------------------------------------------------------- area
-# The floorplan the area model takes (and the layout issue will hold the drawing to): cells of
-# their own, abutted (glasp.sizing.area's sub-blocks):
-# - the pump's own rows: the matched mirrors as two arrays (NMOS MN1, MN1R, MNR; PMOS MP1,
-#   MP1R) and nothing else, so that their rows carry few nets (a short routing channel);
-# - "switches": the seven switches and dummies;
-# - "bias": the shared bias and the start-up assist;
-# - "A1", "A2", "A3": each amplifier in its own rows, its matched pairs (the two input pairs,
-#   the PMOS sources, the NMOS mirror) as arrays;
-# - "caps": every MIM beside the others, in a cell of its own (none sits over devices: on
-#   SKY130 the MIM's bottom plate is the riser metal; no MIM here has a rail for its bottom
-#   net, which the placer now joins to a track, so on SG13G2 they could go over the devices:
-#   this floorplan does not take that yet).
-SWITCHES = ("MN2", "MN2B", "MN3", "MNRS", "MP2", "MP2B", "MP3")
+# The area model's plan (glasp.sizing.area) is what is drawn: the tiers of `tiers()` stacked
+# bottom up with the spine on the left (glasp.devices.stack; glasp.cells.cp.layout). Each tier
+# is a two-row block of its own: its rows (its matched pairs as arrays, with their end
+# dummies), its MIMs (over its devices or beside them, as the placer puts them) and as pins the
+# nets that leave it (glasp.devices.stack.sub_circuit).
 
 
 def area_plan(kit: Kit, sizes: CpSizes) -> Any:
-    """The Plan (glasp.sizing.area) of cp at `sizes`: see the floorplan above."""
-    from glasp.sizing.area import Array, Plan
+    """The Plan (glasp.sizing.area) of cp at `sizes`: its tiers, stacked."""
+    from glasp.devices.stack import sub_circuit, tier_devices
+    from glasp.sizing.area import Plan, plan_from_rows
 
     circ = schematic(kit, sizes)
-    by = {d.name: d for d in circ.devices}
-
-    def rows(names: list[str]) -> tuple[tuple[str, ...], tuple[str, ...]]:
-        return (tuple(n for n in names if by[n].kind == "nmos"),
-                tuple(n for n in names if by[n].kind == "pmos"))
-
-    def plan(name: str, names: list[str], arrays: tuple[Any, ...] = ()) -> Any:
-        return Plan(name, tuple(by[n] for n in names), rows([n for n in names
-                                                             if by[n].kind != "mim"]), arrays)
-
-    blocks = [("switches", plan("switches", list(SWITCHES))),
-              ("bias", plan("bias", [n for n, *_ in BIAS + STARTUP]))]
-    for a in AMPS:
-        names = [n for n, *_ in amp_nets(a)]
-        blocks.append((a, plan(a, names, tuple(Array((f"{a}_{x}", f"{a}_{y}"))
-                                               for x, y in AMP_MATCHED))))
-    blocks.append(("caps", plan("caps", [n for n, *_ in MIMS])))
-    own = ["MN1", "MN1R", "MNR", "MP1", "MP1R"]
-    return Plan(NAME, tuple(by[n] for n in own), rows(own),
-                (Array(("MN1", "MN1R", "MNR")), Array(("MP1", "MP1R"))), tuple(blocks), PINS)
+    plans = []
+    for t in tiers():
+        sub = sub_circuit(circ, t.entries(), circ.pins, name=t.name)
+        plans.append((t.name, plan_from_rows(t.name, tier_devices(circ, t.entries()), t.rows,
+                                             pins=sub.pins)))
+    return Plan(NAME, (), ((), ()), blocks=tuple(plans), pins=circ.pins, stack=True)
 
 
 def area_estimate(kit: Kit, sizes: CpSizes) -> dict[str, Any]:
-    """Area (um2) of cp at `sizes` until the layout exists: the area model's footprint
-    (glasp.sizing.area, factors measured on the drawn cp_core and cp_amp) of area_plan, each
-    part's area under `blocks`; `by_part` the area of the pump's own rows and each cell."""
+    """Area (um2) of cp at `sizes`: the area model's footprint (glasp.sizing.area, factors
+    measured on the drawn blocks, cp among them) of area_plan, each tier's estimate under
+    `blocks`; `by_part_um2` each tier's box, the spine and the fill the stack adds (the tiers
+    narrower than the widest, the gaps between their boxes): they add up to the area."""
     from glasp.sizing.area import estimate
 
     est = estimate(kit, area_plan(kit, sizes))
-    est["by_part_um2"] = {"mirrors": est["own_area_um2"],
-                          **{k: v["area_um2"] for k, v in est["blocks"].items()}}
+    st = est["inputs"]["stack"]
+    spine = st["spine_w_um"] * st["box_um"][1]
+    by = {k: est["blocks"][k]["area_um2"] for k in est["tiers"]}
+    by["spine"] = round(spine, 1)
+    by["stack_fill"] = round(est["area_um2"] - sum(by.values()), 1)
+    est["by_part_um2"] = by
     return est

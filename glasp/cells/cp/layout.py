@@ -11,7 +11,7 @@ import gdstk
 
 from glasp.circuit import Circuit
 from glasp.devices.place import Block, to_library
-from glasp.devices.stack import as_block, build_stack
+from glasp.devices.stack import Stacked, as_block, build_stack
 from glasp.kits import Kit
 from glasp.sizing.cp import CpSizes
 
@@ -28,10 +28,15 @@ FAULTS = {"open": (("A2_MON", "d"),), "short": ("A2_GP", "A2_GN"), "width": "MNR
           "no_ring": "MN2"}
 
 
+def stacked(kit: Kit, circ: Circuit) -> Stacked:
+    """The built stack of `circ` (cp's devices, MIMs and dummies) on `kit`: its tiers, their
+    offsets and the spine (glasp.sizing.area_measure measures the area model's stack on it)."""
+    return build_stack(kit, circ, tiers())
+
+
 def block(kit: Kit, circ: Circuit) -> Block:
-    """The placed and routed cp of `circ` (cp's devices, MIMs and dummies) on `kit`, as one
-    Block in the stack's coordinates."""
-    return as_block(build_stack(kit, circ, tiers()))
+    """The placed and routed cp of `circ` on `kit`, as one Block in the stack's coordinates."""
+    return as_block(stacked(kit, circ))
 
 
 def layout(kit: Kit, sz: CpSizes) -> gdstk.Library:

@@ -11,7 +11,7 @@ references):
 | block | what | spec |
 |---|---|---|
 | `cp_core` | the pump's output stage with its bias, without A1, A2 and the dummies | `spec/cp_core.yaml` |
-| `cp_amp` | the amplifier issue 6 drew for the pump: a rail-to-rail folded cascode (NMOS and PMOS pairs in weak inversion, so both kits' common mode is covered at every corner), cascode gates from stacked replicas, a MIM at the output; pins `VDD VSS IBIAS INP INN OUT`. Signed off with its layout; cp no longer instantiates it (issue 16 gives each role its own cell inside cp), and its drawn layout is one of the two the area model's factors are measured on | `spec/cp_amp.yaml` |
+| `cp_amp` | the amplifier issue 6 drew for the pump: a rail-to-rail folded cascode (NMOS and PMOS pairs in weak inversion, so both kits' common mode is covered at every corner), cascode gates from stacked replicas, a MIM at the output; pins `VDD VSS IBIAS INP INN OUT`. Signed off with its layout; cp no longer instantiates it (issue 16 gives each role its own cell inside cp), and its drawn layout is one of the three the area model's factors are measured on | `spec/cp_amp.yaml` |
 | `divider` | the programmable divider of section 2.4 (equation (6), figure 11): seven divide-by-2/3 cells from XSPICE gates and flip-flops between ADC/DAC bridges, dividing by 128 to 255; pins `VDD VSS IN OUT P0..P6`. Behavioural (issue 17, `docs/loop.md`): never drawn | `spec/divider.yaml` |
 | `loop_beh` | the behavioural closed loop (section 2, figure 1): REF, the PFD with the reset delay on Up's reset path (section 2.2), the transistor-level `cp`, a third-order loop filter sized by code, the behavioural VCO with its 5-bit band word (section 2.3) and the divider; rows: lock from a cold start, the static offset against -dI delta / I. Behavioural (issue 17, `docs/loop.md`) | `spec/loop_beh.yaml` |
 | `cp` | the regulated pump the requirement asks for, at schematic level (its layout is the pump-layout issue, #18): current steering into OUT or the idle node n2, a replica branch with the dummies Mn3/Mp3, A1 (n3 held at OUT through the PMOS gates), A2 (n2 held at OUT, class AB: it carries the steered current), A3 (the reference held at the sink's own VDS); one compact rail-to-rail folded cascode a role (A1 and A3 with a low-side input clamp for the floor rows, A2 with a class-AB output), a shared bias from a weak always-on device (outside every loop: no start-up circuit), Miller MIMs (issue 16, `docs/cp.md`); pins `VDD VSS IREF UP UPB DN DNB OUT`. It carries the requirement's pump rows; cp_core keeps them as information | `spec/cp.yaml` |
@@ -190,7 +190,7 @@ Each flow run writes `RUN/summary.json`:
 | `lvs` | `{tool, verdict ("match" or "mismatch"), errors}` |
 | `rings` | MOS devices without a closed tap ring of the right type (own check) |
 | `area_um2`, `area_klayout_um2` | cell boundary area, and KLayout's own bounding box of the GDS |
-| `area_estimate` | the area model's footprint (glasp.sizing.area): method, inputs, factors and parts by device class; beside the drawn area (`vs_drawn`) where the block is drawn, with `fit` and `basis`: against cp_core's and cp_amp's layouts it is a fit, not a prediction (the factors were fitted on them); for a block not drawn it is the area row's figure |
+| `area_estimate` | the area model's footprint (glasp.sizing.area): method, inputs, factors and parts by device class; beside the drawn area (`vs_drawn`) where the block is drawn, with `fit` and `basis`: against cp_core's, cp_amp's and cp's layouts it is a fit, not a prediction (the factors were fitted on them; cp's stack of tiers is modelled as drawn: tiers at the facing rows' gap, the spine of trunks); for a block not drawn it is the area row's figure |
 | `netlists`, `gds`, `png` | the schematic, LVS and extracted netlists (one per RC name), the GDS and its picture (KLayout, glasp.signoff.render; null for a block not drawn), relative to the run folder |
 | `extraction` | the RC name of each spec corner, and the extraction settings Magic reported for each |
 | `sizes` | the sizes chosen (nm, fingers, uA) |
