@@ -149,6 +149,10 @@ def test_fault_variants_change_only_what_they_name(kit_circ):
         diff = [(a.name, a.nets, b.nets) for a, b in zip(c.devices, t.devices) if a != b]
         assert {n for n, _, _ in diff} == {f"{amp}_MN1", f"{amp}_MP1"}
         assert all(nb["g"] == cp.TIE_NET for _, _, nb in diff)
+        t = cp.tied_input(c, amp, tie="VSS")      # the tie named: only the gates move there
+        diff = [(a.name, b.nets) for a, b in zip(c.devices, t.devices) if a != b]
+        assert {n for n, _ in diff} == {f"{amp}_MN1", f"{amp}_MP1"}
+        assert all(nb["g"] == "VSS" for _, nb in diff)
     w = cp.widened(c, "MN1", 2.0)
     assert [a.name for a, b in zip(c.devices, w.devices) if a != b] == ["MN1"]
     assert w.device("MN1").w_nm == 2 * c.device("MN1").w_nm

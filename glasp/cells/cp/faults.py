@@ -27,16 +27,22 @@ from glasp.kits import Kit
 from glasp.sizing.cp import CpSizes
 
 TIE_NET = "VBN"      # a fixed voltage inside the window's common-mode range (the sink bias)
+# A1's n3 input goes to VSS instead: tied to VBN, A1's output flips from rail to rail as OUT
+# crosses VBN mid-window, where the faulty cell's DC operating point fell back to ngspice's
+# transient operating point at 0.76 V on SKY130 typical once the arrays' end dummies were in
+# the circuit (an undecided bench, never a caught fault); at VSS it holds VBP at a rail over
+# the whole window, every point from Newton, on both kits (mismatch 155 % SKY130, 154 % SG13G2)
+A1_TIE_NET = "VSS"
 Q_POINT = "mid"      # where the charge bench measures the output-stage faults
 
 
-def tied_input(circ: Circuit, amp: str, pin: str = "INP") -> Circuit:
+def tied_input(circ: Circuit, amp: str, pin: str = "INP", tie: str = TIE_NET) -> Circuit:
     """`circ` with amplifier `amp`'s input `pin` (its net on both input pairs' gates) tied to
-    TIE_NET: the amplifier no longer sees that node."""
+    net `tie`: the amplifier no longer sees that node."""
     net = AMPS[amp][pin]
     pairs = {f"{amp}_MN1", f"{amp}_MP1"} if pin == "INP" else {f"{amp}_MN2", f"{amp}_MP2"}
     return replace(circ, devices=tuple(
-        replace(d, nets={**d.nets, "g": TIE_NET}) if d.name in pairs and d.nets["g"] == net
+        replace(d, nets={**d.nets, "g": tie}) if d.name in pairs and d.nets["g"] == net
         else d for d in circ.devices))
 
 
@@ -91,7 +97,7 @@ def spec_faults(kit: Kit, sz: CpSizes, run_dir: Path) -> list[dict[str, Any]]:
     rows_spec = load_spec(NAME)["rows"]
     run_dir = Path(run_dir)
     good = schematic(kit, sz)
-    cases = {"good": good, "a1_open": tied_input(good, "A1"), "sink_x2": widened(good, "MN1", 2.0),
+    cases = {"good": good, "a1_open": tied_input(good, "A1", tie=A1_TIE_NET), "sink_x2": widened(good, "MN1", 2.0),
              "up_swapped": swapped_controls(good), "a2_open": tied_input(good, "A2")}
     res = {}
     for tag, circ in cases.items():
@@ -107,7 +113,7 @@ def spec_faults(kit: Kit, sz: CpSizes, run_dir: Path) -> list[dict[str, Any]]:
                 f"idle {r['idle_err_mv']:.1f} mV, sense {'ok' if not r['switch_sense'] else 'wrong'}")
 
     gates = {"mismatch_pct": "a1_open", "deviation_pct": "sink_x2", "idle_err_mv": "a2_open"}
-    labels = {"a1_open": "A1's n3 input tied to VBN (feedback opened)",
+    labels = {"a1_open": f"A1's n3 input tied to {A1_TIE_NET} (feedback opened)",
               "sink_x2": "the sink MN1 doubled in width",
               "a2_open": "A2's input tied to VBN", "up_swapped": "UP and UPB exchanged"}
     rows = []

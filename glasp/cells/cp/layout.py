@@ -19,12 +19,12 @@ from glasp.cells.cp.cell import NAME, schematic, tiers
 
 # The fixed list of layout faults (glasp.faults), on the pump's own devices and A2:
 # - "open": A2's output device MON's drain left unrouted (A2 no longer reaches the idle node);
-# - "short": A2's two output-stage gate nets joined (one tier's nets only, so that the jumper
-#   stays in that tier's channel);
+# - "short": the up switch's control UPB joined to the down switch's DN (nets of the pump's own
+#   tier only, so that the jumper stays in its channel);
 # - "width": the reference mirror MNR (its width, and its length, each side of the LVS
 #   tolerance: the property check; MN1 and MP1 are matched arrays, drawn equal to their replicas);
 # - "no_ring": the down switch MN2 drawn without its tap ring.
-FAULTS = {"open": (("A2_MON", "d"),), "short": ("A2_GP", "A2_GN"), "width": "MNR",
+FAULTS = {"open": (("A2_MON", "d"),), "short": ("UPB", "DN"), "width": "MNR",
           "no_ring": "MN2"}
 
 
