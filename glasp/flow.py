@@ -237,9 +237,12 @@ def relative(obj: Any, root: Path) -> Any:
 
 
 def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run_dir: Path,
-               gds: Path | None, circ: Circuit, sim_net: Path) -> tuple[list[Job], Any]:
+               gds: Path | None, circ: Circuit, sim_net: Path,
+               pex_gds: Path | None = None) -> tuple[list[Job], Any]:
     """The first jobs of a run, and the follow-up rule that adds the extracted benches. A block
-    without a layout (`gds` None) gets its schematic-view benches only."""
+    without a layout (`gds` None) gets its schematic-view benches only; the extraction reads
+    `pex_gds` (default `gds`: the signed-off layout, or its copy with probed nets named)."""
+    pex_gds = pex_gds or gds
     top = mod.NAME
     plan = bench_plan(spec, mod.CROSSCHECK_BENCHES, block_views(mod))
     corner_rc = {c: str(v["rc"]) for c, v in spec["corners"].items()}
@@ -263,7 +266,7 @@ def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run
 
     rcs = sorted({corner_rc[c] for (v, _), cs in plan.items() if v == "extracted" for c in cs})
     # longest first: the extractions (their benches follow), then sign-off, then the benches
-    jobs = [Job(("extract", rc), extract_job, (kit, gds, top, run_dir / "extract" / rc, rc))
+    jobs = [Job(("extract", rc), extract_job, (kit, pex_gds, top, run_dir / "extract" / rc, rc))
             for rc in rcs]
     if has_layout(mod):
         jobs += [Job(("drc",), drc_job, (kit, gds, top, run_dir / "drc")),
@@ -421,7 +424,11 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
         progress(f"{kit.name}/{inp.block}: schematic view only ({LAYOUT_PENDING})")
     gds = mod.write_gds(kit, sz, run_dir / f"{mod.NAME}.gds") if drawn else None
     png = render_png(kit, gds, mod.NAME, run_dir / f"{mod.NAME}.png") if drawn else None
-    todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, gds, circ, sim_net)
+    # the copy the extraction reads: the same layout with the nets its benches probe inside the
+    # block named (PROBE_NETS, plain net names: no pin, so the sign-off GDS stays without them)
+    pex_gds = (mod.write_gds(kit, sz, run_dir / f"{mod.NAME}_pex.gds", probes=True)
+               if drawn and getattr(mod, "PROBE_NETS", ()) else gds)
+    todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, gds, circ, sim_net, pex_gds)
     res = run_jobs(todo, jobs, follow, times)
     rc_of = {c: str(v["rc"]) for c, v in spec["corners"].items()}
     res = merge_parts(kit, inp, mod, run_dir, res, lambda view, corner: sim_net

@@ -1089,6 +1089,20 @@ def _pins(c: _Ctx, circ: Circuit) -> None:
             c.top.label(f"{metal}_{pr}", net, rc.cx, rc.cy)
 
 
+def label_nets(kit: Kit, blk: Block, nets: Sequence[str]) -> None:
+    """A plain name (no pin, no port: the kit's `layout.pin.net` purposes) on each of `nets` at
+    the middle of its track, so that an extracted netlist keeps the net's name (for a bench that
+    probes a node inside the block); ValueError for a net without a track."""
+    bus = kit.data["layout"]["bus"]
+    for net in nets:
+        try:
+            tr = blk.track(net)
+        except KeyError:
+            raise ValueError(f"net {net} has no track to name") from None
+        for pr in kit.data["layout"]["pin"]["net"]:
+            blk.top.label(f"{bus}_{pr}", net, tr.cx, tr.cy)
+
+
 def build(kit: Kit, circ: Circuit, rows: tuple[Sequence[Entry], Sequence[Entry]], *,
           pins: bool = True) -> Block:
     """Lay out `circ`: rows[0] (bottom, one MOS kind) and rows[1] (top, the other kind), each

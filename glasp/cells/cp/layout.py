@@ -10,7 +10,7 @@ from pathlib import Path
 import gdstk
 
 from glasp.circuit import Circuit
-from glasp.devices.place import Block, to_library
+from glasp.devices.place import Block, label_nets, to_library
 from glasp.devices.stack import Stacked, as_block, build_stack
 from glasp.kits import Kit
 from glasp.sizing.cp import CpSizes
@@ -39,13 +39,23 @@ def block(kit: Kit, circ: Circuit) -> Block:
     return as_block(stacked(kit, circ))
 
 
-def layout(kit: Kit, sz: CpSizes) -> gdstk.Library:
-    """cp's layout at sizes `sz`: a gdstk library with top cell `cp`."""
-    return to_library(kit, block(kit, schematic(kit, sz)), NAME)
+# The nets inside cp its benches probe (the idle node, the replica node, the mirrors' gates):
+# named in the copy of the layout the extraction reads (write_gds with probes), so that the
+# extracted netlist keeps their names.
+PROBE_NETS = ("N2", "N3", "VBP", "VBN")
 
 
-def write_gds(kit: Kit, sz: CpSizes, path: Path) -> Path:
-    """Write cp's layout to `path` (byte-identical for identical inputs)."""
+def layout(kit: Kit, sz: CpSizes, probes: bool = False) -> gdstk.Library:
+    """cp's layout at sizes `sz`: a gdstk library with top cell `cp`; with `probes`, PROBE_NETS
+    named (plain net names, no pins: glasp.devices.place.label_nets)."""
+    blk = block(kit, schematic(kit, sz))
+    if probes:
+        label_nets(kit, blk, PROBE_NETS)
+    return to_library(kit, blk, NAME)
+
+
+def write_gds(kit: Kit, sz: CpSizes, path: Path, probes: bool = False) -> Path:
+    """Write cp's layout to `path` (byte-identical for identical inputs); `probes` as layout."""
     from glasp.cells import write_library
 
-    return write_library(layout(kit, sz), path)
+    return write_library(layout(kit, sz, probes), path)
