@@ -19,11 +19,12 @@ from glasp.runner import ToolMissing
 from glasp.signoff.area import GdsError
 from glasp.signoff.lvs import Reference
 from glasp.sizing import SizingError
-from glasp.spec import RunsError
+from glasp.spec import RunsError, SpecError
 
-# Errors that are the user's input or a run that could not finish: one line, exit 2.
+# Errors that are the user's input or a run that could not finish: one line, exit 2 (SpecError:
+# a garbled spec file, e.g. a corner paired with an RC name no kit maps).
 USER_ERRORS = (NoKitError, NoBlockError, SizingError, BenchError, GdsError, RunsError, FlowError,
-               ToolMissing, OSError)
+               SpecError, ToolMissing, OSError)
 
 
 class UsageError(ValueError):

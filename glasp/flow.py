@@ -237,12 +237,16 @@ def relative(obj: Any, root: Path) -> Any:
 
 
 def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run_dir: Path,
-               gds: Path | None, circ: Circuit, sim_net: Path) -> tuple[list[Job], Any]:
-    """The first jobs of a run, and the follow-up rule that adds the extracted benches. A block
-    without a layout (`gds` None) gets its schematic-view benches only."""
+               gds: Path | None, circ: Circuit, sim_net: Path,
+               sent: dict[tuple[str, str, str], Path] | None = None) -> tuple[list[Job], Any]:
+    """The first jobs of a run, and the follow-up rule that adds the extracted benches (each
+    corner's on the extraction of the RC spec/corners.yaml pairs it with). A block without a
+    layout (`gds` None) gets its schematic-view benches only. `sent`, when given, receives the
+    netlist each bench job (or part) was sent with, under (view, bench, corner)."""
     top = mod.NAME
     plan = bench_plan(spec, mod.CROSSCHECK_BENCHES, block_views(mod))
     corner_rc = {c: str(v["rc"]) for c, v in spec["corners"].items()}
+    sent = {} if sent is None else sent
 
     def benches(view: str, netlist: Path, corners: set[str] | None = None) -> list[Job]:
         out = []
@@ -250,6 +254,7 @@ def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run
             for corner in cs:
                 if v != view or (corners is not None and corner not in corners):
                     continue
+                sent[(view, bench, corner)] = netlist
                 where = run_dir / f"sim_{view}" / bench / corner
                 fn = mod.BENCHES[bench]
                 if isinstance(fn, Chunked):     # one job a part, merged by merge_parts
@@ -371,6 +376,15 @@ def _assemble(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType,
                                            "make flow runs it" for k, b in apart.items()}}
 
 
+def bench_netlists(sent: dict[tuple[str, str, str], Path]) -> dict[str, dict[str, dict[str, str]]]:
+    """{view: {bench: {corner: netlist}}} of the netlists the run's bench jobs were sent with
+    (_plan_jobs' `sent`), sorted: the summary's `bench_netlists`."""
+    out: dict[str, dict[str, dict[str, str]]] = {}
+    for (view, bench, corner), net in sorted(sent.items()):
+        out.setdefault(view, {}).setdefault(bench, {})[corner] = str(net)
+    return out
+
+
 def unmet_keys(rows: list[dict[str, Any]], spec: dict[str, Any]) -> list[str]:
     """The binding rows of `spec` with an entry in `rows` (glasp.spec.check) that does not pass
     or is only an estimate, in spec order: the summary's spec_unmet."""
@@ -419,7 +433,8 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     if not drawn:
         progress(f"{kit.name}/{inp.block}: schematic view only ({LAYOUT_PENDING})")
     gds = mod.write_gds(kit, sz, run_dir / f"{mod.NAME}.gds") if drawn else None
-    todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, gds, circ, sim_net)
+    sent: dict[tuple[str, str, str], Path] = {}
+    todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, gds, circ, sim_net, sent)
     res = run_jobs(todo, jobs, follow, times)
     rc_of = {c: str(v["rc"]) for c, v in spec["corners"].items()}
     res = merge_parts(kit, inp, mod, run_dir, res, lambda view, corner: sim_net
@@ -454,6 +469,7 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
                      "extracted": {rc: str(p) for rc, p in extracted.items()}},
         "extraction": {"corner_rc": {c: str(v["rc"]) for c, v in spec["corners"].items()},
                        "settings": {rc: pex_settings(p) for rc, p in extracted.items()}},
+        "bench_netlists": bench_netlists(sent),
         "gds": str(gds) if drawn else None, "sizes": sz.to_json(), **out,
         "layout": {"drawn": True} if drawn else {"drawn": False, "reason": LAYOUT_PENDING},
         "signoff": [r.to_json() for r in results],
@@ -480,7 +496,9 @@ def _build_behavioural(kit: Kit, inp: Inputs, run_dir: Path, jobs: int, prints: 
     net = run_dir / f"{mod.NAME}.spice"
     net.write_text(mod.netlist(kit, sz))
     progress(f"{kit.name}/{inp.block}: behavioural block, schematic view only")
-    todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, None, None, net)  # type: ignore[arg-type]
+    sent: dict[tuple[str, str, str], Path] = {}
+    todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, None,  # type: ignore[arg-type]
+                              None, net, sent)
     res = run_jobs(todo, jobs, follow, times)
     res = merge_parts(kit, inp, mod, run_dir, res, lambda view, corner: net)
     out = _assemble(kit, inp, spec, mod, res, sz)
@@ -492,7 +510,8 @@ def _build_behavioural(kit: Kit, inp: Inputs, run_dir: Path, jobs: int, prints: 
         "kit": kit.name, "block": inp.block, "inputs": inp.to_json(), "fingerprints": prints,
         "drc": {}, "lvs": None, "rings": None, "area_um2": None, "area_klayout_um2": None,
         "netlists": {"schematic": str(net), "lvs": None, "extracted": {}},
-        "extraction": {}, "gds": None, "sizes": sz.to_json(), **out,
+        "extraction": {}, "bench_netlists": bench_netlists(sent), "gds": None,
+        "sizes": sz.to_json(), **out,
         "layout": {"drawn": False, "behavioural": True, "reason": BEHAVIOURAL_NOTE},
         "signoff": [], "spec": rows, "spec_unmet": unmet,
         "signoff_state": NOT_APPLICABLE, "signoff_passed": False,

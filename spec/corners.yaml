@@ -4,11 +4,17 @@
 # and the extraction RC that goes with the corner. Each kit maps the (nmos, pmos) process pair
 # to its own model sections (glasp/kits/*.yaml `corners:`), and glasp.kits.load_kit builds
 # Kit.corners from this list.
-# Extraction RC: for now ONE nominal RC extraction per kit goes with every corner (rc: nominal).
+# Extraction RC (a name each kit maps to a Magic extract style, glasp/kits/*.yaml `extraction:
+# rc:`, R and C together): paired the way a designer pairs them, so that each extreme corner
+# is a real extreme. Slow silicon (slow devices, low supply, hot) with the high-RC wiring
+# (ngspice(hrhc): high sheet and contact resistance, high capacitance) makes the slowest and
+# most IR-starved corner; fast silicon with the low-RC wiring (ngspice(lrlc)) the fastest and
+# least damped one; typical and the two cross corners, whose point is the NMOS/PMOS skew and
+# not the wiring, with the nominal extraction.
 corners:
   typical:       {nmos: typical, pmos: typical, supply_scale: 1.0, temp_c: 27, rc: nominal}
-  slow:          {nmos: slow, pmos: slow, supply_scale: 0.9, temp_c: 125, rc: nominal}
-  fast:          {nmos: fast, pmos: fast, supply_scale: 1.1, temp_c: -40, rc: nominal}
+  slow:          {nmos: slow, pmos: slow, supply_scale: 0.9, temp_c: 125, rc: high_rc}
+  fast:          {nmos: fast, pmos: fast, supply_scale: 1.1, temp_c: -40, rc: low_rc}
   slow_n_fast_p: {nmos: slow, pmos: fast, supply_scale: 1.0, temp_c: 27, rc: nominal}
   fast_n_slow_p: {nmos: fast, pmos: slow, supply_scale: 1.0, temp_c: 27, rc: nominal}
 

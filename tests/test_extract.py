@@ -1,10 +1,12 @@
 """Parasitic extraction of cp_core with Magic on each kit: pins, units, byte-identical output,
-the RC name -> extract style pairing (read back from Magic), the DC bench on the extracted
-netlist against the schematic (capacitance does not move DC), rerun scripts, and the same-layer
-sidewall coupling Magic writes against the tech file's own coefficient. A truncated GDS and a
-missing top cell fail extraction; the extracted devices are the layout's (counted from the GDS,
-checked against the schematic's fingers), and a netlist with one NMOS, PMOS or MIM line removed
-or one added fails.
+the RC name -> extract style pairing (read back from Magic), the resistance extraction (every
+net, resistors on every mirror finger's source and drain, the capacitors of Magic's capacitance
+netlist and no other, the reduced network exact against Magic's), the DC bench on the extracted
+netlists against the schematic (capacitance does not move DC; resistance does, by a bounded
+amount), rerun scripts, and the same-layer sidewall coupling Magic writes against the tech
+file's own coefficient. A truncated GDS and a missing top cell fail extraction; the extracted
+devices are the layout's (counted from the GDS, checked against the schematic's fingers), and a
+netlist with one NMOS, PMOS or MIM line removed or one added fails.
 """
 from __future__ import annotations
 
@@ -106,10 +108,14 @@ def test_same_gds_extracts_to_the_same_bytes(pex):
     again = [extract(kit, gds, cp_core.NAME, RUNS / kit.name / f"pex_again_{k}") for k in (1, 2)]
     for other in again:
         assert other.read_bytes() == net.read_bytes(), other
-    # The capacitors are all there: the same multiset as Magic's own (unsorted) output.
+    # The capacitors are all there: the same multiset as Magic's own (unsorted) capacitance
+    # netlist, each net's on the node the summary names (cap_node)
     raw = net.parent / f"{cp_core.NAME}_pex_raw.spice"
+    where = json.loads(net.with_suffix(".json").read_text())["cap_node"]
     key = lambda ln: (tuple(sorted(ln.split()[1:3])), ln.split()[3])  # noqa: E731
-    assert sorted(map(key, _c_lines(net))) == sorted(map(key, _c_lines(raw)))
+    moved = [f"C {where[a]} {where[b]} {v}" for a, b, v in
+             (ln.split()[1:4] for ln in _c_lines(raw))]
+    assert sorted(map(key, _c_lines(net))) == sorted(map(key, moved))
 
 
 # ------------------------------------------------------------ RC name -> extract style
@@ -158,6 +164,10 @@ def _assert_recorded(kit, rc: str, pex_net: Path) -> dict:
     assert got["tech"]["name"] == kit.data["pdk"]
     assert got["extract_options"]["capacitance"] and got["extract_options"]["coupling"]
     assert float(got["ext2spice"]["cthresh"]) == 0.0
+    # the resistance extraction took every net, and its netlist was written with extresist on
+    res = got["resistance"]
+    assert res["command"] == "extresist all" and res["ext2spice_extresist"] == "on", res
+    assert res["nets_total"] == res["nets_extracted"] == res["nets_output"] > 0, res
     for opt in kit.data["extraction"].get("ext2spice", []):
         *query, value = opt.split()
         assert got["ext2spice"][" ".join(query)] == value, (opt, got["ext2spice"])
@@ -214,15 +224,36 @@ def test_ext2spice_option_magic_refuses_fails_with_what_magic_reported(pex):
 # ------------------------------------------------------------ extracted vs schematic DC
 
 
-def test_extracted_netlist_simulates_like_schematic(pex):
-    """The DC bench (glasp.benches.dc.run_dc) on the schematic and on the extracted netlist."""
+@pytest.fixture(scope="module")
+def dc_views(pex):
+    """The DC bench (glasp.benches.dc.run_dc) at typical on the schematic, on Magic's
+    capacitance netlist alone (its header rewritten), on the written PEX netlist and on the
+    unreduced one (Magic's resistor network as it wrote it)."""
+    from glasp.signoff.extract import rewrite_header, sort_caps
+
     kit, sz, net = pex
     out = RUNS / kit.name / "dc"
     out.mkdir(parents=True, exist_ok=True)
     sch = out / "cp_core_sch.spice"
     sch.write_text(subckt(kit, cp_core.schematic(kit, sz), "sim"))
-    s = run_dc(kit, sch, "typical", out / "schematic", top=cp_core.NAME, i_ua=sz.i_ua)
-    e = run_dc(kit, net, "typical", out / "extracted", top=cp_core.NAME, i_ua=sz.i_ua)
+    c_only = out / "cp_core_c_only.spice"
+    body, _ = rewrite_header((net.parent / f"{cp_core.NAME}_pex_raw.spice").read_text(),
+                             cp_core.NAME, cp_core.PINS)
+    c_only.write_text(sort_caps(body))
+    nets = {"schematic": sch, "c_only": c_only, "rc": net,
+            "unreduced": net.parent / f"{cp_core.NAME}_pex_unreduced.spice"}
+    return sz, {k: run_dc(kit, f, "typical", out / k, top=cp_core.NAME, i_ua=sz.i_ua)
+                for k, f in nets.items()}
+
+
+def _currents(r: dict) -> np.ndarray:
+    return np.array([r["iup_ua"], r["idn_ua"]])
+
+
+def test_capacitance_alone_does_not_move_dc(dc_views):
+    """Magic's capacitance netlist (no resistor) simulates like the schematic at DC."""
+    sz, r = dc_views
+    s, e = r["schematic"], r["c_only"]
     assert e["out_v"] == s["out_v"]
     for k in ("iup_ua", "idn_ua"):
         se, ee = np.array(s[k]), np.array(e[k])
@@ -233,12 +264,115 @@ def test_extracted_netlist_simulates_like_schematic(pex):
     assert e["mismatch_pct"] == pytest.approx(s["mismatch_pct"], abs=0.01)
 
 
+# The wiring's resistance moves the pump's DC currents (cp_core, typical, measured at issue 18 on
+# this fixture's example sizes: SKY130 by 0.27-4.2 % over the window, SG13G2 by 0.18-1.9 %; on
+# the flow's sizes SKY130 by up to 2.7 %): more than 0.05 % somewhere, or the resistors are not
+# in the circuit; less than 10 %, or a path is broken (an open finger or a resistor in ohms read
+# as kilo-ohms moves a mirror by tens of percent).
+R_MOVES_AT_LEAST, R_MOVES_AT_MOST = 5e-4, 0.10
+
+
+def test_resistance_moves_dc_by_a_bounded_amount(dc_views):
+    sz, r = dc_views
+    s, e = _currents(r["schematic"]), _currents(r["rc"])
+    assert r["rc"]["out_v"] == r["schematic"]["out_v"]
+    assert np.all(e > 0.5 * sz.i_ua), (e.min(), e.max())
+    moved = np.abs(e / s - 1.0)
+    assert R_MOVES_AT_LEAST < moved.max() < R_MOVES_AT_MOST, moved.max()
+
+
+def test_the_reduced_network_is_exact(dc_views):
+    """The written netlist's reduced resistor network against Magic's whole one: the same DC
+    currents (measured on SKY130: 1.6e-9 relative, the solver's own)."""
+    _, r = dc_views
+    full, reduced = _currents(r["unreduced"]), _currents(r["rc"])
+    assert np.allclose(reduced, full, rtol=1e-6, atol=0.0), np.max(np.abs(reduced / full - 1))
+    assert r["rc"]["mismatch_pct"] == pytest.approx(r["unreduced"]["mismatch_pct"], abs=1e-4)
+
+
+def _net_resistances(net: Path) -> dict[str, tuple[list[str], np.ndarray]]:
+    """{net name: (its nodes, the resistance between each pair, ohm)} from the resistor lines
+    of a PEX netlist (a node `<net>.t<k>` / `<net>.n<k>` belongs to <net>); inf between nodes
+    no resistor path joins."""
+    rs = [(t[1], t[2], spice_value(t[3])) for t in
+          (ln.split() for ln in net.read_text().splitlines()) if t and t[0][0] == "R"]
+    base = lambda n: re.sub(r"\.[tn]\d+$", "", n)  # noqa: E731
+    out = {}
+    for name in sorted({base(a) for a, _, _ in rs}):
+        nodes = sorted({n for a, b, _ in rs for n in (a, b) if base(n) == name})
+        idx = {n: i for i, n in enumerate(nodes)}
+        g = np.zeros((len(nodes), len(nodes)))
+        for a, b, ohm in rs:
+            if a in idx and b in idx:
+                i, j = idx[a], idx[b]
+                g[i, i] += 1 / ohm
+                g[j, j] += 1 / ohm
+                g[i, j] -= 1 / ohm
+                g[j, i] -= 1 / ohm
+        pinv = np.linalg.pinv(g)
+        d = np.diag(pinv)
+        dist = d[:, None] + d[None, :] - 2 * pinv
+        # nodes of separate pieces: the pseudo-inverse gives them a finite distance; mark inf
+        comp = list(range(len(nodes)))
+
+        def find(x: int) -> int:
+            while comp[x] != x:
+                x = comp[x]
+            return x
+        for a, b, _ in rs:
+            if a in idx and b in idx:
+                comp[find(idx[a])] = find(idx[b])
+        roots = np.array([find(i) for i in range(len(nodes))])
+        dist[roots[:, None] != roots[None, :]] = np.inf
+        out[name] = (nodes, dist)
+    return out
+
+
+def test_every_mirror_finger_has_resistance_on_source_and_drain(pex):
+    """Each mirror finger (a MOS line with L over twice the kit's minimum) has its source and
+    drain on a node of its net's resistor network, a resistance away from every other pin or
+    port of that net, and joined to the net's port or capacitance node. Measured on this
+    fixture (example sizes, nominal RC): the nearest 8.4-46 ohm on SKY130, 2.1-81 ohm on
+    SG13G2; to the port or capacitance node at most 74 and 81 ohm (the flow's sizes: nearest
+    3.4-32 and 2.0-24 ohm, farthest 119 and 95 ohm). The gate: the nearest more than 0.5 ohm
+    (a pin on the same node as another has no wiring between them), the farthest less than
+    1 kohm (a pin cut off its net has no path)."""
+    kit, _, net = pex
+    where = {k.rstrip("#"): v for k, v in
+             json.loads(net.with_suffix(".json").read_text())["cap_node"].items()}
+    nets = _net_resistances(net)
+    models = {str(kit.device(k)["model"]): k for k in ("nmos", "pmos")}
+    lmin_um = {k: kit.device(k)["lmin_nm"] / 1000 for k in ("nmos", "pmos")}
+    lines = [ln.split() for ln in net.read_text().splitlines() if ln[:1] == "X"]
+    pins = {w for tok in lines for w in [t for t in tok[1:] if "=" not in t][:-1]}
+    fingers, nearest, to_port = 0, [], []
+    for tok in lines:
+        words = [t for t in tok[1:] if "=" not in t]
+        if len(words) != 5 or words[4] not in models:
+            continue
+        l_um = spice_value(next(t for t in tok if t.startswith("l="))[2:]) / _w_scale(kit)
+        if l_um <= 2 * lmin_um[models[words[4]]]:
+            continue                                  # a switch, not a mirror finger
+        fingers += 1
+        for pin in (words[0], words[2]):
+            m = re.match(r"^(.*)\.[tn]\d+$", pin)
+            assert m and m.group(1) in nets, (tok, pin)   # a node of its net's network
+            nodes, dist = nets[m.group(1)]
+            i = nodes.index(pin)
+            others = [j for j, n in enumerate(nodes) if j != i and (n in pins or n == m.group(1))]
+            nearest.append(min(dist[i, j] for j in others))
+            to_port.append(dist[i, nodes.index(where[m.group(1)])])
+    assert fingers >= 4, fingers
+    assert min(nearest) > 0.5, min(nearest)
+    assert max(to_port) < 1000.0, max(to_port)
+
+
 # ------------------------------------------------------------ reruns by hand, Magic version
 
 
 def test_magic_rerun_script_reproduces_the_extraction(pex):
     """magic_pex.sh beside the script reruns Magic in a bare environment (no PDK, PDK_ROOT) from
-    a copy of the folder at the same depth: the same netlist (capacitor order aside)."""
+    a copy of the folder at the same depth: the same two netlists (element order aside)."""
     kit, _, net = pex
     src = net.parent
     script = src / "magic_pex.sh"
@@ -250,17 +384,21 @@ def test_magic_rerun_script_reproduces_the_extraction(pex):
     shutil.rmtree(copy_dir, ignore_errors=True)
     shutil.copytree(src, copy_dir)
     raw = f"{cp_core.NAME}_pex_raw.spice"
-    (copy_dir / raw).unlink()
+    rc_raw = f"{cp_core.NAME}_pex_rc_raw.spice"     # the netlist with resistors
+    for made in (raw, rc_raw):
+        (copy_dir / made).unlink()
     env = {"PATH": os.environ["PATH"], "HOME": os.environ.get("HOME", "/tmp")}
     proc = subprocess.run([str(copy_dir / "magic_pex.sh")], cwd="/", env=env, text=True,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     assert proc.returncode == 0, proc.stdout[-2000:]
 
     def canon(path: Path) -> list[str]:
-        return sorted(re.sub(r"^C\d+ (\S+) (\S+)", lambda m: "C " + " ".join(sorted(m.groups())), ln)
+        return sorted(re.sub(r"^([CR])\d+ (\S+) (\S+)",
+                             lambda m: m.group(1) + " " + " ".join(sorted(m.groups()[1:])), ln)
                       for ln in path.read_text().splitlines())
 
     assert canon(copy_dir / raw) == canon(src / raw)
+    assert canon(copy_dir / rc_raw) == canon(src / rc_raw)
 
 
 def test_magic_version_is_the_one_that_ran(pex):

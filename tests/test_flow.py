@@ -7,8 +7,10 @@ are about cp_core (its pump benches, and its figures against the snapshot taken 
 blocks became data)."""
 from __future__ import annotations
 
+import copy
 import json
 import math
+import os
 from pathlib import Path
 
 import pytest
@@ -19,7 +21,7 @@ from glasp.flow import NOT_APPLICABLE, NOT_SIGNED
 from glasp.kits import load_kit
 from glasp.spec import in_form, load_spec
 
-from conftest import CASES, ROOT
+from conftest import BUG_MARK, CASES, ROOT, planted, says_planted
 from misses import listed_miss
 
 SPEC = load_spec("cp_core")
@@ -315,61 +317,143 @@ def spec_corner_rc() -> dict[str, str]:
     return {c: str(v["rc"]) for c, v in corners.items()}
 
 
-def bench_rc(s: dict) -> dict[tuple[str, str], str | None]:
-    """{(bench, corner): the RC of the extracted netlist the bench's record says it simulated
-    (None: no record of one, or a netlist that is no extracted one)} for every extracted-view
-    bench in summary `s` (`netlists.extracted` {rc: path}, `bench_detail.extracted`)."""
-    by_path = {str(Path(p)): rc for rc, p in s["netlists"]["extracted"].items()}
-    return {(bench, corner): by_path.get(str(Path(rec["netlist"]))) if rec.get("netlist") else None
-            for bench, by_corner in s["bench_detail"]["extracted"].items()
-            for corner, rec in by_corner.items()}
+def deck_netlists(run: Path, view: str = "extracted") -> dict[tuple[str, str], set[str]]:
+    """{(bench, corner): every netlist of the run folder the bench's ngspice decks include}
+    read from the decks themselves (each `.cir` under sim_<view>/<bench>/<corner>/, a Monte
+    Carlo's parts too; `.include` paths resolved from the deck's folder without following
+    links, written relative to `run`; the kit's own files left out)."""
+    out: dict[tuple[str, str], set[str]] = {}
+    root = run / f"sim_{view}"
+    for deck in sorted(root.glob("*/*/**/*.cir")):
+        bench, corner = deck.relative_to(root).parts[:2]
+        got = out.setdefault((bench, corner), set())
+        for line in deck.read_text().splitlines():
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".include":
+                path = Path(os.path.normpath(deck.parent / words[1]))
+                if path.is_relative_to(run):
+                    got.add(str(path.relative_to(run)))
+    return out
 
 
-def rc_mismatches(s: dict, pairing: dict[str, str]) -> list[str]:
-    """Each extracted-view bench of summary `s` that simulated another RC's netlist than
-    `pairing` gives its corner, or none that is recorded ([] when every one matches)."""
-    return [f"{bench} at {corner}: simulated RC {rc!r}, the spec pairs {pairing.get(corner)!r}"
-            for (bench, corner), rc in sorted(bench_rc(s).items()) if rc != pairing.get(corner)]
+def rc_mismatches(run: Path, s: dict, pairing: dict[str, str], styles: dict[str, str]) -> list[str]:
+    """Each extracted-view bench of run `run` (summary `s`) that did not simulate the extraction
+    `pairing` gives its corner, one line each ([] when every one did). Three records of what a
+    bench simulated must agree: the flow's (`bench_netlists`), the bench's own (`bench_detail`
+    `netlist`) and its decks' `.include` (deck_netlists); and that netlist's extraction record
+    (<stem>.json beside it) must say the paired RC and the style Magic reported using for it
+    (`styles`: the kit's style of each RC)."""
+    sent = s.get("bench_netlists", {}).get("extracted", {})
+    own = s.get("bench_detail", {}).get("extracted", {})
+    decks = deck_netlists(run)
+    keys = sorted({(b, c) for b, cs in sent.items() for c in cs} |
+                  {(b, c) for b, cs in own.items() for c in cs} | set(decks))
+    bad = []
+    for bench, corner in keys:
+        seen = {("summary", sent.get(bench, {}).get(corner)),
+                ("record", own.get(bench, {}).get(corner, {}).get("netlist")),
+                *(("deck", d) for d in decks.get((bench, corner), set()) or {None})}
+        paths = {p for _, p in seen}
+        where = f"{bench} at {corner}"
+        if len(paths) != 1 or None in paths:
+            bad.append(f"{where}: the records disagree: {sorted(seen, key=str)}")
+            continue
+        rec = run / paths.pop()
+        want = pairing.get(corner)
+        try:
+            got = json.loads(rec.with_suffix(".json").read_text())["settings"]
+        except (OSError, KeyError, ValueError) as exc:
+            bad.append(f"{where}: {rec.name} has no extraction record ({exc})")
+            continue
+        magic = (got.get("style"), got.get("style_ext"))
+        if got.get("rc") != want or magic != (styles.get(want),) * 2:
+            bad.append(f"{where}: simulated RC {got.get('rc')!r} (Magic's style "
+                       f"{got.get('style')!r}), the spec pairs {want!r}")
+    return bad
+
+
+def _kit_styles(kit: str) -> dict[str, str]:
+    return {rc: str(v["style"]) for rc, v in load_kit(kit).data["extraction"]["rc"].items()}
 
 
 def test_each_extracted_bench_simulated_its_corners_rc(drawn_flow):
-    """Which extracted netlist each bench simulated at each corner (its record's `netlist`
-    against the summary's extracted netlists by RC) is the one spec/corners.yaml pairs with
-    that corner; the summary's own pairing says the same; every extracted netlist was used."""
-    _, out, s = drawn_flow
+    """Which extracted netlist each bench simulated at each corner, read from the run (the
+    summary's bench_netlists, the bench's own record, its decks' includes, the extraction's
+    record of what Magic used), is the one spec/corners.yaml pairs with that corner; every
+    extraction the run made was simulated."""
+    kit, out, s = drawn_flow
     pairing = spec_corner_rc()
     assert s["extraction"]["corner_rc"] == pairing
-    used = bench_rc(s)
-    assert used and rc_mismatches(s, pairing) == [], rc_mismatches(s, pairing)
-    assert set(used.values()) == set(s["netlists"]["extracted"])
-    assert all((out / p).is_file() for p in s["netlists"]["extracted"].values())
+    assert rc_mismatches(out, s, pairing, _kit_styles(kit)) == []
+    used = {p for cs in s["bench_netlists"]["extracted"].values() for p in cs.values()}
+    assert used and used == set(s["netlists"]["extracted"].values())
+    ran = {c for cs in s["bench_netlists"]["extracted"].values() for c in cs}
+    assert {pairing[c] for c in ran} == set(s["netlists"]["extracted"])
+    assert all((out / p).is_file() for p in used)
 
 
-def _two_rc_summary() -> dict:
-    """A summary whose extracted benches ran at two corners on two RC extractions."""
-    rec = lambda p: {"netlist": p, "corner": "x"}
-    return {"netlists": {"extracted": {"rc_a": "extract/rc_a/x.spice",
-                                       "rc_b": "extract/rc_b/x.spice"}},
-            "bench_detail": {"extracted": {
-                "dc": {"c1": rec("extract/rc_a/x.spice"), "c2": rec("extract/rc_b/x.spice")},
-                "charge": {"c1": rec("extract/rc_a/x.spice"), "c2": rec("extract/rc_b/x.spice")}}}}
+def _planted_summary(s: dict, what: str) -> dict:
+    """A copy of summary `s` whose first field says it is a deliberate test bug."""
+    return {"planted": f"{BUG_MARK} (tests/test_flow.py): {what}", **copy.deepcopy(s)}
 
 
-def test_corner_rc_check_catches_a_bench_on_the_wrong_extraction():
-    """The pairing check is sharp (no flow run): right pairing passes; one bench at one corner
-    on the other RC's netlist fails alone; a record without a netlist, or with one that is no
-    extracted netlist, fails; a pairing that swaps the corners fails every bench."""
-    pairing = {"c1": "rc_a", "c2": "rc_b"}
-    s = _two_rc_summary()
-    assert rc_mismatches(s, pairing) == []
-    bad = _two_rc_summary()
-    bad["bench_detail"]["extracted"]["charge"]["c2"]["netlist"] = "extract/rc_a/x.spice"
-    assert [m.split(":")[0] for m in rc_mismatches(bad, pairing)] == ["charge at c2"]
-    for broken in (None, "cp_core.spice"):
-        b = _two_rc_summary()
-        b["bench_detail"]["extracted"]["dc"]["c1"]["netlist"] = broken
-        assert [m.split(":")[0] for m in rc_mismatches(b, pairing)] == ["dc at c1"]
-    assert len(rc_mismatches(s, {"c1": "rc_b", "c2": "rc_a"})) == 4
+def test_a_bench_on_the_wrong_extraction_fails_the_rc_check(drawn_flow, tmp_path):
+    """The check is sharp on a real run: a summary copy (written by the test, its first field
+    says so) whose slow corner's extracted netlist is swapped for the nominal one fails at that
+    bench and corner only; so does a copy of the run's decks with one slow deck including the
+    nominal netlist; a pairing that swaps slow and fast fails every bench at those corners."""
+    kit, out, s = drawn_flow
+    pairing, styles = spec_corner_rc(), _kit_styles(kit)
+    nominal = s["netlists"]["extracted"]["nominal"]
+    bench = sorted(s["bench_netlists"]["extracted"])[0]
+    assert "slow" in s["bench_netlists"]["extracted"][bench]
+    bad = _planted_summary(s, f"{bench} at slow given the nominal extraction")
+    bad["bench_netlists"]["extracted"][bench]["slow"] = nominal
+    bad["bench_detail"]["extracted"][bench]["slow"]["netlist"] = nominal
+    copy_file = tmp_path / "summary.json"
+    copy_file.write_text(json.dumps(bad, indent=1))
+    assert next(iter(json.loads(copy_file.read_text()))) == "planted"
+    got = rc_mismatches(out, json.loads(copy_file.read_text()), pairing, styles)
+    assert [m.split(":")[0] for m in got] == [f"{bench} at slow"], got
+    # the decks: a copy of the run's extracted decks (the rest linked), one slow deck planted
+    run = tmp_path / "run"
+    run.mkdir()
+    for item in out.iterdir():
+        if item.name != "sim_extracted":
+            (run / item.name).symlink_to(item)
+    for deck in (out / "sim_extracted").glob("*/*/**/*.cir"):
+        dst = run / deck.relative_to(out)
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        dst.write_text(deck.read_text())
+    assert rc_mismatches(run, s, pairing, styles) == []          # the copy itself is clean
+    deck = sorted((run / "sim_extracted" / bench / "slow").glob("**/*.cir"))[0]
+    slow_net = s["bench_netlists"]["extracted"][bench]["slow"]
+    text = deck.read_text().replace(slow_net, nominal)
+    assert text != deck.read_text()
+    deck.write_text(planted("tests/test_flow.py", f"{bench} slow deck includes {nominal}",
+                            text, "*"))
+    assert says_planted(deck.read_text(), "*")
+    got = rc_mismatches(run, s, pairing, styles)
+    assert [m.split(":")[0] for m in got] == [f"{bench} at slow"], got
+    swapped = dict(pairing, slow=pairing["fast"], fast=pairing["slow"])
+    got = rc_mismatches(out, s, swapped, styles)
+    want = {f"{b} at {c}" for b, cs in s["bench_netlists"]["extracted"].items() for c in cs
+            if c in ("slow", "fast")}
+    assert {m.split(":")[0] for m in got} == want and len(got) == len(want)
+
+
+def test_a_garbled_summary_fails_the_rc_check(drawn_flow):
+    """A summary copy with no bench_netlists, or a bench record without its netlist, fails."""
+    kit, out, s = drawn_flow
+    pairing, styles = spec_corner_rc(), _kit_styles(kit)
+    bad = _planted_summary(s, "bench_netlists removed")
+    del bad["bench_netlists"]
+    assert rc_mismatches(out, bad, pairing, styles)
+    bad = _planted_summary(s, "one bench record without its netlist")
+    bench = sorted(bad["bench_detail"]["extracted"])[0]
+    del bad["bench_detail"]["extracted"][bench]["typical"]["netlist"]
+    got = rc_mismatches(out, bad, pairing, styles)
+    assert [m.split(":")[0] for m in got] == [f"{bench} at typical"], got
 
 
 def test_extraction_settings_pair_with_the_spec_corners(drawn_flow):

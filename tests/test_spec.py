@@ -59,11 +59,12 @@ def test_every_binding_row_of_the_requirement_unchanged():
 
 
 def test_spec_corners_carry_process_supply_temperature_and_rc():
+    """Every corner names its extraction RC; the pairs themselves are tests/test_corner_rc.py's."""
     spec = load_spec("cp_core")
     assert set(spec["corners"]) == {"typical", "slow", "fast", "slow_n_fast_p", "fast_n_slow_p"}
     for name, c in spec["corners"].items():
         assert {"nmos", "pmos", "supply_scale", "temp_c", "rc"} <= set(c), name
-        assert c["rc"] == "nominal"
+        assert c["rc"] in ("nominal", "high_rc", "low_rc"), (name, c["rc"])
     assert (spec["corners"]["slow_n_fast_p"]["nmos"], spec["corners"]["slow_n_fast_p"]["pmos"]) \
         == ("slow", "fast")
 

@@ -131,13 +131,19 @@ def build_corners(name: str, data: dict[str, Any]) -> dict[str, Corner]:
     """Kit corners: the shared corner list (spec/corners.yaml) paired with the kit's model sections.
 
     Each spec corner names an NMOS and a PMOS process; the kit data `corners:` says which model
-    section has that pair. Supply in V is the kit's nominal times the spec's supply scale.
+    section has that pair. Supply in V is the kit's nominal times the spec's supply scale. The
+    corner's extraction RC must be one the kit maps to an extract style (`extraction: rc:`):
+    SpecError naming the corner, the RC and the kit's RC names otherwise.
     """
-    from glasp.spec import load_corners
+    from glasp.spec import CORNERS_PATH, SpecError, load_corners
 
     sections = data["corners"]
+    rcs = (data.get("extraction") or {}).get("rc") or {}
     corners = {}
     for cname, c in load_corners().items():
+        if not isinstance(c["rc"], str) or c["rc"] not in rcs:
+            raise SpecError(f"{CORNERS_PATH.name}: corner {cname}: rc {c['rc']!r} is no "
+                            f"extraction RC of kit {name} (known: {', '.join(rcs) or 'none'})")
         match = [s for s in sections.values() if (s["nmos"], s["pmos"]) == (c["nmos"], c["pmos"])]
         if len(match) != 1:
             raise KeyError(f"kit {name}: {len(match)} model sections for corner {cname} "

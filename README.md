@@ -191,8 +191,9 @@ Each flow run writes `RUN/summary.json`:
 | `rings` | MOS devices without a closed tap ring of the right type (own check) |
 | `area_um2`, `area_klayout_um2` | cell boundary area, and KLayout's own bounding box of the GDS |
 | `area_estimate` | the area model's footprint (glasp.sizing.area): method, inputs, factors and parts by device class; beside the drawn area (`vs_drawn`) where the block is drawn, with `fit` and `basis`: against cp_core's and cp_amp's layouts it is a fit, not a prediction (the factors were fitted on them); for a block not drawn it is the area row's figure |
-| `netlists`, `gds` | the schematic, LVS and extracted netlists (one per RC name) and the GDS, relative to the run folder |
-| `extraction` | the RC name of each spec corner, and the extraction settings Magic reported for each |
+| `netlists`, `gds` | the schematic, LVS and extracted netlists (one per RC name: R and C, glasp/signoff/extract.py) and the GDS, relative to the run folder |
+| `extraction` | the RC name of each spec corner (spec/corners.yaml pairs slow with `high_rc`, fast with `low_rc`, the others with `nominal`), and the extraction settings Magic reported for each (style, options, how many nets its resistance extraction took) |
+| `bench_netlists` | `{view: {bench: {corner: netlist}}}`: the netlist each bench was sent, relative to the run folder (an extracted bench's is the extraction of its corner's RC) |
 | `sizes` | the sizes chosen (nm, fingers, uA) |
 | `figures` | `{schematic|extracted: {corner: {row: value}}}` |
 | `crosscheck` | the block's cross-checks (cp_core: `charge`, per view and corner the disagreements of the charge bench with the DC figures at the window's edges and middle, and `mc_vs_pelgrom`; cp's, one a figure, are the table "Each figure's second method" in `docs/cp.md`, with `charge_diff_pp` and `plain_vs_dc_pp` as information; `plain_vs_dc` gates), the flow's `area`, and `missing`: each cross-check the block declares (`CROSSCHECKS`) without a result where its bench ran; empty = agree. Tolerances: the `crosschecks:` section of each spec file and `spec/flow.yaml` |
