@@ -153,12 +153,66 @@ def rings_job(kit: Kit, gds: Path, top: str) -> SignoffResult:
     return check_rings(kit, gds, top)
 
 
-def extract_job(kit: Kit, gds: Path, top: str, run_dir: Path, rc: str) -> Path:
-    """Parasitic extraction of `top` with the kit's settings for RC corner `rc`."""
+def extract_job(kit: Kit, gds: Path, top: str, run_dir: Path, rc: str,
+                variants: tuple[tuple[str, Path, str, tuple[str, ...]], ...] = ()) -> Path:
+    """Parasitic extraction of `top` with the kit's settings for RC corner `rc`; then each
+    variant (name, its layout, its top cell, its pins: variant_layouts) the same way, its netlist
+    copied to run_dir/variants/<name>.spice, where the block's benches look for it beside the
+    netlist this returns."""
     from glasp.signoff.extract import extract
 
     progress(f"{kit.name}: extraction ({rc} RC)")
-    return extract(kit, gds, top, run_dir, rc=rc)
+    net = extract(kit, gds, top, run_dir, rc=rc)
+    for name, vgds, vtop, vpins in variants:
+        vnet = extract(kit, vgds, vtop, run_dir / "variants" / name, rc=rc, pins=vpins)
+        (run_dir / "variants" / f"{name}.spice").write_text(vnet.read_text())
+    return net
+
+
+def variant_circuits(mod: ModuleType, circ: Circuit) -> dict[str, Circuit]:
+    """The block's bench variants of `circ` (its VARIANTS: circuits a bench needs beside the
+    block's own, e.g. a loop broken at an amplifier's output), by name; {} when it has none."""
+    return {name: fn(circ) for name, fn in sorted(getattr(mod, "VARIANTS", {}).items())}
+
+
+def write_variant_netlists(kit: Kit, variants: dict[str, Circuit], folder: Path) -> dict[str, Path]:
+    """Each variant's schematic netlist in folder/variants/<name>.spice (the schematic view's
+    benches find them beside the block's netlist in `folder`)."""
+    out = {}
+    for name, vc in variants.items():
+        out[name] = Path(folder) / "variants" / f"{name}.spice"
+        out[name].parent.mkdir(parents=True, exist_ok=True)
+        out[name].write_text(subckt(kit, vc, "sim"))
+    return out
+
+
+def variant_layouts(kit: Kit, mod: ModuleType, variants: dict[str, Circuit], folder: Path
+                    ) -> dict[str, tuple[Path, Path]]:
+    """Each variant laid out by the block's own placer (its write_circuit_gds): {name: (the GDS
+    LVS checks, the copy with the probed nets named that the extraction reads)}."""
+    out = {}
+    for name, vc in variants.items():
+        d = Path(folder) / "variants" / name
+        out[name] = (mod.write_circuit_gds(kit, vc, d / f"{vc.name}.gds"),
+                     mod.write_circuit_gds(kit, vc, d / f"{vc.name}_pex.gds", probes=True))
+    return out
+
+
+def variants_lvs_job(kit: Kit, items: tuple[tuple[str, Path, Circuit], ...], run_dir: Path
+                     ) -> dict[str, SignoffResult]:
+    """LVS of each variant's layout against its circuit (a variant the extracted benches
+    measure must be what it claims to be)."""
+    from glasp.signoff.lvs import run_lvs
+
+    progress(f"{kit.name}: LVS of {len(items)} bench variants")
+    return {name: run_lvs(kit, gds, vc.name, vc, run_dir / name, pins=vc.pins)
+            for name, gds, vc in items}
+
+
+def variants_disagreements(res: dict[str, SignoffResult]) -> list[str]:
+    """One string for each variant whose LVS did not pass ([] when all match)."""
+    return [f"{name}: LVS {r.cause or 'failed'} (errors {r.errors})"
+            for name, r in sorted(res.items()) if not r.passed]
 
 
 # ------------------------------------------------------------------ cross-checks
@@ -239,7 +293,9 @@ def relative(obj: Any, root: Path) -> Any:
 def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run_dir: Path,
                gds: Path | None, circ: Circuit, sim_net: Path,
                pex_gds: Path | None = None,
-               sent: dict[tuple[str, str, str], Path] | None = None) -> tuple[list[Job], Any]:
+               sent: dict[tuple[str, str, str], Path] | None = None,
+               variants: dict[str, tuple[Path, Path, Circuit]] | None = None
+               ) -> tuple[list[Job], Any]:
     """The first jobs of a run, and the follow-up rule that adds the extracted benches (each
     corner's on the extraction of the RC spec/corners.yaml pairs it with). A block without a
     layout (`gds` None) gets its schematic-view benches only; the extraction reads `pex_gds`
@@ -247,6 +303,8 @@ def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run
     given, receives the netlist each bench job (or part) was sent with, under (view, bench,
     corner)."""
     pex_gds = pex_gds or gds
+    variants = variants or {}
+    ext_variants = tuple((n, pex, vc.name, tuple(vc.pins)) for n, (_, pex, vc) in sorted(variants.items()))
     top = mod.NAME
     plan = bench_plan(spec, mod.CROSSCHECK_BENCHES, block_views(mod))
     corner_rc = {c: str(v["rc"]) for c, v in spec["corners"].items()}
@@ -272,12 +330,17 @@ def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run
 
     rcs = sorted({corner_rc[c] for (v, _), cs in plan.items() if v == "extracted" for c in cs})
     # longest first: the extractions (their benches follow), then sign-off, then the benches
-    jobs = [Job(("extract", rc), extract_job, (kit, pex_gds, top, run_dir / "extract" / rc, rc))
+    jobs = [Job(("extract", rc), extract_job, (kit, pex_gds, top, run_dir / "extract" / rc, rc,
+                                                ext_variants))
             for rc in rcs]
     if has_layout(mod):
         jobs += [Job(("drc",), drc_job, (kit, gds, top, run_dir / "drc")),
                  Job(("lvs",), lvs_job, (kit, gds, top, circ, run_dir / "lvs", tuple(mod.PINS))),
                  Job(("rings",), rings_job, (kit, gds, top))]
+        if variants:
+            jobs.append(Job(("variants_lvs",), variants_lvs_job,
+                            (kit, tuple((n, g, vc) for n, (g, _, vc) in sorted(variants.items())),
+                             run_dir / "variants_lvs")))
     jobs += benches("schematic", sim_net)
 
     def follow(key: Hashable, result: Any) -> list[Job]:
@@ -443,9 +506,12 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     # block named (PROBE_NETS, plain net names: no pin, so the sign-off GDS stays without them)
     pex_gds = (mod.write_gds(kit, sz, run_dir / f"{mod.NAME}_pex.gds", probes=True)
                if drawn and getattr(mod, "PROBE_NETS", ()) else gds)
+    variants = variant_circuits(mod, circ)
+    write_variant_netlists(kit, variants, run_dir)
+    vlay = variant_layouts(kit, mod, variants, run_dir) if drawn else {}
     sent: dict[tuple[str, str, str], Path] = {}
     todo, follow = _plan_jobs(kit, inp, spec, mod, run_dir, gds, circ, sim_net, pex_gds,
-                              sent)
+                              sent, {n: (*vlay[n], variants[n]) for n in vlay})
     res = run_jobs(todo, jobs, follow, times)
     rc_of = {c: str(v["rc"]) for c, v in spec["corners"].items()}
     res = merge_parts(kit, inp, mod, run_dir, res, lambda view, corner: sim_net
@@ -457,6 +523,8 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
     if drawn:
         area, area_kl = area_um2(kit, gds, mod.NAME)
         out["crosscheck"]["area"] = area_crosscheck(area, area_kl)
+        if vlay:
+            out["crosscheck"]["variants_lvs"] = variants_disagreements(res[("variants_lvs",)])
         vs = area_vs_drawn(inp.block, float(estimate["area_um2"]), area)
         estimate = {**estimate, "vs_drawn": vs}
     else:
@@ -481,6 +549,11 @@ def _build(kit: Kit, inp: Inputs, run_dir: Path, jobs: int,
         "extraction": {"corner_rc": {c: str(v["rc"]) for c, v in spec["corners"].items()},
                        "settings": {rc: pex_settings(p) for rc, p in extracted.items()}},
         "bench_netlists": bench_netlists(sent),
+        "variants": {n: {"netlist": str(run_dir / "variants" / f"{n}.spice"),
+                         **({"gds": str(vlay[n][0]),
+                             "lvs": "match" if res[("variants_lvs",)][n].passed else "mismatch",
+                             "lvs_errors": res[("variants_lvs",)][n].errors} if n in vlay else {})}
+                     for n in variants},
         "gds": str(gds) if drawn else None, "png": str(png) if drawn else None,
         "sizes": sz.to_json(), **out,
         "layout": {"drawn": True} if drawn else {"drawn": False, "reason": LAYOUT_PENDING},

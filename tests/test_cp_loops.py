@@ -21,6 +21,7 @@ import yaml
 from glasp.benches import amp, pump
 from glasp.cells import cp
 from glasp.circuit import subckt
+from glasp.flow import variant_circuits, write_variant_netlists
 from glasp.kits import load_kit
 
 from conftest import KITS, ROOT, flow_run, kit_block_params
@@ -175,7 +176,10 @@ def _cell(tmp_path) -> tuple:
     sz = cp.default_sizes(kit)
     (tmp_path / "sizing.json").write_text(json.dumps(sz.to_json()))
     net = tmp_path / "cp.spice"
-    net.write_text(subckt(kit, cp.schematic(kit, sz), "sim"))
+    circ = cp.schematic(kit, sz)
+    net.write_text(subckt(kit, circ, "sim"))
+    # the bench variants beside it, as the flow writes them (glasp.flow.write_variant_netlists)
+    write_variant_netlists(kit, variant_circuits(cp, circ), tmp_path)
     return kit, net
 
 
@@ -356,3 +360,44 @@ def test_a2_loop_is_cut_and_measured(kit_block):
     assert mid["dc_loop_gain_db"] > 20.0 and mid["dc_loop_sign"] == 1
     assert not mid["positive_feedback"] and not mid["pm_over_180"]
     assert len(mid["crossings_mhz"]) >= 1 and 0.0 < mid["pm_deg"] < 180.0
+
+
+def test_a_bench_never_falls_back_when_its_variant_is_missing(tmp_path):
+    """The loop bench finds each amplifier's broken loop beside the netlist it is sent (the
+    flow writes the schematic's, and the extracted view's from the variants' layouts); without
+    it the bench fails rather than take another view's."""
+    from glasp.benches.ngspice import BenchError
+
+    kit = load_kit("sky130")
+    net = tmp_path / "cp.spice"
+    net.write_text(subckt(kit, cp.schematic(kit, cp.default_sizes(kit)), "sim"))
+    with pytest.raises(BenchError, match="variant a1_break"):
+        cp.variant_netlist(net, "a1_break")
+
+
+def test_the_closed_copy_joins_the_break_and_drops_its_pins(tmp_path):
+    """closed_netlist: the broken variant's LG net becomes LA inside the cell, the header loses
+    both break pins; a netlist without them is refused."""
+    from glasp.benches.ngspice import BenchError
+
+    kit = load_kit("sky130")
+    circ = cp.schematic(kit, cp.default_sizes(kit))
+    br = tmp_path / "b.spice"
+    br.write_text(subckt(kit, cp.broken(circ, "A1"), "sim"))
+    closed = cp.closed_netlist(br, cp.NAME, tmp_path).read_text()
+    head = next(ln for ln in closed.splitlines() if ln.lower().startswith(".subckt"))
+    assert head.split()[2:] == list(cp.PINS)
+    body = [ln.split() for ln in closed.splitlines() if ln.startswith("X")]
+    assert not any("LG" in t for t in body) and sum("LA" in t for t in body) >= 2
+    # the same devices as the unbroken circuit with VBP renamed LA
+    want = [" ".join("LA" if t == "VBP" else t for t in ln.split())
+            for ln in subckt(kit, circ, "sim").splitlines() if ln.startswith("X")]
+    assert sorted(ln for ln in closed.splitlines() if ln.startswith("X")) == sorted(want)
+    with pytest.raises(BenchError, match="lacks the break pins"):
+        cp.closed_netlist(_plain(tmp_path, kit, circ), cp.NAME, tmp_path)
+
+
+def _plain(tmp_path, kit, circ):
+    p = tmp_path / "plain.spice"
+    p.write_text(subckt(kit, circ, "sim"))
+    return p

@@ -14,8 +14,8 @@ from glasp.cells.cp.cell import (AMPS, BIAS, BREAK_PINS, CLAMPED,  # noqa: F401
                                       IDLE_NODE, LAYOUT, MIMS, NAME, NETS, PINS, REGULATED,
                                       area_estimate, area_plan, broken, check_inputs,
                                       default_sizes, device_nets, load_sizes, schematic, size)
-from glasp.cells.cp.layout import (FAULTS, PROBE_NETS, block, layout, stacked,  # noqa: F401
-                                   write_gds)
+from glasp.cells.cp.layout import (FAULTS, PROBE_NETS, block, circuit_layout,  # noqa: F401
+                                   layout, stacked, write_circuit_gds, write_gds)
 from glasp.cells.cp.benches import *  # noqa: F401,F403
 from glasp.cells.cp.benches import (BENCHES, CROSSCHECK_BENCHES, CROSSCHECKS,  # noqa: F401
                                     XC_MORE, crosschecks)

@@ -16,8 +16,8 @@ from glasp.jobs import Chunked
 from glasp.kits import Kit
 from glasp.sizing import SizingError
 from glasp.sizing.cp import CpSizes
-from glasp.cells.cp.cell import (AMPS, IDLE_NODE, NAME, REGULATED, broken, load_sizes,
-                                      schematic)
+from glasp.cells.cp.cell import (AMPS, BREAK_PINS, IDLE_NODE, NAME, PINS, REGULATED, broken,
+                                      load_sizes, schematic)
 
 # ---------------------------------------------------------------- benches
 # The pump benches (glasp.benches.dc, mc, charge, pump) at the run's pump current and window,
@@ -259,15 +259,14 @@ def _loop(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict
     from glasp.crosscheck import conditions
 
     cap_pf = conditions(NAME)["iref_cap_pf"]
-    circ = schematic(kit, _sizes_for(netlist))
     out: dict[str, Any] = {"bench": "loop", "kit": kit.name, "corner": corner,
                            "iref_cap_pf": cap_pf}
     for amp, key, with_cap in LOOP_RUNS:
-        net = Path(run_dir) / key / f"{NAME}_{amp.lower()}_break.spice"
-        net.parent.mkdir(parents=True, exist_ok=True)
-        net.write_text(subckt(kit, broken(circ, amp), "sim"))
-        r = run_loop(kit, net, corner, net.parent, top=NAME, amp=amp, i_ua=inp.i_ua,
-                     window_v=inp.window_v, prime=(Path(netlist), AMPS[amp]["OUT"]),
+        where = Path(run_dir) / key
+        net = local_copy(variant_netlist(netlist, f"{amp.lower()}_break"), where)
+        closed = closed_netlist(net, NAME, where)
+        r = run_loop(kit, net, corner, where, top=NAME, amp=amp, i_ua=inp.i_ua,
+                     window_v=inp.window_v, prime=(closed, BREAK_PINS[0]),
                      iref_cap_pf=cap_pf if with_cap else None)
         out[key] = r
         out[f"pm_{key}_deg"] = r["pm_deg"]
@@ -310,7 +309,7 @@ def _step(kit: Kit, netlist: Path, corner: str, run_dir: Path, inp: Any) -> dict
     op = primed_nodes(kit, netlist, corner, inp.i_ua, r["vcm_v"], NAME, run_dir / "prime_held",
                       side="idle")
     held_dir = run_dir / "a2_held"
-    wrap = held_bias_netlist(kit, schematic(kit, _sizes_for(netlist)), op, held_dir)
+    wrap = held_bias_netlist(variant_netlist(netlist, "held"), op, held_dir)
     rh = run_step(kit, wrap, corner, held_dir, top=HELD_TOP, nodes={"A2": HELD_N2},
                   i_ua=inp.i_ua, window_v=inp.window_v, prime=True, stop_ns=HELD_STEP_NS)
     r["A2"] = rh.pop("A2")
@@ -705,6 +704,9 @@ HELD_N2 = "xdut_s.xh.n2"          # n2 inside the held wrapper's cell, in the st
 HELD_NETS = {"VBP": ("A1", "VBPX"), "VBN": ("A3", "VBNX")}
 
 
+HELD_CELL = f"{NAME}_held"       # the held variant's .subckt (held_bias)
+
+
 def held_bias(circ: Circuit) -> Circuit:
     """`circ` with every terminal on VBP and VBN moved to the extra pins VBPX and VBNX, except
     those of the amplifier that drives each (A1: VBP, A3: VBN), whose outputs then drive
@@ -714,25 +716,28 @@ def held_bias(circ: Circuit) -> Circuit:
                                 not d.name.startswith(f"{HELD_NETS[v][0]}_") else v
                                 for k, v in d.nets.items()})
 
-    return replace(circ, name=f"{NAME}_held", pins=circ.pins + ("VBPX", "VBNX"),
+    return replace(circ, name=HELD_CELL, pins=circ.pins + ("VBPX", "VBNX"),
                    devices=tuple(move(d) for d in circ.devices))
 
 
-def held_bias_netlist(kit: Kit, circ: Circuit, op: dict[str, float], run_dir: Path) -> Path:
-    """A bench netlist (in `run_dir`): .subckt HELD_TOP with cp's pins, held_bias(`circ`) inside
-    (instance XH) with VBPX and VBNX held by ideal sources at `op`'s vbp and vbn (V from VSS;
-    a copy's operating point, glasp.benches.mc.primed_nodes)."""
+def held_bias_netlist(held: Path, op: dict[str, float], run_dir: Path) -> Path:
+    """A bench netlist (in `run_dir`): .subckt HELD_TOP with cp's pins, the held variant `held`
+    (.subckt HELD_CELL: held_bias of the schematic, or its layout's extraction; VARIANTS) inside
+    (instance XH, copied into `run_dir`) with VBPX and VBNX held by ideal sources at `op`'s vbp
+    and vbn (V from VSS; a copy's operating point, glasp.benches.mc.primed_nodes)."""
+    from glasp.benches.ngspice import BenchError, subckt_pins
+
     run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    held = held_bias(circ)
-    inner = run_dir / f"{held.name}.spice"
-    inner.write_text(subckt(kit, held, "sim"))
-    pins = " ".join(circ.pins)
+    inner = local_copy(held, run_dir)
+    have = [q.upper() for q in subckt_pins(inner, HELD_CELL)]
+    if sorted(have) != sorted(PINS + ("VBPX", "VBNX")):
+        raise BenchError(f"{inner}: .subckt {HELD_CELL} has pins {have}, not cp's with VBPX VBNX")
+    pins = " ".join(PINS)
     out = run_dir / f"{HELD_TOP}.spice"
     out.write_text("\n".join([
         f"* {NAME} with VBP and VBN held at {op['vbp']:.6g} V and {op['vbn']:.6g} V (bench only)",
         f".include {inner.resolve()}", f".subckt {HELD_TOP} {pins}",
-        f"XH {pins} vbpx vbnx {held.name}", f"VBPX vbpx VSS {op['vbp']:.9g}",
+        f"XH {pins} vbpx vbnx {HELD_CELL}", f"VBPX vbpx VSS {op['vbp']:.9g}",
         f"VBNX vbnx VSS {op['vbn']:.9g}", ".ends", ""]))
     return out
 
@@ -1061,3 +1066,65 @@ def _xc_idle_step_charge(kit: Kit, inp: Any, sizes: CpSizes,
 
 XC_MORE["idle_step_vs_charge"] = _xc_idle_step_charge
 CROSSCHECKS["idle_step_vs_charge"] = "pulse"     # the charge bench runs wherever DC does
+
+
+# ---------------------------------------------------------------- bench variants
+# Circuits a bench needs beside the block's own, in each view (glasp.flow writes the schematic
+# ones; for the extracted view it lays each out with the block's placer, checks it by LVS and
+# extracts it with the corner's RC): each amplifier's loop broken at its output (the loop
+# bench), and the cell with VBP and VBN on pins of their own (A2's held step). A bench on the
+# extracted view so measures the drawn loop, its parasitics included.
+VARIANTS = {"a1_break": functools.partial(broken, amp="A1"),
+            "a2_break": functools.partial(broken, amp="A2"),
+            "a3_break": functools.partial(broken, amp="A3"),
+            "held": held_bias}
+
+
+def variant_netlist(netlist: Path, name: str) -> Path:
+    """The netlist of variant `name` that goes with `netlist` (the flow writes it in the
+    folder `variants` beside it); BenchError when it is missing: a bench never falls back to
+    another view's variant."""
+    from glasp.benches.ngspice import BenchError
+
+    path = Path(netlist).parent / "variants" / f"{name}.spice"
+    if not path.is_file():
+        raise BenchError(f"variant {name} of {netlist} is missing ({path})")
+    return path
+
+
+def local_copy(netlist: Path, run_dir: Path) -> Path:
+    """`netlist` copied into `run_dir` (a bench's decks then read files of their own folder)."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    out = run_dir / Path(netlist).name
+    out.write_text(Path(netlist).read_text())
+    return out
+
+
+def closed_netlist(broken_net: Path, top: str, run_dir: Path) -> Path:
+    """The loop of a broken variant closed again, for priming its operating point: the
+    `.subckt top` of `broken_net` without the break pins, its LG net joined to LA (a text copy
+    in `run_dir`); the joined net is LA, an internal node. BenchError unless the header lists
+    both break pins."""
+    from glasp.benches.ngspice import BenchError
+
+    la, lg = BREAK_PINS
+    out, seen, inside = [], False, False
+    for ln in Path(broken_net).read_text().splitlines():
+        tok = ln.split()
+        if tok[:2] and tok[0].lower() == ".subckt" and tok[1].lower() == top.lower():
+            pins = [t for t in tok[2:] if t.upper() not in (la, lg)]
+            if len(pins) != len(tok) - 4:
+                raise BenchError(f"{broken_net}: .subckt {top} lacks the break pins {la} {lg}")
+            seen = inside = True
+            ln = " ".join(tok[:2] + pins)
+        elif inside and tok[:1] and tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok:
+            ln = " ".join(la if t.upper() == lg else t for t in tok)
+        out.append(ln)
+    if not seen:
+        raise BenchError(f"{broken_net}: no .subckt {top}")
+    path = Path(run_dir) / f"{Path(broken_net).stem}_closed.spice"
+    path.write_text("\n".join(out) + "\n")
+    return path

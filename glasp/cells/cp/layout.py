@@ -45,17 +45,29 @@ def block(kit: Kit, circ: Circuit) -> Block:
 PROBE_NETS = ("N2", "N3", "VBP", "VBN")
 
 
-def layout(kit: Kit, sz: CpSizes, probes: bool = False) -> gdstk.Library:
-    """cp's layout at sizes `sz`: a gdstk library with top cell `cp`; with `probes`, PROBE_NETS
-    named (plain net names, no pins: glasp.devices.place.label_nets)."""
-    blk = block(kit, schematic(kit, sz))
+def circuit_layout(kit: Kit, circ: Circuit, probes: bool = False) -> gdstk.Library:
+    """The layout of any circuit of cp's devices (the block's own, or a bench variant of it:
+    VARIANTS in glasp.cells.cp.benches): a gdstk library with top cell `circ.name`; with
+    `probes`, those of PROBE_NETS the circuit has named (plain net names, no pins:
+    glasp.devices.place.label_nets)."""
+    blk = block(kit, circ)
     if probes:
-        label_nets(kit, blk, PROBE_NETS)
-    return to_library(kit, blk, NAME)
+        label_nets(kit, blk, [n for n in PROBE_NETS if n in circ.nets()])
+    return to_library(kit, blk, circ.name)
+
+
+def write_circuit_gds(kit: Kit, circ: Circuit, path: Path, probes: bool = False) -> Path:
+    """Write circuit_layout to `path` (byte-identical for identical inputs)."""
+    from glasp.cells import write_library
+
+    return write_library(circuit_layout(kit, circ, probes), path)
+
+
+def layout(kit: Kit, sz: CpSizes, probes: bool = False) -> gdstk.Library:
+    """cp's layout at sizes `sz`: a gdstk library with top cell `cp` (circuit_layout)."""
+    return circuit_layout(kit, schematic(kit, sz), probes)
 
 
 def write_gds(kit: Kit, sz: CpSizes, path: Path, probes: bool = False) -> Path:
     """Write cp's layout to `path` (byte-identical for identical inputs); `probes` as layout."""
-    from glasp.cells import write_library
-
-    return write_library(layout(kit, sz, probes), path)
+    return write_circuit_gds(kit, schematic(kit, sz), path, probes)
