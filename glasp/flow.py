@@ -328,7 +328,11 @@ def _plan_jobs(kit: Kit, inp: Inputs, spec: dict[str, Any], mod: ModuleType, run
                                    (kit, inp.block, bench, netlist, corner, where, inp)))
         return out
 
-    rcs = sorted({corner_rc[c] for (v, _), cs in plan.items() if v == "extracted" for c in cs})
+    # a drawn block is extracted at the RC of every corner its benches run at, whether or not
+    # its form measures any row on the extracted view (the extraction is sign-off: its settings,
+    # device count and whole nets are checked); its extracted benches follow their RC's
+    rcs = sorted({corner_rc[c] for (v, _), cs in plan.items() for c in cs}) \
+        if has_layout(mod) else []
     # longest first: the extractions (their benches follow), then sign-off, then the benches
     jobs = [Job(("extract", rc), extract_job, (kit, pex_gds, top, run_dir / "extract" / rc, rc,
                                                 ext_variants))

@@ -250,7 +250,8 @@ def _row(e: dict[str, Any], s: dict[str, Any]) -> str | None:
         if view == "extracted" and s.get("signoff_state") != "passed":
             parts.append(f"extracted view of a layout whose sign-off is {s.get('signoff_state')}")
             continue
-        inside = (in_form(spec, _form(s))["rows"].get(e["row"]) or {}).get("corners", [])
+        irow = in_form(spec, _form(s))["rows"].get(e["row"]) or {}
+        inside = irow.get("corners", []) if view in irow.get("views", VIEWS) else []
         for c in e["corners"]:
             v = _figure(s, view, c, e["row"])
             if v is None or c not in inside:     # a corner the run's form leaves out

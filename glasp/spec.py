@@ -86,21 +86,30 @@ def load_corners() -> dict[str, dict[str, Any]]:
     return corners
 
 
+EXTRACTED_CHOICES = ("all", "required")
+
+
 def load_form(name: str) -> dict[str, Any]:
     """The run form `name` of spec/corners.yaml `forms`: {corners: [...] or "all" (the corners
     of every row that is neither binding nor a `required` figure; "all": every row's own),
-    binding_corners: [...] (the binding and the required rows'; default `corners`)}; SpecError for a form it does not name, an unknown key,
-    or a corner list that is empty or names an unknown corner."""
+    binding_corners: [...] (the binding and the required rows'; default `corners`), extracted:
+    "all" (every row that has the extracted view measures it, the default) or "required" (only
+    the rows with a `required` figure do)}; SpecError for a form it does not name, an unknown
+    key, a corner list that is empty or names an unknown corner, or another `extracted`."""
     data = yaml.safe_load(CORNERS_PATH.read_text())
     forms = data.get("forms") or {}
     if name not in forms:
         raise SpecError(f"no run form {name!r} in {CORNERS_PATH.name}; known: {', '.join(forms)}")
     form = dict(forms[name])
-    unknown = set(form) - {"corners", "binding_corners"}
+    unknown = set(form) - {"corners", "binding_corners", "extracted"}
     if unknown or "corners" not in form:
         raise SpecError(f"{CORNERS_PATH.name}: form {name}: keys {sorted(form)}; a form has "
-                        "`corners` and may have `binding_corners`, nothing else")
+                        "`corners` and may have `binding_corners` and `extracted`, nothing else")
     form.setdefault("binding_corners", form["corners"])
+    form.setdefault("extracted", "all")
+    if form["extracted"] not in EXTRACTED_CHOICES:
+        raise SpecError(f"{CORNERS_PATH.name}: form {name}: extracted {form['extracted']!r} is "
+                        f"not one of {', '.join(EXTRACTED_CHOICES)}")
     for key in ("corners", "binding_corners"):
         corners = form[key]
         if corners != "all" and (not isinstance(corners, list) or not corners
@@ -116,7 +125,9 @@ def in_form(spec: dict[str, Any], form: str) -> dict[str, Any]:
     other, and every corner the
     row's bench runs at anyway for another row), rows whose `forms` field (default: every
     form) leaves the form out dropped, and a row whose corners all fall outside the form
-    dropped (the area row, which has none, stays)."""
+    dropped (the area row, which has none, stays). A form with `extracted: required` drops the
+    extracted view from every row without a `required` figure (its `views` then name the
+    others)."""
     import copy
 
     f = load_form(form)
@@ -141,6 +152,8 @@ def in_form(spec: dict[str, Any], form: str) -> dict[str, Any]:
             r["corners"] = [c for c in r["corners"] if c in keep[k] or c in also]
             if not r["corners"]:
                 continue
+        if f["extracted"] == "required" and r.get("required") is None:
+            r["views"] = [v for v in r.get("views", VIEWS) if v != "extracted"]
         out["rows"][k] = r
     return out
 
@@ -261,11 +274,11 @@ def check(figures: dict[str, Any], kit: Any, spec: dict[str, Any],
     inside = in_form(spec, form)["rows"]
     out = []
     for key, row in spec["rows"].items():
-        if row["corners"] and key not in inside or key in inside and \
-                set(row["corners"]) - set(inside[key]["corners"]):
+        if row["corners"]:
             keep = inside[key]["corners"] if key in inside else []
+            views = inside[key].get("views", VIEWS) if key in inside else []
             for view in row.get("views", VIEWS):
-                for corner in (c for c in row["corners"] if c not in keep):
+                for corner in (c for c in row["corners"] if c not in keep or view not in views):
                     e = _entry(spec["block"], kit_name, view, corner, row, None)
                     e.update(status=OUT_OF_FORM, reason=f"not run in the {form} form "
                                                         "(make flow runs it)")

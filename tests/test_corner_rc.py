@@ -98,8 +98,8 @@ def _plan(name: str, block: str):
 
 @pytest.mark.parametrize("block", ["cp_core", "cp_amp"])
 def test_the_flow_sends_each_corners_extracted_benches_its_rcs_netlist(block):
-    """The flow's plan (no tool runs): one extraction a RC name the extracted benches need, and
-    after each, the extracted benches of exactly the corners the spec pairs with that RC, sent
+    """The flow's plan (no tool runs): one extraction a RC name of the corners its benches run
+    at (in make flow's form the extracted benches run at every one of them), and after each, the extracted benches of exactly the corners the spec pairs with that RC, sent
     that extraction's netlist (recorded in `sent`, the summary's bench_netlists)."""
     spec, mod, jobs, follow, sent = _plan("sky130", block)
     plan = bench_plan(spec, mod.CROSSCHECK_BENCHES, block_views(mod))

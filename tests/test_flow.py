@@ -382,17 +382,23 @@ def _kit_styles(kit: str) -> dict[str, str]:
 def test_each_extracted_bench_simulated_its_corners_rc(drawn_flow):
     """Which extracted netlist each bench simulated at each corner, read from the run (the
     summary's bench_netlists, the bench's own record, its decks' includes, the extraction's
-    record of what Magic used), is the one spec/corners.yaml pairs with that corner; every
-    extraction the run made was simulated."""
+    record of what Magic used), is the one spec/corners.yaml pairs with that corner; the block
+    is extracted at the RC of every corner its benches ran at, and its extracted benches ran
+    wherever the run's form measures a row on the extracted view (CI's form: the rows with a
+    `required` figure only; cp_amp has none, so no extracted bench runs there)."""
     kit, out, s = drawn_flow
     pairing = spec_corner_rc()
     assert s["extraction"]["corner_rc"] == pairing
     assert rc_mismatches(out, s, pairing, _kit_styles(kit)) == []
-    used = {p for cs in s["bench_netlists"]["extracted"].values() for p in cs.values()}
-    assert used and used == set(s["netlists"]["extracted"].values())
+    corners = {c for cs in s["bench_netlists"]["schematic"].values() for c in cs}
+    assert corners and set(s["netlists"]["extracted"]) == {pairing[c] for c in corners}
     ran = {c for cs in s["bench_netlists"]["extracted"].values() for c in cs}
-    assert {pairing[c] for c in ran} == set(s["netlists"]["extracted"])
-    assert all((out / p).is_file() for p in used)
+    want = {c for r in _spec(s)["rows"].values() if r.get("bench") and
+            "extracted" in r.get("views", ["schematic", "extracted"]) for c in r["corners"]}
+    assert ran == want, (ran, want)
+    used = {p for cs in s["bench_netlists"]["extracted"].values() for p in cs.values()}
+    assert used == {s["netlists"]["extracted"][pairing[c]] for c in ran}
+    assert all((out / p).is_file() for p in used | set(s["netlists"]["extracted"].values()))
 
 
 def _planted_summary(s: dict, what: str) -> dict:

@@ -31,6 +31,7 @@ from conftest import ROOT, planted, says_planted
 CORNERS = yaml.safe_load((ROOT / "spec" / "corners.yaml").read_text())
 SHORT = CORNERS["forms"]["short"]["binding_corners"]      # the binding rows' corners
 SHORT_OTHER = CORNERS["forms"]["short"]["corners"]         # every other row's
+SHORT_EXTRACTED = CORNERS["forms"]["short"]["extracted"]   # the rows on the extracted view
 
 
 def _short_corners(spec_rows: dict, key: str) -> list[str]:
@@ -50,6 +51,16 @@ def _short_corners(spec_rows: dict, key: str) -> list[str]:
              and held(r) and "short" in r.get("forms", ["short"])
              for c in r["corners"] if c in SHORT}
     return [c for c in row["corners"] if c in SHORT_OTHER or c in bench]
+
+
+def _short_views(row: dict) -> list[str]:
+    """A second reading of the short form's views from the YAML: a row's own views (default
+    both), the extracted one only for a row with a `required` figure when the form says
+    `extracted: required`."""
+    views = row.get("views", ["schematic", "extracted"])
+    if SHORT_EXTRACTED == "required" and row.get("required") is None:
+        return [v for v in views if v != "extracted"]
+    return list(views)
 
 
 def _value(row: dict, inside: bool) -> float:
@@ -75,10 +86,41 @@ def test_the_short_form_is_the_requirements_three_corners():
     corners), every other row at typical, and nothing else: no bench at fewer corners, no
     Monte Carlo at fewer samples (issue 24)."""
     assert SHORT == ["typical", "slow", "fast"] and SHORT_OTHER == ["typical"]
-    assert set(CORNERS["forms"]["short"]) == {"binding_corners", "corners"}
+    assert set(CORNERS["forms"]["short"]) == {"binding_corners", "corners", "extracted"}
     assert load_form("short")["binding_corners"] == SHORT
     assert load_form("short")["corners"] == SHORT_OTHER
     assert load_form("full")["corners"] == load_form("full")["binding_corners"] == "all"
+    # the extracted view: the required rows only in CI, every row in make flow
+    assert SHORT_EXTRACTED == load_form("short")["extracted"] == "required"
+    assert load_form("full")["extracted"] == "all"
+
+
+@pytest.mark.parametrize("bad", ["nokit", "", None, 1, ["required"]])
+def test_a_form_with_another_extracted_choice_is_refused(tmp_path, monkeypatch, bad):
+    data = copy.deepcopy(CORNERS)
+    data["forms"]["short"]["extracted"] = bad
+    f = tmp_path / "corners.yaml"
+    f.write_text(garbled_corners(data, f"the short form's extracted set to {bad!r}"))
+    monkeypatch.setattr(spec_mod, "CORNERS_PATH", f)
+    with pytest.raises(SpecError, match="extracted"):
+        load_form("short")
+
+
+@pytest.mark.parametrize("block", ["cp_core", "cp_amp", "cp"])
+def test_the_short_form_keeps_the_extracted_view_of_the_required_rows_only(block):
+    """A row with a `required` figure keeps both its views in CI's form; any other row loses
+    its extracted view there and keeps it in make flow's (cp: mismatch_pct and deviation_pct
+    keep it, pm_a1_deg does not)."""
+    spec = load_spec(block)
+    short, full = in_form(spec, "short")["rows"], in_form(spec, "full")["rows"]
+    for key, row in short.items():
+        assert row.get("views", ["schematic", "extracted"]) == _short_views(spec["rows"][key]), key
+        assert full[key].get("views", ["schematic", "extracted"]) == \
+            spec["rows"][key].get("views", ["schematic", "extracted"]), key
+    if block == "cp":
+        assert "extracted" in short["mismatch_pct"].get("views", ["extracted"])
+        assert "extracted" in short["deviation_pct"].get("views", ["extracted"])
+        assert short["pm_a1_deg"]["views"] == ["schematic"]
 
 
 @pytest.mark.parametrize("block", ["cp_core", "cp_amp", "cp"])
@@ -177,8 +219,13 @@ def test_a_short_run_never_passes_what_it_did_not_measure(block):
     spec = load_spec(block)
     rows = check(_figures(spec, SHORT), "sky130", spec, 1.0, form="short")
     out = [r for r in rows if r["status"] == OUT_OF_FORM]
-    # outside the form's corners only
-    assert out and all(r["corner"] not in _short_corners(spec["rows"], r["key"]) for r in out)
+    # outside the form's corners or views only, and every such entry there
+    assert out and all(r["corner"] not in _short_corners(spec["rows"], r["key"]) or
+                       r["view"] not in _short_views(spec["rows"][r["key"]]) for r in out)
+    measured = [r for r in rows if r["status"] != OUT_OF_FORM]
+    assert all(r["corner"] in _short_corners(spec["rows"], r["key"]) and
+               r["view"] in _short_views(spec["rows"][r["key"]]) for r in measured
+               if r["view"] != "layout")
     assert not any(r["status"] == "pass" for r in out)
     # the same figures (every row at SHORT) read as a full run: the cross corners are not
     # measured, so every binding row with one is unmet

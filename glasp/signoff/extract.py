@@ -26,8 +26,8 @@ issue #550, open). Each net's capacitors sit on one node of its network (`cap_no
 that keeps the net's name (a port), else the subnode Magic gave the most capacitance. Every
 other node of the resistor network carries resistors only and is eliminated exactly
 (reduce_resistors, up to KEEP_DEGREE neighbours: a node of SKY130's tap rings and contact rows
-is a few ohms in a mesh of thousands), and the netlist asks ngspice for its KLU solver
-(SOLVER_LINES); <top>_pex_unreduced.spice keeps the network as Magic wrote it, for the check
+is a few ohms in a mesh of thousands), and the netlist asks ngspice for its KLU solver and a
+solver aid on every node (SOLVER_LINES); <top>_pex_unreduced.spice keeps the network as Magic wrote it, for the check
 that the reduction is exact. No IHP antenna diode is drawn in our cells (the device-count check
 would refuse one: it is no device of the layout's recipes), so extresist's crash on them does
 not arise.
@@ -71,7 +71,7 @@ __all__ = ["ExtractionError", "cap_nodes", "check_device_count", "device_counts"
            "netlist_device_counts", "pex_settings", "rc_settings", "read_extresist_stats",
            "read_magic_settings", "reduce_resistors", "resistor_nets", "rewrite_header",
            "run_magic", "sort_caps", "sort_elements", "spice_subckt_pins", "spice_value",
-           "KEEP_DEGREE", "SOLVER_LINES", "both_headers", "drawn_nets", "kept_nodes",
+           "CSHUNT_F", "KEEP_DEGREE", "SOLVER_LINES", "both_headers", "drawn_nets", "kept_nodes",
            "split_nets"]
 
 _NO_TOP = "GLASP_NO_TOP_CELL"
@@ -340,8 +340,17 @@ KEEP_DEGREE = 40
 # ngspice's KLU solver for the decks that include a PEX netlist: the reduced network is dense
 # around the supply and mirror-gate nets, where SPARSE 1.3 spends its time (the same charge
 # bench: 16 s against 57 s; the DC bench's currents the same to 2e-9 relative).
-SOLVER_LINES = ("* glasp: ngspice's KLU solver for this netlist's resistor network "
-                "(glasp.signoff.extract)\n.options klu\n")
+# cshunt: ngspice's capacitance from every node to ground, at 1e-18 F (a thousandth of a fF: on
+# SKY130's cp, 1869 nodes, 1.9 fF in all against the extracted nets' tens of fF each). Without it
+# a transient on the reduced network took time steps of a few ps (SG13G2's cp, the filter bench's
+# first 100 ns at typical: 223 s, 116400 iterations; with it its first 2 us in 7 s, the schematic
+# in 2.3 s); on SKY130's cp the same bench's first 2 us moved no voltage by more than 13 uV with it
+# (1e-16 F moved VBP by 1.2 mV). Measured 2026-12-19 with ngspice 45 on the decks of `glasp flow
+# --form short` at 8fec364.
+CSHUNT_F = 1e-18
+SOLVER_LINES = ("* glasp: ngspice's KLU solver for this netlist's resistor network, and a "
+                "solver aid on every node (glasp.signoff.extract)\n"
+                f".options klu cshunt={CSHUNT_F:g}\n")
 
 
 def reduce_resistors(text: str, keep: set[str],
