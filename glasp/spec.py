@@ -86,16 +86,14 @@ def load_corners() -> dict[str, dict[str, Any]]:
     return corners
 
 
-EXTRACTED_CHOICES = ("all", "required")
-
-
 def load_form(name: str) -> dict[str, Any]:
     """The run form `name` of spec/corners.yaml `forms`: {corners: [...] or "all" (the corners
     of every row that is neither binding nor a `required` figure; "all": every row's own),
     binding_corners: [...] (the binding and the required rows'; default `corners`), extracted:
-    "all" (every row that has the extracted view measures it, the default) or "required" (only
-    the rows with a `required` figure do)}; SpecError for a form it does not name, an unknown
-    key, a corner list that is empty or names an unknown corner, or another `extracted`."""
+    "all" (every block measures its rows on the extracted view, the default) or a list of the
+    blocks that do (a block of spec/ by name; the others' extracted entries are left out)};
+    SpecError for a form it does not name, an unknown key, a corner list that is empty or names
+    an unknown corner, or an `extracted` that is neither."""
     data = yaml.safe_load(CORNERS_PATH.read_text())
     forms = data.get("forms") or {}
     if name not in forms:
@@ -107,9 +105,11 @@ def load_form(name: str) -> dict[str, Any]:
                         "`corners` and may have `binding_corners` and `extracted`, nothing else")
     form.setdefault("binding_corners", form["corners"])
     form.setdefault("extracted", "all")
-    if form["extracted"] not in EXTRACTED_CHOICES:
-        raise SpecError(f"{CORNERS_PATH.name}: form {name}: extracted {form['extracted']!r} is "
-                        f"not one of {', '.join(EXTRACTED_CHOICES)}")
+    ext = form["extracted"]
+    if ext != "all" and not (isinstance(ext, list) and all(
+            isinstance(b, str) and b and (SPEC_DIR / f"{b}.yaml").is_file() for b in ext)):
+        raise SpecError(f"{CORNERS_PATH.name}: form {name}: extracted {ext!r} is neither 'all' "
+                        f"nor a list of blocks of {SPEC_DIR.name}/")
     for key in ("corners", "binding_corners"):
         corners = form[key]
         if corners != "all" and (not isinstance(corners, list) or not corners
@@ -125,9 +125,8 @@ def in_form(spec: dict[str, Any], form: str) -> dict[str, Any]:
     other, and every corner the
     row's bench runs at anyway for another row), rows whose `forms` field (default: every
     form) leaves the form out dropped, and a row whose corners all fall outside the form
-    dropped (the area row, which has none, stays). A form with `extracted: required` drops the
-    extracted view from every row without a `required` figure (its `views` then name the
-    others)."""
+    dropped (the area row, which has none, stays). A form whose `extracted` list leaves the
+    block out drops the extracted view from every row (its `views` then name the others).""" 
     import copy
 
     f = load_form(form)
@@ -152,7 +151,7 @@ def in_form(spec: dict[str, Any], form: str) -> dict[str, Any]:
             r["corners"] = [c for c in r["corners"] if c in keep[k] or c in also]
             if not r["corners"]:
                 continue
-        if f["extracted"] == "required" and r.get("required") is None:
+        if f["extracted"] != "all" and spec.get("block") not in f["extracted"]:
             r["views"] = [v for v in r.get("views", VIEWS) if v != "extracted"]
         out["rows"][k] = r
     return out

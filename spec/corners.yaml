@@ -31,12 +31,13 @@ forms:
   short:
     binding_corners: [typical, slow, fast]
     corners: [typical]
-    # The extracted view measures the rows with a `required` figure only (the pump's mismatch
-    # and deviation, and the benches that cross-check theirs), at binding_corners; every other
-    # row's extracted entries are not run in this form (make flow runs them, glasp check lists
-    # them). The extracted benches cost 3 to 10 times the schematic's: SKY130's cp with its
-    # resistor network (47633 resistors on 30088 nodes from Magic, 33880 on 1869 reduced) took
-    # over 25 minutes on 3 workers for one corner's nine benches, measured 2026-12-19 at 8fec364;
-    # CI's ceiling is 60 minutes on 2 cores. Each drawn block is still extracted at the form's
-    # corners (sign-off).
-    extracted: required
+    # The extracted view: the blocks listed measure their rows on it (the plain pump: its
+    # extracted DC and charge benches take about 3 CPU-minutes a kit); every other block's
+    # extracted entries are not run in this form (make flow runs them, glasp check lists them
+    # as not measured). The regulated pump's extracted benches cost 3 to 10 times its
+    # schematic's: on SKY130, with its resistor network (47633 resistors on 30088 nodes from
+    # Magic, 33880 on 1869 reduced), its DC and charge benches alone took 4240 CPU-seconds at
+    # typical, slow and fast (make test at f5baccc, 2026-12-19), more than CI's 60 minutes on 2
+    # cores hold beside the rest. Each drawn block is still extracted at the form's corners
+    # (sign-off: settings, device count, whole nets).
+    extracted: [cp_core]

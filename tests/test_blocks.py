@@ -41,6 +41,8 @@ def test_block_module_meets_the_contract(block):
     assert not beh or not [n for n in NOT_BEHAVIOURAL if hasattr(mod, n)], block
     for name, params in {**need, **(LAYOUT_CONTRACT if drawn else NO_LAYOUT_CONTRACT)}.items():
         assert hasattr(mod, name), f"{block}: no {name}"
+        if name == "write_gds" and getattr(mod, "PROBE_NETS", ()):
+            params = [*params, "probes"]    # the copy the extraction reads names PROBE_NETS
         if params is not None:
             assert list(inspect.signature(getattr(mod, name)).parameters) == params, (block, name)
     # a block without a layout has nothing a layout step could call by mistake
@@ -99,7 +101,8 @@ def test_unknown_block_names_the_known_ones():
 
 def test_no_code_outside_a_block_names_the_block_or_its_devices():
     """glasp/ (but the block's own files: glasp/cells/<block>.py or the package
-    glasp/cells/<block>/, glasp/sizing/<block>*.py and its defaults), the Makefile (but its BLOCKS list) and the other spec files name no block
+    glasp/cells/<block>/, glasp/sizing/<block>*.py and its defaults), the Makefile (but its BLOCKS list) and the other spec files (but a run form's
+    `extracted` list of blocks in spec/corners.yaml) name no block
     and no device of one (but spec/requirements.yaml, which names the block that carries each
     requirement)."""
     words = set(BLOCKS)
@@ -122,6 +125,8 @@ def test_no_code_outside_a_block_names_the_block_or_its_devices():
             if rel == "glasp/cells/__init__.py" and line.startswith("BLOCKS = "):
                 continue
             if rel == "Makefile" and line.startswith(("BLOCKS := ", "BEHAVIOURAL := ")):
+                continue
+            if rel == "spec/corners.yaml" and line.strip().startswith("extracted: ["):
                 continue
             if pattern.search(line):
                 hits.append(f"{rel}:{n}: {line.strip()}")

@@ -324,7 +324,7 @@ def _set_idle_rel(res, block, f, tol):
 def _set_idle_abs(res, block, f, tol):
     """n3 at mid-window after the ramp, its DC figure set below the floor: f x the floor off."""
     for (v, b, c), r in res.items():
-        if b == "dc" and c == "slow":
+        if (v, b, c) == ("schematic", "dc", "slow"):     # the view whose start-up is planted
             r["probe_idle"]["xdut.n3"] = [x + 0.001e-3 for x in OUT_V]
     res[("schematic", "startup", "slow")]["points"]["mid"]["settled_mv"]["n3"] = 0.001 + f * tol
     for p in ("lo", "hi"):

@@ -13,6 +13,7 @@ from __future__ import annotations
 import copy
 import dataclasses
 import json
+import math
 import os
 import re
 import shutil
@@ -397,8 +398,25 @@ def test_magic_rerun_script_reproduces_the_extraction(pex):
                              lambda m: m.group(1) + " " + " ".join(sorted(m.groups()[1:])), ln)
                       for ln in path.read_text().splitlines())
 
+    def same(a: list[str], b: list[str]) -> bool:
+        """The same lines; an R or C value may differ in its last printed digit (extresist
+        writes some capacitances rounded either way from run to run: 0.55145f against 0.55146f,
+        seen on SKY130), never by more than 1e-4 relative."""
+        if len(a) != len(b):
+            return False
+        for x, y in zip(a, b):
+            tx, ty = x.split(), y.split()
+            if x == y:
+                continue
+            if not (len(tx) == len(ty) >= 4 and tx[:3] == ty[:3] and tx[0] in "CR" and
+                    tx[4:] == ty[4:]):
+                return False
+            if not math.isclose(spice_value(tx[3]), spice_value(ty[3]), rel_tol=1e-4):
+                return False
+        return True
+
     assert canon(copy_dir / raw) == canon(src / raw)
-    assert canon(copy_dir / rc_raw) == canon(src / rc_raw)
+    assert same(canon(copy_dir / rc_raw), canon(src / rc_raw))
 
 
 def test_magic_version_is_the_one_that_ran(pex):

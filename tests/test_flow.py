@@ -21,10 +21,24 @@ from glasp.flow import NOT_APPLICABLE, NOT_SIGNED
 from glasp.kits import load_kit
 from glasp.spec import in_form, load_spec
 
-from conftest import BUG_MARK, CASES, ROOT, planted, says_planted
+from conftest import (BUG_MARK, CASES, DRAWN, ROOT, TEST_FORM, flow_run, kit_block_params,
+                      planted, says_planted)
 from misses import listed_miss
 
 SPEC = load_spec("cp_core")
+
+
+# The drawn blocks whose rows CI's form measures on the extracted view (the rows with a
+# `required` figure only: spec/corners.yaml), for the tests that need an extracted bench.
+EXTRACTED_IN_FORM = tuple(b for b in DRAWN if any(
+    "extracted" in r.get("views", ["schematic", "extracted"]) and r.get("bench")
+    for r in in_form(load_spec(b), TEST_FORM)["rows"].values()))
+
+
+@pytest.fixture(scope="session", params=kit_block_params(EXTRACTED_IN_FORM))
+def extracted_flow(request):
+    """The session's flow run of each block of EXTRACTED_IN_FORM on each kit (flow_run)."""
+    return flow_run(*request.param)
 
 
 def _spec(s: dict) -> dict:
@@ -116,13 +130,21 @@ def test_layout_record_says_what_was_drawn_and_signed_off(block_flow):
         assert "area" not in s["crosscheck"] and not list(out.rglob("*.gds"))
 
 
-def test_extracted_dc_figures_track_schematic(flow):
-    # Extraction adds capacitance only: DC currents must barely move.
+# The extracted view's DC figures against the schematic's (cp_core, percentage points): the
+# wiring's resistance moves the mirrors' currents (measured at issue 18, f5baccc: the mismatch by
+# 0.86 pp on SG13G2 and 1.28 pp on SKY130 at typical), but a broken path (an open finger, a
+# resistor in ohms read as kilo-ohms) moves a mirror by tens of percent; tests/test_extract.py
+# holds the currents themselves within 0.05-10 %.
+DC_MOVES_AT_MOST_PP = 5.0
+
+
+def test_extracted_dc_figures_stay_near_schematic(flow):
     _, _, s = flow
+    assert s["figures"]["extracted"], "no extracted figure"
     for corner, e in s["figures"]["extracted"].items():
         sch = s["figures"]["schematic"][corner]
         for row in ("mismatch_pct", "deviation_pct"):
-            assert abs(sch[row] - e[row]) < 0.05, (corner, row, sch[row], e[row])
+            assert abs(sch[row] - e[row]) < DC_MOVES_AT_MOST_PP, (corner, row, sch[row], e[row])
 
 
 def test_charge_crosscheck_agrees(flow):
@@ -210,8 +232,9 @@ def test_signoff_passed_and_unmet_rows_recomputed(block_flow):
         if not row["binding"]:
             continue
         # a row the run's form left out at some corner is not measured there: unmet (issue 24)
-        if row["corners"] and (key not in inside or inside[key]["corners"] != row["corners"]):
-            unmet.add(key)
+        if row["corners"] and (key not in inside or inside[key]["corners"] != row["corners"]
+                               or inside[key].get("views") != row.get("views")):
+            unmet.add(key)   # or a view: CI's form measures the required rows only extracted
             continue
         row = inside[key]
         views = row.get("views", ["schematic", "extracted"])
@@ -392,11 +415,11 @@ def test_each_extracted_bench_simulated_its_corners_rc(drawn_flow):
     assert rc_mismatches(out, s, pairing, _kit_styles(kit)) == []
     corners = {c for cs in s["bench_netlists"]["schematic"].values() for c in cs}
     assert corners and set(s["netlists"]["extracted"]) == {pairing[c] for c in corners}
-    ran = {c for cs in s["bench_netlists"]["extracted"].values() for c in cs}
+    ran = {c for cs in s["bench_netlists"].get("extracted", {}).values() for c in cs}
     want = {c for r in _spec(s)["rows"].values() if r.get("bench") and
             "extracted" in r.get("views", ["schematic", "extracted"]) for c in r["corners"]}
     assert ran == want, (ran, want)
-    used = {p for cs in s["bench_netlists"]["extracted"].values() for p in cs.values()}
+    used = {p for cs in s["bench_netlists"].get("extracted", {}).values() for p in cs.values()}
     assert used == {s["netlists"]["extracted"][pairing[c]] for c in ran}
     assert all((out / p).is_file() for p in used | set(s["netlists"]["extracted"].values()))
 
@@ -406,12 +429,12 @@ def _planted_summary(s: dict, what: str) -> dict:
     return {"planted": f"{BUG_MARK} (tests/test_flow.py): {what}", **copy.deepcopy(s)}
 
 
-def test_a_bench_on_the_wrong_extraction_fails_the_rc_check(drawn_flow, tmp_path):
+def test_a_bench_on_the_wrong_extraction_fails_the_rc_check(extracted_flow, tmp_path):
     """The check is sharp on a real run: a summary copy (written by the test, its first field
     says so) whose slow corner's extracted netlist is swapped for the nominal one fails at that
     bench and corner only; so does a copy of the run's decks with one slow deck including the
     nominal netlist; a pairing that swaps slow and fast fails every bench at those corners."""
-    kit, out, s = drawn_flow
+    kit, out, s = extracted_flow
     pairing, styles = spec_corner_rc(), _kit_styles(kit)
     nominal = s["netlists"]["extracted"]["nominal"]
     bench = sorted(s["bench_netlists"]["extracted"])[0]
@@ -451,9 +474,9 @@ def test_a_bench_on_the_wrong_extraction_fails_the_rc_check(drawn_flow, tmp_path
     assert {m.split(":")[0] for m in got} == want and len(got) == len(want)
 
 
-def test_a_garbled_summary_fails_the_rc_check(drawn_flow):
+def test_a_garbled_summary_fails_the_rc_check(extracted_flow):
     """A summary copy with no bench_netlists, or a bench record without its netlist, fails."""
-    kit, out, s = drawn_flow
+    kit, out, s = extracted_flow
     pairing, styles = spec_corner_rc(), _kit_styles(kit)
     bad = _planted_summary(s, "bench_netlists removed")
     del bad["bench_netlists"]

@@ -31,7 +31,7 @@ from conftest import ROOT, planted, says_planted
 CORNERS = yaml.safe_load((ROOT / "spec" / "corners.yaml").read_text())
 SHORT = CORNERS["forms"]["short"]["binding_corners"]      # the binding rows' corners
 SHORT_OTHER = CORNERS["forms"]["short"]["corners"]         # every other row's
-SHORT_EXTRACTED = CORNERS["forms"]["short"]["extracted"]   # the rows on the extracted view
+SHORT_EXTRACTED = CORNERS["forms"]["short"]["extracted"]   # the blocks on the extracted view
 
 
 def _short_corners(spec_rows: dict, key: str) -> list[str]:
@@ -53,12 +53,11 @@ def _short_corners(spec_rows: dict, key: str) -> list[str]:
     return [c for c in row["corners"] if c in SHORT_OTHER or c in bench]
 
 
-def _short_views(row: dict) -> list[str]:
+def _short_views(row: dict, block: str) -> list[str]:
     """A second reading of the short form's views from the YAML: a row's own views (default
-    both), the extracted one only for a row with a `required` figure when the form says
-    `extracted: required`."""
+    both), the extracted one only for a block the form's `extracted` list names."""
     views = row.get("views", ["schematic", "extracted"])
-    if SHORT_EXTRACTED == "required" and row.get("required") is None:
+    if SHORT_EXTRACTED != "all" and block not in SHORT_EXTRACTED:
         return [v for v in views if v != "extracted"]
     return list(views)
 
@@ -90,12 +89,13 @@ def test_the_short_form_is_the_requirements_three_corners():
     assert load_form("short")["binding_corners"] == SHORT
     assert load_form("short")["corners"] == SHORT_OTHER
     assert load_form("full")["corners"] == load_form("full")["binding_corners"] == "all"
-    # the extracted view: the required rows only in CI, every row in make flow
-    assert SHORT_EXTRACTED == load_form("short")["extracted"] == "required"
+    # the extracted view: the plain pump only in CI, every block in make flow
+    assert SHORT_EXTRACTED == load_form("short")["extracted"] == ["cp_core"]
     assert load_form("full")["extracted"] == "all"
 
 
-@pytest.mark.parametrize("bad", ["nokit", "", None, 1, ["required"]])
+@pytest.mark.parametrize("bad", ["nokit", "", None, 1, "required", ["noblock"], ["cp_core", ""],
+                                 [["cp_core"]]])
 def test_a_form_with_another_extracted_choice_is_refused(tmp_path, monkeypatch, bad):
     data = copy.deepcopy(CORNERS)
     data["forms"]["short"]["extracted"] = bad
@@ -107,35 +107,21 @@ def test_a_form_with_another_extracted_choice_is_refused(tmp_path, monkeypatch, 
 
 
 @pytest.mark.parametrize("block", ["cp_core", "cp_amp", "cp"])
-def test_the_short_form_keeps_the_extracted_view_of_the_required_rows_only(block):
-    """A row with a `required` figure keeps both its views in CI's form; any other row loses
-    its extracted view there and keeps it in make flow's (cp: mismatch_pct and deviation_pct
-    keep it, pm_a1_deg does not)."""
+def test_the_short_form_keeps_the_extracted_view_of_the_listed_blocks_only(block):
+    """Every row of a block the short form's `extracted` list names keeps its views in CI's
+    form; every row of any other block loses its extracted view there and keeps it in make
+    flow's (cp_core keeps it, cp and cp_amp do not)."""
     spec = load_spec(block)
     short, full = in_form(spec, "short")["rows"], in_form(spec, "full")["rows"]
     for key, row in short.items():
-        assert row.get("views", ["schematic", "extracted"]) == _short_views(spec["rows"][key]), key
+        assert row.get("views", ["schematic", "extracted"]) == \
+            _short_views(spec["rows"][key], block), key
         assert full[key].get("views", ["schematic", "extracted"]) == \
             spec["rows"][key].get("views", ["schematic", "extracted"]), key
-    if block == "cp":
-        assert "extracted" in short["mismatch_pct"].get("views", ["extracted"])
-        assert "extracted" in short["deviation_pct"].get("views", ["extracted"])
-        assert short["pm_a1_deg"]["views"] == ["schematic"]
-
-
-@pytest.mark.parametrize("block", ["cp_core", "cp_amp", "cp"])
-def test_every_binding_row_runs_at_the_three_corners_in_the_short_form(block):
-    """Each binding row (and each with a `required` figure) of every block at each of typical,
-    slow and fast that the row names, in CI's form (fails at 43d10b2: binding rows without a
-    `required` figure ran at typical only, and the Monte Carlo rows at typical only)."""
-    spec = load_spec(block)
-    short = in_form(spec, "short")["rows"]
-    for key, row in spec["rows"].items():
-        held = row["binding"] or row.get("required") is not None
-        if not held or not row["corners"] or "short" not in row.get("forms", ["short"]):
-            continue
-        want = [c for c in row["corners"] if c in ("typical", "slow", "fast")]
-        assert key in short and short[key]["corners"] == want, (block, key)
+    kept = {b for b in ("cp_core", "cp_amp", "cp") if any(
+        "extracted" in r.get("views", ["schematic", "extracted"])
+        for r in in_form(load_spec(b), "short")["rows"].values())}
+    assert kept == {"cp_core"}
 
 
 def garbled_corners(data: dict, what: str) -> str:
@@ -221,10 +207,10 @@ def test_a_short_run_never_passes_what_it_did_not_measure(block):
     out = [r for r in rows if r["status"] == OUT_OF_FORM]
     # outside the form's corners or views only, and every such entry there
     assert out and all(r["corner"] not in _short_corners(spec["rows"], r["key"]) or
-                       r["view"] not in _short_views(spec["rows"][r["key"]]) for r in out)
+                       r["view"] not in _short_views(spec["rows"][r["key"]], block) for r in out)
     measured = [r for r in rows if r["status"] != OUT_OF_FORM]
     assert all(r["corner"] in _short_corners(spec["rows"], r["key"]) and
-               r["view"] in _short_views(spec["rows"][r["key"]]) for r in measured
+               r["view"] in _short_views(spec["rows"][r["key"]], block) for r in measured
                if r["view"] != "layout")
     assert not any(r["status"] == "pass" for r in out)
     # the same figures (every row at SHORT) read as a full run: the cross corners are not

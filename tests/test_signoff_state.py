@@ -43,7 +43,7 @@ def stand_ins(monkeypatch):
             return {k: _passing(r) for k, r in SPEC["rows"].items() if r.get("bench") == name}
         return run
 
-    def extract(kit, gds, top, run_dir, rc):
+    def extract(kit, gds, top, run_dir, rc, variants=()):
         run_dir.mkdir(parents=True, exist_ok=True)
         (run_dir / "x.spice").write_text("* stand-in\n")
         return run_dir / "x.spice"

@@ -341,12 +341,12 @@ KEEP_DEGREE = 40
 # around the supply and mirror-gate nets, where SPARSE 1.3 spends its time (the same charge
 # bench: 16 s against 57 s; the DC bench's currents the same to 2e-9 relative).
 # cshunt: ngspice's capacitance from every node to ground, at 1e-18 F (a thousandth of a fF: on
-# SKY130's cp, 1869 nodes, 1.9 fF in all against the extracted nets' tens of fF each). Without it
-# a transient on the reduced network took time steps of a few ps (SG13G2's cp, the filter bench's
-# first 100 ns at typical: 223 s, 116400 iterations; with it its first 2 us in 7 s, the schematic
-# in 2.3 s); on SKY130's cp the same bench's first 2 us moved no voltage by more than 13 uV with it
-# (1e-16 F moved VBP by 1.2 mV). Measured 2026-12-19 with ngspice 45 on the decks of `glasp flow
-# --form short` at 8fec364.
+# the regulated pump on SKY130, 1869 nodes, 1.9 fF in all against the extracted nets' tens of fF
+# each). Without it a transient on the reduced network took time steps of a few ps (the same
+# pump on SG13G2, its filter bench's first 100 ns at typical: 223 s, 116400 iterations; with it
+# its first 2 us in 7 s, the schematic in 2.3 s); on SKY130 the same bench's first 2 us moved no
+# voltage by more than 13 uV with it (1e-16 F moved a mirror gate by 1.2 mV). Measured
+# 2026-12-19 with ngspice 45 on the decks of `glasp flow --form short` at 8fec364.
 CSHUNT_F = 1e-18
 SOLVER_LINES = ("* glasp: ngspice's KLU solver for this netlist's resistor network, and a "
                 "solver aid on every node (glasp.signoff.extract)\n"

@@ -42,13 +42,12 @@ make test   # the tests: every block's flows (short form) and fault campaigns, t
 short form (`spec/corners.yaml` `forms: short`) of every bench: every binding row of every block,
 and every row with a `required` figure, at typical, slow and fast (where the row names them), the Monte Carlo rows with their own 40
 fixed-seed samples, every other row at typical (and wherever its bench runs anyway); no cross
-corner (slow N / fast P, fast N / slow P) and no 200-sample Monte Carlo. On the extracted view
-CI measures only the rows with a `required` figure (`extracted: required`: the pump's mismatch
-and deviation, with the charge bench that cross-checks them): the extracted benches of SKY130's
-pump cp took over 25 minutes of 3 workers for one corner on 2026-12-19 (`glasp flow --kit
-sky130 --block cp --form short -j 3` at 8fec364), more than CI's 60 minutes on 2 cores hold for
-all of them; make flow measures every row on both views, and every drawn block is extracted at
-CI's corners either way. Every block's whole
+corner (slow N / fast P, fast N / slow P) and no 200-sample Monte Carlo. On the extracted view CI
+measures the plain pump cp_core only (`extracted: [cp_core]`): the regulated pump's extracted
+DC and charge benches on SKY130 took 4240 CPU-seconds at the three corners (`make test` at
+f5baccc, 2026-12-19), more than CI's 60 minutes on 2 cores hold beside the rest; make flow
+measures every row on both views, and every drawn block is extracted at CI's corners either
+way. Every block's whole
 fault campaign, each gate's just-past cases and the garbled-input tests run in CI. `glasp check`
 on a short run puts each binding row it did not measure at some corner in the ONE unmet list
 ("not measured ... not run in the short form"), never as a pass, and lists beside it by row and

@@ -115,6 +115,34 @@ What would move it, for the layout issue: a placer that routes over the devices 
 channel per net (the channels are a quarter of the estimate), and on SG13G2 the MIMs over the
 devices (the kit allows it where the bottom plate is a rail, which a Miller capacitor's is not).
 
+## Drawn and extracted (the pump-layout issue, in progress)
+
+What was run, 2026-12-19: `glasp flow --kit sg13g2 --block cp --form short -j 4` on the tree of
+commit f5baccc (351 s wall, 1050 s CPU); on SKY130 the same flow's extraction at nominal RC
+and the DC bench on it (the bench run by hand on the extraction, not through the flow), and an
+operating point of each extracted netlist at typical with UP on and OUT at mid-window.
+
+| kit | drawn um2 (estimate) | Magic's resistors / nodes | reduced | devices | VDD droop | VSS rise | supply current |
+|---|---|---|---|---|---|---|---|
+| SKY130 | 16857 (17034) | 47633 / 30088 | 33880 / 1869 | 180 | 7.7 mV | 13.6 mV | 0.41 mA |
+| SG13G2 | 12761 (12774) | 3131 / 2018 | 3030 / 512 | 199 | 20.4 mV | 35.6 mV | 0.79 mA |
+
+The rails are the finding: every device's source sits on its own point of a resistive supply
+mesh, and main and replica mirrors see different rail voltages. On SG13G2 the extracted
+mismatch is 0.871 % at typical, 1.835 % at slow and 0.783 % at fast (schematic 0.009, 0.283,
+0.013 %), deviation 1.572, 2.871 and 1.303 %: the mismatch row fails after extraction at slow.
+On SKY130 the DC bench on the nominal extraction gave 0.271 % mismatch and 0.529 % deviation
+at typical. What would move it: supply trunks strapped on the upper metals with the mirror
+arrays' sources joined to them symmetrically, which the placer does not draw yet.
+
+The extracted benches cost 3 to 10 times the schematic's (device fingers one a line, and each
+rail's reduced network a clique of its terminals): on SKY130 one corner's nine extracted
+benches took over 25 minutes of 3 workers, and in `make test` the extracted DC and charge
+benches alone took 4240 CPU-seconds at the three corners. CI's form therefore leaves cp's
+extracted view out (spec/corners.yaml `extracted: [cp_core]`); make flow measures every row.
+Moving the body terminals onto one node of their rail (a way to shrink the cliques) was tried
+and dropped: with the rails' drops above, it moved the pump's currents by 0.2 to 0.8 %.
+
 ## Sizing and bias figures (committed sizes)
 
 - Bias unit current 0.5 uA at typical: SKY130's weak PMOS 0.42/18 um (0.605 uA, its longest
