@@ -133,6 +133,18 @@ lock bench ran six parts a corner at 90 cycles, 487 + 871 s of CPU on the two ki
 both band words at typical and one at slow and fast (`docs/loop.md`). Its flows' CPU time in that
 run: the lock bench 239 s (SKY130) and 418 s (SG13G2), the word bench 61 s each.
 
+Issue 18's drawn pump (layout, DRC, LVS of the block and its four bench variants, the ring
+check, R and C extraction at CI's three corners) and issue 29's gates took CI past its ceiling:
+at 8fec364 `.ci/run` did not finish within the CI host's 7200 s, the regulated pump's extracted
+benches being the cause (its SKY130 extracted DC and charge benches alone 4240 CPU-s in `make
+test`; a transient on the reduced network took steps of a few ps until the PEX netlist asked for
+ngspice's cshunt, glasp/signoff/extract.py). With the extracted view in CI's form for the plain
+pump only (spec/corners.yaml), `.ci/run` took 2585 s at 8ab07bd (2026-12-19, fresh clone, empty
+HOME, `taskset -c 6,7`, other work on the other cores for its first 18 minutes; 2117 passed, 2
+failed: the plain pump's snapshot, re-taken at 152ecd0). The three slowest tests of the 6-worker
+run before it: the regulated pump's flow behind test_a2_loop_is_cut_and_measured (1061 s SKY130,
+502 s SG13G2) and SG13G2 cp_amp's fault campaign (450 s).
+
 ### Run folders
 A flow is built in `<target>.new` beside its target and moved into place when it is complete and
 its layout sign-off did not fail (passed, or not run for a block without a layout); the last
