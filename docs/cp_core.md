@@ -15,10 +15,12 @@ are expected to fail until the regulated pump replaces it (they sit in the one u
 
 ## Sign-off
 
+Areas as CI's run at f17adaa drew them (2026-12-19); the DRC, LVS and ring counts are the same there.
+
 | kit | DRC | LVS | ring check | area (boundary / KLayout bbox) | flow wall time |
 |---|---|---|---|---|---|
-| sky130 | KLayout sky130A_mr.drc 0, Magic drc(full) 0 | netgen: match | 0 | 3517.6 / 3517.6 um2 | 189 s (1 worker), 104 s (2) |
-| sg13g2 | run_drc.py (extra rules, no density) 0 | KLayout deep: match | 0 | 1900.2 / 1900.2 um2 | 73 s (1 worker), 45 s (2) |
+| sky130 | KLayout sky130A_mr.drc 0, Magic drc(full) 0 | netgen: match | 0 | 3495.0 / 3495.0 um2 (3517.6 before the placer's trimmed tracks) | 189 s (1 worker), 104 s (2) |
+| sg13g2 | run_drc.py (extra rules, no density) 0 | KLayout deep: match | 0 | 1838.1 / 1838.1 um2 (1900.2 before the placer's trimmed tracks) | 73 s (1 worker), 45 s (2) |
 
 Every verdict is proven by its report: the KLayout reports name the top cell and list the rules
 they ran (241 categories on SKY130, 862 on SG13G2), Magic found the cell, read the GDS whole and
