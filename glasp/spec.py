@@ -126,7 +126,7 @@ def in_form(spec: dict[str, Any], form: str) -> dict[str, Any]:
     row's bench runs at anyway for another row), rows whose `forms` field (default: every
     form) leaves the form out dropped, and a row whose corners all fall outside the form
     dropped (the area row, which has none, stays). A form whose `extracted` list leaves the
-    block out drops the extracted view from every row (its `views` then name the others).""" 
+    block out drops the extracted view from every row (its `views` then name the others)."""
     import copy
 
     f = load_form(form)

@@ -28,11 +28,14 @@ from misses import listed_miss
 SPEC = load_spec("cp_core")
 
 
-# The drawn blocks whose rows CI's form measures on the extracted view (the rows with a
-# `required` figure only: spec/corners.yaml), for the tests that need an extracted bench.
+# The drawn blocks whose rows CI's form measures on the extracted view (the blocks its
+# `extracted` list names: spec/corners.yaml), for the tests that need an extracted bench; none
+# would leave those tests without a run, so the module refuses to load then.
 EXTRACTED_IN_FORM = tuple(b for b in DRAWN if any(
     "extracted" in r.get("views", ["schematic", "extracted"]) and r.get("bench")
     for r in in_form(load_spec(b), TEST_FORM)["rows"].values()))
+if not EXTRACTED_IN_FORM:
+    raise RuntimeError(f"no drawn block measures its extracted view in the {TEST_FORM} form")
 
 
 @pytest.fixture(scope="session", params=kit_block_params(EXTRACTED_IN_FORM))
@@ -234,7 +237,7 @@ def test_signoff_passed_and_unmet_rows_recomputed(block_flow):
         # a row the run's form left out at some corner is not measured there: unmet (issue 24)
         if row["corners"] and (key not in inside or inside[key]["corners"] != row["corners"]
                                or inside[key].get("views") != row.get("views")):
-            unmet.add(key)   # or a view: CI's form measures the required rows only extracted
+            unmet.add(key)   # or a view: CI's form leaves most blocks' extracted view out
             continue
         row = inside[key]
         views = row.get("views", ["schematic", "extracted"])
@@ -407,8 +410,8 @@ def test_each_extracted_bench_simulated_its_corners_rc(drawn_flow):
     summary's bench_netlists, the bench's own record, its decks' includes, the extraction's
     record of what Magic used), is the one spec/corners.yaml pairs with that corner; the block
     is extracted at the RC of every corner its benches ran at, and its extracted benches ran
-    wherever the run's form measures a row on the extracted view (CI's form: the rows with a
-    `required` figure only; cp_amp has none, so no extracted bench runs there)."""
+    wherever the run's form measures a row on the extracted view (CI's form: the blocks its
+    `extracted` list names only; elsewhere no extracted bench runs)."""
     kit, out, s = drawn_flow
     pairing = spec_corner_rc()
     assert s["extraction"]["corner_rc"] == pairing

@@ -27,8 +27,8 @@ that keeps the net's name (a port), else the subnode Magic gave the most capacit
 other node of the resistor network carries resistors only and is eliminated exactly
 (reduce_resistors, up to KEEP_DEGREE neighbours: a node of SKY130's tap rings and contact rows
 is a few ohms in a mesh of thousands), and the netlist asks ngspice for its KLU solver and a
-solver aid on every node (SOLVER_LINES); <top>_pex_unreduced.spice keeps the network as Magic wrote it, for the check
-that the reduction is exact. No IHP antenna diode is drawn in our cells (the device-count check
+solver aid on every node (SOLVER_LINES); <top>_pex_unreduced.spice keeps the network as Magic
+wrote it, for the check that the reduction is exact. No IHP antenna diode is drawn in our cells (the device-count check
 would refuse one: it is no device of the layout's recipes), so extresist's crash on them does
 not arise.
 The kit data names the Magic startup file (`extraction: magicrc`) and any extra ext2spice
